@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# Makefile   build, loop run, tests and sign-off of Arovern
+# ---------------------------------------------------------------------------
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL     := $(sort $(wildcard rtl/*.sv))
+BEHAV   := $(sort $(wildcard behav/*.sv))
+FCLK    ?= 400
+
+.PHONY: loop build check test signoff review-r1 review-r2 review-r4 clean
+
+# ---------------------------------------------------------------- closed loop at tt
+loop: build
+	signoff sim signoff/arovern.toml loop --corner tt --at fclk_mhz=$(FCLK)
+
+# ---------------------------------------------------------------- build from source
+build: build/logic/dll_ctrl.vvp build/logic/synth.log
+
+build/logic/dll_ctrl.vvp: $(RTL) $(BEHAV) benches/cosim/loop_logic.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o $@ benches/cosim/loop_logic.sv $(RTL)
+
+build/logic/synth.log: $(RTL)
+	mkdir -p build/logic
+	yosys -q -p "read_verilog -sv $(RTL); synth -top dll_ctrl; check -assert; tee -o $@ stat" > /dev/null
+
+# ---------------------------------------------------------------- tests and sign-off
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: build test signoff
+
+# ---------------------------------------------------------------- review runs outside CI
+review-r1:
+	signoff sim signoff/arovern.toml tdc --corner tt
+
+review-r2:
+	$(PYTHON) benches/clkpath.py --corner ss_hot --fclk 533 --segment
+
+review-r4:
+	$(PYTHON) benches/segment_capture.py --corner tt
+
+clean:
+	rm -rf build

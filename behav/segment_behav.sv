@@ -1,0 +1,32 @@
+// ---------------------------------------------------------------------------
+// segment_behav.sv   behavioural delay segment with coarse and fine code
+// ---------------------------------------------------------------------------
+`timescale 1ps/1fs
+module segment_behav #(
+  parameter real MIN_PS    = 180.0,
+  parameter real COARSE_PS = 90.0,
+  parameter real FINE_PS   = 6.47
+) (
+  input  logic       in,
+  input  logic [2:0] coarse,
+  input  logic [3:0] fine,
+  input  logic       we,
+  output logic       out
+);
+
+  real        scale = 1.0;
+  real        delay;
+  logic [2:0] coarse_q = 3'd0;
+  logic [3:0] fine_q   = 4'd0;
+
+  // Coarse code on the input falling edge, fine code on the output falling
+  // edge. Both take effect from the next input edge.
+  always @(negedge in)  if (we === 1'b1) coarse_q <= coarse;
+  always @(negedge out) if (we === 1'b1) fine_q   <= fine;
+
+  always @(in) begin
+    delay = scale * (MIN_PS + COARSE_PS * coarse_q + FINE_PS * fine_q);
+    out  <= #(delay) in;
+  end
+
+endmodule

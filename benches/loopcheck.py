@@ -1,0 +1,63 @@
+# ---------------------------------------------------------------------------
+# loopcheck.py   lock and static-error figures from loop waveforms
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from benches.waves import WaveError, crossings
+
+
+def phase_delays(clk_rise, out_rise, period):
+    """Delay of each output rise after the latest input rise before it, with that input edge's time."""
+    clk_rise = np.sort(np.asarray(clk_rise, dtype=float))
+    out_rise = np.asarray(out_rise, dtype=float)
+    if clk_rise.size == 0 or out_rise.size == 0:
+        raise WaveError("no clock or output edges")
+    index = np.searchsorted(clk_rise, out_rise, side="right") - 1
+    keep = index >= 0
+    source = clk_rise[index[keep]]
+    delay = out_rise[keep] - source
+    if np.any(delay > period * 1.01):
+        raise WaveError("an output edge lies more than a period after its input edge: missing input edges")
+    return source, delay
+
+
+def static_error(clk_rise, out_rise, period, cycles):
+    """Mean of output delay minus a quarter period over the last given number of cycles."""
+    source, delay = phase_delays(clk_rise, out_rise, period)
+    if delay.size < cycles:
+        raise WaveError(f"only {delay.size} output edges for a mean over {cycles} cycles")
+    return float(np.mean(delay[-cycles:]) - period / 4)
+
+
+def lock_held(time, lock, buses, clk_rise, out_rise, period, level, settle_cycles, drift_limit):
+    """Time at which LOCK rose and then held, with codes and the output phase steady, to the run's end.
+
+    Returns (locked, lock_time). Codes must not change after LOCK rose, every input cycle after it
+    must give an output edge, and the output delay must stay within drift_limit after settle_cycles.
+    """
+    time = np.asarray(time, dtype=float)
+    lock = np.asarray(lock, dtype=float)
+    rises = crossings(time, lock, level, "rise")
+    if rises.size == 0:
+        return False, None
+    start = rises[-1]
+    if crossings(time, lock, level, "fall").size and crossings(time, lock, level, "fall")[-1] > start:
+        return False, float(start)
+    if rises.size > 1:
+        return False, float(start)
+    after = time >= start
+    for bus in buses:
+        bits = np.asarray(bus, dtype=float)[after] > level
+        if bits.size == 0 or np.any(bits != bits[0]):
+            return False, float(start)
+    clk_after = np.asarray(clk_rise)[np.asarray(clk_rise) > start]
+    out_after = np.asarray(out_rise)[np.asarray(out_rise) > start]
+    if clk_after.size < settle_cycles + 2:
+        return False, float(start)
+    if out_after.size < clk_after.size - 1:
+        return False, float(start)
+    _, delay = phase_delays(clk_after, out_after, period)
+    steady = delay[settle_cycles:]
+    if steady.size < 2 or np.ptp(steady) > drift_limit:
+        return False, float(start)
+    return True, float(start)

@@ -1,0 +1,173 @@
+# ---------------------------------------------------------------------------
+# sim.py   ngspice runner and corner headers for the benches
+# ---------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech/ngspice/models"
+STDCELL = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LIMITS = ROOT / "signoff/arovern.limits.toml"
+
+
+class SimError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- corners
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header(corner="tt"):
+    """Model and corner lines for a deck run by hand, as signoff writes them."""
+    try:
+        entry = corners()[corner]
+    except KeyError:
+        raise SimError(f"unknown corner {corner!r}") from None
+    process = entry["process"]
+    sections = {"MOSlv": f"mos_{process}", "RES": f"res_{entry.get('res', 'typ')}",
+                "CAP": f"cap_{entry.get('cap', 'typ')}"}
+    lines = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {STDCELL}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_inputs():
+    """The header and netlist that signoff hands a command bench; both must exist."""
+    paths = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        value = os.environ.get(name)
+        if not value:
+            raise SimError(f"${name} is not set")
+        if not Path(value).is_file():
+            raise SimError(f"${name} names a missing file: {value}")
+        paths.append(Path(value))
+    return paths
+
+
+def work_dir(default):
+    folder = Path(os.environ.get("SIGNOFF_DIR", default))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# ---------------------------------------------------------------- running
+
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                    r"interrupted due to error|Timestep too small|no such command|"
+                    r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+_FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!|Error: measure\s+(\w+)",
+                     re.M | re.I)
+
+
+def _spiceinit(folder):
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return {}
+    init = KIT / "libs.tech/ngspice/.spiceinit"
+    osdi = [f"osdi {path}" for path in sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))]
+    text = "\n".join(["set num_threads=1", "set ng_nomodcheck", *osdi]) + "\n"
+    (folder / ".spiceinit").write_text(text)
+    return {"SPICE_USERINIT_DIR": str(folder)} if init.exists() else {}
+
+
+def run(deck, folder, name="deck", allow_failed=()):
+    """Run one deck in batch mode and return its log; raise on any error or failed measure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = dict(os.environ) | _spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(text)
+    measure_lines = re.compile(r"^\s*Error: measure\s", re.I)
+    errors = [line.strip() for line in text.splitlines()
+              if _ERROR.search(line) and not measure_lines.match(line)]
+    if errors:
+        raise SimError(f"{path}: {errors[0]}")
+    failed = {next(group for group in match.groups() if group).lower() for match in _FAILED.finditer(text)}
+    failed -= {item.lower() for item in allow_failed}
+    if failed:
+        raise SimError(f"{path}: measure failed: {', '.join(sorted(failed))}")
+    if done.returncode != 0:
+        raise SimError(f"{path}: ngspice exited with {done.returncode}")
+    return text
+
+
+def measures(text):
+    """name = value lines that ngspice printed for .meas statements."""
+    values = {}
+    for match in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", text, re.M):
+        values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file written for the vectors in names (time, value pairs)."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"no wrdata file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimError(f"{path}: unreadable wrdata ({error})") from None
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
+        raise SimError(f"{path}: {table.shape[1]} columns for {len(names)} vectors")
+    data = {"time": table[:, 0]}
+    for index, name in enumerate(names):
+        data[name] = table[:, 2 * index + 1]
+    return data
+
+
+def kit_cells(names, netlist=None):
+    """Definitions of the kit standard cells in names that the netlist does not already hold."""
+    defined = set()
+    if netlist is not None:
+        defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+    text = STDCELL.read_text()
+    blocks = []
+    for name in sorted({name.lower() for name in names} - defined):
+        match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends[^\n]*", text)
+        if not match:
+            raise SimError(f"the kit has no standard cell {name}")
+        blocks.append(match.group(0))
+    return "\n\n".join(blocks) + "\n"
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file of one real analysis, by lower-case name."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.is_file():
+        raise SimError(f"no raw file {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SimError(f"{path}: not a binary raw file")
+    head = blob[:marker].decode("latin-1")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", head).group(1))
+        points = int(re.search(r"No\. Points:\s*(\d+)", head).group(1))
+        listing = head.split("Variables:")[-1].strip().splitlines()
+    except AttributeError:
+        raise SimError(f"{path}: raw header without variable or point counts") from None
+    if "complex" in re.search(r"Flags:\s*(.*)", head).group(1):
+        raise SimError(f"{path}: complex data is not read here")
+    names = [line.split()[1].lower() for line in listing[:count]]
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if data.size < count * points:
+        raise SimError(f"{path}: {data.size} values for {points} points of {count} vectors")
+    table = data[: count * points].reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}

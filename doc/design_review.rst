@@ -1,0 +1,138 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   faults found in the plan and the runs covering them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below gives the
+failing case, its severity, the fix taken into the design, and the test or run that covers it. "Not yet
+run" marks a case whose covering run does not exist yet.
+
+1. First review
+---------------
+
+The table lists the first review's findings R1 to R13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An arbiter flop clocked by the fast ring samples the slow ring's level and sees the interval modulo
+       the ring period, so calibration reads a few counts instead of about a hundred.
+     - blocks TDC rows and lock
+     - Lap pairing: the conversion ends at the first lap whose fast-ring edge precedes the slow-ring edge of
+       the same lap index, so N = ceil(interval/step) over the whole period.
+     - tdc bench sweep from 0 to 2.5 ns at every corner (reversals, range_ps)
+   * - R2
+     - A two-stage receiver and a driver into 100 fF make the fixed path 300 ps at ss_hot, so at 533 MHz
+       the master at its minimum code exceeds T/2 and acquisition never ends.
+     - blocks lock at corners
+     - One-stage slave branch, out_drv as one stage into the pin of the fan-out-of-four buffer, segment
+       minimum of one entry and one return NAND.
+     - not yet run (CLK-to-CLK90 at the minimum code, ss_hot, 533 MHz: ``make review-r2``)
+   * - R3
+     - The receiver copy in path_rep sees a sharp internal edge while the real receiver sees the slower
+       pin edge, so CLK90 is late by about 24 ps.
+     - static error margin
+     - See case S3 below.
+     - not yet run (loop at CLK edges of 50 and 150 ps)
+   * - R4
+     - A one-hot coarse code sampled mid-flight stores no entry, the line stops and is never clocked again.
+     - blocks glitch-free output and lock
+     - Coarse code stored as 3 binary bits and decoded after the register, registers reset to the minimum
+       code, a failed conversion sets LOL and restarts acquisition.
+     - segment run with the code change swept across its capture edges in 5 ps steps (``make review-r4``)
+   * - R5
+     - Codes clocked from the logic's clock reach the segments 1.1 to 1.6 ns after the clock edge, near a
+       segment's capture edge at some frequency between 400 and 533 MHz.
+     - blocks glitch-free output
+     - code_rt retimes the bus on the CLK-domain clock through a clock gate, settling within 450 ps.
+     - not yet run (glitch bench swept from 400 to 533 MHz)
+   * - R6
+     - At ss_hot a segment holds the next rising edge while its output falls, so stepping the entry point
+       at the output edge cuts a runt.
+     - blocks glitch-free output
+     - Coarse code captured on the segment's input falling edge, fine code on its output falling edge.
+     - not yet run (glitch bench stepping the coarse code 4 to 7 and back)
+   * - R7
+     - The loop rests anywhere in a three-count dead zone, so a 16 ps step costs 30 to 34 ps of static error.
+     - static error margin
+     - Calibration accepts only steps of 8 to 11 ps.
+     - not yet run (model sweep across one TDC bin; loop at the largest accepted trim)
+   * - R8
+     - With N_ref re-measured rarely, a frequency step or drift in HOLD leaves LOCK high while CLK90 is off.
+     - wrong LOCK flag
+     - Every locked update slot measures N_ref and N_mst, and LOL is set when N_ref moves.
+     - logic bench case with a 533 to 400 MHz step while locked
+   * - R9
+     - The self-test's forced errors set LOL and saturate a code, so PASS is never set.
+     - wrong flag on self-test
+     - Self-test suspends LOL and reports through PASS only.
+     - not yet run (self-test is not built yet)
+   * - R10
+     - With the 2.5 ns reset value of PERIOD at 533 MHz, calibration picks a step under 8 ps.
+     - blocks the TDC step row at 533 MHz
+     - PERIOD must be within 5 % before calibration, and a write to it restarts calibration.
+     - logic bench case writing PERIOD mid-operation; the loop bench writes PERIOD first
+   * - R11
+     - Segment code registers clocked every cycle cost 0.69 mW.
+     - tracking power at risk
+     - Segment registers and code_rt capture only on cycles with a code write, through the kit's clock gate.
+     - not yet run (power bench)
+   * - R12
+     - A closed loop on transistors costs about an hour per simulated microsecond.
+     - blocks lock evidence at corners
+     - The settling run starts about one coarse step from lock, and the loop bench prints its CPU time.
+     - loop bench (cpu_s)
+   * - R13
+     - Plain CMOS moves CLK90 by 42 ps peak to peak for the 20 mV supply ripple.
+     - blocks ripple jitter
+     - rppd and MOS-capacitor filter on each segment's supply.
+     - not yet run (ripple bench)
+
+2. Second review
+----------------
+
+The second review read the plan and the specification again and found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The 20 mV, 20 MHz supply ripple moves the unfiltered TDC rings by about 3 %, so successive N_ref
+       readings differ by several counts and LOL is set again and again.
+     - false loss of lock
+     - Still open.
+     - not yet run (tracking loop with ripple)
+   * - S2
+     - LOCK rises while the slave is still near its reset code, about 310 ps early.
+     - wrong LOCK flag, lock time
+     - LOCK requires the slave code to equal the settled master code, and the slave steps every logic cycle
+       before LOCK.
+     - logic bench lock cases, which check CLK90 when LOCK rises
+   * - S3
+     - The edge-shaping network in path_rep delays the replica by about 50 ps that the slave path does not
+       have, so CLK90 is 50 ps early and at 533 MHz and ss_hot the segment would need less than its minimum.
+     - blocks static error and lock at corners
+     - See the closing note of this table.
+     - loop bench static_error_ps
+   * - S4
+     - With out_drv inverting, the slave segment runs on the inverted clock, so its fine code is captured
+       while the code bus can still change.
+     - wrong stored code
+     - Every clock net's polarity is fixed: clk_t has the slave segment input's polarity, code_rt switches
+       on the opposite edge, and the TDC times the falling segment edge that makes CLK90's rise.
+     - not yet run (glitch bench at ss_hot, 533 MHz)

@@ -1,0 +1,114 @@
+// ---------------------------------------------------------------------------
+// dll_ctrl.sv   DLL controller top level
+// ---------------------------------------------------------------------------
+module dll_ctrl (
+  input  logic       clk_q,
+  input  logic       rst_n,
+  input  logic [2:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata,
+  input  logic       tdc_done,
+  input  logic [9:0] tdc_count,
+  input  logic       tdc_ovf,
+  output logic       tdc_arm,
+  output logic [1:0] tdc_sel,
+  output logic [3:0] tdc_trim,
+  output logic       code_wr_m,
+  output logic       code_wr_s,
+  output logic [2:0] coarse_m,
+  output logic [3:0] fine_m,
+  output logic [2:0] coarse_s,
+  output logic [3:0] fine_s,
+  output logic       lock,
+  output logic       lol,
+  output logic       pass
+);
+
+  logic       rst_sync_n;
+  logic       enable, preset_start, period_write, status_read;
+  logic [7:0] period;
+  logic [6:0] preset_code;
+  logic       conv_start, conv_abort, conv_ready, conv_done, conv_fail;
+  logic [1:0] conv_sel;
+  logic       cal_fail;
+  logic [1:0] state;
+  logic [9:0] n_ref;
+  logic [7:0] status;
+
+  // Self-test comes later
+  assign pass   = 1'b0;
+  assign status = {2'b00, state, pass, cal_fail, lol, lock};
+
+  dll_reset_sync reset_sync (
+    .clk        (clk_q),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_sync_n)
+  );
+
+  dll_regs regs (
+    .clk          (clk_q),
+    .rst_n        (rst_sync_n),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_we       (reg_we),
+    .reg_rdata    (reg_rdata),
+    .status       (status),
+    .master_code  ({coarse_m, fine_m}),
+    .slave_code   ({coarse_s, fine_s}),
+    .n_ref_low    (n_ref[7:0]),
+    .trim         (tdc_trim),
+    .enable       (enable),
+    .preset_start (preset_start),
+    .period       (period),
+    .preset_code  (preset_code),
+    .period_write (period_write),
+    .status_read  (status_read)
+  );
+
+  dll_tdc_if tdc_if (
+    .clk       (clk_q),
+    .rst_n     (rst_sync_n),
+    .tdc_done  (tdc_done),
+    .tdc_ovf   (tdc_ovf),
+    .start     (conv_start),
+    .sel       (conv_sel),
+    .abort     (conv_abort),
+    .tdc_arm   (tdc_arm),
+    .tdc_sel   (tdc_sel),
+    .ready     (conv_ready),
+    .conv_done (conv_done),
+    .conv_fail (conv_fail)
+  );
+
+  dll_seq seq (
+    .clk          (clk_q),
+    .rst_n        (rst_sync_n),
+    .enable       (enable),
+    .preset_start (preset_start),
+    .period       (period),
+    .preset_code  (preset_code),
+    .period_write (period_write),
+    .status_read  (status_read),
+    .conv_ready   (conv_ready),
+    .conv_done    (conv_done),
+    .conv_fail    (conv_fail),
+    .count        (tdc_count),
+    .conv_start   (conv_start),
+    .conv_sel     (conv_sel),
+    .conv_abort   (conv_abort),
+    .trim         (tdc_trim),
+    .code_wr_m    (code_wr_m),
+    .coarse_m     (coarse_m),
+    .fine_m       (fine_m),
+    .code_wr_s    (code_wr_s),
+    .coarse_s     (coarse_s),
+    .fine_s       (fine_s),
+    .lock         (lock),
+    .lol          (lol),
+    .cal_fail     (cal_fail),
+    .state        (state),
+    .n_ref        (n_ref)
+  );
+
+endmodule

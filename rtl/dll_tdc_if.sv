@@ -1,0 +1,54 @@
+// ---------------------------------------------------------------------------
+// dll_tdc_if.sv   TDC arming, done synchroniser and time-out
+// ---------------------------------------------------------------------------
+module dll_tdc_if #(
+  parameter int TIMEOUT = 15
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       tdc_done,
+  input  logic       tdc_ovf,
+  input  logic       start,
+  input  logic [1:0] sel,
+  input  logic       abort,
+  output logic       tdc_arm,
+  output logic [1:0] tdc_sel,
+  output logic       ready,
+  output logic       conv_done,
+  output logic       conv_fail
+);
+
+  logic       done_meta, done_sync, done_last;
+  logic [3:0] timer;
+  logic       done_rise, timeout;
+
+  // done synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {done_last, done_sync, done_meta} <= 3'b000;
+    else        {done_last, done_sync, done_meta} <= {done_sync, done_meta, tdc_done};
+
+  // Only a rising edge ends a conversion. The done of the previous conversion
+  // is still high in the synchroniser when the next arm goes out.
+  assign done_rise = done_sync && !done_last;
+  assign timeout   = timer == 4'(TIMEOUT);
+  assign ready     = !tdc_arm;
+  assign conv_done = tdc_arm && done_rise && !tdc_ovf;
+  assign conv_fail = tdc_arm && (done_rise ? tdc_ovf : timeout);
+
+  // Arm and time-out
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      tdc_arm <= 1'b0;
+      tdc_sel <= 2'b00;
+      timer   <= 4'd0;
+    end else if (abort || conv_done || conv_fail) begin
+      tdc_arm <= 1'b0;
+    end else if (start && ready) begin
+      tdc_arm <= 1'b1;
+      tdc_sel <= sel;
+      timer   <= 4'd0;
+    end else if (tdc_arm) begin
+      timer   <= timer + 4'd1;
+    end
+
+endmodule

@@ -1,0 +1,90 @@
+# ---------------------------------------------------------------------------
+# test_loopcheck.py   lock and static-error figures
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import loopcheck
+from benches.waves import WaveError
+
+PERIOD = 2500.0
+
+
+def edges(delay, cycles=40, start=0.0):
+    clk = start + PERIOD * np.arange(cycles)
+    return clk, clk + delay
+
+
+def test_static_error_sign_and_size():
+    clk, out = edges(PERIOD / 4 + 12.0)
+    assert loopcheck.static_error(clk, out, PERIOD, 16) == pytest.approx(12.0)
+    clk, out = edges(PERIOD / 4 - 25.0)
+    assert loopcheck.static_error(clk, out, PERIOD, 16) == pytest.approx(-25.0)
+
+
+def test_static_error_uses_the_last_cycles():
+    clk, out = edges(PERIOD / 4)
+    out[:20] += 300.0
+    assert loopcheck.static_error(clk, out, PERIOD, 16) == pytest.approx(0.0)
+    assert loopcheck.static_error(clk, out, PERIOD, 40) == pytest.approx(150.0)
+
+
+def test_static_error_needs_enough_edges():
+    clk, out = edges(PERIOD / 4, cycles=5)
+    with pytest.raises(WaveError):
+        loopcheck.static_error(clk, out, PERIOD, 16)
+    with pytest.raises(WaveError):
+        loopcheck.static_error([], out, PERIOD, 1)
+
+
+def test_missing_input_edges_fail():
+    clk, out = edges(PERIOD / 4)
+    with pytest.raises(WaveError):
+        loopcheck.phase_delays(clk[::3], out, PERIOD)
+
+
+def lock_case(lock_at, change_at=None, drift=0.0, cycles=60):
+    time = np.arange(0, PERIOD * cycles, 10.0)
+    lock = np.where(time >= lock_at, 1.2, 0.0)
+    code = np.zeros_like(time)
+    if change_at is not None:
+        code[time >= change_at] = 1.2
+    clk, out = edges(PERIOD / 4, cycles)
+    out = out + drift * np.arange(cycles) / cycles
+    return time, lock, [code], clk, out
+
+
+def test_lock_held_to_the_end():
+    time, lock, buses, clk, out = lock_case(40 * PERIOD)
+    locked, when = loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0)
+    assert locked and when == pytest.approx(40 * PERIOD, abs=10)
+
+
+def test_code_change_after_lock_is_no_lock():
+    time, lock, buses, clk, out = lock_case(30 * PERIOD, change_at=45 * PERIOD)
+    assert not loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0)[0]
+    time, lock, buses, clk, out = lock_case(30 * PERIOD, change_at=20 * PERIOD)
+    assert loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0)[0]
+
+
+def test_drifting_output_is_no_lock():
+    time, lock, buses, clk, out = lock_case(10 * PERIOD, drift=60.0)
+    assert not loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0)[0]
+
+
+def test_lock_that_falls_or_never_rises():
+    time, lock, buses, clk, out = lock_case(10 * PERIOD)
+    lock[time > 50 * PERIOD] = 0.0
+    assert loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0) == (False, pytest.approx(10 * PERIOD, abs=10))
+    assert loopcheck.lock_held(time, np.zeros_like(time), buses, clk, out, PERIOD, 0.6, 4, 5.0) == (False, None)
+
+
+def test_lock_too_late_to_judge():
+    time, lock, buses, clk, out = lock_case(58 * PERIOD)
+    assert not loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0)[0]
+
+
+def test_missing_output_pulses_after_lock():
+    time, lock, buses, clk, out = lock_case(10 * PERIOD)
+    out = np.delete(out, [30, 31, 32])
+    assert not loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0)[0]

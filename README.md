@@ -1,0 +1,56 @@
+<!-- ----------------------------------------------------------------------- -->
+<!-- README.md   Arovern quarter-cycle DLL                                   -->
+<!-- ----------------------------------------------------------------------- -->
+
+# Arovern
+
+Arovern is a master-slave digital DLL that delays the DQS clock of one memory channel by a quarter period,
+469 to 625 ps for a 400 to 533 MHz clock, built at transistor level in IHP SG13G2 with sg13_lv devices at
+1.2 V ±5 % from -40 to 125 °C. A vernier ring-oscillator TDC measures the master line in one shot against a
+known half period, the logic jumps to the coarse code and then tracks in fine steps, and the slave segment
+copies the master's code.
+
+```
+ CLK ──► clk_rx ─┬─ slv ─────► dl_segment (slave) ──► out_drv ──► CLK90 ──► FO4 buffer ──► 100 fF
+                 │                  ▲ code
+                 ├─ clk_t ──► dl_segment ─► path_rep ─► dl_segment ─► path_rep ──► mst
+                 │                              └── lead
+                 ├─ clk_c ───────────────────────────────────────────────┐
+                 │                                                         ▼
+                 │        tdc_front (start = armed clk_t fall, stop = clk_c | mst | lead | clk_t)
+                 │             │ start                        │ stop
+                 │        tdc_ring, slow                  tdc_ring, fast (4-bit trim)
+                 │             └─► tdc_arb, lap pairing ─► tdc_cnt (10-bit TSPC ripple) ─► count, done
+                 └─ clk_d ──► div4 ──► CLK_Q ──► dll_ctrl ──► code_rt (clk_d) ──► segment codes
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+`make` runs the closed loop at the typical corner (`make FCLK=533` for 533 MHz). `make check` builds the
+logic, runs the tests and the whole sign-off, and prints the open items in `signoff/pending`.
+
+The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45
+with d_cosim, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
+reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in
+`signoff/pending`.
+
+The sign-off configuration is of kind models, which does not check by itself that a bench loaded the
+corner, that the blocks are transistors, or that a figure came from a simulation. Every bench script here
+includes the corner header and netlist that signoff hands it, fails when either is missing, when ngspice
+reports an error or a measure finds nothing, and names in a `note:` line what it simulated.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| analog/ | one hand-written SPICE subcircuit a block, and the levels above (tdc, mst_line, arovern_core) |
+| rtl/ | the control logic in SystemVerilog, one module a file |
+| behav/ | behavioural stand-ins of the analog blocks, used by the logic bench |
+| benches/ | bench scripts and decks, and the co-simulation wrapper of the loop bench |
+| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | pytest for the measurement code, and the logic bench sources |
+| doc/ | design review, design notes and the datasheet |
