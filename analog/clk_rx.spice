@@ -4,29 +4,39 @@
 .subckt clk_rx clk slv clk_t clk_c clk_d vdd vss
 
 * ------------------------------------------------------------ slave branch
-xms1n slv   clk   vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ one stage from the pin into the segment
-xms1p slv   clk   vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
+* Strong pull-down, because only the falling slv edge is timed.
+xms1n slv   clk   vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ 32 fF segment input
+xms1p slv   clk   vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 
 * ------------------------------------------------------------ master input
-xmm1n clkb  clk   vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u   $ small to spare the pin load
-xmm1p clkb  clk   vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u
+xmm1n clkb  clk   vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u   $ balanced for duty
+xmm1p clkb  clk   vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
 
-* ------------------------------------------------------------ clk_t
-xmm2n clkp  clkb  vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
-xmm2p clkp  clkb  vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u
-xmm3n clk_t clkp  vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ same as the slave stage
-xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
+* ------------------------------------------------------------ phase split
+* The pass gate stands in for the inverter of the other phase, and the
+* cross-coupled pair pulls the two crossings together.
+xmm2n clkp  clkb  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xmm2p clkp  clkb  vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+xmtgn clkbc vdd   clkb vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
+xmtgp clkbc vss   clkb vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xmx1n clkbc clkp  vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
+xmx1p clkbc clkp  vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xmx2n clkp  clkbc vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
+xmx2p clkp  clkbc vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 
-* ------------------------------------------------------------ clk_c
-* An always-on pass gate stands in for the clk_t path's second inverter.
-xmcgn clkbc vdd   clkb vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
-xmcgp clkbc vss   clkb vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u
-xmc3n clk_c clkbc vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-xmc3p clk_c clkbc vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
+* ------------------------------------------------------------ clk_t and clk_c
+* The clk_c stage is weak and long, so that its light load gives it the delay of
+* the loaded clk_t stage.
+xmm3n clk_t clkp  vss vss sg13_lv_nmos w=1.80u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u   $ same edge as slv
+xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=3.60u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.08u
+xmc3n clk_c clkbc vss vss sg13_lv_nmos w=0.235u l=0.26u ng=1 ad=0.080p as=0.080p pd=1.15u ps=1.15u  $ lands the clk_c fall on the clk_t rise
+xmc3p clk_c clkbc vdd vdd sg13_lv_pmos w=0.60u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ------------------------------------------------------------ clk_d
-xmd1n clk_d clkp  vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.252p as=0.252p pd=2.16u ps=2.16u
-xmd1p clk_d clkp  vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.381p as=0.381p pd=2.92u ps=2.92u
+xmd1n clkdb clkb  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xmd1p clkdb clkb  vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+xmd2n clk_d clkdb vss vss sg13_lv_nmos w=3.00u l=0.13u ng=2 ad=0.570p as=1.020p pd=3.76u ps=6.68u   $ sharp edge for the retiming gates
+xmd2p clk_d clkdb vdd vdd sg13_lv_pmos w=6.00u l=0.13u ng=2 ad=1.140p as=2.040p pd=6.76u ps=12.68u
 
 * ------------------------------------------------------------ wires
 xw1 slv   vss cparasitic c=2f

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------
 .subckt out_drv in out vdd vss
 
-xmn out in vss vss sg13_lv_nmos w=1.50u l=0.13u ng=1 ad=0.510p as=0.510p pd=3.68u ps=3.68u
-xmp out in vdd vdd sg13_lv_pmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xmn out in vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ only the rising output is timed
+xmp out in vdd vdd sg13_lv_pmos w=5.00u l=0.13u ng=2 ad=0.950p as=1.700p pd=5.76u ps=10.68u   $ 24 fF pin load
 
 xw1 out vss cparasitic c=2f
 

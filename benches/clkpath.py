@@ -15,22 +15,25 @@ from benches import sim, waves
 from benches.waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("clk_rx", "out_drv", "path_rep", "code_rt", "div4")
 BITS = ("c0", "c1", "c2", "f0", "f1", "f2", "f3")
 MASTER = [f"q{bit[0]}m{bit[1]}" for bit in BITS]
 SLAVE = [f"q{bit[0]}s{bit[1]}" for bit in BITS]
-SUPPLIES = ("vrx", "vdrv", "vrep", "vdig")
 
 # Source networks that give the CLK pin edge, keyed by the 20-80 % time in ps.
-# Each entry is the rppd length and the cap_cmim side, both in um.
+# Each entry is the rppd width and length and the cap_cmim side, all in um.
+# A write strobe spans two periods, so that it covers an idle window of every segment.
+STROBE_PERIODS = 2
+
 SOURCES = {
-    100: (1.2, 7.0),
+    100: (0.5, 0.4, 7.0),
 }
 
-# Write schedule in ns: the logic's data inputs step at these times.
-FIRST_WRITE = 20.0
-SECOND_WRITE = 34.0
-STOP = 48.0
+# Code deck schedule in ns: reset release, the master write, the slave write and the run's end.
+RESET = 1.5
+FIRST_WRITE = 10.0
+SECOND_WRITE = 22.5
+CODE_STOP = 36.0
+TIMING_STOP = 16.0
 
 
 # ---------------------------------------------------------------- measurements
@@ -123,59 +126,94 @@ def mean_power(time, current, vdd, start, stop):
     return float(vdd * np.trapezoid(drawn, grid) / (stop - start))
 
 
-# ---------------------------------------------------------------- deck
+# ---------------------------------------------------------------- decks
 
-def deck(corner, mhz, edge_ps):
-    period = 1e3 / mhz
-    length, side = SOURCES[edge_ps]
-    includes = "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in BLOCKS)
-    logic_master = "\n".join(f"xb{bit}m {bit[0]}m{bit[1]} {'even' if index % 2 == 0 else 'odd'}q vdd_b 0 sg13g2_buf_1"
-                             for index, bit in enumerate(BITS))
-    logic_slave = "\n".join(f"xb{bit}s {bit[0]}s{bit[1]} {'evens' if index % 2 == 0 else 'odds'}q vdd_b 0 sg13g2_buf_1"
-                            for index, bit in enumerate(BITS))
-    code_loads = "\n".join(f"xwq{name} {name} 0 cparasitic c=4f" for name in MASTER + SLAVE)
-    vectors = ["clk", "slv", "clk_t", "clk_c", "clk_d", "clk90", "rep", "clk_q", "we_m", "we_s"] + MASTER + SLAVE
-    probes = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i({name})" for name in SUPPLIES)
-    return f"""clock path bench, {corner}, {mhz:g} MHz
+def segment_load():
+    """Input devices of a delay segment: eight entry NANDs, one of them enabled, and its clock inverter."""
+    lines = [".subckt seg_load in vdd vss"]
+    for entry in range(8):
+        select = "vdd" if entry == 0 else "vss"
+        lines += [f"xpa{entry} e{entry} in vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u",
+                  f"xpb{entry} e{entry} {select} vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u",
+                  f"xna{entry} e{entry} in s{entry} vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u",
+                  f"xnb{entry} s{entry} {select} vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u",
+                  f"xwe{entry} e{entry} vss cparasitic c=1f"]
+    lines += ["xinb inb in vdd vss sg13g2_inv_1", "xwin in vss cparasitic c=8f", ".ends seg_load",
+              "",
+              ".subckt tdc_in in vdd vss",
+              "xp out in vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u",
+              "xn out in vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u",
+              ".ends tdc_in"]
+    return "\n".join(lines) + "\n"
+
+
+def source(edge_ps):
+    width, length, side = SOURCES[edge_ps]
+    return f"""
+* ------------------------------------------------------------ clock source
+vsrc  src 0 pulse(0 {{vdd}} 0.2n 40p 40p {{tper/2-40p}} {{tper}})
+xsrc  drive src vdd_b 0 sg13g2_buf_8
+xrs   drive clk 0 rppd w={width}u l={length}u
+xcs   clk 0 cap_cmim w={side}u l={side}u
+xwc   clk 0 cparasitic c=3f
+xrx   clk slv clk_t clk_c clk_d vdd_rx 0 clk_rx
+"""
+
+
+def preamble(title, corner, mhz, blocks):
+    includes = "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in blocks)
+    return f"""{title}, {corner}, {mhz:g} MHz
 {sim.header(corner)}
 {includes}
-.param tper={period:.6f}n
-
-* ------------------------------------------------------------ segment input load
-.subckt seg_load in vdd vss
-xe0 n0 in vdd vdd vss sg13g2_nand2_1
-xe1 n1 in vss vdd vss sg13g2_nand2_1
-xe2 n2 in vss vdd vss sg13g2_nand2_1
-xe3 n3 in vss vdd vss sg13g2_nand2_1
-xe4 n4 in vss vdd vss sg13g2_nand2_1
-xe5 n5 in vss vdd vss sg13g2_nand2_1
-xe6 n6 in vss vdd vss sg13g2_nand2_1
-xe7 n7 in vss vdd vss sg13g2_nand2_1
-xck ck in vdd vss sg13g2_inv_1
-xw  in vss cparasitic c=3f
-.ends seg_load
-
-* ------------------------------------------------------------ supplies
+.param tper={1e3 / mhz:.6f}n
+{segment_load()}
 vrx   vdd_rx  0 {{vdd}}
 vdrv  vdd_drv 0 {{vdd}}
 vrep  vdd_rep 0 {{vdd}}
 vdig  vdd_dig 0 {{vdd}}
 vb    vdd_b   0 {{vdd}}
+"""
 
-* ------------------------------------------------------------ clock source
-vsrc  src 0 pulse(0 {{vdd}} 0.2n 40p 40p {{tper/2-40p}} {{tper}})
-xsrc  drive src vdd_b 0 sg13g2_buf_8
-xrs   drive clk 0 rppd w=0.5u l={length}u
-xcs   clk 0 cap_cmim w={side}u l={side}u
-xwc   clk 0 cparasitic c=3f
 
-* ------------------------------------------------------------ receiver
-xrx   clk slv clk_t clk_c clk_d vdd_rx 0 clk_rx
+def closing(stop, step, probes):
+    return f"""
+.option method=trap
+.tran 1p {stop}n 0 {step}
+.control
+run
+wrdata waves.txt {probes}
+.endc
+.end
+"""
+
+
+def timing_deck(corner, mhz, edge_ps):
+    """Receiver, output driver and replica, each loaded by its next stage."""
+    vectors = ["clk", "slv", "clk_t", "clk_c", "clk_d", "clk90", "slv2", "xrep.pin", "rep"]
+    supplies = ["vrx", "vdrv", "vrep"]
+    probes = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i({name})" for name in supplies)
+    body = f"""
+* ------------------------------------------------------------ receiver loads
 xls   slv vdd_b 0 seg_load
 xlm   clk_t vdd_b 0 seg_load
-xstart startq clk_t vdd_b vdd_b vdd_b 0 sg13g2_dfrbpq_1
-xstop stopn clk_c vdd_b 0 sg13g2_inv_1
-xarm  armq clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbpq_1
+xlt1  clk_t vdd_b 0 tdc_in
+xlt2  clk_t vdd_b 0 tdc_in
+xlc   clk_c vdd_b 0 tdc_in
+xarm  armq armqn clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbp_1
+xdiv  clk_d clk_q vdd_dig 0 div4
+* The retiming block's free-running clock inputs (four flops, six gates) are stood in for
+* by kit inverters of about equal load.
+xrt0  rt0 clk_d vdd_b 0 sg13g2_inv_1
+xrt1  rt1 clk_d vdd_b 0 sg13g2_inv_1
+xrt2  rt2 clk_d vdd_b 0 sg13g2_inv_1
+xrt3  rt3 clk_d vdd_b 0 sg13g2_inv_1
+xrt4  rt4 clk_d vdd_b 0 sg13g2_inv_1
+xrt5  rt5 clk_d vdd_b 0 sg13g2_inv_1
+xrt6  rt6 clk_d vdd_b 0 sg13g2_inv_1
+xrt7  rt7 clk_d vdd_b 0 sg13g2_inv_1
+xrt8  rt8 clk_d vdd_b 0 sg13g2_inv_1
+xrt9  rt9 clk_d vdd_b 0 sg13g2_inv_1
+xrt10 rt10 clk_d vdd_b 0 sg13g2_inv_1
 
 * ------------------------------------------------------------ output
 xdrv  slv clk90 vdd_drv 0 out_drv
@@ -184,23 +222,47 @@ xwp   clk90 0 cparasitic c=5f
 xcl   load 0 cparasitic c=100f
 
 * ------------------------------------------------------------ replica
-xrep  clk_t rep vdd_rep 0 path_rep
+* A second receiver on the pin drives the replica, so that the replica sees the
+* same edge that out_drv sees and clk_t keeps its own load.
+xrx2  clk slv2 clk_t2 clk_c2 clk_d2 vdd_b 0 clk_rx
+xls2  slv2 vdd_b 0 seg_load
+xrep  slv2 rep vdd_rep 0 path_rep
 xlr   rep vdd_b 0 seg_load
+"""
+    text = (preamble("clock path timing bench", corner, mhz, ("clk_rx", "out_drv", "path_rep", "div4"))
+            + source(edge_ps) + body + closing(TIMING_STOP, "2p", probes))
+    return text, vectors + [f"i({name})" for name in supplies]
+
+
+def code_deck(corner, mhz, edge_ps):
+    """Receiver, divider and retiming, with kit flops on clk_q standing in for the logic."""
+    vectors = ["clk", "clk_d", "clk_q", "wr_m", "wr_s", "we_m", "we_s"] + MASTER + SLAVE
+    probes = " ".join(f"v({name})" for name in vectors) + " i(vdig)"
+    inputs = "\n".join(f"xb{bit}{side}  {bit[0]}{side}{bit[1]} {'even' if index % 2 == 0 else 'odd'}q vdd_b 0 sg13g2_buf_1"
+                       for side in "ms" for index, bit in enumerate(BITS))
+    loads = "\n".join(f"xw{name} {name} 0 cparasitic c=4f" for name in MASTER + SLAVE)
+    body = f"""
+* ------------------------------------------------------------ receiver loads
+xls   slv vdd_b 0 seg_load
+xlm   clk_t vdd_b 0 seg_load
+xlt1  clk_t vdd_b 0 tdc_in
+xlt2  clk_t vdd_b 0 tdc_in
+xlc   clk_c vdd_b 0 tdc_in
+xarm  armq armqn clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbp_1
 
 * ------------------------------------------------------------ divider and retiming
 xdiv  clk_d clk_q vdd_dig 0 div4
 xrt   clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
 +     {' '.join(MASTER)} {' '.join(SLAVE)} we_m we_s vdd_dig 0 code_rt
-{code_loads}
+{loads}
 xwwm  we_m 0 cparasitic c=6f
 xwws  we_s 0 cparasitic c=4f
 
 * ------------------------------------------------------------ logic stand-in on clk_q
-vrst  rsrc 0 pwl(0 0 3n 0 3.05n {{vdd}})
+vrst  rsrc 0 pwl(0 0 {RESET}n 0 {RESET + 0.05}n {{vdd}})
 xrst  rst_n rsrc vdd_b 0 sg13g2_buf_2
 vwm   dwm 0 pwl(0 0 {FIRST_WRITE}n 0 {FIRST_WRITE + 0.05}n {{vdd}})
-vws   dws 0 pwl(0 0 {FIRST_WRITE}n 0 {FIRST_WRITE + 0.05}n {{vdd}} {FIRST_WRITE + 9}n {{vdd}} {FIRST_WRITE + 9.05}n 0
-+           {SECOND_WRITE}n 0 {SECOND_WRITE + 0.05}n {{vdd}})
+vws   dws 0 pwl(0 0 {SECOND_WRITE}n 0 {SECOND_WRITE + 0.05}n {{vdd}})
 ve    dev 0 pwl(0 0 {FIRST_WRITE}n 0 {FIRST_WRITE + 0.05}n {{vdd}} {SECOND_WRITE}n {{vdd}} {SECOND_WRITE + 0.05}n 0)
 vo    dod 0 pwl(0 0 {FIRST_WRITE}n 0 {FIRST_WRITE + 0.05}n {{vdd}})
 xpm1  pm1 clk_q dwm rst_n vdd_b 0 sg13g2_dfrbpq_1
@@ -211,28 +273,20 @@ xps2  ps2 ps2n clk_q ps1 rst_n vdd_b 0 sg13g2_dfrbp_1
 xwrs  wr_s ps1 ps2n vdd_b 0 sg13g2_and2_1
 xde   evenq clk_q dev rst_n vdd_b 0 sg13g2_dfrbpq_1
 xdo   oddq  clk_q dod rst_n vdd_b 0 sg13g2_dfrbpq_1
-xdes  evensq clk_q dev rst_n vdd_b 0 sg13g2_dfrbpq_1
-xdos  oddsq  clk_q dod rst_n vdd_b 0 sg13g2_dfrbpq_1
-{logic_master}
-{logic_slave}
-
-.option method=trap
-.tran 1p {STOP}n 0 2p
-.control
-run
-wrdata waves.txt {probes}
-.endc
-.end
-""", vectors
+{inputs}
+"""
+    text = (preamble("code retiming bench", corner, mhz, ("clk_rx", "code_rt", "div4"))
+            + source(edge_ps) + body + closing(CODE_STOP, "5p", probes))
+    return text, vectors + ["i(vdig)"]
 
 
 # ---------------------------------------------------------------- figures
 
-def figures(data, vdd, mhz):
+def timing_figures(data, vdd, mhz):
     period = 1e3 / mhz * 1e-9
     time = data["time"]
     stop = time[-1]
-    settled = 6e-9
+    settled = 5e-9
 
     def after(values):
         return values[values > settled]
@@ -244,62 +298,89 @@ def figures(data, vdd, mhz):
     # fixed path and replica
     fixed = path_delays(clk_rise, edges(time, data["clk90"], vdd, "rise"), period, stop)
     out["fixed_path_ps"] = np.mean(fixed) * 1e12
-    start = after(edges(time, data["clk_t"], vdd, "fall"))
-    replica = path_delays(start, edges(time, data["rep"], vdd, "fall"), period, stop)
+    replica = path_delays(after(edges(time, data["slv2"], vdd, "fall")), edges(time, data["rep"], vdd, "fall"),
+                          period, stop)
     out["rep_delay_ps"] = np.mean(replica) * 1e12
     out["rep_offset_ps"] = out["rep_delay_ps"] - out["fixed_path_ps"]
 
+    # the offset stage by stage, replica minus slave path
+    def stage(source, source_edge, target, target_edge, begin=settled):
+        first = edges(time, data[source], vdd, source_edge)
+        return np.mean(path_delays(first[first > begin], edges(time, data[target], vdd, target_edge), period, stop))
+
+    out["rep_drv_extra_ps"] = (stage("slv2", "fall", "xrep.pin", "rise") - stage("slv", "fall", "clk90", "rise")) * 1e12
+    out["rep_rx_extra_ps"] = (stage("xrep.pin", "rise", "rep", "fall") - stage("clk", "rise", "slv", "fall")) * 1e12
+
     # master branch
+    start = after(edges(time, data["clk_t"], vdd, "fall"))
     clkt_rise = after(edges(time, data["clk_t"], vdd, "rise"))
-    skew = nearest_offsets(clkt_rise, edges(time, data["clk_c"], vdd, "fall"), period / 4)
-    out["clkc_skew_ps"] = np.mean(skew) * 1e12
+    out["clkc_skew_ps"] = np.mean(nearest_offsets(clkt_rise, edges(time, data["clk_c"], vdd, "fall"),
+                                                  period / 4)) * 1e12
     half = path_delays(start, edges(time, data["clk_c"], vdd, "fall"), period, stop)
     pin_half = path_delays(clk_rise, clk_fall, period, stop)
     count = min(half.size, pin_half.size)
     out["master_duty_ps"] = np.mean(half[:count] - pin_half[:count]) * 1e12
 
     # edges
-    out["edge_at_pin_ps"] = steady_mean(waves.edge_rate(time, data["clk"], 0.2 * vdd, 0.8 * vdd, "rise"), 3) * 1e12
-    out["slv_fall_ps"] = steady_mean(waves.edge_rate(time, data["slv"], 0.2 * vdd, 0.8 * vdd, "fall"), 3) * 1e12
-    out["clkt_fall_ps"] = steady_mean(waves.edge_rate(time, data["clk_t"], 0.2 * vdd, 0.8 * vdd, "fall"), 3) * 1e12
-    out["rep_fall_ps"] = steady_mean(waves.edge_rate(time, data["rep"], 0.2 * vdd, 0.8 * vdd, "fall"), 3) * 1e12
+    def rate(name, edge):
+        return steady_mean(waves.edge_rate(time, data[name], 0.2 * vdd, 0.8 * vdd, edge), 3) * 1e12
 
-    # writes
-    clockd = edges(time, data["clk_d"], vdd, "rise")
-    window = (time > FIRST_WRITE * 1e-9) & (time < SECOND_WRITE * 1e-9)
-    changes = []
-    for name in MASTER + SLAVE:
-        changes.extend(waves.crossings(time[window], data[name][window], vdd / 2, "both"))
-    for name in ("we_m", "we_s"):
-        changes.extend(waves.crossings(time[window], data[name][window], vdd / 2, "rise"))
-    out["code_settle_ps"] = code_settle(clockd, changes, period) * 1e12
-    check_codes(data, vdd, period)
+    out["edge_at_pin_ps"] = rate("clk", "rise")
+    out["slv_fall_ps"] = rate("slv", "fall")
+    out["clkt_fall_ps"] = rate("clk_t", "fall")
+    out["rep_fall_ps"] = rate("rep", "fall")
+    out["rep_edge_ps"] = rate("xrep.pin", "rise")
 
-    # power over whole clk_q cycles before the first write
-    begin = 5e-9
-    finish = begin + 8 * period
-    for name, label in zip(SUPPLIES, ("rx", "drv", "rep", "dig")):
+    # power over whole cycles
+    begin = clk_rise[0]
+    finish = begin + 4 * period
+    for name, label in (("vrx", "rx"), ("vdrv", "drv"), ("vrep", "rep")):
         out[f"{label}_power_mw"] = mean_power(time, data[f"i({name})"], vdd, begin, finish) * 1e3
     return out
 
 
+def code_figures(data, vdd, mhz):
+    period = 1e3 / mhz * 1e-9
+    time = data["time"]
+    clockd = edges(time, data["clk_d"], vdd, "rise")
+    out = {}
+
+    settles = []
+    for names, start, stop in ((MASTER + ["we_m"], FIRST_WRITE, SECOND_WRITE),
+                               (SLAVE + ["we_s"], SECOND_WRITE, CODE_STOP)):
+        window = (time > start * 1e-9) & (time < stop * 1e-9)
+        changes = []
+        for name in names:
+            edge = "rise" if name.startswith("we") else "both"
+            changes.extend(waves.crossings(time[window], data[name][window], vdd / 2, edge))
+        settles.append(code_settle(clockd, changes, period))
+    out["code_settle_ps"] = max(settles) * 1e12
+    check_codes(data, vdd, period)
+
+    # power over one clk_q cycle before any write
+    begin = clockd[clockd > (RESET + 0.5) * 1e-9][0]
+    out["dig_power_mw"] = mean_power(time, data["i(vdig)"], vdd, begin, begin + 4 * period) * 1e3
+    return out
+
+
 def check_codes(data, vdd, period):
-    """Register values after each write, and one write-enable pulse per write."""
+    """Register values after each write, and one write strobe of two periods per write."""
     time = data["time"]
 
-    def level_at(name, moment):
-        return bool(np.interp(moment * 1e-9, time, data[name]) > vdd / 2)
+    def levels(names, moment):
+        return [int(np.interp(moment * 1e-9, time, data[name]) > vdd / 2) for name in names]
 
-    expected = {SECOND_WRITE - 0.5: ([1] * 7, [1] * 7), STOP - 0.2: ([1] * 7, [0, 1, 0, 1, 0, 1, 0])}
+    expected = {FIRST_WRITE - 0.3: ([0] * 7, [0] * 7),
+                SECOND_WRITE - 0.3: ([1] * 7, [0] * 7),
+                CODE_STOP - 0.1: ([1] * 7, [0, 1, 0, 1, 0, 1, 0])}
     for moment, (master, slave) in expected.items():
-        got_master = [int(level_at(name, moment)) for name in MASTER]
-        got_slave = [int(level_at(name, moment)) for name in SLAVE]
-        if got_master != master or got_slave != slave:
-            raise WaveError(f"codes at {moment} ns are {got_master} {got_slave}, not {master} {slave}")
-    for name, count in (("we_m", 1), ("we_s", 2)):
+        got = (levels(MASTER, moment), levels(SLAVE, moment))
+        if got != (master, slave):
+            raise WaveError(f"codes at {moment} ns are {got}, not {(master, slave)}")
+    for name in ("we_m", "we_s"):
         widths = pulse_widths(time, data[name], vdd / 2)
-        if widths.size != count or np.any(np.abs(widths - period) > 0.1 * period):
-            raise WaveError(f"{name} gave pulses of {np.round(widths * 1e12)} ps, not {count} of one period")
+        if widths.size != 1 or np.any(np.abs(widths - STROBE_PERIODS * period) > 0.1 * period):
+            raise WaveError(f"{name} gave pulses of {np.round(widths * 1e12)} ps, not one of {STROBE_PERIODS} periods")
 
 
 # ---------------------------------------------------------------- main
@@ -309,14 +390,19 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--mhz", type=float, default=533.0)
     parser.add_argument("--edge", type=int, default=100, choices=sorted(SOURCES))
+    parser.add_argument("--only", choices=("timing", "code"))
     args = parser.parse_args(argv)
     folder = sim.work_dir(f"/tmp/arovern_clkpath/{args.corner}_{args.mhz:g}_{args.edge}")
+    result = {}
     try:
         vdd = float(sim.corners()[args.corner]["vdd"])
-        text, vectors = deck(args.corner, args.mhz, args.edge)
-        sim.run(text, folder, name="clkpath")
-        data = sim.read_wrdata(folder / "waves.txt", vectors + [f"i({name})" for name in SUPPLIES])
-        result = figures(data, vdd, args.mhz)
+        for name, build, judge in (("timing", timing_deck, timing_figures), ("code", code_deck, code_figures)):
+            if args.only and args.only != name:
+                continue
+            text, vectors = build(args.corner, args.mhz, args.edge)
+            sim.run(text, folder / name, name=name)
+            data = sim.read_wrdata(folder / name / "waves.txt", vectors)
+            result.update(judge(data, vdd, args.mhz))
     except (sim.SimError, WaveError, KeyError) as error:
         print(f"clkpath: {error}", file=sys.stderr)
         return 1

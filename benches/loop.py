@@ -22,7 +22,7 @@ PRESET_COARSE = {("tt", 400): 2, ("tt", 533): 0, ("ss_hot", 400): 1, ("ss_hot", 
                  ("ff_cold", 400): 3, ("ff_cold", 533): 1}
 STOP_US = {400: 1.9, 533: 1.5}
 HOLD_SLOTS_NS = {400: 320.0, 533: 240.0}
-MAX_STEP_PS = 5
+STEP_PS = 50
 
 # logic boundary, most significant bit first as in loop_logic.sv
 LOGIC_IN = ["rst_n", "clk_q", "done", "ovf"] + [f"q{bit}" for bit in range(9, -1, -1)]
@@ -42,7 +42,7 @@ class LoopError(RuntimeError):
 
 # ---------------------------------------------------------------- logic build
 
-def build_logic(folder, period_reg, preset_reg):
+def build_logic(folder, period_reg, preset_reg, behavioural_tdc=False):
     iverilog = shutil.which("iverilog")
     if iverilog is None:
         raise LoopError("iverilog is not on PATH")
@@ -50,7 +50,10 @@ def build_logic(folder, period_reg, preset_reg):
     if not sources:
         raise LoopError("no RTL in rtl/")
     output = folder / "loop_logic.vvp"
+    if behavioural_tdc:
+        sources += [str(ROOT / "behav/tdc_behav.sv")]
     command = [iverilog, "-g2012", "-o", str(output), f"-DPERIOD_REG=8'd{period_reg}",
+               *(["-DBEHAVIOURAL_TDC"] if behavioural_tdc else []),
                f"-DPRESET_REG=8'h{preset_reg:02x}", "-DCTRL_REG=8'h03",
                str(ROOT / "benches/cosim/loop_logic.sv"), *sources]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -61,29 +64,18 @@ def build_logic(folder, period_reg, preset_reg):
 
 # ---------------------------------------------------------------- deck
 
-def behavioural_tdc(folder, vdd):
-    """A tdc subcircuit that runs the behavioural converter in d_cosim, for bring-up runs."""
-    iverilog = shutil.which("iverilog")
-    if iverilog is None:
-        raise LoopError("iverilog is not on PATH")
-    output = folder / "tdc_cosim.vvp"
-    done = subprocess.run([iverilog, "-g2012", "-o", str(output), str(ROOT / "behav/tdc_cosim.sv"),
-                           str(ROOT / "behav/tdc_behav.sv")], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise LoopError(f"iverilog failed on the behavioural TDC: {done.stderr.strip()[:400]}")
-    pins = "clk_d clk_t clk_c mst lead arm sel1 sel0 t3 t2 t1 t0".split()
-    outs = [f"q{bit}" for bit in range(9, -1, -1)] + ["ovf", "done"]
+def behavioural_tdc(folder):
+    """A tdc subcircuit that carries the timing nodes out on the count pins, for bring-up runs
+    in which the behavioural converter runs inside the logic's co-simulation."""
     text = [
         ".subckt tdc clk_d clk_t clk_c mst lead arm sel0 sel1 t0 t1 t2 t3",
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd vss",
-        *(f"xin_{pin} {pin}_l {pin} vdd vss sg13g2_buf_1" for pin in pins),
-        f".model tadc adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        f"aadc [{' '.join(pin + '_l' for pin in pins)}] [{' '.join('d_' + pin for pin in pins)}] tadc",
-        f'.model tcosim d_cosim simulation="ivlng" sim_args=["{output}"] delay=1p',
-        f"acos [{' '.join('d_' + pin for pin in pins)}] [{' '.join('o_' + pin for pin in outs)}] tcosim",
-        f".model tdac dac_bridge out_low=0 out_high={vdd:.4f} t_rise=20p t_fall=20p",
-        f"adac [{' '.join('o_' + pin for pin in outs)}] [{' '.join(pin + '_a' for pin in outs)}] tdac",
-        *(f"xout_{pin} {pin} {pin}_a vdd vss sg13g2_buf_1" for pin in outs),
+        *(f"xout{index} q{index} {pin} vdd vss sg13g2_buf_1"
+          for index, pin in enumerate("clk_d clk_t clk_c mst lead".split())),
+        *(f"xtie{index} q{index} vdd vss sg13g2_tielo" for index in range(5, 10)),
+        "xtieo ovf vdd vss sg13g2_tielo",
+        "xtied done vdd vss sg13g2_tielo",
+        *(f"xload_{pin} {pin}_nc {pin} vdd vss sg13g2_buf_1" for pin in "arm sel0 sel1 t0 t1 t2 t3".split()),
         ".ends tdc",
     ]
     (folder / "tdc_behav.spice").write_text("\n".join(text) + "\n")
@@ -104,7 +96,8 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, tdc_file):
         f'.include "{tdc_file}"',
         f'.include "{ROOT}/analog/mst_line.spice"',
         f'.include "{ROOT}/analog/arovern_core.spice"',
-        ".option method=trap",
+        "* XSPICE instances would cut trtol to 1; the kit models keep the default 7",
+        ".option method=trap xtrtol=7",
         "",
         "* supplies",
         "vdd    vdd   0 {vdd}",
@@ -113,12 +106,14 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, tdc_file):
         "",
         "* clock source, kit buffer through an rppd and cap_cmim network",
         f"vck    ck0   0 pulse(0 {{vdd}} {half:.1f}p 40p 40p {half - 40:.1f}p {period_ps:.1f}p)",
-        "xckbuf ck1   ck0 vsrc 0 sg13g2_buf_4",
-        "xckr   ck1   clk 0 rppd w=0.5u l=1.6u",
-        "xckc   clk   0 cap_cmim w=5.8u l=5.8u",
+        "xckbuf ck1   ck0 vsrc 0 sg13g2_buf_8",
+        "xckr   ck1   clk 0 rppd w=0.5u l=0.4u",
+        "xckc   clk   0 cap_cmim w=7u l=7u",
+        "xckw   clk   0 cparasitic c=3f",
         "",
         "* CLK90 load, fan-out of four into 100 fF on its own supply",
-        "xld    ldo   clk90 vload 0 sg13g2_buf_8",
+        "xld    ldo   clk90 vload 0 sg13g2_buf_16",
+        "xldw   clk90 0 cparasitic c=5f",
         "xldc   ldo   0 cap_cmim w=8.2u l=8.2u",
         "",
         "* reset pin",
@@ -141,7 +136,7 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, tdc_file):
         f"adac [{digital_out}] [{analog_out}] dacb",
         *(f"xob_{name} {name} {name}_a vdd 0 sg13g2_buf_1" for name in LOGIC_OUT),
         "",
-        f".tran 10p {stop_ns:.1f}n 0 {MAX_STEP_PS}p",
+        f".tran {STEP_PS}p {stop_ns:.1f}n",
         ".control",
         "set filetype=binary",
         "run",
@@ -197,14 +192,14 @@ def main():
     folder = sim.work_dir(f"build/loop/{corner}_{frequency}")
 
     coarse = PRESET_COARSE.get((corner, frequency), 0)
-    vvp = build_logic(folder, round(period_ps / 10), (coarse << 4) | 8)
-    (folder / "kitcells.spice").write_text(sim.kit_cells(["sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8"], netlist))
+    bring_up = os.environ.get("LOOP_BEHAVIOURAL_TDC") == "1"
+    vvp = build_logic(folder, round(period_ps / 10), (coarse << 4) | 8, bring_up)
+    kit = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16"] + (["sg13g2_tielo"] if bring_up else [])
+    (folder / "kitcells.spice").write_text(sim.kit_cells(kit, netlist))
 
     started = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    tdc_file = ROOT / "analog/tdc.spice"
-    if os.environ.get("LOOP_BEHAVIOURAL_TDC") == "1":
-        tdc_file = behavioural_tdc(folder, vdd)
+    tdc_file = behavioural_tdc(folder) if bring_up else ROOT / "analog/tdc.spice"
     sim.run(deck(header, netlist, vvp, period_ps, vdd, stop_ns, tdc_file), folder, "loop")
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 

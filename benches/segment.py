@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SEGMENT = ROOT / "analog/dl_segment.spice"
 BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4")
 CODE_PORTS = ("c0", "c1", "c2", "f0", "f1", "f2", "f3")
+HOLD = "hold"
 
 
 class MeasureError(ValueError):
@@ -28,8 +29,8 @@ class MeasureError(ValueError):
 def cycle_delays(time, vin, vout, level):
     """Falling input edges and the delay of the falling output edge that each one launches.
 
-    Every input period must hold exactly one output falling edge, which is true while the
-    delay stays under one period; anything else is a missing or extra edge and fails.
+    Every input period must hold exactly one output falling edge, as it does while the delay
+    stays under one period. Anything else is a missing or extra edge, and fails.
     """
     starts = waves.crossings(time, vin, level, "fall")
     stops = waves.crossings(time, vout, level, "fall")
@@ -45,17 +46,9 @@ def cycle_delays(time, vin, vout, level):
     return starts, result
 
 
-def hold_delay(starts, delays, window):
-    """Mean delay of the input edges inside window (start, stop), with its spread."""
-    low, high = window
-    picked = delays[(starts >= low) & (starts < high)]
-    if picked.size < 2 or np.any(~np.isfinite(picked)):
-        raise MeasureError(f"fewer than two complete cycles in {low:.4g} to {high:.4g} s")
-    return float(np.mean(picked)), float(np.ptp(picked))
-
-
 def figures(table):
-    """Range and fine span from {(coarse, fine): delay}; coarse 0..7 at fine 0 and 15 are needed."""
+    """Range and fine span from {(coarse, fine): delay}, which must hold coarse 0 to 7 at fine
+    0 and 15."""
     try:
         low = np.array([table[(c, 0)] for c in range(8)], dtype=float)
         high = np.array([table[(c, 15)] for c in range(8)], dtype=float)
@@ -117,79 +110,107 @@ def kit_cells(names):
     return "\n".join(blocks)
 
 
-def schedule(hold):
-    """Code words in the order loaded: coarse steps at fine 0 and 15, a fine sweep, and a
-    power window. Neighbouring words differ little in current, so the filter settles fast."""
-    words = []
-    for coarse in range(8):
-        words.append((coarse, 0, hold))
-        words.append((coarse, 15, hold))
-    for fine in range(16):
-        words.append((3, fine, hold // 2 + 1))
-    words.append((3, 8, 2 * hold))
-    return words
+def schedule(settle=12, gated=6):
+    """Words written cycle by cycle and the cycles whose falling edge is read back for each
+    code. A falling edge carries the last word written before its cycle. HOLD keeps the bus
+    with we low, and None puts the inverse of the last word on the bus with we low.
+
+    Fine 0 and 15 are written in turn at each coarse code, so both see the same filtered
+    supply, and the delay never jumps by more than a fine span from one cycle to the next.
+    The fine code is swept at coarse 3, low and high words in turn for the same reason.
+    From coarse 5 up, each word is followed by a HOLD cycle and read on the second edge,
+    because at the slow corner the output falls so late that the fine register clocks
+    after the next input fall. The top word is written last and held with we low.
+    """
+    writes, groups = [], {}
+
+    def write(word, cycles=1):
+        writes.extend([word] + [HOLD] * (cycles - 1))
+        return len(writes)
+
+    for k in range(settle):
+        groups[(0, 15 * (k % 2))] = [write((0, 15 * (k % 2)))]
+    for coarse in range(1, 8):
+        cycles = 1 if coarse < 5 else 2
+        for fine in (0, 15):
+            groups[(coarse, fine)] = [write((coarse, fine), cycles)]
+        if coarse == 3:
+            for fine in (f for pair in zip(range(8), range(15, 7, -1)) for f in pair):
+                groups[("sweep", fine)] = [write((3, fine))]
+    write((7, 15), 2)
+    groups["gated"] = list(range(len(writes) + 1, len(writes) + gated + 1))
+    writes += [None] * gated
+    return writes, groups
 
 
-def deck(header, netlist, period, hold=8, settle=24):
-    """The bench deck and the windows (start, stop, code) to read back."""
-    half = period / 2
-    edge = 50e-12
+def word_bits(word):
+    coarse, fine = word
+    return {"c0": coarse & 1, "c1": coarse >> 1 & 1, "c2": coarse >> 2 & 1,
+            "f0": fine & 1, "f1": fine >> 1 & 1, "f2": fine >> 2 & 1, "f3": fine >> 3 & 1}
+
+
+def input_fall(cycle, period, launch=1e-9):
+    """Nominal falling edge of the segment input in a cycle, before the drive chain's delay."""
+    return launch + cycle * period + period / 2
+
+
+def deck(header, netlist, period, writes, bus_delay=None, tmax=20e-12, probes=()):
+    """The bench deck for a list of per-cycle writes (see schedule); bus_delay may be one
+    value or one a cycle."""
     launch = 1e-9
-    words = schedule(hold)
+    edge = 50e-12
+    stop = input_fall(len(writes) + 1, period, launch) + period / 2
 
-    # input clock: drive falls at launch + n period, so the segment input rises then
-    # and falls half a period later
-    fall_of = lambda n: launch + n * period + half
-    cycle = settle
-    writes, windows = [], []
-    for coarse, fine, cycles in words:
-        writes.append((cycle, coarse, fine))
-        windows.append((fall_of(cycle + cycles - 3) - period / 4, fall_of(cycle + cycles) - period / 4,
-                        coarse, fine))
-        cycle += cycles
-    stop = fall_of(cycle) + period
+    # Bus and we change 40 ps before the nominal input fall unless told otherwise, later
+    # than the retiming register would, so the fine code is still caught at the top codes of
+    # the slow corner, where the output falls up to 1.5 ns after the input. The drive chain
+    # delays the input fall, which leaves the coarse register over 100 ps of setup. Outside
+    # a write cycle the bus carries the inverse of the last word.
+    levels = {name: [] for name in [*CODE_PORTS, "we"]}
+    last = (0, 0)
+    if bus_delay is None:
+        bus_delay = period / 2 - 40e-12
+    if np.ndim(bus_delay) == 0:
+        bus_delay = [bus_delay] * len(writes)
+    for cycle, word in enumerate(writes):
+        if word == HOLD:
+            bits = word_bits(last) | {"we": 0}
+        elif word is not None:
+            last = word
+            bits = word_bits(word) | {"we": 1}
+        else:
+            bits = {name: 1 - value for name, value in word_bits(last).items()} | {"we": 0}
+        for name, value in bits.items():
+            levels[name].append((launch + cycle * period + bus_delay[cycle], value))
 
-    # code bus and write enable change 300 ps after the input rise, as from the retiming register
-    def pwl(values, start_value):
-        points = [(0.0, start_value)]
-        for when, value in values:
-            time = launch + when * period + 300e-12
-            points.append((time, points[-1][1]))
-            points.append((time + edge, value))
-        return " ".join(f"{t:.6g} {'{vdd}' if v else '0'}" for t, v in points)
+    def pwl(points):
+        text, previous = ["0 0"], 0
+        for time, value in points:
+            if value != previous:
+                text.append(f"{time:.6g} {{vdd*{previous}}} {time + edge:.6g} {{vdd*{value}}}")
+                previous = value
+        return " ".join(text)
 
+    cells = set(BENCH_CELLS) - subckt_names(Path(header).read_text()) - subckt_names(Path(netlist).read_text())
     lines = [f"* segment bench, {1e-6 / period:.0f} MHz", f".include {header}", f".include {netlist}",
-             kit_cells(sorted(set(BENCH_CELLS) - subckt_names(Path(header).read_text())
-                              - subckt_names(Path(netlist).read_text()))), ""]
-    lines += ["* supplies",
-              "vdut  vdd_dut 0 {vdd}",
+             kit_cells(sorted(cells)), ""]
+
+    lines += ["* supplies, the segment on its own source",
+              "vdut   vdd_dut 0 {vdd}",
               "vbench vdd 0 {vdd}", ""]
 
-    lines += ["* input drive through a real source impedance",
-              f"vclk  clk 0 pulse(0 {{vdd}} {launch:.6g} 60p 60p {half - 60e-12:.6g} {period:.6g})",
+    lines += ["* input drive through a real source impedance, inverted by the driver",
+              f"vclk  clk 0 pulse(0 {{vdd}} {launch + period / 2:.6g} 60p 60p {period / 2 - 60e-12:.6g} {period:.6g})",
               "xsrc  src clk vdd 0 sg13g2_buf_4",
-              "xrs   src drive 0 rppd w=1u l=1.6u",
+              "xrs   src drive 0 rppd w=1u l=0.8u",
               "xcs   drive 0 cap_cmim w=7u l=7u",
               "xdrv  in drive vdd 0 sg13g2_inv_4",
               "xwin  in 0 cparasitic c=4f", ""]
 
-    bits = {name: [] for name in CODE_PORTS}
-    enable = []
-    for index, (cycle_index, coarse, fine) in enumerate(writes):
-        word = {"c0": coarse & 1, "c1": coarse >> 1 & 1, "c2": coarse >> 2 & 1,
-                "f0": fine & 1, "f1": fine >> 1 & 1, "f2": fine >> 2 & 1, "f3": fine >> 3 & 1}
-        for name in CODE_PORTS:
-            bits[name].append((cycle_index, word[name]))
-            bits[name].append((cycle_index + 1, 1 - word[name]))
-        enable.append((cycle_index, 1))
-        enable.append((cycle_index + 1, 0))
-
-    lines.append("* code bus and write enable through kit buffers, inverted bus outside the write cycle")
-    for name in CODE_PORTS:
-        lines.append(f"v{name}   {name}_src 0 pwl({pwl(bits[name], 0)})")
-        lines.append(f"xb{name}  {name} {name}_src vdd 0 sg13g2_buf_1")
-    lines.append(f"vwe   we_src 0 pwl({pwl(enable, 0)})")
-    lines.append("xbwe  we we_src vdd 0 sg13g2_buf_1")
+    lines.append("* code bus and write enable through kit buffers")
+    for name in [*CODE_PORTS, "we"]:
+        lines.append(f"v{name:<4} {name}_src 0 pwl({pwl(levels[name])})")
+        lines.append(f"xb{name:<4} {name} {name}_src vdd 0 sg13g2_buf_1")
     lines.append(f"vrst  rst_src 0 pwl(0 0 {launch / 2:.6g} 0 {launch / 2 + edge:.6g} {{vdd}})")
     lines.append("xbrst rst_n rst_src vdd 0 sg13g2_buf_1")
     lines.append("")
@@ -200,31 +221,74 @@ def deck(header, netlist, period, hold=8, settle=24):
               "xwout out 0 cparasitic c=4f",
               "xwl   outl 0 cparasitic c=25f", ""]
 
-    power_start, power_stop = windows[-1][0] - (2 * hold - 4) * period, windows[-1][1]
     lines += [".option method=trap",
-              f".tran 2p {stop:.6g} 0 10p",
-              f".meas tran idut avg i(vdut) from={power_start:.6g} to={power_stop:.6g}",
-              ".meas tran drive_fall trig v(drive) val='0.2*vdd' rise=3 targ v(drive) val='0.8*vdd' rise=3",
+              f".tran {tmax:.3g} {stop:.6g}",
+              ".meas tran drive_edge trig v(drive) val='0.2*vdd' rise=3 targ v(drive) val='0.8*vdd' rise=3",
               ".control",
               "run",
-              "wrdata waves.txt v(in) v(out)",
+              "wrdata waves.txt " + " ".join(["v(in)", "v(out)", "i(vdut)", *probes]),
               ".endc",
               ".end", ""]
-    return "\n".join(lines), windows, (power_start, power_stop)
+    return "\n".join(lines)
+
+
+def read_back(starts, delays, groups, period):
+    """Delays of each group of cycles; every expected edge must be found."""
+    result = {}
+    for name, cycles in groups.items():
+        values = []
+        for cycle in cycles:
+            time = input_fall(cycle, period)
+            index = int(np.argmin(np.abs(starts - time))) if starts.size else -1
+            if index < 0 or abs(starts[index] - time) > period / 4:
+                raise MeasureError(f"no input falling edge near {time:.4g} s for {name}")
+            values.append(delays[index])
+        if not values or not np.all(np.isfinite(values)):
+            raise MeasureError(f"no complete delay for {name}")
+        result[name] = np.array(values)
+    return result
+
+
+def gated_jumps(delays, limit):
+    """Cycles with we low whose delay moved by more than limit from the cycle before."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise MeasureError("the gated window needs two or more finite delays")
+    return int(np.sum(np.abs(np.diff(delays)) > limit))
 
 
 # ---------------------------------------------------------------- main
 
-def measure(folder, windows, vdd):
-    data = sim.read_wrdata(Path(folder) / "waves.txt", ["in", "out"])
+def read_waves(path, vdd):
+    data = sim.read_wrdata(path, ["in", "out", "idut"])
     starts, delays = cycle_delays(data["time"], data["in"], data["out"], vdd / 2)
-    result = {}
-    spreads = []
-    for low, high, coarse, fine in windows:
-        mean, spread = hold_delay(starts, delays, (low, high))
-        result.setdefault((coarse, fine), []).append(mean)
-        spreads.append(spread)
-    return {code: values[-1] for code, values in result.items()}, result, max(spreads)
+    return data, starts, delays
+
+
+def bench(header, netlist, folder, vdd, period):
+    writes, groups = schedule()
+    folder = Path(folder)
+    log = sim.run(deck(header, netlist, period, writes), folder, name="segment")
+    data, starts, delays = read_waves(folder / "waves.txt", vdd)
+    found = read_back(starts, delays, groups, period)
+
+    table = {name: float(np.mean(values)) for name, values in found.items() if isinstance(name[0], int)}
+    result = figures(table)
+    sweep = fine_sweep([found[("sweep", fine)][0] for fine in range(16)])
+    sweep["fine_sweep_coarse"] = 3
+    result |= sweep
+    result["gated_jumps"] = gated_jumps(found["gated"], max(sweep["fine_lsb_ps"], 1.0) * 0.5e-12)
+    # the hold at the end has the longest settled supply for the top word
+    result["max_delay_ps"] = float(found["gated"][-1]) * 1e12
+
+    window = (data["time"] >= input_fall(groups["gated"][0], period)) & \
+             (data["time"] < input_fall(groups["gated"][-1] + 1, period))
+    time, current = data["time"][window], data["idut"][window]
+    if time.size < 2:
+        raise MeasureError("no samples in the power window")
+    result["power_uw"] = float(-np.trapezoid(current, time) / (time[-1] - time[0]) * vdd * 1e6)
+    result["drive_edge_ps"] = sim.measures(log)["drive_edge"] * 1e12
+    return result
 
 
 def main(argv=None):
@@ -242,21 +306,13 @@ def main(argv=None):
         else:
             header, netlist = sim.signoff_inputs()
             folder = sim.work_dir(".")
-            vdd = float(os.environ.get("SIGNOFF_VDD") or re.search(
-                r"^\.param\s+vdd\s*=\s*([0-9.]+)", header.read_text(), re.M).group(1))
-        fclk = float(os.environ.get("SIGNOFF_FCLK_MHZ", 533))
-        period = 1e-6 / fclk
-
-        text, windows, _ = deck(header, netlist, period)
-        log = sim.run(text, folder, name="segment")
-        values = sim.measures(log)
-        table, every, spread = measure(folder, windows, vdd)
-        result = figures(table)
-        result |= fine_sweep([every[(3, f)][-1] for f in range(16)])
-        result["settle_spread_ps"] = spread * 1e12
-        result["power_uw"] = -values["idut"] * vdd * 1e6
-        result["drive_edge_ps"] = values["drive_fall"] * 1e12
-    except (sim.SimError, waves.WaveError, MeasureError, OSError, KeyError, AttributeError) as error:
+            match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", header.read_text(), re.M)
+            vdd = float(os.environ.get("SIGNOFF_VDD") or (match.group(1) if match else "nan"))
+            if not np.isfinite(vdd):
+                raise sim.SimError("no supply voltage in $SIGNOFF_VDD or the header")
+        period = 1e-6 / float(os.environ.get("SIGNOFF_FCLK_MHZ", 533))
+        result = bench(header, netlist, folder, vdd, period)
+    except (sim.SimError, waves.WaveError, MeasureError, OSError, KeyError) as error:
         print(f"segment: {error}", file=sys.stderr)
         return 1
 

@@ -22,16 +22,30 @@ module loop_logic (
 
   logic       rst_n, clk_q, tdc_done, tdc_ovf;
   logic [9:0] tdc_count;
+  logic       tdc_arm, code_wr_m, code_wr_s, lock, lol, pass;
+  logic [1:0] tdc_sel;
+  logic [3:0] tdc_trim, fine_m, fine_s;
+  logic [2:0] coarse_m, coarse_s;
+
+`ifdef BEHAVIOURAL_TDC
+  // Bring-up with the behavioural converter: the count pins carry clk_d,
+  // clk_t, clk_c, mst and lead out of the core instead of a count.
+  logic       pin_done, pin_ovf;
+  logic [9:0] pin_count;
+  assign {rst_n, clk_q, pin_done, pin_ovf, pin_count} = din;
+
+  tdc_behav converter (
+    .clk_d(pin_count[0]), .clk_t(pin_count[1]), .clk_c(pin_count[2]), .mst(pin_count[3]),
+    .lead(pin_count[4]), .arm(tdc_arm), .sel(tdc_sel), .trim(tdc_trim),
+    .count(tdc_count), .ovf(tdc_ovf), .done(tdc_done));
+`else
   assign {rst_n, clk_q, tdc_done, tdc_ovf, tdc_count} = din;
+`endif
 
   logic [2:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic       reg_we;
 
-  logic       tdc_arm, code_wr_m, code_wr_s, lock, lol, pass;
-  logic [1:0] tdc_sel;
-  logic [3:0] tdc_trim, fine_m, fine_s;
-  logic [2:0] coarse_m, coarse_s;
 
   dll_ctrl dut (
     .clk_q, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,

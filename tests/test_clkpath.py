@@ -1,0 +1,124 @@
+# ---------------------------------------------------------------------------
+# test_clkpath.py   clock path bench measurements
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import clkpath
+from benches.waves import WaveError
+
+VDD = 1.2
+
+
+def ramp_clock(period=1000.0, edge=100.0, cycles=6, step=1.0, delay=0.0, invert=False):
+    time = np.arange(0, period * cycles, step)
+    phase = np.mod(time - delay, period)
+    value = np.clip(phase / edge, 0, 1) - np.clip((phase - period / 2) / edge, 0, 1)
+    if invert:
+        value = 1 - value
+    return time, VDD * value
+
+
+# ---------------------------------------------------------------- path delays
+
+def test_path_delay_of_a_known_shift():
+    time, source = ramp_clock()
+    _, target = ramp_clock(delay=137.0)
+    rises = clkpath.edges(time, source, VDD, "rise")
+    delay = clkpath.path_delays(rises, clkpath.edges(time, target, VDD, "rise"), 1000.0, time[-1])
+    assert delay == pytest.approx([137.0] * delay.size, abs=0.05)
+    assert delay.size == 5
+
+
+def test_path_delay_through_an_inversion_uses_the_opposite_edge():
+    time, source = ramp_clock()
+    _, target = ramp_clock(delay=60.0, invert=True)
+    rises = clkpath.edges(time, source, VDD, "rise")
+    delay = clkpath.path_delays(rises, clkpath.edges(time, target, VDD, "fall"), 1000.0, time[-1])
+    assert delay == pytest.approx([60.0] * delay.size, abs=0.05)
+    wrong = clkpath.path_delays(rises, clkpath.edges(time, target, VDD, "rise"), 1000.0, time[-1])
+    assert wrong == pytest.approx([560.0] * wrong.size, abs=0.05)
+
+
+def test_path_delay_fails_on_a_missing_target_edge():
+    time, source = ramp_clock()
+    _, target = ramp_clock(delay=137.0)
+    target[(time > 2000) & (time < 3000)] = 0.0
+    rises = clkpath.edges(time, source, VDD, "rise")
+    with pytest.raises(WaveError):
+        clkpath.path_delays(rises, clkpath.edges(time, target, VDD, "rise"), 1000.0, time[-1])
+
+
+def test_path_delay_fails_without_source_edges():
+    with pytest.raises(WaveError):
+        clkpath.path_delays([], [10.0, 20.0], 1000.0, 5000.0)
+
+
+# ---------------------------------------------------------------- skew
+
+def test_skew_keeps_its_sign_in_both_orders():
+    reference = np.array([100.0, 1100.0, 2100.0])
+    assert clkpath.nearest_offsets(reference, reference + 3.5, 50.0) == pytest.approx([3.5] * 3)
+    assert clkpath.nearest_offsets(reference, reference - 3.5, 50.0) == pytest.approx([-3.5] * 3)
+
+
+def test_skew_picks_the_nearest_event():
+    reference = np.array([100.0, 1100.0])
+    events = np.array([40.0, 104.0, 1096.0, 1160.0])
+    assert clkpath.nearest_offsets(reference, events, 50.0) == pytest.approx([4.0, -4.0])
+
+
+def test_skew_fails_when_an_event_is_missing():
+    reference = np.array([100.0, 1100.0, 2100.0])
+    with pytest.raises(WaveError):
+        clkpath.nearest_offsets(reference, np.array([102.0, 2101.0]), 50.0)
+    with pytest.raises(WaveError):
+        clkpath.nearest_offsets(reference, np.array([]), 50.0)
+
+
+# ---------------------------------------------------------------- code settling
+
+def test_code_settle_from_the_launching_clock_rise():
+    clock = np.arange(0.0, 10000.0, 1000.0)
+    changes = [3150.0, 3420.0, 3290.0]
+    assert clkpath.code_settle(clock, changes, 1000.0) == pytest.approx(420.0)
+
+
+def test_code_settle_fails_when_changes_spread_past_a_period():
+    clock = np.arange(0.0, 10000.0, 1000.0)
+    with pytest.raises(WaveError):
+        clkpath.code_settle(clock, [3150.0, 4180.0], 1000.0)
+
+
+def test_code_settle_fails_without_changes_or_clock():
+    with pytest.raises(WaveError):
+        clkpath.code_settle(np.arange(0.0, 5000.0, 1000.0), [], 1000.0)
+    with pytest.raises(WaveError):
+        clkpath.code_settle(np.array([5000.0]), [3150.0], 1000.0)
+
+
+# ---------------------------------------------------------------- pulses and power
+
+def test_pulse_widths_of_a_known_pulse_train():
+    time, value = ramp_clock(period=1000.0, edge=10.0)
+    widths = clkpath.pulse_widths(time, value, VDD / 2)
+    assert widths == pytest.approx([500.0] * widths.size, abs=0.05)
+
+
+def test_mean_power_of_a_known_current():
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = -1e-3 * (1 + np.sign(np.sin(2 * np.pi * time / 2e-9))) / 2
+    assert clkpath.mean_power(time, current, VDD, 1e-9, 9e-9) == pytest.approx(0.6e-3, rel=0.01)
+    assert clkpath.mean_power(time, -current, VDD, 1e-9, 9e-9) == pytest.approx(-0.6e-3, rel=0.01)
+
+
+def test_mean_power_fails_outside_the_run():
+    time = np.linspace(0.0, 10e-9, 101)
+    with pytest.raises(WaveError):
+        clkpath.mean_power(time, np.zeros_like(time), VDD, 5e-9, 12e-9)
+
+
+def test_steady_mean_skips_settling_and_needs_values():
+    assert clkpath.steady_mean([50.0, 20.0, 10.0, 12.0], 2) == pytest.approx(11.0)
+    with pytest.raises(WaveError):
+        clkpath.steady_mean([1.0, 2.0], 2)
