@@ -40,7 +40,7 @@ check: build test signoff
 
 # ---------------------------------------------------------------- review runs outside CI
 review-r1:
-	signoff sim signoff/arovern.toml tdc --corner tt
+	$(PYTHON) benches/tdc.py --corner tt --points 50
 
 review-r2:
 	$(PYTHON) benches/clkpath.py --corner ss_hot --fclk 533 --segment

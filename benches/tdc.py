@@ -205,6 +205,9 @@ def read_batch(log, schedule, vdd):
 
 # ---------------------------------------------------------------- run
 
+DENSE_SPACING = 50e-12
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run by hand at this corner instead of under signoff")
@@ -307,15 +310,24 @@ def run(header, netlist, folder, vdd, points):
     for interval, count in zip(intervals, counts):
         print(f"sweep {interval * 1e12:8.1f} ps: N = {count}", file=sys.stderr)
     step, offset = slope_fit(intervals, counts)
-    return {
+    figures = {
         "step_ps": step * 1e12,
-        "reversals": reversals(counts),
         "range_ps": largest_good(intervals, counts, step, offset, overflow) * 1e12,
         "conv_ns": half["conv"] * 1e9,
         "n_ref": half["count"],
         "trim": trim,
         "cpu_s": time.process_time() + sum(os.times()[2:4]),
     }
+
+    # A sparse sweep can step over a whole-period error, so reversals are judged only on a
+    # dense one.
+    spacing = np.max(np.diff(grid)) if grid.size > 1 else np.inf
+    if spacing <= DENSE_SPACING:
+        figures["reversals"] = reversals(counts)
+    else:
+        print(f"note: reversals not judged, the sweep spacing of {spacing * 1e12:.0f} ps is over "
+              f"{DENSE_SPACING * 1e12:.0f} ps")
+    return figures
 
 
 if __name__ == "__main__":

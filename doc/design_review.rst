@@ -36,19 +36,23 @@ The table lists the first review's findings R1 to R13.
      - blocks lock at corners
      - One-stage slave branch, out_drv as one stage into the pin of the fan-out-of-four buffer, segment
        minimum of one entry and one return NAND.
-     - not yet run (CLK-to-CLK90 at the minimum code, ss_hot, 533 MHz: ``make review-r2``)
+     - not yet run as one run; the clock-path bench (160.8 ps) and the segment bench's minimum
+       (240.0 ps) at ss_hot and 533 MHz add up to 400.8 ps against 440 ps (schematic)
    * - R3
      - The receiver copy in path_rep sees a sharp internal edge while the real receiver sees the slower
        pin edge, so CLK90 is late by about 24 ps.
      - static error margin
-     - See case S3 below.
-     - not yet run (loop at CLK edges of 50 and 150 ps)
+     - Still open. The network that was to copy the pin edge delays the replica more than the edge
+       error it removes (case S3), so path_rep now copies out_drv, the pin load and the receiver only.
+     - clock-path bench: replica 19.0 ps (tt) and 24.3 ps (ss_hot) faster than the slave's fixed path
+       (schematic, 533 MHz); the run at CLK edges of 50 and 150 ps is not yet run
    * - R4
      - A one-hot coarse code sampled mid-flight stores no entry, the line stops and is never clocked again.
      - blocks glitch-free output and lock
      - Coarse code stored as 3 binary bits and decoded after the register, registers reset to the minimum
        code, a failed conversion sets LOL and restarts acquisition.
-     - segment run with the code change swept across its capture edges in 5 ps steps (``make review-r4``)
+     - ``make review-r4`` at tt: the fine sweep gave no runt, the coarse sweep gave 2 runt output
+       pulses near its capture edge (listed in the open items)
    * - R5
      - Codes clocked from the logic's clock reach the segments 1.1 to 1.6 ns after the clock edge, near a
        segment's capture edge at some frequency between 400 and 533 MHz.
@@ -115,7 +119,7 @@ The second review read the plan and the specification again and found the cases 
      - The 20 mV, 20 MHz supply ripple moves the unfiltered TDC rings by about 3 %, so successive N_ref
        readings differ by several counts and LOL is set again and again.
      - false loss of lock
-     - Still open.
+     - Still open. The ripple bench and a tracking run with ripple are not built yet.
      - not yet run (tracking loop with ripple)
    * - S2
      - LOCK rises while the slave is still near its reset code, about 310 ps early.
@@ -127,8 +131,9 @@ The second review read the plan and the specification again and found the cases 
      - The edge-shaping network in path_rep delays the replica by about 50 ps that the slave path does not
        have, so CLK90 is 50 ps early and at 533 MHz and ss_hot the segment would need less than its minimum.
      - blocks static error and lock at corners
-     - See the closing note of this table.
-     - loop bench static_error_ps
+     - The network is removed from path_rep. Its residual is the edge error of R3, about 19 ps a replica
+       at tt, which makes CLK90 about that much late.
+     - clock-path bench rep_offset_ps; the loop bench's static_error_ps once the loop settles
    * - S4
      - With out_drv inverting, the slave segment runs on the inverted clock, so its fine code is captured
        while the code bus can still change.

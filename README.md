@@ -26,7 +26,33 @@ copies the master's code.
 
 ## Results
 
-RESULTS_TABLE
+The table gives each row of the specification with the run that made its figure. "Schematic" means
+transistors with junction areas and the kit's wire-load capacitors, before any layout. Rows marked open
+stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| segment_min_delay | ≤ 469 ps | 166.6 ps tt, 240.0 ps ss_hot, 121.1 ps ff_cold | segment bench, 533 MHz, schematic |
+| segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | segment bench, 533 MHz, schematic |
+| fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.277 ss_hot, 1.648 ff_cold | segment bench, 533 MHz, schematic |
+| logic_cases | ≥ 8 | 17 | logic bench, RTL around the behavioural loop |
+| logic_failures | 0 | 0 | logic bench, RTL around the behavioural loop |
+| logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
+| tdc_step, tdc_monotonic, tdc_range | 8 to 20 ps, 0, ≥ 2500 ps | open | tdc bench, schematic |
+| lock_typical, lock_corners, static_error | locked, ±30 ps | open | loop bench, schematic with the logic in d_cosim |
+| model_agreement, lock_time, relock_drift | | open, no model yet | |
+| slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
+| power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
+| flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
+
+The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz).
+
+| Figure | tt | ss_hot | Budget |
+|---|---|---|---|
+| CLK pin rise to CLK90 rise, no segment | 115.6 ps | 160.8 ps | 135 ps tt, 190 ps ss_hot |
+| clk_c fall minus clk_t rise | -2.0 ps | 2.7 ps | ±5 ps |
+| replica minus slave fixed path | -19.0 ps | -24.3 ps | ±5 ps |
+| code bus settled after the clk_d rise | 313 ps | 444 ps | 450 ps at ss_hot |
 
 ## Use
 
