@@ -76,3 +76,66 @@ The figures below come from the clock-path bench at 533 MHz on the schematic.
   edge where the real receiver sees the 97 ps pin edge. The smaller error was kept, and it stays open.
 - A 48 ns deck of about 1,500 PSP devices spent about 40 ms per time point. The bench was split into a
   timing deck and a code deck.
+
+5. Vernier TDC
+--------------
+
+The converter pairs laps as follows. The arbiter is a latch pair that stays transparent until the first
+fast-ring edge, so until then its output follows the slow ring and one counter counts slow laps from that
+same waveform. After the first fast edge the arbiter samples the slow ring at every fast edge, and a
+second counter counts the falling edges of its output, one for each slow edge that the fast ring
+overtakes. The conversion ends when the two counts are equal. One latch makes each decision between a
+slow edge and a sample, so the two counters cannot disagree. The count carries a constant offset of
+about 12, which cancels in N_mst - N_ref. The figures below come from the tdc bench (schematic).
+
+- Trim units of 0.4 by 0.4 µm gave a step change of 11 ps a code. Minimum-size units on a wider ring give
+  about 0.8 ps a code at tt.
+- A weak driver on each trim capacitor's control line let the unselected capacitors still load the ring,
+  so code 7 to 8 jumped 2.4 ps at ss_hot. A 0.9 µm driver made the trim linear.
+- The TSPC reset only pulled the output node up, so ripple stages whose clock idled high kept a stale
+  internal state and the count read 1019 after reset. The reset now also clears that node.
+- Stacked tristate latches of 0.6 µm lagged the slow ring by 220 ps and never followed it. A wider master
+  and a lighter slave load fixed it.
+- TSPC stages missed narrow pulses, so the slow-lap counter lost laps. The keeper was driven from the
+  loaded output, and NOR clock gates with weak pull-ups distorted the duty cycle. A separate keeper
+  inverter, NAND gating with a driver, stronger second and third stages and fixed loads on two ring
+  nodes cured it.
+- The slow-lap count briefly passed through 0 while it still rippled after the switch-over and matched
+  the second count at 0. The compare is now trusted only one delay cell later.
+- The operating point failed with the supplies at full voltage at time 0, so the bench ramps them over
+  1 ns.
+- At ss_hot the bench stopped because the done flag was still high 3 ns after arm fell. The arm fall
+  waits for the next clk_d rise and then passes the reset delay, which is slower there. The logic waits a
+  whole clk_q cycle before it arms again, so the bench's 3 ns may be stricter than the protocol needs,
+  but that has not been checked, and the item stays open.
+- Open: the compare reaches the halt latch close to the fast clock's rising edge at tt, which risks an
+  error of one count; intervals under about 0.2 ns are not converted, so the sweep starts at 0.4 ns; the
+  converter of about 760 devices needs about 6.6 s of CPU per simulated ns, so the bench in the sign-off
+  converts four intervals a corner and the dense sweep is ``make review-r1``.
+
+6. Control logic
+----------------
+
+The logic bench closes the loop around the behavioural models in Icarus.
+
+- After lock, the slave copy went out on the same clk_q edge that armed the slot's first conversion,
+  which broke the rule of one idle cycle after a code write. The copy now happens on the edge that takes
+  N_mst, and before lock a copy skips any edge that arms.
+- The bench passed with the dead zone widened to ±4 counts, because CLK90 still stayed within 30 ps. It
+  now also checks that the master line stays within two TDC steps of T/2 whenever the loop is locked.
+- The overflow case passed with the overflow flag ignored, because the conversion then timed out and set
+  LOL anyway. The bench now requires LOL within 4 clk_q cycles of an overflowed conversion.
+
+7. Loop bring-up with a behavioural TDC
+---------------------------------------
+
+Before the transistor TDC existed, the loop ran at tt and 400 MHz with the behavioural converter inside
+the logic's co-simulation and every other block as transistors (schematic, 1.2 µs simulated in 2,990 s
+of CPU, segments with latch registers). Calibration and the coarse jump worked, and the master then
+toggled between fine codes 4 and 5 at coarse 2 on every update to the end of the run, so LOCK never rose
+and the slave stayed at its reset code. Two causes are possible and neither is settled. The behavioural
+converter sees its start and stop edges through adc bridges, which move an edge by up to one time step
+(50 ps in that run), several TDC steps. The segment's fine LSB of about 10 ps makes the master's step two
+counts at a 10 ps TDC step, so a count error of one in each reading can carry the error across the
+three-count dead zone. The item stays open; the next run takes the behavioural converter's edges from a
+finer step and measures the master's step in counts.

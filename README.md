@@ -38,7 +38,9 @@ stand in `signoff/pending` with their reasons.
 | logic_cases | ≥ 8 | 17 | logic bench, RTL around the behavioural loop |
 | logic_failures | 0 | 0 | logic bench, RTL around the behavioural loop |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
-| tdc_step, tdc_monotonic, tdc_range | 8 to 20 ps, 0, ≥ 2500 ps | open | tdc bench, schematic |
+| tdc_step | 8 to 20 ps | 9.42 ps at tt (trim 9, N_ref 144 for 1.25 ns); open, the bench stops at ss_hot | tdc bench by hand, four intervals, schematic |
+| tdc_range | ≥ 2500 ps | 2500 ps at tt; open, the bench stops at ss_hot | tdc bench by hand, four intervals, schematic |
+| tdc_monotonic | 0 reversals | open, four intervals cannot show it | tdc bench |
 | lock_typical, lock_corners, static_error | locked, ±30 ps | open | loop bench, schematic with the logic in d_cosim |
 | model_agreement, lock_time, relock_drift | | open, no model yet | |
 | slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
