@@ -58,8 +58,10 @@ The clock path was measured with `benches/clkpath.py` outside the sign-off (sche
 
 ## Use
 
-`make` runs the closed loop at the typical corner (`make FCLK=533` for 533 MHz). `make check` builds the
-logic, runs the tests and the whole sign-off, and prints the open items in `signoff/pending`.
+`make` runs the closed loop at the typical corner (`make FCLK=533` for 533 MHz). `make test` runs the
+tests, and `make check` builds the logic, runs the tests and the whole sign-off, and prints the open items
+in `signoff/pending`. CI runs the build, `make test`, then `signoff run` on every configuration in
+`signoff/`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45
 with d_cosim, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
