@@ -139,3 +139,11 @@ converter sees its start and stop edges through adc bridges, which move an edge 
 counts at a 10 ps TDC step, so a count error of one in each reading can carry the error across the
 three-count dead zone. The item stays open; the next run takes the behavioural converter's edges from a
 finer step and measures the master's step in counts.
+
+8. Loop deck operating point
+----------------------------
+
+In the sign-off run the loop deck's operating point failed at ss_hot ("Transient op failed, timestep too
+small") with every supply at full voltage at time 0, as the TDC bench's had. The loop deck now ramps its
+supplies over 1 ns like the TDC bench. At tt and ff_cold the loop bench reached the bench's 30-minute
+limit at both frequencies before the loop settled.

@@ -38,10 +38,10 @@ stand in `signoff/pending` with their reasons.
 | logic_cases | ≥ 8 | 17 | logic bench, RTL around the behavioural loop |
 | logic_failures | 0 | 0 | logic bench, RTL around the behavioural loop |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 9.42 ps at tt (trim 9, N_ref 144 for 1.25 ns); open, the bench stops at ss_hot | tdc bench by hand, four intervals, schematic |
-| tdc_range | ≥ 2500 ps | 2500 ps at tt; open, the bench stops at ss_hot | tdc bench by hand, four intervals, schematic |
+| tdc_step | 8 to 20 ps | 9.42 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
+| tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
 | tdc_monotonic | 0 reversals | open, four intervals cannot show it | tdc bench |
-| lock_typical, lock_corners, static_error | locked, ±30 ps | open | loop bench, schematic with the logic in d_cosim |
+| lock_typical, lock_corners, static_error | locked, ±30 ps | open, the run stops at the bench's 30 minutes of CPU | loop bench, schematic with the logic in d_cosim |
 | model_agreement, lock_time, relock_drift | | open, no model yet | |
 | slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
