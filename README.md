@@ -32,11 +32,11 @@ stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| segment_min_delay | ≤ 469 ps | 166.6 ps tt, 240.0 ps ss_hot, 121.1 ps ff_cold | segment bench, 533 MHz, schematic |
-| segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | segment bench, 533 MHz, schematic |
-| fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.277 ss_hot, 1.648 ff_cold | segment bench, 533 MHz, schematic |
-| logic_cases | ≥ 8 | 17 | logic bench, RTL around the behavioural loop |
-| logic_failures | 0 | 0 | logic bench, RTL around the behavioural loop |
+| segment_min_delay | ≤ 469 ps | 166.6 ps tt, 240.0 ps ss_hot, 121.1 ps ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
+| segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
+| fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.277 ss_hot, 1.648 ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
+| logic_cases | ≥ 8 | 17 | logic bench in the sign-off run, RTL around the behavioural loop |
+| logic_failures | 0 | 0 | logic bench in the sign-off run, RTL around the behavioural loop |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
 | tdc_step | 8 to 20 ps | 9.42 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
 | tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
@@ -71,7 +71,8 @@ reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only o
 The sign-off configuration is of kind models, which does not check by itself that a bench loaded the
 corner, that the blocks are transistors, or that a figure came from a simulation. Every bench script here
 includes the corner header and netlist that signoff hands it, fails when either is missing, when ngspice
-reports an error or a measure finds nothing, and names in a `note:` line what it simulated.
+reports an error or a measure finds nothing. The loop bench also names in a `note:` line which blocks
+were transistors in its run.
 
 ## Layout of the project
 
