@@ -187,22 +187,25 @@ wrdata waves.txt {probes}
 """
 
 
-def timing_deck(corner, mhz, edge_ps):
-    """Receiver, output driver and replica, each loaded by its next stage."""
-    vectors = ["clk", "slv", "clk_t", "clk_c", "clk_d", "clk90", "slv2", "xrep.pin", "rep"]
-    supplies = ["vrx", "vdrv", "vrep"]
-    probes = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i({name})" for name in supplies)
-    body = f"""
-* ------------------------------------------------------------ receiver loads
+RECEIVER_LOADS = """* ------------------------------------------------------------ receiver loads
 xls   slv vdd_b 0 seg_load
 xlm   clk_t vdd_b 0 seg_load
 xlt1  clk_t vdd_b 0 tdc_in
 xlt2  clk_t vdd_b 0 tdc_in
 xlc   clk_c vdd_b 0 tdc_in
 xarm  armq armqn clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbp_1
-xdiv  clk_d clk_q vdd_dig 0 div4
-* The retiming block's free-running clock inputs (four flops, six gates) are stood in for
-* by kit inverters of about equal load.
+"""
+
+
+def timing_deck(corner, mhz, edge_ps):
+    """Receiver, output driver and replica, each loaded by its next stage."""
+    vectors = ["clk", "slv", "clk_t", "clk_c", "clk_d", "clk90", "slv2", "xrep.pin", "rep"]
+    supplies = ["vrx", "vdrv", "vrep"]
+    probes = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i({name})" for name in supplies)
+    body = f"""
+{RECEIVER_LOADS}xdiv  clk_d clk_q vdd_dig 0 div4
+* Ten kit inverters stand in for the retiming block's free-running clock load.
+* They match the earlier flip-flop design, not the present TSPC strobes.
 xrt0  rt0 clk_d vdd_b 0 sg13g2_inv_1
 xrt1  rt1 clk_d vdd_b 0 sg13g2_inv_1
 xrt2  rt2 clk_d vdd_b 0 sg13g2_inv_1
@@ -242,14 +245,7 @@ def code_deck(corner, mhz, edge_ps):
                        for side in "ms" for index, bit in enumerate(BITS))
     loads = "\n".join(f"xw{name} {name} 0 cparasitic c=4f" for name in MASTER + SLAVE)
     body = f"""
-* ------------------------------------------------------------ receiver loads
-xls   slv vdd_b 0 seg_load
-xlm   clk_t vdd_b 0 seg_load
-xlt1  clk_t vdd_b 0 tdc_in
-xlt2  clk_t vdd_b 0 tdc_in
-xlc   clk_c vdd_b 0 tdc_in
-xarm  armq armqn clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbp_1
-
+{RECEIVER_LOADS}
 * ------------------------------------------------------------ divider and retiming
 xdiv  clk_d clk_q vdd_dig 0 div4
 xrt   clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
