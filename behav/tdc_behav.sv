@@ -26,7 +26,10 @@ module tdc_behav #(
 
   typedef enum {IDLE, WAIT_STOP, CONVERT, FINISHED} phase_t;
 
+  // A bench shortens ring_ps to get a converter that answers within one
+  // clk_q cycle, as the loop bench's fitted converter does.
   real    scale = CORNER;
+  real    ring_ps = RING_PS;
   phase_t phase = IDLE;
   logic   arm_rt = 1'b0;
   int     conversion = 0;
@@ -73,7 +76,7 @@ module tdc_behav #(
       phase            = WAIT_STOP;
       start_time       = $realtime;
       step_ps          = step_at(trim);
-      overflow_request <= #(FULL_SCALE * RING_PS * scale) conversion;
+      overflow_request <= #(FULL_SCALE * ring_ps * scale) conversion;
     end
 
   // Stop on the first fall of the selected source after the start. The
@@ -85,7 +88,7 @@ module tdc_behav #(
       if (laps < FULL_SCALE) begin
         count         = 10'(laps);
         ovf           = 1'b0;
-        done_request <= #(start_time + laps * RING_PS * scale + DONE_PS - $realtime) conversion;
+        done_request <= #(start_time + laps * ring_ps * scale + DONE_PS - $realtime) conversion;
       end
     end
 

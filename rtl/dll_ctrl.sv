@@ -1,10 +1,11 @@
 // ---------------------------------------------------------------------------
 // dll_ctrl.sv   DLL controller top level
 // ---------------------------------------------------------------------------
+`timescale 1ps/1ps
 module dll_ctrl (
   input  logic       clk_q,
   input  logic       rst_n,
-  input  logic [2:0] reg_addr,
+  input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
   output logic [7:0] reg_rdata,
@@ -26,19 +27,21 @@ module dll_ctrl (
 );
 
   logic       rst_sync_n;
-  logic       enable, preset_start, period_write, status_read;
+  logic       enable, warm_start, period_write, status_read;
+  logic       master_write, slave_write, trim_write, n_ref_low_write, n_ref_high_write, step_write;
   logic [7:0] period;
-  logic [6:0] preset_code;
   logic       conv_start, conv_abort, conv_ready, conv_done, conv_fail;
   logic [1:0] conv_sel;
   logic       cal_fail;
   logic [1:0] state;
   logic [9:0] n_ref;
+  logic [7:0] coarse_counts, last_error;
   logic [7:0] status;
 
-  // Self-test comes later
+  // Self-test comes later. STATE takes three bits to leave room for HOLD
+  // and SELFTEST.
   assign pass   = 1'b0;
-  assign status = {2'b00, state, pass, cal_fail, lol, lock};
+  assign status = {1'b0, 3'(state), pass, cal_fail, lol, lock};
 
   dll_reset_sync reset_sync (
     .clk        (clk_q),
@@ -47,23 +50,30 @@ module dll_ctrl (
   );
 
   dll_regs regs (
-    .clk          (clk_q),
-    .rst_n        (rst_sync_n),
-    .reg_addr     (reg_addr),
-    .reg_wdata    (reg_wdata),
-    .reg_we       (reg_we),
-    .reg_rdata    (reg_rdata),
-    .status       (status),
-    .master_code  ({coarse_m, fine_m}),
-    .slave_code   ({coarse_s, fine_s}),
-    .n_ref_low    (n_ref[7:0]),
-    .trim         (tdc_trim),
-    .enable       (enable),
-    .preset_start (preset_start),
-    .period       (period),
-    .preset_code  (preset_code),
-    .period_write (period_write),
-    .status_read  (status_read)
+    .clk              (clk_q),
+    .rst_n            (rst_sync_n),
+    .reg_addr         (reg_addr),
+    .reg_wdata        (reg_wdata),
+    .reg_we           (reg_we),
+    .reg_rdata        (reg_rdata),
+    .status           (status),
+    .master_code      ({coarse_m, fine_m}),
+    .slave_code       ({coarse_s, fine_s}),
+    .trim             (tdc_trim),
+    .n_ref            (n_ref),
+    .error            (last_error),
+    .coarse_counts    (coarse_counts),
+    .enable           (enable),
+    .warm_start       (warm_start),
+    .period           (period),
+    .period_write     (period_write),
+    .status_read      (status_read),
+    .master_write     (master_write),
+    .slave_write      (slave_write),
+    .trim_write       (trim_write),
+    .n_ref_low_write  (n_ref_low_write),
+    .n_ref_high_write (n_ref_high_write),
+    .step_write       (step_write)
   );
 
   dll_tdc_if tdc_if (
@@ -82,33 +92,41 @@ module dll_ctrl (
   );
 
   dll_seq seq (
-    .clk          (clk_q),
-    .rst_n        (rst_sync_n),
-    .enable       (enable),
-    .preset_start (preset_start),
-    .period       (period),
-    .preset_code  (preset_code),
-    .period_write (period_write),
-    .status_read  (status_read),
-    .conv_ready   (conv_ready),
-    .conv_done    (conv_done),
-    .conv_fail    (conv_fail),
-    .count        (tdc_count),
-    .conv_start   (conv_start),
-    .conv_sel     (conv_sel),
-    .conv_abort   (conv_abort),
-    .trim         (tdc_trim),
-    .code_wr_m    (code_wr_m),
-    .coarse_m     (coarse_m),
-    .fine_m       (fine_m),
-    .code_wr_s    (code_wr_s),
-    .coarse_s     (coarse_s),
-    .fine_s       (fine_s),
-    .lock         (lock),
-    .lol          (lol),
-    .cal_fail     (cal_fail),
-    .state        (state),
-    .n_ref        (n_ref)
+    .clk              (clk_q),
+    .rst_n            (rst_sync_n),
+    .enable           (enable),
+    .warm_start       (warm_start),
+    .period           (period),
+    .period_write     (period_write),
+    .status_read      (status_read),
+    .preset_data      (reg_wdata),
+    .master_write     (master_write),
+    .slave_write      (slave_write),
+    .trim_write       (trim_write),
+    .n_ref_low_write  (n_ref_low_write),
+    .n_ref_high_write (n_ref_high_write),
+    .step_write       (step_write),
+    .conv_ready       (conv_ready),
+    .conv_done        (conv_done),
+    .conv_fail        (conv_fail),
+    .count            (tdc_count),
+    .conv_start       (conv_start),
+    .conv_sel         (conv_sel),
+    .conv_abort       (conv_abort),
+    .trim             (tdc_trim),
+    .code_wr_m        (code_wr_m),
+    .coarse_m         (coarse_m),
+    .fine_m           (fine_m),
+    .code_wr_s        (code_wr_s),
+    .coarse_s         (coarse_s),
+    .fine_s           (fine_s),
+    .lock             (lock),
+    .lol              (lol),
+    .cal_fail         (cal_fail),
+    .state            (state),
+    .n_ref            (n_ref),
+    .coarse_counts    (coarse_counts),
+    .last_error       (last_error)
   );
 
 endmodule

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // dll_reset_sync.sv   reset with synchronous release
 // ---------------------------------------------------------------------------
+`timescale 1ps/1ps
 module dll_reset_sync (
   input  logic clk,
   input  logic rst_n,

@@ -1,15 +1,22 @@
 // ---------------------------------------------------------------------------
 // dll_seq.sv   DLL sequencer, code update and lock detection
 // ---------------------------------------------------------------------------
+`timescale 1ps/1ps
 module dll_seq (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
-  input  logic       preset_start,
+  input  logic       warm_start,
   input  logic [7:0] period,
-  input  logic [6:0] preset_code,
   input  logic       period_write,
   input  logic       status_read,
+  input  logic [7:0] preset_data,
+  input  logic       master_write,
+  input  logic       slave_write,
+  input  logic       trim_write,
+  input  logic       n_ref_low_write,
+  input  logic       n_ref_high_write,
+  input  logic       step_write,
   input  logic       conv_ready,
   input  logic       conv_done,
   input  logic       conv_fail,
@@ -28,7 +35,9 @@ module dll_seq (
   output logic       lol,
   output logic       cal_fail,
   output logic [1:0] state,
-  output logic [9:0] n_ref
+  output logic [9:0] n_ref,
+  output logic [7:0] coarse_counts,
+  output logic [7:0] last_error
 );
 
   // ------------------------------------------------------------------ constants
@@ -38,12 +47,23 @@ module dll_seq (
   localparam logic [1:0] S_COARSE = 2'd2;
   localparam logic [1:0] S_TRACK  = 2'd3;
 
+  // stop multiplexer of tdc_front, sel = {sel1, sel0}
   localparam logic [1:0] SEL_REF    = 2'b00;
   localparam logic [1:0] SEL_MASTER = 2'b01;
+  localparam logic [1:0] SEL_LEAD   = 2'b10;
+  localparam logic [1:0] SEL_LAG    = 2'b11;
 
   localparam logic [3:0] FINE_MID    = 4'd8;
   localparam logic [2:0] LOCK_COUNT  = 3'd4;
   localparam logic [3:0] SLOT_CYCLES = 4'd15;
+
+  // tracking steps
+  localparam logic [2:0] T_REQUEST     = 3'd0;
+  localparam logic [2:0] T_SLOT_REF    = 3'd1;
+  localparam logic [2:0] T_SLOT_MASTER = 3'd2;
+  localparam logic [2:0] T_MASTER      = 3'd3;
+  localparam logic [2:0] T_LEAD        = 3'd4;
+  localparam logic [2:0] T_REF_CHECK   = 3'd5;
 
   // ------------------------------------------------------------------ registers
 
@@ -52,35 +72,54 @@ module dll_seq (
   logic               refresh;
   logic [2:0]         coarse_try;
   logic signed [11:0] remainder;
-  logic [6:0]         coarse_counts;
   logic [2:0]         quiet_updates;
   logic               big_last;
   logic [3:0]         slot_timer;
+  logic               lead_verified, ref_verified;
 
   // ------------------------------------------------------------------ calibration window
 
   // N_ref must lie in [T/2 / 11 ps, T/2 / 8 ps], with T/2 = 5 * PERIOD ps.
+  // While EN is low the window judges the N_ref preset of a warm start.
+  logic [9:0]  window_count;
   logic [10:0] half_period;
   logic [13:0] count_x11, count_x8;
   logic        in_window, too_high;
 
-  assign half_period = {period, 2'b00} + 11'(period);
-  assign count_x8    = {1'b0, count, 3'b000};
-  assign count_x11   = count_x8 + {3'b0, count, 1'b0} + {4'b0, count};
-  assign in_window   = count_x11 >= 14'(half_period) && count_x8 <= 14'(half_period);
-  assign too_high    = count_x8 > 14'(half_period);
+  assign window_count = enable ? count : n_ref;
+  assign half_period  = {period, 2'b00} + 11'(period);
+  assign count_x8     = {1'b0, window_count, 3'b000};
+  assign count_x11    = count_x8 + {3'b0, window_count, 1'b0} + {4'b0, window_count};
+  assign in_window    = count_x11 >= 14'(half_period) && count_x8 <= 14'(half_period);
+  assign too_high     = count_x8 > 14'(half_period);
 
   // ------------------------------------------------------------------ phase error
 
   logic signed [10:0] error;
   logic        [10:0] error_abs;
+  logic        [7:0]  error_byte;
   logic               dead_zone, big_error, want_shorter;
 
   assign error        = $signed({1'b0, count}) - $signed({1'b0, n_ref});
   assign error_abs    = error < 0 ? 11'(-error) : 11'(error);
+  assign error_byte   = error > 11'sd127  ? 8'h7f :
+                        error < -11'sd128 ? 8'h80 : error[7:0];
   assign dead_zone    = error_abs <= 11'd1;
   assign big_error    = error_abs > 11'(coarse_counts);
   assign want_shorter = !error[10];
+
+  // ------------------------------------------------------------------ lead check
+
+  // The lead source must read half of N_mst, which TRACK keeps in remainder,
+  // within one coarse step. A master locked a whole period long reads N_mst
+  // modulo the period, and its lead then reads far more than half of it.
+  logic signed [12:0] lead_offset;
+  logic        [12:0] lead_offset_abs;
+  logic               lead_ok;
+
+  assign lead_offset     = $signed({2'b0, count, 1'b0}) - $signed({remainder[11], remainder});
+  assign lead_offset_abs = lead_offset < 0 ? 13'(-lead_offset) : 13'(lead_offset);
+  assign lead_ok         = lead_offset_abs <= {4'b0, coarse_counts, 1'b0};
 
   // ------------------------------------------------------------------ next master code
 
@@ -111,7 +150,7 @@ module dll_seq (
   logic               step_up, step_down;
 
   assign twice_remainder = $signed({remainder[11], remainder, 1'b0});
-  assign coarse_signed   = $signed({7'b0, coarse_counts});
+  assign coarse_signed   = $signed({6'b0, coarse_counts});
   assign cap_margin      = twice_remainder - (coarse_signed <<< 1) + $signed({4'b0, n_ref});
   assign step_up   = twice_remainder > coarse_signed && coarse_try != 3'd7 && cap_margin > 0;
   assign step_down = twice_remainder < -coarse_signed && coarse_try != 3'd0;
@@ -131,6 +170,9 @@ module dll_seq (
 
   // ------------------------------------------------------------------ conversion requests
 
+  // A warm start checks its presets once the master has held, the lead
+  // source first and then N_ref. The N_ref check doubles as the first locked
+  // slot's N_ref conversion, so only the lead conversion adds to the run.
   logic want_conv;
 
   always_comb begin
@@ -146,11 +188,13 @@ module dll_seq (
         if (step == 3'd1) conv_sel = SEL_REF;
       end
       S_TRACK: begin
-        if (step == 3'd0) begin
+        if (step == T_REQUEST) begin
           want_conv = !lock || slot_timer == SLOT_CYCLES;
-          if (lock) conv_sel = SEL_REF;
+          if (lock)                         conv_sel = SEL_REF;
+          else if (held && !lead_verified)  conv_sel = SEL_LEAD;
+          else if (held && !ref_verified)   conv_sel = SEL_REF;
         end
-        if (step == 3'd2) want_conv = 1'b1;
+        if (step == T_SLOT_MASTER) want_conv = 1'b1;
       end
       default: ;
     endcase
@@ -169,6 +213,19 @@ module dll_seq (
     refresh <= 1'b1;
   endtask
 
+  // A warm start whose presets have not passed both checks goes back to CAL
+  // on any failure.
+  task automatic fall_back();
+    lock  <= 1'b0;
+    state <= S_CAL;
+    step  <= 3'd0;
+  endtask
+
+  task automatic lose_track();
+    if (ref_verified) restart_coarse();
+    else              fall_back();
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= S_RESET;
@@ -179,10 +236,13 @@ module dll_seq (
       n_ref         <= 10'd0;
       coarse_try    <= 3'd0;
       remainder     <= 12'sd0;
-      coarse_counts <= 7'd0;
+      coarse_counts <= 8'd0;
       quiet_updates <= 3'd0;
       big_last      <= 1'b0;
       slot_timer    <= 4'd0;
+      lead_verified <= 1'b0;
+      ref_verified  <= 1'b0;
+      last_error    <= 8'd0;
       code_wr_m     <= 1'b0;
       coarse_m      <= 3'd0;
       fine_m        <= 4'd0;
@@ -198,13 +258,38 @@ module dll_seq (
       if (status_read) lol <= 1'b0;
       if (slot_timer != SLOT_CYCLES) slot_timer <= slot_timer + 4'd1;
 
-      if (!enable) begin
+      if (warm_start) begin
+        lock     <= 1'b0;
+        cal_fail <= 1'b0;
+        step     <= 3'd0;
+        if (!in_window) state <= S_CAL;
+        else begin
+          code_wr_m     <= 1'b1;
+          code_wr_s     <= 1'b1;
+          quiet_updates <= 3'd0;
+          big_last      <= 1'b0;
+          lead_verified <= 1'b0;
+          ref_verified  <= 1'b0;
+          state         <= S_TRACK;
+        end
+
+      // The presets share the working registers, so they are taken only
+      // while the loop is stopped.
+      end else if (!enable) begin
         state <= S_RESET;
         lock  <= 1'b0;
+        if (master_write)     {coarse_m, fine_m} <= preset_data[6:0];
+        if (slave_write)      {coarse_s, fine_s} <= preset_data[6:0];
+        if (trim_write)       trim               <= preset_data[3:0];
+        if (n_ref_low_write)  n_ref[7:0]         <= preset_data;
+        if (n_ref_high_write) n_ref[9:8]         <= preset_data[1:0];
+        if (step_write)       coarse_counts      <= preset_data;
+
       end else if (period_write) begin
         state <= S_CAL;
         step  <= 3'd0;
         lock  <= 1'b0;
+
       end else begin
         case (state)
 
@@ -249,8 +334,8 @@ module dll_seq (
           // ------------------------------------------------ coarse acquisition
           S_COARSE: case (step)
             3'd0: begin
-              {coarse_m, fine_m} <= preset_start ? preset_code : {3'd0, FINE_MID};
-              coarse_try    <= preset_start ? preset_code[6:4] : 3'd0;
+              {coarse_m, fine_m} <= {3'd0, FINE_MID};
+              coarse_try    <= 3'd0;
               code_wr_m     <= 1'b1;
               lock          <= 1'b0;
               quiet_updates <= 3'd0;
@@ -276,7 +361,7 @@ module dll_seq (
             3'd5: if (conv_start) step <= 3'd6;
             3'd6: if (conv_fail) restart_coarse();
                   else if (conv_done) begin
-                    coarse_counts <= count_delta > 10'd127 ? 7'd127 : count_delta[6:0];
+                    coarse_counts <= count_delta > 10'd255 ? 8'd255 : count_delta[7:0];
                     remainder     <= $signed({2'b0, n_ref}) - $signed({2'b0, count});
                     coarse_try    <= coarse_m;
                     step          <= 3'd7;
@@ -284,16 +369,18 @@ module dll_seq (
             default: begin
               if (step_up) begin
                 coarse_try <= coarse_try + 3'd1;
-                remainder  <= remainder - $signed({5'b0, coarse_counts});
+                remainder  <= remainder - $signed({4'b0, coarse_counts});
               end else if (step_down) begin
                 coarse_try <= coarse_try - 3'd1;
-                remainder  <= remainder + $signed({5'b0, coarse_counts});
+                remainder  <= remainder + $signed({4'b0, coarse_counts});
               end else begin
-                coarse_m  <= coarse_try;
-                fine_m    <= FINE_MID;
-                code_wr_m <= 1'b1;
-                state     <= S_TRACK;
-                step      <= 3'd0;
+                coarse_m      <= coarse_try;
+                fine_m        <= FINE_MID;
+                code_wr_m     <= 1'b1;
+                lead_verified <= 1'b1;
+                ref_verified  <= 1'b1;
+                state         <= S_TRACK;
+                step          <= 3'd0;
               end
             end
           endcase
@@ -308,23 +395,52 @@ module dll_seq (
               fine_s    <= fine_m;
               code_wr_s <= 1'b1;
             end
-            if (!lock && held && slave_equal) lock <= 1'b1;
+            if (!lock && held && slave_equal && ref_verified) lock <= 1'b1;
 
             case (step)
-              3'd0: if (conv_start) begin
-                step       <= lock ? 3'd1 : 3'd3;
+              T_REQUEST: if (conv_start) begin
+                step       <= lock                  ? T_SLOT_REF  :
+                              conv_sel == SEL_LEAD  ? T_LEAD      :
+                              conv_sel == SEL_REF   ? T_REF_CHECK : T_MASTER;
                 slot_timer <= 4'd0;
               end
-              3'd1: if (conv_fail) restart_coarse();
-                    else if (conv_done) begin
-                      if (error_abs > 11'd1) restart_coarse();
-                      else step <= 3'd2;
-                    end
-              3'd2: if (conv_start) step <= 3'd3;
-              default: if (conv_fail) restart_coarse();
+
+              T_SLOT_REF: if (conv_fail) restart_coarse();
+                          else if (conv_done) begin
+                            if (error_abs > 11'd1) restart_coarse();
+                            else step <= T_SLOT_MASTER;
+                          end
+
+              T_SLOT_MASTER: if (conv_start) step <= T_MASTER;
+
+              T_LEAD: if (conv_fail) fall_back();
+                      else if (conv_done) begin
+                        if (lead_ok) begin
+                          lead_verified <= 1'b1;
+                          step          <= T_REQUEST;
+                        end else fall_back();
+                      end
+
+              // A match opens the first locked slot when the slave is already
+              // in place, and its master conversion follows at once.
+              T_REF_CHECK: if (conv_fail) fall_back();
+                           else if (conv_done) begin
+                             if (error_abs > 11'd1) fall_back();
+                             else begin
+                               ref_verified <= 1'b1;
+                               if (held && slave_equal) begin
+                                 lock <= 1'b1;
+                                 step <= T_SLOT_MASTER;
+                               end else step <= T_REQUEST;
+                             end
+                           end
+
+              default: if (conv_fail) lose_track();
                        else if (conv_done) begin
-                         big_last <= big_error;
-                         step     <= 3'd0;
+                         big_last   <= big_error;
+                         last_error <= error_byte;
+                         remainder  <= $signed({2'b0, count});
+                         step       <= T_REQUEST;
                          if (lock && held && !slave_equal) begin
                            coarse_s  <= coarse_s_next;
                            fine_s    <= fine_m;
@@ -333,7 +449,7 @@ module dll_seq (
                          if (lock && big_error && big_last) restart_coarse();
                          else if (dead_zone) begin
                            if (!held) quiet_updates <= quiet_updates + 3'd1;
-                         end else if (saturated) restart_coarse();
+                         end else if (saturated) lose_track();
                          else begin
                            quiet_updates <= 3'd0;
                            coarse_m      <= coarse_next;

@@ -1,6 +1,7 @@
 // ---------------------------------------------------------------------------
 // dll_tdc_if.sv   TDC arming, done synchroniser and time-out
 // ---------------------------------------------------------------------------
+`timescale 1ps/1ps
 module dll_tdc_if #(
   parameter int TIMEOUT = 15
 ) (

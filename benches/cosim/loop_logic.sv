@@ -6,11 +6,23 @@
 `ifndef PERIOD_REG
 `define PERIOD_REG 8'd250
 `endif
-`ifndef PRESET_REG
-`define PRESET_REG 8'h08
+`ifndef TRIM_REG
+`define TRIM_REG 4'd8
+`endif
+`ifndef NREF_REG
+`define NREF_REG 10'd0
+`endif
+`ifndef STEP_REG
+`define STEP_REG 8'd0
+`endif
+`ifndef CODE_M_REG
+`define CODE_M_REG 7'h08
+`endif
+`ifndef CODE_S_REG
+`define CODE_S_REG 7'h08
 `endif
 `ifndef CTRL_REG
-`define CTRL_REG 8'h03
+`define CTRL_REG 8'h01
 `endif
 
 // One input and one output vector, most significant bit first in the
@@ -42,10 +54,9 @@ module loop_logic (
   assign {rst_n, clk_q, tdc_done, tdc_ovf, tdc_count} = din;
 `endif
 
-  logic [2:0] reg_addr;
+  logic [3:0] reg_addr;
   logic [7:0] reg_wdata, reg_rdata;
   logic       reg_we;
-
 
   dll_ctrl dut (
     .clk_q, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
@@ -56,23 +67,72 @@ module loop_logic (
   assign dout = {tdc_arm, tdc_sel, tdc_trim, code_wr_m, code_wr_s,
                  coarse_m, fine_m, coarse_s, fine_s, lock, lol, pass};
 
-  // register writes after reset: period, preset, then enable
-  logic [2:0] step;
+  // ------------------------------------------------------------------ register writes
+
+  localparam logic [3:0] ADDR_CTRL   = 4'd0;
+  localparam logic [3:0] ADDR_PERIOD = 4'd2;
+  localparam logic [3:0] ADDR_CODE_M = 4'd3;
+  localparam logic [3:0] ADDR_CODE_S = 4'd4;
+  localparam logic [3:0] ADDR_TRIM   = 4'd5;
+  localparam logic [3:0] ADDR_NREF_L = 4'd6;
+  localparam logic [3:0] ADDR_NREF_H = 4'd7;
+  localparam logic [3:0] ADDR_STEP   = 4'd9;
+
+  localparam logic [7:0] CTRL_VALUE = `CTRL_REG;
+  localparam bit         WARM       = CTRL_VALUE[3];
+  localparam logic [9:0] NREF_VALUE = `NREF_REG;
+
+  localparam int WRITES = WARM ? 8 : 2;
+
+  logic [3:0] write_addr [WRITES];
+  logic [7:0] write_data [WRITES];
+
+  generate
+    if (WARM) begin : warm_writes
+      assign write_addr = '{ADDR_PERIOD, ADDR_TRIM, ADDR_NREF_L, ADDR_NREF_H,
+                            ADDR_STEP, ADDR_CODE_M, ADDR_CODE_S, ADDR_CTRL};
+      assign write_data = '{`PERIOD_REG, 8'(`TRIM_REG), NREF_VALUE[7:0], 8'(NREF_VALUE[9:8]),
+                            `STEP_REG, 8'(`CODE_M_REG), 8'(`CODE_S_REG), CTRL_VALUE};
+    end else begin : cold_writes
+      assign write_addr = '{ADDR_PERIOD, ADDR_CTRL};
+      assign write_data = '{`PERIOD_REG, CTRL_VALUE};
+    end
+  endgenerate
+
+  // The first write goes out on the cycle in which the controller's two-flop
+  // reset synchroniser lets go, one write a cycle after it.
+  logic [3:0] write_index;
+
   always_ff @(posedge clk_q or negedge rst_n)
     if (!rst_n) begin
-      step      <= '0;
-      reg_we    <= 1'b0;
-      reg_addr  <= '0;
-      reg_wdata <= '0;
+      write_index <= '0;
+      reg_we      <= 1'b0;
+      reg_addr    <= ADDR_CTRL;
+      reg_wdata   <= '0;
     end else begin
       reg_we <= 1'b0;
-      if (step != 3'd7) step <= step + 3'd1;
-      case (step)
-        3'd2: begin reg_we <= 1'b1; reg_addr <= 3'd1; reg_wdata <= `PERIOD_REG; end
-        3'd3: begin reg_we <= 1'b1; reg_addr <= 3'd2; reg_wdata <= `PRESET_REG; end
-        3'd4: begin reg_we <= 1'b1; reg_addr <= 3'd0; reg_wdata <= `CTRL_REG;   end
-        default: ;
-      endcase
+      if (write_index != 4'(WRITES + 1)) write_index <= write_index + 4'd1;
+      if (write_index >= 4'd1 && write_index <= 4'(WRITES)) begin
+        reg_we    <= 1'b1;
+        reg_addr  <= write_addr[write_index - 4'd1];
+        reg_wdata <= write_data[write_index - 4'd1];
+      end else reg_addr <= ADDR_CTRL;
     end
+
+`ifdef REPORT_CONV
+  // ------------------------------------------------------------------ conversion report
+
+  // One line per finished conversion, printed on the clk_q edge that takes
+  // its count, with the codes in force while it ran.
+  logic signed [11:0] report_error;
+
+  assign report_error = tdc_sel == 2'b01 ? $signed({2'b0, tdc_count}) - $signed({2'b0, dut.n_ref}) : 12'sd0;
+
+  always @(posedge clk_q)
+    if (dut.tdc_if.conv_done)
+      $display("CONV t_ps=%0d sel=%0d count=%0d e=%0d coarse_m=%0d fine_m=%0d coarse_s=%0d fine_s=%0d lock=%0d lol=%0d state=%0d",
+               $time, tdc_sel, tdc_count, report_error, coarse_m, fine_m, coarse_s, fine_s,
+               lock, lol, dut.state);
+`endif
 
 endmodule

@@ -5,7 +5,7 @@
 module dll_loop (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic [2:0] reg_addr,
+  input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
   output logic [7:0] reg_rdata,

@@ -9,21 +9,34 @@ module tb_logic;
   localparam real LOCK_LIMIT_NS  = 5000.0;
   localparam int  OUTPUT_BITS    = 34;
 
-  localparam logic [2:0] ADDR_CTRL   = 3'd0;
-  localparam logic [2:0] ADDR_PERIOD = 3'd1;
-  localparam logic [2:0] ADDR_PRESET = 3'd2;
-  localparam logic [2:0] ADDR_STATUS = 3'd3;
-  localparam logic [2:0] ADDR_MASTER = 3'd4;
+  localparam logic [3:0] ADDR_CTRL   = 4'd0;
+  localparam logic [3:0] ADDR_STATUS = 4'd1;
+  localparam logic [3:0] ADDR_PERIOD = 4'd2;
+  localparam logic [3:0] ADDR_CODE_M = 4'd3;
+  localparam logic [3:0] ADDR_CODE_S = 4'd4;
+  localparam logic [3:0] ADDR_TRIM   = 4'd5;
+  localparam logic [3:0] ADDR_NREF_L = 4'd6;
+  localparam logic [3:0] ADDR_NREF_H = 4'd7;
+  localparam logic [3:0] ADDR_ERROR  = 4'd8;
+  localparam logic [3:0] ADDR_STEP   = 4'd9;
 
+  localparam logic [7:0] CTRL_EN   = 8'h01;
+  localparam logic [7:0] CTRL_WARM = 8'h09;
+
+  localparam logic [1:0] S_RESET  = 2'd0;
   localparam logic [1:0] S_CAL    = 2'd1;
   localparam logic [1:0] S_COARSE = 2'd2;
   localparam logic [1:0] S_TRACK  = 2'd3;
+
+  localparam logic [1:0] SEL_REF    = 2'b00;
+  localparam logic [1:0] SEL_MASTER = 2'b01;
+  localparam logic [1:0] SEL_LEAD   = 2'b10;
 
   // ------------------------------------------------------------------ stimulus
   real        period_ps = 2500.0;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
-  logic [2:0] reg_addr = 3'd0;
+  logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
   logic       kill_done = 1'b0;
@@ -63,7 +76,10 @@ module tb_logic;
   int         arm_rises = 0;
   int         master_writes = 0;
   int         coarse_entries = 0;
+  int         cal_entries = 0;
+  int         slave_writes = 0;
   logic [6:0] last_master_write = 7'd0;
+  logic [6:0] first_slave_write = 7'd0;
   logic       prev_arm = 1'b0, prev_wr_m = 1'b0, prev_wr_s = 1'b0;
   logic [1:0] prev_sel = 2'd0, prev_state = 2'd0;
   logic [6:0] prev_code_m = 7'd0, prev_code_s = 7'd0;
@@ -93,9 +109,13 @@ module tb_logic;
     if (was_running && rst_n) begin
     if (loop.code_wr_m && prev_wr_m) flag("master write longer than one cycle");
     if (loop.code_wr_s && prev_wr_s) flag("slave write longer than one cycle");
-    if ({loop.coarse_m, loop.fine_m} != prev_code_m && !loop.code_wr_m) flag("master code moved without a write");
-    if ({loop.coarse_s, loop.fine_s} != prev_code_s && !loop.code_wr_s) flag("slave code moved without a write");
-    if (loop.code_wr_s && (loop.coarse_s > prev_code_s[6:4] + 3'd1 || prev_code_s[6:4] > loop.coarse_s + 3'd1))
+    // Preset writes load the code registers while the controller is stopped,
+    // and the warm start then writes them out.
+    if (loop.dut.enable) begin
+      if ({loop.coarse_m, loop.fine_m} != prev_code_m && !loop.code_wr_m) flag("master code moved without a write");
+      if ({loop.coarse_s, loop.fine_s} != prev_code_s && !loop.code_wr_s) flag("slave code moved without a write");
+    end
+    if (loop.code_wr_s && (int'(loop.coarse_s) > int'(prev_code_s[6:4]) + 1 || int'(prev_code_s[6:4]) > int'(loop.coarse_s) + 1))
       flag("slave moved by more than one coarse step");
     if (loop.tdc_arm && !prev_arm && (loop.code_wr_m || loop.code_wr_s)) flag("arm raised with a code write");
     if (loop.tdc_arm && prev_arm && loop.tdc_sel != prev_sel) flag("select moved while armed");
@@ -121,7 +141,12 @@ module tb_logic;
       master_writes     = master_writes + 1;
       last_master_write = {loop.coarse_m, loop.fine_m};
     end
+    if (loop.code_wr_s) begin
+      if (slave_writes == 0) first_slave_write = {loop.coarse_s, loop.fine_s};
+      slave_writes = slave_writes + 1;
+    end
     if (loop.dut.state == S_COARSE && prev_state != S_COARSE) coarse_entries = coarse_entries + 1;
+    if (loop.dut.state == S_CAL && prev_state != S_CAL) cal_entries = cal_entries + 1;
     end
     was_running = rst_n;
     cycle_count = cycle_count + 1;
@@ -133,6 +158,49 @@ module tb_logic;
     prev_code_m = {loop.coarse_m, loop.fine_m};
     prev_code_s = {loop.coarse_s, loop.fine_s};
   end
+
+  // ------------------------------------------------------------------ conversion monitor
+  // Sampled on the clk_q edge that takes each count, before the controller acts on it
+  int         conversions = 0;
+  int         conversions_at_update = 0;
+  logic [1:0] first_conv_sel = SEL_REF;
+  int         first_conv_error = 0;
+  logic [1:0] last_conv_sel = SEL_REF;
+  int         locked_updates = 0;
+  int         locked_off_error = 0;
+  int         locked_error = 0;
+  int         target_error = 0;
+  realtime    warm_edge = -1.0;
+  realtime    lock_edge = -1.0;
+  realtime    locked_update_edge = -1.0;
+
+  always @(posedge clk_q) begin
+    if (loop.dut.warm_start) begin
+      warm_edge          = $realtime;
+      conversions        = 0;
+      lock_edge          = -1.0;
+      locked_update_edge = -1.0;
+    end
+    if (loop.dut.tdc_if.conv_done) begin
+      conversions = conversions + 1;
+      if (conversions == 1) begin
+        first_conv_sel   = loop.tdc_sel;
+        first_conv_error = int'(loop.tdc_count) - int'(loop.dut.n_ref);
+      end
+      last_conv_sel = loop.tdc_sel;
+      if (lock && loop.tdc_sel == SEL_MASTER) begin
+        locked_error   = int'(loop.tdc_count) - int'(loop.dut.n_ref);
+        locked_updates = locked_updates + 1;
+        if (locked_error != target_error) locked_off_error = locked_off_error + 1;
+        if (locked_update_edge < 0.0) begin
+          locked_update_edge    = $realtime;
+          conversions_at_update = conversions;
+        end
+      end
+    end
+  end
+
+  always @(posedge lock) if (lock_edge < 0.0) lock_edge = $realtime;
 
   // ------------------------------------------------------------------ results
   int cases = 0;
@@ -149,7 +217,7 @@ module tb_logic;
     repeat (n) @(posedge clk_q);
   endtask
 
-  task automatic write_reg(input logic [2:0] addr, input logic [7:0] data);
+  task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
     @(posedge clk_q) #10;
     reg_addr  = addr;
     reg_wdata = data;
@@ -159,7 +227,7 @@ module tb_logic;
     reg_addr  = ADDR_CTRL;
   endtask
 
-  task automatic read_reg(input logic [2:0] addr, output logic [7:0] data);
+  task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
     @(posedge clk_q) #10;
     reg_addr = addr;
     @(posedge clk_q) #10;
@@ -195,6 +263,7 @@ module tb_logic;
     kill_done = 1'b0;
     force_ovf = 1'b0;
     set_scale(1.0);
+    loop.tdc.ring_ps = loop.tdc.RING_PS;
     period_ps = clock_ps;
     cycles(4);
     rst_n = 1'b1;
@@ -202,7 +271,11 @@ module tb_logic;
     violations     = 0;
     arm_rises      = 0;
     master_writes  = 0;
+    slave_writes   = 0;
     coarse_entries = 0;
+    cal_entries    = 0;
+    locked_updates = 0;
+    locked_off_error = 0;
     longest_conversion = 0;
   endtask
 
@@ -254,7 +327,7 @@ module tb_logic;
                          output bit locked, output real took_ns);
     start_case(clock_ps);
     write_reg(ADDR_PERIOD, period_code);
-    write_reg(ADDR_CTRL, 8'h01);
+    write_reg(ADDR_CTRL, CTRL_EN);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
   endtask
 
@@ -262,9 +335,108 @@ module tb_logic;
     return $sformatf("%0d/%0d", code[6:4], code[3:0]);
   endfunction
 
+  // ------------------------------------------------------------------ warm-start presets
+  typedef struct packed {
+    logic [7:0] period;
+    logic [3:0] trim;
+    logic [9:0] n_ref;
+    logic [7:0] step;
+    logic [6:0] code_m;
+    logic [6:0] code_s;
+  } presets_t;
+
+  presets_t presets_400 = '0;
+  presets_t presets_533 = '0;
+
+  // what a PHY saves before a power-down, read through the register port
+  task automatic save_presets(output presets_t saved);
+    logic [7:0] value;
+    read_reg(ADDR_PERIOD, value);
+    saved.period = value;
+    read_reg(ADDR_TRIM, value);
+    saved.trim = value[3:0];
+    read_reg(ADDR_NREF_L, value);
+    saved.n_ref[7:0] = value;
+    read_reg(ADDR_NREF_H, value);
+    saved.n_ref[9:8] = value[1:0];
+    read_reg(ADDR_STEP, value);
+    saved.step = value;
+    read_reg(ADDR_CODE_M, value);
+    saved.code_m = value[6:0];
+    read_reg(ADDR_CODE_S, value);
+    saved.code_s = value[6:0];
+  endtask
+
+  task automatic restore(input presets_t saved);
+    write_reg(ADDR_PERIOD, saved.period);
+    write_reg(ADDR_TRIM,   {4'b0, saved.trim});
+    write_reg(ADDR_NREF_L, saved.n_ref[7:0]);
+    write_reg(ADDR_NREF_H, {6'b0, saved.n_ref[9:8]});
+    write_reg(ADDR_STEP,   saved.step);
+    write_reg(ADDR_CODE_M, {1'b0, saved.code_m});
+    write_reg(ADDR_CODE_S, {1'b0, saved.code_s});
+    write_reg(ADDR_CTRL,   CTRL_WARM);
+  endtask
+
+  function automatic string presets_text(input presets_t saved);
+    return $sformatf("PERIOD %0d, trim %0d, N_ref %0d, STEP %0d, master %s, slave %s",
+                     saved.period, saved.trim, saved.n_ref, saved.step,
+                     code_text(saved.code_m), code_text(saved.code_s));
+  endfunction
+
+  // ------------------------------------------------------------------ behavioural loop counts
+  // Counts that the behavioural loop gives for a master code, from its own
+  // delays, to place a warm start's first error.
+  function automatic real segment_ps(input logic [6:0] code);
+    return loop.master_first.scale * (loop.master_first.MIN_PS + loop.master_first.COARSE_PS * code[6:4]
+                                      + loop.master_first.FINE_PS * code[3:0]);
+  endfunction
+
+  function automatic int master_count(input logic [6:0] code, input logic [3:0] trim);
+    real interval;
+    interval = 2.0 * (segment_ps(code) + loop.rep_first.scale * loop.rep_first.DELAY_PS);
+    // the stop is the first master fall after the start
+    while (interval > period_ps) interval = interval - period_ps;
+    return $rtoi($ceil(interval / loop.tdc.step_at(trim)));
+  endfunction
+
+  function automatic int reference_count(input logic [3:0] trim);
+    return $rtoi($ceil(period_ps / 2.0 / loop.tdc.step_at(trim)));
+  endfunction
+
+  // the code nearest in delay to near whose first error is target
+  task automatic code_for_error(input int target, input logic [3:0] trim, input logic [6:0] near,
+                                output logic [6:0] code, output bit found);
+    real best, distance;
+    best  = 1.0e9;
+    found = 1'b0;
+    code  = near;
+    for (int candidate = 0; candidate < 128; candidate++) begin
+      distance = $abs(segment_ps(7'(candidate)) - segment_ps(near));
+      if (master_count(7'(candidate), trim) - reference_count(trim) == target && distance < best) begin
+        best  = distance;
+        code  = 7'(candidate);
+        found = 1'b1;
+      end
+    end
+  endtask
+
+  // until the controller enters CAL, noting any LOCK on the way
+  task automatic wait_fall_back(input int limit, output bit fell_back, output bit locked_early);
+    int waited;
+    waited       = 0;
+    fell_back    = 1'b0;
+    locked_early = 1'b0;
+    while (!fell_back && waited < limit) begin
+      @(posedge clk_q) #1;
+      if (lock) locked_early = 1'b1;
+      fell_back = loop.dut.state == S_CAL;
+      waited    = waited + 1;
+    end
+  endtask
+
   // ------------------------------------------------------------------ cases
   int   reset_unknowns = 0;
-  logic [6:0] lock_code_400 = 7'h38;
 
   task automatic case_reset;
     logic [OUTPUT_BITS-1:0] outputs, unknown;
@@ -294,8 +466,9 @@ module tb_logic;
       report(name, 1'b0, $sformatf("no lock within %0.0f ns", LOCK_LIMIT_NS));
       return;
     end
-    if (clock_ps == 2500.0) lock_code_400 = {loop.coarse_m, loop.fine_m};
     worst_error(400, worst, held);
+    if (clock_ps == 2500.0) save_presets(presets_400);
+    else                    save_presets(presets_533);
     report(name, held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0
                  && slot_min >= 16 && slot_max <= 24 && slot_faults == 0,
            $sformatf("lock in %0.0f ns, code %s, trim %0d, N_ref %0d, worst CLK90 error %0.1f ps, held %0d, slots %0d to %0d cycles, slot faults %0d, protocol faults %0d",
@@ -308,12 +481,12 @@ module tb_logic;
     int   arms_before;
     start_case(2500.0);
     loop.tdc.scale = 1.6;
-    write_reg(ADDR_CTRL, 8'h01);
+    write_reg(ADDR_CTRL, CTRL_EN);
     #(3000.0 * 1000.0);
     arms_before = arm_rises;
     #(1000.0 * 1000.0);
     read_reg(ADDR_STATUS, status);
-    report("cal_fail", status[2] && !status[0] && !lock && status[5:4] == S_CAL
+    report("cal_fail", status[2] && !status[0] && !lock && status[6:4] == 3'(S_CAL)
                        && arm_rises == arms_before && master_writes == 0 && violations == 0,
            $sformatf("status %02h, trim %0d, cal_fail %0d, lock %0d, arms in the last us %0d, master writes %0d, protocol faults %0d",
                      status, loop.tdc_trim, status[2], lock, arm_rises - arms_before, master_writes, violations));
@@ -429,22 +602,28 @@ module tb_logic;
                      seen, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst, violations));
   endtask
 
+  // Warm start with the master a whole coarse step off, which TRACK walks back
   task automatic case_preset(input string name, input bit above);
     bit   locked, held, first_ok;
     real  took_ns, worst;
-    logic [6:0] preset;
-    if (above) preset = {lock_code_400[6:4] == 3'd7 ? 3'd6 : lock_code_400[6:4] + 3'd1, lock_code_400[3:0]};
-    else       preset = {lock_code_400[6:4] == 3'd0 ? 3'd1 : lock_code_400[6:4] - 3'd1, lock_code_400[3:0]};
+    logic [6:0] lock_code, preset;
+    presets_t   saved;
+    lock_code = presets_400.code_m;
+    if (above) preset = {lock_code[6:4] == 3'd7 ? 3'd6 : lock_code[6:4] + 3'd1, lock_code[3:0]};
+    else       preset = {lock_code[6:4] == 3'd0 ? 3'd1 : lock_code[6:4] - 3'd1, lock_code[3:0]};
+    saved        = presets_400;
+    saved.code_m = preset;
     start_case(2500.0);
-    write_reg(ADDR_PRESET, {1'b0, preset});
-    write_reg(ADDR_CTRL, 8'h03);
+    restore(saved);
     wait (master_writes > 0);
     first_ok = last_master_write == preset;
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report(name, first_ok && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("preset %s, started there %0d, lock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     code_text(preset), first_ok, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst, violations));
+    report(name, first_ok && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0
+                 && cal_entries == 0 && coarse_entries == 0,
+           $sformatf("warm start at %s, started there %0d, lock %0d in %0.0f ns, code %s, CAL or COARSE entered %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     code_text(preset), first_ok, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}),
+                     cal_entries + coarse_entries, worst, violations));
   endtask
 
   task automatic case_slow_detector;
@@ -452,7 +631,7 @@ module tb_logic;
     real took_ns, worst;
     start_case(2500.0);
     loop.tdc.scale = 1.17;
-    write_reg(ADDR_CTRL, 8'h01);
+    write_reg(ADDR_CTRL, CTRL_EN);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
     report("slow_detector", locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
@@ -511,7 +690,7 @@ module tb_logic;
     loop.master_first.scale  = 2.2;
     loop.master_second.scale = 2.2;
     write_reg(ADDR_PERIOD, 8'd188);
-    write_reg(ADDR_CTRL, 8'h01);
+    write_reg(ADDR_CTRL, CTRL_EN);
     wait_lol(LOCK_LIMIT_NS, seen);
     entries     = coarse_entries;
     ever_locked = 1'b0;
@@ -535,7 +714,7 @@ module tb_logic;
     write_reg(ADDR_CTRL, 8'h00);
     cycles(20);
     dropped = !lock && loop.dut.state == 2'd0 && !loop.tdc_arm;
-    write_reg(ADDR_CTRL, 8'h01);
+    write_reg(ADDR_CTRL, CTRL_EN);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
     report("enable_toggle", dropped && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
@@ -543,30 +722,237 @@ module tb_logic;
                      dropped, locked, took_ns, worst, violations));
   endtask
 
-  task automatic case_registers;
-    bit   locked, ok;
-    real  took_ns;
-    logic [7:0] period_reset, preset_reset, preset_back, status, master, slave, n_ref_low, trim;
+  // ------------------------------------------------------------------ warm starts
+
+  // good presets with the master a few fine steps off
+  task automatic case_warm_lock;
+    bit   locked, held, first_ok;
+    real  took_ns, worst;
+    logic [7:0] error_read;
+    presets_t   saved;
+    saved             = presets_400;
+    saved.code_m[3:0] = saved.code_m[3:0] >= 4'd4 ? saved.code_m[3:0] - 4'd4 : saved.code_m[3:0] + 4'd4;
     start_case(2500.0);
+    restore(saved);
+    first_ok = master_writes == 1 && slave_writes == 1 && last_master_write == saved.code_m
+               && first_slave_write == saved.code_s && !loop.tdc_arm;
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (locked) worst_error(400, worst, held);
+    read_reg(ADDR_ERROR, error_read);
+    report("warm_lock", first_ok && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0
+                        && cal_entries == 0 && coarse_entries == 0 && first_conv_sel == SEL_MASTER
+                        && $signed(error_read) >= -8'sd1 && $signed(error_read) <= 8'sd1
+                        && slot_min >= 16 && slot_max <= 24 && slot_faults == 0,
+           $sformatf("%s: presets written out %0d, first conversion on the master %0d, lock %0d in %0.0f ns, code %s, CAL or COARSE entered %0d, ERROR %0d, worst CLK90 error %0.1f ps, slots %0d to %0d cycles, protocol faults %0d",
+                     presets_text(saved), first_ok, first_conv_sel == SEL_MASTER, locked, took_ns,
+                     code_text({loop.coarse_m, loop.fine_m}), cal_entries + coarse_entries,
+                     $signed(error_read), worst, slot_min, slot_max, violations));
+  endtask
+
+  // A locked loop resting at e = +1 must not read it as a coarse error.
+  task automatic case_warm_rest_plus_one;
+    bit   locked, found, kept;
+    real  took_ns;
+    logic [6:0] code;
+    logic [7:0] error_read;
+    presets_t   saved;
+    saved = presets_400;
+    code_for_error(1, saved.trim, saved.code_m, code, found);
+    saved.code_m = code;
+    saved.code_s = code;
+    start_case(2500.0);
+    target_error = 1;
+    restore(saved);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    kept = locked;
+    locked_updates   = 0;
+    locked_off_error = 0;
+    while (kept && locked_updates < 4) begin
+      @(posedge clk_q) #1;
+      if (!lock || lol) kept = 1'b0;
+    end
+    read_reg(ADDR_ERROR, error_read);
+    target_error = 0;
+    report("warm_rest_plus_one", found && locked && kept && locked_off_error == 0
+                                 && {loop.coarse_m, loop.fine_m} == code && error_read == 8'd1
+                                 && cal_entries == 0 && coarse_entries == 0 && violations == 0,
+           $sformatf("%s: lock %0d in %0.0f ns, %0d locked slots at e = +1 with lock held and no LOL %0d, slots at another e %0d, code %s, ERROR %0d, protocol faults %0d",
+                     presets_text(saved), locked, took_ns, locked_updates, kept, locked_off_error,
+                     code_text({loop.coarse_m, loop.fine_m}), $signed(error_read), violations));
+  endtask
+
+  // presets saved at 533 MHz, PERIOD included, restored at 400 MHz
+  task automatic case_warm_other_frequency;
+    bit  locked, held, fell_back, locked_early;
+    real took_ns, worst;
+    logic [1:0] caught_by;
+    start_case(2500.0);
+    restore(presets_533);
+    wait_fall_back(400, fell_back, locked_early);
+    caught_by = last_conv_sel;
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (locked) worst_error(400, worst, held);
+    report("warm_other_frequency", fell_back && !locked_early && caught_by == SEL_REF && locked && held
+                                   && $abs(worst) <= ERROR_LIMIT_PS && loop.dut.n_ref != presets_533.n_ref
+                                   && violations == 0,
+           $sformatf("%s at 400 MHz: CAL entered %0d after a conversion on stop %0d, LOCK before it %0d, relock %0d in %0.0f ns, N_ref %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     presets_text(presets_533), fell_back, caught_by, locked_early, locked, took_ns,
+                     loop.dut.n_ref, worst, violations));
+  endtask
+
+  // A master preset a whole period long at a slow line reads as locked modulo T.
+  task automatic case_warm_period_long;
+    bit   locked, held, fell_back, locked_early, found, wrong_lock;
+    real  took_ns, worst;
+    logic [1:0] caught_by;
+    logic [6:0] code;
+    presets_t   saved;
+    start_case(1876.0);
+    loop.slave.scale         = 1.5;
+    loop.master_first.scale  = 1.5;
+    loop.master_second.scale = 1.5;
+    saved = presets_533;
+    found = 1'b0;
+    code  = 7'h7f;
+    for (int candidate = 0; candidate < 128; candidate++)
+      if (2.0 * (segment_ps(7'(candidate)) + loop.rep_first.DELAY_PS) > period_ps
+          && master_count(7'(candidate), saved.trim) - reference_count(saved.trim) >= -1
+          && master_count(7'(candidate), saved.trim) - reference_count(saved.trim) <= 1
+          && !found) begin
+        code  = 7'(candidate);
+        found = 1'b1;
+      end
+    saved.code_m = code;
+    saved.code_s = code;
+    restore(saved);
+    wait_fall_back(400, fell_back, locked_early);
+    caught_by = last_conv_sel;
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    wrong_lock = locked && loop.coarse_m >= code[6:4];
+    if (locked) worst_error(400, worst, held);
+    report("warm_period_long", found && fell_back && !locked_early && caught_by == SEL_LEAD && locked && held
+                               && !wrong_lock && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("line x1.5 at 533 MHz, %s, master %0.0f ps: CAL entered %0d after a conversion on stop %0d, LOCK before it %0d, relock %0d in %0.0f ns at %s, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     presets_text(saved), 2.0 * (segment_ps(code) + loop.rep_first.DELAY_PS), fell_back,
+                     caught_by, locked_early, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}),
+                     worst, violations));
+  endtask
+
+  // N_ref of 533 MHz with the PERIOD of 400 MHz is judged before any conversion
+  task automatic case_warm_outside_window;
+    bit  locked, held, at_once;
+    real took_ns, worst;
+    presets_t saved;
+    saved        = presets_533;
+    saved.period = 8'd250;
+    start_case(2500.0);
+    restore(saved);
+    at_once = loop.dut.state == S_CAL && master_writes == 0 && slave_writes == 0 && arm_rises == 0 && !lock;
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (locked) worst_error(400, worst, held);
+    report("warm_outside_window", at_once && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+                                  && loop.dut.n_ref == presets_400.n_ref && violations == 0,
+           $sformatf("%s at 400 MHz: CAL on the CTRL write with no code write or arm %0d, lock %0d in %0.0f ns, N_ref %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     presets_text(saved), at_once, locked, took_ns, loop.dut.n_ref, worst, violations));
+  endtask
+
+  // Settling from five counts outside the dead zone with a converter that
+  // answers within one clk_q cycle. Every conversion must follow the one
+  // before it without an idle cycle.
+  task automatic case_warm_settling;
+    bit   found, settled;
+    int   moves, lock_cycles, update_cycles;
+    real  clk_q_ps;
+    logic [6:0] code;
+    presets_t   saved;
+    saved = presets_400;
+    code_for_error(6, saved.trim, saved.code_m, code, found);
+    saved.code_m = code;
+    saved.code_s = code;
+    start_case(2500.0);
+    loop.tdc.ring_ps = 20.0;
+    restore(saved);
+    fork
+      wait (locked_update_edge >= 0.0);
+      #(LOCK_LIMIT_NS * 1000.0);
+    join_any
+    disable fork;
+    settled       = locked_update_edge >= 0.0 && lock_edge >= 0.0;
+    clk_q_ps      = 4.0 * period_ps;
+    moves         = master_writes - 1;
+    lock_cycles   = $rtoi((lock_edge - warm_edge) / clk_q_ps + 0.5);
+    update_cycles = $rtoi((locked_update_edge - warm_edge) / clk_q_ps + 0.5);
+    report("warm_settling", found && settled && first_conv_sel == SEL_MASTER && first_conv_error == 6
+                            && update_cycles == 4 * conversions_at_update && update_cycles == 4 * (moves + 7)
+                            && lock_cycles == update_cycles - 4 && slave_writes >= 2 && violations == 0,
+           $sformatf("%s, first master error %0d: %0d code moves, LOCK %0d clk_q cycles after the CTRL write, first locked update after %0d cycles and %0d conversions, protocol faults %0d",
+                     presets_text(saved), first_conv_error, moves, lock_cycles, update_cycles,
+                     conversions_at_update, violations));
+  endtask
+
+  // ------------------------------------------------------------------ register map
+
+  task automatic case_registers;
+    bit   locked, stopped_ok, running_ok, cold_ok;
+    real  took_ns;
+    logic [7:0] period_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back;
+    logic [7:0] step_back, spare_back, status, master, slave, n_ref_low, n_ref_high, trim, step, error_read;
+    logic [6:0] running_code, cold_start;
+    start_case(2500.0);
+
+    // presets and CTRL while stopped
     read_reg(ADDR_PERIOD, period_reset);
-    read_reg(ADDR_PRESET, preset_reset);
-    write_reg(ADDR_PRESET, 8'hda);
-    read_reg(ADDR_PRESET, preset_back);
-    write_reg(ADDR_CTRL, 8'h01);
+    write_reg(ADDR_CTRL, 8'h06);
+    read_reg(ADDR_CTRL, ctrl_back);
+    write_reg(ADDR_CODE_M, 8'hda);
+    write_reg(ADDR_CODE_S, 8'h2b);
+    write_reg(ADDR_TRIM,   8'hf3);
+    write_reg(ADDR_NREF_L, 8'h34);
+    write_reg(ADDR_NREF_H, 8'hfe);
+    write_reg(ADDR_STEP,   8'ha7);
+    read_reg(ADDR_CODE_M, code_m_back);
+    read_reg(ADDR_CODE_S, code_s_back);
+    read_reg(ADDR_TRIM,   trim_back);
+    read_reg(ADDR_NREF_L, n_ref_l_back);
+    read_reg(ADDR_NREF_H, n_ref_h_back);
+    read_reg(ADDR_STEP,   step_back);
+    read_reg(4'd10,       spare_back);
+    stopped_ok = period_reset == 8'd250 && ctrl_back == 8'h00 && loop.dut.state == S_RESET
+                 && code_m_back == 8'h5a && code_s_back == 8'h2b && trim_back == 8'h03
+                 && n_ref_l_back == 8'h34 && n_ref_h_back == 8'h02 && step_back == 8'ha7 && spare_back == 8'h00;
+
+    // a cold start ignores the presets and starts COARSE at the minimum code
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait (master_writes > 0);
+    cold_start = last_master_write;
+    cold_ok    = cold_start == 7'h08;
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     cycles(200);
+
+    // presets written while running are dropped
+    running_code = {loop.coarse_m, loop.fine_m};
+    write_reg(ADDR_CODE_M, 8'h00);
+    write_reg(ADDR_STEP,   8'h00);
+    running_ok = {loop.coarse_m, loop.fine_m} == running_code && loop.dut.coarse_counts != 8'd0;
+
     read_reg(ADDR_STATUS, status);
-    read_reg(ADDR_MASTER, master);
-    read_reg(3'd5, slave);
-    read_reg(3'd6, n_ref_low);
-    read_reg(3'd7, trim);
-    ok = period_reset == 8'd250 && preset_reset == 8'h08 && preset_back == 8'h5a
-         && status == {2'b00, S_TRACK, 4'b0001}
-         && master == {1'b0, loop.coarse_m, loop.fine_m} && slave == {1'b0, loop.coarse_s, loop.fine_s}
-         && n_ref_low == loop.dut.n_ref[7:0] && trim == {4'b0, loop.tdc_trim};
-    report("registers", ok && locked && violations == 0,
-           $sformatf("PERIOD %0d, PRESET %02h then %02h, STATUS %02h, master %02h, slave %02h, N_ref %0d, trim %0d",
-                     period_reset, preset_reset, preset_back, status, master, slave, n_ref_low, trim));
+    read_reg(ADDR_CODE_M, master);
+    read_reg(ADDR_CODE_S, slave);
+    read_reg(ADDR_NREF_L, n_ref_low);
+    read_reg(ADDR_NREF_H, n_ref_high);
+    read_reg(ADDR_TRIM,   trim);
+    read_reg(ADDR_STEP,   step);
+    read_reg(ADDR_ERROR,  error_read);
+    report("registers", stopped_ok && cold_ok && running_ok && locked && violations == 0
+                        && status == {1'b0, 3'(S_TRACK), 4'b0001}
+                        && master == {1'b0, loop.coarse_m, loop.fine_m} && slave == {1'b0, loop.coarse_s, loop.fine_s}
+                        && {n_ref_high[1:0], n_ref_low} == loop.dut.n_ref && n_ref_high[7:2] == 6'd0
+                        && trim == {4'b0, loop.tdc_trim} && step == loop.dut.coarse_counts
+                        && error_read == loop.dut.last_error,
+           $sformatf("PERIOD %0d, CTRL after HOLD and SELFTEST %02h, presets back %02h %02h %02h %02h %02h %02h, spare %02h, cold start from %s, running preset dropped %0d, STATUS %02h, master %02h, slave %02h, N_ref %0d, trim %0d, STEP %0d, ERROR %0d",
+                     period_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back,
+                     step_back, spare_back, code_text(cold_start), running_ok, status, master, slave,
+                     {n_ref_high[1:0], n_ref_low}, trim, step, $signed(error_read)));
   endtask
 
   // ------------------------------------------------------------------ run
@@ -587,6 +973,12 @@ module tb_logic;
     case_drift;
     case_preset("preset_above", 1'b1);
     case_preset("preset_below", 1'b0);
+    case_warm_lock;
+    case_warm_rest_plus_one;
+    case_warm_other_frequency;
+    case_warm_period_long;
+    case_warm_outside_window;
+    case_warm_settling;
     case_slow_detector;
     case_line_drift;
     case_line_step;
