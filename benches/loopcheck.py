@@ -61,3 +61,50 @@ def lock_held(time, lock, buses, clk_rise, out_rise, period, level, settle_cycle
     if steady.size < 2 or np.ptp(steady) > drift_limit:
         return False, float(start)
     return True, float(start)
+
+
+# ---------------------------------------------------------------- conversion records
+
+CONV_FIELDS = ("t_ps", "sel", "count", "e", "coarse_m", "fine_m", "coarse_s", "fine_s", "lock", "lol", "state")
+
+
+def conversions(text):
+    """Records of the CONV lines that the logic printed, in order; a garbled CONV line fails."""
+    records = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped.startswith("CONV"):
+            continue
+        fields = dict(item.split("=", 1) for item in stripped.split()[1:] if "=" in item)
+        try:
+            record = {name: int(fields[name]) for name in CONV_FIELDS}
+        except (KeyError, ValueError):
+            raise WaveError(f"unparsed conversion line: {stripped!r}") from None
+        if len(fields) != len(CONV_FIELDS):
+            raise WaveError(f"unexpected fields in conversion line: {stripped!r}")
+        records.append(record)
+    return records
+
+
+def code_index(coarse, fine):
+    """Order of a segment code by delay: a carry moves fine to mid-range, so coarse ranks first."""
+    if not (0 <= coarse <= 7 and 0 <= fine <= 15):
+        raise WaveError(f"code ({coarse}, {fine}) is outside the segment's range")
+    return 16 * coarse + fine
+
+
+def step_sign(before, after):
+    """+1 when the code moved to a longer delay, -1 to a shorter one, 0 when it held."""
+    first, second = code_index(*before), code_index(*after)
+    return (second > first) - (second < first)
+
+
+def largest_step(time, start, stop):
+    """Largest time step of a run between start and stop; the run must cover the whole window."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or not start < stop:
+        raise WaveError("a step check needs a run and a window")
+    if time[0] > start or time[-1] < stop:
+        raise WaveError("the run does not cover the window")
+    inside = (time[1:] > start) & (time[:-1] < stop)
+    return float(np.max(np.diff(time)[inside]))

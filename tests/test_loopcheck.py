@@ -88,3 +88,43 @@ def test_missing_output_pulses_after_lock():
     time, lock, buses, clk, out = lock_case(10 * PERIOD)
     out = np.delete(out, [30, 31, 32])
     assert not loopcheck.lock_held(time, lock, buses, clk, out, PERIOD, 0.6, 4, 5.0)[0]
+
+
+# ---------------------------------------------------------------- conversion records
+
+CONV_TEXT = """ngspice noise
+CONV t_ps=120000 sel=1 count=150 e=6 coarse_m=2 fine_m=7 coarse_s=2 fine_s=7 lock=0 lol=0 state=3
+other line
+CONV t_ps=160000 sel=0 count=144 e=0 coarse_m=2 fine_m=6 coarse_s=2 fine_s=7 lock=1 lol=0 state=3
+"""
+
+
+def test_conversions_are_read_in_order():
+    records = loopcheck.conversions(CONV_TEXT)
+    assert [r["count"] for r in records] == [150, 144]
+    assert records[0]["e"] == 6 and records[1]["lock"] == 1 and records[0]["fine_m"] == 7
+
+
+def test_garbled_conversion_line_fails():
+    with pytest.raises(WaveError):
+        loopcheck.conversions("CONV t_ps=1 sel=1 count=x e=0 coarse_m=0 fine_m=0 coarse_s=0 fine_s=0 lock=0 lol=0 state=3")
+    with pytest.raises(WaveError):
+        loopcheck.conversions("CONV t_ps=1 sel=1 count=3")
+
+
+def test_step_sign_both_ways_and_across_a_carry():
+    assert loopcheck.step_sign((2, 7), (2, 6)) == -1
+    assert loopcheck.step_sign((2, 6), (2, 7)) == 1
+    assert loopcheck.step_sign((2, 15), (3, 8)) == 1
+    assert loopcheck.step_sign((3, 0), (2, 8)) == -1
+    assert loopcheck.step_sign((3, 4), (3, 4)) == 0
+    with pytest.raises(WaveError):
+        loopcheck.step_sign((8, 0), (2, 0))
+
+
+def test_largest_step_inside_the_window():
+    time = np.concatenate([np.arange(0, 100, 50.0), np.arange(100, 200, 4.0), np.arange(200, 400, 50.0)])
+    assert loopcheck.largest_step(time, 110, 190) == pytest.approx(4.0)
+    assert loopcheck.largest_step(time, 60, 190) == pytest.approx(50.0)
+    with pytest.raises(WaveError):
+        loopcheck.largest_step(time, 110, 500)

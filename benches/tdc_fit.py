@@ -1,0 +1,342 @@
+# ---------------------------------------------------------------------------
+# tdc_fit.py   fitted converter figures for the loop's settling run
+# ---------------------------------------------------------------------------
+import argparse
+import math
+import re
+import resource
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import sim, tdc  # noqa: E402
+
+ROOT = sim.ROOT
+FITTED = ROOT / "behav/tdc_fitted.spice"
+
+# converter
+CODES            = 16
+TOP              = 1023
+STEP_TARGET      = 9.5e-12
+STEP_WINDOW      = (8e-12, 11e-12)
+DONE_DELAY       = 1e-9
+
+# offset deck
+FIT_INTERVAL     = 0.4e-9
+INSITU_RISES     = (4, 40)
+STEPS_PER_PERIOD = 60
+
+# ring deck
+RING_TMAX        = 4.2e-12
+RING_TSTOP       = 5e-9
+RING_RISES       = (3, 11)
+RING_SETTLE      = 1.5e-9
+PERIOD_RANGE     = (50e-12, 2e-9)
+TAP_INVERTER     = ("sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u",
+                    "sg13_lv_nmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u")
+
+
+class FitError(ValueError):
+    pass
+
+
+class ShortRun(FitError):
+    pass
+
+
+# ---------------------------------------------------------------- helpers
+
+def _cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _run(deck, folder, name, allow_failed=()):
+    """Run one deck and return its log and CPU seconds, printed for the record."""
+    before = _cpu()
+    log = sim.run(deck, folder, name, allow_failed)
+    seconds = _cpu() - before
+    print(f"tdc fit: deck {name} took {seconds:.1f} s of CPU", file=sys.stderr)
+    return log, seconds
+
+
+def _vdd(header):
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.M)
+    if not match:
+        raise FitError(f"{header} sets no vdd")
+    return float(match.group(1))
+
+
+def _step_table(steps):
+    """The 16 steps, from a ring_steps result or a plain sequence; garbled tables fail."""
+    if isinstance(steps, dict):
+        if "steps" not in steps:
+            raise FitError("ring figures carry no steps")
+        steps = steps["steps"]
+    try:
+        table = np.asarray(steps, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError("steps must be numbers") from None
+    if table.shape != (CODES,):
+        raise FitError(f"a step table needs {CODES} steps, not {table.size}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise FitError("steps must be finite and positive")
+    return table
+
+
+def _trim(trim):
+    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim < CODES:
+        raise FitError(f"trim code {trim!r} is not one of 0 to {CODES - 1}")
+    return int(trim)
+
+
+# ---------------------------------------------------------------- ring steps
+
+def ring_names():
+    return ["slow"] + [f"fast{code}" for code in range(CODES)]
+
+
+def ring_deck(header, netlist, tmax, tstop):
+    """Free-running slow ring and one fast ring for each trim code, each with its tap load."""
+    lines = ["* tdc ring periods at every trim code", f".include {header}", f".include {netlist}",
+             "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.2n 0 0.24n {vdd})",
+             "xslow en slow vdd vdd vdd vdd vdd vdd 0 tdc_ring"]
+    names = ring_names()
+    for code in range(CODES):
+        levels = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
+        lines.append(f"xfast{code} en fast{code} {levels} 0 vdd 0 tdc_ring")
+
+    # tap load as in the arbiter, and the wire
+    for name in names:
+        lines += [f"xtp{name} tap{name} {name} vdd vdd {TAP_INVERTER[0]}",
+                  f"xtn{name} tap{name} {name} 0 0 {TAP_INVERTER[1]}",
+                  f"xw{name} {name} 0 cparasitic c=2f"]
+    first, last = RING_RISES
+    for name in names:
+        lines += [f".meas tran p{name} trig v({name}) val='vdd/2' rise={first}"
+                  f" targ v({name}) val='vdd/2' rise={last}",
+                  f".meas tran hi{name} max v({name}) from={RING_SETTLE:.4g} to={tstop:.4g}",
+                  f".meas tran lo{name} min v({name}) from={RING_SETTLE:.4g} to={tstop:.4g}"]
+    lines += [".save " + " ".join(f"v({name})" for name in names),
+              ".option method=trap", f".tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_rings(log, vdd):
+    """Slow period, fast periods and steps from a ring deck's log.
+
+    A ring that swings but has not made its laps before the run ends raises ShortRun.
+    """
+    values = sim.measures(log)
+    periods = {}
+    for name in ring_names():
+        try:
+            high, low = values[f"hi{name}"], values[f"lo{name}"]
+        except KeyError as missing:
+            raise FitError(f"ring {name}: measure {missing} not printed") from None
+        if high - low < 0.8 * vdd:
+            raise FitError(f"ring {name} swings {high - low:.3f} V, it does not oscillate")
+        if f"p{name}" not in values:
+            raise ShortRun(f"ring {name} made too few laps in the run")
+        period = values[f"p{name}"] / (RING_RISES[1] - RING_RISES[0])
+        if not PERIOD_RANGE[0] < period < PERIOD_RANGE[1]:
+            raise FitError(f"ring {name} period {period * 1e12:.1f} ps is not a ring's")
+        periods[name] = period
+    slow = periods["slow"]
+    fast = [periods[f"fast{code}"] for code in range(CODES)]
+    steps = [slow - period for period in fast]
+    if min(steps) <= 0:
+        raise FitError(f"fast ring at trim {int(np.argmin(steps))} is not faster than the slow ring")
+    return {"slow": slow, "fast": fast, "steps": steps}
+
+
+def ring_steps(header, netlist, folder):
+    """Slow period, the 16 fast periods and the 16 steps (slow less fast), in seconds."""
+    vdd = _vdd(header)
+    tmax, tstop, seconds = RING_TMAX, RING_TSTOP, 0.0
+    allowed = [f"p{name}" for name in ring_names()]
+
+    # Slow rings get a longer run, and fast ones a run at their own sixtieth.
+    for attempt in range(3):
+        log, more = _run(ring_deck(header, netlist, tmax, tstop), folder, f"fit_rings{attempt}", allowed)
+        seconds += more
+        try:
+            rings = read_rings(log, vdd)
+        except ShortRun:
+            tstop *= 2
+            continue
+        if tmax <= min(rings["fast"]) / STEPS_PER_PERIOD:
+            break
+        tmax = min(rings["fast"]) / STEPS_PER_PERIOD
+    else:
+        raise FitError("the ring deck found no periods at its step within three runs")
+    rings["tmax"] = tmax
+    rings["tstop"] = tstop
+    rings["cpu_s"] = seconds
+    return rings
+
+
+def pick_trim(steps):
+    """Trim code whose step is nearest 9.5 ps, within 8 to 11 ps."""
+    table = _step_table(steps)
+    inside = np.nonzero((table >= STEP_WINDOW[0]) & (table <= STEP_WINDOW[1]))[0]
+    if inside.size == 0:
+        listed = np.round(table * 1e12, 2).tolist()
+        raise FitError(f"no trim code gives a step of 8 to 11 ps (steps {listed} ps)")
+    return int(inside[np.argmin(np.abs(table[inside] - STEP_TARGET))])
+
+
+# ---------------------------------------------------------------- offset
+
+def offset_deck(header, netlist, trim, rings):
+    """The tdc bench's conversion deck at the fit interval, timing the go rises and the ring
+    periods inside the tdc."""
+    table = _step_table(rings)
+    fast = rings["fast"][trim]
+    tmax = fast / STEPS_PER_PERIOD
+    text, schedule = tdc.deck(header, netlist, trim, [FIT_INTERVAL], fast * 1.05, table[trim], tmax)
+    slot = schedule[0]
+    first, last = INSITU_RISES
+    extra = [f".meas tran tgo trig v(xdut.go_slow) val='vdd/2' rise=1 td={slot['arm']:.6g}"
+             f" targ v(xdut.go_fast) val='vdd/2' rise=1 td={slot['arm']:.6g}"]
+    for ring in ("slow", "fast"):
+        extra.append(f".meas tran p{ring} trig v(xdut.{ring}) val='vdd/2' rise={first} td={slot['arm']:.6g}"
+                     f" targ v(xdut.{ring}) val='vdd/2' rise={last} td={slot['arm']:.6g}")
+    lines = text.splitlines()
+    tran = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(tran) != 1:
+        raise FitError("the conversion deck has no single .tran line")
+    # The run ends just after the bench's last measure, done's level 3 ns after the slot.
+    stop = slot["end"] + 3.5e-9
+    saved = ["clk_t", "clk_c", "done", "ovf", "xdut.go_slow", "xdut.go_fast", "xdut.slow", "xdut.fast"]
+    saved += [f"q{bit}" for bit in range(10)]
+    lines[tran[0]] = f".tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}"
+    lines[tran[0]:tran[0]] = extra + [".save " + " ".join(f"v({name})" for name in saved)]
+    return "\n".join(lines) + "\n", schedule, tmax
+
+
+def read_offset(log, schedule, vdd, ring_step):
+    """Count, interval between the go rises, ring periods and step inside the converter, and the
+    offset centred in its bin at that step."""
+    result = tdc.read_batch(log, schedule, vdd)[0]
+    values = sim.measures(log)
+    for name in ("tgo", "pslow", "pfast"):
+        if name not in values:
+            raise FitError(f"measure {name} not printed")
+    if result["overflow"]:
+        raise FitError("the fit conversion overflowed")
+    interval = values["tgo"]
+    if not 0 < interval < 2 * FIT_INTERVAL:
+        raise FitError(f"go rises {interval * 1e12:.1f} ps apart for a {FIT_INTERVAL * 1e12:.0f} ps interval")
+    laps = INSITU_RISES[1] - INSITU_RISES[0]
+    slow, fast = values["pslow"] / laps, values["pfast"] / laps
+    step = slow - fast
+    if not 0.8 * ring_step < step < 1.2 * ring_step:
+        raise FitError(f"step in the converter {step * 1e12:.2f} ps against {ring_step * 1e12:.2f} ps "
+                       "free-running")
+    count = result["count"]
+    return {"offset": count - interval / step + 0.5, "count": count, "interval": interval,
+            "slow": slow, "fast": fast, "step": step}
+
+
+def fit_offset(header, netlist, folder, trim, steps):
+    """Offset in counts from one transistor conversion at 0.4 ns, with its count, interval and the
+    step of the rings inside the converter."""
+    trim = _trim(trim)
+    if not isinstance(steps, dict) or "fast" not in steps:
+        raise FitError("fit_offset needs the ring figures with the fast periods")
+    table = _step_table(steps)
+    text, schedule, tmax = offset_deck(header, netlist, trim, steps)
+    log, seconds = _run(text, folder, "fit_offset")
+    found = read_offset(log, schedule, _vdd(header), table[trim])
+    found["tmax"] = tmax
+    found["cpu_s"] = seconds
+    return found
+
+
+# ---------------------------------------------------------------- fitted converter
+
+def predict(fit, trim, delta_s):
+    """Count of the fitted converter for an interval between the go rises; 1024 is an overflow."""
+    table = _step_table(fit)
+    trim = _trim(trim)
+    offset = fit.get("offset") if isinstance(fit, dict) else None
+    if offset is None or not math.isfinite(offset):
+        raise FitError("the fit carries no finite offset")
+    if not isinstance(delta_s, (int, float, np.floating)) or not math.isfinite(delta_s):
+        raise FitError(f"interval {delta_s!r} is not a finite number")
+    count = math.floor(delta_s / table[trim] + offset)
+    return TOP + 1 if count > TOP else max(count, 0)
+
+
+def fit(header, netlist, folder):
+    """Ring steps, chosen trim and offset at the corner of header, with their CPU seconds."""
+    folder = Path(folder)
+    rings = ring_steps(header, netlist, folder)
+    trim = pick_trim(rings)
+    found = fit_offset(header, netlist, folder, trim, rings)
+
+    # Inside the converter the arbiter's second stage loads the taps as well. At tt (schematic)
+    # the step there was 9.36 ps against 9.62 ps free-running at trim 9, and the free-running
+    # table read 142 at 1.25 ns where the converter read 144 and the moved table reads 145. The
+    # table is moved by the difference at the chosen trim, on the assumption that the trim
+    # load leaves it alone.
+    shift = found["step"] - rings["steps"][trim]
+    return {"slow_period": rings["slow"], "fast_periods": rings["fast"], "ring_steps": rings["steps"],
+            "steps": [step + shift for step in rings["steps"]], "converter_step": found["step"],
+            "trim": trim, "offset": found["offset"], "count": found["count"],
+            "interval": found["interval"], "ring_tmax": rings["tmax"], "offset_tmax": found["tmax"],
+            "cpu_rings_s": rings["cpu_s"], "cpu_offset_s": found["cpu_s"],
+            "cpu_s": rings["cpu_s"] + found["cpu_s"]}
+
+
+def instance_params(fit, done_delay=DONE_DELAY):
+    """Parameters of an x... tdc_fitted instance for a fit."""
+    table = _step_table(fit)
+    offset = fit.get("offset") if isinstance(fit, dict) else None
+    if offset is None or not math.isfinite(offset):
+        raise FitError("the fit carries no finite offset")
+    if not 0.5e-9 <= done_delay < 7.5e-9:
+        raise FitError("done must come 0.5 to 7.5 ns after the go_fast rise")
+    steps = " ".join(f"step{code}={value:.6g}" for code, value in enumerate(table))
+    return f"{steps} offset={offset:.6g} tdone={done_delay:.6g}"
+
+
+# ---------------------------------------------------------------- run by hand
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="fit the behavioural converter at one corner")
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    try:
+        folder = Path(tempfile.mkdtemp(prefix=f"tdc_fit_{args.corner}_"))
+        header = folder / "header.spice"
+        header.write_text("\n".join(line for line in sim.header(args.corner).splitlines()
+                                     if not line.startswith(".include")) + "\n")
+        netlist = folder / "cells.spice"
+        netlist.write_text("\n".join((ROOT / f"analog/{name}.spice").read_text() for name in tdc.LEAVES)
+                           + sim.kit_cells(tdc.kit_names(), None))
+        found = fit(header, netlist, folder)
+    except (sim.SimError, tdc.MeasureError, FitError, OSError) as error:
+        print(f"tdc fit failed: {error}", file=sys.stderr)
+        return 1
+    print(f"slow_period_ps = {found['slow_period'] * 1e12:.3f}")
+    for code in range(CODES):
+        print(f"fast{code}_ps = {found['fast_periods'][code] * 1e12:.3f}  "
+              f"ring_step{code}_ps = {found['ring_steps'][code] * 1e12:.3f}  "
+              f"step{code}_ps = {found['steps'][code] * 1e12:.3f}")
+    for name in ("trim", "count"):
+        print(f"{name} = {found[name]}")
+    print(f"converter_step_ps = {found['converter_step'] * 1e12:.3f}")
+    print(f"interval_ps = {found['interval'] * 1e12:.3f}")
+    print(f"offset = {found['offset']:.4f}")
+    print(f"cpu_s = {found['cpu_s']:.1f}")
+    print(f"params = {instance_params(found)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,278 @@
+# ---------------------------------------------------------------------------
+# test_tdc_fit.py   fitted converter: trim pick, prediction, behaviour
+# ---------------------------------------------------------------------------
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from benches import sim, tdc, tdc_fit
+
+# steps of 12.8 ps falling by 0.4 ps a code
+STEPS = [(12.8 - 0.4 * code) * 1e-12 for code in range(16)]
+OFFSET = 12.25
+TRIM = 11
+VDD = 1.2
+
+
+def edge_of(count, trim=TRIM, steps=STEPS, offset=OFFSET):
+    """Interval at which the fitted count steps up to count."""
+    return (count - offset) * steps[trim]
+
+
+# ---------------------------------------------------------------- pick_trim
+
+def test_pick_trim_nearest_step():
+    assert tdc_fit.pick_trim(STEPS) == 8
+    assert tdc_fit.pick_trim({"steps": STEPS}) == 8
+
+
+def test_pick_trim_both_orders():
+    assert tdc_fit.pick_trim(STEPS[::-1]) == 7
+    rising = [8.1e-12, 9.0e-12, 9.6e-12, 10.9e-12] + [12e-12] * 12
+    assert tdc_fit.pick_trim(rising) == 2
+    assert tdc_fit.pick_trim(rising[:4][::-1] + [12e-12] * 12) == 1
+
+
+def test_pick_trim_needs_the_window():
+    near_but_outside = [7.9e-12] * 8 + [11.1e-12] * 8
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.pick_trim(near_but_outside)
+    only_edge = [7.9e-12] * 15 + [11.0e-12]
+    assert tdc_fit.pick_trim(only_edge) == 15
+
+
+def test_pick_trim_garbled_fails():
+    for garbled in (STEPS[:15], STEPS + [9.5e-12], STEPS[:15] + [float("nan")],
+                    STEPS[:15] + [-9.5e-12], ["9.5p"] * 16, {"fast": STEPS}, None):
+        with pytest.raises(tdc_fit.FitError):
+            tdc_fit.pick_trim(garbled)
+
+
+# ---------------------------------------------------------------- ring log
+
+SLOW = 290.8e-12
+FAST = [SLOW - step for step in STEPS]
+
+
+def ring_log(slow=SLOW, fast=FAST, swing=1.25, drop=()):
+    laps = tdc_fit.RING_RISES[1] - tdc_fit.RING_RISES[0]
+    lines = []
+    for name, period in [("slow", slow)] + [(f"fast{code}", value) for code, value in enumerate(fast)]:
+        for kind, value in (("p", laps * period), ("hi", swing), ("lo", -0.02)):
+            if f"{kind}{name}" not in drop:
+                lines.append(f"{kind}{name:<18}=  {value:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_rings_known_steps():
+    rings = tdc_fit.read_rings(ring_log(), VDD)
+    assert rings["slow"] == pytest.approx(SLOW)
+    assert rings["fast"][11] == pytest.approx(FAST[11])
+    assert rings["steps"] == pytest.approx(STEPS)
+
+
+def test_read_rings_slow_and_fast_swapped_fails():
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.read_rings(ring_log(slow=FAST[0] - 1e-12, fast=[SLOW] * 16), VDD)
+
+
+def test_read_rings_garbled_fails():
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.read_rings(ring_log(swing=0.5), VDD)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.read_rings(ring_log(drop=("hifast3",)), VDD)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.read_rings(ring_log(slow=20e-9), VDD)
+    with pytest.raises(tdc_fit.ShortRun):
+        tdc_fit.read_rings(ring_log(drop=("pfast3",)), VDD)
+
+
+# ---------------------------------------------------------------- offset log
+
+def offset_log(count=54, interval=398.07e-12, slow=290.5e-12, fast=281.14e-12, overflow=False, drop=()):
+    schedule, _ = tdc.slots([tdc_fit.FIT_INTERVAL], 295e-12, 9.5e-12)
+    slot = schedule[0]
+    laps = tdc_fit.INSITU_RISES[1] - tdc_fit.INSITU_RISES[0]
+    values = {"ts0": slot["start"], "tp0": slot["start"] + 0.399e-9, "td0": slot["start"] + 17.8e-9,
+              "ovs0": VDD if overflow else 0.0, "dls0": 0.0, "tgo": interval,
+              "pslow": laps * slow, "pfast": laps * fast}
+    values |= {f"q{bit}s0": VDD * ((count >> bit) & 1) for bit in range(10)}
+    text = "\n".join(f"{name:<20}=  {value:.9e}" for name, value in values.items() if name not in drop)
+    return text + "\n", schedule
+
+
+def test_read_offset_known_answer():
+    log, schedule = offset_log()
+    found = tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
+    step = 290.5e-12 - 281.14e-12
+    assert found["step"] == pytest.approx(step)
+    assert found["count"] == 54
+    assert found["interval"] == pytest.approx(398.07e-12)
+    assert found["offset"] == pytest.approx(54 - 398.07e-12 / step + 0.5)
+
+
+def test_read_offset_rings_swapped_fails():
+    log, schedule = offset_log(slow=281.14e-12, fast=290.5e-12)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
+
+
+def test_read_offset_garbled_fails():
+    for kwargs in ({"overflow": True}, {"drop": ("tgo",)}, {"drop": ("pfast",)}, {"interval": 2e-9},
+                   {"slow": 300e-12}):
+        log, schedule = offset_log(**kwargs)
+        with pytest.raises((tdc_fit.FitError, tdc.MeasureError)):
+            tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
+    log, schedule = offset_log(drop=("td0",))
+    with pytest.raises(tdc.MeasureError):
+        tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
+
+
+# ---------------------------------------------------------------- predict
+
+FIT = {"steps": STEPS, "offset": OFFSET}
+
+
+def test_predict_known_counts():
+    assert tdc_fit.predict(FIT, TRIM, edge_of(60) - 0.3e-12) == 59
+    assert tdc_fit.predict(FIT, TRIM, edge_of(60) + 0.3e-12) == 60
+    assert tdc_fit.predict(FIT, TRIM, 0.4e-9) == math.floor(0.4e-9 / 8.4e-12 + OFFSET)
+    assert tdc_fit.predict(FIT, 0, 1.25e-9) == 109
+
+
+def test_predict_step_table_in_both_orders():
+    reverse = {"steps": STEPS[::-1], "offset": OFFSET}
+    for interval in (0.4e-9, 1.25e-9, 2.5e-9):
+        assert tdc_fit.predict(reverse, 15 - TRIM, interval) == tdc_fit.predict(FIT, TRIM, interval)
+    assert tdc_fit.predict(FIT, 0, 1e-9) < tdc_fit.predict(FIT, 15, 1e-9)
+
+
+def test_predict_swapped_and_overflowing_intervals():
+    assert tdc_fit.predict(FIT, TRIM, -0.4e-9) == 0
+    assert tdc_fit.predict(FIT, TRIM, edge_of(1023) + 1e-12) == 1023
+    assert tdc_fit.predict(FIT, TRIM, edge_of(1024) + 1e-12) == 1024
+
+
+def test_predict_garbled_fails():
+    for fit, trim, interval in ((FIT, 16, 1e-9), (FIT, -1, 1e-9), (FIT, 9.0, 1e-9), (FIT, True, 1e-9),
+                                (FIT, TRIM, float("nan")), (FIT, TRIM, "1n"),
+                                ({"steps": STEPS}, TRIM, 1e-9),
+                                ({"steps": STEPS[:15], "offset": 12}, TRIM, 1e-9),
+                                ({"steps": STEPS, "offset": float("inf")}, TRIM, 1e-9)):
+        with pytest.raises(tdc_fit.FitError):
+            tdc_fit.predict(fit, trim, interval)
+
+
+def test_instance_params_round_trip():
+    text = tdc_fit.instance_params(FIT)
+    values = dict(item.split("=") for item in text.split())
+    assert len(values) == 18
+    assert float(values["step11"]) == pytest.approx(8.4e-12)
+    assert float(values["offset"]) == pytest.approx(OFFSET)
+    assert float(values["tdone"]) == pytest.approx(1e-9)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.instance_params(FIT, done_delay=8e-9)
+
+
+# ---------------------------------------------------------------- behavioural converter
+
+EDGE = 40e-12
+SLOT = 16e-9
+
+
+def converter_deck():
+    """Four conversions on the behavioural converter alone: both sides of a bin edge, a stop
+    that never comes, and the stop before the start."""
+    cases = [("below", edge_of(60) - 0.3e-12), ("above", edge_of(60) + 0.3e-12),
+             ("nostop", None), ("swapped", -0.4e-9)]
+    reset, slow, fast = [(0.0, 0)], [(0.0, 0)], [(0.0, 0)]
+    measures = []
+
+    def step(points, when, level):
+        points += [(when, points[-1][1]), (when + EDGE, level)]
+
+    for index, (name, interval) in enumerate(cases):
+        base = index * SLOT
+        start = base + 2e-9
+        step(reset, base + 1e-9, 1)
+        step(slow, start, 1)
+        if interval is not None:
+            step(fast, start + interval, 1)
+        step(slow, base + 13e-9, 0)
+        if interval is not None:
+            step(fast, base + 13e-9, 0)
+        step(reset, base + 14e-9, 0)
+        sample = base + 12.5e-9
+        if interval is not None:
+            measures.append(f".meas tran gf_{name} when v(go_fast)=0.6 rise=1 td={base:.6g}")
+        measures += [f".meas tran dn_{name} when v(done)=0.6 rise=1 td={base:.6g}",
+                     f".meas tran ov_{name} find v(ovf) at={sample:.6g}",
+                     f".meas tran dl_{name} find v(done) at={base + 15e-9:.6g}"]
+        measures += [f".meas tran q{bit}_{name} find v(q{bit}) at={sample:.6g}" for bit in range(10)]
+        measures += [f".meas tran qd{bit}_{name} find v(q{bit}) when v(done)=0.6 rise=1 td={base:.6g}"
+                     for bit in range(10)]
+        measures.append(f".meas tran od_{name} find v(ovf) when v(done)=0.6 rise=1 td={base:.6g}")
+
+    def pwl(points):
+        return " ".join(f"{when:.6g} {level * VDD:g}" for when, level in points)
+
+    steps = " ".join(f"step{code}={value:.6g}" for code, value in enumerate(STEPS))
+    lines = ["* behavioural converter alone", f".include {tdc_fit.FITTED}", f"vdd vdd 0 {VDD}",
+             f"vrb rst_b 0 pwl({pwl(reset)})", f"vgs go_slow 0 pwl({pwl(slow)})",
+             f"vgf go_fast 0 pwl({pwl(fast)})",
+             *(f"vt{bit} t{bit} 0 {VDD if (TRIM >> bit) & 1 else 0}" for bit in range(4)),
+             "xconv go_slow go_fast rst_b t0 t1 t2 t3 halt q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd 0",
+             f"+ tdc_fitted_conv {steps} offset={OFFSET} tdone=1n",
+             *measures, ".option method=trap", f".tran 10p {len(cases) * SLOT:.6g} 0 50p", ".end"]
+    return "\n".join(lines) + "\n", [name for name, _ in cases]
+
+
+@pytest.fixture(scope="module")
+def conversions(tmp_path_factory):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    text, names = converter_deck()
+    log = sim.run(text, tmp_path_factory.mktemp("tdc_fitted"), "converter")
+    values = sim.measures(log)
+    found = {}
+    for name in names:
+        found[name] = {
+            "count": tdc.decode([values[f"q{bit}_{name}"] / VDD for bit in range(10)]),
+            "at_done": [values[f"qd{bit}_{name}"] / VDD for bit in range(10)] + [values[f"od_{name}"] / VDD],
+            "ovf": values[f"ov_{name}"] / VDD,
+            "done": values[f"dn_{name}"],
+            "done_after_reset": values[f"dl_{name}"] / VDD,
+            "stop": values.get(f"gf_{name}"),
+        }
+    return found
+
+
+def test_bin_edge_splits_by_one(conversions):
+    assert conversions["below"]["count"] == 59
+    assert conversions["above"]["count"] == 60
+    assert conversions["below"]["ovf"] < 0.1 and conversions["above"]["ovf"] < 0.1
+
+
+def test_stop_that_never_comes_overflows(conversions):
+    assert conversions["nostop"]["ovf"] > 0.9
+    assert conversions["nostop"]["count"] == 0
+    assert 2 * SLOT < conversions["nostop"]["done"] < 3 * SLOT
+
+
+def test_done_within_its_delay(conversions):
+    for name in ("below", "above", "swapped"):
+        delay = conversions[name]["done"] - conversions[name]["stop"]
+        assert 0.9e-9 < delay <= 1e-9, name
+
+
+def test_bits_settled_before_done(conversions):
+    for name, found in conversions.items():
+        levels = np.array(found["at_done"])
+        assert np.all((levels < 0.05) | (levels > 0.95)), name
+        assert found["done_after_reset"] < 0.1, name
+
+
+def test_swapped_start_and_stop_reads_small(conversions):
+    assert conversions["swapped"]["count"] <= math.ceil(OFFSET)
+    assert conversions["swapped"]["ovf"] < 0.1
