@@ -19,10 +19,12 @@ ROOT = sim.ROOT
 
 # ---------------------------------------------------------------- run plan
 # Master start codes (coarse, fine) for the warm start of the settling run: the
-# lock point offset by three fine steps, long at 400 MHz and short at 533 MHz.
+# lock point offset by two or three fine steps, long at 400 MHz and short at
+# 533 MHz. The tt lock points come from settling runs, (2, 13) and (1, 8); the
+# others are scaled from them with the segment bench's figures.
 START_CODE = {("tt", 400): (2, 15), ("tt", 533): (1, 5),
-              ("ss_hot", 400): (1, 9), ("ss_hot", 533): (0, 2),
-              ("ff_cold", 400): (5, 9), ("ff_cold", 533): (3, 2)}
+              ("ss_hot", 400): (1, 7), ("ss_hot", 533): (0, 2),
+              ("ff_cold", 400): (5, 12), ("ff_cold", 533): (3, 3)}
 
 # Master coarse step in TDC counts (both segments), the warm-start STEP value.
 STEP_COUNTS = {"tt": 21, "ss_hot": 31, "ff_cold": 15}

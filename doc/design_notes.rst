@@ -17,9 +17,10 @@ TDC), about 7 hours per simulated microsecond. The kit's PSP model costs about 9
 Newton iteration in this ngspice build, measured on a chain of 200 inverters. Two causes were found.
 The XSPICE instances of the co-simulation cut ngspice's trtol from 7 to 1, which held the step near
 10 ps everywhere, and the code registers evaluated about 1,300 idle devices at every step. The deck now
-sets ``xtrtol=7``, and the segment and retiming registers are compact transmission-gate latches and TSPC
-stages instead of kit flip-flops (457 to 209 devices a segment, 692 to 238 in code_rt, 72 to 24 in
-div4).
+sets ``xtrtol=7``, and the retiming register and divider are compact transmission-gate latches and TSPC
+stages instead of kit flip-flops (692 to 238 devices in code_rt, 72 to 24 in div4). The segments kept
+their kit flip-flops and clock gates until the loop's two runs needed the time (section 9), and their
+registers are now pulse latches, 458 to 295 devices a segment.
 
 2. Two co-simulations in one ngspice
 ------------------------------------
@@ -147,3 +148,43 @@ In the sign-off run the loop deck's operating point failed at ss_hot ("Transient
 small") with every supply at full voltage at time 0, as the TDC bench's had. The loop deck now ramps its
 supplies over 1 ns like the TDC bench. At tt and ff_cold the loop bench reached the bench's 30-minute
 limit at both frequencies before the loop settled.
+
+9. Lock evidence in two runs
+----------------------------
+
+A loop run from reset on transistors takes hours, so the lock rows come from two runs of the loop bench.
+The settling run warm-starts the logic a few fine steps from lock with every block as transistors except
+the TDC's rings, arbiter and counter, which are replaced by a converter fitted at the same corner. The
+transistor run then warm-starts every block as transistors with the master at the settling run's start
+code and the slave at its lock code, and runs through one conversion and its code write. The failures
+below were met while the two runs were built.
+
+- The loop deck costs about 27 ms a Newton iteration, and 91 % of it is the loading of the PSP devices
+  (40 ns of the settling deck at 533 MHz and tt with kit flip-flops in the segments, 9,674 iterations in
+  264 s at a 20 ps maximum step and 7,255 in 200 s at 50 ps). KLU cut that run by 10 % only. Device
+  count is the lever, so the segments' registers became pulse latches (section 1).
+- The ring periods of free-running rings gave a step of 9.62 ps at trim 9, while inside the converter the
+  arbiter's load slows both rings and the step is 9.36 ps. At 1.25 ns this is two counts. The fit now
+  measures both ring periods inside one transistor conversion and moves the free-running table by the
+  difference at the chosen trim (tdc fit, tt, schematic).
+- At a 50 ps maximum step the transistor front end put its go edges 414 ps apart for a 398 ps interval,
+  and at 20 ps 399 ps. The settling run steps at most 20 ps.
+- ngspice cuts the step to a tenth of the breakpoint spacing after every breakpoint and at most doubles
+  it after, so breakpoints every T_fast/60 cost four times the points that the step limit needs. The
+  transistor run spaces its breakpoints at T_fast/24, which keeps every step under T_fast/60, over the
+  conversion window only.
+- The real converter never ends a conversion whose stop edge does not come, because its counter is
+  clocked by the fast ring. The fitted converter ends such a conversion with its overflow flag, which the
+  logic treats as a failed conversion either way.
+- The first settling runs started from codes estimated from the segment bench, which were about one
+  coarse step off: the first error was -29 counts at 533 MHz and -18 counts at 400 MHz (tt, schematic),
+  and the loop spent 6 to 11 updates reaching lock. The start codes now come from those runs' lock
+  points, (2, 13) at 400 MHz and (1, 8) at 533 MHz, offset by two or three fine steps. The codes for
+  ss_hot and ff_cold are still estimates.
+- At tt a fine step moves the master by about 3 counts in both settling runs, which leaves no margin
+  against the three-count dead zone (design review L3).
+- With the pulse latches, the settling run at tt and 400 MHz locked (first error +5 counts, LOCK at
+  425.6 ns, codes 2/13 held through the locked slot, static error 13.8 ps) in about 43 minutes of CPU for
+  495 ns. At 533 MHz the same run took about an hour of CPU for under 500 ns, because every nanosecond
+  holds a third more clock edges, so the fit and the two runs at 533 MHz pass the bench's 80 minutes and
+  lock_typical stays open (loop bench run by hand, tt, schematic).

@@ -141,3 +141,103 @@ The second review read the plan and the specification again and found the cases 
      - Every clock net's polarity is fixed: clk_t has the slave segment input's polarity, code_rt switches
        on the opposite edge, and the TDC times the falling segment edge that makes CLK90's rise.
      - not yet run (glitch bench at ss_hot, 533 MHz)
+
+3. Review of the first loop
+---------------------------
+
+The first loop's blocks, benches and open items were read again as at a design review, and the plan was
+revised. The table lists those findings, L1 to L14.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A loop run from reset runs calibration, acquisition and tracking on about 2,600 PSP devices while
+       the rings run, hours of CPU, so no lock can be shown within a bench's time.
+     - blocks every lock row
+     - Warm start (CTRL.WARM) restores trim, N_ref, STEP and both codes. The lock rows come from two runs
+       of the loop bench, a settling run with the TDC's rings, arbiter and counter fitted at the corner,
+       and a run of every block on transistors that shows one conversion and its correction.
+     - loop bench at 400 and 533 MHz, every corner, each run printing its CPU time
+   * - L2
+     - path_rep is 19 to 24 ps faster than the slave's fixed path, which takes the replica's share of the
+       static-error budget.
+     - static error margin
+     - Not fixed yet.
+     - not yet run (clock-path bench at every corner, CLK edges of 50 and 150 ps)
+   * - L3
+     - One fine step moves both master segments, 1.5 to 3.2 counts, wider than the three-count dead zone
+       at ss_hot, so the code can cycle between two fine codes.
+     - blocks lock at ss_hot
+     - Not fixed yet (one master segment per update, two-count dead zone). At tt the settling runs measure
+       about 3 counts a fine step.
+     - not yet run (model sweep)
+   * - L4
+     - The code-change sweep across the capture edges gave 2 runt output pulses at tt.
+     - blocks glitch-free output
+     - The segment's kit flip-flops and clock gates became pulse latches gated by the write strobe.
+     - ``make review-r4`` at tt gives no runt (2 before); ss_hot not yet run
+   * - L5
+     - At 533 MHz and ss_hot a segment above coarse 5 captures its fine code after the next bus change.
+     - wrong stored code
+     - Not fixed yet.
+     - not yet run (glitch bench at ss_hot)
+   * - L6
+     - At ss_hot the converter's done is still high 3 ns after arm falls, so the tdc bench stops there.
+     - blocks TDC rows at ss_hot
+     - Not fixed yet.
+     - not yet run (tdc bench at ss_hot)
+   * - L7
+     - The benches together pass CI's time limit.
+     - blocks every landing
+     - Every bench prints its CPU time; the segments' registers are pulse latches (1,374 to 885 devices
+       in the three segments).
+     - CI's time at each landing
+   * - L8
+     - A warm start without the coarse step in counts sets LOL at the first locked slot with e = +1.
+     - blocks every lock row
+     - STEP is a warm-start register.
+     - logic bench case warm_rest_plus_one
+   * - L9
+     - Ten clk_q cycles cannot hold the register writes, one conversion and its code write.
+     - no lock evidence
+     - The transistor run lasts from reset to the code write that follows its first conversion, with the
+       master at least three counts outside the dead zone, long at 400 MHz and short at 533 MHz.
+     - loop bench transistor run
+   * - L10
+     - Acting only on two successive errors of one sign lets the code hunt at ss_hot.
+     - lock at ss_hot, lock time
+     - Not taken; see L3.
+     - not yet run (model sweep)
+   * - L11
+     - A settling run of four locked slots costs about an hour.
+     - blocks every landing
+     - The settling run pauses at LOCK's rise and runs on for the first locked slot only, and the fitted
+       converter answers 1 ns after the stop.
+     - loop bench settling run, cpu figures
+   * - L12
+     - A warm start trusts its presets, so N_ref saved at another frequency or a master a period long
+       gives a false lock.
+     - wrong LOCK, false lock
+     - LOCK waits for an N_ref conversion within one count of the preset and a lead conversion within a
+       coarse step of half the master. Any failure, or an N_ref preset outside the calibration window,
+       falls back to calibration.
+     - logic bench cases warm_other_frequency, warm_period_long and warm_outside_window
+   * - L13
+     - At a 50 ps maximum step the transistor converter stops after a few laps and reads wrong counts.
+     - blocks the transistor run
+     - The transistor run places ngspice breakpoints every T_fast/24 over the conversion window, which
+       holds every step under T_fast/60, and checks the largest step while the rings ran.
+     - loop bench transistor run (transistor_max_step_ps)
+   * - L14
+     - Calibration's window ignores the converter's offset of about 12 counts, so it can accept steps up
+       to 12.8 ps.
+     - static error margin
+     - Not fixed yet.
+     - not yet run (logic-bench case with an offset of 12)

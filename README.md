@@ -35,13 +35,14 @@ stand in `signoff/pending` with their reasons.
 | segment_min_delay | ≤ 469 ps | 166.6 ps tt, 240.0 ps ss_hot, 121.1 ps ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
 | segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
 | fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.277 ss_hot, 1.648 ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
-| logic_cases | ≥ 8 | 17 | logic bench in the sign-off run, RTL around the behavioural loop |
+| logic_cases | ≥ 8 | 23 | logic bench in the sign-off run, RTL around the behavioural loop |
 | logic_failures | 0 | 0 | logic bench in the sign-off run, RTL around the behavioural loop |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
 | tdc_step | 8 to 20 ps | 9.42 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
 | tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
 | tdc_monotonic | 0 reversals | open, four intervals cannot show it | tdc bench |
-| lock_typical, lock_corners, static_error | locked, ±30 ps | open, the run stops at the bench's 30 minutes of CPU | loop bench, schematic with the logic in d_cosim |
+| lock_typical | locked at tt | open. 400 MHz: the settling run locks (LOCK at 425.6 ns, codes 2/13 held); 533 MHz: the two runs need more than the bench's 80 minutes | loop bench run by hand at tt, schematic with the logic in d_cosim |
+| lock_corners, static_error | locked, ±30 ps | static error 13.8 ps at tt and 400 MHz; open at 533 MHz and at ss_hot and ff_cold, where the start codes are estimates | loop bench settling run by hand, tt, 400 MHz, schematic |
 | model_agreement, lock_time, relock_drift | | open, no model yet | |
 | slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
@@ -55,6 +56,18 @@ The clock path was measured with `benches/clkpath.py` outside the sign-off (sche
 | clk_c fall minus clk_t rise | -2.0 ps | 2.7 ps | ±5 ps |
 | replica minus slave fixed path | -19.0 ps | -24.3 ps | ±5 ps |
 | code bus settled after the clk_d rise | 313 ps | 444 ps | 450 ps at ss_hot |
+
+The loop's lock rows come from two runs of the loop bench at each corner and frequency, because a run
+from reset on transistors takes hours. First the bench measures the TDC's ring periods at every trim and
+one short transistor conversion, and fits a converter to them. The settling run warm-starts the logic a
+few fine steps from lock, long at 400 MHz and short at 533 MHz, with every block as transistors except
+the TDC's rings, arbiter and counter, which the fitted converter replaces and which answer 1 ns after the
+stop. It runs until LOCK has risen and the first locked update has been taken, and gives the static
+error. The transistor run then warm-starts every block as transistors, with the slave at the settled code
+and the master at the settling run's start code, and runs through the first conversion and the code
+write that follows it. It must read the fitted converter's count within one count and move the code the
+right way, with every time step under a sixtieth of the fast ring's period while the rings run. `locked`
+is 1 only when both runs pass.
 
 ## Use
 
@@ -72,7 +85,7 @@ The sign-off configuration is of kind models, which does not check by itself tha
 corner, that the blocks are transistors, or that a figure came from a simulation. Every bench script here
 includes the corner header and netlist that signoff hands it, fails when either is missing, when ngspice
 reports an error or a measure finds nothing. The loop bench also names in a `note:` line which blocks
-were transistors in its run.
+were transistors in each of its runs, and prints each run's CPU time.
 
 ## Layout of the project
 
@@ -80,7 +93,7 @@ were transistors in its run.
 |---|---|
 | analog/ | one hand-written SPICE subcircuit a block, and the levels above (tdc, mst_line, arovern_core) |
 | rtl/ | the control logic in SystemVerilog, one module a file |
-| behav/ | behavioural stand-ins of the analog blocks, used by the logic bench |
+| behav/ | behavioural stand-ins of the analog blocks, used by the logic bench, and the fitted converter of the loop's settling run |
 | benches/ | bench scripts and decks, and the co-simulation wrapper of the loop bench |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | tests/ | pytest for the measurement code, and the logic bench sources |
