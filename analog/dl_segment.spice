@@ -16,80 +16,12 @@ xcf5    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-1
 xwf     vddf  vss   cparasitic c=20f
 
 * ---------------------------------------------------------------- coarse register
-* A static latch per bit, opened by a pulse that starts at the input's fall when we
-* is high. The latch closes at the end of the pulse, about 420 ps after the fall at
-* tt and 620 ps at ss_hot, so the bus must hold until then. The outputs hang off the
-* storage and loop nodes, which keeps the decoder's load out of the loop that must
-* flip within the pulse.
-* clock pulse
-xcip    inb   in    vdd   vdd  sg13_lv_pmos w=1.12u  l=0.13u  ng=1 ad=3.808e-13 as=3.808e-13 pd=2.920e-06 ps=2.920e-06   $ the kit inverter's load on in, so the delays stay
-xcin    inb   in    vss   vss  sg13_lv_nmos w=0.74u  l=0.13u  ng=1 ad=2.516e-13 as=2.516e-13 pd=2.160e-06 ps=2.160e-06
-xcap    ca    inb   vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ recovers within half a period
-xcan    ca    inb   vss   vss  sg13_lv_nmos w=0.15u  l=0.90u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak long device sets the pulse width
-xcbp1   cb    ca    vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ small, part of the pulse delay
-xcbp2   cb    rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xcbn1   cb    ca    cbx   vss  sg13_lv_nmos w=0.40u  l=0.13u  ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06   $ rst_n low holds the pulse off
-xcbn2   cbx   rst_n vss   vss  sg13_lv_nmos w=0.40u  l=0.13u  ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
-xcdp    cdly  cb    vdd   vdd  sg13_lv_pmos w=0.90u  l=0.13u  ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ sharp end of the pulse
-xcdn    cdly  cb    vss   vss  sg13_lv_nmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xcgp1   cclkb inb   vdd   vdd  sg13_lv_pmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06   $ ends the pulse within one gate delay
-xcgp2   cclkb cdly  vdd   vdd  sg13_lv_pmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xcgp3   cclkb we    vdd   vdd  sg13_lv_pmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xcgn1   cclkb inb   cg1   vss  sg13_lv_nmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06   $ stack of three, the edge input on top
-xcgn2   cg1   cdly  cg2   vss  sg13_lv_nmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xcgn3   cg2   we    vss   vss  sg13_lv_nmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xccp    cclk  cclkb vdd   vdd  sg13_lv_pmos w=0.90u  l=0.13u  ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ drives the latch clock inputs
-xccn    cclk  cclkb vss   vss  sg13_lv_nmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xwcc    cclk  vss   cparasitic c=2f
-xwcb    cclkb vss   cparasitic c=2f
-* bit 0
-xq0dp   q0u   c0    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06   $ tristate input, four times the keeper
-xq0cp   q0s   cclkb q0u   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xq0cn   q0s   cclk  q0d   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xq0dn   q0d   c0    vss   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xq0lp   q0l   q0s   vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1 ad=2.550e-13 as=2.550e-13 pd=2.180e-06 ps=2.180e-06   $ loop inverter, flips within the pulse
-xq0ln   q0l   q0s   vss   vss  sg13_lv_nmos w=0.50u  l=0.13u  ng=1 ad=1.700e-13 as=1.700e-13 pd=1.680e-06 ps=1.680e-06
-xq0kp   q0s   q0l   vdd   vdd  sg13_lv_pmos w=0.15u  l=0.50u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, the input overrides it
-xq0kn   q0s   q0l   vss   vss  sg13_lv_nmos w=0.15u  l=1.00u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xq0rs   q0s   rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ beats the keeper, no pulse in reset
-xq0p    q0    q0s   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06   $ drives four decoder inputs
-xq0n    q0    q0s   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwq0    q0    vss   cparasitic c=2f
-xqn0p   qn0   q0l   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xqn0n   qn0   q0l   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwqn0   qn0   vss   cparasitic c=2f
-* bit 1
-xq1dp   q1u   c1    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xq1cp   q1s   cclkb q1u   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xq1cn   q1s   cclk  q1d   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xq1dn   q1d   c1    vss   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xq1lp   q1l   q1s   vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1 ad=2.550e-13 as=2.550e-13 pd=2.180e-06 ps=2.180e-06
-xq1ln   q1l   q1s   vss   vss  sg13_lv_nmos w=0.50u  l=0.13u  ng=1 ad=1.700e-13 as=1.700e-13 pd=1.680e-06 ps=1.680e-06
-xq1kp   q1s   q1l   vdd   vdd  sg13_lv_pmos w=0.15u  l=0.50u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xq1kn   q1s   q1l   vss   vss  sg13_lv_nmos w=0.15u  l=1.00u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xq1rs   q1s   rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xq1p    q1    q1s   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xq1n    q1    q1s   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwq1    q1    vss   cparasitic c=2f
-xqn1p   qn1   q1l   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xqn1n   qn1   q1l   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwqn1   qn1   vss   cparasitic c=2f
-* bit 2
-xq2dp   q2u   c2    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xq2cp   q2s   cclkb q2u   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xq2cn   q2s   cclk  q2d   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xq2dn   q2d   c2    vss   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xq2lp   q2l   q2s   vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1 ad=2.550e-13 as=2.550e-13 pd=2.180e-06 ps=2.180e-06
-xq2ln   q2l   q2s   vss   vss  sg13_lv_nmos w=0.50u  l=0.13u  ng=1 ad=1.700e-13 as=1.700e-13 pd=1.680e-06 ps=1.680e-06
-xq2kp   q2s   q2l   vdd   vdd  sg13_lv_pmos w=0.15u  l=0.50u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xq2kn   q2s   q2l   vss   vss  sg13_lv_nmos w=0.15u  l=1.00u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xq2rs   q2s   rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xq2p    q2    q2s   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xq2n    q2    q2s   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwq2    q2    vss   cparasitic c=2f
-xqn2p   qn2   q2l   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xqn2n   qn2   q2l   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwqn2   qn2   vss   cparasitic c=2f
+* Clocked by the input falling edge, when every entry NAND is idle
+xinb    inb   in    vdd  vss  sg13g2_inv_1
+xgc     cclk  inb   we   vdd  vss  sg13g2_lgcp_1
+xc0     q0    qn0   cclk c0   rst_n vdd vss sg13g2_dfrbp_1
+xc1     q1    qn1   cclk c1   rst_n vdd vss sg13g2_dfrbp_1
+xc2     q2    qn2   cclk c2   rst_n vdd vss sg13g2_dfrbp_1
 
 * ---------------------------------------------------------------- entry decoder
 * Decoding after the register keeps every stored word one-hot
@@ -239,80 +171,13 @@ xwe0    e0    vss   cparasitic c=1f
 xwout   out   vss   cparasitic c=3f
 
 * ---------------------------------------------------------------- fine register
-* The same latch and pulse, started by the output's fall, when the fine node is static
-* clock pulse
-xfip    outb  out   vdd   vdd  sg13_lv_pmos w=1.12u  l=0.13u  ng=1 ad=3.808e-13 as=3.808e-13 pd=2.920e-06 ps=2.920e-06   $ the kit inverter's load on out, so the delays stay
-xfin    outb  out   vss   vss  sg13_lv_nmos w=0.74u  l=0.13u  ng=1 ad=2.516e-13 as=2.516e-13 pd=2.160e-06 ps=2.160e-06
-xfap    fa    outb  vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ recovers within half a period
-xfan    fa    outb  vss   vss  sg13_lv_nmos w=0.15u  l=0.90u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak long device sets the pulse width
-xfbp1   fb    fa    vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ small, part of the pulse delay
-xfbp2   fb    rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xfbn1   fb    fa    fbx   vss  sg13_lv_nmos w=0.40u  l=0.13u  ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06   $ rst_n low holds the pulse off
-xfbn2   fbx   rst_n vss   vss  sg13_lv_nmos w=0.40u  l=0.13u  ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
-xfdp    fdly  fb    vdd   vdd  sg13_lv_pmos w=0.90u  l=0.13u  ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ sharp end of the pulse
-xfdn    fdly  fb    vss   vss  sg13_lv_nmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xfgp1   fclkb outb  vdd   vdd  sg13_lv_pmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06   $ ends the pulse within one gate delay
-xfgp2   fclkb fdly  vdd   vdd  sg13_lv_pmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xfgp3   fclkb we    vdd   vdd  sg13_lv_pmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xfgn1   fclkb outb  fg1   vss  sg13_lv_nmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06   $ stack of three, the edge input on top
-xfgn2   fg1   fdly  fg2   vss  sg13_lv_nmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xfgn3   fg2   we    vss   vss  sg13_lv_nmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xfcp    fclk  fclkb vdd   vdd  sg13_lv_pmos w=0.90u  l=0.13u  ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ drives the latch clock inputs
-xfcn    fclk  fclkb vss   vss  sg13_lv_nmos w=0.60u  l=0.13u  ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xwfc    fclk  vss   cparasitic c=2f
-xwfb    fclkb vss   cparasitic c=2f
-* bit 0
-xg0dp   g0u   f0    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06   $ tristate input, four times the keeper
-xg0cp   g0s   fclkb g0u   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xg0cn   g0s   fclk  g0d   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg0dn   g0d   f0    vss   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg0lp   g0l   g0s   vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1 ad=2.550e-13 as=2.550e-13 pd=2.180e-06 ps=2.180e-06   $ loop inverter, flips within the pulse
-xg0ln   g0l   g0s   vss   vss  sg13_lv_nmos w=0.50u  l=0.13u  ng=1 ad=1.700e-13 as=1.700e-13 pd=1.680e-06 ps=1.680e-06
-xg0kp   g0s   g0l   vdd   vdd  sg13_lv_pmos w=0.15u  l=0.50u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, the input overrides it
-xg0kn   g0s   g0l   vss   vss  sg13_lv_nmos w=0.15u  l=1.00u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xg0rs   g0s   rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ beats the keeper, no pulse in reset
-xg0p    g0    g0s   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06   $ drives up to eight switches
-xg0n    g0    g0s   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwg0    g0    vss   cparasitic c=2f
-* bit 1
-xg1dp   g1u   f1    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xg1cp   g1s   fclkb g1u   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xg1cn   g1s   fclk  g1d   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg1dn   g1d   f1    vss   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg1lp   g1l   g1s   vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1 ad=2.550e-13 as=2.550e-13 pd=2.180e-06 ps=2.180e-06
-xg1ln   g1l   g1s   vss   vss  sg13_lv_nmos w=0.50u  l=0.13u  ng=1 ad=1.700e-13 as=1.700e-13 pd=1.680e-06 ps=1.680e-06
-xg1kp   g1s   g1l   vdd   vdd  sg13_lv_pmos w=0.15u  l=0.50u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xg1kn   g1s   g1l   vss   vss  sg13_lv_nmos w=0.15u  l=1.00u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xg1rs   g1s   rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xg1p    g1    g1s   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xg1n    g1    g1s   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwg1    g1    vss   cparasitic c=2f
-* bit 2
-xg2dp   g2u   f2    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xg2cp   g2s   fclkb g2u   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xg2cn   g2s   fclk  g2d   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg2dn   g2d   f2    vss   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg2lp   g2l   g2s   vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1 ad=2.550e-13 as=2.550e-13 pd=2.180e-06 ps=2.180e-06
-xg2ln   g2l   g2s   vss   vss  sg13_lv_nmos w=0.50u  l=0.13u  ng=1 ad=1.700e-13 as=1.700e-13 pd=1.680e-06 ps=1.680e-06
-xg2kp   g2s   g2l   vdd   vdd  sg13_lv_pmos w=0.15u  l=0.50u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xg2kn   g2s   g2l   vss   vss  sg13_lv_nmos w=0.15u  l=1.00u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xg2rs   g2s   rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xg2p    g2    g2s   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xg2n    g2    g2s   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwg2    g2    vss   cparasitic c=2f
-* bit 3
-xg3dp   g3u   f3    vdd   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xg3cp   g3s   fclkb g3u   vdd  sg13_lv_pmos w=1.00u  l=0.13u  ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xg3cn   g3s   fclk  g3d   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg3dn   g3d   f3    vss   vss  sg13_lv_nmos w=0.70u  l=0.13u  ng=1 ad=2.380e-13 as=2.380e-13 pd=2.080e-06 ps=2.080e-06
-xg3lp   g3l   g3s   vdd   vdd  sg13_lv_pmos w=0.75u  l=0.13u  ng=1 ad=2.550e-13 as=2.550e-13 pd=2.180e-06 ps=2.180e-06
-xg3ln   g3l   g3s   vss   vss  sg13_lv_nmos w=0.50u  l=0.13u  ng=1 ad=1.700e-13 as=1.700e-13 pd=1.680e-06 ps=1.680e-06
-xg3kp   g3s   g3l   vdd   vdd  sg13_lv_pmos w=0.15u  l=0.50u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xg3kn   g3s   g3l   vss   vss  sg13_lv_nmos w=0.15u  l=1.00u  ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xg3rs   g3s   rst_n vdd   vdd  sg13_lv_pmos w=0.30u  l=0.13u  ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xg3p    g3    g3s   vdd   vdd  sg13_lv_pmos w=0.78u  l=0.13u  ng=1 ad=2.652e-13 as=2.652e-13 pd=2.240e-06 ps=2.240e-06
-xg3n    g3    g3s   vss   vss  sg13_lv_nmos w=0.52u  l=0.13u  ng=1 ad=1.768e-13 as=1.768e-13 pd=1.720e-06 ps=1.720e-06
-xwg3    g3    vss   cparasitic c=2f
+* Clocked by the output falling edge, when the fine node is static
+xoutb   outb  out   vdd  vss  sg13g2_inv_1
+xgf     fclk  outb  we   vdd  vss  sg13g2_lgcp_1
+xf0     g0    gn0   fclk f0   rst_n vdd vss sg13g2_dfrbp_1
+xf1     g1    gn1   fclk f1   rst_n vdd vss sg13g2_dfrbp_1
+xf2     g2    gn2   fclk f2   rst_n vdd vss sg13g2_dfrbp_1
+xf3     g3    gn3   fclk f3   rst_n vdd vss sg13g2_dfrbp_1
 
 * ---------------------------------------------------------------- fine stage
 * Unit: an nmos capacitor on out whose channel is grounded by a switch. Bit i repeats
