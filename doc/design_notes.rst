@@ -18,9 +18,8 @@ Newton iteration in this ngspice build, measured on a chain of 200 inverters. Tw
 The XSPICE instances of the co-simulation cut ngspice's trtol from 7 to 1, which held the step near
 10 ps everywhere, and the code registers evaluated about 1,300 idle devices at every step. The deck now
 sets ``xtrtol=7``, and the retiming register and divider are compact transmission-gate latches and TSPC
-stages instead of kit flip-flops (692 to 238 devices in code_rt, 72 to 24 in div4). The segments kept
-their kit flip-flops and clock gates until the loop's two runs needed the time (section 9), and their
-registers are now pulse latches, 458 to 295 devices a segment.
+stages instead of kit flip-flops (692 to 238 devices in code_rt, 72 to 24 in div4). The segments still
+hold their codes in kit flip-flops behind kit clock gates, 458 devices a segment (section 9).
 
 2. Two co-simulations in one ngspice
 ------------------------------------
@@ -159,32 +158,52 @@ transistor run then warm-starts every block as transistors with the master at th
 code and the slave at its lock code, and runs through one conversion and its code write. The failures
 below were met while the two runs were built.
 
-- The loop deck costs about 27 ms a Newton iteration, and 91 % of it is the loading of the PSP devices
-  (40 ns of the settling deck at 533 MHz and tt with kit flip-flops in the segments, 9,674 iterations in
-  264 s at a 20 ps maximum step and 7,255 in 200 s at 50 ps). KLU cut that run by 10 % only. Device
-  count is the lever, so the segments' registers became pulse latches (section 1).
+- The loop deck costs about 27 ms a Newton iteration, and 91 % of it is the loading of the PSP devices (40
+  ns of the settling deck at 533 MHz and tt with kit flip-flops in the segments, 9,674 iterations in 264 s
+  at a 20 ps maximum step and 7,255 in 200 s at 50 ps). KLU cut that run by 10 % only. Device count is the
+  lever.
+- Pulse latches in place of the segment's kit flip-flops and clock gates cut a segment from 458 to 295
+  devices and kept the segment bench's figures at tt (166.6 ps, 1029 ps, 1.445 steps), and the code-change
+  sweep at tt gave no runt where the flip-flops gave 2. In the sign-off run at ss_hot the fine span fell
+  to 0.028 coarse steps, with a coarse step of 344.8 ps at coarse 7: the latches close about 620 ps after
+  the capture edge at ss_hot, against 220 ps for the flip-flops, so at the top coarse codes the next bus
+  change reaches the fine latches while they are still open. The latches were taken out again, and the
+  segment keeps its flip-flops until the pulse ends before the bus can move at every code.
 - The ring periods of free-running rings gave a step of 9.62 ps at trim 9, while inside the converter the
   arbiter's load slows both rings and the step is 9.36 ps. At 1.25 ns this is two counts. The fit now
   measures both ring periods inside one transistor conversion and moves the free-running table by the
   difference at the chosen trim (tdc fit, tt, schematic).
 - At a 50 ps maximum step the transistor front end put its go edges 414 ps apart for a 398 ps interval,
   and at 20 ps 399 ps. The settling run steps at most 20 ps.
-- ngspice cuts the step to a tenth of the breakpoint spacing after every breakpoint and at most doubles
-  it after, so breakpoints every T_fast/60 cost four times the points that the step limit needs. The
-  transistor run spaces its breakpoints at T_fast/24, which keeps every step under T_fast/60, over the
-  conversion window only.
-- The real converter never ends a conversion whose stop edge does not come, because its counter is
-  clocked by the fast ring. The fitted converter ends such a conversion with its overflow flag, which the
-  logic treats as a failed conversion either way.
-- The first settling runs started from codes estimated from the segment bench, which were about one
-  coarse step off: the first error was -29 counts at 533 MHz and -18 counts at 400 MHz (tt, schematic),
-  and the loop spent 6 to 11 updates reaching lock. The start codes now come from those runs' lock
-  points, (2, 13) at 400 MHz and (1, 8) at 533 MHz, offset by two or three fine steps. The codes for
-  ss_hot and ff_cold are still estimates.
+- ngspice cuts the step to a tenth of the breakpoint spacing after every breakpoint, so breakpoints every
+  T_fast/60 cost about four times the points that the step limit needs. Breakpoints every T_fast/24 over
+  the conversion window were meant to keep every step under T_fast/60, but the transistor run at tt and
+  400 MHz took a largest step of 6.27 ps while the rings ran, against T_fast/60 = 4.69 ps, so the steps
+  grow faster than doubling between breakpoints. The run judges its own largest step and fails on it, and
+  the spacing is still open.
+- The real converter never ends a conversion whose stop edge does not come, because its counter is clocked
+  by the fast ring. The fitted converter ends such a conversion with its overflow flag, which the logic
+  treats as a failed conversion either way.
+- The first settling runs started from codes estimated from the segment bench, which were about one coarse
+  step off: the first error was -29 counts at 533 MHz and -18 counts at 400 MHz (tt, schematic), and the
+  loop spent 6 to 11 updates reaching lock. The start codes now come from those runs' lock points, (2, 13)
+  at 400 MHz and (1, 8) at 533 MHz, offset by two or three fine steps. The codes for ss_hot and ff_cold
+  are still estimates.
 - At tt a fine step moves the master by about 3 counts in both settling runs, which leaves no margin
   against the three-count dead zone (design review L3).
-- With the pulse latches, the settling run at tt and 400 MHz locked (first error +5 counts, LOCK at
-  425.6 ns, codes 2/13 held through the locked slot, static error 13.8 ps) in about 43 minutes of CPU for
-  495 ns. At 533 MHz the same run took about an hour of CPU for under 500 ns, because every nanosecond
-  holds a third more clock edges, so the fit and the two runs at 533 MHz pass the bench's 80 minutes and
-  lock_typical stays open (loop bench run by hand, tt, schematic).
+- With the pulse latches in the segments, the settling run at tt and 400 MHz locked (first error +5
+  counts, LOCK at 425.6 ns, codes 2/13 held through the locked slot, static error 13.8 ps) in about 43
+  minutes of CPU for 495 ns. At 533 MHz the same run had used 76 minutes of CPU without finishing when
+  it was stopped, so the fit and the two runs at 533 MHz pass the bench's 80 minutes and lock_typical
+  stays open (loop bench run by hand, tt, schematic). Under the full load of
+  the sign-off run the same settling run at 400 MHz had used 67 minutes of CPU and not finished, so CPU
+  figures taken on a quiet machine are about 1.5 times too low for CI, and both tt runs reached the
+  bench's 80 minutes.
+- The transistor run at tt and 400 MHz (pulse latches in the segments), warm-started at the settling run's
+  start code 2/15 with the slave at 2/13, read N_mst = 149 against the fitted converter's 150, e = +4, and
+  moved the master to 2/14, the right way. CLK90 sat 19.7 ps late with the slave at 2/13. The run took
+  2,860 s of CPU for 188 ns, 59 ns of them inside the breakpoint window, so with the fit and the settling
+  run the bench needs about 100 minutes at this corner (loop bench run by hand, tt, schematic).
+- In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
+  after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
+  three runs, so the loop bench gives no figure at either corner yet.

@@ -181,8 +181,9 @@ revised. The table lists those findings, L1 to L14.
    * - L4
      - The code-change sweep across the capture edges gave 2 runt output pulses at tt.
      - blocks glitch-free output
-     - The segment's kit flip-flops and clock gates became pulse latches gated by the write strobe.
-     - ``make review-r4`` at tt gives no runt (2 before); ss_hot not yet run
+     - Not fixed yet. Pulse latches gated by the write strobe removed both runts at tt but lost the fine
+       span at ss_hot (design notes, section 9), and were taken out again.
+     - ``make review-r4`` at tt: 2 runts with the flip-flops, none with the pulse latches
    * - L5
      - At 533 MHz and ss_hot a segment above coarse 5 captures its fine code after the next bus change.
      - wrong stored code
@@ -196,8 +197,8 @@ revised. The table lists those findings, L1 to L14.
    * - L7
      - The benches together pass CI's time limit.
      - blocks every landing
-     - Every bench prints its CPU time; the segments' registers are pulse latches (1,374 to 885 devices
-       in the three segments).
+     - Every bench prints its CPU time. The loop bench still passes its 80 minutes at tt, and the
+       segments' registers are still kit flip-flops.
      - CI's time at each landing
    * - L8
      - A warm start without the coarse step in counts sets LOL at the first locked slot with e = +1.
@@ -232,8 +233,9 @@ revised. The table lists those findings, L1 to L14.
    * - L13
      - At a 50 ps maximum step the transistor converter stops after a few laps and reads wrong counts.
      - blocks the transistor run
-     - The transistor run places ngspice breakpoints every T_fast/24 over the conversion window, which
-       holds every step under T_fast/60, and checks the largest step while the rings ran.
+     - The transistor run places ngspice breakpoints over the conversion window and fails when its
+       largest step while the rings ran is over T_fast/60. At a spacing of T_fast/24 that step was
+       6.27 ps against 4.69 ps (tt, 400 MHz), so the spacing is still open.
      - loop bench transistor run (transistor_max_step_ps)
    * - L14
      - Calibration's window ignores the converter's offset of about 12 counts, so it can accept steps up

@@ -170,9 +170,10 @@ module dll_seq (
 
   // ------------------------------------------------------------------ conversion requests
 
-  // A warm start checks its presets once the master has held, the lead
-  // source first and then N_ref. The N_ref check doubles as the first locked
-  // slot's N_ref conversion, so only the lead conversion adds to the run.
+  // A warm start checks its presets once the master has held,
+  // the lead source first and then N_ref. The N_ref check doubles as the
+  // first locked slot's N_ref conversion, so only the conversion of the
+  // lead source adds to the run.
   logic want_conv;
 
   always_comb begin

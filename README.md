@@ -41,7 +41,7 @@ stand in `signoff/pending` with their reasons.
 | tdc_step | 8 to 20 ps | 9.42 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
 | tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
 | tdc_monotonic | 0 reversals | open, four intervals cannot show it | tdc bench |
-| lock_typical | locked at tt | open. 400 MHz: the settling run locks (LOCK at 425.6 ns, codes 2/13 held); 533 MHz: the two runs need more than the bench's 80 minutes | loop bench run by hand at tt, schematic with the logic in d_cosim |
+| lock_typical | locked at tt | open. 400 MHz: the settling run locks (LOCK at 425.6 ns, codes 2/13 held) and the transistor run reads N_mst = 149 against 150 predicted and steps the right way, but its largest step, 6.27 ps, is over T_fast/60, and the bench needs about 100 minutes; 533 MHz: over the bench's 80 minutes | loop bench run by hand at tt, schematic with the logic in d_cosim |
 | lock_corners, static_error | locked, ±30 ps | static error 13.8 ps at tt and 400 MHz; open at 533 MHz and at ss_hot and ff_cold, where the start codes are estimates | loop bench settling run by hand, tt, 400 MHz, schematic |
 | model_agreement, lock_time, relock_drift | | open, no model yet | |
 | slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
