@@ -77,7 +77,13 @@ xl22   bn     b      vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=
 * every slow edge that the fast ring overtakes. Both ripple upward, so every
 * code that wq passes on its way is below the one it reaches and the compare
 * cannot match early.
-xd1 g2 en2 vdd vss sg13g2_dlygate4sd1_1
+* g2 splits b's edges between the two counts. A slow edge that passes the
+* master latch before it closes, up to about 50 ps after the first fast edge,
+* reaches b up to 300 ps after that edge, and the next sample's change comes
+* 540 ps after it at tt. With g2 at 320 ps (one sd1 cell) a b rise at 273 ps
+* gave cclk a runt, cq missed it, and a 2 ns interval read 32 counts low; sd2
+* puts g2 near the middle of that gap.
+xd1 g2 en2 vdd vss sg13g2_dlygate4sd2_1
 xd1p   g2b    g2     vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xd1n   g2b    g2     vss    vss  sg13_lv_nmos w=0.20u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
 xd2    cn     b      vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ NAND of b and g2b, then a driver
@@ -250,8 +256,16 @@ xx1 x1 cq1 wq1 vdd vss sg13g2_xnor2_1
 xx2 x2 cq2 wq2 vdd vss sg13g2_xnor2_1
 xx3 x3 cq3 wq3 vdd vss sg13g2_xnor2_1
 xy1 eq x0 x1 x2 x3 vdd vss sg13g2_and4_1
-* The compare is trusted only once cq has rippled to rest, a lap after g2.
-xy2 g3 g2 vdd vss sg13g2_dlygate4sd3_1
+* The compare is trusted only once cq has rippled to rest. A slow edge that
+* lands just before g2 starts a ripple of up to four stages, 3 to 4 took 630 ps
+* at tt, so g3 waits four delay cells (about 1.4 ns at tt). With one cell the
+* compare caught cq passing through 0 and ended conversions near three slow
+* laps at a count of 5. The first true match needs two overtakes, over 30 laps
+* later, for any interval above one slow-ring period.
+xy2 g3a g2 vdd vss sg13g2_dlygate4sd3_1
+xy4 g3b g3a vdd vss sg13g2_dlygate4sd3_1
+xy5 g3c g3b vdd vss sg13g2_dlygate4sd3_1
+xy6 g3 g3c vdd vss sg13g2_dlygate4sd3_1
 xy3 dr eq g3 ovf vdd vss sg13g2_a21o_1
 
 * ------------------------------------------------------------ halt

@@ -1,15 +1,14 @@
 # ---------------------------------------------------------------------------
 # loop.py   closed loop: settling run and transistor run
 # ---------------------------------------------------------------------------
+import concurrent.futures
 import os
-import resource
 import shutil
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -18,13 +17,26 @@ from benches import loopcheck, sim, tdc, tdc_fit, waves  # noqa: E402
 ROOT = sim.ROOT
 
 # ---------------------------------------------------------------- run plan
-# Master start codes (coarse, fine) for the warm start of the settling run: the
-# lock point offset by two or three fine steps, long at 400 MHz and short at
-# 533 MHz. The tt lock points come from settling runs, (2, 13) and (1, 8); the
-# others are scaled from them with the segment bench's figures.
-START_CODE = {("tt", 400): (2, 15), ("tt", 533): (1, 5),
+# Lock points (coarse, fine) of the master and slave, from settling runs at tt:
+# (2, 13) at 400 MHz and (1, 8) at 533 MHz. The others are scaled from them with
+# the segment bench's figures and are not yet confirmed by a run. The transistor
+# run starts its slave here, in parallel with the settling run, and the bench
+# checks afterwards that the settling run locked at the same code.
+LOCK_CODE = {("tt", 400): (2, 13), ("tt", 533): (1, 8),
+             ("ss_hot", 400): (1, 5), ("ss_hot", 533): (0, 4),
+             ("ff_cold", 400): (5, 10), ("ff_cold", 533): (3, 5)}
+
+# Master start codes for the warm start of both runs: the lock point offset by
+# two or three fine steps, long at 400 MHz and short at 533 MHz.
+START_CODE = {("tt", 400): (2, 15), ("tt", 533): (1, 6),
               ("ss_hot", 400): (1, 7), ("ss_hot", 533): (0, 2),
               ("ff_cold", 400): (5, 12), ("ff_cold", 533): (3, 3)}
+
+# N_ref presets: what the fitted converter's reference conversion read in the settling runs at
+# tt, as a PHY restores the N_ref that it saved. The prediction from the fit alone came out
+# 1 count high at 400 MHz and 2 at 533 MHz, and the logic takes a preset only within one count.
+# Elsewhere the fit's prediction stands until a settling run there has read the count.
+N_REF_PRESET = {("tt", 400): 144, ("tt", 533): 110}
 
 # Master coarse step in TDC counts (both segments), the warm-start STEP value.
 STEP_COUNTS = {"tt": 21, "ss_hot": 31, "ff_cold": 15}
@@ -35,8 +47,10 @@ RESET_NS = 10.0
 DEAD_ZONE = 1                   # |e| at or under this is in the dead zone
 START_OUTSIDE = 4               # counts outside the dead zone at the settling run's start
 TRANSISTOR_OUTSIDE = 3          # counts outside the dead zone in the transistor run
-SETTLE_STEP_PS = 20             # the front end's go interval moves by up to 16 ps at 50 ps
-TRANSISTOR_STEP_PS = 50         # outside the conversion window, which has its own steps
+TRANSISTOR_CYCLES = 24          # clk_q cycles of the transistor run at most
+SETTLE_STEP_PS = 20             # at 50 ps the master's first count at tt and 400 MHz read 4 high
+FORCING_DIVISOR = 9             # forcing sine period T_fast/9: steps of at most about T_fast/64
+TRANSISTOR_STEP_PS = 50         # outside the conversions
 CTRL_WARM = 0x09                # EN and WARM
 
 SEL_NAMES = {0: "reference", 1: "master", 2: "lead", 3: "lag"}
@@ -52,6 +66,7 @@ CORE_PORTS = ("clk clk90 clk_q rst_n arm sel0 sel1 t0 t1 t2 t3 wr_m wr_s cm0 cm1
               "cs0 cs1 cs2 fs0 fs1 fs2 fs3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd 0")
 SAVED = ["clk", "clk90", "clk_q", "lock", "lol", "arm", "done"] + [f"cm{b}" for b in range(3)] + \
     [f"fm{b}" for b in range(4)] + [f"cs{b}" for b in range(3)] + [f"fs{b}" for b in range(4)]
+WATCHED = ["wr_m"]              # read by the transistor run's pause
 RING_NODES = ["xcore.xtdc.go_slow", "xcore.xtdc.halt"]
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16"]
 
@@ -104,20 +119,28 @@ def fitted_tdc(folder, fit):
     return path
 
 
-def breakpoints(window, spacing):
-    """A source tied to nothing of the core whose corners are ngspice breakpoints.
+def step_forcing(arm, done, period_ps, vdd):
+    """Lines that hold the time step small from the rise of arm to the rise of done.
 
-    ngspice cuts the step to a tenth of the spacing at each breakpoint and at most
-    doubles it after, so a spacing of T_fast/24 keeps every step under T_fast/60.
+    Two sines in quadrature drive capacitors on nodes of their own, gated by the two levels
+    through voltage-controlled sources that draw nothing from the core. Their charge's truncation
+    error makes trap take steps of about a seventh of the sine period while the gate is open.
+    The gate opens at arm, a clock cycle or more before the rings start, because the steps take
+    about 200 ps to come down once it opens: gated by go_slow itself, the first ring laps ran at
+    steps of 13 to 33 ps and a conversion at 533 MHz ended after five laps. In the test deck of
+    tests/test_loop.py a period of 30 ps gives a largest step of about 4.2 ps inside the gate and
+    the deck's own 50 ps outside it.
     """
-    start, stop = window
-    times = np.arange(start, stop + spacing, spacing)
-    points = [f"{when:.6e} {0.001 * (index % 2):g}" for index, when in enumerate(times)]
-    lines = ["* fine steps while the rings run", "vbrk brk 0 pwl(0 0"]
-    for index in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[index:index + 8]))
-    lines += ["+ )", "rbrk brk 0 1k"]
-    return lines
+    if period_ps <= 0:
+        raise LoopError("the step-forcing period must be positive")
+    low, span = 0.2 * vdd, 0.6 * vdd
+    gate = (f"min(1, max(0, (v({arm}) - {low:.3f}) / {span:.3f}))"
+            f" * min(1, max(0, ({low + span:.3f} - v({done})) / {span:.3f}))")
+    return ["* small steps from arm to done: quadrature sines on nodes of their own",
+            f"bfsa fsa 0 v = sin(6.283185307 * time / {period_ps:.3f}p) * {gate}",
+            f"bfsb fsb 0 v = cos(6.283185307 * time / {period_ps:.3f}p) * {gate}",
+            "cfsa fsa 0 1p",
+            "cfsb fsb 0 1p"]
 
 
 def deck(header, netlist, vvp, period_ps, vdd, stop_ns, step_ps, tdc_file, extra=(), saved=(), control=("run",)):
@@ -179,6 +202,8 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, step_ps, tdc_file, extra
         f".tran {step_ps}p {stop_ns:.1f}n",
         ".control",
         "set filetype=binary",
+        "* keep only what the bench reads and the pauses watch, not every node of the core",
+        f"save {' '.join(f'v({name})' for name in [*SAVED, *saved, *WATCHED])}",
         *control,
         f"write loop.raw {' '.join(f'v({name})' for name in [*SAVED, *saved])}",
         ".endc",
@@ -198,9 +223,13 @@ def control_run(vdd, after_lock_ns):
             "resume"]
 
 
-def control_write(vdd, watch_ns, after_write_ns):
-    """From watch_ns on, pause at the next master code write and run on for after_write_ns."""
-    return [f"stop when time > {watch_ns:.3f}n",
+def control_write(vdd, after_write_ns):
+    """Pause at the first arm, then at the next master code write, and run on for after_write_ns.
+
+    The warm start's own code writes come before the first arm, so the write watched for is the
+    one that the first conversion's count makes.
+    """
+    return [f"stop when v(arm) > {vdd / 2:.3f}",
             "run",
             "delete all",
             f"stop when v(wr_m) > {vdd / 2:.3f}",
@@ -212,9 +241,7 @@ def control_write(vdd, watch_ns, after_write_ns):
 
 
 def simulate(text, folder, name):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = sim.run(text, folder, name)
-    cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    log, cpu_s = sim.run_timed(text, folder, name)
     data = sim.read_raw(folder / "loop.raw")
     return log, data, cpu_s
 
@@ -245,12 +272,28 @@ def print_updates(records, label):
 
 # ---------------------------------------------------------------- settling run
 
+def plan(corner, period_ps):
+    frequency = 533 if period_ps < 2150 else 400
+    if (corner, frequency) not in START_CODE:
+        raise LoopError(f"no start code for corner {corner} at {frequency} MHz")
+    return START_CODE[(corner, frequency)], LOCK_CODE[(corner, frequency)]
+
+
+def n_ref_preset(fit, corner, period_ps):
+    """The N_ref preset: the count read at lock where a run has read it, else the fit's prediction.
+
+    Where the count is tabled, fit needs only its trim and fast-ring periods."""
+    frequency = 533 if period_ps < 2150 else 400
+    if (corner, frequency) in N_REF_PRESET:
+        return N_REF_PRESET[(corner, frequency)]
+    return tdc_fit.predict(fit, fit["trim"], period_ps * 1e-12 / 2)
+
+
 def settling_run(header, netlist, folder, fit, corner, period_ps, vdd):
     """Warm start on every block as transistors but the fitted rings, arbiter and counter."""
-    frequency = 533 if period_ps < 2150 else 400
-    start = START_CODE[(corner, frequency)]
+    start, _ = plan(corner, period_ps)
     trim = fit["trim"]
-    n_ref = tdc_fit.predict(fit, trim, period_ps * 1e-12 / 2)
+    n_ref = n_ref_preset(fit, corner, period_ps)
     presets = warm_presets(period_ps, trim, n_ref, STEP_COUNTS[corner], start, start)
     vvp = build_logic(folder, "settle", presets)
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
@@ -259,7 +302,6 @@ def settling_run(header, netlist, folder, fit, corner, period_ps, vdd):
     log, data, cpu_s = simulate(text, folder, "settle")
 
     records = loopcheck.conversions(log)
-    print_updates(records, "settling")
     level = vdd / 2
     time_ps = data["time"] * 1e12
     clk_rise = waves.crossings(time_ps, data["v(clk)"], level, "rise")
@@ -285,50 +327,41 @@ def settling_run(header, netlist, folder, fit, corner, period_ps, vdd):
                        and any(r["sel"] == SEL_MASTER and abs(r["e"]) <= DEAD_ZONE for r in slot)):
         reasons.append("no locked update slot (reference and master conversions in the dead zone) followed LOCK")
 
-    arm_rise = waves.crossings(time_ps, data["v(arm)"], level, "rise")
-    clk_q_rise = waves.crossings(time_ps, data["v(clk_q)"], level, "rise")
-    result = {
+    return {
         "ok": not reasons, "reasons": reasons, "cpu_s": cpu_s, "records": records,
         "start": start, "master": master, "slave": slave, "n_ref": n_ref, "trim": trim,
-        "first": first, "first_arm_ps": float(arm_rise[0]) if arm_rise.size else None,
-        "clk_q_rise_ps": clk_q_rise, "lock_ps": lock_ps,
+        "first": first, "lock_ps": lock_ps,
         "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=16),
         "simulated_ns": float(data["time"][-1]) * 1e9,
     }
-    return result
 
 
 # ---------------------------------------------------------------- transistor run
 
-def transistor_run(header, netlist, folder, fit, corner, period_ps, vdd, settle):
-    """Every block as transistors, warm-started at the settling run's lock point with the
-    master at the settling run's start code, through one conversion and its code write."""
-    presets = warm_presets(period_ps, settle["trim"], settle["n_ref"], STEP_COUNTS[corner],
-                           settle["start"], settle["slave"])
+def transistor_run(header, netlist, folder, fit, corner, period_ps, vdd):
+    """Every block as transistors, warm-started with the slave at the tabled lock point and the
+    master at the settling run's start code, through one conversion and its code write.
+
+    It runs beside the settling run; judge() then holds it against that run. step_forcing holds
+    the step under T_fast/60 from arm to done, and the run measures its largest step while the
+    rings run.
+    """
+    start, lock = plan(corner, period_ps)
+    trim = fit["trim"]
+    n_ref = n_ref_preset(fit, corner, period_ps)
+    presets = warm_presets(period_ps, trim, n_ref, STEP_COUNTS[corner], start, lock)
     vvp = build_logic(folder, "transistor", presets)
 
-    # The logic runs exactly as in the settling run up to the first arm; from there the
-    # conversion lasts about N slow-ring laps.
-    predicted = settle["first"]["count"]
-    slow_ps = fit["slow_period"] * 1e12
-    fast_ps = fit["fast_periods"][settle["trim"]] * 1e12
-    arm_ps = settle["first_arm_ps"]
-    if arm_ps is None:
-        raise LoopError("the settling run shows no arm edge")
-    ring_ps = (predicted + 8) * slow_ps * 1.1
-    window = (arm_ps - 500.0, arm_ps + 2 * period_ps + ring_ps + 3000.0)
-    # The run pauses at the code write that follows the conversion, before the next arm can
-    # start the rings again outside the window; the stop time bounds a conversion that never ends.
-    clk_q_period = 4 * period_ps
-    stop_ps = window[1] + 4 * clk_q_period
-    extra = breakpoints((window[0] * 1e-12, window[1] * 1e-12), fast_ps * 1e-12 / 24)
-    control = control_write(vdd, (arm_ps + clk_q_period / 2) / 1000, 2.0)
-    text = deck(header, netlist, vvp, period_ps, vdd, stop_ps / 1000, TRANSISTOR_STEP_PS, ROOT / "analog/tdc.spice",
-                extra=extra, saved=RING_NODES, control=control)
+    fast_ps = fit["fast_periods"][trim] * 1e12
+    # The run pauses at the code write that follows the first conversion; the stop time
+    # bounds a conversion that never ends (reset, eleven cycles of writes, one update).
+    stop_ns = RESET_NS + TRANSISTOR_CYCLES * 4 * period_ps / 1000
+    text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, TRANSISTOR_STEP_PS, ROOT / "analog/tdc.spice",
+                extra=step_forcing("arm", "done", fast_ps / FORCING_DIVISOR, vdd), saved=RING_NODES,
+                control=control_write(vdd, 2.0))
     log, data, cpu_s = simulate(text, folder, "transistor")
 
     records = loopcheck.conversions(log)
-    print_updates(records, "transistor")
     level = vdd / 2
     time_ps = data["time"] * 1e12
     go = data[f"v({RING_NODES[0]})"]
@@ -339,8 +372,6 @@ def transistor_run(header, netlist, folder, fit, corner, period_ps, vdd, settle)
     for begin in ring_start:
         later = ring_stop[ring_stop > begin]
         end = later[0] if later.size else time_ps[-1]
-        if begin < window[0] or end > window[1]:
-            reasons.append(f"the rings ran from {begin / 1000:.2f} to {end / 1000:.2f} ns, outside the fine-step window")
         largest = max(largest, loopcheck.largest_step(time_ps, begin, end))
     if not ring_start.size:
         reasons.append("the rings never started")
@@ -351,25 +382,45 @@ def transistor_run(header, netlist, folder, fit, corner, period_ps, vdd, settle)
     master, slave = end_codes(data, level)
     clk_rise = waves.crossings(time_ps, data["v(clk)"], level, "rise")
     out_rise = waves.crossings(time_ps, data["v(clk90)"], level, "rise")
-    result = {"cpu_s": cpu_s, "predicted": predicted, "largest_step_ps": largest, "fast_ps": fast_ps,
+    result = {"cpu_s": cpu_s, "largest_step_ps": largest, "fast_ps": fast_ps, "records": records,
+              "start": start, "lock": lock, "n_ref": n_ref, "trim": trim,
               "master": master, "slave": slave, "simulated_ns": float(data["time"][-1]) * 1e9,
               "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=8)}
     if not masters:
         reasons.append("no master conversion finished on the transistor converter")
-        result.update(ok=False, reasons=reasons)
+        result.update(reasons=reasons)
         return result
     first = masters[0]
-    sign = loopcheck.step_sign(settle["start"], master)
+    sign = loopcheck.step_sign(start, master)
     expected = -1 if first["e"] > 0 else 1
     result.update(count=first["count"], error=first["e"], sign=sign)
-    if abs(first["count"] - predicted) > 1:
-        reasons.append(f"N_mst of {first['count']} is more than one count from the fitted converter's {predicted}")
     if abs(first["e"]) < DEAD_ZONE + TRANSISTOR_OUTSIDE:
         reasons.append(f"e of {first['e']:+d} is under {TRANSISTOR_OUTSIDE} counts outside the dead zone")
     if sign != expected:
         reasons.append(f"the master code moved {sign:+d} for e = {first['e']:+d}")
-    result.update(ok=not reasons, reasons=reasons)
+    result.update(reasons=reasons)
     return result
+
+
+def judge(settle, transistor):
+    """Hold the transistor run against the settling run made beside it.
+
+    Both start the master at the same code with the same presets, so the first master
+    conversion of each measures the same delay; the transistor run's slave preset must be
+    the code at which the settling run locked.
+    """
+    reasons = list(transistor["reasons"])
+    if settle["ok"] and (settle["master"], settle["slave"]) != (transistor["lock"], transistor["lock"]):
+        reasons.append(f"its slave started at the tabled lock point {transistor['lock']}, but the settling run "
+                       f"locked the master at {settle['master']} and the slave at {settle['slave']}")
+    if (settle["n_ref"], settle["trim"], settle["start"]) != (transistor["n_ref"], transistor["trim"],
+                                                              transistor["start"]):
+        reasons.append("its presets differ from the settling run's")
+    predicted = settle["first"]["count"]
+    if "count" in transistor and abs(transistor["count"] - predicted) > 1:
+        reasons.append(f"N_mst of {transistor['count']} is more than one count from the fitted converter's "
+                       f"{predicted}")
+    return reasons
 
 
 # ---------------------------------------------------------------- main
@@ -379,25 +430,46 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     fclk = float(os.environ.get("SIGNOFF_FCLK_MHZ", "400"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    frequency = 533 if fclk > 466 else 400
-    if (corner, frequency) not in START_CODE:
-        raise LoopError(f"no start code for corner {corner} at {frequency} MHz")
     period_ps = 1e6 / fclk
+    start, lock = plan(corner, period_ps)
+    frequency = 533 if period_ps < 2150 else 400
     folder = sim.work_dir(f"build/loop/{corner}_{frequency}")
     for run in ("settle", "transistor"):
         (folder / run).mkdir(parents=True, exist_ok=True)
         (folder / run / "kitcells.spice").write_text(sim.kit_cells(KIT_CELLS, netlist))
     started = time.time()
 
-    fit = tdc_fit.fit(header, netlist, folder / "fit")
-    print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
-          f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps")
+    # The transistor run needs only the trim and the fast ring's period, so where the N_ref preset
+    # is tabled it starts as soon as the ring deck has run, beside the rest of the fit and the
+    # settling run, one ngspice thread each.
+    rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
+    trim = tdc_fit.pick_trim(rings)
+    early = {"trim": trim, "fast_periods": rings["fast"]}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_job = None
+        if (corner, frequency) in N_REF_PRESET:
+            transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", early, corner,
+                                         period_ps, vdd)
+        fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, trim)
+        print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
+              f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps")
+        print(f"runs: master from {start}, transistor run's slave at the lock point {lock}", flush=True)
+        if transistor_job is None:
+            transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", fit, corner,
+                                         period_ps, vdd)
+        settle = settling_run(header, netlist, folder / "settle", fit, corner, period_ps, vdd)
+        transistor = transistor_job.result()
 
-    settle = settling_run(header, netlist, folder / "settle", fit, corner, period_ps, vdd)
+    print_updates(settle["records"], "settling")
+    print_updates(transistor["records"], "transistor")
     figures = {"settle_locked": int(settle["ok"]),
                "settle_first_error_counts": settle["first"]["e"], "settle_cpu_s": settle["cpu_s"],
                "settle_simulated_us": settle["simulated_ns"] / 1000,
-               "n_ref_preset": settle["n_ref"], "trim": settle["trim"]}
+               "n_ref_preset": settle["n_ref"], "trim": settle["trim"],
+               "n_ref_predicted": tdc_fit.predict(fit, fit["trim"], period_ps * 1e-12 / 2)}
+    references = [r["count"] for r in settle["records"] if r["sel"] == SEL_REF]
+    if references:
+        figures["n_ref_read"] = references[0]
     if settle["lock_ps"] is not None:
         figures["settle_lock_ns"] = settle["lock_ps"] / 1000
     if settle["ok"]:
@@ -408,30 +480,30 @@ def main():
     for reason in settle["reasons"]:
         print(f"settling run: {reason}")
 
-    transistor = None
-    if settle["ok"]:
-        transistor = transistor_run(header, netlist, folder / "transistor", fit, corner, period_ps, vdd, settle)
-        figures.update(transistor_cpu_s=transistor["cpu_s"], transistor_max_step_ps=transistor["largest_step_ps"],
-                       transistor_static_error_ps=transistor["static_error_ps"],
-                       transistor_predicted_count=transistor["predicted"])
-        for key in ("count", "error", "sign"):
-            if key in transistor:
-                figures[f"transistor_{key}"] = transistor[key]
-        for reason in transistor["reasons"]:
-            print(f"transistor run: {reason}")
-    else:
-        print("note: the transistor run was not made because the settling run did not lock")
+    transistor_reasons = judge(settle, transistor)
+    figures.update(transistor_cpu_s=transistor["cpu_s"], transistor_max_step_ps=transistor["largest_step_ps"],
+                   transistor_static_error_ps=transistor["static_error_ps"],
+                   transistor_predicted_count=settle["first"]["count"],
+                   transistor_simulated_us=transistor["simulated_ns"] / 1000)
+    for key in ("count", "error", "sign"):
+        if key in transistor:
+            figures[f"transistor_{key}"] = transistor[key]
+    for reason in transistor_reasons:
+        print(f"transistor run: {reason}")
 
-    figures["locked"] = int(settle["ok"] and transistor is not None and transistor["ok"])
+    figures["locked"] = int(settle["ok"] and not transistor_reasons)
     figures["fit_cpu_s"] = fit["cpu_s"]
-    figures["cpu_s"] = fit["cpu_s"] + settle["cpu_s"] + (transistor["cpu_s"] if transistor else 0.0)
+    figures["cpu_s"] = fit["cpu_s"] + settle["cpu_s"] + transistor["cpu_s"]
     figures["wall_s"] = time.time() - started
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"note: corner {corner}, {fclk:g} MHz, schematic. Settling run: every block as transistors except "
           "the TDC's rings, arbiter and counter, which are fitted to this corner's ring and converter decks and "
           "answer within 1 ns of the stop instead of after N laps; logic as RTL in d_cosim, warm start. "
-          "Transistor run: every block as transistors, one conversion and its code write.")
+          "Transistor run: every block as transistors, one conversion and its code write, with the step "
+          "held under T_fast/60 from arm to done; it runs beside the settling run from the tabled lock "
+          "point, which the settling run must confirm, and steps at most 50 ps elsewhere; the settling run "
+          "steps at most 20 ps.")
 
 
 if __name__ == "__main__":

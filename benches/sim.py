@@ -80,15 +80,27 @@ def _spiceinit(folder):
 
 def run(deck, folder, name="deck", allow_failed=()):
     """Run one deck in batch mode and return its log; raise on any error or failed measure."""
+    return run_timed(deck, folder, name, allow_failed)[0]
+
+
+def run_timed(deck, folder, name="deck", allow_failed=()):
+    """As run, and also return the CPU seconds of this ngspice process alone.
+
+    The process is reaped with wait4, so runs in parallel threads each get their own time.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     environment = dict(os.environ) | _spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdout=log, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    text = log_path.read_text(errors="replace")
     measure_lines = re.compile(r"^\s*Error: measure\s", re.I)
     errors = [line.strip() for line in text.splitlines()
               if _ERROR.search(line) and not measure_lines.match(line)]
@@ -98,9 +110,9 @@ def run(deck, folder, name="deck", allow_failed=()):
     failed -= {item.lower() for item in allow_failed}
     if failed:
         raise SimError(f"{path}: measure failed: {', '.join(sorted(failed))}")
-    if done.returncode != 0:
-        raise SimError(f"{path}: ngspice exited with {done.returncode}")
-    return text
+    if process.returncode != 0:
+        raise SimError(f"{path}: ngspice exited with {process.returncode}")
+    return text, cpu_s
 
 
 def measures(text):

@@ -25,6 +25,7 @@ HALF = PERIOD / 2
 STEP_WINDOW = (8e-12, 11e-12)
 SWEEP_BOTTOM = 0.4e-9
 SWEEP_TOP = 2.5e-9
+RIPPLE_LAPS = 7          # slow laps before the first fast edge for the longest lap-count ripple
 
 
 class MeasureError(ValueError):
@@ -301,6 +302,10 @@ def run(header, netlist, folder, vdd, points):
     results = []
     for index, part in enumerate(np.array_split(grid, max(1, points // 6))):
         results += batch(f"sweep{index}", trim, list(part), step_guess)
+    # The first fast edge meets the eighth slow edge here, so the slow-lap count's longest
+    # ripple (7 to 8) runs while the compare is about to be trusted.
+    ripple = RIPPLE_LAPS * periods["pslow"] / 10
+    results += batch("ripple", trim, [ripple], step_guess)
     results.append(half)
     intervals = np.array([r["interval"] for r in results])
     counts = np.array([r["count"] for r in results])

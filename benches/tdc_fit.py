@@ -4,7 +4,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 import tempfile
 from pathlib import Path
@@ -49,16 +48,9 @@ class ShortRun(FitError):
 
 # ---------------------------------------------------------------- helpers
 
-def _cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def _run(deck, folder, name, allow_failed=()):
     """Run one deck and return its log and CPU seconds, printed for the record."""
-    before = _cpu()
-    log = sim.run(deck, folder, name, allow_failed)
-    seconds = _cpu() - before
+    log, seconds = sim.run_timed(deck, folder, name, allow_failed)
     print(f"tdc fit: deck {name} took {seconds:.1f} s of CPU", file=sys.stderr)
     return log, seconds
 
@@ -276,7 +268,12 @@ def fit(header, netlist, folder):
     """Ring steps, chosen trim and offset at the corner of header, with their CPU seconds."""
     folder = Path(folder)
     rings = ring_steps(header, netlist, folder)
-    trim = pick_trim(rings)
+    return fit_converter(header, netlist, folder, rings, pick_trim(rings))
+
+
+def fit_converter(header, netlist, folder, rings, trim):
+    """The offset and the converter's own step at trim, and the whole fit, from measured rings."""
+    folder = Path(folder)
     found = fit_offset(header, netlist, folder, trim, rings)
 
     # Inside the converter the arbiter's second stage loads the taps as well. At tt (schematic)

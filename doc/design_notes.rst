@@ -108,6 +108,20 @@ about 12, which cancels in N_mst - N_ref. The figures below come from the tdc be
   waits for the next clk_d rise and then passes the reset delay, which is slower there. The logic waits a
   whole clk_q cycle before it arms again, so the bench's 3 ns may be stricter than the protocol needs,
   but that has not been checked, and the item stays open.
+- The loop's transistor run at tt and 533 MHz read N_mst = 5 for an interval of 865 ps, and the converter
+  alone read 5 for every interval tried from 845 to 900 ps, about three slow laps, while 1.15 ns read 133
+  (single conversions on the tdc bench's deck, tt, schematic, trim 9). The slow edge that met the first
+  fast edge started a slow-lap count ripple from 3 to 4, through 0, which took 630 ps, and the compare,
+  trusted one delay cell (350 ps) after g2, matched the second count at 0. The four-interval sweep of the
+  sign-off run, at 0.4, 1.45 and 2.5 ns, stepped over the band. The compare now waits four delay cells,
+  and the tdc bench also converts an interval of seven slow laps, where the count's longest ripple (7 to
+  8) meets the switch-over.
+- With that fixed, a 2.0 ns interval still read 193 against about 225 (tt, trim 9), as it did before.
+  The master latch closes about 50 ps after the first fast edge, so a slow edge just after it still
+  reaches b, 273 ps after the fast edge here, while g2, which ends the slow-lap count, rose at 320 ps:
+  cclk got a runt and the count missed the edge that the decision had taken. The next sample's change
+  reaches b about 540 ps after the first fast edge, so g2 now comes from a longer delay cell, near the
+  middle of that gap.
 - Open: the compare reaches the halt latch close to the fast clock's rising edge at tt, which risks an
   error of one count; intervals under about 0.2 ns are not converted, so the sweep starts at 0.4 ns; the
   converter of about 760 devices needs about 6.6 s of CPU per simulated ns, so the bench in the sign-off
@@ -178,9 +192,31 @@ below were met while the two runs were built.
 - ngspice cuts the step to a tenth of the breakpoint spacing after every breakpoint, so breakpoints every
   T_fast/60 cost about four times the points that the step limit needs. Breakpoints every T_fast/24 over
   the conversion window were meant to keep every step under T_fast/60, but the transistor run at tt and
-  400 MHz took a largest step of 6.27 ps while the rings ran, against T_fast/60 = 4.69 ps, so the steps
-  grow faster than doubling between breakpoints. The run judges its own largest step and fails on it, and
-  the spacing is still open.
+  400 MHz took a largest step of 6.27 ps while the rings ran, against T_fast/60 = 4.69 ps.
+- A maximum step of T_fast/60 over the whole transistor run holds the limit, but the run then went at 26 s
+  of CPU a simulated ns against about 6.5 s at 50 ps (27 ns in 720 s at tt and 400 MHz), some 80 minutes
+  for the run. The step is now held small by step forcing: two sines in quadrature, of period T_fast/10,
+  on capacitors of their own, gated by a voltage-controlled source that senses two levels and draws
+  nothing from the core. Trap's truncation-error control on their charge takes steps of about a seventh of
+  the period while the gate is open, and the deck's own 50 ps elsewhere (pytest: 4.2 ps at a 30 ps
+  period).
+- Gated by go_slow itself, the forcing came in too late: for about 180 ps after go_slow rose the steps
+  were 13 to 33 ps, so the first ring laps were wrong (transistor run, tt, 533 MHz, largest step 41.7 ps
+  while the rings ran). The gate now opens at arm, a clock cycle or more before the start, and closes at
+  done.
+- At a 50 ps maximum step the settling run's first master conversion at tt and 400 MHz read 154 against
+  150 at 20 ps, and 152 with the step forcing around the conversion: the clock path's edges, not only the
+  converter's, move with the step. The settling run keeps its 20 ps.
+- The decks kept every node of the core in memory, about 1.3 GB a run by the end. They now save only the
+  vectors that the bench reads and the pauses watch: 0.17 GB. The CPU time did not change (3,082 s
+  against 3,077 s for the settling run at tt and 400 MHz).
+- The fit's prediction of N_ref came out one count high at 400 MHz (145 against 144 read) and two at 533
+  MHz (112 against 110). The warm start takes an N_ref preset only within one count of its conversion, so
+  at 533 MHz the settling run fell back to CAL at 388.9 ns, as the logic should. The presets at tt are
+  now the counts that the settling runs read, as a PHY restores the N_ref it saved.
+- The two runs share nothing but the fit, so they now run side by side, one ngspice thread each. The
+  transistor run starts its slave at the tabled lock point, and the bench fails it unless the settling run
+  locks at that point.
 - The real converter never ends a conversion whose stop edge does not come, because its counter is clocked
   by the fast ring. The fitted converter ends such a conversion with its overflow flag, which the logic
   treats as a failed conversion either way.

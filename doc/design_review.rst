@@ -28,8 +28,10 @@ The table lists the first review's findings R1 to R13.
        the ring period, so calibration reads a few counts instead of about a hundred.
      - blocks TDC rows and lock
      - Lap pairing: the conversion ends at the first lap whose fast-ring edge precedes the slow-ring edge of
-       the same lap index, so N = ceil(interval/step) over the whole period.
-     - tdc bench sweep from 0 to 2.5 ns at every corner (reversals, range_ps)
+       the same lap index, so N = ceil(interval/step) over the whole period. The compare of the two lap
+       counts waits until the slow-lap count has rippled to rest (design notes, Vernier TDC).
+     - tdc bench sweep from 0.4 to 2.5 ns at every corner (reversals, range_ps), with one interval of
+       seven slow laps for the lap count's longest ripple; loop bench transistor run
    * - R2
      - A two-stage receiver and a driver into 100 fF make the fixed path 300 ps at ss_hot, so at 533 MHz
        the master at its minimum code exceeds T/2 and acquisition never ends.

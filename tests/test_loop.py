@@ -1,32 +1,10 @@
 # ---------------------------------------------------------------------------
-# test_loop.py   loop bench presets and fine-step window
+# test_loop.py   loop bench presets, pauses and the check of one run against the other
 # ---------------------------------------------------------------------------
-import re
-
 import numpy as np
 import pytest
 
-from benches import loop
-
-
-def corners(lines):
-    text = " ".join(line.lstrip("+ ") for line in lines if not line.startswith(("*", "rbrk")))
-    values = [float(item) for item in re.findall(r"[-+0-9.e]+", text.split("pwl(", 1)[1])]
-    return np.array(values[0::2]), np.array(values[1::2])
-
-
-def test_breakpoints_cover_the_window_at_their_spacing():
-    times, levels = corners(loop.breakpoints((10e-9, 12e-9), 12e-12))
-    inside = times[times >= 10e-9]
-    assert inside[0] == pytest.approx(10e-9) and inside[-1] >= 12e-9
-    assert np.allclose(np.diff(inside), 12e-12, rtol=1e-3)
-    assert np.all(np.diff(levels[1:]) != 0)
-
-
-def test_breakpoints_follow_the_spacing_asked():
-    narrow, _ = corners(loop.breakpoints((0.0, 1e-9), 5e-12))
-    wide, _ = corners(loop.breakpoints((0.0, 1e-9), 10e-12))
-    assert narrow.size == pytest.approx(2 * wide.size, abs=3)
+from benches import loop, sim
 
 
 def test_warm_presets_pack_the_codes():
@@ -40,6 +18,88 @@ def test_warm_presets_pack_the_codes():
 def test_control_pauses_at_lock_and_at_the_code_write():
     lines = loop.control_run(1.2, 52.5)
     assert lines[0] == "stop when v(lock) > 0.600" and "52.5n" in lines[2] and lines[-1] == "resume"
-    lines = loop.control_write(1.14, 130.0, 2.0)
-    assert lines[0] == "stop when time > 130.000n" and "stop when v(wr_m) > 0.570" in lines
+    lines = loop.control_write(1.14, 2.0)
+    assert lines[0] == "stop when v(arm) > 0.570" and "stop when v(wr_m) > 0.570" in lines
+    assert lines.index("stop when v(arm) > 0.570") < lines.index("stop when v(wr_m) > 0.570")
     assert lines.index("stop when v(wr_m) > 0.570") < lines.index("let run_end = time[length(time) - 1] + 2.0n")
+
+
+def runs(settle_codes=((2, 13), (2, 13)), first_count=150, count=149, n_ref=145):
+    settle = {"ok": True, "master": settle_codes[0], "slave": settle_codes[1], "n_ref": n_ref, "trim": 9,
+              "start": (2, 15), "first": {"count": first_count}}
+    transistor = {"reasons": [], "lock": (2, 13), "n_ref": 145, "trim": 9, "start": (2, 15), "count": count}
+    return settle, transistor
+
+
+def test_judge_passes_runs_that_agree():
+    assert loop.judge(*runs()) == []
+
+
+def test_judge_needs_the_settling_run_to_lock_at_the_tabled_point():
+    assert any("tabled lock point" in reason for reason in loop.judge(*runs(settle_codes=((2, 12), (2, 12)))))
+    assert any("tabled lock point" in reason for reason in loop.judge(*runs(settle_codes=((2, 13), (2, 12)))))
+
+
+def test_judge_holds_the_count_within_one_of_the_fitted_converter():
+    assert loop.judge(*runs(first_count=150, count=151)) == []
+    for first_count, count in ((150, 152), (152, 150)):
+        assert any("more than one count" in reason for reason in loop.judge(*runs(first_count=first_count,
+                                                                                   count=count)))
+
+
+def test_judge_finds_different_presets():
+    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146)))
+
+
+def test_plan_knows_every_corner_and_frequency():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for period_ps in (2500.0, 1876.2):
+            start, lock = loop.plan(corner, period_ps)
+            assert start != lock
+    with pytest.raises(loop.LoopError):
+        loop.plan("nocorner", 2500.0)
+
+
+FORCING_DECK = """* step forcing gated by a go level, as the loop deck uses it
+varm arm 0 pwl(0 0 10n 0 10.03n 1.2 35n 1.2 35.03n 0)
+vdone done 0 pwl(0 0 30n 0 30.03n 1.2 36n 1.2 36.03n 0)
+vx x 0 pulse(0 1.2 0 100p 100p 5n 10n)
+rx x y 1k
+cy y 0 1p
+{forcing}
+.option method=trap xtrtol=7
+.tran 50p 40n
+.control
+set filetype=binary
+run
+write forcing.raw v(arm)
+.endc
+.end
+"""
+
+
+def forced_steps(tmp_path, period_ps):
+    deck = FORCING_DECK.format(forcing="\n".join(loop.step_forcing("arm", "done", period_ps, 1.2)))
+    sim.run(deck, tmp_path, "forcing")
+    time = sim.read_raw(tmp_path / "forcing.raw")["time"] * 1e12
+    steps = np.diff(time)
+    inside = (time[:-1] >= 10300) & (time[1:] <= 29950)
+    outside = (time[1:] <= 9900) | (time[:-1] >= 30500)
+    return steps[inside], steps[outside]
+
+
+def test_step_forcing_holds_steps_small_only_while_the_gate_is_open(tmp_path):
+    inside, outside = forced_steps(tmp_path, 30.0)
+    assert inside.max() < 0.16 * 30.0 and inside.max() > 0.08 * 30.0
+    assert outside.max() == pytest.approx(50.0, abs=0.5)
+
+
+def test_step_forcing_scales_with_its_period(tmp_path):
+    short, _ = forced_steps(tmp_path / "short", 30.0)
+    long, _ = forced_steps(tmp_path / "long", 60.0)
+    assert long.max() == pytest.approx(2 * short.max(), rel=0.2)
+
+
+def test_step_forcing_needs_a_period():
+    with pytest.raises(loop.LoopError):
+        loop.step_forcing("arm", "done", 0.0, 1.2)

@@ -63,11 +63,14 @@ one short transistor conversion, and fits a converter to them. The settling run 
 few fine steps from lock, long at 400 MHz and short at 533 MHz, with every block as transistors except
 the TDC's rings, arbiter and counter, which the fitted converter replaces and which answer 1 ns after the
 stop. It runs until LOCK has risen and the first locked update has been taken, and gives the static
-error. The transistor run then warm-starts every block as transistors, with the slave at the settled code
-and the master at the settling run's start code, and runs through the first conversion and the code
-write that follows it. It must read the fitted converter's count within one count and move the code the
-right way, with every time step under a sixtieth of the fast ring's period while the rings run. `locked`
-is 1 only when both runs pass.
+error. The transistor run warm-starts every block as transistors, with the slave at the tabled lock point
+and the master at the settling run's start code, and runs through the first conversion and the code write
+that follows it. The two runs go side by side, one ngspice thread each, and the bench then holds one
+against the other: the settling run must lock at the tabled point, and the transistor run must read the
+settling run's first count within one count and move the code the right way. From arm to done the
+transistor run's steps are held under a sixtieth of the fast ring's period by a gated source on nodes of
+its own, and the run measures its largest step while the rings run. `locked` is 1 only when both runs
+pass.
 
 ## Use
 
