@@ -85,7 +85,7 @@ def build_logic(folder, name, presets):
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise LoopError("no RTL in rtl/")
-    output = folder / f"{name}.vvp"
+    output = folder / f"{name.lower()}.vvp"
     defines = ["-DREPORT_CONV", *(f"-D{key}={value}" for key, value in presets.items())]
     command = [iverilog, "-g2012", "-o", str(output), *defines,
                str(ROOT / "benches/cosim/loop_logic.sv"), *sources]
@@ -189,7 +189,10 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, step_ps, tdc_file, extra
         f"aadc [{inputs}] [{digital_in}] adcb",
         "",
         "* logic",
-        f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
+        # ngspice lower-cases the model line, so a path with capitals (a CI clone in /tmp/ci.hjFN)
+        # named a file that is not there and the logic never ran; the run folder holds the vvp
+        # under a lower-case name, and ngspice runs in that folder.
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=10p',
         f"alogic [{digital_in}] [{digital_out}] logic",
         "",
         "* logic outputs through kit cells",

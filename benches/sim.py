@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -63,7 +64,12 @@ def work_dir(default):
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"interrupted due to error|Timestep too small|no such command|"
                     r"is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|"
+                    r"mismatched XSPICE/co-simulator|"
                     r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
+# Messages that void a run as soon as they appear near the start of its log.
+_EARLY = re.compile(r"^.*(Unable to open input file|mismatched XSPICE/co-simulator \w+ counts).*$", re.M)
+_EARLY_BYTES = 200_000
+_POLL_S = 2.0
 _FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!|Error: measure\s+(\w+)",
                      re.M | re.I)
 
@@ -97,7 +103,20 @@ def run_timed(deck, folder, name="deck", allow_failed=()):
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
                                    stdout=log, stderr=subprocess.STDOUT, text=True)
-        _, status, usage = os.wait4(process.pid, 0)
+        # A deck whose logic did not load still runs to its end, which for the loop takes hours,
+        # so the log's start is watched and such a run is stopped at once.
+        poll_s = 0.05
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            early = _EARLY.search(log_path.read_text(errors="replace")[:_EARLY_BYTES])
+            if early:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimError(f"{path}: {early.group(0).strip()}; the run was stopped")
+            time.sleep(poll_s)
+            poll_s = min(2 * poll_s, _POLL_S)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu_s = usage.ru_utime + usage.ru_stime
     text = log_path.read_text(errors="replace")

@@ -240,6 +240,26 @@ below were met while the two runs were built.
   moved the master to 2/14, the right way. CLK90 sat 19.7 ps late with the slave at 2/13. The run took
   2,860 s of CPU for 188 ns, 59 ns of them inside the breakpoint window, so with the fit and the settling
   run the bench needs about 100 minutes at this corner (loop bench run by hand, tt, schematic).
+- With the kit flip-flops back in the segments, the settling runs at tt (loop bench run by hand,
+  schematic) locked at both frequencies. At 400 MHz from 2/15: first error +5 counts, LOCK at 425.6 ns
+  with both codes at 2/13, N_ref read 144, static error 13.6 ps, 3,082 s of CPU for 495.6 ns. At 533 MHz
+  from 1/6 with the N_ref preset at 110: first error -6, LOCK at 321.5 ns at 1/8, static error 14.5 ps,
+  2,583 s of CPU for 374 ns. These runs were made with six to eleven other runs on the machine's eight
+  cores.
+- The transistor run at tt and 533 MHz, with the compare fix of the Vernier TDC section but before the g2
+  fix, read N_mst = 105 against the settling run's 104, e = -5, and moved the master from 1/6 to 1/7,
+  with a largest step of 3.95 ps while the rings ran. CLK90 sat 21.9 ps late with the slave at 1/8,
+  against 14.5 ps in the settling run; the transistor run steps at up to 50 ps outside the conversion.
+  It took 2,299 s of CPU for 141 ns with eleven runs on the machine. At 400 MHz the same run had used
+  2,249 s at 150 ns, 17 ns into its conversion of about 45 ns, when it was stopped: inside the
+  conversion it went at 50 to 80 s of CPU a simulated ns, depending on the machine's load.
+- In the sign-off run of a clean clone in /tmp/ci.hjFN the logic never ran in either loop run: ngspice
+  lower-cases the d_cosim model line, so the vvp path it was given named /tmp/ci.hjfn, a file that is
+  not there, and d_cosim went on with no ports and only a warning. Neither run ever armed the converter,
+  both ran to their stop times, and both tt loop runs reached the bench's 85 minutes (the earlier sign-off
+  runs' time-outs of the loop may have had the same cause). The deck now names the vvp by a lower-case
+  file name in the run's own folder, and sim.run stops a run as soon as its log reports a file it could
+  not open or a co-simulator with mismatched ports (pytest covers both).
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.

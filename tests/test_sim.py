@@ -84,3 +84,25 @@ def test_signoff_inputs_must_exist(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(sim.SimError):
         sim.signoff_inputs()
+
+
+def test_a_cosim_model_whose_file_is_missing_stops_the_run_at_once(tmp_path):
+    deck = """* d_cosim with a missing simulation file, over a long transient
+v1 a 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+aadc [b] [d_b] adcb
+.model adcb adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
+alogic [d_b] [d_q] logic
+.model logic d_cosim simulation="ivlng" sim_args=["nosuch.vvp"] delay=10p
+.tran 1p 100u
+.control
+run
+.endc
+.end
+"""
+    import time
+    started = time.monotonic()
+    with pytest.raises(sim.SimError, match="Unable to open input file|mismatched"):
+        sim.run_timed(deck, tmp_path, "cosim")
+    assert time.monotonic() - started < 60

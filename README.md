@@ -38,11 +38,11 @@ stand in `signoff/pending` with their reasons.
 | logic_cases | ≥ 8 | 23 | logic bench in the sign-off run, RTL around the behavioural loop |
 | logic_failures | 0 | 0 | logic bench in the sign-off run, RTL around the behavioural loop |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 9.42 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
-| tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, four intervals, schematic |
-| tdc_monotonic | 0 reversals | open, four intervals cannot show it | tdc bench |
-| lock_typical | locked at tt | open. 400 MHz: the settling run locks (LOCK at 425.6 ns, codes 2/13 held) and the transistor run reads N_mst = 149 against 150 predicted and steps the right way, but its largest step, 6.27 ps, is over T_fast/60, and the bench needs about 100 minutes; 533 MHz: over the bench's 80 minutes | loop bench run by hand at tt, schematic with the logic in d_cosim |
-| lock_corners, static_error | locked, ±30 ps | static error 13.8 ps at tt and 400 MHz; open at 533 MHz and at ss_hot and ff_cold, where the start codes are estimates | loop bench settling run by hand, tt, 400 MHz, schematic |
+| tdc_step | 8 to 20 ps | 9.37 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
+| tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
+| tdc_monotonic | 0 reversals | open, five intervals cannot show it | tdc bench |
+| lock_typical | locked at tt | open, not yet shown in a sign-off run. By hand: the settling runs lock at 400 MHz (from 2/15, e +5, LOCK at 425.6 ns, 2/13 held, 3,082 s of CPU) and at 533 MHz (from 1/6, e -6, LOCK at 321.5 ns, 1/8 held, 2,583 s); the transistor run at 533 MHz reads N_mst = 105 against 104 and steps the right way with a largest step of 3.95 ps while the rings run (2,299 s); the one at 400 MHz needs about an hour of CPU | loop bench run by hand at tt, schematic with the logic in d_cosim |
+| lock_corners, static_error | locked, ±30 ps | static error 13.6 ps at 400 MHz and 14.5 ps at 533 MHz (tt, settling runs); open at ss_hot and ff_cold, where the loop bench stops in its fit | loop bench settling runs by hand, tt, schematic |
 | model_agreement, lock_time, relock_drift | | open, no model yet | |
 | slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
