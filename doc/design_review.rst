@@ -235,9 +235,11 @@ revised. The table lists those findings, L1 to L14.
    * - L13
      - At a 50 ps maximum step the transistor converter stops after a few laps and reads wrong counts.
      - blocks the transistor run
-     - The transistor run places ngspice breakpoints over the conversion window and fails when its
-       largest step while the rings ran is over T_fast/60. At a spacing of T_fast/24 that step was
-       6.27 ps against 4.69 ps (tt, 400 MHz), so the spacing is still open.
+     - Step forcing: two quadrature sines of period T_fast/9 on capacitors of their own, gated from arm
+       to done by sources that sense those levels and load nothing of the core, make trap step at most
+       about T_fast/64 while the converter works. The run fails when its largest step while the rings
+       ran is over T_fast/60: 3.95 ps against 4.69 ps in the transistor run at tt and 533 MHz (run by
+       hand, forcing period T_fast/10). Breakpoints every T_fast/24 had let a step of 6.27 ps through.
      - loop bench transistor run (transistor_max_step_ps)
    * - L14
      - Calibration's window ignores the converter's offset of about 12 counts, so it can accept steps up
