@@ -49,7 +49,7 @@ START_OUTSIDE = 4               # counts outside the dead zone at the settling r
 TRANSISTOR_OUTSIDE = 3          # counts outside the dead zone in the transistor run
 TRANSISTOR_CYCLES = 24          # clk_q cycles of the transistor run at most
 SETTLE_STEP_PS = 20             # at 50 ps the master's first count at tt and 400 MHz read 4 high
-FORCING_DIVISOR = 9             # forcing sine period T_fast/9: steps of at most about T_fast/64
+FORCING_DIVISOR = 10            # T_fast/9 gave a largest step of 4.63 ps against 4.69 at tt, 533 MHz
 TRANSISTOR_STEP_PS = 50         # outside the conversions
 CTRL_WARM = 0x09                # EN and WARM
 

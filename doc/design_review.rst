@@ -235,11 +235,12 @@ revised. The table lists those findings, L1 to L14.
    * - L13
      - At a 50 ps maximum step the transistor converter stops after a few laps and reads wrong counts.
      - blocks the transistor run
-     - Step forcing: two quadrature sines of period T_fast/9 on capacitors of their own, gated from arm
+     - Step forcing: two quadrature sines of period T_fast/10 on capacitors of their own, gated from arm
        to done by sources that sense those levels and load nothing of the core, make trap step at most
-       about T_fast/64 while the converter works. The run fails when its largest step while the rings
+       about T_fast/70 while the converter works. The run fails when its largest step while the rings
        ran is over T_fast/60: 3.95 ps against 4.69 ps in the transistor run at tt and 533 MHz (run by
-       hand, forcing period T_fast/10). Breakpoints every T_fast/24 had let a step of 6.27 ps through.
+       hand); a period of T_fast/9 gave 4.63 ps, too close. Breakpoints every T_fast/24 had let a step
+       of 6.27 ps through.
      - loop bench transistor run (transistor_max_step_ps)
    * - L14
      - Calibration's window ignores the converter's offset of about 12 counts, so it can accept steps up
