@@ -260,6 +260,12 @@ below were met while the two runs were built.
   runs' time-outs of the loop may have had the same cause). The deck now names the vvp by a lower-case
   file name in the run's own folder, and sim.run stops a run as soon as its log reports a file it could
   not open or a co-simulator with mismatched ports (pytest covers both).
+- With the path mended, the loop bench under ``signoff sim`` from a clean clone in /tmp/Ci.vSIj gave
+  locked = 1 at tt and 533 MHz: the settling run went from 1/6 (e -6) to LOCK at 321.5 ns at 1/8 with N_ref
+  read 110 and a static error of 14.5 ps (2,640 s of CPU); the transistor run read N_mst = 105 against 104
+  and moved the master from 1/6 to 1/7, with a largest step of 4.63 ps while the rings ran at a forcing
+  period of T_fast/9 (2,342 s). The bench took 50 minutes of wall time. The forcing period is back at
+  T_fast/10, since 4.63 ps left about 1 % under T_fast/60.
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.
