@@ -18,11 +18,11 @@ ROOT = sim.ROOT
 
 # ---------------------------------------------------------------- run plan
 # Lock points (coarse, fine) of the master and slave, from settling runs at tt:
-# (2, 13) at 400 MHz and (1, 8) at 533 MHz. The others are scaled from them with
+# (2, 12) at 400 MHz and (1, 8) at 533 MHz with the N_ref presets below. The others are scaled from them with
 # the segment bench's figures and are not yet confirmed by a run. The transistor
 # run starts its slave here, in parallel with the settling run, and the bench
 # checks afterwards that the settling run locked at the same code.
-LOCK_CODE = {("tt", 400): (2, 13), ("tt", 533): (1, 8),
+LOCK_CODE = {("tt", 400): (2, 12), ("tt", 533): (1, 8),
              ("ss_hot", 400): (1, 5), ("ss_hot", 533): (0, 4),
              ("ff_cold", 400): (5, 10), ("ff_cold", 533): (3, 5)}
 

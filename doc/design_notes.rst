@@ -266,6 +266,12 @@ below were met while the two runs were built.
   and moved the master from 1/6 to 1/7, with a largest step of 4.63 ps while the rings ran at a forcing
   period of T_fast/9 (2,342 s). The bench took 50 minutes of wall time. The forcing period is back at
   T_fast/10, since 4.63 ps left about 1 % under T_fast/60.
+- The same sim at 400 MHz gave locked = 0: with the N_ref preset at 144 instead of the predicted 145, the
+  settling run (from 2/15, e +6) went on to 2/12 (count 143, e -1) and locked there, LOCK at 465.6 ns,
+  static error 0.65 ps, 3,490 s of CPU, while the transistor run had started its slave at the tabled
+  2/13. The transistor run itself read N_mst = 149 against 150, moved the code down, with a largest step
+  of 4.47 ps (3,091 s of CPU); the bench took 65 minutes of wall time. The tabled lock point at 400 MHz
+  is now 2/12.
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.

@@ -41,7 +41,7 @@ stand in `signoff/pending` with their reasons.
 | tdc_step | 8 to 20 ps | 9.37 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
 | tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
 | tdc_monotonic | 0 reversals | open, five intervals cannot show it | tdc bench |
-| lock_typical | locked at tt | 533 MHz: locked = 1 (settling run from 1/6, e -6, LOCK at 321.5 ns, 1/8 held, N_ref read 110; transistor run N_mst = 105 against 104, master 1/6 to 1/7, largest step 4.63 ps while the rings ran; 50 minutes wall, 5,288 s of CPU). 400 MHz: open; by hand the settling run locks (from 2/15, e +5, LOCK at 425.6 ns, 2/13 held, 3,082 s of CPU), and the transistor run needs about an hour of CPU | loop bench under `signoff sim` from a clean clone, tt, schematic with the logic in d_cosim; 400 MHz settling run by hand |
+| lock_typical | locked at tt | 533 MHz: locked = 1 (settling run from 1/6, e -6, LOCK at 321.5 ns, 1/8 held, N_ref read 110; transistor run N_mst = 105 against 104, master 1/6 to 1/7, largest step 4.63 ps while the rings ran; 50 minutes wall, 5,288 s of CPU). 400 MHz: open; in the same sim the settling run locked at 2/12 (from 2/15, e +6, LOCK at 465.6 ns, static error 0.65 ps) and the transistor run read N_mst = 149 against 150 and stepped down, but it had started its slave at the tabled 2/13, so locked = 0 (65 minutes wall); the table now holds 2/12 | loop bench under `signoff sim` from a clean clone, tt, schematic with the logic in d_cosim; 400 MHz settling run by hand |
 | lock_corners, static_error | locked, ±30 ps | static error 13.6 ps at 400 MHz and 14.5 ps at 533 MHz (tt, settling runs); open at ss_hot and ff_cold, where the loop bench stops in its fit | loop bench settling runs by hand, tt, schematic |
 | model_agreement, lock_time, relock_drift | | open, no model yet | |
 | slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
