@@ -275,8 +275,13 @@ def print_updates(records, label):
 
 # ---------------------------------------------------------------- settling run
 
+def frequency_of(period_ps):
+    """The row's frequency, 400 or 533 MHz, that a clock period belongs to."""
+    return 533 if period_ps < 2150 else 400
+
+
 def plan(corner, period_ps):
-    frequency = 533 if period_ps < 2150 else 400
+    frequency = frequency_of(period_ps)
     if (corner, frequency) not in START_CODE:
         raise LoopError(f"no start code for corner {corner} at {frequency} MHz")
     return START_CODE[(corner, frequency)], LOCK_CODE[(corner, frequency)]
@@ -286,7 +291,7 @@ def n_ref_preset(fit, corner, period_ps):
     """The N_ref preset: the count read at lock where a run has read it, else the fit's prediction.
 
     Where the count is tabled, fit needs only its trim and fast-ring periods."""
-    frequency = 533 if period_ps < 2150 else 400
+    frequency = frequency_of(period_ps)
     if (corner, frequency) in N_REF_PRESET:
         return N_REF_PRESET[(corner, frequency)]
     return tdc_fit.predict(fit, fit["trim"], period_ps * 1e-12 / 2)
@@ -435,7 +440,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     period_ps = 1e6 / fclk
     start, lock = plan(corner, period_ps)
-    frequency = 533 if period_ps < 2150 else 400
+    frequency = frequency_of(period_ps)
     folder = sim.work_dir(f"build/loop/{corner}_{frequency}")
     for run in ("settle", "transistor"):
         (folder / run).mkdir(parents=True, exist_ok=True)
