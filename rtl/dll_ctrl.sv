@@ -27,21 +27,18 @@ module dll_ctrl (
 );
 
   logic       rst_sync_n;
-  logic       enable, warm_start, period_write, status_read;
+  logic       enable, hold, selftest_write, warm_start, period_write, status_read;
   logic       master_write, slave_write, trim_write, n_ref_low_write, n_ref_high_write, step_write;
   logic [7:0] period;
   logic       conv_start, conv_abort, conv_ready, conv_done, conv_fail;
   logic [1:0] conv_sel;
-  logic       cal_fail;
-  logic [1:0] state;
+  logic       cal_fail, selftest_busy;
+  logic [2:0] state;
   logic [9:0] n_ref;
   logic [7:0] coarse_counts, last_error;
   logic [7:0] status;
 
-  // Self-test comes later. STATE takes three bits to leave room for HOLD
-  // and SELFTEST.
-  assign pass   = 1'b0;
-  assign status = {1'b0, 3'(state), pass, cal_fail, lol, lock};
+  assign status = {1'b0, state, pass, cal_fail, lol, lock};
 
   dll_reset_sync reset_sync (
     .clk        (clk_q),
@@ -63,7 +60,10 @@ module dll_ctrl (
     .n_ref            (n_ref),
     .error            (last_error),
     .coarse_counts    (coarse_counts),
+    .selftest_busy    (selftest_busy),
     .enable           (enable),
+    .hold             (hold),
+    .selftest_write   (selftest_write),
     .warm_start       (warm_start),
     .period           (period),
     .period_write     (period_write),
@@ -95,6 +95,8 @@ module dll_ctrl (
     .clk              (clk_q),
     .rst_n            (rst_sync_n),
     .enable           (enable),
+    .hold             (hold),
+    .selftest_write   (selftest_write),
     .warm_start       (warm_start),
     .period           (period),
     .period_write     (period_write),
@@ -123,6 +125,8 @@ module dll_ctrl (
     .lock             (lock),
     .lol              (lol),
     .cal_fail         (cal_fail),
+    .pass             (pass),
+    .selftest_busy    (selftest_busy),
     .state            (state),
     .n_ref            (n_ref),
     .coarse_counts    (coarse_counts),

@@ -16,7 +16,10 @@ module dll_regs (
   input  logic [9:0] n_ref,
   input  logic [7:0] error,
   input  logic [7:0] coarse_counts,
+  input  logic       selftest_busy,
   output logic       enable,
+  output logic       hold,
+  output logic       selftest_write,
   output logic       warm_start,
   output logic [7:0] period,
   output logic       period_write,
@@ -41,8 +44,10 @@ module dll_regs (
   localparam logic [3:0] ADDR_ERROR  = 4'd8;
   localparam logic [3:0] ADDR_STEP   = 4'd9;
 
-  localparam int CTRL_EN   = 0;
-  localparam int CTRL_WARM = 3;
+  localparam int CTRL_EN       = 0;
+  localparam int CTRL_HOLD     = 1;
+  localparam int CTRL_SELFTEST = 2;
+  localparam int CTRL_WARM     = 3;
 
   localparam logic [7:0] PERIOD_RESET = 8'd250;
 
@@ -62,6 +67,11 @@ module dll_regs (
   assign warm_start = reg_we && reg_addr == ADDR_CTRL && !enable
                       && reg_wdata[CTRL_EN] && reg_wdata[CTRL_WARM];
 
+  // SELFTEST is a strobe and is never stored. It reads back as 1 while the
+  // test runs.
+  assign selftest_write = reg_we && reg_addr == ADDR_CTRL
+                          && reg_wdata[CTRL_EN] && reg_wdata[CTRL_SELFTEST];
+
   // A read is a cycle with the status address and no write, so the host
   // parks the address elsewhere when it is not reading.
   assign status_read = !reg_we && reg_addr == ADDR_STATUS;
@@ -70,23 +80,23 @@ module dll_regs (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       enable <= 1'b0;
+      hold   <= 1'b0;
       warm   <= 1'b0;
       period <= PERIOD_RESET;
     end else if (reg_we) begin
       case (reg_addr)
-        ADDR_CTRL:   {warm, enable} <= {reg_wdata[CTRL_WARM], reg_wdata[CTRL_EN]};
+        ADDR_CTRL:   {warm, hold, enable} <= {reg_wdata[CTRL_WARM], reg_wdata[CTRL_HOLD], reg_wdata[CTRL_EN]};
         ADDR_PERIOD: period         <= reg_wdata;
         default: ;
       endcase
     end
 
-  // Read data, registered. HOLD (bit 1) and SELFTEST (bit 2) of CTRL are not
-  // built yet, so their writes are dropped and they read back 0.
+  // Read data, registered
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reg_rdata <= 8'h00;
     else
       case (reg_addr)
-        ADDR_CTRL:   reg_rdata <= {4'b0, warm, 2'b00, enable};
+        ADDR_CTRL:   reg_rdata <= {4'b0, warm, selftest_busy, hold, enable};
         ADDR_STATUS: reg_rdata <= status;
         ADDR_PERIOD: reg_rdata <= period;
         ADDR_CODE_M: reg_rdata <= {1'b0, master_code};

@@ -6,6 +6,8 @@ module dll_seq (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       enable,
+  input  logic       hold,
+  input  logic       selftest_write,
   input  logic       warm_start,
   input  logic [7:0] period,
   input  logic       period_write,
@@ -34,7 +36,9 @@ module dll_seq (
   output logic       lock,
   output logic       lol,
   output logic       cal_fail,
-  output logic [1:0] state,
+  output logic       pass,
+  output logic       selftest_busy,
+  output logic [2:0] state,
   output logic [9:0] n_ref,
   output logic [7:0] coarse_counts,
   output logic [7:0] last_error
@@ -42,10 +46,12 @@ module dll_seq (
 
   // ------------------------------------------------------------------ constants
 
-  localparam logic [1:0] S_RESET  = 2'd0;
-  localparam logic [1:0] S_CAL    = 2'd1;
-  localparam logic [1:0] S_COARSE = 2'd2;
-  localparam logic [1:0] S_TRACK  = 2'd3;
+  localparam logic [2:0] S_RESET    = 3'd0;
+  localparam logic [2:0] S_CAL      = 3'd1;
+  localparam logic [2:0] S_COARSE   = 3'd2;
+  localparam logic [2:0] S_TRACK    = 3'd3;
+  localparam logic [2:0] S_HOLD     = 3'd4;
+  localparam logic [2:0] S_SELFTEST = 3'd5;
 
   // stop multiplexer of tdc_front, sel = {sel1, sel0}
   localparam logic [1:0] SEL_REF    = 2'b00;
@@ -64,6 +70,16 @@ module dll_seq (
   localparam logic [2:0] T_MASTER      = 3'd3;
   localparam logic [2:0] T_LEAD        = 3'd4;
   localparam logic [2:0] T_REF_CHECK   = 3'd5;
+  localparam logic [2:0] T_RESUME      = 3'd6;
+
+  // self-test steps
+  localparam logic [2:0] X_CENTRE    = 3'd0;
+  localparam logic [2:0] X_SETTLE    = 3'd1;
+  localparam logic [2:0] X_LEAD      = 3'd2;
+  localparam logic [2:0] X_LEAD_READ = 3'd3;
+  localparam logic [2:0] X_LAG       = 3'd4;
+  localparam logic [2:0] X_LAG_READ  = 3'd5;
+  localparam logic [2:0] X_END       = 3'd6;
 
   // ------------------------------------------------------------------ registers
 
@@ -76,6 +92,7 @@ module dll_seq (
   logic               big_last;
   logic [3:0]         slot_timer;
   logic               lead_verified, ref_verified;
+  logic               lead_rose;
 
   // ------------------------------------------------------------------ calibration window
 
@@ -125,7 +142,7 @@ module dll_seq (
 
   logic [2:0] coarse_next;
   logic [3:0] fine_next;
-  logic       saturated;
+  logic       saturated, code_rises, code_falls;
 
   always_comb begin
     coarse_next = coarse_m;
@@ -141,6 +158,9 @@ module dll_seq (
       else                       saturated = 1'b1;
     end
   end
+
+  assign code_rises = !dead_zone && {coarse_next, fine_next} > {coarse_m, fine_m};
+  assign code_falls = !dead_zone && {coarse_next, fine_next} < {coarse_m, fine_m};
 
   // ------------------------------------------------------------------ coarse prediction
 
@@ -160,13 +180,17 @@ module dll_seq (
 
   // ------------------------------------------------------------------ slave copy
 
-  logic       held, slave_equal;
+  logic       held, slave_equal, resuming;
   logic [2:0] coarse_s_next;
 
   assign held          = quiet_updates >= LOCK_COUNT;
   assign slave_equal   = coarse_s == coarse_m && fine_s == fine_m;
   assign coarse_s_next = coarse_s < coarse_m ? coarse_s + 3'd1 :
                          coarse_s > coarse_m ? coarse_s - 3'd1 : coarse_s;
+
+  // Leaving HOLD unlocked runs one slot before the slave or LOCK may move.
+  // Unlocked TRACK reaches these steps in no other way.
+  assign resuming = step == T_RESUME || step == T_SLOT_REF || step == T_SLOT_MASTER;
 
   // ------------------------------------------------------------------ conversion requests
 
@@ -196,13 +220,27 @@ module dll_seq (
           else if (held && !ref_verified)   conv_sel = SEL_REF;
         end
         if (step == T_SLOT_MASTER) want_conv = 1'b1;
+        if (step == T_RESUME) begin
+          want_conv = slot_timer == SLOT_CYCLES;
+          conv_sel  = SEL_REF;
+        end
+      end
+      S_SELFTEST: begin
+        want_conv = step == X_LEAD || step == X_LAG;
+        conv_sel  = step == X_LEAD ? SEL_LEAD : SEL_LAG;
       end
       default: ;
     endcase
   end
 
-  assign conv_abort = !enable || period_write;
-  assign conv_start = want_conv && conv_ready && !conv_abort;
+  // HOLD and the self-test drop a conversion in flight as they begin
+  logic leave_track;
+
+  assign leave_track   = state == S_TRACK && (hold || selftest_write);
+  assign conv_abort    = !enable || period_write || leave_track || state == S_HOLD
+                         || (state == S_SELFTEST && step == X_CENTRE);
+  assign conv_start    = want_conv && conv_ready && !conv_abort;
+  assign selftest_busy = state == S_SELFTEST;
 
   // ------------------------------------------------------------------ sequencer
 
@@ -243,6 +281,7 @@ module dll_seq (
       slot_timer    <= 4'd0;
       lead_verified <= 1'b0;
       ref_verified  <= 1'b0;
+      lead_rose     <= 1'b0;
       last_error    <= 8'd0;
       code_wr_m     <= 1'b0;
       coarse_m      <= 3'd0;
@@ -253,6 +292,7 @@ module dll_seq (
       lock          <= 1'b0;
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
+      pass          <= 1'b0;
     end else begin
       code_wr_m <= 1'b0;
       code_wr_s <= 1'b0;
@@ -387,16 +427,29 @@ module dll_seq (
           endcase
 
           // ------------------------------------------------ tracking
-          S_TRACK: begin
+          S_TRACK: if (selftest_write) begin
+            state <= S_SELFTEST;
+            step  <= X_CENTRE;
+            lock  <= 1'b0;
+            pass  <= 1'b0;
+
+          // The resume slot waits out the slot timer, which also keeps the
+          // done of the dropped conversion out of the synchroniser.
+          end else if (hold) begin
+            state      <= S_HOLD;
+            step       <= T_RESUME;
+            slot_timer <= 4'd0;
+
+          end else begin
             // Before lock the slave may follow every other cycle, which keeps
             // each write pulse one cycle long, but never on an arming edge.
             // A restart below overrides both.
-            if (!lock && held && !slave_equal && !code_wr_s && !conv_start) begin
+            if (!lock && !resuming && held && !slave_equal && !code_wr_s && !conv_start) begin
               coarse_s  <= coarse_s_next;
               fine_s    <= fine_m;
               code_wr_s <= 1'b1;
             end
-            if (!lock && held && slave_equal && ref_verified) lock <= 1'b1;
+            if (!lock && !resuming && held && slave_equal && ref_verified) lock <= 1'b1;
 
             case (step)
               T_REQUEST: if (conv_start) begin
@@ -406,9 +459,14 @@ module dll_seq (
                 slot_timer <= 4'd0;
               end
 
-              T_SLOT_REF: if (conv_fail) restart_coarse();
+              T_RESUME: if (conv_start) begin
+                step       <= T_SLOT_REF;
+                slot_timer <= 4'd0;
+              end
+
+              T_SLOT_REF: if (conv_fail) lose_track();
                           else if (conv_done) begin
-                            if (error_abs > 11'd1) restart_coarse();
+                            if (error_abs > 11'd1) lose_track();
                             else step <= T_SLOT_MASTER;
                           end
 
@@ -461,6 +519,49 @@ module dll_seq (
             endcase
 
           end
+
+          // ------------------------------------------------ hold
+          S_HOLD: if (!hold) state <= S_TRACK;
+
+          // ------------------------------------------------ self-test
+          // The master starts at fine code 8, so that a master at either end
+          // of its range can still move both ways. LOL is never set here,
+          // and the slave keeps its code.
+          S_SELFTEST: case (step)
+            X_CENTRE: begin
+              fine_m    <= FINE_MID;
+              code_wr_m <= 1'b1;
+              step      <= X_SETTLE;
+            end
+            X_SETTLE:    step <= X_LEAD;
+            X_LEAD:      if (conv_start) step <= X_LEAD_READ;
+            X_LEAD_READ: if (conv_fail) step <= X_END;
+                         else if (conv_done) begin
+                           if (code_rises) begin
+                             coarse_m  <= coarse_next;
+                             fine_m    <= fine_next;
+                             code_wr_m <= 1'b1;
+                           end
+                           lead_rose <= code_rises;
+                           step      <= X_LAG;
+                         end
+            X_LAG:       if (conv_start) step <= X_LAG_READ;
+            X_LAG_READ:  if (conv_fail) step <= X_END;
+                         else if (conv_done) begin
+                           if (code_falls) begin
+                             coarse_m  <= coarse_next;
+                             fine_m    <= fine_next;
+                             code_wr_m <= 1'b1;
+                           end
+                           pass <= lead_rose && code_falls;
+                           step <= X_END;
+                         end
+            default: begin
+              state   <= S_COARSE;
+              step    <= 3'd0;
+              refresh <= 1'b1;
+            end
+          endcase
 
           default: ;
         endcase

@@ -23,10 +23,12 @@ module tb_logic;
   localparam logic [7:0] CTRL_EN   = 8'h01;
   localparam logic [7:0] CTRL_WARM = 8'h09;
 
-  localparam logic [1:0] S_RESET  = 2'd0;
-  localparam logic [1:0] S_CAL    = 2'd1;
-  localparam logic [1:0] S_COARSE = 2'd2;
-  localparam logic [1:0] S_TRACK  = 2'd3;
+  localparam logic [2:0] S_RESET    = 3'd0;
+  localparam logic [2:0] S_CAL      = 3'd1;
+  localparam logic [2:0] S_COARSE   = 3'd2;
+  localparam logic [2:0] S_TRACK    = 3'd3;
+  localparam logic [2:0] S_HOLD     = 3'd4;
+  localparam logic [2:0] S_SELFTEST = 3'd5;
 
   localparam logic [1:0] SEL_REF    = 2'b00;
   localparam logic [1:0] SEL_MASTER = 2'b01;
@@ -81,7 +83,8 @@ module tb_logic;
   logic [6:0] last_master_write = 7'd0;
   logic [6:0] first_slave_write = 7'd0;
   logic       prev_arm = 1'b0, prev_wr_m = 1'b0, prev_wr_s = 1'b0;
-  logic [1:0] prev_sel = 2'd0, prev_state = 2'd0;
+  logic [1:0] prev_sel = 2'd0;
+  logic [2:0] prev_state = 3'd0;
   logic [6:0] prev_code_m = 7'd0, prev_code_s = 7'd0;
 
   int         cycle_count = 0;
@@ -486,7 +489,7 @@ module tb_logic;
     arms_before = arm_rises;
     #(1000.0 * 1000.0);
     read_reg(ADDR_STATUS, status);
-    report("cal_fail", status[2] && !status[0] && !lock && status[6:4] == 3'(S_CAL)
+    report("cal_fail", status[2] && !status[0] && !lock && status[6:4] == S_CAL
                        && arm_rises == arms_before && master_writes == 0 && violations == 0,
            $sformatf("status %02h, trim %0d, cal_fail %0d, lock %0d, arms in the last us %0d, master writes %0d, protocol faults %0d",
                      status, loop.tdc_trim, status[2], lock, arm_rises - arms_before, master_writes, violations));
@@ -917,7 +920,7 @@ module tb_logic;
     read_reg(ADDR_NREF_H, n_ref_h_back);
     read_reg(ADDR_STEP,   step_back);
     read_reg(4'd10,       spare_back);
-    stopped_ok = period_reset == 8'd250 && ctrl_back == 8'h00 && loop.dut.state == S_RESET
+    stopped_ok = period_reset == 8'd250 && ctrl_back == 8'h02 && loop.dut.state == S_RESET
                  && code_m_back == 8'h5a && code_s_back == 8'h2b && trim_back == 8'h03
                  && n_ref_l_back == 8'h34 && n_ref_h_back == 8'h02 && step_back == 8'ha7 && spare_back == 8'h00;
 
@@ -944,7 +947,7 @@ module tb_logic;
     read_reg(ADDR_STEP,   step);
     read_reg(ADDR_ERROR,  error_read);
     report("registers", stopped_ok && cold_ok && running_ok && locked && violations == 0
-                        && status == {1'b0, 3'(S_TRACK), 4'b0001}
+                        && status == {1'b0, S_TRACK, 4'b0001}
                         && master == {1'b0, loop.coarse_m, loop.fine_m} && slave == {1'b0, loop.coarse_s, loop.fine_s}
                         && {n_ref_high[1:0], n_ref_low} == loop.dut.n_ref && n_ref_high[7:2] == 6'd0
                         && trim == {4'b0, loop.tdc_trim} && step == loop.dut.coarse_counts
