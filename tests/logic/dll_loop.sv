@@ -28,7 +28,7 @@ module dll_loop (
 
   // ------------------------------------------------------------------ controller ports
   logic       tdc_done, tdc_ovf, done_to_ctrl, ovf_to_ctrl;
-  logic [9:0] tdc_count;
+  logic [9:0] tdc_count, converter_count;
   logic       tdc_arm;
   logic [1:0] tdc_sel;
   logic [3:0] tdc_trim;
@@ -37,9 +37,13 @@ module dll_loop (
   logic [3:0] fine_m, fine_s, fine_m_rt, fine_s_rt;
   logic       we_m, we_s;
 
-  // Bench faults between the TDC and the controller
+  // Bench faults between the TDC and the controller. The count offset stands
+  // for the converter's own offset, which the behavioural converter lacks.
+  int count_offset = 0;
+
   assign done_to_ctrl = tdc_done & ~kill_done;
   assign ovf_to_ctrl  = tdc_ovf | force_ovf;
+  assign tdc_count    = 10'(converter_count + count_offset);
 
   clk_rx_behav #(.SLAVE_PS(SLAVE_PS), .MASTER_PS(MASTER_PS), .DIVIDE_PS(MASTER_PS)) rx (
     .clk (clk), .slv (slv), .clk_t (clk_t), .clk_c (clk_c), .clk_d (clk_d));
@@ -113,7 +117,7 @@ module dll_loop (
     .arm   (tdc_arm),
     .sel   (tdc_sel),
     .trim  (tdc_trim),
-    .count (tdc_count),
+    .count (converter_count),
     .ovf   (tdc_ovf),
     .done  (tdc_done)
   );

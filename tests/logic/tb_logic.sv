@@ -20,8 +20,10 @@ module tb_logic;
   localparam logic [3:0] ADDR_ERROR  = 4'd8;
   localparam logic [3:0] ADDR_STEP   = 4'd9;
 
-  localparam logic [7:0] CTRL_EN   = 8'h01;
-  localparam logic [7:0] CTRL_WARM = 8'h09;
+  localparam logic [7:0] CTRL_EN       = 8'h01;
+  localparam logic [7:0] CTRL_HOLD     = 8'h03;
+  localparam logic [7:0] CTRL_SELFTEST = 8'h05;
+  localparam logic [7:0] CTRL_WARM     = 8'h09;
 
   localparam logic [2:0] S_RESET    = 3'd0;
   localparam logic [2:0] S_CAL      = 3'd1;
@@ -33,6 +35,14 @@ module tb_logic;
   localparam logic [1:0] SEL_REF    = 2'b00;
   localparam logic [1:0] SEL_MASTER = 2'b01;
   localparam logic [1:0] SEL_LEAD   = 2'b10;
+  localparam logic [1:0] SEL_LAG    = 2'b11;
+
+  // what the controller acted on when LOL rose
+  localparam int CAUSE_NONE  = 0;
+  localparam int CAUSE_FAIL  = 1;
+  localparam int CAUSE_REF   = 2;
+  localparam int CAUSE_END   = 3;
+  localparam int CAUSE_ERROR = 4;
 
   // ------------------------------------------------------------------ stimulus
   real        period_ps = 2500.0;
@@ -205,6 +215,63 @@ module tb_logic;
 
   always @(posedge lock) if (lock_edge < 0.0) lock_edge = $realtime;
 
+  // ------------------------------------------------------------------ LOL cause
+  // The conversion result on the clk_q edge that raises LOL. A master count
+  // taken with the code at either end reads as a saturation.
+  int last_result = CAUSE_NONE;
+  int lol_cause   = CAUSE_NONE;
+
+  always @(posedge clk_q)
+    if (loop.dut.tdc_if.conv_fail) last_result = CAUSE_FAIL;
+    else if (loop.dut.tdc_if.conv_done)
+      last_result = loop.tdc_sel == SEL_REF ? CAUSE_REF :
+                    {loop.coarse_m, loop.fine_m} == 7'h7f || {loop.coarse_m, loop.fine_m} == 7'h00 ? CAUSE_END
+                                                                                                : CAUSE_ERROR;
+
+  always @(posedge lol) lol_cause = last_result;
+
+  function automatic string cause_text(input int cause);
+    case (cause)
+      CAUSE_FAIL:  return "failed conversion";
+      CAUSE_REF:   return "N_ref moved";
+      CAUSE_END:   return "code at its end";
+      CAUSE_ERROR: return "coarse error";
+      default:     return "none";
+    endcase
+  endfunction
+
+  // ------------------------------------------------------------------ self-test monitor
+  int         selftest_writes = 0;
+  int         selftest_slave_writes = 0;
+  int         selftest_arms = 0;
+  logic [6:0] selftest_code [3];
+  logic [1:0] selftest_sel [2];
+  logic       selftest_prev_arm = 1'b0;
+
+  task automatic clear_selftest;
+    selftest_writes       = 0;
+    selftest_slave_writes = 0;
+    selftest_arms         = 0;
+    selftest_code         = '{7'h7f, 7'h7f, 7'h7f};
+    selftest_sel          = '{2'b00, 2'b00};
+  endtask
+
+  always @(posedge clk_q) begin
+    #1;
+    if (loop.dut.state == S_SELFTEST) begin
+      if (loop.code_wr_m) begin
+        if (selftest_writes < 3) selftest_code[selftest_writes] = {loop.coarse_m, loop.fine_m};
+        selftest_writes = selftest_writes + 1;
+      end
+      if (loop.code_wr_s) selftest_slave_writes = selftest_slave_writes + 1;
+      if (loop.tdc_arm && !selftest_prev_arm) begin
+        if (selftest_arms < 2) selftest_sel[selftest_arms] = loop.tdc_sel;
+        selftest_arms = selftest_arms + 1;
+      end
+    end
+    selftest_prev_arm = loop.tdc_arm;
+  end
+
   // ------------------------------------------------------------------ results
   int cases = 0;
   int failures = 0;
@@ -265,6 +332,7 @@ module tb_logic;
     reg_addr  = ADDR_CTRL;
     kill_done = 1'b0;
     force_ovf = 1'b0;
+    loop.count_offset = 0;
     set_scale(1.0);
     loop.tdc.ring_ps = loop.tdc.RING_PS;
     period_ps = clock_ps;
@@ -280,6 +348,7 @@ module tb_logic;
     locked_updates = 0;
     locked_off_error = 0;
     longest_conversion = 0;
+    lol_cause = CAUSE_NONE;
   endtask
 
   task automatic wait_lock(input real limit_ns, output bit locked, output real took_ns);
@@ -533,10 +602,10 @@ module tb_logic;
     read_reg(ADDR_STATUS, status);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report("done_lost", seen && restarted && status[1] && locked && held
+    report("done_lost", seen && lol_cause == CAUSE_FAIL && restarted && status[1] && locked && held
                         && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("LOL %0d, COARSE from 0/8 %0d, LOL read %0d, relock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     seen, restarted, status[1], locked, took_ns, worst, violations));
+           $sformatf("LOL %0d from %s, COARSE from 0/8 %0d, LOL read %0d, relock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     seen, cause_text(lol_cause), restarted, status[1], locked, took_ns, worst, violations));
   endtask
 
   task automatic case_overflow;
@@ -565,9 +634,10 @@ module tb_logic;
     restarted = coarse_entries > entries;
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report("overflow", seen && restarted && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("LOL %0d, COARSE restarted %0d, relock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     seen, restarted, locked, took_ns, worst, violations));
+    report("overflow", seen && lol_cause == CAUSE_FAIL && restarted && locked && held
+                       && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("LOL %0d from %s, COARSE restarted %0d, relock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     seen, cause_text(lol_cause), restarted, locked, took_ns, worst, violations));
   endtask
 
   task automatic case_frequency_step;
@@ -583,9 +653,10 @@ module tb_logic;
     wait_lol(1000.0, seen);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report("frequency_step", seen && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("533 to 400 MHz: LOL %0d, relock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     seen, locked, took_ns, worst, violations));
+    report("frequency_step", seen && lol_cause == CAUSE_REF && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+                             && violations == 0,
+           $sformatf("533 to 400 MHz: LOL %0d from %s, relock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     seen, cause_text(lol_cause), locked, took_ns, worst, violations));
   endtask
 
   task automatic case_drift;
@@ -600,9 +671,11 @@ module tb_logic;
     wait_lol(500.0, seen);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report("drift", locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("delays +7.5 %%: LOL %0d, locked %0d after %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     seen, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst, violations));
+    report("drift", seen && lol_cause == CAUSE_REF && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+                    && violations == 0,
+           $sformatf("delays +7.5 %%: LOL %0d from %s, locked %0d after %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     seen, cause_text(lol_cause), locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst,
+                     violations));
   endtask
 
   // Warm start with the master a whole coarse step off, which TRACK walks back
@@ -680,9 +753,11 @@ module tb_logic;
     wait_lol(1000.0, seen);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report("line_step", seen && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("line +30 %%: LOL %0d, relock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     seen, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst, violations));
+    report("line_step", seen && lol_cause == CAUSE_ERROR && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+                        && violations == 0,
+           $sformatf("line +30 %%: LOL %0d from %s, relock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     seen, cause_text(lol_cause), locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst,
+                     violations));
   endtask
 
   task automatic case_saturation;
@@ -701,9 +776,10 @@ module tb_logic;
       @(posedge clk_q);
       if (lock) ever_locked = 1'b1;
     end
-    report("saturation", seen && !ever_locked && coarse_entries > entries && violations == 0,
-           $sformatf("minimum master delay above T/2 at 533 MHz: LOL %0d, lock seen %0d, COARSE restarts %0d in 400 cycles, protocol faults %0d",
-                     seen, ever_locked, coarse_entries - entries, violations));
+    report("saturation", seen && lol_cause == CAUSE_END && !ever_locked && coarse_entries > entries
+                         && violations == 0,
+           $sformatf("minimum master delay above T/2 at 533 MHz: LOL %0d from %s, lock seen %0d, COARSE restarts %0d in 400 cycles, protocol faults %0d",
+                     seen, cause_text(lol_cause), ever_locked, coarse_entries - entries, violations));
   endtask
 
   task automatic case_enable_toggle;
@@ -893,6 +969,227 @@ module tb_logic;
                      conversions_at_update, violations));
   endtask
 
+  // ------------------------------------------------------------------ HOLD
+
+  // Conversions and code writes after HOLD is left, until the first code
+  // write or the limit. ends counts the conversions finished before it.
+  task automatic watch_resume(input int limit, output logic [1:0] first_sel, output logic [1:0] second_sel,
+                              output bit written, output int ends, output int lol_cycles);
+    int rises, waited;
+    bit was_armed;
+    rises      = 0;
+    ends       = 0;
+    waited     = 0;
+    written    = 1'b0;
+    lol_cycles = -1;
+    first_sel  = SEL_MASTER;
+    second_sel = SEL_REF;
+    was_armed  = loop.tdc_arm;
+    while (!written && waited < limit) begin
+      @(posedge clk_q) #1;
+      waited = waited + 1;
+      if (loop.tdc_arm && !was_armed) begin
+        if (rises == 0) first_sel = loop.tdc_sel;
+        if (rises == 1) second_sel = loop.tdc_sel;
+        rises = rises + 1;
+      end
+      if (!loop.tdc_arm && was_armed) ends = ends + 1;
+      if (lol && lol_cycles < 0) lol_cycles = waited;
+      written   = loop.code_wr_m || loop.code_wr_s;
+      was_armed = loop.tdc_arm;
+    end
+  endtask
+
+  // HOLD from lock with nothing changed: codes frozen, the converter idle and
+  // LOCK kept, then N_ref and N_mst before any code may move.
+  task automatic case_hold;
+    bit   locked, held, kept, quiet, written, lol_after;
+    real  took_ns, worst;
+    int   arms, writes, ends, lol_cycles;
+    logic [7:0] status, ctrl_read, status_held;
+    logic [6:0] code_m, code_s;
+    logic [1:0] first_sel, second_sel;
+    acquire(2500.0, 8'd250, locked, took_ns);
+    if (!locked) begin
+      report("hold", 1'b0, "no first lock");
+      return;
+    end
+    read_reg(ADDR_STATUS, status);
+    write_reg(ADDR_CTRL, CTRL_HOLD);
+    cycles(2);
+    arms   = arm_rises;
+    writes = master_writes + slave_writes;
+    code_m = {loop.coarse_m, loop.fine_m};
+    code_s = {loop.coarse_s, loop.fine_s};
+    kept   = 1'b1;
+    repeat (300) begin
+      @(posedge clk_q) #1;
+      if (!lock || lol || loop.dut.state != S_HOLD || loop.tdc_arm) kept = 1'b0;
+    end
+    read_reg(ADDR_STATUS, status_held);
+    read_reg(ADDR_CTRL, ctrl_read);
+    quiet = arm_rises == arms && master_writes + slave_writes == writes
+            && {loop.coarse_m, loop.fine_m} == code_m && {loop.coarse_s, loop.fine_s} == code_s;
+    write_reg(ADDR_CTRL, CTRL_EN);
+    watch_resume(60, first_sel, second_sel, written, ends, lol_cycles);
+    lol_after = lol;
+    worst_error(400, worst, held);
+    report("hold", kept && quiet && status_held == {1'b0, S_HOLD, 4'b0001} && ctrl_read == CTRL_HOLD
+                   && first_sel == SEL_REF && second_sel == SEL_MASTER && (!written || ends >= 2)
+                   && !lol_after && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("300 cycles in HOLD at %s: lock kept and converter idle %0d, no arm or code write %0d, STATUS %02h, CTRL %02h; after it stop %0d then %0d, code write before both %0d, LOL %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     code_text(code_m), kept, quiet, status_held, ctrl_read, first_sel, second_sel,
+                     written && ends < 2, lol_after, worst, violations));
+  endtask
+
+  // delays +7.5 % while in HOLD, found by the N_ref conversion on leaving
+  task automatic case_hold_drift;
+    bit   locked, held, kept, written, seen;
+    real  took_ns, worst;
+    int   ends, lol_cycles, entries;
+    logic [7:0] status;
+    logic [1:0] first_sel, second_sel;
+    acquire(2500.0, 8'd250, locked, took_ns);
+    if (!locked) begin
+      report("hold_drift", 1'b0, "no first lock");
+      return;
+    end
+    read_reg(ADDR_STATUS, status);
+    write_reg(ADDR_CTRL, CTRL_HOLD);
+    cycles(20);
+    set_scale(1.075);
+    kept = 1'b1;
+    repeat (100) begin
+      @(posedge clk_q) #1;
+      if (!lock || lol || loop.tdc_arm) kept = 1'b0;
+    end
+    entries = coarse_entries;
+    write_reg(ADDR_CTRL, CTRL_EN);
+    watch_resume(60, first_sel, second_sel, written, ends, lol_cycles);
+    seen = lol;
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (locked) worst_error(400, worst, held);
+    report("hold_drift", kept && first_sel == SEL_REF && written && ends == 1 && seen
+                         && lol_cause == CAUSE_REF && lol_cycles >= 0 && lol_cycles <= 16
+                         && coarse_entries > entries && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+                         && violations == 0,
+           $sformatf("delays +7.5 %% in HOLD, lock kept there %0d: first stop %0d, conversions before the first code write %0d, LOL %0d after %0d cycles from %s, COARSE %0d, relock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     kept, first_sel, ends, seen, lol_cycles, cause_text(lol_cause), coarse_entries > entries,
+                     locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst, violations));
+  endtask
+
+  // ------------------------------------------------------------------ self-test
+
+  // SELFTEST from lock: the master to fine 8, up on the lead source and down
+  // on the lag source, the slave untouched, no LOL through the reacquisition.
+  task automatic run_selftest(input string name, input string setting);
+    bit   locked, held, busy, lol_seen, ended, slave_kept;
+    real  took_ns, worst;
+    int   waited, entries;
+    logic [7:0] status, ctrl_during, ctrl_after;
+    logic [6:0] start_code, centre, slave_code;
+    read_reg(ADDR_STATUS, status);
+    clear_selftest;
+    start_code = {loop.coarse_m, loop.fine_m};
+    slave_code = {loop.coarse_s, loop.fine_s};
+    centre     = {loop.coarse_m, 4'd8};
+    entries    = coarse_entries;
+    lol_seen   = 1'b0;
+    write_reg(ADDR_CTRL, CTRL_SELFTEST);
+    read_reg(ADDR_CTRL, ctrl_during);
+    busy   = ctrl_during == 8'h05;
+    waited = 0;
+    while (loop.dut.state == S_SELFTEST && waited < 200) begin
+      @(posedge clk_q) #1;
+      if (lol) lol_seen = 1'b1;
+      waited = waited + 1;
+    end
+    ended      = loop.dut.state == S_COARSE;
+    slave_kept = {loop.coarse_s, loop.fine_s} == slave_code && selftest_slave_writes == 0;
+    locked     = 1'b0;
+    waited     = 0;
+    while (!locked && waited < 1000) begin
+      @(posedge clk_q) #1;
+      if (lol) lol_seen = 1'b1;
+      locked = lock;
+      waited = waited + 1;
+    end
+    took_ns = waited * 4.0 * period_ps / 1000.0;
+    read_reg(ADDR_STATUS, status);
+    read_reg(ADDR_CTRL, ctrl_after);
+    if (locked) worst_error(400, worst, held);
+    report(name, busy && ended && slave_kept && !lol_seen && !status[1] && status[3] && pass
+                 && ctrl_after == CTRL_EN && selftest_writes == 3 && selftest_code[0] == centre
+                 && selftest_code[1] == centre + 7'd1 && selftest_code[2] == centre
+                 && selftest_arms == 2 && selftest_sel[0] == SEL_LEAD && selftest_sel[1] == SEL_LAG
+                 && coarse_entries > entries && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+                 && violations == 0,
+           $sformatf("%s, master %s: CTRL during %02h, master writes %s %s %s on stops %0d %0d, slave kept %0d, LOL seen %0d, STATUS %02h, PASS port %0d, COARSE %0d, relock %0d in %0.0f ns at %s, CTRL after %02h, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     setting, code_text(start_code), ctrl_during, code_text(selftest_code[0]),
+                     code_text(selftest_code[1]), code_text(selftest_code[2]), selftest_sel[0], selftest_sel[1],
+                     slave_kept, lol_seen, status, pass, coarse_entries > entries, locked, took_ns,
+                     code_text({loop.coarse_m, loop.fine_m}), ctrl_after, worst, violations));
+  endtask
+
+  task automatic case_selftest_lock;
+    bit  locked;
+    real took_ns;
+    acquire(2500.0, 8'd250, locked, took_ns);
+    if (!locked) begin
+      report("selftest_lock", 1'b0, "no first lock");
+      return;
+    end
+    run_selftest("selftest_lock", "400 MHz from lock");
+  endtask
+
+  // A line fast enough to lock at the top code, reached by a warm start
+  task automatic case_selftest_top;
+    bit   locked, found;
+    real  took_ns, scale;
+    presets_t saved;
+    start_case(2500.0);
+    found = 1'b0;
+    scale = 1.0;
+    for (int k = 0; k < 400 && !found; k++) begin
+      scale = 0.5 + 0.001 * k;
+      set_line_scale(scale);
+      found = master_count(7'h7f, presets_400.trim) == reference_count(presets_400.trim);
+    end
+    saved        = presets_400;
+    saved.code_m = 7'h7f;
+    saved.code_s = 7'h7f;
+    saved.step   = 8'($rtoi(presets_400.step * scale + 0.5));
+    restore(saved);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (!found || !locked || {loop.coarse_m, loop.fine_m} != 7'h7f) begin
+      report("selftest_top", 1'b0, $sformatf("line x%0.3f found %0d: no lock at 7/15 (lock %0d, code %s)",
+                                             scale, found, locked, code_text({loop.coarse_m, loop.fine_m})));
+      return;
+    end
+    run_selftest("selftest_top", $sformatf("line x%0.3f, warm start at 7/15", scale));
+  endtask
+
+  // ------------------------------------------------------------------ converter offset
+
+  // An offset of 12 counts must not let CAL accept a true step above 11 ps.
+  // The slow detector's step at trim 8 is 11.47 ps, whose raw count at
+  // 400 MHz lies inside the window only with the offset added.
+  task automatic case_cal_offset;
+    bit  locked, held;
+    real took_ns, worst, true_step;
+    start_case(2500.0);
+    loop.tdc.scale    = 1.17;
+    loop.count_offset = 12;
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    true_step = loop.tdc.step_at(loop.tdc_trim);
+    if (locked) worst_error(400, worst, held);
+    report("cal_offset", locked && held && true_step >= 8.0 && true_step <= 11.0
+                         && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("converter offset 12 counts, ring 351 ps: trim %0d, N_ref %0d, true step %0.2f ps against 8 to 11 ps, lock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     loop.tdc_trim, loop.dut.n_ref, true_step, locked, took_ns, worst, violations));
+  endtask
+
   // ------------------------------------------------------------------ register map
 
   task automatic case_registers;
@@ -988,6 +1285,11 @@ module tb_logic;
     case_saturation;
     case_enable_toggle;
     case_registers;
+    case_hold;
+    case_hold_drift;
+    case_selftest_lock;
+    case_selftest_top;
+    case_cal_offset;
     $display("RESET_UNKNOWNS %0d", reset_unknowns);
     $display("BENCH_END cases %0d failures %0d", cases, failures);
     $finish;
