@@ -132,6 +132,77 @@ about 12, which cancels in N_mst - N_ref. The figures below come from the tdc be
 
 The logic bench closes the loop around the behavioural models in Icarus.
 
+HOLD and SELFTEST are taken from TRACK only. In HOLD the converter is not armed, neither code is
+written and LOCK keeps its value. On leaving HOLD the controller converts N_ref and then N_mst before
+any code may move, and an N_ref that moved by more than one count sets LOL and restarts COARSE. That
+first conversion waits until 16 clk_q cycles after HOLD was entered, so that a conversion dropped on
+entry can no longer raise done into the synchroniser. The master line still runs on clk_t in HOLD,
+because the analog side has no gate for it and the code bus is left as it is.
+
+SELFTEST drops LOCK, sets the master's fine code to 8, converts the lead source and steps the master up,
+then converts the lag source and steps it down. PASS is set when both steps went the right way. The
+slave keeps its code, LOL is not set, and COARSE then acquires again without setting LOL. CTRL reads
+SELFTEST as 1 while the test runs. The logic holds 123 flip-flops (Yosys, ``make build``).
+
+The table below gives the cases that cover the modes and the LOL rules, with their result in the logic
+bench of this landing (28 cases, 1 failure, no unknown output bit after reset). Every LOL case checks the
+conversion on which LOL rose.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 60 18
+
+   * - Case
+     - Checks
+     - Result
+   * - cal_fail
+     - detector 1.6 times slow, no trim fits: CAL_FAIL set, LOCK low, converter idle
+     - pass
+   * - cal_offset
+     - converter offset of 12 counts with the slow detector: accepted true step within 8 to 11 ps
+     - fail, 11.47 ps
+   * - done_lost, overflow
+     - LOL from a conversion that never ends or overflows, COARSE again, relock
+     - pass
+   * - frequency_step, drift
+     - LOL from N_ref moved after 533 to 400 MHz or delays +7.5 % while locked
+     - pass
+   * - line_step, saturation
+     - LOL from a coarse error in two updates, and from a code at its end
+     - pass
+   * - hold
+     - 300 cycles of HOLD, then N_ref and N_mst before any code write, no LOL
+     - pass
+   * - hold_drift
+     - delays +7.5 % in HOLD: N_ref first on leaving, LOL within 16 cycles, relock
+     - pass
+   * - selftest_lock, selftest_top
+     - from lock at 3/9 and at 7/15: master writes 8, 9, 8 in fine code on the lead and lag
+       sources, slave kept, no LOL to relock, PASS high
+     - pass
+
+- cal_offset fails, and stays in as a listed miss. CAL still compares the raw count with the window,
+  so a count offset of 12 lets it accept a true step of 11.47 ps at trim 8. The fix adds a conversion
+  of the lag source to CAL, which would change the cold start cycle by cycle, and is not built yet.
+- With the master's own code as the start of the self-test, selftest_top read PASS 0 (run with the
+  step that sets fine code 8 taken out), because the lead step saturates at 7/15. The test now starts
+  the master at fine code 8, so a code at either end can move both ways.
+- The register case had expected CTRL to read 0 after HOLD and SELFTEST were written while stopped.
+  HOLD is now stored and reads back, and SELFTEST is a strobe that is dropped outside TRACK, so CTRL
+  now reads 02.
+- The new RTL was compared with the RTL before HOLD and SELFTEST, both in Icarus around the
+  behavioural loop, on every output of dll_ctrl (reg_rdata included) at every rising and falling
+  clk_q edge. With the loop bench's register writes, 13 runs of 600 to 1,000 clk_q cycles showed no
+  difference: cold starts at 400 and 533 MHz, warm starts with the loop bench's presets at tt for both
+  of its runs and both frequencies, and warm starts at the behavioural loop's lock point, at e = +1,
+  with stale N_ref and with N_ref outside the window. With the old controller as a shadow in the logic
+  bench, the 23 cases that write neither HOLD nor SELFTEST showed no difference either, and the five
+  that do differ from their first such write. The same comparison with the lock count cut to 3
+  differed at the 66th edge.
+- The logic's fault entry plants a dead-zone compare of ``|e| < 1``. In its patched copy under ``signoff
+  run --only faults`` the logic bench gave 7 failed cases, among them lock_533 and
+  warm_rest_plus_one.
+
 - After lock, the slave copy went out on the same clk_q edge that armed the slot's first conversion,
   which broke the rule of one idle cycle after a code write. The copy now happens on the edge that takes
   N_mst, and before lock a copy skips any edge that arms.

@@ -66,7 +66,26 @@ def test_crashing_simulation_fails(monkeypatch, tmp_path):
         logic.run()
 
 
-def test_whole_bench_runs():
-    figures = logic.parse(logic.run())
+# A case for every mode, every LOL rule and each finding that names one
+REQUIRED_CASES = {
+    "reset", "lock_400", "lock_533", "cal_fail", "cal_offset", "period_write", "registers",
+    "done_lost", "overflow", "frequency_step", "drift", "line_step", "saturation",
+    "hold", "hold_drift", "selftest_lock", "selftest_top",
+    "warm_lock", "warm_rest_plus_one", "warm_other_frequency", "warm_period_long", "warm_outside_window",
+}
+
+
+@pytest.fixture(scope="module")
+def bench_text():
+    return logic.run()
+
+
+def test_whole_bench_runs(bench_text):
+    figures = logic.parse(bench_text)
     assert figures["cases"] >= 8
     assert figures["reset_unknowns"] == 0
+
+
+def test_every_mode_has_its_case(bench_text):
+    names = {line.split()[1] for line in bench_text.splitlines() if line.startswith("CASE ")}
+    assert REQUIRED_CASES <= names
