@@ -29,13 +29,14 @@ module dll_ctrl (
   logic       rst_sync_n;
   logic       enable, hold, selftest_write, warm_start, period_write, status_read;
   logic       master_write, slave_write, trim_write, n_ref_low_write, n_ref_high_write, step_write;
+  logic       offset_write;
   logic [7:0] period;
   logic       conv_start, conv_abort, conv_ready, conv_done, conv_fail;
   logic [1:0] conv_sel;
   logic       cal_fail, selftest_busy;
   logic [2:0] state;
   logic [9:0] n_ref;
-  logic [7:0] coarse_counts, last_error;
+  logic [7:0] coarse_counts, offset, last_error;
   logic [7:0] status;
 
   assign status = {1'b0, state, pass, cal_fail, lol, lock};
@@ -60,6 +61,7 @@ module dll_ctrl (
     .n_ref            (n_ref),
     .error            (last_error),
     .coarse_counts    (coarse_counts),
+    .offset           (offset),
     .selftest_busy    (selftest_busy),
     .enable           (enable),
     .hold             (hold),
@@ -73,7 +75,8 @@ module dll_ctrl (
     .trim_write       (trim_write),
     .n_ref_low_write  (n_ref_low_write),
     .n_ref_high_write (n_ref_high_write),
-    .step_write       (step_write)
+    .step_write       (step_write),
+    .offset_write     (offset_write)
   );
 
   dll_tdc_if tdc_if (
@@ -108,6 +111,7 @@ module dll_ctrl (
     .n_ref_low_write  (n_ref_low_write),
     .n_ref_high_write (n_ref_high_write),
     .step_write       (step_write),
+    .offset_write     (offset_write),
     .conv_ready       (conv_ready),
     .conv_done        (conv_done),
     .conv_fail        (conv_fail),
@@ -130,6 +134,7 @@ module dll_ctrl (
     .state            (state),
     .n_ref            (n_ref),
     .coarse_counts    (coarse_counts),
+    .offset           (offset),
     .last_error       (last_error)
   );
 

@@ -16,6 +16,7 @@ module dll_regs (
   input  logic [9:0] n_ref,
   input  logic [7:0] error,
   input  logic [7:0] coarse_counts,
+  input  logic [7:0] offset,
   input  logic       selftest_busy,
   output logic       enable,
   output logic       hold,
@@ -29,7 +30,8 @@ module dll_regs (
   output logic       trim_write,
   output logic       n_ref_low_write,
   output logic       n_ref_high_write,
-  output logic       step_write
+  output logic       step_write,
+  output logic       offset_write
 );
 
   // Register map
@@ -43,6 +45,7 @@ module dll_regs (
   localparam logic [3:0] ADDR_NREF_H = 4'd7;
   localparam logic [3:0] ADDR_ERROR  = 4'd8;
   localparam logic [3:0] ADDR_STEP   = 4'd9;
+  localparam logic [3:0] ADDR_OFFSET = 4'd10;
 
   localparam int CTRL_EN       = 0;
   localparam int CTRL_HOLD     = 1;
@@ -61,6 +64,7 @@ module dll_regs (
   assign n_ref_low_write  = reg_we && reg_addr == ADDR_NREF_L;
   assign n_ref_high_write = reg_we && reg_addr == ADDR_NREF_H;
   assign step_write       = reg_we && reg_addr == ADDR_STEP;
+  assign offset_write     = reg_we && reg_addr == ADDR_OFFSET;
 
   // The write that raises EN with WARM starts the warm start itself, which
   // saves the cycle that the registered EN would cost.
@@ -106,6 +110,7 @@ module dll_regs (
         ADDR_NREF_H: reg_rdata <= {6'b0, n_ref[9:8]};
         ADDR_ERROR:  reg_rdata <= error;
         ADDR_STEP:   reg_rdata <= coarse_counts;
+        ADDR_OFFSET: reg_rdata <= offset;
         default:     reg_rdata <= 8'h00;
       endcase
 

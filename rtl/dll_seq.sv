@@ -19,6 +19,7 @@ module dll_seq (
   input  logic       n_ref_low_write,
   input  logic       n_ref_high_write,
   input  logic       step_write,
+  input  logic       offset_write,
   input  logic       conv_ready,
   input  logic       conv_done,
   input  logic       conv_fail,
@@ -41,6 +42,7 @@ module dll_seq (
   output logic [2:0] state,
   output logic [9:0] n_ref,
   output logic [7:0] coarse_counts,
+  output logic [7:0] offset,
   output logic [7:0] last_error
 );
 
@@ -62,6 +64,14 @@ module dll_seq (
   localparam logic [3:0] FINE_MID    = 4'd8;
   localparam logic [2:0] LOCK_COUNT  = 3'd4;
   localparam logic [3:0] SLOT_CYCLES = 4'd15;
+
+  // calibration steps
+  localparam logic [2:0] C_START    = 3'd0;
+  localparam logic [2:0] C_REF      = 3'd1;
+  localparam logic [2:0] C_REF_READ = 3'd2;
+  localparam logic [2:0] C_LAG      = 3'd3;
+  localparam logic [2:0] C_LAG_READ = 3'd4;
+  localparam logic [2:0] C_FAILED   = 3'd5;
 
   // tracking steps
   localparam logic [2:0] T_REQUEST     = 3'd0;
@@ -96,19 +106,31 @@ module dll_seq (
 
   // ------------------------------------------------------------------ calibration window
 
-  // N_ref must lie in [T/2 / 11 ps, T/2 / 8 ps], with T/2 = 5 * PERIOD ps.
+  // N_ref less the converter's offset must lie in [T/2 / 11 ps, T/2 / 8 ps],
+  // with T/2 = 5 * PERIOD ps. The lag conversion reads N_T = 2 (N_ref - offset)
+  // + offset, so at the first trim N_T - N_ref is already free of the offset.
   // While EN is low the window judges the N_ref preset of a warm start.
-  logic [9:0]  window_count;
-  logic [10:0] half_period;
-  logic [13:0] count_x11, count_x8;
-  logic        in_window, too_high;
+  logic signed [11:0] window_signed, offset_signed, lag_offset;
+  logic        [10:0] window_count;
+  logic        [10:0] half_period;
+  logic        [13:0] count_x11, count_x8;
+  logic               window_positive, in_window, too_high, offset_fits;
 
-  assign window_count = enable ? count : n_ref;
-  assign half_period  = {period, 2'b00} + 11'(period);
-  assign count_x8     = {1'b0, window_count, 3'b000};
-  assign count_x11    = count_x8 + {3'b0, window_count, 1'b0} + {4'b0, window_count};
-  assign in_window    = count_x11 >= 14'(half_period) && count_x8 <= 14'(half_period);
-  assign too_high     = count_x8 > 14'(half_period);
+  assign offset_signed   = $signed({{4{offset[7]}}, offset});
+  assign window_signed   = !enable              ? $signed({2'b0, n_ref}) - offset_signed :
+                           step == C_LAG_READ   ? $signed({2'b0, count}) - $signed({2'b0, n_ref}) :
+                                                  $signed({2'b0, count}) - offset_signed;
+  assign window_positive = !window_signed[11];
+  assign window_count    = window_signed[10:0];
+  assign half_period     = {period, 2'b00} + 11'(period);
+  assign count_x8        = {window_count, 3'b000};
+  assign count_x11       = count_x8 + {2'b0, window_count, 1'b0} + {3'b0, window_count};
+  assign in_window       = window_positive && count_x11 >= 14'(half_period) && count_x8 <= 14'(half_period);
+  assign too_high        = window_positive && count_x8 > 14'(half_period);
+
+  // offset = 2 N_ref - N_T, which must fit its signed byte
+  assign lag_offset  = $signed({1'b0, n_ref, 1'b0}) - $signed({2'b0, count});
+  assign offset_fits = lag_offset >= -12'sd128 && lag_offset <= 12'sd127;
 
   // ------------------------------------------------------------------ phase error
 
@@ -205,8 +227,8 @@ module dll_seq (
     conv_sel  = SEL_MASTER;
     case (state)
       S_CAL: begin
-        want_conv = step == 3'd1;
-        conv_sel  = SEL_REF;
+        want_conv = step == C_REF || step == C_LAG;
+        conv_sel  = step == C_LAG ? SEL_LAG : SEL_REF;
       end
       S_COARSE: begin
         want_conv = (step == 3'd1 && refresh) || step == 3'd3 || step == 3'd5;
@@ -265,6 +287,27 @@ module dll_seq (
     else              fall_back();
   endtask
 
+  task automatic fail_cal();
+    cal_fail <= 1'b1;
+    step     <= C_FAILED;
+  endtask
+
+  // binary search of the trim, one bit a conversion
+  task automatic next_trim();
+    if (trim_mask == 4'b0000) fail_cal();
+    else begin
+      trim      <= (too_high ? trim & ~trim_mask : trim) | (trim_mask >> 1);
+      trim_mask <= trim_mask >> 1;
+      step      <= C_REF;
+    end
+  endtask
+
+  task automatic end_cal();
+    refresh <= 1'b0;
+    state   <= S_COARSE;
+    step    <= 3'd0;
+  endtask
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= S_RESET;
@@ -276,6 +319,7 @@ module dll_seq (
       coarse_try    <= 3'd0;
       remainder     <= 12'sd0;
       coarse_counts <= 8'd0;
+      offset        <= 8'd0;
       quiet_updates <= 3'd0;
       big_last      <= 1'b0;
       slot_timer    <= 4'd0;
@@ -325,6 +369,7 @@ module dll_seq (
         if (n_ref_low_write)  n_ref[7:0]         <= preset_data;
         if (n_ref_high_write) n_ref[9:8]         <= preset_data[1:0];
         if (step_write)       coarse_counts      <= preset_data;
+        if (offset_write)     offset             <= preset_data;
 
       end else if (period_write) begin
         state <= S_CAL;
@@ -341,34 +386,31 @@ module dll_seq (
           end
 
           // ------------------------------------------------ trim search
+          // The first trim also converts the lag source, which gives the
+          // offset. Later trims judge their count less that offset.
           S_CAL: case (step)
-            3'd0: begin
+            C_START: begin
               trim      <= 4'b1000;
               trim_mask <= 4'b1000;
               cal_fail  <= 1'b0;
-              step      <= 3'd1;
+              step      <= C_REF;
             end
-            3'd1: if (conv_start) step <= 3'd2;
-            3'd2: begin
-              if (conv_fail) begin
-                cal_fail <= 1'b1;
-                step     <= 3'd3;
-              end else if (conv_done) begin
-                if (in_window) begin
-                  n_ref   <= count;
-                  refresh <= 1'b0;
-                  state   <= S_COARSE;
-                  step    <= 3'd0;
-                end else if (trim_mask == 4'b0000) begin
-                  cal_fail <= 1'b1;
-                  step     <= 3'd3;
-                end else begin
-                  trim      <= (too_high ? trim & ~trim_mask : trim) | (trim_mask >> 1);
-                  trim_mask <= trim_mask >> 1;
-                  step      <= 3'd1;
-                end
-              end
-            end
+            C_REF: if (conv_start) step <= C_REF_READ;
+            C_REF_READ: if (conv_fail) fail_cal();
+                        else if (conv_done) begin
+                          n_ref <= count;
+                          if (trim_mask == 4'b1000) step <= C_LAG;
+                          else if (in_window)       end_cal();
+                          else                      next_trim();
+                        end
+            C_LAG: if (conv_start) step <= C_LAG_READ;
+            C_LAG_READ: if (conv_fail) fail_cal();
+                        else if (conv_done) begin
+                          offset <= lag_offset[7:0];
+                          if (!offset_fits)   fail_cal();
+                          else if (in_window) end_cal();
+                          else                next_trim();
+                        end
             default: ;
           endcase
 
