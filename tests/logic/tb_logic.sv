@@ -19,6 +19,7 @@ module tb_logic;
   localparam logic [3:0] ADDR_NREF_H = 4'd7;
   localparam logic [3:0] ADDR_ERROR  = 4'd8;
   localparam logic [3:0] ADDR_STEP   = 4'd9;
+  localparam logic [3:0] ADDR_OFFSET = 4'd10;
 
   localparam logic [7:0] CTRL_EN       = 8'h01;
   localparam logic [7:0] CTRL_HOLD     = 8'h03;
@@ -1171,23 +1172,66 @@ module tb_logic;
 
   // ------------------------------------------------------------------ converter offset
 
+  // lag-source conversions armed in CAL
+  int   cal_lag_arms = 0;
+  logic cal_prev_arm = 1'b0;
+
+  always @(posedge clk_q) begin
+    #1;
+    if (loop.dut.state == S_CAL && loop.tdc_arm && !cal_prev_arm && loop.tdc_sel == SEL_LAG)
+      cal_lag_arms = cal_lag_arms + 1;
+    cal_prev_arm = loop.tdc_arm;
+  end
+
   // An offset of 12 counts must not let CAL accept a true step above 11 ps.
   // The slow detector's step at trim 8 is 11.47 ps, whose raw count at
   // 400 MHz lies inside the window only with the offset added.
   task automatic case_cal_offset;
-    bit  locked, held;
-    real took_ns, worst, true_step;
+    bit   locked, held;
+    real  took_ns, worst, true_step;
+    logic [7:0] offset_read;
     start_case(2500.0);
     loop.tdc.scale    = 1.17;
     loop.count_offset = 12;
+    cal_lag_arms      = 0;
     write_reg(ADDR_CTRL, CTRL_EN);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     true_step = loop.tdc.step_at(loop.tdc_trim);
     if (locked) worst_error(400, worst, held);
+    read_reg(ADDR_OFFSET, offset_read);
     report("cal_offset", locked && held && true_step >= 8.0 && true_step <= 11.0
-                         && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("converter offset 12 counts, ring 351 ps: trim %0d, N_ref %0d, true step %0.2f ps against 8 to 11 ps, lock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     loop.tdc_trim, loop.dut.n_ref, true_step, locked, took_ns, worst, violations));
+                         && $signed(offset_read) >= 8'sd11 && $signed(offset_read) <= 8'sd13
+                         && cal_lag_arms == 1 && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("converter offset 12 counts, ring 351 ps: OFFSET %0d from %0d lag conversion, trim %0d, N_ref %0d, true step %0.2f ps against 8 to 11 ps, lock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     $signed(offset_read), cal_lag_arms, loop.tdc_trim, loop.dut.n_ref, true_step, locked,
+                     took_ns, worst, violations));
+  endtask
+
+  // A ring of 430 ps at the 9.8 ps step of trim 8 converts T/2 at 400 MHz in
+  // 55 ns, as the slow corner does. The lag conversion takes twice that and
+  // must still end by its done, ahead of the time-out that would set CAL_FAIL.
+  task automatic case_cal_offset_slow_ring;
+    bit   locked, held;
+    real  took_ns, worst, true_step;
+    logic [7:0] offset_read, status;
+    start_case(1876.0);
+    loop.tdc.ring_ps  = 430.0;
+    loop.count_offset = 20;
+    cal_lag_arms      = 0;
+    write_reg(ADDR_PERIOD, 8'd188);
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    true_step = loop.tdc.step_at(loop.tdc_trim);
+    read_reg(ADDR_STATUS, status);
+    if (locked) worst_error(400, worst, held);
+    read_reg(ADDR_OFFSET, offset_read);
+    report("cal_offset_slow_ring", locked && held && !status[2] && true_step >= 8.0 && true_step <= 11.0
+                                   && $signed(offset_read) >= 8'sd19 && $signed(offset_read) <= 8'sd21
+                                   && cal_lag_arms == 1
+                                   && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("533 MHz, converter offset 20 counts, ring 430 ps: OFFSET %0d from %0d lag conversion, CAL_FAIL %0d, longest conversion %0d cycles, trim %0d, true step %0.2f ps, lock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     $signed(offset_read), cal_lag_arms, status[2], longest_conversion, loop.tdc_trim,
+                     true_step, locked, took_ns, worst, violations));
   endtask
 
   // ------------------------------------------------------------------ register map
@@ -1195,7 +1239,7 @@ module tb_logic;
   task automatic case_registers;
     bit   locked, stopped_ok, running_ok, cold_ok;
     real  took_ns;
-    logic [7:0] period_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back;
+    logic [7:0] period_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back, offset_back;
     logic [7:0] step_back, spare_back, status, master, slave, n_ref_low, n_ref_high, trim, step, error_read;
     logic [6:0] running_code, cold_start;
     start_case(2500.0);
@@ -1210,16 +1254,19 @@ module tb_logic;
     write_reg(ADDR_NREF_L, 8'h34);
     write_reg(ADDR_NREF_H, 8'hfe);
     write_reg(ADDR_STEP,   8'ha7);
+    write_reg(ADDR_OFFSET, 8'hc5);
     read_reg(ADDR_CODE_M, code_m_back);
     read_reg(ADDR_CODE_S, code_s_back);
     read_reg(ADDR_TRIM,   trim_back);
     read_reg(ADDR_NREF_L, n_ref_l_back);
     read_reg(ADDR_NREF_H, n_ref_h_back);
     read_reg(ADDR_STEP,   step_back);
-    read_reg(4'd10,       spare_back);
+    read_reg(ADDR_OFFSET, offset_back);
+    read_reg(4'd11,       spare_back);
     stopped_ok = period_reset == 8'd250 && ctrl_back == 8'h02 && loop.dut.state == S_RESET
                  && code_m_back == 8'h5a && code_s_back == 8'h2b && trim_back == 8'h03
-                 && n_ref_l_back == 8'h34 && n_ref_h_back == 8'h02 && step_back == 8'ha7 && spare_back == 8'h00;
+                 && n_ref_l_back == 8'h34 && n_ref_h_back == 8'h02 && step_back == 8'ha7 && offset_back == 8'hc5
+                 && spare_back == 8'h00;
 
     // a cold start ignores the presets and starts COARSE at the minimum code
     write_reg(ADDR_CTRL, CTRL_EN);
@@ -1249,9 +1296,9 @@ module tb_logic;
                         && {n_ref_high[1:0], n_ref_low} == loop.dut.n_ref && n_ref_high[7:2] == 6'd0
                         && trim == {4'b0, loop.tdc_trim} && step == loop.dut.coarse_counts
                         && error_read == loop.dut.last_error,
-           $sformatf("PERIOD %0d, CTRL after HOLD and SELFTEST %02h, presets back %02h %02h %02h %02h %02h %02h, spare %02h, cold start from %s, running preset dropped %0d, STATUS %02h, master %02h, slave %02h, N_ref %0d, trim %0d, STEP %0d, ERROR %0d",
+           $sformatf("PERIOD %0d, CTRL after HOLD and SELFTEST %02h, presets back %02h %02h %02h %02h %02h %02h %02h, spare %02h, cold start from %s, running preset dropped %0d, STATUS %02h, master %02h, slave %02h, N_ref %0d, trim %0d, STEP %0d, ERROR %0d",
                      period_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back,
-                     step_back, spare_back, code_text(cold_start), running_ok, status, master, slave,
+                     step_back, offset_back, spare_back, code_text(cold_start), running_ok, status, master, slave,
                      {n_ref_high[1:0], n_ref_low}, trim, step, $signed(error_read)));
   endtask
 
@@ -1290,6 +1337,7 @@ module tb_logic;
     case_selftest_lock;
     case_selftest_top;
     case_cal_offset;
+    case_cal_offset_slow_ring;
     $display("RESET_UNKNOWNS %0d", reset_unknowns);
     $display("BENCH_END cases %0d failures %0d", cases, failures);
     $finish;
