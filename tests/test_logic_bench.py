@@ -68,8 +68,8 @@ def test_crashing_simulation_fails(monkeypatch, tmp_path):
 
 # A case for every mode, every LOL rule and each finding that names one
 REQUIRED_CASES = {
-    "reset", "lock_400", "lock_533", "cal_fail", "cal_offset", "cal_offset_slow_ring", "period_write", "registers",
-    "done_lost", "overflow", "frequency_step", "drift", "line_step", "saturation",
+    "reset", "lock_400", "lock_533", "cal_fail", "cal_offset", "cal_offset_slow_ring",
+    "period_write", "registers", "done_lost", "overflow", "frequency_step", "drift", "line_step", "saturation",
     "hold", "hold_drift", "selftest_lock", "selftest_top",
     "warm_lock", "warm_rest_plus_one", "warm_other_frequency", "warm_period_long", "warm_outside_window",
 }
