@@ -142,10 +142,30 @@ because the analog side has no gate for it and the code bus is left as it is.
 SELFTEST drops LOCK, sets the master's fine code to 8, converts the lead source and steps the master up,
 then converts the lag source and steps it down. PASS is set when both steps went the right way. The
 slave keeps its code, LOL is not set, and COARSE then acquires again without setting LOL. CTRL reads
-SELFTEST as 1 while the test runs. The logic holds 123 flip-flops (Yosys, ``make build``).
+SELFTEST as 1 while the test runs.
+
+CAL removes the converter's offset. At the first trim it converts N_ref and then the lag source (the
+next clk_t edge), which reads N_T, and stores 2 N_ref - N_T as the offset in OFFSET (address 10, a signed
+byte). That trim is judged on N_T - N_ref and every later trim on its count less the offset, against the
+window of T/2/(11 ps) to T/2/(8 ps). An offset outside the signed byte sets CAL_FAIL. TRACK still compares
+raw counts, in which the offset cancels. OFFSET is a warm-start preset like TRIM, and a warm start judges
+its N_ref preset less OFFSET. OFFSET resets to 0, so a warm start that writes no OFFSET is judged on the
+raw N_ref as before. The offset is measured at trim 8 and used at every trim. If it is a fixed time, its
+count grows as the step shrinks (12 counts at 9.8 ps are 14.7 at 8 ps), which moves a window edge by
+under 2 %. The logic holds 131 flip-flops (Yosys, ``make build``), 8 more than before for OFFSET.
+
+The lag conversion adds one conversion of a whole period to CAL, twice as long as one of T/2. At the
+rates of the Arovern architecture (section 5) that is about 80 ns at tt and 110 ns at ss_hot at 400 MHz,
+so CAL grows from 6 conversions and 42 clk_q cycles to 7 conversions and about 53 cycles, and the lock
+budget's sum from 151 to about 162 cycles (1.62 µs at 400 MHz, over the 1.5 µs target and under the
+2 µs limit). In the logic bench lock from EN took 880 ns at 400 MHz and 848 ns at 533 MHz against 760 and 758 ns before (behavioural loop,
+Icarus). With a slow ring that converts T/2 at 400 MHz in 55 ns, the lag conversion at 533 MHz ended 14
+clk_q cycles after its arm (cal_offset_slow_ring), two cycles ahead of the 15-cycle time-out, which
+would set CAL_FAIL. That margin is thin, and the time-out is left as it is because a longer one would
+move LOL in a warm start whose done is lost.
 
 The table below gives the cases that cover the modes and the LOL rules, with their result in the logic
-bench of this landing (28 cases, 1 failure, no unknown output bit after reset). Every LOL case checks the
+bench of this landing (29 cases, no failure, no unknown output bit after reset). Every LOL case checks the
 conversion on which LOL rose.
 
 .. list-table::
@@ -159,8 +179,12 @@ conversion on which LOL rose.
      - detector 1.6 times slow, no trim fits: CAL_FAIL set, LOCK low, converter idle
      - pass
    * - cal_offset
-     - converter offset of 12 counts with the slow detector: accepted true step within 8 to 11 ps
-     - fail, 11.47 ps
+     - converter offset of 12 counts with the slow detector: accepted true step within 8 to 11 ps,
+       OFFSET within one count of 12, one lag conversion
+     - pass, 9.59 ps, OFFSET 13
+   * - cal_offset_slow_ring
+     - offset of 20 counts at 533 MHz with a 430 ps slow ring: OFFSET within one count, no CAL_FAIL
+     - pass, OFFSET 20
    * - done_lost, overflow
      - LOL from a conversion that never ends or overflows, COARSE again, relock
      - pass
@@ -181,9 +205,20 @@ conversion on which LOL rose.
        sources, slave kept, no LOL to relock, PASS high
      - pass
 
-- cal_offset fails, and stays in as a listed miss. CAL still compares the raw count with the window,
-  so a count offset of 12 lets it accept a true step of 11.47 ps at trim 8. The fix adds a conversion
-  of the lag source to CAL, which would change the cold start cycle by cycle, and is not built yet.
+- Before the offset was measured, cal_offset failed. CAL compared the raw count with the window, so a
+  count offset of 12 let it accept a true step of 11.47 ps at trim 8. It now settles at trim 12 with a
+  true step of 9.59 ps. OFFSET reads 13 there, the bench's 12 plus the ceiling's bias of 0 or 1 that
+  2 N_ref - N_T carries.
+- The RTL with the offset was compared with the RTL before HOLD and SELFTEST in the same way as below.
+  Warm starts that stay out of CAL showed no difference in 600 clk_q cycles: the five matched runs at the
+  behavioural loop's lock point, and the loop bench's presets (trim 9, N_ref 144 at 400 MHz and 110 at
+  533 MHz, STEP 21, both runs' codes) with a converter offset of 11 counts, at which the behavioural
+  converter reads those N_ref within one count. Without that offset the loop bench's presets miss the
+  behavioural converter's N_ref (128 and 96 at trim 8) by more than one count, so those runs fall back to
+  CAL, as they did before. Cold starts, those runs, a stale N_ref and an N_ref outside the window matched
+  until CAL's first conversion ended, where the new CAL goes on to the lag conversion, and differ from
+  there on. In the logic bench with the old controller
+  as a shadow, the five warm-start cases that never enter CAL showed no difference.
 - With the master's own code as the start of the self-test, selftest_top read PASS 0 (run with the
   step that sets fine code 8 taken out), because the lead step saturates at 7/15. The test now starts
   the master at fine code 8, so a code at either end can move both ways.
