@@ -157,12 +157,12 @@ under 2 %. The logic holds 131 flip-flops (Yosys, ``make build``), 8 more than b
 The lag conversion adds one conversion of a whole period to CAL, twice as long as one of T/2. At the
 rates of the Arovern architecture (section 5) that is about 80 ns at tt and 110 ns at ss_hot at 400 MHz,
 so CAL grows from 6 conversions and 42 clk_q cycles to 7 conversions and about 53 cycles, and the lock
-budget's sum from 151 to about 162 cycles (1.62 µs at 400 MHz, over the 1.5 µs target and under the
-2 µs limit). In the logic bench lock from EN took 880 ns at 400 MHz and 848 ns at 533 MHz against 760 and 758 ns before (behavioural loop,
-Icarus). With a slow ring that converts T/2 at 400 MHz in 55 ns, the lag conversion at 533 MHz ended 14
-clk_q cycles after its arm (cal_offset_slow_ring), two cycles ahead of the 15-cycle time-out, which
-would set CAL_FAIL. That margin is thin, and the time-out is left as it is because a longer one would
-move LOL in a warm start whose done is lost.
+budget's sum from 151 to about 162 cycles (1.62 µs at 400 MHz, over the 1.5 µs target and under the 2 µs
+limit). In the logic bench lock from EN took 880 ns at 400 MHz and 848 ns at 533 MHz against 760 and 758
+ns before (behavioural loop, Icarus). With a slow ring that converts T/2 at 400 MHz in 55 ns, the lag
+conversion at 533 MHz ended 14 clk_q cycles after its arm (cal_offset_slow_ring), two cycles ahead of the
+15-cycle time-out, which would set CAL_FAIL. That margin is thin, and the time-out is left as it is
+because a longer one would move LOL in a warm start whose done is lost.
 
 The table below gives the cases that cover the modes and the LOL rules, with their result in the logic
 bench of this landing (29 cases, no failure, no unknown output bit after reset). Every LOL case checks the
