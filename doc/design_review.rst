@@ -53,7 +53,8 @@ The table lists the first review's findings R1 to R13.
      - blocks glitch-free output and lock
      - Coarse code stored as 3 binary bits and decoded after the register, registers reset to the minimum
        code, a failed conversion sets LOL and restarts acquisition.
-     - ``make review-r4`` at tt: the fine sweep gave no runt, the coarse sweep gave 2 runt output
+     - logic bench cases done_lost and overflow (LOL from the failed conversion, COARSE again);
+       ``make review-r4`` at tt: the fine sweep gave no runt, the coarse sweep gave 2 runt output
        pulses near its capture edge (listed in the open items)
    * - R5
      - Codes clocked from the logic's clock reach the segments 1.1 to 1.6 ns after the clock edge, near a
@@ -76,12 +77,14 @@ The table lists the first review's findings R1 to R13.
      - With N_ref re-measured rarely, a frequency step or drift in HOLD leaves LOCK high while CLK90 is off.
      - wrong LOCK flag
      - Every locked update slot measures N_ref and N_mst, and LOL is set when N_ref moves.
-     - logic bench case with a 533 to 400 MHz step while locked
+     - logic bench cases frequency_step (533 to 400 MHz while locked) and hold_drift (delays 7.5 %
+       longer during HOLD, N_ref measured first on leaving it)
    * - R9
      - The self-test's forced errors set LOL and saturate a code, so PASS is never set.
      - wrong flag on self-test
      - Self-test suspends LOL and reports through PASS only.
-     - not yet run (self-test is not built yet)
+     - logic bench cases selftest_lock (from lock) and selftest_top (master at coarse 7, fine 15):
+       LOL low, PASS high, master code up then down
    * - R10
      - With the 2.5 ns reset value of PERIOD at 533 MHz, calibration picks a step under 8 ps.
      - blocks the TDC step row at 533 MHz
@@ -246,5 +249,7 @@ revised. The table lists those findings, L1 to L14.
      - Calibration's window ignores the converter's offset of about 12 counts, so it can accept steps up
        to 12.8 ps.
      - static error margin
-     - Not fixed yet.
-     - not yet run (logic-bench case with an offset of 12)
+     - Calibration converts the next clk_t edge once at its first trim and takes 2 N_ref - N_T as the
+       offset, which it subtracts before the window compare and keeps in the OFFSET register.
+     - logic bench cases cal_offset (offset 12, OFFSET read 13, true step 9.59 ps) and
+       cal_offset_slow_ring (offset 20 with a 430 ps slow ring)
