@@ -12,7 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import loopcheck, sim, tdc, tdc_fit, waves  # noqa: E402
+from benches import loopcheck, model_bench, sim, tdc, tdc_fit, waves  # noqa: E402
 
 ROOT = sim.ROOT
 
@@ -453,6 +453,11 @@ def main():
     rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
     trim = tdc_fit.pick_trim(rings)
     early = {"trim": trim, "fast_periods": rings["fast"]}
+
+    # The model's segment and master path are measured beside the runs, one ngspice thread, and
+    # used only in the final print.
+    model_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    model_job = model_pool.submit(model_bench.measure_lines, header, netlist, folder / "model", period_ps * 1e-12)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         transistor_job = None
         if (corner, frequency) in N_REF_PRESET:
@@ -512,9 +517,13 @@ def main():
           "held under T_fast/60 from arm to done; it runs beside the settling run from the tabled lock "
           "point, which the settling run must confirm, and steps at most 50 ps elsewhere; the settling run "
           "steps at most 20 ps.")
+    model_bench.print_agreement(model_job, fit, settle, transistor, period_ps * 1e-12, STEP_COUNTS[corner])
+    model_pool.shutdown()
 
 
 if __name__ == "__main__":
+    if "--model" in sys.argv[1:]:
+        sys.exit(model_bench.main([argument for argument in sys.argv[1:] if argument != "--model"]))
     try:
         main()
     except (sim.SimError, waves.WaveError, LoopError, tdc_fit.FitError, tdc.MeasureError) as error:

@@ -1,0 +1,379 @@
+# ---------------------------------------------------------------------------
+# model_bench.py   block measurements, model fit, lock and relock
+# ---------------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from benches import clkpath, segment, sim, tdc, tdc_fit, waves  # noqa: E402
+from model import blocks, compare, fit, logic  # noqa: E402
+from model import loop as model_loop  # noqa: E402
+
+ROOT = sim.ROOT
+
+# ---------------------------------------------------------------- settings
+LOCK_PERIOD    = 2.5e-9         # lock_time and relock are figures at 400 MHz
+DRIFT_C        = 10.0
+TEMP_RANGE     = (-40.0, 125.0)
+SWEEP_COARSE   = 3              # fine sweep taken whole at this coarse code
+SETTLE_CYCLES  = 3
+PATH_CYCLES    = 7              # the last three are timed
+PATH_TIMED     = 3
+STEP_S         = 20e-12         # as the segment bench and the settling run
+EXTRA_GUESS    = 250e-12        # two replicas, to pick the path code before they are measured
+KIT_CELLS      = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_inv_1"]
+
+# Estimates, not measurements: ngspice devices are silent in transient.
+NOISE = blocks.Noise(ring_jitter_per_lap=0.1e-12, reference_jitter=0.5e-12, ripple_delay=0.0, seed=1)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- corner header
+
+def header_temp(header):
+    found = re.findall(r"^\.temp\s+([-+0-9.eE]+)", Path(header).read_text(), re.M)
+    if len(found) != 1:
+        raise BenchError(f"{header} sets {len(found)} .temp lines, not one")
+    return float(found[0])
+
+
+def drift_header(header, folder, temp):
+    """A copy of the corner header at another temperature."""
+    text = Path(header).read_text()
+    moved, replaced = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
+    if replaced != 1:
+        raise BenchError(f"{header} sets no single .temp line")
+    path = Path(folder) / f"header_{temp:g}C.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(moved)
+    return path
+
+
+def drift_temp(temp):
+    """10 C away, inward from the end of the temperature range."""
+    return temp - DRIFT_C if temp + DRIFT_C > TEMP_RANGE[1] else temp + DRIFT_C
+
+
+def header_vdd(header):
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.M)
+    if not match:
+        raise BenchError(f"{header} sets no vdd")
+    return float(match.group(1))
+
+
+# ---------------------------------------------------------------- segment
+
+def segment_schedule(codes, settle=SETTLE_CYCLES):
+    """Writes one code a cycle, each read on the next falling edge, after settle cycles at coarse 0."""
+    writes = [(0, 15 * (k % 2)) for k in range(settle)]
+    groups = {}
+    for code in codes:
+        writes.append(code)
+        groups[code] = [len(writes)]
+    writes.append(codes[-1])
+    return writes, groups
+
+
+def segment_order(codes):
+    """Codes in coarse order, fine ends alternating, so the filtered supply never jumps by more than a span."""
+    order = []
+    for coarse in range(blocks.COARSE):
+        row = sorted(code for code in codes if code[0] == coarse)
+        order += row if coarse % 2 == 0 else row[::-1]
+    return order
+
+
+def measure_segment(header, netlist, folder, period, vdd):
+    codes = segment_order(fit.segment_codes(SWEEP_COARSE))
+    writes, groups = segment_schedule(codes)
+    text = segment.deck(header, netlist, period, writes, tmax=STEP_S)
+    folder = Path(folder)
+    _, cpu_s = sim.run_timed(text, folder, "model_segment")
+    _, starts, delays = segment.read_waves(folder / "waves.txt", vdd)
+    found = segment.read_back(starts, delays, groups, period)
+    table = {code: float(values[0]) for code, values in found.items()}
+    return table, cpu_s
+
+
+# ---------------------------------------------------------------- master path in place
+
+def path_deck(header, netlist, period, code):
+    """Receiver, master line at one code, and the stop and start inputs of the converter as loads."""
+    half = period / 2
+    coarse, fine = code
+    levels = {"c0": coarse & 1, "c1": coarse >> 1 & 1, "c2": coarse >> 2 & 1,
+              "f0": fine & 1, "f1": fine >> 1 & 1, "f2": fine >> 2 & 1, "f3": fine >> 3 & 1, "we": 1}
+    stop = (PATH_CYCLES + 1) * period
+    lines = ["* master path in place", f".include {header}", f".include {netlist}",
+             sim.kit_cells(KIT_CELLS, netlist), f".include {ROOT}/analog/mst_line.spice",
+             clkpath.segment_load(),
+             "vdd    vdd   0 {vdd}", "",
+             "* clock source, kit buffer through an rppd and cap_cmim network as in the loop deck",
+             f"vck    ck0   0 pulse(0 {{vdd}} {half * 1e12:.1f}p 40p 40p {half * 1e12 - 40:.1f}p {period * 1e12:.1f}p)",
+             "xckbuf ck1   ck0 vdd 0 sg13g2_buf_8",
+             "xckr   ck1   clk 0 rppd w=0.5u l=0.4u",
+             "xckc   clk   0 cap_cmim w=7u l=7u",
+             "xckw   clk   0 cparasitic c=3f",
+             "xrx    clk   slv clk_t clk_c clk_d vdd 0 clk_rx", "",
+             "* next stages: the slave's input, the converter's input inverters",
+             "xls    slv   vdd 0 seg_load",
+             "xlt1   clk_t vdd 0 tdc_in", "xlt2   clk_t vdd 0 tdc_in", "xlc    clk_c vdd 0 tdc_in",
+             "xld    clk_d vdd 0 tdc_in", "xll    lead  vdd 0 tdc_in", "xlm    mst   vdd 0 tdc_in", "",
+             "* code held on the bus with we high, so every cycle stores the same word",
+             "vrst   rst0  0 pwl(0 0 0.3n 0 0.35n {vdd})",
+             "xbrst  rst_n rst0 vdd 0 sg13g2_buf_1"]
+    for name, value in levels.items():
+        lines += [f"v{name:<5} {name}_s 0 {'{vdd}' if value else '0'}", f"xb{name:<5} {name} {name}_s vdd 0 sg13g2_buf_1"]
+    lines += ["xmst   clk_t lead mst c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line", "",
+              ".option method=trap",
+              f".tran {STEP_S * 1e12:.0f}p {stop * 1e9:.3f}n",
+              ".control", "run",
+              "wrdata path.txt v(clk_t) v(xmst.seg1) v(lead) v(mst) v(clk_c)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_path(data, period, vdd, cycles=PATH_TIMED):
+    """Mean delays after the last timed clk_t falls: the first segment, the replica behind it, the
+    whole master line and clk_c's next fall."""
+    level = vdd / 2
+    falls = {name: waves.crossings(data["time"], data[name], level, "fall")
+             for name in ("clk_t", "seg1", "lead", "mst", "clk_c")}
+    starts = falls["clk_t"]
+    if starts.size < cycles + 2:
+        raise BenchError(f"clk_t fell {starts.size} times, too few to time {cycles} cycles")
+    starts = starts[-cycles - 1:-1]
+    seg1 = waves.following(starts, falls["seg1"])
+    lead = waves.following(seg1, falls["lead"])
+    master = waves.following(lead, falls["mst"])
+    reference = waves.following(starts, falls["clk_c"])
+    figures = {"segment": seg1 - starts, "replica": lead - seg1, "master": master - starts,
+               "reference": reference - starts}
+    result = {}
+    for name, values in figures.items():
+        if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values >= period):
+            raise BenchError(f"the {name} delay was not found in every timed cycle")
+        if np.ptp(values) > 5e-12:
+            raise BenchError(f"the {name} delay moved {np.ptp(values) * 1e12:.1f} ps over the timed cycles")
+        result[name] = float(np.mean(values))
+    return result
+
+
+def measure_path(header, netlist, folder, period, code, vdd):
+    folder = Path(folder)
+    _, cpu_s = sim.run_timed(path_deck(header, netlist, period, code), folder, "model_path")
+    data = sim.read_wrdata(folder / "path.txt", ["clk_t", "seg1", "lead", "mst", "clk_c"])
+    return read_path(data, period, vdd), cpu_s
+
+
+def path_code(segment_model, period, extra=EXTRA_GUESS):
+    """The code whose master line comes nearest half a period."""
+    delays = 2 * segment_model.delays + extra
+    index = np.unravel_index(np.argmin(np.abs(delays - period / 2)), delays.shape)
+    return int(index[0]), int(index[1])
+
+
+# ---------------------------------------------------------------- lines and path
+
+def measure_lines(header, netlist, folder, period):
+    """Segment table and the master path in place at one clock period, with their CPU seconds."""
+    vdd = header_vdd(header)
+    table, cpu_segment = measure_segment(header, netlist, Path(folder) / "segment", period, vdd)
+    segment_model, figures = fit.fit_segment(table, SWEEP_COARSE)
+    code = path_code(segment_model, period)
+    path_figures, cpu_path = measure_path(header, netlist, Path(folder) / "path", period, code, vdd)
+    path_model = fit.path(segment_model, code, path_figures, period)
+    return {"segment": segment_model, "segment_figures": figures, "path": path_model, "path_code": code,
+            "path_figures": path_figures, "cpu_s": cpu_segment + cpu_path}
+
+
+def plant(converter_fit, lines, period, laps=True, noise=None):
+    converter = fit.converter(converter_fit, tdc_fit.FIT_INTERVAL, laps=laps)
+    return blocks.Plant(period, converter, lines["segment"], lines["path"], noise=noise or blocks.Noise())
+
+
+# ---------------------------------------------------------------- drift
+
+def drifted(header, netlist, folder, converter_fit, lines, period):
+    """The blocks at 10 C away: ring periods at every trim, and the master path in place at the same
+    code, whose first segment scales the segment table."""
+    temp = drift_temp(header_temp(header))
+    moved = drift_header(header, folder, temp)
+    rings = tdc_fit.ring_steps(moved, netlist, Path(folder) / "rings")
+    trim = converter_fit["trim"]
+    shift = converter_fit["converter_step"] - converter_fit["ring_steps"][trim]
+    moved_fit = dict(converter_fit, steps=[step + shift for step in rings["steps"]], slow_period=rings["slow"])
+    vdd = header_vdd(header)
+    code = lines["path_code"]
+    figures, cpu_path = measure_path(moved, netlist, Path(folder) / "path", period, code, vdd)
+    segment_model = fit.scale_segment(lines["segment"], lines["path_figures"]["segment"], figures["segment"])
+    path_model = fit.path(segment_model, code, figures, period)
+    moved_lines = dict(lines, segment=segment_model, path=path_model, path_figures=figures)
+    return temp, moved_fit, moved_lines, rings["cpu_s"] + cpu_path
+
+
+# ---------------------------------------------------------------- agreement with the loop
+
+def warm_presets(period, trim, n_ref, step_counts, start):
+    return logic.Presets(period=round(period / 10e-12), trim=trim, n_ref=n_ref, step=step_counts,
+                         master=tuple(start), slave=tuple(start))
+
+
+def model_errors(converter_fit, lines, period, presets, updates):
+    """Model run of the settling run's warm start with the fitted converter, enough edges for its updates."""
+    model_plant = plant(converter_fit, lines, period, laps=False)
+    run = model_loop.simulate(model_plant, presets=presets, max_edges=16 + 8 * updates, locked_slots=updates + 1)
+    return run.records
+
+
+def agreement(converter_fit, lines, period, presets, settle_records, transistor=None):
+    """model_error_pct and its parts: the settling run update by update and the transistor run's first
+    correction. settle_records are the settling run's update records (sel and e at least)."""
+    run_errors = compare.master_errors(settle_records)
+    records = model_errors(converter_fit, lines, period, presets, len(run_errors))
+    result = {"model_errors": compare.master_errors(records), "run_errors": run_errors,
+              "settle_error_pct": compare.trace_error_pct(compare.master_errors(records), run_errors)}
+    result["model_error_pct"] = result["settle_error_pct"]
+    if transistor is not None:
+        pct, same_way = compare.first_correction(records, transistor)
+        result.update(transistor_error_pct=pct, transistor_same_way=int(same_way))
+        result["model_error_pct"] = max(result["model_error_pct"], pct if same_way else float("inf"))
+    return result
+
+
+def print_agreement(job, converter_fit, settle, transistor, period, step_counts):
+    """The loop bench's last lines: model_error_pct from the measurement made beside its runs.
+
+    A failure is printed and leaves out the figure; the loop's own figures and exit stand.
+    """
+    try:
+        lines = job.result()
+        presets = warm_presets(period, settle["trim"], settle["n_ref"], step_counts, settle["start"])
+        result = agreement(converter_fit, lines, period, presets, settle["records"], transistor)
+    except (sim.SimError, waves.WaveError, segment.MeasureError, blocks.ModelError, logic.LogicError,
+            BenchError, OSError, KeyError) as error:
+        print(f"model comparison failed: {error}; model_error_pct is not given")
+        return None
+    print(f"model updates: e {result['model_errors']} against the settling run's {result['run_errors']}")
+    for name in ("settle_error_pct", "transistor_error_pct", "transistor_same_way"):
+        if name in result:
+            print(f"model_{name} = {result[name]:.6g}")
+    print(f"model_cpu_s = {lines['cpu_s']:.6g}")
+    print(f"model_error_pct = {result['model_error_pct']:.6g}")
+    print("note: model_error_pct is the model fitted to this corner's decks (converter fit of this bench, "
+          "segment and master path measured beside the runs) against the settling run update by update "
+          "and against the transistor run's first correction.")
+    return result
+
+
+# ---------------------------------------------------------------- main
+
+def run_bench(header, netlist, folder):
+    folder = Path(folder)
+    period = LOCK_PERIOD
+    cpu = {}
+    rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
+    trim = tdc_fit.pick_trim(rings)
+    converter_fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, trim)
+    cpu["converter"] = converter_fit["cpu_s"]
+    lines = measure_lines(header, netlist, folder / "lines", period)
+    cpu["lines"] = lines["cpu_s"]
+    temp, moved_fit, moved_lines, cpu["drift"] = drifted(header, netlist, folder / "drift", converter_fit, lines,
+                                                         period)
+
+    figures = {"trim": trim, "step_ps": converter_fit["steps"][trim] * 1e12,
+               "offset_counts": converter_fit["offset"],
+               "min_delay_ps": lines["segment_figures"]["min_delay"] * 1e12,
+               "coarse_step_ps": lines["segment_figures"]["coarse_step"] * 1e12,
+               "fine_lsb_ps": lines["segment_figures"]["fine_lsb"] * 1e12,
+               "replica_ps": lines["path_figures"]["replica"] * 1e12,
+               "master_extra_ps": lines["path"].master_extra * 1e12,
+               "reference_skew_ps": lines["path"].ref_skew * 1e12,
+               "path_code": f"{lines['path_code'][0]}/{lines['path_code'][1]}",
+               "drift_temp_c": temp, "drift_step_ps": moved_fit["steps"][trim] * 1e12,
+               "drift_segment_ratio": moved_lines["path_figures"]["segment"] / lines["path_figures"]["segment"]}
+
+    nominal = plant(converter_fit, lines, period, noise=NOISE)
+    moved = plant(moved_fit, moved_lines, period, noise=NOISE)
+    results = {}
+    for law in logic.LAWS:
+        options = logic.Options(law=law)
+        lock, run = model_loop.lock_time(nominal, options)
+        if lock is None:
+            raise BenchError(f"the model did not lock from reset under the {law} law "
+                             f"(cal_fail {int(run.cal_fail)}, {len(run.records)} conversions)")
+        updates, _ = model_loop.relock(nominal, moved, options)
+        results[law] = (lock, updates, run)
+    lock, updates, run = results[logic.LAW_BOTH]
+    final = run.records[-1]
+    figures.update(lock_code=f"{final['master'][0]}/{final['master'][1]}",
+                   lock_conversions=len(run.records),
+                   lock_time_alternate_us=results[logic.LAW_ALTERNATE][0] * 1e6)
+    if results[logic.LAW_ALTERNATE][1] is not None:
+        figures["relock_updates_alternate"] = results[logic.LAW_ALTERNATE][1]
+    figures["lock_time_us"] = lock * 1e6
+    if updates is None:
+        raise BenchError("the model did not relock after the drift within its run")
+    figures["relock_updates"] = updates
+    figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+    figures["cpu_s"] = sum(cpu.values()) + time.process_time()
+    return figures
+
+
+LEAVES = ("clk_rx", "dl_segment", "path_rep", "out_drv") + tdc.LEAVES
+LEAF_KIT_CELLS = ("sg13g2_inv_1", "sg13g2_lgcp_1", "sg13g2_dfrbp_1", "sg13g2_nor3_1", "sg13g2_buf_4",
+                  "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_buf_8")
+
+
+def hand_inputs(corner, folder):
+    """Header and netlist for a run by hand, as signoff would hand them to the bench."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text("\n".join(line for line in sim.header(corner).splitlines()
+                                 if not line.startswith(".include")) + "\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("\n".join((ROOT / f"analog/{name}.spice").read_text() for name in LEAVES)
+                       + sim.kit_cells(set(tdc.kit_names()) | set(LEAF_KIT_CELLS), None))
+    return header, netlist
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench: block measurements, fit, lock and relock")
+    parser.add_argument("--corner", help="run by hand at this corner instead of under signoff")
+    args = parser.parse_args(argv)
+    corner = args.corner or os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        if args.corner:
+            folder = sim.work_dir(f"build/model/{corner}")
+            header, netlist = hand_inputs(corner, folder)
+        else:
+            header, netlist = sim.signoff_inputs()
+            folder = sim.work_dir(f"build/model/{corner}")
+        figures = run_bench(header, netlist, folder)
+    except (sim.SimError, waves.WaveError, segment.MeasureError, tdc.MeasureError, tdc_fit.FitError,
+            blocks.ModelError, logic.LogicError, BenchError, OSError) as error:
+        print(f"model bench failed at corner {corner}: {error}")
+        print(f"model bench failed at corner {corner}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"note: corner {corner}, model fitted to this corner's schematic decks (ring periods at every trim, "
+          "one transistor conversion for the offset, the segment at both fine ends of every coarse code and a "
+          f"fine sweep at coarse {SWEEP_COARSE}, the master path in place at one code), lock from reset and "
+          f"relock after a {DRIFT_C:g} C drift at 400 MHz under today's update law; ring and reference jitter "
+          "are estimates, not measurements.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

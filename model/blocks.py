@@ -1,0 +1,154 @@
+# ---------------------------------------------------------------------------
+# blocks.py   converter, segment and master line in phase terms
+# ---------------------------------------------------------------------------
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from model.logic import SEL_LAG, SEL_LEAD, SEL_MASTER, SEL_REF
+
+TRIM_CODES = 16
+COARSE     = 8
+FINE       = 16
+TOP        = 1023
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- count law
+
+def count(delta, step, offset):
+    """Converter count for an interval: N = ceil(delta/step + offset), never below zero.
+
+    The fitted converter reads floor(delta/step + offset_fit), so offset = offset_fit - 1 here.
+    """
+    if not (math.isfinite(delta) and math.isfinite(step) and step > 0 and math.isfinite(offset)):
+        raise ModelError(f"count needs a finite interval, a positive step and a finite offset")
+    return max(math.ceil(delta / step + offset), 0)
+
+
+def first_stop(delay, period):
+    """Interval from a start edge to the first stop edge of a source delay behind it, as the lap
+    pairing sees it: a source delayed by more than a period stops on an earlier launch."""
+    return delay - period * math.floor(delay / period)
+
+
+# ---------------------------------------------------------------- blocks
+
+@dataclass
+class Converter:
+    steps: np.ndarray                   # step at each trim, seconds
+    offset: float                       # ceiling-law offset, counts
+    slow_period: float                  # slow ring period inside the converter
+    front_skew: float = 0.0             # go interval less pin interval
+    done_latency: float = 1e-9          # done after the last lap, or after the stop when fitted
+    reset_latency: float = 1e-9         # done low after arm falls
+    laps: bool = True                   # the transistor converter ends after its laps
+    top: int = TOP
+
+    def __post_init__(self):
+        self.steps = np.asarray(self.steps, dtype=float)
+        if self.steps.shape != (TRIM_CODES,) or not np.all(np.isfinite(self.steps)) or np.any(self.steps <= 0):
+            raise ModelError(f"the converter needs {TRIM_CODES} finite positive steps")
+        if not (math.isfinite(self.offset) and math.isfinite(self.slow_period) and self.slow_period > 0):
+            raise ModelError("the converter needs a finite offset and a positive slow period")
+
+    def convert(self, delta, trim):
+        """Count, overflow flag and conversion time from the start edge; time is inf when the
+        transistor converter never ends."""
+        step = self.steps[trim]
+        value = count(delta, step, self.offset)
+        if value > self.top:
+            if self.laps:
+                return 0, False, math.inf
+            return 0, True, (self.top - self.offset) * step + self.done_latency
+        if self.laps:
+            return value, False, max(delta, 0.0) / step * self.slow_period + self.done_latency
+        return value, False, delta + self.done_latency
+
+
+@dataclass
+class Segment:
+    delays: np.ndarray                  # [coarse, fine], seconds
+
+    def __post_init__(self):
+        self.delays = np.asarray(self.delays, dtype=float)
+        if self.delays.shape != (COARSE, FINE) or not np.all(np.isfinite(self.delays)):
+            raise ModelError(f"the segment table needs {COARSE} by {FINE} finite delays")
+
+    def delay(self, code):
+        return float(self.delays[code[0], code[1]])
+
+
+@dataclass
+class Path:
+    master_extra: float                 # master line less its two segments, in place
+    ref_skew: float                     # clk_c fall after clk_t fall, less T/2
+    replica: float = 0.0                # one replica, for the record
+
+
+@dataclass
+class Noise:
+    ring_jitter_per_lap: float = 0.0    # rms, accumulated over a conversion's laps
+    reference_jitter: float = 0.0       # rms on each start and stop edge of the clock
+    ripple_delay: float = 0.0           # peak delay modulation of the master line
+    ripple_frequency: float = 20e6
+    seed: int = 1
+
+
+@dataclass
+class Plant:
+    period: float
+    converter: Converter
+    segment: Segment
+    path: Path
+    start_delay: float = None           # arm edge to the start edge; one CLK period unless given
+    noise: Noise = field(default_factory=Noise)
+
+    def __post_init__(self):
+        if not (math.isfinite(self.period) and self.period > 0):
+            raise ModelError("the clock period must be positive")
+        if self.start_delay is None:
+            self.start_delay = self.period
+        self.random = np.random.default_rng(self.noise.seed)
+
+    def with_blocks(self, **changes):
+        plant = replace(self, **changes)
+        plant.random = self.random
+        return plant
+
+    # ------------------------------------------------------------ delays
+
+    def master_delay(self, codes):
+        return self.segment.delay(codes[0]) + self.segment.delay(codes[1]) + self.path.master_extra
+
+    def source_delay(self, sel, codes):
+        if sel == SEL_REF:
+            return self.period / 2 + self.path.ref_skew
+        if sel == SEL_MASTER:
+            return self.master_delay(codes)
+        if sel == SEL_LEAD:
+            return self.segment.delay(codes[0]) + self.path.master_extra / 2
+        if sel == SEL_LAG:
+            return self.period
+        raise ModelError(f"unknown stop source {sel}")
+
+    # ------------------------------------------------------------ conversion
+
+    def conversion(self, sel, codes, trim, start):
+        """Count, overflow and the time of done for a conversion starting at start."""
+        noise = self.noise
+        delay = self.source_delay(sel, codes)
+        if sel == SEL_MASTER and noise.ripple_delay:
+            delay += noise.ripple_delay * math.sin(2 * math.pi * noise.ripple_frequency * start)
+        delta = first_stop(delay, self.period) + self.converter.front_skew
+        if noise.reference_jitter:
+            delta += noise.reference_jitter * math.sqrt(2) * self.random.standard_normal()
+        if noise.ring_jitter_per_lap:
+            laps = max(delta, 0.0) / self.converter.steps[trim]
+            delta += noise.ring_jitter_per_lap * math.sqrt(laps) * self.random.standard_normal()
+        value, overflow, duration = self.converter.convert(delta, trim)
+        return value, overflow, start + duration

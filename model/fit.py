@@ -1,0 +1,93 @@
+# ---------------------------------------------------------------------------
+# fit.py   model parameters from the block measurements
+# ---------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from model.blocks import COARSE, FINE, Converter, ModelError, Path, Segment
+
+FINE_TOP = FINE - 1
+
+
+def _delay(table, code):
+    try:
+        value = float(table[code])
+    except KeyError:
+        raise ModelError(f"no delay measured at code {code}") from None
+    except (TypeError, ValueError):
+        raise ModelError(f"delay at code {code} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ModelError(f"delay at code {code} is not a finite positive time")
+    return value
+
+
+# ---------------------------------------------------------------- segment
+
+def segment_codes(sweep_coarse):
+    """The codes a segment measurement must hold: both fine ends at every coarse code and the whole
+    fine sweep at one."""
+    codes = [(coarse, fine) for coarse in range(COARSE) for fine in (0, FINE_TOP)]
+    return codes + [(sweep_coarse, fine) for fine in range(1, FINE_TOP)]
+
+
+def fit_segment(table, sweep_coarse):
+    """Segment table from the fine ends at every coarse code and one whole fine sweep.
+
+    Every row is its two ends joined by the sweep's shape: d(c, f) = d(c, 0) + span(c) shape(f),
+    with shape running from 0 to 1. Returns the Segment and the figures of the fit.
+    """
+    if not 0 <= sweep_coarse < COARSE:
+        raise ModelError(f"sweep coarse code {sweep_coarse} is outside the segment")
+    low = np.array([_delay(table, (coarse, 0)) for coarse in range(COARSE)])
+    high = np.array([_delay(table, (coarse, FINE_TOP)) for coarse in range(COARSE)])
+    sweep = np.array([_delay(table, (sweep_coarse, fine)) for fine in range(FINE)])
+    span = high - low
+    if np.any(span <= 0):
+        raise ModelError(f"the fine code does not lengthen the segment at coarse {int(np.argmin(span))}")
+    shape = (sweep - sweep[0]) / (sweep[-1] - sweep[0])
+    delays = low[:, None] + span[:, None] * shape[None, :]
+    steps = np.diff(low)
+    return Segment(delays), {
+        "min_delay": float(low[0]), "max_delay": float(high[-1]),
+        "coarse_step": float(np.mean(steps)), "coarse_step_min": float(np.min(steps)),
+        "fine_lsb": float(np.mean(span) / FINE_TOP),
+        "fine_lsb_min": float(np.min(np.diff(sweep))), "fine_reversals": int(np.sum(np.diff(sweep) <= 0)),
+        "fine_span_steps": float(np.min(span[:-1] / steps)),
+    }
+
+
+def scale_segment(segment, measured, drifted):
+    """A segment table moved to another temperature by the ratio of a delay measured at both."""
+    if not (math.isfinite(measured) and math.isfinite(drifted) and measured > 0 and drifted > 0):
+        raise ModelError("the scaling delays must be finite and positive")
+    return Segment(segment.delays * drifted / measured)
+
+
+# ---------------------------------------------------------------- converter
+
+def converter(fit, fit_interval, laps=True, done_latency=1e-9):
+    """Converter from the ring and offset fit: its ceiling offset is the fitted floor offset less one,
+    and the front end's skew is the go interval less the pin interval of the offset conversion."""
+    for name in ("steps", "offset", "slow_period", "interval"):
+        if name not in fit:
+            raise ModelError(f"the converter fit carries no {name}")
+    interval = float(fit["interval"])
+    if not math.isfinite(interval) or interval <= 0:
+        raise ModelError("the converter fit's interval is not a positive time")
+    return Converter(fit["steps"], float(fit["offset"]) - 1.0, float(fit["slow_period"]),
+                     front_skew=interval - fit_interval, done_latency=done_latency, laps=laps)
+
+
+# ---------------------------------------------------------------- master path
+
+def path(segment, code, figures, period):
+    """Master line less its two segments and the reference skew, from one in-place measurement at
+    code: clk_t fall to the master's fall, to clk_c's next fall, and the replica."""
+    for name in ("master", "reference", "replica"):
+        if name not in figures or not math.isfinite(figures[name]) or figures[name] <= 0:
+            raise ModelError(f"the path measurement carries no positive {name} delay")
+    extra = figures["master"] - 2 * segment.delay(code)
+    if not 0 < extra < period:
+        raise ModelError(f"the master line less its segments is {extra * 1e12:.1f} ps, not a path's delay")
+    return Path(master_extra=extra, ref_skew=figures["reference"] - period / 2, replica=figures["replica"])

@@ -1,0 +1,515 @@
+# ---------------------------------------------------------------------------
+# logic.py   sequencer and converter interface in clk_q cycles
+# ---------------------------------------------------------------------------
+from dataclasses import dataclass
+
+# ---------------------------------------------------------------- constants
+
+S_RESET, S_CAL, S_COARSE, S_TRACK = 0, 1, 2, 3
+SEL_REF, SEL_MASTER, SEL_LEAD, SEL_LAG = 0, 1, 2, 3
+
+FINE_MID      = 8
+FINE_TOP      = 15
+COARSE_TOP    = 7
+LOCK_COUNT    = 4
+SLOT_CYCLES   = 15
+TIMEOUT       = 15
+PERIOD_RESET  = 250
+
+T_REQUEST, T_SLOT_REF, T_SLOT_MASTER, T_MASTER, T_LEAD, T_REF_CHECK = range(6)
+
+# update laws
+LAW_BOTH      = "both"          # both master segments move one fine LSB together
+LAW_ALTERNATE = "alternate"     # one master segment a update, in turn
+LAWS          = (LAW_BOTH, LAW_ALTERNATE)
+
+BIG_ERROR     = 8               # counts over which the alternate law moves several LSBs
+
+
+class LogicError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------- code arithmetic
+
+def step_code(code, direction):
+    """One segment LSB toward a longer (+1) or shorter (-1) delay, with the carry at fine mid-range.
+
+    Returns the new code, or None when the code is already at its end.
+    """
+    coarse, fine = code
+    if direction > 0:
+        if fine != FINE_TOP:
+            return coarse, fine + 1
+        return (coarse + 1, FINE_MID) if coarse != COARSE_TOP else None
+    if fine != 0:
+        return coarse, fine - 1
+    return (coarse - 1, FINE_MID) if coarse != 0 else None
+
+
+def check_code(code):
+    coarse, fine = code
+    if not (0 <= coarse <= COARSE_TOP and 0 <= fine <= FINE_TOP):
+        raise LogicError(f"code {code} is outside coarse 0 to 7 and fine 0 to 15")
+    return int(coarse), int(fine)
+
+
+# ---------------------------------------------------------------- options
+
+@dataclass
+class Options:
+    law: str = LAW_BOTH
+    offset_conversion: bool = False     # CAL converts the lag source once and subtracts 2 N_ref - N_T
+
+    def __post_init__(self):
+        if self.law not in LAWS:
+            raise LogicError(f"update law {self.law!r} is not one of {LAWS}")
+
+
+@dataclass
+class Presets:
+    period: int = PERIOD_RESET          # PERIOD register, units of 10 ps
+    trim: int = 8
+    n_ref: int = 0
+    step: int = 0                       # coarse step in counts
+    master: tuple = (0, 0)
+    slave: tuple = (0, 0)
+
+
+# ---------------------------------------------------------------- logic
+
+class Logic:
+    """dll_ctrl's sequencer and converter interface, one call of clock() a clk_q edge.
+
+    Registers change only in clock(); every decision reads the values from before the edge,
+    as the nonblocking assignments of the RTL do.
+    """
+
+    def __init__(self, options=None):
+        self.options = options or Options()
+        self.reset()
+
+    def reset(self):
+        self.enable = False
+        self.period = PERIOD_RESET
+        self.state, self.step = S_RESET, 0
+        self.trim, self.trim_mask = 8, 8
+        self.refresh = False
+        self.n_ref = 0
+        self.coarse_try = 0
+        self.remainder = 0
+        self.coarse_counts = 0
+        self.quiet_updates = 0
+        self.big_last = False
+        self.slot_timer = 0
+        self.lead_verified = self.ref_verified = False
+        self.last_error = 0
+        self.code_wr_m = self.code_wr_s = False
+        self.master = [(0, 0), (0, 0)]
+        self.position = [0, 0]
+        self.turn = 0
+        self.slave = (0, 0)
+        self.lock = self.lol = self.cal_fail = False
+        self.cal_offset = None
+        self.cal_lag = 0
+
+        # converter interface
+        self.done_meta = self.done_sync = self.done_last = False
+        self.timer = 0
+        self.tdc_arm = False
+        self.tdc_sel = SEL_REF
+
+    # ------------------------------------------------------------ views
+
+    @property
+    def coarse_m(self):
+        return self.master[0][0]
+
+    @property
+    def fine_m(self):
+        return self.master[0][1]
+
+    def slave_target(self):
+        """The code the slave copies: the master's, or the lower of two under the alternate law."""
+        if self.options.law == LAW_BOTH:
+            return self.master[0]
+        return self.master[0] if self.position[0] <= self.position[1] else self.master[1]
+
+    # ------------------------------------------------------------ combinational
+
+    def _window(self, count):
+        value = count if self.enable else self.n_ref
+        if self.options.offset_conversion and self.cal_offset is not None and self.enable:
+            value -= self.cal_offset
+        half_period = 5 * self.period
+        return 11 * value >= half_period and 8 * value <= half_period, 8 * value > half_period
+
+    def _done_rise(self):
+        return self.done_sync and not self.done_last
+
+    def _conv_flags(self, ovf):
+        rise = self._done_rise()
+        done = self.tdc_arm and rise and not ovf
+        fail = self.tdc_arm and (ovf if rise else self.timer == TIMEOUT)
+        return done, fail
+
+    def _want_conv(self, held):
+        want, sel = False, SEL_MASTER
+        if self.state == S_CAL:
+            want = self.step in (1, 4, 6)
+            sel = SEL_LAG if self.step == 4 else SEL_REF
+        elif self.state == S_COARSE:
+            want = (self.step == 1 and self.refresh) or self.step in (3, 5)
+            if self.step == 1:
+                sel = SEL_REF
+        elif self.state == S_TRACK:
+            if self.step == T_REQUEST:
+                want = not self.lock or self.slot_timer == SLOT_CYCLES
+                if self.lock:
+                    sel = SEL_REF
+                elif held and not self.lead_verified:
+                    sel = SEL_LEAD
+                elif held and not self.ref_verified:
+                    sel = SEL_REF
+            if self.step == T_SLOT_MASTER:
+                want = True
+        return want, sel
+
+    # ------------------------------------------------------------ edge
+
+    def clock(self, done_level, count, ovf, warm_start=False, enable_write=None, period_write=None,
+              status_read=False):
+        """One clk_q edge. done_level is the converter's done as the synchroniser samples it; count
+        and ovf are the converter's outputs. Returns (arm_rose, sel) when this edge arms the converter,
+        with a record of any conversion that this edge takes."""
+        held = self.quiet_updates >= LOCK_COUNT
+        conv_done, conv_fail = self._conv_flags(ovf)
+        abort = not self.enable or period_write is not None
+        want, sel = self._want_conv(held)
+        ready = not self.tdc_arm
+        conv_start = want and ready and not abort
+        error = count - self.n_ref
+        record = None
+        if conv_done:
+            record = {"sel": self.tdc_sel, "count": count, "e": error if self.tdc_sel == SEL_MASTER else 0,
+                      "master": self.master[0], "master_b": self.master[1], "slave": self.slave,
+                      "lock": int(self.lock), "lol": int(self.lol), "state": self.state}
+
+        # converter interface
+        arm_before = self.tdc_arm
+        timer = self.timer
+        if abort or conv_done or conv_fail:
+            self.tdc_arm = False
+        elif conv_start and ready:
+            self.tdc_arm, self.tdc_sel, timer = True, sel, 0
+        elif self.tdc_arm:
+            timer += 1
+        self.done_last, self.done_sync, self.done_meta = self.done_sync, self.done_meta, bool(done_level)
+        self.timer = timer
+        armed = self.tdc_arm and not arm_before
+
+        self._sequence(held, conv_start, conv_done, conv_fail, count, error, warm_start, enable_write,
+                       period_write, status_read)
+        return armed, record
+
+    # ------------------------------------------------------------ sequencer
+
+    def _restart_coarse(self):
+        self.lol, self.lock = True, False
+        self.state, self.step = S_COARSE, 0
+        self.refresh = True
+
+    def _fall_back(self):
+        self.lock = False
+        self.state, self.step = S_CAL, 0
+
+    def _lose_track(self):
+        if self.ref_verified:
+            self._restart_coarse()
+        else:
+            self._fall_back()
+
+    def _write_master(self, code):
+        self.master = [code, code]
+        self.position = [0, 0]
+        self.code_wr_m = True
+
+    def _sequence(self, held, conv_start, conv_done, conv_fail, count, error, warm_start, enable_write,
+                  period_write, status_read):
+        self.code_wr_m = False
+        code_wr_s_before, self.code_wr_s = self.code_wr_s, False
+        if status_read:
+            self.lol = False
+        if self.slot_timer != SLOT_CYCLES:
+            self.slot_timer += 1
+
+        if warm_start:
+            in_window, _ = self._window(count)
+            self.enable = True
+            self.lock = self.cal_fail = False
+            self.step = 0
+            if not in_window:
+                self.state = S_CAL
+            else:
+                self.code_wr_m = self.code_wr_s = True
+                self.quiet_updates = 0
+                self.big_last = False
+                self.lead_verified = self.ref_verified = False
+                self.state = S_TRACK
+            return
+
+        if not self.enable:
+            self.state, self.lock = S_RESET, False
+            if period_write is not None:
+                self.period = period_write
+            if enable_write is not None:
+                self.enable = bool(enable_write)
+            return
+
+        if period_write is not None:
+            self.period = period_write
+            self.state, self.step, self.lock = S_CAL, 0, False
+            return
+
+        if self.state == S_RESET:
+            self.state, self.step = S_CAL, 0
+        elif self.state == S_CAL:
+            self._calibrate(conv_start, conv_done, conv_fail, count)
+        elif self.state == S_COARSE:
+            self._coarse(conv_start, conv_done, conv_fail, count)
+        elif self.state == S_TRACK:
+            self._track(held, conv_start, conv_done, conv_fail, count, error, code_wr_s_before)
+
+    # ------------------------------------------------------------ trim search
+
+    def _calibrate(self, conv_start, conv_done, conv_fail, count):
+        if self.step == 0:
+            self.trim, self.trim_mask = 8, 8
+            self.cal_fail = False
+            self.cal_offset = None
+            self.step = 4 if self.options.offset_conversion else 1
+        elif self.step == 1:
+            if conv_start:
+                self.step = 2
+        elif self.step == 2:
+            if conv_fail:
+                self.cal_fail, self.step = True, 3
+            elif conv_done:
+                in_window, too_high = self._window(count)
+                if in_window:
+                    self.n_ref = count
+                    self.refresh = False
+                    self.state, self.step = S_COARSE, 0
+                elif self.trim_mask == 0:
+                    self.cal_fail, self.step = True, 3
+                else:
+                    self.trim = (self.trim & ~self.trim_mask if too_high else self.trim) | (self.trim_mask >> 1)
+                    self.trim_mask >>= 1
+                    self.step = 1 if self.cal_offset is not None or not self.options.offset_conversion else 4
+
+        # offset conversion of the lag source, then the reference at the same trim
+        elif self.step == 4:
+            if conv_start:
+                self.step = 5
+        elif self.step == 5:
+            if conv_fail:
+                self.cal_fail, self.step = True, 3
+            elif conv_done:
+                self.cal_lag = count
+                self.step = 6
+        elif self.step == 6:
+            if conv_start:
+                self.step = 7
+        elif self.step == 7:
+            if conv_fail:
+                self.cal_fail, self.step = True, 3
+            elif conv_done:
+                self.cal_offset = 2 * count - self.cal_lag
+                self.step = 2
+                self._calibrate(False, True, False, count)
+
+    # ------------------------------------------------------------ coarse acquisition
+
+    def _coarse(self, conv_start, conv_done, conv_fail, count):
+        step = self.step
+        if step == 0:
+            self._write_master((0, FINE_MID))
+            self.coarse_try = 0
+            self.lock = False
+            self.quiet_updates = 0
+            self.big_last = False
+            self.step = 1
+        elif step == 1:
+            if not self.refresh:
+                self.step = 3
+            elif conv_start:
+                self.step = 2
+        elif step == 2:
+            if conv_fail:
+                self._restart_coarse()
+            elif conv_done:
+                self.n_ref, self.refresh, self.step = count, False, 3
+        elif step == 3:
+            if conv_start:
+                self.step = 4
+        elif step == 4:
+            if conv_fail:
+                self._restart_coarse()
+            elif conv_done:
+                self.remainder = count
+                coarse = 6 if self.coarse_try == COARSE_TOP else self.coarse_try + 1
+                self._write_master((coarse, self.fine_m))
+                self.step = 5
+        elif step == 5:
+            if conv_start:
+                self.step = 6
+        elif step == 6:
+            if conv_fail:
+                self._restart_coarse()
+            elif conv_done:
+                delta = abs(count - (self.remainder & 0x3FF))
+                self.coarse_counts = min(delta, 255)
+                self.remainder = self.n_ref - count
+                self.coarse_try = self.coarse_m
+                self.step = 7
+        else:
+            twice = 2 * self.remainder
+            cap_margin = twice - 2 * self.coarse_counts + self.n_ref
+            step_up = twice > self.coarse_counts and self.coarse_try != COARSE_TOP and cap_margin > 0
+            step_down = twice < -self.coarse_counts and self.coarse_try != 0
+            if step_up:
+                self.coarse_try += 1
+                self.remainder -= self.coarse_counts
+            elif step_down:
+                self.coarse_try -= 1
+                self.remainder += self.coarse_counts
+            else:
+                self._write_master((self.coarse_try, FINE_MID))
+                self.lead_verified = self.ref_verified = True
+                self.state, self.step = S_TRACK, 0
+
+    # ------------------------------------------------------------ tracking
+
+    def in_dead_zone(self, error):
+        if self.options.law == LAW_BOTH:
+            return abs(error) <= 1
+        return 0 <= error <= 1
+
+    def _move(self, error):
+        """The law's code update for an error outside the dead zone; False when a code saturates."""
+        direction = -1 if error >= 0 else 1
+        if self.options.law == LAW_BOTH:
+            code = step_code(self.master[0], direction)
+            if code is None:
+                return False
+            self.master = [code, code]
+            return True
+
+        # Several LSBs while |e| is large: a master coarse step is about 22 segment LSBs at the
+        # accepted TDC steps, so 16 |e| / STEP undershoots and never crosses the dead zone.
+        moves = 1
+        if abs(error) > BIG_ERROR and self.coarse_counts:
+            moves = max(1, 16 * abs(error) // self.coarse_counts)
+        for _ in range(moves):
+            low, high = (0, 1) if self.position[0] <= self.position[1] else (1, 0)
+            if self.position[0] == self.position[1]:
+                low = high = self.turn
+            segment = low if direction > 0 else high
+            code = step_code(self.master[segment], direction)
+            if code is None:
+                return False
+            self.master[segment] = code
+            self.position[segment] += direction
+            if self.position[0] == self.position[1]:
+                self.turn ^= 1
+        return True
+
+    def _track(self, held, conv_start, conv_done, conv_fail, count, error, code_wr_s_before):
+        target = self.slave_target()
+        slave_equal = self.slave == target
+        locked = self.lock
+        _, sel = self._want_conv(held)
+        if not locked and held and not slave_equal and not code_wr_s_before and not conv_start:
+            self._copy_slave(target)
+        if not locked and held and slave_equal and self.ref_verified:
+            self.lock = True
+
+        step = self.step
+        if step == T_REQUEST:
+            if conv_start:
+                self.step = (T_SLOT_REF if locked else T_LEAD if sel == SEL_LEAD
+                             else T_REF_CHECK if sel == SEL_REF else T_MASTER)
+                self.slot_timer = 0
+        elif step == T_SLOT_REF:
+            if conv_fail:
+                self._restart_coarse()
+            elif conv_done:
+                if abs(error) > 1:
+                    self._restart_coarse()
+                else:
+                    self.step = T_SLOT_MASTER
+        elif step == T_SLOT_MASTER:
+            if conv_start:
+                self.step = T_MASTER
+        elif step == T_LEAD:
+            if conv_fail:
+                self._fall_back()
+            elif conv_done:
+                lead_offset = 2 * count - self.remainder
+                if abs(lead_offset) <= 2 * self.coarse_counts:
+                    self.lead_verified, self.step = True, T_REQUEST
+                else:
+                    self._fall_back()
+        elif step == T_REF_CHECK:
+            if conv_fail:
+                self._fall_back()
+            elif conv_done:
+                if abs(error) > 1:
+                    self._fall_back()
+                else:
+                    self.ref_verified = True
+                    if held and slave_equal:
+                        self.lock, self.step = True, T_SLOT_MASTER
+                    else:
+                        self.step = T_REQUEST
+        else:
+            if conv_fail:
+                self._lose_track()
+            elif conv_done:
+                big_error = abs(error) > self.coarse_counts
+                big_last = self.big_last
+                self.big_last = big_error
+                self.last_error = max(-128, min(127, error))
+                self.remainder = count
+                self.step = T_REQUEST
+                if locked and held and not slave_equal:
+                    self._copy_slave(target)
+                if locked and big_error and big_last:
+                    self._restart_coarse()
+                elif self.in_dead_zone(error):
+                    if not held:
+                        self.quiet_updates += 1
+                elif not self._move(error):
+                    self._lose_track()
+                else:
+                    self.quiet_updates = 0
+                    self.code_wr_m = True
+
+    def _copy_slave(self, target):
+        coarse = self.slave[0] + (target[0] > self.slave[0]) - (target[0] < self.slave[0])
+        self.slave = (coarse, target[1])
+        self.code_wr_s = True
+
+    # ------------------------------------------------------------ warm start
+
+    def load(self, presets):
+        """Register writes of a warm start, made while EN is low."""
+        self.master = [check_code(presets.master)] * 2
+        self.position = [0, 0]
+        self.slave = check_code(presets.slave)
+        if not 0 <= presets.trim <= 15:
+            raise LogicError(f"trim {presets.trim} is outside 0 to 15")
+        self.trim = presets.trim
+        self.n_ref = presets.n_ref & 0x3FF
+        self.coarse_counts = presets.step & 0xFF
+        self.period = presets.period

@@ -1,0 +1,277 @@
+# ---------------------------------------------------------------------------
+# test_model.py   phase-domain model, its fit and the loop comparison
+# ---------------------------------------------------------------------------
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import model_bench, tdc_fit
+from model import blocks, compare, fit, logic
+from model import loop as model_loop
+
+CASES = Path(__file__).resolve().parent / "cases"
+PS = 1e-12
+
+
+# ---------------------------------------------------------------- an ideal loop
+# Segment 200 ps + 100 ps a coarse code + 10 ps a fine code, a flat 10 ps converter step and a
+# ceiling offset of 11. With 255 ps of replicas and 5 ps of reference skew the reference reads
+# ceil(125.5 + 11) = 137 and the master at 2/14 reads ceil(133.5 + 11) = 145, e = +8. Under today's
+# law each update moves both segments one LSB, 2 counts: e runs 8, 6, 4, 2, 0.
+
+def ideal_plant(period=2.5e-9, laps=False):
+    delays = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
+    converter = blocks.Converter([10 * PS] * 16, 11.0, 300 * PS, laps=laps)
+    path = blocks.Path(master_extra=255 * PS, ref_skew=5 * PS)
+    return blocks.Plant(period, converter, blocks.Segment(delays), path)
+
+
+def ideal_presets(start=(2, 14)):
+    return logic.Presets(period=250, trim=9, n_ref=137, step=20, master=start, slave=start)
+
+
+def test_ideal_loop_settles_in_the_updates_worked_by_hand():
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)
+    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
+    assert [r["e"] for r in masters[:8]] == [8, 6, 4, 2, 0, 0, 0, 0]
+    assert [r["master"] for r in masters[:5]] == [(2, 14), (2, 13), (2, 12), (2, 11), (2, 10)]
+    assert run.lock_time is not None and not run.lol
+    sels = [r["sel"] for r in run.records]
+    assert sels[8:10] == [logic.SEL_LEAD, logic.SEL_REF]
+    assert run.records[-1]["slave"] == (2, 10)
+
+
+def test_ideal_loop_update_timing_matches_the_settling_run():
+    # A warm start's first update comes 13 clk_q edges after the reset release's first edge, and
+    # updates come every 4 edges with a converter that answers within a cycle.
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=40)
+    times = [r["t"] for r in run.records[:3]]
+    clk_q = 4 * 2.5e-9
+    assert times[0] == pytest.approx(14 * clk_q)
+    assert np.diff(times) == pytest.approx([4 * clk_q, 4 * clk_q])
+
+
+def test_alternate_law_moves_one_segment_a_update():
+    options = logic.Options(law=logic.LAW_ALTERNATE)
+    run = model_loop.simulate(ideal_plant(), options, presets=ideal_presets(), max_edges=300)
+    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
+    assert [r["e"] for r in masters[:8]] == [8, 7, 6, 5, 4, 3, 2, 1]
+    assert (masters[1]["master"], masters[1]["master_b"]) in (((2, 13), (2, 14)), ((2, 14), (2, 13)))
+    assert run.lock_time is not None
+    # the slave copies the lower of the two master codes
+    last = run.records[-1]
+    assert last["slave"] == min(last["master"], last["master_b"])
+
+
+def test_alternate_law_moves_several_lsbs_on_a_big_error():
+    options = logic.Options(law=logic.LAW_ALTERNATE)
+    run = model_loop.simulate(ideal_plant(), options, presets=ideal_presets((3, 14)), max_edges=300)
+    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
+    assert masters[0]["e"] == 28
+    assert masters[0]["e"] - masters[1]["e"] == 16 * 28 // 20
+
+
+def test_cold_start_calibrates_jumps_and_locks():
+    lock, run = model_loop.lock_time(ideal_plant(laps=True))
+    assert lock is not None and not run.cal_fail
+    assert run.records[0]["sel"] == logic.SEL_REF and run.records[0]["count"] == 137
+    final = [r for r in run.records if r["sel"] == logic.SEL_MASTER][-1]
+    assert abs(final["e"]) <= 1
+    assert final["master"] in ((2, 10), (3, 0), (2, 9), (2, 11))
+
+
+def test_conversion_time_follows_the_laps():
+    plant = ideal_plant(laps=True)
+    count, overflow, done = plant.conversion(logic.SEL_REF, ((0, 0), (0, 0)), 9, 0.0)
+    assert (count, overflow) == (137, False)
+    assert done == pytest.approx(125.5 * 300 * PS + 1e-9)
+
+
+def test_master_longer_than_a_period_stops_on_an_earlier_launch():
+    assert blocks.first_stop(2.9e-9, 2.5e-9) == pytest.approx(0.4e-9)
+    assert blocks.first_stop(1.2e-9, 2.5e-9) == pytest.approx(1.2e-9)
+
+
+# ---------------------------------------------------------------- ceiling law
+
+def test_ceiling_law_at_a_bin_edge_from_both_sides():
+    step, offset = 10 * PS, 11.25
+    edge = (140 - offset) * step
+    assert blocks.count(edge - 0.01 * PS, step, offset) == 140
+    assert blocks.count(edge + 0.01 * PS, step, offset) == 141
+    assert blocks.count(edge - 9.9 * PS, step, offset) == 140
+    assert blocks.count(edge - 10.1 * PS, step, offset) == 139
+
+
+def test_ceiling_law_matches_the_fitted_converter():
+    steps = [10 * PS] * 16
+    fitted = {"steps": steps, "offset": 12.25}
+    for delta in np.linspace(400 * PS, 1400 * PS, 37):
+        assert blocks.count(delta, steps[9], 11.25) == tdc_fit.predict(fitted, 9, float(delta))
+
+
+def test_count_garbled_fails():
+    for args in ((float("nan"), 10 * PS, 11), (1e-9, 0.0, 11), (1e-9, 10 * PS, float("inf"))):
+        with pytest.raises(blocks.ModelError):
+            blocks.count(*args)
+
+
+# ---------------------------------------------------------------- fit
+
+def synthetic_table(sweep_coarse=3):
+    low = np.array([(180 + 95 * c + 2 * c * c) * PS for c in range(8)])
+    span = np.array([(130 + 4 * c) * PS for c in range(8)])
+    shape = np.array([f / 15 + 0.02 * math.sin(math.pi * f / 15) for f in range(16)])
+    delays = low[:, None] + span[:, None] * shape[None, :]
+    table = {code: delays[code] for code in fit.segment_codes(sweep_coarse)}
+    return table, delays, low, span
+
+
+def test_segment_fit_recovers_a_synthetic_table():
+    table, delays, low, span = synthetic_table()
+    segment, figures = fit.fit_segment(table, 3)
+    assert np.allclose(segment.delays, delays, rtol=0, atol=1e-16)
+    assert figures["min_delay"] == pytest.approx(180 * PS)
+    assert figures["coarse_step"] == pytest.approx(np.mean(np.diff(low)))
+    assert figures["fine_lsb"] == pytest.approx(np.mean(span) / 15)
+    assert figures["fine_reversals"] == 0
+
+
+def test_segment_fit_garbled_or_missing_fails():
+    table, *_ = synthetic_table()
+    for damage in ("drop", "nan", "text", "reverse"):
+        broken = dict(table)
+        if damage == "drop":
+            del broken[(5, 15)]
+        elif damage == "nan":
+            broken[(2, 0)] = float("nan")
+        elif damage == "text":
+            broken[(3, 7)] = "87p"
+        else:
+            broken[(6, 0)], broken[(6, 15)] = broken[(6, 15)], broken[(6, 0)]
+        with pytest.raises(blocks.ModelError):
+            fit.fit_segment(broken, 3)
+
+
+def test_converter_from_the_ring_and_offset_fit():
+    fitted = {"steps": [(16 - 0.8 * k) * PS for k in range(16)], "offset": 11.97, "slow_period": 290.8 * PS,
+              "interval": 0.406e-9}
+    converter = fit.converter(fitted, tdc_fit.FIT_INTERVAL)
+    assert converter.offset == pytest.approx(10.97)
+    assert converter.front_skew == pytest.approx(6 * PS)
+    del fitted["interval"]
+    with pytest.raises(blocks.ModelError):
+        fit.converter(fitted, tdc_fit.FIT_INTERVAL)
+
+
+def test_path_fit_and_its_bounds():
+    table, *_ = synthetic_table()
+    segment, _ = fit.fit_segment(table, 3)
+    code = (2, 8)
+    figures = {"master": 2 * segment.delay(code) + 260 * PS, "reference": 1.256e-9, "replica": 128 * PS}
+    path = fit.path(segment, code, figures, 2.5e-9)
+    assert path.master_extra == pytest.approx(260 * PS)
+    assert path.ref_skew == pytest.approx(6 * PS)
+    for broken in ({**figures, "master": 2 * segment.delay(code) - PS}, {**figures, "replica": float("nan")},
+                   {"master": figures["master"], "reference": figures["reference"]}):
+        with pytest.raises(blocks.ModelError):
+            fit.path(segment, code, broken, 2.5e-9)
+
+
+# ---------------------------------------------------------------- bench measurements
+
+def path_waves(period=2.5e-9, cycles=8, seg=500 * PS, replica=125 * PS, reference=1.255e-9, lost=None):
+    time = np.arange(0, cycles * period, 1 * PS)
+
+    def clock(delay):
+        phase = np.mod(time - delay, period)
+        return np.where(phase < period / 2, 1.2, 0.0)
+
+    data = {"time": time, "clk_t": clock(0.0), "seg1": clock(seg), "lead": clock(seg + replica),
+            "mst": clock(2 * (seg + replica)), "clk_c": clock(reference)}
+    if lost:
+        data[lost] = np.full(time.shape, 1.2)
+    return data
+
+
+def test_read_path_finds_each_delay():
+    found = model_bench.read_path(path_waves(), 2.5e-9, 1.2)
+    assert found["segment"] == pytest.approx(500 * PS, abs=1.1 * PS)
+    assert found["replica"] == pytest.approx(125 * PS, abs=1.1 * PS)
+    assert found["master"] == pytest.approx(1250 * PS, abs=1.1 * PS)
+    assert found["reference"] == pytest.approx(1255 * PS, abs=1.1 * PS)
+
+
+def test_read_path_missing_edges_fail():
+    for name in ("mst", "clk_c", "seg1"):
+        with pytest.raises((model_bench.BenchError, Exception)):
+            model_bench.read_path(path_waves(lost=name), 2.5e-9, 1.2)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_path(path_waves(cycles=3), 2.5e-9, 1.2)
+
+
+def test_drift_header_moves_the_temperature_inward(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models mos_ss\n.temp 125\n.param vdd=1.14\n")
+    assert model_bench.drift_temp(125.0) == 115.0
+    assert model_bench.drift_temp(-40.0) == -30.0
+    assert model_bench.drift_temp(27.0) == 37.0
+    moved = model_bench.drift_header(header, tmp_path, 115.0)
+    assert model_bench.header_temp(moved) == 115.0 and ".param vdd=1.14" in moved.read_text()
+    header.write_text(".lib models mos_ss\n.param vdd=1.14\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.drift_header(header, tmp_path, 115.0)
+
+
+# ---------------------------------------------------------------- comparison
+
+def test_trace_error_on_a_known_pair():
+    assert compare.trace_error_pct([6, 4, 2, 0], [5, 5, 3, -1]) == pytest.approx(20.0)
+    assert compare.trace_error_pct([5, 5, 3, -1], [6, 4, 2, 0]) == pytest.approx(100 / 6)
+    assert compare.trace_error_pct([-6, -2, 1, 1, 1], [-6, -2, 1]) == 0.0
+    with pytest.raises(blocks.ModelError):
+        compare.trace_error_pct([6, 5], [6, 5, 2])
+    with pytest.raises(blocks.ModelError):
+        compare.trace_error_pct([0, 0], [0, 0])
+
+
+def test_read_updates_of_the_loop_bench():
+    text = (CASES / "model_loop_tt_400.txt").read_text()
+    settle = compare.read_updates(text)
+    assert len(settle) == 10
+    assert compare.master_errors(settle) == [6, 5, 2, -1, -1, -1, -1, -1]
+    assert settle[7]["sel"] == logic.SEL_LEAD and settle[8]["sel"] == logic.SEL_REF
+    assert settle[0]["t"] == pytest.approx(145.6e-9) and settle[3]["master"] == (2, 12)
+    transistor = compare.read_updates(text, "transistor")
+    assert [r["e"] for r in transistor] == [5]
+    text = (CASES / "model_loop_tt_533.txt").read_text()
+    assert compare.master_errors(compare.read_updates(text)) == [-6, -2, 1, 1, 1, 1, 1]
+
+
+def test_read_updates_garbled_fails():
+    text = (CASES / "model_loop_tt_400.txt").read_text()
+    for broken in (text.replace("count 146", "count x46"), text.replace("settling update 3:", "settling update 4:"),
+                   text.replace("e +2,", "e 2,")):
+        with pytest.raises(blocks.ModelError):
+            compare.read_updates(broken)
+
+
+def test_first_correction_against_the_transistor_run():
+    records = [{"sel": logic.SEL_MASTER, "e": 6}]
+    assert compare.first_correction(records, {"error": 5, "sign": -1}) == (pytest.approx(20.0), True)
+    assert compare.first_correction(records, {"error": 5, "sign": 1})[1] is False
+    with pytest.raises(blocks.ModelError):
+        compare.first_correction(records, {"error": 5})
+
+
+def test_model_reproduces_the_ideal_loop_it_is_compared_with():
+    plant = ideal_plant()
+    run = model_loop.simulate(plant, presets=ideal_presets(), max_edges=200)
+    run_errors = compare.master_errors(run.records)[:6]
+    shifted = ideal_plant()
+    shifted.path.master_extra += 10 * PS
+    model = model_loop.simulate(shifted, presets=ideal_presets(), max_edges=200)
+    assert compare.trace_error_pct(compare.master_errors(run.records), run_errors) == 0.0
+    assert compare.trace_error_pct(compare.master_errors(model.records), run_errors) == pytest.approx(100 / 8)
