@@ -24,8 +24,10 @@ DRIFT_C        = 10.0
 TEMP_RANGE     = (-40.0, 125.0)
 SWEEP_COARSE   = 3              # fine sweep taken whole at this coarse code
 SETTLE_CYCLES  = 3
-PATH_CYCLES    = 7              # the last three are timed
-PATH_TIMED     = 3
+PATH_CYCLES    = 7
+PATH_TIMED     = 5              # cycles fitted, the first one left out
+FILTER_TAU     = 400 * 30e-12   # segment supply filter, 400 ohm and 30 pF
+FIT_RESIDUAL   = 1.5e-12
 STEP_S         = 20e-12         # as the segment bench and the settling run
 EXTRA_GUESS    = 250e-12        # two replicas, to pick the path code before they are measured
 KIT_CELLS      = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_inv_1"]
@@ -143,9 +145,21 @@ def path_deck(header, netlist, period, code):
     return "\n".join(lines)
 
 
+def settled(values, period, tau=FILTER_TAU):
+    """Final value of delays still settling with the segment filter: d_k = d_end - A exp(-k T / tau),
+    fitted over the cycles given. The filter starts from the operating point, where the line draws
+    nothing, and settling it by simulation would take about five time constants, 60 ns."""
+    values = np.asarray(values, dtype=float)
+    ratio = np.exp(-np.arange(values.size) * period / tau)
+    matrix = np.column_stack([np.ones(values.size), -ratio])
+    (final, _), *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = values - matrix @ np.linalg.lstsq(matrix, values, rcond=None)[0]
+    return float(final), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def read_path(data, period, vdd, cycles=PATH_TIMED):
-    """Mean delays after the last timed clk_t falls: the first segment, the replica behind it, the
-    whole master line and clk_c's next fall."""
+    """Settled delays after clk_t falls: the first segment, the replica behind it, the whole master
+    line and clk_c's next fall."""
     level = vdd / 2
     falls = {name: waves.crossings(data["time"], data[name], level, "fall")
              for name in ("clk_t", "seg1", "lead", "mst", "clk_c")}
@@ -163,9 +177,11 @@ def read_path(data, period, vdd, cycles=PATH_TIMED):
     for name, values in figures.items():
         if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values >= period):
             raise BenchError(f"the {name} delay was not found in every timed cycle")
-        if np.ptp(values) > 5e-12:
-            raise BenchError(f"the {name} delay moved {np.ptp(values) * 1e12:.1f} ps over the timed cycles")
-        result[name] = float(np.mean(values))
+        final, residual = settled(values, period)
+        if residual > FIT_RESIDUAL:
+            raise BenchError(f"the {name} delay does not settle as the filter does ({residual * 1e12:.1f} ps rms)")
+        result[name] = final
+        result[f"{name}_last"] = float(values[-1])
     return result
 
 

@@ -275,3 +275,53 @@ below were met while the two runs were built.
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.
+
+10. Phase-domain model
+----------------------
+
+The model (``model/``) runs the loop by clk_q edge. The logic is a cycle-by-cycle copy of the sequencer
+and the converter interface: the two-flop reset synchroniser, the host's register writes, CAL's binary
+trim search on the raw reference count, COARSE's two master conversions and its coarse jump, TRACK with
+its lead and reference checks for a warm start, the slave copy after four quiet updates, and the locked
+slot of a reference and a master conversion. Today's update law moves both master segments by one fine
+LSB on every error outside {-1, 0, +1}, with a carry into the coarse code at fine 8. The architecture's
+law (one master segment a update in turn, dead zone {0, +1}, 16 |e| / STEP LSBs while |e| exceeds 8, the
+slave copying the lower master code) and CAL's offset conversion can be selected in the model and are not
+built in the logic.
+
+A conversion reads N = ceil(Δ/step + offset), where Δ is the interval from the clk_t fall to the first
+selected stop fall after it plus the front end's skew. A master line longer than a period therefore
+stops on an earlier launch. The master line is two segment delays at their codes plus the rest of the
+line in place (two replicas and the difference between the segment bench's loads and the line's own).
+The reference is T/2 plus the receiver's clk_c skew, the lead source one segment and one replica, and the
+lag source one period. The transistor converter raises done after Δ/step laps of its slow ring and
+1 ns more, and the fitted one of the settling run 1 ns after its stop. Ring jitter grows with the square
+root of the laps, the reference jitter adds to both edges, and supply ripple moves the master line as a
+sine. All three are seeded, and their sizes are estimates, because the kit's devices are silent in a
+transient.
+
+The model bench (``python3 benches/loop.py --model``) measures at its corner, on the schematic:
+
+- the ring periods at every trim, and one transistor conversion of 0.4 ns for the offset and the
+  converter's own step, as the loop bench's fit does;
+- the segment on its bench deck at 400 MHz, at both fine ends of every coarse code and at every fine code
+  of coarse 3; each row is its two ends joined by the shape of that sweep;
+- the master path in place (receiver, master line at the code nearest T/2, the converter's input
+  inverters as loads) over seven cycles at one code, which gives the rest of the line and the clk_c skew;
+- the ring deck and the master path again at 10 °C away (inward from the end of the range), which move
+  the converter's steps and scale the segment table by the ratio of the first segment's delays.
+
+lock_time_us is the time from the reset release to LOCK at 400 MHz under today's law, with the
+transistor converter's conversion times. relock_updates counts the master conversions after the blocks
+are switched to the drifted set, while locked, before the first of eight locked conversions in a row
+inside the dead zone.
+
+The following failures were met while the model was built.
+
+- The in-place master path kept lengthening by 9, 7, 6, 5 and 4 ps a cycle over seven cycles (tt,
+  400 MHz, code 2/14). The segment filters start at the operating point, where the line draws nothing,
+  and settle with their 12 ns time constant. Simulating five time constants would cost about four
+  minutes of CPU, so the bench fits the final value of each delay with that time constant over five
+  cycles (1,308 ps against 1,292 ps in the last cycle).
+- The segment deck at 400 MHz with all 128 codes written in turn ran at about 4 s of CPU a simulated ns
+  with the other loop runs on the machine, some 9 minutes. The bench measures 30 codes and fits the rest.
