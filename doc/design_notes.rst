@@ -316,6 +316,34 @@ transistor converter's conversion times. relock_updates counts the master conver
 are switched to the drifted set, while locked, before the first of eight locked conversions in a row
 inside the dead zone.
 
+The bench under ``signoff sim`` at tt (schematic) gave the figures below, with the trim at 9, a
+converter step of 9.36 ps, an offset of 11.97 counts, a mean coarse step of 96.0 ps, a fine LSB of
+10.0 ps, and 311.8 ps for the master line less its segments (one replica 177.0 ps).
+
+.. table:: Model figures at tt, 400 MHz (model fitted to schematic decks)
+
+   ============================  ========  ==========================================
+   Figure                        Value     Note
+   ============================  ========  ==========================================
+   lock_time_us                  0.84      11 conversions, lock at 2/11
+   relock_updates                0         drift to 37 °C: step +0.19 %, segment +0.37 %
+   lock_time_us, one segment     1.05      the architecture's law, not built
+   cpu_s                         788       converter 331, segment and path 345, drift 111
+   ============================  ========  ==========================================
+
+The bench's CPU time is over its budget of 5 minutes. The converter's transistor conversion alone takes
+284 s, and the segment deck 30 codes about 270 s.
+
+The comparison with the loop bench's settling runs at tt was made by hand from the same measurements and
+the loop bench's own converter fit (its ring and offset logs), and is not yet part of a loop bench run.
+At 400 MHz the model, warm-started at 2/15 with N_ref 144, gave errors of +9, +7, +5, +3, +1 against the
+run's +6, +5, +2, -1, -1, which is 67 %, against the limit of 20 %. The model's master reads about 3
+counts long at 2/15, and its step of 2 counts an update is shorter than the run's 2.3, so it settles at
+2/11 (e +1) where the run settled at 2/12 (e -1). The last cycle of the in-place deck instead of its
+settled fit gives 33 %. The cause is not settled: the fine LSB on the segment bench's load (about 8.5 ps
+near fine 15 at coarse 2 and 3) is smaller than the run's, about 11 ps, and the filter's settling is fitted
+rather than simulated. The 533 MHz comparison has not been run.
+
 The following failures were met while the model was built.
 
 - The in-place master path kept lengthening by 9, 7, 6, 5 and 4 ps a cycle over seven cycles (tt,
@@ -323,5 +351,11 @@ The following failures were met while the model was built.
   and settle with their 12 ns time constant. Simulating five time constants would cost about four
   minutes of CPU, so the bench fits the final value of each delay with that time constant over five
   cycles (1,308 ps against 1,292 ps in the last cycle).
+- At ff_cold the bench stops in the ring deck, as the loop bench's fit does. The deck's first run at
+  4.2 ps sets the step to the fastest ring's sixtieth, 3.284 ps, and the second run at that step reads
+  the fast periods 0.05 % shorter, which asks for 3.282 ps. The fit accepts a run only when its step is
+  at or under the sixtieth of the periods that it measures itself, so the third run fails the same way by
+  0.002 ps. The fit needs a tolerance there, or a step set a little under the sixtieth; until then the
+  model gives no figure at ff_cold.
 - The segment deck at 400 MHz with all 128 codes written in turn ran at about 4 s of CPU a simulated ns
   with the other loop runs on the machine, some 9 minutes. The bench measures 30 codes and fits the rest.
