@@ -357,5 +357,10 @@ The following failures were met while the model was built.
   at or under the sixtieth of the periods that it measures itself, so the third run fails the same way by
   0.002 ps. The fit needs a tolerance there, or a step set a little under the sixtieth; until then the
   model gives no figure at ff_cold.
+- At ss_hot the bench stops in the offset conversion, as the loop bench's fit does. done rose at
+  36.0 ns and still read 1.154 V, the full supply, 3 ns after arm fell (fit deck at ss_hot, schematic),
+  so the tdc bench's reading of that conversion fails. The deck ends 0.5 ns later, so whether done
+  falls within the logic's one clk_q cycle is not shown (design review L6). The model gives no figure at
+  ss_hot.
 - The segment deck at 400 MHz with all 128 codes written in turn ran at about 4 s of CPU a simulated ns
   with the other loop runs on the machine, some 9 minutes. The bench measures 30 codes and fits the rest.
