@@ -381,3 +381,92 @@ below were met while the two runs were built.
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.
+
+10. Phase-domain model
+----------------------
+
+The model (``model/``) runs the loop by clk_q edge. The logic is a cycle-by-cycle copy of the sequencer
+and the converter interface: the two-flop reset synchroniser, the host's register writes, CAL's binary
+trim search on the raw reference count, COARSE's two master conversions and its coarse jump, TRACK with
+its lead and reference checks for a warm start, the slave copy after four quiet updates, and the locked
+slot of a reference and a master conversion. Today's update law moves both master segments by one fine
+LSB on every error outside {-1, 0, +1}, with a carry into the coarse code at fine 8. The architecture's
+law (one master segment a update in turn, dead zone {0, +1}, 16 |e| / STEP LSBs while |e| exceeds 8, the
+slave copying the lower master code) and CAL's offset conversion can be selected in the model and are not
+built in the logic.
+
+A conversion reads N = ceil(Δ/step + offset), where Δ is the interval from the clk_t fall to the first
+selected stop fall after it plus the front end's skew. A master line longer than a period therefore
+stops on an earlier launch. The master line is two segment delays at their codes plus the rest of the
+line in place (two replicas and the difference between the segment bench's loads and the line's own).
+The reference is T/2 plus the receiver's clk_c skew, the lead source one segment and one replica, and the
+lag source one period. The transistor converter raises done after Δ/step laps of its slow ring and
+1 ns more, and the fitted one of the settling run 1 ns after its stop. Ring jitter grows with the square
+root of the laps, the reference jitter adds to both edges, and supply ripple moves the master line as a
+sine. All three are seeded, and their sizes are estimates, because the kit's devices are silent in a
+transient.
+
+The model bench (``python3 benches/loop.py --model``) measures at its corner, on the schematic:
+
+- the ring periods at every trim, and one transistor conversion of 0.4 ns for the offset and the
+  converter's own step, as the loop bench's fit does;
+- the segment on its bench deck at 400 MHz, at both fine ends of every coarse code and at every fine code
+  of coarse 3; each row is its two ends joined by the shape of that sweep;
+- the master path in place (receiver, master line at the code nearest T/2, the converter's input
+  inverters as loads) over seven cycles at one code, which gives the rest of the line and the clk_c skew;
+- the ring deck and the master path again at 10 °C away (inward from the end of the range), which move
+  the converter's steps and scale the segment table by the ratio of the first segment's delays.
+
+lock_time_us is the time from the reset release to LOCK at 400 MHz under today's law, with the
+transistor converter's conversion times. relock_updates counts the master conversions after the blocks
+are switched to the drifted set, while locked, before the first of eight locked conversions in a row
+inside the dead zone.
+
+The bench under ``signoff sim`` at tt (schematic) gave the figures below, with the trim at 9, a
+converter step of 9.36 ps, an offset of 11.97 counts, a mean coarse step of 96.0 ps, a fine LSB of
+10.0 ps, and 311.8 ps for the master line less its segments (one replica 177.0 ps).
+
+.. table:: Model figures at tt, 400 MHz (model fitted to schematic decks)
+
+   ============================  ========  ==========================================
+   Figure                        Value     Note
+   ============================  ========  ==========================================
+   lock_time_us                  0.84      11 conversions, lock at 2/11
+   relock_updates                0         drift to 37 °C: step +0.19 %, segment +0.37 %
+   lock_time_us, one segment     1.05      the architecture's law, not built
+   cpu_s                         788       converter 331, segment and path 345, drift 111
+   ============================  ========  ==========================================
+
+The bench's CPU time is over its budget of 5 minutes. The converter's transistor conversion alone takes
+284 s, and the segment deck 30 codes about 270 s.
+
+The comparison with the loop bench's settling runs at tt was made by hand from the same measurements and
+the loop bench's own converter fit (its ring and offset logs), and is not yet part of a loop bench run.
+At 400 MHz the model, warm-started at 2/15 with N_ref 144, gave errors of +9, +7, +5, +3, +1 against the
+run's +6, +5, +2, -1, -1, which is 67 %, against the limit of 20 %. The model's master reads about 3
+counts long at 2/15, and its step of 2 counts an update is shorter than the run's 2.3, so it settles at
+2/11 (e +1) where the run settled at 2/12 (e -1). The last cycle of the in-place deck instead of its
+settled fit gives 33 %. The cause is not settled: the fine LSB on the segment bench's load (about 8.5 ps
+near fine 15 at coarse 2 and 3) is smaller than the run's, about 11 ps, and the filter's settling is fitted
+rather than simulated. The 533 MHz comparison has not been run.
+
+The following failures were met while the model was built.
+
+- The in-place master path kept lengthening by 9, 7, 6, 5 and 4 ps a cycle over seven cycles (tt,
+  400 MHz, code 2/14). The segment filters start at the operating point, where the line draws nothing,
+  and settle with their 12 ns time constant. Simulating five time constants would cost about four
+  minutes of CPU, so the bench fits the final value of each delay with that time constant over five
+  cycles (1,308 ps against 1,292 ps in the last cycle).
+- At ff_cold the bench stops in the ring deck, as the loop bench's fit does. The deck's first run at
+  4.2 ps sets the step to the fastest ring's sixtieth, 3.284 ps, and the second run at that step reads
+  the fast periods 0.05 % shorter, which asks for 3.282 ps. The fit accepts a run only when its step is
+  at or under the sixtieth of the periods that it measures itself, so the third run fails the same way by
+  0.002 ps. The fit needs a tolerance there, or a step set a little under the sixtieth; until then the
+  model gives no figure at ff_cold.
+- At ss_hot the bench stops in the offset conversion, as the loop bench's fit does. done rose at
+  36.0 ns and still read 1.154 V, the full supply, 3 ns after arm fell (fit deck at ss_hot, schematic),
+  so the tdc bench's reading of that conversion fails. The deck ends 0.5 ns later, so whether done
+  falls within the logic's one clk_q cycle is not shown (design review L6). The model gives no figure at
+  ss_hot.
+- The segment deck at 400 MHz with all 128 codes written in turn ran at about 4 s of CPU a simulated ns
+  with the other loop runs on the machine, some 9 minutes. The bench measures 30 codes and fits the rest.
