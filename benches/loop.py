@@ -517,7 +517,11 @@ def main():
           "held under T_fast/60 from arm to done; it runs beside the settling run from the tabled lock "
           "point, which the settling run must confirm, and steps at most 50 ps elsewhere; the settling run "
           "steps at most 20 ps.")
-    model_bench.print_agreement(model_job, fit, settle, transistor, period_ps * 1e-12, STEP_COUNTS[corner])
+    # A fault in the model's comparison leaves out model_error_pct but never voids the loop's figures.
+    try:
+        model_bench.print_agreement(model_job, fit, settle, transistor, period_ps * 1e-12, STEP_COUNTS[corner])
+    except Exception as error:  # noqa: BLE001
+        print(f"model comparison failed: {error!r}; model_error_pct is not given")
     model_pool.shutdown()
 
 

@@ -144,7 +144,8 @@ class Plant:
         delay = self.source_delay(sel, codes)
         if sel == SEL_MASTER and noise.ripple_delay:
             delay += noise.ripple_delay * math.sin(2 * math.pi * noise.ripple_frequency * start)
-        delta = first_stop(delay, self.period) + self.converter.front_skew
+        # The lag source is the next clk_t edge itself, a whole period behind the start.
+        delta = (delay if sel == SEL_LAG else first_stop(delay, self.period)) + self.converter.front_skew
         if noise.reference_jitter:
             delta += noise.reference_jitter * math.sqrt(2) * self.random.standard_normal()
         if noise.ring_jitter_per_lap:

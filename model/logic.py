@@ -59,7 +59,7 @@ def check_code(code):
 @dataclass
 class Options:
     law: str = LAW_BOTH
-    offset_conversion: bool = False     # CAL converts the lag source once and subtracts 2 N_ref - N_T
+    offset_conversion: bool = True      # CAL converts the lag source once and subtracts 2 N_ref - N_T
 
     def __post_init__(self):
         if self.law not in LAWS:
@@ -111,7 +111,7 @@ class Logic:
         self.slave = (0, 0)
         self.lock = self.lol = self.cal_fail = False
         self.cal_offset = None
-        self.cal_lag = 0
+        self.cal_reference = 0
 
         # converter interface
         self.done_meta = self.done_sync = self.done_last = False
@@ -157,7 +157,7 @@ class Logic:
         want, sel = False, SEL_MASTER
         if self.state == S_CAL:
             want = self.step in (1, 4, 6)
-            sel = SEL_LAG if self.step == 4 else SEL_REF
+            sel = SEL_LAG if self.step == 6 else SEL_REF
         elif self.state == S_COARSE:
             want = (self.step == 1 and self.refresh) or self.step in (3, 5)
             if self.step == 1:
@@ -307,7 +307,7 @@ class Logic:
                     self.trim_mask >>= 1
                     self.step = 1 if self.cal_offset is not None or not self.options.offset_conversion else 4
 
-        # offset conversion of the lag source, then the reference at the same trim
+        # reference, then the lag source at the same trim for the offset
         elif self.step == 4:
             if conv_start:
                 self.step = 5
@@ -315,7 +315,7 @@ class Logic:
             if conv_fail:
                 self.cal_fail, self.step = True, 3
             elif conv_done:
-                self.cal_lag = count
+                self.cal_reference = count
                 self.step = 6
         elif self.step == 6:
             if conv_start:
@@ -324,9 +324,9 @@ class Logic:
             if conv_fail:
                 self.cal_fail, self.step = True, 3
             elif conv_done:
-                self.cal_offset = 2 * count - self.cal_lag
+                self.cal_offset = 2 * self.cal_reference - count
                 self.step = 2
-                self._calibrate(False, True, False, count)
+                self._calibrate(False, True, False, self.cal_reference)
 
     # ------------------------------------------------------------ coarse acquisition
 
