@@ -392,8 +392,9 @@ its lead and reference checks for a warm start, the slave copy after four quiet 
 slot of a reference and a master conversion. Today's update law moves both master segments by one fine
 LSB on every error outside {-1, 0, +1}, with a carry into the coarse code at fine 8. The architecture's
 law (one master segment a update in turn, dead zone {0, +1}, 16 |e| / STEP LSBs while |e| exceeds 8, the
-slave copying the lower master code) and CAL's offset conversion can be selected in the model and are not
-built in the logic.
+slave copying the lower master code) can be selected in the model and is not built in the logic. CAL's
+offset conversion follows the logic: a reference and then the next clk_t edge at the first trim, with
+2 N_ref - N_T subtracted from every later count before the window compare.
 
 A conversion reads N = ceil(Δ/step + offset), where Δ is the interval from the clk_t fall to the first
 selected stop fall after it plus the front end's skew. A master line longer than a period therefore
@@ -436,6 +437,9 @@ converter step of 9.36 ps, an offset of 11.97 counts, a mean coarse step of 96.0
    lock_time_us, one segment     1.05      the architecture's law, not built
    cpu_s                         788       converter 331, segment and path 345, drift 111
    ============================  ========  ==========================================
+
+These figures were taken before CAL gained its offset conversion, which adds one conversion to the
+sequence. The sign-off run's figure is the present one.
 
 The bench's CPU time is over its budget of 5 minutes. The converter's transistor conversion alone takes
 284 s, and the segment deck 30 codes about 270 s.
