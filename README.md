@@ -35,15 +35,16 @@ stand in `signoff/pending` with their reasons.
 | segment_min_delay | ≤ 469 ps | 166.6 ps tt, 240.0 ps ss_hot, 121.1 ps ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
 | segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
 | fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.277 ss_hot, 1.648 ff_cold | segment bench in the sign-off run, 533 MHz, schematic |
-| logic_cases | ≥ 8 | 23 | logic bench in the sign-off run, RTL around the behavioural loop |
-| logic_failures | 0 | 0 | logic bench in the sign-off run, RTL around the behavioural loop |
+| logic_cases | ≥ 8 | 29 | logic bench, RTL around the behavioural loop |
+| logic_failures | 0 | 0 | logic bench, RTL around the behavioural loop |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
 | tdc_step | 8 to 20 ps | 9.37 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
 | tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
 | tdc_monotonic | 0 reversals | open, five intervals cannot show it | tdc bench |
-| lock_typical | locked at tt | 533 MHz: locked = 1 (settling run from 1/6, e -6, LOCK at 321.5 ns, 1/8 held, N_ref read 110; transistor run N_mst = 105 against 104, master 1/6 to 1/7, largest step 4.63 ps while the rings ran; 50 minutes wall, 5,288 s of CPU). 400 MHz: open; in the same sim the settling run locked at 2/12 (from 2/15, e +6, LOCK at 465.6 ns, static error 0.65 ps) and the transistor run read N_mst = 149 against 150 and stepped down, but it had started its slave at the tabled 2/13, so locked = 0 (65 minutes wall); the table now holds 2/12 | loop bench under `signoff sim` from a clean clone, tt, schematic with the logic in d_cosim; 400 MHz settling run by hand |
-| lock_corners, static_error | locked, ±30 ps | static error 13.6 ps at 400 MHz and 14.5 ps at 533 MHz (tt, settling runs); open at ss_hot and ff_cold, where the loop bench stops in its fit | loop bench settling runs by hand, tt, schematic |
-| model_agreement, lock_time, relock_drift | | open, no model yet | |
+| lock_typical | locked at tt | locked = 1 at 400 MHz (settling run from 2/15, e +6, LOCK at 465.6 ns at 2/12, N_ref read 144; transistor run N_mst = 149 against 150, stepped down, largest step 3.99 ps while the rings ran; 60 minutes wall, 6,553 s of CPU) and at 533 MHz (settling run from 1/6, e -6, LOCK at 321.5 ns at 1/8, N_ref read 110; transistor run N_mst = 105 against 104, stepped up, largest step 3.95 ps; 49 minutes wall, 5,269 s of CPU) | loop bench under `signoff sim` from a clean clone, tt, schematic with the logic in d_cosim |
+| lock_corners, static_error | locked, ±30 ps | static error 0.65 ps at 400 MHz and 14.5 ps at 533 MHz (tt, settling runs; the transistor runs read 12.3 ps and 21.9 ps over their few locked cycles); open at ss_hot and ff_cold, where the loop bench stops in its fit | loop bench under `signoff sim` from a clean clone, tt, schematic |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 0.84 µs and 0 updates at tt (before calibration gained its offset conversion); open at ss_hot and ff_cold, where the bench stops in its converter fit | model bench under `signoff sim`, tt, 400 MHz, model fitted to schematic decks |
+| model_agreement | ≤ 20 % | open: 67 % at tt and 400 MHz, compared by hand against the settling run | model fitted to schematic decks against the loop bench's settling run |
 | slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
