@@ -1,0 +1,215 @@
+Arovern mismatch bench
+* ------------------------------------------------------------------------
+* mismatch.sp   slave path against half the master line
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------ models and cells
+* For a run by hand from the project's root. signoff drops these lines and
+* supplies the corner, the mismatch sections and the sample's seed itself.
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include analog/clk_rx.spice
+.include analog/dl_segment.spice
+.include analog/path_rep.spice
+.include analog/out_drv.spice
+.include analog/div4.spice
+.temp 27
+.param vdd = 1.2
+
+* master line, a level above the leaf cells
+.include analog/mst_line.spice
+
+* ------------------------------------------------------------ run plan
+.param fclk_mhz = 533
+.param coarse   = 3
+.param fine     = 8
+.param cycles   = 3
+.param tmax     = 10p
+
+.param tper     = {1u / fclk_mhz}
+.param reset    = 0.3n
+.param write_on = 0.5n
+* The write enable falls 350 ps after a CLK rise, where no segment input or
+* output falls at any corner at coarse 3.
+.param write_off = {tper/2 + 2*tper + 0.35n}
+.param measured = {tper/2 + cycles*tper}
+.param tstop    = {measured + 1.25*tper}
+
+.param c0v = {vdd * (coarse - 2*floor(coarse/2))}
+.param c1v = {vdd * (floor(coarse/2) - 2*floor(coarse/4))}
+.param c2v = {vdd * (floor(coarse/4) - 2*floor(coarse/8))}
+.param f0v = {vdd * (fine - 2*floor(fine/2))}
+.param f1v = {vdd * (floor(fine/2) - 2*floor(fine/4))}
+.param f2v = {vdd * (floor(fine/4) - 2*floor(fine/8))}
+.param f3v = {vdd * (floor(fine/8) - 2*floor(fine/16))}
+
+.csparam half_vdd = {vdd/2}
+.csparam tper     = {tper}
+.csparam measured = {measured}
+.csparam coarse   = {coarse}
+.csparam fine     = {fine}
+
+* ------------------------------------------------------------ supplies
+* The IP, the clock source, the code bus and the CLK90 load each have their own
+vdd    vdd    0 {vdd}
+vsrc   vsrc   0 {vdd}
+vbus   vbus   0 {vdd}
+vload  vload  0 {vdd}
+
+* ------------------------------------------------------------ clock source
+vck    ck0    0 pulse(0 {vdd} {tper/2} 40p 40p {tper/2 - 40p} {tper})
+xckbuf ck1    ck0   vsrc 0 sg13g2_buf_8
+xckr   ck1    clk   0    rppd w=0.5u l=0.4u          $ 100 ps 20-80 % edge at the pin
+xckc   clk    0     cap_cmim w=7u l=7u
+xckw   clk    0     cparasitic c=3f
+
+* ------------------------------------------------------------ receiver
+xrx    clk    slv   clk_t clk_c clk_d vdd 0 clk_rx
+
+* ------------------------------------------------------------ slave path
+xslave slv    sout  c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 dl_segment
+xdrv   sout   clk90 vdd 0 out_drv
+
+* ------------------------------------------------------------ CLK90 load
+xld    ldo    clk90 vload 0 sg13g2_buf_16            $ fan-out of four into 100 fF
+xldw   clk90  0     cparasitic c=5f
+xldc   ldo    0     cap_cmim w=8.2u l=8.2u
+
+* ------------------------------------------------------------ master line
+xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line
+
+* ------------------------------------------------------------ converter and divider inputs
+* The stop multiplexer and the start gate present one inverter to each source,
+* two to clk_t. The code retiming's and the arm flop's clock inputs on clk_d
+* are left off, because clk_d branches off ahead of both timed paths.
+.subckt tdc_input in vdd vss
+xp     out    in    vdd  vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xn     out    in    vss  vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xw     out    vss   cparasitic c=2f
+.ends tdc_input
+
+xtstop clk_t  vdd 0 tdc_input
+xtstrt clk_t  vdd 0 tdc_input
+xtclkc clk_c  vdd 0 tdc_input
+xtmst  mst    vdd 0 tdc_input
+xtlead lead   vdd 0 tdc_input
+xdiv   clk_d  clk_q vdd 0 div4
+xwq    clk_q  0     cparasitic c=5f
+
+* ------------------------------------------------------------ code bus
+* Reset to the minimum code, then one write of coarse and fine to all three
+* segments. The bus holds the word for the whole run.
+vrst   rst0   0 pwl(0 0 {reset} 0 {reset + 50p} {vdd})
+vwe    we0    0 pwl(0 0 {write_on} 0 {write_on + 50p} {vdd} {write_off} {vdd} {write_off + 50p} 0)
+vc0    c00    0 {c0v}
+vc1    c10    0 {c1v}
+vc2    c20    0 {c2v}
+vf0    f00    0 {f0v}
+vf1    f10    0 {f1v}
+vf2    f20    0 {f2v}
+vf3    f30    0 {f3v}
+xbrst  rst_n  rst0  vbus 0 sg13g2_buf_1
+xbwe   we     we0   vbus 0 sg13g2_buf_1
+xbc0   c0     c00   vbus 0 sg13g2_buf_1
+xbc1   c1     c10   vbus 0 sg13g2_buf_1
+xbc2   c2     c20   vbus 0 sg13g2_buf_1
+xbf0   f0     f00   vbus 0 sg13g2_buf_1
+xbf1   f1     f10   vbus 0 sg13g2_buf_1
+xbf2   f2     f20   vbus 0 sg13g2_buf_1
+xbf3   f3     f30   vbus 0 sg13g2_buf_1
+
+* ------------------------------------------------------------ analysis
+* Source stepping finds the operating point in about 140 iterations, where the
+* default gmin stepping took 2,200, a third of the run's CPU.
+.option method=trap gminsteps=0 noopiter
+.tran 1p {tstop} 0 {tmax}
+
+.control
+run
+let level = half_vdd
+
+* edges of the measured cycle, each the first after the one that causes it
+meas tran t_clk   when v(clk)=$&level   rise=1 td=$&measured                    > /dev/null
+meas tran t_slv   when v(slv)=$&level   fall=1 td=$&measured                    > /dev/null
+meas tran t_sout  when v(sout)=$&level  fall=1 td=$&t_slv                       > /dev/null
+meas tran t_clk90 when v(clk90)=$&level rise=1 td=$&t_sout                      > /dev/null
+meas tran t_clkt  when v(clk_t)=$&level fall=1 td=$&measured                    > /dev/null
+meas tran t_seg1  when v(xmst.seg1)=$&level fall=1 td=$&t_clkt                  > /dev/null
+meas tran t_lead  when v(lead)=$&level  fall=1 td=$&t_seg1                      > /dev/null
+meas tran t_seg2  when v(xmst.seg2)=$&level fall=1 td=$&t_lead                  > /dev/null
+meas tran t_mst   when v(mst)=$&level   fall=1 td=$&t_seg2                      > /dev/null
+
+* stored codes at the end of the run
+meas tran sq0 find v(xslave.q0)      at=$&measured > /dev/null
+meas tran sq1 find v(xslave.q1)      at=$&measured > /dev/null
+meas tran sq2 find v(xslave.q2)      at=$&measured > /dev/null
+meas tran sg0 find v(xslave.g0)      at=$&measured > /dev/null
+meas tran sg1 find v(xslave.g1)      at=$&measured > /dev/null
+meas tran sg2 find v(xslave.g2)      at=$&measured > /dev/null
+meas tran sg3 find v(xslave.g3)      at=$&measured > /dev/null
+meas tran aq0 find v(xmst.xseg1.q0)  at=$&measured > /dev/null
+meas tran aq1 find v(xmst.xseg1.q1)  at=$&measured > /dev/null
+meas tran aq2 find v(xmst.xseg1.q2)  at=$&measured > /dev/null
+meas tran ag0 find v(xmst.xseg1.g0)  at=$&measured > /dev/null
+meas tran ag1 find v(xmst.xseg1.g1)  at=$&measured > /dev/null
+meas tran ag2 find v(xmst.xseg1.g2)  at=$&measured > /dev/null
+meas tran ag3 find v(xmst.xseg1.g3)  at=$&measured > /dev/null
+meas tran bq0 find v(xmst.xseg2.q0)  at=$&measured > /dev/null
+meas tran bq1 find v(xmst.xseg2.q1)  at=$&measured > /dev/null
+meas tran bq2 find v(xmst.xseg2.q2)  at=$&measured > /dev/null
+meas tran bg0 find v(xmst.xseg2.g0)  at=$&measured > /dev/null
+meas tran bg1 find v(xmst.xseg2.g1)  at=$&measured > /dev/null
+meas tran bg2 find v(xmst.xseg2.g2)  at=$&measured > /dev/null
+meas tran bg3 find v(xmst.xseg2.g3)  at=$&measured > /dev/null
+
+let code_slave   = 16*((sq0 gt level) + 2*(sq1 gt level) + 4*(sq2 gt level))
++                + (sg0 gt level) + 2*(sg1 gt level) + 4*(sg2 gt level) + 8*(sg3 gt level)
+let code_master1 = 16*((aq0 gt level) + 2*(aq1 gt level) + 4*(aq2 gt level))
++                + (ag0 gt level) + 2*(ag1 gt level) + 4*(ag2 gt level) + 8*(ag3 gt level)
+let code_master2 = 16*((bq0 gt level) + 2*(bq1 gt level) + 4*(bq2 gt level))
++                + (bg0 gt level) + 2*(bg1 gt level) + 4*(bg2 gt level) + 8*(bg3 gt level)
+let code_word    = 16*coarse + fine
+
+* stage delays in ps
+let rx_slave_ps   = (t_slv - t_clk)     * 1e12
+let seg_slave_ps  = (t_sout - t_slv)    * 1e12
+let drv_ps        = (t_clk90 - t_sout)  * 1e12
+let seg_master1_ps = (t_seg1 - t_clkt)  * 1e12
+let rep1_ps       = (t_lead - t_seg1)   * 1e12
+let seg_master2_ps = (t_seg2 - t_lead)  * 1e12
+let rep2_ps       = (t_mst - t_seg2)    * 1e12
+let slave_path_ps = (t_clk90 - t_clk)   * 1e12
+let master_ps     = (t_mst - t_clkt)    * 1e12
+let slave_error   = slave_path_ps - master_ps/2
+let longest       = tper * 1e12
+
+* A stage longer than a period paired an edge with the next cycle's, and a code
+* other than the word written means the write was lost; either way the figure
+* is left out, so the run fails.
+let bad_pairing = (rx_slave_ps lt 0) + (seg_slave_ps gt longest) + (drv_ps gt longest)
++               + (seg_master1_ps gt longest) + (rep1_ps gt longest)
++               + (seg_master2_ps gt longest) + (rep2_ps gt longest)
+let bad_code    = (code_slave ne code_word) + (code_master1 ne code_word) + (code_master2 ne code_word)
+
+echo "code_slave = $&code_slave"
+echo "code_master1 = $&code_master1"
+echo "code_master2 = $&code_master2"
+echo "rx_slave_ps = $&rx_slave_ps"
+echo "seg_slave_ps = $&seg_slave_ps"
+echo "drv_ps = $&drv_ps"
+echo "seg_master1_ps = $&seg_master1_ps"
+echo "rep1_ps = $&rep1_ps"
+echo "seg_master2_ps = $&seg_master2_ps"
+echo "rep2_ps = $&rep2_ps"
+echo "slave_path_ps = $&slave_path_ps"
+echo "master_ps = $&master_ps"
+if bad_pairing + bad_code eq 0
+  echo "slave_error_ps = $&slave_error"
+else
+  echo "mismatch: no figure, $&bad_pairing stage(s) paired across cycles, $&bad_code code(s) not as written"
+end
+.endc
+
+.end
