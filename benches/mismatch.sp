@@ -4,8 +4,10 @@ Arovern mismatch bench
 * ------------------------------------------------------------------------
 
 * ------------------------------------------------------------ models and cells
-* For a run by hand from the project's root. signoff drops these lines and
-* supplies the corner, the mismatch sections and the sample's seed itself.
+* For a run by hand from the project's root, at tt and 27 C. signoff drops these
+* lines and supplies the corner, the mismatch sections and the sample's seed.
+* The deck sets no temperature, because its own .temp would follow signoff's and
+* override the corner's.
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -15,7 +17,6 @@ Arovern mismatch bench
 .include analog/path_rep.spice
 .include analog/out_drv.spice
 .include analog/div4.spice
-.temp 27
 .param vdd = 1.2
 
 * master line, a level above the leaf cells
