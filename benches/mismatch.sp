@@ -32,8 +32,8 @@ Arovern mismatch bench
 .param tper     = {1u / fclk_mhz}
 .param reset    = 0.3n
 .param write_on = 0.5n
-* The write enable falls 350 ps after a CLK rise, where no segment input or
-* output falls at any corner at coarse 3.
+* The write enable falls 350 ps after the source's third edge starts, where no
+* segment input or output falls at coarse 3 at any of the three corners.
 .param write_off = {tper/2 + 2*tper + 0.35n}
 .param measured = {tper/2 + cycles*tper}
 .param tstop    = {measured + 1.25*tper}

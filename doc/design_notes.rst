@@ -381,3 +381,80 @@ below were met while the two runs were built.
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.
+
+10. Mismatch bench
+------------------
+
+The mismatch bench (``benches/mismatch.sp``, a plain deck) drives one clk_rx from the bench's CLK source
+at 533 MHz, a kit buffer through an rppd and cap_cmim network with a 100 ps edge at the pin. The slave
+branch runs through the slave dl_segment and out_drv into the CLK90 pin and its fan-out-of-four buffer
+into 100 fF, and clk_t runs through the master line (two segments and two path_rep, as in the core). The
+converter's input inverters load clk_t, clk_c, lead and the master output, and div4 loads clk_d. The three
+segments are reset and then written once with coarse 3 and fine 8, and the deck reads the stored codes
+back from their registers before it prints a figure.
+
+::
+
+    CLK source ─► clk_rx ─┬─ slv ──► dl_segment ─► out_drv ─► CLK90 ─► buf_16 ─► 100 fF
+                          ├─ clk_t ─► dl_segment ─► path_rep ─► dl_segment ─► path_rep ─► mst
+                          ├─ clk_c ─► converter input          (lead and mst: converter inputs)
+                          └─ clk_d ─► div4
+
+Coarse 3 and fine 8 is the code at which the segment's first spread of 4.2 ps was found, so the two
+compare directly. It is one coarse step above the lock point at 400 MHz (2/12) with four fine steps
+less, and two coarse steps above the lock point at 533 MHz (1/8), both from the loop bench's settling
+runs at tt, so its path passes more NAND cells than either lock code.
+
+The deck takes every edge of one cycle, the fourth CLK rise, stage by stage, each as the first after the
+edge that causes it, so a path longer than a period still pairs its own edges. It prints slave_error_ps,
+the CLK-to-CLK90 delay less half of the master line's delay from the clk_t fall to its output's fall. The
+master branch's own delay is left out, as it cancels in the loop, so with no mismatch the figure is the
+design's offset of the slave path against half the master line. Each segment's delay and the receiver,
+driver and replica stages are printed too. A stage longer than a period or a code that was not stored
+leaves the figure out, and the run fails.
+
+For a sample, signoff replaces the deck's model sections with the kit's mismatch sections (mos_tt_mismatch,
+res_typ_mismatch, cap_typ_mismatch) and sets ``.option seed`` to the sample's number. The kit then draws
+each device's threshold and mobility, scaled by the inverse root of its area, and its width and length.
+The table below gives the bench's figures (schematic, 533 MHz, ``signoff sim``, one ngspice thread).
+
+=====================  ============  =================================================================
+Figure                 Value         Run
+=====================  ============  =================================================================
+offset, no mismatch    5.75 ps       tt, ``--samples 0``, 72 s of CPU
+offset, no mismatch    5.72 ps       ss_hot, ``--samples 0``, 67 s of CPU
+offset, no mismatch    3.51 ps       ff_cold, ``--samples 0``, 72 s of CPU
+slave_error_ps mean    4.11 ps       tt, 30 samples, seeds 1 to 30, 74 s of CPU a sample
+slave_error_ps σ       5.84 ps       same run
+mean ± 3σ              -13.4 to      same run, against the specification's ±20 ps
+                       21.6 ps
+segment σ              3.45, 4.58,   same run, slave, first and second master segment
+                       5.20 ps
+segment σ, pooled      4.47 ps       same run, 90 delays about each segment's own mean
+=====================  ============  =================================================================
+
+The row is missed at tt by 1.6 ps, and two causes add up. The segments spread by 4.5 ps against the
+3.3 ps of the Arovern architecture (section 5), and the slave segment less the mean of the two master
+segments spread by 5.26 ps, 1.18 times the pooled figure, near the factor of 1.22 expected. The fixed
+path, which that budget leaves out, adds its own spread: the receiver's slave branch plus out_drv less
+the mean of the two replicas spread by 2.8 ps in the same samples. Wider devices in the segment's line,
+in out_drv and in path_rep's driver and receiver copies would cut both. The kit's length spread of 2 nm
+a device does not shrink with width, and longer devices cost the minimum delay at ss_hot (section 3), so
+the sizes need a run of their own. Every block is left as it is until such a run shows the change.
+
+The failures below were met while the bench was built.
+
+- The first deck took 2,200 Newton iterations for its operating point in gmin stepping, a third of its
+  CPU. With ``gminsteps=0 noopiter`` source stepping finds it in about 140 (tt, 75 s against 124 s).
+- The control block's ``vdd/2`` named the supply node's vector, not the parameter, so every threshold
+  became a vector and the measures failed. The deck passes half the supply by ``.csparam``.
+- The deck first carried ``.temp 27`` for runs by hand. signoff's own ``.temp`` comes ahead of the deck,
+  so at ss_hot and ff_cold the deck's line would have set 27 °C. The line is gone, and the ss_hot and
+  ff_cold runs above report 125 °C and -40 °C in their logs. The 30 samples ran before the change, at tt,
+  where both lines say 27 °C.
+- The segments' supply filters settle with a 12 ns time constant, and the bench reads its fourth cycle,
+  7 ns in. Read on the thirteenth cycle the offset at tt is 4.65 ps against 5.75, with every segment
+  about 17 ps slower (run by hand, no mismatch, 189 s of CPU), so the samples' mean sits about 1 ps high.
+  A longer run would pass the bench's 2 minutes.
+- At a 10 ps maximum step the offset at tt was 5.75 ps and at 5 ps 5.70 ps, with single segments moving
+  by under 1 ps (runs by hand, no mismatch, 75 s and 117 s of CPU). The bench steps at 10 ps.
