@@ -30,12 +30,15 @@ ripple bench: slave path with 20 mV of 20 MHz ripple on VDD, code held
 * ---------------------------------------------------------------- lock code
 * Codes are coarse*16 + fine. The deck knows its corner only by its supply,
 * which is 1.14 V at ss_hot, 1.2 V at tt and 1.26 V at ff_cold.
+* At tt the codes are the loop's lock points. Elsewhere each is the code whose
+* CLK to CLK90 delay came closest to a quarter period in a sweep of held codes
+* on this deck without ripple.
 .param code_tt_400 = 44                    $ 2/12, loop settling run
 .param code_tt_533 = 24                    $ 1/8, loop settling run
-.param code_ss_400 = 21                    $ 1/5
-.param code_ss_533 = 4                     $ 0/4
-.param code_ff_400 = 90                    $ 5/10
-.param code_ff_533 = 53                    $ 3/5
+.param code_ss_400 = 21                    $ 1/5, code sweep
+.param code_ss_533 = 4                     $ 0/4, code sweep
+.param code_ff_400 = 88                    $ 5/8, code sweep
+.param code_ff_533 = 54                    $ 3/6, code sweep
 
 .param slow = {vdd < 1.17}
 .param fast = {vdd > 1.23}
