@@ -381,3 +381,156 @@ below were met while the two runs were built.
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.
+
+10. Supply ripple bench
+-----------------------
+
+The ripple bench (``benches/ripple.sp``, with its figures read by ``benches/ripple.py``) drives the slave
+path alone. clk_rx is simulated whole, with its clk_t, clk_c and clk_d branches loaded by the input
+capacitance of the master line, the stop multiplexer and the divider. The slave dl_segment keeps its own
+rppd and MOS-capacitor filter, and out_drv drives the CLK90 pin and the fan-out-of-four buffer into
+100 fF. The CLK source is the clock-path bench's kit buffer through rppd and cap_cmim (100 ps at the pin).
+The source and the load buffer run on a clean supply, and every block of the IP shares one supply that
+carries 20 mV peak at 20 MHz.
+
+.. code-block:: text
+
+   clean supply             IP supply, 1.2 V and 20 mV peak at 20 MHz            clean supply
+
+   pulse ─► buf_8 ─► rppd ─► CLK ─► clk_rx ─► slv ─► dl_segment ─► out_drv ─► CLK90 ─► buf_16 ─► 100 fF
+                             │      │                 ▲ rppd and 30 pF filter inside
+                        cap_cmim    clk_t, clk_c,     code bus and we from kit buffers
+                                    clk_d to caps
+
+Kit buffers on the IP supply drive the code bus, and the write enable drops after five cycles, so the
+registers hold the code through the record. The deck is run twice in one ngspice process, with the
+ripple and with its amplitude at 0. Each record starts 70 ns after time 0 and lasts 108 ns. The ripple
+runs from time 0, so the filter's DC drop (about 36 mV at tt) and the ripple's onset decay together,
+and by 70 ns both are within 0.1 ps of their steady state (a quiet run at tt and 400 MHz settled to
+0.06 ps by then). At every clock cycle the delay from the CLK rise to the next CLK90 rise, both at half
+the nominal supply, is taken over 100 ns or more of CLK rises. jitter_pp_ps is the peak to peak of that
+delay with the ripple, and floor_pp_ps the same without it. The script also prints the mean delay, its
+error against a quarter period, the drift of the quiet record between its two halves, and the filter
+node's ripple and drop.
+
+The code is the loop's lock point at tt (2/12 at 400 MHz and 1/8 at 533 MHz, from the loop bench's
+settling runs). At ss_hot and ff_cold no settling run has locked yet, so the code is the one whose CLK to
+CLK90 delay without ripple comes closest to a quarter period, which puts the slave's delay closest to T/4
+less the fixed path. It was found by a sweep of held codes on the same deck without ripple, each code
+held 24 ns after a first settling of 70 ns, with the delay read from its last four cycles and the fine
+LSB between the codes interpolated. The deck knows its corner only by its supply, so it picks the code
+by vdd and fclk_mhz. The sweep gave the delays below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 24 30 26
+
+   * - Corner
+     - MHz
+     - Codes swept
+     - Delay (ps)
+     - Code taken
+   * - ss_hot
+     - 400
+     - 0/15, 1/0, 1/8, 1/15, 2/0
+     - 647.3, 538.3, 673.0, 790.9, 671.2
+     - 1/5 (622 ps interpolated)
+   * - ss_hot
+     - 533
+     - 0/0, 0/3, 0/6, 0/9
+     - 400.0, 450.1, 500.9, 549.1
+     - 0/4 (467 ps interpolated)
+   * - ff_cold
+     - 400
+     - 5/0, 5/8, 5/15, 6/0
+     - 542.5, 625.2, 699.3, 615.7
+     - 5/8
+   * - ff_cold
+     - 533
+     - 3/0, 3/5, 3/10, 3/15
+     - 409.0, 460.8, 514.8, 567.7
+     - 3/6 (471 ps interpolated)
+
+The figures below come from ``signoff sim signoff/arovern.toml ripple`` at each corner and frequency, on
+the schematic, at the deck's 20 ps maximum step. Every run met the specification's 35 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 8 14 14 16 14 14
+
+   * - Corner
+     - MHz
+     - Code
+     - jitter_pp_ps
+     - floor_pp_ps
+     - quarter_error_ps
+     - drift_ps
+     - CPU (s)
+   * - tt
+     - 400
+     - 2/12
+     - 23.80
+     - 0.05
+     - 0.77
+     - -0.01
+     - 281
+   * - tt
+     - 533
+     - 1/8
+     - 18.02
+     - 0.10
+     - 14.96
+     - -0.06
+     - 445
+   * - ss_hot
+     - 400
+     - 1/5
+     - 23.00
+     - 0.44
+     - -1.02
+     - -0.24
+     - 389
+   * - ss_hot
+     - 533
+     - 0/4
+     - 16.86
+     - 0.52
+     - -1.38
+     - -0.27
+     - 458
+   * - ff_cold
+     - 400
+     - 5/8
+     - 20.43
+     - 0.07
+     - 1.99
+     - 0.02
+     - 385
+   * - ff_cold
+     - 533
+     - 3/6
+     - 15.93
+     - 0.10
+     - 3.29
+     - 0.04
+     - 379
+
+The tt run at 533 MHz was made with a record of 105 ns, before it was lengthened (below), and measured
+57 cycles over 105 ns of CLK rises as the longer record does. The delay moves as a clean sine at 20 MHz
+at every corner. The worst case is tt at 400 MHz, and ss_hot stays under it, against the plan's estimate
+of 29 ps there. Why ss_hot is not the worst was not studied. Its filter drop is 25 mV against 36 mV at
+tt, and the cycle means of the filter node move by 20.5 to 21.8 mV peak to peak at every corner. The
+quarter error at tt and 533 MHz matches the loop's static error at 1/8 (14.5 ps in the settling run),
+since the loop locks on path_rep, which is faster than the fixed path.
+
+At half the step (10 ps, the same deck by hand at tt and 400 MHz, ripple record only) jitter_pp_ps was
+23.87 ps against 23.80 ps at 20 ps. The mean delay moved by 1.26 ps and no cycle by more than 1.41 ps,
+nearly the same offset at every cycle. That run took 254 s of CPU for its one record.
+
+- The deck first stepped at most 5 ps, and 40 ns took 161 s of CPU, about 4 s a simulated ns, since
+  most points sat at the step limit between edges. Two records of 178 ns would have cost about
+  24 minutes against the bench's 8. At 20 ps the edges still get the truncation-error steps they need,
+  a run costs 5 to 8 minutes, and the figure held at half that step.
+- The first run at tt and 400 MHz failed its own check: the record of 105 ns gave measured CLK rises
+  exactly 100 ns apart, which the rounding of the edge times put just under 100 ns. The record is now
+  108 ns, so the measured rises span 102.5 ns at 400 MHz and 105.1 ns at 533 MHz.
