@@ -45,7 +45,9 @@ stand in `signoff/pending` with their reasons.
 | lock_corners, static_error | locked, ±30 ps | static error 0.65 ps at 400 MHz and 14.5 ps at 533 MHz (tt, settling runs; the transistor runs read 12.3 ps and 21.9 ps over their few locked cycles); open at ss_hot and ff_cold, where the loop bench stops in its fit | loop bench under `signoff sim` from a clean clone, tt, schematic |
 | lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 0.84 µs and 0 updates at tt (before calibration gained its offset conversion); open at ss_hot and ff_cold, where the bench stops in its converter fit | model bench under `signoff sim`, tt, 400 MHz, model fitted to schematic decks |
 | model_agreement | ≤ 20 % | open: 67 % at tt and 400 MHz, compared by hand against the settling run | model fitted to schematic decks against the loop bench's settling run |
-| slave_mismatch, glitch_free, ripple_jitter, random_jitter | | open, no bench yet | |
+| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.4 ps ff_cold at 400 MHz; 18.0, 16.9 and 15.9 ps at 533 MHz | ripple bench under `signoff sim`, code held at each corner's lock code, schematic |
+| slave_mismatch | ±20 ps at 3σ | open: mean 4.11 ps, σ 5.84 ps, mean + 3σ 21.6 ps over 30 samples at coarse 3, fine 8 | mismatch bench under `signoff sim`, tt, 533 MHz, schematic with the kit's mismatch models |
+| glitch_free, random_jitter | | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
