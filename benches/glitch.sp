@@ -1,0 +1,138 @@
+glitch bench: slave path under code writes across every boundary
+* ---------------------------------------------------------------------------
+* glitch.sp   slave path under code writes across boundaries
+* ---------------------------------------------------------------------------
+* By hand at tt and 533 MHz, from benches/ with the kit's .spiceinit:
+*   SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b glitch.sp
+*   python3 glitch.py --folder . --fclk 533
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.include ../analog/clk_rx.spice
+.include ../analog/dl_segment.spice
+.include ../analog/out_drv.spice
+.include ../analog/code_rt.spice
+.include ../analog/div4.spice
+
+.param vdd=1.2
+.param fclk_mhz=533
+.param tper={1u/fclk_mhz}
+
+* ---------------------------------------------------------------- bench loads
+* Input of the master's first segment on clk_t: eight entry NANDs, entry 0
+* enabled as at the minimum code, and the register clock inverter
+.subckt seg_in in vdd vss
+xpa0 e0 in   vdd  vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.571p as=0.571p pd=4.04u ps=4.04u   $ the segment's entry 0
+xpb0 e0 vdd  vdd  vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.571p as=0.571p pd=4.04u ps=4.04u
+xna0 e0 in   s0   vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+xnb0 s0 vdd  vss  vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
+xwe0 e0 vss  cparasitic c=1f
+xpa1 e1 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u   $ entries 1 to 7
+xpb1 e1 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xna1 e1 in   s1   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xnb1 s1 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xwe1 e1 vss  cparasitic c=1f
+xpa2 e2 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xpb2 e2 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xna2 e2 in   s2   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xnb2 s2 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xwe2 e2 vss  cparasitic c=1f
+xpa3 e3 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xpb3 e3 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xna3 e3 in   s3   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xnb3 s3 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xwe3 e3 vss  cparasitic c=1f
+xpa4 e4 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xpb4 e4 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xna4 e4 in   s4   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xnb4 s4 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xwe4 e4 vss  cparasitic c=1f
+xpa5 e5 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xpb5 e5 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xna5 e5 in   s5   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xnb5 s5 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xwe5 e5 vss  cparasitic c=1f
+xpa6 e6 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xpb6 e6 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xna6 e6 in   s6   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xnb6 s6 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xwe6 e6 vss  cparasitic c=1f
+xpa7 e7 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xpb7 e7 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
+xna7 e7 in   s7   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xnb7 s7 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
+xwe7 e7 vss  cparasitic c=1f
+xinb inb in   vdd  vss sg13g2_inv_1
+xwin in  vss  cparasitic c=8f
+.ends seg_in
+
+* One stop-multiplexer or start-gate input of the converter
+.subckt tdc_in in vdd vss
+xp out in vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xn out in vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+.ends tdc_in
+
+* ---------------------------------------------------------------- supplies
+* IP on vdd, bench buffers on vdd_b
+vdd    vdd   0 {vdd}
+vb     vdd_b 0 {vdd}
+
+* ---------------------------------------------------------------- CLK source
+vsrc   src   0 pulse(0 {vdd} 0.2n 40p 40p {tper/2-40p} {tper})
+xsrc   drive src vdd_b 0 sg13g2_buf_8
+xrs    drive clk 0 rppd w=0.5u l=0.4u
+xcs    clk   0 cap_cmim w=7u l=7u
+xwc    clk   0 cparasitic c=3f
+
+* ---------------------------------------------------------------- receiver and its loads
+xrx    clk slv clk_t clk_c clk_d vdd 0 clk_rx
+xlm    clk_t vdd_b 0 seg_in
+xlt1   clk_t vdd_b 0 tdc_in
+xlt2   clk_t vdd_b 0 tdc_in
+xlc    clk_c vdd_b 0 tdc_in
+xarm   armq armqn clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbp_1
+xdiv   clk_d clk_q vdd 0 div4
+xwq    clk_q 0 cparasitic c=10f
+
+* ---------------------------------------------------------------- code words
+* Each write lasts two clk_q cycles, wr_s high for the first, as the logic
+* writes. Edges sit half a period from every clk_d rise, so the retiming
+* register takes them whatever the divider's phase.
+.include glitch_words.sp
+xbwr   wr_s  wr_src  vdd_b 0 sg13g2_buf_1
+xbc0   cs0   cs0_src vdd_b 0 sg13g2_buf_1
+xbc1   cs1   cs1_src vdd_b 0 sg13g2_buf_1
+xbc2   cs2   cs2_src vdd_b 0 sg13g2_buf_1
+xbf0   fs0   fs0_src vdd_b 0 sg13g2_buf_1
+xbf1   fs1   fs1_src vdd_b 0 sg13g2_buf_1
+xbf2   fs2   fs2_src vdd_b 0 sg13g2_buf_1
+xbf3   fs3   fs3_src vdd_b 0 sg13g2_buf_1
+vrst   rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
+xbrst  rst_n rst_src vdd_b 0 sg13g2_buf_1
+
+* ---------------------------------------------------------------- retiming, master side idle
+xrt    clk_d rst_n 0 wr_s 0 0 0 0 0 0 0 cs0 cs1 cs2 fs0 fs1 fs2 fs3
++      qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_m we_s vdd 0 code_rt
+
+* ---------------------------------------------------------------- slave path
+xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n vdd 0 dl_segment
+xdrv   sout clk90 vdd 0 out_drv
+
+* ---------------------------------------------------------------- CLK90 load, FO4 into 100 fF
+xld    ldo   clk90 vdd_b 0 sg13g2_buf_16
+xldw   clk90 0 cparasitic c=5f
+xldc   ldo   0 cap_cmim w=8.2u l=8.2u
+
+* ---------------------------------------------------------------- run
+.option method=trap
+.tran 40p {tstop}
+.control
+set num_threads=1
+run
+wrdata glitch.txt v(clk) v(clk90) v(wr_s) v(we_s) v(xslave.q0) v(xslave.q1) v(xslave.q2)
++ v(xslave.g0) v(xslave.g1) v(xslave.g2) v(xslave.g3)
+.endc
+.end
