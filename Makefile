@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BEHAV   := $(sort $(wildcard behav/*.sv))
 FCLK    ?= 400
 
-.PHONY: loop build check test signoff review-r1 review-r2 review-r4 clean
+.PHONY: loop build check test signoff review-r1 review-r2 review-r4 review-r5 clean
 
 # ---------------------------------------------------------------- closed loop at tt
 loop: build
@@ -47,6 +47,19 @@ review-r2:
 
 review-r4:
 	$(PYTHON) benches/segment_capture.py --corner tt
+
+# One glitch run a point, one at a time, each point's output kept in build/review-r5.
+R5_CORNERS ?= tt ss_hot
+R5_MHZ     ?= $(shell seq 400 10 530) 533
+
+review-r5:
+	mkdir -p build/review-r5
+	@status=0; for corner in $(R5_CORNERS); do for mhz in $(R5_MHZ); do \
+	  echo "== glitch $$corner $$mhz MHz"; \
+	  signoff sim signoff/arovern.toml glitch --corner $$corner --at fclk_mhz=$$mhz -j 1 \
+	    > build/review-r5/$${corner}_$${mhz}.txt 2>&1 || status=1; \
+	  cat build/review-r5/$${corner}_$${mhz}.txt; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

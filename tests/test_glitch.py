@@ -165,6 +165,18 @@ def test_judge_of_an_ideal_run():
     assert result["duty_min_pct"] == pytest.approx(50, abs=0.5)
 
 
+def test_judge_sums_runt_phases_and_missing_pulses():
+    words = glitch.sequences()["coarse"]
+    data = run_waves(words)
+    time = data["time"]
+    period = 1e-6 / 533.0
+    gap = (time > 40 * period) & (time < 41.2 * period)
+    data["clk90"] = np.where(gap, 0.0, data["clk90"])
+    result = glitch.judge(data, VDD, words, 533.0)
+    assert (result["bad_phases"], result["missing"]) == (1, 1)
+    assert result["runts"] == 2
+
+
 def test_judge_counts_wrong_words():
     words = glitch.sequences()["fine"]
     taken = [word for word, _ in words]
