@@ -381,3 +381,114 @@ below were met while the two runs were built.
 - In the sign-off run the fit stopped at ss_hot because the transistor conversion still held done high
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.
+
+10. Glitch bench
+----------------
+
+The glitch bench drives the slave path as it sits in the loop and counts runt and missing CLK90 pulses
+while the slave's code is written across its boundaries. The CLK source is a kit buffer through an rppd
+and cap_cmim network. clk_rx drives the slave segment from its slave branch, and its other branches are
+loaded by a segment input on clk_t, three converter inputs, a kit flip-flop and div4 on clk_d. out_drv
+drives the CLK90 pin, which is loaded by a kit buffer sized for a fan-out of four into a 100 fF MIM
+capacitor on its own supply. code_rt drives the slave's code bus from kit buffers, whose inputs come
+from a short PWL file of code words. A word is written every two clk_q cycles with the write request
+high for the first, as the logic writes, and its edges lie half a period from every clk_d rise, so the
+retiming register takes it whatever the divider's phase.
+
+.. code-block:: text
+
+   code words ─► kit buffers ─► code_rt (clk_d) ─► slave code bus, we_s ─┐
+                                                                         ▼
+   CLK source ─► CLK pin ─► clk_rx ─ slv ─► dl_segment (slave) ─► out_drv ─► CLK90 ─► FO4 buffer ─► 100 fF
+                               ├─ clk_t ─► segment input, two converter inputs
+                               ├─ clk_c ─► converter input
+                               └─ clk_d ─► code_rt, div4, kit flip-flop
+
+A phase of CLK90 between two crossings of half the supply is a runt when it lasts less than 40 % or
+more than 60 % of the period, or when it fails to pass 80 % (high) or 20 % (low) of the supply. A phase
+that lasts k periods more than half a period holds k missing pulses. The figure runts is the sum of runt
+phases and missing pulses from the first write to the end of the run. The bench also reads the slave's
+registers at the end of each write and prints the words that were stored wrong (wrong_words). It fails
+when the slave took none of the words.
+
+A write costs eight CLK periods, and the deck runs at about 1.7 s of CPU a simulated ns at tt (about
+900 PSP devices, 40 ps maximum step), so a run of about 10 minutes holds 25 writes at 533 MHz and 17 at
+400 MHz. The boundaries are therefore shared between the two frequencies of a corner, as the table
+below gives. Every run starts from the reset code 0/0 (coarse/fine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Runs
+     - Writes
+     - Boundaries crossed
+   * - below 466 MHz (400)
+     - 17
+     - coarse 0 to 1 and 1 to 2 at fine 0, then fine 0 to 15 one step a write at coarse 2
+   * - 466 MHz and up (533)
+     - 25
+     - fine 0 to 8 at coarse 0, every coarse boundary up (c/15 to c+1/8) and back (c+1/8 to c/15),
+       coarse 1 to 7 one step a copy at fine 8, then 7 back to 4 one step a copy
+
+The runs below are ``signoff sim`` of the glitch bench on the schematic, one at a time on a machine
+shared with five to seven other ngspice runs. CPU is that of the whole sim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 26 14 12
+
+   * - Corner
+     - MHz
+     - runts
+     - shortest, longest phase (%)
+     - wrong_words
+     - CPU (s)
+   * - tt
+     - 533
+     - 1
+     - 46.21, 62.16
+     - 0
+     - 612
+   * - ss_hot
+     - 533
+     - 3
+     - 44.81, 60.32
+     - 0
+     - 700
+   * - ff_cold
+     - 533
+     - 0
+     - 47.00, 55.31
+     - 0
+     - 707
+
+The failures below were met while the bench was built.
+
+- The first coarse run at tt and 533 MHz started with a write of 1/8 straight from reset, one coarse
+  step and eight fine steps at once, and CLK90's low phase grew to 62.16 % of the period, the only runt of
+  that run. Every later write stayed within 46.6 and 57.4 %. The logic's slave copy moves the coarse code
+  by one step and takes the master's fine code in the same write, so such a step can occur in operation,
+  and it stays open. The coarse sequence now reaches 1/8 through 0/8, so that each write crosses one of
+  the boundaries in the table. The tt row above is that first run, and the present coarse sequence has
+  not been run at tt.
+- At ss_hot and 533 MHz three plain coarse steps at fine 8 (0 to 1, 5 to 6 and 6 to 7) stretched the
+  low phase to 60.32, 60.32 and 60.26 %, and the other steps up reached 59.7 to 59.9 %. A coarse step is
+  about 7.6 % of the period there, and CLK90's own duty is 47.3 % high and 52.7 % low, so a step up adds
+  to the longer phase. Every word was stored right and no phase fell below 44.8 %, so the capture cut no
+  pulse and the 40 to 60 % rule counts whole steps. The run's own deck at a 20 ps maximum step, run by
+  hand, gave the same three runts at 60.22, 60.08 and 60.22 % (shortest 44.75 %, 697 s of CPU). Centring
+  CLK90's duty or a smaller coarse step at ss_hot would mend it, and it stays open.
+- The two runts of the code-change sweep across the coarse capture edge (``make review-r4``, tt,
+  533 MHz) come from the coarse register resolving late, not from the decoder. The sweep's coarse deck,
+  run again with the register and decoder nodes saved, showed the bus reaching the register 58 ps before
+  cclk rose. Bits 0 and 1 resolved to the new word 400 ps after the clock, against about 230 ps
+  otherwise, and bit 2 kept the old value, so the register held 0, neither of the words 3 and 4. The
+  decoder moved the entry from cell 3 to cell 0 while the input was still low (sel0 rose 223 ps before
+  the input did), so no pulse was cut, but the line ran one period three coarse steps short (a low phase
+  of 557 ps, 29.7 %) and the next capture took 4 (a low phase of 1241 ps, 66.1 %). Between 3 and 4 all
+  three bits of a binary word change, so a capture inside the setup window can store any of eight words.
+  With the decoder rewired for a Gray-coded coarse word and the sweep's words coded alike, the same
+  sweep in a private copy gave no runt and no missing pulse: at 58 ps the register kept the old word and
+  took the new one a period later. The proposed mend is a Gray-coded coarse word in the segment's decoder
+  and on the bus, which the logic would send. The segment and the logic are unchanged here.
