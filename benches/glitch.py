@@ -34,8 +34,8 @@ def sequences():
     """Words written to the slave after reset, in order, each with the boundary that it crosses.
 
     A run holds about 25 writes at 533 MHz and 17 at 400 MHz within its CPU budget. Runs below
-    SPLIT_MHZ climb to coarse 2 and step the fine code across every boundary there. Runs above
-    it cross every coarse boundary up and back (fine 15 to the next coarse code at fine 8) and
+    SPLIT_MHZ climb to coarse 2 and step the fine code across every boundary there. Runs at or
+    above it cross every coarse boundary up and back (fine 15 to the next coarse code at fine 8) and
     step the coarse code 1 to 7 and back to 4 one step a copy at fine 8.
     """
     fine = [((1, 0), "coarse 0 to 1"), ((2, 0), "coarse 1 to 2")]

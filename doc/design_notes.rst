@@ -432,7 +432,8 @@ below gives. Every run starts from the reset code 0/0 (coarse/fine).
        coarse 1 to 7 one step a copy at fine 8, then 7 back to 4 one step a copy
 
 The runs below are ``signoff sim`` of the glitch bench on the schematic, one at a time on a machine
-shared with five to seven other ngspice runs. CPU is that of the whole sim.
+shared with five to seven other ngspice runs. CPU is that of the whole sim, and at 400 MHz, where the
+two runs were points of ``make review-r5``, the wall time of each. ff_cold at 400 MHz has not been run.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +463,18 @@ shared with five to seven other ngspice runs. CPU is that of the whole sim.
      - 47.00, 55.31
      - 0
      - 707
+   * - tt
+     - 400
+     - 0
+     - 46.81, 56.90
+     - 0
+     - about 520
+   * - ss_hot
+     - 400
+     - 0
+     - 45.86, 59.65
+     - 0
+     - about 440
 
 The failures below were met while the bench was built.
 
@@ -477,8 +490,10 @@ The failures below were met while the bench was built.
   about 7.6 % of the period there, and CLK90's own duty is 47.3 % high and 52.7 % low, so a step up adds
   to the longer phase. Every word was stored right and no phase fell below 44.8 %, so the capture cut no
   pulse and the 40 to 60 % rule counts whole steps. The run's own deck at a 20 ps maximum step, run by
-  hand, gave the same three runts at 60.22, 60.08 and 60.22 % (shortest 44.75 %, 697 s of CPU). Centring
-  CLK90's duty or a smaller coarse step at ss_hot would mend it, and it stays open.
+  hand, gave the same three runts at 60.22, 60.08 and 60.22 % (shortest 44.75 %, 697 s of CPU). At
+  400 MHz the step from coarse 0 to 1 at fine 0 reached 59.65 %, because CLK90's duty at fine 0 is
+  45.9 % high and 54.1 % low and moves to 49.6 and 50.7 % at fine 15. Centring CLK90's duty or a smaller
+  coarse step at ss_hot would mend it, and it stays open.
 - The two runts of the code-change sweep across the coarse capture edge (``make review-r4``, tt,
   533 MHz) come from the coarse register resolving late, not from the decoder. The sweep's coarse deck,
   run again with the register and decoder nodes saved, showed the bus reaching the register 58 ps before
