@@ -447,10 +447,10 @@ two runs were points of ``make review-r5``, the wall time of each. ff_cold at 40
      - CPU (s)
    * - tt
      - 533
-     - 1
-     - 46.21, 62.16
      - 0
-     - 612
+     - 46.21, 57.36
+     - 0
+     - 701
    * - ss_hot
      - 533
      - 3
@@ -483,8 +483,7 @@ The failures below were met while the bench was built.
   that run. Every later write stayed within 46.6 and 57.4 %. The logic's slave copy moves the coarse code
   by one step and takes the master's fine code in the same write, so such a step can occur in operation,
   and it stays open. The coarse sequence now reaches 1/8 through 0/8, so that each write crosses one of
-  the boundaries in the table. The tt row above is that first run, and the present coarse sequence has
-  not been run at tt.
+  the boundaries in the table (612 s of CPU for the first run).
 - At ss_hot and 533 MHz three plain coarse steps at fine 8 (0 to 1, 5 to 6 and 6 to 7) stretched the
   low phase to 60.32, 60.32 and 60.26 %, and the other steps up reached 59.7 to 59.9 %. A coarse step is
   about 7.6 % of the period there, and CLK90's own duty is 47.3 % high and 52.7 % low, so a step up adds
