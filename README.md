@@ -47,7 +47,8 @@ stand in `signoff/pending` with their reasons.
 | model_agreement | ≤ 20 % | open: 67 % at tt and 400 MHz, compared by hand against the settling run | model fitted to schematic decks against the loop bench's settling run |
 | ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.4 ps ff_cold at 400 MHz; 18.0, 16.9 and 15.9 ps at 533 MHz | ripple bench under `signoff sim`, code held at each corner's lock code, schematic |
 | slave_mismatch | ±20 ps at 3σ | open: mean 4.11 ps, σ 5.84 ps, mean + 3σ 21.6 ps over 30 samples at coarse 3, fine 8 | mismatch bench under `signoff sim`, tt, 533 MHz, schematic with the kit's mismatch models |
-| glitch_free, random_jitter | | open, no bench yet | |
+| glitch_free | 0 runts | open: 0 at tt and ff_cold at 533 MHz and at tt and ss_hot at 400 MHz, 3 at ss_hot and 533 MHz; not yet in the sign-off run | glitch bench under `signoff sim` by hand (benches/review.toml), schematic |
+| random_jitter | ≤ 2 ps rms | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
