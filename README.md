@@ -103,5 +103,7 @@ were transistors in each of its runs, and prints each run's CPU time.
 | behav/ | behavioural stand-ins of the analog blocks, used by the logic bench, and the fitted converter of the loop's settling run |
 | benches/ | bench scripts and decks, and the co-simulation wrapper of the loop bench |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
+| model/ | the sampled phase-domain model of the loop, in NumPy and SciPy |
+| faults/ | deliberate test bugs, as patches that the sign-off applies to a copy |
 | tests/ | pytest for the measurement code, and the logic bench sources |
 | doc/ | design review, design notes and the datasheet |
