@@ -83,6 +83,11 @@ tests, and `make check` builds the logic, runs the tests and the whole sign-off,
 in `signoff/pending`. CI runs the build, `make test`, then `signoff run` on every configuration in
 `signoff/`.
 
+Review runs outside CI are make targets: `make review-r1` (the TDC swept densely at tt), `make review-r2`
+(CLK to CLK90 at the minimum code, ss_hot and 533 MHz), `make review-r4` (code changes swept across the
+segment's capture edges) and `make review-r5` (the glitch bench from 400 to 533 MHz at tt and ss_hot,
+through `benches/review.toml`, which adds the glitch bench to the sign-off configuration).
+
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45
 with d_cosim, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in
