@@ -41,12 +41,12 @@ stand in `signoff/pending` with their reasons.
 | tdc_step | 8 to 20 ps | 9.37 ps tt (trim 9, N_ref 144 for 1.25 ns), 9.49 ps ff_cold (trim 6); open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
 | tdc_range | ≥ 2500 ps | 2500 ps tt, 2499.2 ps ff_cold; open, the bench stops at ss_hot | tdc bench in the sign-off, five intervals, schematic |
 | tdc_monotonic | 0 reversals | open, five intervals cannot show it | tdc bench |
-| lock_typical | locked at tt | locked = 1 at 400 MHz (settling run from 2/15, e +6, LOCK at 465.6 ns at 2/12, N_ref read 144; transistor run N_mst = 149 against 150, stepped down, largest step 3.99 ps while the rings ran; 60 minutes wall, 6,553 s of CPU) and at 533 MHz (settling run from 1/6, e -6, LOCK at 321.5 ns at 1/8, N_ref read 110; transistor run N_mst = 105 against 104, stepped up, largest step 3.95 ps; 49 minutes wall, 5,269 s of CPU) | loop bench under `signoff sim` from a clean clone, tt, schematic with the logic in d_cosim |
-| lock_corners, static_error | locked, ±30 ps | static error 0.65 ps at 400 MHz and 14.5 ps at 533 MHz (tt, settling runs; the transistor runs read 12.3 ps and 21.9 ps over their few locked cycles); open at ss_hot and ff_cold, where the loop bench stops in its fit | loop bench under `signoff sim` from a clean clone, tt, schematic |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 0.84 µs and 0 updates at tt (before calibration gained its offset conversion); open at ss_hot and ff_cold, where the bench stops in its converter fit | model bench under `signoff sim`, tt, 400 MHz, model fitted to schematic decks |
-| model_agreement | ≤ 20 % | open: 67 % at tt and 400 MHz, compared by hand against the settling run | model fitted to schematic decks against the loop bench's settling run |
-| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.4 ps ff_cold at 400 MHz; 18.0, 16.9 and 15.9 ps at 533 MHz | ripple bench under `signoff sim`, code held at each corner's lock code, schematic |
-| slave_mismatch | ±20 ps at 3σ | open: mean 4.11 ps, σ 5.84 ps, mean + 3σ 21.6 ps over 30 samples at coarse 3, fine 8 | mismatch bench under `signoff sim`, tt, 533 MHz, schematic with the kit's mismatch models |
+| lock_typical | locked at tt | locked = 1 at 400 MHz (settling run from 2/15, e +6, LOCK at 465.6 ns at 2/12, N_ref read 144; transistor run N_mst = 149 against 150, stepped down, largest step 3.99 ps while the rings ran; 70 minutes wall, 6,648 s of CPU) and at 533 MHz (settling run from 1/6, e -6, LOCK at 321.5 ns at 1/8, N_ref read 110; transistor run N_mst = 105 against 104, stepped up; 55 minutes wall, 5,056 s of CPU) | loop bench in the sign-off run of CI, tt, schematic with the logic in d_cosim |
+| lock_corners, static_error | locked, ±30 ps | static error 0.65 ps at 400 MHz and 14.5 ps at 533 MHz (tt, settling runs; the transistor runs read 12.3 ps and 21.9 ps over their few locked cycles); open at ss_hot and ff_cold, where the loop bench stops in its fit | loop bench in the sign-off run of CI, tt, schematic |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 0.95 µs and 0 updates at tt; open at ss_hot and ff_cold, where the bench stops in its converter fit | model bench in the sign-off run, tt, 400 MHz, model fitted to schematic decks |
+| model_agreement | ≤ 20 % | open: 80 % at tt and 400 MHz; no figure at 533 MHz, where the model made no first correction | loop bench in the sign-off run, model fitted to schematic decks against the settling and transistor runs |
+| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.4 ps ff_cold at 400 MHz; 18.0, 16.9 and 15.9 ps at 533 MHz | ripple bench in the sign-off run, code held at each corner's lock code, schematic |
+| slave_mismatch | ±20 ps at 3σ | open: mean 4.11 ps, σ 5.84 ps, mean + 3σ 21.6 ps over 30 samples at coarse 3, fine 8 | mismatch bench in the sign-off run, tt, 533 MHz, schematic with the kit's mismatch models |
 | glitch_free | 0 runts | open: 0 at tt and ff_cold at 533 MHz and at tt and ss_hot at 400 MHz, 3 at ss_hot and 533 MHz; not yet in the sign-off run | glitch bench under `signoff sim` by hand (benches/review.toml), schematic |
 | random_jitter | ≤ 2 ps rms | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
