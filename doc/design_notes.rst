@@ -440,7 +440,11 @@ converter step of 9.36 ps, an offset of 11.97 counts, a mean coarse step of 96.0
    ============================  ========  ==========================================
 
 These figures were taken before CAL gained its offset conversion, which adds one conversion to the
-sequence. The sign-off run's figure is the present one.
+sequence. With it, the model bench in the sign-off run of CI (tt, schematic decks) gave lock_time_us of
+0.95 (12 conversions, lock at 2/11), relock_updates of 0, and 755 s of CPU. In the same run the loop bench
+printed model_error_pct of 80 at 400 MHz. At 533 MHz the model started at e -1 against the settling run's
+-6 and made no correction where the transistor run stepped up, so the bench printed inf, which gives the
+row no value.
 
 The bench's CPU time is over its budget of 5 minutes. The converter's transistor conversion alone takes
 284 s, and the segment deck 30 codes about 270 s.
