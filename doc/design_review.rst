@@ -61,13 +61,16 @@ The table lists the first review's findings R1 to R13.
        segment's capture edge at some frequency between 400 and 533 MHz.
      - blocks glitch-free output
      - code_rt retimes the bus on the CLK-domain clock through a clock gate, settling within 450 ps.
-     - not yet run (glitch bench swept from 400 to 533 MHz)
+     - ``make review-r5`` (glitch bench from 400 to 533 MHz at tt and ss_hot): only the 400 MHz points
+       at tt and ss_hot run so far, 0 runts each (schematic)
    * - R6
      - At ss_hot a segment holds the next rising edge while its output falls, so stepping the entry point
        at the output edge cuts a runt.
      - blocks glitch-free output
      - Coarse code captured on the segment's input falling edge, fine code on its output falling edge.
-     - not yet run (glitch bench stepping the coarse code 4 to 7 and back)
+     - glitch bench at 533 MHz by hand (coarse 1 to 7 and 7 back to 4, one step a copy): 0 runts at tt
+       and ff_cold, 3 at ss_hot, where plain coarse steps up stretch CLK90's 52.7 % low phase past 60 %
+       with no pulse cut (schematic); the bench is not yet in the sign-off run
    * - R7
      - The loop rests anywhere in a three-count dead zone, so a 16 ps step costs 30 to 34 ps of static error.
      - static error margin
@@ -104,7 +107,8 @@ The table lists the first review's findings R1 to R13.
      - Plain CMOS moves CLK90 by 42 ps peak to peak for the 20 mV supply ripple.
      - blocks ripple jitter
      - rppd and MOS-capacitor filter on each segment's supply.
-     - not yet run (ripple bench)
+     - ripple bench in the sign-off run, every corner at 400 and 533 MHz: 15.9 to 23.8 ps peak to peak,
+       worst at tt and 400 MHz (schematic)
 
 2. Second review
 ----------------
@@ -186,9 +190,12 @@ revised. The table lists those findings, L1 to L14.
    * - L4
      - The code-change sweep across the capture edges gave 2 runt output pulses at tt.
      - blocks glitch-free output
-     - Not fixed yet. Pulse latches gated by the write strobe removed both runts at tt but lost the fine
-       span at ss_hot (design notes, section 9), and were taken out again.
-     - ``make review-r4`` at tt: 2 runts with the flip-flops, none with the pulse latches
+     - Not fixed yet. The cause is the coarse register resolving late when a binary word changes all
+       three bits inside its setup window, so it stores a third word (design notes, section 13). A
+       Gray-coded coarse word in the decoder and on the bus removed both runts in a trial copy. Pulse
+       latches had removed them too but lost the fine span at ss_hot, and were taken out again.
+     - ``make review-r4`` at tt: 2 runts with the flip-flops, none with the pulse latches or the
+       Gray-coded trial copy
    * - L5
      - At 533 MHz and ss_hot a segment above coarse 5 captures its fine code after the next bus change.
      - wrong stored code
