@@ -221,8 +221,8 @@ conversion on which LOL rose.
   there on. In the logic bench with the old controller
   as a shadow, the five warm-start cases that never enter CAL showed no difference.
 - With the master's own code as the start of the self-test, selftest_top read PASS 0 (run with the
-  step that sets fine code 8 taken out), because the lead step saturates at 7/15. The test now starts
-  the master at fine code 8, so a code at either end can move both ways.
+  step that sets fine code 8 taken out), because the code step that the lead source forces saturates
+  at 7/15. The test now starts the master at fine code 8, so a code at either end can move both ways.
 - The register case had expected CTRL to read 0 after HOLD and SELFTEST were written while stopped.
   HOLD is now stored and reads back, and SELFTEST is a strobe that is dropped outside TRACK, so CTRL
   now reads 02.
