@@ -31,7 +31,7 @@ test:
 signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $$(( $$(nproc) > 4 ? $$(nproc) - 2 : 2 )) $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -56,7 +56,7 @@ review-r5:
 	mkdir -p build/review-r5
 	@status=0; for corner in $(R5_CORNERS); do for mhz in $(R5_MHZ); do \
 	  echo "== glitch $$corner $$mhz MHz"; \
-	  signoff sim benches/review.toml glitch --corner $$corner --at fclk_mhz=$$mhz -j 1 \
+	  signoff sim signoff/arovern.toml glitch --corner $$corner --at fclk_mhz=$$mhz -j 1 \
 	    > build/review-r5/$${corner}_$${mhz}.txt 2>&1 || status=1; \
 	  cat build/review-r5/$${corner}_$${mhz}.txt; \
 	done; done; exit $$status

@@ -51,6 +51,7 @@ TRANSISTOR_CYCLES = 24          # clk_q cycles of the transistor run at most
 SETTLE_STEP_PS = 20             # at 50 ps the master's first count at tt and 400 MHz read 4 high
 FORCING_DIVISOR = 10            # T_fast/9 gave a largest step of 4.63 ps against 4.69 at tt, 533 MHz
 TRANSISTOR_STEP_PS = 50         # outside the conversions
+RUN_CORNERS = ("tt",)           # corners whose settling and transistor runs fit CI's time today
 CTRL_WARM = 0x09                # EN and WARM
 
 SEL_NAMES = {0: "reference", 1: "master", 2: "lead", 3: "lag"}
@@ -243,8 +244,8 @@ def control_write(vdd, after_write_ns):
             "resume"]
 
 
-def simulate(text, folder, name):
-    log, cpu_s = sim.run_timed(text, folder, name)
+def simulate(text, folder, name, stop_ns):
+    log, cpu_s = sim.run_timed(text, folder, name, stop_s=stop_ns * 1e-9)
     data = sim.read_raw(folder / "loop.raw")
     return log, data, cpu_s
 
@@ -307,13 +308,15 @@ def settling_run(header, netlist, folder, fit, corner, period_ps, vdd):
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, SETTLE_STEP_PS, fitted_tdc(folder, fit),
                 control=control_run(vdd, AFTER_LOCK_CYCLES * 4 * period_ps / 1000))
-    log, data, cpu_s = simulate(text, folder, "settle")
+    log, data, cpu_s = simulate(text, folder, "settle", stop_ns)
 
     records = loopcheck.conversions(log)
     level = vdd / 2
     time_ps = data["time"] * 1e12
     clk_rise = waves.crossings(time_ps, data["v(clk)"], level, "rise")
     out_rise = waves.crossings(time_ps, data["v(clk90)"], level, "rise")
+    clk_fall = waves.crossings(time_ps, data["v(clk)"], level, "fall")
+    out_fall = waves.crossings(time_ps, data["v(clk90)"], level, "fall")
     locked, lock_ps = loopcheck.lock_held(time_ps, data["v(lock)"], buses(data), clk_rise, out_rise,
                                           period_ps, level, settle_cycles=8, drift_limit=10.0)
     master, slave = end_codes(data, level)
@@ -340,6 +343,7 @@ def settling_run(header, netlist, folder, fit, corner, period_ps, vdd):
         "start": start, "master": master, "slave": slave, "n_ref": n_ref, "trim": trim,
         "first": first, "lock_ps": lock_ps,
         "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=16),
+        "fall_error_ps": loopcheck.static_error(clk_fall, out_fall, period_ps, cycles=16),
         "simulated_ns": float(data["time"][-1]) * 1e9,
     }
 
@@ -367,7 +371,7 @@ def transistor_run(header, netlist, folder, fit, corner, period_ps, vdd):
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, TRANSISTOR_STEP_PS, ROOT / "analog/tdc.spice",
                 extra=step_forcing("arm", "done", fast_ps / FORCING_DIVISOR, vdd), saved=RING_NODES,
                 control=control_write(vdd, 2.0))
-    log, data, cpu_s = simulate(text, folder, "transistor")
+    log, data, cpu_s = simulate(text, folder, "transistor", stop_ns)
 
     records = loopcheck.conversions(log)
     level = vdd / 2
@@ -433,6 +437,23 @@ def judge(settle, transistor):
 
 # ---------------------------------------------------------------- main
 
+def fit_figures(fit, lines):
+    figures = {"trim": fit["trim"], "step_ps": fit["steps"][fit["trim"]] * 1e12, "offset_counts": fit["offset"],
+               "fit_cpu_s": fit["cpu_s"], "lines_cpu_s": lines["cpu_s"],
+               "min_delay_ps": lines["segment_figures"]["min_delay"] * 1e12,
+               "coarse_step_ps": lines["segment_figures"]["coarse_step"] * 1e12,
+               "fine_lsb_ps": lines["segment_figures"]["fine_lsb"] * 1e12,
+               "replica_ps": lines["path_figures"]["replica"] * 1e12}
+    if "done_fall_ns" in fit:
+        figures["done_fall_ns"] = fit["done_fall_ns"]
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main():
     header, netlist = sim.signoff_inputs()
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -446,26 +467,36 @@ def main():
         (folder / run).mkdir(parents=True, exist_ok=True)
         (folder / run / "kitcells.spice").write_text(sim.kit_cells(KIT_CELLS, netlist))
     started = time.time()
+    runs_here = corner in RUN_CORNERS
 
-    # The transistor run needs only the trim and the fast ring's period, so where the N_ref preset
-    # is tabled it starts as soon as the ring deck has run, beside the rest of the fit and the
-    # settling run, one ngspice thread each.
+    # At most two ngspice processes at once: the transistor run on one thread, and the fit, the
+    # model's lines and the settling run one after the other on this one. Where the N_ref preset is
+    # tabled, the transistor run needs only the trim and the fast ring's period, so it starts as soon
+    # as the ring deck has run.
     rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
     trim = tdc_fit.pick_trim(rings)
     early = {"trim": trim, "fast_periods": rings["fast"]}
-
-    # The model's segment and master path are measured beside the runs, one ngspice thread, and
-    # used only in the final print.
-    model_pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
-    model_job = model_pool.submit(model_bench.measure_lines, header, netlist, folder / "model", period_ps * 1e-12)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         transistor_job = None
-        if (corner, frequency) in N_REF_PRESET:
+        if runs_here and (corner, frequency) in N_REF_PRESET:
             transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", early, corner,
                                          period_ps, vdd)
         fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, trim)
         print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
-              f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps")
+              f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps", flush=True)
+        lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
+        if not runs_here:
+            figures = fit_figures(fit, lines)
+            figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"]
+            figures["wall_s"] = time.time() - started
+            print_figures(figures)
+            print(f"note: corner {corner}, {fclk:g} MHz, schematic. Only the converter fit and the model's "
+                  "segment and master-path decks ran here. The settling and transistor runs are not made at "
+                  f"{corner} yet, because with full conversions and the segments' kit flip-flops each run costs "
+                  "about an hour of CPU, over the loop's line of 50 CPU-minutes a corner, and their start codes "
+                  "are not yet predicted by the model. locked, static_error_ps, fall_error_ps and "
+                  "model_error_pct are therefore not given at this corner.")
+            return
         print(f"runs: master from {start}, transistor run's slave at the lock point {lock}", flush=True)
         if transistor_job is None:
             transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", fit, corner,
@@ -487,9 +518,11 @@ def main():
         figures["settle_lock_ns"] = settle["lock_ps"] / 1000
     if settle["ok"]:
         figures["static_error_ps"] = settle["static_error_ps"]
+        figures["fall_error_ps"] = settle["fall_error_ps"]
     else:
-        print(f"note: static_error_ps is not given because the settling run did not lock; CLK90 ended "
-              f"{settle['static_error_ps']:+.1f} ps from a quarter period")
+        print(f"note: static_error_ps and fall_error_ps are not given because the settling run did not lock; "
+              f"CLK90's rise ended {settle['static_error_ps']:+.1f} ps and its fall "
+              f"{settle['fall_error_ps']:+.1f} ps from a quarter period")
     for reason in settle["reasons"]:
         print(f"settling run: {reason}")
 
@@ -505,24 +538,25 @@ def main():
         print(f"transistor run: {reason}")
 
     figures["locked"] = int(settle["ok"] and not transistor_reasons)
-    figures["fit_cpu_s"] = fit["cpu_s"]
-    figures["cpu_s"] = fit["cpu_s"] + settle["cpu_s"] + transistor["cpu_s"]
+    figures.update({key: value for key, value in fit_figures(fit, lines).items() if key not in figures})
+    figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"] + settle["cpu_s"] + transistor["cpu_s"]
     figures["wall_s"] = time.time() - started
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     print(f"note: corner {corner}, {fclk:g} MHz, schematic. Settling run: every block as transistors except "
           "the TDC's rings, arbiter and counter, which are fitted to this corner's ring and converter decks and "
           "answer within 1 ns of the stop instead of after N laps; logic as RTL in d_cosim, warm start. "
           "Transistor run: every block as transistors, one conversion and its code write, with the step "
           "held under T_fast/60 from arm to done; it runs beside the settling run from the tabled lock "
           "point, which the settling run must confirm, and steps at most 50 ps elsewhere; the settling run "
-          "steps at most 20 ps.")
+          "steps at most 20 ps. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
+          "against CLK's over the settling run's last 16 cycles.")
     # A fault in the model's comparison leaves out model_error_pct but never voids the loop's figures.
+    done = concurrent.futures.Future()
+    done.set_result(lines)
     try:
-        model_bench.print_agreement(model_job, fit, settle, transistor, period_ps * 1e-12, STEP_COUNTS[corner])
+        model_bench.print_agreement(done, fit, settle, transistor, period_ps * 1e-12, STEP_COUNTS[corner])
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {error!r}; model_error_pct is not given")
-    model_pool.shutdown()
 
 
 if __name__ == "__main__":

@@ -70,6 +70,8 @@ _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
 _EARLY = re.compile(r"^.*(Unable to open input file|mismatched XSPICE/co-simulator \w+ counts).*$", re.M)
 _EARLY_BYTES = 200_000
 _POLL_S = 2.0
+_PROGRESS_S = 60.0
+_REFERENCE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 _FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!|Error: measure\s+(\w+)",
                      re.M | re.I)
 
@@ -89,10 +91,17 @@ def run(deck, folder, name="deck", allow_failed=()):
     return run_timed(deck, folder, name, allow_failed)[0]
 
 
-def run_timed(deck, folder, name="deck", allow_failed=()):
+def simulated_time(text):
+    """Last simulated time in seconds that ngspice reported in a batch log, or None."""
+    found = _REFERENCE.findall(text)
+    return float(found[-1]) if found else None
+
+
+def run_timed(deck, folder, name="deck", allow_failed=(), stop_s=None):
     """As run, and also return the CPU seconds of this ngspice process alone.
 
-    The process is reaped with wait4, so runs in parallel threads each get their own time.
+    The process is reaped with wait4, so runs in parallel threads each get their own time. With
+    stop_s, the simulated time against it is printed about once a minute.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -106,10 +115,16 @@ def run_timed(deck, folder, name="deck", allow_failed=()):
         # A deck whose logic did not load still runs to its end, which for the loop takes hours,
         # so the log's start is watched and such a run is stopped at once.
         poll_s = 0.05
+        shown = time.time()
         while True:
             pid, status, usage = os.wait4(process.pid, os.WNOHANG)
             if pid:
                 break
+            if stop_s and time.time() - shown >= _PROGRESS_S:
+                shown = time.time()
+                now = simulated_time(log_path.read_text(errors="replace")[-4000:])
+                if now is not None:
+                    print(f"{name}: {now * 1e9:.1f} of {stop_s * 1e9:.1f} ns simulated", flush=True)
             early = _EARLY.search(log_path.read_text(errors="replace")[:_EARLY_BYTES])
             if early:
                 process.kill()

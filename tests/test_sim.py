@@ -106,3 +106,9 @@ run
     with pytest.raises(sim.SimError, match="Unable to open input file|mismatched"):
         sim.run_timed(deck, tmp_path, "cosim")
     assert time.monotonic() - started < 60
+
+
+def test_simulated_time_is_the_last_reference_value():
+    text = " Reference value :  4.17703e-08\r Reference value :  8.58233e-08\rdone\n"
+    assert sim.simulated_time(text) == 8.58233e-08
+    assert sim.simulated_time("no progress here\n") is None
