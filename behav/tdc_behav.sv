@@ -6,7 +6,8 @@ module tdc_behav #(
   parameter real STEP_MAX_PS = 13.0,
   parameter real TRIM_LSB_PS = 0.4,
   parameter real RING_PS     = 300.0,
-  parameter real CORNER      = 1.0
+  parameter real CORNER      = 1.0,
+  parameter real WINDOW_PS   = 400.0
 ) (
   input  logic       clk_d,
   input  logic       clk_t,
@@ -15,6 +16,7 @@ module tdc_behav #(
   input  logic       lead,
   input  logic       arm,
   input  logic [1:0] sel,
+  input  logic       win,
   input  logic [3:0] trim,
   output logic [9:0] count,
   output logic       ovf,
@@ -30,8 +32,10 @@ module tdc_behav #(
   // clk_q cycle, as the loop bench's fitted converter does.
   real    scale = CORNER;
   real    ring_ps = RING_PS;
+  real    window_ps = WINDOW_PS;
   phase_t phase = IDLE;
   logic   arm_rt = 1'b0;
+  logic   window = 1'b0;
   int     conversion = 0;
   int     done_request = -1;
   int     overflow_request = -1;
@@ -39,6 +43,8 @@ module tdc_behav #(
   real    step_ps;
   int     laps;
   logic   stop_src;
+  logic   stop_late = 1'b0;
+  logic   stop_edge;
 
   initial begin
     count = 10'd0;
@@ -60,6 +66,12 @@ module tdc_behav #(
       default: stop_src = clk_t;
     endcase
 
+  // The window delay D scales with the corner, as the front end's own
+  // gates do.
+  always @(stop_src) stop_late <= #(window_ps * scale) stop_src;
+
+  assign stop_edge = window ? stop_late : stop_src;
+
   // arm retimed in the CLK domain, and its fall resets the converter
   always @(posedge clk_d) arm_rt <= arm === 1'b1;
 
@@ -69,19 +81,33 @@ module tdc_behav #(
     done       = 1'b0;
   end
 
-  // start on the next clk_t fall
+  // A full conversion starts on the next clk_t fall, a window conversion on
+  // the next clk_c fall.
+  task automatic start;
+    conversion       = conversion + 1;
+    phase            = WAIT_STOP;
+    start_time       = $realtime;
+    step_ps          = step_at(trim);
+    overflow_request <= #(FULL_SCALE * ring_ps * scale) conversion;
+  endtask
+
   always @(negedge clk_t)
-    if (arm_rt && phase == IDLE) begin
-      conversion       = conversion + 1;
-      phase            = WAIT_STOP;
-      start_time       = $realtime;
-      step_ps          = step_at(trim);
-      overflow_request <= #(FULL_SCALE * ring_ps * scale) conversion;
+    if (arm_rt && phase == IDLE && win !== 1'b1) begin
+      window = 1'b0;
+      start;
     end
 
-  // Stop on the first fall of the selected source after the start. The
-  // slow ring started with the start edge, so done follows N of its laps.
-  always @(negedge stop_src)
+  always @(negedge clk_c)
+    if (arm_rt && phase == IDLE && win === 1'b1) begin
+      window = 1'b1;
+      start;
+    end
+
+  // Stop on the first fall of the selected source, delayed by D in a window
+  // conversion, after the start. A stop before the start is missed, and the
+  // next one a period later ends the conversion. The slow ring started with
+  // the start edge, so done follows N of its laps.
+  always @(negedge stop_edge)
     if (phase == WAIT_STOP && $realtime > start_time) begin
       laps  = $rtoi($ceil(($realtime - start_time) / step_ps));
       phase = CONVERT;

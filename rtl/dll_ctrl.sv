@@ -14,6 +14,7 @@ module dll_ctrl (
   input  logic       tdc_ovf,
   output logic       tdc_arm,
   output logic [1:0] tdc_sel,
+  output logic       tdc_win,
   output logic [3:0] tdc_trim,
   output logic       code_wr_m,
   output logic       code_wr_s,
@@ -33,6 +34,7 @@ module dll_ctrl (
   logic [7:0] period;
   logic       conv_start, conv_abort, conv_ready, conv_done, conv_fail;
   logic [1:0] conv_sel;
+  logic       conv_win;
   logic       cal_fail, selftest_busy;
   logic [2:0] state;
   logic [9:0] n_ref;
@@ -86,9 +88,11 @@ module dll_ctrl (
     .tdc_ovf   (tdc_ovf),
     .start     (conv_start),
     .sel       (conv_sel),
+    .win       (conv_win),
     .abort     (conv_abort),
     .tdc_arm   (tdc_arm),
     .tdc_sel   (tdc_sel),
+    .tdc_win   (tdc_win),
     .ready     (conv_ready),
     .conv_done (conv_done),
     .conv_fail (conv_fail)
@@ -115,9 +119,11 @@ module dll_ctrl (
     .conv_ready       (conv_ready),
     .conv_done        (conv_done),
     .conv_fail        (conv_fail),
+    .window_conv      (tdc_win),
     .count            (tdc_count),
     .conv_start       (conv_start),
     .conv_sel         (conv_sel),
+    .conv_win         (conv_win),
     .conv_abort       (conv_abort),
     .trim             (tdc_trim),
     .code_wr_m        (code_wr_m),

@@ -23,9 +23,11 @@ module dll_seq (
   input  logic       conv_ready,
   input  logic       conv_done,
   input  logic       conv_fail,
+  input  logic       window_conv,
   input  logic [9:0] count,
   output logic       conv_start,
   output logic [1:0] conv_sel,
+  output logic       conv_win,
   output logic       conv_abort,
   output logic [3:0] trim,
   output logic       code_wr_m,
@@ -64,36 +66,43 @@ module dll_seq (
   localparam logic [3:0] FINE_MID    = 4'd8;
   localparam logic [2:0] LOCK_COUNT  = 3'd4;
   localparam logic [3:0] SLOT_CYCLES = 4'd15;
+  localparam logic [3:0] REF_DUE     = 4'd4;
+  localparam logic [3:0] FULL_SLOT   = 4'd15;
 
   // calibration steps
-  localparam logic [2:0] C_START    = 3'd0;
-  localparam logic [2:0] C_REF      = 3'd1;
-  localparam logic [2:0] C_REF_READ = 3'd2;
-  localparam logic [2:0] C_LAG      = 3'd3;
-  localparam logic [2:0] C_LAG_READ = 3'd4;
-  localparam logic [2:0] C_FAILED   = 3'd5;
+  localparam logic [3:0] C_START    = 4'd0;
+  localparam logic [3:0] C_REF      = 4'd1;
+  localparam logic [3:0] C_REF_READ = 4'd2;
+  localparam logic [3:0] C_LAG      = 4'd3;
+  localparam logic [3:0] C_LAG_READ = 4'd4;
+  localparam logic [3:0] C_FAILED   = 4'd5;
 
   // tracking steps
-  localparam logic [2:0] T_REQUEST     = 3'd0;
-  localparam logic [2:0] T_SLOT_REF    = 3'd1;
-  localparam logic [2:0] T_SLOT_MASTER = 3'd2;
-  localparam logic [2:0] T_MASTER      = 3'd3;
-  localparam logic [2:0] T_LEAD        = 3'd4;
-  localparam logic [2:0] T_REF_CHECK   = 3'd5;
-  localparam logic [2:0] T_RESUME      = 3'd6;
+  localparam logic [3:0] T_REQUEST        = 4'd0;
+  localparam logic [3:0] T_WREF           = 4'd1;
+  localparam logic [3:0] T_MASTER_REQUEST = 4'd2;
+  localparam logic [3:0] T_MASTER         = 4'd3;
+  localparam logic [3:0] T_LEAD           = 4'd4;
+  localparam logic [3:0] T_REF_CHECK      = 4'd5;
+  localparam logic [3:0] T_RESUME         = 4'd6;
+  localparam logic [3:0] T_SLOT_REF       = 4'd7;
+  localparam logic [3:0] T_SLOT_WREF_REQ  = 4'd8;
+  localparam logic [3:0] T_SLOT_WREF      = 4'd9;
+  localparam logic [3:0] T_SLOT_MASTER    = 4'd10;
 
   // self-test steps
-  localparam logic [2:0] X_CENTRE    = 3'd0;
-  localparam logic [2:0] X_SETTLE    = 3'd1;
-  localparam logic [2:0] X_LEAD      = 3'd2;
-  localparam logic [2:0] X_LEAD_READ = 3'd3;
-  localparam logic [2:0] X_LAG       = 3'd4;
-  localparam logic [2:0] X_LAG_READ  = 3'd5;
-  localparam logic [2:0] X_END       = 3'd6;
+  localparam logic [3:0] X_CENTRE    = 4'd0;
+  localparam logic [3:0] X_SETTLE    = 4'd1;
+  localparam logic [3:0] X_LEAD      = 4'd2;
+  localparam logic [3:0] X_LEAD_READ = 4'd3;
+  localparam logic [3:0] X_LAG       = 4'd4;
+  localparam logic [3:0] X_LAG_READ  = 4'd5;
+  localparam logic [3:0] X_END       = 4'd6;
 
   // ------------------------------------------------------------------ registers
 
-  logic [2:0]         step;
+  (* fsm_encoding = "none" *)
+  logic [3:0]         step;
   logic [3:0]         trim_mask;
   logic               refresh;
   logic [2:0]         coarse_try;
@@ -101,6 +110,8 @@ module dll_seq (
   logic [2:0]         quiet_updates;
   logic               big_last;
   logic [3:0]         slot_timer;
+  logic [3:0]         cadence;
+  logic [7:0]         n_wr;
   logic               lead_verified, ref_verified;
   logic               lead_rose;
 
@@ -139,7 +150,11 @@ module dll_seq (
   logic        [7:0]  error_byte;
   logic               dead_zone, big_error, want_shorter;
 
-  assign error        = $signed({1'b0, count}) - $signed({1'b0, n_ref});
+  // A window count is taken against N_wr, a full count against N_ref
+  logic [9:0] reference;
+
+  assign reference    = window_conv ? {2'b0, n_wr} : n_ref;
+  assign error        = $signed({1'b0, count}) - $signed({1'b0, reference});
   assign error_abs    = error < 0 ? 11'(-error) : 11'(error);
   assign error_byte   = error > 11'sd127  ? 8'h7f :
                         error < -11'sd128 ? 8'h80 : error[7:0];
@@ -147,11 +162,25 @@ module dll_seq (
   assign big_error    = error_abs > 11'(coarse_counts);
   assign want_shorter = !error[10];
 
+  // ------------------------------------------------------------------ missed stop
+
+  // A window stop before clk_c is missed, and the next one a period later
+  // ends the conversion near T/step. A window count above N_ref less the
+  // offset is taken as that miss, and so is one that N_wr could not hold.
+  logic signed [11:0] window_limit;
+  logic               missed_stop, conv_good, conv_bad;
+
+  assign window_limit = $signed({2'b0, n_ref}) - offset_signed;
+  assign missed_stop  = window_conv && (count[9:8] != 2'b00 || $signed({2'b0, count}) > window_limit);
+  assign conv_good    = conv_done && !missed_stop;
+  assign conv_bad     = conv_fail || (conv_done && missed_stop);
+
   // ------------------------------------------------------------------ lead check
 
-  // The lead source must read half of N_mst, which TRACK keeps in remainder,
-  // within one coarse step. A master locked a whole period long reads N_mst
-  // modulo the period, and its lead then reads far more than half of it.
+  // The lead source must read half of N_mst within one coarse step. TRACK
+  // reads no N_mst, so remainder holds N_ref + e from its last window
+  // conversion. A master locked a whole period long reads e modulo the
+  // period, and its lead then reads far more than half of N_mst.
   logic signed [12:0] lead_offset;
   logic        [12:0] lead_offset_abs;
   logic               lead_ok;
@@ -202,7 +231,7 @@ module dll_seq (
 
   // ------------------------------------------------------------------ slave copy
 
-  logic       held, slave_equal, resuming;
+  logic       held, slave_equal, resuming, lock_rise;
   logic [2:0] coarse_s_next;
 
   assign held          = quiet_updates >= LOCK_COUNT;
@@ -212,44 +241,69 @@ module dll_seq (
 
   // Leaving HOLD unlocked runs one slot before the slave or LOCK may move.
   // Unlocked TRACK reaches these steps in no other way.
-  assign resuming = step == T_RESUME || step == T_SLOT_REF || step == T_SLOT_MASTER;
+  assign resuming = step == T_RESUME || step == T_SLOT_REF || step == T_SLOT_WREF_REQ
+                    || step == T_SLOT_WREF || step == T_SLOT_MASTER;
+
+  assign lock_rise = state == S_TRACK && !lock && !resuming && held && slave_equal && ref_verified;
 
   // ------------------------------------------------------------------ conversion requests
 
-  // A warm start checks its presets once the master has held,
-  // the lead source first and then N_ref. The N_ref check doubles as the
-  // first locked slot's N_ref conversion, so only the conversion of the
-  // lead source adds to the run.
+  // Before LOCK an update is one window master conversion, with a window
+  // reference conversion first when cadence has counted four updates. A warm
+  // start checks its presets once the master has held, the lead source first
+  // and then N_ref, both as full conversions. Once locked, a slot is a window
+  // reference and a window master conversion, and every 16th slot starts
+  // with a full N_ref conversion.
   logic want_conv;
 
   always_comb begin
     want_conv = 1'b0;
-    conv_sel  = SEL_MASTER;
+    conv_sel  = SEL_REF;
+    conv_win  = 1'b1;
     case (state)
       S_CAL: begin
         want_conv = step == C_REF || step == C_LAG;
         conv_sel  = step == C_LAG ? SEL_LAG : SEL_REF;
+        conv_win  = 1'b0;
       end
       S_COARSE: begin
-        want_conv = (step == 3'd1 && refresh) || step == 3'd3 || step == 3'd5;
-        if (step == 3'd1) conv_sel = SEL_REF;
-      end
-      S_TRACK: begin
-        if (step == T_REQUEST) begin
-          want_conv = !lock || slot_timer == SLOT_CYCLES;
-          if (lock)                         conv_sel = SEL_REF;
-          else if (held && !lead_verified)  conv_sel = SEL_LEAD;
-          else if (held && !ref_verified)   conv_sel = SEL_REF;
+        want_conv = (step == 4'd1 && refresh) || step == 4'd3 || step == 4'd5;
+        if (step <= 4'd5) begin
+          conv_win = 1'b0;
+          if (step >= 4'd3 || !refresh) conv_sel = SEL_MASTER;
         end
-        if (step == T_SLOT_MASTER) want_conv = 1'b1;
-        if (step == T_RESUME) begin
+      end
+      S_TRACK: case (step)
+        T_REQUEST:
+          if (lock) begin
+            want_conv = slot_timer == SLOT_CYCLES;
+            conv_win  = cadence != FULL_SLOT;
+          end else if (held && !lead_verified) begin
+            want_conv = 1'b1;
+            conv_sel  = SEL_LEAD;
+            conv_win  = 1'b0;
+          end else if (held && !ref_verified) begin
+            want_conv = 1'b1;
+            conv_win  = 1'b0;
+          end else begin
+            want_conv = 1'b1;
+            if (cadence < REF_DUE) conv_sel = SEL_MASTER;
+          end
+        T_MASTER_REQUEST, T_SLOT_MASTER: begin
+          want_conv = 1'b1;
+          conv_sel  = SEL_MASTER;
+        end
+        T_SLOT_WREF_REQ: want_conv = 1'b1;
+        T_RESUME: begin
           want_conv = slot_timer == SLOT_CYCLES;
-          conv_sel  = SEL_REF;
+          conv_win  = 1'b0;
         end
-      end
+        default: ;
+      endcase
       S_SELFTEST: begin
         want_conv = step == X_LEAD || step == X_LAG;
-        conv_sel  = step == X_LEAD ? SEL_LEAD : SEL_LAG;
+        conv_sel  = step == X_LAG ? SEL_LAG : SEL_LEAD;
+        conv_win  = 1'b0;
       end
       default: ;
     endcase
@@ -270,7 +324,7 @@ module dll_seq (
     lol     <= 1'b1;
     lock    <= 1'b0;
     state   <= S_COARSE;
-    step    <= 3'd0;
+    step    <= 4'd0;
     refresh <= 1'b1;
   endtask
 
@@ -279,7 +333,7 @@ module dll_seq (
   task automatic fall_back();
     lock  <= 1'b0;
     state <= S_CAL;
-    step  <= 3'd0;
+    step  <= 4'd0;
   endtask
 
   task automatic lose_track();
@@ -305,17 +359,28 @@ module dll_seq (
   task automatic end_cal();
     refresh <= 1'b0;
     state   <= S_COARSE;
-    step    <= 3'd0;
+    step    <= 4'd0;
+  endtask
+
+  // N_wr has no register of its own, so every entry into TRACK measures it
+  // before the first window master conversion.
+  task automatic enter_track();
+    quiet_updates <= 3'd0;
+    big_last      <= 1'b0;
+    cadence       <= REF_DUE;
+    state         <= S_TRACK;
+    step          <= T_REQUEST;
   endtask
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state         <= S_RESET;
-      step          <= 3'd0;
+      step          <= 4'd0;
       trim          <= 4'b1000;
       trim_mask     <= 4'b1000;
       refresh       <= 1'b0;
       n_ref         <= 10'd0;
+      n_wr          <= 8'd0;
       coarse_try    <= 3'd0;
       remainder     <= 12'sd0;
       coarse_counts <= 8'd0;
@@ -323,6 +388,7 @@ module dll_seq (
       quiet_updates <= 3'd0;
       big_last      <= 1'b0;
       slot_timer    <= 4'd0;
+      cadence       <= 4'd0;
       lead_verified <= 1'b0;
       ref_verified  <= 1'b0;
       lead_rose     <= 1'b0;
@@ -346,16 +412,14 @@ module dll_seq (
       if (warm_start) begin
         lock     <= 1'b0;
         cal_fail <= 1'b0;
-        step     <= 3'd0;
+        step     <= 4'd0;
         if (!in_window) state <= S_CAL;
         else begin
           code_wr_m     <= 1'b1;
           code_wr_s     <= 1'b1;
-          quiet_updates <= 3'd0;
-          big_last      <= 1'b0;
           lead_verified <= 1'b0;
           ref_verified  <= 1'b0;
-          state         <= S_TRACK;
+          enter_track();
         end
 
       // The presets share the working registers, so they are taken only
@@ -373,7 +437,7 @@ module dll_seq (
 
       end else if (period_write) begin
         state <= S_CAL;
-        step  <= 3'd0;
+        step  <= 4'd0;
         lock  <= 1'b0;
 
       end else begin
@@ -382,7 +446,7 @@ module dll_seq (
           // ------------------------------------------------ reset
           S_RESET: begin
             state <= S_CAL;
-            step  <= 3'd0;
+            step  <= 4'd0;
           end
 
           // ------------------------------------------------ trim search
@@ -416,38 +480,38 @@ module dll_seq (
 
           // ------------------------------------------------ coarse acquisition
           S_COARSE: case (step)
-            3'd0: begin
+            4'd0: begin
               {coarse_m, fine_m} <= {3'd0, FINE_MID};
               coarse_try    <= 3'd0;
               code_wr_m     <= 1'b1;
               lock          <= 1'b0;
               quiet_updates <= 3'd0;
               big_last      <= 1'b0;
-              step          <= 3'd1;
+              step          <= 4'd1;
             end
-            3'd1: if (!refresh) step <= 3'd3;
-                  else if (conv_start) step <= 3'd2;
-            3'd2: if (conv_fail) restart_coarse();
+            4'd1: if (!refresh) step <= 4'd3;
+                  else if (conv_start) step <= 4'd2;
+            4'd2: if (conv_fail) restart_coarse();
                   else if (conv_done) begin
                     n_ref   <= count;
                     refresh <= 1'b0;
-                    step    <= 3'd3;
+                    step    <= 4'd3;
                   end
-            3'd3: if (conv_start) step <= 3'd4;
-            3'd4: if (conv_fail) restart_coarse();
+            4'd3: if (conv_start) step <= 4'd4;
+            4'd4: if (conv_fail) restart_coarse();
                   else if (conv_done) begin
                     remainder <= $signed({2'b0, count});
                     coarse_m  <= coarse_try == 3'd7 ? 3'd6 : coarse_try + 3'd1;
                     code_wr_m <= 1'b1;
-                    step      <= 3'd5;
+                    step      <= 4'd5;
                   end
-            3'd5: if (conv_start) step <= 3'd6;
-            3'd6: if (conv_fail) restart_coarse();
+            4'd5: if (conv_start) step <= 4'd6;
+            4'd6: if (conv_fail) restart_coarse();
                   else if (conv_done) begin
                     coarse_counts <= count_delta > 10'd255 ? 8'd255 : count_delta[7:0];
                     remainder     <= $signed({2'b0, n_ref}) - $signed({2'b0, count});
                     coarse_try    <= coarse_m;
-                    step          <= 3'd7;
+                    step          <= 4'd7;
                   end
             default: begin
               if (step_up) begin
@@ -462,8 +526,7 @@ module dll_seq (
                 code_wr_m     <= 1'b1;
                 lead_verified <= 1'b1;
                 ref_verified  <= 1'b1;
-                state         <= S_TRACK;
-                step          <= 3'd0;
+                enter_track();
               end
             end
           endcase
@@ -491,14 +554,18 @@ module dll_seq (
               fine_s    <= fine_m;
               code_wr_s <= 1'b1;
             end
-            if (!lock && !resuming && held && slave_equal && ref_verified) lock <= 1'b1;
+            if (lock_rise) lock <= 1'b1;
 
             case (step)
               T_REQUEST: if (conv_start) begin
-                step       <= lock                  ? T_SLOT_REF  :
-                              conv_sel == SEL_LEAD  ? T_LEAD      :
-                              conv_sel == SEL_REF   ? T_REF_CHECK : T_MASTER;
                 slot_timer <= 4'd0;
+                if (lock) begin
+                  cadence <= cadence + 4'd1;
+                  step    <= conv_win ? T_SLOT_WREF : T_SLOT_REF;
+                end else
+                  step    <= conv_sel == SEL_LEAD   ? T_LEAD      :
+                             conv_sel == SEL_MASTER ? T_MASTER    :
+                             conv_win               ? T_WREF      : T_REF_CHECK;
               end
 
               T_RESUME: if (conv_start) begin
@@ -506,16 +573,24 @@ module dll_seq (
                 slot_timer <= 4'd0;
               end
 
-              T_SLOT_REF: if (conv_fail) lose_track();
-                          else if (conv_done) begin
+              T_WREF, T_SLOT_WREF: if (conv_bad) lose_track();
+                                   else if (conv_good) begin
+                                     n_wr <= count[7:0];
+                                     if (!lock) cadence <= 4'd0;
+                                     step <= step == T_WREF ? T_MASTER_REQUEST : T_SLOT_MASTER;
+                                   end
+
+              T_MASTER_REQUEST, T_SLOT_MASTER: if (conv_start) step <= T_MASTER;
+              T_SLOT_WREF_REQ:                 if (conv_start) step <= T_SLOT_WREF;
+
+              T_SLOT_REF: if (conv_bad) lose_track();
+                          else if (conv_good) begin
                             if (error_abs > 11'd1) lose_track();
-                            else step <= T_SLOT_MASTER;
+                            else step <= T_SLOT_WREF_REQ;
                           end
 
-              T_SLOT_MASTER: if (conv_start) step <= T_MASTER;
-
-              T_LEAD: if (conv_fail) fall_back();
-                      else if (conv_done) begin
+              T_LEAD: if (conv_bad) fall_back();
+                      else if (conv_good) begin
                         if (lead_ok) begin
                           lead_verified <= 1'b1;
                           step          <= T_REQUEST;
@@ -523,25 +598,27 @@ module dll_seq (
                       end
 
               // A match opens the first locked slot when the slave is already
-              // in place, and its master conversion follows at once.
-              T_REF_CHECK: if (conv_fail) fall_back();
-                           else if (conv_done) begin
+              // in place, and the check stands for that slot's full N_ref.
+              T_REF_CHECK: if (conv_bad) fall_back();
+                           else if (conv_good) begin
                              if (error_abs > 11'd1) fall_back();
                              else begin
                                ref_verified <= 1'b1;
                                if (held && slave_equal) begin
-                                 lock <= 1'b1;
-                                 step <= T_SLOT_MASTER;
+                                 lock    <= 1'b1;
+                                 cadence <= 4'd0;
+                                 step    <= T_SLOT_WREF_REQ;
                                end else step <= T_REQUEST;
                              end
                            end
 
-              default: if (conv_fail) lose_track();
-                       else if (conv_done) begin
+              default: if (conv_bad) lose_track();
+                       else if (conv_good) begin
                          big_last   <= big_error;
                          last_error <= error_byte;
-                         remainder  <= $signed({2'b0, count});
+                         remainder  <= $signed({2'b0, n_ref}) + $signed({error[10], error});
                          step       <= T_REQUEST;
+                         if (!lock) cadence <= cadence + 4'd1;
                          if (lock && held && !slave_equal) begin
                            coarse_s  <= coarse_s_next;
                            fine_s    <= fine_m;
@@ -560,6 +637,8 @@ module dll_seq (
                        end
             endcase
 
+            // The slots count from the edge that raises LOCK
+            if (lock_rise) cadence <= 4'd0;
           end
 
           // ------------------------------------------------ hold
@@ -600,7 +679,7 @@ module dll_seq (
                          end
             default: begin
               state   <= S_COARSE;
-              step    <= 3'd0;
+              step    <= 4'd0;
               refresh <= 1'b1;
             end
           endcase

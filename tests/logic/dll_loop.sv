@@ -31,6 +31,7 @@ module dll_loop (
   logic [9:0] tdc_count, converter_count;
   logic       tdc_arm;
   logic [1:0] tdc_sel;
+  logic       tdc_win;
   logic [3:0] tdc_trim;
   logic       code_wr_m, code_wr_s;
   logic [2:0] coarse_m, coarse_s, coarse_m_rt, coarse_s_rt;
@@ -62,6 +63,7 @@ module dll_loop (
     .tdc_ovf   (ovf_to_ctrl),
     .tdc_arm   (tdc_arm),
     .tdc_sel   (tdc_sel),
+    .tdc_win   (tdc_win),
     .tdc_trim  (tdc_trim),
     .code_wr_m (code_wr_m),
     .code_wr_s (code_wr_s),
@@ -116,6 +118,7 @@ module dll_loop (
     .lead  (lead),
     .arm   (tdc_arm),
     .sel   (tdc_sel),
+    .win   (tdc_win),
     .trim  (tdc_trim),
     .count (converter_count),
     .ovf   (tdc_ovf),

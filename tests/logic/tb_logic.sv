@@ -7,7 +7,7 @@ module tb_logic;
   // ------------------------------------------------------------------ limits
   localparam real ERROR_LIMIT_PS = 30.0;
   localparam real LOCK_LIMIT_NS  = 5000.0;
-  localparam int  OUTPUT_BITS    = 34;
+  localparam int  OUTPUT_BITS    = 35;
 
   localparam logic [3:0] ADDR_CTRL   = 4'd0;
   localparam logic [3:0] ADDR_STATUS = 4'd1;
@@ -44,6 +44,7 @@ module tb_logic;
   localparam int CAUSE_REF   = 2;
   localparam int CAUSE_END   = 3;
   localparam int CAUSE_ERROR = 4;
+  localparam int CAUSE_MISSED = 5;
 
   // ------------------------------------------------------------------ stimulus
   real        period_ps = 2500.0;
@@ -93,23 +94,90 @@ module tb_logic;
   int         slave_writes = 0;
   logic [6:0] last_master_write = 7'd0;
   logic [6:0] first_slave_write = 7'd0;
-  logic       prev_arm = 1'b0, prev_wr_m = 1'b0, prev_wr_s = 1'b0;
+  logic       prev_arm = 1'b0, prev_wr_m = 1'b0, prev_wr_s = 1'b0, prev_win = 1'b0, prev_lock = 1'b0;
   logic [1:0] prev_sel = 2'd0;
   logic [2:0] prev_state = 3'd0;
   logic [6:0] prev_code_m = 7'd0, prev_code_s = 7'd0;
 
   int         cycle_count = 0;
-  int         last_ref_cycle = -1;
-  int         slot_min = 0, slot_max = 0, slot_faults = 0;
   int         arm_cycle = 0, longest_conversion = 0;
-  logic [1:0] last_armed_sel = 2'b01;
+
+  // Conversion kinds, named by stop and window
+  localparam int K_FULL_REF   = 0;
+  localparam int K_WINDOW_REF = 1;
+  localparam int K_WINDOW_MST = 2;
+  localparam int K_FULL_MST   = 3;
+  localparam int K_LEAD       = 4;
+  localparam int K_LAG        = 5;
+  localparam int K_OTHER      = 6;
+
+  function automatic int kind_of(input logic [1:0] sel, input logic win);
+    case ({sel, win})
+      {SEL_REF, 1'b0}:    return K_FULL_REF;
+      {SEL_REF, 1'b1}:    return K_WINDOW_REF;
+      {SEL_MASTER, 1'b1}: return K_WINDOW_MST;
+      {SEL_MASTER, 1'b0}: return K_FULL_MST;
+      {SEL_LEAD, 1'b0}:   return K_LEAD;
+      {SEL_LAG, 1'b0}:    return K_LAG;
+      default:            return K_OTHER;
+    endcase
+  endfunction
+
+  function automatic string kind_text(input int kind);
+    case (kind)
+      K_FULL_REF:   return "F";
+      K_WINDOW_REF: return "R";
+      K_WINDOW_MST: return "M";
+      K_FULL_MST:   return "N";
+      K_LEAD:       return "L";
+      K_LAG:        return "G";
+      default:      return "?";
+    endcase
+  endfunction
+
+  // Locked slots: a window reference and then a window master conversion,
+  // with a full N_ref conversion ahead of them in every 16th slot.
+  int         slot_phase = 0;
+  int         last_slot_cycle = -1;
+  int         slot_min = 0, slot_max = 0, slot_faults = 0;
+  int         locked_slots = 0;
+  int         last_full_slot = -1;
+  int         full_min = 0, full_max = 0, full_slots = 0;
 
   task automatic clear_slots;
-    last_ref_cycle     = -1;
-    slot_min           = 1000;
-    slot_max           = 0;
-    slot_faults        = 0;
+    last_slot_cycle = -1;
+    slot_min        = 1000;
+    slot_max        = 0;
+    slot_faults     = 0;
+    locked_slots    = 0;
+    last_full_slot  = -1;
+    full_min        = 1000;
+    full_max        = 0;
+    full_slots      = 0;
   endtask
+
+  task automatic slot_start(input bit full);
+    if (last_slot_cycle >= 0) begin
+      if (cycle_count - last_slot_cycle < slot_min) slot_min = cycle_count - last_slot_cycle;
+      if (cycle_count - last_slot_cycle > slot_max) slot_max = cycle_count - last_slot_cycle;
+    end
+    last_slot_cycle = cycle_count;
+    locked_slots    = locked_slots + 1;
+    if (full) begin
+      if (last_full_slot >= 0) begin
+        if (locked_slots - last_full_slot < full_min) full_min = locked_slots - last_full_slot;
+        if (locked_slots - last_full_slot > full_max) full_max = locked_slots - last_full_slot;
+      end
+      last_full_slot = locked_slots;
+      full_slots     = full_slots + 1;
+    end
+  endtask
+
+  // Unlocked TRACK: N_wr before the first window master conversion after
+  // every entry, and a window reference again before every fifth update.
+  // -1 means no N_wr since the entry.
+  int         updates_since_ref = -1;
+  int         track_sequence_faults = 0;
 
   task automatic flag(input string what);
     violations = violations + 1;
@@ -117,6 +185,7 @@ module tb_logic;
   endtask
 
   logic was_running = 1'b0;
+  int   kind;
 
   always @(posedge clk_q) begin
     #1;
@@ -133,21 +202,53 @@ module tb_logic;
       flag("slave moved by more than one coarse step");
     if (loop.tdc_arm && !prev_arm && (loop.code_wr_m || loop.code_wr_s)) flag("arm raised with a code write");
     if (loop.tdc_arm && prev_arm && loop.tdc_sel != prev_sel) flag("select moved while armed");
+    if (loop.tdc_arm && prev_arm && loop.tdc_win != prev_win) flag("window bit moved while armed");
+    if (loop.tdc_arm && !prev_arm && (loop.tdc_sel != prev_sel || loop.tdc_win != prev_win))
+      flag("select or window bit set on the arming edge");
+    if (loop.dut.state == S_TRACK && prev_state != S_TRACK) updates_since_ref = -1;
+    if (!lock) slot_phase = 0;
     if (loop.tdc_arm && !prev_arm) begin
       arm_rises = arm_rises + 1;
       arm_cycle = cycle_count;
-      // once locked every slot holds one N_ref and then one N_mst conversion
+      kind      = kind_of(loop.tdc_sel, loop.tdc_win);
+      if (loop.tdc_win && loop.dut.state != S_TRACK) flag("window conversion outside TRACK");
+      if (loop.dut.state == S_TRACK && kind != K_FULL_REF && kind != K_WINDOW_REF && kind != K_WINDOW_MST
+          && kind != K_LEAD)
+        flag($sformatf("conversion %s in TRACK", kind_text(kind)));
       if (lock) begin
-        if (loop.tdc_sel == 2'b00) begin
-          if (last_armed_sel == 2'b00) slot_faults = slot_faults + 1;
-          if (last_ref_cycle >= 0) begin
-            if (cycle_count - last_ref_cycle < slot_min) slot_min = cycle_count - last_ref_cycle;
-            if (cycle_count - last_ref_cycle > slot_max) slot_max = cycle_count - last_ref_cycle;
+        case (kind)
+          K_FULL_REF: begin
+            if (slot_phase != 0) slot_faults = slot_faults + 1;
+            slot_start(1'b1);
+            slot_phase = 1;
           end
-          last_ref_cycle = cycle_count;
-        end else if (last_armed_sel != 2'b00) slot_faults = slot_faults + 1;
+          K_WINDOW_REF: begin
+            if (slot_phase == 0) slot_start(1'b0);
+            else if (slot_phase != 1) slot_faults = slot_faults + 1;
+            slot_phase = 2;
+          end
+          K_WINDOW_MST: begin
+            if (slot_phase != 2) slot_faults = slot_faults + 1;
+            slot_phase = 0;
+          end
+          default: slot_faults = slot_faults + 1;
+        endcase
+      end else if (loop.dut.state == S_TRACK) begin
+        if (kind == K_WINDOW_REF) begin
+          if (updates_since_ref >= 0 && updates_since_ref < 4) begin
+            track_sequence_faults = track_sequence_faults + 1;
+            flag($sformatf("window reference after %0d updates", updates_since_ref));
+          end
+          updates_since_ref = 0;
+        end else if (kind == K_WINDOW_MST) begin
+          if (updates_since_ref < 0 || updates_since_ref >= 4) begin
+            track_sequence_faults = track_sequence_faults + 1;
+            flag(updates_since_ref < 0 ? "window master conversion with no N_wr since TRACK began"
+                                       : "fifth update without a window reference");
+          end
+          if (updates_since_ref >= 0) updates_since_ref = updates_since_ref + 1;
+        end
       end
-      last_armed_sel = loop.tdc_sel;
     end
     if (!loop.tdc_arm && prev_arm && cycle_count - arm_cycle > longest_conversion)
       longest_conversion = cycle_count - arm_cycle;
@@ -168,42 +269,61 @@ module tb_logic;
     prev_wr_m   = loop.code_wr_m;
     prev_wr_s   = loop.code_wr_s;
     prev_sel    = loop.tdc_sel;
+    prev_win    = loop.tdc_win;
+    prev_lock   = lock;
     prev_state  = loop.dut.state;
     prev_code_m = {loop.coarse_m, loop.fine_m};
     prev_code_s = {loop.coarse_s, loop.fine_s};
   end
 
   // ------------------------------------------------------------------ conversion monitor
-  // Sampled on the clk_q edge that takes each count, before the controller acts on it
+  // Sampled on the clk_q edge that takes each count, before the controller
+  // acts on it. A window count is judged against N_wr, a full one against N_ref.
   int         conversions = 0;
   int         conversions_at_update = 0;
-  logic [1:0] first_conv_sel = SEL_REF;
-  int         first_conv_error = 0;
+  int         first_kinds [32];
+  int         conversions_at_lock = 0;
+  int         first_master_error = 0;
+  bit         first_master_seen = 1'b0;
   logic [1:0] last_conv_sel = SEL_REF;
+  int         last_conv_kind = K_OTHER;
   int         locked_updates = 0;
   int         locked_off_error = 0;
   int         locked_error = 0;
   int         target_error = 0;
+  int         conv_error = 0;
   realtime    warm_edge = -1.0;
   realtime    lock_edge = -1.0;
   realtime    locked_update_edge = -1.0;
+
+  function automatic string kinds_text(input int count);
+    string text;
+    text = "";
+    for (int i = 0; i < count && i < 32; i++) text = {text, kind_text(first_kinds[i])};
+    return text;
+  endfunction
 
   always @(posedge clk_q) begin
     if (loop.dut.warm_start) begin
       warm_edge          = $realtime;
       conversions        = 0;
+      first_master_seen  = 1'b0;
       lock_edge          = -1.0;
       locked_update_edge = -1.0;
     end
     if (loop.dut.tdc_if.conv_done) begin
-      conversions = conversions + 1;
-      if (conversions == 1) begin
-        first_conv_sel   = loop.tdc_sel;
-        first_conv_error = int'(loop.tdc_count) - int'(loop.dut.n_ref);
+      conversions    = conversions + 1;
+      last_conv_sel  = loop.tdc_sel;
+      last_conv_kind = kind_of(loop.tdc_sel, loop.tdc_win);
+      if (conversions <= 32) first_kinds[conversions - 1] = last_conv_kind;
+      conv_error = loop.tdc_win ? int'(loop.tdc_count) - int'(loop.dut.seq.n_wr)
+                                : int'(loop.tdc_count) - int'(loop.dut.n_ref);
+      if (last_conv_kind == K_WINDOW_MST && !first_master_seen) begin
+        first_master_error = conv_error;
+        first_master_seen  = 1'b1;
       end
-      last_conv_sel = loop.tdc_sel;
-      if (lock && loop.tdc_sel == SEL_MASTER) begin
-        locked_error   = int'(loop.tdc_count) - int'(loop.dut.n_ref);
+      if (lock && last_conv_kind == K_WINDOW_MST) begin
+        locked_error   = conv_error;
         locked_updates = locked_updates + 1;
         if (locked_error != target_error) locked_off_error = locked_off_error + 1;
         if (locked_update_edge < 0.0) begin
@@ -214,18 +334,25 @@ module tb_logic;
     end
   end
 
-  always @(posedge lock) if (lock_edge < 0.0) lock_edge = $realtime;
+  always @(posedge lock)
+    if (lock_edge < 0.0) begin
+      lock_edge           = $realtime;
+      conversions_at_lock = conversions;
+    end
 
   // ------------------------------------------------------------------ LOL cause
   // The conversion result on the clk_q edge that raises LOL. A master count
-  // taken with the code at either end reads as a saturation.
+  // taken with the code at either end reads as a saturation, and a window
+  // count above N_ref less the offset as a missed stop.
   int last_result = CAUSE_NONE;
   int lol_cause   = CAUSE_NONE;
 
   always @(posedge clk_q)
     if (loop.dut.tdc_if.conv_fail) last_result = CAUSE_FAIL;
     else if (loop.dut.tdc_if.conv_done)
-      last_result = loop.tdc_sel == SEL_REF ? CAUSE_REF :
+      last_result = loop.tdc_win && int'(loop.tdc_count) > int'(loop.dut.n_ref) - int'($signed(loop.dut.offset))
+                                              ? CAUSE_MISSED :
+                    loop.tdc_sel == SEL_REF ? CAUSE_REF :
                     {loop.coarse_m, loop.fine_m} == 7'h7f || {loop.coarse_m, loop.fine_m} == 7'h00 ? CAUSE_END
                                                                                                 : CAUSE_ERROR;
 
@@ -237,6 +364,7 @@ module tb_logic;
       CAUSE_REF:   return "N_ref moved";
       CAUSE_END:   return "code at its end";
       CAUSE_ERROR: return "coarse error";
+      CAUSE_MISSED: return "missed stop";
       default:     return "none";
     endcase
   endfunction
@@ -247,6 +375,7 @@ module tb_logic;
   int         selftest_arms = 0;
   logic [6:0] selftest_code [3];
   logic [1:0] selftest_sel [2];
+  logic       selftest_win [2];
   logic       selftest_prev_arm = 1'b0;
 
   task automatic clear_selftest;
@@ -255,6 +384,7 @@ module tb_logic;
     selftest_arms         = 0;
     selftest_code         = '{7'h7f, 7'h7f, 7'h7f};
     selftest_sel          = '{2'b00, 2'b00};
+    selftest_win          = '{1'b1, 1'b1};
   endtask
 
   always @(posedge clk_q) begin
@@ -266,7 +396,10 @@ module tb_logic;
       end
       if (loop.code_wr_s) selftest_slave_writes = selftest_slave_writes + 1;
       if (loop.tdc_arm && !selftest_prev_arm) begin
-        if (selftest_arms < 2) selftest_sel[selftest_arms] = loop.tdc_sel;
+        if (selftest_arms < 2) begin
+          selftest_sel[selftest_arms] = loop.tdc_sel;
+          selftest_win[selftest_arms] = loop.tdc_win;
+        end
         selftest_arms = selftest_arms + 1;
       end
     end
@@ -336,6 +469,7 @@ module tb_logic;
     loop.count_offset = 0;
     set_scale(1.0);
     loop.tdc.ring_ps = loop.tdc.RING_PS;
+    loop.tdc.window_ps = loop.tdc.WINDOW_PS;
     period_ps = clock_ps;
     cycles(4);
     rst_n = 1'b1;
@@ -465,19 +599,30 @@ module tb_logic;
                                       + loop.master_first.FINE_PS * code[3:0]);
   endfunction
 
-  function automatic int master_count(input logic [6:0] code, input logic [3:0] trim);
-    real interval;
-    interval = 2.0 * (segment_ps(code) + loop.rep_first.scale * loop.rep_first.DELAY_PS);
-    // the stop is the first master fall after the start
-    while (interval > period_ps) interval = interval - period_ps;
-    return $rtoi($ceil(interval / loop.tdc.step_at(trim)));
-  endfunction
-
   function automatic int reference_count(input logic [3:0] trim);
     return $rtoi($ceil(period_ps / 2.0 / loop.tdc.step_at(trim)));
   endfunction
 
-  // the code nearest in delay to near whose first error is target
+  // Window conversions start on clk_c, half a period after clk_t, and stop
+  // on the first delayed master fall after it.
+  function automatic real window_ps();
+    return loop.tdc.window_ps * loop.tdc.scale;
+  endfunction
+
+  function automatic int window_reference_count(input logic [3:0] trim);
+    return $rtoi($ceil(window_ps() / loop.tdc.step_at(trim)));
+  endfunction
+
+  function automatic int window_error(input logic [6:0] code, input logic [3:0] trim);
+    real interval;
+    interval = 2.0 * (segment_ps(code) + loop.rep_first.scale * loop.rep_first.DELAY_PS)
+               + window_ps() - period_ps / 2.0;
+    while (interval <= 0.0) interval = interval + period_ps;
+    while (interval > period_ps) interval = interval - period_ps;
+    return $rtoi($ceil(interval / loop.tdc.step_at(trim))) - window_reference_count(trim);
+  endfunction
+
+  // the code nearest in delay to near whose first window error is target
   task automatic code_for_error(input int target, input logic [3:0] trim, input logic [6:0] near,
                                 output logic [6:0] code, output bit found);
     real best, distance;
@@ -486,7 +631,7 @@ module tb_logic;
     code  = near;
     for (int candidate = 0; candidate < 128; candidate++) begin
       distance = $abs(segment_ps(7'(candidate)) - segment_ps(near));
-      if (master_count(7'(candidate), trim) - reference_count(trim) == target && distance < best) begin
+      if (window_error(7'(candidate), trim) == target && distance < best) begin
         best  = distance;
         code  = 7'(candidate);
         found = 1'b1;
@@ -518,7 +663,7 @@ module tb_logic;
     cycles(3);
     repeat (2) begin
       #100;
-      outputs = {loop.reg_rdata, loop.tdc_arm, loop.tdc_sel, loop.tdc_trim,
+      outputs = {loop.reg_rdata, loop.tdc_arm, loop.tdc_sel, loop.tdc_win, loop.tdc_trim,
                  loop.code_wr_m, loop.code_wr_s, loop.coarse_m, loop.fine_m,
                  loop.coarse_s, loop.fine_s, lock, lol, pass};
       for (int i = 0; i < OUTPUT_BITS; i++)
@@ -544,9 +689,9 @@ module tb_logic;
     else                    save_presets(presets_533);
     report(name, held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0
                  && slot_min >= 16 && slot_max <= 24 && slot_faults == 0,
-           $sformatf("lock in %0.0f ns, code %s, trim %0d, N_ref %0d, worst CLK90 error %0.1f ps, held %0d, slots %0d to %0d cycles, slot faults %0d, protocol faults %0d",
+           $sformatf("lock in %0.0f ns, code %s, trim %0d, N_ref %0d, N_wr %0d, worst CLK90 error %0.1f ps, held %0d, slots %0d to %0d cycles, slot faults %0d, protocol faults %0d",
                      took_ns, code_text({loop.coarse_m, loop.fine_m}), loop.tdc_trim, loop.dut.n_ref,
-                     worst, held, slot_min, slot_max, slot_faults, violations));
+                     loop.dut.seq.n_wr, worst, held, slot_min, slot_max, slot_faults, violations));
   endtask
 
   task automatic case_cal_fail;
@@ -641,6 +786,8 @@ module tb_logic;
                      seen, cause_text(lol_cause), restarted, locked, took_ns, worst, violations));
   endtask
 
+  // The master is then 312 ps early against clk_c, which the window reads as
+  // a coarse error in two successive updates before any N_ref conversion.
   task automatic case_frequency_step;
     bit  locked, seen, held;
     real took_ns, worst;
@@ -654,12 +801,14 @@ module tb_logic;
     wait_lol(1000.0, seen);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report("frequency_step", seen && lol_cause == CAUSE_REF && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+    report("frequency_step", seen && lol_cause == CAUSE_ERROR && locked && held && $abs(worst) <= ERROR_LIMIT_PS
                              && violations == 0,
            $sformatf("533 to 400 MHz: LOL %0d from %s, relock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
                      seen, cause_text(lol_cause), locked, took_ns, worst, violations));
   endtask
 
+  // The window follows the master while N_ref is watched every 16th slot,
+  // so LOL may wait up to 16 slots of 16 cycles.
   task automatic case_drift;
     bit  locked, seen, held;
     real took_ns, worst;
@@ -669,7 +818,7 @@ module tb_logic;
       return;
     end
     set_scale(1.075);
-    wait_lol(500.0, seen);
+    wait_lol(17.0 * 16.0 * 4.0 * period_ps / 1000.0, seen);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
     report("drift", seen && lol_cause == CAUSE_REF && locked && held && $abs(worst) <= ERROR_LIMIT_PS
@@ -808,6 +957,7 @@ module tb_logic;
   task automatic case_warm_lock;
     bit   locked, held, first_ok;
     real  took_ns, worst;
+    string order;
     logic [7:0] error_read;
     presets_t   saved;
     saved             = presets_400;
@@ -819,17 +969,21 @@ module tb_logic;
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
     read_reg(ADDR_ERROR, error_read);
+    order = kinds_text(conversions_at_lock);
     report("warm_lock", first_ok && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0
-                        && cal_entries == 0 && coarse_entries == 0 && first_conv_sel == SEL_MASTER
+                        && cal_entries == 0 && coarse_entries == 0 && order.substr(0, 1) == "RM"
+                        && order.substr(order.len() - 2, order.len() - 1) == "LF"
                         && $signed(error_read) >= -8'sd1 && $signed(error_read) <= 8'sd1
                         && slot_min >= 16 && slot_max <= 24 && slot_faults == 0,
-           $sformatf("%s: presets written out %0d, first conversion on the master %0d, lock %0d in %0.0f ns, code %s, CAL or COARSE entered %0d, ERROR %0d, worst CLK90 error %0.1f ps, slots %0d to %0d cycles, protocol faults %0d",
-                     presets_text(saved), first_ok, first_conv_sel == SEL_MASTER, locked, took_ns,
+           $sformatf("%s: presets written out %0d, conversions to LOCK %s, lock %0d in %0.0f ns, code %s, CAL or COARSE entered %0d, ERROR %0d, worst CLK90 error %0.1f ps, slots %0d to %0d cycles, protocol faults %0d",
+                     presets_text(saved), first_ok, order, locked, took_ns,
                      code_text({loop.coarse_m, loop.fine_m}), cal_entries + coarse_entries,
                      $signed(error_read), worst, slot_min, slot_max, violations));
   endtask
 
-  // A locked loop resting at e = +1 must not read it as a coarse error.
+  // A locked loop resting at e = +1 must not read it as a coarse error. With
+  // D at 400 ps no code of the behavioural line reads +1, so D is lengthened
+  // in 1 ps steps until one does.
   task automatic case_warm_rest_plus_one;
     bit   locked, found, kept;
     real  took_ns;
@@ -837,10 +991,14 @@ module tb_logic;
     logic [7:0] error_read;
     presets_t   saved;
     saved = presets_400;
-    code_for_error(1, saved.trim, saved.code_m, code, found);
+    start_case(2500.0);
+    found = 1'b0;
+    for (int extra = 0; extra <= 40 && !found; extra++) begin
+      loop.tdc.window_ps = loop.tdc.WINDOW_PS + extra;
+      code_for_error(1, saved.trim, saved.code_m, code, found);
+    end
     saved.code_m = code;
     saved.code_s = code;
-    start_case(2500.0);
     target_error = 1;
     restore(saved);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
@@ -856,8 +1014,8 @@ module tb_logic;
     report("warm_rest_plus_one", found && locked && kept && locked_off_error == 0
                                  && {loop.coarse_m, loop.fine_m} == code && error_read == 8'd1
                                  && cal_entries == 0 && coarse_entries == 0 && violations == 0,
-           $sformatf("%s: lock %0d in %0.0f ns, %0d locked slots at e = +1 with lock held and no LOL %0d, slots at another e %0d, code %s, ERROR %0d, protocol faults %0d",
-                     presets_text(saved), locked, took_ns, locked_updates, kept, locked_off_error,
+           $sformatf("%s, D %0.0f ps: lock %0d in %0.0f ns, %0d locked slots at e = +1 with lock held and no LOL %0d, slots at another e %0d, code %s, ERROR %0d, protocol faults %0d",
+                     presets_text(saved), loop.tdc.window_ps, locked, took_ns, locked_updates, kept, locked_off_error,
                      code_text({loop.coarse_m, loop.fine_m}), $signed(error_read), violations));
   endtask
 
@@ -896,8 +1054,8 @@ module tb_logic;
     code  = 7'h7f;
     for (int candidate = 0; candidate < 128; candidate++)
       if (2.0 * (segment_ps(7'(candidate)) + loop.rep_first.DELAY_PS) > period_ps
-          && master_count(7'(candidate), saved.trim) - reference_count(saved.trim) >= -1
-          && master_count(7'(candidate), saved.trim) - reference_count(saved.trim) <= 1
+          && window_error(7'(candidate), saved.trim) >= -1
+          && window_error(7'(candidate), saved.trim) <= 1
           && !found) begin
         code  = 7'(candidate);
         found = 1'b1;
@@ -937,12 +1095,21 @@ module tb_logic;
   endtask
 
   // Settling from five counts outside the dead zone with a converter that
-  // answers within one clk_q cycle. Every conversion must follow the one
-  // before it without an idle cycle.
+  // answers within one clk_q cycle. A conversion arms four cycles after the
+  // one before it, or five when its stop or window bit differs, because the
+  // select settles a cycle ahead of arm.
+  function automatic int cycles_to_read(input int count);
+    int total;
+    total = 1;
+    for (int i = 1; i < count; i++) total = total + (first_kinds[i] == first_kinds[i - 1] ? 4 : 5);
+    return total + 3;
+  endfunction
+
   task automatic case_warm_settling;
-    bit   found, settled;
-    int   moves, lock_cycles, update_cycles;
-    real  clk_q_ps;
+    bit    found, settled;
+    int    moves, lock_cycles, update_cycles;
+    real   clk_q_ps;
+    string order;
     logic [6:0] code;
     presets_t   saved;
     saved = presets_400;
@@ -957,43 +1124,41 @@ module tb_logic;
       #(LOCK_LIMIT_NS * 1000.0);
     join_any
     disable fork;
-    settled       = locked_update_edge >= 0.0 && lock_edge >= 0.0;
+    settled       = locked_update_edge >= 0.0 && lock_edge >= 0.0 && conversions_at_update <= 32;
     clk_q_ps      = 4.0 * period_ps;
     moves         = master_writes - 1;
     lock_cycles   = $rtoi((lock_edge - warm_edge) / clk_q_ps + 0.5);
     update_cycles = $rtoi((locked_update_edge - warm_edge) / clk_q_ps + 0.5);
-    report("warm_settling", found && settled && first_conv_sel == SEL_MASTER && first_conv_error == 6
-                            && update_cycles == 4 * conversions_at_update && update_cycles == 4 * (moves + 7)
-                            && lock_cycles == update_cycles - 4 && slave_writes >= 2 && violations == 0,
-           $sformatf("%s, first master error %0d: %0d code moves, LOCK %0d clk_q cycles after the CTRL write, first locked update after %0d cycles and %0d conversions, protocol faults %0d",
-                     presets_text(saved), first_conv_error, moves, lock_cycles, update_cycles,
-                     conversions_at_update, violations));
+    order      = kinds_text(conversions_at_update);
+    report("warm_settling", found && settled && order.substr(0, 1) == "RM" && first_master_error == 6
+                            && update_cycles == cycles_to_read(conversions_at_update)
+                            && lock_cycles == cycles_to_read(conversions_at_lock)
+                            && slave_writes >= 2 && violations == 0,
+           $sformatf("%s, first master error %0d: %0d code moves, conversions %s, LOCK %0d clk_q cycles after the CTRL write (%0d expected), first locked update after %0d (%0d expected), protocol faults %0d",
+                     presets_text(saved), first_master_error, moves, order, lock_cycles,
+                     cycles_to_read(conversions_at_lock), update_cycles, cycles_to_read(conversions_at_update),
+                     violations));
   endtask
 
   // ------------------------------------------------------------------ HOLD
 
   // Conversions and code writes after HOLD is left, until the first code
   // write or the limit. ends counts the conversions finished before it.
-  task automatic watch_resume(input int limit, output logic [1:0] first_sel, output logic [1:0] second_sel,
-                              output bit written, output int ends, output int lol_cycles);
-    int rises, waited;
+  // kinds names the conversions armed before that write.
+  task automatic watch_resume(input int limit, output string kinds, output bit written, output int ends,
+                              output int lol_cycles);
+    int waited;
     bit was_armed;
-    rises      = 0;
+    kinds      = "";
     ends       = 0;
     waited     = 0;
     written    = 1'b0;
     lol_cycles = -1;
-    first_sel  = SEL_MASTER;
-    second_sel = SEL_REF;
     was_armed  = loop.tdc_arm;
     while (!written && waited < limit) begin
       @(posedge clk_q) #1;
       waited = waited + 1;
-      if (loop.tdc_arm && !was_armed) begin
-        if (rises == 0) first_sel = loop.tdc_sel;
-        if (rises == 1) second_sel = loop.tdc_sel;
-        rises = rises + 1;
-      end
+      if (loop.tdc_arm && !was_armed) kinds = {kinds, kind_text(kind_of(loop.tdc_sel, loop.tdc_win))};
       if (!loop.tdc_arm && was_armed) ends = ends + 1;
       if (lol && lol_cycles < 0) lol_cycles = waited;
       written   = loop.code_wr_m || loop.code_wr_s;
@@ -1002,14 +1167,15 @@ module tb_logic;
   endtask
 
   // HOLD from lock with nothing changed: codes frozen, the converter idle and
-  // LOCK kept, then N_ref and N_mst before any code may move.
+  // LOCK kept, then a full N_ref, N_wr and a window master conversion before
+  // any code may move.
   task automatic case_hold;
-    bit   locked, held, kept, quiet, written, lol_after;
-    real  took_ns, worst;
-    int   arms, writes, ends, lol_cycles;
+    bit    locked, held, kept, quiet, written, lol_after;
+    real   took_ns, worst;
+    int    arms, writes, ends, lol_cycles;
+    string kinds;
     logic [7:0] status, ctrl_read, status_held;
     logic [6:0] code_m, code_s;
-    logic [1:0] first_sel, second_sel;
     acquire(2500.0, 8'd250, locked, took_ns);
     if (!locked) begin
       report("hold", 1'b0, "no first lock");
@@ -1032,24 +1198,24 @@ module tb_logic;
     quiet = arm_rises == arms && master_writes + slave_writes == writes
             && {loop.coarse_m, loop.fine_m} == code_m && {loop.coarse_s, loop.fine_s} == code_s;
     write_reg(ADDR_CTRL, CTRL_EN);
-    watch_resume(60, first_sel, second_sel, written, ends, lol_cycles);
+    watch_resume(60, kinds, written, ends, lol_cycles);
     lol_after = lol;
     worst_error(400, worst, held);
     report("hold", kept && quiet && status_held == {1'b0, S_HOLD, 4'b0001} && ctrl_read == CTRL_HOLD
-                   && first_sel == SEL_REF && second_sel == SEL_MASTER && (!written || ends >= 2)
+                   && kinds.substr(0, 2) == "FRM" && (!written || ends >= 3)
                    && !lol_after && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
-           $sformatf("300 cycles in HOLD at %s: lock kept and converter idle %0d, no arm or code write %0d, STATUS %02h, CTRL %02h; after it stop %0d then %0d, code write before both %0d, LOL %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     code_text(code_m), kept, quiet, status_held, ctrl_read, first_sel, second_sel,
-                     written && ends < 2, lol_after, worst, violations));
+           $sformatf("300 cycles in HOLD at %s: lock kept and converter idle %0d, no arm or code write %0d, STATUS %02h, CTRL %02h; after it conversions %s, code write before the third ended %0d, LOL %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     code_text(code_m), kept, quiet, status_held, ctrl_read, kinds,
+                     written && ends < 3, lol_after, worst, violations));
   endtask
 
   // delays +7.5 % while in HOLD, found by the N_ref conversion on leaving
   task automatic case_hold_drift;
-    bit   locked, held, kept, written, seen;
-    real  took_ns, worst;
-    int   ends, lol_cycles, entries;
+    bit    locked, held, kept, written, seen;
+    real   took_ns, worst;
+    int    ends, lol_cycles, entries;
+    string kinds;
     logic [7:0] status;
-    logic [1:0] first_sel, second_sel;
     acquire(2500.0, 8'd250, locked, took_ns);
     if (!locked) begin
       report("hold_drift", 1'b0, "no first lock");
@@ -1066,16 +1232,16 @@ module tb_logic;
     end
     entries = coarse_entries;
     write_reg(ADDR_CTRL, CTRL_EN);
-    watch_resume(60, first_sel, second_sel, written, ends, lol_cycles);
+    watch_resume(60, kinds, written, ends, lol_cycles);
     seen = lol;
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     if (locked) worst_error(400, worst, held);
-    report("hold_drift", kept && first_sel == SEL_REF && written && ends == 1 && seen
+    report("hold_drift", kept && kinds == "F" && written && ends == 1 && seen
                          && lol_cause == CAUSE_REF && lol_cycles >= 0 && lol_cycles <= 16
                          && coarse_entries > entries && locked && held && $abs(worst) <= ERROR_LIMIT_PS
                          && violations == 0,
-           $sformatf("delays +7.5 %% in HOLD, lock kept there %0d: first stop %0d, conversions before the first code write %0d, LOL %0d after %0d cycles from %s, COARSE %0d, relock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     kept, first_sel, ends, seen, lol_cycles, cause_text(lol_cause), coarse_entries > entries,
+           $sformatf("delays +7.5 %% in HOLD, lock kept there %0d: conversions before the first code write %s, %0d ended, LOL %0d after %0d cycles from %s, COARSE %0d, relock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     kept, kinds, ends, seen, lol_cycles, cause_text(lol_cause), coarse_entries > entries,
                      locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst, violations));
   endtask
 
@@ -1123,11 +1289,13 @@ module tb_logic;
                  && ctrl_after == CTRL_EN && selftest_writes == 3 && selftest_code[0] == centre
                  && selftest_code[1] == centre + 7'd1 && selftest_code[2] == centre
                  && selftest_arms == 2 && selftest_sel[0] == SEL_LEAD && selftest_sel[1] == SEL_LAG
+                 && !selftest_win[0] && !selftest_win[1]
                  && coarse_entries > entries && locked && held && $abs(worst) <= ERROR_LIMIT_PS
                  && violations == 0,
-           $sformatf("%s, master %s: CTRL during %02h, master writes %s %s %s on stops %0d %0d, slave kept %0d, LOL seen %0d, STATUS %02h, PASS port %0d, COARSE %0d, relock %0d in %0.0f ns at %s, CTRL after %02h, worst CLK90 error %0.1f ps, protocol faults %0d",
+           $sformatf("%s, master %s: CTRL during %02h, master writes %s %s %s on stops %0d %0d with window bits %0d %0d, slave kept %0d, LOL seen %0d, STATUS %02h, PASS port %0d, COARSE %0d, relock %0d in %0.0f ns at %s, CTRL after %02h, worst CLK90 error %0.1f ps, protocol faults %0d",
                      setting, code_text(start_code), ctrl_during, code_text(selftest_code[0]),
                      code_text(selftest_code[1]), code_text(selftest_code[2]), selftest_sel[0], selftest_sel[1],
+                     selftest_win[0], selftest_win[1],
                      slave_kept, lol_seen, status, pass, coarse_entries > entries, locked, took_ns,
                      code_text({loop.coarse_m, loop.fine_m}), ctrl_after, worst, violations));
   endtask
@@ -1154,7 +1322,7 @@ module tb_logic;
     for (int k = 0; k < 400 && !found; k++) begin
       scale = 0.5 + 0.001 * k;
       set_line_scale(scale);
-      found = master_count(7'h7f, presets_400.trim) == reference_count(presets_400.trim);
+      found = window_error(7'h7f, presets_400.trim) == 0;
     end
     saved        = presets_400;
     saved.code_m = 7'h7f;
