@@ -143,6 +143,8 @@ module tb_logic;
   int         locked_slots = 0;
   int         last_full_slot = -1;
   int         full_min = 0, full_max = 0, full_slots = 0;
+  int         slot_end_cycle = -1;
+  int         idle_min = 0;
 
   task automatic clear_slots;
     last_slot_cycle = -1;
@@ -150,6 +152,8 @@ module tb_logic;
     slot_max        = 0;
     slot_faults     = 0;
     locked_slots    = 0;
+    slot_end_cycle  = -1;
+    idle_min        = 1000;
     last_full_slot  = -1;
     full_min        = 1000;
     full_max        = 0;
@@ -161,6 +165,8 @@ module tb_logic;
       if (cycle_count - last_slot_cycle < slot_min) slot_min = cycle_count - last_slot_cycle;
       if (cycle_count - last_slot_cycle > slot_max) slot_max = cycle_count - last_slot_cycle;
     end
+    if (slot_end_cycle >= 0 && cycle_count - slot_end_cycle < idle_min) idle_min = cycle_count - slot_end_cycle;
+    slot_end_cycle  = -1;
     last_slot_cycle = cycle_count;
     locked_slots    = locked_slots + 1;
     if (full) begin
@@ -178,6 +184,7 @@ module tb_logic;
   // -1 means no N_wr since the entry.
   int         updates_since_ref = -1;
   int         track_sequence_faults = 0;
+  string      track_kinds = "";
 
   task automatic flag(input string what);
     violations = violations + 1;
@@ -205,7 +212,10 @@ module tb_logic;
     if (loop.tdc_arm && prev_arm && loop.tdc_win != prev_win) flag("window bit moved while armed");
     if (loop.tdc_arm && !prev_arm && (loop.tdc_sel != prev_sel || loop.tdc_win != prev_win))
       flag("select or window bit set on the arming edge");
-    if (loop.dut.state == S_TRACK && prev_state != S_TRACK) updates_since_ref = -1;
+    if (loop.dut.state == S_TRACK && prev_state != S_TRACK) begin
+      updates_since_ref = -1;
+      track_kinds       = "";
+    end
     if (!lock) slot_phase = 0;
     if (loop.tdc_arm && !prev_arm) begin
       arm_rises = arm_rises + 1;
@@ -234,6 +244,7 @@ module tb_logic;
           default: slot_faults = slot_faults + 1;
         endcase
       end else if (loop.dut.state == S_TRACK) begin
+        if (track_kinds.len() < 64) track_kinds = {track_kinds, kind_text(kind)};
         if (kind == K_WINDOW_REF) begin
           if (updates_since_ref >= 0 && updates_since_ref < 4) begin
             track_sequence_faults = track_sequence_faults + 1;
@@ -252,6 +263,7 @@ module tb_logic;
     end
     if (!loop.tdc_arm && prev_arm && cycle_count - arm_cycle > longest_conversion)
       longest_conversion = cycle_count - arm_cycle;
+    if (!loop.tdc_arm && prev_arm && lock && slot_phase == 0) slot_end_cycle = cycle_count;
     if (loop.code_wr_m) begin
       master_writes     = master_writes + 1;
       last_master_write = {loop.coarse_m, loop.fine_m};
@@ -1140,6 +1152,174 @@ module tb_logic;
                      violations));
   endtask
 
+  // ------------------------------------------------------------------ window conversions
+
+  // Every entry into TRACK measures N_wr before its first window master
+  // conversion. From reset N_wr holds 0, and D is set to 480 ps, so that
+  // neither the reset value nor the count of a 400 ps window can stand in.
+  task automatic case_warm_without_n_wr;
+    bit    locked, held, found, lol_seen;
+    real   took_ns, worst;
+    int    expected_n_wr, n_wr_read;
+    string order;
+    logic [6:0] code;
+    presets_t   saved;
+    saved = presets_400;
+    start_case(2500.0);
+    loop.tdc.window_ps = 480.0;
+    code_for_error(6, saved.trim, saved.code_m, code, found);
+    saved.code_m  = code;
+    expected_n_wr = window_reference_count(saved.trim);
+    n_wr_read     = -1;
+    lol_seen      = 1'b0;
+    restore(saved);
+    fork
+      begin
+        wait (conversions >= 1);
+        @(posedge clk_q) #1;
+        n_wr_read = loop.dut.seq.n_wr;
+      end
+    join_none
+    fork
+      begin
+        while (!lock) begin
+          @(posedge clk_q) #1;
+          if (lol) lol_seen = 1'b1;
+        end
+      end
+      #(LOCK_LIMIT_NS * 1000.0);
+    join_any
+    disable fork;
+    locked = lock;
+    took_ns = ($realtime - warm_edge) / 1000.0;
+    order  = kinds_text(conversions_at_lock);
+    if (locked) worst_error(400, worst, held);
+    report("warm_without_n_wr", found && order.substr(0, 1) == "RM" && n_wr_read == expected_n_wr
+                                && first_master_error == 6 && !lol_seen && locked && held
+                                && cal_entries == 0 && coarse_entries == 0
+                                && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("%s, D 480 ps, N_wr from reset: conversions to LOCK %s, N_wr read %0d against %0d, first master error %0d against 6, LOL %0d, lock %0d in %0.0f ns, CAL or COARSE entered %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     presets_text(saved), order, n_wr_read, expected_n_wr, first_master_error, lol_seen, locked,
+                     took_ns, cal_entries + coarse_entries, worst, violations));
+  endtask
+
+  // N_wr of a locked loop is left stale when EN drops, and D then moves as a
+  // corner would move it. The warm start that follows must measure it again.
+  task automatic case_warm_stale_n_wr;
+    bit    locked, held, found, lol_seen;
+    real   took_ns, worst;
+    int    stale_n_wr, expected_n_wr;
+    string order;
+    logic [6:0] code;
+    presets_t   saved;
+    acquire(2500.0, 8'd250, locked, took_ns);
+    if (!locked) begin
+      report("warm_stale_n_wr", 1'b0, "no first lock");
+      return;
+    end
+    stale_n_wr     = loop.dut.seq.n_wr;
+    cal_entries    = 0;
+    coarse_entries = 0;
+    write_reg(ADDR_CTRL, 8'h00);
+    cycles(20);
+    loop.tdc.window_ps = 330.0;
+    saved = presets_400;
+    code_for_error(-6, saved.trim, saved.code_m, code, found);
+    saved.code_m  = code;
+    expected_n_wr = window_reference_count(saved.trim);
+    lol_seen      = 1'b0;
+    restore(saved);
+    fork
+      begin
+        while (!lock) begin
+          @(posedge clk_q) #1;
+          if (lol) lol_seen = 1'b1;
+        end
+      end
+      #(LOCK_LIMIT_NS * 1000.0);
+    join_any
+    disable fork;
+    locked  = lock;
+    took_ns = ($realtime - warm_edge) / 1000.0;
+    order   = kinds_text(conversions_at_lock);
+    if (locked) worst_error(400, worst, held);
+    report("warm_stale_n_wr", found && order.substr(0, 1) == "RM" && first_master_error == -6 && !lol_seen
+                              && loop.dut.seq.n_wr == expected_n_wr && stale_n_wr != expected_n_wr
+                              && locked && held && cal_entries == 0 && coarse_entries == 0
+                              && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("%s, D 400 to 330 ps while stopped: N_wr %0d before, %0d after against %0d, conversions to LOCK %s, first master error %0d against -6, LOL %0d, lock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     presets_text(saved), stale_n_wr, loop.dut.seq.n_wr, expected_n_wr, order, first_master_error,
+                     lol_seen, locked, took_ns, worst, violations));
+  endtask
+
+  // A master that falls more than D ahead of clk_c misses its window stop,
+  // and the next stop, a period later, reads near T/step. That count must
+  // fail the conversion (LOL and COARSE), never move the code as an error.
+  task automatic case_missed_stop;
+    bit   locked, seen, held, moved;
+    real  took_ns, worst, early_ps;
+    int   entries, writes, track_writes;
+    logic [6:0] code;
+    acquire(2500.0, 8'd250, locked, took_ns);
+    if (!locked) begin
+      report("missed_stop", 1'b0, "no first lock");
+      return;
+    end
+    worst_error(10, worst, held);
+    code    = {loop.coarse_m, loop.fine_m};
+    entries = coarse_entries;
+    writes  = master_writes;
+    set_line_scale(0.65);
+    early_ps = period_ps / 2.0 - 2.0 * (segment_ps(code) + loop.rep_first.scale * loop.rep_first.DELAY_PS);
+    wait_lol(1000.0, seen);
+    cycles(2);
+    track_writes = master_writes - writes - 1;
+    moved        = track_writes != 0 || last_master_write != 7'h08;
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (locked) worst_error(400, worst, held);
+    report("missed_stop", seen && lol_cause == CAUSE_MISSED && coarse_entries > entries && !moved
+                          && early_ps > window_ps() && locked && held && $abs(worst) <= ERROR_LIMIT_PS
+                          && violations == 0,
+           $sformatf("line x0.65 at %s, master %0.0f ps ahead of clk_c against D %0.0f ps: LOL %0d from %s, COARSE %0d, master writes before COARSE's 0/8 %0d, relock %0d in %0.0f ns at %s, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     code_text(code), early_ps, window_ps(), seen, cause_text(lol_cause), coarse_entries > entries,
+                     track_writes, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst,
+                     violations));
+  endtask
+
+  // Unlocked updates follow R M M M M from the entry into TRACK. Once
+  // locked, every slot is R M, every 16th slot begins with F, and the
+  // converter idles between slots.
+  function automatic bit cadence_ok(input string kinds);
+    string pattern;
+    pattern = "RMMMM";
+    if (kinds.len() == 0) return 1'b0;
+    for (int i = 0; i < kinds.len(); i++)
+      if (kinds.substr(i, i) != pattern.substr(i % 5, i % 5)) return 1'b0;
+    return 1'b1;
+  endfunction
+
+  task automatic case_reference_cadence;
+    bit    locked, kept;
+    real   took_ns;
+    string unlocked;
+    acquire(2500.0, 8'd250, locked, took_ns);
+    unlocked = track_kinds;
+    clear_slots;
+    kept = locked;
+    while (kept && locked_slots < 40) begin
+      @(posedge clk_q) #1;
+      if (!lock || lol) kept = 1'b0;
+    end
+    cycles(8);
+    report("reference_cadence", locked && kept && cadence_ok(unlocked) && unlocked.len() >= 6
+                                && track_sequence_faults == 0 && slot_faults == 0 && full_slots >= 2
+                                && full_min == 16 && full_max == 16 && slot_min == 16 && slot_max <= 24
+                                && idle_min >= 1 && violations == 0,
+           $sformatf("before LOCK %s; %0d locked slots, %0d with a full N_ref, every %0d to %0d slots, slots of %0d to %0d cycles, at least %0d idle cycles between slots, slot faults %0d, cadence faults %0d, protocol faults %0d",
+                     unlocked, locked_slots, full_slots, full_min, full_max, slot_min, slot_max, idle_min,
+                     slot_faults, track_sequence_faults, violations));
+  endtask
+
   // ------------------------------------------------------------------ HOLD
 
   // Conversions and code writes after HOLD is left, until the first code
@@ -1494,6 +1674,10 @@ module tb_logic;
     case_warm_period_long;
     case_warm_outside_window;
     case_warm_settling;
+    case_warm_without_n_wr;
+    case_warm_stale_n_wr;
+    case_missed_stop;
+    case_reference_cadence;
     case_slow_detector;
     case_line_drift;
     case_line_step;
