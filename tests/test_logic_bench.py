@@ -72,6 +72,7 @@ REQUIRED_CASES = {
     "period_write", "registers", "done_lost", "overflow", "frequency_step", "drift", "line_step", "saturation",
     "hold", "hold_drift", "selftest_lock", "selftest_top",
     "warm_lock", "warm_rest_plus_one", "warm_other_frequency", "warm_period_long", "warm_outside_window",
+    "warm_without_n_wr", "warm_stale_n_wr", "missed_stop", "reference_cadence",
 }
 
 
