@@ -90,3 +90,48 @@ def test_whole_bench_runs(bench_text):
 def test_every_mode_has_its_case(bench_text):
     names = {line.split()[1] for line in bench_text.splitlines() if line.startswith("CASE ")}
     assert REQUIRED_CASES <= names
+
+
+# ---------------------------------------------------------------- co-simulation presets
+
+PRESET_DEFINES = ["-DPERIOD_REG=8'd250", "-DTRIM_REG=4'd9", "-DNREF_REG=10'd144", "-DSTEP_REG=8'd21",
+                  "-DCODE_M_REG=7'h2f", "-DCODE_S_REG=7'h2c", "-DCTRL_REG=8'h09"]
+
+
+def run_preset_bench(tmp_path, name, defines, sources):
+    iverilog, vvp = logic.shutil.which("iverilog"), logic.shutil.which("vvp")
+    assert iverilog and vvp, "iverilog or vvp not found on PATH"
+    image = tmp_path / f"{name}.vvp"
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = logic.subprocess.run([iverilog, "-g2012", "-s", "tb_preset", "-o", str(image), *defines,
+                                     str(ROOT / "tests/logic/preset/tb_preset.sv"), *sources, *rtl],
+                                    capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    simulated = logic.subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
+    lines = simulated.stdout.splitlines()
+    edges = [line for line in lines if line.startswith("EDGES")]
+    assert len(edges) == 1, simulated.stdout[-2000:]
+    return [line for line in lines if line.startswith("TRACE")], edges[0]
+
+
+def test_cosim_presets_match_register_writes(tmp_path):
+    preset, preset_edges = run_preset_bench(tmp_path, "preset", ["-DPRESET_PATH", *PRESET_DEFINES],
+                                            [str(ROOT / "benches/cosim/loop_logic.sv")])
+    written, written_edges = run_preset_bench(tmp_path, "written", [], [])
+    assert len(preset) == len(written) == 160
+    assert preset == written
+    assert any(" lock 1 " in line for line in preset)
+    # warm start, code writes and the first arm on the first and second clk_q edges after the release
+    assert preset_edges == "EDGES warm 1 first_write 1 first_arm 2"
+    assert written_edges == "EDGES warm 10 first_write 10 first_arm 11"
+
+
+def test_cosim_wrapper_without_presets_builds(tmp_path):
+    iverilog = logic.shutil.which("iverilog")
+    assert iverilog, "iverilog not found on PATH"
+    rtl = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    compiled = logic.subprocess.run([iverilog, "-g2012", "-Wall", "-o", str(tmp_path / "cold.vvp"),
+                                     str(ROOT / "benches/cosim/loop_logic.sv"), *rtl],
+                                    capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr

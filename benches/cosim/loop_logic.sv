@@ -29,13 +29,14 @@
 // d_cosim port lists.
 module loop_logic (
   input  logic [13:0] din,
-  output logic [25:0] dout
+  output logic [26:0] dout
 );
 
   logic       rst_n, clk_q, tdc_done, tdc_ovf;
   logic [9:0] tdc_count;
   logic       tdc_arm, code_wr_m, code_wr_s, lock, lol, pass;
   logic [1:0] tdc_sel;
+  logic       tdc_win;
   logic [3:0] tdc_trim, fine_m, fine_s;
   logic [2:0] coarse_m, coarse_s;
 
@@ -48,7 +49,7 @@ module loop_logic (
 
   tdc_behav converter (
     .clk_d(pin_count[0]), .clk_t(pin_count[1]), .clk_c(pin_count[2]), .mst(pin_count[3]),
-    .lead(pin_count[4]), .arm(tdc_arm), .sel(tdc_sel), .trim(tdc_trim),
+    .lead(pin_count[4]), .arm(tdc_arm), .sel(tdc_sel), .win(tdc_win), .trim(tdc_trim),
     .count(tdc_count), .ovf(tdc_ovf), .done(tdc_done));
 `else
   assign {rst_n, clk_q, tdc_done, tdc_ovf, tdc_count} = din;
@@ -60,48 +61,35 @@ module loop_logic (
 
   dll_ctrl dut (
     .clk_q, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .tdc_done, .tdc_count, .tdc_ovf, .tdc_arm, .tdc_sel, .tdc_trim,
+    .tdc_done, .tdc_count, .tdc_ovf, .tdc_arm, .tdc_sel, .tdc_win, .tdc_trim,
     .code_wr_m, .code_wr_s, .coarse_m, .fine_m, .coarse_s, .fine_s,
     .lock, .lol, .pass);
 
-  assign dout = {tdc_arm, tdc_sel, tdc_trim, code_wr_m, code_wr_s,
+  assign dout = {tdc_arm, tdc_sel, tdc_win, tdc_trim, code_wr_m, code_wr_s,
                  coarse_m, fine_m, coarse_s, fine_s, lock, lol, pass};
 
   // ------------------------------------------------------------------ register writes
 
   localparam logic [3:0] ADDR_CTRL   = 4'd0;
   localparam logic [3:0] ADDR_PERIOD = 4'd2;
-  localparam logic [3:0] ADDR_CODE_M = 4'd3;
-  localparam logic [3:0] ADDR_CODE_S = 4'd4;
-  localparam logic [3:0] ADDR_TRIM   = 4'd5;
-  localparam logic [3:0] ADDR_NREF_L = 4'd6;
-  localparam logic [3:0] ADDR_NREF_H = 4'd7;
-  localparam logic [3:0] ADDR_STEP   = 4'd9;
 
   localparam logic [7:0] CTRL_VALUE = `CTRL_REG;
   localparam bit         WARM       = CTRL_VALUE[3];
   localparam logic [9:0] NREF_VALUE = `NREF_REG;
 
-  localparam int WRITES = WARM ? 8 : 2;
+  // ------------------------------------------------------------------ cold start
+
+  // Without WARM the writes of PERIOD and CTRL go out after the reset
+  // release. The first goes out on the cycle in which the controller's
+  // two-flop reset synchroniser lets go, one write a cycle after it.
+  localparam int WRITES = 2;
 
   logic [3:0] write_addr [WRITES];
   logic [7:0] write_data [WRITES];
-
-  generate
-    if (WARM) begin : warm_writes
-      assign write_addr = '{ADDR_PERIOD, ADDR_TRIM, ADDR_NREF_L, ADDR_NREF_H,
-                            ADDR_STEP, ADDR_CODE_M, ADDR_CODE_S, ADDR_CTRL};
-      assign write_data = '{`PERIOD_REG, 8'(`TRIM_REG), NREF_VALUE[7:0], 8'(NREF_VALUE[9:8]),
-                            `STEP_REG, 8'(`CODE_M_REG), 8'(`CODE_S_REG), CTRL_VALUE};
-    end else begin : cold_writes
-      assign write_addr = '{ADDR_PERIOD, ADDR_CTRL};
-      assign write_data = '{`PERIOD_REG, CTRL_VALUE};
-    end
-  endgenerate
-
-  // The first write goes out on the cycle in which the controller's two-flop
-  // reset synchroniser lets go, one write a cycle after it.
   logic [3:0] write_index;
+
+  assign write_addr = '{ADDR_PERIOD, ADDR_CTRL};
+  assign write_data = '{`PERIOD_REG, CTRL_VALUE};
 
   always_ff @(posedge clk_q or negedge rst_n)
     if (!rst_n) begin
@@ -119,6 +107,53 @@ module loop_logic (
       end else reg_addr <= ADDR_CTRL;
     end
 
+  // ------------------------------------------------------------------ warm start from presets
+
+  // With WARM the run starts where the register writes would have left it.
+  // When the rst_n pin rises, the reset synchroniser is released and the
+  // presets are loaded into the registers that the writes fill while EN is
+  // low. The CTRL write is left to the port, so the first clk_q edge after
+  // the release takes the warm start (and its window check) in the RTL, the
+  // codes go out on that edge and the converter is armed on the next.
+  // Each variable is forced and released at once, which leaves the preset in
+  // it until its own process next assigns it.
+  localparam logic [6:0] CODE_M = `CODE_M_REG;
+  localparam logic [6:0] CODE_S = `CODE_S_REG;
+
+  if (WARM) begin : warm_preset
+    initial begin
+      wait (rst_n === 1'b1);
+      force dut.reset_sync.meta       = 1'b1;
+      force dut.reset_sync.rst_sync_n = 1'b1;
+      force dut.regs.period           = `PERIOD_REG;
+      force dut.seq.trim              = 4'(`TRIM_REG);
+      force dut.seq.n_ref             = NREF_VALUE;
+      force dut.seq.coarse_counts     = 8'(`STEP_REG);
+      force dut.seq.coarse_m          = CODE_M[6:4];
+      force dut.seq.fine_m            = CODE_M[3:0];
+      force dut.seq.coarse_s          = CODE_S[6:4];
+      force dut.seq.fine_s            = CODE_S[3:0];
+      force write_index               = 4'(WRITES + 1);
+      force reg_we                    = 1'b1;
+      force reg_addr                  = ADDR_CTRL;
+      force reg_wdata                 = CTRL_VALUE;
+      release dut.reset_sync.meta;
+      release dut.reset_sync.rst_sync_n;
+      release dut.regs.period;
+      release dut.seq.trim;
+      release dut.seq.n_ref;
+      release dut.seq.coarse_counts;
+      release dut.seq.coarse_m;
+      release dut.seq.fine_m;
+      release dut.seq.coarse_s;
+      release dut.seq.fine_s;
+      release write_index;
+      release reg_we;
+      release reg_addr;
+      release reg_wdata;
+    end
+  end
+
 `ifdef REPORT_CONV
   // ------------------------------------------------------------------ conversion report
 
@@ -126,7 +161,10 @@ module loop_logic (
   // its count, with the codes in force while it ran.
   logic signed [11:0] report_error;
 
-  assign report_error = tdc_sel == 2'b01 ? $signed({2'b0, tdc_count}) - $signed({2'b0, dut.n_ref}) : 12'sd0;
+  // A window count is taken against N_wr, a full one against N_ref
+  assign report_error = tdc_sel != 2'b01 ? 12'sd0 :
+                        tdc_win          ? $signed({2'b0, tdc_count}) - $signed({4'b0, dut.seq.n_wr}) :
+                                           $signed({2'b0, tdc_count}) - $signed({2'b0, dut.n_ref});
 
   always @(posedge clk_q)
     if (dut.tdc_if.conv_done)
