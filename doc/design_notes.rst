@@ -133,17 +133,75 @@ about 12, which cancels in N_mst - N_ref. The figures below come from the tdc be
 
 The logic bench closes the loop around the behavioural models in Icarus.
 
+TRACK measures the master through window conversions. A window conversion starts on clk_c's fall and
+stops on the selected source delayed by the converter's window delay D, so the window reference
+conversion (stop clk_c) reads N_wr and the window master conversion (stop mst) reads N_w. The error is
+e = N_w - N_wr, with the scale and sign of N_mst - N_ref. N_wr sits in an 8-bit register of the
+sequencer that no register address reaches, and D moves with the corner, so every entry into TRACK
+converts N_wr before its first window master conversion. CAL, COARSE, the warm start's N_ref and lead
+checks, the N_ref check of a locked slot and SELFTEST keep full conversions. TRACK reads no N_mst, so the
+lead check takes N_ref + e of the last window master conversion in its place. In the logic bench lock
+from EN takes 880 ns at 400 MHz and 885 ns at 533 MHz with window conversions in TRACK (behavioural
+loop, Icarus, D of 400 ps).
+
+The conversions of TRACK come in the order below, where F is a full N_ref conversion, R a window
+reference conversion, M a window master conversion and L a full conversion of the lead source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Phase
+     - Conversions
+   * - entry from COARSE or a warm start
+     - R, then M
+   * - updates before LOCK
+     - one M an update, with R ahead of every fourth update (R M M M M R M ...)
+   * - warm start, once the master has held
+     - L, then F; a match with the slave in place raises LOCK and opens the first slot
+   * - locked slot, every 16 clk_q cycles
+     - R M, with F ahead of them in every 16th slot; the converter idles between slots
+   * - leaving HOLD
+     - F R M before any code moves
+
+A master that falls more than D ahead of clk_c misses its window stop, and the next stop a period
+later ends the conversion with a count near T/step, which would read as a large error of the wrong sign.
+A window count above N_ref less OFFSET, or one over 255 that N_wr could not hold, is therefore a failed
+conversion. LOL is set and COARSE restarts, or a warm start whose presets are not yet confirmed falls back
+to CAL.
+
+The stop select and the window bit (tdc_sel, tdc_win) follow the sequencer's request while the converter
+is idle, and arm rises only on a clk_q edge at which both already match it. Both are therefore steady for
+at least one clk_q cycle before arm rises and are held until the conversion has ended. A conversion whose
+stop or window bit differs from the one before costs one more cycle. With a converter that answers within
+one clk_q cycle, a conversion takes four cycles from arm to arm, or five after such a change
+(warm_settling).
+
+The logic holds 140 flip-flops (Yosys, ``make build``). N_wr (8), the update and slot counter (4), the
+window bit (1) and a fourth step bit were added. Yosys recodes a state register one-hot on its own, which
+gave 147 flip-flops with the 11 steps of TRACK, so the step register carries ``fsm_encoding = "none"`` and
+stays binary.
+
+The loop bench's co-simulation wrapper takes a warm start's presets without register writes. When its
+CTRL_REG carries WARM, it releases the controller's reset synchroniser and loads PERIOD, TRIM, N_ref,
+STEP and both codes by hierarchical force and release as soon as the rst_n pin rises, and it drives the
+CTRL write on the register port. The first clk_q edge after the release then takes the warm start in the
+RTL, with its window check, and writes both codes out, and the second edge arms the window reference
+conversion. With the register writes these were the tenth and eleventh edges. A test compares 160 clk_q
+edges of both against a stand-in converter, output for output. Without WARM the wrapper writes PERIOD and
+CTRL after the reset release, as before.
+
 HOLD and SELFTEST are taken from TRACK only. In HOLD the converter is not armed, neither code is
-written and LOCK keeps its value. On leaving HOLD the controller converts N_ref and then N_mst before
-any code may move, and an N_ref that moved by more than one count sets LOL and restarts COARSE. That
-first conversion waits until 16 clk_q cycles after HOLD was entered, so that a conversion dropped on
-entry can no longer raise done into the synchroniser. The master line still runs on clk_t in HOLD,
-because the analog side has no gate for it and the code bus is left as it is.
+written and LOCK keeps its value. On leaving HOLD the controller converts N_ref, N_wr and then the
+master before any code may move, and an N_ref that moved by more than one count sets LOL and restarts
+COARSE. That first conversion waits until 16 clk_q cycles after HOLD was entered, so that a conversion
+dropped on entry can no longer raise done into the synchroniser. The master line still runs on clk_t in
+HOLD, because the analog side has no gate for it and the code bus is left as it is.
 
 SELFTEST drops LOCK, sets the master's fine code to 8, converts the lead source and steps the master up,
-then converts the lag source and steps it down. PASS is set when both steps went the right way. The
-slave keeps its code, LOL is not set, and COARSE then acquires again without setting LOL. CTRL reads
-SELFTEST as 1 while the test runs.
+then converts the lag source and steps it down, both through full conversions. PASS is set when both
+steps went the right way. The slave keeps its code, LOL is not set, and COARSE then acquires again without
+setting LOL. CTRL reads SELFTEST as 1 while the test runs.
 
 CAL removes the converter's offset. At the first trim it converts N_ref and then the lag source (the
 next clk_t edge), which reads N_T, and stores 2 N_ref - N_T as the offset in OFFSET (address 10, a signed
@@ -153,7 +211,7 @@ raw counts, in which the offset cancels. OFFSET is a warm-start preset like TRIM
 its N_ref preset less OFFSET. OFFSET resets to 0, so a warm start that writes no OFFSET is judged on the
 raw N_ref as before. The offset is measured at trim 8 and used at every trim. If it is a fixed time, its
 count grows as the step shrinks (12 counts at 9.8 ps are 14.7 at 8 ps), which moves a window edge by
-under 2 %. The logic holds 131 flip-flops (Yosys, ``make build``), 8 more than before for OFFSET.
+under 2 %. OFFSET added 8 flip-flops, for 131 before window conversions.
 
 The lag conversion adds one conversion of a whole period to CAL, twice as long as one of T/2. At the
 rates of the Arovern architecture (section 5) that is about 80 ns at tt and 110 ns at ss_hot at 400 MHz,
@@ -166,8 +224,11 @@ conversion at 533 MHz ended 14 clk_q cycles after its arm (cal_offset_slow_ring)
 because a longer one would move LOL in a warm start whose done is lost.
 
 The table below gives the cases that cover the modes and the LOL rules, with their result in the logic
-bench of this landing (29 cases, no failure, no unknown output bit after reset). Every LOL case checks the
-conversion on which LOL rose.
+bench of this landing (33 cases, no failure, no unknown output bit after reset). Every LOL case checks the
+conversion on which LOL rose, and every case counts as a protocol fault any window conversion outside
+TRACK, a master or lead conversion of the wrong kind in TRACK, a window master conversion with no N_wr
+since TRACK began or a fifth update without one, and a select or window bit that changes on the arming
+edge or while armed.
 
 .. list-table::
    :header-rows: 1
@@ -189,22 +250,63 @@ conversion on which LOL rose.
    * - done_lost, overflow
      - LOL from a conversion that never ends or overflows, COARSE again, relock
      - pass
-   * - frequency_step, drift
-     - LOL from N_ref moved after 533 to 400 MHz or delays +7.5 % while locked
+   * - frequency_step
+     - 533 to 400 MHz while locked: the master 312 ps early, LOL from a coarse error in two updates
+     - pass
+   * - drift
+     - delays +7.5 % while locked: LOL from N_ref moved within 17 slots, relock
      - pass
    * - line_step, saturation
      - LOL from a coarse error in two updates, and from a code at its end
      - pass
+   * - missed_stop
+     - line 0.65 times as slow from lock, master 446 ps ahead of clk_c against D of 400 ps: LOL from the
+       missed stop, no code write before COARSE's 0/8, relock
+     - pass
+   * - reference_cadence
+     - cold start: R M M M M R M M M before LOCK, then 40 locked slots of R M with F every 16th slot,
+       slots of 16 to 21 cycles, the converter idle at least 2 cycles between slots
+     - pass
+   * - warm_lock, warm_settling
+     - warm start: R first, then M, and L F before LOCK; with a converter that answers within a cycle,
+       LOCK and the first locked update on the cycle that the conversions' order predicts
+     - pass
+   * - warm_without_n_wr
+     - warm start from reset with D of 480 ps: N_wr read 49 as predicted, first error +6 as predicted,
+       no LOL, lock without CAL or COARSE
+     - pass
+   * - warm_stale_n_wr
+     - D moved from 400 to 330 ps while EN was low: N_wr 41 replaced by 34, first error -6, no LOL
+     - pass
    * - hold
-     - 300 cycles of HOLD, then N_ref and N_mst before any code write, no LOL
+     - 300 cycles of HOLD, then F R M before any code write, no LOL
      - pass
    * - hold_drift
-     - delays +7.5 % in HOLD: N_ref first on leaving, LOL within 16 cycles, relock
+     - delays +7.5 % in HOLD: F first on leaving, LOL within 16 cycles, relock
      - pass
    * - selftest_lock, selftest_top
-     - from lock at 3/9 and at 7/15: master writes 8, 9, 8 in fine code on the lead and lag
-       sources, slave kept, no LOL to relock, PASS high
+     - from lock at 3/9 and at 7/15: master writes 8, 9, 8 in fine code on full conversions of the lead
+       and lag sources, slave kept, no LOL to relock, PASS high
      - pass
+
+Each window case was also run on a copy of the RTL with its rule taken out. Without the missed-stop
+rule missed_stop failed. With cadence starting at 0 on entry, so that TRACK began on the master, 31 of
+the 33 cases failed and warm_settling read a first error of 47 against 6. With SELFTEST converting
+through the window both self-test cases failed, and with a full N_ref in every slot reference_cadence and
+frequency_step failed. The logic's fault entry plants a dead-zone compare of ``|e| < 1``. Applied with
+``git apply`` to a copy of this RTL, it gave 7 failed cases in the logic bench (``benches/logic.py``), among
+them lock_533 and warm_rest_plus_one.
+
+- With N_ref converted only every 16th slot, drift failed its 500 ns wait for LOL. The window followed
+  the master from 3/9 to 3/4 while LOCK stayed high, and the slave, which follows only once the master has
+  held for four slots, left CLK90 39.6 ps off over the 400 edges that the case then measured. N_ref
+  moved by more than one count at the 16th slot, which sets LOL (Arovern architecture, section 4), so the
+  case now waits 17 slots. Until then LOCK can stay high with CLK90 that far off after a sudden step of the
+  delays.
+- frequency_step had expected LOL from N_ref moved. A window reads the step to 400 MHz as an error of
+  -32 counts, a coarse error in two successive updates, long before the next full N_ref.
+- With D at 400 ps no code of the behavioural line reads e = +1 at trim 8, so warm_rest_plus_one found no
+  start code. The case now lengthens D in 1 ps steps until one code does (402 ps).
 
 - Before the offset was measured, cal_offset failed. CAL compared the raw count with the window, so a
   count offset of 12 let it accept a true step of 11.47 ps at trim 8. It now settles at trim 12 with a
@@ -235,9 +337,6 @@ conversion on which LOL rose.
   bench, the 23 cases that write neither HOLD nor SELFTEST showed no difference either, and the five
   that do differ from their first such write. The same comparison with the lock count cut to 3
   differed at the 66th edge.
-- The logic's fault entry plants a dead-zone compare of ``|e| < 1``. In its patched copy under ``signoff
-  run --only faults`` the logic bench gave 7 failed cases, among them lock_533 and
-  warm_rest_plus_one.
 
 - After lock, the slave copy went out on the same clk_q edge that armed the slot's first conversion,
   which broke the rule of one idle cycle after a code write. The copy now happens on the edge that takes
