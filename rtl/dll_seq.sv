@@ -66,6 +66,8 @@ module dll_seq (
   localparam logic [3:0] FINE_MID    = 4'd8;
   localparam logic [2:0] LOCK_COUNT  = 3'd4;
   localparam logic [3:0] SLOT_CYCLES = 4'd15;
+
+  // cadence counts updates before LOCK and slots after it
   localparam logic [3:0] REF_DUE     = 4'd4;
   localparam logic [3:0] FULL_SLOT   = 4'd15;
 
@@ -362,8 +364,9 @@ module dll_seq (
     step    <= 4'd0;
   endtask
 
-  // N_wr has no register of its own, so every entry into TRACK measures it
-  // before the first window master conversion.
+  // N_wr has no address in the register map and D moves with the corner, so
+  // every entry into TRACK converts it before the first window master
+  // conversion.
   task automatic enter_track();
     quiet_updates <= 3'd0;
     big_last      <= 1'b0;
