@@ -1,5 +1,5 @@
 // ---------------------------------------------------------------------------
-// loop_logic.sv   dll_ctrl with the loop bench's register writes
+// loop_logic.sv   dll_ctrl with the loop bench's presets and writes
 // ---------------------------------------------------------------------------
 `timescale 1ps/1ps
 
