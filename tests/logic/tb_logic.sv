@@ -94,7 +94,7 @@ module tb_logic;
   int         slave_writes = 0;
   logic [6:0] last_master_write = 7'd0;
   logic [6:0] first_slave_write = 7'd0;
-  logic       prev_arm = 1'b0, prev_wr_m = 1'b0, prev_wr_s = 1'b0, prev_win = 1'b0, prev_lock = 1'b0;
+  logic       prev_arm = 1'b0, prev_wr_m = 1'b0, prev_wr_s = 1'b0, prev_win = 1'b0;
   logic [1:0] prev_sel = 2'd0;
   logic [2:0] prev_state = 3'd0;
   logic [6:0] prev_code_m = 7'd0, prev_code_s = 7'd0;
@@ -282,7 +282,6 @@ module tb_logic;
     prev_wr_s   = loop.code_wr_s;
     prev_sel    = loop.tdc_sel;
     prev_win    = loop.tdc_win;
-    prev_lock   = lock;
     prev_state  = loop.dut.state;
     prev_code_m = {loop.coarse_m, loop.fine_m};
     prev_code_s = {loop.coarse_s, loop.fine_s};
@@ -609,10 +608,6 @@ module tb_logic;
   function automatic real segment_ps(input logic [6:0] code);
     return loop.master_first.scale * (loop.master_first.MIN_PS + loop.master_first.COARSE_PS * code[6:4]
                                       + loop.master_first.FINE_PS * code[3:0]);
-  endfunction
-
-  function automatic int reference_count(input logic [3:0] trim);
-    return $rtoi($ceil(period_ps / 2.0 / loop.tdc.step_at(trim)));
   endfunction
 
   // Window conversions start on clk_c, half a period after clk_t, and stop
