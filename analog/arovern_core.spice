@@ -2,7 +2,7 @@
 * arovern_core.spice   analog core of the DLL, logic pins at the edge
 * ------------------------------------------------------------------------
 .subckt arovern_core clk clk90 clk_q rst_n
-+ arm sel0 sel1 t0 t1 t2 t3
++ arm sel0 sel1 win t0 t1 t2 t3
 + wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done
 + vdd vss
@@ -23,7 +23,7 @@ xrt    clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cs0 cs1 cs2 fs0 fs1 fs2
 xdiv   clk_d clk_q vdd vss div4
 
 * phase detector
-xtdc   clk_d clk_t clk_c mst lead arm sel0 sel1 t0 t1 t2 t3
+xtdc   clk_d clk_t clk_c mst lead arm sel0 sel1 win t0 t1 t2 t3
 +      q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd vss tdc
 
 .ends arovern_core

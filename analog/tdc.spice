@@ -1,11 +1,11 @@
 * ------------------------------------------------------------------------
 * tdc.spice   vernier ring-oscillator TDC
 * ------------------------------------------------------------------------
-.subckt tdc clk_d clk_t clk_c mst lead arm sel0 sel1 t0 t1 t2 t3
+.subckt tdc clk_d clk_t clk_c mst lead arm sel0 sel1 win t0 t1 t2 t3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd vss
 
 * ------------------------------------------------------------ front end
-xfront clk_d clk_t clk_c mst lead arm sel0 sel1 halt go_slow go_fast rst_b vdd vss tdc_front
+xfront clk_d clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b vdd vss tdc_front
 
 * ------------------------------------------------------------ rings
 * The slow ring holds every trim load and the base load, the fast ring the

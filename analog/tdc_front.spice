@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * tdc_front.spice   arm retiming, start gate and matched stop multiplexer
 * ------------------------------------------------------------------------
-.subckt tdc_front clk_d clk_t clk_c mst lead arm sel0 sel1 halt go_slow go_fast rst_b vdd vss
+.subckt tdc_front clk_d clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b vdd vss
 
 * ------------------------------------------------------------ reset
 xr1p   rst    arm    vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

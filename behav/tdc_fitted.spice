@@ -132,14 +132,14 @@ cgf    go_fast vss 4f
 .ends tdc_fitted_conv
 
 * ------------------------------------------------------------ TDC
-.subckt tdc_fitted clk_d clk_t clk_c mst lead arm sel0 sel1 t0 t1 t2 t3
+.subckt tdc_fitted clk_d clk_t clk_c mst lead arm sel0 sel1 win t0 t1 t2 t3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd vss
 + step0=16.779p step1=15.926p step2=15.088p step3=14.243p step4=13.425p step5=12.588p
 + step6=11.755p step7=10.928p step8=10.185p step9=9.359p step10=8.541p step11=7.716p
 + step12=6.921p step13=6.104p step14=5.294p step15=4.487p offset=11.969 tdone=1n
 
 * ------------------------------------------------------------ front end
-xfront clk_d clk_t clk_c mst lead arm sel0 sel1 halt go_slow go_fast rst_b vdd vss tdc_front
+xfront clk_d clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b vdd vss tdc_front
 
 * ------------------------------------------------------------ converter
 xconv  go_slow go_fast rst_b t0 t1 t2 t3 halt
