@@ -41,9 +41,11 @@ N_REF_PRESET = {("tt", 400): 144, ("tt", 533): 110}
 # Master coarse step in TDC counts (both segments), the warm-start STEP value.
 STEP_COUNTS = {"tt": 21, "ss_hot": 31, "ff_cold": 15}
 
-SETTLE_CYCLES = 64              # clk_q cycles of the settling run at most
-AFTER_LOCK_CYCLES = 7           # clk_q cycles after LOCK: the locked slot's master conversion and its hold
-RESET_NS = 10.0
+SETTLE_CYCLES = 96              # clk_q cycles of the settling run at most
+AFTER_LOCK_CYCLES = 12          # clk_q cycles after LOCK: the locked slot's two window conversions and the write
+# The logic starts at the first clk_q edge after the reset pin rises, so the segments' supply
+# filters (400 ohm, 30 pF) have about four time constants before the first master conversion.
+RESET_NS = 50.0
 DEAD_ZONE = 1                   # |e| at or under this is in the dead zone
 START_OUTSIDE = 4               # counts outside the dead zone at the settling run's start
 TRANSISTOR_OUTSIDE = 3          # counts outside the dead zone in the transistor run
@@ -59,13 +61,13 @@ SEL_REF, SEL_MASTER = 0, 1
 
 # logic boundary, most significant bit first as in loop_logic.sv
 LOGIC_IN = ["rst_n", "clk_q", "done", "ovf"] + [f"q{bit}" for bit in range(9, -1, -1)]
-LOGIC_OUT = (["arm", "sel1", "sel0", "t3", "t2", "t1", "t0", "wr_m", "wr_s"]
+LOGIC_OUT = (["arm", "sel1", "sel0", "win", "t3", "t2", "t1", "t0", "wr_m", "wr_s"]
              + [f"cm{bit}" for bit in (2, 1, 0)] + [f"fm{bit}" for bit in (3, 2, 1, 0)]
              + [f"cs{bit}" for bit in (2, 1, 0)] + [f"fs{bit}" for bit in (3, 2, 1, 0)]
              + ["lock", "lol", "pass"])
-CORE_PORTS = ("clk clk90 clk_q rst_n arm sel0 sel1 t0 t1 t2 t3 wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 "
+CORE_PORTS = ("clk clk90 clk_q rst_n arm sel0 sel1 win t0 t1 t2 t3 wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 "
               "cs0 cs1 cs2 fs0 fs1 fs2 fs3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd 0")
-SAVED = ["clk", "clk90", "clk_q", "lock", "lol", "arm", "done"] + [f"cm{b}" for b in range(3)] + \
+SAVED = ["clk", "clk90", "clk_q", "lock", "lol", "arm", "win", "done"] + [f"cm{b}" for b in range(3)] + \
     [f"fm{b}" for b in range(4)] + [f"cs{b}" for b in range(3)] + [f"fs{b}" for b in range(4)]
 WATCHED = ["wr_m"]              # read by the transistor run's pause
 RING_NODES = ["xcore.xtdc.go_slow", "xcore.xtdc.halt"]
@@ -109,9 +111,9 @@ def warm_presets(period_ps, trim, n_ref, step_counts, master, slave):
 def fitted_tdc(folder, fit):
     """The core's tdc with the fitted converter behind the transistor front end."""
     text = [f'.include "{ROOT}/behav/tdc_fitted.spice"',
-            ".subckt tdc clk_d clk_t clk_c mst lead arm sel0 sel1 t0 t1 t2 t3",
+            ".subckt tdc clk_d clk_t clk_c mst lead arm sel0 sel1 win t0 t1 t2 t3",
             "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd vss",
-            "xfit clk_d clk_t clk_c mst lead arm sel0 sel1 t0 t1 t2 t3",
+            "xfit clk_d clk_t clk_c mst lead arm sel0 sel1 win t0 t1 t2 t3",
             "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd vss tdc_fitted",
             f"+ {tdc_fit.instance_params(fit)}",
             ".ends tdc"]
@@ -269,7 +271,9 @@ def buses(data):
 
 def print_updates(records, label):
     for index, record in enumerate(records, 1):
-        print(f"{label} update {index}: {record['t_ps'] / 1000:.1f} ns, {SEL_NAMES.get(record['sel'], record['sel'])}, "
+        kind = "window" if record["win"] else "full"
+        print(f"{label} update {index}: {record['t_ps'] / 1000:.1f} ns, {kind} "
+              f"{SEL_NAMES.get(record['sel'], record['sel'])}, "
               f"count {record['count']}, e {record['e']:+d}, master {record['coarse_m']}/{record['fine_m']}, "
               f"slave {record['coarse_s']}/{record['fine_s']}, lock {record['lock']}, lol {record['lol']}")
 

@@ -65,7 +65,7 @@ def lock_held(time, lock, buses, clk_rise, out_rise, period, level, settle_cycle
 
 # ---------------------------------------------------------------- conversion records
 
-CONV_FIELDS = ("t_ps", "sel", "count", "e", "coarse_m", "fine_m", "coarse_s", "fine_s", "lock", "lol", "state")
+CONV_FIELDS = ("t_ps", "sel", "win", "count", "e", "coarse_m", "fine_m", "coarse_s", "fine_s", "lock", "lol", "state")
 
 
 def conversions(text):

@@ -93,9 +93,9 @@ def test_missing_output_pulses_after_lock():
 # ---------------------------------------------------------------- conversion records
 
 CONV_TEXT = """ngspice noise
-CONV t_ps=120000 sel=1 count=150 e=6 coarse_m=2 fine_m=7 coarse_s=2 fine_s=7 lock=0 lol=0 state=3
+CONV t_ps=120000 sel=1 win=1 count=150 e=6 coarse_m=2 fine_m=7 coarse_s=2 fine_s=7 lock=0 lol=0 state=3
 other line
-CONV t_ps=160000 sel=0 count=144 e=0 coarse_m=2 fine_m=6 coarse_s=2 fine_s=7 lock=1 lol=0 state=3
+CONV t_ps=160000 sel=0 win=0 count=144 e=0 coarse_m=2 fine_m=6 coarse_s=2 fine_s=7 lock=1 lol=0 state=3
 """
 
 
@@ -107,7 +107,7 @@ def test_conversions_are_read_in_order():
 
 def test_garbled_conversion_line_fails():
     with pytest.raises(WaveError):
-        loopcheck.conversions("CONV t_ps=1 sel=1 count=x e=0 coarse_m=0 fine_m=0 coarse_s=0 fine_s=0 lock=0 lol=0 state=3")
+        loopcheck.conversions("CONV t_ps=1 sel=1 win=1 count=x e=0 coarse_m=0 fine_m=0 coarse_s=0 fine_s=0 lock=0 lol=0 state=3")
     with pytest.raises(WaveError):
         loopcheck.conversions("CONV t_ps=1 sel=1 count=3")
 

@@ -168,8 +168,8 @@ module loop_logic (
 
   always @(posedge clk_q)
     if (dut.tdc_if.conv_done)
-      $display("CONV t_ps=%0d sel=%0d count=%0d e=%0d coarse_m=%0d fine_m=%0d coarse_s=%0d fine_s=%0d lock=%0d lol=%0d state=%0d",
-               $time, tdc_sel, tdc_count, report_error, coarse_m, fine_m, coarse_s, fine_s,
+      $display("CONV t_ps=%0d sel=%0d win=%0d count=%0d e=%0d coarse_m=%0d fine_m=%0d coarse_s=%0d fine_s=%0d lock=%0d lol=%0d state=%0d",
+               $time, tdc_sel, tdc_win, tdc_count, report_error, coarse_m, fine_m, coarse_s, fine_s,
                lock, lol, dut.state);
 `endif
 
