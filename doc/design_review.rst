@@ -260,3 +260,104 @@ revised. The table lists those findings, L1 to L14.
        offset, which it subtracts before the window compare and keeps in the OFFSET register.
      - logic bench cases cal_offset (offset 12, OFFSET read 13, true step 9.59 ps) and
        cal_offset_slow_ring (offset 20 with a 430 ps slow ring)
+
+3. Review of the corner work
+----------------------------
+
+The second landing was reviewed with a whole CI run of a clean clone. The table lists its findings M1 to
+M15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The loop bench took 6,648 s of CPU at tt and 400 MHz against a line of 50 minutes, and the
+       corners would take CI past its time limit.
+     - blocks every landing
+     - Window conversions in TRACK, both runs started from their preset state (the co-simulation wrapper
+       loads the logic's registers at the reset release), and compact segment registers.
+     - loop bench cpu_s at tt; CPU table in the README
+   * - M2
+     - The loop bench tables its lock point, start codes, N_ref and coarse-step presets.
+     - false failures at every corner
+     - The model bench predicts the start at the corner. The loop bench still uses its tables at tt.
+     - not yet run
+   * - M3
+     - Reversals were judged on sweeps of 50 ps spacing, about five counts.
+     - row unproven
+     - Half-count sweeps across the window that TRACK uses and across the slow-lap count's 7-to-8 ripple,
+       and the counter alone through its whole range. The full-period sweep is ``make review-r1``.
+     - tdc bench at every corner
+   * - M4
+     - CLK90's falling edge sits about 100 ps off at ss_hot and 400 MHz.
+     - data eye on the falling edge
+     - Not fixed yet. The loop bench prints fall_error_ps from the same cycles as static_error_ps.
+     - loop bench fall_error_ps at tt
+   * - M5
+     - Plain coarse steps of the slave made 3 runts at ss_hot and 533 MHz, and the glitch bench was not in
+       the sign-off run.
+     - glitch-free output
+     - The glitch bench is in the sign-off run at every corner and both frequencies. The slave's bounded
+       moves are not built yet.
+     - glitch bench in CI
+   * - M6
+     - The model's segment table came from the segment bench's load and disagreed with the loop by 80 %.
+     - model agreement
+     - The model bench measures the master line in place along codes near its predicted lock point.
+     - model bench; loop bench model_error_pct at tt
+   * - M7
+     - slave_mismatch is 21.6 ps at 3σ, with σ(segment) of 4.5 ps against 3.0 ps.
+     - row missed
+     - Not fixed yet.
+     - mismatch bench, 30 samples
+   * - M8
+     - A lead or self-test check made as a window conversion misses its stop and reads as a large lag.
+     - PASS and warm start fail on good parts
+     - Those conversions stay full conversions, and a window count above N_ref less the offset is a missed
+       stop, a failed conversion.
+     - logic bench cases missed_stop, selftest_lock, selftest_top and warm_lock
+   * - M9
+     - From a four-count start, one count of quantisation is 25 % of model_error_pct.
+     - model agreement
+     - Not fixed yet (the settling run starts four counts outside the dead zone).
+     - not yet run
+   * - M10
+     - A fine carry to a fixed fine code leaves the master segments up to 65 ps apart at ss_hot.
+     - static error after a carry
+     - Not fixed yet.
+     - not yet run
+   * - M11
+     - A duty corrector after the slave costs range or static error.
+     - lock range or static error
+     - No corrector is added.
+     - loop bench fall_error_ps
+   * - M12
+     - N_wr has no register, so a warm start with no window reference reads a large error.
+     - LOL on every warm start
+     - Every entry into TRACK makes a window reference conversion before its first master conversion.
+     - logic bench cases warm_without_n_wr, warm_stale_n_wr and reference_cadence
+   * - M13
+     - At ss_hot done falls 2.97 ns after arm, past the benches' own 3 ns check.
+     - blocks every ss_hot figure of the converter
+     - The benches judge readiness as the protocol needs it, done low before the earliest next arm, one
+       clk_q cycle at 533 MHz after arm falls, and print the time.
+     - tdc bench and the loop and model benches' converter fit at ss_hot
+   * - M14
+     - CI's verdict depended on load: 10 to 15 ngspice processes shared 8 cores and the ripple bench
+       passed its minutes.
+     - a green landing can fail the next CI
+     - The loop bench runs at most two ngspice processes at once, .ci/run gives signoff two cores fewer
+       than the machine has, and every bench's minutes are at least twice its CPU in CI.
+     - CI's CPU table in the README
+   * - M15
+     - One segment's fine step in the loop is about 14 ps at tt, so a fixed two-count dead zone cycles at
+       ss_hot.
+     - limit cycle at ss_hot
+     - Not fixed yet.
+     - not yet run
