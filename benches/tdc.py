@@ -26,6 +26,8 @@ STEP_WINDOW = (8e-12, 11e-12)
 SWEEP_BOTTOM = 0.4e-9
 SWEEP_TOP = 2.5e-9
 RIPPLE_LAPS = 7          # slow laps before the first fast edge for the longest lap-count ripple
+STEP_MARGIN = 0.98       # time step under T_fast/60, so that rounding cannot fail its check
+READY = 4 * 1.876e-9     # earliest next arm after arm falls, one clk_q cycle at 533 MHz
 
 
 class MeasureError(ValueError):
@@ -97,7 +99,11 @@ def subckt_names(text):
 
 
 def slots(intervals, seconds_per_count, step):
-    """Arm, start and stop times for a batch of conversions at clk_t falling edges."""
+    """Arm, start and stop times for a batch of conversions at clk_t falling edges.
+
+    Arm falls at the slot's end, and the next slot arms one clk_q cycle at 533 MHz later at the
+    earliest, as the logic does.
+    """
     times = []
     cycle = 2
     for interval in intervals:
@@ -108,7 +114,7 @@ def slots(intervals, seconds_per_count, step):
         end = start + interval + length
         times.append({"arm": arm_cycle * PERIOD + HALF + 0.25e-9, "start": start,
                       "stop": start + interval, "sample": end - 1e-9, "end": end})
-        cycle = math.ceil((end + 4e-9) / PERIOD)
+        cycle = math.ceil((end + READY) / PERIOD)
     return times, cycle * PERIOD + PERIOD
 
 
@@ -173,19 +179,29 @@ def deck(header, netlist, trim, intervals, seconds_per_count, step, tstep):
         for bit in range(10):
             measures.append(f".meas tran q{bit}s{index} find v(q{bit}) at={slot['sample']:.6g}")
         measures.append(f".meas tran ovs{index} find v(ovf) at={slot['sample']:.6g}")
-        measures.append(f".meas tran dls{index} find v(done) at={slot['end'] + 3e-9:.6g}")
+        measures.append(f".meas tran taf{index} when v(arm)='vdd/2' fall=1 td={slot['end'] - 0.2e-9:.6g}")
+        measures.append(f".meas tran tdf{index} when v(done)='vdd/2' fall=1 td={slot['start']:.6g}")
+        measures.append(f".meas tran dls{index} find v(done) at={slot['end'] + READY:.6g}")
     lines += measures
     lines += ["", ".option method=trap", f".tran {tstep:.3g} {tstop:.6g}", ".end"]
     return "\n".join(lines) + "\n", schedule
 
 
+def done_measures(schedule):
+    """Measures of done's fall that a deck may leave failed, read as a converter that stays busy."""
+    return [f"tdf{index}" for index in range(len(schedule))]
+
+
 def read_batch(log, schedule, vdd):
-    """Interval, count, overflow and conversion time for every slot of a finished deck."""
+    """Interval, count, overflow, conversion time and done's fall after arm's for every slot.
+
+    done must be low before the earliest next arm, one clk_q cycle at 533 MHz after arm falls.
+    """
     values = sim.measures(log)
     results = []
     for index in range(len(schedule)):
         try:
-            start, stop, done = (values[f"{name}{index}"] for name in ("ts", "tp", "td"))
+            start, stop, done, arm_fall = (values[f"{name}{index}"] for name in ("ts", "tp", "td", "taf"))
             levels = [values[f"q{bit}s{index}"] / vdd for bit in range(10)]
             overflow = values[f"ovs{index}"] / vdd
             reset = values[f"dls{index}"] / vdd
@@ -195,12 +211,16 @@ def read_batch(log, schedule, vdd):
             raise MeasureError(f"slot {index}: start, stop and done out of order")
         if done > schedule[index]["sample"]:
             raise MeasureError(f"slot {index}: conversion did not end before the sample time")
-        if reset > 0.2:
-            raise MeasureError(f"slot {index}: done still high after arm fell")
+        done_fall = values.get(f"tdf{index}")
+        if done_fall is None or done_fall > arm_fall + READY or reset > 0.2:
+            raise MeasureError(f"slot {index}: done still high {READY * 1e9:.2f} ns after arm fell")
+        if done_fall <= arm_fall:
+            raise MeasureError(f"slot {index}: done fell before arm did")
         if 0.2 < overflow < 0.8:
             raise MeasureError(f"slot {index}: overflow flag at {overflow:.2f} of the supply")
         results.append({"interval": stop - start, "count": decode(levels),
-                        "overflow": overflow >= 0.8, "conv": done - start})
+                        "overflow": overflow >= 0.8, "conv": done - start,
+                        "done_fall": done_fall - arm_fall})
     return results
 
 
@@ -271,12 +291,12 @@ def run(header, netlist, folder, vdd, points):
     trim, fast_period, steps = pick_trim(periods)
     print(f"ring steps: {steps[0] * 1e12:.2f} ps at trim 0, {steps[1] * 1e12:.2f} ps at trim 15",
           file=sys.stderr)
-    tstep = fast_period / 60
+    tstep = STEP_MARGIN * fast_period / 60
     spc = fast_period * 1.05
 
     def batch(name, code, intervals, step):
         text, schedule = deck(header, netlist, code, intervals, spc, step, tstep)
-        return read_batch(sim.run(text, folder, name), schedule, vdd)
+        return read_batch(sim.run(text, folder, name, done_measures(schedule)), schedule, vdd)
 
     # calibration as the logic makes it, started from the predicted code
     low, high = HALF / STEP_WINDOW[1], HALF / STEP_WINDOW[0]
@@ -321,6 +341,7 @@ def run(header, netlist, folder, vdd, points):
         "conv_ns": half["conv"] * 1e9,
         "n_ref": half["count"],
         "trim": trim,
+        "done_fall_ns": max(r["done_fall"] for r in results) * 1e9,
         "cpu_s": time.process_time() + sum(os.times()[2:4]),
     }
 

@@ -27,6 +27,7 @@ DONE_DELAY       = 1e-9
 FIT_INTERVAL     = 0.4e-9
 INSITU_RISES     = (4, 40)
 STEPS_PER_PERIOD = 60
+STEP_MARGIN      = 0.98
 
 # ring deck
 RING_TMAX        = 4.2e-12
@@ -162,7 +163,8 @@ def ring_steps(header, netlist, folder):
             continue
         if tmax <= min(rings["fast"]) / STEPS_PER_PERIOD:
             break
-        tmax = min(rings["fast"]) / STEPS_PER_PERIOD
+        # The rerun steps a little under the sixtieth, so that it cannot fail the test on rounding.
+        tmax = STEP_MARGIN * min(rings["fast"]) / STEPS_PER_PERIOD
     else:
         raise FitError("the ring deck found no periods at its step within three runs")
     rings["tmax"] = tmax
@@ -188,7 +190,7 @@ def offset_deck(header, netlist, trim, rings):
     periods inside the tdc."""
     table = _step_table(rings)
     fast = rings["fast"][trim]
-    tmax = fast / STEPS_PER_PERIOD
+    tmax = STEP_MARGIN * fast / STEPS_PER_PERIOD
     text, schedule = tdc.deck(header, netlist, trim, [FIT_INTERVAL], fast * 1.05, table[trim], tmax)
     slot = schedule[0]
     first, last = INSITU_RISES
@@ -201,9 +203,9 @@ def offset_deck(header, netlist, trim, rings):
     tran = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
     if len(tran) != 1:
         raise FitError("the conversion deck has no single .tran line")
-    # The run ends just after the bench's last measure, done's level 3 ns after the slot.
-    stop = slot["end"] + 3.5e-9
-    saved = ["clk_t", "clk_c", "done", "ovf", "xdut.go_slow", "xdut.go_fast", "xdut.slow", "xdut.fast"]
+    # The run ends just after the bench's last measure, done's level one clk_q cycle after arm falls.
+    stop = slot["end"] + tdc.READY + 0.3e-9
+    saved = ["clk_t", "clk_c", "arm", "done", "ovf", "xdut.go_slow", "xdut.go_fast", "xdut.slow", "xdut.fast"]
     saved += [f"q{bit}" for bit in range(10)]
     lines[tran[0]] = f".tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}"
     lines[tran[0]:tran[0]] = extra + [".save " + " ".join(f"v({name})" for name in saved)]
@@ -231,7 +233,7 @@ def read_offset(log, schedule, vdd, ring_step):
                        "free-running")
     count = result["count"]
     return {"offset": count - interval / step + 0.5, "count": count, "interval": interval,
-            "slow": slow, "fast": fast, "step": step}
+            "slow": slow, "fast": fast, "step": step, "done_fall": result["done_fall"]}
 
 
 def fit_offset(header, netlist, folder, trim, steps):
@@ -242,8 +244,10 @@ def fit_offset(header, netlist, folder, trim, steps):
         raise FitError("fit_offset needs the ring figures with the fast periods")
     table = _step_table(steps)
     text, schedule, tmax = offset_deck(header, netlist, trim, steps)
-    log, seconds = _run(text, folder, "fit_offset")
+    log, seconds = _run(text, folder, "fit_offset", tdc.done_measures(schedule))
     found = read_offset(log, schedule, _vdd(header), table[trim])
+    print(f"tdc fit: done fell {found['done_fall'] * 1e9:.3f} ns after arm, "
+          f"{tdc.READY * 1e9:.2f} ns allowed", file=sys.stderr)
     found["tmax"] = tmax
     found["cpu_s"] = seconds
     return found
@@ -285,7 +289,7 @@ def fit_converter(header, netlist, folder, rings, trim):
     return {"slow_period": rings["slow"], "fast_periods": rings["fast"], "ring_steps": rings["steps"],
             "steps": [step + shift for step in rings["steps"]], "converter_step": found["step"],
             "trim": trim, "offset": found["offset"], "count": found["count"],
-            "interval": found["interval"], "ring_tmax": rings["tmax"], "offset_tmax": found["tmax"],
+            "interval": found["interval"], "done_fall": found["done_fall"], "ring_tmax": rings["tmax"], "offset_tmax": found["tmax"],
             "cpu_rings_s": rings["cpu_s"], "cpu_offset_s": found["cpu_s"],
             "cpu_s": rings["cpu_s"] + found["cpu_s"]}
 
@@ -330,6 +334,7 @@ def main(argv=None):
     print(f"converter_step_ps = {found['converter_step'] * 1e12:.3f}")
     print(f"interval_ps = {found['interval'] * 1e12:.3f}")
     print(f"offset = {found['offset']:.4f}")
+    print(f"done_fall_ns = {found['done_fall'] * 1e9:.3f}")
     print(f"cpu_s = {found['cpu_s']:.1f}")
     print(f"params = {instance_params(found)}")
     return 0

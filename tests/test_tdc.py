@@ -126,9 +126,11 @@ def test_pick_trim_wrong_direction_fails():
 
 # ---------------------------------------------------------------- batch read-back
 
-def fake_log(count, start=10e-9, stop=11.25e-9, done=45e-9, overflow=0.0, reset=0.0, drop=None):
+def fake_log(count, start=10e-9, stop=11.25e-9, done=45e-9, overflow=0.0, reset=0.0, drop=None,
+             arm_fall=52e-9, done_fall=54.97e-9):
     lines = [f"ts0 = {start:.6e}", f"tp0 = {stop:.6e}", f"td0 = {done:.6e}",
-             f"ovs0 = {overflow:.4f}", f"dls0 = {reset:.4f}"]
+             f"ovs0 = {overflow:.4f}", f"dls0 = {reset:.4f}", f"taf0 = {arm_fall:.6e}",
+             f"tdf0 = {done_fall:.6e}"]
     lines += [f"q{bit}s0 = {1.2 if (count >> bit) & 1 else 0.0:.4f}" for bit in range(10)]
     return "\n".join(line for line in lines if not (drop and line.startswith(drop))) + "\n"
 
@@ -141,6 +143,7 @@ def test_read_batch_known_conversion():
     assert result["count"] == 131
     assert result["interval"] == pytest.approx(1.25e-9)
     assert result["conv"] == pytest.approx(35e-9)
+    assert result["done_fall"] == pytest.approx(2.97e-9)
     assert not result["overflow"]
 
 
@@ -162,3 +165,46 @@ def test_read_batch_flags():
     with pytest.raises(tdc.MeasureError):
         tdc.read_batch(fake_log(131, overflow=0.6), SCHEDULE, 1.2)
     assert tdc.read_batch(fake_log(131, overflow=1.2), SCHEDULE, 1.2)[0]["overflow"]
+
+
+# ---------------------------------------------------------------- readiness
+
+def test_slots_arm_again_one_clk_q_cycle_after_arm_falls():
+    schedule, tstop = tdc.slots([0.4e-9, 2.5e-9, 1.25e-9], 300e-12, 9.5e-12)
+    for before, after in zip(schedule, schedule[1:]):
+        assert after["arm"] - before["end"] >= tdc.READY
+        assert after["arm"] - before["end"] < tdc.READY + 2 * tdc.PERIOD
+    assert tstop > schedule[-1]["end"] + tdc.READY
+
+
+def test_read_batch_done_fall_at_the_edge_of_readiness():
+    inside = tdc.read_batch(fake_log(131, done_fall=52e-9 + 7.4e-9), SCHEDULE, 1.2)[0]
+    assert inside["done_fall"] == pytest.approx(7.4e-9)
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_batch(fake_log(131, done_fall=52e-9 + 7.6e-9), SCHEDULE, 1.2)
+
+
+def test_read_batch_done_fall_missing_or_swapped_fails():
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_batch(fake_log(131, drop="tdf0"), SCHEDULE, 1.2)
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_batch(fake_log(131, drop="taf0"), SCHEDULE, 1.2)
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_batch(fake_log(131, arm_fall=54.97e-9, done_fall=52e-9), SCHEDULE, 1.2)
+
+
+def test_done_fall_measures_may_fail():
+    schedule, _ = tdc.slots([0.4e-9, 1.25e-9], 300e-12, 9.5e-12)
+    assert tdc.done_measures(schedule) == ["tdf0", "tdf1"]
+
+
+def test_deck_measures_done_fall_after_arm_fall(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in tdc.LEAVES))
+    text, schedule = tdc.deck(tmp_path / "header.spice", netlist, 9, [1.25e-9], 300e-12, 9.5e-12, 4.9e-12)
+    slot = schedule[0]
+    assert f"tdf0 when v(done)='vdd/2' fall=1 td={slot['start']:.6g}" in text
+    assert f"taf0 when v(arm)='vdd/2' fall=1" in text
+    assert f"dls0 find v(done) at={slot['end'] + tdc.READY:.6g}" in text
+    tran = [line for line in text.splitlines() if line.startswith(".tran")][0]
+    assert tran.split()[1] == "4.9e-12"

@@ -97,6 +97,7 @@ def offset_log(count=54, interval=398.07e-12, slow=290.5e-12, fast=281.14e-12, o
     laps = tdc_fit.INSITU_RISES[1] - tdc_fit.INSITU_RISES[0]
     values = {"ts0": slot["start"], "tp0": slot["start"] + 0.399e-9, "td0": slot["start"] + 17.8e-9,
               "ovs0": VDD if overflow else 0.0, "dls0": 0.0, "tgo": interval,
+              "taf0": slot["end"], "tdf0": slot["end"] + 3.07e-9,
               "pslow": laps * slow, "pfast": laps * fast}
     values |= {f"q{bit}s0": VDD * ((count >> bit) & 1) for bit in range(10)}
     text = "\n".join(f"{name:<20}=  {value:.9e}" for name, value in values.items() if name not in drop)
@@ -111,6 +112,7 @@ def test_read_offset_known_answer():
     assert found["count"] == 54
     assert found["interval"] == pytest.approx(398.07e-12)
     assert found["offset"] == pytest.approx(54 - 398.07e-12 / step + 0.5)
+    assert found["done_fall"] == pytest.approx(3.07e-9)
 
 
 def test_read_offset_rings_swapped_fails():
@@ -124,6 +126,10 @@ def test_read_offset_garbled_fails():
                    {"slow": 300e-12}):
         log, schedule = offset_log(**kwargs)
         with pytest.raises((tdc_fit.FitError, tdc.MeasureError)):
+            tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
+    for name in ("tdf0", "taf0"):
+        log, schedule = offset_log(drop=(name,))
+        with pytest.raises(tdc.MeasureError):
             tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
     log, schedule = offset_log(drop=("td0",))
     with pytest.raises(tdc.MeasureError):
@@ -276,3 +282,25 @@ def test_bits_settled_before_done(conversions):
 def test_swapped_start_and_stop_reads_small(conversions):
     assert conversions["swapped"]["count"] <= math.ceil(OFFSET)
     assert conversions["swapped"]["ovf"] < 0.1
+
+
+# ---------------------------------------------------------------- ring deck step
+
+def test_ring_rerun_steps_under_the_sixtieth(monkeypatch, tmp_path):
+    # fast rings of 250 ps want 4.1667 ps, under the first run's 4.2 ps
+    fast = [250e-12 + 0.4e-12 * code for code in range(16)]
+    steps_taken = []
+
+    def fake_run(deck, folder, name, allow_failed=()):
+        tran = [line for line in deck.splitlines() if line.startswith(".tran")][0]
+        steps_taken.append(float(tran.split()[1]))
+        return ring_log(slow=262e-12, fast=fast), 1.0
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.32\n")
+    monkeypatch.setattr(tdc_fit, "_run", fake_run)
+    rings = tdc_fit.ring_steps(header, tmp_path / "cells.spice", tmp_path)
+    assert steps_taken[0] == pytest.approx(tdc_fit.RING_TMAX)
+    assert len(steps_taken) == 2
+    assert steps_taken[1] == pytest.approx(0.98 * 250e-12 / 60, rel=1e-3)
+    assert rings["tmax"] <= 250e-12 / 60
