@@ -39,8 +39,14 @@ signoff:
 check: build test signoff
 
 # ---------------------------------------------------------------- review runs outside CI
+# Half-count sweep over a full period and the slow-lap count's 7-to-8 ripple,
+# about 520 conversions at tt; its log is kept in build/review-r1.
+R1_CORNER ?= tt
+
 review-r1:
-	$(PYTHON) benches/tdc.py --corner tt --points 50
+	mkdir -p build/review-r1
+	@TDC_RUN_DIR=build/review-r1 $(PYTHON) benches/tdc.py --corner $(R1_CORNER) --sweep full \
+	  > build/review-r1/$(R1_CORNER).txt 2>&1; status=$$?; cat build/review-r1/$(R1_CORNER).txt; exit $$status
 
 review-r2:
 	$(PYTHON) benches/clkpath.py --corner ss_hot --fclk 533 --segment

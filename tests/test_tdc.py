@@ -100,35 +100,11 @@ def test_largest_good_unsorted_fails():
         tdc.largest_good([2e-9, 1e-9], [200, 100], 10e-12, 0.0, [False, False])
 
 
-# ---------------------------------------------------------------- trim choice
-
-def periods(slow, fast0, fast15):
-    return {"pslow": 10 * slow, "pfast0": 10 * fast0, "pfast15": 10 * fast15}
-
-
-def test_pick_trim_interpolates():
-    # steps of 17 ps at code 0 and 2 ps at code 15, so 1 ps a code and 9.5 ps at 7.5
-    code, fast0, steps = tdc.pick_trim(periods(300e-12, 283e-12, 298e-12))
-    assert code in (7, 8)
-    assert fast0 == pytest.approx(283e-12)
-    assert steps == pytest.approx((17e-12, 2e-12))
-
-
-def test_pick_trim_clamps():
-    assert tdc.pick_trim(periods(300e-12, 295e-12, 299e-12))[0] == 0
-    assert tdc.pick_trim(periods(300e-12, 250e-12, 280e-12))[0] == 15
-
-
-def test_pick_trim_wrong_direction_fails():
-    with pytest.raises(tdc.MeasureError):
-        tdc.pick_trim(periods(300e-12, 298e-12, 283e-12))
-
-
 # ---------------------------------------------------------------- batch read-back
 
 def fake_log(count, start=10e-9, stop=11.25e-9, done=45e-9, overflow=0.0, reset=0.0, drop=None,
-             arm_fall=52e-9, done_fall=54.97e-9):
-    lines = [f"ts0 = {start:.6e}", f"tp0 = {stop:.6e}", f"td0 = {done:.6e}",
+             arm_fall=52e-9, done_fall=54.97e-9, arm_rise=5.75e-9):
+    lines = [f"ts0 = {start:.6e}", f"tp0 = {stop:.6e}", f"td0 = {done:.6e}", f"tar0 = {arm_rise:.6e}",
              f"ovs0 = {overflow:.4f}", f"dls0 = {reset:.4f}", f"taf0 = {arm_fall:.6e}",
              f"tdf0 = {done_fall:.6e}"]
     lines += [f"q{bit}s0 = {1.2 if (count >> bit) & 1 else 0.0:.4f}" for bit in range(10)]
@@ -144,6 +120,8 @@ def test_read_batch_known_conversion():
     assert result["interval"] == pytest.approx(1.25e-9)
     assert result["conv"] == pytest.approx(35e-9)
     assert result["done_fall"] == pytest.approx(2.97e-9)
+    assert result["arm_to_done"] == pytest.approx(39.25e-9)
+    assert result["win"] == 0
     assert not result["overflow"]
 
 
@@ -203,8 +181,193 @@ def test_deck_measures_done_fall_after_arm_fall(tmp_path):
     netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in tdc.LEAVES))
     text, schedule = tdc.deck(tmp_path / "header.spice", netlist, 9, [1.25e-9], 300e-12, 9.5e-12, 4.9e-12)
     slot = schedule[0]
-    assert f"tdf0 when v(done)='vdd/2' fall=1 td={slot['start']:.6g}" in text
+    assert f"tdf0 when v(done)='vdd/2' fall=1 td={slot['arm']:.6g}" in text
     assert f"taf0 when v(arm)='vdd/2' fall=1" in text
     assert f"dls0 find v(done) at={slot['end'] + tdc.READY:.6g}" in text
     tran = [line for line in text.splitlines() if line.startswith(".tran")][0]
     assert tran.split()[1] == "4.9e-12"
+
+
+def test_read_batch_start_before_arm_fails():
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_batch(fake_log(131, arm_rise=10.5e-9), SCHEDULE, 1.2)
+
+
+def test_read_batch_window_stop_may_precede_start():
+    schedule = [{"sample": 50e-9, "win": 1}]
+    result = tdc.read_batch(fake_log(40, start=11.25e-9, stop=11.1e-9), schedule, 1.2)[0]
+    assert result["interval"] == pytest.approx(-0.15e-9)
+    assert result["win"] == 1
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_batch(fake_log(40, start=11.25e-9, stop=11.1e-9), SCHEDULE, 1.2)
+
+
+# ---------------------------------------------------------------- schedule and deck
+
+def test_window_slot_starts_on_clk_c_half_a_period_later():
+    full, _ = tdc.slots([0.4e-9], 300e-12, 9.5e-12)
+    window, _ = tdc.slots([0.4e-9], 300e-12, 9.5e-12, win=1)
+    assert window[0]["start"] - full[0]["start"] == pytest.approx(tdc.HALF)
+    assert window[0]["stop"] - window[0]["start"] == pytest.approx(0.4e-9)
+    assert window[0]["win"] == 1 and full[0]["win"] == 0
+    assert full[0]["start"] - full[0]["arm"] > 1e-9
+
+
+def test_slot_before_the_start_fails():
+    with pytest.raises(tdc.MeasureError):
+        tdc.slots([-0.1e-9], 300e-12, 9.5e-12)
+    assert tdc.slots([-0.1e-9], 300e-12, 9.5e-12, win=1)[0][0]["stop"] < tdc.slots([-0.1e-9], 300e-12, 9.5e-12, win=1)[0][0]["start"]
+
+
+def fake_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in tdc.LEAVES))
+    return netlist
+
+
+def test_deck_sources_and_parameters(tmp_path):
+    text, schedule = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [0.4e-9], 300e-12, 9.5e-12,
+                              20e-12, force_period=28e-12, raw="w.raw")
+    assert ".param t0=1 t1=1 t2=0 t3=1 tforce=2.8e-11" in text
+    assert "sel0=1 sel1=0 win=0" in text
+    assert "tp0 when v(mst)='vdd/2' fall=1" in text and "ts0 when v(clk_t)='vdd/2' fall=1" in text
+    assert "write w.raw v(xdut.go_slow)" in text
+    assert ".include tdc_slots.spice" not in text and text.startswith("* tdc bench")
+    text, _ = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [0.4e-9], 300e-12, 9.5e-12, 20e-12,
+                       win=1)
+    assert "ts0 when v(clk_c)='vdd/2' fall=1" in text and "win=1" in text and ".control" not in text
+    text, _ = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [tdc.HALF], 300e-12, 9.5e-12, 20e-12,
+                       sel="reference")
+    assert "tp0 when v(clk_c)='vdd/2' fall=1" in text and "sel0=0 sel1=0" in text
+
+
+def test_deck_refuses_wrong_selections(tmp_path):
+    for kwargs in ({"sel": "lead"}, {"win": 2}):
+        with pytest.raises(tdc.MeasureError):
+            tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 9, [0.4e-9], 300e-12, 9.5e-12, 20e-12, **kwargs)
+    with pytest.raises(tdc.MeasureError):
+        tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 9, [0.4e-9], 300e-12, 9.5e-12, 20e-12,
+                 sel="reference")
+
+
+# ---------------------------------------------------------------- step check
+
+def test_largest_ring_step_only_while_the_rings_run():
+    time = np.array([0, 20, 40, 44, 48, 52, 56, 76, 96]) * 1e-12
+    go = np.array([0, 0, 0, 1.2, 1.2, 1.2, 0, 0, 0])
+    assert tdc.largest_ring_step(time, go, 1.2) == pytest.approx(4e-12)
+    go = np.array([0, 0, 0, 1.2, 1.2, 1.2, 1.2, 0, 0])
+    assert tdc.largest_ring_step(time, go, 1.2) == pytest.approx(20e-12)
+
+
+def test_largest_ring_step_garbled_fails():
+    with pytest.raises(tdc.MeasureError):
+        tdc.largest_ring_step([0, 1e-12], [0, 0], 1.2)
+    with pytest.raises(tdc.MeasureError):
+        tdc.largest_ring_step([0, 1e-12, 1e-12], [1.2, 1.2, 1.2], 1.2)
+    with pytest.raises(tdc.MeasureError):
+        tdc.largest_ring_step([0, 1e-12], [1.2], 1.2)
+
+
+# ---------------------------------------------------------------- sweeps
+
+def test_window_sweep_under_half_a_count():
+    intervals = tdc.window_intervals(9.5e-12)
+    assert min(intervals) == pytest.approx(tdc.WINDOW_ENDS[0]) and max(intervals) == pytest.approx(tdc.WINDOW_ENDS[1])
+    dense = [i for i in intervals if abs(i - tdc.WINDOW_CENTRE) < 20e-12]
+    assert len(dense) == 2 * tdc.HALF_COUNTS + 1
+    assert np.max(np.diff(dense)) < 0.5 * 9.5e-12
+
+
+def test_full_sweep_reaches_the_ripple():
+    intervals = tdc.full_sweep_intervals(9.5e-12, 406e-12)
+    assert intervals[0] == pytest.approx(tdc.SWEEP_BOTTOM)
+    assert intervals[-1] > 7 * 406e-12
+    assert np.max(np.diff(intervals)) < 0.5 * 9.5e-12
+    assert tdc.full_sweep_intervals(9.5e-12, 290e-12)[-1] >= tdc.RANGE_INTERVAL - 9.5e-12
+
+
+def test_worst_in_both_orders():
+    results = [{"done_fall": 2.9e-9}, {"done_fall": 3.1e-9}]
+    assert tdc.worst(results, "done_fall") == pytest.approx(3.1e-9)
+    assert tdc.worst(results[::-1], "done_fall") == pytest.approx(3.1e-9)
+    with pytest.raises(tdc.MeasureError):
+        tdc.worst([{}], "done_fall")
+
+
+# ---------------------------------------------------------------- counter alone
+
+def test_counter_plan_halts_after_the_counts():
+    windows = tdc.counter_plan(300e-12, halts=(1, 8))
+    assert windows[0]["rise"] == pytest.approx(2.5e-9 + 0.75 * 300e-12)
+    # seven more pulses after the first halt window
+    assert windows[1]["rise"] - windows[0]["fall"] == pytest.approx(0.25 * 300e-12 + 6 * 300e-12 + 0.75 * 300e-12)
+    assert windows[0]["fall"] - windows[0]["rise"] == pytest.approx(tdc.HALT_PERIODS * 300e-12)
+    with pytest.raises(tdc.MeasureError):
+        tdc.counter_plan(300e-12, halts=(8, 1))
+    with pytest.raises(tdc.MeasureError):
+        tdc.counter_plan(0.0)
+
+
+def counter_log(counts, overflow=None):
+    lines = []
+    for index, count in enumerate(counts):
+        lines += [f"q{bit}c{index} = {1.2 if (count >> bit) & 1 else 0.0:.3f}" for bit in range(10)]
+        flag = 1.2 if count >= 1024 else 0.0
+        if overflow is not None:
+            flag = overflow
+        lines.append(f"ovc{index} = {flag:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def test_read_counter_known_counts_and_overflow():
+    windows = tdc.counter_plan(300e-12, halts=(7, 8, 1024, 1025))
+    readings = tdc.read_counter(counter_log([7, 8, 1024, 1025]), windows, 1.2)
+    assert [r["count"] for r in readings] == [7, 8, 1024, 1025]
+    assert tdc.counter_errors(readings) == []
+
+
+def test_counter_errors_in_both_directions():
+    windows = tdc.counter_plan(300e-12, halts=(7, 8))
+    assert len(tdc.counter_errors(tdc.read_counter(counter_log([8, 8]), windows, 1.2))) == 1
+    assert len(tdc.counter_errors(tdc.read_counter(counter_log([7, 7]), windows, 1.2))) == 1
+    assert len(tdc.counter_errors(tdc.read_counter(counter_log([8, 7]), windows, 1.2))) == 2
+
+
+def test_read_counter_garbled_fails():
+    windows = tdc.counter_plan(300e-12, halts=(7, 8))
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_counter(counter_log([7]), windows, 1.2)
+    with pytest.raises(tdc.MeasureError):
+        tdc.read_counter(counter_log([7, 8], overflow=0.6), windows, 1.2)
+    with pytest.raises(tdc.MeasureError):
+        tdc.counter_errors([])
+
+
+# ---------------------------------------------------------------- calibration replay
+
+def test_visited_trims_stop_at_the_first_step_in_window():
+    assert tdc.visited_trims([(12.8 - 0.4 * code) * 1e-12 for code in range(16)]) == [8]
+
+
+def test_visited_trims_search_both_ways():
+    # step too large at 8 (count low): the search keeps the bit and tries 12
+    slow_corner = [(20.8 - 1.0 * code) * 1e-12 for code in range(16)]
+    assert tdc.visited_trims(slow_corner) == [8, 12]
+    # step too small at 8 (count high): the search clears the bit and tries 4, then 6
+    fast_corner = [(15.5 - 1.0 * code) * 1e-12 for code in range(16)]
+    assert tdc.visited_trims(fast_corner) == [8, 4, 6]
+
+
+def test_visited_trims_without_a_fit_fail():
+    with pytest.raises(tdc.MeasureError):
+        tdc.visited_trims([30e-12] * 16)
+    with pytest.raises(tdc.MeasureError):
+        tdc.visited_trims([9.5e-12] * 15)
+
+
+def test_in_window_known_edges():
+    # half period 1250 ps: net counts 113.6 to 156.25
+    assert tdc.in_window(156 + 12, 12) and not tdc.in_window(157 + 12, 12)
+    assert tdc.in_window(114 + 12, 12) and not tdc.in_window(113 + 12, 12)
+    assert not tdc.in_window(5, 12)
