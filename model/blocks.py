@@ -8,10 +8,11 @@ import numpy as np
 
 from model.logic import SEL_LAG, SEL_LEAD, SEL_MASTER, SEL_REF
 
-TRIM_CODES = 16
-COARSE     = 8
-FINE       = 16
-TOP        = 1023
+TRIM_CODES   = 16
+COARSE       = 8
+FINE         = 16
+TOP          = 1023
+MIN_INTERVAL = 0.2e-9           # shortest interval the front end converts
 
 
 class ModelError(ValueError):
@@ -47,6 +48,8 @@ class Converter:
     done_latency: float = 1e-9          # done after the last lap, or after the stop when fitted
     reset_latency: float = 1e-9         # done low after arm falls
     laps: bool = True                   # the transistor converter ends after its laps
+    window_delay: float = 0.4e-9        # D, behind both stops of a window conversion
+    min_interval: float = MIN_INTERVAL
     top: int = TOP
 
     def __post_init__(self):
@@ -55,6 +58,9 @@ class Converter:
             raise ModelError(f"the converter needs {TRIM_CODES} finite positive steps")
         if not (math.isfinite(self.offset) and math.isfinite(self.slow_period) and self.slow_period > 0):
             raise ModelError("the converter needs a finite offset and a positive slow period")
+        if not (math.isfinite(self.window_delay) and math.isfinite(self.min_interval)
+                and 0 < self.min_interval < self.window_delay):
+            raise ModelError("the window delay must exceed the shortest convertible interval")
 
     def convert(self, delta, trim):
         """Count, overflow flag and conversion time from the start edge; time is inf when the
@@ -138,14 +144,38 @@ class Plant:
 
     # ------------------------------------------------------------ conversion
 
-    def conversion(self, sel, codes, trim, start):
-        """Count, overflow and the time of done for a conversion starting at start."""
+    def window_interval(self, sel, delay):
+        """Pin interval of a window conversion: from clk_c's fall to the source's fall behind D.
+
+        A stop that comes sooner than the shortest convertible interval after the start is missed,
+        and the source's next edge, a period later, ends the conversion.
+        """
+        if sel not in (SEL_REF, SEL_MASTER):
+            raise ModelError(f"a window conversion stops on the reference or the master, not source {sel}")
+        converter = self.converter
+        interval = delay + converter.window_delay - self.source_delay(SEL_REF, None)
+        shortest = converter.min_interval
+        return shortest + first_stop(interval - shortest, self.period)
+
+    def conversion(self, sel, codes, trim, start, window=False):
+        """Count, overflow and the time of done for a conversion whose arm edge sets start.
+
+        A full conversion starts on clk_t's fall at start; a window conversion on clk_c's fall,
+        half a period and the reference skew later.
+        """
         noise = self.noise
         delay = self.source_delay(sel, codes)
         if sel == SEL_MASTER and noise.ripple_delay:
             delay += noise.ripple_delay * math.sin(2 * math.pi * noise.ripple_frequency * start)
-        # The lag source is the next clk_t edge itself, a whole period behind the start.
-        delta = (delay if sel == SEL_LAG else first_stop(delay, self.period)) + self.converter.front_skew
+        if window:
+            interval = self.window_interval(sel, delay)
+            start += self.source_delay(SEL_REF, None)
+        elif sel == SEL_LAG:
+            # the lag source is the next clk_t edge itself, a whole period behind the start
+            interval = delay
+        else:
+            interval = first_stop(delay, self.period)
+        delta = interval + self.converter.front_skew
         if noise.reference_jitter:
             delta += noise.reference_jitter * math.sqrt(2) * self.random.standard_normal()
         if noise.ring_jitter_per_lap:

@@ -66,17 +66,23 @@ def scale_segment(segment, measured, drifted):
 
 # ---------------------------------------------------------------- converter
 
-def converter(fit, fit_interval, laps=True, done_latency=1e-9):
+def converter(fit, fit_interval, window_delay, laps=True, done_latency=1e-9):
     """Converter from the ring and offset fit: its ceiling offset is the fitted floor offset less one,
-    and the front end's skew is the go interval less the pin interval of the offset conversion."""
+    and the front end's skew is the go interval less the pin interval of the offset conversion.
+    window_delay is D, the delay behind both stops of a window conversion."""
     for name in ("steps", "offset", "slow_period", "interval"):
         if name not in fit:
             raise ModelError(f"the converter fit carries no {name}")
     interval = float(fit["interval"])
     if not math.isfinite(interval) or interval <= 0:
         raise ModelError("the converter fit's interval is not a positive time")
+    try:
+        window_delay = float(window_delay)
+    except (TypeError, ValueError):
+        raise ModelError(f"window delay {window_delay!r} is not a number") from None
     return Converter(fit["steps"], float(fit["offset"]) - 1.0, float(fit["slow_period"]),
-                     front_skew=interval - fit_interval, done_latency=done_latency, laps=laps)
+                     front_skew=interval - fit_interval, done_latency=done_latency, laps=laps,
+                     window_delay=window_delay)
 
 
 # ---------------------------------------------------------------- master path

@@ -15,8 +15,11 @@ LOCK_COUNT    = 4
 SLOT_CYCLES   = 15
 TIMEOUT       = 15
 PERIOD_RESET  = 250
+REF_UPDATES   = 4               # unlocked master updates a window reference serves
+FULL_SLOTS    = 16              # locked slots a full N_ref conversion serves
 
-T_REQUEST, T_SLOT_REF, T_SLOT_MASTER, T_MASTER, T_LEAD, T_REF_CHECK = range(6)
+(T_REQUEST, T_SLOT_REF, T_SLOT_MASTER, T_MASTER, T_LEAD, T_REF_CHECK,
+ T_WINDOW_REF, T_SLOT_FULL, T_SLOT_WINDOW) = range(9)
 
 # update laws
 LAW_BOTH      = "both"          # both master segments move one fine LSB together
@@ -71,6 +74,7 @@ class Presets:
     period: int = PERIOD_RESET          # PERIOD register, units of 10 ps
     trim: int = 8
     n_ref: int = 0
+    offset: int = 0                     # OFFSET register, 2 N_ref - N_T, signed
     step: int = 0                       # coarse step in counts
     master: tuple = (0, 0)
     slave: tuple = (0, 0)
@@ -96,6 +100,10 @@ class Logic:
         self.trim, self.trim_mask = 8, 8
         self.refresh = False
         self.n_ref = 0
+        self.n_wr = 0
+        self.ref_due = False
+        self.updates = 0
+        self.slots = 0
         self.coarse_try = 0
         self.remainder = 0
         self.coarse_counts = 0
@@ -118,6 +126,7 @@ class Logic:
         self.timer = 0
         self.tdc_arm = False
         self.tdc_sel = SEL_REF
+        self.tdc_win = False
 
     # ------------------------------------------------------------ views
 
@@ -139,7 +148,7 @@ class Logic:
 
     def _window(self, count):
         value = count if self.enable else self.n_ref
-        if self.options.offset_conversion and self.cal_offset is not None and self.enable:
+        if self.options.offset_conversion and self.cal_offset is not None:
             value -= self.cal_offset
         half_period = 5 * self.period
         return 11 * value >= half_period and 8 * value <= half_period, 8 * value > half_period
@@ -153,8 +162,13 @@ class Logic:
         fail = self.tdc_arm and (ovf if rise else self.timer == TIMEOUT)
         return done, fail
 
+    def missed_stop(self, count):
+        """A window count above N_ref less the offset: the stop came too early and a later edge ended it."""
+        return count > self.n_ref - (self.cal_offset or 0)
+
     def _want_conv(self, held):
-        want, sel = False, SEL_MASTER
+        """Whether this edge asks for a conversion, its stop source and whether it is a window one."""
+        want, sel, win = False, SEL_MASTER, False
         if self.state == S_CAL:
             want = self.step in (1, 4, 6)
             sel = SEL_LAG if self.step == 6 else SEL_REF
@@ -166,14 +180,20 @@ class Logic:
             if self.step == T_REQUEST:
                 want = not self.lock or self.slot_timer == SLOT_CYCLES
                 if self.lock:
-                    sel = SEL_REF
+                    sel, win = SEL_REF, self.slots != FULL_SLOTS - 1
                 elif held and not self.lead_verified:
                     sel = SEL_LEAD
                 elif held and not self.ref_verified:
                     sel = SEL_REF
-            if self.step == T_SLOT_MASTER:
-                want = True
-        return want, sel
+                elif self.ref_due:
+                    sel, win = SEL_REF, True
+                else:
+                    win = True
+            elif self.step == T_SLOT_WINDOW:
+                want, sel, win = True, SEL_REF, True
+            elif self.step == T_SLOT_MASTER:
+                want, win = True, True
+        return want, sel, win
 
     # ------------------------------------------------------------ edge
 
@@ -185,13 +205,14 @@ class Logic:
         held = self.quiet_updates >= LOCK_COUNT
         conv_done, conv_fail = self._conv_flags(ovf)
         abort = not self.enable or period_write is not None
-        want, sel = self._want_conv(held)
+        want, sel, win = self._want_conv(held)
         ready = not self.tdc_arm
         conv_start = want and ready and not abort
-        error = count - self.n_ref
+        error = count - (self.n_wr if self.tdc_win else self.n_ref)
         record = None
         if conv_done:
-            record = {"sel": self.tdc_sel, "count": count, "e": error if self.tdc_sel == SEL_MASTER else 0,
+            record = {"sel": self.tdc_sel, "win": int(self.tdc_win), "count": count,
+                      "e": error if self.tdc_sel == SEL_MASTER else 0,
                       "master": self.master[0], "master_b": self.master[1], "slave": self.slave,
                       "lock": int(self.lock), "lol": int(self.lol), "state": self.state}
 
@@ -201,7 +222,7 @@ class Logic:
         if abort or conv_done or conv_fail:
             self.tdc_arm = False
         elif conv_start and ready:
-            self.tdc_arm, self.tdc_sel, timer = True, sel, 0
+            self.tdc_arm, self.tdc_sel, self.tdc_win, timer = True, sel, win, 0
         elif self.tdc_arm:
             timer += 1
         self.done_last, self.done_sync, self.done_meta = self.done_sync, self.done_meta, bool(done_level)
@@ -229,6 +250,12 @@ class Logic:
         else:
             self._fall_back()
 
+    def _enter_track(self):
+        # N_wr has no register of its own and D moves with the corner, so every entry
+        # converts the window reference before its first master conversion.
+        self.state, self.step = S_TRACK, T_REQUEST
+        self.ref_due, self.updates, self.slots = True, 0, 0
+
     def _write_master(self, code):
         self.master = [code, code]
         self.position = [0, 0]
@@ -255,7 +282,7 @@ class Logic:
                 self.quiet_updates = 0
                 self.big_last = False
                 self.lead_verified = self.ref_verified = False
-                self.state = S_TRACK
+                self._enter_track()
             return
 
         if not self.enable:
@@ -386,7 +413,7 @@ class Logic:
             else:
                 self._write_master((self.coarse_try, FINE_MID))
                 self.lead_verified = self.ref_verified = True
-                self.state, self.step = S_TRACK, 0
+                self._enter_track()
 
     # ------------------------------------------------------------ tracking
 
@@ -428,7 +455,7 @@ class Logic:
         target = self.slave_target()
         slave_equal = self.slave == target
         locked = self.lock
-        _, sel = self._want_conv(held)
+        _, sel, win = self._want_conv(held)
         if not locked and held and not slave_equal and not code_wr_s_before and not conv_start:
             self._copy_slave(target)
         if not locked and held and slave_equal and self.ref_verified:
@@ -437,20 +464,48 @@ class Logic:
         step = self.step
         if step == T_REQUEST:
             if conv_start:
-                self.step = (T_SLOT_REF if locked else T_LEAD if sel == SEL_LEAD
-                             else T_REF_CHECK if sel == SEL_REF else T_MASTER)
+                if locked:
+                    self.step = T_SLOT_REF if win else T_SLOT_FULL
+                    self.slots = (self.slots + 1) % FULL_SLOTS
+                elif sel == SEL_LEAD:
+                    self.step = T_LEAD
+                elif sel == SEL_REF:
+                    self.step = T_WINDOW_REF if win else T_REF_CHECK
+                else:
+                    self.step = T_MASTER
                 self.slot_timer = 0
-        elif step == T_SLOT_REF:
+
+        # window reference, before LOCK
+        elif step == T_WINDOW_REF:
+            if conv_fail or (conv_done and self.missed_stop(count)):
+                self._lose_track()
+            elif conv_done:
+                self.n_wr, self.ref_due, self.updates = count, False, 0
+                self.step = T_REQUEST
+
+        # locked slot: full N_ref every 16th, window reference, window master
+        elif step == T_SLOT_FULL:
             if conv_fail:
-                self._restart_coarse()
+                self._lose_track()
             elif conv_done:
                 if abs(error) > 1:
-                    self._restart_coarse()
+                    self._lose_track()
                 else:
-                    self.step = T_SLOT_MASTER
+                    self.step = T_SLOT_WINDOW
+        elif step == T_SLOT_WINDOW:
+            if conv_start:
+                self.step = T_SLOT_REF
+        elif step == T_SLOT_REF:
+            if conv_fail or (conv_done and self.missed_stop(count)):
+                self._lose_track()
+            elif conv_done:
+                self.n_wr = count
+                self.step = T_SLOT_MASTER
         elif step == T_SLOT_MASTER:
             if conv_start:
                 self.step = T_MASTER
+
+        # warm start's checks, full conversions
         elif step == T_LEAD:
             if conv_fail:
                 self._fall_back()
@@ -469,18 +524,24 @@ class Logic:
                 else:
                     self.ref_verified = True
                     if held and slave_equal:
-                        self.lock, self.step = True, T_SLOT_MASTER
+                        self.lock, self.step = True, T_SLOT_WINDOW
                     else:
                         self.step = T_REQUEST
+
+        # window master
         else:
-            if conv_fail:
+            if conv_fail or (conv_done and self.missed_stop(count)):
                 self._lose_track()
             elif conv_done:
                 big_error = abs(error) > self.coarse_counts
                 big_last = self.big_last
                 self.big_last = big_error
                 self.last_error = max(-128, min(127, error))
-                self.remainder = count
+                # N_mst for the lead check, rebuilt from the window error
+                self.remainder = self.n_ref + error
+                self.updates += 1
+                if self.updates >= REF_UPDATES:
+                    self.ref_due = True
                 self.step = T_REQUEST
                 if locked and held and not slave_equal:
                     self._copy_slave(target)
@@ -511,5 +572,8 @@ class Logic:
             raise LogicError(f"trim {presets.trim} is outside 0 to 15")
         self.trim = presets.trim
         self.n_ref = presets.n_ref & 0x3FF
+        if not -128 <= presets.offset <= 127:
+            raise LogicError(f"offset {presets.offset} does not fit the signed OFFSET byte")
+        self.cal_offset = presets.offset
         self.coarse_counts = presets.step & 0xFF
         self.period = presets.period

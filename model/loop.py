@@ -93,7 +93,8 @@ def simulate(plant, options=None, presets=None, max_edges=400, locked_slots=1, d
             arm_fell = now
         if armed:
             codes = tuple(logic.master)
-            value, flag, done = plant.conversion(logic.tdc_sel, codes, logic.trim, now + plant.start_delay)
+            value, flag, done = plant.conversion(logic.tdc_sel, codes, logic.trim, now + plant.start_delay,
+                                                 window=logic.tdc_win)
             conversion = (done, value, flag)
             arm_fell = -math.inf
         if logic.lock and run.lock_time is None:

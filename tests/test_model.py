@@ -16,14 +16,20 @@ PS = 1e-12
 
 
 # ---------------------------------------------------------------- an ideal loop
-# Segment 200 ps + 100 ps a coarse code + 10 ps a fine code, a flat 10 ps converter step and a
-# ceiling offset of 11. With 255 ps of replicas and 5 ps of reference skew the reference reads
-# ceil(125.5 + 11) = 137 and the master at 2/14 reads ceil(133.5 + 11) = 145, e = +8. Under today's
-# law each update moves both segments one LSB, 2 counts: e runs 8, 6, 4, 2, 0.
+# Segment 200 ps + 100 ps a coarse code + 10 ps a fine code, a flat 10 ps converter step, a
+# ceiling offset of 11 and a window delay D of 405 ps. With 255 ps of replicas and 5 ps of
+# reference skew, clk_c falls 1,255 ps after clk_t. A full reference reads ceil(125.5 + 11) = 137,
+# and the master at 2/14 (1,335 ps) reads ceil(133.5 + 11) = 145. A window reference reads
+# ceil(40.5 + 11) = 52, and a window master at 2/14 ceil((1335 + 405 - 1255)/10 + 11) = 60, so
+# e = +8 either way. Under today's law each update moves both segments one LSB, 2 counts: e runs
+# 8, 6, 4, 2, 0.
+
+WINDOW = 405 * PS
+
 
 def ideal_plant(period=2.5e-9, laps=False):
     delays = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
-    converter = blocks.Converter([10 * PS] * 16, 11.0, 300 * PS, laps=laps)
+    converter = blocks.Converter([10 * PS] * 16, 11.0, 300 * PS, laps=laps, window_delay=WINDOW)
     path = blocks.Path(master_extra=255 * PS, ref_skew=5 * PS)
     return blocks.Plant(period, converter, blocks.Segment(delays), path)
 
@@ -32,25 +38,103 @@ def ideal_presets(start=(2, 14)):
     return logic.Presets(period=250, trim=9, n_ref=137, step=20, master=start, slave=start)
 
 
+def kinds(records):
+    return [(r["sel"], r["win"]) for r in records]
+
+
+WINDOW_REF, WINDOW_MASTER = (logic.SEL_REF, 1), (logic.SEL_MASTER, 1)
+FULL_REF, FULL_LEAD = (logic.SEL_REF, 0), (logic.SEL_LEAD, 0)
+
+
 def test_ideal_loop_settles_in_the_updates_worked_by_hand():
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)
     masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
     assert [r["e"] for r in masters[:8]] == [8, 6, 4, 2, 0, 0, 0, 0]
+    assert [r["count"] for r in masters[:5]] == [60, 58, 56, 54, 52]
     assert [r["master"] for r in masters[:5]] == [(2, 14), (2, 13), (2, 12), (2, 11), (2, 10)]
     assert run.lock_time is not None and not run.lol
-    sels = [r["sel"] for r in run.records]
-    assert sels[8:10] == [logic.SEL_LEAD, logic.SEL_REF]
     assert run.records[-1]["slave"] == (2, 10)
 
 
+def test_window_reference_on_entry_and_every_fourth_update_before_lock():
+    # A warm start enters TRACK: window reference, four window masters, window reference, four
+    # more (the last four quiet), then the warm start's full lead and N_ref checks. The lead at
+    # 2/10 reads ceil((500 + 127.5)/10 + 11) = 74 and the N_ref check 137; LOCK then opens a slot of a
+    # window reference and a window master.
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)
+    assert kinds(run.records[:14]) == ([WINDOW_REF] + [WINDOW_MASTER] * 4 + [WINDOW_REF] + [WINDOW_MASTER] * 4
+                                       + [FULL_LEAD, FULL_REF, WINDOW_REF, WINDOW_MASTER])
+    assert [r["count"] for r in run.records[:1] + run.records[5:6] + run.records[10:12]] == [52, 52, 74, 137]
+    assert [r["lock"] for r in run.records[11:14]] == [0, 1, 1]
+
+
+def test_locked_slots_hold_a_window_pair_and_a_full_reference_every_sixteenth():
+    # The N_ref check opens slot 0; slots 1 to 15 hold a window pair and slot 16 a full N_ref first.
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=600, locked_slots=18)
+    locked = run.records[11:]
+    assert kinds(locked[:3]) == [FULL_REF, WINDOW_REF, WINDOW_MASTER]
+    slots = kinds(locked[3:3 + 2 * 15])
+    assert slots == [WINDOW_REF, WINDOW_MASTER] * 15
+    assert kinds(locked[33:36]) == [FULL_REF, WINDOW_REF, WINDOW_MASTER]
+    assert locked[33]["count"] == 137 and all(r["lock"] for r in locked[1:36])
+
+
 def test_ideal_loop_update_timing_matches_the_settling_run():
-    # A warm start's first update comes 13 clk_q edges after the reset release's first edge, and
-    # updates come every 4 edges with a converter that answers within a cycle.
+    # A warm start's window reference comes 14 clk_q edges after the reset release's first edge,
+    # and conversions come every 4 edges with a converter that answers within a cycle.
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=40)
     times = [r["t"] for r in run.records[:3]]
     clk_q = 4 * 2.5e-9
     assert times[0] == pytest.approx(14 * clk_q)
     assert np.diff(times) == pytest.approx([4 * clk_q, 4 * clk_q])
+
+
+def test_window_conversion_starts_on_clk_c_and_stops_behind_d():
+    plant = ideal_plant(laps=True)
+    count, overflow, done = plant.conversion(logic.SEL_REF, None, 9, 0.0, window=True)
+    assert (count, overflow) == (52, False)
+    assert done == pytest.approx(1255 * PS + 40.5 * 300 * PS + 1e-9)
+    codes = ((2, 14), (2, 14))
+    assert plant.conversion(logic.SEL_MASTER, codes, 9, 0.0, window=True)[0] == 60
+    assert plant.conversion(logic.SEL_MASTER, codes, 9, 0.0)[0] == 145
+    with pytest.raises(blocks.ModelError):
+        plant.conversion(logic.SEL_LEAD, codes, 9, 0.0, window=True)
+
+
+def test_window_master_earlier_than_the_shortest_interval_misses_its_stop():
+    # At 2/0 the master is 2 x 400 + 255 = 1,055 ps, so its stop comes 1055 + 405 - 1255 = 205 ps
+    # after clk_c, just over the 200 ps the front end needs: ceil(20.5 + 11) = 32. At 1/9 it is
+    # 1,035 ps and 185 ps, under it, so the next edge a period later stops it: ceil(268.5 + 11) = 280.
+    plant = ideal_plant()
+    assert plant.conversion(logic.SEL_MASTER, ((2, 0), (2, 0)), 9, 0.0, window=True)[0] == 32
+    assert plant.conversion(logic.SEL_MASTER, ((1, 9), (1, 9)), 9, 0.0, window=True)[0] == 280
+
+
+def test_missed_stop_sets_lol_and_restarts_coarse():
+    # Locked at 2/10 (1,255 ps), the master line loses 200 ps: 1055 + 405 - 1255 = 205 ps still
+    # converts (32, e = -20), but 220 ps less gives 185 ps, a missed stop read as 280, above
+    # N_ref less the offset (137), which is a failed conversion: LOL and COARSE, full conversions.
+    plant = ideal_plant()
+    before = model_loop.simulate(plant, presets=ideal_presets(), max_edges=600, locked_slots=2)
+    early = ideal_plant()
+    early.path.master_extra -= 220 * PS
+    run = model_loop.simulate(plant, presets=ideal_presets(), max_edges=before.edges + 40,
+                              locked_slots=99, drift=(before.edges, early))
+    after = [r for r in run.records if r["t"] > run.drift_time]
+    missed = [r for r in after if r["sel"] == logic.SEL_MASTER][0]
+    assert missed["count"] == 280 and missed["lock"] == 1
+    assert run.lol
+    following = after[after.index(missed) + 1:]
+    assert following and all(r["state"] == logic.S_COARSE and r["win"] == 0 for r in following[:3])
+
+
+def test_cold_start_converts_full_until_track_then_a_window_reference_first():
+    lock, run = model_loop.lock_time(ideal_plant(laps=True))
+    assert lock is not None
+    first = next(index for index, r in enumerate(run.records) if r["state"] == logic.S_TRACK)
+    assert all(r["win"] == 0 for r in run.records[:first])
+    assert kinds(run.records[first:first + 2]) == [WINDOW_REF, WINDOW_MASTER]
+    assert run.records[first]["count"] == 52
 
 
 def test_alternate_law_moves_one_segment_a_update():
@@ -158,12 +242,16 @@ def test_segment_fit_garbled_or_missing_fails():
 def test_converter_from_the_ring_and_offset_fit():
     fitted = {"steps": [(16 - 0.8 * k) * PS for k in range(16)], "offset": 11.97, "slow_period": 290.8 * PS,
               "interval": 0.406e-9}
-    converter = fit.converter(fitted, tdc_fit.FIT_INTERVAL)
+    converter = fit.converter(fitted, tdc_fit.FIT_INTERVAL, 0.4e-9)
     assert converter.offset == pytest.approx(10.97)
     assert converter.front_skew == pytest.approx(6 * PS)
+    assert converter.window_delay == pytest.approx(0.4e-9)
+    for window in (0.15e-9, float("nan"), "0.4n"):
+        with pytest.raises(blocks.ModelError):
+            fit.converter(fitted, tdc_fit.FIT_INTERVAL, window)
     del fitted["interval"]
     with pytest.raises(blocks.ModelError):
-        fit.converter(fitted, tdc_fit.FIT_INTERVAL)
+        fit.converter(fitted, tdc_fit.FIT_INTERVAL, 0.4e-9)
 
 
 def test_path_fit_and_its_bounds():
