@@ -20,17 +20,24 @@ ROOT = sim.ROOT
 
 # ---------------------------------------------------------------- settings
 LOCK_PERIOD    = 2.5e-9         # lock_time and relock are figures at 400 MHz
+PREDICT_PERIOD = 1e-6 / 533     # the start is also predicted at 533 MHz
 DRIFT_C        = 10.0
 TEMP_RANGE     = (-40.0, 125.0)
 SWEEP_COARSE   = 3              # fine sweep taken whole at this coarse code
 SETTLE_CYCLES  = 3
-PATH_CYCLES    = 7
-PATH_TIMED     = 5              # cycles fitted, the first one left out
+PATH_CYCLES    = 3              # clk_t cycles a code in place, the first a transition
+DRIFT_CYCLES   = 7              # one code at the drifted temperature
+SWEEP_REACH    = 4              # LSB moves each side of the code nearest clk_c
+CHANGE_AFTER_RISE = 350e-12     # bus change after the source's rise, about 150 ps after clk_t's
+BUS_EDGE       = 40e-12
 FILTER_TAU     = 400 * 30e-12   # segment supply filter, 400 ohm and 30 pF
 FIT_RESIDUAL   = 1.5e-12
 STEP_S         = 20e-12         # as the segment bench and the settling run
-EXTRA_GUESS    = 250e-12        # two replicas, to pick the path code before they are measured
+EXTRA_GUESS    = 300e-12        # rest of the line, to pick the first codes before it is measured
 KIT_CELLS      = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_inv_1"]
+
+# D is a parameter until the converter's window circuit can be measured at the corner.
+WINDOW_DELAY   = 0.4e-9
 
 # Estimates, not measurements: ngspice devices are silent in transient.
 NOISE = blocks.Noise(ring_jitter_per_lap=0.1e-12, reference_jitter=0.5e-12, ripple_delay=0.0, seed=1)
@@ -109,13 +116,23 @@ def measure_segment(header, netlist, folder, period, vdd):
 
 # ---------------------------------------------------------------- master path in place
 
-def path_deck(header, netlist, period, code):
-    """Receiver, master line at one code, and the stop and start inputs of the converter as loads."""
-    half = period / 2
+def code_levels(code):
     coarse, fine = code
-    levels = {"c0": coarse & 1, "c1": coarse >> 1 & 1, "c2": coarse >> 2 & 1,
-              "f0": fine & 1, "f1": fine >> 1 & 1, "f2": fine >> 2 & 1, "f3": fine >> 3 & 1, "we": 1}
-    stop = (PATH_CYCLES + 1) * period
+    return {"c0": coarse & 1, "c1": coarse >> 1 & 1, "c2": coarse >> 2 & 1,
+            "f0": fine & 1, "f1": fine >> 1 & 1, "f2": fine >> 2 & 1, "f3": fine >> 3 & 1}
+
+
+def code_changes(period, codes, cycles):
+    """Bus change times: code k goes on the bus 200 ps after the clk_t rise that opens its cycles,
+    as code_rt moves it, so its first falling edge is a transition and the rest are clean."""
+    return [(k * cycles + 0.5) * period + CHANGE_AFTER_RISE for k in range(len(codes))]
+
+
+def path_deck(header, netlist, period, codes, cycles=PATH_CYCLES):
+    """Receiver, master line stepped through codes (cycles clk_t cycles each), and the stop and start
+    inputs of the converter as loads."""
+    half = period / 2
+    stop = (len(codes) * cycles + 1) * period
     lines = ["* master path in place", f".include {header}", f".include {netlist}",
              sim.kit_cells(KIT_CELLS, netlist), f".include {ROOT}/analog/mst_line.spice",
              clkpath.segment_load(),
@@ -131,11 +148,24 @@ def path_deck(header, netlist, period, code):
              "xls    slv   vdd 0 seg_load",
              "xlt1   clk_t vdd 0 tdc_in", "xlt2   clk_t vdd 0 tdc_in", "xlc    clk_c vdd 0 tdc_in",
              "xld    clk_d vdd 0 tdc_in", "xll    lead  vdd 0 tdc_in", "xlm    mst   vdd 0 tdc_in", "",
-             "* code held on the bus with we high, so every cycle stores the same word",
+             "* code bus with we high, so every cycle stores the word on it",
              "vrst   rst0  0 pwl(0 0 0.3n 0 0.35n {vdd})",
-             "xbrst  rst_n rst0 vdd 0 sg13g2_buf_1"]
-    for name, value in levels.items():
-        lines += [f"v{name:<5} {name}_s 0 {'{vdd}' if value else '0'}", f"xb{name:<5} {name} {name}_s vdd 0 sg13g2_buf_1"]
+             "xbrst  rst_n rst0 vdd 0 sg13g2_buf_1",
+             "vwe    we_s  0 {vdd}",
+             "xbwe   we    we_s vdd 0 sg13g2_buf_1"]
+    changes = code_changes(period, codes, cycles)
+    for name in ("c0", "c1", "c2", "f0", "f1", "f2", "f3"):
+        points, level = [], None
+        for when, code in zip(changes, codes):
+            value = code_levels(code)[name]
+            if level is None:
+                points.append(f"0 {'{vdd}' if value else '0'}")
+            elif value != level:
+                points += [f"{when * 1e9:.4f}n {'{vdd}' if level else '0'}",
+                           f"{(when + BUS_EDGE) * 1e9:.4f}n {'{vdd}' if value else '0'}"]
+            level = value
+        lines += [f"v{name:<5} {name}_s 0 pwl({' '.join(points)})",
+                  f"xb{name:<5} {name} {name}_s vdd 0 sg13g2_buf_1"]
     lines += ["xmst   clk_t lead mst c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line", "",
               ".option method=trap",
               f".tran {STEP_S * 1e12:.0f}p {stop * 1e9:.3f}n",
@@ -150,23 +180,53 @@ def settled(values, period, tau=FILTER_TAU):
     fitted over the cycles given. The filter starts from the operating point, where the line draws
     nothing, and settling it by simulation would take about five time constants, 60 ns."""
     values = np.asarray(values, dtype=float)
-    ratio = np.exp(-np.arange(values.size) * period / tau)
-    matrix = np.column_stack([np.ones(values.size), -ratio])
-    (final, _), *_ = np.linalg.lstsq(matrix, values, rcond=None)
-    residual = values - matrix @ np.linalg.lstsq(matrix, values, rcond=None)[0]
-    return float(final), float(np.sqrt(np.mean(residual ** 2)))
+    final, residual = settled_codes(values, np.zeros(values.size, dtype=int), np.arange(values.size) * period, tau)
+    return float(final[0]), residual
 
 
-def read_path(data, period, vdd, cycles=PATH_TIMED):
+def settled_codes(values, groups, times, tau=FILTER_TAU):
+    """Settled delay of each group (a code) under one filter tail: d_k = d(group_k) - A exp(-t_k / tau).
+    Returns the settled delays by group and the rms residual."""
+    values = np.asarray(values, dtype=float)
+    groups = np.asarray(groups, dtype=int)
+    times = np.asarray(times, dtype=float)
+    if values.size == 0 or values.size != groups.size or values.size != times.size:
+        raise BenchError("the settling fit needs one group and one time for each delay")
+    count = int(groups.max()) + 1
+    if values.size < count + 2:
+        raise BenchError(f"{values.size} timed cycles cannot fit {count} settled delays and the filter's tail")
+    if np.any(np.bincount(groups, minlength=count) == 0):
+        raise BenchError("a code has no clean cycle to time it")
+    matrix = np.zeros((values.size, count + 1))
+    matrix[np.arange(values.size), groups] = 1.0
+    matrix[:, count] = -np.exp(-(times - times[0]) / tau)
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = values - matrix @ solution
+    return solution[:count], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES):
     """Settled delays after clk_t falls: the first segment, the replica behind it, the whole master
-    line and clk_c's next fall."""
+    line and clk_c's next fall. The run's first fall and the first fall after each bus change are
+    left out. The figures are those of the first code, and master_by_code holds the master line at
+    every code."""
     level = vdd / 2
     falls = {name: waves.crossings(data["time"], data[name], level, "fall")
              for name in ("clk_t", "seg1", "lead", "mst", "clk_c")}
+    codes = [tuple(code) for code in codes]
+    changes = np.array(code_changes(period, codes, cycles))
     starts = falls["clk_t"]
-    if starts.size < cycles + 2:
-        raise BenchError(f"clk_t fell {starts.size} times, too few to time {cycles} cycles")
-    starts = starts[-cycles - 1:-1]
+    expected = len(codes) * cycles
+    if starts.size < expected:
+        raise BenchError(f"clk_t fell {starts.size} times, too few to time {len(codes)} codes of {cycles} cycles")
+    starts = starts[:expected]
+    groups = np.searchsorted(changes, starts) - 1
+    first = np.concatenate([[True], groups[1:] != groups[:-1]])
+    keep = ~first & (groups >= 0)
+    keep[0] = False
+    starts, groups = starts[keep], groups[keep]
+    if not np.array_equal(np.unique(groups), np.arange(len(codes))):
+        raise BenchError("the clk_t falls do not line up with the code changes")
     seg1 = waves.following(starts, falls["seg1"])
     lead = waves.following(seg1, falls["lead"])
     master = waves.following(lead, falls["mst"])
@@ -177,45 +237,150 @@ def read_path(data, period, vdd, cycles=PATH_TIMED):
     for name, values in figures.items():
         if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values >= period):
             raise BenchError(f"the {name} delay was not found in every timed cycle")
-        final, residual = settled(values, period)
+        by_code = groups if name in ("segment", "master") else np.zeros(groups.size, dtype=int)
+        final, residual = settled_codes(values, by_code, starts)
         if residual > FIT_RESIDUAL:
             raise BenchError(f"the {name} delay does not settle as the filter does ({residual * 1e12:.1f} ps rms)")
-        result[name] = final
-        result[f"{name}_last"] = float(values[-1])
+        result[name] = float(final[0])
+        result[f"{name}_last"] = float(values[groups == 0][-1])
+        if name == "master":
+            result["master_by_code"] = {code: float(value) for code, value in zip(codes, final)}
     return result
 
 
-def measure_path(header, netlist, folder, period, code, vdd):
+def measure_path(header, netlist, folder, period, codes, vdd, cycles=PATH_CYCLES):
     folder = Path(folder)
-    _, cpu_s = sim.run_timed(path_deck(header, netlist, period, code), folder, "model_path")
+    codes = [tuple(code) for code in codes]
+    _, cpu_s = sim.run_timed(path_deck(header, netlist, period, codes, cycles), folder, "model_path")
     data = sim.read_wrdata(folder / "path.txt", ["clk_t", "seg1", "lead", "mst", "clk_c"])
-    return read_path(data, period, vdd), cpu_s
+    return read_path(data, period, vdd, codes, cycles), cpu_s
 
 
-def path_code(segment_model, period, extra=EXTRA_GUESS):
-    """The code whose master line comes nearest half a period."""
+def path_code(segment_model, period, extra=EXTRA_GUESS, reference=0.0):
+    """The code whose master line comes nearest clk_c (half a period and the reference skew)."""
     delays = 2 * segment_model.delays + extra
-    index = np.unravel_index(np.argmin(np.abs(delays - period / 2)), delays.shape)
+    index = np.unravel_index(np.argmin(np.abs(delays - period / 2 - reference)), delays.shape)
     return int(index[0]), int(index[1])
+
+
+def code_walk(centre, below, above):
+    """Codes reached from centre by single LSB moves of the logic's law, in order of delay."""
+    down, up = [], []
+    for direction, found, count in ((-1, down, below), (+1, up, above)):
+        code = tuple(centre)
+        for _ in range(count):
+            code = logic.step_code(code, direction)
+            if code is None:
+                break
+            found.append(code)
+    return down[::-1] + [tuple(centre)] + up
+
+
+def sweep_codes(centre, reach=SWEEP_REACH):
+    """The walk within reach LSB moves of centre, and every second code of it, centre first."""
+    walk = code_walk(centre, reach, reach)
+    middle = walk.index(tuple(centre))
+    chosen = [walk[k] for k in range(len(walk)) if (k - middle) % 2 == 0]
+    return walk, sorted(chosen, key=lambda code: abs(walk.index(code) - middle))
 
 
 # ---------------------------------------------------------------- lines and path
 
-def measure_lines(header, netlist, folder, period):
-    """Segment table and the master path in place at one clock period, with their CPU seconds."""
+def measure_lines(header, netlist, folder, period, segment_fit=None):
+    """Segment table and the master path in place at one clock period, with their CPU seconds.
+
+    The segment is measured on its bench deck at LINES_PERIOD unless segment_fit, a former result of
+    this function, is given. The master line is then stepped in place through every second code
+    within SWEEP_REACH LSB moves of the code nearest clk_c, and the segment table takes those codes'
+    in-place delays, so that the master's step near lock is the line's own. A second sweep is made
+    when the code nearest clk_c on the corrected table lies near the end of the first.
+    """
     vdd = header_vdd(header)
-    table, cpu_segment = measure_segment(header, netlist, Path(folder) / "segment", period, vdd)
-    segment_model, figures = fit.fit_segment(table, SWEEP_COARSE)
-    code = path_code(segment_model, period)
-    path_figures, cpu_path = measure_path(header, netlist, Path(folder) / "path", period, code, vdd)
-    path_model = fit.path(segment_model, code, path_figures, period)
-    return {"segment": segment_model, "segment_figures": figures, "path": path_model, "path_code": code,
-            "path_figures": path_figures, "cpu_s": cpu_segment + cpu_path}
+    cpu = 0.0
+    if segment_fit is None:
+        table, cpu = measure_segment(header, netlist, Path(folder) / "segment", LINES_PERIOD, vdd)
+        segment_model, figures = fit.fit_segment(table, SWEEP_COARSE)
+    else:
+        segment_model, figures = segment_fit["segment_bench"], segment_fit["segment_figures"]
+    centre = path_code(segment_model, period)
+    for sweep in range(1, 3):
+        walk, codes = sweep_codes(centre)
+        path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
+        cpu += cpu_path
+        corrected, path_model = fit.path_in_place(segment_model, walk, path_figures, period)
+        nearest = path_code(corrected, period, path_model.master_extra, path_model.ref_skew)
+        if nearest in walk and abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
+            break
+        centre = nearest
+    return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
+            "path": path_model, "path_code": codes[0], "path_codes": codes, "sweeps": sweep,
+            "path_figures": path_figures, "window_delay": WINDOW_DELAY, "window_measured": False,
+            "cpu_s": cpu}
 
 
 def plant(converter_fit, lines, period, laps=True, noise=None):
-    converter = fit.converter(converter_fit, tdc_fit.FIT_INTERVAL, laps=laps)
+    converter = fit.converter(converter_fit, tdc_fit.FIT_INTERVAL, lines.get("window_delay", WINDOW_DELAY),
+                              laps=laps)
     return blocks.Plant(period, converter, lines["segment"], lines["path"], noise=noise or blocks.Noise())
+
+
+# ---------------------------------------------------------------- predicted start
+
+def predict_start(converter_fit, lines, period, trim=None):
+    """The lock point and warm-start presets that the model predicts at this corner and period.
+
+    converter_fit is the converter fit of benches/tdc_fit.py at the corner, and lines a result of
+    measure_lines at the same period. trim is the warm start's trim, the fit's own unless given.
+    The counts are those of the fitted converter at that trim, without noise. Returns a dict:
+
+      master, slave  lock point (coarse, fine); the slave copies the master
+      n_ref          full reference conversion, the N_ref that the logic reads
+      n_wr           window reference conversion, N_wr
+      step           coarse step in counts as COARSE reads it (STEP): |N(1/8) - N(0/8)|
+      offset         2 N_ref - N_T as CAL reads it (OFFSET)
+      trim           the trim above, and cal_trim the one that CAL settles on from reset
+      error          window e at the lock point
+      fine_counts    counts that one fine code moves the master near the lock point
+      cold_master    code at which the model locked from reset
+
+    The lock point is the code inside the dead zone {-1, 0, +1} whose master line comes nearest clk_c,
+    within three LSB moves of the code at which the model locked from reset, so that a run that
+    approaches it from either side rests within one fine code of it.
+    """
+    trim = converter_fit["trim"] if trim is None else trim
+    model_plant = plant(converter_fit, lines, period, laps=False)
+
+    def convert(sel, code=(0, 0), window=False):
+        value, overflow, _ = model_plant.conversion(sel, (code, code), trim, 0.0, window=window)
+        if overflow:
+            raise blocks.ModelError(f"the model's converter overflows on source {sel} at code {code}")
+        return value
+
+    n_ref = convert(logic.SEL_REF)
+    offset = 2 * n_ref - convert(logic.SEL_LAG)
+    step = min(abs(convert(logic.SEL_MASTER, (1, logic.FINE_MID)) - convert(logic.SEL_MASTER, (0, logic.FINE_MID))),
+               255)
+    n_wr = convert(logic.SEL_REF, window=True)
+
+    cold, run = model_loop.lock_time(plant(converter_fit, lines, period, laps=True))
+    if cold is None:
+        raise blocks.ModelError(f"the model did not lock from reset (cal_fail {int(run.cal_fail)})")
+    cold_master = run.records[-1]["master"]
+    clk_c = model_plant.source_delay(logic.SEL_REF, None)
+    candidates = []
+    for code in code_walk(cold_master, 3, 3):
+        error = convert(logic.SEL_MASTER, code, window=True) - n_wr
+        if abs(error) <= 1:
+            candidates.append((abs(model_plant.master_delay((code, code)) - clk_c), code, error))
+    if not candidates:
+        raise blocks.ModelError(f"no code within three LSBs of {cold_master} lies in the dead zone")
+    _, master, error = min(candidates)
+    walk = code_walk(master, 1, 1)
+    lsb = (model_plant.master_delay((walk[-1], walk[-1])) - model_plant.master_delay((walk[0], walk[0])))
+    fine_counts = lsb / (len(walk) - 1) / model_plant.converter.steps[trim]
+    return {"master": master, "slave": master, "n_ref": n_ref, "n_wr": n_wr, "step": step, "offset": offset,
+            "trim": trim, "cal_trim": run.records[-1]["trim"], "error": error,
+            "fine_counts": fine_counts, "cold_master": cold_master}
 
 
 # ---------------------------------------------------------------- drift
@@ -231,7 +396,7 @@ def drifted(header, netlist, folder, converter_fit, lines, period):
     moved_fit = dict(converter_fit, steps=[step + shift for step in rings["steps"]], slow_period=rings["slow"])
     vdd = header_vdd(header)
     code = lines["path_code"]
-    figures, cpu_path = measure_path(moved, netlist, Path(folder) / "path", period, code, vdd)
+    figures, cpu_path = measure_path(moved, netlist, Path(folder) / "path", period, [code], vdd, DRIFT_CYCLES)
     segment_model = fit.scale_segment(lines["segment"], lines["path_figures"]["segment"], figures["segment"])
     path_model = fit.path(segment_model, code, figures, period)
     moved_lines = dict(lines, segment=segment_model, path=path_model, path_figures=figures)
@@ -294,6 +459,21 @@ def print_agreement(job, converter_fit, settle, transistor, period, step_counts)
 
 # ---------------------------------------------------------------- main
 
+def code_name(code):
+    return f"{code[0]}/{code[1]}"
+
+
+def inplace_lsb(lines):
+    """Mean step of one segment between the outermost codes of the in-place sweep, seconds."""
+    measured = lines["path_figures"]["master_by_code"]
+    walk = code_walk(lines["path_code"], SWEEP_REACH, SWEEP_REACH)
+    ends = sorted(measured, key=walk.index)
+    moves = walk.index(ends[-1]) - walk.index(ends[0])
+    if moves <= 0:
+        raise BenchError("the in-place sweep holds one code")
+    return (measured[ends[-1]] - measured[ends[0]]) / moves / 2
+
+
 def run_bench(header, netlist, folder):
     folder = Path(folder)
     period = LOCK_PERIOD
@@ -304,6 +484,8 @@ def run_bench(header, netlist, folder):
     cpu["converter"] = converter_fit["cpu_s"]
     lines = measure_lines(header, netlist, folder / "lines", period)
     cpu["lines"] = lines["cpu_s"]
+    lines_533 = measure_lines(header, netlist, folder / "lines_533", PREDICT_PERIOD, segment_fit=lines)
+    cpu["lines_533"] = lines_533["cpu_s"]
     temp, moved_fit, moved_lines, cpu["drift"] = drifted(header, netlist, folder / "drift", converter_fit, lines,
                                                          period)
 
@@ -315,7 +497,10 @@ def run_bench(header, netlist, folder):
                "replica_ps": lines["path_figures"]["replica"] * 1e12,
                "master_extra_ps": lines["path"].master_extra * 1e12,
                "reference_skew_ps": lines["path"].ref_skew * 1e12,
-               "path_code": f"{lines['path_code'][0]}/{lines['path_code'][1]}",
+               "path_code": code_name(lines["path_code"]),
+               "path_sweeps": lines["sweeps"],
+               "inplace_fine_lsb_ps": inplace_lsb(lines) * 1e12,
+               "window_delay_ps": lines["window_delay"] * 1e12,
                "drift_temp_c": temp, "drift_step_ps": moved_fit["steps"][trim] * 1e12,
                "drift_segment_ratio": moved_lines["path_figures"]["segment"] / lines["path_figures"]["segment"]}
 
@@ -341,6 +526,15 @@ def run_bench(header, netlist, folder):
     if updates is None:
         raise BenchError("the model did not relock after the drift within its run")
     figures["relock_updates"] = updates
+    for name, (run_period, run_lines) in {"400": (period, lines), "533": (PREDICT_PERIOD, lines_533)}.items():
+        start = predict_start(converter_fit, run_lines, run_period)
+        figures.update({f"start_{name}_master": code_name(start["master"]),
+                        f"start_{name}_slave": code_name(start["slave"]),
+                        f"start_{name}_n_ref": start["n_ref"], f"start_{name}_n_wr": start["n_wr"],
+                        f"start_{name}_step": start["step"], f"start_{name}_error": start["error"],
+                        f"start_{name}_fine_counts": start["fine_counts"],
+                        f"start_{name}_cold_master": code_name(start["cold_master"]),
+                        f"start_{name}_cal_trim": start["cal_trim"]})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     figures["cpu_s"] = sum(cpu.values()) + time.process_time()
     return figures
@@ -385,9 +579,12 @@ def main(argv=None):
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"note: corner {corner}, model fitted to this corner's schematic decks (ring periods at every trim, "
           "one transistor conversion for the offset, the segment at both fine ends of every coarse code and a "
-          f"fine sweep at coarse {SWEEP_COARSE}, the master path in place at one code), lock from reset and "
-          f"relock after a {DRIFT_C:g} C drift at 400 MHz under today's update law; ring and reference jitter "
-          "are estimates, not measurements.")
+          f"fine sweep at coarse {SWEEP_COARSE}, the master line in place at every second code within "
+          f"{SWEEP_REACH} LSBs of the code nearest clk_c at 400 and at 533 MHz), lock from reset and relock "
+          f"after a {DRIFT_C:g} C drift at 400 MHz under today's update law, and the predicted start (lock "
+          "point, N_ref, N_wr and STEP at the fit's trim) at 400 and 533 MHz. TRACK uses window conversions "
+          f"with D = {WINDOW_DELAY * 1e12:.0f} ps taken from a parameter, not measured, because the converter's "
+          "window circuit is not yet in the netlist; ring and reference jitter are estimates, not measurements.")
     return 0
 
 

@@ -97,3 +97,62 @@ def path(segment, code, figures, period):
     if not 0 < extra < period:
         raise ModelError(f"the master line less its segments is {extra * 1e12:.1f} ps, not a path's delay")
     return Path(master_extra=extra, ref_skew=figures["reference"] - period / 2, replica=figures["replica"])
+
+
+def path_in_place(segment, walk, figures, period):
+    """Segment table and master path from the master line measured in place along a walk of codes.
+
+    figures carries master_by_code (the whole line at the codes measured, the first of them the
+    centre), reference and replica. The rest of the line is taken at the centre against the bench
+    table, and every code of the walk then gets half of its in-place line less that rest, linear
+    between measured codes. Codes of the walk's coarse rows outside it keep their bench delay moved
+    by the change at the walk's nearest code in the row. Returns the Segment and the Path.
+    """
+    measured = figures.get("master_by_code")
+    if not measured:
+        raise ModelError("the path measurement carries no master delay by code")
+    for name in ("reference", "replica"):
+        if name not in figures or not math.isfinite(figures[name]) or figures[name] <= 0:
+            raise ModelError(f"the path measurement carries no positive {name} delay")
+    walk = [tuple(code) for code in walk]
+    centre = next(iter(measured))
+    if any(code not in walk for code in measured):
+        raise ModelError("a measured code lies off the walk")
+    values = {}
+    for code, value in measured.items():
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"master delay at code {code} is not a number") from None
+        if not (math.isfinite(value) and 0 < value < period):
+            raise ModelError(f"master delay at code {code} is not a time within the period")
+        values[walk.index(code)] = value
+    extra = values[walk.index(centre)] - 2 * segment.delay(centre)
+    if not 0 < extra < period:
+        raise ModelError(f"the master line less its segments is {extra * 1e12:.1f} ps, not a path's delay")
+
+    # the line along the walk
+    known = sorted(values)
+    line = {}
+    for index, code in enumerate(walk):
+        if known[0] <= index <= known[-1]:
+            line[code] = float(np.interp(index, known, [values[k] for k in known]))
+        else:
+            end = walk[known[0] if index < known[0] else known[-1]]
+            line[code] = values[walk.index(end)] + 2 * (segment.delay(code) - segment.delay(end))
+    ordered = [line[code] for code in walk]
+    if np.any(np.diff(ordered) <= 0):
+        raise ModelError("the master line in place does not lengthen along the walk")
+
+    delays = segment.delays.copy()
+    for code in walk:
+        delays[code] = (line[code] - extra) / 2
+    for coarse in {code[0] for code in walk}:
+        fines = sorted(fine for c, fine in walk if c == coarse)
+        low, high = fines[0], fines[-1]
+        below = delays[coarse, low] - segment.delays[coarse, low]
+        above = delays[coarse, high] - segment.delays[coarse, high]
+        delays[coarse, :low] = segment.delays[coarse, :low] + below
+        delays[coarse, high + 1:] = segment.delays[coarse, high + 1:] + above
+    return Segment(delays), Path(master_extra=extra, ref_skew=figures["reference"] - period / 2,
+                                 replica=figures["replica"])

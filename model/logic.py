@@ -211,7 +211,7 @@ class Logic:
         error = count - (self.n_wr if self.tdc_win else self.n_ref)
         record = None
         if conv_done:
-            record = {"sel": self.tdc_sel, "win": int(self.tdc_win), "count": count,
+            record = {"sel": self.tdc_sel, "win": int(self.tdc_win), "count": count, "trim": self.trim,
                       "e": error if self.tdc_sel == SEL_MASTER else 0,
                       "master": self.master[0], "master_b": self.master[1], "slave": self.slave,
                       "lock": int(self.lock), "lol": int(self.lol), "state": self.state}

@@ -270,34 +270,130 @@ def test_path_fit_and_its_bounds():
 
 # ---------------------------------------------------------------- bench measurements
 
-def path_waves(period=2.5e-9, cycles=8, seg=500 * PS, replica=125 * PS, reference=1.255e-9, lost=None):
-    time = np.arange(0, cycles * period, 1 * PS)
+def square(time, falls, period):
+    """1.2 V except for half a period after each fall."""
+    falls = np.sort(np.asarray(falls))
+    index = np.searchsorted(falls, time, side="right") - 1
+    low = (index >= 0) & (time < falls[np.maximum(index, 0)] + period / 2)
+    return np.where(low, 0.0, 1.2)
 
-    def clock(delay):
-        phase = np.mod(time - delay, period)
-        return np.where(phase < period / 2, 1.2, 0.0)
 
-    data = {"time": time, "clk_t": clock(0.0), "seg1": clock(seg), "lead": clock(seg + replica),
-            "mst": clock(2 * (seg + replica)), "clk_c": clock(reference)}
+def path_waves(masters, period=2.5e-9, cycles=3, segment=500 * PS, replica=125 * PS, reference=1.255e-9,
+               tail=20 * PS, lost=None):
+    """clk_t falling 150 ps after each period, and each stage behind it; the line's code changes with
+    the bus schedule of the bench, and every delay is still settling by tail exp(-t/12 ns)."""
+    codes = list(masters)
+    time = np.arange(0, (len(codes) * cycles + 1) * period, 1 * PS)
+    starts = np.arange(1, len(codes) * cycles + 1) * period + 150 * PS
+    changes = np.array(model_bench.code_changes(period, codes, cycles))
+    groups = np.searchsorted(changes, starts) - 1
+    settle = tail * np.exp(-starts / model_bench.FILTER_TAU)
+    master = np.array([masters[codes[g]] for g in groups]) - settle
+    seg1 = starts + segment - settle / 2
+    data = {"time": time, "clk_t": square(time, starts, period), "seg1": square(time, seg1, period),
+            "lead": square(time, seg1 + replica, period), "mst": square(time, starts + master, period),
+            "clk_c": square(time, starts + reference - settle / 4, period)}
     if lost:
         data[lost] = np.full(time.shape, 1.2)
     return data
 
 
-def test_read_path_finds_each_delay():
-    found = model_bench.read_path(path_waves(), 2.5e-9, 1.2)
+SWEEP = {(2, 12): 1265 * PS, (2, 10): 1243 * PS, (2, 14): 1290 * PS}
+
+
+def test_read_path_finds_each_code_under_the_filter_tail():
+    found = model_bench.read_path(path_waves(SWEEP), 2.5e-9, 1.2, list(SWEEP), 3)
     assert found["segment"] == pytest.approx(500 * PS, abs=1.1 * PS)
     assert found["replica"] == pytest.approx(125 * PS, abs=1.1 * PS)
-    assert found["master"] == pytest.approx(1250 * PS, abs=1.1 * PS)
     assert found["reference"] == pytest.approx(1255 * PS, abs=1.1 * PS)
+    assert found["master"] == pytest.approx(1265 * PS, abs=1.1 * PS)
+    for code, value in SWEEP.items():
+        assert found["master_by_code"][code] == pytest.approx(value, abs=1.1 * PS)
+    # the last cycle alone still reads short by the tail
+    assert found["master_last"] < 1265 * PS - 2 * PS
 
 
-def test_read_path_missing_edges_fail():
+def test_read_path_missing_edges_or_cycles_fail():
     for name in ("mst", "clk_c", "seg1"):
-        with pytest.raises((model_bench.BenchError, Exception)):
-            model_bench.read_path(path_waves(lost=name), 2.5e-9, 1.2)
+        with pytest.raises(model_bench.BenchError):
+            model_bench.read_path(path_waves(SWEEP, lost=name), 2.5e-9, 1.2, list(SWEEP), 3)
     with pytest.raises(model_bench.BenchError):
-        model_bench.read_path(path_waves(cycles=3), 2.5e-9, 1.2)
+        model_bench.read_path(path_waves(SWEEP), 2.5e-9, 1.2, list(SWEEP) + [(3, 0)], 3)
+
+
+def test_settled_codes_by_hand_in_both_orders():
+    times = np.arange(6) * 2.5e-9
+    tail = 10 * PS * np.exp(-times / model_bench.FILTER_TAU)
+    for first, second in ((100 * PS, 130 * PS), (130 * PS, 100 * PS)):
+        values = np.array([first, first, first, second, second, second]) - tail
+        found, residual = model_bench.settled_codes(values, [0, 0, 0, 1, 1, 1], times)
+        assert found == pytest.approx([first, second], abs=0.01 * PS) and residual < 0.01 * PS
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_codes(values, [0, 0, 0, 2, 2, 2], times)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_codes(values[:2], [0, 1], times[:2])
+
+
+def test_sweep_codes_walk_the_logics_carry():
+    walk, codes = model_bench.sweep_codes((3, 1), reach=4)
+    # a borrow from 3/0 goes to 2/8, the fine code of the carry
+    assert walk == [(2, 6), (2, 7), (2, 8), (3, 0), (3, 1), (3, 2), (3, 3), (3, 4), (3, 5)]
+    assert codes == [(3, 1), (2, 8), (3, 3), (2, 6), (3, 5)]
+    walk, codes = model_bench.sweep_codes((0, 1), reach=4)
+    assert walk[0] == (0, 0) and codes[0] == (0, 1)
+
+
+def test_path_in_place_replaces_the_walk_and_moves_its_rows():
+    # Bench table 200 + 100 c + 10 f ps; in place the master steps 24 ps a code (12 a segment)
+    # around 2/12, where the line less its segments is 1,265 - 2 x 520 = 225 ps. 2/13 lies between
+    # measured codes, (1289 - 225)/2 = 532 ps; 2/15 beyond them takes the bench's step from 2/14,
+    # (1313 + 20 - 225)/2 = 554 ps; 2/7 the bench's 470 ps less the 8 ps change at 2/8.
+    table = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
+    segment = blocks.Segment(table)
+    walk = [(2, f) for f in range(8, 16)]
+    measured = {(2, 12): 1265 * PS, (2, 10): 1217 * PS, (2, 14): 1313 * PS, (2, 8): 1169 * PS}
+    figures = {"master_by_code": measured, "reference": 1.256e-9, "replica": 128 * PS}
+    corrected, path = fit.path_in_place(segment, walk, figures, 2.5e-9)
+    assert path.master_extra == pytest.approx(225 * PS)
+    assert path.ref_skew == pytest.approx(6 * PS)
+    assert corrected.delay((2, 13)) == pytest.approx(532 * PS)
+    assert corrected.delay((2, 15)) == pytest.approx(554 * PS)
+    assert corrected.delay((2, 7)) == pytest.approx(462 * PS)
+    assert corrected.delay((3, 0)) == pytest.approx(500 * PS)
+    shuffled = {(2, 12): measured[(2, 12)], (2, 10): measured[(2, 14)], (2, 14): measured[(2, 10)]}
+    for broken in ({**figures, "master_by_code": shuffled}, {**figures, "master_by_code": {(5, 0): 1.2e-9}},
+                   {**figures, "master_by_code": {}}, {k: v for k, v in figures.items() if k != "replica"}):
+        with pytest.raises(blocks.ModelError):
+            fit.path_in_place(segment, walk, broken, 2.5e-9)
+
+
+def ideal_fit_and_lines():
+    plant = ideal_plant()
+    converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "trim": 9,
+                     "interval": tdc_fit.FIT_INTERVAL}
+    return converter_fit, {"segment": plant.segment, "path": plant.path, "window_delay": WINDOW}
+
+
+def test_predicted_start_of_the_ideal_loop():
+    # N_ref 137 and N_T ceil(250 + 11) = 261, so OFFSET = 13. STEP is N(1/8) - N(0/8): masters of
+    # 1,015 and 815 ps read 113 and 93, 20 counts. N_wr 52. At 2/10 the master is 1,255 ps, on clk_c,
+    # and reads 52 (e 0); 2/9 and 2/11 read e -2 and +2, outside the dead zone.
+    converter_fit, lines = ideal_fit_and_lines()
+    start = model_bench.predict_start(converter_fit, lines, 2.5e-9)
+    assert (start["n_ref"], start["offset"], start["step"], start["n_wr"]) == (137, 13, 20, 52)
+    assert start["master"] == start["slave"] == (2, 10) and start["error"] == 0
+    assert start["fine_counts"] == pytest.approx(2.0)
+    assert start["trim"] == 9 and start["cal_trim"] == 8
+
+
+def test_predicted_start_follows_the_path_and_fails_without_lock():
+    converter_fit, lines = ideal_fit_and_lines()
+    longer = blocks.Path(master_extra=275 * PS, ref_skew=5 * PS)
+    start = model_bench.predict_start(converter_fit, dict(lines, path=longer), 2.5e-9)
+    assert start["master"] == (2, 9)
+    # a 1 ps step reads past the counter's top on the reference
+    with pytest.raises(blocks.ModelError):
+        model_bench.predict_start(dict(converter_fit, steps=[1 * PS] * 16), lines, 2.5e-9)
 
 
 def test_drift_header_moves_the_temperature_inward(tmp_path):
