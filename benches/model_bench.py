@@ -28,7 +28,7 @@ SETTLE_CYCLES  = 3
 PATH_CYCLES    = 3              # clk_t cycles a code in place, the first a transition
 DRIFT_CYCLES   = 7              # one code at the drifted temperature
 SWEEP_REACH    = 4              # LSB moves each side of the code nearest clk_c
-CHANGE_AFTER_RISE = 350e-12     # bus change after the source's rise, about 150 ps after clk_t's
+BUS_CHANGE     = 550e-12        # after the source's fall, about 200 ps after clk_t's rise
 BUS_EDGE       = 40e-12
 FILTER_TAU     = 400 * 30e-12   # segment supply filter, 400 ohm and 30 pF
 FIT_RESIDUAL   = 1.5e-12
@@ -123,9 +123,10 @@ def code_levels(code):
 
 
 def code_changes(period, codes, cycles):
-    """Bus change times: code k goes on the bus 200 ps after the clk_t rise that opens its cycles,
-    as code_rt moves it, so its first falling edge is a transition and the rest are clean."""
-    return [(k * cycles + 0.5) * period + CHANGE_AFTER_RISE for k in range(len(codes))]
+    """Bus change times: code k goes on the bus about 200 ps after a clk_t rise, as code_rt moves it.
+    clk_t falls half a period later, and its first fall is a transition (the new coarse code with
+    the old fine code) while the rest are clean."""
+    return [k * cycles * period + BUS_CHANGE for k in range(len(codes))]
 
 
 def path_deck(header, netlist, period, codes, cycles=PATH_CYCLES):
@@ -208,8 +209,8 @@ def settled_codes(values, groups, times, tau=FILTER_TAU):
 def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES):
     """Settled delays after clk_t falls: the first segment, the replica behind it, the whole master
     line and clk_c's next fall. The run's first fall and the first fall after each bus change are
-    left out. The figures are those of the first code, and master_by_code holds the master line at
-    every code."""
+    left out. A code may come twice, and its cycles are then fitted as one. The figures are those of
+    the first code, and master_by_code holds the master line at every code."""
     level = vdd / 2
     falls = {name: waves.crossings(data["time"], data[name], level, "fall")
              for name in ("clk_t", "seg1", "lead", "mst", "clk_c")}
@@ -220,13 +221,15 @@ def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES):
     if starts.size < expected:
         raise BenchError(f"clk_t fell {starts.size} times, too few to time {len(codes)} codes of {cycles} cycles")
     starts = starts[:expected]
-    groups = np.searchsorted(changes, starts) - 1
-    first = np.concatenate([[True], groups[1:] != groups[:-1]])
-    keep = ~first & (groups >= 0)
+    positions = np.searchsorted(changes, starts) - 1
+    first = np.concatenate([[True], positions[1:] != positions[:-1]])
+    keep = ~first & (positions >= 0)
     keep[0] = False
-    starts, groups = starts[keep], groups[keep]
-    if not np.array_equal(np.unique(groups), np.arange(len(codes))):
+    starts, positions = starts[keep], positions[keep]
+    if not np.array_equal(np.unique(positions), np.arange(len(codes))):
         raise BenchError("the clk_t falls do not line up with the code changes")
+    unique = list(dict.fromkeys(codes))
+    groups = np.array([unique.index(codes[position]) for position in positions])
     seg1 = waves.following(starts, falls["seg1"])
     lead = waves.following(seg1, falls["lead"])
     master = waves.following(lead, falls["mst"])
@@ -237,14 +240,15 @@ def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES):
     for name, values in figures.items():
         if not np.all(np.isfinite(values)) or np.any(values <= 0) or np.any(values >= period):
             raise BenchError(f"the {name} delay was not found in every timed cycle")
-        by_code = groups if name in ("segment", "master") else np.zeros(groups.size, dtype=int)
+        # the fine code loads the first segment's output, so the replica's delay moves with it too
+        by_code = np.zeros(groups.size, dtype=int) if name == "reference" else groups
         final, residual = settled_codes(values, by_code, starts)
         if residual > FIT_RESIDUAL:
             raise BenchError(f"the {name} delay does not settle as the filter does ({residual * 1e12:.1f} ps rms)")
         result[name] = float(final[0])
         result[f"{name}_last"] = float(values[groups == 0][-1])
         if name == "master":
-            result["master_by_code"] = {code: float(value) for code, value in zip(codes, final)}
+            result["master_by_code"] = {code: float(value) for code, value in zip(unique, final)}
     return result
 
 
@@ -277,11 +281,14 @@ def code_walk(centre, below, above):
 
 
 def sweep_codes(centre, reach=SWEEP_REACH):
-    """The walk within reach LSB moves of centre, and every second code of it, centre first."""
+    """The walk within reach LSB moves of centre, and the codes to measure: every second code of it,
+    centre first and again last. The filter's tail is small by the second visit, which pins the
+    settled delay at the centre."""
     walk = code_walk(centre, reach, reach)
     middle = walk.index(tuple(centre))
     chosen = [walk[k] for k in range(len(walk)) if (k - middle) % 2 == 0]
-    return walk, sorted(chosen, key=lambda code: abs(walk.index(code) - middle))
+    chosen = sorted(chosen, key=lambda code: abs(walk.index(code) - middle))
+    return walk, chosen + [tuple(centre)]
 
 
 # ---------------------------------------------------------------- lines and path

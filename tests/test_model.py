@@ -279,12 +279,13 @@ def square(time, falls, period):
 
 
 def path_waves(masters, period=2.5e-9, cycles=3, segment=500 * PS, replica=125 * PS, reference=1.255e-9,
-               tail=20 * PS, lost=None):
-    """clk_t falling 150 ps after each period, and each stage behind it; the line's code changes with
-    the bus schedule of the bench, and every delay is still settling by tail exp(-t/12 ns)."""
-    codes = list(masters)
-    time = np.arange(0, (len(codes) * cycles + 1) * period, 1 * PS)
-    starts = np.arange(1, len(codes) * cycles + 1) * period + 150 * PS
+               tail=20 * PS, lost=None, order=None):
+    """clk_t falling 340 ps after the source's rise, as in the deck, and each stage behind it; the
+    line's code changes with the bus schedule of the bench, and every delay is still settling by
+    tail exp(-t/12 ns)."""
+    codes = list(masters) if order is None else order
+    time = np.arange(0, (len(codes) * cycles + 1) * period, 0.1 * PS)
+    starts = (np.arange(len(codes) * cycles) + 0.5) * period + 340 * PS
     changes = np.array(model_bench.code_changes(period, codes, cycles))
     groups = np.searchsorted(changes, starts) - 1
     settle = tail * np.exp(-starts / model_bench.FILTER_TAU)
@@ -312,6 +313,12 @@ def test_read_path_finds_each_code_under_the_filter_tail():
     # the last cycle alone still reads short by the tail
     assert found["master_last"] < 1265 * PS - 2 * PS
 
+    # a code measured twice is fitted as one
+    order = list(SWEEP) + [(2, 12)]
+    found = model_bench.read_path(path_waves(SWEEP, order=order), 2.5e-9, 1.2, order, 3)
+    assert list(found["master_by_code"]) == list(SWEEP)
+    assert found["master_by_code"][(2, 14)] == pytest.approx(1290 * PS, abs=0.5 * PS)
+
 
 def test_read_path_missing_edges_or_cycles_fail():
     for name in ("mst", "clk_c", "seg1"):
@@ -338,9 +345,9 @@ def test_sweep_codes_walk_the_logics_carry():
     walk, codes = model_bench.sweep_codes((3, 1), reach=4)
     # a borrow from 3/0 goes to 2/8, the fine code of the carry
     assert walk == [(2, 6), (2, 7), (2, 8), (3, 0), (3, 1), (3, 2), (3, 3), (3, 4), (3, 5)]
-    assert codes == [(3, 1), (2, 8), (3, 3), (2, 6), (3, 5)]
+    assert codes == [(3, 1), (2, 8), (3, 3), (2, 6), (3, 5), (3, 1)]
     walk, codes = model_bench.sweep_codes((0, 1), reach=4)
-    assert walk[0] == (0, 0) and codes[0] == (0, 1)
+    assert walk[0] == (0, 0) and codes == [(0, 1), (0, 3), (0, 5), (0, 1)]
 
 
 def test_path_in_place_replaces_the_walk_and_moves_its_rows():
