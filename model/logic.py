@@ -15,11 +15,12 @@ LOCK_COUNT    = 4
 SLOT_CYCLES   = 15
 TIMEOUT       = 15
 PERIOD_RESET  = 250
-REF_UPDATES   = 4               # unlocked master updates a window reference serves
-FULL_SLOTS    = 16              # locked slots a full N_ref conversion serves
+REF_DUE       = 4               # unlocked updates a window reference serves
+FULL_SLOT     = 15              # cadence of the locked slot that starts with a full N_ref
+WINDOW_TOP    = 255             # N_wr is a byte
 
-(T_REQUEST, T_SLOT_REF, T_SLOT_MASTER, T_MASTER, T_LEAD, T_REF_CHECK,
- T_WINDOW_REF, T_SLOT_FULL, T_SLOT_WINDOW) = range(9)
+(T_REQUEST, T_WREF, T_MASTER_REQUEST, T_MASTER, T_LEAD, T_REF_CHECK, T_RESUME,
+ T_SLOT_REF, T_SLOT_WREF_REQ, T_SLOT_WREF, T_SLOT_MASTER) = range(11)
 
 # update laws
 LAW_BOTH      = "both"          # both master segments move one fine LSB together
@@ -101,9 +102,7 @@ class Logic:
         self.refresh = False
         self.n_ref = 0
         self.n_wr = 0
-        self.ref_due = False
-        self.updates = 0
-        self.slots = 0
+        self.cadence = 0
         self.coarse_try = 0
         self.remainder = 0
         self.coarse_counts = 0
@@ -163,36 +162,42 @@ class Logic:
         return done, fail
 
     def missed_stop(self, count):
-        """A window count above N_ref less the offset: the stop came too early and a later edge ended it."""
-        return count > self.n_ref - (self.cal_offset or 0)
+        """A window count above N_ref less the offset, or one that N_wr could not hold: the stop came
+        ahead of clk_c and the next one, a period later, ended the conversion."""
+        limit = self.n_ref - (self.cal_offset or 0)
+        return self.tdc_win and (count > WINDOW_TOP or count > limit)
 
     def _want_conv(self, held):
-        """Whether this edge asks for a conversion, its stop source and whether it is a window one."""
-        want, sel, win = False, SEL_MASTER, False
+        """The request of this edge: whether a conversion is wanted, its stop source and window bit.
+        The source and bit are given on every edge, since the converter's select follows them while
+        it is idle."""
+        want, sel, win = False, SEL_REF, True
+        step = self.step
         if self.state == S_CAL:
-            want = self.step in (1, 4, 6)
-            sel = SEL_LAG if self.step == 6 else SEL_REF
+            want = step in (1, 4, 6)
+            sel, win = (SEL_LAG if step == 6 else SEL_REF), False
         elif self.state == S_COARSE:
-            want = (self.step == 1 and self.refresh) or self.step in (3, 5)
-            if self.step == 1:
-                sel = SEL_REF
+            want = (step == 1 and self.refresh) or step in (3, 5)
+            if step <= 5:
+                win = False
+                if step >= 3 or not self.refresh:
+                    sel = SEL_MASTER
         elif self.state == S_TRACK:
-            if self.step == T_REQUEST:
-                want = not self.lock or self.slot_timer == SLOT_CYCLES
+            if step == T_REQUEST:
                 if self.lock:
-                    sel, win = SEL_REF, self.slots != FULL_SLOTS - 1
+                    want, win = self.slot_timer == SLOT_CYCLES, self.cadence != FULL_SLOT
                 elif held and not self.lead_verified:
-                    sel = SEL_LEAD
+                    want, sel, win = True, SEL_LEAD, False
                 elif held and not self.ref_verified:
-                    sel = SEL_REF
-                elif self.ref_due:
-                    sel, win = SEL_REF, True
+                    want, win = True, False
                 else:
-                    win = True
-            elif self.step == T_SLOT_WINDOW:
-                want, sel, win = True, SEL_REF, True
-            elif self.step == T_SLOT_MASTER:
-                want, win = True, True
+                    want = True
+                    if self.cadence < REF_DUE:
+                        sel = SEL_MASTER
+            elif step in (T_MASTER_REQUEST, T_SLOT_MASTER):
+                want, sel = True, SEL_MASTER
+            elif step == T_SLOT_WREF_REQ:
+                want = True
         return want, sel, win
 
     # ------------------------------------------------------------ edge
@@ -206,7 +211,8 @@ class Logic:
         conv_done, conv_fail = self._conv_flags(ovf)
         abort = not self.enable or period_write is not None
         want, sel, win = self._want_conv(held)
-        ready = not self.tdc_arm
+        # arm rises only once the select and window bit already match the request
+        ready = not self.tdc_arm and self.tdc_sel == sel and self.tdc_win == win
         conv_start = want and ready and not abort
         error = count - (self.n_wr if self.tdc_win else self.n_ref)
         record = None
@@ -219,10 +225,12 @@ class Logic:
         # converter interface
         arm_before = self.tdc_arm
         timer = self.timer
+        if not self.tdc_arm:
+            self.tdc_sel, self.tdc_win = sel, win
         if abort or conv_done or conv_fail:
             self.tdc_arm = False
-        elif conv_start and ready:
-            self.tdc_arm, self.tdc_sel, self.tdc_win, timer = True, sel, win, 0
+        elif conv_start:
+            self.tdc_arm, timer = True, 0
         elif self.tdc_arm:
             timer += 1
         self.done_last, self.done_sync, self.done_meta = self.done_sync, self.done_meta, bool(done_level)
@@ -251,10 +259,12 @@ class Logic:
             self._fall_back()
 
     def _enter_track(self):
-        # N_wr has no register of its own and D moves with the corner, so every entry
-        # converts the window reference before its first master conversion.
+        # N_wr has no address in the register map and D moves with the corner, so every
+        # entry converts it before the first window master conversion.
+        self.quiet_updates = 0
+        self.big_last = False
+        self.cadence = REF_DUE
         self.state, self.step = S_TRACK, T_REQUEST
-        self.ref_due, self.updates, self.slots = True, 0, 0
 
     def _write_master(self, code):
         self.master = [code, code]
@@ -456,93 +466,88 @@ class Logic:
         slave_equal = self.slave == target
         locked = self.lock
         _, sel, win = self._want_conv(held)
+        lock_rise = not locked and held and slave_equal and self.ref_verified
+        missed = conv_done and self.missed_stop(count)
+        good, bad = conv_done and not missed, conv_fail or missed
         if not locked and held and not slave_equal and not code_wr_s_before and not conv_start:
             self._copy_slave(target)
-        if not locked and held and slave_equal and self.ref_verified:
+        if lock_rise:
             self.lock = True
 
         step = self.step
         if step == T_REQUEST:
             if conv_start:
-                if locked:
-                    self.step = T_SLOT_REF if win else T_SLOT_FULL
-                    self.slots = (self.slots + 1) % FULL_SLOTS
-                elif sel == SEL_LEAD:
-                    self.step = T_LEAD
-                elif sel == SEL_REF:
-                    self.step = T_WINDOW_REF if win else T_REF_CHECK
-                else:
-                    self.step = T_MASTER
                 self.slot_timer = 0
+                if locked:
+                    self.cadence = (self.cadence + 1) & 0xF
+                    self.step = T_SLOT_WREF if win else T_SLOT_REF
+                else:
+                    self.step = (T_LEAD if sel == SEL_LEAD else T_MASTER if sel == SEL_MASTER
+                                 else T_WREF if win else T_REF_CHECK)
 
-        # window reference, before LOCK
-        elif step == T_WINDOW_REF:
-            if conv_fail or (conv_done and self.missed_stop(count)):
+        # window reference
+        elif step in (T_WREF, T_SLOT_WREF):
+            if bad:
                 self._lose_track()
-            elif conv_done:
-                self.n_wr, self.ref_due, self.updates = count, False, 0
-                self.step = T_REQUEST
+            elif good:
+                self.n_wr = count & WINDOW_TOP
+                if not locked:
+                    self.cadence = 0
+                self.step = T_MASTER_REQUEST if step == T_WREF else T_SLOT_MASTER
+        elif step in (T_MASTER_REQUEST, T_SLOT_MASTER):
+            if conv_start:
+                self.step = T_MASTER
+        elif step == T_SLOT_WREF_REQ:
+            if conv_start:
+                self.step = T_SLOT_WREF
 
-        # locked slot: full N_ref every 16th, window reference, window master
-        elif step == T_SLOT_FULL:
-            if conv_fail:
+        # full N_ref of every 16th locked slot
+        elif step == T_SLOT_REF:
+            if bad:
                 self._lose_track()
-            elif conv_done:
+            elif good:
                 if abs(error) > 1:
                     self._lose_track()
                 else:
-                    self.step = T_SLOT_WINDOW
-        elif step == T_SLOT_WINDOW:
-            if conv_start:
-                self.step = T_SLOT_REF
-        elif step == T_SLOT_REF:
-            if conv_fail or (conv_done and self.missed_stop(count)):
-                self._lose_track()
-            elif conv_done:
-                self.n_wr = count
-                self.step = T_SLOT_MASTER
-        elif step == T_SLOT_MASTER:
-            if conv_start:
-                self.step = T_MASTER
+                    self.step = T_SLOT_WREF_REQ
 
-        # warm start's checks, full conversions
+        # warm start's checks
         elif step == T_LEAD:
-            if conv_fail:
+            if bad:
                 self._fall_back()
-            elif conv_done:
+            elif good:
                 lead_offset = 2 * count - self.remainder
                 if abs(lead_offset) <= 2 * self.coarse_counts:
                     self.lead_verified, self.step = True, T_REQUEST
                 else:
                     self._fall_back()
         elif step == T_REF_CHECK:
-            if conv_fail:
+            if bad:
                 self._fall_back()
-            elif conv_done:
+            elif good:
                 if abs(error) > 1:
                     self._fall_back()
                 else:
                     self.ref_verified = True
                     if held and slave_equal:
-                        self.lock, self.step = True, T_SLOT_WINDOW
+                        self.lock, self.cadence, self.step = True, 0, T_SLOT_WREF_REQ
                     else:
                         self.step = T_REQUEST
 
         # window master
         else:
-            if conv_fail or (conv_done and self.missed_stop(count)):
+            if bad:
                 self._lose_track()
-            elif conv_done:
+            elif good:
                 big_error = abs(error) > self.coarse_counts
                 big_last = self.big_last
                 self.big_last = big_error
                 self.last_error = max(-128, min(127, error))
                 # N_mst for the lead check, rebuilt from the window error
                 self.remainder = self.n_ref + error
-                self.updates += 1
-                if self.updates >= REF_UPDATES:
-                    self.ref_due = True
                 self.step = T_REQUEST
+                if not locked:
+                    self.cadence = (self.cadence + 1) & 0xF
                 if locked and held and not slave_equal:
                     self._copy_slave(target)
                 if locked and big_error and big_last:
@@ -555,6 +560,10 @@ class Logic:
                 else:
                     self.quiet_updates = 0
                     self.code_wr_m = True
+
+        # the slots count from the edge that raises LOCK
+        if lock_rise:
+            self.cadence = 0
 
     def _copy_slave(self, target):
         coarse = self.slave[0] + (target[0] > self.slave[0]) - (target[0] < self.slave[0])

@@ -10,8 +10,10 @@ from model.blocks import ModelError
 from model.logic import SEL_MASTER, Logic, Options
 
 # ---------------------------------------------------------------- host timing
-# The reset synchroniser holds the logic for two edges after the pin lets go, and the host
-# makes one register write an edge from then on, as the loop bench's logic wrapper does.
+# From reset the synchroniser holds the logic for two edges after the pin lets go, and the
+# host makes one register write an edge from then on. A warm start finds its presets loaded
+# and the synchroniser released as the pin lets go, and takes the CTRL write on the first
+# edge, as the loop bench's logic wrapper does.
 RESET_EDGES   = 2
 CLK_Q_PERIODS = 4               # CLK periods a clk_q cycle
 
@@ -45,14 +47,15 @@ def simulate(plant, options=None, presets=None, max_edges=400, locked_slots=1, d
     period_value = round(plant.period / 10e-12)
     if not 0 < period_value < 256:
         raise ModelError(f"a period of {plant.period * 1e12:.0f} ps does not fit the PERIOD register")
-    writes = {RESET_EDGES: ("period", period_value)}
     if presets is None:
-        writes[RESET_EDGES + 1] = ("enable", True)
+        first = RESET_EDGES
+        writes = {RESET_EDGES: ("period", period_value), RESET_EDGES + 1: ("enable", True)}
     else:
         if presets.period != period_value:
             raise ModelError(f"PERIOD preset {presets.period} against the clock's {period_value}")
-        writes[RESET_EDGES + 6] = ("load", presets)
-        writes[RESET_EDGES + 7] = ("warm", True)
+        first = 0
+        logic.load(presets)
+        writes = {0: ("warm", True)}
 
     conversion = None                   # (done time, count, overflow)
     arm_fell = -math.inf
@@ -67,7 +70,7 @@ def simulate(plant, options=None, presets=None, max_edges=400, locked_slots=1, d
             plant.random = random
             run.drift_time = now
             quiet = 0
-        if edge < RESET_EDGES:
+        if edge < first:
             continue
 
         # done rises at the end of a conversion and falls once arm has fallen
@@ -81,8 +84,6 @@ def simulate(plant, options=None, presets=None, max_edges=400, locked_slots=1, d
             count, overflow = conversion[1], conversion[2]
 
         kind, value = writes.get(edge, (None, None))
-        if kind == "load":
-            logic.load(value)
         arm_before = logic.tdc_arm
         armed, record = logic.clock(done_level, count, overflow, warm_start=kind == "warm",
                                     enable_write=value if kind == "enable" else None,
