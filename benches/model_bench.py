@@ -296,8 +296,8 @@ def sweep_codes(centre, reach=SWEEP_REACH):
 def measure_lines(header, netlist, folder, period, segment_fit=None):
     """Segment table and the master path in place at one clock period, with their CPU seconds.
 
-    The segment is measured on its bench deck at LINES_PERIOD unless segment_fit, a former result of
-    this function, is given. The master line is then stepped in place through every second code
+    The segment is measured on its bench deck at the same period unless segment_fit, a former result
+    of this function, is given, whose bench table is then used. The master line is then stepped in place through every second code
     within SWEEP_REACH LSB moves of the code nearest clk_c, and the segment table takes those codes'
     in-place delays, so that the master's step near lock is the line's own. A second sweep is made
     when the code nearest clk_c on the corrected table lies near the end of the first.
@@ -305,7 +305,7 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
     vdd = header_vdd(header)
     cpu = 0.0
     if segment_fit is None:
-        table, cpu = measure_segment(header, netlist, Path(folder) / "segment", LINES_PERIOD, vdd)
+        table, cpu = measure_segment(header, netlist, Path(folder) / "segment", period, vdd)
         segment_model, figures = fit.fit_segment(table, SWEEP_COARSE)
     else:
         segment_model, figures = segment_fit["segment_bench"], segment_fit["segment_figures"]
@@ -315,8 +315,12 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
         path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
         cpu += cpu_path
         corrected, path_model = fit.path_in_place(segment_model, walk, path_figures, period)
-        nearest = path_code(corrected, period, path_model.master_extra, path_model.ref_skew)
-        if nearest in walk and abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
+        target = period / 2 + path_model.ref_skew
+        masters = [2 * corrected.delay(code) + path_model.master_extra for code in walk]
+        nearest = walk[int(np.argmin(np.abs(np.array(masters) - target)))]
+        if not masters[0] <= target <= masters[-1]:
+            nearest = path_code(corrected, period, path_model.master_extra, path_model.ref_skew)
+        elif abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
             break
         centre = nearest
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,

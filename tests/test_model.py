@@ -130,6 +130,18 @@ def test_missed_stop_sets_lol_and_restarts_coarse():
     assert following and all(r["state"] == logic.S_COARSE and r["win"] == 0 for r in following[:3])
 
 
+def test_missed_stop_limit_of_the_logic():
+    # N_ref 400 less OFFSET 12 gives a limit of 388, but N_wr is a byte, so 256 is already a miss;
+    # a full conversion is never judged so.
+    unit = logic.Logic()
+    unit.n_ref, unit.cal_offset, unit.tdc_win = 400, 12, True
+    assert not unit.missed_stop(255) and unit.missed_stop(256)
+    unit.n_ref = 200
+    assert not unit.missed_stop(188) and unit.missed_stop(189)
+    unit.tdc_win = False
+    assert not unit.missed_stop(900)
+
+
 def test_cold_start_converts_full_until_track_then_a_window_reference_first():
     lock, run = model_loop.lock_time(ideal_plant(laps=True))
     assert lock is not None
@@ -468,3 +480,47 @@ def test_model_reproduces_the_ideal_loop_it_is_compared_with():
     model = model_loop.simulate(shifted, presets=ideal_presets(), max_edges=200)
     assert compare.trace_error_pct(compare.master_errors(run.records), run_errors) == 0.0
     assert compare.trace_error_pct(compare.master_errors(model.records), run_errors) == pytest.approx(100 / 8)
+
+
+# ---------------------------------------------------------------- bench flow
+
+def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
+    # Every deck is replaced by the ideal loop's answer, so the flow from the fits to the figures
+    # runs as under signoff: lock at 2/10 at 400 MHz, where the master is 1,255 ps.
+    plant = ideal_plant()
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    rings = {"steps": [10 * PS] * 16, "slow": 300 * PS, "fast": [290 * PS] * 16, "tmax": 4 * PS, "cpu_s": 1.0}
+    converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "trim": 9,
+                     "interval": tdc_fit.FIT_INTERVAL, "converter_step": 10 * PS, "ring_steps": [10 * PS] * 16,
+                     "cpu_s": 2.0}
+    monkeypatch.setattr(tdc_fit, "ring_steps", lambda *args: rings)
+    monkeypatch.setattr(tdc_fit, "pick_trim", lambda *args: 9)
+    monkeypatch.setattr(tdc_fit, "fit_converter", lambda *args: converter_fit)
+    table = {code: plant.segment.delay(code) for code in fit.segment_codes(model_bench.SWEEP_COARSE)}
+    monkeypatch.setattr(model_bench, "measure_segment", lambda *args: (table, 3.0))
+    seen = []
+
+    def measure_path(header, netlist, folder, period, codes, vdd, cycles=model_bench.PATH_CYCLES):
+        seen.append((period, list(codes)))
+        masters = {tuple(code): plant.master_delay((code, code)) for code in codes}
+        return {"master_by_code": masters, "master": masters[tuple(codes[0])],
+                "segment": plant.segment.delay(tuple(codes[0])), "replica": 127.5 * PS,
+                "reference": period / 2 + 5 * PS}, 4.0
+
+    monkeypatch.setattr(model_bench, "measure_path", measure_path)
+    figures = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
+    assert figures["start_400_master"] == "2/10" and figures["start_400_n_wr"] == 52
+    assert figures["start_400_n_ref"] == 137 and figures["start_400_step"] == 20
+    # the first sweep centres on 2/8 (2 x 480 + 300 ps of guessed path is 5 ps from clk_c), and 2/10
+    # lies two moves from it, inside the sweep, so no second sweep is made
+    assert figures["path_code"] == "2/8" and figures["path_sweeps"] == 1
+    assert figures["master_extra_ps"] == pytest.approx(255)
+    assert figures["inplace_fine_lsb_ps"] == pytest.approx(10)
+    assert figures["lock_time_us"] < 2 and figures["relock_updates"] == 0
+    assert [period for period, _ in seen] == [2.5e-9, model_bench.PREDICT_PERIOD, 2.5e-9]
+    # 533 MHz: clk_c at 943.1 ps. 1/4 (2 x 340 + 255 = 935 ps) reads ceil(39.69 + 11) = 51, e -1,
+    # and 1/5 (955 ps) e +1, so 1/4, 8 ps from clk_c, is the lock point. It lies inside the first
+    # sweep around 1/2, so no second sweep is made, although 0/14 is as long as 1/4.
+    assert seen[1][1][0] == (1, 2) and figures["start_533_master"] == "1/4"
+    assert figures["start_533_error"] == -1
