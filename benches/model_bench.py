@@ -27,7 +27,10 @@ SWEEP_COARSE   = 3              # fine sweep taken whole at this coarse code
 SETTLE_CYCLES  = 3
 PATH_CYCLES    = 3              # clk_t cycles a code in place, the first a transition
 DRIFT_CYCLES   = 7              # one code at the drifted temperature
-SWEEP_REACH    = 4              # LSB moves each side of the code nearest clk_c
+SWEEP_REACH    = 4              # LSB moves each side of the expected lock code
+NOMINAL_STEP   = 9.5e-12        # converter of the lock guess that picks the sweep, not a fit
+NOMINAL_OFFSET = 11.0
+NOMINAL_SLOW_RING = 300e-12
 BUS_CHANGE     = 550e-12        # after the source's fall, about 200 ps after clk_t's rise
 BUS_EDGE       = 40e-12
 FILTER_TAU     = 400 * 30e-12   # segment supply filter, 400 ohm and 30 pF
@@ -260,11 +263,15 @@ def measure_path(header, netlist, folder, period, codes, vdd, cycles=PATH_CYCLES
     return read_path(data, period, vdd, codes, cycles), cpu_s
 
 
-def path_code(segment_model, period, extra=EXTRA_GUESS, reference=0.0):
-    """The code whose master line comes nearest clk_c (half a period and the reference skew)."""
-    delays = 2 * segment_model.delays + extra
-    index = np.unravel_index(np.argmin(np.abs(delays - period / 2 - reference)), delays.shape)
-    return int(index[0]), int(index[1])
+def nominal_lock(segment_model, path_model, period):
+    """The code at which the model locks from reset with a nominal converter. COARSE picks the row,
+    so this and not the code nearest clk_c in the whole table is where the loop will rest."""
+    converter = blocks.Converter([NOMINAL_STEP] * blocks.TRIM_CODES, NOMINAL_OFFSET, NOMINAL_SLOW_RING,
+                                 laps=False, window_delay=WINDOW_DELAY)
+    lock, run = model_loop.lock_time(blocks.Plant(period, converter, segment_model, path_model))
+    if lock is None:
+        raise BenchError(f"the model with a nominal converter did not lock at {period * 1e12:.0f} ps")
+    return tuple(run.records[-1]["master"])
 
 
 def code_walk(centre, below, above):
@@ -297,10 +304,11 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
     """Segment table and the master path in place at one clock period, with their CPU seconds.
 
     The segment is measured on its bench deck at the same period unless segment_fit, a former result
-    of this function, is given, whose bench table is then used. The master line is then stepped in place through every second code
-    within SWEEP_REACH LSB moves of the code nearest clk_c, and the segment table takes those codes'
-    in-place delays, so that the master's step near lock is the line's own. A second sweep is made
-    when the code nearest clk_c on the corrected table lies near the end of the first.
+    of this function, is given, whose bench table is then used. The master line is then stepped in
+    place through every second code within SWEEP_REACH LSB moves of the code at which the model locks
+    with a nominal converter, and the segment table takes those codes' in-place delays, so that the
+    master's step near lock is the line's own. A second sweep is made when the lock code on the
+    corrected table lies near the end of the first or off it.
     """
     vdd = header_vdd(header)
     cpu = 0.0
@@ -309,18 +317,14 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
         segment_model, figures = fit.fit_segment(table, SWEEP_COARSE)
     else:
         segment_model, figures = segment_fit["segment_bench"], segment_fit["segment_figures"]
-    centre = path_code(segment_model, period)
+    centre = nominal_lock(segment_model, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
     for sweep in range(1, 3):
         walk, codes = sweep_codes(centre)
         path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
         cpu += cpu_path
         corrected, path_model = fit.path_in_place(segment_model, walk, path_figures, period)
-        target = period / 2 + path_model.ref_skew
-        masters = [2 * corrected.delay(code) + path_model.master_extra for code in walk]
-        nearest = walk[int(np.argmin(np.abs(np.array(masters) - target)))]
-        if not masters[0] <= target <= masters[-1]:
-            nearest = path_code(corrected, period, path_model.master_extra, path_model.ref_skew)
-        elif abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
+        nearest = nominal_lock(corrected, path_model, period)
+        if nearest in walk and abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
             break
         centre = nearest
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
@@ -591,7 +595,7 @@ def main(argv=None):
     print(f"note: corner {corner}, model fitted to this corner's schematic decks (ring periods at every trim, "
           "one transistor conversion for the offset, the segment at both fine ends of every coarse code and a "
           f"fine sweep at coarse {SWEEP_COARSE}, the master line in place at every second code within "
-          f"{SWEEP_REACH} LSBs of the code nearest clk_c at 400 and at 533 MHz), lock from reset and relock "
+          f"{SWEEP_REACH} LSBs of the expected lock code at 400 and at 533 MHz), lock from reset and relock "
           f"after a {DRIFT_C:g} C drift at 400 MHz under today's update law, and the predicted start (lock "
           "point, N_ref, N_wr and STEP at the fit's trim) at 400 and 533 MHz. TRACK uses window conversions "
           f"with D = {WINDOW_DELAY * 1e12:.0f} ps taken from a parameter, not measured, because the converter's "

@@ -104,9 +104,12 @@ def path_in_place(segment, walk, figures, period):
 
     figures carries master_by_code (the whole line at the codes measured, the first of them the
     centre), reference and replica. The rest of the line is taken at the centre against the bench
-    table, and every code of the walk then gets half of its in-place line less that rest, linear
-    between measured codes. Codes of the walk's coarse rows outside it keep their bench delay moved
-    by the change at the walk's nearest code in the row. Returns the Segment and the Path.
+    table, and every code of the walk then gets half of its in-place line less that rest. Within a
+    coarse row a code between measured ones is interpolated, and one beyond them takes the in-place
+    step per fine code. A walk crosses a carry, where the line need not lengthen, so a row without a
+    measured code takes the bench table's difference from the walk's nearest measured code. Codes of
+    the walk's rows outside it keep their bench delay moved by the change at the walk's nearest code
+    in the row. Returns the Segment and the Path.
     """
     measured = figures.get("master_by_code")
     if not measured:
@@ -116,33 +119,49 @@ def path_in_place(segment, walk, figures, period):
             raise ModelError(f"the path measurement carries no positive {name} delay")
     walk = [tuple(code) for code in walk]
     centre = next(iter(measured))
-    if any(code not in walk for code in measured):
-        raise ModelError("a measured code lies off the walk")
     values = {}
     for code, value in measured.items():
+        if code not in walk:
+            raise ModelError(f"measured code {code} lies off the walk")
         try:
             value = float(value)
         except (TypeError, ValueError):
             raise ModelError(f"master delay at code {code} is not a number") from None
         if not (math.isfinite(value) and 0 < value < period):
             raise ModelError(f"master delay at code {code} is not a time within the period")
-        values[walk.index(code)] = value
-    extra = values[walk.index(centre)] - 2 * segment.delay(centre)
+        values[code] = value
+    extra = values[centre] - 2 * segment.delay(centre)
     if not 0 < extra < period:
         raise ModelError(f"the master line less its segments is {extra * 1e12:.1f} ps, not a path's delay")
 
-    # the line along the walk
-    known = sorted(values)
+    # measured codes by row, and the in-place step per fine code
+    rows = {}
+    for code in values:
+        rows.setdefault(code[0], []).append(code[1])
+    steps = []
+    for coarse, fines in rows.items():
+        fines.sort()
+        line = [values[(coarse, fine)] for fine in fines]
+        if np.any(np.diff(line) <= 0):
+            raise ModelError(f"the master line in place does not lengthen with the fine code at coarse {coarse}")
+        steps += list(np.diff(line) / np.diff(fines))
+    lsb = float(np.mean(steps)) if steps else None
+
     line = {}
     for index, code in enumerate(walk):
-        if known[0] <= index <= known[-1]:
-            line[code] = float(np.interp(index, known, [values[k] for k in known]))
+        coarse, fine = code
+        fines = rows.get(coarse)
+        if code in values:
+            line[code] = values[code]
+        elif fines and fines[0] < fine < fines[-1]:
+            line[code] = float(np.interp(fine, fines, [values[(coarse, f)] for f in fines]))
+        elif fines:
+            near = min(fines, key=lambda f: abs(f - fine))
+            change = (fine - near) * lsb if lsb else 2 * (segment.delay(code) - segment.delay((coarse, near)))
+            line[code] = values[(coarse, near)] + change
         else:
-            end = walk[known[0] if index < known[0] else known[-1]]
-            line[code] = values[walk.index(end)] + 2 * (segment.delay(code) - segment.delay(end))
-    ordered = [line[code] for code in walk]
-    if np.any(np.diff(ordered) <= 0):
-        raise ModelError("the master line in place does not lengthen along the walk")
+            near = min(values, key=lambda c: abs(walk.index(c) - index))
+            line[code] = values[near] + 2 * (segment.delay(code) - segment.delay(near))
 
     delays = segment.delays.copy()
     for code in walk:

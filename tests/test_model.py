@@ -367,8 +367,8 @@ def test_sweep_codes_walk_the_logics_carry():
 def test_path_in_place_replaces_the_walk_and_moves_its_rows():
     # Bench table 200 + 100 c + 10 f ps; in place the master steps 24 ps a code (12 a segment)
     # around 2/12, where the line less its segments is 1,265 - 2 x 520 = 225 ps. 2/13 lies between
-    # measured codes, (1289 - 225)/2 = 532 ps; 2/15 beyond them takes the bench's step from 2/14,
-    # (1313 + 20 - 225)/2 = 554 ps; 2/7 the bench's 470 ps less the 8 ps change at 2/8.
+    # measured codes, (1289 - 225)/2 = 532 ps; 2/15 beyond them takes the in-place step from 2/14,
+    # (1313 + 24 - 225)/2 = 556 ps; 2/7 the bench's 470 ps less the 8 ps change at 2/8.
     table = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
     segment = blocks.Segment(table)
     walk = [(2, f) for f in range(8, 16)]
@@ -378,7 +378,7 @@ def test_path_in_place_replaces_the_walk_and_moves_its_rows():
     assert path.master_extra == pytest.approx(225 * PS)
     assert path.ref_skew == pytest.approx(6 * PS)
     assert corrected.delay((2, 13)) == pytest.approx(532 * PS)
-    assert corrected.delay((2, 15)) == pytest.approx(554 * PS)
+    assert corrected.delay((2, 15)) == pytest.approx(556 * PS)
     assert corrected.delay((2, 7)) == pytest.approx(462 * PS)
     assert corrected.delay((3, 0)) == pytest.approx(500 * PS)
     shuffled = {(2, 12): measured[(2, 12)], (2, 10): measured[(2, 14)], (2, 14): measured[(2, 10)]}
@@ -386,6 +386,23 @@ def test_path_in_place_replaces_the_walk_and_moves_its_rows():
                    {**figures, "master_by_code": {}}, {k: v for k, v in figures.items() if k != "replica"}):
         with pytest.raises(blocks.ModelError):
             fit.path_in_place(segment, walk, broken, 2.5e-9)
+
+
+def test_path_in_place_across_a_borrow_that_lengthens_the_line():
+    # The master line in place at tt (path deck by hand, schematic): 2/7 is longer than 3/0, so the
+    # borrow from 3/0 to 2/8 lengthens the line. Row 3 steps 27.45, 25.7 and 29.3 ps a fine code,
+    # 27.48 ps on average, which 2/8 takes from 2/7: 1,110.9 + 27.48 = 1,138.38 ps.
+    table = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
+    segment = blocks.Segment(table)
+    walk, _ = model_bench.sweep_codes((3, 2))
+    measured = {(3, 2): 1158.8 * PS, (3, 0): 1103.9 * PS, (3, 4): 1210.2 * PS, (2, 7): 1110.9 * PS,
+                (3, 6): 1268.8 * PS}
+    figures = {"master_by_code": measured, "reference": 1.2496e-9, "replica": 134 * PS}
+    corrected, path = fit.path_in_place(segment, walk, figures, 2.5e-9)
+    extra = 1158.8 * PS - 2 * 520 * PS
+    assert path.master_extra == pytest.approx(extra)
+    assert 2 * corrected.delay((2, 8)) + extra == pytest.approx(1138.38 * PS, abs=0.01 * PS)
+    assert 2 * corrected.delay((3, 1)) + extra == pytest.approx((1103.9 + 1158.8) / 2 * PS)
 
 
 def ideal_fit_and_lines():
@@ -512,15 +529,18 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     figures = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
     assert figures["start_400_master"] == "2/10" and figures["start_400_n_wr"] == 52
     assert figures["start_400_n_ref"] == 137 and figures["start_400_step"] == 20
-    # the first sweep centres on 2/8 (2 x 480 + 300 ps of guessed path is 5 ps from clk_c), and 2/10
-    # lies two moves from it, inside the sweep, so no second sweep is made
+    # the first sweep centres on 2/8, where the model locks with 300 ps of guessed path (5 ps from
+    # clk_c), and 2/10 lies two moves from it, inside the sweep, so no second sweep is made
     assert figures["path_code"] == "2/8" and figures["path_sweeps"] == 1
     assert figures["master_extra_ps"] == pytest.approx(255)
     assert figures["inplace_fine_lsb_ps"] == pytest.approx(10)
     assert figures["lock_time_us"] < 2 and figures["relock_updates"] == 0
-    assert [period for period, _ in seen] == [2.5e-9, model_bench.PREDICT_PERIOD, 2.5e-9]
-    # 533 MHz: clk_c at 943.1 ps. 1/4 (2 x 340 + 255 = 935 ps) reads ceil(39.69 + 11) = 51, e -1,
-    # and 1/5 (955 ps) e +1, so 1/4, 8 ps from clk_c, is the lock point. It lies inside the first
-    # sweep around 1/2, so no second sweep is made, although 0/14 is as long as 1/4.
-    assert seen[1][1][0] == (1, 2) and figures["start_533_master"] == "1/4"
+    # 533 MHz: clk_c at 943.1 ps. The guessed path of 300 ps puts the first sweep round 0/12, but
+    # with the measured 255 ps COARSE picks coarse 1 and the model locks at 1/5, off that walk, so a
+    # second sweep is made round it. 1/4 (2 x 340 + 255 = 935 ps) reads ceil(39.69 + 11) = 51, e -1,
+    # and 1/5 (955 ps) e +1, so 1/4, 8 ps from clk_c, is the predicted lock point.
+    assert [period for period, _ in seen] == [2.5e-9, model_bench.PREDICT_PERIOD, model_bench.PREDICT_PERIOD,
+                                              2.5e-9]
+    assert seen[1][1][0] == (0, 12) and seen[2][1][0] == (1, 5)
+    assert figures["start_533_cold_master"] == "1/5" and figures["start_533_master"] == "1/4"
     assert figures["start_533_error"] == -1
