@@ -200,8 +200,9 @@ def deck(header, netlist, trim, intervals, seconds_per_count, step, tstep, sel="
 
 
 def done_measures(schedule):
-    """Measures of done's fall that a deck may leave failed, read as a converter that stays busy."""
-    return [f"tdf{index}" for index in range(len(schedule))]
+    """Measures of done that a deck may leave failed, read as a conversion that never ended or a
+    converter that stays busy."""
+    return [f"{name}{index}" for index in range(len(schedule)) for name in ("td", "th", "tdf")]
 
 
 def read_batch(log, schedule, vdd):
@@ -213,6 +214,8 @@ def read_batch(log, schedule, vdd):
     values = sim.measures(log)
     results = []
     for index, slot in enumerate(schedule):
+        if f"td{index}" not in values:
+            raise MeasureError(f"slot {index}: the conversion never ended (done did not rise)")
         try:
             start, stop, done, arm_fall = (values[f"{name}{index}"] for name in ("ts", "tp", "td", "taf"))
             levels = [values[f"q{bit}s{index}"] / vdd for bit in range(10)]
@@ -374,24 +377,34 @@ def worst(results, key, pick=max):
 class Bench:
     """Conversions of one corner, one ngspice at a time, with their CPU seconds."""
 
-    def __init__(self, header, netlist, folder, vdd, trim, fast_period, step):
+    def __init__(self, header, netlist, folder, vdd, rings, trim):
         self.header, self.netlist, self.folder, self.vdd = header, netlist, folder, vdd
-        self.trim, self.fast_period, self.step = trim, fast_period, step
+        self.rings, self.trim = rings, trim
         self.cpu_s = 0.0
         self.largest_step = 0.0
 
+    @property
+    def fast_period(self):
+        return self.rings["fast"][self.trim]
+
+    @property
+    def step(self):
+        return self.rings["steps"][self.trim]
+
     def batch(self, name, intervals, sel="master", win=0, trim=None):
+        """Conversions at trim, each slot sized from that trim's own ring step."""
         trim = self.trim if trim is None else trim
-        text, schedule = deck(self.header, self.netlist, trim, intervals, self.fast_period * 1.05, self.step,
-                              OUTSIDE_STEP, sel=sel, win=win, force_period=self.fast_period / FORCE_DIVISOR,
+        fast, step = self.rings["fast"][trim], self.rings["steps"][trim]
+        text, schedule = deck(self.header, self.netlist, trim, intervals, fast * 1.05, step,
+                              OUTSIDE_STEP, sel=sel, win=win, force_period=fast / FORCE_DIVISOR,
                               raw=f"{name}.raw")
         log, seconds = sim.run_timed(text, self.folder, name, done_measures(schedule))
         self.cpu_s += seconds
         data = sim.read_raw(Path(self.folder) / f"{name}.raw")
         largest = largest_ring_step(data["time"], data["v(xdut.go_slow)"], self.vdd)
-        if largest > self.fast_period / 60:
+        if largest > fast / 60:
             raise MeasureError(f"deck {name}: a step of {largest * 1e12:.2f} ps while the rings ran is over "
-                               f"T_fast/60 = {self.fast_period / 60 * 1e12:.2f} ps")
+                               f"T_fast/60 = {fast / 60 * 1e12:.2f} ps")
         self.largest_step = max(self.largest_step, largest)
         results = read_batch(log, schedule, self.vdd)
         for result in results:
@@ -450,11 +463,11 @@ def run(header, netlist, folder, vdd, sweep="window"):
     wall = time.monotonic()
     rings = tdc_fit.ring_steps(header, netlist, Path(folder) / "rings")
     steps = rings["steps"]
-    bench = Bench(header, netlist, folder, vdd, 8, rings["fast"][8], steps[8])
+    bench = Bench(header, netlist, folder, vdd, rings, 8)
     bench.cpu_s += rings["cpu_s"]
 
     trim, tried = calibrate(bench, steps)
-    bench.trim, bench.fast_period, bench.step = trim, rings["fast"][trim], steps[trim]
+    bench.trim = trim
     half = tried[trim]
     results = [half]
     window = []

@@ -173,7 +173,7 @@ def test_read_batch_done_fall_missing_or_swapped_fails():
 
 def test_done_fall_measures_may_fail():
     schedule, _ = tdc.slots([0.4e-9, 1.25e-9], 300e-12, 9.5e-12)
-    assert tdc.done_measures(schedule) == ["tdf0", "tdf1"]
+    assert tdc.done_measures(schedule) == ["td0", "th0", "tdf0", "td1", "th1", "tdf1"]
 
 
 def test_deck_measures_done_fall_after_arm_fall(tmp_path):
