@@ -66,17 +66,23 @@ def scale_segment(segment, measured, drifted):
 
 # ---------------------------------------------------------------- converter
 
-def converter(fit, fit_interval, laps=True, done_latency=1e-9):
+def converter(fit, fit_interval, window_delay, laps=True, done_latency=1e-9):
     """Converter from the ring and offset fit: its ceiling offset is the fitted floor offset less one,
-    and the front end's skew is the go interval less the pin interval of the offset conversion."""
+    and the front end's skew is the go interval less the pin interval of the offset conversion.
+    window_delay is D, the delay behind both stops of a window conversion."""
     for name in ("steps", "offset", "slow_period", "interval"):
         if name not in fit:
             raise ModelError(f"the converter fit carries no {name}")
     interval = float(fit["interval"])
     if not math.isfinite(interval) or interval <= 0:
         raise ModelError("the converter fit's interval is not a positive time")
+    try:
+        window_delay = float(window_delay)
+    except (TypeError, ValueError):
+        raise ModelError(f"window delay {window_delay!r} is not a number") from None
     return Converter(fit["steps"], float(fit["offset"]) - 1.0, float(fit["slow_period"]),
-                     front_skew=interval - fit_interval, done_latency=done_latency, laps=laps)
+                     front_skew=interval - fit_interval, done_latency=done_latency, laps=laps,
+                     window_delay=window_delay)
 
 
 # ---------------------------------------------------------------- master path
@@ -91,3 +97,81 @@ def path(segment, code, figures, period):
     if not 0 < extra < period:
         raise ModelError(f"the master line less its segments is {extra * 1e12:.1f} ps, not a path's delay")
     return Path(master_extra=extra, ref_skew=figures["reference"] - period / 2, replica=figures["replica"])
+
+
+def path_in_place(segment, walk, figures, period):
+    """Segment table and master path from the master line measured in place along a walk of codes.
+
+    figures carries master_by_code (the whole line at the codes measured, the first of them the
+    centre), reference and replica. The rest of the line is taken at the centre against the bench
+    table, and every code of the walk then gets half of its in-place line less that rest. Within a
+    coarse row a code between measured ones is interpolated, and one beyond them takes the in-place
+    step per fine code. A walk crosses a carry, where the line need not lengthen, so a row without a
+    measured code takes the bench table's difference from the walk's nearest measured code. Codes of
+    the walk's rows outside it keep their bench delay moved by the change at the walk's nearest code
+    in the row. Returns the Segment and the Path.
+    """
+    measured = figures.get("master_by_code")
+    if not measured:
+        raise ModelError("the path measurement carries no master delay by code")
+    for name in ("reference", "replica"):
+        if name not in figures or not math.isfinite(figures[name]) or figures[name] <= 0:
+            raise ModelError(f"the path measurement carries no positive {name} delay")
+    walk = [tuple(code) for code in walk]
+    centre = next(iter(measured))
+    values = {}
+    for code, value in measured.items():
+        if code not in walk:
+            raise ModelError(f"measured code {code} lies off the walk")
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise ModelError(f"master delay at code {code} is not a number") from None
+        if not (math.isfinite(value) and 0 < value < period):
+            raise ModelError(f"master delay at code {code} is not a time within the period")
+        values[code] = value
+    extra = values[centre] - 2 * segment.delay(centre)
+    if not 0 < extra < period:
+        raise ModelError(f"the master line less its segments is {extra * 1e12:.1f} ps, not a path's delay")
+
+    # measured codes by row, and the in-place step per fine code
+    rows = {}
+    for code in values:
+        rows.setdefault(code[0], []).append(code[1])
+    steps = []
+    for coarse, fines in rows.items():
+        fines.sort()
+        line = [values[(coarse, fine)] for fine in fines]
+        if np.any(np.diff(line) <= 0):
+            raise ModelError(f"the master line in place does not lengthen with the fine code at coarse {coarse}")
+        steps += list(np.diff(line) / np.diff(fines))
+    lsb = float(np.mean(steps)) if steps else None
+
+    line = {}
+    for index, code in enumerate(walk):
+        coarse, fine = code
+        fines = rows.get(coarse)
+        if code in values:
+            line[code] = values[code]
+        elif fines and fines[0] < fine < fines[-1]:
+            line[code] = float(np.interp(fine, fines, [values[(coarse, f)] for f in fines]))
+        elif fines:
+            near = min(fines, key=lambda f: abs(f - fine))
+            change = (fine - near) * lsb if lsb else 2 * (segment.delay(code) - segment.delay((coarse, near)))
+            line[code] = values[(coarse, near)] + change
+        else:
+            near = min(values, key=lambda c: abs(walk.index(c) - index))
+            line[code] = values[near] + 2 * (segment.delay(code) - segment.delay(near))
+
+    delays = segment.delays.copy()
+    for code in walk:
+        delays[code] = (line[code] - extra) / 2
+    for coarse in {code[0] for code in walk}:
+        fines = sorted(fine for c, fine in walk if c == coarse)
+        low, high = fines[0], fines[-1]
+        below = delays[coarse, low] - segment.delays[coarse, low]
+        above = delays[coarse, high] - segment.delays[coarse, high]
+        delays[coarse, :low] = segment.delays[coarse, :low] + below
+        delays[coarse, high + 1:] = segment.delays[coarse, high + 1:] + above
+    return Segment(delays), Path(master_extra=extra, ref_skew=figures["reference"] - period / 2,
+                                 replica=figures["replica"])

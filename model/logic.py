@@ -15,8 +15,12 @@ LOCK_COUNT    = 4
 SLOT_CYCLES   = 15
 TIMEOUT       = 15
 PERIOD_RESET  = 250
+REF_DUE       = 4               # unlocked updates a window reference serves
+FULL_SLOT     = 15              # cadence of the locked slot that starts with a full N_ref
+WINDOW_TOP    = 255             # N_wr is a byte
 
-T_REQUEST, T_SLOT_REF, T_SLOT_MASTER, T_MASTER, T_LEAD, T_REF_CHECK = range(6)
+(T_REQUEST, T_WREF, T_MASTER_REQUEST, T_MASTER, T_LEAD, T_REF_CHECK, T_RESUME,
+ T_SLOT_REF, T_SLOT_WREF_REQ, T_SLOT_WREF, T_SLOT_MASTER) = range(11)
 
 # update laws
 LAW_BOTH      = "both"          # both master segments move one fine LSB together
@@ -71,6 +75,7 @@ class Presets:
     period: int = PERIOD_RESET          # PERIOD register, units of 10 ps
     trim: int = 8
     n_ref: int = 0
+    offset: int = 0                     # OFFSET register, 2 N_ref - N_T, signed
     step: int = 0                       # coarse step in counts
     master: tuple = (0, 0)
     slave: tuple = (0, 0)
@@ -96,6 +101,8 @@ class Logic:
         self.trim, self.trim_mask = 8, 8
         self.refresh = False
         self.n_ref = 0
+        self.n_wr = 0
+        self.cadence = 0
         self.coarse_try = 0
         self.remainder = 0
         self.coarse_counts = 0
@@ -118,6 +125,7 @@ class Logic:
         self.timer = 0
         self.tdc_arm = False
         self.tdc_sel = SEL_REF
+        self.tdc_win = False
 
     # ------------------------------------------------------------ views
 
@@ -139,7 +147,7 @@ class Logic:
 
     def _window(self, count):
         value = count if self.enable else self.n_ref
-        if self.options.offset_conversion and self.cal_offset is not None and self.enable:
+        if self.options.offset_conversion and self.cal_offset is not None:
             value -= self.cal_offset
         half_period = 5 * self.period
         return 11 * value >= half_period and 8 * value <= half_period, 8 * value > half_period
@@ -153,27 +161,44 @@ class Logic:
         fail = self.tdc_arm and (ovf if rise else self.timer == TIMEOUT)
         return done, fail
 
+    def missed_stop(self, count):
+        """A window count above N_ref less the offset, or one that N_wr could not hold: the stop came
+        ahead of clk_c and the next one, a period later, ended the conversion."""
+        limit = self.n_ref - (self.cal_offset or 0)
+        return self.tdc_win and (count > WINDOW_TOP or count > limit)
+
     def _want_conv(self, held):
-        want, sel = False, SEL_MASTER
+        """The request of this edge: whether a conversion is wanted, its stop source and window bit.
+        The source and bit are given on every edge, since the converter's select follows them while
+        it is idle."""
+        want, sel, win = False, SEL_REF, True
+        step = self.step
         if self.state == S_CAL:
-            want = self.step in (1, 4, 6)
-            sel = SEL_LAG if self.step == 6 else SEL_REF
+            want = step in (1, 4, 6)
+            sel, win = (SEL_LAG if step == 6 else SEL_REF), False
         elif self.state == S_COARSE:
-            want = (self.step == 1 and self.refresh) or self.step in (3, 5)
-            if self.step == 1:
-                sel = SEL_REF
+            want = (step == 1 and self.refresh) or step in (3, 5)
+            if step <= 5:
+                win = False
+                if step >= 3 or not self.refresh:
+                    sel = SEL_MASTER
         elif self.state == S_TRACK:
-            if self.step == T_REQUEST:
-                want = not self.lock or self.slot_timer == SLOT_CYCLES
+            if step == T_REQUEST:
                 if self.lock:
-                    sel = SEL_REF
+                    want, win = self.slot_timer == SLOT_CYCLES, self.cadence != FULL_SLOT
                 elif held and not self.lead_verified:
-                    sel = SEL_LEAD
+                    want, sel, win = True, SEL_LEAD, False
                 elif held and not self.ref_verified:
-                    sel = SEL_REF
-            if self.step == T_SLOT_MASTER:
+                    want, win = True, False
+                else:
+                    want = True
+                    if self.cadence < REF_DUE:
+                        sel = SEL_MASTER
+            elif step in (T_MASTER_REQUEST, T_SLOT_MASTER):
+                want, sel = True, SEL_MASTER
+            elif step == T_SLOT_WREF_REQ:
                 want = True
-        return want, sel
+        return want, sel, win
 
     # ------------------------------------------------------------ edge
 
@@ -185,23 +210,27 @@ class Logic:
         held = self.quiet_updates >= LOCK_COUNT
         conv_done, conv_fail = self._conv_flags(ovf)
         abort = not self.enable or period_write is not None
-        want, sel = self._want_conv(held)
-        ready = not self.tdc_arm
+        want, sel, win = self._want_conv(held)
+        # arm rises only once the select and window bit already match the request
+        ready = not self.tdc_arm and self.tdc_sel == sel and self.tdc_win == win
         conv_start = want and ready and not abort
-        error = count - self.n_ref
+        error = count - (self.n_wr if self.tdc_win else self.n_ref)
         record = None
         if conv_done:
-            record = {"sel": self.tdc_sel, "count": count, "e": error if self.tdc_sel == SEL_MASTER else 0,
+            record = {"sel": self.tdc_sel, "win": int(self.tdc_win), "count": count, "trim": self.trim,
+                      "e": error if self.tdc_sel == SEL_MASTER else 0,
                       "master": self.master[0], "master_b": self.master[1], "slave": self.slave,
                       "lock": int(self.lock), "lol": int(self.lol), "state": self.state}
 
         # converter interface
         arm_before = self.tdc_arm
         timer = self.timer
+        if not self.tdc_arm:
+            self.tdc_sel, self.tdc_win = sel, win
         if abort or conv_done or conv_fail:
             self.tdc_arm = False
-        elif conv_start and ready:
-            self.tdc_arm, self.tdc_sel, timer = True, sel, 0
+        elif conv_start:
+            self.tdc_arm, timer = True, 0
         elif self.tdc_arm:
             timer += 1
         self.done_last, self.done_sync, self.done_meta = self.done_sync, self.done_meta, bool(done_level)
@@ -229,6 +258,14 @@ class Logic:
         else:
             self._fall_back()
 
+    def _enter_track(self):
+        # N_wr has no address in the register map and D moves with the corner, so every
+        # entry converts it before the first window master conversion.
+        self.quiet_updates = 0
+        self.big_last = False
+        self.cadence = REF_DUE
+        self.state, self.step = S_TRACK, T_REQUEST
+
     def _write_master(self, code):
         self.master = [code, code]
         self.position = [0, 0]
@@ -255,7 +292,7 @@ class Logic:
                 self.quiet_updates = 0
                 self.big_last = False
                 self.lead_verified = self.ref_verified = False
-                self.state = S_TRACK
+                self._enter_track()
             return
 
         if not self.enable:
@@ -386,7 +423,7 @@ class Logic:
             else:
                 self._write_master((self.coarse_try, FINE_MID))
                 self.lead_verified = self.ref_verified = True
-                self.state, self.step = S_TRACK, 0
+                self._enter_track()
 
     # ------------------------------------------------------------ tracking
 
@@ -428,60 +465,89 @@ class Logic:
         target = self.slave_target()
         slave_equal = self.slave == target
         locked = self.lock
-        _, sel = self._want_conv(held)
+        _, sel, win = self._want_conv(held)
+        lock_rise = not locked and held and slave_equal and self.ref_verified
+        missed = conv_done and self.missed_stop(count)
+        good, bad = conv_done and not missed, conv_fail or missed
         if not locked and held and not slave_equal and not code_wr_s_before and not conv_start:
             self._copy_slave(target)
-        if not locked and held and slave_equal and self.ref_verified:
+        if lock_rise:
             self.lock = True
 
         step = self.step
         if step == T_REQUEST:
             if conv_start:
-                self.step = (T_SLOT_REF if locked else T_LEAD if sel == SEL_LEAD
-                             else T_REF_CHECK if sel == SEL_REF else T_MASTER)
                 self.slot_timer = 0
-        elif step == T_SLOT_REF:
-            if conv_fail:
-                self._restart_coarse()
-            elif conv_done:
-                if abs(error) > 1:
-                    self._restart_coarse()
+                if locked:
+                    self.cadence = (self.cadence + 1) & 0xF
+                    self.step = T_SLOT_WREF if win else T_SLOT_REF
                 else:
-                    self.step = T_SLOT_MASTER
-        elif step == T_SLOT_MASTER:
+                    self.step = (T_LEAD if sel == SEL_LEAD else T_MASTER if sel == SEL_MASTER
+                                 else T_WREF if win else T_REF_CHECK)
+
+        # window reference
+        elif step in (T_WREF, T_SLOT_WREF):
+            if bad:
+                self._lose_track()
+            elif good:
+                self.n_wr = count & WINDOW_TOP
+                if not locked:
+                    self.cadence = 0
+                self.step = T_MASTER_REQUEST if step == T_WREF else T_SLOT_MASTER
+        elif step in (T_MASTER_REQUEST, T_SLOT_MASTER):
             if conv_start:
                 self.step = T_MASTER
+        elif step == T_SLOT_WREF_REQ:
+            if conv_start:
+                self.step = T_SLOT_WREF
+
+        # full N_ref of every 16th locked slot
+        elif step == T_SLOT_REF:
+            if bad:
+                self._lose_track()
+            elif good:
+                if abs(error) > 1:
+                    self._lose_track()
+                else:
+                    self.step = T_SLOT_WREF_REQ
+
+        # warm start's checks
         elif step == T_LEAD:
-            if conv_fail:
+            if bad:
                 self._fall_back()
-            elif conv_done:
+            elif good:
                 lead_offset = 2 * count - self.remainder
                 if abs(lead_offset) <= 2 * self.coarse_counts:
                     self.lead_verified, self.step = True, T_REQUEST
                 else:
                     self._fall_back()
         elif step == T_REF_CHECK:
-            if conv_fail:
+            if bad:
                 self._fall_back()
-            elif conv_done:
+            elif good:
                 if abs(error) > 1:
                     self._fall_back()
                 else:
                     self.ref_verified = True
                     if held and slave_equal:
-                        self.lock, self.step = True, T_SLOT_MASTER
+                        self.lock, self.cadence, self.step = True, 0, T_SLOT_WREF_REQ
                     else:
                         self.step = T_REQUEST
+
+        # window master
         else:
-            if conv_fail:
+            if bad:
                 self._lose_track()
-            elif conv_done:
+            elif good:
                 big_error = abs(error) > self.coarse_counts
                 big_last = self.big_last
                 self.big_last = big_error
                 self.last_error = max(-128, min(127, error))
-                self.remainder = count
+                # N_mst for the lead check, rebuilt from the window error
+                self.remainder = self.n_ref + error
                 self.step = T_REQUEST
+                if not locked:
+                    self.cadence = (self.cadence + 1) & 0xF
                 if locked and held and not slave_equal:
                     self._copy_slave(target)
                 if locked and big_error and big_last:
@@ -494,6 +560,10 @@ class Logic:
                 else:
                     self.quiet_updates = 0
                     self.code_wr_m = True
+
+        # the slots count from the edge that raises LOCK
+        if lock_rise:
+            self.cadence = 0
 
     def _copy_slave(self, target):
         coarse = self.slave[0] + (target[0] > self.slave[0]) - (target[0] < self.slave[0])
@@ -511,5 +581,8 @@ class Logic:
             raise LogicError(f"trim {presets.trim} is outside 0 to 15")
         self.trim = presets.trim
         self.n_ref = presets.n_ref & 0x3FF
+        if not -128 <= presets.offset <= 127:
+            raise LogicError(f"offset {presets.offset} does not fit the signed OFFSET byte")
+        self.cal_offset = presets.offset
         self.coarse_counts = presets.step & 0xFF
         self.period = presets.period

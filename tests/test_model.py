@@ -16,14 +16,20 @@ PS = 1e-12
 
 
 # ---------------------------------------------------------------- an ideal loop
-# Segment 200 ps + 100 ps a coarse code + 10 ps a fine code, a flat 10 ps converter step and a
-# ceiling offset of 11. With 255 ps of replicas and 5 ps of reference skew the reference reads
-# ceil(125.5 + 11) = 137 and the master at 2/14 reads ceil(133.5 + 11) = 145, e = +8. Under today's
-# law each update moves both segments one LSB, 2 counts: e runs 8, 6, 4, 2, 0.
+# Segment 200 ps + 100 ps a coarse code + 10 ps a fine code, a flat 10 ps converter step, a
+# ceiling offset of 11 and a window delay D of 405 ps. With 255 ps of replicas and 5 ps of
+# reference skew, clk_c falls 1,255 ps after clk_t. A full reference reads ceil(125.5 + 11) = 137,
+# and the master at 2/14 (1,335 ps) reads ceil(133.5 + 11) = 145. A window reference reads
+# ceil(40.5 + 11) = 52, and a window master at 2/14 ceil((1335 + 405 - 1255)/10 + 11) = 60, so
+# e = +8 either way. Under today's law each update moves both segments one LSB, 2 counts: e runs
+# 8, 6, 4, 2, 0.
+
+WINDOW = 405 * PS
+
 
 def ideal_plant(period=2.5e-9, laps=False):
     delays = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
-    converter = blocks.Converter([10 * PS] * 16, 11.0, 300 * PS, laps=laps)
+    converter = blocks.Converter([10 * PS] * 16, 11.0, 300 * PS, laps=laps, window_delay=WINDOW)
     path = blocks.Path(master_extra=255 * PS, ref_skew=5 * PS)
     return blocks.Plant(period, converter, blocks.Segment(delays), path)
 
@@ -32,25 +38,117 @@ def ideal_presets(start=(2, 14)):
     return logic.Presets(period=250, trim=9, n_ref=137, step=20, master=start, slave=start)
 
 
+def kinds(records):
+    return [(r["sel"], r["win"]) for r in records]
+
+
+WINDOW_REF, WINDOW_MASTER = (logic.SEL_REF, 1), (logic.SEL_MASTER, 1)
+FULL_REF, FULL_LEAD = (logic.SEL_REF, 0), (logic.SEL_LEAD, 0)
+
+
 def test_ideal_loop_settles_in_the_updates_worked_by_hand():
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)
     masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
     assert [r["e"] for r in masters[:8]] == [8, 6, 4, 2, 0, 0, 0, 0]
+    assert [r["count"] for r in masters[:5]] == [60, 58, 56, 54, 52]
     assert [r["master"] for r in masters[:5]] == [(2, 14), (2, 13), (2, 12), (2, 11), (2, 10)]
     assert run.lock_time is not None and not run.lol
-    sels = [r["sel"] for r in run.records]
-    assert sels[8:10] == [logic.SEL_LEAD, logic.SEL_REF]
     assert run.records[-1]["slave"] == (2, 10)
 
 
-def test_ideal_loop_update_timing_matches_the_settling_run():
-    # A warm start's first update comes 13 clk_q edges after the reset release's first edge, and
-    # updates come every 4 edges with a converter that answers within a cycle.
-    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=40)
-    times = [r["t"] for r in run.records[:3]]
+def test_window_reference_on_entry_and_every_fourth_update_before_lock():
+    # A warm start enters TRACK: window reference, four window masters, window reference, four
+    # more (the last four quiet), then the warm start's full lead and N_ref checks. The lead at
+    # 2/10 reads ceil((500 + 127.5)/10 + 11) = 74 and the N_ref check 137; LOCK then opens a slot of a
+    # window reference and a window master.
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)
+    assert kinds(run.records[:14]) == ([WINDOW_REF] + [WINDOW_MASTER] * 4 + [WINDOW_REF] + [WINDOW_MASTER] * 4
+                                       + [FULL_LEAD, FULL_REF, WINDOW_REF, WINDOW_MASTER])
+    assert [r["count"] for r in run.records[:1] + run.records[5:6] + run.records[10:12]] == [52, 52, 74, 137]
+    assert [r["lock"] for r in run.records[11:14]] == [0, 1, 1]
+
+
+def test_locked_slots_hold_a_window_pair_and_a_full_reference_every_sixteenth():
+    # The N_ref check opens slot 0; slots 1 to 15 hold a window pair and slot 16 a full N_ref first.
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=600, locked_slots=18)
+    locked = run.records[11:]
+    assert kinds(locked[:3]) == [FULL_REF, WINDOW_REF, WINDOW_MASTER]
+    slots = kinds(locked[3:3 + 2 * 15])
+    assert slots == [WINDOW_REF, WINDOW_MASTER] * 15
+    assert kinds(locked[33:36]) == [FULL_REF, WINDOW_REF, WINDOW_MASTER]
+    assert locked[33]["count"] == 137 and all(r["lock"] for r in locked[1:36])
+
+
+def test_ideal_loop_update_timing_follows_the_logic():
+    # The warm start is taken on the first clk_q edge after the reset release and the window
+    # reference is armed on the second. With a converter that answers within a cycle its done is
+    # taken on the fifth edge. A conversion then takes four cycles from done to done, and five
+    # when the stop select or window bit changes, because arm waits a cycle for the select.
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=60)
+    times = [r["t"] for r in run.records[:7]]
     clk_q = 4 * 2.5e-9
-    assert times[0] == pytest.approx(14 * clk_q)
-    assert np.diff(times) == pytest.approx([4 * clk_q, 4 * clk_q])
+    assert times[0] == pytest.approx(5 * clk_q)
+    assert np.diff(times) == pytest.approx(np.array([5, 4, 4, 4, 5, 5]) * clk_q)
+
+
+def test_window_conversion_starts_on_clk_c_and_stops_behind_d():
+    plant = ideal_plant(laps=True)
+    count, overflow, done = plant.conversion(logic.SEL_REF, None, 9, 0.0, window=True)
+    assert (count, overflow) == (52, False)
+    assert done == pytest.approx(1255 * PS + 40.5 * 300 * PS + 1e-9)
+    codes = ((2, 14), (2, 14))
+    assert plant.conversion(logic.SEL_MASTER, codes, 9, 0.0, window=True)[0] == 60
+    assert plant.conversion(logic.SEL_MASTER, codes, 9, 0.0)[0] == 145
+    with pytest.raises(blocks.ModelError):
+        plant.conversion(logic.SEL_LEAD, codes, 9, 0.0, window=True)
+
+
+def test_window_master_earlier_than_the_shortest_interval_misses_its_stop():
+    # At 2/0 the master is 2 x 400 + 255 = 1,055 ps, so its stop comes 1055 + 405 - 1255 = 205 ps
+    # after clk_c, just over the 200 ps the front end needs: ceil(20.5 + 11) = 32. At 1/9 it is
+    # 1,035 ps and 185 ps, under it, so the next edge a period later stops it: ceil(268.5 + 11) = 280.
+    plant = ideal_plant()
+    assert plant.conversion(logic.SEL_MASTER, ((2, 0), (2, 0)), 9, 0.0, window=True)[0] == 32
+    assert plant.conversion(logic.SEL_MASTER, ((1, 9), (1, 9)), 9, 0.0, window=True)[0] == 280
+
+
+def test_missed_stop_sets_lol_and_restarts_coarse():
+    # Locked at 2/10 (1,255 ps), the master line loses 200 ps: 1055 + 405 - 1255 = 205 ps still
+    # converts (32, e = -20), but 220 ps less gives 185 ps, a missed stop read as 280, above
+    # N_ref less the offset (137), which is a failed conversion: LOL and COARSE, full conversions.
+    plant = ideal_plant()
+    before = model_loop.simulate(plant, presets=ideal_presets(), max_edges=600, locked_slots=2)
+    early = ideal_plant()
+    early.path.master_extra -= 220 * PS
+    run = model_loop.simulate(plant, presets=ideal_presets(), max_edges=before.edges + 40,
+                              locked_slots=99, drift=(before.edges, early))
+    after = [r for r in run.records if r["t"] > run.drift_time]
+    missed = [r for r in after if r["sel"] == logic.SEL_MASTER][0]
+    assert missed["count"] == 280 and missed["lock"] == 1
+    assert run.lol
+    following = after[after.index(missed) + 1:]
+    assert following and all(r["state"] == logic.S_COARSE and r["win"] == 0 for r in following[:3])
+
+
+def test_missed_stop_limit_of_the_logic():
+    # N_ref 400 less OFFSET 12 gives a limit of 388, but N_wr is a byte, so 256 is already a miss;
+    # a full conversion is never judged so.
+    unit = logic.Logic()
+    unit.n_ref, unit.cal_offset, unit.tdc_win = 400, 12, True
+    assert not unit.missed_stop(255) and unit.missed_stop(256)
+    unit.n_ref = 200
+    assert not unit.missed_stop(188) and unit.missed_stop(189)
+    unit.tdc_win = False
+    assert not unit.missed_stop(900)
+
+
+def test_cold_start_converts_full_until_track_then_a_window_reference_first():
+    lock, run = model_loop.lock_time(ideal_plant(laps=True))
+    assert lock is not None
+    first = next(index for index, r in enumerate(run.records) if r["state"] == logic.S_TRACK)
+    assert all(r["win"] == 0 for r in run.records[:first])
+    assert kinds(run.records[first:first + 2]) == [WINDOW_REF, WINDOW_MASTER]
+    assert run.records[first]["count"] == 52
 
 
 def test_alternate_law_moves_one_segment_a_update():
@@ -158,12 +256,16 @@ def test_segment_fit_garbled_or_missing_fails():
 def test_converter_from_the_ring_and_offset_fit():
     fitted = {"steps": [(16 - 0.8 * k) * PS for k in range(16)], "offset": 11.97, "slow_period": 290.8 * PS,
               "interval": 0.406e-9}
-    converter = fit.converter(fitted, tdc_fit.FIT_INTERVAL)
+    converter = fit.converter(fitted, tdc_fit.FIT_INTERVAL, 0.4e-9)
     assert converter.offset == pytest.approx(10.97)
     assert converter.front_skew == pytest.approx(6 * PS)
+    assert converter.window_delay == pytest.approx(0.4e-9)
+    for window in (0.15e-9, float("nan"), "0.4n"):
+        with pytest.raises(blocks.ModelError):
+            fit.converter(fitted, tdc_fit.FIT_INTERVAL, window)
     del fitted["interval"]
     with pytest.raises(blocks.ModelError):
-        fit.converter(fitted, tdc_fit.FIT_INTERVAL)
+        fit.converter(fitted, tdc_fit.FIT_INTERVAL, 0.4e-9)
 
 
 def test_path_fit_and_its_bounds():
@@ -182,34 +284,154 @@ def test_path_fit_and_its_bounds():
 
 # ---------------------------------------------------------------- bench measurements
 
-def path_waves(period=2.5e-9, cycles=8, seg=500 * PS, replica=125 * PS, reference=1.255e-9, lost=None):
-    time = np.arange(0, cycles * period, 1 * PS)
+def square(time, falls, period):
+    """1.2 V except for half a period after each fall."""
+    falls = np.sort(np.asarray(falls))
+    index = np.searchsorted(falls, time, side="right") - 1
+    low = (index >= 0) & (time < falls[np.maximum(index, 0)] + period / 2)
+    return np.where(low, 0.0, 1.2)
 
-    def clock(delay):
-        phase = np.mod(time - delay, period)
-        return np.where(phase < period / 2, 1.2, 0.0)
 
-    data = {"time": time, "clk_t": clock(0.0), "seg1": clock(seg), "lead": clock(seg + replica),
-            "mst": clock(2 * (seg + replica)), "clk_c": clock(reference)}
+def path_waves(masters, period=2.5e-9, cycles=3, segment=500 * PS, replica=125 * PS, reference=1.255e-9,
+               tail=20 * PS, lost=None, order=None):
+    """clk_t falling 340 ps after the source's rise, as in the deck, and each stage behind it; the
+    line's code changes with the bus schedule of the bench, and every delay is still settling by
+    tail exp(-t/12 ns)."""
+    codes = list(masters) if order is None else order
+    time = np.arange(0, (len(codes) * cycles + 1) * period, 0.1 * PS)
+    starts = (np.arange(len(codes) * cycles) + 0.5) * period + 340 * PS
+    changes = np.array(model_bench.code_changes(period, codes, cycles))
+    groups = np.searchsorted(changes, starts) - 1
+    settle = tail * np.exp(-starts / model_bench.FILTER_TAU)
+    master = np.array([masters[codes[g]] for g in groups]) - settle
+    seg1 = starts + segment - settle / 2
+    data = {"time": time, "clk_t": square(time, starts, period), "seg1": square(time, seg1, period),
+            "lead": square(time, seg1 + replica, period), "mst": square(time, starts + master, period),
+            "clk_c": square(time, starts + reference - settle / 4, period)}
     if lost:
         data[lost] = np.full(time.shape, 1.2)
     return data
 
 
-def test_read_path_finds_each_delay():
-    found = model_bench.read_path(path_waves(), 2.5e-9, 1.2)
+SWEEP = {(2, 12): 1265 * PS, (2, 10): 1243 * PS, (2, 14): 1290 * PS}
+
+
+def test_read_path_finds_each_code_under_the_filter_tail():
+    found = model_bench.read_path(path_waves(SWEEP), 2.5e-9, 1.2, list(SWEEP), 3)
     assert found["segment"] == pytest.approx(500 * PS, abs=1.1 * PS)
     assert found["replica"] == pytest.approx(125 * PS, abs=1.1 * PS)
-    assert found["master"] == pytest.approx(1250 * PS, abs=1.1 * PS)
     assert found["reference"] == pytest.approx(1255 * PS, abs=1.1 * PS)
+    assert found["master"] == pytest.approx(1265 * PS, abs=1.1 * PS)
+    for code, value in SWEEP.items():
+        assert found["master_by_code"][code] == pytest.approx(value, abs=1.1 * PS)
+    # the last cycle alone still reads short by the tail
+    assert found["master_last"] < 1265 * PS - 2 * PS
+
+    # a code measured twice is fitted as one
+    order = list(SWEEP) + [(2, 12)]
+    found = model_bench.read_path(path_waves(SWEEP, order=order), 2.5e-9, 1.2, order, 3)
+    assert list(found["master_by_code"]) == list(SWEEP)
+    assert found["master_by_code"][(2, 14)] == pytest.approx(1290 * PS, abs=0.5 * PS)
 
 
-def test_read_path_missing_edges_fail():
+def test_read_path_missing_edges_or_cycles_fail():
     for name in ("mst", "clk_c", "seg1"):
-        with pytest.raises((model_bench.BenchError, Exception)):
-            model_bench.read_path(path_waves(lost=name), 2.5e-9, 1.2)
+        with pytest.raises(model_bench.BenchError):
+            model_bench.read_path(path_waves(SWEEP, lost=name), 2.5e-9, 1.2, list(SWEEP), 3)
     with pytest.raises(model_bench.BenchError):
-        model_bench.read_path(path_waves(cycles=3), 2.5e-9, 1.2)
+        model_bench.read_path(path_waves(SWEEP), 2.5e-9, 1.2, list(SWEEP) + [(3, 0)], 3)
+
+
+def test_settled_codes_by_hand_in_both_orders():
+    times = np.arange(6) * 2.5e-9
+    tail = 10 * PS * np.exp(-times / model_bench.FILTER_TAU)
+    for first, second in ((100 * PS, 130 * PS), (130 * PS, 100 * PS)):
+        values = np.array([first, first, first, second, second, second]) - tail
+        found, residual = model_bench.settled_codes(values, [0, 0, 0, 1, 1, 1], times)
+        assert found == pytest.approx([first, second], abs=0.01 * PS) and residual < 0.01 * PS
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_codes(values, [0, 0, 0, 2, 2, 2], times)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.settled_codes(values[:2], [0, 1], times[:2])
+
+
+def test_sweep_codes_walk_the_logics_carry():
+    walk, codes = model_bench.sweep_codes((3, 1), reach=4)
+    # a borrow from 3/0 goes to 2/8, the fine code of the carry
+    assert walk == [(2, 6), (2, 7), (2, 8), (3, 0), (3, 1), (3, 2), (3, 3), (3, 4), (3, 5)]
+    assert codes == [(3, 1), (2, 8), (3, 3), (2, 6), (3, 5), (3, 1)]
+    walk, codes = model_bench.sweep_codes((0, 1), reach=4)
+    assert walk[0] == (0, 0) and codes == [(0, 1), (0, 3), (0, 5), (0, 1)]
+
+
+def test_path_in_place_replaces_the_walk_and_moves_its_rows():
+    # Bench table 200 + 100 c + 10 f ps; in place the master steps 24 ps a code (12 a segment)
+    # around 2/12, where the line less its segments is 1,265 - 2 x 520 = 225 ps. 2/13 lies between
+    # measured codes, (1289 - 225)/2 = 532 ps; 2/15 beyond them takes the in-place step from 2/14,
+    # (1313 + 24 - 225)/2 = 556 ps; 2/7 the bench's 470 ps less the 8 ps change at 2/8.
+    table = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
+    segment = blocks.Segment(table)
+    walk = [(2, f) for f in range(8, 16)]
+    measured = {(2, 12): 1265 * PS, (2, 10): 1217 * PS, (2, 14): 1313 * PS, (2, 8): 1169 * PS}
+    figures = {"master_by_code": measured, "reference": 1.256e-9, "replica": 128 * PS}
+    corrected, path = fit.path_in_place(segment, walk, figures, 2.5e-9)
+    assert path.master_extra == pytest.approx(225 * PS)
+    assert path.ref_skew == pytest.approx(6 * PS)
+    assert corrected.delay((2, 13)) == pytest.approx(532 * PS)
+    assert corrected.delay((2, 15)) == pytest.approx(556 * PS)
+    assert corrected.delay((2, 7)) == pytest.approx(462 * PS)
+    assert corrected.delay((3, 0)) == pytest.approx(500 * PS)
+    shuffled = {(2, 12): measured[(2, 12)], (2, 10): measured[(2, 14)], (2, 14): measured[(2, 10)]}
+    for broken in ({**figures, "master_by_code": shuffled}, {**figures, "master_by_code": {(5, 0): 1.2e-9}},
+                   {**figures, "master_by_code": {}}, {k: v for k, v in figures.items() if k != "replica"}):
+        with pytest.raises(blocks.ModelError):
+            fit.path_in_place(segment, walk, broken, 2.5e-9)
+
+
+def test_path_in_place_across_a_borrow_that_lengthens_the_line():
+    # The master line in place at tt (path deck by hand, schematic): 2/7 is longer than 3/0, so the
+    # borrow from 3/0 to 2/8 lengthens the line. Row 3 steps 27.45, 25.7 and 29.3 ps a fine code,
+    # 27.48 ps on average, which 2/8 takes from 2/7: 1,110.9 + 27.48 = 1,138.38 ps.
+    table = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
+    segment = blocks.Segment(table)
+    walk, _ = model_bench.sweep_codes((3, 2))
+    measured = {(3, 2): 1158.8 * PS, (3, 0): 1103.9 * PS, (3, 4): 1210.2 * PS, (2, 7): 1110.9 * PS,
+                (3, 6): 1268.8 * PS}
+    figures = {"master_by_code": measured, "reference": 1.2496e-9, "replica": 134 * PS}
+    corrected, path = fit.path_in_place(segment, walk, figures, 2.5e-9)
+    extra = 1158.8 * PS - 2 * 520 * PS
+    assert path.master_extra == pytest.approx(extra)
+    assert 2 * corrected.delay((2, 8)) + extra == pytest.approx(1138.38 * PS, abs=0.01 * PS)
+    assert 2 * corrected.delay((3, 1)) + extra == pytest.approx((1103.9 + 1158.8) / 2 * PS)
+
+
+def ideal_fit_and_lines():
+    plant = ideal_plant()
+    converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "trim": 9,
+                     "interval": tdc_fit.FIT_INTERVAL}
+    return converter_fit, {"segment": plant.segment, "path": plant.path, "window_delay": WINDOW}
+
+
+def test_predicted_start_of_the_ideal_loop():
+    # N_ref 137 and N_T ceil(250 + 11) = 261, so OFFSET = 13. STEP is N(1/8) - N(0/8): masters of
+    # 1,015 and 815 ps read 113 and 93, 20 counts. N_wr 52. At 2/10 the master is 1,255 ps, on clk_c,
+    # and reads 52 (e 0); 2/9 and 2/11 read e -2 and +2, outside the dead zone.
+    converter_fit, lines = ideal_fit_and_lines()
+    start = model_bench.predict_start(converter_fit, lines, 2.5e-9)
+    assert (start["n_ref"], start["offset"], start["step"], start["n_wr"]) == (137, 13, 20, 52)
+    assert start["master"] == start["slave"] == (2, 10) and start["error"] == 0
+    assert start["fine_counts"] == pytest.approx(2.0)
+    assert start["trim"] == 9 and start["cal_trim"] == 8
+
+
+def test_predicted_start_follows_the_path_and_fails_without_lock():
+    converter_fit, lines = ideal_fit_and_lines()
+    longer = blocks.Path(master_extra=275 * PS, ref_skew=5 * PS)
+    start = model_bench.predict_start(converter_fit, dict(lines, path=longer), 2.5e-9)
+    assert start["master"] == (2, 9)
+    # a 1 ps step reads past the counter's top on the reference
+    with pytest.raises(blocks.ModelError):
+        model_bench.predict_start(dict(converter_fit, steps=[1 * PS] * 16), lines, 2.5e-9)
 
 
 def test_drift_header_moves_the_temperature_inward(tmp_path):
@@ -275,3 +497,50 @@ def test_model_reproduces_the_ideal_loop_it_is_compared_with():
     model = model_loop.simulate(shifted, presets=ideal_presets(), max_edges=200)
     assert compare.trace_error_pct(compare.master_errors(run.records), run_errors) == 0.0
     assert compare.trace_error_pct(compare.master_errors(model.records), run_errors) == pytest.approx(100 / 8)
+
+
+# ---------------------------------------------------------------- bench flow
+
+def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
+    # Every deck is replaced by the ideal loop's answer, so the flow from the fits to the figures
+    # runs as under signoff: lock at 2/10 at 400 MHz, where the master is 1,255 ps.
+    plant = ideal_plant()
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    rings = {"steps": [10 * PS] * 16, "slow": 300 * PS, "fast": [290 * PS] * 16, "tmax": 4 * PS, "cpu_s": 1.0}
+    converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "trim": 9,
+                     "interval": tdc_fit.FIT_INTERVAL, "converter_step": 10 * PS, "ring_steps": [10 * PS] * 16,
+                     "cpu_s": 2.0}
+    monkeypatch.setattr(tdc_fit, "ring_steps", lambda *args: rings)
+    monkeypatch.setattr(tdc_fit, "pick_trim", lambda *args: 9)
+    monkeypatch.setattr(tdc_fit, "fit_converter", lambda *args: converter_fit)
+    table = {code: plant.segment.delay(code) for code in fit.segment_codes(model_bench.SWEEP_COARSE)}
+    monkeypatch.setattr(model_bench, "measure_segment", lambda *args: (table, 3.0))
+    seen = []
+
+    def measure_path(header, netlist, folder, period, codes, vdd, cycles=model_bench.PATH_CYCLES):
+        seen.append((period, list(codes)))
+        masters = {tuple(code): plant.master_delay((code, code)) for code in codes}
+        return {"master_by_code": masters, "master": masters[tuple(codes[0])],
+                "segment": plant.segment.delay(tuple(codes[0])), "replica": 127.5 * PS,
+                "reference": period / 2 + 5 * PS}, 4.0
+
+    monkeypatch.setattr(model_bench, "measure_path", measure_path)
+    figures = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
+    assert figures["start_400_master"] == "2/10" and figures["start_400_n_wr"] == 52
+    assert figures["start_400_n_ref"] == 137 and figures["start_400_step"] == 20
+    # the first sweep centres on 2/8, where the model locks with 300 ps of guessed path (5 ps from
+    # clk_c), and 2/10 lies two moves from it, inside the sweep, so no second sweep is made
+    assert figures["path_code"] == "2/8" and figures["path_sweeps"] == 1
+    assert figures["master_extra_ps"] == pytest.approx(255)
+    assert figures["inplace_fine_lsb_ps"] == pytest.approx(10)
+    assert figures["lock_time_us"] < 2 and figures["relock_updates"] == 0
+    # 533 MHz: clk_c at 943.1 ps. The guessed path of 300 ps puts the first sweep round 0/12, but
+    # with the measured 255 ps COARSE picks coarse 1 and the model locks at 1/5, off that walk, so a
+    # second sweep is made round it. 1/4 (2 x 340 + 255 = 935 ps) reads ceil(39.69 + 11) = 51, e -1,
+    # and 1/5 (955 ps) e +1, so 1/4, 8 ps from clk_c, is the predicted lock point.
+    assert [period for period, _ in seen] == [2.5e-9, model_bench.PREDICT_PERIOD, model_bench.PREDICT_PERIOD,
+                                              2.5e-9]
+    assert seen[1][1][0] == (0, 12) and seen[2][1][0] == (1, 5)
+    assert figures["start_533_cold_master"] == "1/5" and figures["start_533_master"] == "1/4"
+    assert figures["start_533_error"] == -1
