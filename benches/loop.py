@@ -2,6 +2,7 @@
 # loop.py   closed loop: settling run and transistor run
 # ---------------------------------------------------------------------------
 import concurrent.futures
+import math
 import os
 import shutil
 import subprocess
@@ -13,34 +14,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loopcheck, model_bench, sim, tdc, tdc_fit, waves  # noqa: E402
+from model import logic as model_logic  # noqa: E402
 
 ROOT = sim.ROOT
 
 # ---------------------------------------------------------------- run plan
-# Lock points (coarse, fine) of the master and slave, from settling runs at tt:
-# (2, 12) at 400 MHz and (1, 8) at 533 MHz with the N_ref presets below. The others are scaled from them with
-# the segment bench's figures and are not yet confirmed by a run. The transistor
-# run starts its slave here, in parallel with the settling run, and the bench
-# checks afterwards that the settling run locked at the same code.
-LOCK_CODE = {("tt", 400): (2, 12), ("tt", 533): (1, 8),
-             ("ss_hot", 400): (1, 5), ("ss_hot", 533): (0, 4),
-             ("ff_cold", 400): (5, 10), ("ff_cold", 533): (3, 5)}
-
-# Master start codes for the warm start of both runs: the lock point offset by
-# two or three fine steps, long at 400 MHz and short at 533 MHz.
-START_CODE = {("tt", 400): (2, 15), ("tt", 533): (1, 6),
-              ("ss_hot", 400): (1, 7), ("ss_hot", 533): (0, 2),
-              ("ff_cold", 400): (5, 12), ("ff_cold", 533): (3, 3)}
-
-# N_ref presets: what the fitted converter's reference conversion read in the settling runs at
-# tt, as a PHY restores the N_ref that it saved. The prediction from the fit alone came out
-# 1 count high at 400 MHz and 2 at 533 MHz, and the logic takes a preset only within one count.
-# Elsewhere the fit's prediction stands until a settling run there has read the count.
-N_REF_PRESET = {("tt", 400): 144, ("tt", 533): 110}
-
-# Master coarse step in TDC counts (both segments), the warm-start STEP value.
-STEP_COUNTS = {"tt": 21, "ss_hot": 31, "ff_cold": 15}
-
+# The model, fitted in this bench at the corner, predicts the lock point and the warm-start
+# presets (benches/model_bench.py, predict_start); no code or count is tabled here.
 SETTLE_CYCLES = 96              # clk_q cycles of the settling run at most
 AFTER_LOCK_CYCLES = 12          # clk_q cycles after LOCK: the locked slot's two window conversions and the write
 # The logic starts at the first clk_q edge after the reset pin rises, so the segments' supply
@@ -48,6 +28,7 @@ AFTER_LOCK_CYCLES = 12          # clk_q cycles after LOCK: the locked slot's two
 RESET_NS = 50.0
 DEAD_ZONE = 1                   # |e| at or under this is in the dead zone
 START_OUTSIDE = 4               # counts outside the dead zone at the settling run's start
+START_MARGIN = 2                # counts added to the offset of each run's start for the model's own error
 TRANSISTOR_OUTSIDE = 3          # counts outside the dead zone in the transistor run
 TRANSISTOR_CYCLES = 24          # clk_q cycles of the transistor run at most
 SETTLE_STEP_PS = 20             # at 50 ps the master's first count at tt and 400 MHz read 4 high
@@ -285,29 +266,36 @@ def frequency_of(period_ps):
     return 533 if period_ps < 2150 else 400
 
 
-def plan(corner, period_ps):
-    frequency = frequency_of(period_ps)
-    if (corner, frequency) not in START_CODE:
-        raise LoopError(f"no start code for corner {corner} at {frequency} MHz")
-    return START_CODE[(corner, frequency)], LOCK_CODE[(corner, frequency)]
+def offset_code(lock, fine_counts, outside, direction):
+    """The code reached from lock by enough LSB moves in direction to put e outside counts outside
+    the dead zone, with START_MARGIN counts to spare."""
+    if not fine_counts > 0:
+        raise LoopError(f"the model's counts per fine code ({fine_counts}) must be positive")
+    moves = math.ceil((DEAD_ZONE + outside + START_MARGIN) / fine_counts)
+    code = tuple(lock)
+    for _ in range(moves):
+        code = model_logic.step_code(code, direction)
+        if code is None:
+            raise LoopError(f"no code lies {moves} LSB moves from {tuple(lock)} in direction {direction:+d}")
+    return code
 
 
-def n_ref_preset(fit, corner, period_ps):
-    """The N_ref preset: the count read at lock where a run has read it, else the fit's prediction.
+def plan(prediction, period_ps):
+    """Lock point, presets and the master's start code of both runs, long at 400 MHz and short at
+    533 MHz. Both runs start the master at the same code, so their first master conversions measure
+    the same delay; START_OUTSIDE covers the transistor run's three counts too."""
+    direction = 1 if frequency_of(period_ps) == 400 else -1
+    lock = tuple(prediction["master"])
+    return {"lock": lock, "n_ref": prediction["n_ref"], "step": prediction["step"],
+            "start": offset_code(lock, prediction["fine_counts"], START_OUTSIDE, direction)}
 
-    Where the count is tabled, fit needs only its trim and fast-ring periods."""
-    frequency = frequency_of(period_ps)
-    if (corner, frequency) in N_REF_PRESET:
-        return N_REF_PRESET[(corner, frequency)]
-    return tdc_fit.predict(fit, fit["trim"], period_ps * 1e-12 / 2)
 
-
-def settling_run(header, netlist, folder, fit, corner, period_ps, vdd):
+def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     """Warm start on every block as transistors but the fitted rings, arbiter and counter."""
-    start, _ = plan(corner, period_ps)
+    start = run_plan["start"]
     trim = fit["trim"]
-    n_ref = n_ref_preset(fit, corner, period_ps)
-    presets = warm_presets(period_ps, trim, n_ref, STEP_COUNTS[corner], start, start)
+    n_ref = run_plan["n_ref"]
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, start)
     vvp = build_logic(folder, "settle", presets)
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, SETTLE_STEP_PS, fitted_tdc(folder, fit),
@@ -354,18 +342,18 @@ def settling_run(header, netlist, folder, fit, corner, period_ps, vdd):
 
 # ---------------------------------------------------------------- transistor run
 
-def transistor_run(header, netlist, folder, fit, corner, period_ps, vdd):
-    """Every block as transistors, warm-started with the slave at the tabled lock point and the
-    master at the settling run's start code, through one conversion and its code write.
+def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
+    """Every block as transistors, warm-started with the slave at the predicted lock point and the
+    master a few counts off it, through the first window conversions and the code write.
 
     It runs beside the settling run; judge() then holds it against that run. step_forcing holds
     the step under T_fast/60 from arm to done, and the run measures its largest step while the
     rings run.
     """
-    start, lock = plan(corner, period_ps)
+    start, lock = run_plan["start"], run_plan["lock"]
     trim = fit["trim"]
-    n_ref = n_ref_preset(fit, corner, period_ps)
-    presets = warm_presets(period_ps, trim, n_ref, STEP_COUNTS[corner], start, lock)
+    n_ref = run_plan["n_ref"]
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, lock)
     vvp = build_logic(folder, "transistor", presets)
 
     fast_ps = fit["fast_periods"][trim] * 1e12
@@ -421,20 +409,22 @@ def transistor_run(header, netlist, folder, fit, corner, period_ps, vdd):
 def judge(settle, transistor):
     """Hold the transistor run against the settling run made beside it.
 
-    Both start the master at the same code with the same presets, so the first master
-    conversion of each measures the same delay; the transistor run's slave preset must be
-    the code at which the settling run locked.
+    Both start the master at the same code with the same presets, so their first master
+    conversions measure the same delay. The settling run must lock within one fine code of the
+    predicted lock point, at which the transistor run's slave started.
     """
     reasons = list(transistor["reasons"])
-    if settle["ok"] and (settle["master"], settle["slave"]) != (transistor["lock"], transistor["lock"]):
-        reasons.append(f"its slave started at the tabled lock point {transistor['lock']}, but the settling run "
-                       f"locked the master at {settle['master']} and the slave at {settle['slave']}")
+    lock = tuple(transistor["lock"])
+    near = [model_logic.step_code(lock, -1), lock, model_logic.step_code(lock, +1)]
+    if settle["ok"] and tuple(settle["master"]) not in near:
+        reasons.append(f"the settling run locked the master at {settle['master']}, more than one fine code from "
+                       f"the predicted lock point {lock}")
     if (settle["n_ref"], settle["trim"], settle["start"]) != (transistor["n_ref"], transistor["trim"],
                                                               transistor["start"]):
         reasons.append("its presets differ from the settling run's")
     predicted = settle["first"]["count"]
     if "count" in transistor and abs(transistor["count"] - predicted) > 1:
-        reasons.append(f"N_mst of {transistor['count']} is more than one count from the fitted converter's "
+        reasons.append(f"N_w of {transistor['count']} is more than one count from the fitted converter's "
                        f"{predicted}")
     return reasons
 
@@ -464,7 +454,6 @@ def main():
     fclk = float(os.environ.get("SIGNOFF_FCLK_MHZ", "400"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     period_ps = 1e6 / fclk
-    start, lock = plan(corner, period_ps)
     frequency = frequency_of(period_ps)
     folder = sim.work_dir(f"build/loop/{corner}_{frequency}")
     for run in ("settle", "transistor"):
@@ -473,39 +462,37 @@ def main():
     started = time.time()
     runs_here = corner in RUN_CORNERS
 
-    # At most two ngspice processes at once: the transistor run on one thread, and the fit, the
-    # model's lines and the settling run one after the other on this one. Where the N_ref preset is
-    # tabled, the transistor run needs only the trim and the fast ring's period, so it starts as soon
-    # as the ring deck has run.
+    # The fit and the model's lines come first, one deck at a time, because both runs start from
+    # the model's prediction. The two runs then go side by side, two ngspice processes at most.
     rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
-    trim = tdc_fit.pick_trim(rings)
-    early = {"trim": trim, "fast_periods": rings["fast"]}
+    fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings))
+    print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
+          f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps", flush=True)
+    lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
+    prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
+    run_plan = plan(prediction, period_ps)
+    predicted = {"predicted_lock": f"{run_plan['lock'][0]}/{run_plan['lock'][1]}",
+                 "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
+                 "predicted_step_counts": prediction["step"],
+                 "predicted_fine_counts": prediction["fine_counts"],
+                 "start_code": f"{run_plan['start'][0]}/{run_plan['start'][1]}"}
+    if not runs_here:
+        figures = fit_figures(fit, lines) | predicted
+        figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"]
+        figures["wall_s"] = time.time() - started
+        print_figures(figures)
+        print(f"note: corner {corner}, {fclk:g} MHz, schematic. Only the converter fit, the model's segment and "
+              "master-path decks and the model's prediction of the start ran here. The settling and transistor "
+              f"runs are not made at {corner} yet, because each would pass the loop's line of 50 CPU-minutes "
+              "a corner on the present segments, and CI's time with them. locked, static_error_ps, "
+              "fall_error_ps and model_error_pct are therefore not given at this corner.")
+        return
+    print(f"runs: master from {run_plan['start']}, predicted lock point {run_plan['lock']}, "
+          f"N_ref preset {run_plan['n_ref']}, STEP {run_plan['step']}", flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        transistor_job = None
-        if runs_here and (corner, frequency) in N_REF_PRESET:
-            transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", early, corner,
-                                         period_ps, vdd)
-        fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, trim)
-        print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
-              f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps", flush=True)
-        lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
-        if not runs_here:
-            figures = fit_figures(fit, lines)
-            figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"]
-            figures["wall_s"] = time.time() - started
-            print_figures(figures)
-            print(f"note: corner {corner}, {fclk:g} MHz, schematic. Only the converter fit and the model's "
-                  "segment and master-path decks ran here. The settling and transistor runs are not made at "
-                  f"{corner} yet, because with full conversions and the segments' kit flip-flops each run costs "
-                  "about an hour of CPU, over the loop's line of 50 CPU-minutes a corner, and their start codes "
-                  "are not yet predicted by the model. locked, static_error_ps, fall_error_ps and "
-                  "model_error_pct are therefore not given at this corner.")
-            return
-        print(f"runs: master from {start}, transistor run's slave at the lock point {lock}", flush=True)
-        if transistor_job is None:
-            transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", fit, corner,
-                                         period_ps, vdd)
-        settle = settling_run(header, netlist, folder / "settle", fit, corner, period_ps, vdd)
+        transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", fit, run_plan,
+                                     period_ps, vdd)
+        settle = settling_run(header, netlist, folder / "settle", fit, run_plan, period_ps, vdd)
         transistor = transistor_job.result()
 
     print_updates(settle["records"], "settling")
@@ -515,7 +502,7 @@ def main():
                "settle_simulated_us": settle["simulated_ns"] / 1000,
                "n_ref_preset": settle["n_ref"], "trim": settle["trim"],
                "n_ref_predicted": tdc_fit.predict(fit, fit["trim"], period_ps * 1e-12 / 2)}
-    references = [r["count"] for r in settle["records"] if r["sel"] == SEL_REF]
+    references = [r["count"] for r in settle["records"] if r["sel"] == SEL_REF and not r["win"]]
     if references:
         figures["n_ref_read"] = references[0]
     if settle["lock_ps"] is not None:
@@ -542,7 +529,8 @@ def main():
         print(f"transistor run: {reason}")
 
     figures["locked"] = int(settle["ok"] and not transistor_reasons)
-    figures.update({key: value for key, value in fit_figures(fit, lines).items() if key not in figures})
+    figures.update({key: value for key, value in (fit_figures(fit, lines) | predicted).items()
+                    if key not in figures})
     figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"] + settle["cpu_s"] + transistor["cpu_s"]
     figures["wall_s"] = time.time() - started
     print_figures(figures)
@@ -550,15 +538,16 @@ def main():
           "the TDC's rings, arbiter and counter, which are fitted to this corner's ring and converter decks and "
           "answer within 1 ns of the stop instead of after N laps; logic as RTL in d_cosim, warm start. "
           "Transistor run: every block as transistors, one conversion and its code write, with the step "
-          "held under T_fast/60 from arm to done; it runs beside the settling run from the tabled lock "
-          "point, which the settling run must confirm, and steps at most 50 ps elsewhere; the settling run "
-          "steps at most 20 ps. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
+          "held under T_fast/60 from arm to done; it runs beside the settling run with its slave at the "
+          "model's predicted lock point, which the settling run must confirm within one fine code, and steps "
+          "at most 50 ps elsewhere; the settling run steps at most 20 ps. Both start the master at the same "
+          "code, from the model's prediction at this corner. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
           "against CLK's over the settling run's last 16 cycles.")
     # A fault in the model's comparison leaves out model_error_pct but never voids the loop's figures.
     done = concurrent.futures.Future()
     done.set_result(lines)
     try:
-        model_bench.print_agreement(done, fit, settle, transistor, period_ps * 1e-12, STEP_COUNTS[corner])
+        model_bench.print_agreement(done, fit, settle, transistor, period_ps * 1e-12, run_plan["step"])
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {error!r}; model_error_pct is not given")
 

@@ -35,9 +35,11 @@ def test_judge_passes_runs_that_agree():
     assert loop.judge(*runs()) == []
 
 
-def test_judge_needs_the_settling_run_to_lock_at_the_tabled_point():
-    assert any("tabled lock point" in reason for reason in loop.judge(*runs(settle_codes=((2, 12), (2, 12)))))
-    assert any("tabled lock point" in reason for reason in loop.judge(*runs(settle_codes=((2, 13), (2, 12)))))
+def test_judge_takes_a_lock_within_one_fine_code_of_the_prediction():
+    for codes in (((2, 12), (2, 12)), ((2, 14), (2, 14))):
+        assert loop.judge(*runs(settle_codes=codes)) == []
+    for codes in (((2, 11), (2, 11)), ((2, 15), (2, 15)), ((3, 8), (3, 8))):
+        assert any("predicted lock point" in reason for reason in loop.judge(*runs(settle_codes=codes)))
 
 
 def test_judge_holds_the_count_within_one_of_the_fitted_converter():
@@ -51,13 +53,25 @@ def test_judge_finds_different_presets():
     assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146)))
 
 
-def test_plan_knows_every_corner_and_frequency():
-    for corner in ("tt", "ss_hot", "ff_cold"):
-        for period_ps in (2500.0, 1876.2):
-            start, lock = loop.plan(corner, period_ps)
-            assert start != lock
+def test_plan_starts_long_at_400_and_short_at_533():
+    prediction = {"master": (2, 12), "n_ref": 144, "step": 21, "fine_counts": 3.0}
+    long = loop.plan(prediction, 2500.0)
+    short = loop.plan(prediction, 1876.2)
+    # (1 + 4 + 2) / 3 counts a code is 2.33, so three LSB moves each way
+    assert long["start"] == (2, 15) and short["start"] == (2, 9)
+    assert long["lock"] == (2, 12) and long["n_ref"] == 144 and long["step"] == 21
+
+
+def test_plan_moves_across_a_coarse_boundary():
+    prediction = {"master": (2, 14), "n_ref": 144, "step": 21, "fine_counts": 3.0}
+    assert loop.plan(prediction, 2500.0)["start"] == (3, 9)
+
+
+def test_plan_needs_a_positive_step_and_room():
     with pytest.raises(loop.LoopError):
-        loop.plan("nocorner", 2500.0)
+        loop.plan({"master": (2, 12), "n_ref": 144, "step": 21, "fine_counts": 0.0}, 2500.0)
+    with pytest.raises(loop.LoopError):
+        loop.plan({"master": (0, 1), "n_ref": 144, "step": 21, "fine_counts": 1.0}, 1876.2)
 
 
 FORCING_DECK = """* step forcing gated by a go level, as the loop deck uses it
