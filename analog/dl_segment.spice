@@ -16,12 +16,80 @@ xcf5    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-1
 xwf     vddf  vss   cparasitic c=20f
 
 * ---------------------------------------------------------------- coarse register
-* Clocked by the input falling edge, when every entry NAND is idle
+* Master-slave flip-flops, clocked by the input falling edge, when every entry NAND is
+* idle. The master shuts two to three gates after the edge, so the bus may move once the
+* edge has passed. Bits are stored binary and decoded below.
 xinb    inb   in    vdd  vss  sg13g2_inv_1
-xgc     cclk  inb   we   vdd  vss  sg13g2_lgcp_1
-xc0     q0    qn0   cclk c0   rst_n vdd vss sg13g2_dfrbp_1
-xc1     q1    qn1   cclk c1   rst_n vdd vss sg13g2_dfrbp_1
-xc2     q2    qn2   cclk c2   rst_n vdd vss sg13g2_dfrbp_1
+* clock gate, we latched while the input is high
+xcgip   inbb   inb    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xcgin   inbb   inb    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xcgln   we     inbb   cgen   vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ latch is open while the input is high
+xcglp   we     inb    cgen   vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xcgep   cgenb  cgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xcgen   cgenb  cgen   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xcgkp   cgen   cgenb  vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, we overrides it
+xcgkn   cgen   cgenb  vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xcggp1  cclkb  inb    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06   $ rst_n holds the clock low in reset
+xcggp2  cclkb  cgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xcggp3  cclkb  rst_n  vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xcggn1  cclkb  inb    cgg1   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06   $ wide, so the clock pair is skewed by one fast gate
+xcggn2  cgg1   cgen   cgg2   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
+xcggn3  cgg2   rst_n  vss    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
+xcgcp   cclk   cclkb  vdd    vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=5.100e-13 as=5.100e-13 pd=3.680e-06 ps=3.680e-06   $ drives nine pass gates
+xcgcn   cclk   cclkb  vss    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
+xwcgk    cclk   vss   cparasitic c=2f
+xwcgkb   cclkb  vss   cparasitic c=2f
+* bit 0
+xc0mn   c0     cclkb  cm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ master open while cclk is low
+xc0mp   c0     cclk   cm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc0ap   cmb0   cm0    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xc0an   cmb0   cm0    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc0bp   cm0x   cmb0   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06   $ full-strength feedback, so a late change resolves fast
+xc0bn   cm0x   cmb0   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc0fn   cm0x   cclk   cm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ feedback shut while the master is open
+xc0fp   cm0x   cclkb  cm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc0sn   cmb0   cclk   qn0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ slave open while cclk is high
+xc0sp   cmb0   cclkb  qn0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc0op   q0     qn0    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06   $ drives four decoder inputs, the storage node qn0 the other four
+xc0on   q0     qn0    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xc0kp   qn0    q0     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, 2 um long: at 0.5 um it held qn0 near mid-rail
+xc0kn   qn0    q0     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc0rs   qn0    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ reset to coarse 0, beats the keeper
+xwc0    q0     vss   cparasitic c=2f
+* bit 1
+xc1mn   c1     cclkb  cm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1mp   c1     cclk   cm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1ap   cmb1   cm1    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xc1an   cmb1   cm1    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1bp   cm1x   cmb1   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xc1bn   cm1x   cmb1   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1fn   cm1x   cclk   cm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1fp   cm1x   cclkb  cm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1sn   cmb1   cclk   qn1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1sp   cmb1   cclkb  qn1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1op   q1     qn1    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc1on   q1     qn1    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xc1kp   qn1    q1     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc1kn   qn1    q1     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc1rs   qn1    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xwc1    q1     vss   cparasitic c=2f
+* bit 2
+xc2mn   c2     cclkb  cm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2mp   c2     cclk   cm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2ap   cmb2   cm2    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xc2an   cmb2   cm2    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2bp   cm2x   cmb2   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xc2bn   cm2x   cmb2   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2fn   cm2x   cclk   cm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2fp   cm2x   cclkb  cm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2sn   cmb2   cclk   qn2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2sp   cmb2   cclkb  qn2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2op   q2     qn2    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc2on   q2     qn2    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xc2kp   qn2    q2     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc2kn   qn2    q2     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc2rs   qn2    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xwc2    q2     vss   cparasitic c=2f
 
 * ---------------------------------------------------------------- entry decoder
 * Decoding after the register keeps every stored word one-hot
@@ -171,13 +239,95 @@ xwe0    e0    vss   cparasitic c=1f
 xwout   out   vss   cparasitic c=3f
 
 * ---------------------------------------------------------------- fine register
-* Clocked by the output falling edge, when the fine node is static
+* The same flip-flops, clocked by the output falling edge, when the fine node is static
 xoutb   outb  out   vdd  vss  sg13g2_inv_1
-xgf     fclk  outb  we   vdd  vss  sg13g2_lgcp_1
-xf0     g0    gn0   fclk f0   rst_n vdd vss sg13g2_dfrbp_1
-xf1     g1    gn1   fclk f1   rst_n vdd vss sg13g2_dfrbp_1
-xf2     g2    gn2   fclk f2   rst_n vdd vss sg13g2_dfrbp_1
-xf3     g3    gn3   fclk f3   rst_n vdd vss sg13g2_dfrbp_1
+* clock gate, we latched while the output is high
+xfgip   outbb  outb   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xfgin   outbb  outb   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xfgln   we     outbb  fgen   vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xfglp   we     outb   fgen   vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xfgep   fgenb  fgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xfgen   fgenb  fgen   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xfgkp   fgen   fgenb  vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xfgkn   fgen   fgenb  vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xfggp1  fclkb  outb   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xfggp2  fclkb  fgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xfggp3  fclkb  rst_n  vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xfggn1  fclkb  outb   fgg1   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
+xfggn2  fgg1   fgen   fgg2   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
+xfggn3  fgg2   rst_n  vss    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
+xfgcp   fclk   fclkb  vdd    vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=5.100e-13 as=5.100e-13 pd=3.680e-06 ps=3.680e-06   $ drives twelve pass gates
+xfgcn   fclk   fclkb  vss    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
+xwfgk    fclk   vss   cparasitic c=2f
+xwfgkb   fclkb  vss   cparasitic c=2f
+* bit 0
+xf0mn   f0     fclkb  fm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0mp   f0     fclk   fm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0ap   fmb0   fm0    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf0an   fmb0   fm0    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0bp   fm0x   fmb0   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf0bn   fm0x   fmb0   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0fn   fm0x   fclk   fm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0fp   fm0x   fclkb  fm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0sn   fmb0   fclk   gn0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0sp   fmb0   fclkb  gn0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0op   g0     gn0    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06   $ drives up to eight switches
+xf0on   g0     gn0    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf0kp   gn0    g0     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf0kn   gn0    g0     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf0rs   gn0    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ reset to fine 0
+xwf0    g0     vss   cparasitic c=2f
+* bit 1
+xf1mn   f1     fclkb  fm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1mp   f1     fclk   fm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1ap   fmb1   fm1    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf1an   fmb1   fm1    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1bp   fm1x   fmb1   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf1bn   fm1x   fmb1   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1fn   fm1x   fclk   fm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1fp   fm1x   fclkb  fm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1sn   fmb1   fclk   gn1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1sp   fmb1   fclkb  gn1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1op   g1     gn1    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf1on   g1     gn1    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf1kp   gn1    g1     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf1kn   gn1    g1     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf1rs   gn1    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xwf1    g1     vss   cparasitic c=2f
+* bit 2
+xf2mn   f2     fclkb  fm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2mp   f2     fclk   fm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2ap   fmb2   fm2    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf2an   fmb2   fm2    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2bp   fm2x   fmb2   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf2bn   fm2x   fmb2   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2fn   fm2x   fclk   fm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2fp   fm2x   fclkb  fm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2sn   fmb2   fclk   gn2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2sp   fmb2   fclkb  gn2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2op   g2     gn2    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf2on   g2     gn2    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf2kp   gn2    g2     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf2kn   gn2    g2     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf2rs   gn2    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xwf2    g2     vss   cparasitic c=2f
+* bit 3
+xf3mn   f3     fclkb  fm3    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3mp   f3     fclk   fm3    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3ap   fmb3   fm3    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf3an   fmb3   fm3    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3bp   fm3x   fmb3   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xf3bn   fm3x   fmb3   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3fn   fm3x   fclk   fm3    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3fp   fm3x   fclkb  fm3    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3sn   fmb3   fclk   gn3    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3sp   fmb3   fclkb  gn3    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3op   g3     gn3    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf3on   g3     gn3    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf3kp   gn3    g3     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf3kn   gn3    g3     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xf3rs   gn3    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xwf3    g3     vss   cparasitic c=2f
 
 * ---------------------------------------------------------------- fine stage
 * Unit: an nmos capacitor on out whose channel is grounded by a switch. Bit i repeats

@@ -11,8 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import segment, sim, waves  # noqa: E402
 
-SWEEPS = {"coarse": ((3, 7), (4, 7), "cclk", np.arange(-300, -139, 5) * 1e-12),
+SWEEPS = {"coarse": ((3, 7), (4, 7), "cclk", np.arange(-300, 41, 5) * 1e-12),
           "fine": ((3, 7), (3, 8), "fclk", np.arange(-120, 41, 5) * 1e-12)}
+CLOSE_WORDS = ((7, 15), (7, 14))
 
 
 # ---------------------------------------------------------------- measurement
@@ -66,7 +67,42 @@ def classify(delays, old, new):
     return labels
 
 
+def close_times(time, edge, clock, vdd, limit):
+    """Delay from each falling capture edge to the rise of the gated clock that it launches.
+
+    Edges with no clock rise within limit are gated cycles and are left out; every edge of
+    the record must not be gated, so at least one delay must be found.
+    """
+    edges = waves.crossings(time, edge, vdd / 2, "fall")
+    rises = waves.crossings(time, clock, vdd / 2, "rise")
+    if edges.size == 0 or rises.size == 0:
+        raise segment.MeasureError("no capture edge or no gated clock edge")
+    delay = waves.delays(edges, rises)
+    delay = delay[np.isfinite(delay) & (delay <= limit)]
+    if delay.size == 0:
+        raise segment.MeasureError("no gated clock edge follows a capture edge")
+    return delay
+
+
 # ---------------------------------------------------------------- runs
+
+def closing(header, folder, vdd, period, cycles=12):
+    """Closing time of both registers at the longest code, written on every cycle."""
+    writes = [CLOSE_WORDS[k % 2] for k in range(cycles)]
+    probes = ["v(xdut.cclk)", "v(xdut.fclk)"]
+    text = segment.deck(header, segment.SEGMENT, period, writes, probes=probes)
+    sim.run(text, folder, name="closing")
+    data = sim.read_wrdata(Path(folder) / "waves.txt", ["in", "out", "idut", "cclk", "fclk"])
+    keep = data["time"] >= segment.input_fall(2, period) - period / 4
+    time = data["time"][keep]
+    coarse = close_times(time, data["in"][keep], data["cclk"][keep], vdd, period / 2)
+    fine = close_times(time, data["out"][keep], data["fclk"][keep], vdd, period / 2)
+    starts, delays = segment.cycle_delays(data["time"], data["in"], data["out"], vdd / 2)
+    return {"coarse_close_ps": float(np.max(coarse)) * 1e12,
+            "fine_close_ps": float(np.max(fine)) * 1e12,
+            "close_cycles": int(min(coarse.size, fine.size)),
+            "input_to_fine_edge_ps": float(np.max(delays[starts >= time[0]])) * 1e12}
+
 
 def calibrate(header, folder, vdd, period, first, second, clock):
     """Capture clock edge after the nominal input fall, and the delays of both words."""
@@ -101,14 +137,19 @@ def sweep(header, folder, vdd, period, name):
     window = (segment.input_fall(settle - 1, period) - period / 4,
               segment.input_fall(len(writes), period) - period / 4)
     runts, missing = pulse_faults(data["time"], data["in"], data["out"], vdd, period, window)
-    starts, cycle = segment.cycle_delays(data["time"], data["in"], data["out"], vdd / 2)
-    edges = {k: [settle + k + 1] for k in range(offsets.size)}
-    found = segment.read_back(starts, cycle, edges, period)
-    captured = []
-    for k in range(offsets.size):
-        word_new = writes[settle + k]
-        old, new = (delay_second, delay_first) if word_new == first else (delay_first, delay_second)
-        captured.append(classify(found[k], old, new)[0])
+    # A cut or extra pulse leaves no delay to classify, but its runts still count.
+    try:
+        starts, cycle = segment.cycle_delays(data["time"], data["in"], data["out"], vdd / 2)
+        edges = {k: [settle + k + 1] for k in range(offsets.size)}
+        found = segment.read_back(starts, cycle, edges, period)
+    except segment.MeasureError as error:
+        captured = str(error)
+    else:
+        captured = []
+        for k in range(offsets.size):
+            word_new = writes[settle + k]
+            old, new = (delay_second, delay_first) if word_new == first else (delay_first, delay_second)
+            captured.append(classify(found[k], old, new)[0])
     return {"runts": runts, "missing": missing, "captured": captured,
             "clock_lag_ps": lag * 1e12, "offsets": offsets}
 
@@ -118,6 +159,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--fclk-mhz", type=float, default=533)
     parser.add_argument("--sweep", choices=sorted(SWEEPS), action="append")
+    parser.add_argument("--close", action="store_true",
+                        help="only the registers' closing time at the longest code")
     args = parser.parse_args(argv)
 
     period = 1e-6 / args.fclk_mhz
@@ -125,11 +168,19 @@ def main(argv=None):
     folder = Path(tempfile.mkdtemp(prefix=f"segment_capture_{args.corner}_"))
     header = folder / "header.spice"
     header.write_text(sim.header(args.corner))
-    total = 0
+    total = unread = 0
     try:
+        if args.close:
+            for name, value in closing(header, folder, vdd, period).items():
+                print(f"{name} = {value:.1f}" if isinstance(value, float) else f"{name} = {value}")
+            return 0
         for name in args.sweep or SWEEPS:
             result = sweep(header, folder, vdd, period, name)
-            labels = "".join({1: "n", 0: "o", -1: "?"}[label] for label in result["captured"])
+            if isinstance(result["captured"], str):
+                labels = f"unreadable, {result['captured']}"
+                unread += 1
+            else:
+                labels = "".join({1: "n", 0: "o", -1: "?"}[label] for label in result["captured"])
             print(f"{name}_runts = {result['runts']}")
             print(f"{name}_missing = {result['missing']}")
             print(f"{name}_clock_lag_ps = {result['clock_lag_ps']:.1f}")
@@ -140,7 +191,7 @@ def main(argv=None):
         print(f"segment_capture: {error}", file=sys.stderr)
         return 1
     print(f"runts = {total}")
-    return 0 if total == 0 else 1
+    return 0 if total == 0 and unread == 0 else 1
 
 
 if __name__ == "__main__":

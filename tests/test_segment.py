@@ -243,3 +243,41 @@ def test_classify_and_missing_clock():
         segment_capture.edge_after(np.array([1e-9, 3e-9]), np.array([1.1e-9]), PERIOD)
     lag = segment_capture.edge_after(np.array([1e-9, 3e-9]), np.array([1.1e-9, 3.2e-9]), PERIOD)
     assert np.allclose(lag, [0.1e-9, 0.2e-9])
+
+
+def test_close_times_from_falling_edges_only():
+    from benches import segment_capture
+    time, vin, _, falls = line(count=6, high=0.5)
+    rises = falls + np.array([150, 150, 240, 150, 150, 150]) * 1e-12
+    clock = square(time, np.sort(np.concatenate([rises, rises + 300e-12])), False)
+    delay = segment_capture.close_times(time, vin, clock, VDD, PERIOD / 2)
+    assert np.allclose(delay, [150e-12, 150e-12, 240e-12, 150e-12, 150e-12, 150e-12], atol=1e-12)
+    with pytest.raises(segment.MeasureError):
+        segment_capture.close_times(time, VDD - vin, clock, VDD, PERIOD / 2)
+
+
+@pytest.mark.parametrize("late", [1, 4])
+def test_close_times_worst_in_either_order_and_gated_cycles(late):
+    from benches import segment_capture
+    time, vin, _, falls = line(count=6, high=0.5)
+    lags = np.full(falls.size, 120e-12)
+    lags[late] = 310e-12
+    rises = np.delete(falls + lags, 2 if late != 2 else 3)
+    clock = square(time, np.sort(np.concatenate([rises, rises + 200e-12])), False)
+    delay = segment_capture.close_times(time, vin, clock, VDD, PERIOD / 2)
+    assert delay.size == falls.size - 1
+    assert np.max(delay) == pytest.approx(310e-12, abs=1e-12)
+
+
+def test_close_times_without_clock_fails():
+    from benches import segment_capture
+    time, vin, _, _ = line(count=6, high=0.5)
+    with pytest.raises(segment.MeasureError):
+        segment_capture.close_times(time, vin, np.zeros_like(vin), VDD, PERIOD / 2)
+    with pytest.raises(waves_error()):
+        segment_capture.close_times(time, vin, np.full(vin.shape, np.nan), VDD, PERIOD / 2)
+
+
+def waves_error():
+    from benches import waves
+    return waves.WaveError
