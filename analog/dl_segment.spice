@@ -48,14 +48,17 @@ xc0bp   cm0x   cmb0   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13
 xc0bn   cm0x   cmb0   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc0fn   cm0x   cclk   cm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ feedback shut while the master is open
 xc0fp   cm0x   cclkb  cm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc0sn   cmb0   cclk   qn0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ slave open while cclk is high
-xc0sp   cmb0   cclkb  qn0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc0op   q0     qn0    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06   $ drives four decoder inputs, the storage node qn0 the other four
-xc0on   q0     qn0    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
-xc0kp   qn0    q0     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, 2 um long: at 0.5 um it held qn0 near mid-rail
-xc0kn   qn0    q0     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xc0rs   qn0    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ reset to coarse 0, beats the keeper
+xc0sn   cmb0   cclk   cs0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ slave open while cclk is high
+xc0sp   cmb0   cclkb  cs0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc0op   q0     cs0    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ drives four decoder inputs
+xc0on   q0     cs0    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc0kp   cs0    q0     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, 2 um long: at 0.5 um it held the node near mid-rail
+xc0kn   cs0    q0     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc0rs   cs0    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ reset to coarse 0, beats the keeper
 xwc0    q0     vss   cparasitic c=2f
+xc0np   qn0    q0     vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ qn from q, so the storage node carries no decoder load
+xc0nn   qn0    q0     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xwc0n   qn0    vss   cparasitic c=2f
 * bit 1
 xc1mn   c1     cclkb  cm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc1mp   c1     cclk   cm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
@@ -65,14 +68,17 @@ xc1bp   cm1x   cmb1   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13
 xc1bn   cm1x   cmb1   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc1fn   cm1x   cclk   cm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc1fp   cm1x   cclkb  cm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc1sn   cmb1   cclk   qn1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc1sp   cmb1   cclkb  qn1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc1op   q1     qn1    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xc1on   q1     qn1    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
-xc1kp   qn1    q1     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xc1kn   qn1    q1     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xc1rs   qn1    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1sn   cmb1   cclk   cs1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1sp   cmb1   cclkb  cs1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc1op   q1     cs1    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xc1on   q1     cs1    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc1kp   cs1    q1     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc1kn   cs1    q1     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc1rs   cs1    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xwc1    q1     vss   cparasitic c=2f
+xc1np   qn1    q1     vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xc1nn   qn1    q1     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xwc1n   qn1    vss   cparasitic c=2f
 * bit 2
 xc2mn   c2     cclkb  cm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc2mp   c2     cclk   cm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
@@ -82,14 +88,17 @@ xc2bp   cm2x   cmb2   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13
 xc2bn   cm2x   cmb2   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc2fn   cm2x   cclk   cm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc2fp   cm2x   cclkb  cm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc2sn   cmb2   cclk   qn2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc2sp   cmb2   cclkb  qn2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc2op   q2     qn2    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xc2on   q2     qn2    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
-xc2kp   qn2    q2     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xc2kn   qn2    q2     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xc2rs   qn2    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2sn   cmb2   cclk   cs2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2sp   cmb2   cclkb  cs2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xc2op   q2     cs2    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xc2on   q2     cs2    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc2kp   cs2    q2     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc2kn   cs2    q2     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
+xc2rs   cs2    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xwc2    q2     vss   cparasitic c=2f
+xc2np   qn2    q2     vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xc2nn   qn2    q2     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xwc2n   qn2    vss   cparasitic c=2f
 
 * ---------------------------------------------------------------- entry decoder
 * Decoding after the register keeps every stored word one-hot

@@ -101,7 +101,7 @@ def closing(header, folder, vdd, period, cycles=12):
     return {"coarse_close_ps": float(np.max(coarse)) * 1e12,
             "fine_close_ps": float(np.max(fine)) * 1e12,
             "close_cycles": int(min(coarse.size, fine.size)),
-            "input_to_fine_edge_ps": float(np.max(delays[starts >= time[0]])) * 1e12}
+            "input_to_fine_edge_ps": float(np.nanmax(delays[starts >= time[0]])) * 1e12}
 
 
 def calibrate(header, folder, vdd, period, first, second, clock):

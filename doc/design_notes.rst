@@ -53,8 +53,127 @@ The figures below come from the segment bench at 533 MHz on the schematic.
 - Coarse steps grow with the code by 5 to 15 % because the filter's drop grows with the line current.
   Sweeping low and high words in turn keeps one step from being inflated by the order of the sweep.
 - The code-change sweep across the capture edges at tt (``make review-r4``) gave 2 runt output pulses
-  near the coarse capture edge. They are a short and a long low phase, not partial swings, and come
-  from the coarse register resolving late (section 13 gives the run and the proposed Gray-coded word).
+  near the coarse capture edge with the kit flip-flops. They are a short and a long low phase, not
+  partial swings, and come from the coarse register resolving late (section 13 gives the run and the
+  proposed Gray-coded word).
+
+The code registers were kit flip-flops behind kit clock gates, 282 of the segment's 458 devices (330
+with the decoder), and they set most of the closed loop's cost. Each bit is now a master-slave
+flip-flop: a pass-gate master with full-strength feedback through a second pass gate, a pass-gate
+slave held by a weak keeper, and a reset device on the slave's node, 15 devices. A coarse bit adds an
+inverter for its complement, 17 devices. Each register's clock gate is a latch of the same kind as the
+slave and a three-input NAND, which also holds the clock low in reset. A segment now holds 323
+devices, 147 of them in the registers and their clock gates. The line, the fine stage, the decoder and
+the inverters that load in and out are unchanged. The register's nodes are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Node
+     - Function
+   * - cclk, fclk
+     - gated clocks of the coarse and fine registers, rising at the input's and the output's fall
+   * - q0 to q2, qn0 to qn2
+     - coarse bits and their complements, which drive the decoder
+   * - g0 to g3
+     - fine bits, which drive the switches of the fine stage
+
+The figures below come from ``signoff sim`` of the segment bench at 533 MHz on the schematic, with
+the figures of the kit flip-flops in parentheses. CPU is that of the whole sim on a machine shared
+with other runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 20
+
+   * - Corner
+     - min_delay_ps
+     - max_delay_ps
+     - fine_span_steps
+     - CPU (s)
+   * - tt
+     - 166.4 (166.6)
+     - 1029 (1029)
+     - 1.446 (1.444)
+     - 148
+   * - ss_hot
+     - 239.3 (240.0)
+     - 1449 (1449)
+     - 1.280 (1.277)
+     - 113
+   * - ff_cold
+     - 121.0 (121.1)
+     - 752.6 (752.6)
+     - 1.651 (1.648)
+     - 105
+
+The glitch bench (``signoff sim benches/review.toml glitch --at fclk_mhz=533``, schematic) gave the
+results below, with those of the kit flip-flops in parentheses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 34 14 24
+
+   * - Corner
+     - runts
+     - shortest, longest phase (%)
+     - wrong_words
+     - CPU (s)
+   * - tt
+     - 0 (0)
+     - 46.20, 57.24 (46.21, 57.36)
+     - 0 (0)
+     - 469 (701)
+   * - ss_hot
+     - 4 (3)
+     - 44.76, 60.41 (44.81, 60.32)
+     - 0 (0)
+     - 436 (700)
+
+- With weak keepers of 0.15 by 0.3 µm in every latch, the segment bench's operating point failed at tt
+  and ss_hot (gmin and source stepping both failed), while the same segment on ideal sources solved.
+  Keepers of 0.13, 0.2 and 0.5 µm all solved, so the failure was numerical. At 0.5 µm, though, the
+  slave's keeper held its node at 0.65 V against the pass gate (DC check at tt), so a coarse bit once
+  set never cleared and the fine span read 0.28 steps at tt. The keepers are now 2 µm long, and the pass
+  gate takes the node to 1.09 V at tt and 1.11 V at ss_hot.
+- With a 2 µm keeper in the master as well, a bus change just before the clock left the master near
+  mid-rail for the whole half period, because so weak a loop hardly regenerates, and the slave passed
+  the mid-rail level to the decoder. The master now has full-strength feedback through a pass gate that
+  is shut while the master is open.
+- The glitch bench at ss_hot and 533 MHz gave 16 runts (CLK90 phases of 35.1 to 68.8 %) when the slave's
+  storage node drove the decoder's four complement inputs itself. Through the slave's pass gate the
+  coarse bits reached half the supply 740 to 790 ps after the CLK rise when they rose and 960 to
+  1050 ps after it when they fell, near the input's next rise, so the entry was still moving when the
+  line took its next edge. Every word was still stored right. A separate inverter now drives the
+  complements, the slave's output inverter is 0.6 by 0.9 µm, and the bits settle 510 to 530 ps (rising)
+  and 590 to 610 ps (falling) after the CLK rise.
+- The four runts at ss_hot are the plain coarse steps up at fine 8 (0 to 1, 3 to 4, 5 to 6 and 6 to 7,
+  60.06 to 60.41 %), and the other steps up reached 59.72 to 59.94 %. They are the runts of the Glitch
+  bench section (section 13), a coarse step of about 7.6 % of the period added to CLK90's longer phase
+  (52.9 % in this run), which the register does not move. Step 3 to 4 went over 60 % by 0.06 %, so the
+  glitch bench still fails at ss_hot.
+- The code-change sweep (``make review-r4``, tt, 533 MHz, 5 ps steps) gave 2 runts and no missing pulse,
+  both from the coarse sweep of 3/7 against 4/7, where all three coarse bits change. The register held
+  a word that was neither for bus changes in a window of 30 ps (6 steps) before cclk at the bus source,
+  and the old or the new word outside it. The window was 55 ps with the first full-strength master,
+  45 ps once the clock gate's NAND was widened to 2 µm to cut the skew between cclkb and cclk, and
+  55 ps again with a clocked inverter as the master's feedback, which was dropped. In the first of those
+  runs the word held was 7: a bit that rose was taken new and a bit that fell old, so the register
+  takes a rising and a falling bit at different moments.
+- The fine sweep (3/7 against 3/8, all four fine bits changing) gave no runt and no missing pulse. Its
+  cycles marked ``?`` missed the tolerance of a third of a fine step because both words' delays drift
+  by about 10 ps while the filtered supply settles in the sweep. Every delay lay between 516 and 544 ps,
+  against a fine step of about 10 ps.
+- A binary register cannot keep a change of several bits inside its capture window from storing a
+  third word, so the coarse code still needs a Gray-coded word (and a decoder to match) to be free of
+  runts in that sweep. In operation code_rt must keep every change out of the window, and the glitch
+  bench stored no word wrong at tt or ss_hot.
+- The closing time, from the capture edge at half the supply to the gated clock at half the supply,
+  was 192 ps for the coarse register and 302 ps for the fine register at ss_hot and 533 MHz at code
+  7/15, written on every cycle (``python3 benches/segment_capture.py --corner ss_hot --close``, 27 s of
+  CPU). The fine capture edge came 1424 ps after the input's fall, so the fine register closed
+  1726 ps after it, within one period (1876 ps) of it.
 
 4. Clock path
 -------------
