@@ -78,9 +78,9 @@ xmb2p  smk    ms     vdd    vdd  sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p as=
 xmb2n  smk    ms     vss    vss  sg13_lv_nmos w=0.80u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * ------------------------------------------------------------ window delay
-* NAND cells of the delay line's return path, so D tracks the master's coarse
-* step over corners. The first gate is held by win, so the chain idles in full
-* conversions.
+* Ten NAND cells of the delay line's return path, so D follows the master's
+* coarse step over corners (0.4 ns at tt, about four segment steps). The first
+* gate is held by win, so the chain idles in full conversions.
 xk1pa  wd1    mob    vdd    vdd  sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xk1pb  wd1    win    vdd    vdd  sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.2856p as=0.2856p pd=2.36u ps=2.36u
 xk1na  wd1    mob    nk1    vss  sg13_lv_nmos w=1.10u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u

@@ -128,6 +128,99 @@ about 12, which cancels in N_mst - N_ref. The figures below come from the tdc be
   converter of about 760 devices needs about 6.6 s of CPU per simulated ns, so the bench in the sign-off
   converts four intervals a corner and the dense sweep is ``make review-r1``.
 
+Front end and window delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The start leg copies a stop leg: an input inverter, two pass-gate levels, an inverter and the window
+select, then the driver of the start flop's clock. Its first level takes clk_t when win is low and clk_c
+when win is high. The stop multiplexer's output passes the window select too, straight through for full
+conversions and through a chain of ten NAND cells for window conversions. The chain copies the delay
+line's return cells (0.84 and 1.1 µm, 1 fF of wire each), so the window delay D follows the master's
+coarse step over corners, and its first gate is held by win, so the chain idles in full conversions. The
+start leg's select keeps its chain input off and carries a copy of the chain's first gate as load, so in
+a full conversion both legs pass the same stages.
+
+The front end's control pins are given below.
+
+=======  =========================================================================================
+Pin      Function
+=======  =========================================================================================
+sel0,    stop source: 0 clk_c, 1 mst, 2 lead, 3 clk_t
+sel1
+win      low: full conversion from the armed clk_t fall; high: window conversion from the armed
+         clk_c fall to the selected source's fall delayed by D
+=======  =========================================================================================
+
+win and sel are set before arm rises and held until the conversion has ended. A window conversion starts
+on the clk_c fall that comes with the clk_d rise that retimes arm, half a period before a full conversion
+would start, so armq must settle before that same clk_c fall reaches the start flop. It does, with the
+margins in the table below, because the start leg is much longer than armq's delay from clk_d.
+
+The table below gives the figures of ``benches/window_check.sp`` (schematic, 400 MHz, trim 9, maximum
+step 3.2 ps throughout, one ngspice thread). The tt and ss_hot runs used the deck as committed. The
+ff_cold run used a copy with shorter conversion slots, sized for that corner's faster rings.
+
+==========================================  =========  =========  =========
+Figure                                      tt         ss_hot     ff_cold
+==========================================  =========  =========  =========
+stop leg, full conversion (ps)              453.6      660.9      311.1
+stop skew, four sources, full (ps)          1.2        1.2        0.7
+stop skew, four sources, window (ps)        2.9        3.4        2.0
+stop skew, clk_c against mst, window (ps)   1.2        1.3        0.8
+start leg, clk_t and clk_c (ps)             451.1,     657.5,     309.4,
+                                            453.3      661.3      311.0
+window delay D, clk_c and mst (ps)          399.5,     565.3,     287.8,
+                                            399.7      565.5      288.0
+segment coarse step, largest (ps)           102.9      148.0      73.3
+D less two segment steps (ps)               193.7      269.3      141.2
+armq settled before the window start (ps)   329        485        222
+N_wr, window reference                      54         62         48
+N_w, master 120 ps early                    42         51         32
+full conversion of 0.4 ns                   55         48         none
+full conversion of 0.2 ns                   32         30         none
+full conversion of 0.1 ns                   23         20         24
+window reference conversion time (ns)       18.0       28.5       11.8
+done low after arm falls (ns)               2.13       3.07       1.53
+CPU of the run (s)                          1734       1793       877
+==========================================  =========  =========  =========
+
+At ff_cold the slots of the 0.4 and 0.2 ns conversions ended before done rose, so those two counts
+were read while the converter still ran and are left out. The window master conversion stops 120 ps
+before the reference, and it read 12, 11 and 16 counts less than N_wr, against 12.8, 11.2 and 15.2 counts
+from the steps of the full conversions (9.4, 10.7 and 7.9 ps). The same deck with the front end as it was
+before the window path (window slots not armed, tt, 663 s of CPU) read 55, 32 and 22 for 0.4, 0.2 and
+0.1 ns, against 55, 32 and 23 now. The rings see each interval about 3 ps longer than before (406.4
+against 403.4 ps for 0.4 ns), because the stop legs now come out 2.5 to 3.7 ps slower than the start leg
+(tt). That is a third of a count of offset, which CAL's offset conversion removes and which cancels in
+N_mst - N_ref and in a window error.
+
+The segment's coarse step is the segment bench's largest step (``signoff sim``, schematic, 533 MHz). A
+short deck of two segments at coarse 2 and 3, fine 0, read steps of 92.0, 131.5 and 65.5 ps at tt, ss_hot
+and ff_cold (schematic, 533 MHz, 60, 77 and 72 s of CPU), so the largest step is the safe figure. The
+0.1 ns conversions read in line with the longer ones at every corner, so the converter's shortest
+convertible interval is under 0.1 ns with this front end. The front end alone, swept in 25 ps steps on a
+deck of its own (tt, schematic), started the fast ring for 55 ps and missed 30 ps. D therefore exceeds the
+shortest interval plus two segment steps by more than 93, 169 and 41 ps at tt, ss_hot and ff_cold. The
+ten cells keep the 0.4 ns that the Arovern architecture (section 4) plans for at tt, so a window
+conversion runs the laps that its time budget assumes.
+
+The failures below were met while the window path was built.
+
+- A second full input inverter on clk_c moved the clk_c fall by 13.3 ps at tt (a probe of clk_rx with one
+  and with two TDC inputs on clk_c, schematic). clk_rx's clk_c stage is weak on purpose, so that its light
+  load matches the delay of the loaded clk_t stage. Every input inverter of the front end is now half
+  size (0.3 and 0.2 µm), clk_c feeds one in the stop multiplexer and one in the start leg, and dummy
+  halves on mst, lead and clk_t keep every pin at the gate area that clk_rx and the master line were
+  sized for.
+- With the half inputs, the window select and the chain's first gate on mob, each leg takes about
+  450 ps at tt against 280 ps before (front-end deck, schematic). Start and stop legs grew nearly alike,
+  as the comparison above shows.
+- Eight NAND cells gave D = 311 ps at tt (front-end deck), short of the 0.4 ns that the window budget
+  plans for and of 0.2 ns plus two segment steps. Ten give 398 ps there and 399.5 ps in the check deck.
+- The first check deck changed sel 0.35 ns before the edge that it timed. At ss_hot the chain was still
+  settling from the change, and clk_c read 25 ps faster than mst through D. The deck now holds every
+  setting for two periods and times the second.
+
 6. Control logic
 ----------------
 
