@@ -278,21 +278,21 @@ COUNTER_STEPS = 20        # steps a clock period; the counter alone has no verni
 def counter_plan(period, halts=COUNTER_HALTS, first=2.5e-9):
     """Halt windows and read times for a counter clocked every period from first.
 
-    Halt rises three quarters into the clock period of the pulse that brings the count to n,
-    while the clock is low, and holds for HALT_PERIODS periods; the count is read at its end.
+    The driver inverts the source, so the clock is high for the first half of each period from
+    first + period / 2 on. Halt rises a quarter into the low phase after the pulse that brings the
+    count to n and falls HALT_PERIODS later, so it moves only while the clock is low; the count is
+    read just before it falls.
     """
-    if period <= 0 or list(halts) != sorted(set(halts)) or not halts or halts[0] < 1:
+    if period <= 0 or not halts or list(halts) != sorted(set(halts)) or halts[0] < 1:
         raise MeasureError("a counter plan needs a period and rising halt counts")
     windows = []
-    pulse = 0
-    time = first
+    delivered, edge = 0, 0
     for count in halts:
-        time += (count - pulse - 1) * period
-        rise = time + 0.75 * period
+        last = edge + count - delivered - 1
+        rise = first + (last + 1.25) * period
         fall = rise + HALT_PERIODS * period
         windows.append({"count": count, "rise": rise, "fall": fall, "read": fall - 0.1 * period})
-        time = fall + 0.25 * period
-        pulse = count
+        delivered, edge = count, last + HALT_PERIODS + 1
     return windows
 
 

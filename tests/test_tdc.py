@@ -299,7 +299,8 @@ def test_worst_in_both_orders():
 
 def test_counter_plan_halts_after_the_counts():
     windows = tdc.counter_plan(300e-12, halts=(1, 8))
-    assert windows[0]["rise"] == pytest.approx(2.5e-9 + 0.75 * 300e-12)
+    # the clock rises half a period after first and falls a period after it
+    assert windows[0]["rise"] == pytest.approx(2.5e-9 + 1.25 * 300e-12)
     # seven more pulses after the first halt window
     assert windows[1]["rise"] - windows[0]["fall"] == pytest.approx(0.25 * 300e-12 + 6 * 300e-12 + 0.75 * 300e-12)
     assert windows[0]["fall"] - windows[0]["rise"] == pytest.approx(tdc.HALT_PERIODS * 300e-12)
