@@ -327,8 +327,11 @@ def read_counter(log, windows, vdd):
             overflow = values[f"ovc{index}"] / vdd
         except KeyError as missing:
             raise MeasureError(f"halt {index}: measure {missing} not printed") from None
-        if 0.2 < overflow < 0.8:
-            raise MeasureError(f"halt {index}: overflow flag at {overflow:.2f} of the supply")
+        # A bit or flag between the logic levels is a wrong reading, kept with its levels.
+        if 0.2 < overflow < 0.8 or np.any((np.array(levels) > 0.2) & (np.array(levels) < 0.8)):
+            readings.append({"expected": window["count"], "count": None,
+                             "levels": [round(level, 2) for level in levels + [overflow]]})
+            continue
         readings.append({"expected": window["count"], "count": decode(levels) + COUNTER_TOP * (overflow >= 0.8)})
     return readings
 
@@ -498,7 +501,8 @@ def run(header, netlist, folder, vdd, sweep="window"):
     wrong = counter_errors(readings)
     print(f"deck counter: {seconds:.0f} s of CPU, {len(wrong)} of {len(readings)} halt readings wrong", file=sys.stderr)
     for reading in readings:
-        print(f"  after {reading['expected']:4d} pulses: {reading['count']:4d}", file=sys.stderr)
+        read = reading["count"] if reading["count"] is not None else f"levels {reading['levels']}"
+        print(f"  after {reading['expected']:4d} pulses: {read}", file=sys.stderr)
 
     full = sorted((r for r in results if not r["win"]), key=lambda r: r["interval"])
     intervals = np.array([r["interval"] for r in full])

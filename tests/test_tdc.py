@@ -340,9 +340,20 @@ def test_read_counter_garbled_fails():
     with pytest.raises(tdc.MeasureError):
         tdc.read_counter(counter_log([7]), windows, 1.2)
     with pytest.raises(tdc.MeasureError):
-        tdc.read_counter(counter_log([7, 8], overflow=0.6), windows, 1.2)
+        tdc.read_counter(counter_log([7, 8]).replace("q3c1", "qxc1"), windows, 1.2)
     with pytest.raises(tdc.MeasureError):
         tdc.counter_errors([])
+
+
+def test_read_counter_mid_level_is_a_wrong_reading():
+    windows = tdc.counter_plan(300e-12, halts=(7, 8))
+    readings = tdc.read_counter(counter_log([7, 8], overflow=0.6), windows, 1.2)
+    assert [r["count"] for r in readings] == [None, None]
+    assert len(tdc.counter_errors(readings)) == 2
+    log = counter_log([255, 256]).replace("q8c1 = 1.200", "q8c1 = 0.900")
+    readings = tdc.read_counter(log, tdc.counter_plan(300e-12, halts=(255, 256)), 1.2)
+    assert readings[1]["count"] is None and readings[1]["levels"][8] == pytest.approx(0.75)
+    assert len(tdc.counter_errors(readings)) == 1
 
 
 # ---------------------------------------------------------------- calibration replay
