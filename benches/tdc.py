@@ -336,6 +336,14 @@ def read_counter(log, windows, vdd):
     return readings
 
 
+def in_range(errors, top):
+    """Counter errors at counts that a conversion of up to a full period reaches (top and below).
+
+    Only these can reverse a full-period sweep; the others still count as counter_errors.
+    """
+    return [error for error in errors if error["expected"] <= top]
+
+
 def counter_errors(readings):
     """Halt windows whose count is not the number of pulses delivered."""
     if not readings:
@@ -525,7 +533,7 @@ def run(header, netlist, folder, vdd, sweep="window"):
         "n_ref": half["count"],
         "offset": offset,
         "range_ps": longest * 1e12,
-        "reversals": found + len(wrong),
+        "reversals": found + len(in_range(wrong, counts.max())),
         "counter_errors": len(wrong),
         "done_fall_ns": worst(results + list(tried.values()), "done_fall") * 1e9,
         "conv_half_ns": half["arm_to_done"] * 1e9,
@@ -539,7 +547,8 @@ def run(header, netlist, folder, vdd, sweep="window"):
                        window_points=len(window))
     figures.update(cpu_s=bench.cpu_s, wall_s=time.monotonic() - wall)
     print("note: reversals judged on " + "; ".join(judged) + ", on every other conversion in interval order, "
-          "and on the counter alone through its whole range (halt readings at the long ripples); the window "
+          "and on the counter alone through its whole range (halt readings at the long ripples, those above "
+          "the largest full-period count printed as counter_errors only); the window "
           "conversions are full conversions of the same intervals until the converter's window conversion "
           "exists; the slow-lap count's 7-to-8 ripple is swept at half a count only by the full sweep "
           "(make review-r1)" if sweep == "window" else

@@ -383,3 +383,10 @@ def test_in_window_known_edges():
     assert tdc.in_window(156 + 12, 12) and not tdc.in_window(157 + 12, 12)
     assert tdc.in_window(114 + 12, 12) and not tdc.in_window(113 + 12, 12)
     assert not tdc.in_window(5, 12)
+
+
+def test_counter_errors_in_range_only_up_to_the_top_count():
+    errors = [{"expected": 256, "count": 0}, {"expected": 512, "count": 256}]
+    assert tdc.in_range(errors, 320) == errors[:1]
+    assert tdc.in_range(errors[::-1], 320) == errors[:1]
+    assert tdc.in_range(errors, 255) == []
