@@ -278,21 +278,21 @@ COUNTER_STEPS = 20        # steps a clock period; the counter alone has no verni
 def counter_plan(period, halts=COUNTER_HALTS, first=2.5e-9):
     """Halt windows and read times for a counter clocked every period from first.
 
-    Halt rises three quarters into the clock period of the pulse that brings the count to n,
-    while the clock is low, and holds for HALT_PERIODS periods; the count is read at its end.
+    The driver inverts the source, so the clock is high for the first half of each period from
+    first + period / 2 on. Halt rises a quarter into the low phase after the pulse that brings the
+    count to n and falls HALT_PERIODS later, so it moves only while the clock is low; the count is
+    read just before it falls.
     """
-    if period <= 0 or list(halts) != sorted(set(halts)) or not halts or halts[0] < 1:
+    if period <= 0 or not halts or list(halts) != sorted(set(halts)) or halts[0] < 1:
         raise MeasureError("a counter plan needs a period and rising halt counts")
     windows = []
-    pulse = 0
-    time = first
+    delivered, edge = 0, 0
     for count in halts:
-        time += (count - pulse - 1) * period
-        rise = time + 0.75 * period
+        last = edge + count - delivered - 1
+        rise = first + (last + 1.25) * period
         fall = rise + HALT_PERIODS * period
         windows.append({"count": count, "rise": rise, "fall": fall, "read": fall - 0.1 * period})
-        time = fall + 0.25 * period
-        pulse = count
+        delivered, edge = count, last + HALT_PERIODS + 1
     return windows
 
 
@@ -327,10 +327,21 @@ def read_counter(log, windows, vdd):
             overflow = values[f"ovc{index}"] / vdd
         except KeyError as missing:
             raise MeasureError(f"halt {index}: measure {missing} not printed") from None
-        if 0.2 < overflow < 0.8:
-            raise MeasureError(f"halt {index}: overflow flag at {overflow:.2f} of the supply")
+        # A bit or flag between the logic levels is a wrong reading, kept with its levels.
+        if 0.2 < overflow < 0.8 or np.any((np.array(levels) > 0.2) & (np.array(levels) < 0.8)):
+            readings.append({"expected": window["count"], "count": None,
+                             "levels": [round(level, 2) for level in levels + [overflow]]})
+            continue
         readings.append({"expected": window["count"], "count": decode(levels) + COUNTER_TOP * (overflow >= 0.8)})
     return readings
+
+
+def in_range(errors, top):
+    """Counter errors at counts that a conversion of up to a full period reaches (top and below).
+
+    Only these can reverse a full-period sweep; the others still count as counter_errors.
+    """
+    return [error for error in errors if error["expected"] <= top]
 
 
 def counter_errors(readings):
@@ -498,7 +509,8 @@ def run(header, netlist, folder, vdd, sweep="window"):
     wrong = counter_errors(readings)
     print(f"deck counter: {seconds:.0f} s of CPU, {len(wrong)} of {len(readings)} halt readings wrong", file=sys.stderr)
     for reading in readings:
-        print(f"  after {reading['expected']:4d} pulses: {reading['count']:4d}", file=sys.stderr)
+        read = reading["count"] if reading["count"] is not None else f"levels {reading['levels']}"
+        print(f"  after {reading['expected']:4d} pulses: {read}", file=sys.stderr)
 
     full = sorted((r for r in results if not r["win"]), key=lambda r: r["interval"])
     intervals = np.array([r["interval"] for r in full])
@@ -521,7 +533,7 @@ def run(header, netlist, folder, vdd, sweep="window"):
         "n_ref": half["count"],
         "offset": offset,
         "range_ps": longest * 1e12,
-        "reversals": found + len(wrong),
+        "reversals": found + len(in_range(wrong, counts.max())),
         "counter_errors": len(wrong),
         "done_fall_ns": worst(results + list(tried.values()), "done_fall") * 1e9,
         "conv_half_ns": half["arm_to_done"] * 1e9,
@@ -535,7 +547,8 @@ def run(header, netlist, folder, vdd, sweep="window"):
                        window_points=len(window))
     figures.update(cpu_s=bench.cpu_s, wall_s=time.monotonic() - wall)
     print("note: reversals judged on " + "; ".join(judged) + ", on every other conversion in interval order, "
-          "and on the counter alone through its whole range (halt readings at the long ripples); the window "
+          "and on the counter alone through its whole range (halt readings at the long ripples, those above "
+          "the largest full-period count printed as counter_errors only); the window "
           "conversions are full conversions of the same intervals until the converter's window conversion "
           "exists; the slow-lap count's 7-to-8 ripple is swept at half a count only by the full sweep "
           "(make review-r1)" if sweep == "window" else

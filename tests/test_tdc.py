@@ -299,7 +299,8 @@ def test_worst_in_both_orders():
 
 def test_counter_plan_halts_after_the_counts():
     windows = tdc.counter_plan(300e-12, halts=(1, 8))
-    assert windows[0]["rise"] == pytest.approx(2.5e-9 + 0.75 * 300e-12)
+    # the clock rises half a period after first and falls a period after it
+    assert windows[0]["rise"] == pytest.approx(2.5e-9 + 1.25 * 300e-12)
     # seven more pulses after the first halt window
     assert windows[1]["rise"] - windows[0]["fall"] == pytest.approx(0.25 * 300e-12 + 6 * 300e-12 + 0.75 * 300e-12)
     assert windows[0]["fall"] - windows[0]["rise"] == pytest.approx(tdc.HALT_PERIODS * 300e-12)
@@ -339,9 +340,20 @@ def test_read_counter_garbled_fails():
     with pytest.raises(tdc.MeasureError):
         tdc.read_counter(counter_log([7]), windows, 1.2)
     with pytest.raises(tdc.MeasureError):
-        tdc.read_counter(counter_log([7, 8], overflow=0.6), windows, 1.2)
+        tdc.read_counter(counter_log([7, 8]).replace("q3c1", "qxc1"), windows, 1.2)
     with pytest.raises(tdc.MeasureError):
         tdc.counter_errors([])
+
+
+def test_read_counter_mid_level_is_a_wrong_reading():
+    windows = tdc.counter_plan(300e-12, halts=(7, 8))
+    readings = tdc.read_counter(counter_log([7, 8], overflow=0.6), windows, 1.2)
+    assert [r["count"] for r in readings] == [None, None]
+    assert len(tdc.counter_errors(readings)) == 2
+    log = counter_log([255, 256]).replace("q8c1 = 1.200", "q8c1 = 0.900")
+    readings = tdc.read_counter(log, tdc.counter_plan(300e-12, halts=(255, 256)), 1.2)
+    assert readings[1]["count"] is None and readings[1]["levels"][8] == pytest.approx(0.75)
+    assert len(tdc.counter_errors(readings)) == 1
 
 
 # ---------------------------------------------------------------- calibration replay
@@ -371,3 +383,10 @@ def test_in_window_known_edges():
     assert tdc.in_window(156 + 12, 12) and not tdc.in_window(157 + 12, 12)
     assert tdc.in_window(114 + 12, 12) and not tdc.in_window(113 + 12, 12)
     assert not tdc.in_window(5, 12)
+
+
+def test_counter_errors_in_range_only_up_to_the_top_count():
+    errors = [{"expected": 256, "count": 0}, {"expected": 512, "count": 256}]
+    assert tdc.in_range(errors, 320) == errors[:1]
+    assert tdc.in_range(errors[::-1], 320) == errors[:1]
+    assert tdc.in_range(errors, 255) == []
