@@ -264,14 +264,27 @@ def measure_path(header, netlist, folder, period, codes, vdd, cycles=PATH_CYCLES
 
 
 def nominal_lock(segment_model, path_model, period):
-    """The code at which the model locks from reset with a nominal converter. COARSE picks the row,
-    so this and not the code nearest clk_c in the whole table is where the loop will rest."""
+    """The code at which the model locks from reset with a nominal converter, or where its last master
+    conversion left it when it never locks. COARSE picks the row, so this and not the code nearest
+    clk_c in the whole table is where the loop will rest."""
     converter = blocks.Converter([NOMINAL_STEP] * blocks.TRIM_CODES, NOMINAL_OFFSET, NOMINAL_SLOW_RING,
                                  laps=False, window_delay=WINDOW_DELAY)
-    lock, run = model_loop.lock_time(blocks.Plant(period, converter, segment_model, path_model))
-    if lock is None:
-        raise BenchError(f"the model with a nominal converter did not lock at {period * 1e12:.0f} ps")
-    return tuple(run.records[-1]["master"])
+    _, run = model_loop.lock_time(blocks.Plant(period, converter, segment_model, path_model))
+    masters = run.masters()
+    if not masters:
+        raise BenchError(f"the model with a nominal converter made no master conversion at {period * 1e12:.0f} ps")
+    return tuple(masters[-1]["master"])
+
+
+def no_lock(run, law):
+    """Why a model run from reset did not lock: its last master codes and errors."""
+    masters = run.masters()[-4:]
+    if run.cal_fail or not masters:
+        return f"the model did not lock from reset under the {law} law (cal_fail {int(run.cal_fail)})"
+    codes = [code_name(code) for code in sorted({tuple(record["master"]) for record in masters})]
+    errors = sorted({record["e"] for record in masters})
+    return (f"the model did not lock from reset under the {law} law: its last master conversions "
+            f"left the master at {', '.join(codes)} with e {', '.join(f'{e:+d}' for e in errors)}")
 
 
 def code_walk(centre, below, above):
@@ -526,8 +539,8 @@ def run_bench(header, netlist, folder):
         options = logic.Options(law=law)
         lock, run = model_loop.lock_time(nominal, options)
         if lock is None:
-            raise BenchError(f"the model did not lock from reset under the {law} law "
-                             f"(cal_fail {int(run.cal_fail)}, {len(run.records)} conversions)")
+            raise BenchError(f"{no_lock(run, law)}; in place the master moved "
+                             f"{inplace_lsb(lines) * 1e12:.1f} ps a segment LSB")
         updates, _ = model_loop.relock(nominal, moved, options)
         results[law] = (lock, updates, run)
     lock, updates, run = results[logic.LAW_BOTH]

@@ -544,3 +544,19 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     assert seen[1][1][0] == (0, 12) and seen[2][1][0] == (1, 5)
     assert figures["start_533_cold_master"] == "1/5" and figures["start_533_master"] == "1/4"
     assert figures["start_533_error"] == -1
+
+
+def test_a_fine_step_over_the_dead_zone_never_locks_and_says_where():
+    # Fine codes of 20 ps a segment move the master 40 ps, 4 counts, over the three-count dead zone.
+    # With 275 ps of path, 1/9 (1,235 ps) reads ceil((1235 + 405 - 1255)/10 + 11) = 50, e -2, and
+    # 1/10 (1,275 ps) 54, e +2, so the master cycles between them and LOCK never rises. COARSE
+    # picks coarse 1, whose 1/9 is as long as 2/4.
+    plant = ideal_plant(laps=True)
+    plant.segment = blocks.Segment([[(200 + 100 * coarse + 20 * fine) * PS for fine in range(16)]
+                                    for coarse in range(8)])
+    plant.path = blocks.Path(master_extra=275 * PS, ref_skew=5 * PS)
+    lock, run = model_loop.lock_time(plant)
+    assert lock is None
+    message = model_bench.no_lock(run, "both")
+    assert "1/9, 1/10" in message and "e -2, +2" in message
+    assert model_bench.nominal_lock(plant.segment, plant.path, 2.5e-9) in ((1, 9), (1, 10))
