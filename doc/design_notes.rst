@@ -636,9 +636,16 @@ The following failures were met while the model was built.
   the fast periods 0.05 % shorter, which asks for 3.282 ps. The fit accepts a run only when its step is
   at or under the sixtieth of the periods that it measures itself, so the third run fails the same way by
   0.002 ps. Until the fit allows for it, the model gives no figure at ff_cold.
-- At ss_hot the bench stops in the offset conversion, as the loop bench's fit does. done rose at
-  36.0 ns and still read 1.154 V, the full supply, 3 ns after arm fell (fit deck at ss_hot, schematic),
-  so the tdc bench's reading of that conversion fails. The model gives no figure at ss_hot.
+- At ss_hot the bench first stopped in the offset conversion, because done still read the full supply
+  3 ns after arm fell. The converter is now judged against the next arm, and done fell 2.97 ns after
+  arm against the 7.5 ns allowed (model bench under ``signoff sim`` at ss_hot, schematic). That run then
+  stopped after its first in-place sweep. In place at 1/3 to 1/11 the master line moved 36 ps a fine
+  code, 18 ps a segment LSB, where the segment bench gives 13.3 ps. At the fit's step of 9.43 ps
+  (trim 11) that is 3.8 counts a fine code, over the three counts of today's dead zone. The same decks
+  run through the model by hand cycle the master between 1/5 and 1/6 with e of -2 and +2 under today's
+  law, so LOCK never rises, and lock in 1.08 µs under the one-segment law. The bench now names the
+  cycle and fails, so lock_time has no value at ss_hot until the logic's step fits its dead zone
+  (design review M15).
 - The segment deck at 400 MHz with all 128 codes written in turn ran at about 4 s of CPU a simulated ns
   with the other loop runs on the machine, some 9 minutes. The bench measures 30 codes and fits the rest.
 
