@@ -523,8 +523,10 @@ The model bench (``python3 benches/loop.py --model``) measures at its corner, on
 - the segment on its bench deck at 400 MHz, at both fine ends of every coarse code and at every fine code
   of coarse 3; each row is its two ends joined by the shape of that sweep;
 - the master line in place (receiver, master line, the converter's input inverters and the slave's input
-  as loads), stepped through every second code within four LSB moves of the code nearest clk_c, three
-  cycles a code and the first code again at the end, at 400 MHz and again at 533 MHz;
+  as loads), stepped through every second code within four LSB moves of the code where the model locks
+  with a nominal converter of 9.5 ps, three cycles a code and the first code again at the end, at
+  400 MHz and again at 533 MHz, with a second sweep where the lock code on the corrected table lies near
+  the end of the first or off it;
 - the ring deck and the master line in place at one code again at 10 °C away (inward from the end of the
   range), which move the converter's steps and scale the segment table by the ratio of the first
   segment's delays.
@@ -534,9 +536,9 @@ less the rest of the line at the first code. Codes between measured ones are int
 of each coarse row touched by the walk is moved by the change at the walk's nearest code. A code is
 written on the bus 550 ps after the source's fall, about 200 ps after clk_t's rise as code_rt moves it.
 The clk_t fall that follows still runs the old code (in the deck at tt the new code took effect one fall
-later, whether the bus changed 1 ns before that fall or just after it), so it is left out. The segment filters start at the
-operating point, so every delay is fitted as a settled value for each code under one tail with the
-filter's 12 ns time constant. Measuring the first code again last pins that tail.
+later, whether the bus changed 1 ns before that fall or just after it), so it is left out. The segment
+filters start at the operating point, so every delay is fitted as a settled value for each code under
+one tail with the filter's 12 ns time constant. Measuring the first code again last pins that tail.
 
 lock_time_us is the time from the reset release to LOCK at 400 MHz under today's law, with the
 transistor converter's conversion times. relock_updates counts the master conversions after the blocks
