@@ -585,8 +585,11 @@ bench the mean coarse step was 96.0 ps and the fine LSB 10.04 ps, and in place t
    lock_time_us                  0.99      16 conversions, lock at 2/12
    relock_updates                0         drift to 37 °C: step +0.19 %, segment +0.15 %
    lock_time_us, one segment     1.12      the architecture's law, not built
-   cpu_s                         669       converter 221, lines 250 and 98, drift 100
+   cpu_s                         468       converter 163, lines 203 and 57, drift 44
    ============================  ========  ====================================================
+
+Two runs of the same code gave these figures. The CPU above is that of the second. The first, made
+beside more runs of other benches on the machine, took 669 s for the same decks.
 
 Before window conversions the sign-off run gave 0.95 µs. The window conversions shorten every TRACK
 update, but the select that now settles a cycle ahead of arm adds a cycle to every conversion whose
