@@ -735,8 +735,10 @@ The model bench (``python3 benches/loop.py --model``) measures at its corner, on
 - the segment on its bench deck at 400 MHz, at both fine ends of every coarse code and at every fine code
   of coarse 3; each row is its two ends joined by the shape of that sweep;
 - the master line in place (receiver, master line, the converter's input inverters and the slave's input
-  as loads), stepped through every second code within four LSB moves of the code nearest clk_c, three
-  cycles a code and the first code again at the end, at 400 MHz and again at 533 MHz;
+  as loads), stepped through every second code within four LSB moves of the code where the model locks
+  with a nominal converter of 9.5 ps, three cycles a code and the first code again at the end, at
+  400 MHz and again at 533 MHz, with a second sweep where the lock code on the corrected table lies near
+  the end of the first or off it;
 - the ring deck and the master line in place at one code again at 10 °C away (inward from the end of the
   range), which move the converter's steps and scale the segment table by the ratio of the first
   segment's delays.
@@ -746,9 +748,9 @@ less the rest of the line at the first code. Codes between measured ones are int
 of each coarse row touched by the walk is moved by the change at the walk's nearest code. A code is
 written on the bus 550 ps after the source's fall, about 200 ps after clk_t's rise as code_rt moves it.
 The clk_t fall that follows still runs the old code (in the deck at tt the new code took effect one fall
-later, whether the bus changed 1 ns before that fall or just after it), so it is left out. The segment filters start at the
-operating point, so every delay is fitted as a settled value for each code under one tail with the
-filter's 12 ns time constant. Measuring the first code again last pins that tail.
+later, whether the bus changed 1 ns before that fall or just after it), so it is left out. The segment
+filters start at the operating point, so every delay is fitted as a settled value for each code under
+one tail with the filter's 12 ns time constant. Measuring the first code again last pins that tail.
 
 lock_time_us is the time from the reset release to LOCK at 400 MHz under today's law, with the
 transistor converter's conversion times. relock_updates counts the master conversions after the blocks
@@ -795,8 +797,11 @@ bench the mean coarse step was 96.0 ps and the fine LSB 10.04 ps, and in place t
    lock_time_us                  0.99      16 conversions, lock at 2/12
    relock_updates                0         drift to 37 °C: step +0.19 %, segment +0.15 %
    lock_time_us, one segment     1.12      the architecture's law, not built
-   cpu_s                         669       converter 221, lines 250 and 98, drift 100
+   cpu_s                         468       converter 163, lines 203 and 57, drift 44
    ============================  ========  ====================================================
+
+Two runs of the same code gave these figures. The CPU above is that of the second. The first, made
+beside more runs of other benches on the machine, took 669 s for the same decks.
 
 Before window conversions the sign-off run gave 0.95 µs. The window conversions shorten every TRACK
 update, but the select that now settles a cycle ahead of arm adds a cycle to every conversion whose
@@ -848,9 +853,16 @@ The following failures were met while the model was built.
   the fast periods 0.05 % shorter, which asks for 3.282 ps. The fit accepts a run only when its step is
   at or under the sixtieth of the periods that it measures itself, so the third run fails the same way by
   0.002 ps. Until the fit allows for it, the model gives no figure at ff_cold.
-- At ss_hot the bench stops in the offset conversion, as the loop bench's fit does. done rose at
-  36.0 ns and still read 1.154 V, the full supply, 3 ns after arm fell (fit deck at ss_hot, schematic),
-  so the tdc bench's reading of that conversion fails. The model gives no figure at ss_hot.
+- At ss_hot the bench first stopped in the offset conversion, because done still read the full supply
+  3 ns after arm fell. The converter is now judged against the next arm, and done fell 2.97 ns after
+  arm against the 7.5 ns allowed (model bench under ``signoff sim`` at ss_hot, schematic). That run then
+  stopped after its first in-place sweep. In place at 1/3 to 1/11 the master line moved 36 ps a fine
+  code, 18 ps a segment LSB, where the segment bench gives 13.3 ps. At the fit's step of 9.43 ps
+  (trim 11) that is 3.8 counts a fine code, over the three counts of today's dead zone. The same decks
+  run through the model by hand cycle the master between 1/5 and 1/6 with e of -2 and +2 under today's
+  law, so LOCK never rises, and lock in 1.08 µs under the one-segment law. The bench now names the
+  cycle and fails, so lock_time has no value at ss_hot until the logic's step fits its dead zone
+  (design review M15).
 - The segment deck at 400 MHz with all 128 codes written in turn ran at about 4 s of CPU a simulated ns
   with the other loop runs on the machine, some 9 minutes. The bench measures 30 codes and fits the rest.
 
