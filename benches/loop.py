@@ -14,6 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import loopcheck, model_bench, sim, tdc, tdc_fit, waves  # noqa: E402
+from model import blocks as model_blocks  # noqa: E402
 from model import logic as model_logic  # noqa: E402
 
 ROOT = sim.ROOT
@@ -469,13 +470,21 @@ def main():
     print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
           f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps", flush=True)
     lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
-    prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
-    run_plan = plan(prediction, period_ps)
-    predicted = {"predicted_lock": f"{run_plan['lock'][0]}/{run_plan['lock'][1]}",
-                 "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
-                 "predicted_step_counts": prediction["step"],
-                 "predicted_fine_counts": prediction["fine_counts"],
-                 "start_code": f"{run_plan['start'][0]}/{run_plan['start'][1]}"}
+    try:
+        prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
+    except (model_blocks.ModelError, model_logic.LogicError) as error:
+        if runs_here:
+            raise LoopError(f"the model gives no start: {error}") from None
+        prediction = None
+        print(f"note: the model gives no start at {corner}: {error}")
+    predicted = {}
+    if prediction is not None:
+        run_plan = plan(prediction, period_ps)
+        predicted = {"predicted_lock": f"{run_plan['lock'][0]}/{run_plan['lock'][1]}",
+                     "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
+                     "predicted_step_counts": prediction["step"],
+                     "predicted_fine_counts": prediction["fine_counts"],
+                     "start_code": f"{run_plan['start'][0]}/{run_plan['start'][1]}"}
     if not runs_here:
         figures = fit_figures(fit, lines) | predicted
         figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"]
@@ -557,6 +566,7 @@ if __name__ == "__main__":
         sys.exit(model_bench.main([argument for argument in sys.argv[1:] if argument != "--model"]))
     try:
         main()
-    except (sim.SimError, waves.WaveError, LoopError, tdc_fit.FitError, tdc.MeasureError) as error:
+    except (sim.SimError, waves.WaveError, LoopError, tdc_fit.FitError, tdc.MeasureError,
+            model_blocks.ModelError, model_logic.LogicError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
