@@ -17,7 +17,8 @@ copies the master's code.
                  │                              └── lead
                  ├─ clk_c ───────────────────────────────────────────────┐
                  │                                                         ▼
-                 │        tdc_front (start = armed clk_t fall, stop = clk_c | mst | lead | clk_t)
+                 │        tdc_front (start = armed clk_t fall, or clk_c fall in a window conversion;
+                 │                   stop = clk_c | mst | lead | clk_t, through the window delay D in a window)
                  │             │ start                        │ stop
                  │        tdc_ring, slow                  tdc_ring, fast (4-bit trim)
                  │             └─► tdc_arb, lap pairing ─► tdc_cnt (10-bit TSPC ripple) ─► count, done
@@ -63,30 +64,38 @@ The clock path was measured with `benches/clkpath.py` outside the sign-off (sche
 
 The loop's lock rows come from two runs of the loop bench at each corner and frequency, because a run
 from reset on transistors takes hours. First the bench measures the TDC's ring periods at every trim and
-one short transistor conversion, and fits a converter to them. The settling run warm-starts the logic a
-few fine steps from lock, long at 400 MHz and short at 533 MHz, with every block as transistors except
-the TDC's rings, arbiter and counter, which the fitted converter replaces and which answer 1 ns after the
-stop. It runs until LOCK has risen and the first locked update has been taken, and gives the static
-error. The transistor run warm-starts every block as transistors, with the slave at the tabled lock point
-and the master at the settling run's start code, and runs through the first conversion and the code write
-that follows it. The two runs go side by side, one ngspice thread each, and the bench then holds one
-against the other: the settling run must lock at the tabled point, and the transistor run must read the
-settling run's first count within one count and move the code the right way. From arm to done the
-transistor run's steps are held under a sixtieth of the fast ring's period by a gated source on nodes of
-its own, and the run measures its largest step while the rings run. `locked` is 1 only when both runs
-pass.
+one short transistor conversion, and fits a converter to them. It then measures the segment and the
+master line in place, fits the phase-domain model, and takes from the model's prediction the lock point,
+the N_ref and STEP presets, and a master start code four counts outside the dead zone, long at 400 MHz and
+short at 533 MHz. No code or count is tabled in the bench.
+
+The settling run warm-starts the logic at that code, with every block as transistors except the TDC's
+rings, arbiter and counter, which the fitted converter replaces and which answer 1 ns after the stop. The
+co-simulation wrapper loads the logic's registers at the reset release, so the run begins with the code
+writes. It runs until LOCK has risen and the first locked slot has been taken, and gives the static error
+of CLK90's rising and falling edges. The transistor run warm-starts every block as transistors, with the
+slave at the predicted lock point and the master at the same start code, and runs through the first
+window conversions and the code write that follows them. The two runs go side by side, one ngspice
+thread each. The settling run must lock within one fine code of the prediction, and the transistor run
+must read the settling run's first window count within one count and move the code the right way. From
+arm to done the transistor run's steps are held under a sixtieth of the fast ring's period by a gated
+source on nodes of its own, and the run measures its largest step while the rings run. `locked` is 1 only
+when both runs pass. At ss_hot and ff_cold the bench stops after the fit and the model's prediction, with
+that reason in its note, until the runs fit the loop's CPU line there.
 
 ## Use
 
-`make` runs the closed loop at the typical corner (`make FCLK=533` for 533 MHz). `make test` runs the
-tests, and `make check` builds the logic, runs the tests and the whole sign-off, and prints the open items
-in `signoff/pending`. CI runs the build, `make test`, then `signoff run` on every configuration in
-`signoff/`.
+`make` runs the loop bench at the typical corner (`make FCLK=533` for 533 MHz). It prints the simulated
+time of each long run against its stop time about once a minute, and ends with the figures and a note
+naming the run behind each. `make test` runs the tests, and `make check` builds the logic, runs the tests
+and the whole sign-off, and prints the open items in `signoff/pending`. CI runs the build, `make test`,
+then `signoff run` on every configuration in `signoff/`. signoff schedules one core a bench run, and the
+loop bench runs two ngspice processes at once at tt, so CI gives signoff two cores fewer than the machine
+has.
 
 Review runs outside CI are make targets: `make review-r1` (the TDC swept densely at tt), `make review-r2`
 (CLK to CLK90 at the minimum code, ss_hot and 533 MHz), `make review-r4` (code changes swept across the
-segment's capture edges) and `make review-r5` (the glitch bench from 400 to 533 MHz at tt and ss_hot,
-through `benches/review.toml`, which adds the glitch bench to the sign-off configuration).
+segment's capture edges) and `make review-r5` (the glitch bench from 400 to 533 MHz at tt and ss_hot).
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45
 with d_cosim, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
