@@ -469,22 +469,24 @@ def main():
     fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings))
     print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
           f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps", flush=True)
-    lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
     try:
+        lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
         prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
-    except (model_blocks.ModelError, model_logic.LogicError) as error:
+    except (model_bench.BenchError, model_blocks.ModelError, model_logic.LogicError) as error:
         if runs_here:
             raise LoopError(f"the model gives no start: {error}") from None
-        prediction = None
-        print(f"note: the model gives no start at {corner}: {error}")
-    predicted = {}
-    if prediction is not None:
-        run_plan = plan(prediction, period_ps)
-        predicted = {"predicted_lock": f"{run_plan['lock'][0]}/{run_plan['lock'][1]}",
-                     "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
-                     "predicted_step_counts": prediction["step"],
-                     "predicted_fine_counts": prediction["fine_counts"],
-                     "start_code": f"{run_plan['start'][0]}/{run_plan['start'][1]}"}
+        print_figures({"trim": fit["trim"], "step_ps": fit["steps"][fit["trim"]] * 1e12,
+                       "offset_counts": fit["offset"], "cpu_s": fit["cpu_s"], "wall_s": time.time() - started})
+        print(f"note: corner {corner}, {fclk:g} MHz, schematic. The converter fit ran, but the model gives no "
+              f"start here ({error}), so the settling and transistor runs are not made. locked, "
+              "static_error_ps, fall_error_ps and model_error_pct are not given at this corner.")
+        return
+    run_plan = plan(prediction, period_ps)
+    predicted = {"predicted_lock": f"{run_plan['lock'][0]}/{run_plan['lock'][1]}",
+                 "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
+                 "predicted_step_counts": prediction["step"],
+                 "predicted_fine_counts": prediction["fine_counts"],
+                 "start_code": f"{run_plan['start'][0]}/{run_plan['start'][1]}"}
     if not runs_here:
         figures = fit_figures(fit, lines) | predicted
         figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"]
@@ -492,8 +494,8 @@ def main():
         print_figures(figures)
         print(f"note: corner {corner}, {fclk:g} MHz, schematic. Only the converter fit, the model's segment and "
               "master-path decks and the model's prediction of the start ran here. The settling and transistor "
-              f"runs are not made at {corner} yet, because each would pass the loop's line of 50 CPU-minutes "
-              "a corner on the present segments, and CI's time with them. locked, static_error_ps, "
+              f"runs are not made at {corner} yet, because at tt they take more than the loop's line of 50 CPU-minutes "
+              "a corner, and CI could not hold them at every corner. locked, static_error_ps, "
               "fall_error_ps and model_error_pct are therefore not given at this corner.")
         return
     print(f"runs: master from {run_plan['start']}, predicted lock point {run_plan['lock']}, "
