@@ -105,10 +105,21 @@ about 12, which cancels in N_mst - N_ref. The figures below come from the tdc be
   the second count at 0. The compare is now trusted only one delay cell later.
 - The operating point failed with the supplies at full voltage at time 0, so the bench ramps them over
   1 ns.
-- At ss_hot the bench stopped because the done flag was still high 3 ns after arm fell. The arm fall
-  waits for the next clk_d rise and then passes the reset delay, which is slower there. The logic waits a
-  whole clk_q cycle before it arms again, so the bench's 3 ns may be stricter than the protocol needs,
-  but that has not been checked, and the item stays open.
+- At ss_hot the tdc bench, the loop bench's converter fit and the model bench stopped because done was
+  still high 3 ns after arm fell (2.97 to 3.07 ns). The arm fall waits for the next clk_d rise and then
+  passes the reset delay, which is slower there. The 3 ns were the bench's own limit. The logic arms
+  again one clk_q cycle after arm falls at the earliest (4 × 1.876 ns = 7.5 ns at 533 MHz), so the
+  benches and the fit now require done low by then, arm no sooner, and print the time from arm's fall to
+  done's fall. The fit run by hand (``benches/tdc_fit.py``, schematic) gave 2.97 ns at ss_hot (trim 11)
+  and 1.47 ns at ff_cold (trim 6).
+- At ff_cold the fit's ring deck failed its own T_fast/60 step test by 0.002 ps, because its rerun
+  stepped at exactly the sixtieth and the printed step rounded up. Reruns now step at 0.98 of it.
+- tdc_range at ff_cold read 2,499.2 ps because the top interval of 2.5 ns at the source reached the
+  converter 0.8 ps short. The range conversion is now 2.6 ns at the source, and range_ps is the interval
+  between the converter's start and stop pins.
+- The tdc bench's decks first ran their transient twice. ngspice in batch mode runs a .control block
+  before the deck's own analysis, so a block that holds run and write is followed by a second, complete
+  run. The block now ends with quit.
 - The loop's transistor run at tt and 533 MHz read N_mst = 5 for an interval of 865 ps, and the converter
   alone read 5 for every interval tried from 845 to 900 ps, about three slow laps, while 1.15 ns read 133
   (single conversions on the tdc bench's deck, tt, schematic, trim 9). The slow edge that met the first
@@ -124,9 +135,134 @@ about 12, which cancels in N_mst - N_ref. The figures below come from the tdc be
   reaches b about 540 ps after the first fast edge, so g2 now comes from a longer delay cell, near the
   middle of that gap.
 - Open: the compare reaches the halt latch close to the fast clock's rising edge at tt, which risks an
-  error of one count; intervals under about 0.2 ns are not converted, so the sweep starts at 0.4 ns; the
-  converter of about 760 devices needs about 6.6 s of CPU per simulated ns, so the bench in the sign-off
-  converts four intervals a corner and the dense sweep is ``make review-r1``.
+  error of one count, and intervals under about 0.2 ns are not converted.
+
+The tdc bench (``benches/tdc.sp`` with ``benches/tdc.py``, the counter in ``benches/tdc_cnt.sp``) runs
+one ngspice deck at a time. The ring deck gives the step at every trim from free-running rings.
+Calibration is then replayed: its binary search from trim 8 is followed on those steps, and the half
+period is converted at every trim that it visits, with clk_c as the stop source as in CAL. At the last of
+them the bench converts the window-length set and the range interval through the master input, and the
+counter alone is clocked at the fast-ring period through overflow. While the rings run, sines on nodes
+of their own force the step under T_fast/60, and the bench checks the largest step on the run's time
+points. Elsewhere the step is 50 ps, so that the idle time between conversions costs little.
+
+The decks of one corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 36
+
+   * - Deck
+     - Conversions
+     - Figures
+   * - rings
+     - the slow ring and the fast ring at each of the 16 trims, free-running
+     - the step at each trim, which calibration's search is replayed on
+   * - cal_trimN
+     - T/2 at each trim that calibration visits (clk_t to clk_c)
+     - n_ref, conv_half_ns, cal_in_window
+   * - window
+     - 0.25 and 0.6 ns (the window's ends), and 0.4 ns (D) with points 0.45 of a ring step either side,
+       which is under half a count
+     - reversals, conv_window_ns
+   * - range
+     - 2.6 ns at the source
+     - range_ps, with step_ps and offset from a line through every full conversion
+   * - counter
+     - tdc_cnt alone, 1,025 pulses at the fast-ring period, halted after 1, 7, 8, 15, 16, 127, 128,
+       255, 256, 511, 512, 1,023, 1,024 and 1,025 pulses and read 8 periods later
+     - counter_errors; those at counts that a full period reaches are added to reversals
+
+Reversals are judged on the half-count points around D, on every full conversion in interval order and
+on the counter's readings. The bench does not judge the following, and says so in its output.
+
+- The window conversions are full conversions of the same intervals, because the converter's window
+  conversion (win = 1) is not yet built.
+- The half-count sweep covers one count around D, not the whole window that TRACK uses.
+- The slow-lap count's 7-to-8 ripple is swept only by ``make review-r1``, which converts every interval
+  from 0.4 ns to a full period or 7.5 slow laps, whichever is longer, at 0.45 of a ring step. It takes
+  about 520 conversions at tt and has not been run.
+- The counter is read 8 clock periods after its halt, later than done rises in the converter (1.3 to
+  2.5 ns after halt in the runs below).
+
+The figures below come from ``signoff sim`` on a copy of the sign-off configuration with the bench's
+present command, one corner each, on the schematic, on a machine loaded with other runs. The tt and
+ss_hot runs are whole, and their counter decks still halted the counter while its clock was high. At
+ff_cold the same counter deck stopped the bench on a bit between the logic levels, and the conversion
+figures there were computed from the logged conversions by the bench's own line fit. The counter
+readings in the table come from the counter deck alone, rerun at each corner with the halt timing of
+the present bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trims visited, trim selected
+     - 8
+     - 8, 12
+     - 8
+   * - step_ps (line fit)
+     - 10.17
+     - 8.46
+     - 8.39
+   * - offset (counts at zero interval)
+     - 10.8
+     - 15.2
+     - 9.7
+   * - n_ref (T/2 at 400 MHz), cal_in_window
+     - 132, 1
+     - 163, 1
+     - 158, 1
+   * - range_ps (interval at the converter)
+     - 2,599.0
+     - 2,598.7
+     - 2,599.2
+   * - reversals among the conversions
+     - 0
+     - 0
+     - 0
+   * - counter readings wrong (of 14)
+     - 2 (512, 1,024)
+     - 2 (512, 1,024)
+     - 2 (512, 1,024)
+   * - done_fall_ns, worst
+     - 2.11
+     - 3.00
+     - 1.53
+   * - halt to done (ns)
+     - 1.74
+     - 2.50
+     - 1.27
+   * - conv_half_ns (arm to done, T/2)
+     - 44.2
+     - 73.1
+     - 38.4
+   * - conv_window_ns (arm to done, 0.4 ns, full conversion)
+     - 20.3
+     - 31.9
+     - 17.1
+   * - largest step while the rings ran, T_fast/60 (ps)
+     - 4.28, 4.67
+     - 6.14, 6.65
+     - 3.09, 3.37
+   * - cpu_s of the bench
+     - 2,394
+     - 2,382
+     - about 2,610
+
+- The counter alone misreads after 512 and 1,024 pulses at every corner. Eight clock periods after
+  the halt (2.2 ns at tt, 3.2 ns at ss_hot and 1.6 ns at ff_cold), q8 still stands between the logic
+  levels (0.52 of the supply at ss_hot, 0.75 at tt) or has fallen without q9 rising, and ovf is still low
+  at 1,024, while done rises 1.3 to 2.5 ns after halt in the converter. A count of 512 or more needs an
+  interval of over 4 ns, so the full period is not affected, but an overflow from a missed stop is
+  flagged late. This is open in tdc_cnt.
+- The bench needs about 40 CPU-minutes a corner on the loaded machine, against 25 in the budget. The
+  five window-length conversions cost 886 to 1,007 s and the range conversion 525 to 907 s, and
+  calibration visits two trims at ss_hot (334 and 448 s).
 
 6. Control logic
 ----------------
