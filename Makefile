@@ -40,7 +40,7 @@ check: build test signoff
 
 # ---------------------------------------------------------------- review runs outside CI
 # Half-count sweep over a full period and the slow-lap count's 7-to-8 ripple,
-# about 520 conversions at tt; its log is kept in build/review-r1.
+# about 470 conversions and 60 CPU-hours at tt; its log is kept in build/review-r1.
 R1_CORNER ?= tt
 
 review-r1:

@@ -181,7 +181,7 @@ on the counter's readings. The bench does not judge the following, and says so i
 - The half-count sweep covers one count around D, not the whole window that TRACK uses.
 - The slow-lap count's 7-to-8 ripple is swept only by ``make review-r1``, which converts every interval
   from 0.4 ns to a full period or 7.5 slow laps, whichever is longer, at 0.45 of a ring step. It takes
-  about 520 conversions at tt and has not been run.
+  about 470 conversions (about 60 CPU-hours) at tt and has not been run.
 - The counter is read 8 clock periods after its halt, later than done rises in the converter (1.3 to
   2.5 ns after halt in the runs below).
 
