@@ -512,9 +512,11 @@ root of the laps, the reference jitter adds to both edges, and supply ripple mov
 sine. All three are seeded, and their sizes are estimates, because the kit's devices are silent in a
 transient.
 
-D is a parameter of the model bench, 400 ps, and is not measured. The converter's window circuit is not
-yet in the netlist that the bench is given, and D will be taken from one window reference conversion at
-the corner once it is.
+D is a parameter of the model bench, 400 ps, and is not measured. One window conversion with mst falling
+with clk_c was tried by hand at tt on the tdc bench's deck with the window circuit merged in (schematic,
+trim 9). go_slow rose at 9.44 ns, 1.9 ns ahead of the clk_c fall at 11.37 ns where the deck's schedule
+starts the conversion, and done never rose within the slot, so no D was taken. The bench keeps D at
+400 ps until a window conversion runs on that deck.
 
 The model bench (``python3 benches/loop.py --model``) measures at its corner, on the schematic:
 
