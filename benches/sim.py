@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 import os
 import re
+import shutil
 import subprocess
 import time
 import tomllib
@@ -72,6 +73,7 @@ _EARLY_BYTES = 200_000
 _POLL_S = 2.0
 _PROGRESS_S = 60.0
 _REFERENCE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+_CONV_TIME = re.compile(r"^CONV t_ps=(\d+)", re.M)
 _FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed|^\s*\.?meas\w*\s+\w+\s+(\w+).*failed!|Error: measure\s+(\w+)",
                      re.M | re.I)
 
@@ -92,9 +94,11 @@ def run(deck, folder, name="deck", allow_failed=()):
 
 
 def simulated_time(text):
-    """Last simulated time in seconds that ngspice reported in a batch log, or None."""
-    found = _REFERENCE.findall(text)
-    return float(found[-1]) if found else None
+    """Latest simulated time in seconds that a batch log shows, from ngspice's progress lines or the
+    logic's conversion reports, or None."""
+    found = [float(value) for value in _REFERENCE.findall(text)]
+    found += [int(value) * 1e-12 for value in _CONV_TIME.findall(text)]
+    return max(found) if found else None
 
 
 def run_timed(deck, folder, name="deck", allow_failed=(), stop_s=None):
@@ -110,7 +114,11 @@ def run_timed(deck, folder, name="deck", allow_failed=(), stop_s=None):
     environment = dict(os.environ) | _spiceinit(folder) | {"OMP_NUM_THREADS": "1"}
     log_path = folder / f"{name}.log"
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+        # Line-buffered output lets a long run's log show its progress while it runs.
+        command = ["ngspice", "-b", path.name]
+        if stop_s and shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL", *command]
+        process = subprocess.Popen(command, cwd=folder, env=environment,
                                    stdout=log, stderr=subprocess.STDOUT, text=True)
         # A deck whose logic did not load still runs to its end, which for the loop takes hours,
         # so the log's start is watched and such a run is stopped at once.

@@ -112,3 +112,5 @@ def test_simulated_time_is_the_last_reference_value():
     text = " Reference value :  4.17703e-08\r Reference value :  8.58233e-08\rdone\n"
     assert sim.simulated_time(text) == 8.58233e-08
     assert sim.simulated_time("no progress here\n") is None
+    assert sim.simulated_time("CONV t_ps=120000 sel=1\nCONV t_ps=160000 sel=0\n") == 160e-9
+    assert sim.simulated_time(" Reference value :  2.0e-07\rCONV t_ps=160000 sel=0\n") == 2.0e-07
