@@ -286,14 +286,17 @@ M15.
    * - M2
      - The loop bench tables its lock point, start codes, N_ref and coarse-step presets.
      - false failures at every corner
-     - The model bench predicts the start at the corner. The loop bench still uses its tables at tt.
-     - not yet run
+     - The loop bench fits the model at its corner and takes the lock point, N_ref, STEP and the start code
+       from the model's prediction, and the settling run must lock within one fine code of it. At ss_hot
+       and ff_cold the bench prints the prediction and stops before the runs.
+     - loop bench at tt, both frequencies; predicted_lock at every corner
    * - M3
      - Reversals were judged on sweeps of 50 ps spacing, about five counts.
      - row unproven
-     - Half-count sweeps across the window that TRACK uses and across the slow-lap count's 7-to-8 ripple,
-       and the counter alone through its whole range. The full-period sweep is ``make review-r1``.
-     - tdc bench at every corner
+     - Reversals are judged on a sweep of half a count either side of the window delay, and the counter
+       alone is clocked through its whole range. The sweep across the whole TRACK window, the slow-lap
+       count's 7-to-8 ripple and the full period are ``make review-r1``, which has not been run.
+     - tdc bench at every corner (partly)
    * - M4
      - CLK90's falling edge sits about 100 ps off at ss_hot and 400 MHz.
      - data eye on the falling edge
