@@ -482,11 +482,11 @@ def main():
               "static_error_ps, fall_error_ps and model_error_pct are not given at this corner.")
         return
     run_plan = plan(prediction, period_ps)
-    predicted = {"predicted_lock": f"{run_plan['lock'][0]}/{run_plan['lock'][1]}",
+    predicted = {"predicted_coarse": run_plan["lock"][0], "predicted_fine": run_plan["lock"][1],
                  "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
                  "predicted_step_counts": prediction["step"],
                  "predicted_fine_counts": prediction["fine_counts"],
-                 "start_code": f"{run_plan['start'][0]}/{run_plan['start'][1]}"}
+                 "start_coarse": run_plan["start"][0], "start_fine": run_plan["start"][1]}
     if not runs_here:
         figures = fit_figures(fit, lines) | predicted
         figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"]

@@ -289,7 +289,7 @@ M15.
      - The loop bench fits the model at its corner and takes the lock point, N_ref, STEP and the start code
        from the model's prediction, and the settling run must lock within one fine code of it. At ss_hot
        and ff_cold the bench prints the prediction and stops before the runs.
-     - loop bench at tt, both frequencies; predicted_lock at every corner
+     - loop bench at tt, both frequencies; predicted_coarse and predicted_fine at every corner
    * - M3
      - Reversals were judged on sweeps of 50 ps spacing, about five counts.
      - row unproven
