@@ -122,9 +122,9 @@ xbf2   f2     f20   vbus 0 sg13g2_buf_1
 xbf3   f3     f30   vbus 0 sg13g2_buf_1
 
 * ------------------------------------------------------------ analysis
-* Source stepping finds the operating point in about 140 iterations, where the
-* default gmin stepping took 2,200, a third of the run's CPU.
-.option method=trap gminsteps=0 noopiter
+* Source stepping alone failed on 13 of 30 samples once the segment's registers
+* had keepers, so the operating point takes ngspice's default search.
+.option method=trap
 .tran 1p {tstop} 0 {tmax}
 
 .control

@@ -1068,6 +1068,9 @@ The failures below were met while the bench was built.
 
 - The first deck took 2,200 Newton iterations for its operating point in gmin stepping, a third of its
   CPU. With ``gminsteps=0 noopiter`` source stepping finds it in about 140 (tt, 75 s against 124 s).
+- With the compact segment registers, source stepping alone (``gminsteps=0 noopiter``) found no operating
+  point for 13 of the 30 samples at tt (mismatch bench under ``signoff sim``). The deck now takes
+  ngspice's default search, and sample 3, one of the 13, then ran in 36 s of CPU.
 - The control block's ``vdd/2`` named the supply node's vector, not the parameter, so every threshold
   became a vector and the measures failed. The deck passes half the supply by ``.csparam``.
 - The deck first carried ``.temp 27`` for runs by hand. signoff's own ``.temp`` comes ahead of the deck,
