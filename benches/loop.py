@@ -10,6 +10,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -52,7 +54,7 @@ CORE_PORTS = ("clk clk90 clk_q rst_n arm sel0 sel1 win t0 t1 t2 t3 wr_m wr_s cm0
 SAVED = ["clk", "clk90", "clk_q", "lock", "lol", "arm", "win", "done"] + [f"cm{b}" for b in range(3)] + \
     [f"fm{b}" for b in range(4)] + [f"cs{b}" for b in range(3)] + [f"fs{b}" for b in range(4)]
 WATCHED = ["wr_m"]              # read by the transistor run's pause
-RING_NODES = ["xcore.xtdc.go_slow", "xcore.xtdc.halt"]
+RING_NODES = ["xcore.xtdc.go_slow", "xcore.xtdc.go_fast", "xcore.xtdc.halt"]
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16"]
 
 
@@ -399,6 +401,12 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     sign = loopcheck.step_sign(start, master)
     expected = -1 if first["e"] > 0 else 1
     result.update(count=first["count"], error=first["e"], sign=sign)
+
+    # The fitted converter's count for the interval that this conversion saw at the go nodes
+    go_fast = waves.crossings(time_ps, data[f"v({RING_NODES[1]})"], level, "rise")
+    interval_ps = go_interval(ring_start, go_fast, records.index(first))
+    result.update(go_interval_ps=interval_ps,
+                  predicted_count=tdc_fit.predict(fit, trim, interval_ps * 1e-12))
     if abs(first["e"]) < DEAD_ZONE + TRANSISTOR_OUTSIDE:
         reasons.append(f"e of {first['e']:+d} is under {TRANSISTOR_OUTSIDE} counts outside the dead zone")
     if sign != expected:
@@ -407,12 +415,29 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     return result
 
 
+def go_interval(go_slow_rises, go_fast_rises, index):
+    """Interval in ps between the go_slow rise of the conversion with this index and the first
+    go_fast rise after it."""
+    go_slow_rises = np.asarray(go_slow_rises, dtype=float)
+    go_fast_rises = np.asarray(go_fast_rises, dtype=float)
+    if not 0 <= index < go_slow_rises.size:
+        raise LoopError(f"conversion {index + 1} has no go_slow rise ({go_slow_rises.size} found)")
+    begin = go_slow_rises[index]
+    later = go_fast_rises[go_fast_rises > begin]
+    if index + 1 < go_slow_rises.size:
+        later = later[later < go_slow_rises[index + 1]]
+    if not later.size:
+        raise LoopError(f"conversion {index + 1} has no go_fast rise after its go_slow rise")
+    return float(later[0] - begin)
+
+
 def judge(settle, transistor):
     """Hold the transistor run against the settling run made beside it.
 
-    Both start the master at the same code with the same presets, so their first master
-    conversions measure the same delay. The settling run must lock within one fine code of the
-    predicted lock point, at which the transistor run's slave started.
+    Both start with the same presets. The settling run must lock within one fine code of the
+    predicted lock point, at which the transistor run's slave started, and the transistor
+    converter's first master count must lie within one count of the fitted converter's count for
+    the interval that it saw at the go nodes.
     """
     reasons = list(transistor["reasons"])
     lock = tuple(transistor["lock"])
@@ -423,10 +448,9 @@ def judge(settle, transistor):
     if (settle["n_ref"], settle["trim"], settle["start"]) != (transistor["n_ref"], transistor["trim"],
                                                               transistor["start"]):
         reasons.append("its presets differ from the settling run's")
-    predicted = settle["first"]["count"]
-    if "count" in transistor and abs(transistor["count"] - predicted) > 1:
+    if "count" in transistor and abs(transistor["count"] - transistor["predicted_count"]) > 1:
         reasons.append(f"N_w of {transistor['count']} is more than one count from the fitted converter's "
-                       f"{predicted}")
+                       f"{transistor['predicted_count']} for the same interval at the go nodes")
     return reasons
 
 
@@ -531,9 +555,9 @@ def main():
     transistor_reasons = judge(settle, transistor)
     figures.update(transistor_cpu_s=transistor["cpu_s"], transistor_max_step_ps=transistor["largest_step_ps"],
                    transistor_static_error_ps=transistor["static_error_ps"],
-                   transistor_predicted_count=settle["first"]["count"],
+                   transistor_settle_count=settle["first"]["count"],
                    transistor_simulated_us=transistor["simulated_ns"] / 1000)
-    for key in ("count", "error", "sign"):
+    for key in ("count", "error", "sign", "predicted_count", "go_interval_ps"):
         if key in transistor:
             figures[f"transistor_{key}"] = transistor[key]
     for reason in transistor_reasons:
@@ -548,8 +572,9 @@ def main():
     print(f"note: corner {corner}, {fclk:g} MHz, schematic. Settling run: every block as transistors except "
           "the TDC's rings, arbiter and counter, which are fitted to this corner's ring and converter decks and "
           "answer within 1 ns of the stop instead of after N laps; logic as RTL in d_cosim, warm start. "
-          "Transistor run: every block as transistors, one conversion and its code write, with the step "
-          "held under T_fast/60 from arm to done; it runs beside the settling run with its slave at the "
+          "Transistor run: every block as transistors, the first window conversions and the code write, "
+          "its master count held within one count of the fitted converter's for the interval it saw at the "
+          "go nodes, with the step held under T_fast/60 from arm to done; it runs beside the settling run with its slave at the "
           "model's predicted lock point, which the settling run must confirm within one fine code, and steps "
           "at most 50 ps elsewhere; the settling run steps at most 20 ps. Both start the master at the same "
           "code, from the model's prediction at this corner. static_error_ps and fall_error_ps are CLK90's rising and falling edges "

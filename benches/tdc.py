@@ -108,8 +108,10 @@ def subckt_names(text):
 def slots(intervals, seconds_per_count, step, win=0):
     """Arm, start and stop times for a batch of conversions.
 
-    A full conversion starts at a clk_t fall and a window conversion at the clk_c fall half a
-    period later; the stop is the master source's fall, interval after the start. Arm falls at
+    A full conversion starts at a clk_t fall. A window conversion starts at the clk_c fall that
+    comes with the clk_d rise that retimes arm, half a period before that clk_t fall, and its stop
+    is the master source's fall through the window delay. The master source falls interval after
+    the start. Arm falls at
     the slot's end, and the next slot arms one clk_q cycle at 533 MHz later at the earliest, as
     the logic does.
     """
@@ -122,7 +124,7 @@ def slots(intervals, seconds_per_count, step, win=0):
         counts = 1.1 * reach / step + 15
         length = counts * seconds_per_count + 4e-9
         arm_cycle = cycle
-        start = (arm_cycle + 2) * PERIOD + (HALF if win else 0.0)
+        start = (arm_cycle + 2) * PERIOD - (HALF if win else 0.0)
         end = start + max(interval, 0.0) + length
         times.append({"arm": arm_cycle * PERIOD + HALF + 0.25e-9, "start": start, "stop": start + interval,
                       "sample": end - 1e-9, "end": end, "win": win})

@@ -25,6 +25,8 @@ DONE_DELAY       = 1e-9
 
 # offset deck
 FIT_INTERVAL     = 0.4e-9
+FIT_POINTS       = 3        # conversions a third of a step apart pin the offset to a third of a count
+FIT_WINDOW       = 1        # offset from window conversions, the ones that TRACK makes
 INSITU_RISES     = (4, 40)
 STEPS_PER_PERIOD = 60
 STEP_MARGIN      = 0.98
@@ -185,26 +187,37 @@ def pick_trim(steps):
 
 # ---------------------------------------------------------------- offset
 
-def offset_deck(header, netlist, trim, rings):
-    """The tdc bench's conversion deck at the fit interval, timing the go rises and the ring
-    periods inside the tdc."""
+def fit_intervals(step, win=0):
+    """Source intervals of the offset conversions, FIT_POINTS of them across one step: from
+    FIT_INTERVAL in full conversions, and from the master falling with clk_c in window
+    conversions, whose go rises then lie the window delay apart."""
+    if not step > 0:
+        raise FitError("the fit needs a positive step")
+    first = 0.0 if win else FIT_INTERVAL
+    return [first + index * step / FIT_POINTS for index in range(FIT_POINTS)]
+
+
+def offset_deck(header, netlist, trim, rings, win=FIT_WINDOW):
+    """The tdc bench's conversion deck at the fit intervals, timing the go rises of every
+    conversion and the ring periods inside the tdc in the first."""
     table = _step_table(rings)
     fast = rings["fast"][trim]
     tmax = STEP_MARGIN * fast / STEPS_PER_PERIOD
-    text, schedule = tdc.deck(header, netlist, trim, [FIT_INTERVAL], fast * 1.05, table[trim], tmax)
-    slot = schedule[0]
+    text, schedule = tdc.deck(header, netlist, trim, fit_intervals(table[trim], win), fast * 1.05, table[trim],
+                              tmax, win=win)
     first, last = INSITU_RISES
-    extra = [f".meas tran tgo trig v(xdut.go_slow) val='vdd/2' rise=1 td={slot['arm']:.6g}"
-             f" targ v(xdut.go_fast) val='vdd/2' rise=1 td={slot['arm']:.6g}"]
+    extra = [f".meas tran tgo{index} trig v(xdut.go_slow) val='vdd/2' rise=1 td={slot['arm']:.6g}"
+             f" targ v(xdut.go_fast) val='vdd/2' rise=1 td={slot['arm']:.6g}"
+             for index, slot in enumerate(schedule)]
     for ring in ("slow", "fast"):
-        extra.append(f".meas tran p{ring} trig v(xdut.{ring}) val='vdd/2' rise={first} td={slot['arm']:.6g}"
-                     f" targ v(xdut.{ring}) val='vdd/2' rise={last} td={slot['arm']:.6g}")
+        extra.append(f".meas tran p{ring} trig v(xdut.{ring}) val='vdd/2' rise={first} td={schedule[0]['arm']:.6g}"
+                     f" targ v(xdut.{ring}) val='vdd/2' rise={last} td={schedule[0]['arm']:.6g}")
     lines = text.splitlines()
     tran = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
     if len(tran) != 1:
         raise FitError("the conversion deck has no single .tran line")
     # The run ends just after the bench's last measure, done's level one clk_q cycle after arm falls.
-    stop = slot["end"] + tdc.READY + 0.3e-9
+    stop = schedule[-1]["end"] + tdc.READY + 0.3e-9
     saved = ["clk_t", "clk_c", "arm", "done", "ovf", "xdut.go_slow", "xdut.go_fast", "xdut.slow", "xdut.fast"]
     saved += [f"q{bit}" for bit in range(10)]
     lines[tran[0]] = f".tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}"
@@ -212,38 +225,58 @@ def offset_deck(header, netlist, trim, rings):
     return "\n".join(lines) + "\n", schedule, tmax
 
 
+def bin_offset(counts, intervals, step):
+    """Offset o for which floor(interval / step + o) gives every count, taken at the middle of the
+    range that all the conversions allow. Conversions that allow no common value give the mean of
+    each one's centred offset."""
+    counts = np.asarray(counts, dtype=float)
+    intervals = np.asarray(intervals, dtype=float)
+    if counts.size == 0 or counts.size != intervals.size or not step > 0:
+        raise FitError("the offset needs one interval for each count and a positive step")
+    if not (np.all(np.isfinite(counts)) and np.all(np.isfinite(intervals))):
+        raise FitError("the offset needs finite counts and intervals")
+    low = np.max(counts - intervals / step)
+    high = np.min(counts + 1 - intervals / step)
+    if low < high:
+        return float((low + high) / 2)
+    return float(np.mean(counts - intervals / step + 0.5))
+
+
 def read_offset(log, schedule, vdd, ring_step):
-    """Count, interval between the go rises, ring periods and step inside the converter, and the
-    offset centred in its bin at that step."""
-    result = tdc.read_batch(log, schedule, vdd)[0]
+    """Counts, intervals between the go rises, ring periods and step inside the converter, and the
+    offset that puts every conversion in its bin at that step."""
+    results = tdc.read_batch(log, schedule, vdd)
     values = sim.measures(log)
-    for name in ("tgo", "pslow", "pfast"):
+    names = [f"tgo{index}" for index in range(len(schedule))] + ["pslow", "pfast"]
+    for name in names:
         if name not in values:
             raise FitError(f"measure {name} not printed")
-    if result["overflow"]:
-        raise FitError("the fit conversion overflowed")
-    interval = values["tgo"]
-    if not 0 < interval < 2 * FIT_INTERVAL:
-        raise FitError(f"go rises {interval * 1e12:.1f} ps apart for a {FIT_INTERVAL * 1e12:.0f} ps interval")
+    if any(result["overflow"] for result in results):
+        raise FitError("a fit conversion overflowed")
+    intervals = [values[f"tgo{index}"] for index in range(len(schedule))]
+    for interval in intervals:
+        if not 0 < interval < 3 * FIT_INTERVAL:
+            raise FitError(f"go rises {interval * 1e12:.1f} ps apart for a {FIT_INTERVAL * 1e12:.0f} ps interval")
     laps = INSITU_RISES[1] - INSITU_RISES[0]
     slow, fast = values["pslow"] / laps, values["pfast"] / laps
     step = slow - fast
     if not 0.8 * ring_step < step < 1.2 * ring_step:
         raise FitError(f"step in the converter {step * 1e12:.2f} ps against {ring_step * 1e12:.2f} ps "
                        "free-running")
-    count = result["count"]
-    return {"offset": count - interval / step + 0.5, "count": count, "interval": interval,
-            "slow": slow, "fast": fast, "step": step, "done_fall": result["done_fall"]}
+    counts = [result["count"] for result in results]
+    return {"offset": bin_offset(counts, intervals, step), "count": counts[0], "interval": intervals[0],
+            "counts": counts, "intervals": intervals, "slow": slow, "fast": fast, "step": step,
+            "done_fall": max(result["done_fall"] for result in results)}
 
 
-def fit_offset(header, netlist, folder, trim, steps):
-    """Offset in counts from one transistor conversion at 0.4 ns, with its count, interval and the
-    step of the rings inside the converter."""
+def fit_offset(header, netlist, folder, trim, steps, win=FIT_WINDOW):
+    """Offset in counts from transistor conversions at 0.4 ns and a third and two thirds of a step
+    more, with the first one's count and interval and the step of the rings inside the converter."""
     trim = _trim(trim)
     if not isinstance(steps, dict) or "fast" not in steps:
         raise FitError("fit_offset needs the ring figures with the fast periods")
     table = _step_table(steps)
-    text, schedule, tmax = offset_deck(header, netlist, trim, steps)
+    text, schedule, tmax = offset_deck(header, netlist, trim, steps, win)
     log, seconds = _run(text, folder, "fit_offset", tdc.done_measures(schedule))
     found = read_offset(log, schedule, _vdd(header), table[trim])
     print(f"tdc fit: done fell {found['done_fall'] * 1e9:.3f} ns after arm, "

@@ -24,10 +24,11 @@ def test_control_pauses_at_lock_and_at_the_code_write():
     assert lines.index("stop when v(wr_m) > 0.570") < lines.index("let run_end = time[length(time) - 1] + 2.0n")
 
 
-def runs(settle_codes=((2, 13), (2, 13)), first_count=150, count=149, n_ref=145):
+def runs(settle_codes=((2, 13), (2, 13)), predicted=150, count=149, n_ref=145):
     settle = {"ok": True, "master": settle_codes[0], "slave": settle_codes[1], "n_ref": n_ref, "trim": 9,
-              "start": (2, 15), "first": {"count": first_count}}
-    transistor = {"reasons": [], "lock": (2, 13), "n_ref": 145, "trim": 9, "start": (2, 15), "count": count}
+              "start": (2, 15), "first": {"count": 152}}
+    transistor = {"reasons": [], "lock": (2, 13), "n_ref": 145, "trim": 9, "start": (2, 15), "count": count,
+                  "predicted_count": predicted}
     return settle, transistor
 
 
@@ -43,10 +44,22 @@ def test_judge_takes_a_lock_within_one_fine_code_of_the_prediction():
 
 
 def test_judge_holds_the_count_within_one_of_the_fitted_converter():
-    assert loop.judge(*runs(first_count=150, count=151)) == []
-    for first_count, count in ((150, 152), (152, 150)):
-        assert any("more than one count" in reason for reason in loop.judge(*runs(first_count=first_count,
+    assert loop.judge(*runs(predicted=150, count=151)) == []
+    for predicted, count in ((150, 152), (152, 150)):
+        assert any("more than one count" in reason for reason in loop.judge(*runs(predicted=predicted,
                                                                                    count=count)))
+
+
+def test_go_interval_of_each_conversion():
+    go_slow = [100.0, 500.0]
+    go_fast = [90.0, 430.0, 910.0]
+    assert loop.go_interval(go_slow, go_fast, 0) == 330.0
+    assert loop.go_interval(go_slow, go_fast, 1) == 410.0
+    with pytest.raises(loop.LoopError):
+        loop.go_interval(go_slow, go_fast, 2)
+    # a go_fast rise that belongs to the next conversion is not taken
+    with pytest.raises(loop.LoopError):
+        loop.go_interval([100.0, 300.0], [350.0], 0)
 
 
 def test_judge_finds_different_presets():

@@ -204,10 +204,10 @@ def test_read_batch_window_stop_may_precede_start():
 
 # ---------------------------------------------------------------- schedule and deck
 
-def test_window_slot_starts_on_clk_c_half_a_period_later():
+def test_window_slot_starts_on_clk_c_half_a_period_earlier():
     full, _ = tdc.slots([0.4e-9], 300e-12, 9.5e-12)
     window, _ = tdc.slots([0.4e-9], 300e-12, 9.5e-12, win=1)
-    assert window[0]["start"] - full[0]["start"] == pytest.approx(tdc.HALF)
+    assert full[0]["start"] - window[0]["start"] == pytest.approx(tdc.HALF)
     assert window[0]["stop"] - window[0]["start"] == pytest.approx(0.4e-9)
     assert window[0]["win"] == 1 and full[0]["win"] == 0
     assert full[0]["start"] - full[0]["arm"] > 1e-9

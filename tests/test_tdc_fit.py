@@ -91,17 +91,56 @@ def test_read_rings_garbled_fails():
 
 # ---------------------------------------------------------------- offset log
 
-def offset_log(count=54, interval=398.07e-12, slow=290.5e-12, fast=281.14e-12, overflow=False, drop=()):
-    schedule, _ = tdc.slots([tdc_fit.FIT_INTERVAL], 295e-12, 9.5e-12)
-    slot = schedule[0]
+def offset_log(counts=(54, 54, 55), intervals=(398.07e-12, 401.2e-12, 404.33e-12), slow=290.5e-12,
+               fast=281.14e-12, overflow=False, drop=()):
+    schedule, _ = tdc.slots(tdc_fit.fit_intervals(9.5e-12), 295e-12, 9.5e-12)
     laps = tdc_fit.INSITU_RISES[1] - tdc_fit.INSITU_RISES[0]
-    values = {"ts0": slot["start"], "tp0": slot["start"] + 0.399e-9, "td0": slot["start"] + 17.8e-9,
-              "ovs0": VDD if overflow else 0.0, "dls0": 0.0, "tgo": interval,
-              "taf0": slot["end"], "tdf0": slot["end"] + 3.07e-9,
-              "pslow": laps * slow, "pfast": laps * fast}
-    values |= {f"q{bit}s0": VDD * ((count >> bit) & 1) for bit in range(10)}
+    values = {"pslow": laps * slow, "pfast": laps * fast}
+    for index, slot in enumerate(schedule):
+        values |= {f"ts{index}": slot["start"], f"tp{index}": slot["start"] + 0.399e-9,
+                   f"td{index}": slot["start"] + 17.8e-9, f"ovs{index}": VDD if overflow else 0.0,
+                   f"dls{index}": 0.0, f"tgo{index}": intervals[index],
+                   f"taf{index}": slot["end"], f"tdf{index}": slot["end"] + 3.07e-9 - 0.01e-9 * index}
+        values |= {f"q{bit}s{index}": VDD * ((counts[index] >> bit) & 1) for bit in range(10)}
     text = "\n".join(f"{name:<20}=  {value:.9e}" for name, value in values.items() if name not in drop)
     return text + "\n", schedule
+
+
+def test_fit_intervals_span_one_step():
+    intervals = tdc_fit.fit_intervals(9e-12)
+    assert len(intervals) == tdc_fit.FIT_POINTS == 3
+    assert intervals[0] == tdc_fit.FIT_INTERVAL and intervals[-1] == pytest.approx(0.4e-9 + 6e-12)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.fit_intervals(0.0)
+
+
+def test_bin_offset_known_answer():
+    # 10 ps steps: 52 at 40.0 steps allows [12, 13), 52 at 40.33 allows [11.67, 12.67) and 53 at
+    # 40.66 allows [12.34, 13.34), so the common range is [12.34, 12.67) and its middle 12.505
+    step = 10e-12
+    counts, intervals = [52, 52, 53], [400e-12, 403.3e-12, 406.6e-12]
+    assert tdc_fit.bin_offset(counts, intervals, step) == pytest.approx(12.505)
+    assert tdc_fit.bin_offset(counts[::-1], intervals[::-1], step) == pytest.approx(12.505)
+    # one conversion alone leaves its whole bin, centred
+    assert tdc_fit.bin_offset([52], [400e-12], step) == pytest.approx(12.5)
+
+
+def test_bin_offset_inconsistent_counts_take_the_mean_centre():
+    step = 10e-12
+    counts, intervals = [52, 54], [400e-12, 401e-12]
+    expected = ((52 - 40 + 0.5) + (54 - 40.1 + 0.5)) / 2
+    assert tdc_fit.bin_offset(counts, intervals, step) == pytest.approx(expected)
+
+
+def test_bin_offset_garbled_fails():
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.bin_offset([], [], 10e-12)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.bin_offset([52, 53], [400e-12], 10e-12)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.bin_offset([52], [float("nan")], 10e-12)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.bin_offset([52], [400e-12], 0.0)
 
 
 def test_read_offset_known_answer():
@@ -109,9 +148,13 @@ def test_read_offset_known_answer():
     found = tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
     step = 290.5e-12 - 281.14e-12
     assert found["step"] == pytest.approx(step)
-    assert found["count"] == 54
+    assert found["count"] == 54 and found["counts"] == [54, 54, 55]
     assert found["interval"] == pytest.approx(398.07e-12)
-    assert found["offset"] == pytest.approx(54 - 398.07e-12 / step + 0.5)
+    assert found["offset"] == pytest.approx(tdc_fit.bin_offset([54, 54, 55],
+                                                                [398.07e-12, 401.2e-12, 404.33e-12], step))
+    # every count lands in its bin at the fitted offset
+    for count, interval in zip(found["counts"], found["intervals"]):
+        assert math.floor(interval / step + found["offset"]) == count
     assert found["done_fall"] == pytest.approx(3.07e-9)
 
 
@@ -122,16 +165,16 @@ def test_read_offset_rings_swapped_fails():
 
 
 def test_read_offset_garbled_fails():
-    for kwargs in ({"overflow": True}, {"drop": ("tgo",)}, {"drop": ("pfast",)}, {"interval": 2e-9},
-                   {"slow": 300e-12}):
+    for kwargs in ({"overflow": True}, {"drop": ("tgo1",)}, {"drop": ("pfast",)},
+                   {"intervals": (398e-12, 2e-9, 404e-12)}, {"slow": 300e-12}):
         log, schedule = offset_log(**kwargs)
         with pytest.raises((tdc_fit.FitError, tdc.MeasureError)):
             tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
-    for name in ("tdf0", "taf0"):
+    for name in ("tdf0", "taf2"):
         log, schedule = offset_log(drop=(name,))
         with pytest.raises(tdc.MeasureError):
             tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
-    log, schedule = offset_log(drop=("td0",))
+    log, schedule = offset_log(drop=("td1",))
     with pytest.raises(tdc.MeasureError):
         tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
 

@@ -76,8 +76,9 @@ writes. It runs until LOCK has risen and the first locked slot has been taken, a
 of CLK90's rising and falling edges. The transistor run warm-starts every block as transistors, with the
 slave at the predicted lock point and the master at the same start code, and runs through the first
 window conversions and the code write that follows them. The two runs go side by side, one ngspice
-thread each. The settling run must lock within one fine code of the prediction, and the transistor run
-must read the settling run's first window count within one count and move the code the right way. From
+thread each. The settling run must lock within one fine code of the prediction, and the transistor run's
+first window master count must lie within one count of the fitted converter's count for the interval
+that it saw at the go nodes, and the code must move the right way. From
 arm to done the transistor run's steps are held under a sixtieth of the fast ring's period by a gated
 source on nodes of its own, and the run measures its largest step while the rings run. `locked` is 1 only
 when both runs pass. At ss_hot and ff_cold the bench stops after the fit and the model's prediction, with
