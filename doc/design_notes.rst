@@ -830,6 +830,22 @@ below were met while the two runs were built.
   after arm fell (design review L6), and at ff_cold because the ring deck found no ring periods within its
   three runs, so the loop bench gives no figure at either corner yet.
 
+- Both runs now start in their preset state, from the model's prediction at the corner, and TRACK makes
+  window conversions. The first loop bench run of this form under ``signoff sim`` (tt, schematic) locked
+  at 533 MHz, from 1/4 (e -12) to LOCK at 449.0 ns at 1/8 against a predicted 1/7, static error 14.2 ps,
+  with 1,478 s of CPU for the settling run and 1,058 s for the transistor run, against 2,489 s and
+  2,434 s before. At 400 MHz the settling run locked at the predicted 2/12, static error 0.65 ps, but the
+  transistor run's window master conversion read 61 where the settling run's fitted converter had read 63
+  for the same start code, and its window reference 54 against 55. The fit's offset came from one
+  conversion, centred in its bin, so it could be off by up to half a count. Three window conversions a
+  third of a step apart now pin it to a third of a count: at tt they gave 11.96 counts in window
+  conversions and 11.88 in full ones, against 12.23 from the single conversion. The transistor run's count
+  is now held against the fitted converter's count for the interval that the run itself saw at the go
+  nodes, because a count read in the other run also carries that run's own edge times.
+- The logic loads its warm-start registers at the reset release through the co-simulation wrapper, so the
+  reset pin now rises at 50 ns, where the segments' supply filters (400 ohm, 30 pF) have settled to a
+  few millivolts, instead of 10 ns followed by eleven cycles of register writes.
+
 10. Phase-domain model
 ----------------------
 
