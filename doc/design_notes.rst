@@ -18,8 +18,15 @@ Newton iteration in this ngspice build, measured on a chain of 200 inverters. Tw
 The XSPICE instances of the co-simulation cut ngspice's trtol from 7 to 1, which held the step near
 10 ps everywhere, and the code registers evaluated about 1,300 idle devices at every step. The deck now
 sets ``xtrtol=7``, and the retiming register and divider are compact transmission-gate latches and TSPC
-stages instead of kit flip-flops (692 to 238 devices in code_rt, 72 to 24 in div4). The segments still
-hold their codes in kit flip-flops behind kit clock gates, 458 devices a segment (section 9).
+stages instead of kit flip-flops (692 to 238 devices in code_rt, 72 to 24 in div4). The segments held
+their codes in kit flip-flops behind kit clock gates, 458 devices a segment, until compact master-slave
+registers with gated clocks brought a segment to 323 devices (section 3).
+
+A whole CI run of the second landing ended SIGNOFF FAIL when the ripple bench passed its minutes: signoff
+schedules one core a bench run, but the loop bench ran its fit decks and its two runs side by side, so 10
+to 15 ngspice processes shared the eight cores. The loop bench now runs at most two ngspice processes at
+once (the transistor run beside the settling run, after the fit and the model's lines), CI gives signoff
+two cores fewer than the machine has, and every bench's minutes are at least twice the CPU it took in CI.
 
 2. Two co-simulations in one ngspice
 ------------------------------------
