@@ -640,8 +640,8 @@ edge or while armed.
      - delays +7.5 % in HOLD: F first on leaving, LOL within 16 cycles, relock
      - pass
    * - selftest_lock, selftest_top
-     - from lock at 3/9 and at 7/15: master writes 8, 9, 8 in fine code on full conversions of the lead
-       and lag sources, slave kept, no LOL to relock, PASS high
+     - from lock at 3/9 and at 7/15: master writes 8, 9, 8 in fine code on full
+       conversions of the lead source and the lag source, slave kept, no LOL to relock, PASS high
      - pass
 
 Each window case was also run on a copy of the RTL with its rule taken out. Without the missed-stop

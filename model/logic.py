@@ -543,7 +543,7 @@ class Logic:
                 big_last = self.big_last
                 self.big_last = big_error
                 self.last_error = max(-128, min(127, error))
-                # N_mst for the lead check, rebuilt from the window error
+                # N_mst for the check on the lead source, rebuilt from the window error
                 self.remainder = self.n_ref + error
                 self.step = T_REQUEST
                 if not locked:

@@ -58,7 +58,7 @@ def test_ideal_loop_settles_in_the_updates_worked_by_hand():
 
 def test_window_reference_on_entry_and_every_fourth_update_before_lock():
     # A warm start enters TRACK: window reference, four window masters, window reference, four
-    # more (the last four quiet), then the warm start's full lead and N_ref checks. The lead at
+    # more (the last four quiet), then the warm start's full checks on the lead source and N_ref. The lead source at
     # 2/10 reads ceil((500 + 127.5)/10 + 11) = 74 and the N_ref check 137; LOCK then opens a slot of a
     # window reference and a window master.
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)

@@ -84,6 +84,26 @@ source on nodes of its own, and the run measures its largest step while the ring
 when both runs pass. At ss_hot and ff_cold the bench stops after the fit and the model's prediction, with
 that reason in its note, until the runs fit the loop's CPU line there.
 
+## CI time
+
+The last CI run of a clean clone (`.ci/run` with an empty HOME, eight cores, signoff given six) took 54
+minutes of wall time, 50 of them in `signoff run`, and ended SIGNOFF OPEN with every failing item in
+`signoff/pending`. The table gives each bench's CPU at each corner in that run. The loop, tdc, model and
+ripple benches print their own cpu_s. For the segment, glitch and mismatch benches, which print none
+yet, the figure is the wall time of the run's folder, with one ngspice process a run.
+
+| Bench | Runs | CPU a run (s) | Slowest | Minutes |
+|---|---|---|---|---|
+| loop, tt | 2 | 3,302 at 400 MHz, 2,955 at 533 MHz (two processes, 2,154 and 1,929 s of wall) | 3,302 | 240 |
+| loop, ss_hot and ff_cold (fit and prediction only) | 4 | 456 to 675 | 675 | 240 |
+| tdc | 3 | 1,353 tt, 1,771 ss_hot, 1,576 ff_cold | 1,771 | 100 |
+| model | 3 | 630 tt, 721 ff_cold, about 600 at ss_hot, where it stops | 721 | 30 |
+| glitch | 6 | 174 to 281 | 281 | 30 |
+| segment | 3 | 80 to 84 | 84 | 45 |
+| ripple | 6 | 114 to 128 | 128 | 25 |
+| mismatch | 30 samples | 28 to 57 a sample | 57 | 6 |
+| logic | 1 | 2 | 2 | 10 |
+
 ## Use
 
 `make` runs the loop bench at the typical corner (`make FCLK=533` for 533 MHz). It prints the simulated
