@@ -606,13 +606,15 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"note: corner {corner}, model fitted to this corner's schematic decks (ring periods at every trim, "
-          "one transistor conversion for the offset, the segment at both fine ends of every coarse code and a "
+          "three transistor window conversions for the offset, the segment at both fine ends of every coarse "
+          "code and a "
           f"fine sweep at coarse {SWEEP_COARSE}, the master line in place at every second code within "
           f"{SWEEP_REACH} LSBs of the expected lock code at 400 and at 533 MHz), lock from reset and relock "
           f"after a {DRIFT_C:g} C drift at 400 MHz under today's update law, and the predicted start (lock "
           "point, N_ref, N_wr and STEP at the fit's trim) at 400 and 533 MHz. TRACK uses window conversions "
-          f"with D = {WINDOW_DELAY * 1e12:.0f} ps taken from a parameter, not measured, because the converter's "
-          "window circuit is not yet in the netlist; ring and reference jitter are estimates, not measurements.")
+          f"with D = {WINDOW_DELAY * 1e12:.0f} ps taken from a parameter, not measured, because this bench does "
+          "not yet measure the window delay at the corner; ring and reference jitter are estimates, not "
+          "measurements.")
     return 0
 
 
