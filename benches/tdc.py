@@ -365,7 +365,7 @@ OUTSIDE_STEP = 50e-12        # time step while the rings are stopped
 FORCE_DIVISOR = 9.3          # step-forcing sine period in fast-ring periods, steps near T_fast/62
 RIPPLE_LAPS = 7              # slow laps before the first fast edge for the slow-lap count's 7 to 8
 BATCH = 8                    # conversions a deck in the full sweep
-WINDOW_CONVERSION = False    # the converter's window conversion (win = 1) exists
+WINDOW_CONVERSION = False    # the window set converted as window conversions (win = 1)
 
 
 def window_intervals(step):
@@ -486,8 +486,8 @@ def run(header, netlist, folder, vdd, sweep="window"):
     window = []
     judged = []
     if sweep == "window":
-        # Until the converter's window conversion exists these are full conversions of the
-        # window's intervals, D plus the master's offset from clk_c.
+        # Full conversions of the window's intervals, D plus the master's offset from clk_c, until
+        # the bench's window slots are checked against the front end's timing.
         if WINDOW_CONVERSION:
             window = bench.batch("window", [i - WINDOW_CENTRE for i in window_intervals(bench.step)], win=1)
         else:
@@ -550,9 +550,9 @@ def run(header, netlist, folder, vdd, sweep="window"):
     figures.update(cpu_s=bench.cpu_s, wall_s=time.monotonic() - wall)
     print("note: reversals judged on " + "; ".join(judged) + ", on every other conversion in interval order, "
           "and on the counter alone through its whole range (halt readings at the long ripples, those above "
-          "the largest full-period count printed as counter_errors only); the window "
-          "conversions are full conversions of the same intervals until the converter's window conversion "
-          "exists; the slow-lap count's 7-to-8 ripple is swept at half a count only by the full sweep "
+          "the largest full-period count printed as counter_errors only); the window-length "
+          "conversions are full conversions of the same intervals, not window conversions (win = 1); "
+          "the slow-lap count's 7-to-8 ripple is swept at half a count only by the full sweep "
           "(make review-r1)" if sweep == "window" else
           "note: reversals judged on " + "; ".join(judged) + " and on the counter alone")
     return figures
