@@ -33,22 +33,22 @@ stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| segment_min_delay | ≤ 469 ps | 166.4 ps tt, 239.3 ps ss_hot, 121.0 ps ff_cold | segment bench under `signoff sim`, 533 MHz, schematic, compact registers |
+| segment_min_delay | ≤ 469 ps | 166.4 ps tt, 239.3 ps ss_hot, 121.0 ps ff_cold | segment bench in the CI sign-off run, 533 MHz, schematic, compact registers |
 | segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | same runs |
 | fine_span | ≥ 1.0 coarse step | 1.446 tt, 1.280 ss_hot, 1.651 ff_cold | same runs |
 | logic_cases, logic_failures | ≥ 8, 0 | 33 cases, 0 failures | logic bench, RTL around the behavioural loop with window conversions |
 | logic_reset_unknowns | 0 | 0 of 35 output bits | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 10.17 ps tt (trim 8), 8.47 ps ss_hot (trim 12), 8.41 ps ff_cold (trim 8), at the trim that calibration's search selects | tdc bench under `signoff sim`, schematic |
+| tdc_step | 8 to 20 ps | 10.17 ps tt (trim 8), 8.47 ps ss_hot (trim 12), 8.41 ps ff_cold (trim 8), at the trim that calibration's search selects | tdc bench in the CI sign-off run, schematic |
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.1 ps ff_cold, at the converter's pins | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner, judged on the calibration, range and window-length conversions (half a count either side of D) and the counter alone through its range; the full-period half-count sweep (`make review-r1`) has not been run | same runs |
-| lock_typical, lock_corners | locked | locked = 1 at tt, 400 MHz (settling run from 2/15, e +9, LOCK at 545.6 ns at the predicted 2/12; transistor run N_w 61 against the fitted converter's 61 for its 466.9 ps interval, stepped down) and 533 MHz (from 1/4, e -13, LOCK at 449.0 ns at 1/8 against a predicted 1/7; N_w 42 against 42, stepped up); open at ss_hot and ff_cold, where the bench stops after its fit and prediction | loop bench under `signoff sim`, tt, schematic, logic in d_cosim |
+| lock_typical, lock_corners | locked | locked = 1 at tt, 400 MHz (settling run from 2/15, e +9, LOCK at 545.6 ns at the predicted 2/12; transistor run N_w 61 against the fitted converter's 61 for its 466.9 ps interval, stepped down) and 533 MHz (from 1/4, e -13, LOCK at 449.0 ns at 1/8 against a predicted 1/7; N_w 42 against 42, stepped up); open at ss_hot and ff_cold, where the bench stops after its fit and prediction | loop bench in the CI sign-off run, tt, schematic, logic in d_cosim |
 | static_error | ±30 ps | 0.65 ps at 400 MHz, 14.2 ps at 533 MHz (tt, settling runs); open at ss_hot and ff_cold | same runs |
 | falling_edge_error (stretch) | ±30 ps | 13.8 ps at 400 MHz, 46.8 ps at 533 MHz (tt, settling runs) | same runs |
 | model_agreement | ≤ 20 % | 14.3 % at 400 MHz, 23.1 % at 533 MHz (tt); open at ss_hot and ff_cold | same runs, model fitted in the same bench |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 0.99 µs and 0 updates at tt; at ss_hot the model cycles over the dead zone and never locks | model bench under `signoff sim`, tt, model fitted to schematic decks |
-| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 16.0 ps at 533 MHz | ripple bench under `signoff sim`, code held, schematic, compact registers |
-| slave_mismatch | ±20 ps at 3σ | open: 6 of 30 samples find no operating point at full supply with the compact registers; with the kit flip-flops it was mean + 3σ of 21.6 ps | mismatch bench under `signoff sim`, tt, 533 MHz |
-| glitch_free | 0 runts | open: 0 at tt and 4 at ss_hot at 533 MHz (plain coarse steps of the slave) | glitch bench under `signoff sim`, schematic, compact registers |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 0.99 µs and 0 updates at tt, 0.77 µs and 0 at ff_cold; at ss_hot the model cycles over the dead zone and never locks | model bench in the CI sign-off run, model fitted to schematic decks |
+| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 16.0 ps at 533 MHz | ripple bench in the CI sign-off run, code held, schematic, compact registers |
+| slave_mismatch | ±20 ps at 3σ | open: 6 of 30 samples find no operating point at full supply with the compact registers; with the kit flip-flops it was mean + 3σ of 21.6 ps | mismatch bench in the CI sign-off run, tt, 533 MHz |
+| glitch_free | 0 runts | open: 0 at every corner and frequency except 4 at ss_hot and 533 MHz (plain coarse steps of the slave) | glitch bench in the CI sign-off run, schematic, compact registers |
 | random_jitter | ≤ 2 ps rms | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
