@@ -580,10 +580,8 @@ def main():
           "code, from the model's prediction at this corner. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
           "against CLK's over the settling run's last 16 cycles.")
     # A fault in the model's comparison leaves out model_error_pct but never voids the loop's figures.
-    done = concurrent.futures.Future()
-    done.set_result(lines)
     try:
-        model_bench.print_agreement(done, fit, settle, transistor, period_ps * 1e-12, run_plan["step"])
+        model_bench.print_agreement(lines, fit, settle, transistor, period_ps * 1e-12, run_plan["step"])
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {error!r}; model_error_pct is not given")
 

@@ -460,13 +460,13 @@ def agreement(converter_fit, lines, period, presets, settle_records, transistor=
     return result
 
 
-def print_agreement(job, converter_fit, settle, transistor, period, step_counts):
-    """The loop bench's last lines: model_error_pct from the measurement made beside its runs.
+def print_agreement(lines, converter_fit, settle, transistor, period, step_counts):
+    """The loop bench's last lines: model_error_pct from the model fitted to lines, the result of
+    measure_lines that the loop bench made before its runs.
 
     A failure is printed and leaves out the figure; the loop's own figures and exit stand.
     """
     try:
-        lines = job.result()
         presets = warm_presets(period, settle["trim"], settle["n_ref"], step_counts, settle["start"])
         result = agreement(converter_fit, lines, period, presets, settle["records"], transistor)
     except (sim.SimError, waves.WaveError, segment.MeasureError, blocks.ModelError, logic.LogicError,
@@ -480,7 +480,7 @@ def print_agreement(job, converter_fit, settle, transistor, period, step_counts)
     print(f"model_cpu_s = {lines['cpu_s']:.6g}")
     print(f"model_error_pct = {result['model_error_pct']:.6g}")
     print("note: model_error_pct is the model fitted to this corner's decks (converter fit of this bench, "
-          "segment and master path measured beside the runs) against the settling run update by update "
+          "segment and master path measured before the runs) against the settling run update by update "
           "and against the transistor run's first correction.")
     return result
 
