@@ -31,7 +31,7 @@ test:
 signoff:
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run -j $$(( $$(nproc) > 4 ? $$(nproc) - 2 : 2 )) $$config || exit 1; \
+	  signoff run -j $$(nproc) $$config || exit 1; \
 	done
 	@echo "== signoff/pending"
 	@cat signoff/pending

@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # loop.py   closed loop: settling run and transistor run
 # ---------------------------------------------------------------------------
-import concurrent.futures
 import math
 import os
 import shutil
@@ -29,15 +28,14 @@ AFTER_LOCK_CYCLES = 12          # clk_q cycles after LOCK: the locked slot's two
 # The logic starts at the first clk_q edge after the reset pin rises, so the segments' supply
 # filters (400 ohm, 30 pF) have about four time constants before the first master conversion.
 RESET_NS = 50.0
-DEAD_ZONE = 1                   # |e| at or under this is in the dead zone
-START_OUTSIDE = 4               # counts outside the dead zone at the settling run's start
-START_MARGIN = 2                # counts added to the offset of each run's start for the model's own error
+ZONE_TOP = 1                    # highest e in the dead zone; its lowest is 0 or -1 by its width
+START_OUTSIDE = 10              # counts outside the dead zone at the settling run's start
+START_MARGIN = 3                # counts added to each run's start for the model's own error
 TRANSISTOR_OUTSIDE = 3          # counts outside the dead zone in the transistor run
 TRANSISTOR_CYCLES = 24          # clk_q cycles of the transistor run at most
 SETTLE_STEP_PS = 20             # at 50 ps the master's first count at tt and 400 MHz read 4 high
 FORCING_DIVISOR = 10            # T_fast/9 gave a largest step of 4.63 ps against 4.69 at tt, 533 MHz
 TRANSISTOR_STEP_PS = 50         # outside the conversions
-RUN_CORNERS = ("tt",)           # corners whose settling and transistor runs fit CI's time today
 CTRL_WARM = 0x09                # EN and WARM
 
 SEL_NAMES = {0: "reference", 1: "master", 2: "lead", 3: "lag"}
@@ -47,12 +45,14 @@ SEL_REF, SEL_MASTER = 0, 1
 LOGIC_IN = ["rst_n", "clk_q", "done", "ovf"] + [f"q{bit}" for bit in range(9, -1, -1)]
 LOGIC_OUT = (["arm", "sel1", "sel0", "win", "t3", "t2", "t1", "t0", "wr_m", "wr_s"]
              + [f"cm{bit}" for bit in (2, 1, 0)] + [f"fm{bit}" for bit in (3, 2, 1, 0)]
+             + [f"cn{bit}" for bit in (2, 1, 0)] + [f"fn{bit}" for bit in (3, 2, 1, 0)]
              + [f"cs{bit}" for bit in (2, 1, 0)] + [f"fs{bit}" for bit in (3, 2, 1, 0)]
              + ["lock", "lol", "pass"])
 CORE_PORTS = ("clk clk90 clk_q rst_n arm sel0 sel1 win t0 t1 t2 t3 wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 "
-              "cs0 cs1 cs2 fs0 fs1 fs2 fs3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd 0")
-SAVED = ["clk", "clk90", "clk_q", "lock", "lol", "arm", "win", "done"] + [f"cm{b}" for b in range(3)] + \
-    [f"fm{b}" for b in range(4)] + [f"cs{b}" for b in range(3)] + [f"fs{b}" for b in range(4)]
+              "cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd 0")
+SAVED = (["clk", "clk90", "clk_q", "lock", "lol", "arm", "win", "done"]
+         + [f"{prefix}{bit}" for prefix in ("cm", "cn", "cs") for bit in range(3)]
+         + [f"{prefix}{bit}" for prefix in ("fm", "fn", "fs") for bit in range(4)])
 WATCHED = ["wr_m"]              # read by the transistor run's pause
 RING_NODES = ["xcore.xtdc.go_slow", "xcore.xtdc.go_fast", "xcore.xtdc.halt"]
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16"]
@@ -82,9 +82,9 @@ def build_logic(folder, name, presets):
     return output
 
 
-def warm_presets(period_ps, trim, n_ref, step_counts, master, slave):
+def warm_presets(period_ps, trim, n_ref, step_counts, span, master, slave):
     return {"PERIOD_REG": f"8'd{round(period_ps / 10)}", "TRIM_REG": f"4'd{trim}",
-            "NREF_REG": f"10'd{n_ref}", "STEP_REG": f"8'd{step_counts}",
+            "NREF_REG": f"10'd{n_ref}", "STEP_REG": f"8'd{step_counts}", "SPAN_REG": f"4'd{span}",
             "CODE_M_REG": f"7'h{(master[0] << 4) | master[1]:02x}",
             "CODE_S_REG": f"7'h{(slave[0] << 4) | slave[1]:02x}",
             "CTRL_REG": f"8'h{CTRL_WARM:02x}"}
@@ -243,14 +243,15 @@ def code_at(data, prefix, width, index, level):
 
 
 def end_codes(data, level):
+    """Codes on the logic's pins at the run's end: the two master segments and the slave."""
     end = len(data["time"]) - 1
-    return ((code_at(data, "cm", 3, end, level), code_at(data, "fm", 4, end, level)),
-            (code_at(data, "cs", 3, end, level), code_at(data, "fs", 4, end, level)))
+    return tuple((code_at(data, coarse, 3, end, level), code_at(data, fine, 4, end, level))
+                 for coarse, fine in (("cm", "fm"), ("cn", "fn"), ("cs", "fs")))
 
 
 def buses(data):
-    return [data[f"v({prefix}{bit})"] for prefix, width in (("cm", 3), ("fm", 4), ("cs", 3), ("fs", 4))
-            for bit in range(width)]
+    return [data[f"v({prefix}{bit})"] for prefix, width in
+            (("cm", 3), ("fm", 4), ("cn", 3), ("fn", 4), ("cs", 3), ("fs", 4)) for bit in range(width)]
 
 
 def print_updates(records, label):
@@ -258,7 +259,8 @@ def print_updates(records, label):
         kind = "window" if record["win"] else "full"
         print(f"{label} update {index}: {record['t_ps'] / 1000:.1f} ns, {kind} "
               f"{SEL_NAMES.get(record['sel'], record['sel'])}, "
-              f"count {record['count']}, e {record['e']:+d}, master {record['coarse_m']}/{record['fine_m']}, "
+              f"count {record['count']}, e {record['e']:+d}, master {record['coarse_m1']}/{record['fine_m1']} "
+              f"and {record['coarse_m2']}/{record['fine_m2']}, "
               f"slave {record['coarse_s']}/{record['fine_s']}, lock {record['lock']}, lol {record['lol']}")
 
 
@@ -269,17 +271,39 @@ def frequency_of(period_ps):
     return 533 if period_ps < 2150 else 400
 
 
-def offset_code(lock, fine_counts, outside, direction):
-    """The code reached from lock by enough LSB moves in direction to put e outside counts outside
-    the dead zone, with START_MARGIN counts to spare."""
+def zone_bottom(zone):
+    """Lowest e in a dead zone two or three counts wide; the top is ZONE_TOP."""
+    if zone not in (2, 3):
+        raise LoopError(f"a dead zone of {zone} counts is neither two nor three wide")
+    return ZONE_TOP + 1 - zone
+
+
+def outside_zone(error, zone):
+    """Counts by which a window error lies outside the dead zone, 0 inside it."""
+    return max(error - ZONE_TOP, zone_bottom(zone) - error, 0)
+
+
+def offset_code(prediction, outside, direction):
+    """The master code, both segments alike, that puts e at least outside counts outside the dead
+    zone in direction, with START_MARGIN counts to spare for the model's own error.
+
+    The moves count from the lower master code at the lock point, one LSB of both segments a move.
+    """
+    fine_counts = prediction["fine_counts"]
     if not fine_counts > 0:
         raise LoopError(f"the model's counts per fine code ({fine_counts}) must be positive")
-    moves = math.ceil((DEAD_ZONE + outside + START_MARGIN) / fine_counts)
-    code = tuple(lock)
+    bottom = zone_bottom(prediction["zone"])
+    if direction > 0:
+        wanted = ZONE_TOP + outside + START_MARGIN - prediction["error"]
+    else:
+        wanted = prediction["error"] - bottom + outside + START_MARGIN
+    moves = max(math.ceil(wanted / fine_counts), 1)
+    code = tuple(prediction["master"])
     for _ in range(moves):
-        code = model_logic.step_code(code, direction)
+        code = model_logic.step_code(code, direction, prediction["span"])
         if code is None:
-            raise LoopError(f"no code lies {moves} LSB moves from {tuple(lock)} in direction {direction:+d}")
+            raise LoopError(f"no code lies {moves} LSB moves from {tuple(prediction['master'])} in direction "
+                            f"{direction:+d}")
     return code
 
 
@@ -288,9 +312,13 @@ def plan(prediction, period_ps):
     533 MHz. Both runs start the master at the same code, so their first master conversions measure
     the same delay; START_OUTSIDE covers the transistor run's three counts too."""
     direction = 1 if frequency_of(period_ps) == 400 else -1
-    lock = tuple(prediction["master"])
-    return {"lock": lock, "n_ref": prediction["n_ref"], "step": prediction["step"],
-            "start": offset_code(lock, prediction["fine_counts"], START_OUTSIDE, direction)}
+    return {"lock": tuple(prediction["master"]), "lock_a": tuple(prediction["master_a"]),
+            "n_ref": prediction["n_ref"], "step": prediction["step"], "span": prediction["span"],
+            "zone": prediction["zone"], "start": offset_code(prediction, START_OUTSIDE, direction)}
+
+
+def position(code, span):
+    return loopcheck.code_index(code, span)
 
 
 def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
@@ -298,7 +326,7 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     start = run_plan["start"]
     trim = fit["trim"]
     n_ref = run_plan["n_ref"]
-    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, start)
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], run_plan["span"], start, run_plan["lock"])
     vvp = build_logic(folder, "settle", presets)
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, SETTLE_STEP_PS, fitted_tdc(folder, fit),
@@ -314,29 +342,28 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     out_fall = waves.crossings(time_ps, data["v(clk90)"], level, "fall")
     locked, lock_ps = loopcheck.lock_held(time_ps, data["v(lock)"], buses(data), clk_rise, out_rise,
                                           period_ps, level, settle_cycles=8, drift_limit=10.0)
-    master, slave = end_codes(data, level)
+    master_a, master, slave = end_codes(data, level)
+    zone = run_plan["zone"]
     masters = [r for r in records if r["sel"] == SEL_MASTER]
     if not masters:
         raise LoopError("the settling run made no master conversion")
     first = masters[0]
     reasons = []
-    if abs(first["e"]) < DEAD_ZONE + START_OUTSIDE:
-        reasons.append(f"its first error of {first['e']:+d} counts is under {START_OUTSIDE} outside the dead zone")
     if not locked:
         reasons.append("LOCK did not rise and hold with steady codes and CLK90")
     if master != slave:
-        reasons.append(f"the slave ends at {slave}, not the master's {master}")
+        reasons.append(f"the slave ends at {slave}, not at the lower master code {master}")
     # The N_ref conversion that confirms the presets raises LOCK and opens the first locked slot.
     clk_q_ps = 4 * period_ps
     slot = [r for r in records if lock_ps is not None and r["t_ps"] >= lock_ps - clk_q_ps]
     if locked and not (any(r["sel"] == SEL_REF for r in slot)
-                       and any(r["sel"] == SEL_MASTER and abs(r["e"]) <= DEAD_ZONE for r in slot)):
+                       and any(r["sel"] == SEL_MASTER and outside_zone(r["e"], zone) == 0 for r in slot)):
         reasons.append("no locked update slot (reference and master conversions in the dead zone) followed LOCK")
 
     return {
         "ok": not reasons, "reasons": reasons, "cpu_s": cpu_s, "records": records,
-        "start": start, "master": master, "slave": slave, "n_ref": n_ref, "trim": trim,
-        "first": first, "lock_ps": lock_ps,
+        "start": start, "master_a": master_a, "master": master, "slave": slave, "n_ref": n_ref, "trim": trim,
+        "first": first, "first_outside": outside_zone(first["e"], zone), "lock_ps": lock_ps,
         "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=16),
         "fall_error_ps": loopcheck.static_error(clk_fall, out_fall, period_ps, cycles=16),
         "simulated_ns": float(data["time"][-1]) * 1e9,
@@ -349,14 +376,14 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     """Every block as transistors, warm-started with the slave at the predicted lock point and the
     master a few counts off it, through the first window conversions and the code write.
 
-    It runs beside the settling run; judge() then holds it against that run. step_forcing holds
+    It runs after the settling run; judge() then holds it against that run. step_forcing holds
     the step under T_fast/60 from arm to done, and the run measures its largest step while the
     rings run.
     """
     start, lock = run_plan["start"], run_plan["lock"]
     trim = fit["trim"]
     n_ref = run_plan["n_ref"]
-    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, lock)
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], run_plan["span"], start, lock)
     vvp = build_logic(folder, "transistor", presets)
 
     fast_ps = fit["fast_periods"][trim] * 1e12
@@ -386,19 +413,19 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
         reasons.append(f"a step of {largest:.2f} ps while the rings ran is over T_fast/60 = {fast_ps / 60:.2f} ps")
 
     masters = [r for r in records if r["sel"] == SEL_MASTER]
-    master, slave = end_codes(data, level)
+    master_a, master, slave = end_codes(data, level)
     clk_rise = waves.crossings(time_ps, data["v(clk)"], level, "rise")
     out_rise = waves.crossings(time_ps, data["v(clk90)"], level, "rise")
     result = {"cpu_s": cpu_s, "largest_step_ps": largest, "fast_ps": fast_ps, "records": records,
               "start": start, "lock": lock, "n_ref": n_ref, "trim": trim,
-              "master": master, "slave": slave, "simulated_ns": float(data["time"][-1]) * 1e9,
+              "master_a": master_a, "master": master, "slave": slave, "simulated_ns": float(data["time"][-1]) * 1e9,
               "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=8)}
     if not masters:
         reasons.append("no master conversion finished on the transistor converter")
         result.update(reasons=reasons)
         return result
     first = masters[0]
-    sign = loopcheck.step_sign(start, master)
+    sign = loopcheck.step_sign([start, start], [master_a, master], run_plan["span"])
     expected = -1 if first["e"] > 0 else 1
     result.update(count=first["count"], error=first["e"], sign=sign)
 
@@ -407,7 +434,7 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     interval_ps = go_interval(ring_start, go_fast, records.index(first))
     result.update(go_interval_ps=interval_ps,
                   predicted_count=tdc_fit.predict(fit, trim, interval_ps * 1e-12))
-    if abs(first["e"]) < DEAD_ZONE + TRANSISTOR_OUTSIDE:
+    if outside_zone(first["e"], run_plan["zone"]) < TRANSISTOR_OUTSIDE:
         reasons.append(f"e of {first['e']:+d} is under {TRANSISTOR_OUTSIDE} counts outside the dead zone")
     if sign != expected:
         reasons.append(f"the master code moved {sign:+d} for e = {first['e']:+d}")
@@ -431,8 +458,8 @@ def go_interval(go_slow_rises, go_fast_rises, index):
     return float(later[0] - begin)
 
 
-def judge(settle, transistor):
-    """Hold the transistor run against the settling run made beside it.
+def judge(settle, transistor, span):
+    """Hold the transistor run against the settling run made before it.
 
     Both start with the same presets. The settling run must lock within one fine code of the
     predicted lock point, at which the transistor run's slave started, and the transistor
@@ -441,10 +468,9 @@ def judge(settle, transistor):
     """
     reasons = list(transistor["reasons"])
     lock = tuple(transistor["lock"])
-    near = [model_logic.step_code(lock, -1), lock, model_logic.step_code(lock, +1)]
-    if settle["ok"] and tuple(settle["master"]) not in near:
-        reasons.append(f"the settling run locked the master at {settle['master']}, more than one fine code from "
-                       f"the predicted lock point {lock}")
+    if settle["ok"] and abs(position(settle["master"], span) - position(lock, span)) > 1:
+        reasons.append(f"the settling run locked the lower master code at {settle['master']}, more than one fine "
+                       f"code from the predicted lock point {lock}")
     if (settle["n_ref"], settle["trim"], settle["start"]) != (transistor["n_ref"], transistor["trim"],
                                                               transistor["start"]):
         reasons.append("its presets differ from the settling run's")
@@ -485,10 +511,9 @@ def main():
         (folder / run).mkdir(parents=True, exist_ok=True)
         (folder / run / "kitcells.spice").write_text(sim.kit_cells(KIT_CELLS, netlist))
     started = time.time()
-    runs_here = corner in RUN_CORNERS
 
-    # The fit and the model's lines come first, one deck at a time, because both runs start from
-    # the model's prediction. The two runs then go side by side, two ngspice processes at most.
+    # One ngspice process at a time: the fit and the model's lines first, because both runs start
+    # from the model's prediction, then the settling run and the transistor run.
     rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
     fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings))
     print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
@@ -497,43 +522,26 @@ def main():
         lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
         prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
     except (model_bench.BenchError, model_blocks.ModelError, model_logic.LogicError) as error:
-        if runs_here:
-            raise LoopError(f"the model gives no start: {error}") from None
-        print_figures({"trim": fit["trim"], "step_ps": fit["steps"][fit["trim"]] * 1e12,
-                       "offset_counts": fit["offset"], "cpu_s": fit["cpu_s"], "wall_s": time.time() - started})
-        print(f"note: corner {corner}, {fclk:g} MHz, schematic. The converter fit ran, but the model gives no "
-              f"start here ({error}), so the settling and transistor runs are not made. locked, "
-              "static_error_ps, fall_error_ps and model_error_pct are not given at this corner.")
-        return
+        raise LoopError(f"the model gives no start: {error}") from None
     run_plan = plan(prediction, period_ps)
     predicted = {"predicted_coarse": run_plan["lock"][0], "predicted_fine": run_plan["lock"][1],
+                 "predicted_coarse_a": run_plan["lock_a"][0], "predicted_fine_a": run_plan["lock_a"][1],
                  "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
-                 "predicted_step_counts": prediction["step"],
+                 "predicted_step_counts": prediction["step"], "predicted_span": prediction["span"],
+                 "predicted_zone": prediction["zone"],
                  "predicted_fine_counts": prediction["fine_counts"],
                  "start_coarse": run_plan["start"][0], "start_fine": run_plan["start"][1]}
-    if not runs_here:
-        figures = fit_figures(fit, lines) | predicted
-        figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"]
-        figures["wall_s"] = time.time() - started
-        print_figures(figures)
-        print(f"note: corner {corner}, {fclk:g} MHz, schematic. Only the converter fit, the model's segment and "
-              "master-path decks and the model's prediction of the start ran here. The settling and transistor "
-              f"runs are not made at {corner} yet, because at tt they take more than the loop's line of 50 CPU-minutes "
-              "a corner, and CI could not hold them at every corner. locked, static_error_ps, "
-              "fall_error_ps and model_error_pct are therefore not given at this corner.")
-        return
-    print(f"runs: master from {run_plan['start']}, predicted lock point {run_plan['lock']}, "
-          f"N_ref preset {run_plan['n_ref']}, STEP {run_plan['step']}", flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        transistor_job = pool.submit(transistor_run, header, netlist, folder / "transistor", fit, run_plan,
-                                     period_ps, vdd)
-        settle = settling_run(header, netlist, folder / "settle", fit, run_plan, period_ps, vdd)
-        transistor = transistor_job.result()
+    print(f"runs: master from {run_plan['start']}, predicted lock point {run_plan['lock_a']} and "
+          f"{run_plan['lock']}, N_ref preset {run_plan['n_ref']}, STEP {run_plan['step']}, "
+          f"{run_plan['span']} LSBs a coarse step, dead zone {run_plan['zone']} counts", flush=True)
+    settle = settling_run(header, netlist, folder / "settle", fit, run_plan, period_ps, vdd)
+    transistor = transistor_run(header, netlist, folder / "transistor", fit, run_plan, period_ps, vdd)
 
     print_updates(settle["records"], "settling")
     print_updates(transistor["records"], "transistor")
     figures = {"settle_locked": int(settle["ok"]),
-               "settle_first_error_counts": settle["first"]["e"], "settle_cpu_s": settle["cpu_s"],
+               "settle_first_error_counts": settle["first"]["e"],
+               "settle_first_outside_counts": settle["first_outside"], "settle_cpu_s": settle["cpu_s"],
                "settle_simulated_us": settle["simulated_ns"] / 1000,
                "n_ref_preset": settle["n_ref"], "trim": settle["trim"],
                "n_ref_predicted": tdc_fit.predict(fit, fit["trim"], period_ps * 1e-12 / 2)}
@@ -552,7 +560,7 @@ def main():
     for reason in settle["reasons"]:
         print(f"settling run: {reason}")
 
-    transistor_reasons = judge(settle, transistor)
+    transistor_reasons = judge(settle, transistor, run_plan["span"])
     figures.update(transistor_cpu_s=transistor["cpu_s"], transistor_max_step_ps=transistor["largest_step_ps"],
                    transistor_static_error_ps=transistor["static_error_ps"],
                    transistor_settle_count=settle["first"]["count"],
@@ -574,14 +582,21 @@ def main():
           "answer within 1 ns of the stop instead of after N laps; logic as RTL in d_cosim, warm start. "
           "Transistor run: every block as transistors, the first window conversions and the code write, "
           "its master count held within one count of the fitted converter's for the interval it saw at the "
-          "go nodes, with the step held under T_fast/60 from arm to done; it runs beside the settling run with its slave at the "
+          "go nodes, with the step held under T_fast/60 from arm to done; it runs after the settling run with its slave at the "
           "model's predicted lock point, which the settling run must confirm within one fine code, and steps "
-          "at most 50 ps elsewhere; the settling run steps at most 20 ps. Both start the master at the same "
-          "code, from the model's prediction at this corner. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
+          "at most 50 ps elsewhere; the settling run steps at most 20 ps. Both start the slave at the predicted "
+          f"lock point and the master at one code, {START_OUTSIDE} counts or more outside the dead zone by the "
+          "model's prediction at this corner. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
           "against CLK's over the settling run's last 16 cycles.")
-    # A fault in the model's comparison leaves out model_error_pct but never voids the loop's figures.
+    # One count of quantisation must stay within 10 % of the first error, so a start nearer the
+    # dead zone gives no comparison. A fault in the comparison leaves out model_error_pct but never
+    # voids the loop's figures.
+    if settle["first_outside"] < START_OUTSIDE:
+        print(f"note: model_error_pct is not given because the settling run's first error lay "
+              f"{settle['first_outside']} counts outside the dead zone, under the {START_OUTSIDE} of its plan")
+        return
     try:
-        model_bench.print_agreement(lines, fit, settle, transistor, period_ps * 1e-12, run_plan["step"])
+        model_bench.print_agreement(lines, fit, settle, transistor, period_ps * 1e-12, run_plan)
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {error!r}; model_error_pct is not given")
 

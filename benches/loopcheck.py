@@ -65,7 +65,8 @@ def lock_held(time, lock, buses, clk_rise, out_rise, period, level, settle_cycle
 
 # ---------------------------------------------------------------- conversion records
 
-CONV_FIELDS = ("t_ps", "sel", "win", "count", "e", "coarse_m", "fine_m", "coarse_s", "fine_s", "lock", "lol", "state")
+CONV_FIELDS = ("t_ps", "sel", "win", "count", "e", "coarse_m1", "fine_m1", "coarse_m2", "fine_m2", "coarse_s", "fine_s",
+               "lock", "lol", "state")
 
 
 def conversions(text):
@@ -86,16 +87,23 @@ def conversions(text):
     return records
 
 
-def code_index(coarse, fine):
-    """Order of a segment code by delay: a carry moves fine to mid-range, so coarse ranks first."""
+def code_index(code, span):
+    """Position of a segment code in fine LSBs, coarse * span + fine, with span the LSBs per coarse step."""
+    coarse, fine = code
     if not (0 <= coarse <= 7 and 0 <= fine <= 15):
         raise WaveError(f"code ({coarse}, {fine}) is outside the segment's range")
-    return 16 * coarse + fine
+    if not 1 <= span <= 15:
+        raise WaveError(f"{span} LSBs per coarse step is outside 1 to 15")
+    return span * coarse + fine
 
 
-def step_sign(before, after):
-    """+1 when the code moved to a longer delay, -1 to a shorter one, 0 when it held."""
-    first, second = code_index(*before), code_index(*after)
+def step_sign(before, after, span):
+    """+1 when the codes moved to a longer delay, -1 to a shorter one, 0 when they held.
+
+    before and after are sequences of segment codes, whose positions add.
+    """
+    first = sum(code_index(code, span) for code in before)
+    second = sum(code_index(code, span) for code in after)
     return (second > first) - (second < first)
 
 

@@ -8,10 +8,11 @@ from benches import loop, sim
 
 
 def test_warm_presets_pack_the_codes():
-    presets = loop.warm_presets(1876.0, 9, 112, 21, (1, 5), (2, 13))
+    presets = loop.warm_presets(1876.0, 9, 112, 21, 11, (1, 5), (2, 13))
     assert presets["PERIOD_REG"] == "8'd188"
     assert presets["CODE_M_REG"] == "7'h15" and presets["CODE_S_REG"] == "7'h2d"
     assert presets["NREF_REG"] == "10'd112" and presets["TRIM_REG"] == "4'd9"
+    assert presets["STEP_REG"] == "8'd21" and presets["SPAN_REG"] == "4'd11"
     assert presets["CTRL_REG"] == "8'h09"
 
 
@@ -33,21 +34,22 @@ def runs(settle_codes=((2, 13), (2, 13)), predicted=150, count=149, n_ref=145):
 
 
 def test_judge_passes_runs_that_agree():
-    assert loop.judge(*runs()) == []
+    assert loop.judge(*runs(), 10) == []
 
 
 def test_judge_takes_a_lock_within_one_fine_code_of_the_prediction():
-    for codes in (((2, 12), (2, 12)), ((2, 14), (2, 14))):
-        assert loop.judge(*runs(settle_codes=codes)) == []
-    for codes in (((2, 11), (2, 11)), ((2, 15), (2, 15)), ((3, 8), (3, 8))):
-        assert any("predicted lock point" in reason for reason in loop.judge(*runs(settle_codes=codes)))
+    # at 10 LSBs a coarse step the prediction (2, 13) lies at 33, and (3, 4) at 34
+    for codes in (((2, 12), (2, 12)), ((2, 14), (2, 14)), ((3, 4), (3, 4))):
+        assert loop.judge(*runs(settle_codes=codes), 10) == []
+    for codes in (((2, 11), (2, 11)), ((2, 15), (2, 15)), ((3, 8), (3, 8)), ((1, 15), (1, 15))):
+        assert any("predicted lock point" in reason for reason in loop.judge(*runs(settle_codes=codes), 10))
 
 
 def test_judge_holds_the_count_within_one_of_the_fitted_converter():
-    assert loop.judge(*runs(predicted=150, count=151)) == []
+    assert loop.judge(*runs(predicted=150, count=151), 10) == []
     for predicted, count in ((150, 152), (152, 150)):
         assert any("more than one count" in reason for reason in loop.judge(*runs(predicted=predicted,
-                                                                                   count=count)))
+                                                                                   count=count), 10))
 
 
 def test_go_interval_of_each_conversion():
@@ -63,28 +65,51 @@ def test_go_interval_of_each_conversion():
 
 
 def test_judge_finds_different_presets():
-    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146)))
+    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146), 10))
+
+
+def prediction_at(master, span=10, zone=2, error=0, fine_counts=3.0):
+    return {"master": master, "master_a": master, "n_ref": 144, "step": 21, "span": span, "zone": zone,
+            "error": error, "fine_counts": fine_counts}
 
 
 def test_plan_starts_long_at_400_and_short_at_533():
-    prediction = {"master": (2, 12), "n_ref": 144, "step": 21, "fine_counts": 3.0}
-    long = loop.plan(prediction, 2500.0)
-    short = loop.plan(prediction, 1876.2)
-    # (1 + 4 + 2) / 3 counts a code is 2.33, so three LSB moves each way
-    assert long["start"] == (2, 15) and short["start"] == (2, 9)
-    assert long["lock"] == (2, 12) and long["n_ref"] == 144 and long["step"] == 21
+    long = loop.plan(prediction_at((2, 12)), 2500.0)
+    short = loop.plan(prediction_at((2, 12)), 1876.2)
+    # long: 1 + 10 + 3 counts at 3 a code is five moves, three to fine 15 and a carry to fine 6
+    assert long["start"] == (3, 7)
+    # short: 0 + 10 + 3 counts below a zone of two counts is five moves
+    assert short["start"] == (2, 7)
+    assert long["lock"] == (2, 12) and long["n_ref"] == 144 and long["step"] == 21 and long["span"] == 10
 
 
-def test_plan_moves_across_a_coarse_boundary():
-    prediction = {"master": (2, 14), "n_ref": 144, "step": 21, "fine_counts": 3.0}
-    assert loop.plan(prediction, 2500.0)["start"] == (3, 9)
+def test_plan_takes_the_zone_and_the_error_at_the_lock_point():
+    # at one count a code: a zone of three counts reaches down to -1, so a short start needs one
+    # move more, and so does an error of +1 at the lock point; a long start needs one fewer
+    assert loop.plan(prediction_at((2, 12), zone=2, fine_counts=1.0), 1876.2)["start"] == (1, 9)
+    assert loop.plan(prediction_at((2, 12), zone=3, fine_counts=1.0), 1876.2)["start"] == (1, 8)
+    assert loop.plan(prediction_at((2, 12), zone=2, fine_counts=1.0, error=1), 1876.2)["start"] == (1, 8)
+    assert loop.plan(prediction_at((2, 8), zone=2, fine_counts=1.0, error=0), 2500.0)["start"] == (3, 12)
+    assert loop.plan(prediction_at((2, 8), zone=2, fine_counts=1.0, error=1), 2500.0)["start"] == (3, 11)
 
 
-def test_plan_needs_a_positive_step_and_room():
+def test_plan_moves_across_a_borrow():
+    # at 12 LSBs a coarse step a borrow from (1, 0) goes to (0, 11)
+    assert loop.plan(prediction_at((1, 2), span=12), 1876.2)["start"] == (0, 9)
+
+
+def test_plan_needs_a_positive_step_a_zone_and_room():
     with pytest.raises(loop.LoopError):
-        loop.plan({"master": (2, 12), "n_ref": 144, "step": 21, "fine_counts": 0.0}, 2500.0)
+        loop.plan(prediction_at((2, 12), fine_counts=0.0), 2500.0)
     with pytest.raises(loop.LoopError):
-        loop.plan({"master": (0, 1), "n_ref": 144, "step": 21, "fine_counts": 1.0}, 1876.2)
+        loop.plan(prediction_at((0, 1), fine_counts=1.0), 1876.2)
+    with pytest.raises(loop.LoopError):
+        loop.plan(prediction_at((2, 12), zone=4), 2500.0)
+
+
+def test_outside_zone_by_its_width():
+    assert [loop.outside_zone(error, 2) for error in (-3, -1, 0, 1, 2, 5)] == [3, 1, 0, 0, 1, 4]
+    assert [loop.outside_zone(error, 3) for error in (-3, -1, 0, 1, 2)] == [2, 0, 0, 0, 1]
 
 
 FORCING_DECK = """* step forcing gated by a go level, as the loop deck uses it

@@ -93,33 +93,42 @@ def test_missing_output_pulses_after_lock():
 # ---------------------------------------------------------------- conversion records
 
 CONV_TEXT = """ngspice noise
-CONV t_ps=120000 sel=1 win=1 count=150 e=6 coarse_m=2 fine_m=7 coarse_s=2 fine_s=7 lock=0 lol=0 state=3
+CONV t_ps=120000 sel=1 win=1 count=150 e=6 coarse_m1=2 fine_m1=8 coarse_m2=2 fine_m2=7 coarse_s=2 fine_s=7 lock=0 lol=0 state=3
 other line
-CONV t_ps=160000 sel=0 win=0 count=144 e=0 coarse_m=2 fine_m=6 coarse_s=2 fine_s=7 lock=1 lol=0 state=3
+CONV t_ps=160000 sel=0 win=0 count=144 e=0 coarse_m1=2 fine_m1=6 coarse_m2=2 fine_m2=6 coarse_s=2 fine_s=7 lock=1 lol=0 state=3
 """
 
 
 def test_conversions_are_read_in_order():
     records = loopcheck.conversions(CONV_TEXT)
     assert [r["count"] for r in records] == [150, 144]
-    assert records[0]["e"] == 6 and records[1]["lock"] == 1 and records[0]["fine_m"] == 7
+    assert records[0]["e"] == 6 and records[1]["lock"] == 1 and records[0]["fine_m1"] == 8
+    assert records[0]["fine_m2"] == 7
 
 
 def test_garbled_conversion_line_fails():
     with pytest.raises(WaveError):
-        loopcheck.conversions("CONV t_ps=1 sel=1 win=1 count=x e=0 coarse_m=0 fine_m=0 coarse_s=0 fine_s=0 lock=0 lol=0 state=3")
+        loopcheck.conversions("CONV t_ps=1 sel=1 win=1 count=x e=0 coarse_m1=0 fine_m1=0 coarse_m2=0 fine_m2=0 "
+                              "coarse_s=0 fine_s=0 lock=0 lol=0 state=3")
+    with pytest.raises(WaveError):
+        loopcheck.conversions("CONV t_ps=1 sel=1 win=1 count=3 e=0 coarse_m=0 fine_m=0 coarse_s=0 fine_s=0 lock=0 lol=0 state=3")
     with pytest.raises(WaveError):
         loopcheck.conversions("CONV t_ps=1 sel=1 count=3")
 
 
 def test_step_sign_both_ways_and_across_a_carry():
-    assert loopcheck.step_sign((2, 7), (2, 6)) == -1
-    assert loopcheck.step_sign((2, 6), (2, 7)) == 1
-    assert loopcheck.step_sign((2, 15), (3, 8)) == 1
-    assert loopcheck.step_sign((3, 0), (2, 8)) == -1
-    assert loopcheck.step_sign((3, 4), (3, 4)) == 0
+    # positions at 10 LSBs a coarse step: (2, 15) is 35, (3, 6) is 36, (3, 0) is 30, (2, 9) is 29
+    assert loopcheck.step_sign([(2, 7), (2, 7)], [(2, 7), (2, 6)], 10) == -1
+    assert loopcheck.step_sign([(2, 6), (2, 6)], [(2, 7), (2, 6)], 10) == 1
+    assert loopcheck.step_sign([(2, 15), (2, 15)], [(3, 6), (2, 15)], 10) == 1
+    assert loopcheck.step_sign([(3, 0), (3, 0)], [(3, 0), (2, 9)], 10) == -1
+    assert loopcheck.step_sign([(3, 4), (3, 4)], [(3, 4), (3, 4)], 10) == 0
+    # a coarse step up with the fine code down by more than the span is shorter
+    assert loopcheck.step_sign([(2, 15), (2, 15)], [(3, 2), (3, 2)], 12) == -1
     with pytest.raises(WaveError):
-        loopcheck.step_sign((8, 0), (2, 0))
+        loopcheck.step_sign([(8, 0)], [(2, 0)], 10)
+    with pytest.raises(WaveError):
+        loopcheck.step_sign([(2, 0)], [(2, 1)], 0)
 
 
 def test_largest_step_inside_the_window():
