@@ -14,7 +14,10 @@ module segment_behav #(
   output logic       out
 );
 
+  // A bench sets fine_ps to give the fine stage a chosen span
   real        scale = 1.0;
+  real        coarse_ps = COARSE_PS;
+  real        fine_ps = FINE_PS;
   real        delay;
   logic [2:0] coarse_q = 3'd0;
   logic [3:0] fine_q   = 4'd0;
@@ -25,7 +28,7 @@ module segment_behav #(
   always @(negedge out) if (we === 1'b1) fine_q   <= fine;
 
   always @(in) begin
-    delay = scale * (MIN_PS + COARSE_PS * coarse_q + FINE_PS * fine_q);
+    delay = scale * (MIN_PS + coarse_ps * coarse_q + fine_ps * fine_q);
     out  <= #(delay) in;
   end
 

@@ -18,8 +18,10 @@ module dll_ctrl (
   output logic [3:0] tdc_trim,
   output logic       code_wr_m,
   output logic       code_wr_s,
-  output logic [2:0] coarse_m,
-  output logic [3:0] fine_m,
+  output logic [2:0] coarse_m1,
+  output logic [3:0] fine_m1,
+  output logic [2:0] coarse_m2,
+  output logic [3:0] fine_m2,
   output logic [2:0] coarse_s,
   output logic [3:0] fine_s,
   output logic       lock,
@@ -30,7 +32,7 @@ module dll_ctrl (
   logic       rst_sync_n;
   logic       enable, hold, selftest_write, warm_start, period_write, status_read;
   logic       master_write, slave_write, trim_write, n_ref_low_write, n_ref_high_write, step_write;
-  logic       offset_write;
+  logic       span_write, offset_write;
   logic [7:0] period;
   logic       conv_start, conv_abort, conv_ready, conv_done, conv_fail;
   logic [1:0] conv_sel;
@@ -39,6 +41,7 @@ module dll_ctrl (
   logic [2:0] state;
   logic [9:0] n_ref;
   logic [7:0] coarse_counts, offset, last_error;
+  logic [3:0] span;
   logic [7:0] status;
 
   assign status = {1'b0, state, pass, cal_fail, lol, lock};
@@ -57,12 +60,13 @@ module dll_ctrl (
     .reg_we           (reg_we),
     .reg_rdata        (reg_rdata),
     .status           (status),
-    .master_code      ({coarse_m, fine_m}),
+    .master_code      ({coarse_m2, fine_m2}),
     .slave_code       ({coarse_s, fine_s}),
     .trim             (tdc_trim),
     .n_ref            (n_ref),
     .error            (last_error),
     .coarse_counts    (coarse_counts),
+    .span             (span),
     .offset           (offset),
     .selftest_busy    (selftest_busy),
     .enable           (enable),
@@ -78,6 +82,7 @@ module dll_ctrl (
     .n_ref_low_write  (n_ref_low_write),
     .n_ref_high_write (n_ref_high_write),
     .step_write       (step_write),
+    .span_write       (span_write),
     .offset_write     (offset_write)
   );
 
@@ -115,6 +120,7 @@ module dll_ctrl (
     .n_ref_low_write  (n_ref_low_write),
     .n_ref_high_write (n_ref_high_write),
     .step_write       (step_write),
+    .span_write       (span_write),
     .offset_write     (offset_write),
     .conv_ready       (conv_ready),
     .conv_done        (conv_done),
@@ -127,8 +133,10 @@ module dll_ctrl (
     .conv_abort       (conv_abort),
     .trim             (tdc_trim),
     .code_wr_m        (code_wr_m),
-    .coarse_m         (coarse_m),
-    .fine_m           (fine_m),
+    .coarse_m1        (coarse_m1),
+    .fine_m1          (fine_m1),
+    .coarse_m2        (coarse_m2),
+    .fine_m2          (fine_m2),
     .code_wr_s        (code_wr_s),
     .coarse_s         (coarse_s),
     .fine_s           (fine_s),
@@ -140,6 +148,7 @@ module dll_ctrl (
     .state            (state),
     .n_ref            (n_ref),
     .coarse_counts    (coarse_counts),
+    .span             (span),
     .offset           (offset),
     .last_error       (last_error)
   );

@@ -16,6 +16,7 @@ module dll_regs (
   input  logic [9:0] n_ref,
   input  logic [7:0] error,
   input  logic [7:0] coarse_counts,
+  input  logic [3:0] span,
   input  logic [7:0] offset,
   input  logic       selftest_busy,
   output logic       enable,
@@ -31,6 +32,7 @@ module dll_regs (
   output logic       n_ref_low_write,
   output logic       n_ref_high_write,
   output logic       step_write,
+  output logic       span_write,
   output logic       offset_write
 );
 
@@ -45,7 +47,8 @@ module dll_regs (
   localparam logic [3:0] ADDR_NREF_H = 4'd7;
   localparam logic [3:0] ADDR_ERROR  = 4'd8;
   localparam logic [3:0] ADDR_STEP   = 4'd9;
-  localparam logic [3:0] ADDR_OFFSET = 4'd10;
+  localparam logic [3:0] ADDR_SPAN   = 4'd10;
+  localparam logic [3:0] ADDR_OFFSET = 4'd11;
 
   localparam int CTRL_EN       = 0;
   localparam int CTRL_HOLD     = 1;
@@ -64,6 +67,7 @@ module dll_regs (
   assign n_ref_low_write  = reg_we && reg_addr == ADDR_NREF_L;
   assign n_ref_high_write = reg_we && reg_addr == ADDR_NREF_H;
   assign step_write       = reg_we && reg_addr == ADDR_STEP;
+  assign span_write       = reg_we && reg_addr == ADDR_SPAN;
   assign offset_write     = reg_we && reg_addr == ADDR_OFFSET;
 
   // The write that raises EN with WARM starts the warm start itself, which
@@ -110,6 +114,7 @@ module dll_regs (
         ADDR_NREF_H: reg_rdata <= {6'b0, n_ref[9:8]};
         ADDR_ERROR:  reg_rdata <= error;
         ADDR_STEP:   reg_rdata <= coarse_counts;
+        ADDR_SPAN:   reg_rdata <= {4'b0, span};
         ADDR_OFFSET: reg_rdata <= offset;
         default:     reg_rdata <= 8'h00;
       endcase

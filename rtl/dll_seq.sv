@@ -19,6 +19,7 @@ module dll_seq (
   input  logic       n_ref_low_write,
   input  logic       n_ref_high_write,
   input  logic       step_write,
+  input  logic       span_write,
   input  logic       offset_write,
   input  logic       conv_ready,
   input  logic       conv_done,
@@ -31,8 +32,10 @@ module dll_seq (
   output logic       conv_abort,
   output logic [3:0] trim,
   output logic       code_wr_m,
-  output logic [2:0] coarse_m,
-  output logic [3:0] fine_m,
+  output logic [2:0] coarse_m1,
+  output logic [3:0] fine_m1,
+  output logic [2:0] coarse_m2,
+  output logic [3:0] fine_m2,
   output logic       code_wr_s,
   output logic [2:0] coarse_s,
   output logic [3:0] fine_s,
@@ -44,6 +47,7 @@ module dll_seq (
   output logic [2:0] state,
   output logic [9:0] n_ref,
   output logic [7:0] coarse_counts,
+  output logic [3:0] span,
   output logic [7:0] offset,
   output logic [7:0] last_error
 );
@@ -64,6 +68,9 @@ module dll_seq (
   localparam logic [1:0] SEL_LAG    = 2'b11;
 
   localparam logic [3:0] FINE_MID    = 4'd8;
+  localparam logic [3:0] FINE_TOP    = 4'd15;
+  localparam logic [3:0] SPAN_RESET  = 4'd10;
+  localparam logic [3:0] BIG_MOVE    = 4'd8;
   localparam logic [2:0] LOCK_COUNT  = 3'd4;
   localparam logic [3:0] SLOT_CYCLES = 4'd15;
 
@@ -105,7 +112,7 @@ module dll_seq (
 
   (* fsm_encoding = "none" *)
   logic [3:0]         step;
-  logic [3:0]         trim_mask;
+  logic               trim_last;
   logic               refresh;
   logic [2:0]         coarse_try;
   logic signed [11:0] remainder;
@@ -115,7 +122,6 @@ module dll_seq (
   logic [3:0]         cadence;
   logic [7:0]         n_wr;
   logic               lead_verified, ref_verified;
-  logic               lead_rose;
 
   // ------------------------------------------------------------------ calibration window
 
@@ -150,7 +156,7 @@ module dll_seq (
   logic signed [10:0] error;
   logic        [10:0] error_abs;
   logic        [7:0]  error_byte;
-  logic               dead_zone, big_error, want_shorter;
+  logic               narrow_zone, dead_zone, big_error, big_move, want_shorter;
 
   // A window count is taken against N_wr, a full count against N_ref
   logic [9:0] reference;
@@ -160,9 +166,14 @@ module dll_seq (
   assign error_abs    = error < 0 ? 11'(-error) : 11'(error);
   assign error_byte   = error > 11'sd127  ? 8'h7f :
                         error < -11'sd128 ? 8'h80 : error[7:0];
-  assign dead_zone    = error_abs <= 11'd1;
   assign big_error    = error_abs > 11'(coarse_counts);
+  assign big_move     = error_abs > 11'(BIG_MOVE);
   assign want_shorter = !error[10];
+
+  // The zone is 0 to +1 while a segment LSB is at most 1.6 counts
+  // (5 STEP <= 16 K), and -1 to +1 above that.
+  assign narrow_zone = 11'(coarse_counts) * 11'd5 <= 11'(span) * 11'd16;
+  assign dead_zone   = want_shorter ? error_abs <= 11'd1 : !narrow_zone && error_abs == 11'd1;
 
   // ------------------------------------------------------------------ missed stop
 
@@ -191,29 +202,79 @@ module dll_seq (
   assign lead_offset_abs = lead_offset < 0 ? 13'(-lead_offset) : 13'(lead_offset);
   assign lead_ok         = lead_offset_abs <= {4'b0, coarse_counts, 1'b0};
 
-  // ------------------------------------------------------------------ next master code
+  // ------------------------------------------------------------------ code steps
 
-  logic [2:0] coarse_next;
-  logic [3:0] fine_next;
-  logic       saturated, code_rises, code_falls;
-
-  always_comb begin
-    coarse_next = coarse_m;
-    fine_next   = fine_m;
-    saturated   = 1'b0;
-    if (want_shorter) begin
-      if (fine_m != 4'd0)        fine_next = fine_m - 4'd1;
-      else if (coarse_m != 3'd0) begin coarse_next = coarse_m - 3'd1; fine_next = FINE_MID; end
-      else                       saturated = 1'b1;
+  // One LSB along a segment's codes. A carry or borrow lands on the fine
+  // code that moves the segment by one LSB, from K LSBs per coarse step.
+  // The top bit flags a code that cannot move.
+  function automatic logic [7:0] code_step(input logic [6:0] code, input logic longer, input logic [3:0] lsbs);
+    code_step = {1'b0, code};
+    if (longer) begin
+      if (code[3:0] != 4'd15)     code_step = {1'b0, code[6:4], code[3:0] + 4'd1};
+      else if (code[6:4] != 3'd7) code_step = {1'b0, code[6:4] + 3'd1, 4'd0 - lsbs};
+      else                        code_step = {1'b1, code};
     end else begin
-      if (fine_m != 4'd15)       fine_next = fine_m + 4'd1;
-      else if (coarse_m != 3'd7) begin coarse_next = coarse_m + 3'd1; fine_next = FINE_MID; end
-      else                       saturated = 1'b1;
+      if (code[3:0] != 4'd0)      code_step = {1'b0, code[6:4], code[3:0] - 4'd1};
+      else if (code[6:4] != 3'd0) code_step = {1'b0, code[6:4] - 3'd1, lsbs - 4'd1};
+      else                        code_step = {1'b1, code};
     end
-  end
+  endfunction
 
-  assign code_rises = !dead_zone && {coarse_next, fine_next} > {coarse_m, fine_m};
-  assign code_falls = !dead_zone && {coarse_next, fine_next} < {coarse_m, fine_m};
+  // position in LSBs, c K + f
+  function automatic logic [6:0] position(input logic [6:0] code, input logic [3:0] lsbs);
+    position = 7'(code[6:4]) * 7'(lsbs) + 7'(code[3:0]);
+  endfunction
+
+  // ------------------------------------------------------------------ next master codes
+
+  // Beyond eight counts both segments take two steps. Otherwise one segment
+  // takes one step, chosen so that A stays equal to B or one LSB above it.
+  logic [6:0] code_a, code_b, code_s, code_a_next, code_b_next;
+  logic [6:0] position_a, position_b;
+  logic [7:0] a_one, a_two, b_one, b_two;
+  logic       first_moves, move_a, move_b;
+  logic       saturated, master_moves, code_rises, code_falls;
+
+  assign code_a     = {coarse_m1, fine_m1};
+  assign code_b     = {coarse_m2, fine_m2};
+  assign code_s     = {coarse_s, fine_s};
+  assign position_a = position(code_a, span);
+  assign position_b = position(code_b, span);
+
+  assign a_one = code_step(code_a, !want_shorter, span);
+  assign a_two = code_step(a_one[6:0], !want_shorter, span);
+  assign b_one = code_step(code_b, !want_shorter, span);
+  assign b_two = code_step(b_one[6:0], !want_shorter, span);
+
+  assign first_moves = want_shorter != (position_a == position_b);
+  assign move_a      = big_move || first_moves;
+  assign move_b      = big_move || !first_moves;
+  assign code_a_next = !move_a ? code_a : big_move ? a_two[6:0] : a_one[6:0];
+  assign code_b_next = !move_b ? code_b : big_move ? b_two[6:0] : b_one[6:0];
+  assign saturated   = (move_a && (a_one[7] || (big_move && a_two[7])))
+                       || (move_b && (b_one[7] || (big_move && b_two[7])));
+
+  // Every step moves its segment by one LSB, so the sign of a move alone
+  // says whether L_A + L_B rises or falls.
+  assign master_moves = !dead_zone && !saturated;
+  assign code_rises   = master_moves && !want_shorter;
+  assign code_falls   = master_moves && want_shorter;
+
+  // ------------------------------------------------------------------ LSBs per coarse step
+
+  // F = c15 - c1 = count + remainder - N_ref, held in n_wr, which COARSE
+  // does not use, as 0 to 255. K = round(7 STEP / F) clamped to 1..15 is
+  // the largest K with (2K - 1) F <= 14 STEP, found one bit a cycle from
+  // the top, which costs four cycles instead of fourteen multipliers.
+  logic signed [12:0] fine_counts;
+  logic        [7:0]  fine_held;
+  logic        [3:0]  span_try;
+  logic               span_fits;
+
+  assign fine_counts = $signed({3'b0, count}) + $signed({remainder[11], remainder}) - $signed({3'b0, n_ref});
+  assign fine_held   = fine_counts < 13'sd0 ? 8'd0 : fine_counts > 13'sd255 ? 8'd255 : fine_counts[7:0];
+  assign span_try    = span | (4'b1000 >> 2'(step - 4'd10));
+  assign span_fits   = 13'({span_try, 1'b1} - 5'd2) * 13'(n_wr) <= 13'(coarse_counts) * 13'd14;
 
   // ------------------------------------------------------------------ coarse prediction
 
@@ -231,15 +292,22 @@ module dll_seq (
   logic [9:0] count_delta;
   assign count_delta = count >= remainder[9:0] ? count - remainder[9:0] : remainder[9:0] - count;
 
-  // ------------------------------------------------------------------ slave copy
+  // ------------------------------------------------------------------ slave moves
 
-  logic       held, slave_equal, resuming, lock_rise;
-  logic [2:0] coarse_s_next;
+  // The slave takes B's code when it is within two LSBs of it, and two
+  // single steps toward it otherwise, so it never takes a plain coarse step.
+  logic       held, slave_equal, slave_up, resuming, lock_rise;
+  logic [6:0] position_s, slave_distance, slave_next;
+  logic [7:0] s_one, s_two;
 
-  assign held          = quiet_updates >= LOCK_COUNT;
-  assign slave_equal   = coarse_s == coarse_m && fine_s == fine_m;
-  assign coarse_s_next = coarse_s < coarse_m ? coarse_s + 3'd1 :
-                         coarse_s > coarse_m ? coarse_s - 3'd1 : coarse_s;
+  assign held           = quiet_updates >= LOCK_COUNT;
+  assign slave_equal    = code_s == code_b;
+  assign position_s     = position(code_s, span);
+  assign slave_up       = position_s < position_b;
+  assign slave_distance = slave_up ? position_b - position_s : position_s - position_b;
+  assign s_one          = code_step(code_s, slave_up, span);
+  assign s_two          = code_step(s_one[6:0], slave_up, span);
+  assign slave_next     = slave_distance <= 7'd2 ? code_b : s_two[6:0];
 
   // Leaving HOLD unlocked runs one slot before the slave or LOCK may move.
   // Unlocked TRACK reaches these steps in no other way.
@@ -269,8 +337,8 @@ module dll_seq (
         conv_win  = 1'b0;
       end
       S_COARSE: begin
-        want_conv = (step == 4'd1 && refresh) || step == 4'd3 || step == 4'd5;
-        if (step <= 4'd5) begin
+        want_conv = (step == 4'd1 && refresh) || step == 4'd3 || step == 4'd5 || step == 4'd8;
+        if (step <= 4'd9) begin
           conv_win = 1'b0;
           if (step >= 4'd3 || !refresh) conv_sel = SEL_MASTER;
         end
@@ -348,14 +416,25 @@ module dll_seq (
     step     <= C_FAILED;
   endtask
 
-  // binary search of the trim, one bit a conversion
+  // Binary search of the trim, one bit a conversion. The bit under search is
+  // the lowest set bit of trim until the last bit has been judged.
+  logic [3:0] trim_bit;
+
+  assign trim_bit = trim & (~trim + 4'd1);
+
   task automatic next_trim();
-    if (trim_mask == 4'b0000) fail_cal();
+    if (trim_last) fail_cal();
     else begin
-      trim      <= (too_high ? trim & ~trim_mask : trim) | (trim_mask >> 1);
-      trim_mask <= trim_mask >> 1;
+      trim      <= (too_high ? trim & ~trim_bit : trim) | (trim_bit >> 1);
+      trim_last <= trim_bit == 4'b0001;
       step      <= C_REF;
     end
+  endtask
+
+  task automatic write_master(input logic [6:0] first, input logic [6:0] second);
+    {coarse_m1, fine_m1} <= first;
+    {coarse_m2, fine_m2} <= second;
+    code_wr_m            <= 1'b1;
   endtask
 
   task automatic end_cal();
@@ -380,13 +459,14 @@ module dll_seq (
       state         <= S_RESET;
       step          <= 4'd0;
       trim          <= 4'b1000;
-      trim_mask     <= 4'b1000;
+      trim_last     <= 1'b0;
       refresh       <= 1'b0;
       n_ref         <= 10'd0;
       n_wr          <= 8'd0;
       coarse_try    <= 3'd0;
       remainder     <= 12'sd0;
       coarse_counts <= 8'd0;
+      span          <= SPAN_RESET;
       offset        <= 8'd0;
       quiet_updates <= 3'd0;
       big_last      <= 1'b0;
@@ -394,11 +474,12 @@ module dll_seq (
       cadence       <= 4'd0;
       lead_verified <= 1'b0;
       ref_verified  <= 1'b0;
-      lead_rose     <= 1'b0;
       last_error    <= 8'd0;
       code_wr_m     <= 1'b0;
-      coarse_m      <= 3'd0;
-      fine_m        <= 4'd0;
+      coarse_m1     <= 3'd0;
+      fine_m1       <= 4'd0;
+      coarse_m2     <= 3'd0;
+      fine_m2       <= 4'd0;
       code_wr_s     <= 1'b0;
       coarse_s      <= 3'd0;
       fine_s        <= 4'd0;
@@ -430,12 +511,13 @@ module dll_seq (
       end else if (!enable) begin
         state <= S_RESET;
         lock  <= 1'b0;
-        if (master_write)     {coarse_m, fine_m} <= preset_data[6:0];
+        if (master_write)     {coarse_m1, fine_m1, coarse_m2, fine_m2} <= {2{preset_data[6:0]}};
         if (slave_write)      {coarse_s, fine_s} <= preset_data[6:0];
         if (trim_write)       trim               <= preset_data[3:0];
         if (n_ref_low_write)  n_ref[7:0]         <= preset_data;
         if (n_ref_high_write) n_ref[9:8]         <= preset_data[1:0];
         if (step_write)       coarse_counts      <= preset_data;
+        if (span_write)       span               <= preset_data[3:0];
         if (offset_write)     offset             <= preset_data;
 
       end else if (period_write) begin
@@ -458,7 +540,7 @@ module dll_seq (
           S_CAL: case (step)
             C_START: begin
               trim      <= 4'b1000;
-              trim_mask <= 4'b1000;
+              trim_last <= 1'b0;
               cal_fail  <= 1'b0;
               step      <= C_REF;
             end
@@ -466,7 +548,7 @@ module dll_seq (
             C_REF_READ: if (conv_fail) fail_cal();
                         else if (conv_done) begin
                           n_ref <= count;
-                          if (trim_mask == 4'b1000) step <= C_LAG;
+                          if (trim == 4'b1000 && !trim_last) step <= C_LAG;
                           else if (in_window)       end_cal();
                           else                      next_trim();
                         end
@@ -484,9 +566,8 @@ module dll_seq (
           // ------------------------------------------------ coarse acquisition
           S_COARSE: case (step)
             4'd0: begin
-              {coarse_m, fine_m} <= {3'd0, FINE_MID};
+              write_master({3'd0, FINE_MID}, {3'd0, FINE_MID});
               coarse_try    <= 3'd0;
-              code_wr_m     <= 1'b1;
               lock          <= 1'b0;
               quiet_updates <= 3'd0;
               big_last      <= 1'b0;
@@ -504,8 +585,7 @@ module dll_seq (
             4'd4: if (conv_fail) restart_coarse();
                   else if (conv_done) begin
                     remainder <= $signed({2'b0, count});
-                    coarse_m  <= coarse_try == 3'd7 ? 3'd6 : coarse_try + 3'd1;
-                    code_wr_m <= 1'b1;
+                    write_master({3'd1, FINE_MID}, {3'd1, FINE_MID});
                     step      <= 4'd5;
                   end
             4'd5: if (conv_start) step <= 4'd6;
@@ -513,9 +593,26 @@ module dll_seq (
                   else if (conv_done) begin
                     coarse_counts <= count_delta > 10'd255 ? 8'd255 : count_delta[7:0];
                     remainder     <= $signed({2'b0, n_ref}) - $signed({2'b0, count});
-                    coarse_try    <= coarse_m;
+                    coarse_try    <= coarse_m1;
                     step          <= 4'd7;
                   end
+
+            // one more conversion at fine 15 gives the LSBs per coarse step
+            4'd7: begin
+              write_master({coarse_m1, FINE_TOP}, {coarse_m1, FINE_TOP});
+              step <= 4'd8;
+            end
+            4'd8: if (conv_start) step <= 4'd9;
+            4'd9: if (conv_fail) restart_coarse();
+                  else if (conv_done) begin
+                    n_wr <= fine_held;
+                    span <= 4'd0;
+                    step <= 4'd10;
+                  end
+            4'd10, 4'd11, 4'd12, 4'd13: begin
+              if (span_fits || (step == 4'd13 && span == 4'd0)) span <= span_try;
+              step <= step + 4'd1;
+            end
             default: begin
               if (step_up) begin
                 coarse_try <= coarse_try + 3'd1;
@@ -524,9 +621,7 @@ module dll_seq (
                 coarse_try <= coarse_try - 3'd1;
                 remainder  <= remainder + $signed({4'b0, coarse_counts});
               end else begin
-                coarse_m      <= coarse_try;
-                fine_m        <= FINE_MID;
-                code_wr_m     <= 1'b1;
+                write_master({coarse_try, FINE_MID}, {coarse_try, FINE_MID});
                 lead_verified <= 1'b1;
                 ref_verified  <= 1'b1;
                 enter_track();
@@ -549,14 +644,6 @@ module dll_seq (
             slot_timer <= 4'd0;
 
           end else begin
-            // Before lock the slave may follow every other cycle, which keeps
-            // each write pulse one cycle long, but never on an arming edge.
-            // A restart below overrides both.
-            if (!lock && !resuming && held && !slave_equal && !code_wr_s && !conv_start) begin
-              coarse_s  <= coarse_s_next;
-              fine_s    <= fine_m;
-              code_wr_s <= 1'b1;
-            end
             if (lock_rise) lock <= 1'b1;
 
             case (step)
@@ -622,10 +709,9 @@ module dll_seq (
                          remainder  <= $signed({2'b0, n_ref}) + $signed({error[10], error});
                          step       <= T_REQUEST;
                          if (!lock) cadence <= cadence + 4'd1;
-                         if (lock && held && !slave_equal) begin
-                           coarse_s  <= coarse_s_next;
-                           fine_s    <= fine_m;
-                           code_wr_s <= 1'b1;
+                         if (!slave_equal) begin
+                           {coarse_s, fine_s} <= slave_next;
+                           code_wr_s          <= 1'b1;
                          end
                          if (lock && big_error && big_last) restart_coarse();
                          else if (dead_zone) begin
@@ -633,9 +719,7 @@ module dll_seq (
                          end else if (saturated) lose_track();
                          else begin
                            quiet_updates <= 3'd0;
-                           coarse_m      <= coarse_next;
-                           fine_m        <= fine_next;
-                           code_wr_m     <= 1'b1;
+                           write_master(code_a_next, code_b_next);
                          end
                        end
             endcase
@@ -648,36 +732,28 @@ module dll_seq (
           S_HOLD: if (!hold) state <= S_TRACK;
 
           // ------------------------------------------------ self-test
-          // The master starts at fine code 8, so that a master at either end
-          // of its range can still move both ways. LOL is never set here,
-          // and the slave keeps its code.
+          // Both master segments start at A's coarse code and fine code 8, so
+          // that a master at either end of its range can still move both ways.
+          // LOL is never set here, and the slave keeps its code. The lead
+          // result waits in big_last, which only TRACK reads otherwise.
           S_SELFTEST: case (step)
             X_CENTRE: begin
-              fine_m    <= FINE_MID;
-              code_wr_m <= 1'b1;
-              step      <= X_SETTLE;
+              write_master({coarse_m1, FINE_MID}, {coarse_m1, FINE_MID});
+              step <= X_SETTLE;
             end
             X_SETTLE:    step <= X_LEAD;
             X_LEAD:      if (conv_start) step <= X_LEAD_READ;
             X_LEAD_READ: if (conv_fail) step <= X_END;
                          else if (conv_done) begin
-                           if (code_rises) begin
-                             coarse_m  <= coarse_next;
-                             fine_m    <= fine_next;
-                             code_wr_m <= 1'b1;
-                           end
-                           lead_rose <= code_rises;
-                           step      <= X_LAG;
+                           if (code_rises) write_master(code_a_next, code_b_next);
+                           big_last <= code_rises;
+                           step     <= X_LAG;
                          end
             X_LAG:       if (conv_start) step <= X_LAG_READ;
             X_LAG_READ:  if (conv_fail) step <= X_END;
                          else if (conv_done) begin
-                           if (code_falls) begin
-                             coarse_m  <= coarse_next;
-                             fine_m    <= fine_next;
-                             code_wr_m <= 1'b1;
-                           end
-                           pass <= lead_rose && code_falls;
+                           if (code_falls) write_master(code_a_next, code_b_next);
+                           pass <= big_last && code_falls;
                            step <= X_END;
                          end
             default: begin

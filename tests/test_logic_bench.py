@@ -73,6 +73,8 @@ REQUIRED_CASES = {
     "hold", "hold_drift", "selftest_lock", "selftest_top",
     "warm_lock", "warm_rest_plus_one", "warm_other_frequency", "warm_period_long", "warm_outside_window",
     "warm_without_n_wr", "warm_stale_n_wr", "missed_stop", "reference_cadence",
+    "carry_128", "borrow_128", "carry_165", "borrow_165", "lsb_counts_1", "lsb_counts_2", "limit_cycle",
+    "slave_climb", "slave_bounded",
 }
 
 
@@ -87,6 +89,14 @@ def test_whole_bench_runs(bench_text):
     assert figures["reset_unknowns"] == 0
 
 
+def test_main_prints_its_cpu_line(capsys):
+    assert logic.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    cpu = [line for line in lines if line.startswith("cpu_s = ")]
+    assert len(cpu) == 1
+    assert float(cpu[0].split("=")[1]) > 0.0
+
+
 def test_every_mode_has_its_case(bench_text):
     names = {line.split()[1] for line in bench_text.splitlines() if line.startswith("CASE ")}
     assert REQUIRED_CASES <= names
@@ -95,7 +105,7 @@ def test_every_mode_has_its_case(bench_text):
 # ---------------------------------------------------------------- co-simulation presets
 
 PRESET_DEFINES = ["-DPERIOD_REG=8'd250", "-DTRIM_REG=4'd9", "-DNREF_REG=10'd144", "-DSTEP_REG=8'd21",
-                  "-DCODE_M_REG=7'h2f", "-DCODE_S_REG=7'h2c", "-DCTRL_REG=8'h09"]
+                  "-DSPAN_REG=4'd11", "-DCODE_M_REG=7'h2f", "-DCODE_S_REG=7'h2c", "-DCTRL_REG=8'h09"]
 
 
 def run_preset_bench(tmp_path, name, defines, sources):
@@ -124,7 +134,7 @@ def test_cosim_presets_match_register_writes(tmp_path):
     assert any(" lock 1 " in line for line in preset)
     # warm start, code writes and the first arm on the first and second clk_q edges after the release
     assert preset_edges == "EDGES warm 1 first_write 1 first_arm 2"
-    assert written_edges == "EDGES warm 10 first_write 10 first_arm 11"
+    assert written_edges == "EDGES warm 11 first_write 11 first_arm 12"
 
 
 def test_cosim_wrapper_without_presets_builds(tmp_path):

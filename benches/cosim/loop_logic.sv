@@ -21,6 +21,9 @@
 `ifndef CODE_S_REG
 `define CODE_S_REG 7'h08
 `endif
+`ifndef SPAN_REG
+`define SPAN_REG 4'd10
+`endif
 `ifndef CTRL_REG
 `define CTRL_REG 8'h01
 `endif
@@ -29,7 +32,7 @@
 // d_cosim port lists.
 module loop_logic (
   input  logic [13:0] din,
-  output logic [26:0] dout
+  output logic [33:0] dout
 );
 
   logic       rst_n, clk_q, tdc_done, tdc_ovf;
@@ -37,8 +40,8 @@ module loop_logic (
   logic       tdc_arm, code_wr_m, code_wr_s, lock, lol, pass;
   logic [1:0] tdc_sel;
   logic       tdc_win;
-  logic [3:0] tdc_trim, fine_m, fine_s;
-  logic [2:0] coarse_m, coarse_s;
+  logic [3:0] tdc_trim, fine_m1, fine_m2, fine_s;
+  logic [2:0] coarse_m1, coarse_m2, coarse_s;
 
 `ifdef BEHAVIOURAL_TDC
   // Bring-up with the behavioural converter: the count pins carry clk_d,
@@ -62,11 +65,11 @@ module loop_logic (
   dll_ctrl dut (
     .clk_q, .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
     .tdc_done, .tdc_count, .tdc_ovf, .tdc_arm, .tdc_sel, .tdc_win, .tdc_trim,
-    .code_wr_m, .code_wr_s, .coarse_m, .fine_m, .coarse_s, .fine_s,
+    .code_wr_m, .code_wr_s, .coarse_m1, .fine_m1, .coarse_m2, .fine_m2, .coarse_s, .fine_s,
     .lock, .lol, .pass);
 
   assign dout = {tdc_arm, tdc_sel, tdc_win, tdc_trim, code_wr_m, code_wr_s,
-                 coarse_m, fine_m, coarse_s, fine_s, lock, lol, pass};
+                 coarse_m1, fine_m1, coarse_m2, fine_m2, coarse_s, fine_s, lock, lol, pass};
 
   // ------------------------------------------------------------------ register writes
 
@@ -129,8 +132,11 @@ module loop_logic (
       force dut.seq.trim              = 4'(`TRIM_REG);
       force dut.seq.n_ref             = NREF_VALUE;
       force dut.seq.coarse_counts     = 8'(`STEP_REG);
-      force dut.seq.coarse_m          = CODE_M[6:4];
-      force dut.seq.fine_m            = CODE_M[3:0];
+      force dut.seq.span              = 4'(`SPAN_REG);
+      force dut.seq.coarse_m1         = CODE_M[6:4];
+      force dut.seq.fine_m1           = CODE_M[3:0];
+      force dut.seq.coarse_m2         = CODE_M[6:4];
+      force dut.seq.fine_m2           = CODE_M[3:0];
       force dut.seq.coarse_s          = CODE_S[6:4];
       force dut.seq.fine_s            = CODE_S[3:0];
       force write_index               = 4'(WRITES + 1);
@@ -143,8 +149,11 @@ module loop_logic (
       release dut.seq.trim;
       release dut.seq.n_ref;
       release dut.seq.coarse_counts;
-      release dut.seq.coarse_m;
-      release dut.seq.fine_m;
+      release dut.seq.span;
+      release dut.seq.coarse_m1;
+      release dut.seq.fine_m1;
+      release dut.seq.coarse_m2;
+      release dut.seq.fine_m2;
       release dut.seq.coarse_s;
       release dut.seq.fine_s;
       release write_index;
@@ -168,9 +177,9 @@ module loop_logic (
 
   always @(posedge clk_q)
     if (dut.tdc_if.conv_done)
-      $display("CONV t_ps=%0d sel=%0d win=%0d count=%0d e=%0d coarse_m=%0d fine_m=%0d coarse_s=%0d fine_s=%0d lock=%0d lol=%0d state=%0d",
-               $time, tdc_sel, tdc_win, tdc_count, report_error, coarse_m, fine_m, coarse_s, fine_s,
-               lock, lol, dut.state);
+      $display("CONV t_ps=%0d sel=%0d win=%0d count=%0d e=%0d coarse_m1=%0d fine_m1=%0d coarse_m2=%0d fine_m2=%0d coarse_s=%0d fine_s=%0d lock=%0d lol=%0d state=%0d",
+               $time, tdc_sel, tdc_win, tdc_count, report_error, coarse_m1, fine_m1, coarse_m2, fine_m2,
+               coarse_s, fine_s, lock, lol, dut.state);
 `endif
 
 endmodule

@@ -34,8 +34,8 @@ module dll_loop (
   logic       tdc_win;
   logic [3:0] tdc_trim;
   logic       code_wr_m, code_wr_s;
-  logic [2:0] coarse_m, coarse_s, coarse_m_rt, coarse_s_rt;
-  logic [3:0] fine_m, fine_s, fine_m_rt, fine_s_rt;
+  logic [2:0] coarse_m1, coarse_m2, coarse_s, coarse_m1_rt, coarse_m2_rt, coarse_s_rt;
+  logic [3:0] fine_m1, fine_m2, fine_s, fine_m1_rt, fine_m2_rt, fine_s_rt;
   logic       we_m, we_s;
 
   // Bench faults between the TDC and the controller. The count offset stands
@@ -67,8 +67,10 @@ module dll_loop (
     .tdc_trim  (tdc_trim),
     .code_wr_m (code_wr_m),
     .code_wr_s (code_wr_s),
-    .coarse_m  (coarse_m),
-    .fine_m    (fine_m),
+    .coarse_m1 (coarse_m1),
+    .fine_m1   (fine_m1),
+    .coarse_m2 (coarse_m2),
+    .fine_m2   (fine_m2),
     .coarse_s  (coarse_s),
     .fine_s    (fine_s),
     .lock      (lock),
@@ -77,19 +79,23 @@ module dll_loop (
   );
 
   code_rt_behav code_rt (
-    .clk_d       (clk_d),
-    .code_wr_m   (code_wr_m),
-    .code_wr_s   (code_wr_s),
-    .coarse_m_in (coarse_m),
-    .fine_m_in   (fine_m),
-    .coarse_s_in (coarse_s),
-    .fine_s_in   (fine_s),
-    .we_m        (we_m),
-    .we_s        (we_s),
-    .coarse_m    (coarse_m_rt),
-    .fine_m      (fine_m_rt),
-    .coarse_s    (coarse_s_rt),
-    .fine_s      (fine_s_rt)
+    .clk_d        (clk_d),
+    .code_wr_m    (code_wr_m),
+    .code_wr_s    (code_wr_s),
+    .coarse_m1_in (coarse_m1),
+    .fine_m1_in   (fine_m1),
+    .coarse_m2_in (coarse_m2),
+    .fine_m2_in   (fine_m2),
+    .coarse_s_in  (coarse_s),
+    .fine_s_in    (fine_s),
+    .we_m         (we_m),
+    .we_s         (we_s),
+    .coarse_m1    (coarse_m1_rt),
+    .fine_m1      (fine_m1_rt),
+    .coarse_m2    (coarse_m2_rt),
+    .fine_m2      (fine_m2_rt),
+    .coarse_s     (coarse_s_rt),
+    .fine_s       (fine_s_rt)
   );
 
   // ------------------------------------------------------------------ slave path
@@ -100,12 +106,12 @@ module dll_loop (
 
   // ------------------------------------------------------------------ master line
   segment_behav master_first (
-    .in (clk_t), .coarse (coarse_m_rt), .fine (fine_m_rt), .we (we_m), .out (lead));
+    .in (clk_t), .coarse (coarse_m1_rt), .fine (fine_m1_rt), .we (we_m), .out (lead));
 
   delay_behav #(.DELAY_PS(SLAVE_PS + DRIVER_PS)) rep_first (.in (lead), .out (lead_rep));
 
   segment_behav master_second (
-    .in (lead_rep), .coarse (coarse_m_rt), .fine (fine_m_rt), .we (we_m), .out (master_two));
+    .in (lead_rep), .coarse (coarse_m2_rt), .fine (fine_m2_rt), .we (we_m), .out (master_two));
 
   delay_behav #(.DELAY_PS(SLAVE_PS + DRIVER_PS)) rep_second (.in (master_two), .out (mst));
 

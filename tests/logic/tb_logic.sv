@@ -7,7 +7,7 @@ module tb_logic;
   // ------------------------------------------------------------------ limits
   localparam real ERROR_LIMIT_PS = 30.0;
   localparam real LOCK_LIMIT_NS  = 5000.0;
-  localparam int  OUTPUT_BITS    = 35;
+  localparam int  OUTPUT_BITS    = 42;
 
   localparam logic [3:0] ADDR_CTRL   = 4'd0;
   localparam logic [3:0] ADDR_STATUS = 4'd1;
@@ -19,7 +19,8 @@ module tb_logic;
   localparam logic [3:0] ADDR_NREF_H = 4'd7;
   localparam logic [3:0] ADDR_ERROR  = 4'd8;
   localparam logic [3:0] ADDR_STEP   = 4'd9;
-  localparam logic [3:0] ADDR_OFFSET = 4'd10;
+  localparam logic [3:0] ADDR_SPAN   = 4'd10;
+  localparam logic [3:0] ADDR_OFFSET = 4'd11;
 
   localparam logic [7:0] CTRL_EN       = 8'h01;
   localparam logic [7:0] CTRL_HOLD     = 8'h03;
@@ -66,6 +67,17 @@ module tb_logic;
 
   dll_loop loop (.*);
 
+  logic [6:0] code_a, code_b, code_s;
+
+  assign code_a = {loop.coarse_m1, loop.fine_m1};
+  assign code_b = {loop.coarse_m2, loop.fine_m2};
+  assign code_s = {loop.coarse_s, loop.fine_s};
+
+  // position in LSBs at the controller's K
+  function automatic int position(input logic [6:0] code);
+    return int'(code[6:4]) * int'(loop.dut.span) + int'(code[3:0]);
+  endfunction
+
   // ------------------------------------------------------------------ CLK90 phase
   realtime clk_rise = 0.0;
   real     phase_error_ps = 0.0;
@@ -97,7 +109,21 @@ module tb_logic;
   logic       prev_arm = 1'b0, prev_wr_m = 1'b0, prev_wr_s = 1'b0, prev_win = 1'b0;
   logic [1:0] prev_sel = 2'd0;
   logic [2:0] prev_state = 3'd0;
-  logic [6:0] prev_code_m = 7'd0, prev_code_s = 7'd0;
+  logic [6:0] prev_code_m = 7'd0, prev_code_a = 7'd0, prev_code_s = 7'd0;
+
+  // Slave moves of more than two LSBs or plain coarse steps, and master
+  // writes in TRACK that leave L_A - L_B outside 0 to 1, counted over the
+  // whole bench as well as flagged in each case.
+  int         slave_wide_moves = 0;
+  int         slave_coarse_steps = 0;
+  int         slave_moves_checked = 0;
+  int         master_apart = 0;
+  int         slave_distance;
+
+  // window master results since TRACK was entered, and their number when
+  // the slave first moved
+  int         track_results = 0;
+  int         first_slave_result = -1;
 
   int         cycle_count = 0;
   int         arm_cycle = 0, longest_conversion = 0;
@@ -202,20 +228,38 @@ module tb_logic;
     // Preset writes load the code registers while the controller is stopped,
     // and the warm start then writes them out.
     if (loop.dut.enable) begin
-      if ({loop.coarse_m, loop.fine_m} != prev_code_m && !loop.code_wr_m) flag("master code moved without a write");
+      if ((code_b != prev_code_m || code_a != prev_code_a) && !loop.code_wr_m) flag("master code moved without a write");
       if ({loop.coarse_s, loop.fine_s} != prev_code_s && !loop.code_wr_s) flag("slave code moved without a write");
     end
-    if (loop.code_wr_s && (int'(loop.coarse_s) > int'(prev_code_s[6:4]) + 1 || int'(prev_code_s[6:4]) > int'(loop.coarse_s) + 1))
-      flag("slave moved by more than one coarse step");
+    if (loop.code_wr_s && loop.dut.enable) begin
+      slave_distance      = position(code_s) - position(prev_code_s);
+      slave_moves_checked = slave_moves_checked + 1;
+      if (slave_distance > 2 || slave_distance < -2) begin
+        slave_wide_moves = slave_wide_moves + 1;
+        flag($sformatf("slave moved from %s to %s, %0d LSBs", code_text(prev_code_s), code_text(code_s), slave_distance));
+      end
+      if (code_s[6:4] != prev_code_s[6:4] && code_s[3:0] == prev_code_s[3:0]) begin
+        slave_coarse_steps = slave_coarse_steps + 1;
+        flag($sformatf("slave took a plain coarse step from %s to %s", code_text(prev_code_s), code_text(code_s)));
+      end
+    end
+    if (loop.code_wr_m && loop.dut.state == S_TRACK
+        && (position(code_a) - position(code_b) < 0 || position(code_a) - position(code_b) > 1)) begin
+      master_apart = master_apart + 1;
+      flag($sformatf("master segments %s and %s apart", code_text(code_a), code_text(code_b)));
+    end
     if (loop.tdc_arm && !prev_arm && (loop.code_wr_m || loop.code_wr_s)) flag("arm raised with a code write");
     if (loop.tdc_arm && prev_arm && loop.tdc_sel != prev_sel) flag("select moved while armed");
     if (loop.tdc_arm && prev_arm && loop.tdc_win != prev_win) flag("window bit moved while armed");
     if (loop.tdc_arm && !prev_arm && (loop.tdc_sel != prev_sel || loop.tdc_win != prev_win))
       flag("select or window bit set on the arming edge");
     if (loop.dut.state == S_TRACK && prev_state != S_TRACK) begin
-      updates_since_ref = -1;
-      track_kinds       = "";
+      updates_since_ref  = -1;
+      track_kinds        = "";
+      track_results      = 0;
+      first_slave_result = -1;
     end
+    if (loop.code_wr_s && loop.dut.state == S_TRACK && first_slave_result < 0) first_slave_result = track_results;
     if (!lock) slot_phase = 0;
     if (loop.tdc_arm && !prev_arm) begin
       arm_rises = arm_rises + 1;
@@ -266,7 +310,7 @@ module tb_logic;
     if (!loop.tdc_arm && prev_arm && lock && slot_phase == 0) slot_end_cycle = cycle_count;
     if (loop.code_wr_m) begin
       master_writes     = master_writes + 1;
-      last_master_write = {loop.coarse_m, loop.fine_m};
+      last_master_write = code_b;
     end
     if (loop.code_wr_s) begin
       if (slave_writes == 0) first_slave_write = {loop.coarse_s, loop.fine_s};
@@ -283,7 +327,8 @@ module tb_logic;
     prev_sel    = loop.tdc_sel;
     prev_win    = loop.tdc_win;
     prev_state  = loop.dut.state;
-    prev_code_m = {loop.coarse_m, loop.fine_m};
+    prev_code_m = code_b;
+    prev_code_a = code_a;
     prev_code_s = {loop.coarse_s, loop.fine_s};
   end
 
@@ -329,6 +374,7 @@ module tb_logic;
       if (conversions <= 32) first_kinds[conversions - 1] = last_conv_kind;
       conv_error = loop.tdc_win ? int'(loop.tdc_count) - int'(loop.dut.seq.n_wr)
                                 : int'(loop.tdc_count) - int'(loop.dut.n_ref);
+      if (last_conv_kind == K_WINDOW_MST && loop.dut.state == S_TRACK) track_results = track_results + 1;
       if (last_conv_kind == K_WINDOW_MST && !first_master_seen) begin
         first_master_error = conv_error;
         first_master_seen  = 1'b1;
@@ -364,7 +410,7 @@ module tb_logic;
       last_result = loop.tdc_win && int'(loop.tdc_count) > int'(loop.dut.n_ref) - int'($signed(loop.dut.offset))
                                               ? CAUSE_MISSED :
                     loop.tdc_sel == SEL_REF ? CAUSE_REF :
-                    {loop.coarse_m, loop.fine_m} == 7'h7f || {loop.coarse_m, loop.fine_m} == 7'h00 ? CAUSE_END
+                    code_a == 7'h7f || code_b == 7'h00 ? CAUSE_END
                                                                                                 : CAUSE_ERROR;
 
   always @(posedge lol) lol_cause = last_result;
@@ -384,6 +430,7 @@ module tb_logic;
   int         selftest_writes = 0;
   int         selftest_slave_writes = 0;
   int         selftest_arms = 0;
+  int         selftest_apart = 0;
   logic [6:0] selftest_code [3];
   logic [1:0] selftest_sel [2];
   logic       selftest_win [2];
@@ -393,6 +440,7 @@ module tb_logic;
     selftest_writes       = 0;
     selftest_slave_writes = 0;
     selftest_arms         = 0;
+    selftest_apart        = 0;
     selftest_code         = '{7'h7f, 7'h7f, 7'h7f};
     selftest_sel          = '{2'b00, 2'b00};
     selftest_win          = '{1'b1, 1'b1};
@@ -402,7 +450,8 @@ module tb_logic;
     #1;
     if (loop.dut.state == S_SELFTEST) begin
       if (loop.code_wr_m) begin
-        if (selftest_writes < 3) selftest_code[selftest_writes] = {loop.coarse_m, loop.fine_m};
+        if (selftest_writes < 3) selftest_code[selftest_writes] = code_b;
+        if (code_a != code_b) selftest_apart = selftest_apart + 1;
         selftest_writes = selftest_writes + 1;
       end
       if (loop.code_wr_s) selftest_slave_writes = selftest_slave_writes + 1;
@@ -479,6 +528,7 @@ module tb_logic;
     force_ovf = 1'b0;
     loop.count_offset = 0;
     set_scale(1.0);
+    set_fine(loop.master_first.FINE_PS);
     loop.tdc.ring_ps = loop.tdc.RING_PS;
     loop.tdc.window_ps = loop.tdc.WINDOW_PS;
     period_ps = clock_ps;
@@ -559,6 +609,7 @@ module tb_logic;
     logic [3:0] trim;
     logic [9:0] n_ref;
     logic [7:0] step;
+    logic [3:0] span;
     logic [6:0] code_m;
     logic [6:0] code_s;
   } presets_t;
@@ -579,6 +630,8 @@ module tb_logic;
     saved.n_ref[9:8] = value[1:0];
     read_reg(ADDR_STEP, value);
     saved.step = value;
+    read_reg(ADDR_SPAN, value);
+    saved.span = value[3:0];
     read_reg(ADDR_CODE_M, value);
     saved.code_m = value[6:0];
     read_reg(ADDR_CODE_S, value);
@@ -591,14 +644,15 @@ module tb_logic;
     write_reg(ADDR_NREF_L, saved.n_ref[7:0]);
     write_reg(ADDR_NREF_H, {6'b0, saved.n_ref[9:8]});
     write_reg(ADDR_STEP,   saved.step);
+    write_reg(ADDR_SPAN,   {4'b0, saved.span});
     write_reg(ADDR_CODE_M, {1'b0, saved.code_m});
     write_reg(ADDR_CODE_S, {1'b0, saved.code_s});
     write_reg(ADDR_CTRL,   CTRL_WARM);
   endtask
 
   function automatic string presets_text(input presets_t saved);
-    return $sformatf("PERIOD %0d, trim %0d, N_ref %0d, STEP %0d, master %s, slave %s",
-                     saved.period, saved.trim, saved.n_ref, saved.step,
+    return $sformatf("PERIOD %0d, trim %0d, N_ref %0d, STEP %0d, SPAN %0d, master %s, slave %s",
+                     saved.period, saved.trim, saved.n_ref, saved.step, saved.span,
                      code_text(saved.code_m), code_text(saved.code_s));
   endfunction
 
@@ -606,8 +660,8 @@ module tb_logic;
   // Counts that the behavioural loop gives for a master code, from its own
   // delays, to place a warm start's first error.
   function automatic real segment_ps(input logic [6:0] code);
-    return loop.master_first.scale * (loop.master_first.MIN_PS + loop.master_first.COARSE_PS * code[6:4]
-                                      + loop.master_first.FINE_PS * code[3:0]);
+    return loop.master_first.scale * (loop.master_first.MIN_PS + loop.master_first.coarse_ps * code[6:4]
+                                      + loop.master_first.fine_ps * code[3:0]);
   endfunction
 
   // Window conversions start on clk_c, half a period after clk_t, and stop
@@ -620,13 +674,17 @@ module tb_logic;
     return $rtoi($ceil(window_ps() / loop.tdc.step_at(trim)));
   endfunction
 
-  function automatic int window_error(input logic [6:0] code, input logic [3:0] trim);
+  function automatic int window_error_of(input logic [6:0] first, input logic [6:0] second, input logic [3:0] trim);
     real interval;
-    interval = 2.0 * (segment_ps(code) + loop.rep_first.scale * loop.rep_first.DELAY_PS)
+    interval = segment_ps(first) + segment_ps(second) + 2.0 * loop.rep_first.scale * loop.rep_first.DELAY_PS
                + window_ps() - period_ps / 2.0;
     while (interval <= 0.0) interval = interval + period_ps;
     while (interval > period_ps) interval = interval - period_ps;
     return $rtoi($ceil(interval / loop.tdc.step_at(trim))) - window_reference_count(trim);
+  endfunction
+
+  function automatic int window_error(input logic [6:0] code, input logic [3:0] trim);
+    return window_error_of(code, code, trim);
   endfunction
 
   // the code nearest in delay to near whose first window error is target
@@ -671,7 +729,7 @@ module tb_logic;
     repeat (2) begin
       #100;
       outputs = {loop.reg_rdata, loop.tdc_arm, loop.tdc_sel, loop.tdc_win, loop.tdc_trim,
-                 loop.code_wr_m, loop.code_wr_s, loop.coarse_m, loop.fine_m,
+                 loop.code_wr_m, loop.code_wr_s, code_a, code_b,
                  loop.coarse_s, loop.fine_s, lock, lol, pass};
       for (int i = 0; i < OUTPUT_BITS; i++)
         if ($isunknown(outputs[i])) unknown[i] = 1'b1;
@@ -697,7 +755,7 @@ module tb_logic;
     report(name, held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0
                  && slot_min >= 16 && slot_max <= 24 && slot_faults == 0,
            $sformatf("lock in %0.0f ns, code %s, trim %0d, N_ref %0d, N_wr %0d, worst CLK90 error %0.1f ps, held %0d, slots %0d to %0d cycles, slot faults %0d, protocol faults %0d",
-                     took_ns, code_text({loop.coarse_m, loop.fine_m}), loop.tdc_trim, loop.dut.n_ref,
+                     took_ns, code_text(code_b), loop.tdc_trim, loop.dut.n_ref,
                      loop.dut.seq.n_wr, worst, held, slot_min, slot_max, slot_faults, violations));
   endtask
 
@@ -831,7 +889,7 @@ module tb_logic;
     report("drift", seen && lol_cause == CAUSE_REF && locked && held && $abs(worst) <= ERROR_LIMIT_PS
                     && violations == 0,
            $sformatf("delays +7.5 %%: LOL %0d from %s, locked %0d after %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     seen, cause_text(lol_cause), locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst,
+                     seen, cause_text(lol_cause), locked, took_ns, code_text(code_b), worst,
                      violations));
   endtask
 
@@ -855,7 +913,7 @@ module tb_logic;
     report(name, first_ok && locked && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0
                  && cal_entries == 0 && coarse_entries == 0,
            $sformatf("warm start at %s, started there %0d, lock %0d in %0.0f ns, code %s, CAL or COARSE entered %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     code_text(preset), first_ok, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}),
+                     code_text(preset), first_ok, locked, took_ns, code_text(code_b),
                      cal_entries + coarse_entries, worst, violations));
   endtask
 
@@ -882,19 +940,19 @@ module tb_logic;
       return;
     end
     worst_error(10, worst, held);
-    start_code = {loop.coarse_m, loop.fine_m};
+    start_code = code_b;
     set_line_scale(1.03);
     kept = 1'b1;
     repeat (300) begin
       @(posedge clk_q);
       if (!lock || lol) kept = 1'b0;
     end
-    followed = {loop.coarse_s, loop.fine_s} == {loop.coarse_m, loop.fine_m};
+    followed = {loop.coarse_s, loop.fine_s} == code_b;
     worst_error(400, worst, held);
-    report("line_drift", kept && followed && held && {loop.coarse_m, loop.fine_m} != start_code
+    report("line_drift", kept && followed && held && code_b != start_code
                          && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
            $sformatf("line +3 %%: lock kept %0d, code %s to %s, slave followed %0d, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     kept, code_text(start_code), code_text({loop.coarse_m, loop.fine_m}), followed, worst, violations));
+                     kept, code_text(start_code), code_text(code_b), followed, worst, violations));
   endtask
 
   task automatic case_line_step;
@@ -913,7 +971,7 @@ module tb_logic;
     report("line_step", seen && lol_cause == CAUSE_ERROR && locked && held && $abs(worst) <= ERROR_LIMIT_PS
                         && violations == 0,
            $sformatf("line +30 %%: LOL %0d from %s, relock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
-                     seen, cause_text(lol_cause), locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst,
+                     seen, cause_text(lol_cause), locked, took_ns, code_text(code_b), worst,
                      violations));
   endtask
 
@@ -984,7 +1042,7 @@ module tb_logic;
                         && slot_min >= 16 && slot_max <= 24 && slot_faults == 0,
            $sformatf("%s: presets written out %0d, conversions to LOCK %s, lock %0d in %0.0f ns, code %s, CAL or COARSE entered %0d, ERROR %0d, worst CLK90 error %0.1f ps, slots %0d to %0d cycles, protocol faults %0d",
                      presets_text(saved), first_ok, order, locked, took_ns,
-                     code_text({loop.coarse_m, loop.fine_m}), cal_entries + coarse_entries,
+                     code_text(code_b), cal_entries + coarse_entries,
                      $signed(error_read), worst, slot_min, slot_max, violations));
   endtask
 
@@ -1019,11 +1077,11 @@ module tb_logic;
     read_reg(ADDR_ERROR, error_read);
     target_error = 0;
     report("warm_rest_plus_one", found && locked && kept && locked_off_error == 0
-                                 && {loop.coarse_m, loop.fine_m} == code && error_read == 8'd1
+                                 && code_b == code && error_read == 8'd1
                                  && cal_entries == 0 && coarse_entries == 0 && violations == 0,
            $sformatf("%s, D %0.0f ps: lock %0d in %0.0f ns, %0d locked slots at e = +1 with lock held and no LOL %0d, slots at another e %0d, code %s, ERROR %0d, protocol faults %0d",
                      presets_text(saved), loop.tdc.window_ps, locked, took_ns, locked_updates, kept, locked_off_error,
-                     code_text({loop.coarse_m, loop.fine_m}), $signed(error_read), violations));
+                     code_text(code_b), $signed(error_read), violations));
   endtask
 
   // presets saved at 533 MHz, PERIOD included, restored at 400 MHz
@@ -1073,13 +1131,13 @@ module tb_logic;
     wait_fall_back(400, fell_back, locked_early);
     caught_by = last_conv_sel;
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
-    wrong_lock = locked && loop.coarse_m >= code[6:4];
+    wrong_lock = locked && loop.coarse_m2 >= code[6:4];
     if (locked) worst_error(400, worst, held);
     report("warm_period_long", found && fell_back && !locked_early && caught_by == SEL_LEAD && locked && held
                                && !wrong_lock && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
            $sformatf("line x1.5 at 533 MHz, %s, master %0.0f ps: CAL entered %0d after a conversion on stop %0d, LOCK before it %0d, relock %0d in %0.0f ns at %s, worst CLK90 error %0.1f ps, protocol faults %0d",
                      presets_text(saved), 2.0 * (segment_ps(code) + loop.rep_first.DELAY_PS), fell_back,
-                     caught_by, locked_early, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}),
+                     caught_by, locked_early, locked, took_ns, code_text(code_b),
                      worst, violations));
   endtask
 
@@ -1261,7 +1319,7 @@ module tb_logic;
       return;
     end
     worst_error(10, worst, held);
-    code    = {loop.coarse_m, loop.fine_m};
+    code    = code_b;
     entries = coarse_entries;
     writes  = master_writes;
     set_line_scale(0.65);
@@ -1277,7 +1335,7 @@ module tb_logic;
                           && violations == 0,
            $sformatf("line x0.65 at %s, master %0.0f ps ahead of clk_c against D %0.0f ps: LOL %0d from %s, COARSE %0d, master writes before COARSE's 0/8 %0d, relock %0d in %0.0f ns at %s, worst CLK90 error %0.1f ps, protocol faults %0d",
                      code_text(code), early_ps, window_ps(), seen, cause_text(lol_cause), coarse_entries > entries,
-                     track_writes, locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst,
+                     track_writes, locked, took_ns, code_text(code_b), worst,
                      violations));
   endtask
 
@@ -1361,7 +1419,7 @@ module tb_logic;
     cycles(2);
     arms   = arm_rises;
     writes = master_writes + slave_writes;
-    code_m = {loop.coarse_m, loop.fine_m};
+    code_m = code_b;
     code_s = {loop.coarse_s, loop.fine_s};
     kept   = 1'b1;
     repeat (300) begin
@@ -1371,7 +1429,7 @@ module tb_logic;
     read_reg(ADDR_STATUS, status_held);
     read_reg(ADDR_CTRL, ctrl_read);
     quiet = arm_rises == arms && master_writes + slave_writes == writes
-            && {loop.coarse_m, loop.fine_m} == code_m && {loop.coarse_s, loop.fine_s} == code_s;
+            && code_b == code_m && {loop.coarse_s, loop.fine_s} == code_s;
     write_reg(ADDR_CTRL, CTRL_EN);
     watch_resume(60, kinds, written, ends, lol_cycles);
     lol_after = lol;
@@ -1417,13 +1475,15 @@ module tb_logic;
                          && violations == 0,
            $sformatf("delays +7.5 %% in HOLD, lock kept there %0d: conversions before the first code write %s, %0d ended, LOL %0d after %0d cycles from %s, COARSE %0d, relock %0d in %0.0f ns, code %s, worst CLK90 error %0.1f ps, protocol faults %0d",
                      kept, kinds, ends, seen, lol_cycles, cause_text(lol_cause), coarse_entries > entries,
-                     locked, took_ns, code_text({loop.coarse_m, loop.fine_m}), worst, violations));
+                     locked, took_ns, code_text(code_b), worst, violations));
   endtask
 
   // ------------------------------------------------------------------ self-test
 
-  // SELFTEST from lock: the master to fine 8, up on the lead source and down
-  // on the lag source, the slave untouched, no LOL through the reacquisition.
+  // SELFTEST from lock: both master segments to A's coarse code and fine 8,
+  // two steps each up on the lead source and down on the lag source, whose
+  // full-conversion errors are far beyond eight counts. The slave stays
+  // untouched, and no LOL is seen through the reacquisition.
   task automatic run_selftest(input string name, input string setting);
     bit   locked, held, busy, lol_seen, ended, slave_kept;
     real  took_ns, worst;
@@ -1432,9 +1492,9 @@ module tb_logic;
     logic [6:0] start_code, centre, slave_code;
     read_reg(ADDR_STATUS, status);
     clear_selftest;
-    start_code = {loop.coarse_m, loop.fine_m};
+    start_code = code_b;
     slave_code = {loop.coarse_s, loop.fine_s};
-    centre     = {loop.coarse_m, 4'd8};
+    centre     = {loop.coarse_m1, 4'd8};
     entries    = coarse_entries;
     lol_seen   = 1'b0;
     write_reg(ADDR_CTRL, CTRL_SELFTEST);
@@ -1462,17 +1522,17 @@ module tb_logic;
     if (locked) worst_error(400, worst, held);
     report(name, busy && ended && slave_kept && !lol_seen && !status[1] && status[3] && pass
                  && ctrl_after == CTRL_EN && selftest_writes == 3 && selftest_code[0] == centre
-                 && selftest_code[1] == centre + 7'd1 && selftest_code[2] == centre
+                 && selftest_code[1] == centre + 7'd2 && selftest_code[2] == centre && selftest_apart == 0
                  && selftest_arms == 2 && selftest_sel[0] == SEL_LEAD && selftest_sel[1] == SEL_LAG
                  && !selftest_win[0] && !selftest_win[1]
                  && coarse_entries > entries && locked && held && $abs(worst) <= ERROR_LIMIT_PS
                  && violations == 0,
-           $sformatf("%s, master %s: CTRL during %02h, master writes %s %s %s on stops %0d %0d with window bits %0d %0d, slave kept %0d, LOL seen %0d, STATUS %02h, PASS port %0d, COARSE %0d, relock %0d in %0.0f ns at %s, CTRL after %02h, worst CLK90 error %0.1f ps, protocol faults %0d",
+           $sformatf("%s, master %s: CTRL during %02h, master writes %s %s %s on stops %0d %0d with window bits %0d %0d, writes with A apart from B %0d, slave kept %0d, LOL seen %0d, STATUS %02h, PASS port %0d, COARSE %0d, relock %0d in %0.0f ns at %s, CTRL after %02h, worst CLK90 error %0.1f ps, protocol faults %0d",
                      setting, code_text(start_code), ctrl_during, code_text(selftest_code[0]),
                      code_text(selftest_code[1]), code_text(selftest_code[2]), selftest_sel[0], selftest_sel[1],
-                     selftest_win[0], selftest_win[1],
+                     selftest_win[0], selftest_win[1], selftest_apart,
                      slave_kept, lol_seen, status, pass, coarse_entries > entries, locked, took_ns,
-                     code_text({loop.coarse_m, loop.fine_m}), ctrl_after, worst, violations));
+                     code_text(code_b), ctrl_after, worst, violations));
   endtask
 
   task automatic case_selftest_lock;
@@ -1505,9 +1565,9 @@ module tb_logic;
     saved.step   = 8'($rtoi(presets_400.step * scale + 0.5));
     restore(saved);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
-    if (!found || !locked || {loop.coarse_m, loop.fine_m} != 7'h7f) begin
+    if (!found || !locked || code_b != 7'h7f) begin
       report("selftest_top", 1'b0, $sformatf("line x%0.3f found %0d: no lock at 7/15 (lock %0d, code %s)",
-                                             scale, found, locked, code_text({loop.coarse_m, loop.fine_m})));
+                                             scale, found, locked, code_text(code_b)));
       return;
     end
     run_selftest("selftest_top", $sformatf("line x%0.3f, warm start at 7/15", scale));
@@ -1577,18 +1637,189 @@ module tb_logic;
                      true_step, locked, took_ns, worst, violations));
   endtask
 
+  // ------------------------------------------------------------------ segment LSBs
+
+  task automatic set_fine(input real lsb_ps);
+    loop.slave.fine_ps         = lsb_ps;
+    loop.master_first.fine_ps  = lsb_ps;
+    loop.master_second.fine_ps = lsb_ps;
+  endtask
+
+  // K nearest to the line's own coarse step over its LSB
+  function automatic int nearest_span();
+    return $rtoi(loop.master_first.coarse_ps / loop.master_first.fine_ps + 0.5);
+  endfunction
+
+  // the larger of a fine step and a carry at the controller's K
+  function automatic real largest_step_ps();
+    real carry_ps;
+    carry_ps = $abs(loop.master_first.coarse_ps - (loop.dut.span - 1) * loop.master_first.fine_ps);
+    return loop.master_first.scale * (carry_ps > loop.master_first.fine_ps ? carry_ps : loop.master_first.fine_ps);
+  endfunction
+
+  // master writes and lock over n locked slots
+  task automatic watch_locked(input int n, output bit kept, output int writes);
+    int slots;
+    slots  = 0;
+    writes = master_writes;
+    kept   = lock;
+    while (kept && slots < n) begin
+      @(posedge clk_q) #1;
+      if (!lock || lol) kept = 1'b0;
+      if (loop.dut.tdc_if.conv_done && loop.tdc_sel == SEL_MASTER) slots = slots + 1;
+    end
+    writes = master_writes - writes;
+  endtask
+
+  // A carry or a borrow on the way to lock at a fine span of span_steps
+  // coarse steps. COARSE finds K from a cold start. The replicas are then
+  // scaled so that both segments at the last code before the boundary read
+  // three counts short (or long), and a warm start four LSBs further away
+  // must cross it with both segments.
+  task automatic case_carry(input string name, input real span_steps, input bit carry);
+    bit   locked, found, kept;
+    real  took_ns, lsb_ps, scale, best_scale, apart_ps, limit_ps;
+    int   k_nearest, edge_error, writes, coarse_far, wide_before, coarse_before;
+    logic [6:0] edge_code, start_code;
+    presets_t   saved;
+    lsb_ps = span_steps * loop.master_first.COARSE_PS / 15.0;
+    start_case(2500.0);
+    set_fine(lsb_ps);
+    write_reg(ADDR_PERIOD, 8'd250);
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (!locked) begin
+      report(name, 1'b0, "no lock from reset");
+      return;
+    end
+    save_presets(saved);
+    k_nearest = nearest_span();
+    write_reg(ADDR_CTRL, 8'h00);
+    cycles(20);
+
+    // boundary placed by the replicas' delay
+    found      = 1'b0;
+    best_scale = 0.0;
+    coarse_far = 0;
+    for (int c = 0; c < 7; c++)
+      for (int i = 0; i <= 400; i++) begin
+        scale = 0.6 + 0.002 * i;
+        loop.rep_first.scale  = scale;
+        loop.rep_second.scale = scale;
+        edge_code  = carry ? {3'(c), 4'd15} : {3'(c + 1), 4'd0};
+        edge_error = window_error(edge_code, saved.trim);
+        if ((carry ? edge_error == -3 : edge_error == 3) && (!found || $abs(scale - 1.0) < $abs(best_scale - 1.0))) begin
+          found      = 1'b1;
+          best_scale = scale;
+          coarse_far = carry ? c + 1 : c;
+        end
+      end
+    loop.rep_first.scale  = best_scale;
+    loop.rep_second.scale = best_scale;
+    start_code   = carry ? {3'(coarse_far - 1), 4'd11} : {3'(coarse_far + 1), 4'd4};
+    saved.code_m = start_code;
+    saved.code_s = start_code;
+    wide_before    = slave_wide_moves;
+    coarse_before  = slave_coarse_steps;
+    cal_entries    = 0;
+    coarse_entries = 0;
+    restore(saved);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    watch_locked(8, kept, writes);
+    apart_ps = $abs(segment_ps(code_a) - segment_ps(code_b));
+    limit_ps = largest_step_ps();
+    report(name, found && locked && kept && writes == 0 && cal_entries == 0 && coarse_entries == 0
+                 && saved.span >= k_nearest - 1 && saved.span <= k_nearest + 1
+                 && loop.coarse_m1 == 3'(coarse_far) && loop.coarse_m2 == 3'(coarse_far)
+                 && position(code_a) - position(code_b) >= 0 && position(code_a) - position(code_b) <= 1
+                 && apart_ps <= limit_ps + 0.01 && code_s == code_b
+                 && slave_wide_moves == wide_before && slave_coarse_steps == coarse_before && violations == 0,
+           $sformatf("LSB %0.2f ps, fine span %0.2f steps: SPAN %0d from COARSE (nearest %0d); replicas x%0.3f, warm start at %s, lock %0d in %0.0f ns at A %s B %s, L_A - L_B %0d, segments %0.1f ps apart against one step of %0.1f ps, slave %s, master writes in 8 locked slots %0d, CAL or COARSE entered %0d, protocol faults %0d",
+                     lsb_ps, span_steps, saved.span, k_nearest, best_scale, code_text(start_code), locked, took_ns,
+                     code_text(code_a), code_text(code_b), position(code_a) - position(code_b), apart_ps, limit_ps,
+                     code_text(code_s), writes, cal_entries + coarse_entries, violations));
+  endtask
+
+  // Lock from reset at a chosen number of counts per segment LSB. The zone
+  // is two counts wide up to 1.6 counts per LSB (5 STEP <= 16 K) and three
+  // above, and the locked loop must hold its code with no limit cycle.
+  task automatic case_lsb_counts(input string name, input real counts, input int width_expected);
+    bit   locked, held, kept;
+    real  took_ns, worst, lsb_ps;
+    int   writes, width, low;
+    logic [7:0] step_read, span_read;
+    lsb_ps = counts * loop.tdc.step_at(4'd8);
+    start_case(2500.0);
+    set_fine(lsb_ps);
+    write_reg(ADDR_PERIOD, 8'd250);
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (!locked) begin
+      report(name, 1'b0, $sformatf("LSB %0.2f ps: no lock from reset", lsb_ps));
+      return;
+    end
+    read_reg(ADDR_STEP, step_read);
+    read_reg(ADDR_SPAN, span_read);
+    width = 5 * int'(step_read) <= 16 * int'(span_read) ? 2 : 3;
+    low   = width == 2 ? 0 : -1;
+    watch_locked(40, kept, writes);
+    worst_error(400, worst, held);
+    report(name, locked && kept && writes == 0 && width == width_expected
+                 && loop.dut.seq.narrow_zone == (width == 2) && locked_error >= low && locked_error <= 1
+                 && held && $abs(worst) <= ERROR_LIMIT_PS && code_s == code_b && violations == 0,
+           $sformatf("LSB %0.2f ps, %0.2f counts at trim 8: lock %0d in %0.0f ns, STEP %0d, SPAN %0d, zone %0d counts (%0d expected), master writes in 40 locked slots %0d, last e %0d, A %s B %s, slave %s, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     lsb_ps, counts, locked, took_ns, step_read, span_read, width, width_expected, writes,
+                     locked_error, code_text(code_a), code_text(code_b), code_text(code_s), worst, violations));
+  endtask
+
+  // The slave climbs from its reset code 0/0 from the first update of TRACK,
+  // beside the master's settling, at most two LSBs a move.
+  task automatic case_slave_climb;
+    bit   locked, held;
+    real  took_ns, worst;
+    int   writes_before, wide_before, coarse_before, moves, needed;
+    start_case(2500.0);
+    writes_before = slave_writes;
+    wide_before   = slave_wide_moves;
+    coarse_before = slave_coarse_steps;
+    write_reg(ADDR_PERIOD, 8'd250);
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    moves  = slave_writes - writes_before;
+    needed = (position(code_b) + 1) / 2;
+    if (locked) worst_error(400, worst, held);
+    report("slave_climb", locked && held && code_s == code_b && first_slave_result == 1
+                          && moves >= needed && moves <= needed + 2
+                          && slave_wide_moves == wide_before && slave_coarse_steps == coarse_before
+                          && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("from 0/0 to %s (%0d LSBs at SPAN %0d): first move on window master result %0d of TRACK, %0d moves (at least %0d), moves over two LSBs %0d, plain coarse steps %0d, lock %0d in %0.0f ns, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     code_text(code_b), position(code_b), loop.dut.span, first_slave_result, moves, needed,
+                     slave_wide_moves - wide_before, slave_coarse_steps - coarse_before, locked, took_ns, worst,
+                     violations));
+  endtask
+
+  // every slave write of the whole bench, checked by the protocol monitor
+  task automatic case_slave_bounded;
+    report("slave_bounded", slave_moves_checked > 0 && slave_wide_moves == 0 && slave_coarse_steps == 0
+                            && master_apart == 0,
+           $sformatf("%0d slave writes over all cases: moves over two LSBs %0d, plain coarse steps %0d, master writes in TRACK with L_A - L_B outside 0 to 1 %0d",
+                     slave_moves_checked, slave_wide_moves, slave_coarse_steps, master_apart));
+  endtask
+
   // ------------------------------------------------------------------ register map
 
   task automatic case_registers;
     bit   locked, stopped_ok, running_ok, cold_ok;
     real  took_ns;
     logic [7:0] period_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back, offset_back;
-    logic [7:0] step_back, spare_back, status, master, slave, n_ref_low, n_ref_high, trim, step, error_read;
+    logic [7:0] step_back, span_back, span_reset, spare_back, status, master, slave, n_ref_low, n_ref_high, trim, step;
+    logic [7:0] span, error_read;
     logic [6:0] running_code, cold_start;
     start_case(2500.0);
 
     // presets and CTRL while stopped
     read_reg(ADDR_PERIOD, period_reset);
+    read_reg(ADDR_SPAN,   span_reset);
     write_reg(ADDR_CTRL, 8'h06);
     read_reg(ADDR_CTRL, ctrl_back);
     write_reg(ADDR_CODE_M, 8'hda);
@@ -1597,6 +1828,7 @@ module tb_logic;
     write_reg(ADDR_NREF_L, 8'h34);
     write_reg(ADDR_NREF_H, 8'hfe);
     write_reg(ADDR_STEP,   8'ha7);
+    write_reg(ADDR_SPAN,   8'h3b);
     write_reg(ADDR_OFFSET, 8'hc5);
     read_reg(ADDR_CODE_M, code_m_back);
     read_reg(ADDR_CODE_S, code_s_back);
@@ -1604,12 +1836,13 @@ module tb_logic;
     read_reg(ADDR_NREF_L, n_ref_l_back);
     read_reg(ADDR_NREF_H, n_ref_h_back);
     read_reg(ADDR_STEP,   step_back);
+    read_reg(ADDR_SPAN,   span_back);
     read_reg(ADDR_OFFSET, offset_back);
-    read_reg(4'd11,       spare_back);
-    stopped_ok = period_reset == 8'd250 && ctrl_back == 8'h02 && loop.dut.state == S_RESET
-                 && code_m_back == 8'h5a && code_s_back == 8'h2b && trim_back == 8'h03
-                 && n_ref_l_back == 8'h34 && n_ref_h_back == 8'h02 && step_back == 8'ha7 && offset_back == 8'hc5
-                 && spare_back == 8'h00;
+    read_reg(4'd12,       spare_back);
+    stopped_ok = period_reset == 8'd250 && span_reset == 8'd10 && ctrl_back == 8'h02 && loop.dut.state == S_RESET
+                 && code_m_back == 8'h5a && code_a == 7'h5a && code_s_back == 8'h2b && trim_back == 8'h03
+                 && n_ref_l_back == 8'h34 && n_ref_h_back == 8'h02 && step_back == 8'ha7 && span_back == 8'h0b
+                 && offset_back == 8'hc5 && spare_back == 8'h00;
 
     // a cold start ignores the presets and starts COARSE at the minimum code
     write_reg(ADDR_CTRL, CTRL_EN);
@@ -1620,10 +1853,10 @@ module tb_logic;
     cycles(200);
 
     // presets written while running are dropped
-    running_code = {loop.coarse_m, loop.fine_m};
+    running_code = code_b;
     write_reg(ADDR_CODE_M, 8'h00);
     write_reg(ADDR_STEP,   8'h00);
-    running_ok = {loop.coarse_m, loop.fine_m} == running_code && loop.dut.coarse_counts != 8'd0;
+    running_ok = code_b == running_code && loop.dut.coarse_counts != 8'd0;
 
     read_reg(ADDR_STATUS, status);
     read_reg(ADDR_CODE_M, master);
@@ -1632,17 +1865,18 @@ module tb_logic;
     read_reg(ADDR_NREF_H, n_ref_high);
     read_reg(ADDR_TRIM,   trim);
     read_reg(ADDR_STEP,   step);
+    read_reg(ADDR_SPAN,   span);
     read_reg(ADDR_ERROR,  error_read);
     report("registers", stopped_ok && cold_ok && running_ok && locked && violations == 0
                         && status == {1'b0, S_TRACK, 4'b0001}
-                        && master == {1'b0, loop.coarse_m, loop.fine_m} && slave == {1'b0, loop.coarse_s, loop.fine_s}
+                        && master == {1'b0, code_b} && slave == {1'b0, code_s}
                         && {n_ref_high[1:0], n_ref_low} == loop.dut.n_ref && n_ref_high[7:2] == 6'd0
                         && trim == {4'b0, loop.tdc_trim} && step == loop.dut.coarse_counts
-                        && error_read == loop.dut.last_error,
-           $sformatf("PERIOD %0d, CTRL after HOLD and SELFTEST %02h, presets back %02h %02h %02h %02h %02h %02h %02h, spare %02h, cold start from %s, running preset dropped %0d, STATUS %02h, master %02h, slave %02h, N_ref %0d, trim %0d, STEP %0d, ERROR %0d",
-                     period_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back,
-                     step_back, offset_back, spare_back, code_text(cold_start), running_ok, status, master, slave,
-                     {n_ref_high[1:0], n_ref_low}, trim, step, $signed(error_read)));
+                        && span == {4'b0, loop.dut.span} && error_read == loop.dut.last_error,
+           $sformatf("PERIOD %0d, SPAN %0d, CTRL after HOLD and SELFTEST %02h, presets back %02h %02h %02h %02h %02h %02h %02h %02h, spare %02h, cold start from %s, running preset dropped %0d, STATUS %02h, master %02h, slave %02h, N_ref %0d, trim %0d, STEP %0d, SPAN %0d, ERROR %0d",
+                     period_reset, span_reset, ctrl_back, code_m_back, code_s_back, trim_back, n_ref_l_back, n_ref_h_back,
+                     step_back, span_back, offset_back, spare_back, code_text(cold_start), running_ok, status, master,
+                     slave, {n_ref_high[1:0], n_ref_low}, trim, step, span, $signed(error_read)));
   endtask
 
   // ------------------------------------------------------------------ run
@@ -1685,6 +1919,15 @@ module tb_logic;
     case_selftest_top;
     case_cal_offset;
     case_cal_offset_slow_ring;
+    case_carry("carry_128", 1.28, 1'b1);
+    case_carry("borrow_128", 1.28, 1'b0);
+    case_carry("carry_165", 1.65, 1'b1);
+    case_carry("borrow_165", 1.65, 1'b0);
+    case_lsb_counts("lsb_counts_1", 1.0, 2);
+    case_lsb_counts("lsb_counts_2", 2.0, 3);
+    case_lsb_counts("limit_cycle", 1.5, 2);
+    case_slave_climb;
+    case_slave_bounded;
     $display("RESET_UNKNOWNS %0d", reset_unknowns);
     $display("BENCH_END cases %0d failures %0d", cases, failures);
     $finish;
