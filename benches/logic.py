@@ -5,6 +5,7 @@
 """Compile and run the controller's self-checking bench, print its figures."""
 
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -97,19 +98,28 @@ def run(root=ROOT):
         return simulated.stdout
 
 
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
+    before = children_cpu_s()
     try:
         text = run()
         figures = parse(text)
     except BenchError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
+    # iverilog and vvp are the only processes that run() waits for
+    cpu_s = children_cpu_s() - before
 
     for line in text.splitlines():
         if line.startswith(("CASE", "PROTOCOL")):
             print(line, file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}")
+    print(f"cpu_s = {cpu_s:.1f}")
     return 0
 
 
