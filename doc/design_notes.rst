@@ -495,9 +495,60 @@ e = N_w - N_wr, with the scale and sign of N_mst - N_ref. N_wr sits in an 8-bit 
 sequencer that no register address reaches, and D moves with the corner, so every entry into TRACK
 converts N_wr before its first window master conversion. CAL, COARSE, the warm start's N_ref and lead
 checks, the N_ref check of a locked slot and SELFTEST keep full conversions. TRACK reads no N_mst, so the
-lead check takes N_ref + e of the last window master conversion in its place. In the logic bench lock
-from EN takes 880 ns at 400 MHz and 885 ns at 533 MHz with window conversions in TRACK (behavioural
-loop, Icarus, D of 400 ps).
+lead check takes N_ref + e of the last window master conversion in its place.
+
+The master line holds two segment codes, A for the first segment and B for the second, and every master
+write sets both. The position of a code is L = c K + f, where c is the coarse code, f the fine code and
+K the number of LSBs in a coarse step. A step up from fine 15 carries to the next coarse code at fine
+16 - K, and a step down from fine 0 borrows at fine K - 1, so every step moves a segment by one LSB. A
+fixed carry to fine 8 moved a segment by 2 to 5 LSBs at the measured fine spans, and the two segments
+then rested that far apart.
+
+An update whose error lies outside the dead zone moves the master toward e = 0. While e lies more than
+8 counts from zero both segments take two steps. Otherwise one segment takes one step, A when a longer master finds
+both at the same position and B when a shorter one does, and the other segment in the other cases. A
+thus stays at B or one LSB above it, across a carry too. A step that would pass either end of the codes
+moves neither segment and loses track, as before.
+
+COARSE finds K with one more full conversion of the master at (1, 15), which reads N_15, after the one
+at (1, 8), which reads N_8. With STEP the coarse step in counts, K = round(7 STEP / (N_15 - N_8)),
+clamped to 1 to 15, and 15 when N_15 - N_8 is below 1. The difference is held in the N_wr register,
+which COARSE does not use, limited to 0 to 255 counts. K is then found from its top bit down in four clk_q cycles, since a one-cycle compare
+took fourteen products and about 1,850 more Yosys cells. K sits in SPAN (address 10, reset value 10),
+which a warm start takes like the other presets.
+
+The dead zone follows the counts per segment LSB, STEP / (2K), so that it exceeds one segment's step by
+0.4 count and is no wider.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Counts per LSB
+     - Condition
+     - Zone
+   * - up to 1.6
+     - 5 STEP <= 16 K
+     - 0 to +1
+   * - above 1.6
+     - 5 STEP > 16 K
+     - -1 to +1
+
+The slave moves toward B, as B stood before the update, once at every window master result of TRACK,
+before and after LOCK and in the zone or not, from the first update after TRACK is entered. Within two
+LSBs of B it takes B's code, and otherwise it takes two single steps toward it, so no move exceeds two
+LSBs and none changes the coarse code without the fine code. The slave keeps its code in COARSE, HOLD and
+SELFTEST and through a warm start's lead and N_ref checks. LOCK waits for the slave at B's exact code.
+From reset the slave climbs from 0/0, so in the logic bench lock from EN now takes 2,380 ns at 400 MHz
+(54 LSBs in 27 moves) and 1,276 ns at 533 MHz, against 880 and 885 ns when the slave copied the master in
+coarse steps once it held (behavioural loop, Icarus, D of 400 ps). The lock budget of the Arovern
+architecture (section 5) counts about 15 such moves at tt, so the climb sets lock from reset wherever the
+lock point lies high.
+
+K comes from a single conversion of 14 LSBs, so it carries one count of quantisation. The behavioural
+line's default LSB of 6.47 ps (0.66 count at 9.8 ps) gives N_15 - N_8 of 9 counts and SPAN 15 against the 13.9
+LSBs of its coarse step, and a carry there moves a segment by -0.6 ps instead of one LSB. At the spans of
+1.28 and 1.65 steps the bench finds K at the nearest value (12 and 9).
 
 The conversions of TRACK come in the order below, where F is a full N_ref conversion, R a window
 reference conversion, M a window master conversion and L a full conversion of the lead source.
@@ -532,17 +583,22 @@ stop or window bit differs from the one before costs one more cycle. With a conv
 one clk_q cycle, a conversion takes four cycles from arm to arm, or five after such a change
 (warm_settling).
 
-The logic holds 140 flip-flops (Yosys, ``make build``). N_wr (8), the update and slot counter (4), the
-window bit (1) and a fourth step bit were added. Yosys recodes a state register one-hot on its own, which
-gave 147 flip-flops with the 11 steps of TRACK, so the step register carries ``fsm_encoding = "none"`` and
-stays binary.
+The logic held 140 flip-flops (Yosys, ``make build``) after N_wr (8), the update and slot counter (4),
+the window bit (1) and a fourth step bit were added. Yosys recodes a state register one-hot on its own,
+which gave 147 flip-flops with the 11 steps of TRACK, so the step register carries
+``fsm_encoding = "none"`` and stays binary. The second master code (7) and SPAN (4) then brought it to
+151, over the limit of 150. The trim search now keeps a one-bit flag for its last bit in place of its
+4-bit mask, because the bit under search is always the lowest set bit of the trim, and SELFTEST keeps
+its lead result in big_last, which only TRACK reads otherwise. The logic now holds 147 flip-flops, and
+Yosys counts 3,872 cells before mapping, against 2,598 with one master code.
 
 The loop bench's co-simulation wrapper takes a warm start's presets without register writes. When its
 CTRL_REG carries WARM, it releases the controller's reset synchroniser and loads PERIOD, TRIM, N_ref,
-STEP and both codes by hierarchical force and release as soon as the rst_n pin rises, and it drives the
+STEP, SPAN and the codes by hierarchical force and release as soon as the rst_n pin rises, and it drives the
 CTRL write on the register port. The first clk_q edge after the release then takes the warm start in the
-RTL, with its window check, and writes both codes out, and the second edge arms the window reference
-conversion. With the register writes these were the tenth and eleventh edges. A test compares 160 clk_q
+RTL, with its window check, and writes the codes out, and the second edge arms the window reference
+conversion. The wrapper forces both master segments to CODE_M_REG and K to SPAN_REG (10 by default).
+With the register writes, SPAN's among them, these were the eleventh and twelfth edges. A test compares 160 clk_q
 edges of both against a stand-in converter, output for output. Without WARM the wrapper writes PERIOD and
 CTRL after the reset release, as before.
 
@@ -553,14 +609,15 @@ COARSE. That first conversion waits until 16 clk_q cycles after HOLD was entered
 dropped on entry can no longer raise done into the synchroniser. The master line still runs on clk_t in
 HOLD, because the analog side has no gate for it and the code bus is left as it is.
 
-SELFTEST drops LOCK, sets the master's fine code to 8, converts the lead source and steps the master up,
-then converts the lag source and steps it down, both through full conversions. PASS is set when both
-steps went the right way. The slave keeps its code, LOL is not set, and COARSE then acquires again without
+SELFTEST drops LOCK, sets both master segments to A's coarse code and fine code 8, converts the lead
+source and moves the master by the update rule on its error against N_ref, then converts the lag source
+and moves it back, both through full conversions. Both errors are tens of counts, so each move is two
+steps of both segments. PASS is set when L_A + L_B rose on the lead source and fell on the lag source. The slave keeps its code, LOL is not set, and COARSE then acquires again without
 setting LOL. CTRL reads SELFTEST as 1 while the test runs.
 
 CAL removes the converter's offset. At the first trim it converts N_ref and then the lag source (the
-next clk_t edge), which reads N_T, and stores 2 N_ref - N_T as the offset in OFFSET (address 10, a signed
-byte). That trim is judged on N_T - N_ref and every later trim on its count less the offset, against the
+next clk_t edge), which reads N_T, and stores 2 N_ref - N_T as the offset in OFFSET (address 11, a signed
+byte, moved from address 10 when SPAN took it). That trim is judged on N_T - N_ref and every later trim on its count less the offset, against the
 window of T/2/(11 ps) to T/2/(8 ps). An offset outside the signed byte sets CAL_FAIL. TRACK still compares
 raw counts, in which the offset cancels. OFFSET is a warm-start preset like TRIM, and a warm start judges
 its N_ref preset less OFFSET. OFFSET resets to 0, so a warm start that writes no OFFSET is judged on the
@@ -579,11 +636,13 @@ conversion at 533 MHz ended 14 clk_q cycles after its arm (cal_offset_slow_ring)
 because a longer one would move LOL in a warm start whose done is lost.
 
 The table below gives the cases that cover the modes and the LOL rules, with their result in the logic
-bench of this landing (33 cases, no failure, no unknown output bit after reset). Every LOL case checks the
-conversion on which LOL rose, and every case counts as a protocol fault any window conversion outside
-TRACK, a master or lead conversion of the wrong kind in TRACK, a window master conversion with no N_wr
-since TRACK began or a fifth update without one, and a select or window bit that changes on the arming
-edge or while armed.
+bench of this landing (42 cases, no failure, no unknown output bit after reset, 2.2 s of CPU). Every LOL
+case checks the conversion on which LOL rose, and every case counts as a protocol fault any window
+conversion outside TRACK, a master or lead conversion of the wrong kind in TRACK, a window master
+conversion with no N_wr since TRACK began or a fifth update without one, and a select or window bit that
+changes on the arming edge or while armed. A slave move of more than two LSBs, a plain coarse step of
+the slave and a master write in TRACK that leaves L_A - L_B outside 0 to 1 are protocol faults too, and
+slave_bounded reports them over the whole bench.
 
 .. list-table::
    :header-rows: 1
@@ -640,17 +699,57 @@ edge or while armed.
      - delays +7.5 % in HOLD: F first on leaving, LOL within 16 cycles, relock
      - pass
    * - selftest_lock, selftest_top
-     - from lock at 3/9 and at 7/15: master writes 8, 9, 8 in fine code on full
+     - from lock at 3/9 and at 7/15: master writes 8, 10, 8 in fine code with A equal to B, on full
        conversions of the lead source and the lag source, slave kept, no LOL to relock, PASS high
      - pass
+   * - carry_128, borrow_128
+     - LSB of 7.68 ps (fine span 1.28 steps): K from COARSE within one of the nearest, then a warm start
+       four LSBs from a coarse boundary that the replicas place three counts from the lock point. Both
+       segments cross it and end within one step of each other (L_A - L_B of 0 or 1), the slave at B,
+       no master write in 8 locked slots
+     - pass, K 12, A 3/6 B 3/5 and A B 3/10
+   * - carry_165, borrow_165
+     - the same at an LSB of 9.90 ps (fine span 1.65 steps)
+     - pass, K 9, A B 3/7 and A B 3/8
+   * - lsb_counts_1, lsb_counts_2
+     - lock from reset at 1.0 and 2.0 counts per LSB: a zone of two and three counts as STEP and SPAN
+       set it, no master write in 40 locked slots, slave at B
+     - pass, K 9 and 5
+   * - limit_cycle
+     - 1.5 counts per LSB, so that a step of both segments (3 counts) exceeds the two-count zone: lock
+       from reset and no master write in 40 locked slots
+     - pass, K 6
+   * - slave_climb
+     - lock from reset at 400 MHz: the slave's first move on the first window master result of TRACK,
+       0/0 to 3/9 in 27 moves, none over two LSBs and no plain coarse step
+     - pass
+   * - slave_bounded
+     - every slave write of the bench within two LSBs and with no plain coarse step, every master write
+       in TRACK with L_A - L_B of 0 or 1
+     - pass, 887 slave writes
 
 Each window case was also run on a copy of the RTL with its rule taken out. Without the missed-stop
 rule missed_stop failed. With cadence starting at 0 on entry, so that TRACK began on the master, 31 of
 the 33 cases failed and warm_settling read a first error of 47 against 6. With SELFTEST converting
 through the window both self-test cases failed, and with a full N_ref in every slot reference_cadence and
-frequency_step failed. The logic's fault entry plants a dead-zone compare of ``|e| < 1``. Applied with
-``git apply`` to a copy of this RTL, it gave 7 failed cases in the logic bench (``benches/logic.py``), among
-them lock_533 and warm_rest_plus_one.
+frequency_step failed. The logic's fault entry plants a dead zone whose upper compare takes e < +1 in
+place of e <= +1. Applied with ``patch -p1`` to a copy of this RTL, it gave one failed case in the logic
+bench (``benches/logic.py``), warm_rest_plus_one, whose master then leaves e = +1.
+
+The new cases were also run on copies of the RTL with a rule taken out. With carries and borrows to
+fine 8, 32 of the 42 cases failed, among them the four carry and borrow cases, three of them with the
+segments 20.7 to 36.2 ps apart, and slave_bounded counted 88 slave moves over two LSBs. With both segments moving at every
+update, limit_cycle found no lock from reset.
+
+The cases below changed their expectations with these rules.
+
+- selftest_lock and selftest_top expected fine codes 8, 9, 8. The lead and lag errors lie far beyond
+  8 counts, so both segments now take two steps, and the cases expect 8, 10, 8 with A equal to B.
+- registers read address 11 as a spare register. It now holds OFFSET, address 12 is the spare, and SPAN
+  is read at reset (10) and after a preset write, and CODE_M is checked to set both segments.
+- reset checks 42 output bits with the second master code.
+- The co-simulation preset test writes SPAN among its register writes, so that path warms on the
+  eleventh clk_q edge, and its stand-in converter reads one count per segment LSB.
 
 - With N_ref converted only every 16th slot, drift failed its 500 ns wait for LOL. The window followed
   the master from 3/9 to 3/4 while LOCK stayed high, and the slave, which follows only once the master has
