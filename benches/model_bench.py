@@ -170,7 +170,8 @@ def path_deck(header, netlist, period, codes, cycles=PATH_CYCLES):
             level = value
         lines += [f"v{name:<5} {name}_s 0 pwl({' '.join(points)})",
                   f"xb{name:<5} {name} {name}_s vdd 0 sg13g2_buf_1"]
-    lines += ["xmst   clk_t lead mst c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line", "",
+    # both master segments take the same code from one bus
+    lines += ["xmst   clk_t lead mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line", "",
               ".option method=trap",
               f".tran {STEP_S * 1e12:.0f}p {stop * 1e9:.3f}n",
               ".control", "run",
@@ -264,47 +265,48 @@ def measure_path(header, netlist, folder, period, codes, vdd, cycles=PATH_CYCLES
 
 
 def nominal_lock(segment_model, path_model, period):
-    """The code at which the model locks from reset with a nominal converter, or where its last master
-    conversion left it when it never locks. COARSE picks the row, so this and not the code nearest
-    clk_c in the whole table is where the loop will rest."""
+    """The second segment's code where the model locks from reset with a nominal converter, or where
+    its last master conversion left it when it never locks, and the span that COARSE read. COARSE
+    picks the row, so this and not the code nearest clk_c in the whole table is where the loop will
+    rest."""
     converter = blocks.Converter([NOMINAL_STEP] * blocks.TRIM_CODES, NOMINAL_OFFSET, NOMINAL_SLOW_RING,
                                  laps=False, window_delay=WINDOW_DELAY)
     _, run = model_loop.lock_time(blocks.Plant(period, converter, segment_model, path_model))
     masters = run.masters()
     if not masters:
         raise BenchError(f"the model with a nominal converter made no master conversion at {period * 1e12:.0f} ps")
-    return tuple(masters[-1]["master"])
+    return tuple(masters[-1]["master"]), masters[-1]["span"]
 
 
-def no_lock(run, law):
+def no_lock(run):
     """Why a model run from reset did not lock: its last master codes and errors."""
     masters = run.masters()[-4:]
     if run.cal_fail or not masters:
-        return f"the model did not lock from reset under the {law} law (cal_fail {int(run.cal_fail)})"
+        return f"the model did not lock from reset (cal_fail {int(run.cal_fail)})"
     codes = [code_name(code) for code in sorted({tuple(record["master"]) for record in masters})]
     errors = sorted({record["e"] for record in masters})
-    return (f"the model did not lock from reset under the {law} law: its last master conversions "
-            f"left the master at {', '.join(codes)} with e {', '.join(f'{e:+d}' for e in errors)}")
+    return (f"the model did not lock from reset: its last master conversions left the second segment "
+            f"at {', '.join(codes)} with e {', '.join(f'{e:+d}' for e in errors)}")
 
 
-def code_walk(centre, below, above):
-    """Codes reached from centre by single LSB moves of the logic's law, in order of delay."""
+def code_walk(centre, below, above, span):
+    """Codes reached from centre by single LSB moves with span LSBs a coarse step, in order of delay."""
     down, up = [], []
     for direction, found, count in ((-1, down, below), (+1, up, above)):
         code = tuple(centre)
         for _ in range(count):
-            code = logic.step_code(code, direction)
+            code = logic.step_code(code, direction, span)
             if code is None:
                 break
             found.append(code)
     return down[::-1] + [tuple(centre)] + up
 
 
-def sweep_codes(centre, reach=SWEEP_REACH):
+def sweep_codes(centre, span, reach=SWEEP_REACH):
     """The walk within reach LSB moves of centre, and the codes to measure: every second code of it,
     centre first and again last. The filter's tail is small by the second visit, which pins the
     settled delay at the centre."""
-    walk = code_walk(centre, reach, reach)
+    walk = code_walk(centre, reach, reach, span)
     middle = walk.index(tuple(centre))
     chosen = [walk[k] for k in range(len(walk)) if (k - middle) % 2 == 0]
     chosen = sorted(chosen, key=lambda code: abs(walk.index(code) - middle))
@@ -330,18 +332,19 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
         segment_model, figures = fit.fit_segment(table, SWEEP_COARSE)
     else:
         segment_model, figures = segment_fit["segment_bench"], segment_fit["segment_figures"]
-    centre = nominal_lock(segment_model, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
+    centre, span = nominal_lock(segment_model, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
     for sweep in range(1, 3):
-        walk, codes = sweep_codes(centre)
+        walk, codes = sweep_codes(centre, span)
+        walk_span = span
         path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
         cpu += cpu_path
         corrected, path_model = fit.path_in_place(segment_model, walk, path_figures, period)
-        nearest = nominal_lock(corrected, path_model, period)
+        nearest, next_span = nominal_lock(corrected, path_model, period)
         if nearest in walk and abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
             break
-        centre = nearest
+        centre, span = nearest, next_span
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
-            "path": path_model, "path_code": codes[0], "path_codes": codes, "sweeps": sweep,
+            "path": path_model, "path_code": codes[0], "path_codes": codes, "path_span": walk_span, "sweeps": sweep,
             "path_figures": path_figures, "window_delay": WINDOW_DELAY, "window_measured": False,
             "cpu_s": cpu}
 
@@ -361,33 +364,43 @@ def predict_start(converter_fit, lines, period, trim=None):
     measure_lines at the same period. trim is the warm start's trim, the fit's own unless given.
     The counts are those of the fitted converter at that trim, without noise. Returns a dict:
 
-      master, slave  lock point (coarse, fine); the slave copies the master
+      master_a       first segment's code at the lock point (coarse, fine)
+      master         second segment's code there, the code the slave copies; slave is the same
       n_ref          full reference conversion, the N_ref that the logic reads
       n_wr           window reference conversion, N_wr
       step           coarse step in counts as COARSE reads it (STEP): |N(1/8) - N(0/8)|
+      span           LSBs per coarse step as COARSE reads it from N(1/15) (SPAN)
+      zone           dead zone width in counts that the logic sets from STEP and SPAN
       offset         2 N_ref - N_T as CAL reads it (OFFSET)
       trim           the trim above, and cal_trim the one that CAL settles on from reset
       error          window e at the lock point
-      fine_counts    counts that one fine code moves the master near the lock point
-      cold_master    code at which the model locked from reset
+      fine_counts    counts that one LSB of both segments moves the master near the lock point
+      lsb_counts     counts that one LSB of one segment moves it
+      cold_master    second segment's code where the model locked from reset
 
-    The lock point is the code inside the dead zone {-1, 0, +1} whose master line comes nearest clk_c,
-    within three LSB moves of the code at which the model locked from reset, so that a run that
-    approaches it from either side rests within one fine code of it.
+    The lock point is the pair of codes inside the dead zone, the first segment level with the
+    second or one LSB ahead, whose master line comes nearest clk_c within three LSB moves of the
+    code at which the model locked from reset, so that a run that approaches it from either side
+    rests within one fine code of it.
     """
     trim = converter_fit["trim"] if trim is None else trim
     model_plant = plant(converter_fit, lines, period, laps=False)
 
-    def convert(sel, code=(0, 0), window=False):
-        value, overflow, _ = model_plant.conversion(sel, (code, code), trim, 0.0, window=window)
+    def convert(sel, codes=((0, 0), (0, 0)), window=False):
+        value, overflow, _ = model_plant.conversion(sel, codes, trim, 0.0, window=window)
         if overflow:
-            raise blocks.ModelError(f"the model's converter overflows on source {sel} at code {code}")
+            raise blocks.ModelError(f"the model's converter overflows on source {sel} at codes {codes}")
         return value
+
+    def level(code):
+        return (code, code)
 
     n_ref = convert(logic.SEL_REF)
     offset = 2 * n_ref - convert(logic.SEL_LAG)
-    step = min(abs(convert(logic.SEL_MASTER, (1, logic.FINE_MID)) - convert(logic.SEL_MASTER, (0, logic.FINE_MID))),
-               255)
+    first = convert(logic.SEL_MASTER, level((1, logic.FINE_MID)))
+    step = min(abs(first - convert(logic.SEL_MASTER, level((0, logic.FINE_MID)))), 255)
+    span = logic.span_of(step, convert(logic.SEL_MASTER, level((1, logic.FINE_TOP))) - first)
+    zone = logic.zone_width(step, span)
     n_wr = convert(logic.SEL_REF, window=True)
 
     cold, run = model_loop.lock_time(plant(converter_fit, lines, period, laps=True))
@@ -396,19 +409,22 @@ def predict_start(converter_fit, lines, period, trim=None):
     cold_master = run.records[-1]["master"]
     clk_c = model_plant.source_delay(logic.SEL_REF, None)
     candidates = []
-    for code in code_walk(cold_master, 3, 3):
-        error = convert(logic.SEL_MASTER, code, window=True) - n_wr
-        if abs(error) <= 1:
-            candidates.append((abs(model_plant.master_delay((code, code)) - clk_c), code, error))
+    for second in code_walk(cold_master, 3, 3, span):
+        ahead = logic.step_code(second, 1, span)
+        for codes in [level(second)] + ([(ahead, second)] if ahead else []):
+            error = convert(logic.SEL_MASTER, codes, window=True) - n_wr
+            if logic.in_zone(error, zone):
+                candidates.append((abs(model_plant.master_delay(codes) - clk_c), codes, error))
     if not candidates:
-        raise blocks.ModelError(f"no code within three LSBs of {cold_master} lies in the dead zone")
-    _, master, error = min(candidates)
-    walk = code_walk(master, 1, 1)
-    lsb = (model_plant.master_delay((walk[-1], walk[-1])) - model_plant.master_delay((walk[0], walk[0])))
-    fine_counts = lsb / (len(walk) - 1) / model_plant.converter.steps[trim]
-    return {"master": master, "slave": master, "n_ref": n_ref, "n_wr": n_wr, "step": step, "offset": offset,
-            "trim": trim, "cal_trim": run.records[-1]["trim"], "error": error,
-            "fine_counts": fine_counts, "cold_master": cold_master}
+        raise blocks.ModelError(f"no pair of codes within three LSBs of {cold_master} lies in the dead zone")
+    _, (master_a, master), error = min(candidates)
+    walk = code_walk(master, 1, 1, span)
+    lsb = (model_plant.segment.delay(walk[-1]) - model_plant.segment.delay(walk[0])) / (len(walk) - 1)
+    lsb_counts = lsb / model_plant.converter.steps[trim]
+    return {"master_a": master_a, "master": master, "slave": master, "n_ref": n_ref, "n_wr": n_wr,
+            "step": step, "span": span, "zone": zone, "offset": offset, "trim": trim,
+            "cal_trim": run.records[-1]["trim"], "error": error, "fine_counts": 2 * lsb_counts,
+            "lsb_counts": lsb_counts, "cold_master": cold_master}
 
 
 # ---------------------------------------------------------------- drift
@@ -433,8 +449,8 @@ def drifted(header, netlist, folder, converter_fit, lines, period):
 
 # ---------------------------------------------------------------- agreement with the loop
 
-def warm_presets(period, trim, n_ref, step_counts, start):
-    return logic.Presets(period=round(period / 10e-12), trim=trim, n_ref=n_ref, step=step_counts,
+def warm_presets(period, trim, n_ref, step_counts, start, span=logic.SPAN_RESET):
+    return logic.Presets(period=round(period / 10e-12), trim=trim, n_ref=n_ref, step=step_counts, span=span,
                          master=tuple(start), slave=tuple(start))
 
 
@@ -460,14 +476,15 @@ def agreement(converter_fit, lines, period, presets, settle_records, transistor=
     return result
 
 
-def print_agreement(lines, converter_fit, settle, transistor, period, step_counts):
+def print_agreement(lines, converter_fit, settle, transistor, period, step_counts, span=logic.SPAN_RESET):
     """The loop bench's last lines: model_error_pct from the model fitted to lines, the result of
-    measure_lines that the loop bench made before its runs.
+    measure_lines that the loop bench made before its runs. span is the SPAN that the settling run
+    preset, its reset value when the run wrote none.
 
     A failure is printed and leaves out the figure; the loop's own figures and exit stand.
     """
     try:
-        presets = warm_presets(period, settle["trim"], settle["n_ref"], step_counts, settle["start"])
+        presets = warm_presets(period, settle["trim"], settle["n_ref"], step_counts, settle["start"], span)
         result = agreement(converter_fit, lines, period, presets, settle["records"], transistor)
     except (sim.SimError, waves.WaveError, segment.MeasureError, blocks.ModelError, logic.LogicError,
             BenchError, OSError, KeyError) as error:
@@ -494,7 +511,7 @@ def code_name(code):
 def inplace_lsb(lines):
     """Mean step of one segment between the outermost codes of the in-place sweep, seconds."""
     measured = lines["path_figures"]["master_by_code"]
-    walk = code_walk(lines["path_code"], SWEEP_REACH, SWEEP_REACH)
+    walk = code_walk(lines["path_code"], SWEEP_REACH, SWEEP_REACH, lines["path_span"])
     ends = sorted(measured, key=walk.index)
     moves = walk.index(ends[-1]) - walk.index(ends[0])
     if moves <= 0:
@@ -534,33 +551,31 @@ def run_bench(header, netlist, folder):
 
     nominal = plant(converter_fit, lines, period, noise=NOISE)
     moved = plant(moved_fit, moved_lines, period, noise=NOISE)
-    results = {}
-    for law in logic.LAWS:
-        options = logic.Options(law=law)
-        lock, run = model_loop.lock_time(nominal, options)
-        if lock is None:
-            raise BenchError(f"{no_lock(run, law)}; in place the master moved "
-                             f"{inplace_lsb(lines) * 1e12:.1f} ps a segment LSB")
-        updates, _ = model_loop.relock(nominal, moved, options)
-        results[law] = (lock, updates, run)
-    lock, updates, run = results[logic.LAW_BOTH]
+    lock, run = model_loop.lock_time(nominal)
+    if lock is None:
+        raise BenchError(f"{no_lock(run)}; in place the master moved {inplace_lsb(lines) * 1e12:.1f} ps "
+                         "a segment LSB")
+    updates, _ = model_loop.relock(nominal, moved)
     final = run.records[-1]
-    figures.update(lock_code=f"{final['master'][0]}/{final['master'][1]}",
-                   lock_conversions=len(run.records),
-                   lock_time_alternate_us=results[logic.LAW_ALTERNATE][0] * 1e6)
-    if results[logic.LAW_ALTERNATE][1] is not None:
-        figures["relock_updates_alternate"] = results[logic.LAW_ALTERNATE][1]
+    masters = run.masters()
+    to_zone = next((index for index, record in enumerate(masters) if record["zone"]), len(masters))
+    figures.update(lock_code=code_name(final["master"]), lock_code_a=code_name(final["master_a"]),
+                   lock_span=final["span"], lock_conversions=len(run.records), lock_updates=len(masters),
+                   lock_updates_to_zone=to_zone)
     figures["lock_time_us"] = lock * 1e6
     if updates is None:
         raise BenchError("the model did not relock after the drift within its run")
     figures["relock_updates"] = updates
     for name, (run_period, run_lines) in {"400": (period, lines), "533": (PREDICT_PERIOD, lines_533)}.items():
         start = predict_start(converter_fit, run_lines, run_period)
-        figures.update({f"start_{name}_master": code_name(start["master"]),
+        figures.update({f"start_{name}_master_a": code_name(start["master_a"]),
+                        f"start_{name}_master": code_name(start["master"]),
                         f"start_{name}_slave": code_name(start["slave"]),
                         f"start_{name}_n_ref": start["n_ref"], f"start_{name}_n_wr": start["n_wr"],
-                        f"start_{name}_step": start["step"], f"start_{name}_error": start["error"],
+                        f"start_{name}_step": start["step"], f"start_{name}_span": start["span"],
+                        f"start_{name}_zone": start["zone"], f"start_{name}_error": start["error"],
                         f"start_{name}_fine_counts": start["fine_counts"],
+                        f"start_{name}_lsb_counts": start["lsb_counts"],
                         f"start_{name}_cold_master": code_name(start["cold_master"]),
                         f"start_{name}_cal_trim": start["cal_trim"]})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
@@ -609,9 +624,11 @@ def main(argv=None):
           "three transistor window conversions for the offset, the segment at both fine ends of every coarse "
           "code and a "
           f"fine sweep at coarse {SWEEP_COARSE}, the master line in place at every second code within "
-          f"{SWEEP_REACH} LSBs of the expected lock code at 400 and at 533 MHz), lock from reset and relock "
-          f"after a {DRIFT_C:g} C drift at 400 MHz under today's update law, and the predicted start (lock "
-          "point, N_ref, N_wr and STEP at the fit's trim) at 400 and 533 MHz. TRACK uses window conversions "
+          f"{SWEEP_REACH} LSBs of the expected lock code at 400 and at 533 MHz, both segments at one code), "
+          f"lock from reset with the slave's climb from its reset code and relock after a {DRIFT_C:g} C drift "
+          "at 400 MHz, one master segment an update with the dead zone and carries from STEP and SPAN, and "
+          "the predicted start (lock point of both segments, N_ref, N_wr, STEP, SPAN and the zone at the "
+          "fit's trim) at 400 and 533 MHz. TRACK uses window conversions "
           f"with D = {WINDOW_DELAY * 1e12:.0f} ps taken from a parameter, not measured, because this bench does "
           "not yet measure the window delay at the corner; ring and reference jitter are estimates, not "
           "measurements.")

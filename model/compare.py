@@ -69,5 +69,6 @@ def first_correction(model_records, transistor):
         raise ModelError("the transistor run gave no first correction")
     if error == 0:
         raise ModelError("the transistor run's first error is zero")
-    model_sign = -1 if masters[0]["e"] > 1 else 1 if masters[0]["e"] < -1 else 0
-    return 100.0 * abs(masters[0]["e"] - error) / abs(error), model_sign == sign
+    first = masters[0]
+    model_sign = 0 if first["zone"] else -1 if first["e"] > 0 else 1
+    return 100.0 * abs(first["e"] - error) / abs(error), model_sign == sign

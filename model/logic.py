@@ -5,12 +5,14 @@ from dataclasses import dataclass
 
 # ---------------------------------------------------------------- constants
 
-S_RESET, S_CAL, S_COARSE, S_TRACK = 0, 1, 2, 3
+S_RESET, S_CAL, S_COARSE, S_TRACK, S_HOLD, S_SELFTEST = range(6)
 SEL_REF, SEL_MASTER, SEL_LEAD, SEL_LAG = 0, 1, 2, 3
 
 FINE_MID      = 8
 FINE_TOP      = 15
 COARSE_TOP    = 7
+SPAN_RESET    = 10              # SPAN register, LSBs per coarse step
+SPAN_TOP      = 15
 LOCK_COUNT    = 4
 SLOT_CYCLES   = 15
 TIMEOUT       = 15
@@ -18,16 +20,15 @@ PERIOD_RESET  = 250
 REF_DUE       = 4               # unlocked updates a window reference serves
 FULL_SLOT     = 15              # cadence of the locked slot that starts with a full N_ref
 WINDOW_TOP    = 255             # N_wr is a byte
+BIG_ERROR     = 8               # counts over which both master segments take two steps
 
 (T_REQUEST, T_WREF, T_MASTER_REQUEST, T_MASTER, T_LEAD, T_REF_CHECK, T_RESUME,
  T_SLOT_REF, T_SLOT_WREF_REQ, T_SLOT_WREF, T_SLOT_MASTER) = range(11)
 
-# update laws
-LAW_BOTH      = "both"          # both master segments move one fine LSB together
-LAW_ALTERNATE = "alternate"     # one master segment a update, in turn
-LAWS          = (LAW_BOTH, LAW_ALTERNATE)
+(X_CENTRE, X_SETTLE, X_LEAD, X_LEAD_READ, X_LAG, X_LAG_READ, X_END) = range(7)
 
-BIG_ERROR     = 8               # counts over which the alternate law moves several LSBs
+# COARSE steps from the conversion at coarse 0 on
+A_ZERO, A_ZERO_READ, A_ONE, A_ONE_READ, A_TOP, A_TOP_READ, A_JUMP = range(3, 10)
 
 
 class LogicError(ValueError):
@@ -36,8 +37,9 @@ class LogicError(ValueError):
 
 # ---------------------------------------------------------------- code arithmetic
 
-def step_code(code, direction):
-    """One segment LSB toward a longer (+1) or shorter (-1) delay, with the carry at fine mid-range.
+def step_code(code, direction, span):
+    """One segment LSB toward a longer (+1) or shorter (-1) delay. A carry or borrow goes to the
+    fine code that moves the segment by one LSB, with span LSBs to a coarse step.
 
     Returns the new code, or None when the code is already at its end.
     """
@@ -45,10 +47,71 @@ def step_code(code, direction):
     if direction > 0:
         if fine != FINE_TOP:
             return coarse, fine + 1
-        return (coarse + 1, FINE_MID) if coarse != COARSE_TOP else None
+        return (coarse + 1, FINE_TOP + 1 - span) if coarse != COARSE_TOP else None
     if fine != 0:
         return coarse, fine - 1
-    return (coarse - 1, FINE_MID) if coarse != 0 else None
+    return (coarse - 1, span - 1) if coarse != 0 else None
+
+
+def position(code, span):
+    """The code's place in segment LSBs, which every step moves by one."""
+    return code[0] * span + code[1]
+
+
+def span_of(step, fine_counts):
+    """LSBs per coarse step from STEP and the count F of seven fine codes: round(7 STEP / F) in 1 to 15."""
+    if fine_counts < 1:
+        return SPAN_TOP
+    return max(1, min(SPAN_TOP, (14 * step + fine_counts) // (2 * fine_counts)))
+
+
+def zone_width(step, span):
+    """Two counts while a segment LSB (STEP / 2K counts) is at most 1.6 counts, else three."""
+    return 2 if 5 * step <= 16 * span else 3
+
+
+def in_zone(error, width):
+    return (0 if width == 2 else -1) <= error <= 1
+
+
+def master_move(codes, error, span):
+    """The master's two codes after an error outside the zone, or None when a step saturates.
+
+    While |e| exceeds BIG_ERROR both segments take two steps. Otherwise one segment takes one step,
+    the first when the master gets longer from equal positions and the second when it gets shorter,
+    so the first segment is never more than one LSB ahead of the second.
+    """
+    direction = -1 if error > 0 else 1
+    first, second = codes
+    if abs(error) > BIG_ERROR:
+        moved = []
+        for code in (first, second):
+            for _ in range(2):
+                code = code and step_code(code, direction, span)
+            moved.append(code)
+        return None if None in moved else tuple(moved)
+    level = position(first, span) == position(second, span)
+    if (direction > 0) == level:
+        code = step_code(first, direction, span)
+        return None if code is None else (code, second)
+    code = step_code(second, direction, span)
+    return None if code is None else (first, code)
+
+
+def slave_move(slave, target, span):
+    """The slave's next code toward target, or None when it writes nothing.
+
+    Within two LSBs it takes the target's code, else two steps toward it, never a plain coarse step.
+    """
+    if slave == target:
+        return None
+    distance = position(target, span) - position(slave, span)
+    if abs(distance) <= 2:
+        return target
+    direction = 1 if distance > 0 else -1
+    code = step_code(slave, direction, span)
+    code = code and step_code(code, direction, span)
+    return code
 
 
 def check_code(code):
@@ -58,17 +121,7 @@ def check_code(code):
     return int(coarse), int(fine)
 
 
-# ---------------------------------------------------------------- options
-
-@dataclass
-class Options:
-    law: str = LAW_BOTH
-    offset_conversion: bool = True      # CAL converts the lag source once and subtracts 2 N_ref - N_T
-
-    def __post_init__(self):
-        if self.law not in LAWS:
-            raise LogicError(f"update law {self.law!r} is not one of {LAWS}")
-
+# ---------------------------------------------------------------- presets
 
 @dataclass
 class Presets:
@@ -77,7 +130,8 @@ class Presets:
     n_ref: int = 0
     offset: int = 0                     # OFFSET register, 2 N_ref - N_T, signed
     step: int = 0                       # coarse step in counts
-    master: tuple = (0, 0)
+    span: int = SPAN_RESET              # SPAN register, LSBs per coarse step
+    master: tuple = (0, 0)              # both master segments
     slave: tuple = (0, 0)
 
 
@@ -87,11 +141,11 @@ class Logic:
     """dll_ctrl's sequencer and converter interface, one call of clock() a clk_q edge.
 
     Registers change only in clock(); every decision reads the values from before the edge,
-    as the nonblocking assignments of the RTL do.
+    as the nonblocking assignments of the RTL do. master holds the first segment's code (A) and
+    the second's (B).
     """
 
-    def __init__(self, options=None):
-        self.options = options or Options()
+    def __init__(self):
         self.reset()
 
     def reset(self):
@@ -106,17 +160,17 @@ class Logic:
         self.coarse_try = 0
         self.remainder = 0
         self.coarse_counts = 0
+        self.span = SPAN_RESET
         self.quiet_updates = 0
         self.big_last = False
         self.slot_timer = 0
         self.lead_verified = self.ref_verified = False
+        self.lead_rose = False
         self.last_error = 0
         self.code_wr_m = self.code_wr_s = False
         self.master = [(0, 0), (0, 0)]
-        self.position = [0, 0]
-        self.turn = 0
         self.slave = (0, 0)
-        self.lock = self.lol = self.cal_fail = False
+        self.lock = self.lol = self.cal_fail = self.passed = False
         self.cal_offset = None
         self.cal_reference = 0
 
@@ -130,24 +184,21 @@ class Logic:
     # ------------------------------------------------------------ views
 
     @property
-    def coarse_m(self):
-        return self.master[0][0]
+    def zone(self):
+        """Dead zone width in counts, from STEP and SPAN."""
+        return zone_width(self.coarse_counts, self.span)
 
-    @property
-    def fine_m(self):
-        return self.master[0][1]
+    def in_zone(self, error):
+        return in_zone(error, self.zone)
 
-    def slave_target(self):
-        """The code the slave copies: the master's, or the lower of two under the alternate law."""
-        if self.options.law == LAW_BOTH:
-            return self.master[0]
-        return self.master[0] if self.position[0] <= self.position[1] else self.master[1]
+    def positions(self):
+        return tuple(position(code, self.span) for code in self.master)
 
     # ------------------------------------------------------------ combinational
 
     def _window(self, count):
         value = count if self.enable else self.n_ref
-        if self.options.offset_conversion and self.cal_offset is not None:
+        if self.cal_offset is not None:
             value -= self.cal_offset
         half_period = 5 * self.period
         return 11 * value >= half_period and 8 * value <= half_period, 8 * value > half_period
@@ -177,10 +228,10 @@ class Logic:
             want = step in (1, 4, 6)
             sel, win = (SEL_LAG if step == 6 else SEL_REF), False
         elif self.state == S_COARSE:
-            want = (step == 1 and self.refresh) or step in (3, 5)
-            if step <= 5:
+            want = (step == 1 and self.refresh) or step in (A_ZERO, A_ONE, A_TOP)
+            if step <= A_TOP_READ:
                 win = False
-                if step >= 3 or not self.refresh:
+                if step >= A_ZERO or not self.refresh:
                     sel = SEL_MASTER
         elif self.state == S_TRACK:
             if step == T_REQUEST:
@@ -198,18 +249,23 @@ class Logic:
                 want, sel = True, SEL_MASTER
             elif step == T_SLOT_WREF_REQ:
                 want = True
+        elif self.state == S_SELFTEST:
+            want = step in (X_LEAD, X_LAG)
+            sel, win = (SEL_LAG if step == X_LAG else SEL_LEAD), False
         return want, sel, win
 
     # ------------------------------------------------------------ edge
 
     def clock(self, done_level, count, ovf, warm_start=False, enable_write=None, period_write=None,
-              status_read=False):
+              status_read=False, selftest_write=False):
         """One clk_q edge. done_level is the converter's done as the synchroniser samples it; count
-        and ovf are the converter's outputs. Returns (arm_rose, sel) when this edge arms the converter,
-        with a record of any conversion that this edge takes."""
+        and ovf are the converter's outputs. Returns (arm_rose, record), the record describing a
+        conversion that this edge takes."""
         held = self.quiet_updates >= LOCK_COUNT
         conv_done, conv_fail = self._conv_flags(ovf)
-        abort = not self.enable or period_write is not None
+        abort = (not self.enable or period_write is not None
+                 or (self.state == S_TRACK and selftest_write)
+                 or (self.state == S_SELFTEST and self.step == X_CENTRE))
         want, sel, win = self._want_conv(held)
         # arm rises only once the select and window bit already match the request
         ready = not self.tdc_arm and self.tdc_sel == sel and self.tdc_win == win
@@ -219,8 +275,9 @@ class Logic:
         if conv_done:
             record = {"sel": self.tdc_sel, "win": int(self.tdc_win), "count": count, "trim": self.trim,
                       "e": error if self.tdc_sel == SEL_MASTER else 0,
-                      "master": self.master[0], "master_b": self.master[1], "slave": self.slave,
-                      "lock": int(self.lock), "lol": int(self.lol), "state": self.state}
+                      "zone": int(self.tdc_sel == SEL_MASTER and self.in_zone(error)),
+                      "master_a": self.master[0], "master": self.master[1], "slave": self.slave,
+                      "span": self.span, "lock": int(self.lock), "lol": int(self.lol), "state": self.state}
 
         # converter interface
         arm_before = self.tdc_arm
@@ -238,7 +295,7 @@ class Logic:
         armed = self.tdc_arm and not arm_before
 
         self._sequence(held, conv_start, conv_done, conv_fail, count, error, warm_start, enable_write,
-                       period_write, status_read)
+                       period_write, status_read, selftest_write)
         return armed, record
 
     # ------------------------------------------------------------ sequencer
@@ -266,15 +323,14 @@ class Logic:
         self.cadence = REF_DUE
         self.state, self.step = S_TRACK, T_REQUEST
 
-    def _write_master(self, code):
-        self.master = [code, code]
-        self.position = [0, 0]
+    def _write_master(self, first, second=None):
+        self.master = [first, first if second is None else second]
         self.code_wr_m = True
 
     def _sequence(self, held, conv_start, conv_done, conv_fail, count, error, warm_start, enable_write,
-                  period_write, status_read):
+                  period_write, status_read, selftest_write):
         self.code_wr_m = False
-        code_wr_s_before, self.code_wr_s = self.code_wr_s, False
+        self.code_wr_s = False
         if status_read:
             self.lol = False
         if self.slot_timer != SLOT_CYCLES:
@@ -315,7 +371,13 @@ class Logic:
         elif self.state == S_COARSE:
             self._coarse(conv_start, conv_done, conv_fail, count)
         elif self.state == S_TRACK:
-            self._track(held, conv_start, conv_done, conv_fail, count, error, code_wr_s_before)
+            if selftest_write:
+                self.state, self.step = S_SELFTEST, X_CENTRE
+                self.lock = self.passed = False
+            else:
+                self._track(held, conv_start, conv_done, conv_fail, count, error)
+        elif self.state == S_SELFTEST:
+            self._selftest(conv_start, conv_done, conv_fail, error)
 
     # ------------------------------------------------------------ trim search
 
@@ -324,7 +386,7 @@ class Logic:
             self.trim, self.trim_mask = 8, 8
             self.cal_fail = False
             self.cal_offset = None
-            self.step = 4 if self.options.offset_conversion else 1
+            self.step = 4
         elif self.step == 1:
             if conv_start:
                 self.step = 2
@@ -342,7 +404,7 @@ class Logic:
                 else:
                     self.trim = (self.trim & ~self.trim_mask if too_high else self.trim) | (self.trim_mask >> 1)
                     self.trim_mask >>= 1
-                    self.step = 1 if self.cal_offset is not None or not self.options.offset_conversion else 4
+                    self.step = 1 if self.cal_offset is not None else 4
 
         # reference, then the lag source at the same trim for the offset
         elif self.step == 4:
@@ -378,37 +440,37 @@ class Logic:
             self.step = 1
         elif step == 1:
             if not self.refresh:
-                self.step = 3
+                self.step = A_ZERO
             elif conv_start:
                 self.step = 2
-        elif step == 2:
-            if conv_fail:
-                self._restart_coarse()
-            elif conv_done:
-                self.n_ref, self.refresh, self.step = count, False, 3
-        elif step == 3:
+        elif step in (A_ZERO, A_ONE, A_TOP):
             if conv_start:
-                self.step = 4
-        elif step == 4:
-            if conv_fail:
-                self._restart_coarse()
-            elif conv_done:
+                self.step = step + 1
+        elif conv_fail and step in (2, A_ZERO_READ, A_ONE_READ, A_TOP_READ):
+            self._restart_coarse()
+        elif step == 2:
+            if conv_done:
+                self.n_ref, self.refresh, self.step = count, False, A_ZERO
+        elif step == A_ZERO_READ:
+            if conv_done:
                 self.remainder = count
                 coarse = 6 if self.coarse_try == COARSE_TOP else self.coarse_try + 1
-                self._write_master((coarse, self.fine_m))
-                self.step = 5
-        elif step == 5:
-            if conv_start:
-                self.step = 6
-        elif step == 6:
-            if conv_fail:
-                self._restart_coarse()
-            elif conv_done:
+                self._write_master((coarse, self.master[0][1]))
+                self.step = A_ONE
+        elif step == A_ONE_READ:
+            if conv_done:
                 delta = abs(count - (self.remainder & 0x3FF))
                 self.coarse_counts = min(delta, 255)
                 self.remainder = self.n_ref - count
-                self.coarse_try = self.coarse_m
-                self.step = 7
+                self.coarse_try = self.master[0][0]
+                self._write_master((self.master[0][0], FINE_TOP))
+                self.step = A_TOP
+
+        # F = N(1/15) - N(1/8), where N(1/8) = N_ref - remainder
+        elif step == A_TOP_READ:
+            if conv_done:
+                self.span = span_of(self.coarse_counts, count - (self.n_ref - self.remainder))
+                self.step = A_JUMP
         else:
             twice = 2 * self.remainder
             cap_margin = twice - 2 * self.coarse_counts + self.n_ref
@@ -427,50 +489,14 @@ class Logic:
 
     # ------------------------------------------------------------ tracking
 
-    def in_dead_zone(self, error):
-        if self.options.law == LAW_BOTH:
-            return abs(error) <= 1
-        return 0 <= error <= 1
-
-    def _move(self, error):
-        """The law's code update for an error outside the dead zone; False when a code saturates."""
-        direction = -1 if error >= 0 else 1
-        if self.options.law == LAW_BOTH:
-            code = step_code(self.master[0], direction)
-            if code is None:
-                return False
-            self.master = [code, code]
-            return True
-
-        # Several LSBs while |e| is large: a master coarse step is about 22 segment LSBs at the
-        # accepted TDC steps, so 16 |e| / STEP undershoots and never crosses the dead zone.
-        moves = 1
-        if abs(error) > BIG_ERROR and self.coarse_counts:
-            moves = max(1, 16 * abs(error) // self.coarse_counts)
-        for _ in range(moves):
-            low, high = (0, 1) if self.position[0] <= self.position[1] else (1, 0)
-            if self.position[0] == self.position[1]:
-                low = high = self.turn
-            segment = low if direction > 0 else high
-            code = step_code(self.master[segment], direction)
-            if code is None:
-                return False
-            self.master[segment] = code
-            self.position[segment] += direction
-            if self.position[0] == self.position[1]:
-                self.turn ^= 1
-        return True
-
-    def _track(self, held, conv_start, conv_done, conv_fail, count, error, code_wr_s_before):
-        target = self.slave_target()
+    def _track(self, held, conv_start, conv_done, conv_fail, count, error):
+        target = self.master[1]
         slave_equal = self.slave == target
         locked = self.lock
         _, sel, win = self._want_conv(held)
         lock_rise = not locked and held and slave_equal and self.ref_verified
         missed = conv_done and self.missed_stop(count)
         good, bad = conv_done and not missed, conv_fail or missed
-        if not locked and held and not slave_equal and not code_wr_s_before and not conv_start:
-            self._copy_slave(target)
         if lock_rise:
             self.lock = True
 
@@ -548,34 +574,74 @@ class Logic:
                 self.step = T_REQUEST
                 if not locked:
                     self.cadence = (self.cadence + 1) & 0xF
-                if locked and held and not slave_equal:
-                    self._copy_slave(target)
+                self._follow(target)
                 if locked and big_error and big_last:
                     self._restart_coarse()
-                elif self.in_dead_zone(error):
+                elif self.in_zone(error):
                     if not held:
                         self.quiet_updates += 1
-                elif not self._move(error):
-                    self._lose_track()
                 else:
-                    self.quiet_updates = 0
-                    self.code_wr_m = True
+                    moved = master_move(tuple(self.master), error, self.span)
+                    if moved is None:
+                        self._lose_track()
+                    else:
+                        self._write_master(*moved)
+                        self.quiet_updates = 0
 
         # the slots count from the edge that raises LOCK
         if lock_rise:
             self.cadence = 0
 
-    def _copy_slave(self, target):
-        coarse = self.slave[0] + (target[0] > self.slave[0]) - (target[0] < self.slave[0])
-        self.slave = (coarse, target[1])
-        self.code_wr_s = True
+    def _follow(self, target):
+        code = slave_move(self.slave, target, self.span)
+        if code is not None:
+            self.slave = code
+            self.code_wr_s = True
+
+    # ------------------------------------------------------------ self-test
+
+    def _selftest(self, conv_start, conv_done, conv_fail, error):
+        step = self.step
+        if step == X_CENTRE:
+            self._write_master((self.master[0][0], FINE_MID))
+            self.step = X_SETTLE
+        elif step == X_SETTLE:
+            self.step = X_LEAD
+        elif step in (X_LEAD, X_LAG):
+            if conv_start:
+                self.step = step + 1
+        elif step in (X_LEAD_READ, X_LAG_READ):
+            if conv_fail:
+                self.step = X_END
+            elif conv_done:
+                moved = self._selftest_move(error, 1 if step == X_LEAD_READ else -1)
+                if step == X_LEAD_READ:
+                    self.lead_rose, self.step = moved, X_LAG
+                else:
+                    self.passed, self.step = self.lead_rose and moved, X_END
+        else:
+            self.state, self.step = S_COARSE, 0
+            self.refresh = True
+
+    def _selftest_move(self, error, direction):
+        """The tracking rule on a full conversion's error; the code is written only when the sum of
+        both positions moves in direction."""
+        if self.in_zone(error):
+            return False
+        moved = master_move(tuple(self.master), error, self.span)
+        if moved is None:
+            return False
+        change = sum(position(code, self.span) for code in moved) - sum(self.positions())
+        if change * direction <= 0:
+            return False
+        self._write_master(*moved)
+        return True
 
     # ------------------------------------------------------------ warm start
 
     def load(self, presets):
         """Register writes of a warm start, made while EN is low."""
         self.master = [check_code(presets.master)] * 2
-        self.position = [0, 0]
         self.slave = check_code(presets.slave)
         if not 0 <= presets.trim <= 15:
             raise LogicError(f"trim {presets.trim} is outside 0 to 15")
@@ -585,4 +651,7 @@ class Logic:
             raise LogicError(f"offset {presets.offset} does not fit the signed OFFSET byte")
         self.cal_offset = presets.offset
         self.coarse_counts = presets.step & 0xFF
+        if not 1 <= presets.span <= SPAN_TOP:
+            raise LogicError(f"span {presets.span} is outside 1 to {SPAN_TOP}")
+        self.span = presets.span
         self.period = presets.period

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model.blocks import ModelError
-from model.logic import SEL_MASTER, Logic, Options
+from model.logic import SEL_MASTER, Logic
 
 # ---------------------------------------------------------------- host timing
 # From reset the synchroniser holds the logic for two edges after the pin lets go, and the
@@ -25,6 +25,7 @@ class Run:
     edges: int = 0
     lol: bool = False
     cal_fail: bool = False
+    passed: bool = False
     drift_time: float = None
 
     def masters(self, after=0.0):
@@ -36,13 +37,14 @@ def edge_time(plant, edge):
     return (edge + 1) * CLK_Q_PERIODS * plant.period
 
 
-def simulate(plant, options=None, presets=None, max_edges=400, locked_slots=1, drift=None):
+def simulate(plant, presets=None, max_edges=400, locked_slots=1, drift=None, selftest_at=None):
     """Run the loop from the reset release, cold when presets is None and warm otherwise.
 
     It stops locked_slots update slots after LOCK rises, or after max_edges. drift is an optional
-    (edge, plant) pair that swaps the blocks at that edge.
+    (edge, plant) pair that swaps the blocks at that edge, and selftest_at an edge on which the host
+    writes SELFTEST; the run then goes on past LOCK until it has locked again after the test.
     """
-    logic = Logic(options or Options())
+    logic = Logic()
     run = Run()
     period_value = round(plant.period / 10e-12)
     if not 0 < period_value < 256:
@@ -85,9 +87,13 @@ def simulate(plant, options=None, presets=None, max_edges=400, locked_slots=1, d
 
         kind, value = writes.get(edge, (None, None))
         arm_before = logic.tdc_arm
+        selftest = edge == selftest_at
+        if selftest:
+            quiet = 0
         armed, record = logic.clock(done_level, count, overflow, warm_start=kind == "warm",
                                     enable_write=value if kind == "enable" else None,
-                                    period_write=value if kind == "period" and logic.enable else None)
+                                    period_write=value if kind == "period" and logic.enable else None,
+                                    selftest_write=selftest)
         if kind == "period" and not logic.enable:
             logic.period = value
         if arm_before and not logic.tdc_arm:
@@ -102,41 +108,42 @@ def simulate(plant, options=None, presets=None, max_edges=400, locked_slots=1, d
             run.lock_time = now
         run.lol |= logic.lol
         run.cal_fail = logic.cal_fail
+        run.passed = logic.passed
         run.edges = edge + 1
 
         if record is not None:
             record["t"] = now
             run.records.append(record)
             if record["sel"] == SEL_MASTER and (drift is None or edge > drift[0]):
-                quiet = quiet + 1 if record["lock"] and logic.in_dead_zone(record["e"]) else 0
-        if quiet >= locked_slots and logic.lock:
+                quiet = quiet + 1 if record["lock"] and record["zone"] else 0
+        if quiet >= locked_slots and logic.lock and (selftest_at is None or edge > selftest_at):
             break
     return run
 
 
 # ---------------------------------------------------------------- figures
 
-def lock_time(plant, options=None, max_edges=400):
-    """Time from the reset release to LOCK, and the run; None when LOCK never rose."""
-    run = simulate(plant, options, max_edges=max_edges)
+def lock_time(plant, max_edges=400):
+    """Time from the reset release to LOCK, and the run; None when LOCK never rose. LOCK waits for
+    the slave, which climbs from its reset code while the master settles."""
+    run = simulate(plant, max_edges=max_edges)
     return run.lock_time, run
 
 
-def relock(plant, drifted, options=None, settle_slots=8, max_edges=1500):
+def relock(plant, drifted, settle_slots=8, max_edges=1500):
     """Master conversions after a change of blocks, made while locked, until the loop is back in
     lock for good: those before the first locked one in the dead zone that starts settle_slots
     such in a row. None when it does not come back within the run."""
-    before = simulate(plant, options, max_edges=max_edges, locked_slots=2)
+    before = simulate(plant, max_edges=max_edges, locked_slots=2)
     if before.lock_time is None:
         raise ModelError("the loop did not lock before the drift")
-    run = simulate(plant, options, max_edges=max_edges, locked_slots=settle_slots, drift=(before.edges, drifted))
+    run = simulate(plant, max_edges=max_edges, locked_slots=settle_slots, drift=(before.edges, drifted))
     if run.drift_time is None:
         raise ModelError("the run ended before the drift")
-    logic = Logic(options or Options())
     masters = [r for r in run.records if r["t"] > run.drift_time and r["sel"] == SEL_MASTER]
     streak = 0
     for index, record in enumerate(masters):
-        streak = streak + 1 if record["lock"] and logic.in_dead_zone(record["e"]) else 0
+        streak = streak + 1 if record["lock"] and record["zone"] else 0
         if streak >= settle_slots:
             return index + 1 - settle_slots, run
     return None, run
