@@ -82,9 +82,9 @@ def build_logic(folder, name, presets):
     return output
 
 
-def warm_presets(period_ps, trim, n_ref, step_counts, master, slave):
+def warm_presets(period_ps, trim, n_ref, step_counts, master, slave, span=model_logic.SPAN_RESET):
     return {"PERIOD_REG": f"8'd{round(period_ps / 10)}", "TRIM_REG": f"4'd{trim}",
-            "NREF_REG": f"10'd{n_ref}", "STEP_REG": f"8'd{step_counts}",
+            "NREF_REG": f"10'd{n_ref}", "STEP_REG": f"8'd{step_counts}", "SPAN_REG": f"4'd{span}",
             "CODE_M_REG": f"7'h{(master[0] << 4) | master[1]:02x}",
             "CODE_S_REG": f"7'h{(slave[0] << 4) | slave[1]:02x}",
             "CTRL_REG": f"8'h{CTRL_WARM:02x}"}
@@ -269,15 +269,15 @@ def frequency_of(period_ps):
     return 533 if period_ps < 2150 else 400
 
 
-def offset_code(lock, fine_counts, outside, direction):
+def offset_code(lock, fine_counts, outside, direction, span):
     """The code reached from lock by enough LSB moves in direction to put e outside counts outside
-    the dead zone, with START_MARGIN counts to spare."""
+    the dead zone, with START_MARGIN counts to spare, span LSBs to a coarse step."""
     if not fine_counts > 0:
         raise LoopError(f"the model's counts per fine code ({fine_counts}) must be positive")
     moves = math.ceil((DEAD_ZONE + outside + START_MARGIN) / fine_counts)
     code = tuple(lock)
     for _ in range(moves):
-        code = model_logic.step_code(code, direction)
+        code = model_logic.step_code(code, direction, span)
         if code is None:
             raise LoopError(f"no code lies {moves} LSB moves from {tuple(lock)} in direction {direction:+d}")
     return code
@@ -289,8 +289,9 @@ def plan(prediction, period_ps):
     the same delay; START_OUTSIDE covers the transistor run's three counts too."""
     direction = 1 if frequency_of(period_ps) == 400 else -1
     lock = tuple(prediction["master"])
-    return {"lock": lock, "n_ref": prediction["n_ref"], "step": prediction["step"],
-            "start": offset_code(lock, prediction["fine_counts"], START_OUTSIDE, direction)}
+    span = prediction["span"]
+    return {"lock": lock, "n_ref": prediction["n_ref"], "step": prediction["step"], "span": span,
+            "start": offset_code(lock, prediction["fine_counts"], START_OUTSIDE, direction, span)}
 
 
 def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
@@ -298,7 +299,7 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     start = run_plan["start"]
     trim = fit["trim"]
     n_ref = run_plan["n_ref"]
-    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, start)
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, start, run_plan["span"])
     vvp = build_logic(folder, "settle", presets)
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, SETTLE_STEP_PS, fitted_tdc(folder, fit),
@@ -356,7 +357,7 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     start, lock = run_plan["start"], run_plan["lock"]
     trim = fit["trim"]
     n_ref = run_plan["n_ref"]
-    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, lock)
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], start, lock, run_plan["span"])
     vvp = build_logic(folder, "transistor", presets)
 
     fast_ps = fit["fast_periods"][trim] * 1e12
@@ -431,7 +432,7 @@ def go_interval(go_slow_rises, go_fast_rises, index):
     return float(later[0] - begin)
 
 
-def judge(settle, transistor):
+def judge(settle, transistor, span):
     """Hold the transistor run against the settling run made beside it.
 
     Both start with the same presets. The settling run must lock within one fine code of the
@@ -441,7 +442,7 @@ def judge(settle, transistor):
     """
     reasons = list(transistor["reasons"])
     lock = tuple(transistor["lock"])
-    near = [model_logic.step_code(lock, -1), lock, model_logic.step_code(lock, +1)]
+    near = [model_logic.step_code(lock, -1, span), lock, model_logic.step_code(lock, +1, span)]
     if settle["ok"] and tuple(settle["master"]) not in near:
         reasons.append(f"the settling run locked the master at {settle['master']}, more than one fine code from "
                        f"the predicted lock point {lock}")
@@ -552,7 +553,7 @@ def main():
     for reason in settle["reasons"]:
         print(f"settling run: {reason}")
 
-    transistor_reasons = judge(settle, transistor)
+    transistor_reasons = judge(settle, transistor, run_plan["span"])
     figures.update(transistor_cpu_s=transistor["cpu_s"], transistor_max_step_ps=transistor["largest_step_ps"],
                    transistor_static_error_ps=transistor["static_error_ps"],
                    transistor_settle_count=settle["first"]["count"],
@@ -581,7 +582,8 @@ def main():
           "against CLK's over the settling run's last 16 cycles.")
     # A fault in the model's comparison leaves out model_error_pct but never voids the loop's figures.
     try:
-        model_bench.print_agreement(lines, fit, settle, transistor, period_ps * 1e-12, run_plan["step"])
+        model_bench.print_agreement(lines, fit, settle, transistor, period_ps * 1e-12, run_plan["step"],
+                                    run_plan["span"])
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {error!r}; model_error_pct is not given")
 

@@ -12,7 +12,8 @@ def test_warm_presets_pack_the_codes():
     assert presets["PERIOD_REG"] == "8'd188"
     assert presets["CODE_M_REG"] == "7'h15" and presets["CODE_S_REG"] == "7'h2d"
     assert presets["NREF_REG"] == "10'd112" and presets["TRIM_REG"] == "4'd9"
-    assert presets["CTRL_REG"] == "8'h09"
+    assert presets["CTRL_REG"] == "8'h09" and presets["SPAN_REG"] == "4'd10"
+    assert loop.warm_presets(1876.0, 9, 112, 21, (1, 5), (2, 13), 12)["SPAN_REG"] == "4'd12"
 
 
 def test_control_pauses_at_lock_and_at_the_code_write():
@@ -33,21 +34,26 @@ def runs(settle_codes=((2, 13), (2, 13)), predicted=150, count=149, n_ref=145):
 
 
 def test_judge_passes_runs_that_agree():
-    assert loop.judge(*runs()) == []
+    assert loop.judge(*runs(), 10) == []
 
 
 def test_judge_takes_a_lock_within_one_fine_code_of_the_prediction():
     for codes in (((2, 12), (2, 12)), ((2, 14), (2, 14))):
-        assert loop.judge(*runs(settle_codes=codes)) == []
+        assert loop.judge(*runs(settle_codes=codes), 10) == []
     for codes in (((2, 11), (2, 11)), ((2, 15), (2, 15)), ((3, 8), (3, 8))):
-        assert any("predicted lock point" in reason for reason in loop.judge(*runs(settle_codes=codes)))
+        assert any("predicted lock point" in reason for reason in loop.judge(*runs(settle_codes=codes), 10))
+    # one LSB past 2/15 is 3/6 at K = 10 and 3/7 at K = 9, where the carry goes to fine 16 - K
+    settle, transistor = runs(settle_codes=((3, 6), (3, 6)))
+    transistor["lock"] = (2, 15)
+    assert loop.judge(settle, transistor, 10) == []
+    assert any("predicted lock point" in reason for reason in loop.judge(settle, transistor, 9))
 
 
 def test_judge_holds_the_count_within_one_of_the_fitted_converter():
-    assert loop.judge(*runs(predicted=150, count=151)) == []
+    assert loop.judge(*runs(predicted=150, count=151), 10) == []
     for predicted, count in ((150, 152), (152, 150)):
         assert any("more than one count" in reason for reason in loop.judge(*runs(predicted=predicted,
-                                                                                   count=count)))
+                                                                                   count=count), 10))
 
 
 def test_go_interval_of_each_conversion():
@@ -63,28 +69,30 @@ def test_go_interval_of_each_conversion():
 
 
 def test_judge_finds_different_presets():
-    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146)))
+    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146), 10))
 
 
 def test_plan_starts_long_at_400_and_short_at_533():
-    prediction = {"master": (2, 12), "n_ref": 144, "step": 21, "fine_counts": 3.0}
+    prediction = {"master": (2, 12), "n_ref": 144, "step": 21, "span": 10, "fine_counts": 3.0}
     long = loop.plan(prediction, 2500.0)
     short = loop.plan(prediction, 1876.2)
     # (1 + 4 + 2) / 3 counts a code is 2.33, so three LSB moves each way
     assert long["start"] == (2, 15) and short["start"] == (2, 9)
-    assert long["lock"] == (2, 12) and long["n_ref"] == 144 and long["step"] == 21
+    assert long["lock"] == (2, 12) and long["n_ref"] == 144 and long["step"] == 21 and long["span"] == 10
 
 
 def test_plan_moves_across_a_coarse_boundary():
-    prediction = {"master": (2, 14), "n_ref": 144, "step": 21, "fine_counts": 3.0}
-    assert loop.plan(prediction, 2500.0)["start"] == (3, 9)
+    # three moves from 2/14: 2/15, then the carry to fine 16 - K, then one more
+    prediction = {"master": (2, 14), "n_ref": 144, "step": 21, "span": 10, "fine_counts": 3.0}
+    assert loop.plan(prediction, 2500.0)["start"] == (3, 7)
+    assert loop.plan(dict(prediction, span=12), 2500.0)["start"] == (3, 5)
 
 
 def test_plan_needs_a_positive_step_and_room():
     with pytest.raises(loop.LoopError):
-        loop.plan({"master": (2, 12), "n_ref": 144, "step": 21, "fine_counts": 0.0}, 2500.0)
+        loop.plan({"master": (2, 12), "n_ref": 144, "step": 21, "span": 10, "fine_counts": 0.0}, 2500.0)
     with pytest.raises(loop.LoopError):
-        loop.plan({"master": (0, 1), "n_ref": 144, "step": 21, "fine_counts": 1.0}, 1876.2)
+        loop.plan({"master": (0, 1), "n_ref": 144, "step": 21, "span": 10, "fine_counts": 1.0}, 1876.2)
 
 
 FORCING_DECK = """* step forcing gated by a go level, as the loop deck uses it

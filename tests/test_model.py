@@ -21,8 +21,8 @@ PS = 1e-12
 # reference skew, clk_c falls 1,255 ps after clk_t. A full reference reads ceil(125.5 + 11) = 137,
 # and the master at 2/14 (1,335 ps) reads ceil(133.5 + 11) = 145. A window reference reads
 # ceil(40.5 + 11) = 52, and a window master at 2/14 ceil((1335 + 405 - 1255)/10 + 11) = 60, so
-# e = +8 either way. Under today's law each update moves both segments one LSB, 2 counts: e runs
-# 8, 6, 4, 2, 0.
+# e = +8 either way. COARSE reads STEP 20 and F 14, so SPAN is 10, a segment LSB is one count and
+# the dead zone {0, +1}. Each update moves one segment one LSB, one count: e runs 8, 7, ... 1.
 
 WINDOW = 405 * PS
 
@@ -34,8 +34,9 @@ def ideal_plant(period=2.5e-9, laps=False):
     return blocks.Plant(period, converter, blocks.Segment(delays), path)
 
 
-def ideal_presets(start=(2, 14)):
-    return logic.Presets(period=250, trim=9, n_ref=137, step=20, master=start, slave=start)
+def ideal_presets(start=(2, 14), slave=None):
+    return logic.Presets(period=250, trim=9, n_ref=137, step=20, span=10, master=start,
+                         slave=start if slave is None else slave)
 
 
 def kinds(records):
@@ -44,34 +45,48 @@ def kinds(records):
 
 WINDOW_REF, WINDOW_MASTER = (logic.SEL_REF, 1), (logic.SEL_MASTER, 1)
 FULL_REF, FULL_LEAD = (logic.SEL_REF, 0), (logic.SEL_LEAD, 0)
+FULL_MASTER = (logic.SEL_MASTER, 0)
+
+
+def pairs(records):
+    return [(r["master_a"], r["master"]) for r in records]
 
 
 def test_ideal_loop_settles_in_the_updates_worked_by_hand():
+    # One segment moves a update, so e falls by one count where both segments once moved two. The
+    # second segment moves first from level codes when the master gets shorter, then the first.
+    # e = +1 at 2/11 and 2/10 lies in the two-count zone.
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)
     masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
-    assert [r["e"] for r in masters[:8]] == [8, 6, 4, 2, 0, 0, 0, 0]
-    assert [r["count"] for r in masters[:5]] == [60, 58, 56, 54, 52]
-    assert [r["master"] for r in masters[:5]] == [(2, 14), (2, 13), (2, 12), (2, 11), (2, 10)]
+    assert [r["e"] for r in masters[:11]] == [8, 7, 6, 5, 4, 3, 2, 1, 1, 1, 1]
+    assert [r["count"] for r in masters[:5]] == [60, 59, 58, 57, 56]
+    assert pairs(masters[:5]) == [((2, 14), (2, 14)), ((2, 14), (2, 13)), ((2, 13), (2, 13)),
+                                  ((2, 13), (2, 12)), ((2, 12), (2, 12))]
+    assert pairs(masters[7:8]) == [((2, 11), (2, 10))]
+    assert [r["zone"] for r in masters[:8]] == [0] * 7 + [1]
     assert run.lock_time is not None and not run.lol
     assert run.records[-1]["slave"] == (2, 10)
 
 
 def test_window_reference_on_entry_and_every_fourth_update_before_lock():
     # A warm start enters TRACK: window reference, four window masters, window reference, four
-    # more (the last four quiet), then the warm start's full checks on the lead source and N_ref. The lead source at
-    # 2/10 reads ceil((500 + 127.5)/10 + 11) = 74 and the N_ref check 137; LOCK then opens a slot of a
-    # window reference and a window master.
+    # more (the last quiet), window reference and three more quiet ones, then the warm start's full
+    # checks on the lead source and N_ref. One segment a update takes eight updates to the zone where
+    # both took four. The lead source is the first segment at 2/11, ceil((510 + 127.5)/10 + 11) = 75,
+    # and the N_ref check reads 137; the slave is at 2/10 already, so LOCK opens a slot of a window
+    # reference and a window master.
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=200)
-    assert kinds(run.records[:14]) == ([WINDOW_REF] + [WINDOW_MASTER] * 4 + [WINDOW_REF] + [WINDOW_MASTER] * 4
+    assert kinds(run.records[:18]) == ([WINDOW_REF] + [WINDOW_MASTER] * 4 + [WINDOW_REF] + [WINDOW_MASTER] * 4
+                                       + [WINDOW_REF] + [WINDOW_MASTER] * 3
                                        + [FULL_LEAD, FULL_REF, WINDOW_REF, WINDOW_MASTER])
-    assert [r["count"] for r in run.records[:1] + run.records[5:6] + run.records[10:12]] == [52, 52, 74, 137]
-    assert [r["lock"] for r in run.records[11:14]] == [0, 1, 1]
+    assert [r["count"] for r in [run.records[k] for k in (0, 5, 10, 14, 15)]] == [52, 52, 52, 75, 137]
+    assert [r["lock"] for r in run.records[15:18]] == [0, 1, 1]
 
 
 def test_locked_slots_hold_a_window_pair_and_a_full_reference_every_sixteenth():
     # The N_ref check opens slot 0; slots 1 to 15 hold a window pair and slot 16 a full N_ref first.
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=600, locked_slots=18)
-    locked = run.records[11:]
+    locked = run.records[15:]
     assert kinds(locked[:3]) == [FULL_REF, WINDOW_REF, WINDOW_MASTER]
     slots = kinds(locked[3:3 + 2 * 15])
     assert slots == [WINDOW_REF, WINDOW_MASTER] * 15
@@ -113,9 +128,11 @@ def test_window_master_earlier_than_the_shortest_interval_misses_its_stop():
 
 
 def test_missed_stop_sets_lol_and_restarts_coarse():
-    # Locked at 2/10 (1,255 ps), the master line loses 200 ps: 1055 + 405 - 1255 = 205 ps still
-    # converts (32, e = -20), but 220 ps less gives 185 ps, a missed stop read as 280, above
-    # N_ref less the offset (137), which is a failed conversion: LOL and COARSE, full conversions.
+    # Locked at 2/11 and 2/10 (1,265 ps), the master line loses 200 ps: 1065 + 405 - 1255 = 215 ps
+    # still converts (33, e = -19), but 220 ps less gives 195 ps, a missed stop read as
+    # ceil(0.2 + 2.495 ns / 10 ps + 11) = 281, above N_ref less the offset (137), which is a failed
+    # conversion: LOL and COARSE, whose refresh converts N_ref and then the master at 0/8, 1/8 and
+    # 1/15, all full conversions.
     plant = ideal_plant()
     before = model_loop.simulate(plant, presets=ideal_presets(), max_edges=600, locked_slots=2)
     early = ideal_plant()
@@ -124,10 +141,11 @@ def test_missed_stop_sets_lol_and_restarts_coarse():
                               locked_slots=99, drift=(before.edges, early))
     after = [r for r in run.records if r["t"] > run.drift_time]
     missed = [r for r in after if r["sel"] == logic.SEL_MASTER][0]
-    assert missed["count"] == 280 and missed["lock"] == 1
+    assert missed["count"] == 281 and missed["lock"] == 1
     assert run.lol
     following = after[after.index(missed) + 1:]
-    assert following and all(r["state"] == logic.S_COARSE and r["win"] == 0 for r in following[:3])
+    assert all(r["state"] == logic.S_COARSE for r in following[:4])
+    assert kinds(following[:4]) == [FULL_REF] + [FULL_MASTER] * 3
 
 
 def test_missed_stop_limit_of_the_logic():
@@ -151,26 +169,6 @@ def test_cold_start_converts_full_until_track_then_a_window_reference_first():
     assert run.records[first]["count"] == 52
 
 
-def test_alternate_law_moves_one_segment_a_update():
-    options = logic.Options(law=logic.LAW_ALTERNATE)
-    run = model_loop.simulate(ideal_plant(), options, presets=ideal_presets(), max_edges=300)
-    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
-    assert [r["e"] for r in masters[:8]] == [8, 7, 6, 5, 4, 3, 2, 1]
-    assert (masters[1]["master"], masters[1]["master_b"]) in (((2, 13), (2, 14)), ((2, 14), (2, 13)))
-    assert run.lock_time is not None
-    # the slave copies the lower of the two master codes
-    last = run.records[-1]
-    assert last["slave"] == min(last["master"], last["master_b"])
-
-
-def test_alternate_law_moves_several_lsbs_on_a_big_error():
-    options = logic.Options(law=logic.LAW_ALTERNATE)
-    run = model_loop.simulate(ideal_plant(), options, presets=ideal_presets((3, 14)), max_edges=300)
-    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
-    assert masters[0]["e"] == 28
-    assert masters[0]["e"] - masters[1]["e"] == 16 * 28 // 20
-
-
 def test_cold_start_calibrates_jumps_and_locks():
     lock, run = model_loop.lock_time(ideal_plant(laps=True))
     assert lock is not None and not run.cal_fail
@@ -190,6 +188,162 @@ def test_conversion_time_follows_the_laps():
 def test_master_longer_than_a_period_stops_on_an_earlier_launch():
     assert blocks.first_stop(2.9e-9, 2.5e-9) == pytest.approx(0.4e-9)
     assert blocks.first_stop(1.2e-9, 2.5e-9) == pytest.approx(1.2e-9)
+
+
+# ---------------------------------------------------------------- code rules
+
+def test_step_rule_carries_and_borrows_to_one_lsb():
+    # up(c, 15) = (c + 1, 16 - K) and down(c, 0) = (c - 1, K - 1), each one LSB: c K + f moves by one.
+    for span, carry, borrow in ((9, (3, 7), (1, 8)), (10, (3, 6), (1, 9)), (12, (3, 4), (1, 11))):
+        assert logic.step_code((2, 15), +1, span) == carry
+        assert logic.step_code((2, 0), -1, span) == borrow
+        assert logic.position(carry, span) == logic.position((2, 15), span) + 1 == 2 * span + 16
+        assert logic.position(borrow, span) == logic.position((2, 0), span) - 1 == 2 * span - 1
+        assert logic.step_code((2, 5), +1, span) == (2, 6) and logic.step_code((2, 5), -1, span) == (2, 4)
+    assert logic.step_code((0, 15), +1, 9) == (1, 7) and logic.step_code((7, 0), -1, 12) == (6, 11)
+
+
+def test_step_rule_saturates_at_both_ends():
+    for span in (9, 10, 12):
+        assert logic.step_code((7, 15), +1, span) is None
+        assert logic.step_code((0, 0), -1, span) is None
+        assert logic.step_code((7, 14), +1, span) == (7, 15)
+        assert logic.step_code((0, 1), -1, span) == (0, 0)
+
+
+def test_span_from_step_and_the_fine_15_count():
+    # K = floor((14 STEP + F) / (2 F)), round(7 STEP / F), in 1 to 15, and 15 when F < 1
+    assert logic.span_of(20, 14) == 10              # 294 / 28 = 10.5, exactly 10 LSBs
+    assert logic.span_of(22, 15) == 10              # 7 x 22 / 15 = 10.27
+    assert logic.span_of(15, 14) == 8               # 7.5 rounds up: 224 / 28 = 8
+    assert logic.span_of(21, 20) == 7               # 7.35: 314 / 40 = 7.85
+    assert logic.span_of(26, 14) == 13              # 13.0: 378 / 28 = 13.5
+    assert logic.span_of(40, 10) == 15              # 28, clamped
+    assert logic.span_of(1, 30) == 1                # 0.23, clamped: 44 / 60 = 0
+    assert logic.span_of(20, 0) == 15 and logic.span_of(20, -3) == 15
+
+
+def test_zone_width_on_both_sides_of_its_limit():
+    # two counts while 5 STEP <= 16 K, a segment LSB of at most 1.6 counts
+    assert logic.zone_width(32, 10) == 2 and logic.zone_width(33, 10) == 3
+    assert logic.zone_width(16, 5) == 2 and logic.zone_width(17, 5) == 3
+    assert [logic.in_zone(e, 2) for e in (-1, 0, 1, 2)] == [False, True, True, False]
+    assert [logic.in_zone(e, 3) for e in (-2, -1, 0, 1, 2)] == [False, True, True, True, False]
+
+
+def test_master_update_picks_one_segment():
+    # From level codes a longer master moves the first segment and a shorter one the second; with
+    # the first one LSB ahead a longer master moves the second and a shorter one the first.
+    level, ahead = ((2, 5), (2, 5)), ((2, 6), (2, 5))
+    assert logic.master_move(level, -1, 10) == ((2, 6), (2, 5))
+    assert logic.master_move(level, +2, 10) == ((2, 5), (2, 4))
+    assert logic.master_move(ahead, -2, 10) == ((2, 6), (2, 6))
+    assert logic.master_move(ahead, +2, 10) == ((2, 5), (2, 5))
+    # Across a carry at K = 10 the first goes to 3/6 and the second follows. Shorter again from
+    # 3/6 over 2/15 gives 3/5 over 2/15, level at position 35 with different codes, so the next
+    # longer update moves the first segment.
+    assert logic.master_move(((2, 15), (2, 15)), -1, 10) == ((3, 6), (2, 15))
+    assert logic.master_move(((3, 6), (2, 15)), -1, 10) == ((3, 6), (3, 6))
+    assert logic.master_move(((3, 6), (2, 15)), +2, 10) == ((3, 5), (2, 15))
+    assert logic.master_move(((3, 5), (2, 15)), -1, 10) == ((3, 6), (2, 15))
+
+
+def test_master_update_saturates_without_a_move():
+    assert logic.master_move(((0, 0), (0, 0)), +2, 10) is None
+    assert logic.master_move(((0, 1), (0, 0)), +2, 10) == ((0, 0), (0, 0))
+    assert logic.master_move(((7, 15), (7, 15)), -1, 10) is None
+    assert logic.master_move(((7, 15), (7, 14)), -9, 10) is None
+
+
+def test_big_error_moves_both_segments_two_steps():
+    # e = +9 moves both two LSBs shorter, e = +8 still one segment
+    assert logic.master_move(((2, 6), (2, 5)), +9, 10) == ((2, 4), (2, 3))
+    assert logic.master_move(((2, 6), (2, 5)), +8, 10) == ((2, 5), (2, 5))
+    assert logic.master_move(((2, 14), (2, 14)), -9, 10) == ((3, 6), (3, 6))
+    # In the ideal loop from 3/14 (1,535 ps) the window reads ceil(68.5 + 11) = 80, e +28. Four
+    # LSBs of master, 40 ps, take 4 counts an update until e = 8 at 3/4 (1,335 ps).
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets((3, 14)), max_edges=300)
+    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
+    assert [r["e"] for r in masters[:8]] == [28, 24, 20, 16, 12, 8, 7, 6]
+    assert pairs(masters[5:7]) == [((3, 4), (3, 4)), ((3, 4), (3, 3))]
+
+
+def test_slave_rule():
+    assert logic.slave_move((2, 6), (2, 6), 10) is None
+    # within two LSBs the slave takes the code itself, across a carry too (35 to 37 at K = 10)
+    assert logic.slave_move((2, 4), (2, 6), 10) == (2, 6)
+    assert logic.slave_move((2, 15), (3, 7), 10) == (3, 7)
+    assert logic.slave_move((3, 7), (2, 15), 10) == (2, 15)
+    # further away it takes two steps
+    assert logic.slave_move((0, 0), (2, 10), 10) == (0, 2)
+    assert logic.slave_move((2, 14), (2, 9), 10) == (2, 12)
+    assert logic.slave_move((1, 14), (3, 0), 10) == (2, 6)
+    assert logic.slave_move((2, 1), (1, 0), 12) == (1, 11)
+    # 2/5 toward 3/5 at K = 10 is ten LSBs: two steps to 2/7, not the plain coarse step
+    assert logic.slave_move((2, 5), (3, 5), 10) == (2, 7)
+    for span in (9, 10, 12):
+        codes = [(c, f) for c in range(8) for f in range(16)]
+        for slave in codes[::5]:
+            for target in codes[::3]:
+                moved = logic.slave_move(slave, target, span)
+                if moved is not None:
+                    assert abs(logic.position(moved, span) - logic.position(slave, span)) <= 2
+
+
+def test_slave_follows_the_second_segment_at_every_master_result():
+    # Warm start with the slave at 1/0 and the master at 2/14 on both segments: the slave reads
+    # the second segment's code before each update's move, two LSBs a update while it is more than
+    # two away (10 to 24 is seven moves), then the code itself.
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets((2, 14), slave=(1, 0)), max_edges=300)
+    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
+    assert [r["slave"] for r in masters[:10]] == [(1, 0), (1, 2), (1, 4), (1, 6), (1, 8), (1, 10), (1, 12),
+                                                  (1, 14), (2, 6), (2, 8)]
+    assert [r["master"] for r in masters[8:10]] == [(2, 10), (2, 10)]
+    assert masters[10]["slave"] == (2, 10) and masters[10]["lock"] == 0
+    assert run.lock_time is not None and run.records[-1]["slave"] == run.records[-1]["master"]
+
+
+def test_coarse_converts_the_master_three_times():
+    # From reset CAL leaves N_ref, so COARSE converts 0/8 (815 ps, 93), 1/8 (1,015 ps, 113) and
+    # 1/15 (1,155 ps, 127), all full: STEP 20, F 14, K 10.
+    lock, run = model_loop.lock_time(ideal_plant(laps=True))
+    coarse = [r for r in run.records if r["state"] == logic.S_COARSE]
+    assert kinds(coarse) == [FULL_MASTER] * 3
+    assert [r["count"] for r in coarse] == [93, 113, 127]
+    assert [r["master"] for r in coarse] == [(0, 8), (1, 8), (1, 15)]
+    assert [r["master_a"] for r in coarse] == [(0, 8), (1, 8), (1, 15)]
+    track = [r for r in run.records if r["state"] == logic.S_TRACK]
+    assert track[0]["span"] == 10 and track[0]["master"] == (2, 8)
+
+
+def test_lock_from_reset_waits_for_the_slave_climb():
+    # COARSE writes 2/8 and the master reaches the zone at its fifth update and holds from its
+    # eighth, but the slave climbs from 0/0 two LSBs a update to 2/10, position 30, which it takes at
+    # the fifteenth update. LOCK rises on the next clk_q edge, 10 ns later, at 1.53 us.
+    lock, run = model_loop.lock_time(ideal_plant(laps=True))
+    track = [r for r in run.records if r["state"] == logic.S_TRACK and r["sel"] == logic.SEL_MASTER]
+    assert [r["e"] for r in track[:5]] == [-4, -3, -2, -1, 0]
+    assert [logic.position(r["slave"], 10) for r in track] == list(range(0, 32, 2))
+    assert [r["lock"] for r in track] == [0] * 15 + [1]
+    assert lock == pytest.approx(track[14]["t"] + 10e-9) and lock == pytest.approx(1.53e-6)
+
+
+def test_selftest_moves_the_master_up_then_down_and_passes():
+    # From lock the test centres both segments at 2/8, and the lead source (480 + 127.5 ps) reads
+    # ceil(60.75 + 11) = 72, e -65, so both segments take two steps up to 2/10. The lag source reads
+    # 261, e +124, and both step back to 2/8. PASS rises, the slave keeps 2/10, and COARSE then
+    # converts N_ref first.
+    before = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=600, locked_slots=2)
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets(), max_edges=800, locked_slots=2,
+                              selftest_at=before.edges)
+    test = [r for r in run.records if r["state"] == logic.S_SELFTEST]
+    assert kinds(test) == [FULL_LEAD, (logic.SEL_LAG, 0)]
+    assert [r["count"] for r in test] == [72, 261]
+    assert pairs(test) == [((2, 8), (2, 8)), ((2, 10), (2, 10))]
+    assert all(r["slave"] == (2, 10) and not r["lock"] for r in test)
+    following = run.records[run.records.index(test[-1]) + 1]
+    assert following["state"] == logic.S_COARSE and following["sel"] == logic.SEL_REF
+    assert run.passed and not run.lol and run.records[-1]["lock"]
 
 
 # ---------------------------------------------------------------- ceiling law
@@ -356,11 +510,16 @@ def test_settled_codes_by_hand_in_both_orders():
 
 
 def test_sweep_codes_walk_the_logics_carry():
-    walk, codes = model_bench.sweep_codes((3, 1), reach=4)
-    # a borrow from 3/0 goes to 2/8, the fine code of the carry
+    # A borrow from 3/0 goes to fine K - 1: 2/8 at K = 9 and 2/9 at K = 10.
+    walk, codes = model_bench.sweep_codes((3, 1), 9, reach=4)
     assert walk == [(2, 6), (2, 7), (2, 8), (3, 0), (3, 1), (3, 2), (3, 3), (3, 4), (3, 5)]
     assert codes == [(3, 1), (2, 8), (3, 3), (2, 6), (3, 5), (3, 1)]
-    walk, codes = model_bench.sweep_codes((0, 1), reach=4)
+    walk, codes = model_bench.sweep_codes((3, 1), 10, reach=4)
+    assert walk[:3] == [(2, 7), (2, 8), (2, 9)] and codes[1] == (2, 9)
+    # a carry from 2/15 goes to fine 16 - K, 3/6 at K = 10
+    walk, _ = model_bench.sweep_codes((2, 14), 10, reach=2)
+    assert walk == [(2, 12), (2, 13), (2, 14), (2, 15), (3, 6)]
+    walk, codes = model_bench.sweep_codes((0, 1), 10, reach=4)
     assert walk[0] == (0, 0) and codes == [(0, 1), (0, 3), (0, 5), (0, 1)]
 
 
@@ -391,10 +550,11 @@ def test_path_in_place_replaces_the_walk_and_moves_its_rows():
 def test_path_in_place_across_a_borrow_that_lengthens_the_line():
     # The master line in place at tt (path deck by hand, schematic): 2/7 is longer than 3/0, so the
     # borrow from 3/0 to 2/8 lengthens the line. Row 3 steps 27.45, 25.7 and 29.3 ps a fine code,
-    # 27.48 ps on average, which 2/8 takes from 2/7: 1,110.9 + 27.48 = 1,138.38 ps.
+    # 27.48 ps on average, which 2/8 takes from 2/7: 1,110.9 + 27.48 = 1,138.38 ps. That sweep
+    # borrowed to fine 8, which the logic does at K = 9.
     table = [[(200 + 100 * coarse + 10 * fine) * PS for fine in range(16)] for coarse in range(8)]
     segment = blocks.Segment(table)
-    walk, _ = model_bench.sweep_codes((3, 2))
+    walk, _ = model_bench.sweep_codes((3, 2), 9)
     measured = {(3, 2): 1158.8 * PS, (3, 0): 1103.9 * PS, (3, 4): 1210.2 * PS, (2, 7): 1110.9 * PS,
                 (3, 6): 1268.8 * PS}
     figures = {"master_by_code": measured, "reference": 1.2496e-9, "replica": 134 * PS}
@@ -414,21 +574,29 @@ def ideal_fit_and_lines():
 
 def test_predicted_start_of_the_ideal_loop():
     # N_ref 137 and N_T ceil(250 + 11) = 261, so OFFSET = 13. STEP is N(1/8) - N(0/8): masters of
-    # 1,015 and 815 ps read 113 and 93, 20 counts. N_wr 52. At 2/10 the master is 1,255 ps, on clk_c,
-    # and reads 52 (e 0); 2/9 and 2/11 read e -2 and +2, outside the dead zone.
+    # 1,015 and 815 ps read 113 and 93, 20 counts. 1/15 (1,155 ps) reads 127, so F = 14 and
+    # K = floor((280 + 14) / 28) = 10, and 5 x 20 <= 16 x 10 gives the two-count zone. N_wr 52. At
+    # 2/10 on both segments the master is 1,255 ps, on clk_c, and reads 52 (e 0); 2/11 over 2/10
+    # reads e +1, inside the zone but 10 ps off, and 2/10 over 2/9 e -1, outside it.
     converter_fit, lines = ideal_fit_and_lines()
     start = model_bench.predict_start(converter_fit, lines, 2.5e-9)
     assert (start["n_ref"], start["offset"], start["step"], start["n_wr"]) == (137, 13, 20, 52)
-    assert start["master"] == start["slave"] == (2, 10) and start["error"] == 0
-    assert start["fine_counts"] == pytest.approx(2.0)
-    assert start["trim"] == 9 and start["cal_trim"] == 8
+    assert (start["span"], start["zone"]) == (10, 2)
+    assert start["master_a"] == start["master"] == start["slave"] == (2, 10) and start["error"] == 0
+    assert start["fine_counts"] == pytest.approx(2.0) and start["lsb_counts"] == pytest.approx(1.0)
+    assert start["trim"] == 9 and start["cal_trim"] == 8 and start["cold_master"] == (2, 10)
 
 
 def test_predicted_start_follows_the_path_and_fails_without_lock():
     converter_fit, lines = ideal_fit_and_lines()
     longer = blocks.Path(master_extra=275 * PS, ref_skew=5 * PS)
     start = model_bench.predict_start(converter_fit, dict(lines, path=longer), 2.5e-9)
-    assert start["master"] == (2, 9)
+    assert start["master_a"] == start["master"] == (2, 9)
+    # With 265 ps of path 2/10 over 2/9 (500 + 490 + 265 = 1,255 ps) sits on clk_c, e 0; 2/9 on both
+    # reads e -1 and 2/10 on both e +1, 10 ps off, so the first segment rests one LSB ahead.
+    between = blocks.Path(master_extra=265 * PS, ref_skew=5 * PS)
+    start = model_bench.predict_start(converter_fit, dict(lines, path=between), 2.5e-9)
+    assert (start["master_a"], start["master"], start["slave"], start["error"]) == ((2, 10), (2, 9), (2, 9), 0)
     # a 1 ps step reads past the counter's top on the reference
     with pytest.raises(blocks.ModelError):
         model_bench.predict_start(dict(converter_fit, steps=[1 * PS] * 16), lines, 2.5e-9)
@@ -481,19 +649,28 @@ def test_read_updates_garbled_fails():
 
 
 def test_first_correction_against_the_transistor_run():
-    records = [{"sel": logic.SEL_MASTER, "e": 6}]
+    records = [{"sel": logic.SEL_MASTER, "e": 6, "zone": 0}]
     assert compare.first_correction(records, {"error": 5, "sign": -1}) == (pytest.approx(20.0), True)
     assert compare.first_correction(records, {"error": 5, "sign": 1})[1] is False
+    # The zone is set from STEP and SPAN, so e = -1 moves the code in a two-count zone and not in
+    # a three-count one.
+    records = [{"sel": logic.SEL_MASTER, "e": -1, "zone": 0}]
+    assert compare.first_correction(records, {"error": -2, "sign": 1}) == (pytest.approx(50.0), True)
+    records = [{"sel": logic.SEL_MASTER, "e": -1, "zone": 1}]
+    assert compare.first_correction(records, {"error": -2, "sign": 0})[1] is True
     with pytest.raises(blocks.ModelError):
         compare.first_correction(records, {"error": 5})
 
 
 def test_model_reproduces_the_ideal_loop_it_is_compared_with():
+    # 10 ps less path starts the model at e = +7, one update behind the run's 8, 7, 6 ... at every
+    # update. A shift the other way would start it at +9, past the eight counts that move both
+    # segments twice.
     plant = ideal_plant()
     run = model_loop.simulate(plant, presets=ideal_presets(), max_edges=200)
     run_errors = compare.master_errors(run.records)[:6]
     shifted = ideal_plant()
-    shifted.path.master_extra += 10 * PS
+    shifted.path.master_extra -= 10 * PS
     model = model_loop.simulate(shifted, presets=ideal_presets(), max_edges=200)
     assert compare.trace_error_pct(compare.master_errors(run.records), run_errors) == 0.0
     assert compare.trace_error_pct(compare.master_errors(model.records), run_errors) == pytest.approx(100 / 8)
@@ -526,37 +703,49 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
                 "reference": period / 2 + 5 * PS}, 4.0
 
     monkeypatch.setattr(model_bench, "measure_path", measure_path)
+    # D of 405 ps keeps the window counts half a count from a bin edge, where the estimated ring and
+    # reference jitter would flip them and walk the master out of the two-count zone.
+    monkeypatch.setattr(model_bench, "WINDOW_DELAY", WINDOW)
     figures = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
-    assert figures["start_400_master"] == "2/10" and figures["start_400_n_wr"] == 52
-    assert figures["start_400_n_ref"] == 137 and figures["start_400_step"] == 20
+    assert figures["start_400_master"] == "2/10" and figures["start_400_master_a"] == "2/10"
+    assert figures["start_400_n_wr"] == 52 and figures["start_400_n_ref"] == 137
+    assert (figures["start_400_step"], figures["start_400_span"], figures["start_400_zone"]) == (20, 10, 2)
+    assert figures["start_400_lsb_counts"] == pytest.approx(1.0)
     # the first sweep centres on 2/8, where the model locks with 300 ps of guessed path (5 ps from
     # clk_c), and 2/10 lies two moves from it, inside the sweep, so no second sweep is made
     assert figures["path_code"] == "2/8" and figures["path_sweeps"] == 1
     assert figures["master_extra_ps"] == pytest.approx(255)
     assert figures["inplace_fine_lsb_ps"] == pytest.approx(10)
     assert figures["lock_time_us"] < 2 and figures["relock_updates"] == 0
+    assert figures["lock_code"] == "2/10" and figures["lock_span"] == 10
     # 533 MHz: clk_c at 943.1 ps. The guessed path of 300 ps puts the first sweep round 0/12, but
-    # with the measured 255 ps COARSE picks coarse 1 and the model locks at 1/5, off that walk, so a
-    # second sweep is made round it. 1/4 (2 x 340 + 255 = 935 ps) reads ceil(39.69 + 11) = 51, e -1,
-    # and 1/5 (955 ps) e +1, so 1/4, 8 ps from clk_c, is the predicted lock point.
+    # with the measured 255 ps COARSE picks coarse 1 and the model locks with the second segment at
+    # 1/5, off that walk, so a second sweep is made round it. 1/5 over 1/4 (350 + 340 + 255 = 945 ps)
+    # reads ceil(40.69 + 11) = 52, e 0, 1.9 ps from clk_c. 1/4 on both reads e -1, outside the
+    # zone, and 1/5 on both e +1, 11.9 ps from clk_c.
     assert [period for period, _ in seen] == [2.5e-9, model_bench.PREDICT_PERIOD, model_bench.PREDICT_PERIOD,
                                               2.5e-9]
     assert seen[1][1][0] == (0, 12) and seen[2][1][0] == (1, 5)
-    assert figures["start_533_cold_master"] == "1/5" and figures["start_533_master"] == "1/4"
-    assert figures["start_533_error"] == -1
+    assert figures["start_533_cold_master"] == "1/5"
+    assert (figures["start_533_master_a"], figures["start_533_master"]) == ("1/5", "1/4")
+    assert figures["start_533_error"] == 0
 
 
 def test_a_fine_step_over_the_dead_zone_never_locks_and_says_where():
-    # Fine codes of 20 ps a segment move the master 40 ps, 4 counts, over the three-count dead zone.
-    # With 275 ps of path, 1/9 (1,235 ps) reads ceil((1235 + 405 - 1255)/10 + 11) = 50, e -2, and
-    # 1/10 (1,275 ps) 54, e +2, so the master cycles between them and LOCK never rises. COARSE
-    # picks coarse 1, whose 1/9 is as long as 2/4.
+    # Fine codes of 40 ps a segment move the master 4 counts for one segment's LSB. COARSE reads
+    # 0/8 (1,315 ps) as 143, 1/8 (1,515 ps) as 163 and 1/15 (2,075 ps) as 219, so STEP is 20, F is 56,
+    # K = floor((280 + 56) / 112) = 3 and, with 5 x 20 over 16 x 3, the zone is three counts wide.
+    # It jumps to coarse 0. With 275 ps of path, 0/7 on both segments (1,235 ps) reads
+    # ceil((1235 + 405 - 1255)/10 + 11) = 50, e -2, and 0/8 over 0/7 (1,275 ps) 54, e +2, so the
+    # master cycles between them and LOCK never rises.
     plant = ideal_plant(laps=True)
-    plant.segment = blocks.Segment([[(200 + 100 * coarse + 20 * fine) * PS for fine in range(16)]
+    plant.segment = blocks.Segment([[(200 + 100 * coarse + 40 * fine) * PS for fine in range(16)]
                                     for coarse in range(8)])
     plant.path = blocks.Path(master_extra=275 * PS, ref_skew=5 * PS)
     lock, run = model_loop.lock_time(plant)
     assert lock is None
-    message = model_bench.no_lock(run, "both")
-    assert "1/9, 1/10" in message and "e -2, +2" in message
-    assert model_bench.nominal_lock(plant.segment, plant.path, 2.5e-9) in ((1, 9), (1, 10))
+    coarse = [r["count"] for r in run.records if r["state"] == logic.S_COARSE]
+    assert coarse[:3] == [143, 163, 219] and run.masters()[-1]["span"] == 3
+    message = model_bench.no_lock(run)
+    assert "0/7 and 0/7, 0/8 and 0/7" in message and "e -2, +2" in message
+    assert model_bench.nominal_lock(plant.segment, plant.path, 2.5e-9)[0] == (0, 7)
