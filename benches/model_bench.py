@@ -283,9 +283,10 @@ def no_lock(run):
     masters = run.masters()[-4:]
     if run.cal_fail or not masters:
         return f"the model did not lock from reset (cal_fail {int(run.cal_fail)})"
-    codes = [code_name(code) for code in sorted({tuple(record["master"]) for record in masters})]
+    codes = [f"{code_name(first)} and {code_name(second)}"
+             for first, second in sorted({(record["master_a"], record["master"]) for record in masters})]
     errors = sorted({record["e"] for record in masters})
-    return (f"the model did not lock from reset: its last master conversions left the second segment "
+    return (f"the model did not lock from reset: its last master conversions left the two segments "
             f"at {', '.join(codes)} with e {', '.join(f'{e:+d}' for e in errors)}")
 
 
