@@ -858,15 +858,43 @@ below were met while the two runs were built.
 
 The model (``model/``) runs the loop by clk_q edge. The logic is a cycle-by-cycle copy of the sequencer
 and the converter interface: the two-flop reset synchroniser, the host's register writes, CAL's binary
-trim search with its offset conversion, COARSE's two master conversions and its coarse jump, TRACK with
-its window conversions, the warm start's lead and N_ref checks, the slave copy after four quiet updates,
-LOCK, and the locked slots. The stop select and window bit follow the request while the converter is
-idle, and arm waits for them, so a conversion whose select or window bit differs from the one before
-costs one more clk_q cycle, as in the RTL. HOLD and SELFTEST are not modelled. Today's update law moves
-both master segments by one fine LSB on every error outside {-1, 0, +1}, with a carry into the coarse
-code at fine 8. The architecture's law (one master segment an update in turn, dead zone {0, +1},
-16 |e| / STEP LSBs while |e| exceeds 8, the slave copying the lower master code) can be selected in the
-model and is not built in the logic.
+trim search with its offset conversion, COARSE's three master conversions and its coarse jump, TRACK with
+its window conversions, the warm start's lead and N_ref checks, the slave's moves, LOCK, the locked
+slots and SELFTEST. The stop select and window bit follow the request while the converter is idle, and
+arm waits for them, so a conversion whose select or window bit differs from the one before costs one
+more clk_q cycle, as in the RTL. HOLD is not modelled.
+
+The master holds two codes, A for its first segment and B for its second. A code's position is
+c K + f, where K is the number of fine LSBs in a coarse step (SPAN), and every step moves it by one. A
+carry from fine 15 goes to fine 16 - K of the next coarse code, and a borrow from fine 0 goes to fine
+K - 1 of the one below. COARSE converts the master at 0/8 and 1/8 for STEP and then once
+more at 1/15 on both segments. With F the count from 1/8 to 1/15, K is round(7 STEP / F) within 1 to 15,
+or 15 when F is under one count. A segment LSB is STEP / 2K counts, and the dead zone is {0, +1} while
+that is at most 1.6 counts (5 STEP no more than 16 K) and {-1, 0, +1} above it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Window error
+     - Update
+   * - in the zone
+     - no master move
+   * - outside it, \|e\| up to 8
+     - one segment one LSB: a longer master moves A when both positions are equal and B otherwise, a
+       shorter one moves B when they are equal and A otherwise
+   * - \|e\| over 8
+     - both segments two LSBs
+   * - a step that saturates
+     - no move, and the loop loses track
+
+A is therefore never more than one LSB ahead of B, and the slave follows B. At every window master
+result in TRACK the slave moves toward B as it was before that update's move. It takes B's code when
+the two are within two LSBs and otherwise takes two steps toward it, so it never takes a plain coarse
+step. LOCK waits for the slave to reach B. After a cold start the slave climbs from its reset code 0/0
+while the master settles, so the lock time includes that climb. SELFTEST centres both segments at fine
+8 and applies the same update to the lead and lag conversions' full errors, judging the move on the sum
+of both positions.
 
 A full conversion reads N = ceil(Δ/step + offset), where Δ is the interval from the clk_t fall to the
 first selected stop fall after it plus the front end's skew. A master line longer than a period therefore
@@ -875,8 +903,9 @@ delayed by the window delay D, so the window reference reads N_wr = ceil(D/step 
 master N_w = ceil((t_mst + D - t_clkc)/step + offset). A stop that comes less than 0.2 ns after the start
 (the front end's shortest convertible interval) is missed, and the source's next edge, a period later,
 ends the conversion. The logic takes a window count above N_ref less OFFSET, or above 255, as that miss.
-The master line is two segment delays at their codes plus the rest of the line in place. The reference
-is T/2 plus the receiver's clk_c skew, the lead source one segment and half the rest of the line, and
+The master line is the delays of both segments at their own codes plus the rest of the line in place.
+The reference is T/2 plus the receiver's clk_c skew, the lead source the first segment and half the rest
+of the line, and
 the lag source one period. The transistor converter raises done after Δ/step laps of its slow ring and
 1 ns more, and the fitted one of the settling run 1 ns after its stop. Ring jitter grows with the square
 root of the laps, the reference jitter adds to both edges, and supply ripple moves the master line as a
@@ -896,8 +925,9 @@ The model bench (``python3 benches/loop.py --model``) measures at its corner, on
 - the segment on its bench deck at 400 MHz, at both fine ends of every coarse code and at every fine code
   of coarse 3; each row is its two ends joined by the shape of that sweep;
 - the master line in place (receiver, master line, the converter's input inverters and the slave's input
-  as loads), stepped through every second code within four LSB moves of the code where the model locks
-  with a nominal converter of 9.5 ps, three cycles a code and the first code again at the end, at
+  as loads), with both segments on one code bus, stepped through every second code within four LSB
+  moves (at the SPAN that model reads) of the code where the model locks with a nominal converter of
+  9.5 ps, three cycles a code and the first code again at the end, at
   400 MHz and again at 533 MHz, with a second sweep where the lock code on the corrected table lies near
   the end of the first or off it;
 - the ring deck and the master line in place at one code again at 10 °C away (inward from the end of the
@@ -913,15 +943,15 @@ later, whether the bus changed 1 ns before that fall or just after it), so it is
 filters start at the operating point, so every delay is fitted as a settled value for each code under
 one tail with the filter's 12 ns time constant. Measuring the first code again last pins that tail.
 
-lock_time_us is the time from the reset release to LOCK at 400 MHz under today's law, with the
-transistor converter's conversion times. relock_updates counts the master conversions after the blocks
-are switched to the drifted set, while locked, before the first of eight locked conversions in a row
-inside the dead zone.
+lock_time_us is the time from the reset release to LOCK at 400 MHz, with the transistor converter's
+conversion times and the slave's climb from 0/0. relock_updates counts the master conversions after the
+blocks are switched to the drifted set, while locked, before the first of eight locked conversions in
+a row inside the dead zone.
 
 ``predict_start(converter_fit, lines, period)`` in ``benches/model_bench.py`` predicts the start of the
 loop bench's runs. It takes the converter fit and the lines measured at that period, and returns the
-values below, with the fitted converter's counts at the fit's trim and no noise. The loop bench does not
-call it yet and still tables its lock points and presets.
+values below, with the fitted converter's counts at the fit's trim and no noise. The loop bench starts
+both of its runs from it.
 
 .. list-table::
    :header-rows: 1
@@ -929,24 +959,31 @@ call it yet and still tables its lock points and presets.
 
    * - Key
      - Value
-   * - master, slave
-     - lock point (coarse, fine): the code in the dead zone whose master line comes nearest clk_c,
-       within three LSB moves of the code at which the model locked from reset
+   * - master_a, master, slave
+     - lock point: A and B inside the dead zone, A level with B or one LSB ahead, whose master line
+       comes nearest clk_c within three LSB moves of B where the model locked from reset; the slave
+       is at B
    * - n_ref
      - full reference conversion, the N_ref that the logic reads
    * - n_wr
      - window reference conversion
    * - step
      - coarse step in counts as COARSE reads it, \|N(1/8) - N(0/8)\| (STEP)
+   * - span, zone
+     - LSBs per coarse step as COARSE reads it from N(1/15) (SPAN), and the zone's width in counts
    * - offset
      - 2 N_ref - N_T as CAL reads it (OFFSET)
-   * - error, fine_counts
-     - window e at the lock point, and the counts that one fine code moves the master there
+   * - error
+     - window e at the lock point
+   * - fine_counts, lsb_counts
+     - counts that one LSB of both segments moves the master near the lock point, and one LSB of one
+       segment
    * - trim, cal_trim, cold_master
-     - the trim used, the trim at which CAL settles from reset, and the model's lock code from reset
+     - the trim used, the trim at which CAL settles from reset, and B where the model locked from reset
 
-The bench under ``signoff sim`` at tt (schematic decks, D of 400 ps from its parameter) gave the
-figures below. The trim was 9, the converter step 9.36 ps and the offset 11.58 counts. On the segment
+The figures below and the predicted start that follows them come from the former logic, which moved
+both master segments together on every error outside {-1, 0, +1} and carried to fine 8. The bench
+under ``signoff sim`` at tt (schematic decks, D of 400 ps from its parameter) gave them. The trim was 9, the converter step 9.36 ps and the offset 11.58 counts. On the segment
 bench the mean coarse step was 96.0 ps and the fine LSB 10.04 ps, and in place the master line moved
 13.27 ps a segment LSB between 2/7 and 2/15. The master line less its segments was 285.9 ps at 2/11.
 
@@ -1023,7 +1060,8 @@ The following failures were met while the model was built.
   run through the model by hand cycle the master between 1/5 and 1/6 with e of -2 and +2 under today's
   law, so LOCK never rises, and lock in 1.08 µs under the one-segment law. The bench now names the
   cycle and fails, so lock_time has no value at ss_hot until the logic's step fits its dead zone
-  (design review M15).
+  (design review M15). The logic now moves one segment an update and sets the zone from STEP and
+  SPAN, and the bench has not been run at ss_hot with it.
 - The segment deck at 400 MHz with all 128 codes written in turn ran at about 4 s of CPU a simulated ns
   with the other loop runs on the machine, some 9 minutes. The bench measures 30 codes and fits the rest.
 
