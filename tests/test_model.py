@@ -316,6 +316,21 @@ def test_coarse_converts_the_master_three_times():
     assert track[0]["span"] == 10 and track[0]["master"] == (2, 8)
 
 
+def test_coarse_sets_a_three_count_zone_for_a_wide_lsb():
+    # Fine codes of 16 ps a segment: 0/8 (911 ps) reads ceil(91.1 + 11) = 103, 1/8 (1,111 ps) 123 and
+    # 1/15 (1,335 ps) 145, so STEP 20, F 22 and K = floor(302 / 44) = 6. A segment LSB is then
+    # 20 / 12 = 1.67 counts, and 5 x 20 over 16 x 6 gives the zone {-1, 0, +1}.
+    plant = ideal_plant(laps=True)
+    plant.segment = blocks.Segment([[(200 + 100 * coarse + 16 * fine) * PS for fine in range(16)]
+                                    for coarse in range(8)])
+    lock, run = model_loop.lock_time(plant)
+    assert [r["count"] for r in run.records if r["state"] == logic.S_COARSE] == [103, 123, 145]
+    track = [r for r in run.records if r["state"] == logic.S_TRACK and r["sel"] == logic.SEL_MASTER]
+    assert {r["span"] for r in track} == {6} and logic.zone_width(20, 6) == 3
+    assert all(r["zone"] == (-1 <= r["e"] <= 1) for r in track)
+    assert lock is not None and track[-1]["slave"] == track[-1]["master"]
+
+
 def test_lock_from_reset_waits_for_the_slave_climb():
     # COARSE writes 2/8 and the master reaches the zone at its fifth update and holds from its
     # eighth, but the slave climbs from 0/0 two LSBs a update to 2/10, position 30, which it takes at
