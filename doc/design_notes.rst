@@ -981,13 +981,64 @@ both of its runs from it.
    * - trim, cal_trim, cold_master
      - the trim used, the trim at which CAL settles from reset, and B where the model locked from reset
 
-The figures below and the predicted start that follows them come from the former logic, which moved
-both master segments together on every error outside {-1, 0, +1} and carried to fine 8. The bench
-under ``signoff sim`` at tt (schematic decks, D of 400 ps from its parameter) gave them. The trim was 9, the converter step 9.36 ps and the offset 11.58 counts. On the segment
-bench the mean coarse step was 96.0 ps and the fine LSB 10.04 ps, and in place the master line moved
-13.27 ps a segment LSB between 2/7 and 2/15. The master line less its segments was 285.9 ps at 2/11.
+The bench under ``signoff sim`` at tt with the present logic gave the figures below (schematic decks,
+D of 400 ps from its parameter, both master segments on one code bus in the in-place sweep). The trim
+was 9, the converter step 9.36 ps and the offset 11.96 counts. On the segment bench the mean coarse
+step was 96.0 ps and the fine LSB 10.05 ps, and in place the master line moved 13.29 ps a segment LSB
+around 2/11. The master line less its segments was 285.8 ps at 2/11.
 
 .. table:: Model figures at tt, 400 MHz (model fitted to schematic decks)
+
+   ============================  ========  ====================================================
+   Figure                        Value     Note
+   ============================  ========  ====================================================
+   lock_time_us                  1.69      28 conversions, 18 in TRACK, lock at 2/12, K 10
+   relock_updates                14        drift to 37 °C: step +0.19 %, segment +0.16 %
+   cpu_s                         568       converter 399, lines 101 and 33, drift 34
+   ============================  ========  ====================================================
+
+From reset COARSE read 88, 107 and 120 at 0/8, 1/8 and 1/15 (STEP 19, F 13, K 10) and TRACK began at
+0.54 µs. The first error of -11 counts moved both segments two LSBs, and the master entered the zone at
+the seventh update and held from the tenth. LOCK waited for the slave, which climbed from 0/0 to 2/12,
+32 LSBs, two at each of the first 16 updates, and rose after the seventeenth. The climb sets the lock
+time, which is under the 2 µs limit and over the 1.5 µs target.
+
+relock_updates comes from the estimated ring and reference jitter. The same decks' stored outputs,
+replayed through the model by hand without noise, relock in 0 updates. With the noise the master at
+2/12 is 2.2 ps long, one segment LSB is 1.36 counts, and the window counts cross a bin edge now and
+then, so e reads -1 or +2 in about one update of six and the master steps to 2/13 over 2/12 and back.
+Eight locked updates in a row inside the zone then came after 14 updates.
+
+The same run predicted the start below at the fit's trim (model, schematic decks).
+
+.. table:: Predicted start at tt (model fitted to schematic decks)
+
+   ============================  ========  ========
+   Figure                        400 MHz   533 MHz
+   ============================  ========  ========
+   first segment                 2/12      1/8
+   second segment and slave      2/12      1/7
+   N_ref                         145       111
+   N_wr                          54        54
+   STEP                          22        22
+   SPAN                          11        10
+   zone (counts)                 2         2
+   e at the lock point           0         0
+   counts a segment LSB          1.36      1.38
+   lock from reset               2/12      1/8
+   ============================  ========  ========
+
+At the fit's trim COARSE reads K of 11 at 400 MHz, one more than the 10 it read at the trim of the
+run from reset. A segment LSB of 1.36 to 1.38 counts sits under the two-count zone with 0.62 count
+to spare.
+
+The figures below and the predicted start that follows them come from the former logic, which moved
+both master segments together on every error outside {-1, 0, +1} and carried to fine 8. The bench
+under ``signoff sim`` at tt (schematic decks, D of 400 ps from its parameter) gave them. The trim was
+9, the converter step 9.36 ps and the offset 11.58 counts. On the segment bench the mean coarse step was 96.0 ps and the fine LSB 10.04 ps, and in place the master line moved
+13.27 ps a segment LSB between 2/7 and 2/15. The master line less its segments was 285.9 ps at 2/11.
+
+.. table:: Model figures at tt, 400 MHz, former logic (model fitted to schematic decks)
 
    ============================  ========  ====================================================
    Figure                        Value     Note
@@ -1010,7 +1061,7 @@ the last landing (tt, schematic) locked at 2/12 with N_ref read as 144 at 400 MH
 533 MHz, so both lock points are within one fine code of the prediction and both counts within the one
 count that a warm start accepts.
 
-.. table:: Predicted start at tt (model fitted to schematic decks)
+.. table:: Predicted start at tt, former logic (model fitted to schematic decks)
 
    ============================  ========  ========
    Figure                        400 MHz   533 MHz
