@@ -1035,8 +1035,9 @@ to spare.
 The figures below and the predicted start that follows them come from the former logic, which moved
 both master segments together on every error outside {-1, 0, +1} and carried to fine 8. The bench
 under ``signoff sim`` at tt (schematic decks, D of 400 ps from its parameter) gave them. The trim was
-9, the converter step 9.36 ps and the offset 11.58 counts. On the segment bench the mean coarse step was 96.0 ps and the fine LSB 10.04 ps, and in place the master line moved
-13.27 ps a segment LSB between 2/7 and 2/15. The master line less its segments was 285.9 ps at 2/11.
+9, the converter step 9.36 ps and the offset 11.58 counts. On the segment bench the mean coarse step
+was 96.0 ps and the fine LSB 10.04 ps, and in place the master line moved 13.27 ps a segment LSB
+between 2/7 and 2/15. The master line less its segments was 285.9 ps at 2/11.
 
 .. table:: Model figures at tt, 400 MHz, former logic (model fitted to schematic decks)
 
