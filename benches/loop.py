@@ -362,7 +362,8 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
 
     return {
         "ok": not reasons, "reasons": reasons, "cpu_s": cpu_s, "records": records,
-        "start": start, "master_a": master_a, "master": master, "slave": slave, "n_ref": n_ref, "trim": trim,
+        "start": start, "slave_start": run_plan["lock"], "master_a": master_a, "master": master, "slave": slave,
+        "n_ref": n_ref, "trim": trim,
         "first": first, "first_outside": outside_zone(first["e"], zone), "lock_ps": lock_ps,
         "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=16),
         "fall_error_ps": loopcheck.static_error(clk_fall, out_fall, period_ps, cycles=16),
@@ -596,7 +597,8 @@ def main():
               f"{settle['first_outside']} counts outside the dead zone, under the {START_OUTSIDE} of its plan")
         return
     try:
-        model_bench.print_agreement(lines, fit, settle, transistor, period_ps * 1e-12, run_plan)
+        model_bench.print_agreement(lines, fit, settle, transistor, period_ps * 1e-12, run_plan["step"],
+                                    run_plan["span"])
     except Exception as error:  # noqa: BLE001
         print(f"model comparison failed: {error!r}; model_error_pct is not given")
 
