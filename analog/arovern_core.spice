@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------
 .subckt arovern_core clk clk90 clk_q rst_n
 + arm sel0 sel1 win t0 t1 t2 t3
-+ wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
++ wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done
 + vdd vss
 
@@ -15,11 +15,13 @@ xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n vdd vss dl_segment
 xdrv   sout clk90 vdd vss out_drv
 
 * master line
-xmst   clk_t lead mst qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 we_m rst_n vdd vss mst_line
+xmst   clk_t lead mst qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcn0 qcn1 qcn2 qfn0 qfn1 qfn2 qfn3
++      we_m rst_n vdd vss mst_line
 
 * code retiming and logic clock
-xrt    clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
-+      qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_m we_s vdd vss code_rt
+xrt    clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
++      qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcn0 qcn1 qcn2 qfn0 qfn1 qfn2 qfn3 qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3
++      we_m we_s vdd vss code_rt
 xdiv   clk_d clk_q vdd vss div4
 
 * phase detector

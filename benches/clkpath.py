@@ -17,6 +17,7 @@ from benches.waves import WaveError
 ROOT = Path(__file__).resolve().parent.parent
 BITS = ("c0", "c1", "c2", "f0", "f1", "f2", "f3")
 MASTER = [f"q{bit[0]}m{bit[1]}" for bit in BITS]
+SECOND = [f"q{bit[0]}n{bit[1]}" for bit in BITS]
 SLAVE = [f"q{bit[0]}s{bit[1]}" for bit in BITS]
 
 # Source networks that give the CLK pin edge, keyed by the 20-80 % time in ps.
@@ -239,17 +240,18 @@ xlr   rep vdd_b 0 seg_load
 
 def code_deck(corner, mhz, edge_ps):
     """Receiver, divider and retiming, with kit flops on clk_q standing in for the logic."""
-    vectors = ["clk", "clk_d", "clk_q", "wr_m", "wr_s", "we_m", "we_s"] + MASTER + SLAVE
+    vectors = ["clk", "clk_d", "clk_q", "wr_m", "wr_s", "we_m", "we_s"] + MASTER + SECOND + SLAVE
     probes = " ".join(f"v({name})" for name in vectors) + " i(vdig)"
     inputs = "\n".join(f"xb{bit}{side}  {bit[0]}{side}{bit[1]} {'even' if index % 2 == 0 else 'odd'}q vdd_b 0 sg13g2_buf_1"
-                       for side in "ms" for index, bit in enumerate(BITS))
-    loads = "\n".join(f"xw{name} {name} 0 cparasitic c=4f" for name in MASTER + SLAVE)
+                       for side in "mns" for index, bit in enumerate(BITS))
+    loads = "\n".join(f"xw{name} {name} 0 cparasitic c=4f" for name in MASTER + SECOND + SLAVE)
     body = f"""
 {RECEIVER_LOADS}
 * ------------------------------------------------------------ divider and retiming
 xdiv  clk_d clk_q vdd_dig 0 div4
-xrt   clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
-+     {' '.join(MASTER)} {' '.join(SLAVE)} we_m we_s vdd_dig 0 code_rt
+xrt   clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
++     {' '.join(MASTER)} {' '.join(SECOND)}
++     {' '.join(SLAVE)} we_m we_s vdd_dig 0 code_rt
 {loads}
 xwwm  we_m 0 cparasitic c=6f
 xwws  we_s 0 cparasitic c=4f
@@ -341,16 +343,19 @@ def code_figures(data, vdd, mhz):
     clockd = edges(time, data["clk_d"], vdd, "rise")
     out = {}
 
-    settles = []
-    for names, start, stop in ((MASTER + ["we_m"], FIRST_WRITE, SECOND_WRITE),
-                               (SLAVE + ["we_s"], SECOND_WRITE, CODE_STOP)):
+    settles = {}
+    for label, names, start, stop in (("master", MASTER + ["we_m"], FIRST_WRITE, SECOND_WRITE),
+                                      ("second", SECOND + ["we_m"], FIRST_WRITE, SECOND_WRITE),
+                                      ("slave", SLAVE + ["we_s"], SECOND_WRITE, CODE_STOP)):
         window = (time > start * 1e-9) & (time < stop * 1e-9)
         changes = []
         for name in names:
             edge = "rise" if name.startswith("we") else "both"
             changes.extend(waves.crossings(time[window], data[name][window], vdd / 2, edge))
-        settles.append(code_settle(clockd, changes, period))
-    out["code_settle_ps"] = max(settles) * 1e12
+        settles[label] = code_settle(clockd, changes, period)
+    out["code_settle_ps"] = max(settles.values()) * 1e12
+    for label, settle in settles.items():
+        out[f"{label}_bus_settle_ps"] = settle * 1e12
     check_codes(data, vdd, period)
 
     # power over one clk_q cycle before any write
@@ -366,13 +371,13 @@ def check_codes(data, vdd, period):
     def levels(names, moment):
         return [int(np.interp(moment * 1e-9, time, data[name]) > vdd / 2) for name in names]
 
-    expected = {FIRST_WRITE - 0.3: ([0] * 7, [0] * 7),
-                SECOND_WRITE - 0.3: ([1] * 7, [0] * 7),
-                CODE_STOP - 0.1: ([1] * 7, [0, 1, 0, 1, 0, 1, 0])}
-    for moment, (master, slave) in expected.items():
-        got = (levels(MASTER, moment), levels(SLAVE, moment))
-        if got != (master, slave):
-            raise WaveError(f"codes at {moment} ns are {got}, not {(master, slave)}")
+    expected = {FIRST_WRITE - 0.3: ([0] * 7, [0] * 7, [0] * 7),
+                SECOND_WRITE - 0.3: ([1] * 7, [1] * 7, [0] * 7),
+                CODE_STOP - 0.1: ([1] * 7, [1] * 7, [0, 1, 0, 1, 0, 1, 0])}
+    for moment, codes in expected.items():
+        got = (levels(MASTER, moment), levels(SECOND, moment), levels(SLAVE, moment))
+        if got != codes:
+            raise WaveError(f"codes at {moment} ns are {got}, not {codes}")
     for name in ("we_m", "we_s"):
         widths = pulse_widths(time, data[name], vdd / 2)
         if widths.size != 1 or np.any(np.abs(widths - STROBE_PERIODS * period) > 0.1 * period):

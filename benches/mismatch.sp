@@ -79,7 +79,7 @@ xldw   clk90  0     cparasitic c=5f
 xldc   ldo    0     cap_cmim w=8.2u l=8.2u
 
 * ------------------------------------------------------------ master line
-xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line
+xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line
 
 * ------------------------------------------------------------ converter and divider inputs
 * The stop multiplexer and the start gate present one inverter to each source,

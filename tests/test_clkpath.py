@@ -122,3 +122,66 @@ def test_steady_mean_skips_settling_and_needs_values():
     assert clkpath.steady_mean([50.0, 20.0, 10.0, 12.0], 2) == pytest.approx(11.0)
     with pytest.raises(WaveError):
         clkpath.steady_mean([1.0, 2.0], 2)
+
+
+# ---------------------------------------------------------------- code deck
+
+def subckt_ports(name):
+    text = (clkpath.ROOT / "analog" / f"{name}.spice").read_text()
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
+    ports = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        ports += line[1:].split()
+    return ports
+
+
+def instance_nodes(deck, instance):
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:1] == [instance])
+    words = lines[start].split()[1:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    return words[:-1], words[-1]
+
+
+def test_code_deck_wires_every_port_of_code_rt():
+    deck, vectors = clkpath.code_deck("tt", 533.0, 100)
+    nodes, cell = instance_nodes(deck, "xrt")
+    ports = subckt_ports("code_rt")
+    assert cell == "code_rt"
+    assert len(nodes) == len(ports)
+    assert nodes[:-2] == ports[:-2]
+    assert nodes[-2:] == ["vdd_dig", "0"]
+    for name in clkpath.MASTER + clkpath.SECOND + clkpath.SLAVE:
+        assert name in vectors
+
+
+def written_codes(second_bus_level):
+    """Register outputs and strobes of an ideal code deck run, in ns, with the second master bus
+    held at second_bus_level after the master write."""
+    period = 1e3 / 533.0
+    time = np.arange(0.0, clkpath.CODE_STOP, 0.01)
+    data = {"time": time * 1e-9}
+    slave = [0, 1, 0, 1, 0, 1, 0]
+    for name in clkpath.MASTER:
+        data[name] = np.where(time > clkpath.FIRST_WRITE + 0.5, VDD, 0.0)
+    for name in clkpath.SECOND:
+        data[name] = np.where(time > clkpath.FIRST_WRITE + 0.5, VDD * second_bus_level, 0.0)
+    for name, level in zip(clkpath.SLAVE, slave):
+        data[name] = np.where(time > clkpath.SECOND_WRITE + 0.5, VDD * level, 0.0)
+    for name, start in (("we_m", clkpath.FIRST_WRITE + 0.2), ("we_s", clkpath.SECOND_WRITE + 0.2)):
+        data[name] = np.where((time > start) & (time < start + clkpath.STROBE_PERIODS * period), VDD, 0.0)
+    return data, period * 1e-9
+
+
+def test_check_codes_reads_both_master_buses():
+    data, period = written_codes(1)
+    clkpath.check_codes(data, VDD, period)
+    data, period = written_codes(0)
+    with pytest.raises(WaveError, match="codes at"):
+        clkpath.check_codes(data, VDD, period)
