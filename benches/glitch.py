@@ -12,6 +12,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import sim, waves
+from benches.ripple import analysis_seconds
 from benches.waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,34 +26,84 @@ FIRST_WRITE = 6
 EDGE_PS = 40
 DUTY = (0.40, 0.60)
 RAIL = (0.20, 0.80)
+
+# LSBs per coarse step, the logic's K, from the segment bench's fine span of 1.45 steps at tt.
+# It sets the fine code of every carry and borrow, and the loop measures its own at each corner.
+LSBS_PER_STEP = 10
+TOP = (7, 15)
+BOTTOM = (0, 0)
+
+# The slave's targets in turn. A climb to the top and back costs 86 writes, about 14 minutes of
+# CPU, so the two frequencies of a corner share the boundaries. Runs at or above SPLIT_MHZ climb
+# through every carry to the top and come back through the borrows 7/6, 6/5 and 5/4; the others
+# climb to 4/6 and come back through the borrows 4/3 to 1/0.
 SPLIT_MHZ = 466
+TARGETS = {"high": (TOP, (4, 9)), "low": ((4, 6), BOTTOM)}
 
 
-# ---------------------------------------------------------------- word sequences
+# ---------------------------------------------------------------- word sequence
 
-def sequences():
+def position(word, lsbs=LSBS_PER_STEP):
+    coarse, fine = word
+    return coarse * lsbs + fine
+
+
+def up(word, lsbs=LSBS_PER_STEP):
+    coarse, fine = word
+    if fine < 15:
+        return coarse, fine + 1
+    if coarse < 7:
+        return coarse + 1, 16 - lsbs
+    raise ValueError(f"no code above {coarse}/{fine}")
+
+
+def down(word, lsbs=LSBS_PER_STEP):
+    coarse, fine = word
+    if fine > 0:
+        return coarse, fine - 1
+    if coarse > 0:
+        return coarse - 1, lsbs - 1
+    raise ValueError(f"no code below {coarse}/{fine}")
+
+
+def slave_move(slave, target, lsbs=LSBS_PER_STEP):
+    """The slave's next code on its way to target, as the logic moves it at each update."""
+    distance = position(target, lsbs) - position(slave, lsbs)
+    if abs(distance) <= 2:
+        return target
+    step = up if distance > 0 else down
+    return step(step(slave, lsbs), lsbs)
+
+
+def crossing(old, new):
+    if old[0] < new[0]:
+        return f"carry {old[0]}/{old[1]} to {new[0]}/{new[1]}"
+    if old[0] > new[0]:
+        return f"borrow {old[0]}/{old[1]} to {new[0]}/{new[1]}"
+    return f"fine {old[1]} to {new[1]}"
+
+
+def sequence(targets, lsbs=LSBS_PER_STEP):
     """Words written to the slave after reset, in order, each with the boundary that it crosses.
 
-    A run holds about 25 writes at 533 MHz and 17 at 400 MHz within its CPU budget. Runs below
-    SPLIT_MHZ climb to coarse 2 and step the fine code across every boundary there. Runs at or
-    above it cross every coarse boundary up and back (fine 15 to the next coarse code at fine 8) and
-    step the coarse code 1 to 7 and back to 4 one step a copy at fine 8.
+    The slave starts at the reset code and follows each target in turn as the logic moves it.
     """
-    fine = [((1, 0), "coarse 0 to 1"), ((2, 0), "coarse 1 to 2")]
-    fine += [((2, code + 1), f"fine {code} to {code + 1}") for code in range(15)]
+    words = []
+    slave = BOTTOM
+    for target in targets:
+        while slave != target:
+            word = slave_move(slave, target, lsbs)
+            words.append((word, crossing(slave, word)))
+            slave = word
+    return words
 
-    coarse = [((0, 8), "fine 0 to 8"), ((1, 8), "coarse 0 to 1")]
-    for code in range(7):
-        coarse.append(((code, 15), f"coarse {code + 1}/8 to {code}/15"))
-        coarse.append(((code + 1, 8), f"coarse {code}/15 to {code + 1}/8"))
-        if code < 6:
-            coarse.append(((code + 2, 8), f"coarse {code + 1} to {code + 2}"))
-    coarse += [((code, 8), f"coarse {code + 1} to {code}") for code in (6, 5, 4)]
-    return {"fine": fine, "coarse": coarse}
+
+def sequences():
+    return {name: sequence(targets) for name, targets in TARGETS.items()}
 
 
 def sequence_for(fclk_mhz):
-    return "fine" if fclk_mhz < SPLIT_MHZ else "coarse"
+    return "low" if fclk_mhz < SPLIT_MHZ else "high"
 
 
 # ---------------------------------------------------------------- words file
@@ -65,7 +116,7 @@ def bits(word):
 
 def sources(words):
     """One PWL source a code bit, starting from the reset word, with a point pair a change."""
-    previous = bits((0, 0))
+    previous = bits(BOTTOM)
     changes = {name: [] for name in previous}
     for index, (word, _) in enumerate(words):
         for name, value in bits(word).items():
@@ -91,15 +142,17 @@ def words_text():
     lines = ["* ---------------------------------------------------------------------------",
              "* glitch_words.sp   slave code words of the glitch bench",
              "* ---------------------------------------------------------------------------",
-             "* Made by python3 benches/glitch.py --words. Write k starts at tfirst + k twrite,",
-             f"* on a CLK rise, and wr_s is high for its first clk_q cycle. Runs below {SPLIT_MHZ} MHz",
-             "* take the fine sequence, the others the coarse sequence."]
+             "* Generated by python3 benches/glitch.py --words; edit the generator, not this file.",
+             "* Write k starts at tfirst + k twrite, on a CLK rise, and wr_s is high for its",
+             "* first clk_q cycle. The words move the slave as the logic does, at most two fine",
+             f"* LSBs a write, with carries and borrows at K = {LSBS_PER_STEP} LSBs per coarse step.",
+             f"* Runs below {SPLIT_MHZ} MHz take the low sequence, the others the high sequence."]
     for name, words in table.items():
         lines += ["*", f"* {name} sequence", "*  write  coarse  fine   crossing"]
         lines += [f"*  {index:5d}  {word[0]:6d}  {word[1]:4d}   {label}" for index, (word, label) in enumerate(words)]
     lines += ["",
-              f".param nfine={len(table['fine'])} ncoarse={len(table['coarse'])}",
-              f".param nwrites={{fclk_mhz < {SPLIT_MHZ} ? nfine : ncoarse}}",
+              f".param nlow={len(table['low'])} nhigh={len(table['high'])}",
+              f".param nwrites={{fclk_mhz < {SPLIT_MHZ} ? nlow : nhigh}}",
               f".param twrite={{{WRITE_PERIODS}*tper}}",
               f".param tfirst={{0.3n+{FIRST_WRITE}*tper}}",
               ".param tstop={tfirst+nwrites*twrite}",
@@ -108,9 +161,9 @@ def words_text():
               f"{{{WRITE_PERIODS // 2}*tper-{EDGE_PS}p}} {{twrite}})",
               "",
               f".if (fclk_mhz < {SPLIT_MHZ})",
-              *sources(table["fine"]),
+              *sources(table["low"]),
               ".else",
-              *sources(table["coarse"]),
+              *sources(table["high"]),
               ".endif"]
     return "\n".join(lines) + "\n"
 
@@ -192,7 +245,8 @@ def judge(data, vdd, words, fclk_mhz):
     ends = [first + (index + 1) * WRITE_PERIODS * period - period / 4 for index in range(len(words))]
     held = stored_words(time, data, vdd, ends)
     wrong = sum(got != word for got, (word, _) in zip(held, words))
-    if wrong == len(words):
+    # A slave that never left the reset code would still match a word written back to it.
+    if all(got != word for got, (word, _) in zip(held, words) if word != BOTTOM):
         raise WaveError("the slave took none of the words")
     return {"runts": bad + missing, "bad_phases": bad, "missing": missing,
             "duty_min_pct": 100 * shortest, "duty_max_pct": 100 * longest,
@@ -207,16 +261,22 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK_MHZ", "533")))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.2")))
+    parser.add_argument("--log", default="run.log")
     args = parser.parse_args(argv)
 
     if args.words:
         WORDS_FILE.write_text(words_text())
         return 0
     words = sequences()[sequence_for(args.fclk)]
+    folder = Path(args.folder)
     try:
-        raw = sim.read_wrdata(Path(args.folder) / WAVES, VECTORS)
+        raw = sim.read_wrdata(folder / WAVES, VECTORS)
         result = judge(raw, args.vdd, words, args.fclk)
-    except (sim.SimError, WaveError) as error:
+        log = folder / args.log
+        if not log.is_file():
+            raise WaveError(f"no log {log}")
+        result["cpu_s"] = sum(analysis_seconds(log.read_text(errors="replace")))
+    except (sim.SimError, WaveError, OSError) as error:
         print(f"glitch: {error}", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -3,7 +3,7 @@ glitch bench: slave path under code writes across every boundary
 * glitch.sp   slave path under code writes across boundaries
 * ---------------------------------------------------------------------------
 * By hand at tt and 533 MHz, from benches/ with the kit's .spiceinit:
-*   SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b glitch.sp
+*   SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b glitch.sp > run.log
 *   python3 glitch.py --folder . --fclk 533
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -114,8 +114,9 @@ vrst   rst_src 0 pwl(0 0 1n 0 1.05n {vdd})
 xbrst  rst_n rst_src vdd_b 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- retiming, master side idle
-xrt    clk_d rst_n 0 wr_s 0 0 0 0 0 0 0 cs0 cs1 cs2 fs0 fs1 fs2 fs3
-+      qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_m we_s vdd 0 code_rt
+xrt    clk_d rst_n 0 wr_s 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cs0 cs1 cs2 fs0 fs1 fs2 fs3
++      qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcn0 qcn1 qcn2 qfn0 qfn1 qfn2 qfn3 qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3
++      we_m we_s vdd 0 code_rt
 
 * ---------------------------------------------------------------- slave path
 xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n vdd 0 dl_segment
@@ -127,11 +128,13 @@ xldw   clk90 0 cparasitic c=5f
 xldc   ldo   0 cap_cmim w=8.2u l=8.2u
 
 * ---------------------------------------------------------------- run
-.option method=trap
+* KLU takes the same steps as the default solver on this deck, in less CPU.
+.option method=trap klu
 .tran 40p {tstop}
 .control
 set num_threads=1
 run
+rusage time
 wrdata glitch.txt v(clk) v(clk90) v(wr_s) v(we_s) v(xslave.q0) v(xslave.q1) v(xslave.q2)
 + v(xslave.g0) v(xslave.g1) v(xslave.g2) v(xslave.g3)
 .endc

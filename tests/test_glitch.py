@@ -157,7 +157,7 @@ def run_waves(words, taken=None, fclk_mhz=533.0, cycles_short=0):
 
 
 def test_judge_of_an_ideal_run():
-    words = glitch.sequences()["coarse"]
+    words = glitch.sequences()["high"]
     result = glitch.judge(run_waves(words), VDD, words, 533.0)
     assert result["runts"] == 0
     assert result["wrong_words"] == 0
@@ -166,7 +166,7 @@ def test_judge_of_an_ideal_run():
 
 
 def test_judge_sums_runt_phases_and_missing_pulses():
-    words = glitch.sequences()["coarse"]
+    words = glitch.sequences()["high"]
     data = run_waves(words)
     time = data["time"]
     period = 1e-6 / 533.0
@@ -178,7 +178,7 @@ def test_judge_sums_runt_phases_and_missing_pulses():
 
 
 def test_judge_counts_wrong_words():
-    words = glitch.sequences()["fine"]
+    words = glitch.sequences()["low"]
     taken = [word for word, _ in words]
     taken[4] = (7, 0)
     taken[9] = (0, 0)
@@ -187,65 +187,137 @@ def test_judge_counts_wrong_words():
 
 
 def test_judge_fails_when_no_word_was_taken():
-    words = glitch.sequences()["fine"]
+    words = glitch.sequences()["low"]
     with pytest.raises(WaveError):
         glitch.judge(run_waves(words, [(0, 0)] * len(words), 400.0), VDD, words, 400.0)
 
 
 def test_judge_fails_on_a_short_run():
-    words = glitch.sequences()["coarse"]
+    words = glitch.sequences()["high"]
     with pytest.raises(WaveError):
         glitch.judge(run_waves(words, cycles_short=12), VDD, words, 533.0)
 
 
 def test_judge_fails_at_the_wrong_frequency():
-    words = glitch.sequences()["coarse"]
+    words = glitch.sequences()["high"]
     with pytest.raises(WaveError):
         glitch.judge(run_waves(words, fclk_mhz=533.0), VDD, words, 520.0)
 
 
+# ---------------------------------------------------------------- step rule
+
+def test_carry_and_borrow_move_one_lsb():
+    assert glitch.up((3, 15)) == (4, 16 - glitch.LSBS_PER_STEP)
+    assert glitch.down((3, 0)) == (2, glitch.LSBS_PER_STEP - 1)
+    assert glitch.up((3, 9)) == (3, 10)
+    assert glitch.down((3, 9)) == (3, 8)
+    for word in [(coarse, fine) for coarse in range(8) for fine in range(16)]:
+        if word != glitch.TOP:
+            assert glitch.position(glitch.up(word)) == glitch.position(word) + 1
+        if word != glitch.BOTTOM:
+            assert glitch.position(glitch.down(word)) == glitch.position(word) - 1
+
+
+@pytest.mark.parametrize("lsbs", [9, 12])
+def test_carry_and_borrow_follow_the_lsbs_per_step(lsbs):
+    assert glitch.up((2, 15), lsbs) == (3, 16 - lsbs)
+    assert glitch.down((2, 0), lsbs) == (1, lsbs - 1)
+
+
+def test_codes_saturate_at_the_ends():
+    with pytest.raises(ValueError):
+        glitch.up(glitch.TOP)
+    with pytest.raises(ValueError):
+        glitch.down(glitch.BOTTOM)
+
+
+def test_slave_copies_a_target_within_two_lsbs():
+    assert glitch.slave_move((2, 14), (3, 6)) == (3, 6)
+    assert glitch.slave_move((2, 14), (3, 7)) == (3, 6)
+    assert glitch.slave_move((3, 1), (2, 9)) == (2, 9)
+    assert glitch.slave_move((3, 1), (2, 8)) == (2, 9)
+    assert glitch.slave_move((3, 8), (3, 8)) == (3, 8)
+
+
 # ---------------------------------------------------------------- sequences and words file
 
-def test_coarse_sequence_crosses_every_coarse_boundary_both_ways():
-    words = [word for word, _ in glitch.sequences()["coarse"]]
-    moves = set(zip([(0, 0)] + words[:-1], words))
-    for code in range(7):
-        assert ((code, 15), (code + 1, 8)) in moves
-        assert ((code + 1, 8), (code, 15)) in moves
-    for code in (4, 5, 6):
-        assert ((code, 8), (code + 1, 8)) in moves
-        assert ((code + 1, 8), (code, 8)) in moves
-
-
-def test_fine_sequence_crosses_every_fine_boundary():
-    words = [word for word, _ in glitch.sequences()["fine"]]
-    moves = set(zip([(0, 0)] + words[:-1], words))
-    for code in range(15):
-        assert any(((coarse, code), (coarse, code + 1)) in moves for coarse in range(8))
-
-
-@pytest.mark.parametrize("name", ["fine", "coarse"])
-def test_slave_moves_one_coarse_step_a_copy(name):
+def moves(name):
     words = [word for word, _ in glitch.sequences()[name]]
-    coarse = np.array([0] + [word[0] for word in words])
-    assert np.all(np.abs(np.diff(coarse)) <= 1)
+    return list(zip([glitch.BOTTOM] + words[:-1], words))
+
+
+def passed(name):
+    """Every code that a sequence passes, one LSB at a time, from the reset code."""
+    codes = [glitch.BOTTOM]
+    for old, new in moves(name):
+        codes += unit_steps(old, new)[1:]
+    return codes
+
+
+def unit_steps(old, new):
+    """The codes that a move passes, one LSB at a time, from old to new."""
+    step = glitch.up if glitch.position(new) > glitch.position(old) else glitch.down
+    codes = [old]
+    while codes[-1] != new:
+        codes.append(step(codes[-1]))
+        assert len(codes) <= 3, f"{old} to {new} is not a move of at most two LSBs"
+    return codes
+
+
+@pytest.mark.parametrize("name", ["low", "high"])
+def test_every_write_moves_at_most_two_lsbs_by_the_step_rule(name):
+    for old, new in moves(name):
+        assert 1 <= len(unit_steps(old, new)) - 1 <= 2
+
+
+@pytest.mark.parametrize("name", ["low", "high"])
+def test_slave_never_takes_a_plain_coarse_step(name):
+    for old, new in moves(name):
+        if old[0] != new[0]:
+            assert abs(glitch.position(new) - glitch.position(old)) <= 2
+
+
+def test_high_sequence_climbs_through_every_carry_to_the_top():
+    codes = passed("high")
+    assert glitch.TOP in codes
+    for coarse in range(7):
+        assert ((coarse, 15), (coarse + 1, 16 - glitch.LSBS_PER_STEP)) in zip(codes, codes[1:])
+
+
+def test_the_two_sequences_borrow_across_every_coarse_boundary():
+    borrows = set()
+    for name in ("low", "high"):
+        codes = passed(name)
+        borrows |= {old[0] for old, new in zip(codes, codes[1:]) if new[0] == old[0] - 1}
+        assert all(new[1] == glitch.LSBS_PER_STEP - 1 for old, new in zip(codes, codes[1:]) if new[0] < old[0])
+    assert borrows == set(range(1, 8))
+
+
+def test_every_fine_boundary_is_crossed():
+    crossed = set()
+    for name in ("low", "high"):
+        codes = passed(name)
+        crossed |= {min(old[1], new[1]) for old, new in zip(codes, codes[1:]) if old[0] == new[0]}
+    assert crossed == set(range(15))
 
 
 def test_sequence_follows_the_frequency():
-    assert glitch.sequence_for(400) == "fine"
-    assert glitch.sequence_for(533) == "coarse"
+    assert glitch.sequence_for(400) == "low"
+    assert glitch.sequence_for(533) == "high"
 
 
-def test_words_file_matches_the_sequences():
-    assert glitch.WORDS_FILE.read_text() == glitch.words_text()
+def test_words_file_matches_its_generator():
+    text = glitch.WORDS_FILE.read_text()
+    assert text == glitch.words_text()
+    assert "Generated by python3 benches/glitch.py --words" in text
 
 
 def test_words_file_holds_each_change_once():
-    fine, coarse = glitch.words_text().split(".else")
-    # fine 3 to 4 at coarse 2 flips fine bits 0, 1 and 2
-    assert fine.count("{tfirst+5*twrite}") == 3
-    # 1/8 to 0/15 flips coarse bit 0 and fine bits 0, 1 and 2
-    assert coarse.count("{tfirst+2*twrite}") == 4
+    low, high = glitch.words_text().split(".else")
+    # 4/6 to 4/4 flips fine bit 1
+    assert low.count("{tfirst+23*twrite}") == 1
+    # the borrow 7/1 to 6/9 flips coarse bit 0 and fine bit 3
+    assert high.count("{tfirst+50*twrite}") == 2
 
 
 # ---------------------------------------------------------------- post script input
@@ -261,14 +333,30 @@ def test_garbled_waves_fail(tmp_path, case):
     assert glitch.main(["--folder", str(tmp_path), "--fclk", "533"]) == 1
 
 
-def test_post_script_prints_the_figure(tmp_path, capsys):
-    words = glitch.sequences()["coarse"]
+def ideal_folder(folder):
+    words = glitch.sequences()["high"]
     data = run_waves(words)
     columns = []
     for name in glitch.VECTORS:
         columns += [data["time"], data[name]]
-    np.savetxt(tmp_path / glitch.WAVES, np.column_stack(columns)[::4])
+    np.savetxt(folder / glitch.WAVES, np.column_stack(columns)[::4])
+    return words
+
+
+def test_post_script_prints_the_figure(tmp_path, capsys):
+    words = ideal_folder(tmp_path)
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 412.5\n")
     assert glitch.main(["--folder", str(tmp_path), "--fclk", "533"]) == 0
     out = capsys.readouterr().out
     assert "runts = 0" in out.splitlines()
     assert f"writes = {len(words)}" in out.splitlines()
+    assert "cpu_s = 412.50" in out.splitlines()
+
+
+@pytest.mark.parametrize("log", [None, "Total elapsed time (seconds) = 3.0\n"])
+def test_post_script_fails_without_the_run_time(tmp_path, capsys, log):
+    ideal_folder(tmp_path)
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+    assert glitch.main(["--folder", str(tmp_path), "--fclk", "533"]) == 1
+    assert "glitch:" in capsys.readouterr().err
