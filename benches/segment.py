@@ -268,7 +268,7 @@ def read_waves(path, vdd):
 def bench(header, netlist, folder, vdd, period):
     writes, groups = schedule()
     folder = Path(folder)
-    log = sim.run(deck(header, netlist, period, writes), folder, name="segment")
+    log, cpu_s = sim.run_timed(deck(header, netlist, period, writes), folder, name="segment")
     data, starts, delays = read_waves(folder / "waves.txt", vdd)
     found = read_back(starts, delays, groups, period)
 
@@ -288,6 +288,7 @@ def bench(header, netlist, folder, vdd, period):
         raise MeasureError("no samples in the power window")
     result["power_uw"] = float(-np.trapezoid(current, time) / (time[-1] - time[0]) * vdd * 1e6)
     result["drive_edge_ps"] = sim.measures(log)["drive_edge"] * 1e12
+    result["cpu_s"] = cpu_s
     return result
 
 
