@@ -24,7 +24,7 @@ xr1ma3 r1ma wrb_m vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p 
 xr1mb1 r1mb clk_d vdd vdd sg13_lv_pmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
 xr1mb2 r1mb r1ma r1mbx vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xr1mb3 r1mbx clk_d vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xr1mc1 req_m r1mb vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xr1mc1 req_m r1mb vdd vdd sg13_lv_pmos w=1.40u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u   $ the wider strobe gate
 xr1mc2 req_m clk_d r1mcx vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xr1mc3 r1mcx r1mb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xr2ma1 r2max req_m vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -47,14 +47,14 @@ xr3mc2 old2_m clk_d r3mcx vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.2
 xr3mc3 r3mcx r3mb vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xo2mn old2b_m old2_m vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xo2mp old2b_m old2_m vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
-xenmp1 enb_m req_m vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xenmp2 enb_m old2b_m vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xenmp3 enb_m rst_n vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xenmn1 enb_m req_m enmx1 vss sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xenmn2 enmx1 old2b_m enmx2 vss sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xenmn3 enmx2 rst_n vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xegmn en_m enb_m vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xegmp en_m enb_m vdd vdd sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
+xenmp1 enb_m req_m vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ closes the strobe within its two periods
+xenmp2 enb_m old2b_m vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xenmp3 enb_m rst_n vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
+xenmn1 enb_m req_m enmx1 vss sg13_lv_nmos w=2.40u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u   $ opens fourteen pass gates
+xenmn2 enmx1 old2b_m enmx2 vss sg13_lv_nmos w=2.40u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xenmn3 enmx2 rst_n vss vss sg13_lv_nmos w=2.40u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
+xegmn en_m enb_m vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u   $ fourteen pass gates
+xegmp en_m enb_m vdd vdd sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u
 xwemn we_m enb_m vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
 xwemp we_m enb_m vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u
 

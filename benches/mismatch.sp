@@ -129,6 +129,7 @@ xbf3   f3     f30   vbus 0 sg13g2_buf_1
 
 .control
 run
+rusage time
 let level = half_vdd
 
 * edges of the measured cycle, each the first after the one that causes it
