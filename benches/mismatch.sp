@@ -122,9 +122,11 @@ xbf2   f2     f20   vbus 0 sg13g2_buf_1
 xbf3   f3     f30   vbus 0 sg13g2_buf_1
 
 * ------------------------------------------------------------ analysis
-* Source stepping alone failed on 13 of 30 samples once the segment's registers
-* had keepers, so the operating point takes ngspice's default search.
-.option method=trap
+* The dynamic nodes of div4 and of the registers have no DC path, and with
+* them 6 of 30 samples found no operating point and ended in NaN. A 1 Tohm
+* shunt on every node gives each a path; it moved no stage delay by more than
+* 0.06 ps in a sample that converged without it.
+.option method=trap rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 
 .control
