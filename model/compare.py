@@ -8,15 +8,17 @@ from model.logic import SEL_LAG, SEL_LEAD, SEL_MASTER, SEL_REF
 
 SEL_BY_NAME = {"reference": SEL_REF, "master": SEL_MASTER, "lead": SEL_LEAD, "lag": SEL_LAG}
 
-_UPDATE = re.compile(r"^(?P<run>\w+) update (?P<index>\d+): (?P<t>[-\d.]+) ns, (?P<sel>\w+), count (?P<count>\d+), "
-                     r"e (?P<e>[-+]\d+), master (?P<cm>\d)/(?P<fm>\d+), slave (?P<cs>\d)/(?P<fs>\d+), "
+_UPDATE = re.compile(r"^(?P<run>\w+) update (?P<index>\d+): (?P<t>[-\d.]+) ns, (?:(?P<kind>window|full) )?(?P<sel>\w+), count (?P<count>\d+), "
+                     r"e (?P<e>[-+]\d+), master (?P<cm>\d)/(?P<fm>\d+)(?: and (?P<cn>\d)/(?P<fn>\d+))?, "
+                     r"slave (?P<cs>\d)/(?P<fs>\d+), "
                      r"lock (?P<lock>[01]), lol (?P<lol>[01])$")
 
 
 # ---------------------------------------------------------------- update lines
 
 def read_updates(text, run="settling"):
-    """The update records of one run from the loop bench's output, in order.
+    """The update records of one run from the loop bench's output, in order. Lines with one master
+    code come from the logic of one code for both segments; with two, master is the second segment's.
 
     A line that names the run's updates but does not parse fails, as do gaps in the numbering.
     """
@@ -32,7 +34,9 @@ def read_updates(text, run="settling"):
             raise ModelError(f"update {match['index']} follows update {len(records)}")
         records.append({"t": float(match["t"]) * 1e-9, "sel": SEL_BY_NAME[match["sel"]],
                         "count": int(match["count"]), "e": int(match["e"]),
-                        "master": (int(match["cm"]), int(match["fm"])),
+                        "master_a": (int(match["cm"]), int(match["fm"])),
+                        "master": ((int(match["cn"]), int(match["fn"])) if match["cn"] is not None
+                                   else (int(match["cm"]), int(match["fm"]))),
                         "slave": (int(match["cs"]), int(match["fs"])),
                         "lock": int(match["lock"]), "lol": int(match["lol"])})
     return records

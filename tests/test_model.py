@@ -655,6 +655,14 @@ def test_read_updates_of_the_loop_bench():
     assert compare.master_errors(compare.read_updates(text)) == [-6, -2, 1, 1, 1, 1, 1]
 
 
+def test_read_updates_with_two_master_codes():
+    text = ("settling update 1: 95.6 ns, window master, count 70, e +14, master 3/9 and 3/9, slave 2/12, lock 0, lol 0\n"
+            "settling update 2: 125.6 ns, window master, count 64, e +8, master 3/7 and 3/7, slave 3/4, lock 0, lol 0\n")
+    records = compare.read_updates(text)
+    assert [r["e"] for r in records] == [14, 8]
+    assert records[1]["master_a"] == (3, 7) and records[1]["master"] == (3, 7) and records[1]["slave"] == (3, 4)
+
+
 def test_read_updates_garbled_fails():
     text = (CASES / "model_loop_tt_400.txt").read_text()
     for broken in (text.replace("count 146", "count x46"), text.replace("settling update 3:", "settling update 4:"),
