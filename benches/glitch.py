@@ -35,7 +35,7 @@ BOTTOM = (0, 0)
 
 # The slave's targets in turn. A climb to the top and back costs 86 writes, about 14 minutes of
 # CPU, so the two frequencies of a corner share the boundaries. Runs at or above SPLIT_MHZ climb
-# through every carry to the top and come back through the borrows 7/6, 6/5 and 5/4; the others
+# through every carry to the top and come back through the borrows 7/6, 6/5 and 5/4. The others
 # climb to 4/6 and come back through the borrows 4/3 to 1/0.
 SPLIT_MHZ = 466
 TARGETS = {"high": (TOP, (4, 9)), "low": ((4, 6), BOTTOM)}
