@@ -1332,8 +1332,8 @@ same steps as ngspice's default solver in 6 % less CPU over the first ten writes
      - climb from 0/0 through every carry to 7/15, then back through the borrows 7/6, 6/5 and 5/4 to 4/9
 
 The runs below are ``signoff sim`` of the glitch bench with these words, on the schematic, two at a
-time on a machine shared with other ngspice runs. CPU is the bench's cpu_s. The runs at 400 MHz and at
-ff_cold have not been made with these words yet.
+time on a machine shared with other ngspice runs. CPU is the bench's cpu_s. ss_hot and ff_cold at
+400 MHz have not been run with these words.
 
 .. list-table::
    :header-rows: 1
@@ -1357,10 +1357,24 @@ ff_cold have not been made with these words yet.
      - 44.76, 56.17
      - 0
      - 600
+   * - ff_cold
+     - 533
+     - 0
+     - 47.07, 52.83
+     - 0
+     - 702
+   * - tt
+     - 400
+     - 0
+     - 46.88, 53.41
+     - 0
+     - 542
 
 The same two runs made before the master strobe was widened, whose slave path is the same, gave the same
 phases within 0.02 % in 593 s (tt) and 514 s (ss_hot). The run at 533 MHz therefore sits at or over the
-bench's 10 minutes of CPU, depending on the machine's load, and it stays open.
+bench's 10 minutes of CPU, depending on the machine's load and the corner, and it stays open. Moving the
+borrow 5/4 to the runs at 400 MHz would take five writes from the run at 533 MHz and add ten to the
+other, whose writes cost more, so the split was left as it is.
 
 The runs below were made with the earlier words, in which the slave took plain coarse steps at fine 8
 and crossed each coarse boundary between fine 15 and fine 8. They are ``signoff sim`` of the glitch
