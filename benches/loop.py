@@ -82,9 +82,12 @@ def build_logic(folder, name, presets):
     return output
 
 
-def warm_presets(period_ps, trim, n_ref, step_counts, span, master, slave):
+def warm_presets(period_ps, trim, n_ref, step_counts, span, offset, master, slave):
+    if not -128 <= offset <= 127:
+        raise LoopError(f"an offset of {offset} counts does not fit the signed OFFSET register")
     return {"PERIOD_REG": f"8'd{round(period_ps / 10)}", "TRIM_REG": f"4'd{trim}",
             "NREF_REG": f"10'd{n_ref}", "STEP_REG": f"8'd{step_counts}", "SPAN_REG": f"4'd{span}",
+            "OFFSET_REG": f"8'h{offset & 0xFF:02x}",
             "CODE_M_REG": f"7'h{(master[0] << 4) | master[1]:02x}",
             "CODE_S_REG": f"7'h{(slave[0] << 4) | slave[1]:02x}",
             "CTRL_REG": f"8'h{CTRL_WARM:02x}"}
@@ -314,6 +317,7 @@ def plan(prediction, period_ps):
     direction = 1 if frequency_of(period_ps) == 400 else -1
     return {"lock": tuple(prediction["master"]), "lock_a": tuple(prediction["master_a"]),
             "n_ref": prediction["n_ref"], "step": prediction["step"], "span": prediction["span"],
+            "offset": int(round(prediction["offset"])),
             "zone": prediction["zone"], "start": offset_code(prediction, START_OUTSIDE, direction)}
 
 
@@ -326,7 +330,7 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     start = run_plan["start"]
     trim = fit["trim"]
     n_ref = run_plan["n_ref"]
-    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], run_plan["span"], start, run_plan["lock"])
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], run_plan["span"], run_plan["offset"], start, run_plan["lock"])
     vvp = build_logic(folder, "settle", presets)
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, SETTLE_STEP_PS, fitted_tdc(folder, fit),
@@ -362,7 +366,7 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
 
     return {
         "ok": not reasons, "reasons": reasons, "cpu_s": cpu_s, "records": records,
-        "start": start, "slave_start": run_plan["lock"], "master_a": master_a, "master": master, "slave": slave,
+        "start": start, "slave_start": run_plan["lock"], "offset": run_plan["offset"], "master_a": master_a, "master": master, "slave": slave,
         "n_ref": n_ref, "trim": trim,
         "first": first, "first_outside": outside_zone(first["e"], zone), "lock_ps": lock_ps,
         "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=16),
@@ -384,7 +388,7 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     start, lock = run_plan["start"], run_plan["lock"]
     trim = fit["trim"]
     n_ref = run_plan["n_ref"]
-    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], run_plan["span"], start, lock)
+    presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], run_plan["span"], run_plan["offset"], start, lock)
     vvp = build_logic(folder, "transistor", presets)
 
     fast_ps = fit["fast_periods"][trim] * 1e12

@@ -450,10 +450,10 @@ def drifted(header, netlist, folder, converter_fit, lines, period):
 
 # ---------------------------------------------------------------- agreement with the loop
 
-def warm_presets(period, trim, n_ref, step_counts, start, span=logic.SPAN_RESET, slave=None):
+def warm_presets(period, trim, n_ref, step_counts, start, span=logic.SPAN_RESET, slave=None, offset=0):
     """Presets of a warm start with both master segments at start and the slave at slave, or at start."""
     return logic.Presets(period=round(period / 10e-12), trim=trim, n_ref=n_ref, step=step_counts, span=span,
-                         master=tuple(start), slave=tuple(start if slave is None else slave))
+                         offset=offset, master=tuple(start), slave=tuple(start if slave is None else slave))
 
 
 def model_errors(converter_fit, lines, period, presets, updates):
@@ -487,7 +487,7 @@ def print_agreement(lines, converter_fit, settle, transistor, period, step_count
     """
     try:
         presets = warm_presets(period, settle["trim"], settle["n_ref"], step_counts, settle["start"], span,
-                               settle.get("slave_start"))
+                               settle.get("slave_start"), settle.get("offset", 0))
         result = agreement(converter_fit, lines, period, presets, settle["records"], transistor)
     except (sim.SimError, waves.WaveError, segment.MeasureError, blocks.ModelError, logic.LogicError,
             BenchError, OSError, KeyError) as error:

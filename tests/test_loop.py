@@ -8,11 +8,14 @@ from benches import loop, sim
 
 
 def test_warm_presets_pack_the_codes():
-    presets = loop.warm_presets(1876.0, 9, 112, 21, 11, (1, 5), (2, 13))
+    presets = loop.warm_presets(1876.0, 9, 112, 21, 11, -3, (1, 5), (2, 13))
     assert presets["PERIOD_REG"] == "8'd188"
     assert presets["CODE_M_REG"] == "7'h15" and presets["CODE_S_REG"] == "7'h2d"
     assert presets["NREF_REG"] == "10'd112" and presets["TRIM_REG"] == "4'd9"
-    assert presets["STEP_REG"] == "8'd21" and presets["SPAN_REG"] == "4'd11"
+    assert presets["STEP_REG"] == "8'd21" and presets["SPAN_REG"] == "4'd11" and presets["OFFSET_REG"] == "8'hfd"
+    assert loop.warm_presets(2500.0, 9, 145, 22, 10, 12, (2, 12), (2, 12))["OFFSET_REG"] == "8'h0c"
+    with pytest.raises(loop.LoopError):
+        loop.warm_presets(2500.0, 9, 145, 22, 10, 200, (2, 12), (2, 12))
     assert presets["CTRL_REG"] == "8'h09"
 
 
@@ -69,7 +72,7 @@ def test_judge_finds_different_presets():
 
 
 def prediction_at(master, span=10, zone=2, error=0, fine_counts=3.0):
-    return {"master": master, "master_a": master, "n_ref": 144, "step": 21, "span": span, "zone": zone,
+    return {"master": master, "master_a": master, "n_ref": 144, "step": 21, "span": span, "zone": zone, "offset": 12,
             "error": error, "fine_counts": fine_counts}
 
 

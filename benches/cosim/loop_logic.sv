@@ -21,6 +21,9 @@
 `ifndef CODE_S_REG
 `define CODE_S_REG 7'h08
 `endif
+`ifndef OFFSET_REG
+`define OFFSET_REG 8'd0
+`endif
 `ifndef SPAN_REG
 `define SPAN_REG 4'd10
 `endif
@@ -28,11 +31,14 @@
 `define CTRL_REG 8'h01
 `endif
 
-// One input and one output vector, most significant bit first in the
-// d_cosim port lists.
+// One input vector and two output vectors, most significant bit first in the
+// d_cosim port lists. The outputs are split because d_cosim's Icarus bridge
+// hung once many bits of one 34-bit output port changed, while two ports
+// of 17 bits run.
 module loop_logic (
   input  logic [13:0] din,
-  output logic [33:0] dout
+  output logic [16:0] dout_high,
+  output logic [16:0] dout_low
 );
 
   logic       rst_n, clk_q, tdc_done, tdc_ovf;
@@ -68,7 +74,7 @@ module loop_logic (
     .code_wr_m, .code_wr_s, .coarse_m1, .fine_m1, .coarse_m2, .fine_m2, .coarse_s, .fine_s,
     .lock, .lol, .pass);
 
-  assign dout = {tdc_arm, tdc_sel, tdc_win, tdc_trim, code_wr_m, code_wr_s,
+  assign {dout_high, dout_low} = {tdc_arm, tdc_sel, tdc_win, tdc_trim, code_wr_m, code_wr_s,
                  coarse_m1, fine_m1, coarse_m2, fine_m2, coarse_s, fine_s, lock, lol, pass};
 
   // ------------------------------------------------------------------ register writes
@@ -132,6 +138,7 @@ module loop_logic (
       force dut.seq.trim              = 4'(`TRIM_REG);
       force dut.seq.n_ref             = NREF_VALUE;
       force dut.seq.coarse_counts     = 8'(`STEP_REG);
+      force dut.seq.offset            = 8'(`OFFSET_REG);
       force dut.seq.span              = 4'(`SPAN_REG);
       force dut.seq.coarse_m1         = CODE_M[6:4];
       force dut.seq.fine_m1           = CODE_M[3:0];
@@ -149,6 +156,7 @@ module loop_logic (
       release dut.seq.trim;
       release dut.seq.n_ref;
       release dut.seq.coarse_counts;
+      release dut.seq.offset;
       release dut.seq.span;
       release dut.seq.coarse_m1;
       release dut.seq.fine_m1;

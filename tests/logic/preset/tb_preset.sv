@@ -37,7 +37,7 @@ module tb_preset;
 `ifdef PRESET_PATH
   logic [33:0] dout;
 
-  loop_logic wrapper (.din({rst_n, clk_q, done, ovf, count}), .dout);
+  loop_logic wrapper (.din({rst_n, clk_q, done, ovf, count}), .dout_high(dout[33:17]), .dout_low(dout[16:0]));
 
   assign {arm, sel, win, trim, wr_m, wr_s, coarse_m1, fine_m1, coarse_m2, fine_m2, coarse_s, fine_s, lock, lol, pass} = dout;
   wire enable = wrapper.dut.regs.enable;
