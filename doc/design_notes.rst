@@ -36,6 +36,14 @@ A bring-up deck that ran the behavioural TDC in its own d_cosim instance beside 
 process. The bring-up converter now runs inside the logic's co-simulation, and its timing nodes leave
 the core through kit buffers.
 
+With the second master code the logic's output vector grew from 27 to 34 bits, and the settling runs at
+ss_hot and ff_cold then stood at time zero for 35 minutes of CPU without a conversion. A deck of the
+logic alone in d_cosim, driven by a clock and a reset, hung in the same way, and so did a 34-bit port
+with only bits 0 to 30 toggling, while one bit alone, bits 32 and 33, or a 32-bit port with every bit
+toggling ran (runs by hand). The co-simulation wrapper therefore drives two 17-bit output ports, which
+d_cosim takes in port order, so the deck's output list is unchanged. A 34-bit port with every bit
+toggling ran in the same deck once it was split.
+
 3. Delay segment
 ----------------
 
@@ -1291,6 +1299,12 @@ The failures below were met while the bench was built.
 - With the compact segment registers, source stepping alone (``gminsteps=0 noopiter``) found no operating
   point for 13 of the 30 samples at tt (mismatch bench under ``signoff sim``). The deck now takes
   ngspice's default search, and sample 3, one of the 13, then ran in 36 s of CPU.
+- With ngspice's default search 6 of 30 samples (seeds 2, 5, 11, 21, 22 and 25) still found no operating
+  point, and their transient operating point ended with NaN on every node. The kit's rppd alone under
+  mismatch gave no NaN over 150 seeds at the bench's geometries, so the cause is the search, not a
+  device. The dynamic nodes of div4 and of the registers have no DC path, and ``rshunt=1e12`` gives every
+  node one. Seeds 2 and 25 then converged, and sample 3, which converged without it, moved by 0.015 ps
+  in slave_error_ps and by at most 0.06 ps in any stage (runs by hand at tt).
 - The control block's ``vdd/2`` named the supply node's vector, not the parameter, so every threshold
   became a vector and the measures failed. The deck passes half the supply by ``.csparam``.
 - The deck first carried ``.temp 27`` for runs by hand. signoff's own ``.temp`` comes ahead of the deck,
