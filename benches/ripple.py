@@ -85,7 +85,7 @@ def half_drift(delays):
 
 def analysis_seconds(log_text):
     """Analysis times that the deck's rusage lines printed, one a run."""
-    times = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = (\S+)", log_text, re.M)]
+    times = [float(value) for value in re.findall(r"^Total analysis time \(seconds\) = ([0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$", log_text, re.M)]
     if not times:
         raise WaveError("the log holds no analysis time")
     return times
