@@ -346,13 +346,27 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
         centre, span = nearest, next_span
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
             "path": path_model, "path_code": codes[0], "path_codes": codes, "path_span": walk_span, "sweeps": sweep,
-            "path_figures": path_figures, "window_delay": WINDOW_DELAY, "window_measured": False,
-            "cpu_s": cpu}
+            "path_figures": path_figures, "cpu_s": cpu}
+
+
+def window_delay(converter_fit):
+    """D at the corner. The fit's window conversions start the master with clk_c, so their go rises
+    lie D apart; the front end's own skew of a few ps goes into D with it."""
+    if not tdc_fit.FIT_WINDOW:
+        return WINDOW_DELAY
+    delay = converter_fit.get("interval")
+    if not isinstance(delay, (int, float)) or not 0 < delay < tdc.WINDOW_DELAY_MAX:
+        raise BenchError(f"the fit's window conversions give no window delay ({delay!r})")
+    return float(delay)
 
 
 def plant(converter_fit, lines, period, laps=True, noise=None):
-    converter = fit.converter(converter_fit, tdc_fit.FIT_INTERVAL, lines.get("window_delay", WINDOW_DELAY),
-                              laps=laps)
+    # With D taken from the fit, full conversions see no front-end skew.
+    if tdc_fit.FIT_WINDOW:
+        delay = window_delay(converter_fit)
+        converter = fit.converter(converter_fit, delay, delay, laps=laps)
+    else:
+        converter = fit.converter(converter_fit, tdc_fit.FIT_INTERVAL, WINDOW_DELAY, laps=laps)
     return blocks.Plant(period, converter, lines["segment"], lines["path"], noise=noise or blocks.Noise())
 
 
@@ -548,7 +562,7 @@ def run_bench(header, netlist, folder):
                "path_code": code_name(lines["path_code"]),
                "path_sweeps": lines["sweeps"],
                "inplace_fine_lsb_ps": inplace_lsb(lines) * 1e12,
-               "window_delay_ps": lines["window_delay"] * 1e12,
+               "window_delay_ps": window_delay(converter_fit) * 1e12,
                "drift_temp_c": temp, "drift_step_ps": moved_fit["steps"][trim] * 1e12,
                "drift_segment_ratio": moved_lines["path_figures"]["segment"] / lines["path_figures"]["segment"]}
 
@@ -631,10 +645,9 @@ def main(argv=None):
           f"lock from reset with the slave's climb from its reset code and relock after a {DRIFT_C:g} C drift "
           "at 400 MHz, one master segment an update with the dead zone and carries from STEP and SPAN, and "
           "the predicted start (lock point of both segments, N_ref, N_wr, STEP, SPAN and the zone at the "
-          "fit's trim) at 400 and 533 MHz. TRACK uses window conversions "
-          f"with D = {WINDOW_DELAY * 1e12:.0f} ps taken from a parameter, not measured, because this bench does "
-          "not yet measure the window delay at the corner; ring and reference jitter are estimates, not "
-          "measurements.")
+          "fit's trim) at 400 and 533 MHz. TRACK uses window conversions with D taken from the fit's window "
+          "conversions at the corner (window_delay_ps), and full conversions then see no front-end skew; "
+          "ring and reference jitter are estimates, not measurements.")
     return 0
 
 

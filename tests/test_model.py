@@ -582,9 +582,10 @@ def test_path_in_place_across_a_borrow_that_lengthens_the_line():
 
 def ideal_fit_and_lines():
     plant = ideal_plant()
+    # The fit's window conversions start the master with clk_c, so their go rises lie D apart.
     converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "trim": 9,
-                     "interval": tdc_fit.FIT_INTERVAL}
-    return converter_fit, {"segment": plant.segment, "path": plant.path, "window_delay": WINDOW}
+                     "interval": WINDOW}
+    return converter_fit, {"segment": plant.segment, "path": plant.path}
 
 
 def test_predicted_start_of_the_ideal_loop():
@@ -615,6 +616,22 @@ def test_predicted_start_follows_the_path_and_fails_without_lock():
     # a 1 ps step reads past the counter's top on the reference
     with pytest.raises(blocks.ModelError):
         model_bench.predict_start(dict(converter_fit, steps=[1 * PS] * 16), lines, 2.5e-9)
+
+
+def test_window_delay_from_the_fit():
+    converter_fit, _ = ideal_fit_and_lines()
+    assert model_bench.window_delay(converter_fit) == pytest.approx(WINDOW)
+    assert model_bench.window_delay(dict(converter_fit, interval=565 * PS)) == pytest.approx(565 * PS)
+    for bad in (None, 0.0, -1 * PS, 2e-9):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.window_delay(dict(converter_fit, interval=bad))
+    # A longer D moves the window counts by D over the step and leaves N_ref alone.
+    plant = model_bench.plant(converter_fit, ideal_fit_and_lines()[1], 2.5e-9, laps=False)
+    longer = model_bench.plant(dict(converter_fit, interval=WINDOW + 100 * PS), ideal_fit_and_lines()[1], 2.5e-9,
+                               laps=False)
+    full = [p.conversion(logic.SEL_REF, None, 9, 0.0)[0] for p in (plant, longer)]
+    window = [p.conversion(logic.SEL_REF, None, 9, 0.0, window=True)[0] for p in (plant, longer)]
+    assert full[0] == full[1] and window[1] - window[0] == 10
 
 
 def test_drift_header_moves_the_temperature_inward(tmp_path):
@@ -709,7 +726,7 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     header.write_text(".temp 27\n.param vdd=1.2\n")
     rings = {"steps": [10 * PS] * 16, "slow": 300 * PS, "fast": [290 * PS] * 16, "tmax": 4 * PS, "cpu_s": 1.0}
     converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "trim": 9,
-                     "interval": tdc_fit.FIT_INTERVAL, "converter_step": 10 * PS, "ring_steps": [10 * PS] * 16,
+                     "interval": WINDOW, "converter_step": 10 * PS, "ring_steps": [10 * PS] * 16,
                      "cpu_s": 2.0}
     monkeypatch.setattr(tdc_fit, "ring_steps", lambda *args: rings)
     monkeypatch.setattr(tdc_fit, "pick_trim", lambda *args: 9)
