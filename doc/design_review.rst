@@ -184,9 +184,10 @@ revised. The table lists those findings, L1 to L14.
      - One fine step moves both master segments, 1.5 to 3.2 counts, wider than the three-count dead zone
        at ss_hot, so the code can cycle between two fine codes.
      - blocks lock at ss_hot
-     - Not fixed yet (one master segment per update, two-count dead zone). At tt the settling runs measure
-       about 3 counts a fine step.
-     - not yet run (model sweep)
+     - One master segment's fine code moves per update, in turn, and both take two steps while |e| exceeds
+       8 counts. The two master codes never differ by more than one LSB, and the slave copies the lower.
+     - logic bench cases limit_cycle, lsb_counts_1 and lsb_counts_2; model tests; loop bench settling
+       runs
    * - L4
      - The code-change sweep across the capture edges gave 2 runt output pulses at tt.
      - blocks glitch-free output
@@ -199,13 +200,14 @@ revised. The table lists those findings, L1 to L14.
    * - L5
      - At 533 MHz and ss_hot a segment above coarse 5 captures its fine code after the next bus change.
      - wrong stored code
-     - Not fixed yet.
-     - not yet run (glitch bench at ss_hot)
+     - Not fixed yet. code_rt does not hold a word for two CLK cycles. The glitch bench at ss_hot and
+       533 MHz writes a word every two clk_q cycles up to 7/15 and read every word back as written.
+     - glitch bench at ss_hot and 533 MHz (wrong_words)
    * - L6
      - At ss_hot the converter's done is still high 3 ns after arm falls, so the tdc bench stops there.
      - blocks TDC rows at ss_hot
-     - Not fixed yet.
-     - not yet run (tdc bench at ss_hot)
+     - See M13.
+     - tdc bench at ss_hot
    * - L7
      - The benches together pass CI's time limit.
      - blocks every landing
@@ -227,7 +229,7 @@ revised. The table lists those findings, L1 to L14.
      - Acting only on two successive errors of one sign lets the code hunt at ss_hot.
      - lock at ss_hot, lock time
      - Not taken; see L3.
-     - not yet run (model sweep)
+     - logic bench case limit_cycle
    * - L11
      - A settling run of four locked slots costs about an hour.
      - blocks every landing
@@ -286,10 +288,12 @@ M15.
    * - M2
      - The loop bench tables its lock point, start codes, N_ref and coarse-step presets.
      - false failures at every corner
-     - The loop bench fits the model at its corner and takes the lock point, N_ref, STEP and the start code
-       from the model's prediction, and the settling run must lock within one fine code of it. At ss_hot
-       and ff_cold the bench prints the prediction and stops before the runs.
-     - loop bench at tt, both frequencies; predicted_coarse and predicted_fine at every corner
+     - The loop bench fits the model at its corner and takes the lock point of both master segments, N_ref,
+       OFFSET, STEP, SPAN and the start code from the model's prediction, and the settling run must lock
+       within one fine code of it. Both runs are made at every corner and frequency. The model takes D
+       from the fit's window conversions, because with D fixed at 400 ps its N_ref at ss_hot came out 18
+       counts above the converter's, and the warm start fell back to calibration.
+     - loop bench at every corner and both frequencies
    * - M3
      - Reversals were judged on sweeps of 50 ps spacing, about five counts.
      - row unproven
@@ -306,9 +310,10 @@ M15.
      - Plain coarse steps of the slave made 3 runts at ss_hot and 533 MHz, and the glitch bench was not in
        the sign-off run.
      - glitch-free output
-     - The glitch bench is in the sign-off run at every corner and both frequencies. The slave's bounded
-       moves are not built yet.
-     - glitch bench in CI
+     - The slave moves toward the lower master code by at most two fine LSBs an update and never takes a
+       plain coarse step. The glitch bench's words follow that rule through every carry and borrow, and
+       gave 0 runts at every corner and both frequencies (signoff sim, schematic).
+     - glitch bench in CI; logic bench cases slave_climb and slave_bounded
    * - M6
      - The model's segment table came from the segment bench's load and disagreed with the loop by 80 %.
      - model agreement
@@ -317,7 +322,8 @@ M15.
    * - M7
      - slave_mismatch is 21.6 ps at 3σ, with σ(segment) of 4.5 ps against 3.0 ps.
      - row missed
-     - Not fixed yet.
+     - Not fixed yet. With a 1 Tohm shunt on every node every sample finds its operating point, and the
+       figure is about 29 ps at 3σ with σ(segment) of 4.5 to 5.0 ps (29 samples by hand at tt).
      - mismatch bench, 30 samples
    * - M8
      - A lead or self-test check made as a window conversion misses its stop and reads as a large lag.
@@ -328,13 +334,16 @@ M15.
    * - M9
      - From a four-count start, one count of quantisation is 25 % of model_error_pct.
      - model agreement
-     - Not fixed yet (the settling run starts four counts outside the dead zone).
-     - not yet run
+     - The settling run starts ten counts or more outside the dead zone, and the bench gives no
+       model_error_pct when its first error lies nearer. The comparison in ps read from the waveforms is
+       not built yet.
+     - loop bench model_error_pct
    * - M10
      - A fine carry to a fixed fine code leaves the master segments up to 65 ps apart at ss_hot.
      - static error after a carry
-     - Not fixed yet.
-     - not yet run
+     - COARSE converts once more at fine 15, which with STEP gives SPAN, the LSBs per coarse step. A carry
+       goes to fine 16 - SPAN and a borrow to SPAN - 1, in the master and in the slave.
+     - logic bench cases carry_128, carry_165, borrow_128 and borrow_165; model tests
    * - M11
      - A duty corrector after the slave costs range or static error.
      - lock range or static error
@@ -355,12 +364,13 @@ M15.
      - CI's verdict depended on load: 10 to 15 ngspice processes shared 8 cores and the ripple bench
        passed its minutes.
      - a green landing can fail the next CI
-     - The loop bench runs at most two ngspice processes at once, .ci/run gives signoff two cores fewer
-       than the machine has, and every bench's minutes are at least twice its CPU in CI.
+     - Every bench runs one ngspice process at a time, so .ci/run gives signoff every core, and every
+       bench's minutes are at least twice its CPU in CI.
      - CI's CPU table in the README
    * - M15
      - One segment's fine step in the loop is about 14 ps at tt, so a fixed two-count dead zone cycles at
        ss_hot.
      - limit cycle at ss_hot
-     - Not fixed yet.
-     - not yet run
+     - The zone is two counts wide (e of 0 or +1) while a segment LSB, STEP / (2 SPAN), is at most 1.6
+       counts, and three counts (-1 to +1) above that.
+     - logic bench cases lsb_counts_1 and lsb_counts_2; model tests
