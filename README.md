@@ -64,25 +64,26 @@ The clock path was measured with `benches/clkpath.py` outside the sign-off (sche
 
 The loop's lock rows come from two runs of the loop bench at each corner and frequency, because a run
 from reset on transistors takes hours. First the bench measures the TDC's ring periods at every trim and
-one short transistor conversion, and fits a converter to them. It then measures the segment and the
-master line in place, fits the phase-domain model, and takes from the model's prediction the lock point,
-the N_ref and STEP presets, and a master start code four counts outside the dead zone, long at 400 MHz and
-short at 533 MHz. No code or count is tabled in the bench.
+three short transistor window conversions, and fits a converter to them, whose window conversions also
+give the window delay D at the corner. It then measures the segment and the master line in place, fits
+the phase-domain model, and takes from the model's prediction the lock point of both master segments,
+the N_ref, OFFSET, STEP and SPAN presets, and a master start code ten counts or more outside the dead
+zone, long at 400 MHz and short at 533 MHz. No code or count is tabled in the bench.
 
-The settling run warm-starts the logic at that code, with every block as transistors except the TDC's
+The settling run warm-starts the logic with the slave at the predicted lock point and both master
+segments at the start code, with every block as transistors except the TDC's
 rings, arbiter and counter, which the fitted converter replaces and which answer 1 ns after the stop. The
 co-simulation wrapper loads the logic's registers at the reset release, so the run begins with the code
 writes. It runs until LOCK has risen and the first locked slot has been taken, and gives the static error
 of CLK90's rising and falling edges. The transistor run warm-starts every block as transistors, with the
 slave at the predicted lock point and the master at the same start code, and runs through the first
-window conversions and the code write that follows them. The two runs go side by side, one ngspice
-thread each. The settling run must lock within one fine code of the prediction, and the transistor run's
+window conversions and the code write that follows them. The two runs go one after the other, one
+ngspice thread each. The settling run must lock within one fine code of the prediction, and the transistor run's
 first window master count must lie within one count of the fitted converter's count for the interval
 that it saw at the go nodes, and the code must move the right way. From
 arm to done the transistor run's steps are held under a sixtieth of the fast ring's period by a gated
 source on nodes of its own, and the run measures its largest step while the rings run. `locked` is 1 only
-when both runs pass. At ss_hot and ff_cold the bench stops after the fit and the model's prediction, with
-that reason in its note, until the runs fit the loop's CPU line there.
+when both runs pass. Both runs are made at every corner and both frequencies.
 
 ## CI time
 
@@ -110,9 +111,8 @@ yet, the figure is the wall time of the run's folder, with one ngspice process a
 time of each long run against its stop time about once a minute, and ends with the figures and a note
 naming the run behind each. `make test` runs the tests, and `make check` builds the logic, runs the tests
 and the whole sign-off, and prints the open items in `signoff/pending`. CI runs the build, `make test`,
-then `signoff run` on every configuration in `signoff/`. signoff schedules one core a bench run, and the
-loop bench runs two ngspice processes at once at tt, so CI gives signoff two cores fewer than the machine
-has.
+then `signoff run` on every configuration in `signoff/`. signoff schedules one core a bench run, and
+every bench runs one ngspice process at a time, so CI gives signoff every core.
 
 Review runs outside CI are make targets: `make review-r1` (the TDC swept densely at tt), `make review-r2`
 (CLK to CLK90 at the minimum code, ss_hot and 533 MHz), `make review-r4` (code changes swept across the
