@@ -30,7 +30,8 @@ AFTER_LOCK_CYCLES = 12          # clk_q cycles after LOCK: the locked slot's two
 RESET_NS = 50.0
 ZONE_TOP = 1                    # highest e in the dead zone; its lowest is 0 or -1 by its width
 START_OUTSIDE = 10              # counts outside the dead zone at the settling run's start
-START_MARGIN = 3                # counts added to each run's start for the model's own error
+START_MARGIN = 2                # counts added to each run's start for the model's own error
+MAX_START_MOVES = 40            # LSB moves of both segments that the start may lie from the lock point
 TRANSISTOR_OUTSIDE = 3          # counts outside the dead zone in the transistor run
 TRANSISTOR_CYCLES = 24          # clk_q cycles of the transistor run at most
 SETTLE_STEP_PS = 20             # at 50 ps the master's first count at tt and 400 MHz read 4 high
@@ -286,39 +287,39 @@ def outside_zone(error, zone):
     return max(error - ZONE_TOP, zone_bottom(zone) - error, 0)
 
 
-def offset_code(prediction, outside, direction):
-    """The master code, both segments alike, that puts e at least outside counts outside the dead
-    zone in direction, with START_MARGIN counts to spare for the model's own error.
+def offset_code(prediction, error_at, outside, direction):
+    """The master code, both segments alike, whose window error by the model lies at least outside
+    counts outside the dead zone in direction, with START_MARGIN counts to spare for the model's own
+    error. error_at(code) is the model's window e with both segments at code.
 
-    The moves count from the lower master code at the lock point, one LSB of both segments a move.
+    The walk starts at the lower master code of the lock point and moves one LSB of both segments at
+    a time by the logic's step rule. The fine stage is not linear, and a carry by SPAN can move the
+    segment by less than an LSB, so the error is read from the model at every code.
     """
-    fine_counts = prediction["fine_counts"]
-    if not fine_counts > 0:
-        raise LoopError(f"the model's counts per fine code ({fine_counts}) must be positive")
-    bottom = zone_bottom(prediction["zone"])
-    if direction > 0:
-        wanted = ZONE_TOP + outside + START_MARGIN - prediction["error"]
-    else:
-        wanted = prediction["error"] - bottom + outside + START_MARGIN
-    moves = max(math.ceil(wanted / fine_counts), 1)
+    zone = prediction["zone"]
     code = tuple(prediction["master"])
-    for _ in range(moves):
-        code = model_logic.step_code(code, direction, prediction["span"])
-        if code is None:
-            raise LoopError(f"no code lies {moves} LSB moves from {tuple(prediction['master'])} in direction "
-                            f"{direction:+d}")
-    return code
+    for moves in range(MAX_START_MOVES + 1):
+        error = error_at(code)
+        wanted = error > ZONE_TOP if direction > 0 else error < zone_bottom(zone)
+        if wanted and outside_zone(error, zone) >= outside + START_MARGIN:
+            return code
+        following = model_logic.step_code(code, direction, prediction["span"])
+        if following is None:
+            break
+        code = following
+    raise LoopError(f"no code within {moves} LSB moves of {tuple(prediction['master'])} in direction "
+                    f"{direction:+d} puts e {outside + START_MARGIN} counts outside the dead zone")
 
 
-def plan(prediction, period_ps):
+def plan(prediction, period_ps, error_at):
     """Lock point, presets and the master's start code of both runs, long at 400 MHz and short at
     533 MHz. Both runs start the master at the same code, so their first master conversions measure
     the same delay; START_OUTSIDE covers the transistor run's three counts too."""
     direction = 1 if frequency_of(period_ps) == 400 else -1
     return {"lock": tuple(prediction["master"]), "lock_a": tuple(prediction["master_a"]),
             "n_ref": prediction["n_ref"], "step": prediction["step"], "span": prediction["span"],
-            "offset": int(round(prediction["offset"])),
-            "zone": prediction["zone"], "start": offset_code(prediction, START_OUTSIDE, direction)}
+            "offset": int(round(prediction["offset"])), "zone": prediction["zone"],
+            "start": offset_code(prediction, error_at, START_OUTSIDE, direction)}
 
 
 def position(code, span):
@@ -528,7 +529,8 @@ def main():
         prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
     except (model_bench.BenchError, model_blocks.ModelError, model_logic.LogicError) as error:
         raise LoopError(f"the model gives no start: {error}") from None
-    run_plan = plan(prediction, period_ps)
+    run_plan = plan(prediction, period_ps,
+                    lambda code: model_bench.window_error(fit, lines, period_ps * 1e-12, code))
     predicted = {"predicted_coarse": run_plan["lock"][0], "predicted_fine": run_plan["lock"][1],
                  "predicted_coarse_a": run_plan["lock_a"][0], "predicted_fine_a": run_plan["lock_a"][1],
                  "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],

@@ -71,43 +71,59 @@ def test_judge_finds_different_presets():
     assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146), 10))
 
 
-def prediction_at(master, span=10, zone=2, error=0, fine_counts=3.0):
-    return {"master": master, "master_a": master, "n_ref": 144, "step": 21, "span": span, "zone": zone, "offset": 12,
-            "error": error, "fine_counts": fine_counts}
+def prediction_at(master, span=10, zone=2):
+    return {"master": master, "master_a": master, "n_ref": 144, "step": 21, "span": span, "zone": zone,
+            "offset": 12}
+
+
+def linear_errors(lock, span, counts_per_lsb, table=None):
+    """Window e of a model whose master moves counts_per_lsb counts an LSB of both segments, or as table gives."""
+    def error_at(code):
+        if table and code in table:
+            return table[code]
+        return round(counts_per_lsb * (loop.position(code, span) - loop.position(lock, span)))
+    return error_at
 
 
 def test_plan_starts_long_at_400_and_short_at_533():
-    long = loop.plan(prediction_at((2, 12)), 2500.0)
-    short = loop.plan(prediction_at((2, 12)), 1876.2)
-    # long: 1 + 10 + 3 counts at 3 a code is five moves, three to fine 15 and a carry to fine 6
+    errors = linear_errors((2, 12), 10, 3.0)
+    long = loop.plan(prediction_at((2, 12)), 2500.0, errors)
+    short = loop.plan(prediction_at((2, 12)), 1876.2, errors)
+    # long: e of +15 at five moves (three to fine 15, a carry to fine 6 and one more) is 14 outside
     assert long["start"] == (3, 7)
-    # short: 0 + 10 + 3 counts below a zone of two counts is five moves
-    assert short["start"] == (2, 7)
+    # short: e of -12 at four moves lies 12 below a zone of 0 and +1
+    assert short["start"] == (2, 8)
     assert long["lock"] == (2, 12) and long["n_ref"] == 144 and long["step"] == 21 and long["span"] == 10
+    assert long["offset"] == 12
 
 
-def test_plan_takes_the_zone_and_the_error_at_the_lock_point():
-    # at one count a code: a zone of three counts reaches down to -1, so a short start needs one
-    # move more, and so does an error of +1 at the lock point; a long start needs one fewer
-    assert loop.plan(prediction_at((2, 12), zone=2, fine_counts=1.0), 1876.2)["start"] == (1, 9)
-    assert loop.plan(prediction_at((2, 12), zone=3, fine_counts=1.0), 1876.2)["start"] == (1, 8)
-    assert loop.plan(prediction_at((2, 12), zone=2, fine_counts=1.0, error=1), 1876.2)["start"] == (1, 8)
-    assert loop.plan(prediction_at((2, 8), zone=2, fine_counts=1.0, error=0), 2500.0)["start"] == (3, 12)
-    assert loop.plan(prediction_at((2, 8), zone=2, fine_counts=1.0, error=1), 2500.0)["start"] == (3, 11)
+def test_plan_takes_the_zone_from_the_prediction():
+    # a zone of three counts reaches down to -1, so a short start needs e of -13
+    assert loop.plan(prediction_at((2, 12), zone=3), 1876.2, linear_errors((2, 12), 10, 3.0))["start"] == (2, 7)
+
+
+def test_plan_reads_the_model_at_every_code():
+    # a carry that moves the model's master by no count: (3, 6) reads as (2, 15), so one more move
+    table = {(3, 6): 9, (3, 7): 12, (3, 8): 15}
+    errors = linear_errors((2, 12), 10, 3.0, table)
+    assert loop.plan(prediction_at((2, 12)), 2500.0, errors)["start"] == (3, 8)
 
 
 def test_plan_moves_across_a_borrow():
     # at 12 LSBs a coarse step a borrow from (1, 0) goes to (0, 11)
-    assert loop.plan(prediction_at((1, 2), span=12), 1876.2)["start"] == (0, 9)
+    assert loop.plan(prediction_at((1, 2), span=12), 1876.2, linear_errors((1, 2), 12, 3.0))["start"] == (0, 10)
 
 
-def test_plan_needs_a_positive_step_a_zone_and_room():
+def test_plan_needs_room_a_zone_and_a_model_that_moves():
     with pytest.raises(loop.LoopError):
-        loop.plan(prediction_at((2, 12), fine_counts=0.0), 2500.0)
+        loop.plan(prediction_at((0, 1)), 1876.2, linear_errors((0, 1), 10, 1.0))
     with pytest.raises(loop.LoopError):
-        loop.plan(prediction_at((0, 1), fine_counts=1.0), 1876.2)
+        loop.plan(prediction_at((2, 12), zone=4), 2500.0, linear_errors((2, 12), 10, 3.0))
     with pytest.raises(loop.LoopError):
-        loop.plan(prediction_at((2, 12), zone=4), 2500.0)
+        loop.plan(prediction_at((2, 2)), 2500.0, lambda code: 0)
+    # an error of the wrong sign never serves as a start
+    with pytest.raises(loop.LoopError):
+        loop.plan(prediction_at((2, 2)), 2500.0, lambda code: -20)
 
 
 def test_outside_zone_by_its_width():

@@ -634,6 +634,16 @@ def test_window_delay_from_the_fit():
     assert full[0] == full[1] and window[1] - window[0] == 10
 
 
+def test_window_error_of_both_segments_at_one_code():
+    # 2/10 on both segments puts the master on clk_c (e 0); one LSB of both is 20 ps, two counts
+    converter_fit, lines = ideal_fit_and_lines()
+    assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 10)) == 0
+    assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 11)) == 2
+    assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 8)) == -4
+    with pytest.raises(logic.LogicError):
+        model_bench.window_error(converter_fit, lines, 2.5e-9, (8, 0))
+
+
 def test_drift_header_moves_the_temperature_inward(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".lib models mos_ss\n.temp 125\n.param vdd=1.14\n")
