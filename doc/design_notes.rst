@@ -967,6 +967,18 @@ below were met while the two runs were built.
 - The logic loads its warm-start registers at the reset release through the co-simulation wrapper, so the
   reset pin now rises at 50 ns, where the segments' supply filters (400 ohm, 30 pF) have settled to a
   few millivolts, instead of 10 ns followed by eleven cycles of register writes.
+- The master's start code was first counted out from the lock point at the model's counts per fine code,
+  a straight line. At tt and 400 MHz five moves from 2/12 with SPAN 11 reached 3/7 through a carry to
+  fine 5, and the settling run's first error was +4 where the line gave +14 (settling run by hand,
+  schematic). The fine stage is not linear, and its upper codes, from which COARSE reads SPAN, move the
+  segment more than its lower codes, so the carry from 2/15 to 3/5 moved the master by less than an LSB.
+  The bench now walks the codes by the logic's step rule and reads the model's own window error at each,
+  until it lies ten counts and a two-count margin outside the dead zone.
+- At ss_hot the model's N_ref came out 18 counts above the fitted converter's (163 against 145 at
+  400 MHz), and the settling run's warm start failed its N_ref check and fell back to calibration. The
+  model took D as 400 ps, while the fit's window conversions put their go rises 563 ps apart there, and
+  the difference went into every full conversion as a front-end skew. The model now takes D from those
+  conversions.
 
 10. Phase-domain model
 ----------------------
