@@ -319,6 +319,7 @@ def plan(prediction, period_ps, error_at):
     return {"lock": tuple(prediction["master"]), "lock_a": tuple(prediction["master_a"]),
             "n_ref": prediction["n_ref"], "step": prediction["step"], "span": prediction["span"],
             "offset": int(round(prediction["offset"])), "zone": prediction["zone"],
+            "fine_counts": prediction["fine_counts"],
             "start": offset_code(prediction, error_at, START_OUTSIDE, direction)}
 
 
@@ -464,19 +465,26 @@ def go_interval(go_slow_rises, go_fast_rises, index):
     return float(later[0] - begin)
 
 
-def judge(settle, transistor, span):
+def judge(settle, transistor, run_plan, error_at):
     """Hold the transistor run against the settling run made before it.
 
     Both start with the same presets. The settling run must lock within one fine code of the
     predicted lock point, at which the transistor run's slave started, and the transistor
     converter's first master count must lie within one count of the fitted converter's count for
-    the interval that it saw at the go nodes.
+    the interval that it saw at the go nodes. error_at(first, second) is the model's window e with
+    the master segments at those codes. The lock points are compared by that error, because a carry
+    by SPAN can leave two codes some LSBs apart at nearly one delay: one fine code of both segments
+    and the count of quantisation apart at most.
     """
     reasons = list(transistor["reasons"])
-    lock = tuple(transistor["lock"])
-    if settle["ok"] and abs(position(settle["master"], span) - position(lock, span)) > 1:
-        reasons.append(f"the settling run locked the lower master code at {settle['master']}, more than one fine "
-                       f"code from the predicted lock point {lock}")
+    if settle["ok"]:
+        settled = error_at(settle["master_a"], settle["master"])
+        predicted = error_at(run_plan["lock_a"], run_plan["lock"])
+        if abs(settled - predicted) > run_plan["fine_counts"] + 1:
+            reasons.append(f"the settling run locked the master at {settle['master_a']} and {settle['master']}, "
+                           f"where the model reads e {settled:+d} against {predicted:+d} at the predicted lock "
+                           f"point {run_plan['lock_a']} and {run_plan['lock']}, more than one fine code "
+                           f"({run_plan['fine_counts']:.2f} counts) and one count apart")
     if (settle["n_ref"], settle["trim"], settle["start"]) != (transistor["n_ref"], transistor["trim"],
                                                               transistor["start"]):
         reasons.append("its presets differ from the settling run's")
@@ -529,8 +537,10 @@ def main():
         prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
     except (model_bench.BenchError, model_blocks.ModelError, model_logic.LogicError) as error:
         raise LoopError(f"the model gives no start: {error}") from None
-    run_plan = plan(prediction, period_ps,
-                    lambda code: model_bench.window_error(fit, lines, period_ps * 1e-12, code))
+    def error_at(first, second=None):
+        return model_bench.window_error(fit, lines, period_ps * 1e-12, first, second=second)
+
+    run_plan = plan(prediction, period_ps, error_at)
     predicted = {"predicted_coarse": run_plan["lock"][0], "predicted_fine": run_plan["lock"][1],
                  "predicted_coarse_a": run_plan["lock_a"][0], "predicted_fine_a": run_plan["lock_a"][1],
                  "predicted_n_ref": prediction["n_ref"], "predicted_n_wr": prediction["n_wr"],
@@ -567,7 +577,7 @@ def main():
     for reason in settle["reasons"]:
         print(f"settling run: {reason}")
 
-    transistor_reasons = judge(settle, transistor, run_plan["span"])
+    transistor_reasons = judge(settle, transistor, run_plan, error_at)
     figures.update(transistor_cpu_s=transistor["cpu_s"], transistor_max_step_ps=transistor["largest_step_ps"],
                    transistor_static_error_ps=transistor["static_error_ps"],
                    transistor_settle_count=settle["first"]["count"],

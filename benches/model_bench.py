@@ -372,12 +372,14 @@ def plant(converter_fit, lines, period, laps=True, noise=None):
 
 # ---------------------------------------------------------------- predicted start
 
-def window_error(converter_fit, lines, period, code, trim=None):
-    """Window error e that the model reads, without noise, with both master segments at code."""
+def window_error(converter_fit, lines, period, code, trim=None, second=None):
+    """Window error e that the model reads, without noise, with the first master segment at code and
+    the second at second, or at code too."""
     trim = converter_fit["trim"] if trim is None else trim
     model_plant = plant(converter_fit, lines, period, laps=False)
     code = logic.check_code(code)
-    master, overflow, _ = model_plant.conversion(logic.SEL_MASTER, (code, code), trim, 0.0, window=True)
+    second = code if second is None else logic.check_code(second)
+    master, overflow, _ = model_plant.conversion(logic.SEL_MASTER, (code, second), trim, 0.0, window=True)
     reference, overflow_ref, _ = model_plant.conversion(logic.SEL_REF, None, trim, 0.0, window=True)
     if overflow or overflow_ref:
         raise blocks.ModelError(f"the model's window conversion overflows at code {code}")

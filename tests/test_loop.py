@@ -28,31 +28,45 @@ def test_control_pauses_at_lock_and_at_the_code_write():
     assert lines.index("stop when v(wr_m) > 0.570") < lines.index("let run_end = time[length(time) - 1] + 2.0n")
 
 
+RUN_PLAN = {"lock_a": (2, 13), "lock": (2, 13), "fine_counts": 2.5}
+
+
+def pair_errors(first, second):
+    """A model whose master moves 1.25 counts an LSB of one segment at 10 LSBs a coarse step, from
+    e 0 at 2/13 on both segments, except that 3/8 reads as 2/14."""
+    def place(code):
+        return loop.position((2, 14) if code == (3, 8) else code, 10)
+    return round(1.25 * (place(first) + place(second) - 2 * loop.position((2, 13), 10)))
+
+
 def runs(settle_codes=((2, 13), (2, 13)), predicted=150, count=149, n_ref=145):
-    settle = {"ok": True, "master": settle_codes[0], "slave": settle_codes[1], "n_ref": n_ref, "trim": 9,
-              "start": (2, 15), "first": {"count": 152}}
+    settle = {"ok": True, "master_a": settle_codes[0], "master": settle_codes[1], "slave": settle_codes[1],
+              "n_ref": n_ref, "trim": 9, "start": (2, 15), "first": {"count": 152}}
     transistor = {"reasons": [], "lock": (2, 13), "n_ref": 145, "trim": 9, "start": (2, 15), "count": count,
                   "predicted_count": predicted}
     return settle, transistor
 
 
 def test_judge_passes_runs_that_agree():
-    assert loop.judge(*runs(), 10) == []
+    assert loop.judge(*runs(), RUN_PLAN, pair_errors) == []
 
 
 def test_judge_takes_a_lock_within_one_fine_code_of_the_prediction():
-    # at 10 LSBs a coarse step the prediction (2, 13) lies at 33, and (3, 4) at 34
-    for codes in (((2, 12), (2, 12)), ((2, 14), (2, 14)), ((3, 4), (3, 4))):
-        assert loop.judge(*runs(settle_codes=codes), 10) == []
-    for codes in (((2, 11), (2, 11)), ((2, 15), (2, 15)), ((3, 8), (3, 8)), ((1, 15), (1, 15))):
-        assert any("predicted lock point" in reason for reason in loop.judge(*runs(settle_codes=codes), 10))
+    # one fine code of both segments is 2.5 counts, and one count of quantisation more is allowed
+    for codes in (((2, 12), (2, 12)), ((2, 14), (2, 14)), ((2, 14), (2, 13)), ((2, 13), (2, 12))):
+        assert loop.judge(*runs(settle_codes=codes), RUN_PLAN, pair_errors) == []
+    # 3/8 reads as 2/14, one code up by the model though five LSBs up by position
+    assert loop.judge(*runs(settle_codes=((3, 8), (2, 13))), RUN_PLAN, pair_errors) == []
+    for codes in (((2, 11), (2, 11)), ((2, 15), (2, 15)), ((3, 10), (3, 10)), ((2, 15), (2, 14))):
+        assert any("predicted lock point" in reason
+                   for reason in loop.judge(*runs(settle_codes=codes), RUN_PLAN, pair_errors))
 
 
 def test_judge_holds_the_count_within_one_of_the_fitted_converter():
-    assert loop.judge(*runs(predicted=150, count=151), 10) == []
+    assert loop.judge(*runs(predicted=150, count=151), RUN_PLAN, pair_errors) == []
     for predicted, count in ((150, 152), (152, 150)):
-        assert any("more than one count" in reason for reason in loop.judge(*runs(predicted=predicted,
-                                                                                   count=count), 10))
+        assert any("more than one count" in reason
+                   for reason in loop.judge(*runs(predicted=predicted, count=count), RUN_PLAN, pair_errors))
 
 
 def test_go_interval_of_each_conversion():
@@ -68,12 +82,12 @@ def test_go_interval_of_each_conversion():
 
 
 def test_judge_finds_different_presets():
-    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146), 10))
+    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146), RUN_PLAN, pair_errors))
 
 
 def prediction_at(master, span=10, zone=2):
     return {"master": master, "master_a": master, "n_ref": 144, "step": 21, "span": span, "zone": zone,
-            "offset": 12}
+            "offset": 12, "fine_counts": 3.0}
 
 
 def linear_errors(lock, span, counts_per_lsb, table=None):

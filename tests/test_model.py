@@ -640,6 +640,8 @@ def test_window_error_of_both_segments_at_one_code():
     assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 10)) == 0
     assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 11)) == 2
     assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 8)) == -4
+    assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 11), second=(2, 10)) == 1
+    assert model_bench.window_error(converter_fit, lines, 2.5e-9, (2, 10), second=(2, 9)) == -1
     with pytest.raises(logic.LogicError):
         model_bench.window_error(converter_fit, lines, 2.5e-9, (8, 0))
 
