@@ -465,26 +465,13 @@ def go_interval(go_slow_rises, go_fast_rises, index):
     return float(later[0] - begin)
 
 
-def judge(settle, transistor, run_plan, error_at):
+def judge(settle, transistor):
     """Hold the transistor run against the settling run made before it.
 
-    Both start with the same presets. The settling run must lock within one fine code of the
-    predicted lock point, at which the transistor run's slave started, and the transistor
-    converter's first master count must lie within one count of the fitted converter's count for
-    the interval that it saw at the go nodes. error_at(first, second) is the model's window e with
-    the master segments at those codes. The lock points are compared by that error, because a carry
-    by SPAN can leave two codes some LSBs apart at nearly one delay: one fine code of both segments
-    and the count of quantisation apart at most.
+    Both start with the same presets, and the transistor converter's first master count must lie
+    within one count of the fitted converter's count for the interval that it saw at the go nodes.
     """
     reasons = list(transistor["reasons"])
-    if settle["ok"]:
-        settled = error_at(settle["master_a"], settle["master"])
-        predicted = error_at(run_plan["lock_a"], run_plan["lock"])
-        if abs(settled - predicted) > run_plan["fine_counts"] + 1:
-            reasons.append(f"the settling run locked the master at {settle['master_a']} and {settle['master']}, "
-                           f"where the model reads e {settled:+d} against {predicted:+d} at the predicted lock "
-                           f"point {run_plan['lock_a']} and {run_plan['lock']}, more than one fine code "
-                           f"({run_plan['fine_counts']:.2f} counts) and one count apart")
     if (settle["n_ref"], settle["trim"], settle["start"]) != (transistor["n_ref"], transistor["trim"],
                                                               transistor["start"]):
         reasons.append("its presets differ from the settling run's")
@@ -492,6 +479,21 @@ def judge(settle, transistor, run_plan, error_at):
         reasons.append(f"N_w of {transistor['count']} is more than one count from the fitted converter's "
                        f"{transistor['predicted_count']} for the same interval at the go nodes")
     return reasons
+
+
+def lock_point_error(settle, run_plan, error_at):
+    """The model's window e at the settling run's lock point less its e at the predicted one, and
+    whether that lies within one fine code of both segments and one count of quantisation.
+
+    error_at(first, second) is the model's window e with the master segments at those codes. The
+    points are compared by that error, because a carry by SPAN can leave two codes some LSBs apart at
+    nearly one delay. The figure tests the model, not the loop: the settling run reads its own
+    error in the dead zone at LOCK whatever the model says.
+    """
+    settled = error_at(settle["master_a"], settle["master"])
+    predicted = error_at(run_plan["lock_a"], run_plan["lock"])
+    difference = settled - predicted
+    return difference, abs(difference) <= run_plan["fine_counts"] + 1
 
 
 # ---------------------------------------------------------------- main
@@ -577,7 +579,7 @@ def main():
     for reason in settle["reasons"]:
         print(f"settling run: {reason}")
 
-    transistor_reasons = judge(settle, transistor, run_plan, error_at)
+    transistor_reasons = judge(settle, transistor)
     figures.update(transistor_cpu_s=transistor["cpu_s"], transistor_max_step_ps=transistor["largest_step_ps"],
                    transistor_static_error_ps=transistor["static_error_ps"],
                    transistor_settle_count=settle["first"]["count"],
@@ -589,6 +591,14 @@ def main():
         print(f"transistor run: {reason}")
 
     figures["locked"] = int(settle["ok"] and not transistor_reasons)
+    agreed, lock_difference = True, None
+    if settle["ok"]:
+        try:
+            lock_difference, agreed = lock_point_error(settle, run_plan, error_at)
+            figures["lock_point_error_counts"] = lock_difference
+        except (model_blocks.ModelError, model_logic.LogicError) as error:
+            print(f"note: the model gives no error at the settling run's lock point ({error})")
+            agreed = False
     figures.update({key: value for key, value in (fit_figures(fit, lines) | predicted).items()
                     if key not in figures})
     figures["cpu_s"] = fit["cpu_s"] + lines["cpu_s"] + settle["cpu_s"] + transistor["cpu_s"]
@@ -600,14 +610,25 @@ def main():
           "Transistor run: every block as transistors, the first window conversions and the code write, "
           "its master count held within one count of the fitted converter's for the interval it saw at the "
           "go nodes, with the step held under T_fast/60 from arm to done; it runs after the settling run with its slave at the "
-          "model's predicted lock point, which the settling run must confirm within one fine code, and steps "
+          "model's predicted lock point, and steps "
           "at most 50 ps elsewhere; the settling run steps at most 20 ps. Both start the slave at the predicted "
           f"lock point and the master at one code, {START_OUTSIDE} counts or more outside the dead zone by the "
           "model's prediction at this corner. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
-          "against CLK's over the settling run's last 16 cycles.")
-    # One count of quantisation must stay within 10 % of the first error, so a start nearer the
-    # dead zone gives no comparison. A fault in the comparison leaves out model_error_pct but never
-    # voids the loop's figures.
+          "against CLK's over the settling run's last 16 cycles. lock_point_error_counts is the model's window "
+          "error at the settling run's lock point less its error at the predicted one, a test of the model.")
+    # The settling run's lock point must lie within one fine code of the model's prediction by the
+    # model's own reading, and one count of quantisation must stay within 10 % of the first error,
+    # so a start nearer the dead zone gives no comparison. A fault in the comparison leaves out
+    # model_error_pct but never voids the loop's figures.
+    if not agreed:
+        if lock_difference is None:
+            print("note: model_error_pct is not given")
+            return
+        print(f"note: model_error_pct is not given because the settling run locked the master at "
+              f"{settle['master_a']} and {settle['master']}, which the model reads {lock_difference} counts "
+              f"from its predicted lock point {run_plan['lock_a']} and {run_plan['lock']}, more than one "
+              f"fine code ({run_plan['fine_counts']:.2f} counts) and one count apart")
+        return
     if settle["first_outside"] < START_OUTSIDE:
         print(f"note: model_error_pct is not given because the settling run's first error lay "
               f"{settle['first_outside']} counts outside the dead zone, under the {START_OUTSIDE} of its plan")

@@ -625,8 +625,8 @@ COARSE. That first conversion waits until 16 clk_q cycles after HOLD was entered
 dropped on entry can no longer raise done into the synchroniser. The master line still runs on clk_t in
 HOLD, because the analog side has no gate for it and the code bus is left as it is.
 
-SELFTEST drops LOCK, sets both master segments to A's coarse code and fine code 8, converts the lead
-source and moves the master by the update rule on its error against N_ref, then converts the lag source
+SELFTEST drops LOCK, sets both master segments to A's coarse code and fine code 8, converts
+the lead source and moves the master by the update rule on its error against N_ref, then converts the lag source
 and moves it back, both through full conversions. Both errors are tens of counts, so each move is two
 steps of both segments. PASS is set when L_A + L_B rose on the lead source and fell on the lag source. The slave keeps its code, LOL is not set, and COARSE then acquires again without
 setting LOL. CTRL reads SELFTEST as 1 while the test runs.
@@ -979,6 +979,23 @@ below were met while the two runs were built.
   model took D as 400 ps, while the fit's window conversions put their go rises 563 ps apart there, and
   the difference went into every full conversion as a front-end skew. The model now takes D from those
   conversions.
+- In the first CI run with both runs at every corner the settling run at tt and 400 MHz started at 3/9,
+  read +10, and locked at 3/6 on both segments with its own error at +1, but the model read +7 there
+  against 0 at its predicted 2/12, so the lock-point check set locked to 0. The model's segment table
+  is wrong by some six counts at the codes just above the carry, which the in-place sweep around 2/12
+  does not reach. The check tests the model, not the loop, so it now gives lock_point_error_counts and
+  withholds model_error_pct, and locked follows the two runs alone.
+- At ff_cold and 533 MHz no code below the lock point puts e ten counts under the zone, so the bench
+  stopped before its runs. D is 287 ps there, and a window conversion reads a master at most D less the
+  shortest convertible interval early, about 9 counts. D is short of the shortest interval plus one
+  coarse step of the master (about 340 ps) at ff_cold, and the window delay needs more cells or cells
+  that track the master less.
+- At ss_hot and 533 MHz the settling run reached the zone in four updates and then hunted between 0/6
+  over 0/5 and 0/6 on both segments, its window counts moving by one or two counts for one code (e from
+  -1 to +2), so four quiet updates never came and LOCK did not rise in 96 clk_q cycles. One segment LSB
+  is about 1.1 counts there, so a two-count zone leaves 0.9 count for count noise, too little. The run
+  then ended at its stop time, and the control block's resume after the end made d_cosim report
+  mismatched port counts, which the bench's early check took for a failed load.
 
 10. Phase-domain model
 ----------------------
@@ -1317,6 +1334,10 @@ The failures below were met while the bench was built.
   device. The dynamic nodes of div4 and of the registers have no DC path, and ``rshunt=1e12`` gives every
   node one. Seeds 2 and 25 then converged, and sample 3, which converged without it, moved by 0.015 ps
   in slave_error_ps and by at most 0.06 ps in any stage (runs by hand at tt).
+  With the second master bus in the netlist every sample draws other values, and in the CI run 5 of 30
+  samples (seeds 1, 19, 23, 25 and 27) still ended their transient operating point with the step too
+  small, so the bench gives no figure. The other 25 give a mean of 4.9 ps and σ of 6.9 ps, 25.7 ps at
+  3σ with the mean.
 - The control block's ``vdd/2`` named the supply node's vector, not the parameter, so every threshold
   became a vector and the measures failed. The deck passes half the supply by ``.csparam``.
 - The deck first carried ``.temp 27`` for runs by hand. signoff's own ``.temp`` comes ahead of the deck,

@@ -322,8 +322,8 @@ M15.
    * - M7
      - slave_mismatch is 21.6 ps at 3σ, with σ(segment) of 4.5 ps against 3.0 ps.
      - row missed
-     - Not fixed yet. With a 1 Tohm shunt on every node every sample finds its operating point, and the
-       figure is about 29 ps at 3σ with σ(segment) of 4.5 to 5.0 ps (29 samples by hand at tt).
+     - Not fixed yet. With a 1 Tohm shunt on every node 25 of 30 samples find their operating point in
+       the CI run, and they give 25.7 ps at 3σ with the mean (σ 6.9 ps).
      - mismatch bench, 30 samples
    * - M8
      - A lead or self-test check made as a window conversion misses its stop and reads as a large lag.

@@ -734,8 +734,8 @@ module dll_seq (
           // ------------------------------------------------ self-test
           // Both master segments start at A's coarse code and fine code 8, so
           // that a master at either end of its range can still move both ways.
-          // LOL is never set here, and the slave keeps its code. The lead
-          // result waits in big_last, which only TRACK reads otherwise.
+          // LOL is never set here, and the slave keeps its code. The result of
+          // the lead source waits in big_last, which only TRACK reads otherwise.
           S_SELFTEST: case (step)
             X_CENTRE: begin
               write_master({coarse_m1, FINE_MID}, {coarse_m1, FINE_MID});

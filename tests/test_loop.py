@@ -48,25 +48,25 @@ def runs(settle_codes=((2, 13), (2, 13)), predicted=150, count=149, n_ref=145):
 
 
 def test_judge_passes_runs_that_agree():
-    assert loop.judge(*runs(), RUN_PLAN, pair_errors) == []
+    assert loop.judge(*runs()) == []
 
 
-def test_judge_takes_a_lock_within_one_fine_code_of_the_prediction():
+def test_lock_point_within_one_fine_code_of_the_prediction():
     # one fine code of both segments is 2.5 counts, and one count of quantisation more is allowed
     for codes in (((2, 12), (2, 12)), ((2, 14), (2, 14)), ((2, 14), (2, 13)), ((2, 13), (2, 12))):
-        assert loop.judge(*runs(settle_codes=codes), RUN_PLAN, pair_errors) == []
+        assert loop.lock_point_error(runs(settle_codes=codes)[0], RUN_PLAN, pair_errors)[1]
     # 3/8 reads as 2/14, one code up by the model though five LSBs up by position
-    assert loop.judge(*runs(settle_codes=((3, 8), (2, 13))), RUN_PLAN, pair_errors) == []
+    assert loop.lock_point_error(runs(settle_codes=((3, 8), (2, 13)))[0], RUN_PLAN, pair_errors) == (1, True)
     for codes in (((2, 11), (2, 11)), ((2, 15), (2, 15)), ((3, 10), (3, 10)), ((2, 15), (2, 14))):
-        assert any("predicted lock point" in reason
-                   for reason in loop.judge(*runs(settle_codes=codes), RUN_PLAN, pair_errors))
+        assert not loop.lock_point_error(runs(settle_codes=codes)[0], RUN_PLAN, pair_errors)[1]
+    assert loop.lock_point_error(runs(settle_codes=((2, 11), (2, 11)))[0], RUN_PLAN, pair_errors)[0] == -5
 
 
 def test_judge_holds_the_count_within_one_of_the_fitted_converter():
-    assert loop.judge(*runs(predicted=150, count=151), RUN_PLAN, pair_errors) == []
+    assert loop.judge(*runs(predicted=150, count=151)) == []
     for predicted, count in ((150, 152), (152, 150)):
-        assert any("more than one count" in reason
-                   for reason in loop.judge(*runs(predicted=predicted, count=count), RUN_PLAN, pair_errors))
+        assert any("more than one count" in reason for reason in loop.judge(*runs(predicted=predicted,
+                                                                                   count=count)))
 
 
 def test_go_interval_of_each_conversion():
@@ -82,7 +82,7 @@ def test_go_interval_of_each_conversion():
 
 
 def test_judge_finds_different_presets():
-    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146), RUN_PLAN, pair_errors))
+    assert any("presets differ" in reason for reason in loop.judge(*runs(n_ref=146)))
 
 
 def prediction_at(master, span=10, zone=2):

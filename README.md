@@ -36,19 +36,19 @@ stand in `signoff/pending` with their reasons.
 | segment_min_delay | ≤ 469 ps | 166.4 ps tt, 239.3 ps ss_hot, 121.0 ps ff_cold | segment bench in the CI sign-off run, 533 MHz, schematic, compact registers |
 | segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | same runs |
 | fine_span | ≥ 1.0 coarse step | 1.446 tt, 1.280 ss_hot, 1.651 ff_cold | same runs |
-| logic_cases, logic_failures | ≥ 8, 0 | 33 cases, 0 failures | logic bench, RTL around the behavioural loop with window conversions |
-| logic_reset_unknowns | 0 | 0 of 35 output bits | logic bench, Icarus reset test |
+| logic_cases, logic_failures | ≥ 8, 0 | 42 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
+| logic_reset_unknowns | 0 | 0 of 42 output bits | logic bench, Icarus reset test |
 | tdc_step | 8 to 20 ps | 10.17 ps tt (trim 8), 8.47 ps ss_hot (trim 12), 8.41 ps ff_cold (trim 8), at the trim that calibration's search selects | tdc bench in the CI sign-off run, schematic |
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.1 ps ff_cold, at the converter's pins | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner, judged on the calibration, range and window-length conversions (half a count either side of D) and the counter alone through its range; the full-period half-count sweep (`make review-r1`) has not been run | same runs |
-| lock_typical, lock_corners | locked | locked = 1 at tt, 400 MHz (settling run from 2/15, e +9, LOCK at 545.6 ns at the predicted 2/12; transistor run N_w 61 against the fitted converter's 61 for its 466.9 ps interval, stepped down) and 533 MHz (from 1/4, e -13, LOCK at 449.0 ns at 1/8 against a predicted 1/7; N_w 42 against 42, stepped up); open at ss_hot and ff_cold, where the bench stops after its fit and prediction | loop bench in the CI sign-off run, tt, schematic, logic in d_cosim |
-| static_error | ±30 ps | 0.65 ps at 400 MHz, 14.2 ps at 533 MHz (tt, settling runs); open at ss_hot and ff_cold | same runs |
-| falling_edge_error (stretch) | ±30 ps | 13.8 ps at 400 MHz, 46.8 ps at 533 MHz (tt, settling runs) | same runs |
-| model_agreement | ≤ 20 % | 14.3 % at 400 MHz, 23.1 % at 533 MHz (tt); open at ss_hot and ff_cold | same runs, model fitted in the same bench |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 0.99 µs and 0 updates at tt, 0.77 µs and 0 at ff_cold; at ss_hot the model cycles over the dead zone and never locks | model bench in the CI sign-off run, model fitted to schematic decks |
-| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 16.0 ps at 533 MHz | ripple bench in the CI sign-off run, code held, schematic, compact registers |
-| slave_mismatch | ±20 ps at 3σ | open: 6 of 30 samples find no operating point at full supply with the compact registers; with the kit flip-flops it was mean + 3σ of 21.6 ps | mismatch bench in the CI sign-off run, tt, 533 MHz |
-| glitch_free | 0 runts | open: 0 at every corner and frequency except 4 at ss_hot and 533 MHz (plain coarse steps of the slave) | glitch bench in the CI sign-off run, schematic, compact registers |
+| lock_typical, lock_corners | locked | tt, 533 MHz: locked = 1 (settling run from 1/3 to 1/8 on both segments; transistor run N_w 38 against the fitted converter's 38). ss_hot, 400 MHz: locked = 1 (N_w 84 against 83). tt, 400 MHz: both runs passed (LOCK at 3/6 on both segments, N_w 63 against 63), but the run gave locked = 0 from the lock-point check against the model, which has since left the verdict and has not been rerun. FF400 Open at ss_hot, 533 MHz, where the master hunts over the zone and never holds four quiet updates, and at ff_cold, 533 MHz, where no start ten counts short of the zone lies within the window | loop bench in the last CI sign-off run, schematic, logic in d_cosim |
+| static_error | ±30 ps | 17.5 ps tt 400 MHz, 14.4 ps tt 533 MHz, 14.5 ps ss_hot 400 MHz; FF400S; none at ss_hot and ff_cold 533 MHz | same runs, settling runs |
+| falling_edge_error (stretch) | ±30 ps | 58.1 ps tt 400 MHz, 47.2 ps tt 533 MHz, 68.8 ps ss_hot 400 MHz; FF400F | same runs |
+| model_agreement | ≤ 20 % | 25.0 % tt 533 MHz, 27.3 % ss_hot 400 MHz; not given at tt 400 MHz, where the model reads the settling run's lock point 7 counts from its prediction | same runs, model fitted in the same bench |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.69 µs and 14 updates at tt, 1.45 µs and 0 at ss_hot; 2.32 µs and 0 at ff_cold, where the slave's climb from its reset code takes 31 updates | model bench in the CI sign-off run, model fitted to schematic decks |
+| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 16.0 ps at 533 MHz | ripple bench, code held, schematic, compact registers |
+| slave_mismatch | ±20 ps at 3σ | open: 5 of 30 samples find no operating point, so no figure; the other 25 give mean + 3σ of 25.7 ps (mean 4.9 ps, σ 6.9 ps) | mismatch bench in the CI sign-off run, tt, 533 MHz |
+| glitch_free | 0 runts | 0 at every corner and both frequencies, with CLK90's phases between 44.8 and 56.2 % | glitch bench in the CI sign-off run, schematic, slave words by the logic's bounded moves |
 | random_jitter | ≤ 2 ps rms | open, no bench yet | |
 | power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
@@ -87,22 +87,22 @@ when both runs pass. Both runs are made at every corner and both frequencies.
 
 ## CI time
 
-The last CI run of a clean clone (`.ci/run` with an empty HOME, eight cores, signoff given six) took 54
-minutes of wall time, 50 of them in `signoff run`, and ended SIGNOFF OPEN with every failing item in
-`signoff/pending`. The table gives each bench's CPU at each corner in that run. The loop, tdc, model and
-ripple benches print their own cpu_s. For the segment, glitch and mismatch benches, which print none
-yet, the figure is the wall time of the run's folder, with one ngspice process a run.
+The last CI run of a clean clone (`.ci/run` with an empty HOME, eight cores, signoff given all eight)
+took WALLMIN minutes of wall time and ended SIGNOFF FAIL: the loop bench at tt and 400 MHz gave locked = 0
+from the lock-point check against the model, which has since left the verdict (loop section above), and
+every other failing item stood in `signoff/pending`. The CI run after that change has not been made. The
+table gives each bench's CPU at each corner in that run, as each bench printed it in cpu_s, and the
+minutes that `signoff/arovern.toml` gives it.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop, tt | 2 | 3,302 at 400 MHz, 2,955 at 533 MHz (two processes, 2,154 and 1,929 s of wall) | 3,302 | 240 |
-| loop, ss_hot and ff_cold (fit and prediction only) | 4 | 456 to 675 | 675 | 240 |
-| tdc | 3 | 1,353 tt, 1,771 ss_hot, 1,576 ff_cold | 1,771 | 100 |
-| model | 3 | 630 tt, 721 ff_cold, about 600 at ss_hot, where it stops | 721 | 30 |
-| glitch | 6 | 174 to 281 | 281 | 30 |
-| segment | 3 | 80 to 84 | 84 | 45 |
-| ripple | 6 | 114 to 128 | 128 | 25 |
-| mismatch | 30 samples | 28 to 57 a sample | 57 | 6 |
+| loop | 6 | 4,460 tt 400 MHz, 3,861 tt 533 MHz, 4,173 ss_hot 400 MHz, FF400CPU ff_cold 400 MHz; ss_hot 533 MHz and ff_cold 533 MHz stopped early | 4,460 | 240 |
+| tdc | 3 | 1,911 tt, 2,561 ss_hot, 2,137 ff_cold | 2,561 | 100 |
+| model | 3 | 846 tt, 832 ss_hot, 992 ff_cold | 992 | 40 |
+| glitch | 6 | 643 to 876 | 876 | 40 |
+| segment | 3 | 98 to 105 | 105 | 45 |
+| ripple | 6 | 132 to 158 | 158 | 25 |
+| mismatch | 30 samples | 29 to 70 a sample | 70 | 6 |
 | logic | 1 | 2 | 2 | 10 |
 
 ## Use
