@@ -41,10 +41,10 @@ stand in `signoff/pending` with their reasons.
 | tdc_step | 8 to 20 ps | 10.17 ps tt (trim 8), 8.47 ps ss_hot (trim 12), 8.41 ps ff_cold (trim 8), at the trim that calibration's search selects | tdc bench in the CI sign-off run, schematic |
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.1 ps ff_cold, at the converter's pins | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner, judged on the calibration, range and window-length conversions (half a count either side of D) and the counter alone through its range; the full-period half-count sweep (`make review-r1`) has not been run | same runs |
-| lock_typical, lock_corners | locked | tt, 533 MHz: locked = 1 (settling run from 1/3 to 1/8 on both segments; transistor run N_w 38 against the fitted converter's 38). ss_hot, 400 MHz: locked = 1 (N_w 84 against 83). tt, 400 MHz: both runs passed (LOCK at 3/6 on both segments, N_w 63 against 63), but the run gave locked = 0 from the lock-point check against the model, which has since left the verdict and has not been rerun. FF400 Open at ss_hot, 533 MHz, where the master hunts over the zone and never holds four quiet updates, and at ff_cold, 533 MHz, where no start ten counts short of the zone lies within the window | loop bench in the last CI sign-off run, schematic, logic in d_cosim |
-| static_error | ±30 ps | 17.5 ps tt 400 MHz, 14.4 ps tt 533 MHz, 14.5 ps ss_hot 400 MHz; FF400S; none at ss_hot and ff_cold 533 MHz | same runs, settling runs |
-| falling_edge_error (stretch) | ±30 ps | 58.1 ps tt 400 MHz, 47.2 ps tt 533 MHz, 68.8 ps ss_hot 400 MHz; FF400F | same runs |
-| model_agreement | ≤ 20 % | 25.0 % tt 533 MHz, 27.3 % ss_hot 400 MHz; not given at tt 400 MHz, where the model reads the settling run's lock point 7 counts from its prediction | same runs, model fitted in the same bench |
+| lock_typical, lock_corners | locked | tt, 533 MHz: locked = 1 (settling run from 1/3 to 1/8 on both segments; transistor run N_w 38 against the fitted converter's 38). ss_hot, 400 MHz: locked = 1 (N_w 84 against 83). tt, 400 MHz: both runs passed (LOCK at 3/6 on both segments, N_w 63 against 63), but the run gave locked = 0 from the lock-point check against the model, which has since left the verdict and has not been rerun. ff_cold, 400 MHz: locked = 1 (LOCK at 768.0 ns, N_w 54 against 55). Open at ss_hot, 533 MHz, where the master hunts over the zone and never holds four quiet updates, and at ff_cold, 533 MHz, where no start ten counts short of the zone lies within the window | loop bench in the last CI sign-off run, schematic, logic in d_cosim |
+| static_error | ±30 ps | 17.5 ps tt 400 MHz, 14.4 ps tt 533 MHz, 14.5 ps ss_hot 400 MHz, 3.4 ps ff_cold 400 MHz; none at ss_hot and ff_cold 533 MHz | same runs, settling runs |
+| falling_edge_error (stretch) | ±30 ps | 58.1 ps tt 400 MHz, 47.2 ps tt 533 MHz, 68.8 ps ss_hot 400 MHz, 15.6 ps ff_cold 400 MHz | same runs |
+| model_agreement | ≤ 20 % | 17.6 % ff_cold 400 MHz, 25.0 % tt 533 MHz, 27.3 % ss_hot 400 MHz; not given at tt 400 MHz, where the model reads the settling run's lock point 7 counts from its prediction | same runs, model fitted in the same bench |
 | lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.69 µs and 14 updates at tt, 1.45 µs and 0 at ss_hot; 2.32 µs and 0 at ff_cold, where the slave's climb from its reset code takes 31 updates | model bench in the CI sign-off run, model fitted to schematic decks |
 | ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 16.0 ps at 533 MHz | ripple bench, code held, schematic, compact registers |
 | slave_mismatch | ±20 ps at 3σ | open: 5 of 30 samples find no operating point, so no figure; the other 25 give mean + 3σ of 25.7 ps (mean 4.9 ps, σ 6.9 ps) | mismatch bench in the CI sign-off run, tt, 533 MHz |
@@ -88,7 +88,7 @@ when both runs pass. Both runs are made at every corner and both frequencies.
 ## CI time
 
 The last CI run of a clean clone (`.ci/run` with an empty HOME, eight cores, signoff given all eight)
-took WALLMIN minutes of wall time and ended SIGNOFF FAIL: the loop bench at tt and 400 MHz gave locked = 0
+took 100.5 minutes of wall time, half a minute over its target of 100, and ended SIGNOFF FAIL: the loop bench at tt and 400 MHz gave locked = 0
 from the lock-point check against the model, which has since left the verdict (loop section above), and
 every other failing item stood in `signoff/pending`. The CI run after that change has not been made. The
 table gives each bench's CPU at each corner in that run, as each bench printed it in cpu_s, and the
@@ -96,7 +96,7 @@ minutes that `signoff/arovern.toml` gives it.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 4,460 tt 400 MHz, 3,861 tt 533 MHz, 4,173 ss_hot 400 MHz, FF400CPU ff_cold 400 MHz; ss_hot 533 MHz and ff_cold 533 MHz stopped early | 4,460 | 240 |
+| loop | 6 | 4,460 tt 400 MHz, 3,861 tt 533 MHz, 4,173 ss_hot 400 MHz, 5,224 ff_cold 400 MHz; ss_hot 533 MHz and ff_cold 533 MHz stopped early | 5,224 | 240 |
 | tdc | 3 | 1,911 tt, 2,561 ss_hot, 2,137 ff_cold | 2,561 | 100 |
 | model | 3 | 846 tt, 832 ss_hot, 992 ff_cold | 992 | 40 |
 | glitch | 6 | 643 to 876 | 876 | 40 |
