@@ -24,9 +24,10 @@ registers with gated clocks brought a segment to 323 devices (section 3).
 
 A whole CI run of the second landing ended SIGNOFF FAIL when the ripple bench passed its minutes: signoff
 schedules one core a bench run, but the loop bench ran its fit decks and its two runs side by side, so 10
-to 15 ngspice processes shared the eight cores. The loop bench now runs at most two ngspice processes at
-once (the transistor run beside the settling run, after the fit and the model's lines), CI gives signoff
-two cores fewer than the machine has, and every bench's minutes are at least twice the CPU it took in CI.
+to 15 ngspice processes shared the eight cores. The loop bench then ran at most two ngspice processes at
+once, with CI giving signoff two cores fewer than the machine has. It now runs one at a time (fit, model
+lines, settling run, transistor run), CI gives signoff every core, and every bench's minutes are at least
+twice the CPU it took in CI.
 
 2. Two co-simulations in one ngspice
 ------------------------------------
@@ -890,9 +891,9 @@ below were met while the two runs were built.
   MHz (112 against 110). The warm start takes an N_ref preset only within one count of its conversion, so
   at 533 MHz the settling run fell back to CAL at 388.9 ns, as the logic should. The presets at tt are
   now the counts that the settling runs read, as a PHY restores the N_ref it saved.
-- The two runs share nothing but the fit, so they now run side by side, one ngspice thread each. The
-  transistor run starts its slave at the tabled lock point, and the bench fails it unless the settling run
-  locks at that point.
+- The two runs share nothing but the fit, so they ran side by side for a while, one ngspice thread each,
+  until CI's scheduling needed one ngspice a bench. The transistor run starts its slave at the predicted
+  lock point.
 - The real converter never ends a conversion whose stop edge does not come, because its counter is clocked
   by the fast ring. The fitted converter ends such a conversion with its overflow flag, which the logic
   treats as a failed conversion either way.
