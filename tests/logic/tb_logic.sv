@@ -591,9 +591,11 @@ module tb_logic;
     end
   endtask
 
+  // A positive lsb_ps sets every segment's fine LSB after the case's reset values
   task automatic acquire(input real clock_ps, input logic [7:0] period_code,
-                         output bit locked, output real took_ns);
+                         output bit locked, output real took_ns, input real lsb_ps = 0.0);
     start_case(clock_ps);
+    if (lsb_ps > 0.0) set_fine(lsb_ps);
     write_reg(ADDR_PERIOD, period_code);
     write_reg(ADDR_CTRL, CTRL_EN);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
@@ -1683,11 +1685,7 @@ module tb_logic;
     logic [6:0] edge_code, start_code;
     presets_t   saved;
     lsb_ps = span_steps * loop.master_first.COARSE_PS / 15.0;
-    start_case(2500.0);
-    set_fine(lsb_ps);
-    write_reg(ADDR_PERIOD, 8'd250);
-    write_reg(ADDR_CTRL, CTRL_EN);
-    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    acquire(2500.0, 8'd250, locked, took_ns, lsb_ps);
     if (!locked) begin
       report(name, 1'b0, "no lock from reset");
       return;
@@ -1749,11 +1747,7 @@ module tb_logic;
     int   writes, width, low;
     logic [7:0] step_read, span_read;
     lsb_ps = counts * loop.tdc.step_at(4'd8);
-    start_case(2500.0);
-    set_fine(lsb_ps);
-    write_reg(ADDR_PERIOD, 8'd250);
-    write_reg(ADDR_CTRL, CTRL_EN);
-    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    acquire(2500.0, 8'd250, locked, took_ns, lsb_ps);
     if (!locked) begin
       report(name, 1'b0, $sformatf("LSB %0.2f ps: no lock from reset", lsb_ps));
       return;
