@@ -323,10 +323,6 @@ def plan(prediction, period_ps, error_at):
             "start": offset_code(prediction, error_at, START_OUTSIDE, direction)}
 
 
-def position(code, span):
-    return loopcheck.code_index(code, span)
-
-
 def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     """Warm start on every block as transistors but the fitted rings, arbiter and counter."""
     start = run_plan["start"]

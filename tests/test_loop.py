@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import loop, sim
+from benches import loop, loopcheck, sim
 
 
 def test_warm_presets_pack_the_codes():
@@ -35,8 +35,8 @@ def pair_errors(first, second):
     """A model whose master moves 1.25 counts an LSB of one segment at 10 LSBs a coarse step, from
     e 0 at 2/13 on both segments, except that 3/8 reads as 2/14."""
     def place(code):
-        return loop.position((2, 14) if code == (3, 8) else code, 10)
-    return round(1.25 * (place(first) + place(second) - 2 * loop.position((2, 13), 10)))
+        return loopcheck.code_index((2, 14) if code == (3, 8) else code, 10)
+    return round(1.25 * (place(first) + place(second) - 2 * loopcheck.code_index((2, 13), 10)))
 
 
 def runs(settle_codes=((2, 13), (2, 13)), predicted=150, count=149, n_ref=145):
@@ -95,7 +95,7 @@ def linear_errors(lock, span, counts_per_lsb, table=None):
     def error_at(code):
         if table and code in table:
             return table[code]
-        return round(counts_per_lsb * (loop.position(code, span) - loop.position(lock, span)))
+        return round(counts_per_lsb * (loopcheck.code_index(code, span) - loopcheck.code_index(lock, span)))
     return error_at
 
 
