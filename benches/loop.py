@@ -56,6 +56,7 @@ SAVED = (["clk", "clk90", "clk_q", "lock", "lol", "arm", "win", "done"]
          + [f"{prefix}{bit}" for prefix in ("fm", "fn", "fs") for bit in range(4)])
 WATCHED = ["wr_m"]              # read by the transistor run's pause
 RING_NODES = ["xcore.xtdc.go_slow", "xcore.xtdc.go_fast", "xcore.xtdc.halt"]
+MASTER_NODES = ["xcore.mst", "xcore.clk_c"]   # the master's error in ps, for the model's comparison
 KIT_CELLS = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16"]
 
 
@@ -207,14 +208,18 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, step_ps, tdc_file, extra
     return "\n".join(lines)
 
 
-def control_run(vdd, after_lock_ns):
-    """Pause at LOCK's rise and run on for after_lock_ns, or to the stop time if LOCK never rises."""
+def control_run(vdd, after_lock_ns, stop_ns):
+    """Pause at LOCK's rise and run on for after_lock_ns, or end at the stop time if LOCK never rises.
+    A resume from the stop time would run d_cosim past the end of the run."""
     return [f"stop when v(lock) > {vdd / 2:.3f}",
             "run",
-            f"let run_end = time[length(time) - 1] + {after_lock_ns:.1f}n",
-            "delete all",
-            "stop when time > $&run_end",
-            "resume"]
+            "let last = time[length(time) - 1]",
+            f"let run_end = last + {after_lock_ns:.1f}n",
+            f"if last < {(stop_ns - 0.01) * 1e-9:.6e}",
+            "  delete all",
+            "  stop when time > $&run_end",
+            "  resume",
+            "end"]
 
 
 def control_write(vdd, after_write_ns):
@@ -332,7 +337,7 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     vvp = build_logic(folder, "settle", presets)
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, SETTLE_STEP_PS, fitted_tdc(folder, fit),
-                control=control_run(vdd, AFTER_LOCK_CYCLES * 4 * period_ps / 1000))
+                saved=MASTER_NODES, control=control_run(vdd, AFTER_LOCK_CYCLES * 4 * period_ps / 1000, stop_ns))
     log, data, cpu_s = simulate(text, folder, "settle", stop_ns)
 
     records = loopcheck.conversions(log)
@@ -526,10 +531,15 @@ def main():
 
     # One ngspice process at a time: the fit and the model's lines first, because both runs start
     # from the model's prediction, then the settling run and the transistor run.
+    # The short start at 533 MHz needs a window shorter than the model's 0.2 ns at ff_cold, so
+    # the fit converts that window too.
     rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
-    fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings))
+    fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings),
+                                short=frequency != 400)
     print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
-          f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps", flush=True)
+          f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps"
+          + (f", window {fit['short_interval'] * 1e12:.1f} ps converted" if "short_interval" in fit else ""),
+          flush=True)
     try:
         lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
         prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)

@@ -26,6 +26,7 @@ TEMP_RANGE     = (-40.0, 125.0)
 SWEEP_COARSE   = 3              # fine sweep taken whole at this coarse code
 SETTLE_CYCLES  = 3
 PATH_CYCLES    = 3              # clk_t cycles a code in place, the first a transition
+COARSE_CYCLES  = 12             # cycles a code of COARSE's conversions is held in place
 DRIFT_CYCLES   = 7              # one code at the drifted temperature
 SWEEP_REACH    = 4              # LSB moves each side of the expected lock code
 NOMINAL_STEP   = 9.5e-12        # converter of the lock guess that picks the sweep, not a fit
@@ -189,32 +190,38 @@ def settled(values, period, tau=FILTER_TAU):
     return float(final[0]), residual
 
 
-def settled_codes(values, groups, times, tau=FILTER_TAU):
-    """Settled delay of each group (a code) under one filter tail: d_k = d(group_k) - A exp(-t_k / tau).
-    Returns the settled delays by group and the rms residual."""
+def settled_codes(values, groups, times, tau=FILTER_TAU, tails=None):
+    """Settled delay of each group (a code) under the filter's tails: d_k = d(group_k) - sum of
+    A_j exp(-(t_k - s_j) / tau) over the tails that start at s_j before t_k. One tail starts at the
+    first time unless tails gives their starts. Returns the settled delays by group and the rms
+    residual."""
     values = np.asarray(values, dtype=float)
     groups = np.asarray(groups, dtype=int)
     times = np.asarray(times, dtype=float)
     if values.size == 0 or values.size != groups.size or values.size != times.size:
         raise BenchError("the settling fit needs one group and one time for each delay")
+    starts = np.asarray([times[0]] if tails is None else tails, dtype=float)
     count = int(groups.max()) + 1
-    if values.size < count + 2:
-        raise BenchError(f"{values.size} timed cycles cannot fit {count} settled delays and the filter's tail")
+    if values.size < count + starts.size + 1:
+        raise BenchError(f"{values.size} timed cycles cannot fit {count} settled delays and the filter's tails")
     if np.any(np.bincount(groups, minlength=count) == 0):
         raise BenchError("a code has no clean cycle to time it")
-    matrix = np.zeros((values.size, count + 1))
+    matrix = np.zeros((values.size, count + starts.size))
     matrix[np.arange(values.size), groups] = 1.0
-    matrix[:, count] = -np.exp(-(times - times[0]) / tau)
+    for index, start in enumerate(starts):
+        after = times >= start
+        matrix[after, count + index] = -np.exp(-(times[after] - start) / tau)
     solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
     residual = values - matrix @ solution
     return solution[:count], float(np.sqrt(np.mean(residual ** 2)))
 
 
-def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES):
+def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES, tail_each_code=False):
     """Settled delays after clk_t falls: the first segment, the replica behind it, the whole master
     line and clk_c's next fall. The run's first fall and the first fall after each bus change are
     left out. A code may come twice, and its cycles are then fitted as one. The figures are those of
-    the first code, and master_by_code holds the master line at every code."""
+    the first code, and master_by_code holds the master line at every code. With tail_each_code
+    every code change starts a filter tail of its own, as a change of the line's current does."""
     level = vdd / 2
     falls = {name: waves.crossings(data["time"], data[name], level, "fall")
              for name in ("clk_t", "seg1", "lead", "mst", "clk_c")}
@@ -246,7 +253,8 @@ def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES):
             raise BenchError(f"the {name} delay was not found in every timed cycle")
         # the fine code loads the first segment's output, so the replica's delay moves with it too
         by_code = np.zeros(groups.size, dtype=int) if name == "reference" else groups
-        final, residual = settled_codes(values, by_code, starts)
+        tails = [starts[0]] + list(changes[1:]) if tail_each_code and name != "reference" else None
+        final, residual = settled_codes(values, by_code, starts, tails=tails)
         if residual > FIT_RESIDUAL:
             raise BenchError(f"the {name} delay does not settle as the filter does ({residual * 1e12:.1f} ps rms)")
         result[name] = float(final[0])
@@ -256,12 +264,12 @@ def read_path(data, period, vdd, codes=((0, 0),), cycles=PATH_CYCLES):
     return result
 
 
-def measure_path(header, netlist, folder, period, codes, vdd, cycles=PATH_CYCLES):
+def measure_path(header, netlist, folder, period, codes, vdd, cycles=PATH_CYCLES, tail_each_code=False):
     folder = Path(folder)
     codes = [tuple(code) for code in codes]
     _, cpu_s = sim.run_timed(path_deck(header, netlist, period, codes, cycles), folder, "model_path")
     data = sim.read_wrdata(folder / "path.txt", ["clk_t", "seg1", "lead", "mst", "clk_c"])
-    return read_path(data, period, vdd, codes, cycles), cpu_s
+    return read_path(data, period, vdd, codes, cycles, tail_each_code), cpu_s
 
 
 def nominal_lock(segment_model, path_model, period):
@@ -316,11 +324,28 @@ def sweep_codes(centre, span, reach=SWEEP_REACH):
 
 # ---------------------------------------------------------------- lines and path
 
+def coarse_codes():
+    """Codes that COARSE converts for STEP and SPAN, both segments at each."""
+    return [(0, logic.FINE_MID), (1, logic.FINE_MID), (1, logic.FINE_TOP)]
+
+
+def measure_coarse(header, netlist, folder, period, vdd):
+    """The master line in place at COARSE's codes, and the line less its two segments at the first.
+    These rows lie far from the lock point at most corners, and the bench table's load there gave a
+    SPAN of 13 where the line in place reads 8 (ss_hot, 533 MHz)."""
+    figures, cpu_s = measure_path(header, netlist, folder, period, coarse_codes(), vdd, COARSE_CYCLES,
+                                  tail_each_code=True)
+    extra = figures["master"] - 2 * figures["segment"]
+    return figures["master_by_code"], blocks.Path(master_extra=extra, ref_skew=figures["reference"] - period / 2), cpu_s
+
+
 def measure_lines(header, netlist, folder, period, segment_fit=None):
     """Segment table and the master path in place at one clock period, with their CPU seconds.
 
     The segment is measured on its bench deck at the same period unless segment_fit, a former result
-    of this function, is given, whose bench table is then used. The master line is then stepped in
+    of this function, is given, whose bench table is then used. The rows of COARSE's codes are moved
+    onto the master line measured in place there, so that STEP and SPAN are the line's own. The
+    master line is then stepped in
     place through every second code within SWEEP_REACH LSB moves of the code at which the model locks
     with a nominal converter, and the segment table takes those codes' in-place delays, so that the
     master's step near lock is the line's own. A second sweep is made when the lock code on the
@@ -333,20 +358,23 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
         segment_model, figures = fit.fit_segment(table, SWEEP_COARSE)
     else:
         segment_model, figures = segment_fit["segment_bench"], segment_fit["segment_figures"]
-    centre, span = nominal_lock(segment_model, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
+    coarse_masters, coarse_path, cpu_coarse = measure_coarse(header, netlist, Path(folder) / "coarse", period, vdd)
+    cpu += cpu_coarse
+    anchored = fit.anchor_rows(segment_model, coarse_path, coarse_masters)
+    centre, span = nominal_lock(anchored, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
     for sweep in range(1, 3):
         walk, codes = sweep_codes(centre, span)
         walk_span = span
         path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
         cpu += cpu_path
-        corrected, path_model = fit.path_in_place(segment_model, walk, path_figures, period)
+        corrected, path_model = fit.path_in_place(anchored, walk, path_figures, period)
         nearest, next_span = nominal_lock(corrected, path_model, period)
         if nearest in walk and abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
             break
         centre, span = nearest, next_span
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
             "path": path_model, "path_code": codes[0], "path_codes": codes, "path_span": walk_span, "sweeps": sweep,
-            "path_figures": path_figures, "cpu_s": cpu}
+            "path_figures": path_figures, "coarse_masters": coarse_masters, "cpu_s": cpu}
 
 
 def window_delay(converter_fit):

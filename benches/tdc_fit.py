@@ -27,6 +27,7 @@ DONE_DELAY       = 1e-9
 FIT_INTERVAL     = 0.4e-9
 FIT_POINTS       = 3        # conversions a third of a step apart pin the offset to a third of a count
 FIT_WINDOW       = 1        # offset from window conversions, the ones that TRACK makes
+SHORT_COUNTS     = 16       # a short start's window, this many steps inside D, is converted too
 INSITU_RISES     = (4, 40)
 STEPS_PER_PERIOD = 60
 STEP_MARGIN      = 0.98
@@ -187,24 +188,28 @@ def pick_trim(steps):
 
 # ---------------------------------------------------------------- offset
 
-def fit_intervals(step, win=0):
+def fit_intervals(step, win=0, short=False):
     """Source intervals of the offset conversions, FIT_POINTS of them across one step: from
     FIT_INTERVAL in full conversions, and from the master falling with clk_c in window
-    conversions, whose go rises then lie the window delay apart."""
+    conversions, whose go rises then lie the window delay apart. With short, a window conversion
+    of a master SHORT_COUNTS steps early follows."""
     if not step > 0:
         raise FitError("the fit needs a positive step")
+    if short and not win:
+        raise FitError("a short window needs window conversions")
     first = 0.0 if win else FIT_INTERVAL
-    return [first + index * step / FIT_POINTS for index in range(FIT_POINTS)]
+    intervals = [first + index * step / FIT_POINTS for index in range(FIT_POINTS)]
+    return intervals + ([-SHORT_COUNTS * step] if short else [])
 
 
-def offset_deck(header, netlist, trim, rings, win=FIT_WINDOW):
+def offset_deck(header, netlist, trim, rings, win=FIT_WINDOW, short=False):
     """The tdc bench's conversion deck at the fit intervals, timing the go rises of every
     conversion and the ring periods inside the tdc in the first."""
     table = _step_table(rings)
     fast = rings["fast"][trim]
     tmax = STEP_MARGIN * fast / STEPS_PER_PERIOD
-    text, schedule = tdc.deck(header, netlist, trim, fit_intervals(table[trim], win), fast * 1.05, table[trim],
-                              tmax, win=win)
+    text, schedule = tdc.deck(header, netlist, trim, fit_intervals(table[trim], win, short), fast * 1.05,
+                              table[trim], tmax, win=win)
     first, last = INSITU_RISES
     extra = [f".meas tran tgo{index} trig v(xdut.go_slow) val='vdd/2' rise=1 td={slot['arm']:.6g}"
              f" targ v(xdut.go_fast) val='vdd/2' rise=1 td={slot['arm']:.6g}"
@@ -242,9 +247,10 @@ def bin_offset(counts, intervals, step):
     return float(np.mean(counts - intervals / step + 0.5))
 
 
-def read_offset(log, schedule, vdd, ring_step):
+def read_offset(log, schedule, vdd, ring_step, short=False):
     """Counts, intervals between the go rises, ring periods and step inside the converter, and the
-    offset that puts every conversion in its bin at that step."""
+    offset that puts every conversion in its bin at that step. With short, the last conversion is
+    the short window, which must read within a count of that law and is kept out of the offset."""
     results = tdc.read_batch(log, schedule, vdd)
     values = sim.measures(log)
     names = [f"tgo{index}" for index in range(len(schedule))] + ["pslow", "pfast"]
@@ -264,21 +270,29 @@ def read_offset(log, schedule, vdd, ring_step):
         raise FitError(f"step in the converter {step * 1e12:.2f} ps against {ring_step * 1e12:.2f} ps "
                        "free-running")
     counts = [result["count"] for result in results]
-    return {"offset": bin_offset(counts, intervals, step), "count": counts[0], "interval": intervals[0],
-            "counts": counts, "intervals": intervals, "slow": slow, "fast": fast, "step": step,
-            "done_fall": max(result["done_fall"] for result in results)}
+    points = len(counts) - 1 if short else len(counts)
+    offset = bin_offset(counts[:points], intervals[:points], step)
+    found = {"offset": offset, "count": counts[0], "interval": intervals[0],
+             "counts": counts, "intervals": intervals, "slow": slow, "fast": fast, "step": step,
+             "done_fall": max(result["done_fall"] for result in results)}
+    if short:
+        expected = math.floor(intervals[-1] / step + offset)
+        if abs(counts[-1] - expected) > 1:
+            raise FitError(f"the window {intervals[-1] * 1e12:.1f} ps long read {counts[-1]} against {expected}")
+        found["short_interval"] = intervals[-1]
+    return found
 
 
-def fit_offset(header, netlist, folder, trim, steps, win=FIT_WINDOW):
+def fit_offset(header, netlist, folder, trim, steps, win=FIT_WINDOW, short=False):
     """Offset in counts from transistor conversions at 0.4 ns and a third and two thirds of a step
     more, with the first one's count and interval and the step of the rings inside the converter."""
     trim = _trim(trim)
     if not isinstance(steps, dict) or "fast" not in steps:
         raise FitError("fit_offset needs the ring figures with the fast periods")
     table = _step_table(steps)
-    text, schedule, tmax = offset_deck(header, netlist, trim, steps, win)
+    text, schedule, tmax = offset_deck(header, netlist, trim, steps, win, short)
     log, seconds = _run(text, folder, "fit_offset", tdc.done_measures(schedule))
-    found = read_offset(log, schedule, _vdd(header), table[trim])
+    found = read_offset(log, schedule, _vdd(header), table[trim], short)
     print(f"tdc fit: done fell {found['done_fall'] * 1e9:.3f} ns after arm, "
           f"{tdc.READY * 1e9:.2f} ns allowed", file=sys.stderr)
     found["tmax"] = tmax
@@ -308,10 +322,11 @@ def fit(header, netlist, folder):
     return fit_converter(header, netlist, folder, rings, pick_trim(rings))
 
 
-def fit_converter(header, netlist, folder, rings, trim):
-    """The offset and the converter's own step at trim, and the whole fit, from measured rings."""
+def fit_converter(header, netlist, folder, rings, trim, short=False):
+    """The offset and the converter's own step at trim, and the whole fit, from measured rings.
+    With short it also carries short_interval, the window that a short start needs, converted."""
     folder = Path(folder)
-    found = fit_offset(header, netlist, folder, trim, rings)
+    found = fit_offset(header, netlist, folder, trim, rings, short=short)
 
     # Inside the converter the arbiter's second stage loads the taps as well. At tt (schematic)
     # the step there was 9.36 ps against 9.62 ps free-running at trim 9, and the free-running
@@ -324,7 +339,8 @@ def fit_converter(header, netlist, folder, rings, trim):
             "trim": trim, "offset": found["offset"], "count": found["count"],
             "interval": found["interval"], "done_fall": found["done_fall"], "ring_tmax": rings["tmax"], "offset_tmax": found["tmax"],
             "cpu_rings_s": rings["cpu_s"], "cpu_offset_s": found["cpu_s"],
-            "cpu_s": rings["cpu_s"] + found["cpu_s"]}
+            "cpu_s": rings["cpu_s"] + found["cpu_s"],
+            **({"short_interval": found["short_interval"]} if "short_interval" in found else {})}
 
 
 def instance_params(fit, done_delay=DONE_DELAY):

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-from model.blocks import COARSE, FINE, Converter, ModelError, Path, Segment
+from model.blocks import COARSE, FINE, MIN_INTERVAL, Converter, ModelError, Path, Segment
 
 FINE_TOP = FINE - 1
 
@@ -69,7 +69,8 @@ def scale_segment(segment, measured, drifted):
 def converter(fit, fit_interval, window_delay, laps=True, done_latency=1e-9):
     """Converter from the ring and offset fit: its ceiling offset is the fitted floor offset less one,
     and the front end's skew is the go interval less the pin interval of the offset conversion.
-    window_delay is D, the delay behind both stops of a window conversion."""
+    window_delay is D, the delay behind both stops of a window conversion. The shortest convertible
+    interval is MIN_INTERVAL, or the fit's short window where that was converted and is shorter."""
     for name in ("steps", "offset", "slow_period", "interval"):
         if name not in fit:
             raise ModelError(f"the converter fit carries no {name}")
@@ -80,9 +81,42 @@ def converter(fit, fit_interval, window_delay, laps=True, done_latency=1e-9):
         window_delay = float(window_delay)
     except (TypeError, ValueError):
         raise ModelError(f"window delay {window_delay!r} is not a number") from None
+    shortest = MIN_INTERVAL
+    if "short_interval" in fit:
+        short = float(fit["short_interval"])
+        if not (math.isfinite(short) and 0 < short):
+            raise ModelError("the converter fit's short window is not a positive time")
+        shortest = min(shortest, short)
     return Converter(fit["steps"], float(fit["offset"]) - 1.0, float(fit["slow_period"]),
                      front_skew=interval - fit_interval, done_latency=done_latency, laps=laps,
-                     window_delay=window_delay)
+                     window_delay=window_delay, min_interval=shortest)
+
+
+def anchor_rows(segment, path, measured):
+    """Segment table with rows moved onto master delays measured in place at a few codes.
+
+    measured maps codes to the whole master line with both segments at that code, and a segment
+    there is half of it less the path's extra delay. A row with one measured code is shifted onto
+    it, and a row with two or more is mapped through its lowest and highest.
+    """
+    rows = {}
+    for code, value in measured.items():
+        code = tuple(code)
+        value = float(value)
+        if not math.isfinite(value) or value <= path.master_extra:
+            raise ModelError(f"master delay at code {code} is not longer than the path's extra delay")
+        rows.setdefault(code[0], {})[code[1]] = (value - path.master_extra) / 2
+    delays = segment.delays.copy()
+    for coarse, targets in rows.items():
+        row = segment.delays[coarse]
+        low, high = min(targets), max(targets)
+        ratio = 1.0
+        if high != low:
+            ratio = (targets[high] - targets[low]) / (row[high] - row[low])
+            if not ratio > 0:
+                raise ModelError(f"the master line in place does not lengthen with the fine code at coarse {coarse}")
+        delays[coarse] = targets[low] + (row - row[low]) * ratio
+    return Segment(delays)
 
 
 # ---------------------------------------------------------------- master path

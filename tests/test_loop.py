@@ -20,8 +20,10 @@ def test_warm_presets_pack_the_codes():
 
 
 def test_control_pauses_at_lock_and_at_the_code_write():
-    lines = loop.control_run(1.2, 52.5)
-    assert lines[0] == "stop when v(lock) > 0.600" and "52.5n" in lines[2] and lines[-1] == "resume"
+    lines = loop.control_run(1.2, 52.5, 700.0)
+    assert lines[0] == "stop when v(lock) > 0.600" and "52.5n" in lines[3]
+    # no resume once the run has reached its stop time
+    assert lines[4] == "if last < 6.999900e-07" and lines[-2:] == ["  resume", "end"]
     lines = loop.control_write(1.14, 2.0)
     assert lines[0] == "stop when v(arm) > 0.570" and "stop when v(wr_m) > 0.570" in lines
     assert lines.index("stop when v(arm) > 0.570") < lines.index("stop when v(wr_m) > 0.570")

@@ -432,6 +432,12 @@ def test_converter_from_the_ring_and_offset_fit():
     for window in (0.15e-9, float("nan"), "0.4n"):
         with pytest.raises(blocks.ModelError):
             fit.converter(fitted, tdc_fit.FIT_INTERVAL, window)
+    assert converter.min_interval == blocks.MIN_INTERVAL
+    # a short window converted at 134 ps lowers the shortest interval, and one of 250 ps leaves it
+    assert fit.converter(fitted | {"short_interval": 134 * PS}, 0.4e-9, 0.4e-9).min_interval == pytest.approx(134 * PS)
+    assert fit.converter(fitted | {"short_interval": 250 * PS}, 0.4e-9, 0.4e-9).min_interval == blocks.MIN_INTERVAL
+    with pytest.raises(blocks.ModelError):
+        fit.converter(fitted | {"short_interval": -1.0}, 0.4e-9, 0.4e-9)
     del fitted["interval"]
     with pytest.raises(blocks.ModelError):
         fit.converter(fitted, tdc_fit.FIT_INTERVAL, 0.4e-9)
@@ -522,6 +528,40 @@ def test_settled_codes_by_hand_in_both_orders():
         model_bench.settled_codes(values, [0, 0, 0, 2, 2, 2], times)
     with pytest.raises(model_bench.BenchError):
         model_bench.settled_codes(values[:2], [0, 1], times[:2])
+
+
+def test_settled_codes_with_a_tail_at_each_code_change():
+    # Each code draws its own current, so the filter starts a new tail at the change: 12 ps from
+    # the start and 8 ps more from the change at 15 ns, read back to 0.01 ps.
+    times = np.arange(12) * 2.5e-9
+    change = 15e-9
+    values = np.where(times < change, 100 * PS, 130 * PS) - 12 * PS * np.exp(-times / model_bench.FILTER_TAU)
+    after = times >= change
+    values[after] -= 8 * PS * np.exp(-(times[after] - change) / model_bench.FILTER_TAU)
+    groups = np.where(after, 1, 0)
+    found, residual = model_bench.settled_codes(values, groups, times, tails=[0.0, change])
+    assert found == pytest.approx([100 * PS, 130 * PS], abs=0.01 * PS) and residual < 0.01 * PS
+    # one tail leaves the second code 8 ps short at its change and misses by more than the residual
+    _, one_tail = model_bench.settled_codes(values, groups, times)
+    assert one_tail > 1 * PS
+
+
+def test_anchor_rows_by_hand():
+    # Rows 0 and 1 of 100 + 80 c + 5 f ps. In place the master is 2 seg + 200 ps and reads 1,140 ps
+    # at 0/8 (seg 470 against 140) and 1,430 and 1,640 ps at 1/8 and 1/15 (seg 615 and 720, 15 ps
+    # a fine code against 5). Row 0 moves by 330 ps, row 1 is mapped through both, row 2 stays.
+    segment = blocks.Segment([[(100 + 80 * coarse + 5 * fine) * PS for fine in range(16)] for coarse in range(8)])
+    path = blocks.Path(master_extra=200 * PS, ref_skew=0.0)
+    measured = {(0, 8): 1140 * PS, (1, 8): 1430 * PS, (1, 15): 1640 * PS}
+    anchored = fit.anchor_rows(segment, path, measured)
+    assert anchored.delay((0, 0)) == pytest.approx(430 * PS) and anchored.delay((0, 8)) == pytest.approx(470 * PS)
+    assert anchored.delay((1, 8)) == pytest.approx(615 * PS) and anchored.delay((1, 15)) == pytest.approx(720 * PS)
+    assert anchored.delay((1, 0)) == pytest.approx(495 * PS)
+    assert anchored.delay((2, 3)) == pytest.approx(275 * PS)
+    with pytest.raises(blocks.ModelError):
+        fit.anchor_rows(segment, path, {(1, 8): 1430 * PS, (1, 15): 1400 * PS})
+    with pytest.raises(blocks.ModelError):
+        fit.anchor_rows(segment, path, {(0, 8): 150 * PS})
 
 
 def test_sweep_codes_walk_the_logics_carry():
@@ -747,7 +787,8 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     monkeypatch.setattr(model_bench, "measure_segment", lambda *args: (table, 3.0))
     seen = []
 
-    def measure_path(header, netlist, folder, period, codes, vdd, cycles=model_bench.PATH_CYCLES):
+    def measure_path(header, netlist, folder, period, codes, vdd, cycles=model_bench.PATH_CYCLES,
+                     tail_each_code=False):
         seen.append((period, list(codes)))
         masters = {tuple(code): plant.master_delay((code, code)) for code in codes}
         return {"master_by_code": masters, "master": masters[tuple(codes[0])],
@@ -775,9 +816,11 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     # 1/5, off that walk, so a second sweep is made round it. 1/5 over 1/4 (350 + 340 + 255 = 945 ps)
     # reads ceil(40.69 + 11) = 52, e 0, 1.9 ps from clk_c. 1/4 on both reads e -1, outside the
     # zone, and 1/5 on both e +1, 11.9 ps from clk_c.
-    assert [period for period, _ in seen] == [2.5e-9, model_bench.PREDICT_PERIOD, model_bench.PREDICT_PERIOD,
-                                              2.5e-9]
-    assert seen[1][1][0] == (0, 12) and seen[2][1][0] == (1, 5)
+    # Each period first takes COARSE's codes in place, which on the ideal line move no row.
+    assert [period for period, _ in seen] == [2.5e-9, 2.5e-9, model_bench.PREDICT_PERIOD, model_bench.PREDICT_PERIOD,
+                                              model_bench.PREDICT_PERIOD, 2.5e-9]
+    assert seen[0][1] == seen[2][1] == [(0, 8), (1, 8), (1, 15)]
+    assert seen[3][1][0] == (0, 12) and seen[4][1][0] == (1, 5)
     assert figures["start_533_cold_master"] == "1/5"
     assert (figures["start_533_master_a"], figures["start_533_master"]) == ("1/5", "1/4")
     assert figures["start_533_error"] == 0

@@ -92,8 +92,9 @@ def test_read_rings_garbled_fails():
 # ---------------------------------------------------------------- offset log
 
 def offset_log(counts=(54, 54, 55), intervals=(398.07e-12, 401.2e-12, 404.33e-12), slow=290.5e-12,
-               fast=281.14e-12, overflow=False, drop=()):
-    schedule, _ = tdc.slots(tdc_fit.fit_intervals(9.5e-12), 295e-12, 9.5e-12)
+               fast=281.14e-12, overflow=False, drop=(), short=False):
+    win = 1 if short else 0
+    schedule, _ = tdc.slots(tdc_fit.fit_intervals(9.5e-12, win, short), 295e-12, 9.5e-12, win)
     laps = tdc_fit.INSITU_RISES[1] - tdc_fit.INSITU_RISES[0]
     values = {"pslow": laps * slow, "pfast": laps * fast}
     for index, slot in enumerate(schedule):
@@ -112,6 +113,28 @@ def test_fit_intervals_span_one_step():
     assert intervals[0] == tdc_fit.FIT_INTERVAL and intervals[-1] == pytest.approx(0.4e-9 + 6e-12)
     with pytest.raises(tdc_fit.FitError):
         tdc_fit.fit_intervals(0.0)
+
+
+def test_fit_intervals_short_window_follows():
+    intervals = tdc_fit.fit_intervals(9e-12, 1, short=True)
+    assert intervals[:3] == pytest.approx([0.0, 3e-12, 6e-12])
+    assert intervals[3] == pytest.approx(-tdc_fit.SHORT_COUNTS * 9e-12)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.fit_intervals(9e-12, 0, short=True)
+
+
+def test_read_offset_short_window_in_and_out_of_law():
+    # 9.36 ps inside the converter and the offset of the known answer, 11.49 counts: 246.07 ps
+    # reads floor(26.29 + 11.49) = 37, and 40 is three counts off that law
+    intervals = (398.07e-12, 401.2e-12, 404.33e-12, 246.07e-12)
+    log, schedule = offset_log(counts=(54, 54, 55, 37), intervals=intervals, short=True)
+    found = tdc_fit.read_offset(log, schedule, VDD, 9.6e-12, short=True)
+    step = 290.5e-12 - 281.14e-12
+    assert found["offset"] == pytest.approx(tdc_fit.bin_offset([54, 54, 55], intervals[:3], step))
+    assert found["short_interval"] == pytest.approx(246.07e-12)
+    log, schedule = offset_log(counts=(54, 54, 55, 40), intervals=intervals, short=True)
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.read_offset(log, schedule, VDD, 9.6e-12, short=True)
 
 
 def test_bin_offset_known_answer():
