@@ -367,8 +367,14 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
                        and any(r["sel"] == SEL_MASTER and outside_zone(r["e"], zone) == 0 for r in slot)):
         reasons.append("no locked update slot (reference and master conversions in the dead zone) followed LOCK")
 
+    try:
+        master_ps = master_error_ps(data, records, period_ps, level)
+    except (LoopError, KeyError, waves.WaveError) as error:
+        print(f"note: the settling run gives no master error in ps ({error})")
+        master_ps = None
+
     return {
-        "ok": not reasons, "reasons": reasons, "cpu_s": cpu_s, "records": records,
+        "ok": not reasons, "reasons": reasons, "cpu_s": cpu_s, "records": records, "master_ps": master_ps,
         "start": start, "slave_start": run_plan["lock"], "offset": run_plan["offset"], "master_a": master_a, "master": master, "slave": slave,
         "n_ref": n_ref, "trim": trim,
         "first": first, "first_outside": outside_zone(first["e"], zone), "lock_ps": lock_ps,
@@ -376,6 +382,33 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
         "fall_error_ps": loopcheck.static_error(clk_fall, out_fall, period_ps, cycles=16),
         "simulated_ns": float(data["time"][-1]) * 1e9,
     }
+
+
+def master_error_ps(data, records, period_ps, level):
+    """The master's error in ps over each master conversion of a run: the mean of mst's fall less
+    clk_c's over the cycles from arm's rise to the conversion's record, in which the codes hold."""
+    time_ps = data["time"] * 1e12
+    master = waves.crossings(time_ps, data["v(xcore.mst)"], level, "fall")
+    clk_c = waves.crossings(time_ps, data["v(xcore.clk_c)"], level, "fall")
+    arms = waves.crossings(time_ps, data["v(arm)"], level, "rise")
+    errors = []
+    for record in records:
+        if record["sel"] != SEL_MASTER:
+            continue
+        earlier = arms[arms < record["t_ps"]]
+        if earlier.size == 0:
+            raise LoopError(f"no arm rise before the master conversion at {record['t_ps'] / 1000:.1f} ns")
+        edges = clk_c[(clk_c > earlier[-1]) & (clk_c < record["t_ps"])]
+        values = []
+        for edge in edges:
+            nearest = master[np.argmin(np.abs(master - edge))] if master.size else np.nan
+            if abs(nearest - edge) < period_ps / 2:
+                values.append(nearest - edge)
+        if not values:
+            raise LoopError(f"no master edge within half a period of clk_c in the conversion at "
+                            f"{record['t_ps'] / 1000:.1f} ns")
+        errors.append(float(np.mean(values)))
+    return errors
 
 
 # ---------------------------------------------------------------- transistor run

@@ -519,13 +519,31 @@ def model_errors(converter_fit, lines, period, presets, updates):
     return run.records
 
 
-def agreement(converter_fit, lines, period, presets, settle_records, transistor=None):
+def master_errors_ps(model_plant, records):
+    """The master's error in ps at each master update of a model run: its line less clk_c, at the
+    codes that the conversion saw."""
+    clk_c = model_plant.source_delay(logic.SEL_REF, None)
+    return [(model_plant.master_delay((record["master_a"], record["master"])) - clk_c) * 1e12
+            for record in records if record["sel"] == logic.SEL_MASTER]
+
+
+def agreement(converter_fit, lines, period, presets, settle_records, transistor=None, run_ps=None):
     """model_error_pct and its parts: the settling run update by update and the transistor run's first
-    correction. settle_records are the settling run's update records (sel and e at least)."""
+    correction. settle_records are the settling run's update records (sel and e at least), and run_ps
+    the master's error in ps read from its waveforms at each master update. With run_ps the
+    settling run is compared in ps, so that the converter's quantisation does not count against the
+    model, and the comparison in counts is kept as settle_count_error_pct."""
     run_errors = compare.master_errors(settle_records)
     records = model_errors(converter_fit, lines, period, presets, len(run_errors))
+    count_pct = compare.trace_error_pct(compare.master_errors(records), run_errors)
     result = {"model_errors": compare.master_errors(records), "run_errors": run_errors,
-              "settle_error_pct": compare.trace_error_pct(compare.master_errors(records), run_errors)}
+              "settle_count_error_pct": count_pct, "settle_error_pct": count_pct}
+    if run_ps is not None:
+        if len(run_ps) != len(run_errors):
+            raise BenchError(f"{len(run_ps)} master errors in ps against {len(run_errors)} master updates")
+        model_ps = master_errors_ps(plant(converter_fit, lines, period, laps=False), records)
+        result.update(model_ps=model_ps, run_ps=list(run_ps),
+                      settle_error_pct=compare.trace_error_pct(model_ps, list(run_ps)))
     result["model_error_pct"] = result["settle_error_pct"]
     if transistor is not None:
         pct, same_way = compare.first_correction(records, transistor)
@@ -544,20 +562,26 @@ def print_agreement(lines, converter_fit, settle, transistor, period, step_count
     try:
         presets = warm_presets(period, settle["trim"], settle["n_ref"], step_counts, settle["start"], span,
                                settle.get("slave_start"), settle.get("offset", 0))
-        result = agreement(converter_fit, lines, period, presets, settle["records"], transistor)
+        result = agreement(converter_fit, lines, period, presets, settle["records"], transistor,
+                           settle.get("master_ps"))
     except (sim.SimError, waves.WaveError, segment.MeasureError, blocks.ModelError, logic.LogicError,
             BenchError, OSError, KeyError) as error:
         print(f"model comparison failed: {error}; model_error_pct is not given")
         return None
     print(f"model updates: e {result['model_errors']} against the settling run's {result['run_errors']}")
-    for name in ("settle_error_pct", "transistor_error_pct", "transistor_same_way"):
+    if "run_ps" in result:
+        print("model updates in ps: " + " ".join(f"{value:+.1f}" for value in result["model_ps"])
+              + " against the settling run's " + " ".join(f"{value:+.1f}" for value in result["run_ps"]))
+    for name in ("settle_error_pct", "settle_count_error_pct", "transistor_error_pct", "transistor_same_way"):
         if name in result:
             print(f"model_{name} = {result[name]:.6g}")
     print(f"model_cpu_s = {lines['cpu_s']:.6g}")
     print(f"model_error_pct = {result['model_error_pct']:.6g}")
     print("note: model_error_pct is the model fitted to this corner's decks (converter fit of this bench, "
-          "segment and master path measured before the runs) against the settling run update by update "
-          "and against the transistor run's first correction.")
+          "segment and master path measured before the runs) against the settling run update by update, "
+          + ("as the master's error in ps (mst less clk_c, read from the run's waveforms over each master "
+             "conversion), " if "run_ps" in result else "in counts, ")
+          + "and against the transistor run's first correction in counts.")
     return result
 
 

@@ -190,3 +190,32 @@ def test_step_forcing_scales_with_its_period(tmp_path):
 def test_step_forcing_needs_a_period():
     with pytest.raises(loop.LoopError):
         loop.step_forcing("arm", "done", 0.0, 1.2)
+
+
+def square_falls(time_ps, falls, vdd=1.2, low_ps=600.0):
+    """A wave at vdd that falls through vdd / 2 at each time of falls and rises low_ps later."""
+    level = np.full(time_ps.size, vdd)
+    for fall in falls:
+        level[(time_ps >= fall) & (time_ps < fall + low_ps)] = 0.0
+    edge = np.abs(np.subtract.outer(time_ps, np.asarray(falls))).min(axis=1) < 0.5
+    level[edge] = vdd / 2
+    return level
+
+
+def test_master_error_ps_over_each_conversion():
+    # clk_c falls every 2.5 ns; the master falls 30 ps after it until 25 ns and 10 ps before it from
+    # then on. Arm rises at 1 and 31 ns, and the master conversions are recorded at 20 and 45 ns.
+    time_ps = np.arange(0.0, 50000.0, 1.0)
+    clk_c = 1250.0 + 2500.0 * np.arange(20)
+    master = np.where(clk_c < 25000.0, clk_c + 30.0, clk_c - 10.0)
+    arm = np.zeros(time_ps.size)
+    arm[(time_ps >= 1000.0) & (time_ps < 5000.0)] = 1.2
+    arm[(time_ps >= 31000.0) & (time_ps < 35000.0)] = 1.2
+    data = {"time": time_ps * 1e-12, "v(xcore.clk_c)": square_falls(time_ps, clk_c),
+            "v(xcore.mst)": square_falls(time_ps, master), "v(arm)": arm}
+    records = [{"sel": loop.SEL_REF, "t_ps": 8000}, {"sel": loop.SEL_MASTER, "t_ps": 20000},
+               {"sel": loop.SEL_MASTER, "t_ps": 45000}]
+    errors = loop.master_error_ps(data, records, 2500.0, 0.6)
+    assert errors == pytest.approx([30.0, -10.0], abs=0.5)
+    with pytest.raises(loop.LoopError):
+        loop.master_error_ps(data, [{"sel": loop.SEL_MASTER, "t_ps": 900}], 2500.0, 0.6)

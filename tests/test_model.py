@@ -844,3 +844,25 @@ def test_a_fine_step_over_the_dead_zone_never_locks_and_says_where():
     message = model_bench.no_lock(run)
     assert "0/7 and 0/7, 0/8 and 0/7" in message and "e -2, +2" in message
     assert model_bench.nominal_lock(plant.segment, plant.path, 2.5e-9)[0] == (0, 7)
+
+
+def test_agreement_in_ps_against_a_run_of_the_model_itself():
+    # The ideal loop from 2/14 on both segments. Its own updates agree to 0 %, and a run whose
+    # first master error in ps reads 5 ps more disagrees by 5 ps over that first error.
+    plant = ideal_plant()
+    converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "interval": WINDOW}
+    lines = {"segment": plant.segment, "path": plant.path}
+    presets = ideal_presets()
+    records = model_bench.model_errors(converter_fit, lines, 2.5e-9, presets, 6)
+    masters = [record for record in records if record["sel"] == logic.SEL_MASTER]
+    run_ps = model_bench.master_errors_ps(model_bench.plant(converter_fit, lines, 2.5e-9, laps=False), records)
+    assert len(run_ps) == len(masters)
+    # 2/14 on both: 2 x 540 + 255 - 1,255 = 80 ps
+    assert run_ps[0] == pytest.approx(80.0)
+    result = model_bench.agreement(converter_fit, lines, 2.5e-9, presets, masters, run_ps=run_ps)
+    assert result["settle_error_pct"] == pytest.approx(0.0) and result["model_error_pct"] == pytest.approx(0.0)
+    moved = [run_ps[0] + 5.0] + run_ps[1:]
+    result = model_bench.agreement(converter_fit, lines, 2.5e-9, presets, masters, run_ps=moved)
+    assert result["settle_error_pct"] == pytest.approx(100 * 5.0 / 85.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.agreement(converter_fit, lines, 2.5e-9, presets, masters, run_ps=run_ps[:-1])
