@@ -564,11 +564,8 @@ def main():
 
     # One ngspice process at a time: the fit and the model's lines first, because both runs start
     # from the model's prediction, then the settling run and the transistor run.
-    # The short start at 533 MHz needs a window shorter than the model's 0.2 ns at ff_cold, so
-    # the fit converts that window too.
     rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
-    fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings),
-                                short=frequency != 400)
+    fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings))
     print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
           f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps"
           + (f", window {fit['short_interval'] * 1e12:.1f} ps converted" if "short_interval" in fit else ""),

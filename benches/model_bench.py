@@ -629,6 +629,7 @@ def run_bench(header, netlist, folder):
                "path_sweeps": lines["sweeps"],
                "inplace_fine_lsb_ps": inplace_lsb(lines) * 1e12,
                "window_delay_ps": window_delay(converter_fit) * 1e12,
+               "short_window_ps": converter_fit["short_interval"] * 1e12,
                "drift_temp_c": temp, "drift_step_ps": moved_fit["steps"][trim] * 1e12,
                "drift_segment_ratio": moved_lines["path_figures"]["segment"] / lines["path_figures"]["segment"]}
 
@@ -704,10 +705,12 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     print(f"note: corner {corner}, model fitted to this corner's schematic decks (ring periods at every trim, "
-          "three transistor window conversions for the offset, the segment at both fine ends of every coarse "
+          "three transistor window conversions for the offset and one 16 steps inside D for the shortest "
+          "convertible interval (short_window_ps), the segment at both fine ends of every coarse "
           "code and a "
           f"fine sweep at coarse {SWEEP_COARSE}, the master line in place at every second code within "
-          f"{SWEEP_REACH} LSBs of the expected lock code at 400 and at 533 MHz, both segments at one code), "
+          f"{SWEEP_REACH} LSBs of the expected lock code and at COARSE's three codes at 400 and at 533 MHz, "
+          "both segments at one code), "
           f"lock from reset with the slave's climb from its reset code and relock after a {DRIFT_C:g} C drift "
           "at 400 MHz, one master segment an update with the dead zone and carries from STEP and SPAN, and "
           "the predicted start (lock point of both segments, N_ref, N_wr, STEP, SPAN and the zone at the "

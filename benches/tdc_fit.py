@@ -27,7 +27,7 @@ DONE_DELAY       = 1e-9
 FIT_INTERVAL     = 0.4e-9
 FIT_POINTS       = 3        # conversions a third of a step apart pin the offset to a third of a count
 FIT_WINDOW       = 1        # offset from window conversions, the ones that TRACK makes
-SHORT_COUNTS     = 16       # a short start's window, this many steps inside D, is converted too
+SHORT_COUNTS     = 16       # a window this many steps inside D is converted too
 INSITU_RISES     = (4, 40)
 STEPS_PER_PERIOD = 60
 STEP_MARGIN      = 0.98
@@ -322,9 +322,9 @@ def fit(header, netlist, folder):
     return fit_converter(header, netlist, folder, rings, pick_trim(rings))
 
 
-def fit_converter(header, netlist, folder, rings, trim, short=False):
+def fit_converter(header, netlist, folder, rings, trim, short=True):
     """The offset and the converter's own step at trim, and the whole fit, from measured rings.
-    With short it also carries short_interval, the window that a short start needs, converted."""
+    With short it also carries short_interval, a window SHORT_COUNTS steps inside D, converted."""
     folder = Path(folder)
     found = fit_offset(header, netlist, folder, trim, rings, short=short)
 

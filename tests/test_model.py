@@ -779,7 +779,7 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     rings = {"steps": [10 * PS] * 16, "slow": 300 * PS, "fast": [290 * PS] * 16, "tmax": 4 * PS, "cpu_s": 1.0}
     converter_fit = {"steps": [10 * PS] * 16, "offset": 12.0, "slow_period": 300 * PS, "trim": 9,
                      "interval": WINDOW, "converter_step": 10 * PS, "ring_steps": [10 * PS] * 16,
-                     "cpu_s": 2.0}
+                     "short_interval": WINDOW - 160 * PS, "cpu_s": 2.0}
     monkeypatch.setattr(tdc_fit, "ring_steps", lambda *args: rings)
     monkeypatch.setattr(tdc_fit, "pick_trim", lambda *args: 9)
     monkeypatch.setattr(tdc_fit, "fit_converter", lambda *args: converter_fit)
@@ -800,6 +800,7 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     # reference jitter would flip them and walk the master out of the two-count zone.
     monkeypatch.setattr(model_bench, "WINDOW_DELAY", WINDOW)
     figures = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
+    assert figures["short_window_ps"] == pytest.approx(245)
     assert figures["start_400_master"] == "2/10" and figures["start_400_master_a"] == "2/10"
     assert figures["start_400_n_wr"] == 52 and figures["start_400_n_ref"] == 137
     assert (figures["start_400_step"], figures["start_400_span"], figures["start_400_zone"]) == (20, 10, 2)
