@@ -121,6 +121,39 @@ xbf1   f1     f10   vbus 0 sg13g2_buf_1
 xbf2   f2     f20   vbus 0 sg13g2_buf_1
 xbf3   f3     f30   vbus 0 sg13g2_buf_1
 
+* ------------------------------------------------------------ start state
+* rst_n and we are low at time 0, so every register holds coarse 0 and fine 0,
+* its clock gates are shut and their enable latches follow we. The operating
+* point search starts from that state, because from its own first guess it
+* found no operating point for some draws.
+.nodeset v(xslave.cs0)={vdd}    v(xslave.cs1)={vdd}    v(xslave.cs2)={vdd}
++        v(xslave.q0)=0         v(xslave.q1)=0         v(xslave.q2)=0
++        v(xslave.qn0)={vdd}    v(xslave.qn1)={vdd}    v(xslave.qn2)={vdd}
++        v(xslave.gn0)={vdd}    v(xslave.gn1)={vdd}    v(xslave.gn2)={vdd}    v(xslave.gn3)={vdd}
++        v(xslave.g0)=0         v(xslave.g1)=0         v(xslave.g2)=0         v(xslave.g3)=0
++        v(xslave.cclkb)={vdd}  v(xslave.cclk)=0       v(xslave.fclkb)={vdd}  v(xslave.fclk)=0
++        v(xslave.cgen)=0       v(xslave.cgenb)={vdd}  v(xslave.fgen)=0       v(xslave.fgenb)={vdd}
+.nodeset v(xmst.xseg1.cs0)={vdd}    v(xmst.xseg1.cs1)={vdd}    v(xmst.xseg1.cs2)={vdd}
++        v(xmst.xseg1.q0)=0         v(xmst.xseg1.q1)=0         v(xmst.xseg1.q2)=0
++        v(xmst.xseg1.qn0)={vdd}    v(xmst.xseg1.qn1)={vdd}    v(xmst.xseg1.qn2)={vdd}
++        v(xmst.xseg1.gn0)={vdd}    v(xmst.xseg1.gn1)={vdd}    v(xmst.xseg1.gn2)={vdd}    v(xmst.xseg1.gn3)={vdd}
++        v(xmst.xseg1.g0)=0         v(xmst.xseg1.g1)=0         v(xmst.xseg1.g2)=0         v(xmst.xseg1.g3)=0
++        v(xmst.xseg1.cclkb)={vdd}  v(xmst.xseg1.cclk)=0       v(xmst.xseg1.fclkb)={vdd}  v(xmst.xseg1.fclk)=0
++        v(xmst.xseg1.cgen)=0       v(xmst.xseg1.cgenb)={vdd}  v(xmst.xseg1.fgen)=0       v(xmst.xseg1.fgenb)={vdd}
+.nodeset v(xmst.xseg2.cs0)={vdd}    v(xmst.xseg2.cs1)={vdd}    v(xmst.xseg2.cs2)={vdd}
++        v(xmst.xseg2.q0)=0         v(xmst.xseg2.q1)=0         v(xmst.xseg2.q2)=0
++        v(xmst.xseg2.qn0)={vdd}    v(xmst.xseg2.qn1)={vdd}    v(xmst.xseg2.qn2)={vdd}
++        v(xmst.xseg2.gn0)={vdd}    v(xmst.xseg2.gn1)={vdd}    v(xmst.xseg2.gn2)={vdd}    v(xmst.xseg2.gn3)={vdd}
++        v(xmst.xseg2.g0)=0         v(xmst.xseg2.g1)=0         v(xmst.xseg2.g2)=0         v(xmst.xseg2.g3)=0
++        v(xmst.xseg2.cclkb)={vdd}  v(xmst.xseg2.cclk)=0       v(xmst.xseg2.fclkb)={vdd}  v(xmst.xseg2.fclk)=0
++        v(xmst.xseg2.cgen)=0       v(xmst.xseg2.cgenb)={vdd}  v(xmst.xseg2.fgen)=0       v(xmst.xseg2.fgenb)={vdd}
+
+* div4 has no reset, and its dynamic nodes float while clk_d is high, so the
+* search left them near mid-rail or failed. They are held for the operating
+* point in the count state just after the clk_d rise that takes n1 n2 from 11
+* to 10, and run free from time 0. Every state lies on the count cycle.
+.ic v(xdiv.a1)=0 v(xdiv.b1)=0 v(xdiv.n1)={vdd} v(xdiv.a2)=0 v(xdiv.b2)={vdd} v(xdiv.n2)=0
+
 * ------------------------------------------------------------ analysis
 * The dynamic nodes of div4 and of the registers have no DC path, and with
 * them 6 of 30 samples found no operating point and ended in NaN. A 1 Tohm

@@ -1339,6 +1339,27 @@ The failures below were met while the bench was built.
   samples (seeds 1, 19, 23, 25 and 27) still ended their transient operating point with the step too
   small, so the bench gives no figure. The other 25 give a mean of 4.9 ps and σ of 6.9 ps, 25.7 ps at
   3σ with the mean.
+- In the logs of those five samples every search failed in turn (dynamic and true gmin stepping, source
+  stepping, the transient operating point), and the last ended with NaN on every node. Run by hand, seed 1
+  found its operating point once only the segment registers were guided to their reset state, while
+  seed 23 still failed until div4 was also taken out, so both blocks leave the search without a clear
+  state. The registers' storage nodes, clock gates and enable latches take the state that rst_n low and
+  we low give them at time 0 anyway, and the deck now hands that state to the search by ``.nodeset``.
+  div4 has no reset, and its dynamic nodes float while clk_d is high, so the search had left them near
+  mid-rail (b1 at 0.51 V and b2 at 0.88 V in seed 2). An ``.ic`` now holds them in one state of the
+  count for the operating point, and they run free from time 0.
+- With both, all 30 samples find their operating point by dynamic gmin stepping (``signoff sim``, 30
+  samples at tt, schematic, 24 to 37 s of CPU a sample). signoff gives 25.02 ps for the row, with
+  slave_error_ps from -5.50 to 20.99 ps and σ of 6.74 ps, so the row is still missed at tt. The eight
+  samples that had found a DC point before (seeds 2, 3, 6, 17, 21, 22, 26 and 30) moved by 0.001 ps at
+  most. The 17 that had reached theirs through the transient operating point moved by -0.09 to
+  +0.26 ps, because that search leaves the fine stage's floating nodes elsewhere. A unit whose switch is
+  off leaves its channel node k floating. In seed 28 the transient search had left most k nodes at
+  0.56 to 0.58 V, and the nine read at the DC point sat at 0.62 to 0.70 V, a difference still present
+  in the measured cycle. Seed 28 run by hand with the new start state and its k nodes held at the old
+  values gave the CI run's 20.7325 ps again, with every stage within 0.001 ps, against 20.992 ps from
+  the DC point. These nodes float in the IP too, so a segment's delay carries their history, and in
+  seed 28 the two start values moved the segments by 0.06 to 0.27 ps.
 - The control block's ``vdd/2`` named the supply node's vector, not the parameter, so every threshold
   became a vector and the measures failed. The deck passes half the supply by ``.csparam``.
 - The deck first carried ``.temp 27`` for runs by hand. signoff's own ``.temp`` comes ahead of the deck,
