@@ -997,6 +997,28 @@ below were met while the two runs were built.
   is about 1.1 counts there, so a two-count zone leaves 0.9 count for count noise, too little. The run
   then ended at its stop time, and the control block's resume after the end made d_cosim report
   mismatched port counts, which the bench's early check took for a failed load.
+- The hunting at ss_hot and 533 MHz came from the presets, not from the zone rule. The model predicted
+  SPAN 13 from its segment table at 1/15, which came from the segment bench's load, while the master line
+  in place read 1,062.0, 1,356.0 and 1,598.7 ps at 0/8, 1/8 and 1/15 on both segments (model's coarse
+  deck by hand, ss_hot, 533 MHz, schematic). COARSE would read STEP 31 and SPAN 8 there, about 1.9 counts
+  a segment LSB, and the logic would set the three-count zone. The settling run had moved 8 counts for
+  two LSBs of both segments (0/1 to 0/3), 2 counts a segment LSB. In place at 400 MHz the same deck read
+  STEP 21.5 counts and SPAN 7 at tt, against the model's 11, and STEP 15.4 and SPAN 7 at ff_cold, against
+  10. The line's supply filter moves the delay by 12 to 13 ps after each code change, with its 12 ns
+  time constant, so the deck holds each of the three codes for 12 cycles and fits one filter tail from
+  each change. The model moves rows 0 and 1 of its table onto these delays, so its STEP, SPAN and zone
+  are those that COARSE reads on the line.
+- The start at ff_cold and 533 MHz was blocked by the model's shortest convertible interval of 0.2 ns,
+  not by the front end. Window conversions on the tdc bench's deck (ff_cold, trim 6, 9.58 ps) with the
+  master 50, 100, 150 and 200 ps early gave go intervals of 237, 189, 139 and 93 ps and counts of 35, 30,
+  24 and 19, one count per 9 ps, and a master 250 ps early (about 43 ps) gave no conversion (deck by
+  hand, schematic). D of 287 ps therefore exceeds the shortest interval by more than the master's coarse
+  step at ff_cold (148 ps in place). Every converter fit now also converts a window 16 steps inside D,
+  which must read within a count of the fitted law, and the model takes the shorter of 0.2 ns and that
+  window as its shortest interval. With the in-place rows, the model bench at ff_cold had otherwise
+  failed to lock from reset: COARSE jumped to 4/8 about 11 counts early, and the model took that window
+  of 177 ps for a missed stop.
+- The settling run's control block resumes after LOCK only while the run is short of its stop time.
 
 10. Phase-domain model
 ----------------------

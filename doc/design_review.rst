@@ -292,7 +292,9 @@ M15.
        OFFSET, STEP, SPAN and the start code from the model's prediction, and the settling run must lock
        within one fine code of it. Both runs are made at every corner and frequency. The model takes D
        from the fit's window conversions, because with D fixed at 400 ps its N_ref at ss_hot came out 18
-       counts above the converter's, and the warm start fell back to calibration.
+       counts above the converter's, and the warm start fell back to calibration. STEP and SPAN come from
+       the master line in place at COARSE's own codes, because the segment bench's load gave SPAN 13
+       where the line reads 8 at ss_hot and 533 MHz, and the presets then set too narrow a zone.
      - loop bench at every corner and both frequencies
    * - M3
      - Reversals were judged on sweeps of 50 ps spacing, about five counts.
@@ -317,13 +319,16 @@ M15.
    * - M6
      - The model's segment table came from the segment bench's load and disagreed with the loop by 80 %.
      - model agreement
-     - The model bench measures the master line in place along codes near its predicted lock point.
+     - The model bench measures the master line in place along codes near its predicted lock point, and
+       at COARSE's three codes (0/8, 1/8 and 1/15 on both segments), onto which it moves rows 0 and 1
+       of its table.
      - model bench; loop bench model_error_pct at tt
    * - M7
      - slave_mismatch is 21.6 ps at 3σ, with σ(segment) of 4.5 ps against 3.0 ps.
      - row missed
-     - Not fixed yet. With a 1 Tohm shunt on every node 25 of 30 samples find their operating point in
-       the CI run, and they give 25.7 ps at 3σ with the mean (σ 6.9 ps).
+     - Not fixed yet. With the segment registers' reset state as a nodeset and div4 held in one count
+       state for the operating point, all 30 samples run, and give 25.0 ps at 3σ with the mean
+       (σ 6.74 ps, signoff sim, schematic).
      - mismatch bench, 30 samples
    * - M8
      - A lead or self-test check made as a window conversion misses its stop and reads as a large lag.
@@ -335,8 +340,9 @@ M15.
      - From a four-count start, one count of quantisation is 25 % of model_error_pct.
      - model agreement
      - The settling run starts ten counts or more outside the dead zone, and the bench gives no
-       model_error_pct when its first error lies nearer. The comparison in ps read from the waveforms is
-       not built yet.
+       model_error_pct when its first error lies nearer. The settling run is compared in ps, the mean of
+       mst less clk_c over each master conversion read from the run's waveforms against the model's
+       line at the same codes, and the count comparison is printed beside it.
      - loop bench model_error_pct
    * - M10
      - A fine carry to a fixed fine code leaves the master segments up to 65 ps apart at ss_hot.
@@ -372,5 +378,7 @@ M15.
        ss_hot.
      - limit cycle at ss_hot
      - The zone is two counts wide (e of 0 or +1) while a segment LSB, STEP / (2 SPAN), is at most 1.6
-       counts, and three counts (-1 to +1) above that.
+       counts, and three counts (-1 to +1) above that. The loop bench's presets first came from the
+       segment bench's load and set two counts at ss_hot and 533 MHz, where the run hunted. From the line
+       in place they set three, and that run locked.
      - logic bench cases lsb_counts_1 and lsb_counts_2; model tests
