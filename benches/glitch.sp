@@ -98,8 +98,9 @@ xdiv   clk_d clk_q vdd 0 div4
 xwq    clk_q 0 cparasitic c=10f
 
 * ---------------------------------------------------------------- code words
-* Each write lasts two clk_q cycles, wr_s high for the first, as the logic
-* writes. Edges sit half a period from every clk_d rise, so the retiming
+* Each write lasts one clk_q cycle, wr_s high for its first two CLK periods.
+* code_rt makes the same two-period strobe from it as from the logic's longer
+* request. Edges sit half a period from every clk_d rise, so the retiming
 * register takes them whatever the divider's phase.
 .include glitch_words.sp
 xbwr   wr_s  wr_src  vdd_b 0 sg13g2_buf_1
