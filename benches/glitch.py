@@ -21,9 +21,8 @@ WAVES = "glitch.txt"
 VECTORS = ["clk", "clk90", "wr_s", "we_s", "q0", "q1", "q2", "g0", "g1", "g2", "g3"]
 
 # Write timing in CLK periods: a write every clk_q cycle, wr_s high for its first half.
-# code_rt opens the slave latches for two periods on the request's first edge, as for the
-# logic's request of a whole clk_q cycle, and takes a new request after two periods low.
-# The slave has captured the word by the third period at every corner and frequency.
+# code_rt opens the slave latches for two periods on a request that follows two periods
+# low, the same strobe as from the logic's request of a whole clk_q cycle.
 WRITE_PERIODS = 4
 REQUEST_PERIODS = 2
 FIRST_WRITE = 6
@@ -38,7 +37,7 @@ LSBS_PER_STEP = 10
 TOP = (7, 15)
 BOTTOM = (0, 0)
 
-# The slave's targets in turn. A climb to the top and back costs 86 writes, about 14 minutes of
+# The slave's targets in turn. A climb to the top and back costs 86 writes, about 11 minutes of
 # CPU, so the two frequencies of a corner share the boundaries. Runs at or above SPLIT_MHZ climb
 # through every carry to the top and come back through the borrows 7/6, 6/5 and 5/4. The others
 # climb to 4/6 and come back through the borrows 4/3 to 1/0.
