@@ -4,14 +4,13 @@
 * ------------------------------------------------------------------------
 * tdc_inputs.spice is written by benches/tdc.py: the corner's models, the
 * netlist, the kit cells, the parameters below and the converter's file.
-* tdc_slots.spice holds the arm and master edges of one batch of
-* conversions, their measures and the .tran line.
+* tdc_slots.spice holds the arm, master and stop-select edges of one batch
+* of conversions, their measures and the .tran line.
 .include tdc_inputs.spice
 
 * ------------------------------------------------------------ parameters
 * period    clock period
 * edge      source edge
-* sel0 sel1 stop source (0 0 clk_c, 1 0 mst)
 * win       window conversion
 * t0 to t3  fast-ring trim
 * tforce    period of the step-forcing sines, a tenth of the fast ring's
@@ -42,8 +41,6 @@ xcm    mst 0 cap_cmim w=7u l=7u
 
 * ------------------------------------------------------------ logic side
 xba    arm arm_src vdd 0 sg13g2_buf_1
-vsel0  sel0 0 {sel0 * vdd}
-vsel1  sel1 0 {sel1 * vdd}
 vwin   win  0 {win * vdd}
 vlead  lead 0 {vdd}
 vt0    t0   0 {t0 * vdd}

@@ -36,6 +36,7 @@ xwq8   q8  0 cparasitic c=3f
 xwq9   q9  0 cparasitic c=3f
 xwo    ovf 0 cparasitic c=3f
 
-.option method=trap
+* KLU takes the same time points as ngspice's default solver, in less CPU.
+.option method=trap klu
 .tran {tmax} {tstop} 0 {tmax}
 .end

@@ -283,9 +283,11 @@ about 12, which cancels in N_mst - N_ref. The figures below come from the tdc be
 The tdc bench (``benches/tdc.sp`` with ``benches/tdc.py``, the counter in ``benches/tdc_cnt.sp``) runs
 one ngspice deck at a time. The ring deck gives the step at every trim from free-running rings.
 Calibration is then replayed: its binary search from trim 8 is followed on those steps, and the half
-period is converted at every trim that it visits, with clk_c as the stop source as in CAL. At the last of
-them the bench converts the window-length set and the range interval through the master input, and the
-counter alone is clocked at the fast-ring period through overflow. While the rings run, sines on nodes
+period is converted at every trim that it visits, with clk_c as the stop source as in CAL. The half period
+at the last of them shares one deck with the window-length set and the range interval, which go through
+the master input, and the counter alone is clocked at the fast-ring period through overflow. In that deck
+the stop select changes as arm falls after the half period, so that it is steady for at least one clk_q
+cycle before the next arm and until the conversion has ended, as the logic holds it. While the rings run, sines on nodes
 of their own force the step under T_fast/60, and the bench checks the largest step on the run's time
 points. Elsewhere the step is 50 ps, so that the idle time between conversions costs little.
 
@@ -302,15 +304,13 @@ The decks of one corner are listed below.
      - the slow ring and the fast ring at each of the 16 trims, free-running
      - the step at each trim, which calibration's search is replayed on
    * - cal_trimN
-     - T/2 at each trim that calibration visits (clk_t to clk_c)
-     - n_ref, conv_half_ns, cal_in_window
-   * - window
-     - 0.25 and 0.6 ns (the window's ends), and 0.4 ns (D) with points 0.45 of a ring step either side,
-       which is under half a count
-     - reversals, conv_window_ns
-   * - range
-     - 2.6 ns at the source
-     - range_ps, with step_ps and offset from a line through every full conversion
+     - T/2 at each trim that calibration visits before the one it selects (clk_t to clk_c)
+     - trims_visited
+   * - trimN, at the trim selected
+     - T/2 (clk_t to clk_c), then through the master input 0.25 and 0.6 ns (the window's ends), 0.4 ns (D)
+       with points 0.45 of a ring step either side, which is under half a count, and 2.6 ns at the source
+     - n_ref, conv_half_ns, cal_in_window, reversals, conv_window_ns, range_ps, with step_ps and offset
+       from a line through every full conversion
    * - counter
      - tdc_cnt alone, 1,025 pulses at the fast-ring period, halted after 1, 7, 8, 15, 16, 127, 128,
        255, 256, 511, 512, 1,023, 1,024 and 1,025 pulses and read 8 periods later

@@ -229,7 +229,8 @@ def test_deck_sources_and_parameters(tmp_path):
     text, schedule = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [0.4e-9], 300e-12, 9.5e-12,
                               20e-12, force_period=28e-12, raw="w.raw")
     assert ".param t0=1 t1=1 t2=0 t3=1 tforce=2.8e-11" in text
-    assert "sel0=1 sel1=0 win=0" in text
+    assert "win=0" in text and "vsel0 sel0 0 pwl(0 {vdd})" in text and "vsel1 sel1 0 pwl(0 0)" in text
+    assert ".option klu" not in text
     assert "tp0 when v(mst)='vdd/2' fall=1" in text and "ts0 when v(clk_t)='vdd/2' fall=1" in text
     assert "write w.raw v(xdut.go_slow)" in text
     assert ".include tdc_slots.spice" not in text and text.startswith("* tdc bench")
@@ -238,7 +239,22 @@ def test_deck_sources_and_parameters(tmp_path):
     assert "ts0 when v(clk_c)='vdd/2' fall=1" in text and "win=1" in text and ".control" not in text
     text, _ = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [tdc.HALF], 300e-12, 9.5e-12, 20e-12,
                        sel="reference")
-    assert "tp0 when v(clk_c)='vdd/2' fall=1" in text and "sel0=0 sel1=0" in text
+    assert "tp0 when v(clk_c)='vdd/2' fall=1" in text and "vsel0 sel0 0 pwl(0 0)" in text
+
+
+def test_deck_stop_source_for_each_slot(tmp_path):
+    text, schedule = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [tdc.HALF, 0.4e-9, 2.6e-9],
+                              300e-12, 9.5e-12, 50e-12, sel=["reference", "master", "master"], klu=True)
+    assert [slot["sel"] for slot in schedule] == ["reference", "master", "master"]
+    assert "tp0 when v(clk_c)='vdd/2' fall=1" in text
+    assert "tp1 when v(mst)='vdd/2' fall=1" in text and "tp2 when v(mst)='vdd/2' fall=1" in text
+    change = schedule[0]["end"]
+    assert f"vsel0 sel0 0 pwl(0 0 {change:.6g} 0 {change + tdc.EDGE:.6g} {{vdd}})" in text
+    assert "vsel1 sel1 0 pwl(0 0)" in text
+    assert schedule[1]["arm"] - change >= tdc.READY
+    master = [line for line in text.splitlines() if line.startswith("vmst")][0]
+    assert f"{schedule[0]['end']:.6g}" not in master
+    assert ".option klu" in text
 
 
 def test_deck_refuses_wrong_selections(tmp_path):
@@ -248,6 +264,10 @@ def test_deck_refuses_wrong_selections(tmp_path):
     with pytest.raises(tdc.MeasureError):
         tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 9, [0.4e-9], 300e-12, 9.5e-12, 20e-12,
                  sel="reference")
+    for sel in (["reference"], ["reference", "master"], ["master", "lead"]):
+        with pytest.raises(tdc.MeasureError):
+            tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 9, [0.4e-9, tdc.HALF], 300e-12, 9.5e-12,
+                     20e-12, sel=sel)
 
 
 # ---------------------------------------------------------------- step check
