@@ -257,6 +257,28 @@ def test_deck_stop_source_for_each_slot(tmp_path):
     assert ".option klu" in text
 
 
+def test_precise_deck_measures_each_interval(tmp_path):
+    intervals = [0.4e-9, 2.6e-9, 0.4037e-9]
+    text, schedule = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, intervals, 3e-9, 9.5e-12, 50e-12,
+                              precise=True)
+    late = schedule[-1]
+    assert late["start"] > 100e-9
+    assert f"{late['stop'] - tdc.EDGE / 2:.9g} {{vdd}}" in text
+    assert f"ti2 trig v(clk_t) val='vdd/2' fall=1 td={late['start'] - 0.3e-9:.6g}" in text
+    assert f"targ v(mst) val='vdd/2' fall=1 td={late['stop'] - 0.3e-9:.6g}" in text
+    plain, _ = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, intervals, 3e-9, 9.5e-12, 50e-12)
+    assert "ti0" not in plain and f"{late['stop'] - tdc.EDGE / 2:.6g} {{vdd}}" in plain
+
+
+def test_read_batch_takes_the_measured_interval():
+    log = fake_log(131, start=100.166e-9, stop=101.415e-9, done=140e-9, arm_rise=96e-9, arm_fall=150e-9,
+                   done_fall=152e-9)
+    schedule = [{"sample": 149e-9}]
+    assert tdc.read_batch(log, schedule, 1.2)[0]["interval"] == pytest.approx(1.249e-9)
+    log += "ti0 = 1.248712e-09 targ= 1.014145e-07 trig= 1.001658e-07\n"
+    assert tdc.read_batch(log, schedule, 1.2)[0]["interval"] == pytest.approx(1.248712e-9)
+
+
 def test_deck_refuses_wrong_selections(tmp_path):
     for kwargs in ({"sel": "lead"}, {"win": 2}):
         with pytest.raises(tdc.MeasureError):
