@@ -407,6 +407,85 @@ the present bench.
   five window-length conversions cost 886 to 1,007 s and the range conversion 525 to 907 s, and
   calibration visits two trims at ss_hot (334 and 448 s).
 
+Bench CPU
+~~~~~~~~~
+
+The last CI run of the schematic took 1,911 s of CPU for this bench at tt, 2,561 s at ss_hot and 2,137 s
+at ff_cold, against a line of 25 CPU-minutes (1,500 s) a corner. That run's decks keep every time point,
+and they show where the time goes. While the rings run, a deck takes 191 (ss_hot) to 372 (ff_cold) time
+points a ns at the forced step, and elsewhere 45 to 66. The forcing already ends at done and the 50 ps
+step holds in the rest of each slot, so 75 to 94 % of a conversion deck's points fall in its conversions,
+and the CPU follows their length. Two changes cut it without touching a conversion or the step while the
+rings run.
+
+- The conversion decks and the counter deck solve with KLU. On the first window-length conversion at tt
+  (by hand) it took the same 4,247 time points as ngspice's default solver, alike to 2e-21 s, with the
+  same measures, in 7.6 % less CPU (103.5 s against 112.0 s).
+- The half period at the trim selected, the window-length set and the range conversion share one deck,
+  which saves the start-up and the tail of two decks. In that deck the later slots start after 100 ns,
+  where ngspice prints a measure, and the bench wrote its source times, to 1 ps. The first run of the
+  shared deck (ss_hot) therefore read range_ps as 2,598 against 2,598.7. The bench's decks now write
+  their source times to nine digits and measure each interval from start to stop directly.
+
+The following were examined and left as they are.
+
+- The window-length set. Its ends, 0.25 and 0.6 ns, lie at the ends of the window that TRACK uses (near
+  the shortest convertible interval, and D plus about one coarse step). In the CI run at ss_hot they held
+  10,225 of the window deck's 31,179 time points.
+- The slot margins and the gaps between slots. A gap holds the wait of one clk_q cycle at 533 MHz after
+  arm falls and the two CLK cycles from arm to start, at the 50 ps step, and the slot schedule also sizes
+  the converter fit's decks.
+- The step while the rings run. Its mean there is 0.79 to 0.80 of T_fast/60 (5.24 ps against 6.64 ps at
+  ss_hot) and its largest about 0.92. A forcing nearer T_fast/60 needs the bench's counts shown
+  unchanged at half that step first (design review, L13).
+
+The runs below are ``signoff sim`` of this bench alone, one corner each, schematic, on the loaded
+machine. Every count, the counter's readings, trim and n_ref are those of the CI run, and done_fall_ns,
+conv_half_ns, halt_to_done_ns and conv_window_ns agree with it to 1 ps. The ss_hot run was made before
+the source times and intervals were made precise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - cpu_s, CI run
+     - 1,911
+     - 2,561
+     - 2,137
+   * - cpu_s, shared deck and KLU
+     - 1,617
+     - 2,047
+     - 1,649
+   * - shared deck, counter deck (s)
+     - 1,436, 155
+     - 1,613, 186 (cal_trim8 233)
+     - 1,465, 133
+   * - step_ps, CI run and now
+     - 10.1749, 10.1751
+     - 8.4695, 8.4693
+     - 8.4085, 8.4084
+   * - offset, CI run and now
+     - 11.114, 11.118
+     - 15.657, 15.705
+     - 10.870, 10.859
+   * - range_ps, CI run and now
+     - 2,599.0, 2,599.0
+     - 2,598.7, 2,598 (printed to 1 ps)
+     - 2,599.1, 2,599.2
+   * - largest step while the rings ran, CI run and now (ps)
+     - 4.28, 4.37
+     - 6.14, 6.14
+     - 3.09, 3.09
+
+The bench stays over its line at every corner run. At ss_hot the line cannot be met with the conversions
+that the architecture asks for (section 6) at the step that L13 sets: in the CI run the two calibration
+conversions, the range conversion and the counter deck alone took 1,665 s, before any window-length
+conversion, and KLU takes about 8 % of that.
+
 Front end and window delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
