@@ -229,7 +229,8 @@ def test_deck_sources_and_parameters(tmp_path):
     text, schedule = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [0.4e-9], 300e-12, 9.5e-12,
                               20e-12, force_period=28e-12, raw="w.raw")
     assert ".param t0=1 t1=1 t2=0 t3=1 tforce=2.8e-11" in text
-    assert "sel0=1 sel1=0 win=0" in text
+    assert "win=0" in text and "vsel0 sel0 0 pwl(0 {vdd})" in text and "vsel1 sel1 0 pwl(0 0)" in text
+    assert ".option klu" not in text
     assert "tp0 when v(mst)='vdd/2' fall=1" in text and "ts0 when v(clk_t)='vdd/2' fall=1" in text
     assert "write w.raw v(xdut.go_slow)" in text
     assert ".include tdc_slots.spice" not in text and text.startswith("* tdc bench")
@@ -238,7 +239,44 @@ def test_deck_sources_and_parameters(tmp_path):
     assert "ts0 when v(clk_c)='vdd/2' fall=1" in text and "win=1" in text and ".control" not in text
     text, _ = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [tdc.HALF], 300e-12, 9.5e-12, 20e-12,
                        sel="reference")
-    assert "tp0 when v(clk_c)='vdd/2' fall=1" in text and "sel0=0 sel1=0" in text
+    assert "tp0 when v(clk_c)='vdd/2' fall=1" in text and "vsel0 sel0 0 pwl(0 0)" in text
+
+
+def test_deck_stop_source_for_each_slot(tmp_path):
+    text, schedule = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, [tdc.HALF, 0.4e-9, 2.6e-9],
+                              300e-12, 9.5e-12, 50e-12, sel=["reference", "master", "master"], klu=True)
+    assert [slot["sel"] for slot in schedule] == ["reference", "master", "master"]
+    assert "tp0 when v(clk_c)='vdd/2' fall=1" in text
+    assert "tp1 when v(mst)='vdd/2' fall=1" in text and "tp2 when v(mst)='vdd/2' fall=1" in text
+    change = schedule[0]["end"]
+    assert f"vsel0 sel0 0 pwl(0 0 {change:.6g} 0 {change + tdc.EDGE:.6g} {{vdd}})" in text
+    assert "vsel1 sel1 0 pwl(0 0)" in text
+    assert schedule[1]["arm"] - change >= tdc.READY
+    master = [line for line in text.splitlines() if line.startswith("vmst")][0]
+    assert f"{schedule[0]['end']:.6g}" not in master
+    assert ".option klu" in text
+
+
+def test_precise_deck_measures_each_interval(tmp_path):
+    intervals = [0.4e-9, 2.6e-9, 0.4037e-9]
+    text, schedule = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, intervals, 3e-9, 9.5e-12, 50e-12,
+                              precise=True)
+    late = schedule[-1]
+    assert late["start"] > 100e-9
+    assert f"{late['stop'] - tdc.EDGE / 2:.9g} {{vdd}}" in text
+    assert f"ti2 trig v(clk_t) val='vdd/2' fall=1 td={late['start'] - 0.3e-9:.6g}" in text
+    assert f"targ v(mst) val='vdd/2' fall=1 td={late['stop'] - 0.3e-9:.6g}" in text
+    plain, _ = tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 11, intervals, 3e-9, 9.5e-12, 50e-12)
+    assert "ti0" not in plain and f"{late['stop'] - tdc.EDGE / 2:.6g} {{vdd}}" in plain
+
+
+def test_read_batch_takes_the_measured_interval():
+    log = fake_log(131, start=100.166e-9, stop=101.415e-9, done=140e-9, arm_rise=96e-9, arm_fall=150e-9,
+                   done_fall=152e-9)
+    schedule = [{"sample": 149e-9}]
+    assert tdc.read_batch(log, schedule, 1.2)[0]["interval"] == pytest.approx(1.249e-9)
+    log += "ti0 = 1.248712e-09 targ= 1.014145e-07 trig= 1.001658e-07\n"
+    assert tdc.read_batch(log, schedule, 1.2)[0]["interval"] == pytest.approx(1.248712e-9)
 
 
 def test_deck_refuses_wrong_selections(tmp_path):
@@ -248,6 +286,10 @@ def test_deck_refuses_wrong_selections(tmp_path):
     with pytest.raises(tdc.MeasureError):
         tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 9, [0.4e-9], 300e-12, 9.5e-12, 20e-12,
                  sel="reference")
+    for sel in (["reference"], ["reference", "master"], ["master", "lead"]):
+        with pytest.raises(tdc.MeasureError):
+            tdc.deck(tmp_path / "h.spice", fake_netlist(tmp_path), 9, [0.4e-9, tdc.HALF], 300e-12, 9.5e-12,
+                     20e-12, sel=sel)
 
 
 # ---------------------------------------------------------------- step check
