@@ -1098,6 +1098,17 @@ below were met while the two runs were built.
   failed to lock from reset: COARSE jumped to 4/8 about 11 counts early, and the model took that window
   of 177 ps for a missed stop.
 - The settling run's control block resumes after LOCK only while the run is short of its stop time.
+- With these changes the loop bench locked at every corner and frequency (``signoff sim``, one corner each,
+  schematic): static error 17.5 and 14.4 ps at tt, 14.5 and 13.5 ps at ss_hot and 3.4 and -2.2 ps at
+  ff_cold (400 and 533 MHz), the transistor run's count within one of the fitted converter's at each,
+  and 3,623 to 4,438 s of CPU a run. At ss_hot and 533 MHz SPAN 8 set the three-count zone and LOCK rose
+  at 424.9 ns. The model bench read lock_time 1.69, 1.38 and 1.92 us at tt, ss_hot and ff_cold. No CI
+  run has been made with these figures yet.
+- Compared in ps, the settling runs disagree with the model by 35 % at tt and 533 MHz, 36 % at ss_hot
+  and 25 % at ff_cold (by counts 20, 32 and 20 %), from logs replayed through the bench's own code. At
+  lock the master's fall sits 18 to 30 ps after clk_c's at the core's nodes while the count reads e of -1
+  to +1, so the converter's stop paths for mst and clk_c differ by more than their 4 ps budget. That
+  skew is most of the static error, and the model, which sees the nodes, does not carry it.
 
 10. Phase-domain model
 ----------------------
