@@ -568,7 +568,7 @@ def main():
     fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, tdc_fit.pick_trim(rings))
     print(f"fit: trim {fit['trim']}, step {fit['steps'][fit['trim']] * 1e12:.2f} ps, "
           f"offset {fit['offset']:.2f} counts, slow ring {fit['slow_period'] * 1e12:.1f} ps"
-          + (f", window {fit['short_interval'] * 1e12:.1f} ps converted" if "short_interval" in fit else ""),
+          f", window {fit['short_interval'] * 1e12:.1f} ps converted",
           flush=True)
     try:
         lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)

@@ -374,7 +374,7 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
         centre, span = nearest, next_span
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
             "path": path_model, "path_code": codes[0], "path_codes": codes, "path_span": walk_span, "sweeps": sweep,
-            "path_figures": path_figures, "coarse_masters": coarse_masters, "cpu_s": cpu}
+            "path_figures": path_figures, "cpu_s": cpu}
 
 
 def window_delay(converter_fit):

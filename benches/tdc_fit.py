@@ -322,11 +322,11 @@ def fit(header, netlist, folder):
     return fit_converter(header, netlist, folder, rings, pick_trim(rings))
 
 
-def fit_converter(header, netlist, folder, rings, trim, short=True):
-    """The offset and the converter's own step at trim, and the whole fit, from measured rings.
-    With short it also carries short_interval, a window SHORT_COUNTS steps inside D, converted."""
+def fit_converter(header, netlist, folder, rings, trim):
+    """The offset and the converter's own step at trim, and the whole fit, from measured rings. It
+    also carries short_interval, a window SHORT_COUNTS steps inside D, converted."""
     folder = Path(folder)
-    found = fit_offset(header, netlist, folder, trim, rings, short=short)
+    found = fit_offset(header, netlist, folder, trim, rings, short=True)
 
     # Inside the converter the arbiter's second stage loads the taps as well. At tt (schematic)
     # the step there was 9.36 ps against 9.62 ps free-running at trim 9, and the free-running
@@ -339,8 +339,7 @@ def fit_converter(header, netlist, folder, rings, trim, short=True):
             "trim": trim, "offset": found["offset"], "count": found["count"],
             "interval": found["interval"], "done_fall": found["done_fall"], "ring_tmax": rings["tmax"], "offset_tmax": found["tmax"],
             "cpu_rings_s": rings["cpu_s"], "cpu_offset_s": found["cpu_s"],
-            "cpu_s": rings["cpu_s"] + found["cpu_s"],
-            **({"short_interval": found["short_interval"]} if "short_interval" in found else {})}
+            "cpu_s": rings["cpu_s"] + found["cpu_s"], "short_interval": found["short_interval"]}
 
 
 def instance_params(fit, done_delay=DONE_DELAY):
