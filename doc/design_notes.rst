@@ -1914,3 +1914,70 @@ The failures below were met while the bench was built.
 - Saving only the eleven written vectors took 103.5 s against 103.8 s over the first ten writes at tt
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
+
+14. Circuit faults
+------------------
+
+Two faults of the sign-off configuration are slips in a circuit's SPICE, each a patch that sign-off
+applies to a copy of the project. Each must turn a row that the clean schematic meets into one that it
+misses, and each was run with ``signoff sim`` in a copy of the project with its patch applied. The
+two faults are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 16 20
+
+   * - Fault
+     - Slip
+     - Row
+     - CPU a corner
+   * - fine_msb_unit
+     - The fine stage's bit 3 holds one capacitor unit, the size of bit 0, instead of eight.
+     - fine_span
+     - 74 to 80 s
+   * - trim_loads_uninverted
+     - The TDC ring's trim and base loads take their channels from the trim and base inputs instead of
+       the inverted control lines, so every load is on while its input is low.
+     - lock_time
+     - 17 to 20 s
+
+With fine_msb_unit the fine code adds at most 8 units of load to the segment's output instead of 15, and
+the span falls to about half. The segment bench on the patched copy (533 MHz, schematic) gave the
+figures below, against those of the clean schematic (tt rerun here, ss_hot and ff_cold from the last CI
+sign-off run). The fine sweep at coarse 3 also reversed once (a step of -59.0 ps at tt), where code 8
+holds fewer units than code 7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Corner
+     - fine_span, patched (steps)
+     - fine_span, clean (steps)
+     - Smallest span, patched (ps)
+   * - tt
+     - 0.760
+     - 1.446
+     - 76.6
+   * - ss_hot
+     - 0.704
+     - 1.280
+     - 102.1
+   * - ff_cold
+     - 0.850
+     - 1.651
+     - 61.3
+
+With trim_loads_uninverted the slow ring, whose inputs are all high, carries none of its 21 loads, while
+the fast ring carries its base load and the trim loads of every low bit. The slow ring is then faster
+than the fast ring at every trim, so no trim gives the step of 8 to 11 ps that calibration looks for.
+The model bench (``signoff sim signoff/arovern.toml model``, schematic) stops in its first deck, the
+ring periods at every trim, with "fast ring at trim 0 is not faster than the slow ring". It exits
+non-zero and prints no lock_time, so the row is not measured at tt, ss_hot and ff_cold. The ring deck's
+steps, slow period less fast, ran from -17.2 to -5.0 ps at tt, -20.9 to -6.1 ps at ss_hot and -14.3 to
+-4.2 ps at ff_cold. The clean schematic meets lock_time at tt and ss_hot, so those corners catch the
+fault.
+
+The trim bits driving the slow ring instead of the fast one, at the tdc level, were tried first. The
+bench's ring deck does not use that level, so the fault was found only when the offset conversion never
+ended, after about 650 s of CPU at tt, and the slip inside the ring was kept instead.
