@@ -2,8 +2,10 @@
 # model_bench.py   block measurements, model fit, lock and relock
 # ---------------------------------------------------------------------------
 import argparse
+import math
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -606,8 +608,14 @@ def run_bench(header, netlist, folder):
     folder = Path(folder)
     period = LOCK_PERIOD
     cpu = {}
-    rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
-    trim = tdc_fit.pick_trim(rings)
+    # Calibration that no trim can pass is a result of the model, not a failed measurement: CAL sets
+    # CAL_FAIL and LOCK never rises, so the lock time is infinite and no other deck is run.
+    try:
+        rings = tdc_fit.ring_steps(header, netlist, folder / "fit")
+        trim = tdc_fit.pick_trim(rings)
+    except tdc_fit.NoCalibration as error:
+        return {"lock_time_us": math.inf, "relock_updates": math.inf, "cal_fail": 1,
+                "cpu_s": time.process_time() + children_cpu()}, no_calibration_note(error)
     converter_fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, trim)
     cpu["converter"] = converter_fit["cpu_s"]
     lines = measure_lines(header, netlist, folder / "lines", period)
@@ -664,7 +672,19 @@ def run_bench(header, netlist, folder):
                         f"start_{name}_cal_trim": start["cal_trim"]})
     figures.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
     figures["cpu_s"] = sum(cpu.values()) + time.process_time()
-    return figures
+    return figures, None
+
+
+def children_cpu():
+    """CPU of the ngspice processes run so far, all reaped."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def no_calibration_note(error):
+    return (f"note: {error}, so the model's calibration sets CAL_FAIL and LOCK never rises; lock_time_us "
+            "and relock_updates are infinite. Only the ring deck was run (schematic), and no converter, "
+            "segment or line deck.")
 
 
 LEAVES = ("clk_rx", "dl_segment", "path_rep", "out_drv") + tdc.LEAVES
@@ -696,7 +716,7 @@ def main(argv=None):
         else:
             header, netlist = sim.signoff_inputs()
             folder = sim.work_dir(f"build/model/{corner}")
-        figures = run_bench(header, netlist, folder)
+        figures, failed_note = run_bench(header, netlist, folder)
     except (sim.SimError, waves.WaveError, segment.MeasureError, tdc.MeasureError, tdc_fit.FitError,
             blocks.ModelError, logic.LogicError, BenchError, OSError) as error:
         print(f"model bench failed at corner {corner}: {error}")
@@ -704,6 +724,9 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if failed_note:
+        print(f"{failed_note} Corner {corner}.")
+        return 0
     print(f"note: corner {corner}, model fitted to this corner's schematic decks (ring periods at every trim, "
           "three transistor window conversions for the offset and one 16 steps inside D for the shortest "
           "convertible interval (short_window_ps), the segment at both fine ends of every coarse "

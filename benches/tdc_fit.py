@@ -50,6 +50,10 @@ class ShortRun(FitError):
     pass
 
 
+class NoCalibration(FitError):
+    """The rings were measured, and no trim gives a step that calibration accepts."""
+
+
 # ---------------------------------------------------------------- helpers
 
 def _run(deck, folder, name, allow_failed=()):
@@ -145,7 +149,7 @@ def read_rings(log, vdd):
     fast = [periods[f"fast{code}"] for code in range(CODES)]
     steps = [slow - period for period in fast]
     if min(steps) <= 0:
-        raise FitError(f"fast ring at trim {int(np.argmin(steps))} is not faster than the slow ring")
+        raise NoCalibration(f"fast ring at trim {int(np.argmin(steps))} is not faster than the slow ring")
     return {"slow": slow, "fast": fast, "steps": steps}
 
 
@@ -182,7 +186,7 @@ def pick_trim(steps):
     inside = np.nonzero((table >= STEP_WINDOW[0]) & (table <= STEP_WINDOW[1]))[0]
     if inside.size == 0:
         listed = np.round(table * 1e12, 2).tolist()
-        raise FitError(f"no trim code gives a step of 8 to 11 ps (steps {listed} ps)")
+        raise NoCalibration(f"no trim code gives a step of 8 to 11 ps (steps {listed} ps)")
     return int(inside[np.argmin(np.abs(table[inside] - STEP_TARGET))])
 
 

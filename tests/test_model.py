@@ -799,7 +799,8 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     # D of 405 ps keeps the window counts half a count from a bin edge, where the estimated ring and
     # reference jitter would flip them and walk the master out of the two-count zone.
     monkeypatch.setattr(model_bench, "WINDOW_DELAY", WINDOW)
-    figures = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
+    figures, failed_note = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
+    assert failed_note is None
     assert figures["short_window_ps"] == pytest.approx(245)
     assert figures["start_400_master"] == "2/10" and figures["start_400_master_a"] == "2/10"
     assert figures["start_400_n_wr"] == 52 and figures["start_400_n_ref"] == 137
@@ -825,6 +826,38 @@ def test_bench_flow_on_the_ideal_blocks(tmp_path, monkeypatch):
     assert figures["start_533_cold_master"] == "1/5"
     assert (figures["start_533_master_a"], figures["start_533_master"]) == ("1/5", "1/4")
     assert figures["start_533_error"] == 0
+
+
+def test_bench_with_no_calibratable_trim_reports_no_lock(tmp_path, monkeypatch):
+    # Steps of 12 to 27 ps at every trim: calibration accepts none, so the lock time is infinite and
+    # no deck after the rings is run.
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    rings = {"steps": [(12 + trim) * PS for trim in range(16)], "slow": 300 * PS,
+             "fast": [(288 - trim) * PS for trim in range(16)], "tmax": 4 * PS, "cpu_s": 1.0}
+    monkeypatch.setattr(tdc_fit, "ring_steps", lambda *args: rings)
+
+    def no_more_decks(*args, **kwargs):
+        raise AssertionError("a deck after the rings was run")
+
+    monkeypatch.setattr(tdc_fit, "fit_converter", no_more_decks)
+    monkeypatch.setattr(model_bench, "measure_lines", no_more_decks)
+    figures, failed_note = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
+    assert figures["lock_time_us"] == math.inf and figures["relock_updates"] == math.inf
+    assert figures["cal_fail"] == 1
+    assert "8 to 11 ps" in failed_note and "CAL_FAIL" in failed_note
+
+
+def test_bench_with_a_failed_ring_deck_still_fails(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+
+    def broken(*args):
+        raise tdc_fit.FitError("ring slow swings 0.300 V, it does not oscillate")
+
+    monkeypatch.setattr(tdc_fit, "ring_steps", broken)
+    with pytest.raises(tdc_fit.FitError):
+        model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
 
 
 def test_a_fine_step_over_the_dead_zone_never_locks_and_says_where():

@@ -43,6 +43,13 @@ def test_pick_trim_needs_the_window():
     assert tdc_fit.pick_trim(only_edge) == 15
 
 
+def test_pick_trim_outside_the_window_is_no_calibration():
+    with pytest.raises(tdc_fit.NoCalibration):
+        tdc_fit.pick_trim([12e-12] * 16)
+    with pytest.raises(tdc_fit.NoCalibration):
+        tdc_fit.pick_trim([7e-12] * 16)
+
+
 def test_pick_trim_garbled_fails():
     for garbled in (STEPS[:15], STEPS + [9.5e-12], STEPS[:15] + [float("nan")],
                     STEPS[:15] + [-9.5e-12], ["9.5p"] * 16, {"fast": STEPS}, None):
@@ -74,7 +81,7 @@ def test_read_rings_known_steps():
 
 
 def test_read_rings_slow_and_fast_swapped_fails():
-    with pytest.raises(tdc_fit.FitError):
+    with pytest.raises(tdc_fit.NoCalibration):
         tdc_fit.read_rings(ring_log(slow=FAST[0] - 1e-12, fast=[SLOW] * 16), VDD)
 
 
