@@ -1971,9 +1971,12 @@ holds fewer units than code 7.
 With trim_loads_uninverted the slow ring, whose inputs are all high, carries none of its 21 loads, while
 the fast ring carries its base load and the trim loads of every low bit. The slow ring is then faster
 than the fast ring at every trim, so no trim gives the step of 8 to 11 ps that calibration looks for.
-The model bench (``signoff sim signoff/arovern.toml model``, schematic) stops in its first deck, the
-ring periods at every trim, with "fast ring at trim 0 is not faster than the slow ring". It exits
-non-zero and prints no lock_time, so the row is not measured at tt, ss_hot and ff_cold. The ring deck's
+The model bench (``signoff sim signoff/arovern.toml model``, schematic) finds this in its first deck, the
+ring periods at every trim ("fast ring at trim 0 is not faster than the slow ring"). The model's
+calibration then sets CAL_FAIL and LOCK never rises, so the bench prints lock_time_us and relock_updates
+as infinite, with cal_fail = 1, and runs no other deck. The row has no finite value and fails at tt
+(rerun after that change, 15.7 s of CPU). Before the change the bench stopped with a non-zero exit at
+the same point, which sign-off counts as a crash and not as a catch. The ring deck's
 steps, slow period less fast, ran from -17.2 to -5.0 ps at tt, -20.9 to -6.1 ps at ss_hot and -14.3 to
 -4.2 ps at ff_cold. The clean schematic meets lock_time at tt and ss_hot, so those corners catch the
 fault.
