@@ -1,0 +1,250 @@
+.. ---------------------------------------------------------------------------
+.. crossings.rst   block benches at the crossings of the ranges
+.. ---------------------------------------------------------------------------
+
+Crossings of the corners
+========================
+
+The sign-off corners pair slow transistors with the low supply, heat and worst-case passives (ss_hot), and
+fast transistors with the high supply, cold and best-case passives (ff_cold). The specification's ranges
+(1.14 to 1.26 V, -40 to 125 °C, either passive corner with either transistor corner) allow other
+pairings, and each block's shortest bench was run once at four of them, outside CI. Every figure here
+comes from the schematic (transistors with junction areas and the kit's wire-load capacitors). No
+circuit or bench was changed for these runs. Each bench's CPU line is that of the Arovern architecture
+(section 6).
+
+1. Crossings
+------------
+
+The four crossings are listed below. The passives column gives the kit's sections of the resistor,
+capacitor and HBT libraries.
+
+============  ===========  ===========  ======  ========
+Crossing      Transistors  Temperature  Supply  Passives
+============  ===========  ===========  ======  ========
+slow_cold     ss           -40 °C       1.14 V  wcs
+fast_hot_low  ff           125 °C       1.14 V  bcs
+slow_bcs      ss           125 °C       1.14 V  bcs
+fast_wcs      ff           -40 °C       1.26 V  wcs
+============  ===========  ===========  ======  ========
+
+2. Runs
+-------
+
+The transistor crossings were run with ``signoff sim`` from a defined corner with ``--at`` settings, one
+ngspice process a run, as the table shows. The frequency was set with a further ``--at fclk_mhz``, and
+the segment bench runs at 533 MHz, its default.
+
+============  =======================================================================================
+Crossing      Run
+============  =======================================================================================
+slow_cold     ``signoff sim signoff/arovern.toml BENCH --corner ss_hot --at temp=-40``
+fast_hot_low  ``signoff sim signoff/arovern.toml BENCH --corner ff_cold --at temp=125 --at vdd=1.14``
+slow_bcs      ss_hot deck by hand, res, cap and hbt bcs, 125 °C
+fast_wcs      ff_cold deck by hand, res, cap and hbt wcs, -40 °C, 1.26 V
+============  =======================================================================================
+
+signoff cannot set the passives apart from a defined corner. ``--at`` sets the supply, the temperature or
+a deck parameter, so ``--at res=bcs --at cap=bcs --at hbt=bcs`` on ss_hot wrote ``.param res=bcs`` and
+kept the wcs library sections, and the segment bench's deck stopped with "Undefined parameter [bcs]".
+The passive crossings were therefore run by hand. The deck that signoff wrote for the nearest transistor
+crossing (for the segment bench, the header that signoff hands it) was taken with the RES, CAP and HBT
+library sections swapped and with the temperature, supply and frequency set on every line where signoff
+writes them. Note that signoff writes the supply and the frequency in the header and again at the end of
+the deck, and the last line wins. Each deck ran in ngspice with signoff's own ``.spiceinit``, and the
+bench's own post script or command printed the figures. The hand route was checked by rerunning the
+ripple deck of slow_cold unchanged, which gave the same figures to the last printed digit (27.265 ps,
+621.953 ps).
+
+The clock path bench (``benches/clkpath.py``) takes only a defined corner (``--corner``, ``--mhz``) and
+builds its own header from the corner table, so it cannot run at a crossing by itself. It was run by a
+short driver, kept with the run outputs and not in the project, that adds the crossing to that table and
+calls the bench unchanged. Its header holds the MOS, resistor and capacitor sections, the temperature and
+the supply. The bench prints no CPU time of its own, so its cpu_s is the driver's total over its ngspice
+runs.
+
+3. Delay segment
+----------------
+
+The segment bench gave the figures below at 533 MHz. The limits are 469 ps at most at the shortest
+code, 625 ps at least at the longest, and a fine span of at least one coarse step. The bench's CPU line
+is 10 CPU-minutes (600 s).
+
+============  =========  =========  =========  ===========  ============  ==============  ===========  =====
+Crossing      min_delay  max_delay  fine_span  coarse_step  fine_lsb_min  fine_reversals  gated_jumps  cpu_s
+              (ps)       (ps)       (steps)    (ps)         (ps)                                       \(s)
+============  =========  =========  =========  ===========  ============  ==============  ===========  =====
+slow_cold     228.2      1458       1.257      151.5        8.975         0               0            82.6
+fast_hot_low  156.4      946        1.688      92.3         9.723         0               0            74.9
+slow_bcs      231.1      1390       1.365      139.5        9.750         0               0            82.5
+fast_wcs      125.2      782.5      1.573      77.23        7.177         0               0            85.0
+============  =========  =========  =========  ===========  ============  ==============  ===========  =====
+
+Every row holds at every crossing. The narrowest fine span (1.257 steps) and the longest line (1458 ps)
+are at slow_cold, and the shortest line (782.5 ps) is at fast_wcs.
+
+4. Slave path under supply ripple
+---------------------------------
+
+The ripple bench holds the slave at a code tabled by supply and frequency, not at the loop's lock point,
+so every supply below 1.17 V takes the ss code. The table gives the code that each run used, read from
+the code sources in the operating point, and the CLK90 delay against a quarter period (625 ps at
+400 MHz, 469 ps at 533 MHz). The limit is 35 ps peak to peak. The bench's CPU line is 6 CPU-minutes
+(360 s).
+
+============  =====  =============  =========  ======  =============  ===========  =====
+Crossing      Clock  Code           jitter_pp  delay   quarter_error  filter_drop  cpu_s
+              (MHz)  (coarse/fine)  (ps)       (ps)    (ps)           (mV)         \(s)
+============  =====  =============  =========  ======  =============  ===========  =====
+slow_cold     400    21 (1/5)       27.265     621.95  -3.05          24.0         131.8
+fast_hot_low  400    21 (1/5)       13.007     400.72  -224.28        24.0         105.0
+slow_bcs      400    21 (1/5)       24.847     599.92  -25.08         20.7         114.0
+fast_wcs      400    88 (5/8)       20.130     652.37  27.37          48.1         119.5
+slow_cold     533    4 (0/4)        18.498     457.19  -11.85         24.7         131.3
+fast_hot_low  533    4 (0/4)        9.811      297.87  -171.18        25.7         117.5
+slow_bcs      533    4 (0/4)        18.223     447.62  -21.43         22.3         119.0
+fast_wcs      533    54 (3/6)       14.875     492.49  23.44          49.8         140.8
+============  =====  =============  =========  ======  =============  ===========  =====
+
+Every run meets the limit. CLK90 sat near a quarter period only at slow_cold (-3.05 ps at 400 MHz,
+-11.85 ps at 533 MHz). At slow_bcs and fast_wcs it was 21 to 27 ps off, about two fine steps. At
+fast_hot_low the ss code left CLK90 224 ps early at 400 MHz and 171 ps early at 533 MHz, so the jitter
+figures there describe a short line and not the lock point, and the ripple jitter at that crossing is
+not known yet.
+
+The first hand run of fast_wcs at 400 MHz kept the supply at 1.14 V, because the supply line at the end
+of signoff's deck was not yet replaced. It stands as a fifth crossing (ff, -40 °C, 1.14 V, wcs): code 21,
+14.887 ps peak to peak, CLK90 at 412.11 ps (-212.89 ps from a quarter period), 123.3 s of CPU.
+
+5. Glitch-free code changes
+---------------------------
+
+The glitch bench drives the slave's words through every coarse and fine boundary and counts runt and
+missing CLK90 pulses. The limit is zero runts. The bench's CPU line is 10 CPU-minutes (600 s). At
+slow_cold no run gave a figure, for the reason given below the table.
+
+============  =====  =====  ==========  =======  ========  ========  ======  ===========  =====
+Crossing      Clock  runts  bad_phases  missing  duty_min  duty_max  writes  wrong_words  cpu_s
+              (MHz)                              (%)       (%)                            \(s)
+============  =====  =====  ==========  =======  ========  ========  ======  ===========  =====
+slow_cold     533    none   none        none     none      none      none    none         3.4
+fast_hot_low  533    0      0           0        47.03     53.47     61      0            318.2
+slow_bcs      533    0      0           0        45.04     55.87     61      0            358.8
+fast_wcs      533    0      0           0        46.47     53.51     61      0            370.4
+slow_cold     400    none   none        none     none      none      none    none         3.9
+fast_hot_low  400    0      0           0        47.72     52.64     46      0            310.7
+slow_bcs      400    0      0           0        46.14     54.39     46      0            269.9
+fast_wcs      400    0      0           0        47.44     52.52     46      0            334.6
+============  =====  =====  ==========  =======  ========  ========  ======  ===========  =====
+
+At slow_cold the run at 533 MHz stopped before its first time point, after 3.4 s, and the run at 400 MHz
+after 3.9 s. Both logs show a singular matrix at ``xrt.r3sb``, a dynamic node of a TSPC stage in code_rt
+that neither stack drives while the stage holds, then failed gmin and source stepping, and end with
+"Transient op failed, timestep too small". The 533 MHz deck with ngspice's sparse solver in place of KLU
+failed in the same way (33.5 s). With ``.option rshunt=1e12`` added by hand (about 1 pA at the rail,
+against femtocoulombs moved on each node every cycle) the operating point converged at both
+frequencies, and the runs gave the figures below.
+
+=====  =====  ==========  =======  ========  ========  ======  ===========  =====
+Clock  runts  bad_phases  missing  duty_min  duty_max  writes  wrong_words  cpu_s
+(MHz)                              (%)       (%)                            \(s)
+=====  =====  ==========  =======  ========  ========  ======  ===========  =====
+533    0      0           0        44.70     55.99     61      0            339.8
+400    0      0           0        45.97     54.48     46      0            287.8
+=====  =====  ==========  =======  ========  ========  ======  ===========  =====
+
+Code_rt therefore works at slow_cold once started, and it is the bench's start that fails there.
+
+6. Clock path
+-------------
+
+The clock path bench gave the figures below at 533 MHz. Its limits are the block budgets of the Arovern
+architecture (section 3): the slave branch and out_drv at most 190 ps at ss_hot (135 ps at tt), clk_c
+against clk_t within 5 ps, the replica within 5 ps of the slave's fixed path, and the code bus settled at
+most 450 ps after the clock at ss_hot. The CLK pin edge comes from the bench's fixed source network, so its 20-80 % time moves with
+the crossing.
+
+============  ==========  =========  ==========  ===========  ===========  ==============
+Crossing      fixed_path  clkc_skew  rep_offset  code_settle  edge_at_pin  cpu_s
+              (ps)        (ps)       (ps)        (ps)         (ps)         \(s)
+============  ==========  =========  ==========  ===========  ===========  ==============
+slow_cold     165.97      -3.10      -33.40      433.27 (a)   115.25       30.9, 88.8 (a)
+fast_hot_low  97.94       0.42       -12.40      284.50       84.06        117.3
+slow_bcs      147.45      2.27       -17.85      434.20       104.48       119.1
+fast_wcs      92.71       -3.40      -19.50      229.88       94.35        108.2
+============  ==========  =========  ==========  ===========  ===========  ==============
+
+(a) At slow_cold the bench's code deck failed its operating point ("Transient op failed, timestep too
+small") after 73.5 s of CPU for the whole attempt, and the bench printed no figure. Its timing deck, run
+alone with ``--only timing``, gave the other figures in 30.9 s. The code deck, run alone with
+``.option rshunt=1e12`` added, gave the bus settled 433.27 ps after the clock (both master buses
+433.27 ps, slave bus 430.49 ps) in 88.8 s.
+
+The replica misses its 5 ps budget at every crossing, as at the sign-off corners, and most at slow_cold
+(-33.40 ps, against -19.0 ps at tt and -24.3 ps at ss_hot). The other figures meet their budgets.
+
+7. Time-to-digital converter
+----------------------------
+
+The tdc bench ran at the two transistor crossings only, because a run takes about half an hour of CPU.
+The limits are a step of 8 to 20 ps at the selected trim, no reversals and a range of at least 2500 ps.
+The bench's CPU line is 25 CPU-minutes (1500 s).
+
+============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
+Crossing      step   trim  trims_visited  n_ref  range   reversals  counter_errors  largest_step  t_fast_60  cpu_s
+              (ps)                               (ps)    (codes)                    (ps)          (ps)       \(s)
+============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
+slow_cold     8.310  12    2              167    2598.8  1          3               6.244         6.494      1872
+fast_hot_low  9.798  8     1              138    2598.9  0          2               3.885         4.245      1389
+============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
+
+The step and the range hold at both crossings. At slow_cold one reversal misses tdc_monotonic. It comes
+from the counter alone, whose halt readings are given below. After 256 pulses the counter read 0, and
+256 counts (about 2.0 ns on this crossing's conversions) lie inside a full period at 400 MHz, so the
+reading is judged as a reversal. counter_errors counts every wrong reading, and those above the
+full-period count are judged there only.
+
+==============================  ==========  ============
+Pulses                          slow_cold   fast_hot_low
+==============================  ==========  ============
+1, 7, 8, 15, 16, 127, 128, 255  as counted  as counted
+256                             0           256
+511                             511         511
+512                             256         0
+1023                            1023        1023
+1024                            768         512
+1025                            1025        1025
+==============================  ==========  ============
+
+Each wrong reading at slow_cold is 256 low (bit 8 not set), and each at fast_hot_low is 512 low (bit 9
+not set). Every conversion kept its largest time step below a sixtieth of the fast ring's period. The
+run at slow_cold took 1872 s of CPU, over the bench's line, and the run at fast_hot_low 1389 s.
+
+8. Open items
+-------------
+
+The crossings leave the items below open. Each is given with the key and reason under which it belongs
+in the open items, beside the rows already there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Key
+     - Reason
+   * - ``cold_start``
+     - At ss, -40 °C and 1.14 V the glitch deck and the clock path bench's code deck find no operating point (singular at code_rt's node r3sb), so glitch_free has no figure there. With rshunt=1e12 added by hand the glitch runs give 0 runts.
+   * - ``tdc_counter_cold``
+     - At ss, -40 °C and 1.14 V the counter alone reads 0 after 256 pulses, inside a full period at 400 MHz, so the tdc bench gives 1 reversal against none.
+   * - ``ripple_codes``
+     - Widens the existing item. At ff, 125 °C and 1.14 V the supply-keyed ss code leaves CLK90 224 ps (400 MHz) and 171 ps (533 MHz) early, so the ripple jitter at that crossing is not known.
+   * - ``replica_edge``
+     - Widens the existing item. path_rep is 33.4 ps faster than the slave path at ss, -40 °C and 1.14 V.
+   * - ``passive_crossings``
+     - tool: signoff sim sets no passive corner apart from a defined corner (--at res=bcs becomes a deck parameter), so the passive crossings stand on decks run by hand with the library sections swapped.
+   * - ``clkpath_crossings``
+     - The clock path bench takes only a defined corner and prints no cpu_s, so its crossing runs need a driver outside the project.
+   * - ``tdc_passive_crossings``
+     - The tdc bench has not been run at the passive crossings (ss with bcs, ff with wcs).
+   * - ``tdc_bench_cpu``
+     - Widens the existing item. The tdc bench took 1,872 s at ss, -40 °C and 1.14 V against its line of 1,500 s.
