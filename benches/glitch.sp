@@ -130,7 +130,10 @@ xldc   ldo   0 cap_cmim w=8.2u l=8.2u
 
 * ---------------------------------------------------------------- run
 * KLU takes the same steps as the default solver on this deck, in less CPU.
-.option method=trap klu
+* code_rt's dynamic node r3sb has no DC path, and at ss, -40 C and 1.14 V the
+* operating point was singular there. A 1 Tohm shunt on every node gives each
+* a path, as in the mismatch deck.
+.option method=trap klu rshunt=1e12
 .tran 40p {tstop}
 .control
 set num_threads=1
