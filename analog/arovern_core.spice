@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * arovern_core.spice   analog core of the DLL, logic pins at the edge
 * ------------------------------------------------------------------------
-.subckt arovern_core clk clk90 clk_q rst_n
+.subckt arovern_core clk clk90 clk_q rst_n hold
 + arm sel0 sel1 win t0 t1 t2 t3
 + wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done
@@ -11,12 +11,13 @@
 xrx    clk slv clk_t clk_c clk_d vdd vss clk_rx
 
 * slave path
-xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n vdd vss dl_segment
+xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n hold_s vdd vss dl_segment
+xslvlo hold_s vdd vss sg13g2_tielo                      $ the slave keeps running in HOLD
 xdrv   sout clk90 vdd vss out_drv
 
 * master line
 xmst   clk_t lead mst qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcn0 qcn1 qcn2 qfn0 qfn1 qfn2 qfn3
-+      we_m rst_n vdd vss mst_line
++      we_m rst_n hold vdd vss mst_line
 
 * code retiming and logic clock
 xrt    clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3

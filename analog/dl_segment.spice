@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * dl_segment.spice   eight-cell NAND delay segment with fine stage
 * ------------------------------------------------------------------------
-.subckt dl_segment in out c0 c1 c2 f0 f1 f2 f3 we rst_n vdd vss
+.subckt dl_segment in out c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd vss
 
 * ---------------------------------------------------------------- supply filter
 * The line and the fine stage run on vddf. The code registers, decoder and clock gates
@@ -101,15 +101,17 @@ xc2nn   qn2    q2     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13
 xwc2n   qn2    vss   cparasitic c=2f
 
 * ---------------------------------------------------------------- entry decoder
-* Decoding after the register keeps every stored word one-hot
-xd0     sel0  q2    q1    q0    vdd  vss  sg13g2_nor3_1
-xd1     sel1  q2    q1    qn0   vdd  vss  sg13g2_nor3_1
-xd2     sel2  q2    qn1   q0    vdd  vss  sg13g2_nor3_1
-xd3     sel3  q2    qn1   qn0   vdd  vss  sg13g2_nor3_1
-xd4     sel4  qn2   q1    q0    vdd  vss  sg13g2_nor3_1
-xd5     sel5  qn2   q1    qn0   vdd  vss  sg13g2_nor3_1
-xd6     sel6  qn2   qn1   q0    vdd  vss  sg13g2_nor3_1
-xd7     sel7  qn2   qn1   qn0   vdd  vss  sg13g2_nor3_1
+* Decoding after the register keeps every stored word one-hot. hold high deselects every
+* entry, which parks each e_k high and leaves the line and out static. The gate sits in the
+* decoder rather than the line because sel is a static level, so the delay path is untouched.
+xd0     sel0  q2    q1    q0    hold  vdd  vss  sg13g2_nor4_1   $ nor4, sel still settles at vdd, only its rise is slower
+xd1     sel1  q2    q1    qn0   hold  vdd  vss  sg13g2_nor4_1
+xd2     sel2  q2    qn1   q0    hold  vdd  vss  sg13g2_nor4_1
+xd3     sel3  q2    qn1   qn0   hold  vdd  vss  sg13g2_nor4_1
+xd4     sel4  qn2   q1    q0    hold  vdd  vss  sg13g2_nor4_1
+xd5     sel5  qn2   q1    qn0   hold  vdd  vss  sg13g2_nor4_1
+xd6     sel6  qn2   qn1   q0    hold  vdd  vss  sg13g2_nor4_1
+xd7     sel7  qn2   qn1   qn0   hold  vdd  vss  sg13g2_nor4_1
 xws0    sel0  vss   cparasitic c=2f
 xws1    sel1  vss   cparasitic c=2f
 xws2    sel2  vss   cparasitic c=2f
@@ -118,6 +120,7 @@ xws4    sel4  vss   cparasitic c=2f
 xws5    sel5  vss   cparasitic c=2f
 xws6    sel6  vss   cparasitic c=2f
 xws7    sel7  vss   cparasitic c=2f
+xwhold  hold  vss   cparasitic c=3f                   $ runs past all eight decoders
 
 * ---------------------------------------------------------------- line
 * Cell k enters at e_k, returns through r_k and t_k. The t NANDs have one input tied high

@@ -120,7 +120,7 @@ xrt    clk_d rst_n 0 wr_s 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cs0 cs1 cs2 fs0 fs1 fs2 fs
 +      we_m we_s vdd 0 code_rt
 
 * ---------------------------------------------------------------- slave path
-xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n vdd 0 dl_segment
+xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n 0 vdd 0 dl_segment
 xdrv   sout clk90 vdd 0 out_drv
 
 * ---------------------------------------------------------------- CLK90 load, FO4 into 100 fF

@@ -49,7 +49,7 @@ LOGIC_OUT = (["arm", "sel1", "sel0", "win", "t3", "t2", "t1", "t0", "wr_m", "wr_
              + [f"cn{bit}" for bit in (2, 1, 0)] + [f"fn{bit}" for bit in (3, 2, 1, 0)]
              + [f"cs{bit}" for bit in (2, 1, 0)] + [f"fs{bit}" for bit in (3, 2, 1, 0)]
              + ["lock", "lol", "pass"])
-CORE_PORTS = ("clk clk90 clk_q rst_n arm sel0 sel1 win t0 t1 t2 t3 wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 "
+CORE_PORTS = ("clk clk90 clk_q rst_n hold arm sel0 sel1 win t0 t1 t2 t3 wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 "
               "cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 ovf done vdd 0")
 SAVED = (["clk", "clk90", "clk_q", "lock", "lol", "arm", "win", "done"]
          + [f"{prefix}{bit}" for prefix in ("cm", "cn", "cs") for bit in range(3)]
@@ -57,7 +57,7 @@ SAVED = (["clk", "clk90", "clk_q", "lock", "lol", "arm", "win", "done"]
 WATCHED = ["wr_m"]              # read by the transistor run's pause
 RING_NODES = ["xcore.xtdc.go_slow", "xcore.xtdc.go_fast", "xcore.xtdc.halt"]
 MASTER_NODES = ["xcore.mst", "xcore.clk_c"]   # the master's error in ps, for the model's comparison
-KIT_CELLS = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16"]
+KIT_CELLS = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16", "sg13g2_tielo"]
 
 
 class LoopError(RuntimeError):
@@ -172,6 +172,10 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, step_ps, tdc_file, extra
         "* reset pin",
         f"vrst   rst0  0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})",
         "xrstb  rst_n rst0 vdd 0 sg13g2_buf_1",
+        "",
+        "* HOLD is never entered in these runs, so the master's hold pin is tied low instead of",
+        "* taking a third d_cosim output whose width change could hang the Icarus bridge",
+        "xholdl hold  vdd 0 sg13g2_tielo",
         "",
         f"xcore  {CORE_PORTS} arovern_core",
         "",

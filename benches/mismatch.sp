@@ -70,7 +70,7 @@ xckw   clk    0     cparasitic c=3f
 xrx    clk    slv   clk_t clk_c clk_d vdd 0 clk_rx
 
 * ------------------------------------------------------------ slave path
-xslave slv    sout  c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 dl_segment
+xslave slv    sout  c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd 0 dl_segment
 xdrv   sout   clk90 vdd 0 out_drv
 
 * ------------------------------------------------------------ CLK90 load
@@ -79,7 +79,7 @@ xldw   clk90  0     cparasitic c=5f
 xldc   ldo    0     cap_cmim w=8.2u l=8.2u
 
 * ------------------------------------------------------------ master line
-xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line
+xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd 0 mst_line
 
 * ------------------------------------------------------------ converter and divider inputs
 * The stop multiplexer and the start gate present one inverter to each source,
@@ -120,6 +120,7 @@ xbf0   f0     f00   vbus 0 sg13g2_buf_1
 xbf1   f1     f10   vbus 0 sg13g2_buf_1
 xbf2   f2     f20   vbus 0 sg13g2_buf_1
 xbf3   f3     f30   vbus 0 sg13g2_buf_1
+xhold  hold   vbus  0 sg13g2_tielo
 
 * ------------------------------------------------------------ start state
 * rst_n and we are low at time 0, so every register holds coarse 0 and fine 0,

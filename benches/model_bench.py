@@ -38,7 +38,7 @@ FILTER_TAU     = 400 * 30e-12   # segment supply filter, 400 ohm and 30 pF
 FIT_RESIDUAL   = 1.5e-12
 STEP_S         = 20e-12         # as the segment bench and the settling run
 EXTRA_GUESS    = 300e-12        # rest of the line, to pick the first codes before it is measured
-KIT_CELLS      = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_inv_1"]
+KIT_CELLS      = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_tielo"]
 
 # D is a parameter until the converter's window circuit can be measured at the corner.
 WINDOW_DELAY   = 0.4e-9
@@ -172,7 +172,8 @@ def path_deck(header, netlist, period, codes, cycles=PATH_CYCLES):
         lines += [f"v{name:<5} {name}_s 0 pwl({' '.join(points)})",
                   f"xb{name:<5} {name} {name}_s vdd 0 sg13g2_buf_1"]
     # both master segments take the same code from one bus
-    lines += ["xmst   clk_t lead mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n vdd 0 mst_line", "",
+    lines += ["xhold  hold  vdd 0 sg13g2_tielo",
+              "xmst   clk_t lead mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd 0 mst_line", "",
               ".option method=trap",
               f".tran {STEP_S * 1e12:.0f}p {stop * 1e9:.3f}n",
               ".control", "run",
@@ -668,7 +669,7 @@ def run_bench(header, netlist, folder):
 
 
 LEAVES = ("clk_rx", "dl_segment", "path_rep", "out_drv") + tdc.LEAVES
-LEAF_KIT_CELLS = ("sg13g2_inv_1", "sg13g2_lgcp_1", "sg13g2_dfrbp_1", "sg13g2_nor3_1", "sg13g2_buf_4",
+LEAF_KIT_CELLS = ("sg13g2_inv_1", "sg13g2_lgcp_1", "sg13g2_dfrbp_1", "sg13g2_nor4_1", "sg13g2_buf_4",
                   "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_buf_8")
 
 

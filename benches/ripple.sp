@@ -102,9 +102,10 @@ xbf2  f2    f2_src  vdd_ip 0 sg13g2_buf_1
 xbf3  f3    f3_src  vdd_ip 0 sg13g2_buf_1
 xbwe  we    we_src  vdd_ip 0 sg13g2_buf_1
 xbrst rst_n rst_src vdd_ip 0 sg13g2_buf_1
+xhold hold  vdd_ip  0 sg13g2_tielo
 
 * ---------------------------------------------------------------- slave path
-xslave slv sout c0 c1 c2 f0 f1 f2 f3 we rst_n vdd_ip 0 dl_segment
+xslave slv sout c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd_ip 0 dl_segment
 xdrv   sout clk90 vdd_ip 0 out_drv
 
 * ---------------------------------------------------------------- CLK90 load

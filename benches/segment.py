@@ -15,7 +15,7 @@ from benches import sim, waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SEGMENT = ROOT / "analog/dl_segment.spice"
-BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4")
+BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_inv_4", "sg13g2_tielo")
 CODE_PORTS = ("c0", "c1", "c2", "f0", "f1", "f2", "f3")
 HOLD = "hold"
 
@@ -213,10 +213,11 @@ def deck(header, netlist, period, writes, bus_delay=None, tmax=20e-12, probes=()
         lines.append(f"xb{name:<4} {name} {name}_src vdd 0 sg13g2_buf_1")
     lines.append(f"vrst  rst_src 0 pwl(0 0 {launch / 2:.6g} 0 {launch / 2 + edge:.6g} {{vdd}})")
     lines.append("xbrst rst_n rst_src vdd 0 sg13g2_buf_1")
+    lines.append("xhold hold vdd 0 sg13g2_tielo")
     lines.append("")
 
     lines += ["* segment and its next stage",
-              "xdut  in out c0 c1 c2 f0 f1 f2 f3 we rst_n vdd_dut 0 dl_segment",
+              "xdut  in out c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd_dut 0 dl_segment",
               "xload outl out vdd 0 sg13g2_inv_4",
               "xwout out 0 cparasitic c=4f",
               "xwl   outl 0 cparasitic c=25f", ""]
