@@ -76,8 +76,8 @@ TDC_VECTORS = ["clk_c", "arm", "done", "ovf", *[f"q{bit}" for bit in range(10)],
 # Segment filter, 400 ohm into 30 pF: the records start after a settling time and the charge that
 # its capacitors still take is taken out of the block's supply charge.
 FILTER_F = 30e-12
-SETTLE = 30e-9
-HOLD_SETTLE = 20e-9
+SETTLE = 50e-9
+HOLD_SETTLE = 30e-9
 RECORD_PERIODS = 8
 TMAX = 20e-12
 
@@ -437,7 +437,7 @@ def run_blocks(header, netlist, folder, vdd, period):
     data = sim.read_wrdata(folder / "power.txt", VECTORS)
     if data["time"][-1] < stop - 1e-12:
         raise PowerError(f"the block run ended at {data['time'][-1] * 1e9:.2f} ns, not {stop * 1e9:.2f} ns")
-    measured = np.median(np.diff(sim_rises(data["time"], data["clk"], vdd / 2)))
+    measured = np.median(np.diff(rises(data["time"], data["clk"], vdd / 2)))
     if abs(measured - period) > 1e-3 * period:
         raise PowerError(f"the block run's clock period is {measured * 1e12:.1f} ps")
     results = {}
@@ -446,15 +446,15 @@ def run_blocks(header, netlist, folder, vdd, period):
         check_settled(powers, corrections)
         results[mode] = powers
     # the master line must run while tracking and stand still in HOLD
-    track_edges = sim_rises(data["time"], data["mst"], vdd / 2, *windows["track"]).size
-    hold_edges = sim_rises(data["time"], data["mst"], vdd / 2, *windows["hold"]).size
-    clk90_edges = sim_rises(data["time"], data["clk90"], vdd / 2, *windows["hold"]).size
+    track_edges = rises(data["time"], data["mst"], vdd / 2, *windows["track"]).size
+    hold_edges = rises(data["time"], data["mst"], vdd / 2, *windows["hold"]).size
+    clk90_edges = rises(data["time"], data["clk90"], vdd / 2, *windows["hold"]).size
     if track_edges < RECORD_PERIODS - 1 or hold_edges or clk90_edges < RECORD_PERIODS - 1:
         raise PowerError(f"mst rose {track_edges} times tracking and {hold_edges} in HOLD, CLK90 {clk90_edges} in HOLD")
     return results
 
 
-def sim_rises(time, value, level, start=None, stop=None):
+def rises(time, value, level, start=None, stop=None):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     above = value >= level
@@ -470,7 +470,7 @@ def run_converter(header, netlist, folder, vdd, period):
     (folder / "power_tdc_inputs.spice").write_text(inputs)
     sim.run(TDC_DECK.read_text(), folder, name="power_tdc")
     data = sim.read_wrdata(folder / "power_tdc.txt", TDC_VECTORS)
-    done = sim_rises(data["time"], data["done"], vdd / 2, schedule["start"], schedule["arm_off"])
+    done = rises(data["time"], data["done"], vdd / 2, schedule["start"], schedule["arm_off"])
     if done.size != 1:
         raise PowerError(f"done rose {done.size} times during the conversion")
     sample = schedule["arm_off"] - 0.3e-9
@@ -537,6 +537,9 @@ def main(argv=None):
             if name != "fclk_mhz":
                 raise PowerError(f"unknown setting {item!r}")
             mhz = float(value)
+        # The lock code, the converter's schedule and the logic's activity run are those of 533 MHz.
+        if abs(mhz - FCLK_MHZ) > 0.5:
+            raise PowerError(f"the power bench runs at {FCLK_MHZ:.0f} MHz only, not {mhz:g} MHz")
         if args.corner:
             folder = Path(tempfile.mkdtemp(prefix=f"power_{args.corner}_", dir=ROOT / "build"))
             header = folder / "header.spice"

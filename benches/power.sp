@@ -3,10 +3,10 @@ power bench: every block of the DLL on its own supply, converter idle
 * power.sp   block supply currents while tracking and in hold
 * ------------------------------------------------------------------------
 * power_inputs.spice is written by benches/power.py: the corner's models,
-* the netlist, the kit cells and the .param lines for fclk_mhz, settle,
-* record, hold_at and the codes. The master line and the converter are
-* wired here from their leaf blocks, as in mst_line.spice and tdc.spice,
-* so that every block draws from a supply of its own.
+* the netlist, the kit cells and the .param lines for fclk_mhz, hold_at,
+* stop, tmax, the code bits and the trim bits. The master line and the
+* converter are wired here from their leaf blocks, as in mst_line.spice and
+* tdc.spice, so that every block draws from a supply of its own.
 .include power_inputs.spice
 
 .param tper = {1u/fclk_mhz}

@@ -1914,3 +1914,94 @@ The failures below were met while the bench was built.
 - Saving only the eleven written vectors took 103.5 s against 103.8 s over the first ten writes at tt
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
+
+14. Power
+---------
+
+The power bench (``benches/power.py``, with the decks ``benches/power.sp`` and ``benches/power_tdc.sp``)
+gives the power at 533 MHz while tracking and in HOLD. It sums an analog share from transistor runs and
+the logic's share from OpenSTA.
+
+The block run (``benches/power.sp``) wires the leaf blocks as the core, the master line and the converter
+do, with a supply source for each block: clk_rx, the slave dl_segment, the master line's two segments and
+two path_rep, out_drv, code_rt, div4, tdc_front, the slow and the fast tdc_ring, tdc_arb and tdc_cnt. CLK
+comes from the benches' kit buffer through rppd and cap_cmim (100 ps at the pin), and CLK90 drives the
+fan-out-of-four buffer into 100 fF. The source, the buffer and the kit buffers that stand for the logic's
+outputs run on a bench supply that is not counted. code_rt writes the loop's tt lock point at 533 MHz
+(1/8, from the loop bench's settling run) into all three segments in the first cycles, and no write
+follows. The converter is never armed (trim 8), so its front end sees every clock, lead and mst edge
+while the rings and counter stand still. The run records 8 periods from 50 ns while tracking, raises the
+master line's hold input, and records 8 more periods 30 ns later. The segment filters (400 Ω into 30 pF,
+a 13 MHz corner) have not fully settled by then, so the charge that each filter still takes (30 pF times
+the change of its node over the record) is taken out of its segment's supply charge. The bench fails when
+those charges exceed 10 % of a record's analog power. They were 4 µW of 868 µW while tracking and 12 µW
+of 497 µW in HOLD. An earlier run with records from 30 ns and 20 ns after the hold edge took out 23 and
+25 µW and gave the same figures within 0.5 µW for every block.
+
+A run of the whole converter at the step that its rings need (T_fast/60) would cost most of the bench's
+line, so the converter's conversions come from a short run of their own. ``benches/power_tdc.sp`` runs
+one window master conversion with the master falling with clk_c, as at lock, which converts the window
+delay alone, as the window reference conversion does. Its energy above the idle converter, measured over
+whole periods before and after, is 14.71 pJ (count 50, done 16.9 ns after the start). The energy of both
+window conversions is taken as this, and that of the full N_ref conversion made every 16th slot as this
+times the ratio of the mean full and window counts (115 and 49 in the activity run), which overstates it
+slightly because the front end's share does not grow with the count.
+
+The logic is synthesised from the RTL by yosys on the kit's typical Liberty (3,182 cells, 147 of them
+flip-flops). The netlist runs in Icarus in place of dll_ctrl inside the logic bench's behavioural loop
+(``tests/logic/tb_power.sv``) at 533 MHz, with the kit's cell models stripped of their timing blocks,
+which Icarus cannot read. From reset it locks, and after 64 more clk_q cycles, in TRACK or in HOLD, a VCD
+of 1,024 clk_q cycles is written. OpenSTA reads it onto every pin of the netlist and gives report_power
+with clk_q at 133.25 MHz. The same record counts the conversions: 125 window and 4 full conversions in
+7.68 µs while tracking, or 17.5 window-conversion equivalents a microsecond, and no code write.
+
+The table below compares the figures with the budgets of the architecture (``signoff sim`` of the power
+bench, tt, 533 MHz, schematic, logic from OpenSTA on the yosys netlist with the gate-level activity).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part
+     - Measured (mW)
+     - Budget (mW)
+   * - clk_rx
+     - 0.180
+     - 0.12
+   * - three segments (slave 0.121, master 0.241)
+     - 0.362
+     - 0.60
+   * - out_drv and two path_rep (0.026, 0.082, 0.048)
+     - 0.156
+     - 0.20
+   * - div4 and code_rt
+     - 0.024
+     - 0.08
+   * - converter (idle front end 0.146, conversions 0.257)
+     - 0.403
+     - 0.15
+   * - logic
+     - 1.220
+     - 0.45
+   * - tracking_mw
+     - 2.345
+     - 2.5 (target 1.9)
+
+In HOLD the master segments draw 0.009 mW and both path_rep nothing, the analog blocks 0.497 mW in all
+and the logic 1.120 mW, so hold_mw is 1.617 mW against the stretch row's 0.8 mW. The bench took 668 s of
+CPU (525 s in the block run and 130 s in the conversion run), within its line of 15 CPU-minutes.
+
+The failures below were found by this bench.
+
+- The logic takes 1.22 mW against its 0.45 mW budget while tracking, and 1.12 mW in HOLD. The 147
+  flip-flops take 1.15 mW, almost all of it internal power at their clock pins, which toggle at 133 MHz
+  on every cycle, while the combinational cells take 0.06 mW. Tracking stays under the 2.5 mW limit only
+  because the segments are under their budget. The proposed mend is clock gating in the RTL (the kit's
+  sg13g2_lgcp_1), so that the code, N_ref and register flops, which change on a few cycles of a slot, are
+  clocked only then. It is not made here and hold_mw stays over its stretch row.
+- The converter takes 0.40 mW against 0.15 mW. The front end alone takes 0.146 mW while the rings stand
+  still, because its arm retiming and its start and stop legs switch with clk_d, clk_t, clk_c, lead and
+  mst on every cycle. Gating those legs while arm is low is the likely mend, and it was not tried. The
+  conversions add 0.257 mW, since a locked slot of about 16 clk_q cycles holds two window conversions.
+- clk_rx takes 0.180 mW against 0.12 mW. Its three branches drive the master line, the converter's start
+  and stop legs and the divider on every cycle.

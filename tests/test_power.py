@@ -195,3 +195,35 @@ def test_block_deck_columns_and_sources():
 
 def test_converter_deck_columns():
     assert wrdata_vectors(BENCHES / "power_tdc.sp") == power.TDC_VECTORS
+
+
+def test_rises_at_the_level():
+    time = np.linspace(0, 10e-9, 1001)
+    square = np.where((time % 2e-9) < 1e-9, 0.0, VDD)
+    edges = power.rises(time, square, VDD / 2)
+    assert edges.size == 5
+    assert edges[0] == pytest.approx(1e-9, abs=1e-11)
+    assert power.rises(time, square, VDD / 2, 2.5e-9, 6.5e-9).size == 2
+    assert power.rises(time, VDD - square, VDD / 2)[0] == pytest.approx(2e-9, abs=1e-11)
+
+
+def instance_types(text):
+    """Subcircuit names of the x lines of a netlist, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    types = []
+    for line in joined.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower().startswith("x") and "=" not in words[-1]:
+            types.append(words[-1].lower())
+    return types
+
+
+def test_block_deck_holds_every_leaf_of_the_core():
+    analog = BENCHES.parent / "analog"
+    deck = instance_types((BENCHES / "power.sp").read_text())
+    for level in ("mst_line", "tdc"):
+        for name in set(instance_types((analog / f"{level}.spice").read_text())):
+            wanted = instance_types((analog / f"{level}.spice").read_text()).count(name)
+            assert deck.count(name) >= wanted, f"{level}: {name}"
+    for name in ("clk_rx", "dl_segment", "out_drv", "code_rt", "div4"):
+        assert name in deck
