@@ -11,6 +11,7 @@ module segment_behav #(
   input  logic [2:0] coarse,
   input  logic [3:0] fine,
   input  logic       we,
+  input  logic       hold,
   output logic       out
 );
 
@@ -27,9 +28,14 @@ module segment_behav #(
   always @(negedge in)  if (we === 1'b1) coarse_q <= coarse;
   always @(negedge out) if (we === 1'b1) fine_q   <= fine;
 
-  always @(in) begin
+  // hold deselects every entry, which parks the line as a low input does
+  logic entry;
+
+  assign entry = in && hold !== 1'b1;
+
+  always @(entry) begin
     delay = scale * (MIN_PS + coarse_ps * coarse_q + fine_ps * fine_q);
-    out  <= #(delay) in;
+    out  <= #(delay) entry;
   end
 
 endmodule

@@ -26,7 +26,8 @@ module dll_ctrl (
   output logic [3:0] fine_s,
   output logic       lock,
   output logic       lol,
-  output logic       pass
+  output logic       pass,
+  output logic       mst_hold
 );
 
   logic       rst_sync_n;
@@ -145,6 +146,7 @@ module dll_ctrl (
     .cal_fail         (cal_fail),
     .pass             (pass),
     .selftest_busy    (selftest_busy),
+    .mst_hold         (mst_hold),
     .state            (state),
     .n_ref            (n_ref),
     .coarse_counts    (coarse_counts),

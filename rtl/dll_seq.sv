@@ -44,6 +44,7 @@ module dll_seq (
   output logic       cal_fail,
   output logic       pass,
   output logic       selftest_busy,
+  output logic       mst_hold,
   output logic [2:0] state,
   output logic [9:0] n_ref,
   output logic [7:0] coarse_counts,
@@ -487,8 +488,10 @@ module dll_seq (
       lol           <= 1'b0;
       cal_fail      <= 1'b0;
       pass          <= 1'b0;
+      mst_hold      <= 1'b0;
     end else begin
       code_wr_m <= 1'b0;
+      mst_hold  <= 1'b0;
       code_wr_s <= 1'b0;
       if (status_read) lol <= 1'b0;
       if (slot_timer != SLOT_CYCLES) slot_timer <= slot_timer + 4'd1;
@@ -642,6 +645,7 @@ module dll_seq (
             state      <= S_HOLD;
             step       <= T_RESUME;
             slot_timer <= 4'd0;
+            mst_hold   <= 1'b1;
 
           end else begin
             if (lock_rise) lock <= 1'b1;
@@ -729,7 +733,14 @@ module dll_seq (
           end
 
           // ------------------------------------------------ hold
-          S_HOLD: if (!hold) state <= S_TRACK;
+          // mst_hold is high exactly while the state is HOLD and falls on the
+          // edge that returns to TRACK. conv_abort still holds arm low at that
+          // edge, so the master line restarts at least one clk_q cycle (four
+          // CLK cycles) before the first conversion is armed.
+          S_HOLD: begin
+            mst_hold <= hold;
+            if (!hold) state <= S_TRACK;
+          end
 
           // ------------------------------------------------ self-test
           // Both master segments start at A's coarse code and fine code 8, so

@@ -70,7 +70,7 @@ def test_crashing_simulation_fails(monkeypatch, tmp_path):
 REQUIRED_CASES = {
     "reset", "lock_400", "lock_533", "cal_fail", "cal_offset", "cal_offset_slow_ring",
     "period_write", "registers", "done_lost", "overflow", "frequency_step", "drift", "line_step", "saturation",
-    "hold", "hold_drift", "selftest_lock", "selftest_top",
+    "hold", "hold_drift", "hold_gate", "selftest_lock", "selftest_top",
     "warm_lock", "warm_rest_plus_one", "warm_other_frequency", "warm_period_long", "warm_outside_window",
     "warm_without_n_wr", "warm_stale_n_wr", "missed_stop", "reference_cadence",
     "carry_128", "borrow_128", "carry_165", "borrow_165", "lsb_counts_1", "lsb_counts_2", "limit_cycle",

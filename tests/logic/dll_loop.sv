@@ -37,6 +37,7 @@ module dll_loop (
   logic [2:0] coarse_m1, coarse_m2, coarse_s, coarse_m1_rt, coarse_m2_rt, coarse_s_rt;
   logic [3:0] fine_m1, fine_m2, fine_s, fine_m1_rt, fine_m2_rt, fine_s_rt;
   logic       we_m, we_s;
+  logic       mst_hold;
 
   // Bench faults between the TDC and the controller. The count offset stands
   // for the converter's own offset, which the behavioural converter lacks.
@@ -75,7 +76,8 @@ module dll_loop (
     .fine_s    (fine_s),
     .lock      (lock),
     .lol       (lol),
-    .pass      (pass)
+    .pass      (pass),
+    .mst_hold  (mst_hold)
   );
 
   code_rt_behav code_rt (
@@ -100,18 +102,18 @@ module dll_loop (
 
   // ------------------------------------------------------------------ slave path
   segment_behav slave (
-    .in (slv), .coarse (coarse_s_rt), .fine (fine_s_rt), .we (we_s), .out (slave_out));
+    .in (slv), .coarse (coarse_s_rt), .fine (fine_s_rt), .we (we_s), .hold (1'b0), .out (slave_out));
 
   delay_behav #(.DELAY_PS(DRIVER_PS), .INVERT(1'b1)) out_drv (.in (slave_out), .out (clk90));
 
   // ------------------------------------------------------------------ master line
   segment_behav master_first (
-    .in (clk_t), .coarse (coarse_m1_rt), .fine (fine_m1_rt), .we (we_m), .out (lead));
+    .in (clk_t), .coarse (coarse_m1_rt), .fine (fine_m1_rt), .we (we_m), .hold (mst_hold), .out (lead));
 
   delay_behav #(.DELAY_PS(SLAVE_PS + DRIVER_PS)) rep_first (.in (lead), .out (lead_rep));
 
   segment_behav master_second (
-    .in (lead_rep), .coarse (coarse_m2_rt), .fine (fine_m2_rt), .we (we_m), .out (master_two));
+    .in (lead_rep), .coarse (coarse_m2_rt), .fine (fine_m2_rt), .we (we_m), .hold (mst_hold), .out (master_two));
 
   delay_behav #(.DELAY_PS(SLAVE_PS + DRIVER_PS)) rep_second (.in (master_two), .out (mst));
 

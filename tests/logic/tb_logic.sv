@@ -7,7 +7,7 @@ module tb_logic;
   // ------------------------------------------------------------------ limits
   localparam real ERROR_LIMIT_PS = 30.0;
   localparam real LOCK_LIMIT_NS  = 5000.0;
-  localparam int  OUTPUT_BITS    = 42;
+  localparam int  OUTPUT_BITS    = 43;
 
   localparam logic [3:0] ADDR_CTRL   = 4'd0;
   localparam logic [3:0] ADDR_STATUS = 4'd1;
@@ -219,6 +219,21 @@ module tb_logic;
 
   logic was_running = 1'b0;
   int   kind;
+  int   hold_pin_faults = 0;
+
+  // master line edges, and the first arm after mst_hold falls, in ps from the fall
+  int      master_edges = 0;
+  realtime hold_fall = 0.0;
+  real     arm_after_hold_ps = -1.0;
+
+  always @(loop.mst) master_edges = master_edges + 1;
+
+  always @(negedge loop.mst_hold) begin
+    hold_fall         = $realtime;
+    arm_after_hold_ps = -1.0;
+  end
+
+  always @(posedge loop.tdc_arm) if (arm_after_hold_ps < 0.0) arm_after_hold_ps = $realtime - hold_fall;
 
   always @(posedge clk_q) begin
     #1;
@@ -249,6 +264,10 @@ module tb_logic;
       flag($sformatf("master segments %s and %s apart", code_text(code_a), code_text(code_b)));
     end
     if (loop.tdc_arm && !prev_arm && (loop.code_wr_m || loop.code_wr_s)) flag("arm raised with a code write");
+    if (loop.mst_hold !== (loop.dut.state == S_HOLD)) begin
+      hold_pin_faults = hold_pin_faults + 1;
+      flag("mst_hold differs from the HOLD state");
+    end
     if (loop.tdc_arm && prev_arm && loop.tdc_sel != prev_sel) flag("select moved while armed");
     if (loop.tdc_arm && prev_arm && loop.tdc_win != prev_win) flag("window bit moved while armed");
     if (loop.tdc_arm && !prev_arm && (loop.tdc_sel != prev_sel || loop.tdc_win != prev_win))
@@ -732,7 +751,7 @@ module tb_logic;
       #100;
       outputs = {loop.reg_rdata, loop.tdc_arm, loop.tdc_sel, loop.tdc_win, loop.tdc_trim,
                  loop.code_wr_m, loop.code_wr_s, code_a, code_b,
-                 loop.coarse_s, loop.fine_s, lock, lol, pass};
+                 loop.coarse_s, loop.fine_s, lock, lol, pass, loop.mst_hold};
       for (int i = 0; i < OUTPUT_BITS; i++)
         if ($isunknown(outputs[i])) unknown[i] = 1'b1;
       rst_n = 1'b1;
@@ -1444,6 +1463,49 @@ module tb_logic;
                      written && ends < 3, lol_after, worst, violations));
   endtask
 
+  // HOLD gates the master line. mst_hold is high through HOLD and the master
+  // output is static there once the edges already in the line have left it.
+  // After HOLD mst_hold is low, the line runs again, and the first arm comes
+  // at least two CLK cycles after the fall, ahead of N_ref, N_wr and N_mst.
+  task automatic case_hold_gate;
+    bit    locked, held, high_through, low_after, written;
+    real   took_ns, worst, first_arm_ps;
+    int    edges_in_hold, edges_after, ends, lol_cycles, start_edges;
+    string kinds;
+    acquire(2500.0, 8'd250, locked, took_ns);
+    if (!locked) begin
+      report("hold_gate", 1'b0, "no first lock");
+      return;
+    end
+    hold_pin_faults = 0;
+    write_reg(ADDR_CTRL, CTRL_HOLD);
+    cycles(3);
+    start_edges  = master_edges;
+    high_through = 1'b1;
+    repeat (100) begin
+      @(posedge clk_q) #1;
+      if (loop.mst_hold !== 1'b1 || loop.dut.state != S_HOLD) high_through = 1'b0;
+    end
+    edges_in_hold = master_edges - start_edges;
+    write_reg(ADDR_CTRL, CTRL_EN);
+    start_edges = master_edges;
+    watch_resume(60, kinds, written, ends, lol_cycles);
+    first_arm_ps = arm_after_hold_ps;
+    edges_after  = master_edges - start_edges;
+    low_after    = 1'b1;
+    repeat (100) begin
+      @(posedge clk_q) #1;
+      if (loop.mst_hold !== 1'b0) low_after = 1'b0;
+    end
+    worst_error(400, worst, held);
+    report("hold_gate", high_through && edges_in_hold == 0 && low_after && edges_after > 0
+                        && first_arm_ps >= 2.0 * period_ps && kinds.substr(0, 2) == "FRM"
+                        && hold_pin_faults == 0 && held && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
+           $sformatf("mst_hold high through 100 cycles of HOLD %0d, master edges there %0d; after it mst_hold low %0d, master edges %0d, first arm %0.0f ps after the fall (%0.2f CLK cycles), conversions %s, mst_hold off the HOLD state %0d times, worst CLK90 error %0.1f ps, protocol faults %0d",
+                     high_through, edges_in_hold, low_after, edges_after, first_arm_ps, first_arm_ps / period_ps,
+                     kinds, hold_pin_faults, worst, violations));
+  endtask
+
   // delays +7.5 % while in HOLD, found by the N_ref conversion on leaving
   task automatic case_hold_drift;
     bit    locked, held, kept, written, seen;
@@ -1909,6 +1971,7 @@ module tb_logic;
     case_registers;
     case_hold;
     case_hold_drift;
+    case_hold_gate;
     case_selftest_lock;
     case_selftest_top;
     case_cal_offset;
