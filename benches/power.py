@@ -200,7 +200,7 @@ def tracking_tdc_power(idle, energy, activity, counts):
 # ---------------------------------------------------------------- reports
 
 _ACTIVITY = re.compile(r"^ACTIVITY mode (track|hold) record_ns ([0-9.]+) clk_q_cycles (\d+) "
-                       r"window_conversions (\d+) full_conversions (\d+) code_writes (\d+) locked ([01])$")
+                       r"window_conversions (\d+) full_conversions (\d+) code_writes (\d+) held ([01])$")
 _COUNTS = re.compile(r"^COUNTS window_results (\d+) window_mean ([0-9.]+) full_results (\d+) full_mean ([0-9.]+)$")
 
 
@@ -219,7 +219,7 @@ def parse_activity(text, mode):
             values = match.groups()
             activity = {"mode": values[0], "record_ns": float(values[1]), "cycles": int(values[2]),
                         "window_conversions": int(values[3]), "full_conversions": int(values[4]),
-                        "code_writes": int(values[5]), "locked": int(values[6])}
+                        "code_writes": int(values[5]), "held": int(values[6])}
         elif line.startswith("COUNTS"):
             match = _COUNTS.match(line)
             if not match or counts is not None:
@@ -233,8 +233,11 @@ def parse_activity(text, mode):
         raise PowerError("the activity run did not reach its end")
     if activity["mode"] != mode:
         raise PowerError(f"the activity run was in {activity['mode']}, not {mode}")
-    if mode == "track" and (not activity["locked"] or activity["window_conversions"] == 0):
-        raise PowerError("the tracking record lost lock or made no window conversion")
+    # held: LOCK high and LOL low through a TRACK record, mst_hold high through a HOLD record
+    if not activity["held"]:
+        raise PowerError(f"the {mode} record did not hold its mode throughout")
+    if mode == "track" and activity["window_conversions"] == 0:
+        raise PowerError("the tracking record made no window conversion")
     if mode == "hold" and activity["window_conversions"] + activity["full_conversions"]:
         raise PowerError("the converter ran in HOLD")
     return activity, counts

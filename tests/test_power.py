@@ -173,7 +173,7 @@ def test_activity_lines():
     with pytest.raises(PowerError):
         power.parse_activity(text.replace("POWER_RUN_END", ""), "track")
     with pytest.raises(PowerError):
-        power.parse_activity(text.replace("locked 1", "locked 0"), "track")
+        power.parse_activity(text.replace("held 1", "held 0"), "track")
     with pytest.raises(PowerError):
         power.parse_activity(text.replace("full_conversions 4", "full_conversions four"), "track")
 

@@ -129,11 +129,11 @@ module tb_power;
     held         = 1'b1;
     repeat (RECORD_CYCLES) begin
       @(posedge clk_q) #1;
-      if (!hold_mode && (!lock || lol)) held = 1'b0;
+      if (hold_mode ? !loop.mst_hold : (!lock || lol)) held = 1'b0;
     end
     recording = 1'b0;
     $dumpoff;
-    $display("ACTIVITY mode %s record_ns %0.3f clk_q_cycles %0d window_conversions %0d full_conversions %0d code_writes %0d locked %0d",
+    $display("ACTIVITY mode %s record_ns %0.3f clk_q_cycles %0d window_conversions %0d full_conversions %0d code_writes %0d held %0d",
              mode_name, ($realtime - record_start) / 1000.0, RECORD_CYCLES,
              window_conversions, full_conversions, code_writes, held);
     $display("COUNTS window_results %0d window_mean %0.2f full_results %0d full_mean %0.2f",
