@@ -1947,13 +1947,15 @@ window conversions is taken as this, and that of the full N_ref conversion made 
 times the ratio of the mean full and window counts (115 and 49 in the activity run), which overstates it
 slightly because the front end's share does not grow with the count.
 
-The logic is synthesised from the RTL by yosys on the kit's typical Liberty (3,182 cells, 147 of them
+The logic is synthesised from the RTL by yosys on the kit's typical Liberty (3,149 cells, 148 of them
 flip-flops). The netlist runs in Icarus in place of dll_ctrl inside the logic bench's behavioural loop
 (``tests/logic/tb_power.sv``) at 533 MHz, with the kit's cell models stripped of their timing blocks,
 which Icarus cannot read. From reset it locks, and after 64 more clk_q cycles, in TRACK or in HOLD, a VCD
 of 1,024 clk_q cycles is written. OpenSTA reads it onto every pin of the netlist and gives report_power
 with clk_q at 133.25 MHz. The same record counts the conversions: 125 window and 4 full conversions in
-7.68 µs while tracking, or 17.5 window-conversion equivalents a microsecond, and no code write.
+7.68 µs while tracking, or 17.5 window-conversion equivalents a microsecond, and no code write. A TRACK
+record fails unless LOCK stays high, and a HOLD record unless mst_hold stays high, which stops the
+behavioural master line.
 
 The table below compares the figures with the budgets of the architecture (``signoff sim`` of the power
 bench, tt, 533 MHz, schematic, logic from OpenSTA on the yosys netlist with the gate-level activity).
@@ -1988,13 +1990,13 @@ bench, tt, 533 MHz, schematic, logic from OpenSTA on the yosys netlist with the 
      - 2.5 (target 1.9)
 
 In HOLD the master segments draw 0.009 mW and both path_rep nothing, the analog blocks 0.497 mW in all
-and the logic 1.120 mW, so hold_mw is 1.617 mW against the stretch row's 0.8 mW. The bench took 668 s of
-CPU (525 s in the block run and 130 s in the conversion run), within its line of 15 CPU-minutes.
+and the logic 1.130 mW, so hold_mw is 1.627 mW against the stretch row's 0.8 mW. The bench took 674 s of
+CPU (523 s in the block run and 138 s in the conversion run), within its line of 15 CPU-minutes.
 
 The failures below were found by this bench.
 
-- The logic takes 1.22 mW against its 0.45 mW budget while tracking, and 1.12 mW in HOLD. The 147
-  flip-flops take 1.15 mW, almost all of it internal power at their clock pins, which toggle at 133 MHz
+- The logic takes 1.22 mW against its 0.45 mW budget while tracking, and 1.13 mW in HOLD. The 148
+  flip-flops take 1.16 mW, almost all of it internal power at their clock pins, which toggle at 133 MHz
   on every cycle, while the combinational cells take 0.06 mW. Tracking stays under the 2.5 mW limit only
   because the segments are under their budget. The proposed mend is clock gating in the RTL (the kit's
   sg13g2_lgcp_1), so that the code, N_ref and register flops, which change on a few cycles of a slot, are
