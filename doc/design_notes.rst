@@ -1915,7 +1915,7 @@ The failures below were met while the bench was built.
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
 
-14. Power
+15. Power
 ---------
 
 The power bench (``benches/power.py``, with the decks ``benches/power.sp`` and ``benches/power_tdc.sp``)
