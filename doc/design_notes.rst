@@ -1914,3 +1914,59 @@ The failures below were met while the bench was built.
 - Saving only the eleven written vectors took 103.5 s against 103.8 s over the first ten writes at tt
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
+
+14. Master line gate in HOLD
+----------------------------
+
+HOLD stops the master line at its entry decoders. Each segment's eight entry cells are kit NOR4 cells
+(sg13g2_nor4_1) whose fourth input is the segment's hold pin. With hold high no entry is selected, every
+entry NAND output sits high, and the line and its output are static. With hold low the decoder works as
+the NOR3 cells did. The gate acts on the select levels only, so the delay path is unchanged. mst_line
+passes hold to both of its segments, arovern_core brings it out as a logic pin for the master line, and
+the slave's hold is tied low by a kit tie-low cell.
+
+The controller drives the pin from mst_hold, a flip-flop on clk_q that is high exactly while the
+sequencer is in HOLD and low in reset. It falls on the edge that returns to TRACK, at which the
+converter cannot yet be armed, so the master line runs for at least one clk_q cycle (four CLK cycles)
+from a static state before the first conversion. After HOLD the conversions are still a full N_ref, a
+window N_wr and a window N_mst before any code moves. The logic has 148 flip-flops.
+
+The loop bench never enters HOLD, so its deck ties the core's hold pin low with a kit tie-low cell and
+the co-simulation's output ports are unchanged.
+
+The table below gives the runs that show the gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - segment bench, tt, schematic (``signoff sim``, 89 s of CPU)
+     - minimum delay 166.4 ps, maximum delay 1029 ps, fine span 1.446 coarse steps, as before the change
+   * - logic bench, case hold_gate (Icarus, behavioural blocks, 400 MHz)
+     - mst_hold high through 100 clk_q cycles of HOLD with no master line edge, low after it, first arm
+       8 CLK cycles after its fall, conversions FRMRMRMR after HOLD, mst_hold never off the HOLD state
+   * - master line in place as in the model bench's path deck (receiver, both segments at 3/8,
+       replicas, converter input loads), tt, 533 MHz, schematic, hold high from 20.5 to 45.5 ns, run by
+       hand and not kept in the project (80 s of CPU)
+     - 9 master output rises in the 15.5 ns before hold, none from its rise to its fall, 13 in the 23.9 ns
+       after it. The selected entry's sel lies at 1.165 to 1.244 V while the line runs (1.166 to
+       1.228 V with the former NOR3 decoder in the same deck) and below 5 mV in hold, where its entry NAND
+       output stays above 1.134 V. sel rises 177 ps after hold falls.
+   * - loop bench, tt, 533 MHz, schematic, logic in d_cosim, hold pin tied low (``signoff sim``,
+       3,422 s of CPU)
+     - locked = 1, LOCK at 449.0 ns in the settling run with both segments at 1/8, static error
+       14.4 ps, transistor run N_w 38 against the fitted converter's 38
+
+The segment bench's output falling edges, from which its figures are taken, agree with those of the
+former NOR3 decoder within 0.01 ps after the first two cycles (both decks at tt, compared edge by edge).
+The rising edge of the cycle that follows a coarse code change comes up to 1.05 ps later. The likely
+cause is the NOR4's select, which rises through four series devices, but it was not isolated. With hold
+on the NOR4's input next to the supply instead of the one next to the output, the same comparison gave
+0.89 ps, so the pin order was kept.
+
+The first master edge after hold falls is late by about 290 ps when hold falls while clk_t is high,
+because the entry opens partway through the pulse. The following edges start about 60 ps short and
+recover over some tens of ns as the segment supply filter settles, as they do after reset. The N_ref
+and N_wr conversions come first after HOLD, so N_mst is taken some tens of ns later. No loop run has
+covered HOLD.
