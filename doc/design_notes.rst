@@ -1915,7 +1915,7 @@ The failures below were met while the bench was built.
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
 
-14. Master line gate in HOLD
+16. Master line gate in HOLD
 ----------------------------
 
 HOLD stops the master line at its entry decoders. Each segment's eight entry cells are kit NOR4 cells
