@@ -539,7 +539,7 @@ def main(argv=None):
             header = folder / "header.spice"
             header.write_text(sim.header(args.corner))
             netlist = folder / "cells.spice"
-            netlist.write_text("".join(f".include {ROOT / 'analog' / name}.spice\n" for name in LEAVES))
+            netlist.write_text("\n".join((ROOT / "analog" / f"{name}.spice").read_text() for name in LEAVES))
             vdd = float(sim.corners()[args.corner]["vdd"])
         else:
             header, netlist = sim.signoff_inputs()
