@@ -210,17 +210,16 @@ def read_spectrum(path):
 
 
 def extend(frequency, psd, stop=FREQUENCY_STOP, per_decade=20):
-    """The density held at its last value from the sweep's end to stop."""
+    """The density, frequency on its last axis, held at its last value from the sweep's end
+    to stop."""
     frequency = np.asarray(frequency, dtype=float)
     psd = np.asarray(psd, dtype=float)
     if stop <= frequency[-1]:
         return frequency, psd
     count = max(2, int(np.ceil(np.log10(stop / frequency[-1]) * per_decade)) + 1)
     beyond = np.geomspace(frequency[-1], stop, count)[1:]
-    return np.concatenate([frequency, beyond]), np.concatenate([psd, np.full(beyond.size, psd[..., -1])
-                                                               if psd.ndim == 1 else
-                                                               np.repeat(psd[:, -1:], beyond.size, axis=1)],
-                                                              axis=-1)
+    tail = np.repeat(psd[..., -1:], beyond.size, axis=-1)
+    return np.concatenate([frequency, beyond]), np.concatenate([psd, tail], axis=-1)
 
 
 def window_response(times, sensitivity, psd, frequency, start, end, step=GRID_STEP):
@@ -555,8 +554,10 @@ def main(argv=None):
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     result["cpu_s"] = result["ngspice_cpu_s"] + own.ru_utime + own.ru_stime
-    print("note: random jitter is an estimate from kicked transients and .noise at frozen bias points; "
-          "ngspice has no periodic noise analysis and its devices are silent in transient")
+    print("note: rj_rms_ps is an estimate, not a noise simulation: ngspice has no periodic noise analysis "
+          "and its devices are silent in transient, so kicked transients give the CLK90 rise's sensitivity "
+          "and .noise at frozen bias points gives the device noise of each timed node; the clock source, "
+          "the load buffer and the static nodes (supply filter, idle entries, code registers) are left out")
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
