@@ -31,7 +31,7 @@ KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 KICK_BUDGET = 44
 KICKS_PER_REFERENCE = 4
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 6
 
 # Jitter band and the .noise sweep; beyond the sweep the density is held flat
 BAND_LOW = 1e6
@@ -172,22 +172,25 @@ def kick_schedule(samples, first_cycle, per_reference=KICKS_PER_REFERENCE):
 
 
 def kick_shifts(delays, kicked, references):
-    """Shift of each kicked cycle's delay against a quadratic fitted to the reference
-    cycles, and the references' rms residual (the run's numerical floor)."""
+    """Shift of each kicked cycle's delay against the line through the reference cycles on
+    either side of it, and the numerical floor, the rms noise of one cycle's delay taken from
+    each inner reference's distance to the line through its two neighbours."""
     delays = np.asarray(delays, dtype=float)
     kicked = np.asarray(kicked, dtype=int)
     references = np.asarray(references, dtype=int)
-    if references.size < 4:
-        raise MeasureError("fewer than four reference cycles")
+    if references.size < 3 or np.any(np.diff(references) <= 0):
+        raise MeasureError("fewer than three reference cycles, or out of order")
     if max(kicked.max(initial=0), references.max()) >= delays.size:
         raise MeasureError("the run holds fewer cycles than the schedule")
+    if kicked.min(initial=references[0]) < references[0] or kicked.max(initial=0) > references[-1]:
+        raise MeasureError("a kicked cycle lies outside the reference cycles")
     if not np.all(np.isfinite(delays)):
         raise MeasureError("non-finite delay")
-    order = 2
-    fit = np.polyfit(references, delays[references], order)
-    residual = delays[references] - np.polyval(fit, references)
-    floor = float(np.sqrt(np.sum(residual ** 2) / (references.size - order - 1)))
-    return delays[kicked] - np.polyval(fit, kicked), floor
+    level = delays[references]
+    inner = level[1:-1] - (level[:-2] * (references[2:] - references[1:-1])
+                           + level[2:] * (references[1:-1] - references[:-2])) / (references[2:] - references[:-2])
+    floor = float(np.sqrt(np.mean(inner ** 2) / 1.5))
+    return delays[kicked] - np.interp(kicked, references, level), floor
 
 
 # ---------------------------------------------------------------- noise

@@ -122,13 +122,22 @@ def test_kick_shifts_against_a_drifting_reference():
     cycles, references, total = noise.kick_schedule(list(range(10)), first_cycle=4)
     assert total == cycles[-1] + 2 and len(references) == 4
     index = np.arange(total)
-    drift = 620e-12 + 0.3e-12 * index - 0.004e-12 * index ** 2
     true = np.linspace(-3e-12, 2e-12, 10)
-    delays = drift.copy()
-    delays[cycles] += true
-    shifts, floor = noise.kick_shifts(delays, cycles, references)
-    assert shifts == pytest.approx(true, abs=1e-16)
-    assert floor < 1e-16
+    for drift, tolerance in ((620e-12 + 0.3e-12 * index, 1e-16),
+                             (620e-12 + 2e-12 * (1 - np.exp(-index / 10)), 0.05e-12)):
+        delays = drift.copy()
+        delays[cycles] += true
+        shifts, floor = noise.kick_shifts(delays, cycles, references)
+        assert shifts == pytest.approx(true, abs=tolerance)
+    assert floor < 0.1e-12
+
+
+def test_kick_floor_of_a_noisy_reference():
+    references = np.arange(0, 200, 5)
+    delays = np.full(200, 620e-12)
+    delays[references] += 0.1e-12 * np.random.default_rng(3).standard_normal(references.size)
+    _, floor = noise.kick_shifts(delays, [1, 2, 3], references)
+    assert floor == pytest.approx(0.1e-12, rel=0.3)
 
 
 def test_kick_shifts_fail_on_a_short_run():
