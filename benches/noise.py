@@ -392,13 +392,11 @@ class Bench:
         self.tmax = self.period / steps
         self.cpu_s = 0.0
         self.vddf = None
-        self.runs = 0
 
     def run(self, name, code, body):
         setup = setup_text(self.header, self.netlist, self.vdd, self.fclk_mhz, code)
         log, cpu_s = run_deck(self.folder / name, name, setup, body)
         self.cpu_s += cpu_s
-        self.runs += 1
         return log
 
     def search_delay(self, code):
