@@ -1914,3 +1914,147 @@ The failures below were met while the bench was built.
 - Saving only the eleven written vectors took 103.5 s against 103.8 s over the first ten writes at tt
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
+
+14. Random jitter
+-----------------
+
+The noise bench (``benches/noise.py``, with the deck ``benches/noise.sp``) estimates the random jitter
+that the 90-degree path adds to the CLK90 rise. ngspice has no periodic noise analysis and its devices
+are silent in transient, so the figure is an estimate built from two kinds of simulation, and the bench
+prints a note that says so. The deck is the ripple bench's slave path without the ripple: the kit buffer,
+rppd and cap_cmim at the CLK pin, clk_rx with its other branches loaded, the slave dl_segment on its own
+filter, out_drv, and the fan-out-of-four buffer into 100 fF on a clean supply. Every transient uses trap
+with 200 steps a cycle, and one ngspice process runs at a time.
+
+The bench takes these steps at each corner and frequency.
+
+1. Code. A bisection over the 128 codes, one short transient a code (15 cycles for the first, 5 for the
+   rest), finds two adjacent codes whose CLK to CLK90 delays lie either side of a quarter period, and
+   takes the nearer one. No code is carried over from another run.
+2. Bias run. Four cycles at that code, with every node saved over the last one. Each timed node's
+   crossings at evenly spread shares of its swing (five a node for up to eight nodes, fewer on longer
+   paths) set its kick times, and the voltages of every node at those times set the bias points.
+3. Kicks. One transient with a 0.5 fC triangular kick, 2 ps wide, in each kicked cycle, on one node at
+   one of its kick times. Six cycles settle first, and an unkicked reference cycle comes before, after
+   every four kicks and last. The shift of each kicked CLK90 rise against the line through the
+   reference cycles on either side, divided by the charge, is the sensitivity h(t) of that node at that
+   time.
+4. Device noise. At each kick time every node of the deck is held at its transient voltage by a DC
+   source, except the internal nodes of the line's NAND stacks and of the fine-stage units, which float.
+   .noise (sparse solver, 100 kHz to 100 GHz) then gives the noise current that the kicked node draws
+   from its hold, which holds the noise of every device on the node, series devices included.
+5. Sum. For each node, G(f) is the integral of h(t) √S(f, t) e^(−j2πft) over the node's edge, with h
+   falling linearly to zero at the ends of the edge and S held flat above 100 GHz. Different nodes
+   carry independent noise, so their \|G\|² add. A delay line does not accumulate errors from cycle to
+   cycle, and its error is sampled once a cycle, so the density above half the clock folds into the
+   band below it. The band runs from 1 MHz to 266 MHz or to half the clock, whichever is lower (200 MHz
+   at 400 MHz). Flicker sets the density up to about 100 MHz, and the 1 MHz edge bounds its share.
+
+The timed nodes are slv (clk_rx), the selected entry, the r and t nodes of every cell passed and the
+segment output (dl_segment), and CLK90 (out_drv). The clock source and the load buffer are outside the
+IP and are left out. The static nodes (the supply filter, the idle entries and the code registers) do
+not move during the edge and are left out too. The filter's own thermal noise is kT/C on 30 pF, about
+12 µV rms over all frequencies, which at the path's supply sensitivity of about 1 ps/mV is near 0.01 ps.
+
+The figures below come from ``signoff sim signoff/arovern.toml noise`` at each corner and frequency, on
+the schematic. Every run met the specification's 2 ps by a wide margin, and every block stays inside its
+share of the plan's 1.4 ps target (clk_rx 0.5, slave segment 1.2, out_drv 0.5 ps). The quarter error is
+the kick run's reference delay less a quarter period, and the kick floor is the rms noise of one
+cycle's delay among the reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 11 7 9 10 10 10 10 11 10 10
+
+   * - Corner
+     - MHz
+     - Code
+     - rj (ps)
+     - clk_rx (ps)
+     - segment (ps)
+     - out_drv (ps)
+     - Quarter error (ps)
+     - Kick floor (ps)
+     - CPU (s)
+   * - tt
+     - 400
+     - 2/12
+     - 0.266
+     - 0.042
+     - 0.245
+     - 0.094
+     - −0.3
+     - 0.012
+     - 165
+   * - tt
+     - 533
+     - 1/7
+     - 0.210
+     - 0.041
+     - 0.191
+     - 0.078
+     - 0.8
+     - 0.021
+     - 132
+   * - ss_hot
+     - 400
+     - 0/14
+     - 0.309
+     - 0.069
+     - 0.254
+     - 0.161
+     - 6.4
+     - 0.007
+     - 123
+   * - ss_hot
+     - 533
+     - 0/4
+     - 0.242
+     - 0.064
+     - 0.209
+     - 0.103
+     - −0.9
+     - 0.042
+     - 128
+   * - ff_cold
+     - 400
+     - 4/15
+     - 0.201
+     - 0.012
+     - 0.189
+     - 0.069
+     - 2.1
+     - 0.034
+     - 158
+   * - ff_cold
+     - 533
+     - 2/13
+     - 0.171
+     - 0.031
+     - 0.153
+     - 0.070
+     - 4.2
+     - 0.020
+     - 150
+
+Two checks were run by hand at tt and 400 MHz on the same deck. With the step halved (400 steps a cycle,
+``SIGNOFF_FCLK_MHZ=400 python3 benches/noise.py --corner tt --steps 400``), rj was 0.263 ps against the
+bench run's 0.266 ps, the blocks moved by at most 0.002 ps, and the largest sensitivity was 6.82 against
+6.65 ps/fC (246 s of CPU). With the kick doubled to 1 fC on one bias run and one set of .noise tables,
+through a script run by hand that calls the bench's own functions and is not kept, rj was 0.265 ps
+against 0.266 ps, so the kicks are small enough to be linear.
+
+Two faults of the bench's own measurement were met and mended, and neither touched a circuit.
+
+- The first kick run at tt and 400 MHz started the supply filter at its mean over the last cycle of a
+  five-cycle run. The reference delays then rose by 2.4 ps over the first fifteen cycles, the quadratic
+  then fitted through them left a floor of 0.38 ps, and the five sensitivities at slv ranged from 0.53
+  to 1.72 ps/fC. The filter (400 Ω, 30 pF) settles with a 12 ns time constant, and five cycles at
+  400 MHz are one time constant, so no short run had reached its level. Each run now starts the filter
+  at the previous run's level extrapolated geometrically from the filter's voltage at its last three
+  CLK rises, corrected by how far the first cycle moved it. The floor fell to 0.02 ps.
+- At ff_cold and 400 MHz the first reference cycle still sat 0.75 ps below the settled delay. The
+  quadratic through every reference could not follow it, the floor was 0.115 ps, and the three
+  sensitivities at slv, the smallest of the path, read 0.26, 0.42 and −0.09 ps/fC. The shifts are now
+  taken against the line through the neighbouring references, with six settling cycles instead of four.
+  The floor fell to 0.034 ps, slv read 0.45, 0.49 and −0.13 ps/fC, and rj moved from 0.199 to 0.201 ps.
