@@ -17,7 +17,7 @@ from benches import sim, waves  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/noise.sp"
 LEAVES = ("clk_rx", "dl_segment", "out_drv")
-BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16")
+BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16", "sg13g2_tielo")
 
 LAUNCH = 1e-9
 STEPS_PER_CYCLE = 200
@@ -298,20 +298,30 @@ def subckt_names(path):
     return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"))}
 
 
-def check_netlist(netlist):
+SLAVE_NETS = {"in": "slv", "out": "sout", "c0": "c0", "c1": "c1", "c2": "c2", "f0": "f0", "f1": "f1",
+              "f2": "f2", "f3": "f3", "we": "we", "rst_n": "rst_n", "hold": "hold", "vdd": "vdd_ip", "vss": "0"}
+
+
+def slave_text(netlist):
+    """The slave instance, wired by the segment's port names; a hold input is tied low."""
     names = subckt_names(Path(netlist))
     missing = [name for name in LEAVES if name not in names]
     if missing:
         raise sim.SimError(f"the netlist holds no {', '.join(missing)}")
     ports = re.search(r"(?im)^\s*\.subckt\s+dl_segment\s+([^\n]*)", Path(netlist).read_text()).group(1).split()
-    expected = "in out c0 c1 c2 f0 f1 f2 f3 we rst_n vdd vss".split()
-    if [port.lower() for port in ports] != expected:
-        raise sim.SimError(f"dl_segment has ports {' '.join(ports)}, the deck wires {' '.join(expected)}")
+    unknown = [port for port in ports if port.lower() not in SLAVE_NETS]
+    if unknown:
+        raise sim.SimError(f"dl_segment has ports {' '.join(unknown)} that the deck does not wire")
+    lines = [f"xslave {' '.join(SLAVE_NETS[port.lower()] for port in ports)} dl_segment"]
+    if "hold" in (port.lower() for port in ports):
+        lines.append("xhold  hold vdd_ip 0 sg13g2_tielo")
+    return "\n".join(lines) + "\n"
 
 
-def run_deck(folder, name, setup, body):
+def run_deck(folder, name, setup, body, slave):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "noise_setup.spice").write_text(setup)
+    (folder / "noise_slave.spice").write_text(slave)
     (folder / "noise_run.spice").write_text(body)
     return sim.run_timed(DECK.read_text(), folder, name=name)
 
@@ -386,16 +396,18 @@ def hold_body(holds, samples):
 
 class Bench:
     def __init__(self, header, netlist, folder, vdd, fclk_mhz, steps=STEPS_PER_CYCLE):
-        self.header, self.netlist, self.folder = Path(header), Path(netlist), Path(folder)
+        self.header, self.netlist = Path(header).resolve(), Path(netlist).resolve()
+        self.folder = Path(folder)
         self.vdd, self.fclk_mhz = vdd, fclk_mhz
         self.period = 1e-6 / fclk_mhz
         self.tmax = self.period / steps
         self.cpu_s = 0.0
         self.vddf = None
+        self.slave = slave_text(self.netlist)
 
     def run(self, name, code, body):
         setup = setup_text(self.header, self.netlist, self.vdd, self.fclk_mhz, code)
-        log, cpu_s = run_deck(self.folder / name, name, setup, body)
+        log, cpu_s = run_deck(self.folder / name, name, setup, body, self.slave)
         self.cpu_s += cpu_s
         return log
 
@@ -494,7 +506,6 @@ def estimate(samples, windows, sensitivity, frequency, psd, clock):
 
 
 def bench(header, netlist, folder, vdd, fclk_mhz, steps=STEPS_PER_CYCLE):
-    check_netlist(netlist)
     run = Bench(header, netlist, folder, vdd, fclk_mhz, steps)
     code, searched = bisect_code(run.search_delay, run.period / 4)
     data = run.bias(code)

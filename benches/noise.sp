@@ -2,9 +2,10 @@ noise bench: 90-degree path from the clock pin to the CLK90 load
 * ---------------------------------------------------------------------------
 * noise.sp   90-degree path for kicks, bias points and .noise
 * ---------------------------------------------------------------------------
-* benches/noise.py copies this deck into its run folder and writes the two
-* included files beside it: noise_setup.spice (kit, cells, .param lines) and
-* noise_run.spice (kicks or holds, analysis and control).
+* benches/noise.py copies this deck into its run folder and writes the
+* included files beside it: noise_setup.spice (kit, cells, .param lines),
+* noise_slave.spice (slave instance) and noise_run.spice (kicks or holds,
+* analysis and control).
 
 .include noise_setup.spice
 
@@ -65,7 +66,9 @@ xbwe  we    we_src  vdd_ip 0 sg13g2_buf_1
 xbrst rst_n rst_src vdd_ip 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- slave path
-xslave slv sout c0 c1 c2 f0 f1 f2 f3 we rst_n vdd_ip 0 dl_segment
+* noise_slave.spice holds the slave instance, wired by port name to the
+* segment's own port list
+.include noise_slave.spice
 xdrv   sout clk90 vdd_ip 0 out_drv
 
 * ---------------------------------------------------------------- CLK90 load

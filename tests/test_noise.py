@@ -232,3 +232,29 @@ def test_spectrum_fails_on_a_garbled_or_missing_table(tmp_path):
     bad.write_text("".join(f"{10 ** (5 + k / 10):.6e} {'nan' if k == 7 else '1e-12'}\n" for k in range(20)))
     with pytest.raises(noise.MeasureError, match="finite"):
         noise.read_spectrum(bad)
+
+
+# ---------------------------------------------------------------- slave instance
+
+def cell_file(tmp_path, ports):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt clk_rx clk slv clk_t clk_c clk_d vdd vss\n.ends\n"
+                    f".subckt dl_segment {ports}\n.ends\n.subckt out_drv in out vdd vss\n.ends\n")
+    return path
+
+
+def test_slave_is_wired_by_port_name(tmp_path):
+    plain = noise.slave_text(cell_file(tmp_path, "in out c0 c1 c2 f0 f1 f2 f3 we rst_n vdd vss"))
+    assert plain == "xslave slv sout c0 c1 c2 f0 f1 f2 f3 we rst_n vdd_ip 0 dl_segment\n"
+    held = noise.slave_text(cell_file(tmp_path, "in out c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd vss"))
+    assert held.splitlines() == ["xslave slv sout c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd_ip 0 dl_segment",
+                                 "xhold  hold vdd_ip 0 sg13g2_tielo"]
+
+
+def test_slave_fails_on_an_unknown_port_or_a_missing_block(tmp_path):
+    with pytest.raises(noise.sim.SimError, match="trim"):
+        noise.slave_text(cell_file(tmp_path, "in out c0 c1 c2 f0 f1 f2 f3 we rst_n trim vdd vss"))
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt clk_rx clk slv clk_t clk_c clk_d vdd vss\n.ends\n")
+    with pytest.raises(noise.sim.SimError, match="dl_segment, out_drv"):
+        noise.slave_text(path)
