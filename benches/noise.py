@@ -555,10 +555,7 @@ def main(argv=None):
         else:
             header, netlist = sim.signoff_inputs()
             folder = sim.work_dir(".")
-            match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", header.read_text(), re.M)
-            vdd = float(os.environ.get("SIGNOFF_VDD") or (match.group(1) if match else "nan"))
-            if not np.isfinite(vdd):
-                raise sim.SimError("no supply voltage in $SIGNOFF_VDD or the header")
+            vdd = sim.signoff_vdd(header)
         result = bench(header, netlist, folder, vdd, fclk_mhz, args.steps)
     except (sim.SimError, waves.WaveError, MeasureError, OSError, KeyError) as error:
         print(f"noise: {error}", file=sys.stderr)

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # sim.py   ngspice runner and corner headers for the benches
 # ---------------------------------------------------------------------------
+import math
 import os
 import re
 import shutil
@@ -52,6 +53,15 @@ def signoff_inputs():
             raise SimError(f"${name} names a missing file: {value}")
         paths.append(Path(value))
     return paths
+
+
+def signoff_vdd(header):
+    """The supply that signoff set, from $SIGNOFF_VDD or else the header's vdd parameter."""
+    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", Path(header).read_text(), re.M)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or (match.group(1) if match else "nan"))
+    if not math.isfinite(vdd):
+        raise SimError("no supply voltage in $SIGNOFF_VDD or the header")
+    return vdd
 
 
 def work_dir(default):
