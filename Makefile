@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BEHAV   := $(sort $(wildcard behav/*.sv))
 FCLK    ?= 400
 
-.PHONY: loop build check test signoff review-r1 review-r2 review-r4 review-r5 clean
+.PHONY: loop build check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clean
 
 # ---------------------------------------------------------------- closed loop at tt
 loop: build
@@ -66,6 +66,13 @@ review-r5:
 	    > build/review-r5/$${corner}_$${mhz}.txt 2>&1 || status=1; \
 	  cat build/review-r5/$${corner}_$${mhz}.txt; \
 	done; done; exit $$status
+
+# Converter supply steps at every corner, then the model's locked loop under 20 mV of 20 MHz
+# ripple; three short ngspice runs a corner, one at a time, logged in build/review-s1.
+review-s1:
+	mkdir -p build/review-s1
+	@$(PYTHON) benches/ripple_lock.py --folder build/review-s1 > build/review-s1/report.txt 2>&1; \
+	  status=$$?; cat build/review-s1/report.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -62,10 +62,10 @@ class Converter:
                 and 0 < self.min_interval < self.window_delay):
             raise ModelError("the window delay must exceed the shortest convertible interval")
 
-    def convert(self, delta, trim):
+    def convert(self, delta, trim, scale=1.0):
         """Count, overflow flag and conversion time from the start edge; time is inf when the
-        transistor converter never ends."""
-        step = self.steps[trim]
+        transistor converter never ends. scale moves the step, as the supply does."""
+        step = self.steps[trim] * scale
         value = count(delta, step, self.offset)
         if value > self.top:
             if self.laps:
@@ -102,7 +102,23 @@ class Noise:
     reference_jitter: float = 0.0       # rms on each start and stop edge of the clock
     ripple_delay: float = 0.0           # peak delay modulation of the master line
     ripple_frequency: float = 20e6
+    ripple_phase: float = 0.0           # radians at time 0
     seed: int = 1
+
+    # converter on the rippled supply, sensitivities per volt
+    ripple_supply: float = 0.0          # peak supply ripple at the converter, volts
+    slow_per_volt: float = 0.0          # slow ring period, relative
+    step_per_volt: float = 0.0          # step at the trim, relative
+    skew_per_volt: float = 0.0          # interval at the rings in a full conversion, seconds
+    window_per_volt: float = 0.0        # the same in a window conversion, D included
+
+    def supply(self, begin, end):
+        """Mean supply ripple over begin to end, volts."""
+        omega = 2 * math.pi * self.ripple_frequency
+        if end - begin < 1e-15:
+            return self.ripple_supply * math.sin(omega * begin + self.ripple_phase)
+        return self.ripple_supply * (math.cos(omega * begin + self.ripple_phase)
+                                     - math.cos(omega * end + self.ripple_phase)) / (omega * (end - begin))
 
 
 @dataclass
@@ -166,7 +182,7 @@ class Plant:
         noise = self.noise
         delay = self.source_delay(sel, codes)
         if sel == SEL_MASTER and noise.ripple_delay:
-            delay += noise.ripple_delay * math.sin(2 * math.pi * noise.ripple_frequency * start)
+            delay += noise.ripple_delay * math.sin(2 * math.pi * noise.ripple_frequency * start + noise.ripple_phase)
         if window:
             interval = self.window_interval(sel, delay)
             start += self.source_delay(SEL_REF, None)
@@ -181,5 +197,27 @@ class Plant:
         if noise.ring_jitter_per_lap:
             laps = max(delta, 0.0) / self.converter.steps[trim]
             delta += noise.ring_jitter_per_lap * math.sqrt(laps) * self.random.standard_normal()
-        value, overflow, duration = self.converter.convert(delta, trim)
+        scale = 1.0
+        if noise.ripple_supply:
+            delta, scale = self.supply_moved(delta, trim, start, window)
+        value, overflow, duration = self.converter.convert(delta, trim, scale)
         return value, overflow, start + duration
+
+    def supply_moved(self, delta, trim, start, window):
+        """Interval and step scale of a conversion on the rippled supply.
+
+        The slow ring runs alone for the interval, so its period there sets the phase to be caught
+        up, and each lap after that gains the step less the slow ring's own change. Both rings'
+        periods follow the supply's mean over those two spans. Returns the moved interval and the
+        factor on the step: (1 + a v_interval)(1 + (b - a) v_laps) for slow-ring sensitivity a and
+        step sensitivity b, which is 1 + b v on a steady supply.
+        """
+        noise = self.noise
+        converter = self.converter
+        interval = max(delta, 0.0)
+        moved = delta + (noise.window_per_volt if window else noise.skew_per_volt) * noise.supply(start, start + interval)
+        laps = max(moved, 0.0) / converter.steps[trim] * converter.slow_period
+        at_start = noise.supply(start, start + interval)
+        in_laps = noise.supply(start + interval, start + interval + laps)
+        scale = (1 + noise.slow_per_volt * at_start) * (1 + (noise.step_per_volt - noise.slow_per_volt) * in_laps)
+        return moved, scale

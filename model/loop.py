@@ -27,6 +27,7 @@ class Run:
     cal_fail: bool = False
     passed: bool = False
     drift_time: float = None
+    lock_losses: list = field(default_factory=list)    # (time, record of that edge or None)
 
     def masters(self, after=0.0):
         return [r for r in self.records if r["sel"] == SEL_MASTER and r["t"] >= after]
@@ -87,6 +88,7 @@ def simulate(plant, presets=None, max_edges=400, locked_slots=1, drift=None, sel
 
         kind, value = writes.get(edge, (None, None))
         arm_before = logic.tdc_arm
+        locked_before = logic.lock
         selftest = edge == selftest_at
         if selftest:
             quiet = 0
@@ -106,6 +108,8 @@ def simulate(plant, presets=None, max_edges=400, locked_slots=1, drift=None, sel
             arm_fell = -math.inf
         if logic.lock and run.lock_time is None:
             run.lock_time = now
+        if locked_before and not logic.lock:
+            run.lock_losses.append((now, record))
         run.lol |= logic.lol
         run.cal_fail = logic.cal_fail
         run.passed = logic.passed
