@@ -8,7 +8,6 @@ import sys
 import time
 from pathlib import Path
 
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import sim  # noqa: E402
@@ -317,8 +316,9 @@ def main(argv=None):
     for (corner, mhz), found in results.items():
         moves = r8_moves(found["n_ref"])
         widest = max(abs(n - found["n_ref"]) for n in found["n_refs"])
-        print(f"{corner:8} {mhz:4d} {widest:7d} {moves['frequency'] if mhz == 533 else float('nan'):10.1f} "
-              f"{moves['drift']:6.1f} {'yes' if 2 * widest < moves['drift'] else 'no':>10}")
+        frequency = f"{moves['frequency']:.1f}" if mhz == 533 else "-"
+        print(f"{corner:8} {mhz:4d} {widest:7d} {frequency:>10} {moves['drift']:6.1f} "
+              f"{'yes' if 2 * widest < moves['drift'] else 'no':>10}")
 
     cpu += time.process_time() - started
     print()
