@@ -1914,3 +1914,200 @@ The failures below were met while the bench was built.
 - Saving only the eleven written vectors took 103.5 s against 103.8 s over the first ten writes at tt
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
+
+14. Supply ripple and loss of lock
+----------------------------------
+
+The converter's rings and front end run on the IP supply without a filter. Its sensitivity to that
+supply was measured with ``benches/tdc_supply.sp``, driven by ``benches/ripple_lock.py``
+(``make review-s1``, outside CI). The deck holds the slow ring and the fast ring at the trim that
+calibration's search selects in the tdc bench (8 at tt, 12 at ss_hot, 8 at ff_cold), free-running with
+the arbiter's tap load, and tdc_front with its window delay. Kit buffers on a clean supply drive clk_t,
+clk_c and the master input, and only the converter's supply is stepped. Each corner was run at its
+nominal supply and 20 mV either side (schematic, 2 ps maximum step, ring periods over 20 laps, about
+20 s of CPU a run). D is the master-to-stop delay with the window bit high less the same with it low.
+
+The table gives the figures at the nominal supply and their change for 20 mV more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (supply deck, schematic)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - slow ring period, fast ring period (ps)
+     - 290.68, 280.23
+     - 407.36, 398.58
+     - 210.78, 202.17
+   * - step at the trim (ps)
+     - 10.449
+     - 8.780
+     - 8.608
+   * - window delay D (ps)
+     - 399.6
+     - 564.5
+     - 287.3
+   * - both rings' supply current (µA)
+     - 311
+     - 207
+     - 463
+   * - slow ring period, per 20 mV up
+     - -3.44 %
+     - -3.73 %
+     - -3.07 %
+   * - step, per 20 mV up
+     - -2.20 %
+     - -2.15 %
+     - -2.16 %
+   * - D, per 20 mV up (ps)
+     - -14.2
+     - -21.7
+     - -9.0
+   * - full-conversion interval at the rings, per 20 mV up (ps)
+     - -0.18
+     - -0.08
+     - -0.07
+
+In the model a conversion sees the supply over its own duration. The slow ring runs alone over the
+interval, so its period there sets the phase that the fast ring must catch up, and every lap after
+that gains the step as a fraction of the slow period. For slow-ring sensitivity a and step sensitivity
+b the count is the interval over step (1 + a v_interval)(1 + (b - a) v_laps), which is the interval
+over step (1 + b v) on a steady supply. A full N_ref conversion lasts 100 to 160 laps, 29 to 65 ns, so
+the lap term averages over about one period of a 20 MHz ripple, and N_ref follows the slow ring's
+period during the half-period interval: 3.1 to 3.7 % per 20 mV, 4 to 5 counts. D is built of the same
+kind of gates as the rings and tracks the slow ring, so a window reference moves by one count at most.
+The front-end intervals, the master line's ripple and the ripple phase are inputs of the model's Noise.
+
+The locked model was run with 20 mV peak at 20 MHz at each corner and frequency. Each point is 16 runs
+at ripple phases evenly spaced against the clock, each locking without ripple first and then running
+for 40 full N_ref slots with it. The step, slow ring and D come from the nominal deck, the offset from
+the tdc bench and the segment from the segment bench (CI sign-off run, schematic). The master line's
+ripple is set to the ripple bench's CLK90 peak to peak at the corner, as the master carries two
+filtered segments (an estimate). The table gives the results with the master line's ripple on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 18 16 14 16
+
+   * - Corner
+     - MHz
+     - N_ref at lock
+     - N_ref reads, range
+     - window e, range
+     - N_wr spread
+     - LOL events
+   * - tt
+     - 400
+     - 130
+     - -4 to +5
+     - -3 to +5
+     - 1
+     - 161
+   * - tt
+     - 533
+     - 100
+     - -3 to +4
+     - -2 to +3
+     - 1
+     - 366
+   * - ss_hot
+     - 400
+     - 158
+     - -5 to +5
+     - -4 to +5
+     - 1
+     - 16
+   * - ss_hot
+     - 533
+     - 122
+     - -4 to +4
+     - -4 to +6
+     - 1
+     - 120
+   * - ff_cold
+     - 400
+     - 156
+     - -5 to +4
+     - -4 to +4
+     - 1
+     - 205
+   * - ff_cold
+     - 533
+     - 119
+     - -3 to +4
+     - -2 to +4
+     - 1
+     - 16
+
+LOL is set at every corner and both frequencies, each time by the N_ref rule (N_ref more than one count
+off). The rule on |e| over one coarse step in two updates never fired. With the master line's ripple off
+the N_ref ranges are the same and e stays within -1 and +3. At ss_hot and 400 MHz, and at ff_cold and
+533 MHz, the loop with the master's ripple on seldom locked again after its first LOL, because e hunted
+over about eight counts and never gave four quiet updates, so those points count fewer events.
+
+Two mends were worked out on the model. Neither the circuits nor the logic were changed.
+
+An rppd and MOS-capacitor filter on the converter's supply must leave about a fifth of the ripple at
+20 MHz, a corner near 4 MHz. The table gives the options run on the model at every corner and both
+frequencies with the master line's ripple on. The drop is the rings' measured current through the
+resistor, and the step is at the same trim after that drop. The capacitor area is at the segment
+filter's density (5 pF on 80 by 5 µm).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 12 16 22 22 14
+
+   * - Filter
+     - Corner (MHz)
+     - Ripple left
+     - Capacitor (µm²)
+     - Drop tt, ss_hot, ff_cold (mV)
+     - Step after the drop (ps)
+     - N_ref spread, LOL
+   * - 50 Ω, 400 pF
+     - 7.96
+     - 0.37
+     - 32,000
+     - 15.5, 10.4, 23.1
+     - 10.63, 8.88, 8.82
+     - 3 to 4, 375
+   * - 100 Ω, 200 pF
+     - 7.96
+     - 0.37
+     - 16,000
+     - 31.1, 20.7, 46.3
+     - 10.81, 8.98, 9.04
+     - 3 to 4, 375
+   * - 100 Ω, 400 pF
+     - 3.98
+     - 0.20
+     - 32,000
+     - 31.1, 20.7, 46.3
+     - 10.81, 8.98, 9.04
+     - 1 to 2, 0
+   * - 200 Ω, 200 pF
+     - 3.98
+     - 0.20
+     - 16,000
+     - 62.2, 41.5, 92.6
+     - 11.16, 9.17, 9.47
+     - 1 to 2, 0
+
+100 Ω and 400 pF keeps every step inside calibration's 8 to 11 ps at the present trims. 200 Ω and
+200 pF halves the capacitor, but at tt the step at trim 8 leaves that window, so calibration takes
+another trim, and the drop is 93 mV at ff_cold. The rings draw their current only while converting,
+so the filtered node sags with a 40 ns time constant during each conversion. A conversion of the same
+length repeats its sag, which cancels in N_ref's check, but no transistor run covers it, and the
+counter's and arbiter's current is not in the drop. An N_ref spread of 2 counts sits at the edge of
+the one-count rule, so a corner below 4 MHz leaves more margin.
+
+A wider N_ref tolerance k in the logic was weighed against R8's cases. Under the ripple N_ref reads up
+to 5 counts off (4 at 533 MHz). A 7.5 % drift of every delay, rings included, moves N_ref by 9.1 counts
+at tt and 400 MHz and 7.0 counts at tt and 533 MHz (11.0 and 8.5 at ss_hot, 10.9 and 8.3 at ff_cold).
+A read catches the drift whatever the ripple phase only if the ripple's reach is at most k and the
+drift less that reach exceeds k, which holds at ss_hot and ff_cold but not at tt. There the drift
+could be missed for one or more 16-slot intervals, the fault that R8 removed. The 533 to 400 MHz step
+moves N_ref by 33 to 41 counts and is caught by the |e| rule in the logic bench, so a wider tolerance
+would not lose it. The tolerance alone does not meet R8 at tt, and the filter is the proposed mend.
