@@ -1974,9 +1974,10 @@ In the model a conversion sees the supply over its own duration. The slow ring r
 interval, so its period there sets the phase that the fast ring must catch up, and every lap after
 that gains the step as a fraction of the slow period. For slow-ring sensitivity a and step sensitivity
 b the count is the interval over step (1 + a v_interval)(1 + (b - a) v_laps), which is the interval
-over step (1 + b v) on a steady supply. A full N_ref conversion lasts 100 to 160 laps, 29 to 65 ns, so
-the lap term averages over about one period of a 20 MHz ripple, and N_ref follows the slow ring's
-period during the half-period interval: 3.1 to 3.7 % per 20 mV, 4 to 5 counts. D is built of the same
+over step (1 + b v) on a steady supply. A full N_ref conversion lasts 100 to 158 laps, 25 to 65 ns, so
+the lap term is largely averaged over the 50 ns period of a 20 MHz ripple, and N_ref follows the slow
+ring's period during the half-period interval, 3.1 to 3.7 % per 20 mV. In the model's runs that moved
+N_ref by 3 to 5 counts either way. D is built of the same
 kind of gates as the rings and tracks the slow ring, so a window reference moves by one count at most.
 The front-end intervals, the master line's ripple and the ripple phase are inputs of the model's Noise.
 
@@ -2109,5 +2110,5 @@ at tt and 400 MHz and 7.0 counts at tt and 533 MHz (11.0 and 8.5 at ss_hot, 10.9
 A read catches the drift whatever the ripple phase only if the ripple's reach is at most k and the
 drift less that reach exceeds k, which holds at ss_hot and ff_cold but not at tt. There the drift
 could be missed for one or more 16-slot intervals, the fault that R8 removed. The 533 to 400 MHz step
-moves N_ref by 33 to 41 counts and is caught by the |e| rule in the logic bench, so a wider tolerance
-would not lose it. The tolerance alone does not meet R8 at tt, and the filter is the proposed mend.
+moves N_ref by 33 to 41 counts, and the logic bench's frequency-step case expects its LOL from the |e|
+rule, so a wider tolerance would not lose it. The tolerance alone does not meet R8 at tt, and the filter is the proposed mend.
