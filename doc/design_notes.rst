@@ -2043,7 +2043,7 @@ filtered segments (an estimate). The table gives the results with the master lin
      - 16
 
 LOL is set at every corner and both frequencies, each time by the N_ref rule (N_ref more than one count
-off). The rule on |e| over one coarse step in two updates never fired. With the master line's ripple off
+off). The rule on \|e\| over one coarse step in two updates never fired. With the master line's ripple off
 the N_ref ranges are the same and e stays within -1 and +3. At ss_hot and 400 MHz, and at ff_cold and
 533 MHz, the loop with the master's ripple on seldom locked again after its first LOL, because e hunted
 over about eight counts and never gave four quiet updates, so those points count fewer events.
@@ -2110,5 +2110,5 @@ at tt and 400 MHz and 7.0 counts at tt and 533 MHz (11.0 and 8.5 at ss_hot, 10.9
 A read catches the drift whatever the ripple phase only if the ripple's reach is at most k and the
 drift less that reach exceeds k, which holds at ss_hot and ff_cold but not at tt. There the drift
 could be missed for one or more 16-slot intervals, the fault that R8 removed. The 533 to 400 MHz step
-moves N_ref by 33 to 41 counts, and the logic bench's frequency-step case expects its LOL from the |e|
+moves N_ref by 33 to 41 counts, and the logic bench's frequency-step case expects its LOL from the \|e\|
 rule, so a wider tolerance would not lose it. The tolerance alone does not meet R8 at tt, and the filter is the proposed mend.
