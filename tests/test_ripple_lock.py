@@ -190,3 +190,22 @@ def test_r8_moves_by_hand():
     assert moves["drift"] == pytest.approx(6.977, rel=1e-3)
     with pytest.raises(ripple_lock.RippleError):
         ripple_lock.r8_moves(0)
+
+
+def synthetic_rings(slow_per_volt, step_per_volt):
+    nominal = {"slow": 290 * PS, "fast": 280 * PS, "step": 10 * PS, "current": 300e-6, "window_delay": 400 * PS,
+               "skew_full": 2 * PS, "skew_window": 402 * PS}
+    return {"nominal": nominal, "slow_per_volt": slow_per_volt, "step_per_volt": step_per_volt,
+            "skew_per_volt": 0.0, "window_per_volt": 0.0}
+
+
+def test_locked_run_keeps_lock_on_a_converter_without_supply_sensitivity():
+    found = ripple_lock.locked_run("tt", 400, synthetic_rings(0.0, 0.0), master=False, phases=2, reads=3)
+    assert found["causes"] == {}
+    assert set(found["n_refs"]) == {found["n_ref"]}
+
+
+def test_locked_run_loses_lock_on_n_ref_with_the_measured_slow_ring():
+    found = ripple_lock.locked_run("tt", 400, synthetic_rings(-1.72, -1.10), master=False, phases=2, reads=3)
+    assert found["causes"].get("n_ref", 0) > 0
+    assert ripple_lock.spread(found["n_refs"]) >= 4
