@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import sim  # noqa: E402
+from benches import sim, tdc  # noqa: E402
 from model import blocks, logic  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 
@@ -26,6 +26,7 @@ RING_LAPS      = 20             # rises 3 to 23 of the deck's period measures
 STEP_WINDOW    = (8e-12, 11e-12)
 RIPPLE         = 20e-3          # peak, at the converter's supply
 RIPPLE_HZ      = 20e6
+TRANSISTOR     = ("tt", 4)      # corner and count of full N_ref conversions on the transistor converter
 PHASES         = 16             # ripple phases against the clock, one run each
 N_REF_READS    = 40             # full N_ref conversions a run, one every 16th locked slot
 SLOT_EDGES     = 16
@@ -134,6 +135,62 @@ def measure(corner, folder):
         raise RippleError(f"step {step * 1e12:.2f} ps at trim {trim} lies outside calibration's 8 to 11 ps")
     return dict(found, trim=trim, vdd=vdd, cpu_s=cpu,
                 **sensitivities(found["low"], found["nominal"], found["high"], SUPPLY_STEP))
+
+
+# ---------------------------------------------------------------- N_ref on transistors
+
+SUPPLY_LINE = "vdut   vdd_dut 0 pwl(0 0 1n {vdd})"
+
+
+def rippled_deck(text, phase):
+    """The tdc bench's deck with the ripple in series with the converter's own supply."""
+    if text.count(SUPPLY_LINE) != 1:
+        raise RippleError("the tdc deck has no single converter supply line")
+    degrees = math.degrees(phase) % 360
+    return text.replace(SUPPLY_LINE, "vdut   vdd_raw 0 pwl(0 0 1n {vdd})\n"
+                        f"vripple vdd_dut vdd_raw sin(0 {RIPPLE:.6g} {RIPPLE_HZ:.6g} 0 0 {degrees:.4f})")
+
+
+def predicted_move(rings, interval, start, phase):
+    """Counts that the model moves a conversion of interval starting at start, real-valued."""
+    nominal = rings["nominal"]
+    noise = blocks.Noise(ripple_supply=RIPPLE, ripple_frequency=RIPPLE_HZ, ripple_phase=phase,
+                         slow_per_volt=rings["slow_per_volt"], step_per_volt=rings["step_per_volt"],
+                         skew_per_volt=rings["skew_per_volt"])
+    converter = blocks.Converter([nominal["step"]] * blocks.TRIM_CODES, 0.0, nominal["slow"])
+    plant = blocks.Plant(2.5e-9, converter, segment_table(*SEGMENTS["tt"]), blocks.Path(0.3e-9, 0.0), noise=noise)
+    moved, scale = plant.supply_moved(interval, 0, start, False)
+    return moved / (nominal["step"] * scale) - interval / nominal["step"]
+
+
+def transistor_reads(corner, folder, rings, conversions):
+    """Full N_ref conversions on the transistor converter, one deck without ripple and one with it,
+    the ripple at its crest over the first conversion's interval."""
+    folder = Path(folder).resolve()
+    netlist = folder / "tdc_cells.spice"
+    netlist.write_text("\n".join((ROOT / f"analog/{name}.spice").read_text() for name in tdc.LEAVES)
+                       + sim.kit_cells(tdc.kit_names(), None))
+    nominal = rings["nominal"]
+    tstep = 0.98 * nominal["fast"] / 60
+    found, cpu = {}, 0.0
+    for name, count in (("quiet", 1), ("rippled", conversions)):
+        text, schedule = tdc.deck(folder / "header.spice", netlist, rings["trim"], [tdc.HALF] * count,
+                                  nominal["fast"] * 1.05, nominal["step"], tstep, sel="reference")
+        phase = math.pi / 2 - 2 * math.pi * RIPPLE_HZ * schedule[0]["start"]
+        if name == "rippled":
+            text = rippled_deck(text, phase)
+        log, seconds = sim.run_timed(text, folder, f"n_ref_{name}", tdc.done_measures(schedule))
+        cpu += seconds
+        print(f"{corner}: N_ref deck {name} took {seconds:.1f} s of CPU", file=sys.stderr)
+        results = tdc.read_batch(log, schedule, rings["vdd"])
+        if any(result["overflow"] for result in results):
+            raise RippleError(f"an N_ref conversion overflowed in the {name} deck")
+        found[name] = [dict(result, start=slot["start"], phase=phase) for result, slot in zip(results, schedule)]
+    quiet = found["quiet"][0]["count"]
+    for result in found["rippled"]:
+        result["move"] = result["count"] - quiet
+        result["predicted"] = predicted_move(rings, result["interval"], result["start"], result["phase"])
+    return {"quiet": quiet, "reads": found["rippled"], "cpu_s": cpu}
 
 
 # ---------------------------------------------------------------- model
@@ -267,6 +324,26 @@ def main(argv=None):
               f"{rings['window_per_volt'] * SUPPLY_STEP * 1e12:+10.2f} {rings['delay_per_volt'] * SUPPLY_STEP * 1e12:+8.2f} "
               f"{-rings['step_per_volt'] * SUPPLY_STEP * half:+13.2f}")
     print("n_ref_counts: N_ref's move at 400 MHz on a steady supply 20 mV up")
+
+    reads = None
+    if TRANSISTOR[0] in measured:
+        try:
+            reads = transistor_reads(TRANSISTOR[0], folder / TRANSISTOR[0], measured[TRANSISTOR[0]], TRANSISTOR[1])
+        except (sim.SimError, tdc.MeasureError, RippleError, OSError) as error:
+            print(f"review-s1 failed: {error}", file=sys.stderr)
+            return 1
+        cpu += reads["cpu_s"]
+        print()
+        print(f"== full N_ref conversions on the transistor converter ({TRANSISTOR[0]}, schematic, tdc bench's deck, "
+              f"trim {measured[TRANSISTOR[0]]['trim']}), {RIPPLE * 1e3:.0f} mV peak at {RIPPLE_HZ * 1e-6:.0f} MHz "
+              "in series with its supply, at its crest over the first interval")
+        print(f"quiet deck: N_ref = {reads['quiet']}")
+        print(f"{'start_ns':>9} {'ripple_mV':>10} {'n_ref':>6} {'move':>5} {'model_move':>11}")
+        for result in reads["reads"]:
+            noise = blocks.Noise(ripple_supply=RIPPLE, ripple_frequency=RIPPLE_HZ, ripple_phase=result["phase"])
+            level = noise.supply(result["start"], result["start"] + result["interval"])
+            print(f"{result['start'] * 1e9:9.2f} {level * 1e3:+10.1f} {result['count']:6d} {result['move']:+5d} "
+                  f"{result['predicted']:+11.2f}")
 
     print()
     print(f"== locked loop under {RIPPLE * 1e3:.0f} mV peak at {RIPPLE_HZ * 1e-6:.0f} MHz (model, {PHASES} ripple "

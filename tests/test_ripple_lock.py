@@ -209,3 +209,23 @@ def test_locked_run_loses_lock_on_n_ref_with_the_measured_slow_ring():
     found = ripple_lock.locked_run("tt", 400, synthetic_rings(-1.72, -1.10), master=False, phases=2, reads=3)
     assert found["causes"].get("n_ref", 0) > 0
     assert ripple_lock.spread(found["n_refs"]) >= 4
+
+
+def test_rippled_deck_puts_the_ripple_in_series_with_the_converter_supply():
+    text = ripple_lock.rippled_deck("x\n" + ripple_lock.SUPPLY_LINE + "\ny\n", -math.pi / 2)
+    assert "vdut   vdd_raw 0 pwl(0 0 1n {vdd})" in text
+    assert "vripple vdd_dut vdd_raw sin(0 0.02 2e+07 0 0 270.0000)" in text
+    with pytest.raises(ripple_lock.RippleError):
+        ripple_lock.rippled_deck("vdut vdd_dut 0 1.2\n", 0.0)
+
+
+def test_predicted_move_at_the_crest_by_hand():
+    # Both rings at -1.5 per volt: only the interval's mean supply counts. Over 1.25 ns at the
+    # crest of 20 mV at 20 MHz that mean is 20 mV sin(x)/x with x = 0.157, 19.92 mV, so the step
+    # scale is 0.9701 and a 125-count interval reads 3.85 counts more.
+    rings = synthetic_rings(-1.5, -1.5)
+    x = 2 * math.pi * 20e6 * 1.25e-9
+    expected = 125 * (1 / (1 - 1.5 * 0.02 * math.sin(x) / x) - 1)
+    assert ripple_lock.predicted_move(rings, 1.25e-9, 0.0, math.pi / 2) == pytest.approx(expected, rel=1e-6)
+    assert expected == pytest.approx(3.85, abs=0.01)
+    assert ripple_lock.predicted_move(rings, 1.25e-9, 0.0, -math.pi / 2) == pytest.approx(-3.63, abs=0.01)
