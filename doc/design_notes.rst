@@ -1981,6 +1981,44 @@ N_ref by 3 to 5 counts either way. D is built of the same
 kind of gates as the rings and tracks the slow ring, so a window reference moves by one count at most.
 The front-end intervals, the master line's ripple and the ripple phase are inputs of the model's Noise.
 
+The transistor converter shows the same move. The tdc bench's deck at tt (trim 8, schematic) made one
+full N_ref conversion on a quiet supply and four more, 62.5 ns apart, with 20 mV peak at 20 MHz in
+series with the converter's own supply, at its crest over the first interval. The quiet deck read 133.
+The table gives the rippled reads against the model's move for the same interval and ripple phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 16 16 20
+
+   * - Start (ns)
+     - Ripple over the interval (mV)
+     - N_ref
+     - Move
+     - Model's move
+   * - 10.0
+     - +19.9
+     - 138
+     - +5
+     - +4.62
+   * - 72.5
+     - -1.6
+     - 133
+     - 0
+     - +0.08
+   * - 135.0
+     - -19.9
+     - 128
+     - -5
+     - -4.32
+   * - 197.5
+     - +1.6
+     - 133
+     - 0
+     - -0.08
+
+Reads half a ripple period apart in phase differ by 10 counts, and the model's move is within 0.7 count
+of each. Each conversion took 39 to 43 ns from start to done, most of a ripple period. The quiet deck took 221 s of CPU and the rippled one 907 s.
+
 The locked model was run with 20 mV peak at 20 MHz at each corner and frequency. Each point is 16 runs
 at ripple phases evenly spaced against the clock, each locking without ripple first and then running
 for 40 full N_ref slots with it. The step, slow ring and D come from the nominal deck, the offset from
