@@ -68,8 +68,9 @@ review-r5:
 	done; done; exit $$status
 
 # Converter supply steps at every corner, then the model's locked loop under 20 mV of 20 MHz
-# ripple. Three short ngspice runs a corner, one at a time, logged in build/review-s1; the
-# target fails while any run sets LOL.
+# ripple. Three short ngspice runs a corner and two N_ref decks on the transistor converter at
+# tt, about 20 CPU-minutes in all, one at a time, logged in build/review-s1. The target fails
+# while any run sets LOL.
 review-s1:
 	mkdir -p build/review-s1
 	@$(PYTHON) benches/ripple_lock.py --folder build/review-s1 > build/review-s1/report.txt 2>&1; \
