@@ -1915,7 +1915,7 @@ The failures below were met while the bench was built.
   (run side by side by hand), and an 80 ps maximum step took 118 s against 97 s, because more steps were
   rejected. Neither shortens the run.
 
-14. Supply ripple and loss of lock
+15. Supply ripple and loss of lock
 ----------------------------------
 
 The converter's rings and front end run on the IP supply without a filter. Its sensitivity to that
