@@ -2017,7 +2017,8 @@ The table gives the rippled reads against the model's move for the same interval
      - -0.08
 
 Reads half a ripple period apart in phase differ by 10 counts, and the model's move is within 0.7 count
-of each. Each conversion took 39 to 43 ns from start to done, most of a ripple period. The quiet deck took 221 s of CPU and the rippled one 907 s.
+of each. Each conversion took 39 to 43 ns from start to done, most of a ripple period. The quiet deck took 217 to 221 s of CPU and the rippled one 765 to 907 s in two runs, and the whole of ``make review-s1``
+took 1,195 s.
 
 The locked model was run with 20 mV peak at 20 MHz at each corner and frequency. Each point is 16 runs
 at ripple phases evenly spaced against the clock, each locking without ripple first and then running
