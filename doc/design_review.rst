@@ -128,8 +128,12 @@ The second review read the plan and the specification again and found the cases 
      - The 20 mV, 20 MHz supply ripple moves the unfiltered TDC rings by about 3 %, so successive N_ref
        readings differ by several counts and LOL is set again and again.
      - false loss of lock
-     - Still open. The ripple bench and a tracking run with ripple are not built yet.
-     - not yet run (tracking loop with ripple)
+     - Confirmed, not fixed yet. 20 mV moves the slow ring's period by 3.1 to 3.7 % and the step by 2.2 %
+       (schematic, every corner), full N_ref conversions on the transistor converter at tt read 128 to
+       138 against 133, and the model sets LOL at every corner and both frequencies. A filter of about
+       100 Ω and 400 pF on the converter's supply removes it in the model. A wider N_ref tolerance
+       alone would miss R8's drift at tt.
+     - ``make review-s1`` (supply deck, transistor N_ref conversions at tt, model's locked runs)
    * - S2
      - LOCK rises while the slave is still near its reset code, about 310 ps early.
      - wrong LOCK flag, lock time
