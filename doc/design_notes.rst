@@ -2514,3 +2514,15 @@ drift less that reach exceeds k, which holds at ss_hot and ff_cold but not at tt
 could be missed for one or more 16-slot intervals, the fault that R8 removed. The 533 to 400 MHz step
 moves N_ref by 33 to 41 counts, and the logic bench's frequency-step case expects its LOL from the \|e\|
 rule, so a wider tolerance would not lose it. The tolerance alone does not meet R8 at tt, and the filter is the proposed mend.
+
+19. Cold start of the glitch deck
+---------------------------------
+
+At ss, -40 °C and 1.14 V (crossing run, schematic) the glitch deck found no operating point at both
+frequencies. ngspice reported a singular matrix at code_rt's node r3sb, a dynamic TSPC node that has no
+DC path once its clock is low, and the transient's operating point failed within about 4 s. The deck now
+sets a 1 TΩ shunt on every node (``rshunt=1e12``), as the mismatch deck already did for the same kind of
+node. With the shunt added by hand the crossing runs gave 0 runts (CLK90's phases 44.7 to 56.0 %), and
+the glitch bench at tt and 533 MHz with the shunt in the deck gave 0 runts and phases of 46.1 to 54.6 %
+(``signoff sim``, schematic, 334 s of CPU). The clock-path bench's code deck fails at that crossing in
+the same way and has no shunt yet (open item clkpath_crossings).

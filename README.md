@@ -116,7 +116,10 @@ every bench runs one ngspice process at a time, so CI gives signoff every core.
 
 Review runs outside CI are make targets: `make review-r1` (the TDC swept densely at tt), `make review-r2`
 (CLK to CLK90 at the minimum code, ss_hot and 533 MHz), `make review-r4` (code changes swept across the
-segment's capture edges) and `make review-r5` (the glitch bench from 400 to 533 MHz at tt and ss_hot).
+segment's capture edges), `make review-r5` (the glitch bench from 400 to 533 MHz at tt and ss_hot) and
+`make review-s1` (the converter's supply sensitivity and the locked model under 20 mV of 20 MHz ripple).
+The block benches' runs at the crossings of the corners (slow and cold, fast and hot at low supply, and
+either transistor corner with the other passive corner) are recorded in `doc/crossings.rst`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45
 with d_cosim, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
