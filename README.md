@@ -33,24 +33,25 @@ stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| segment_min_delay | ≤ 469 ps | 166.4 ps tt, 239.3 ps ss_hot, 121.0 ps ff_cold | segment bench in the CI sign-off run, 533 MHz, schematic, compact registers |
+| segment_min_delay | ≤ 469 ps | 166.4 ps tt, 239.3 ps ss_hot, 121.0 ps ff_cold | segment bench in the CI sign-off run, 533 MHz, schematic |
 | segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | same runs |
 | fine_span | ≥ 1.0 coarse step | 1.446 tt, 1.280 ss_hot, 1.651 ff_cold | same runs |
-| logic_cases, logic_failures | ≥ 8, 0 | 42 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
-| logic_reset_unknowns | 0 | 0 of 42 output bits | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 10.17 ps tt (trim 8), 8.47 ps ss_hot (trim 12), 8.41 ps ff_cold (trim 8), at the trim that calibration's search selects | tdc bench in the CI sign-off run, schematic |
-| tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.1 ps ff_cold, at the converter's pins | same runs |
+| logic_cases, logic_failures | ≥ 8, 0 | 43 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
+| logic_reset_unknowns | 0 | 0 of 43 output bits | logic bench, Icarus reset test |
+| tdc_step | 8 to 20 ps | 10.18 ps tt (trim 8), 8.47 ps ss_hot (trim 12), 8.41 ps ff_cold (trim 8), at the trim that calibration's search selects | tdc bench in the CI sign-off run, schematic |
+| tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold, at the converter's pins | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner, judged on the calibration, range and window-length conversions (half a count either side of D) and the counter alone through its range; the full-period half-count sweep (`make review-r1`) has not been run | same runs |
-| lock_typical, lock_corners | locked | tt, 533 MHz: locked = 1 (settling run from 1/3 to 1/8 on both segments; transistor run N_w 38 against the fitted converter's 38). ss_hot, 400 MHz: locked = 1 (N_w 84 against 83). tt, 400 MHz: both runs passed (LOCK at 3/6 on both segments, N_w 63 against 63), but the run gave locked = 0 from the lock-point check against the model, which has since left the verdict and has not been rerun. ff_cold, 400 MHz: locked = 1 (LOCK at 768.0 ns, N_w 54 against 55). Open at ss_hot, 533 MHz, where the master hunts over the zone and never holds four quiet updates, and at ff_cold, 533 MHz, where no start ten counts short of the zone lies within the window | loop bench in the last CI sign-off run, schematic, logic in d_cosim |
-| static_error | ±30 ps | 17.5 ps tt 400 MHz, 14.4 ps tt 533 MHz, 14.5 ps ss_hot 400 MHz, 3.4 ps ff_cold 400 MHz; none at ss_hot and ff_cold 533 MHz | same runs, settling runs |
-| falling_edge_error (stretch) | ±30 ps | 58.1 ps tt 400 MHz, 47.2 ps tt 533 MHz, 68.8 ps ss_hot 400 MHz, 15.6 ps ff_cold 400 MHz | same runs |
-| model_agreement | ≤ 20 % | 17.6 % ff_cold 400 MHz, 25.0 % tt 533 MHz, 27.3 % ss_hot 400 MHz; not given at tt 400 MHz, where the model reads the settling run's lock point 7 counts from its prediction | same runs, model fitted in the same bench |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.69 µs and 14 updates at tt, 1.45 µs and 0 at ss_hot; 2.32 µs and 0 at ff_cold, where the slave's climb from its reset code takes 31 updates | model bench in the CI sign-off run, model fitted to schematic decks |
-| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 16.0 ps at 533 MHz | ripple bench, code held, schematic, compact registers |
-| slave_mismatch | ±20 ps at 3σ | open: 5 of 30 samples find no operating point, so no figure; the other 25 give mean + 3σ of 25.7 ps (mean 4.9 ps, σ 6.9 ps) | mismatch bench in the CI sign-off run, tt, 533 MHz |
-| glitch_free | 0 runts | 0 at every corner and both frequencies, with CLK90's phases between 44.8 and 56.2 % | glitch bench in the CI sign-off run, schematic, slave words by the logic's bounded moves |
-| random_jitter | ≤ 2 ps rms | open, no bench yet | |
-| power_tracking, power_hold | ≤ 2.5 mW, ≤ 0.8 mW | open, no bench yet | |
+| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies, each from a settling run that reached LOCK with the slave at the master's code and a transistor run whose first window count lay within one count of the fitted converter's | loop bench in the CI sign-off run, schematic, logic in d_cosim |
+| static_error | ±30 ps | 17.5 ps tt 400 MHz, 14.4 ps tt 533 MHz, 14.5 ps ss_hot 400 MHz, 13.5 ps ss_hot 533 MHz, 3.4 ps ff_cold 400 MHz, -2.2 ps ff_cold 533 MHz | same runs, settling runs |
+| falling_edge_error (stretch) | ±30 ps | 58.1 ps tt 400 MHz, 47.2 ps tt 533 MHz, 68.8 ps ss_hot 400 MHz, 70.6 ps ss_hot 533 MHz, 15.6 ps ff_cold 400 MHz, -3.8 ps ff_cold 533 MHz | same runs, the same cycles as static_error |
+| model_agreement | ≤ 20 % | open: 34.8 % tt 533 MHz, 26.6 % ss_hot 400 MHz, 35.2 % ss_hot 533 MHz, 20.2 % ff_cold 400 MHz, 29.4 % ff_cold 533 MHz; no figure at tt 400 MHz, where the settling run locked 7 counts from the model's predicted code | same runs, model fitted in the same bench, master error in ps |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.69 µs and 14 updates at tt, 1.38 µs and 0 at ss_hot, 1.92 µs and 0 at ff_cold | model bench in the CI sign-off run, model fitted to schematic decks |
+| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 15.9 ps at 533 MHz | ripple bench in the CI sign-off run, code held, schematic |
+| random_jitter | ≤ 2 ps rms | 0.266 ps tt, 0.309 ps ss_hot, 0.201 ps ff_cold at 400 MHz; 0.210, 0.242 and 0.171 ps at 533 MHz, estimates | noise bench in the CI sign-off run: impulse sensitivity from charge kicks in one transient and device noise from .noise at the cycle's bias points, schematic |
+| slave_mismatch | ±20 ps at 3σ | open: 25.9 ps (mean 6.5 ps, σ 6.5 ps over 30 samples) | mismatch bench in the CI sign-off run, tt, 533 MHz |
+| glitch_free | 0 runts | 0 at every corner and both frequencies | glitch bench in the CI sign-off run, schematic, slave words by the logic's bounded moves |
+| power_tracking | ≤ 2.5 mW | 2.345 mW at tt (analog 1.125 mW, logic 1.220 mW) | power bench in the CI sign-off run, tt, 533 MHz: blocks on their own supplies (schematic), one window conversion's energy at the tracking rate, logic from OpenSTA on the yosys netlist with the activity of a gate-level run |
+| power_hold (stretch) | ≤ 0.8 mW | 1.627 mW at tt (analog 0.497 mW, logic 1.130 mW) | same run, master line stopped by its hold input |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
 The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz).
@@ -88,21 +89,21 @@ when both runs pass. Both runs are made at every corner and both frequencies.
 ## CI time
 
 The last CI run of a clean clone (`.ci/run` with an empty HOME, eight cores, signoff given all eight)
-took 100.5 minutes of wall time, half a minute over its target of 100, and ended SIGNOFF FAIL: the loop bench at tt and 400 MHz gave locked = 0
-from the lock-point check against the model, which has since left the verdict (loop section above), and
-every other failing item stood in `signoff/pending`. The CI run after that change has not been made. The
-table gives each bench's CPU at each corner in that run, as each bench printed it in cpu_s, and the
-minutes that `signoff/arovern.toml` gives it.
+took 87 minutes of wall time (5,170 s in `signoff run`) and ended SIGNOFF OPEN, with every failing item in
+`signoff/pending` and the three faults caught. The table gives each bench's CPU at each point in that
+run, as each bench printed it in cpu_s, and the minutes that `signoff/arovern.toml` gives it.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 4,460 tt 400 MHz, 3,861 tt 533 MHz, 4,173 ss_hot 400 MHz, 5,224 ff_cold 400 MHz; ss_hot 533 MHz and ff_cold 533 MHz stopped early | 5,224 | 240 |
-| tdc | 3 | 1,911 tt, 2,561 ss_hot, 2,137 ff_cold | 2,561 | 100 |
-| model | 3 | 846 tt, 832 ss_hot, 992 ff_cold | 992 | 40 |
-| glitch | 6 | 643 to 876 | 876 | 40 |
-| segment | 3 | 98 to 105 | 105 | 45 |
-| ripple | 6 | 132 to 158 | 158 | 25 |
-| mismatch | 30 samples | 29 to 70 a sample | 70 | 6 |
+| loop | 6 | 4,002 tt 400 MHz, 3,582 tt 533 MHz, 3,871 ss_hot 400 MHz, 3,450 ss_hot 533 MHz, 4,650 ff_cold 400 MHz, 3,976 ff_cold 533 MHz | 4,650 | 240 |
+| tdc | 3 | 1,475 tt, 1,857 ss_hot, 1,435 ff_cold | 1,857 | 100 |
+| model | 3 | 910 tt, 858 ss_hot, 1,006 ff_cold | 1,006 | 40 |
+| power | 1 | 588 tt | 588 | 30 |
+| glitch | 6 | 289 to 451 | 451 | 40 |
+| noise | 6 | 122 to 156 | 156 | 15 |
+| ripple | 6 | 118 to 140 | 140 | 25 |
+| segment | 3 | 87 to 95 | 95 | 45 |
+| mismatch | 30 samples | 26 to 74 a sample | 74 | 6 |
 | logic | 1 | 2 | 2 | 10 |
 
 ## Use
