@@ -83,7 +83,7 @@ def run(root=ROOT):
     with tempfile.TemporaryDirectory(prefix="logic_bench_") as folder:
         image = Path(folder) / "tb_logic.vvp"
         compiled = subprocess.run(
-            [iverilog, "-g2012", "-s", TOP, "-o", str(image), *sources],
+            [iverilog, "-g2012", "-I", str(root / "tests/logic"), "-s", TOP, "-o", str(image), *sources],
             capture_output=True, text=True, timeout=RUN_LIMIT_S)
         if compiled.returncode != 0:
             raise BenchError(f"iverilog failed:\n{compiled.stderr}")

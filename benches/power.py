@@ -353,7 +353,7 @@ def activity_run(folder, netlist):
     sources = [ROOT / "tests/logic/tb_power.sv", ROOT / "tests/logic/dll_loop.sv",
                *sorted((ROOT / "behav").glob("*.sv")), netlist, models, CELL_PRIMITIVES]
     image = Path(folder) / "tb_power.vvp"
-    call([tool("iverilog"), "-g2012", "-s", "tb_power", "-o", str(image), *map(str, sources)], folder, "iverilog.log")
+    call([tool("iverilog"), "-g2012", "-I", str(ROOT / "tests/logic"), "-s", "tb_power", "-o", str(image), *map(str, sources)], folder, "iverilog.log")
     runs = {}
     for mode in ("track", "hold"):
         arguments = [tool("vvp"), "-n", str(image), f"+vcd={mode}.vcd"] + (["+hold"] if mode == "hold" else [])

@@ -500,23 +500,7 @@ module tb_logic;
     repeat (n) @(posedge clk_q);
   endtask
 
-  task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
-    @(posedge clk_q) #10;
-    reg_addr  = addr;
-    reg_wdata = data;
-    reg_we    = 1'b1;
-    @(posedge clk_q) #10;
-    reg_we    = 1'b0;
-    reg_addr  = ADDR_CTRL;
-  endtask
-
-  task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
-    @(posedge clk_q) #10;
-    reg_addr = addr;
-    @(posedge clk_q) #10;
-    data     = reg_rdata;
-    reg_addr = ADDR_CTRL;
-  endtask
+  `include "reg_port.svh"
 
   task automatic set_scale(input real s);
     loop.rx.scale            = s;
