@@ -43,6 +43,7 @@ KIT_CELLS = sim.KIT / "libs.ref/sg13g2_stdcell"
 LIBERTY = KIT_CELLS / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = KIT_CELLS / "verilog/sg13g2_stdcell.v"
 CELL_PRIMITIVES = KIT_CELLS / "verilog/sg13g2_udp.v"
+CLOCK_GATE = "sg13g2_lgcp_1"
 
 FCLK_MHZ = 533.0
 
@@ -312,9 +313,14 @@ def call(command, folder, log_name):
 
 
 def synthesise(folder):
-    """Yosys netlist of dll_ctrl on the kit's typical Liberty, in a form that OpenSTA reads."""
+    """Yosys netlist of dll_ctrl on the kit's typical Liberty, in a form that OpenSTA reads.
+
+    The register block's gates are kit clock gates in the RTL. Every other group of flops that
+    shares a load enable gets one from clockgate, which drops the enable's multiplexer.
+    """
     sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
     script = (f"read_liberty -lib {LIBERTY}; read_verilog -sv {sources}; synth -top dll_ctrl -flatten; "
+              f"clockgate -pos {CLOCK_GATE} GATE:CLK:GCLK -min_net_size 1; "
               f"dfflibmap -liberty {LIBERTY}; abc -liberty {LIBERTY}; "
               f"hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; setundef -zero; "
               f"opt_clean -purge; check -assert; write_verilog -noattr -noexpr -nohex -nodec netlist.v")
@@ -325,10 +331,11 @@ def synthesise(folder):
     # OpenSTA's reader takes no signed nets; the sign of a wire means nothing in a cell netlist.
     text = re.sub(r"^(\s*wire)\s+signed\s", r"\1 ", netlist.read_text(), flags=re.M)
     netlist.write_text(text)
-    cells = len(re.findall(r"^\s*sg13g2_\w+\s+\S+\s*\(", text, re.M))
-    if cells == 0:
+    cells = re.findall(r"^\s*(sg13g2_\w+)\s+\S+\s*\(", text, re.M)
+    if not cells:
         raise PowerError("the netlist holds no kit cell")
-    return netlist, cells
+    return netlist, {"cells": len(cells), "flops": sum(1 for name in cells if name.startswith("sg13g2_df")),
+                     "clock_gates": cells.count(CLOCK_GATE)}
 
 
 def cell_models(folder):
@@ -493,7 +500,7 @@ def bench(header, netlist, folder, vdd, period):
     netlist_text(netlist)
     logic_folder = folder / "logic"
     logic_folder.mkdir(parents=True, exist_ok=True)
-    gates, cells = synthesise(logic_folder)
+    gates, census = synthesise(logic_folder)
     runs = activity_run(logic_folder, gates)
     clock_ns = 4e9 * period
     logic = {mode: logic_power(logic_folder, gates, runs[mode][2], clock_ns) for mode in runs}
@@ -522,7 +529,9 @@ def bench(header, netlist, folder, vdd, period):
         "hold_analog_mw": hold_analog * 1e3,
         "hold_master_segments_mw": (blocks["hold"]["master_first"] + blocks["hold"]["master_second"]) * 1e3,
         "hold_logic_mw": logic["hold"] * 1e3,
-        "logic_cells": cells,
+        "logic_cells": census["cells"],
+        "logic_flops": census["flops"],
+        "logic_clock_gates": census["clock_gates"],
     }
     return result
 

@@ -84,39 +84,52 @@ module dll_regs (
   // parks the address elsewhere when it is not reading.
   assign status_read = !reg_we && reg_addr == ADDR_STATUS;
 
+  // Register clocks
+  // The control, period and read data registers take their clock only on a
+  // cycle that changes them, so they hold without a clock between writes.
+  logic ctrl_write, read_change;
+  logic ctrl_clk, period_clk, read_clk;
+  logic [7:0] read_next, n_ref_low, n_ref_high;
+
+  assign ctrl_write  = reg_we && reg_addr == ADDR_CTRL;
+  assign read_change = read_next != reg_rdata;
+
+  dll_clock_gate ctrl_gate   (.clk(clk), .enable(ctrl_write),   .gated_clk(ctrl_clk));
+  dll_clock_gate period_gate (.clk(clk), .enable(period_write), .gated_clk(period_clk));
+  dll_clock_gate read_gate   (.clk(clk), .enable(read_change),  .gated_clk(read_clk));
+
   // Control and period
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      enable <= 1'b0;
-      hold   <= 1'b0;
-      warm   <= 1'b0;
-      period <= PERIOD_RESET;
-    end else if (reg_we) begin
-      case (reg_addr)
-        ADDR_CTRL:   {warm, hold, enable} <= {reg_wdata[CTRL_WARM], reg_wdata[CTRL_HOLD], reg_wdata[CTRL_EN]};
-        ADDR_PERIOD: period         <= reg_wdata;
-        default: ;
-      endcase
-    end
+  always_ff @(posedge ctrl_clk or negedge rst_n)
+    if (!rst_n) {warm, hold, enable} <= 3'b000;
+    else        {warm, hold, enable} <= {reg_wdata[CTRL_WARM], reg_wdata[CTRL_HOLD], reg_wdata[CTRL_EN]};
+
+  always_ff @(posedge period_clk or negedge rst_n)
+    if (!rst_n) period <= PERIOD_RESET;
+    else        period <= reg_wdata;
 
   // Read data, registered
-  always_ff @(posedge clk or negedge rst_n)
+  assign n_ref_low  = n_ref[7:0];
+  assign n_ref_high = {6'b0, n_ref[9:8]};
+
+  always_comb
+    case (reg_addr)
+      ADDR_CTRL:   read_next = {4'b0, warm, selftest_busy, hold, enable};
+      ADDR_STATUS: read_next = status;
+      ADDR_PERIOD: read_next = period;
+      ADDR_CODE_M: read_next = {1'b0, master_code};
+      ADDR_CODE_S: read_next = {1'b0, slave_code};
+      ADDR_TRIM:   read_next = {4'b0, trim};
+      ADDR_NREF_L: read_next = n_ref_low;
+      ADDR_NREF_H: read_next = n_ref_high;
+      ADDR_ERROR:  read_next = error;
+      ADDR_STEP:   read_next = coarse_counts;
+      ADDR_SPAN:   read_next = {4'b0, span};
+      ADDR_OFFSET: read_next = offset;
+      default:     read_next = 8'h00;
+    endcase
+
+  always_ff @(posedge read_clk or negedge rst_n)
     if (!rst_n) reg_rdata <= 8'h00;
-    else
-      case (reg_addr)
-        ADDR_CTRL:   reg_rdata <= {4'b0, warm, selftest_busy, hold, enable};
-        ADDR_STATUS: reg_rdata <= status;
-        ADDR_PERIOD: reg_rdata <= period;
-        ADDR_CODE_M: reg_rdata <= {1'b0, master_code};
-        ADDR_CODE_S: reg_rdata <= {1'b0, slave_code};
-        ADDR_TRIM:   reg_rdata <= {4'b0, trim};
-        ADDR_NREF_L: reg_rdata <= n_ref[7:0];
-        ADDR_NREF_H: reg_rdata <= {6'b0, n_ref[9:8]};
-        ADDR_ERROR:  reg_rdata <= error;
-        ADDR_STEP:   reg_rdata <= coarse_counts;
-        ADDR_SPAN:   reg_rdata <= {4'b0, span};
-        ADDR_OFFSET: reg_rdata <= offset;
-        default:     reg_rdata <= 8'h00;
-      endcase
+    else        reg_rdata <= read_next;
 
 endmodule
