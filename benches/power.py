@@ -8,8 +8,9 @@ The analog share comes from two transistor runs. benches/power.sp runs every blo
 with the converter idle, first with the master line running and then with its hold input high.
 benches/power_tdc.sp runs one window conversion of the converter, whose energy above the idle
 converter is spread over the conversions that the logic makes in TRACK once locked. The logic's
-share is OpenSTA's report_power on the yosys netlist, with the activity of a gate-level Icarus run of
-that netlist in the behavioural loop, locked in TRACK or held in HOLD.
+share is OpenSTA's report_power on the yosys netlist, clock gates included, with the activity of a
+gate-level Icarus run of that netlist in the behavioural loop, locked in TRACK or held in HOLD. The
+RTL runs the same bench, and its outputs must match the netlist's at every clk_q cycle.
 """
 
 import argparse
@@ -203,11 +204,12 @@ def tracking_tdc_power(idle, energy, activity, counts):
 _ACTIVITY = re.compile(r"^ACTIVITY mode (track|hold) record_ns ([0-9.]+) clk_q_cycles (\d+) "
                        r"window_conversions (\d+) full_conversions (\d+) code_writes (\d+) held ([01])$")
 _COUNTS = re.compile(r"^COUNTS window_results (\d+) window_mean ([0-9.]+) full_results (\d+) full_mean ([0-9.]+)$")
+_SIGNATURE = re.compile(r"^SIGNATURE cycles (\d+) value ([0-9a-f]{16})$")
 
 
 def parse_activity(text, mode):
     """Activity and count lines of one Icarus run; a missing, repeated or failed line raises."""
-    activity = counts = None
+    activity = counts = signature = None
     ended = False
     for line in text.splitlines():
         line = line.strip()
@@ -228,10 +230,16 @@ def parse_activity(text, mode):
             values = match.groups()
             counts = {"window_results": int(values[0]), "window_mean": float(values[1]),
                       "full_results": int(values[2]), "full_mean": float(values[3])}
+        elif line.startswith("SIGNATURE"):
+            match = _SIGNATURE.match(line)
+            if not match or signature is not None:
+                raise PowerError(f"unparsed or repeated signature line: {line!r}")
+            signature = (int(match.group(1)), match.group(2))
         elif line == "POWER_RUN_END":
             ended = True
-    if activity is None or counts is None or not ended:
+    if activity is None or counts is None or signature is None or not ended:
         raise PowerError("the activity run did not reach its end")
+    activity["signature"] = signature
     if activity["mode"] != mode:
         raise PowerError(f"the activity run was in {activity['mode']}, not {mode}")
     # held: LOCK high and LOL low through a TRACK record, mst_hold high through a HOLD record
@@ -354,18 +362,33 @@ def cell_models(folder):
     return models
 
 
+def compare_signatures(gates, rtl, mode):
+    """The netlist's outputs must match the RTL's cycle for cycle, through every clock gate."""
+    if gates["signature"] != rtl["signature"]:
+        raise PowerError(f"the {mode} run's output signature is {gates['signature']} from the netlist "
+                         f"and {rtl['signature']} from the RTL")
+
+
 def activity_run(folder, netlist):
-    """Gate-level runs of the netlist in the behavioural loop: VCD and activity for TRACK and HOLD."""
+    """Gate-level runs of the netlist in the behavioural loop: VCD and activity for TRACK and HOLD.
+
+    The same bench runs on the RTL, and the two must agree on every output at every clk_q cycle.
+    """
     models = cell_models(folder)
-    sources = [ROOT / "tests/logic/tb_power.sv", ROOT / "tests/logic/dll_loop.sv",
-               *sorted((ROOT / "behav").glob("*.sv")), netlist, models, CELL_PRIMITIVES]
-    image = Path(folder) / "tb_power.vvp"
-    call([tool("iverilog"), "-g2012", "-I", str(ROOT / "tests/logic"), "-s", "tb_power", "-o", str(image), *map(str, sources)], folder, "iverilog.log")
+    bench = [ROOT / "tests/logic/tb_power.sv", ROOT / "tests/logic/dll_loop.sv", *sorted((ROOT / "behav").glob("*.sv"))]
+    images = {"gates": [netlist, models, CELL_PRIMITIVES], "rtl": sorted((ROOT / "rtl").glob("*.sv"))}
+    for name, sources in images.items():
+        image = Path(folder) / f"tb_power_{name}.vvp"
+        call([tool("iverilog"), "-g2012", "-I", str(ROOT / "tests/logic"), "-s", "tb_power", "-o", str(image),
+              *map(str, bench + sources)], folder, f"iverilog_{name}.log")
+        images[name] = image
     runs = {}
     for mode in ("track", "hold"):
-        arguments = [tool("vvp"), "-n", str(image), f"+vcd={mode}.vcd"] + (["+hold"] if mode == "hold" else [])
-        text = call(arguments, folder, f"activity_{mode}.log")
+        flags = ["+hold"] if mode == "hold" else []
+        text = call([tool("vvp"), "-n", str(images["gates"]), f"+vcd={mode}.vcd", *flags], folder, f"activity_{mode}.log")
         runs[mode] = (*parse_activity(text, mode), Path(folder) / f"{mode}.vcd")
+        text = call([tool("vvp"), "-n", str(images["rtl"]), f"+vcd=rtl_{mode}.vcd", *flags], folder, f"rtl_{mode}.log")
+        compare_signatures(runs[mode][0], parse_activity(text, mode)[0], mode)
     return runs
 
 

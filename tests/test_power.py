@@ -178,6 +178,30 @@ def test_activity_lines():
         power.parse_activity(text.replace("full_conversions 4", "full_conversions four"), "track")
 
 
+def test_activity_signature():
+    text = (CASES / "power_activity_track.txt").read_text()
+    activity, _ = power.parse_activity(text, "track")
+    assert activity["signature"] == (1276, "fcc10f9be13dde02")
+    without = "\n".join(line for line in text.splitlines() if not line.startswith("SIGNATURE"))
+    with pytest.raises(PowerError):
+        power.parse_activity(without, "track")
+    with pytest.raises(PowerError):
+        power.parse_activity(text.replace("fcc10f9be13dde02", "fcc10f9be13xde02"), "track")
+    with pytest.raises(PowerError):
+        power.parse_activity(text.replace("POWER_RUN_END", "SIGNATURE cycles 1276 value fcc10f9be13dde02\nPOWER_RUN_END"),
+                             "track")
+
+
+def test_signatures_must_match():
+    gates = {"signature": (1276, "fcc10f9be13dde02")}
+    power.compare_signatures(gates, {"signature": (1276, "fcc10f9be13dde02")}, "track")
+    for other in ((1276, "fcc10f9be13dde03"), (1277, "fcc10f9be13dde02")):
+        with pytest.raises(PowerError):
+            power.compare_signatures(gates, {"signature": other}, "track")
+        with pytest.raises(PowerError):
+            power.compare_signatures({"signature": other}, gates, "track")
+
+
 # ---------------------------------------------------------------- decks
 
 def wrdata_vectors(deck):

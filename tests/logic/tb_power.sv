@@ -66,6 +66,22 @@ module tb_power;
   always @(posedge clk_q) if (recording && (loop.code_wr_m || loop.code_wr_s))
     code_writes = code_writes + 1;
 
+  // ------------------------------------------------------------------ output signature
+  // Every controller output, folded in at each clk_q fall from the reset
+  // release on, so that the RTL and its gate netlist can be compared.
+  logic [42:0]     outputs;
+  longint unsigned signature = 0;
+  int              signature_cycles = 0;
+
+  assign outputs = {loop.tdc_arm, loop.tdc_sel, loop.tdc_win, loop.tdc_trim, loop.code_wr_m, loop.code_wr_s,
+                    loop.coarse_m1, loop.fine_m1, loop.coarse_m2, loop.fine_m2, loop.coarse_s, loop.fine_s,
+                    lock, lol, pass, loop.mst_hold, reg_rdata};
+
+  always @(negedge clk_q) if (rst_n) begin
+    signature        = {signature[58:0], signature[63:59]} ^ 64'(outputs);
+    signature_cycles = signature_cycles + 1;
+  end
+
   // ------------------------------------------------------------------ register port
   `include "reg_port.svh"
 
@@ -123,6 +139,7 @@ module tb_power;
     $display("COUNTS window_results %0d window_mean %0.2f full_results %0d full_mean %0.2f",
              window_results, window_results ? real'(window_counts) / window_results : 0.0,
              full_results, full_results ? real'(full_counts) / full_results : 0.0);
+    $display("SIGNATURE cycles %0d value %h", signature_cycles, signature);
     $display("POWER_RUN_END");
     $finish;
   end
