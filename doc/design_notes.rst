@@ -2526,3 +2526,72 @@ node. With the shunt added by hand the crossing runs gave 0 runts (CLK90's phase
 the glitch bench at tt and 533 MHz with the shunt in the deck gave 0 runts and phases of 46.1 to 54.6 %
 (``signoff sim``, schematic, 334 s of CPU). The clock-path bench's code deck fails at that crossing in
 the same way and has no shunt yet (open item clkpath_crossings).
+
+20. Clock gating of the logic
+-----------------------------
+
+The logic's 148 flip-flops took their clock on every clk_q cycle, and the power bench read 1.22 mW
+for the logic while tracking and 1.13 mW in HOLD against the budget's 0.45 mW (CI sign-off run, tt,
+533 MHz). A flop of the kit draws about 7.6 µW from its clock pin alone at 133 MHz, whether or not
+its data changes, so most of that power went into registers that hold their value.
+
+Registers now take their clock through the kit's integrated clock gate (sg13g2_lgcp_1) in two ways.
+
+- The register block and the reset synchroniser instantiate ``dll_clock_gate``, which is a latch
+  and an AND gate in simulation (Icarus, and d_cosim in the loop deck) and the kit cell under
+  ``SYNTHESIS``. CTRL and PERIOD are clocked only on their writes, the read data only on a cycle in
+  which the selected register differs from the value held, and the synchroniser only until its
+  release has passed.
+- The sequencer's and the converter interface's registers are written by one process each, so their
+  groups are gated in synthesis. Yosys' clockgate pass turns every group of flops that shares a load
+  enable into one clock gate and enable-less flops. This covers CAL's trim search and results, the
+  self-test's result, the codes between writes, N_wr, the coarse step, the error byte and the
+  converter's time-out, 29 gates in all.
+
+The power bench runs its activity bench on the RTL as well as on the gated netlist, and the two must
+give the same signature of every controller output at every clk_q cycle in TRACK and in HOLD. The
+OpenROAD flow's synthesis must run the same clockgate step, or the routed netlist will not be the one
+whose power is reported.
+
+The trials below were made with the power bench's synthesis, gate-level activity run and OpenSTA
+steps by hand (typical Liberty, 533 MHz). The last line is the power bench itself (``signoff sim``, tt,
+533 MHz, analog blocks from the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Netlist
+     - Clock gates
+     - TRACK (mW)
+     - HOLD (mW)
+   * - no gating (CI sign-off run)
+     - 0
+     - 1.220
+     - 1.130
+   * - clockgate on groups of at least 4 flops
+     - 13
+     - 0.582
+     - 0.445
+   * - clockgate on groups of at least 2 flops
+     - 21
+     - 0.435
+     - 0.313
+   * - clockgate on every group
+     - 31
+     - 0.395
+     - 0.269
+   * - clockgate on every group, register block and synchroniser gated in the RTL
+     - 33
+     - 0.325
+     - 0.196
+
+A gate on a single flop still pays, because the gate's clock pin draws about 2.2 µW against the
+flop's 7.6 µW. With the gates in, the bench read 1.45 mW while tracking and 0.693 mW in HOLD (analog
+1.125 mW and 0.497 mW), 617 s of CPU.
+
+Eleven flops still take every clock: the sequencer's slot timer (42 µW while tracking), the done
+synchroniser (27 µW) and the strobes code_wr_m, code_wr_s, mst_hold and lol (7 µW each). The slot
+timer counts on into its saturated value and the strobes are cleared on every cycle, so their
+processes present no load enable to the clockgate pass. The converter's select and window registers
+load on every idle cycle for the same reason, which costs 29 µW in HOLD.
