@@ -2542,15 +2542,16 @@ Registers now take their clock through the kit's integrated clock gate (sg13g2_l
   ``SYNTHESIS``. CTRL and PERIOD are clocked only on their writes, the read data only on a cycle in
   which the selected register differs from the value held, and the synchroniser only until its
   release has passed.
-- The sequencer's and the converter interface's registers are written by one process each, so their
-  groups are gated in synthesis. Yosys' clockgate pass turns every group of flops that shares a load
-  enable into one clock gate and enable-less flops. This covers CAL's trim search and results, the
+- The sequencer and the converter interface instantiate no gate, and their groups are gated in
+  synthesis. Yosys' clockgate pass turns every group of flops that shares a load enable into one
+  clock gate and enable-less flops. This covers CAL's trim search and results, the
   self-test's result, the codes between writes, N_wr, the coarse step, the error byte and the
   converter's time-out, 29 gates in all.
 
 The power bench runs its activity bench on the RTL as well as on the gated netlist, and the two must
 give the same signature of every controller output at every clk_q cycle in TRACK and in HOLD. The
-OpenROAD flow's synthesis must run the same clockgate step, or the routed netlist will not be the one
+logic bench's output, the preset bench's traces (presets and register writes) and those signatures
+were the same, line for line, on the RTL before and after the gates went in. The OpenROAD flow's synthesis must run the same clockgate step, or the routed netlist will not be the one
 whose power is reported.
 
 The trials below were made with the power bench's synthesis, gate-level activity run and OpenSTA
