@@ -202,6 +202,24 @@ def test_signatures_must_match():
             power.compare_signatures({"signature": other}, gates, "track")
 
 
+# ---------------------------------------------------------------- synthesis
+
+def test_synthesis_gates_the_register_block_with_the_kit_cell(tmp_path):
+    netlist, census = power.synthesise(tmp_path)
+    text = netlist.read_text()
+    assert census["flops"] >= 100
+    assert census["clock_gates"] >= 4
+    assert not re.search(r"^\s*sg13g2_dl\w*\s", text, re.M), "a clock gate was built from a latch"
+    ungated = set()
+    for body in re.findall(r"^\s*sg13g2_df\w+\s+\S+\s*\((.*?)\);", text, re.M | re.S):
+        pins = dict(re.findall(r"\.(\w+)\(([^()]*)\)", body))
+        if pins["CLK"].strip() == "clk_q":
+            ungated.add(re.sub(r"\[\d+\]$", "", pins["Q"].strip().lstrip("\\")).strip())
+    assert ungated
+    for name in ("reg_rdata", "enable", "hold", "period", "regs.warm", "reset_sync.meta", "regs.rst_n"):
+        assert name not in ungated, f"{name} takes every clk_q cycle"
+
+
 # ---------------------------------------------------------------- decks
 
 def wrdata_vectors(deck):
