@@ -323,8 +323,9 @@ def call(command, folder, log_name):
 def synthesise(folder):
     """Yosys netlist of dll_ctrl on the kit's typical Liberty, in a form that OpenSTA reads.
 
-    The register block's gates are kit clock gates in the RTL. Every other group of flops that
-    shares a load enable gets one from clockgate, which drops the enable's multiplexer.
+    The register block and the reset synchroniser instantiate their clock gates, which become the
+    kit cell under SYNTHESIS. Every other group of flops that shares a load enable gets one from
+    clockgate, which drops the enable's multiplexer.
     """
     sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
     script = (f"read_liberty -lib {LIBERTY}; read_verilog -sv {sources}; synth -top dll_ctrl -flatten; "
