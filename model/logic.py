@@ -74,6 +74,11 @@ def in_zone(error, width):
     return (0 if width == 2 else -1) <= error <= 1
 
 
+def beyond_edge(error, width):
+    """One count outside either edge of the zone."""
+    return error in ((-1, 2) if width == 2 else (-2, 2))
+
+
 def master_move(codes, error, span):
     """The master's two codes after an error outside the zone, or None when a step saturates.
 
@@ -162,6 +167,7 @@ class Logic:
         self.coarse_counts = 0
         self.span = SPAN_RESET
         self.quiet_updates = 0
+        self.edge_moved = False
         self.big_last = False
         self.slot_timer = 0
         self.lead_verified = self.ref_verified = False
@@ -319,6 +325,7 @@ class Logic:
         # N_wr has no address in the register map and D moves with the corner, so every
         # entry converts it before the first window master conversion.
         self.quiet_updates = 0
+        self.edge_moved = False
         self.big_last = False
         self.cadence = REF_DUE
         self.state, self.step = S_TRACK, T_REQUEST
@@ -329,6 +336,7 @@ class Logic:
 
     def _sequence(self, held, conv_start, conv_done, conv_fail, count, error, warm_start, enable_write,
                   period_write, status_read, selftest_write):
+        slave_wrote = self.code_wr_s
         self.code_wr_m = False
         self.code_wr_s = False
         if status_read:
@@ -375,7 +383,7 @@ class Logic:
                 self.state, self.step = S_SELFTEST, X_CENTRE
                 self.lock = self.passed = False
             else:
-                self._track(held, conv_start, conv_done, conv_fail, count, error)
+                self._track(held, conv_start, conv_done, conv_fail, count, error, slave_wrote)
         elif self.state == S_SELFTEST:
             self._selftest(conv_start, conv_done, conv_fail, error)
 
@@ -436,6 +444,7 @@ class Logic:
             self.coarse_try = 0
             self.lock = False
             self.quiet_updates = 0
+            self.edge_moved = False
             self.big_last = False
             self.step = 1
         elif step == 1:
@@ -489,7 +498,7 @@ class Logic:
 
     # ------------------------------------------------------------ tracking
 
-    def _track(self, held, conv_start, conv_done, conv_fail, count, error):
+    def _track(self, held, conv_start, conv_done, conv_fail, count, error, slave_wrote):
         target = self.master[1]
         slave_equal = self.slave == target
         locked = self.lock
@@ -500,7 +509,13 @@ class Logic:
         if lock_rise:
             self.lock = True
 
+        # The slave moves on every other cycle, never on an arming edge, and not in the slot that
+        # follows HOLD.
         step = self.step
+        resuming = step in (T_RESUME, T_SLOT_REF, T_SLOT_WREF_REQ, T_SLOT_WREF, T_SLOT_MASTER)
+        if not (slave_equal or slave_wrote or resuming or conv_start or bad):
+            self._follow(target)
+
         if step == T_REQUEST:
             if conv_start:
                 self.slot_timer = 0
@@ -574,7 +589,6 @@ class Logic:
                 self.step = T_REQUEST
                 if not locked:
                     self.cadence = (self.cadence + 1) & 0xF
-                self._follow(target)
                 if locked and big_error and big_last:
                     self._restart_coarse()
                 elif self.in_zone(error):
@@ -586,7 +600,15 @@ class Logic:
                         self._lose_track()
                     else:
                         self._write_master(*moved)
-                        self.quiet_updates = 0
+                        # Before LOCK one move from a count beyond the zone's edge is allowed once
+                        # inside the quiet count, and LOCK still waits for a quiet update after it.
+                        if (not locked and beyond_edge(error, self.zone) and self.quiet_updates
+                                and not self.edge_moved):
+                            self.quiet_updates = min(self.quiet_updates, LOCK_COUNT - 1)
+                            self.edge_moved = True
+                        else:
+                            self.quiet_updates = 0
+                            self.edge_moved = False
 
         # the slots count from the edge that raises LOCK
         if lock_rise:

@@ -118,6 +118,7 @@ module dll_seq (
   logic [2:0]         coarse_try;
   logic signed [11:0] remainder;
   logic [2:0]         quiet_updates;
+  logic               edge_moved;
   logic               big_last;
   logic [3:0]         slot_timer;
   logic [3:0]         cadence;
@@ -175,6 +176,15 @@ module dll_seq (
   // (5 STEP <= 16 K), and -1 to +1 above that.
   assign narrow_zone = 11'(coarse_counts) * 11'd5 <= 11'(span) * 11'd16;
   assign dead_zone   = want_shorter ? error_abs <= 11'd1 : !narrow_zone && error_abs == 11'd1;
+
+  // One count beyond either edge of the zone. Before LOCK one such move is
+  // allowed once inside the quiet count, so that a window reference that
+  // reads a count more or less does not restart it. The move itself is
+  // made as at any other error, so the zone is no wider.
+  logic beyond_edge, edge_move;
+
+  assign beyond_edge = want_shorter ? error_abs == 11'd2 : error_abs == (narrow_zone ? 11'd1 : 11'd2);
+  assign edge_move   = !lock && beyond_edge && quiet_updates != 3'd0 && !edge_moved;
 
   // ------------------------------------------------------------------ missed stop
 
@@ -317,6 +327,14 @@ module dll_seq (
 
   assign lock_rise = state == S_TRACK && !lock && !resuming && held && slave_equal && ref_verified;
 
+  // The slave moves on every other cycle of TRACK, not only on updates, so
+  // that its climb from the reset code overlaps the master's settling.
+  // code_rt opens once for a request that stays high, so two writes need a
+  // cycle between them, and the edge that arms a conversion writes nothing.
+  logic slave_moves;
+
+  assign slave_moves = !slave_equal && !code_wr_s && !resuming && !conv_start && !conv_bad;
+
   // ------------------------------------------------------------------ conversion requests
 
   // Before LOCK an update is one window master conversion, with a window
@@ -449,6 +467,7 @@ module dll_seq (
   // conversion.
   task automatic enter_track();
     quiet_updates <= 3'd0;
+    edge_moved    <= 1'b0;
     big_last      <= 1'b0;
     cadence       <= REF_DUE;
     state         <= S_TRACK;
@@ -470,6 +489,7 @@ module dll_seq (
       span          <= SPAN_RESET;
       offset        <= 8'd0;
       quiet_updates <= 3'd0;
+      edge_moved    <= 1'b0;
       big_last      <= 1'b0;
       slot_timer    <= 4'd0;
       cadence       <= 4'd0;
@@ -573,6 +593,7 @@ module dll_seq (
               coarse_try    <= 3'd0;
               lock          <= 1'b0;
               quiet_updates <= 3'd0;
+              edge_moved    <= 1'b0;
               big_last      <= 1'b0;
               step          <= 4'd1;
             end
@@ -650,6 +671,11 @@ module dll_seq (
           end else begin
             if (lock_rise) lock <= 1'b1;
 
+            if (slave_moves) begin
+              {coarse_s, fine_s} <= slave_next;
+              code_wr_s          <= 1'b1;
+            end
+
             case (step)
               T_REQUEST: if (conv_start) begin
                 slot_timer <= 4'd0;
@@ -713,16 +739,17 @@ module dll_seq (
                          remainder  <= $signed({2'b0, n_ref}) + $signed({error[10], error});
                          step       <= T_REQUEST;
                          if (!lock) cadence <= cadence + 4'd1;
-                         if (!slave_equal) begin
-                           {coarse_s, fine_s} <= slave_next;
-                           code_wr_s          <= 1'b1;
-                         end
                          if (lock && big_error && big_last) restart_coarse();
                          else if (dead_zone) begin
                            if (!held) quiet_updates <= quiet_updates + 3'd1;
                          end else if (saturated) lose_track();
-                         else begin
+                         else if (edge_move) begin
+                           if (held) quiet_updates <= LOCK_COUNT - 3'd1;
+                           edge_moved <= 1'b1;
+                           write_master(code_a_next, code_b_next);
+                         end else begin
                            quiet_updates <= 3'd0;
+                           edge_moved    <= 1'b0;
                            write_master(code_a_next, code_b_next);
                          end
                        end

@@ -290,17 +290,132 @@ def test_slave_rule():
                     assert abs(logic.position(moved, span) - logic.position(slave, span)) <= 2
 
 
-def test_slave_follows_the_second_segment_at_every_master_result():
-    # Warm start with the slave at 1/0 and the master at 2/14 on both segments: the slave reads
-    # the second segment's code before each update's move, two LSBs a update while it is more than
-    # two away (10 to 24 is seven moves), then the code itself.
+def test_slave_follows_the_second_segment_on_every_other_cycle():
+    # Warm start with the slave at 1/0 and the master at 2/14 on both segments. The slave moves two
+    # LSBs on every other clk_q edge that arms nothing, from the warm start's own edge on, so it
+    # passes the master's settling and reaches B's code (2/12, position 32) at the window reference
+    # after the fourth update. From then on it takes B's code one cycle after each move of B.
     run = model_loop.simulate(ideal_plant(), presets=ideal_presets((2, 14), slave=(1, 0)), max_edges=300)
     masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER]
-    assert [r["slave"] for r in masters[:10]] == [(1, 0), (1, 2), (1, 4), (1, 6), (1, 8), (1, 10), (1, 12),
-                                                  (1, 14), (2, 6), (2, 8)]
-    assert [r["master"] for r in masters[8:10]] == [(2, 10), (2, 10)]
-    assert masters[10]["slave"] == (2, 10) and masters[10]["lock"] == 0
+    assert [r["slave"] for r in masters[:4]] == [(1, 6), (1, 10), (1, 14), (2, 8)]
+    assert run.records[5]["sel"] == logic.SEL_REF and run.records[5]["slave"] == run.records[5]["master"] == (2, 12)
+    assert all(r["slave"] == r["master"] for r in masters[4:10])
     assert run.lock_time is not None and run.records[-1]["slave"] == run.records[-1]["master"]
+
+
+class StrobeLogic(logic.Logic):
+    """The logic with its slave strobe and arm rise kept for every edge."""
+
+    def reset(self):
+        super().reset()
+        self.strobes = []
+
+    def clock(self, *args, **kwargs):
+        armed, record = super().clock(*args, **kwargs)
+        self.strobes.append((self.code_wr_s, armed, self.state))
+        return armed, record
+
+
+def test_slave_writes_leave_a_cycle_between_them_and_skip_arming_edges(monkeypatch):
+    # code_rt opens once for a request that stays high, so the slave is never written on two edges
+    # in a row, nor on an edge that arms the converter.
+    kept = []
+    monkeypatch.setattr(model_loop, "Logic", lambda: kept.append(StrobeLogic()) or kept[-1])
+    run = model_loop.simulate(ideal_plant(), presets=ideal_presets((2, 14), slave=(0, 0)), max_edges=200)
+    strobes = kept[0].strobes
+    writes = [write for write, _, state in strobes if state == logic.S_TRACK]
+    assert run.lock_time is not None and sum(writes) >= 12
+    assert not any(first[0] and second[0] for first, second in zip(strobes, strobes[1:]))
+    assert not any(write and armed for write, armed, _ in strobes)
+
+
+def test_one_count_beyond_either_edge_of_the_zone():
+    assert logic.beyond_edge(-1, 2) and logic.beyond_edge(2, 2)
+    assert not any(logic.beyond_edge(error, 2) for error in (-2, 0, 1, 3))
+    assert logic.beyond_edge(-2, 3) and logic.beyond_edge(2, 3)
+    assert not any(logic.beyond_edge(error, 3) for error in (-3, -1, 0, 1, 3))
+
+
+def dithered_plant(offsets, fine_ps=15):
+    """The ideal loop with fine codes of fine_ps, whose window references read offsets in turn."""
+    plant = ideal_plant()
+    plant.segment = blocks.Segment([[(200 + 100 * coarse + fine_ps * fine) * PS for fine in range(16)]
+                                    for coarse in range(8)])
+    original = plant.conversion
+    references = []
+
+    def conversion(sel, codes, trim, start, window=False):
+        value, overflow, done = original(sel, codes, trim, start, window)
+        if sel == logic.SEL_REF and window:
+            value += offsets[len(references) % len(offsets)]
+            references.append(value)
+        return value, overflow, done
+
+    plant.conversion = conversion
+    return plant
+
+
+def wide_presets(start):
+    # 15 ps fine codes: 100 / 15 gives K = 7, a segment LSB of 1.5 counts and, with 5 x 20 against
+    # 16 x 7, the zone {0, +1}
+    return logic.Presets(period=250, trim=9, n_ref=137, step=20, span=7, master=start, slave=start)
+
+
+def test_lock_survives_a_window_reference_that_reads_one_count_less_in_turn():
+    # A segment LSB of 1.5 counts and N_wr reading 52 and 51 in turn. From 2/8 the master reaches
+    # the zone at its fourth update (e 0, 0, 0 against 52), then the reference reads 51 and e = +2
+    # lies one count beyond the zone: the master moves once and the quiet count goes on, so LOCK
+    # rises after the next quiet update. A move on every such reading kept LOCK low for good.
+    run = model_loop.simulate(dithered_plant((0, -1)), presets=wide_presets((2, 8)), max_edges=400)
+    masters = [r for r in run.records if r["sel"] == logic.SEL_MASTER and not r["lock"]]
+    errors = [r["e"] for r in masters]
+    assert errors == [4, 2, 1, 1, 2, 0, 0]
+    first = next(index for index, record in enumerate(masters) if record["zone"])
+    assert run.lock_time is not None and len(masters) - first <= 8
+    assert all(r["zone"] == (0 <= r["e"] <= 1) for r in masters)
+    moves = [(a, b) for a, b in zip(pairs(masters), pairs(masters)[1:]) if a != b]
+    assert len(moves) == sum(1 for r in masters[:-1] if not r["zone"])
+
+
+def scripted_plant(errors):
+    """The ideal loop whose window master conversions read N_wr (52) plus errors in turn, whatever
+    the codes, and 0 once the list has run out."""
+    plant = ideal_plant()
+    original = plant.conversion
+    taken = []
+
+    def conversion(sel, codes, trim, start, window=False):
+        value, overflow, done = original(sel, codes, trim, start, window)
+        if sel == logic.SEL_MASTER and window:
+            value = 52 + (errors[len(taken)] if len(taken) < len(errors) else 0)
+            taken.append(value)
+        return value, overflow, done
+
+    plant.conversion = conversion
+    return plant
+
+
+def unlocked_errors(errors):
+    run = model_loop.simulate(scripted_plant(errors), presets=ideal_presets((2, 10)), max_edges=300)
+    assert run.lock_time is not None
+    return [r["e"] for r in run.records if r["sel"] == logic.SEL_MASTER and not r["lock"]]
+
+
+def test_the_move_beyond_the_edge_is_allowed_once_inside_the_quiet_count():
+    # Zone {0, +1}. With e = 0, 0, +2, 0, 0 the move at +2 keeps the count at two, and the fifth
+    # update is the fourth quiet one. A second move at +2 starts the count over, so four more quiet
+    # updates follow it; a move at +3 is no edge move at all.
+    assert unlocked_errors([0, 0, 2, 0, 0]) == [0, 0, 2, 0, 0]
+    assert unlocked_errors([0, 0, 2, 0, 2]) == [0, 0, 2, 0, 2, 0, 0, 0, 0]
+    assert unlocked_errors([0, 0, 3, 0, 0]) == [0, 0, 3, 0, 0, 0, 0]
+    assert unlocked_errors([0, 0, -1, 1, 1]) == [0, 0, -1, 1, 1]
+    assert unlocked_errors([0, 0, -2, 1, 1]) == [0, 0, -2, 1, 1, 0, 0]
+
+
+def test_the_move_beyond_the_edge_never_counts_as_quiet():
+    # A move at the fourth update leaves the count at three, so the fifth update is the fourth
+    # quiet one and LOCK never rises on the edge that follows a move.
+    assert unlocked_errors([0, 0, 0, 2, 0]) == [0, 0, 0, 2, 0]
 
 
 def test_coarse_converts_the_master_three_times():
@@ -331,16 +446,17 @@ def test_coarse_sets_a_three_count_zone_for_a_wide_lsb():
     assert lock is not None and track[-1]["slave"] == track[-1]["master"]
 
 
-def test_lock_from_reset_waits_for_the_slave_climb():
-    # COARSE writes 2/8 and the master reaches the zone at its fifth update and holds from its
-    # eighth, but the slave climbs from 0/0 two LSBs a update to 2/10, position 30, which it takes at
-    # the fifteenth update. LOCK rises on the next clk_q edge, 10 ns later, at 1.53 us.
+def test_lock_from_reset_with_the_slave_climbing_between_updates():
+    # COARSE writes 2/8 and the master reaches the zone at its fifth update. The slave climbs from
+    # 0/0 two LSBs on every other cycle from TRACK's first edge and reaches 2/10, position 30, by
+    # that update, so LOCK rises 10 ns after the eighth, the fourth quiet one, at 1.04 us, against
+    # 1.53 us when the slave moved only on updates.
     lock, run = model_loop.lock_time(ideal_plant(laps=True))
     track = [r for r in run.records if r["state"] == logic.S_TRACK and r["sel"] == logic.SEL_MASTER]
     assert [r["e"] for r in track[:5]] == [-4, -3, -2, -1, 0]
-    assert [logic.position(r["slave"], 10) for r in track] == list(range(0, 32, 2))
-    assert [r["lock"] for r in track] == [0] * 15 + [1]
-    assert lock == pytest.approx(track[14]["t"] + 10e-9) and lock == pytest.approx(1.53e-6)
+    assert [logic.position(r["slave"], 10) for r in track[:6]] == [10, 14, 18, 22, 30, 30]
+    assert [r["lock"] for r in track] == [0] * 8 + [1]
+    assert lock == pytest.approx(track[7]["t"] + 10e-9) and lock == pytest.approx(1.04e-6)
 
 
 def test_selftest_moves_the_master_up_then_down_and_passes():

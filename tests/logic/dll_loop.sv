@@ -41,11 +41,15 @@ module dll_loop (
 
   // Bench faults between the TDC and the controller. The count offset stands
   // for the converter's own offset, which the behavioural converter lacks.
+  // The reference offset moves window reference counts alone, as a reference
+  // that reads one count off does.
   int count_offset = 0;
+  int reference_offset = 0;
 
   assign done_to_ctrl = tdc_done & ~kill_done;
   assign ovf_to_ctrl  = tdc_ovf | force_ovf;
-  assign tdc_count    = 10'(converter_count + count_offset);
+  assign tdc_count    = 10'(converter_count + count_offset
+                            + (tdc_sel == 2'b00 && tdc_win ? reference_offset : 0));
 
   clk_rx_behav #(.SLAVE_PS(SLAVE_PS), .MASTER_PS(MASTER_PS), .DIVIDE_PS(MASTER_PS)) rx (
     .clk (clk), .slv (slv), .clk_t (clk_t), .clk_c (clk_c), .clk_d (clk_d));

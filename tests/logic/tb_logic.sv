@@ -485,6 +485,42 @@ module tb_logic;
     selftest_prev_arm = loop.tdc_arm;
   end
 
+  // ------------------------------------------------------------------ reference dither
+  // While dither_on is set, the window reference counts read dither_steps in
+  // turn, the next one from the cycle after each window reference is taken.
+  // Unlocked window master results in TRACK are counted from the first one
+  // inside the zone, and a result that leaves the code as it was outside the
+  // zone, or moves it inside, is a zone fault.
+  bit dither_on = 1'b0;
+  int dither_steps [2] = '{0, 0};
+  int dither_index = 0;
+  int unlocked_updates = 0;
+  int first_zone_update = -1;
+  int zone_faults = 0;
+  int result_error;
+  bit result_in_zone, result_taken;
+
+  always @(negedge clk_q)
+    if (dither_on && loop.dut.tdc_if.conv_done && loop.tdc_sel == SEL_REF && loop.tdc_win) begin
+      @(posedge clk_q) #1;
+      dither_index          = dither_index + 1;
+      loop.reference_offset = dither_steps[dither_index % 2];
+    end
+
+  always @(posedge clk_q) begin
+    result_taken = loop.dut.tdc_if.conv_done && loop.tdc_sel == SEL_MASTER && loop.tdc_win
+                   && loop.dut.state == S_TRACK && !lock && loop.dut.seq.step == 4'd3;
+    if (result_taken) begin
+      result_error     = int'(loop.tdc_count) - int'(loop.dut.seq.n_wr);
+      result_in_zone   = result_error <= 1
+                         && result_error >= (5 * int'(loop.dut.coarse_counts) <= 16 * int'(loop.dut.span) ? 0 : -1);
+      unlocked_updates = unlocked_updates + 1;
+      if (result_in_zone && first_zone_update < 0) first_zone_update = unlocked_updates;
+      #1;
+      if (result_in_zone == loop.code_wr_m && !lol && loop.dut.state == S_TRACK) zone_faults = zone_faults + 1;
+    end
+  end
+
   // ------------------------------------------------------------------ results
   int cases = 0;
   int failures = 0;
@@ -530,6 +566,8 @@ module tb_logic;
     kill_done = 1'b0;
     force_ovf = 1'b0;
     loop.count_offset = 0;
+    loop.reference_offset = 0;
+    dither_on = 1'b0;
     set_scale(1.0);
     set_fine(loop.master_first.FINE_PS);
     loop.tdc.ring_ps = loop.tdc.RING_PS;
@@ -1812,8 +1850,9 @@ module tb_logic;
                      locked_error, code_text(code_a), code_text(code_b), code_text(code_s), worst, violations));
   endtask
 
-  // The slave climbs from its reset code 0/0 from the first update of TRACK,
-  // beside the master's settling, at most two LSBs a move.
+  // The slave climbs from its reset code 0/0 from the first cycle of TRACK,
+  // ahead of the first window master result and beside the master's
+  // settling, at most two LSBs a move with a cycle between moves.
   task automatic case_slave_climb;
     bit   locked, held;
     real  took_ns, worst;
@@ -1828,7 +1867,7 @@ module tb_logic;
     moves  = slave_writes - writes_before;
     needed = (position(code_b) + 1) / 2;
     if (locked) worst_error(400, worst, held);
-    report("slave_climb", locked && held && code_s == code_b && first_slave_result == 1
+    report("slave_climb", locked && held && code_s == code_b && first_slave_result == 0
                           && moves >= needed && moves <= needed + 2
                           && slave_wide_moves == wide_before && slave_coarse_steps == coarse_before
                           && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
@@ -1919,6 +1958,69 @@ module tb_logic;
                      slave, {n_ref_high[1:0], n_ref_low}, trim, step, span, $signed(error_read)));
   endtask
 
+  // ------------------------------------------------------------------ reference dither
+
+  function automatic logic [6:0] code_at(input int place, input int lsbs);
+    return {3'(place / lsbs), 4'(place % lsbs)};
+  endfunction
+
+  // A segment LSB of 1.5 counts, and N_wr one count off on every other
+  // window reference, in all four phases, from warm starts two and four LSBs
+  // either side of the code of a cold lock with the slave there. LOCK must
+  // rise within eight window master updates of the first one inside the zone.
+  task automatic case_reference_dither;
+    bit    locked, all_locked;
+    real   took_ns, lsb_ps;
+    int    runs, worst_updates, updates, faults, place;
+    int    phases [4][2] = '{'{0, 1}, '{1, 0}, '{0, -1}, '{-1, 0}};
+    int    shifts [4] = '{-4, -2, 2, 4};
+    string slowest;
+    presets_t lock_presets, saved;
+    lsb_ps = 1.5 * loop.tdc.step_at(4'd8);
+    acquire(2500.0, 8'd250, locked, took_ns, lsb_ps);
+    if (!locked) begin
+      report("reference_dither", 1'b0, "no lock from reset");
+      return;
+    end
+    save_presets(lock_presets);
+    all_locked    = 1'b1;
+    worst_updates = 0;
+    faults        = 0;
+    runs          = 0;
+    slowest       = "none";
+    foreach (shifts[i])
+      foreach (phases[j]) begin
+        saved        = lock_presets;
+        place        = int'(lock_presets.code_m[6:4]) * int'(lock_presets.span) + int'(lock_presets.code_m[3:0]) + shifts[i];
+        saved.code_m = code_at(place, lock_presets.span);
+        start_case(2500.0);
+        set_fine(lsb_ps);
+        dither_steps[0]       = phases[j][0];
+        dither_steps[1]       = phases[j][1];
+        dither_index          = 0;
+        loop.reference_offset = phases[j][0];
+        unlocked_updates      = 0;
+        first_zone_update     = -1;
+        zone_faults           = 0;
+        dither_on             = 1'b1;
+        restore(saved);
+        wait_lock(3000.0, locked, took_ns);
+        dither_on = 1'b0;
+        runs      = runs + 1;
+        updates   = locked && first_zone_update > 0 ? unlocked_updates - first_zone_update + 1 : 1000;
+        faults    = faults + zone_faults + violations;
+        if (!locked) all_locked = 1'b0;
+        if (updates > worst_updates) begin
+          worst_updates = updates;
+          slowest       = $sformatf("%s with N_wr %+0d, %+0d", code_text(saved.code_m), phases[j][0], phases[j][1]);
+        end
+      end
+    report("reference_dither", all_locked && worst_updates <= 8 && faults == 0 && runs == 16,
+           $sformatf("LSB %0.2f ps, 1.5 counts, lock code %s at SPAN %0d, %0d warm starts: all locked %0d, at most %0d window master updates from the first inside the zone to LOCK (slowest %s), zone or protocol faults %0d",
+                     lsb_ps, code_text(lock_presets.code_m), lock_presets.span, runs, all_locked, worst_updates,
+                     slowest, faults));
+  endtask
+
   // ------------------------------------------------------------------ run
   initial begin
     #(400.0 * 1000.0 * 1000.0);
@@ -1967,6 +2069,7 @@ module tb_logic;
     case_lsb_counts("lsb_counts_1", 1.0, 2);
     case_lsb_counts("lsb_counts_2", 2.0, 3);
     case_lsb_counts("limit_cycle", 1.5, 2);
+    case_reference_dither;
     case_slave_climb;
     case_slave_bounded;
     $display("RESET_UNKNOWNS %0d", reset_unknowns);
