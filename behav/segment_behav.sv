@@ -15,11 +15,15 @@ module segment_behav #(
   output logic       out
 );
 
-  // A bench sets fine_ps to give the fine stage a chosen span
+  // A bench sets fine_ps to give the fine stage a chosen span, and
+  // coarse_offset_ps to make the coarse steps differ along the line
   real        scale = 1.0;
   real        coarse_ps = COARSE_PS;
   real        fine_ps = FINE_PS;
+  real        coarse_offset_ps [8];
   real        delay;
+
+  initial foreach (coarse_offset_ps[i]) coarse_offset_ps[i] = 0.0;
   logic [2:0] coarse_q = 3'd0;
   logic [3:0] fine_q   = 4'd0;
 
@@ -34,7 +38,7 @@ module segment_behav #(
   assign entry = in && hold !== 1'b1;
 
   always @(entry) begin
-    delay = scale * (MIN_PS + coarse_ps * coarse_q + fine_ps * fine_q);
+    delay = scale * (MIN_PS + coarse_ps * coarse_q + coarse_offset_ps[coarse_q] + fine_ps * fine_q);
     out  <= #(delay) entry;
   end
 

@@ -60,6 +60,9 @@ module tb_logic;
   logic [7:0] reg_rdata;
   logic       clk90, clk_q, lock, lol, pass;
 
+  // each coarse step's difference from the segments' COARSE_PS
+  real        step_extra_ps [7];
+
   always begin
     #(period_ps / 2.0) clk = 1'b1;
     #(period_ps / 2.0) clk = 1'b0;
@@ -570,6 +573,8 @@ module tb_logic;
     dither_on = 1'b0;
     set_scale(1.0);
     set_fine(loop.master_first.FINE_PS);
+    foreach (step_extra_ps[c]) step_extra_ps[c] = 0.0;
+    set_coarse_steps;
     loop.tdc.ring_ps = loop.tdc.RING_PS;
     loop.tdc.window_ps = loop.tdc.WINDOW_PS;
     period_ps = clock_ps;
@@ -704,6 +709,7 @@ module tb_logic;
   // delays, to place a warm start's first error.
   function automatic real segment_ps(input logic [6:0] code);
     return loop.master_first.scale * (loop.master_first.MIN_PS + loop.master_first.coarse_ps * code[6:4]
+                                      + loop.master_first.coarse_offset_ps[code[6:4]]
                                       + loop.master_first.fine_ps * code[3:0]);
   endfunction
 
@@ -1731,6 +1737,28 @@ module tb_logic;
     loop.master_second.fine_ps = lsb_ps;
   endtask
 
+  task automatic set_segment_scale(input real s);
+    loop.slave.scale         = s;
+    loop.master_first.scale  = s;
+    loop.master_second.scale = s;
+  endtask
+
+  // set in every segment of the loop from step_extra_ps
+  task automatic set_coarse_steps;
+    real offset_ps;
+    offset_ps = 0.0;
+    for (int c = 0; c < 8; c++) begin
+      loop.slave.coarse_offset_ps[c]         = offset_ps;
+      loop.master_first.coarse_offset_ps[c]  = offset_ps;
+      loop.master_second.coarse_offset_ps[c] = offset_ps;
+      if (c < 7) offset_ps = offset_ps + step_extra_ps[c];
+    end
+  endtask
+
+  function automatic real coarse_step_ps(input int c);
+    return segment_ps({3'(c + 1), 4'd0}) - segment_ps({3'(c), 4'd0});
+  endfunction
+
   // K nearest to the line's own coarse step over its LSB
   function automatic int nearest_span();
     return $rtoi(loop.master_first.coarse_ps / loop.master_first.fine_ps + 0.5);
@@ -1820,6 +1848,109 @@ module tb_logic;
                      lsb_ps, span_steps, saved.span, k_nearest, best_scale, code_text(start_code), locked, took_ns,
                      code_text(code_a), code_text(code_b), position(code_a) - position(code_b), apart_ps, limit_ps,
                      code_text(code_s), writes, cal_entries + coarse_entries, violations));
+  endtask
+
+  // Coarse steps that differ along the line, so that the fine span runs from
+  // 1.26 to 1.62 coarse steps with the code, and COARSE measures SPAN at the
+  // first step alone. The three segments' scale places a carry (or borrow)
+  // boundary three counts from lock at 400 MHz, a cold start gives the
+  // presets, and a warm start four LSBs away must cross the boundary. The
+  // loop must lock with at most two reversals of the master's direction, then
+  // hold its code with LOCK high for 16 locked slots, with the segments at
+  // most one carry of the line apart and CLK90 within its limit.
+  task automatic case_uneven_steps(input string name, input int boundary, input bit carry);
+    bit   locked, found, kept, held;
+    real  took_ns, lsb_ps, scale, apart_ps, limit_ps, carry_ps, worst, span_low, span_high;
+    int   edge_error, writes, wide_before, coarse_before, reversals, direction, sum_before, sum_now;
+    logic [6:0] edge_code, start_code;
+    presets_t   saved;
+    lsb_ps = 8.0;
+    start_case(2500.0);
+    set_fine(lsb_ps);
+    step_extra_ps[0] = -16.0;
+    step_extra_ps[1] = -16.0;
+    step_extra_ps[2] = 5.0;
+    step_extra_ps[3] = -16.0;
+    step_extra_ps[4] = 5.0;
+    step_extra_ps[5] = -1.0;
+    step_extra_ps[6] = -13.0;
+    set_coarse_steps;
+    span_low  = 1.0e9;
+    span_high = 0.0;
+    for (int c = 0; c < 7; c++) begin
+      if (15.0 * lsb_ps / coarse_step_ps(c) < span_low)  span_low  = 15.0 * lsb_ps / coarse_step_ps(c);
+      if (15.0 * lsb_ps / coarse_step_ps(c) > span_high) span_high = 15.0 * lsb_ps / coarse_step_ps(c);
+    end
+
+    // boundary placed by the segments' scale
+    edge_code = carry ? {3'(boundary), 4'd15} : {3'(boundary + 1), 4'd0};
+    found     = 1'b0;
+    scale     = 1.0;
+    for (int i = 0; i <= 1300 && !found; i++) begin
+      set_segment_scale(0.7 + 0.001 * i);
+      edge_error = window_error(edge_code, 4'd8);
+      if (carry ? edge_error == -3 : edge_error == 3) begin
+        found = 1'b1;
+        scale = 0.7 + 0.001 * i;
+      end
+    end
+    set_segment_scale(scale);
+    write_reg(ADDR_PERIOD, 8'd250);
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (!locked || !found) begin
+      report(name, 1'b0, $sformatf("boundary placed %0d, no lock from reset %0d", found, !locked));
+      return;
+    end
+    save_presets(saved);
+    found = found && window_error(edge_code, saved.trim) == (carry ? -3 : 3);
+    write_reg(ADDR_CTRL, 8'h00);
+    cycles(20);
+
+    start_code     = carry ? {3'(boundary), 4'd11} : {3'(boundary + 1), 4'd4};
+    saved.code_m   = start_code;
+    saved.code_s   = start_code;
+    wide_before    = slave_wide_moves;
+    coarse_before  = slave_coarse_steps;
+    cal_entries    = 0;
+    coarse_entries = 0;
+    reversals      = 0;
+    direction      = 0;
+    restore(saved);
+
+    // direction of the master's moves, as the sum of both positions
+    sum_before = position(code_a) + position(code_b);
+    fork
+      while (!lock) begin
+        @(posedge clk_q) #1;
+        sum_now = position(code_a) + position(code_b);
+        if (loop.code_wr_m && sum_now != sum_before) begin
+          if (direction != 0 && (sum_now > sum_before) != (direction > 0)) reversals = reversals + 1;
+          direction  = sum_now > sum_before ? 1 : -1;
+          sum_before = sum_now;
+        end
+      end
+      wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    join_any
+    disable fork;
+    watch_locked(16, kept, writes);
+    apart_ps = $abs(segment_ps(code_a) - segment_ps(code_b));
+    limit_ps = lsb_ps * scale;
+    for (int c = 0; c < 7; c++) begin
+      carry_ps = $abs(coarse_step_ps(c) - (saved.span - 1) * lsb_ps * scale);
+      if (carry_ps > limit_ps) limit_ps = carry_ps;
+    end
+    worst_error(400, worst, held);
+    report(name, found && locked && kept && held && writes == 0 && reversals <= 2
+                 && cal_entries == 0 && coarse_entries == 0
+                 && position(code_a) - position(code_b) >= 0 && position(code_a) - position(code_b) <= 1
+                 && apart_ps <= limit_ps + 0.01 && code_s == code_b && $abs(worst) <= ERROR_LIMIT_PS
+                 && slave_wide_moves == wide_before && slave_coarse_steps == coarse_before && violations == 0,
+           $sformatf("LSB %0.1f ps, fine span %0.2f to %0.2f steps, step %0d to %0d %0.1f ps, segments x%0.3f: SPAN %0d from COARSE, warm start at %s, lock %0d in %0.0f ns with %0d reversals at A %s B %s, L_A - L_B %0d, segments %0.1f ps apart against the largest carry of %0.1f ps, slave %s, master writes in 16 locked slots %0d, worst CLK90 error %0.1f ps, CAL or COARSE entered %0d, protocol faults %0d",
+                     lsb_ps * scale, span_low, span_high, boundary, boundary + 1, coarse_step_ps(boundary), scale, saved.span,
+                     code_text(start_code), locked, took_ns, reversals, code_text(code_a), code_text(code_b),
+                     position(code_a) - position(code_b), apart_ps, limit_ps, code_text(code_s), writes, worst,
+                     cal_entries + coarse_entries, violations));
   endtask
 
   // Lock from reset at a chosen number of counts per segment LSB. The zone
@@ -2070,6 +2201,10 @@ module tb_logic;
     case_lsb_counts("lsb_counts_2", 2.0, 3);
     case_lsb_counts("limit_cycle", 1.5, 2);
     case_reference_dither;
+    case_uneven_steps("uneven_carry_126", 2, 1'b1);
+    case_uneven_steps("uneven_borrow_126", 2, 1'b0);
+    case_uneven_steps("uneven_carry_162", 1, 1'b1);
+    case_uneven_steps("uneven_borrow_162", 1, 1'b0);
     case_slave_climb;
     case_slave_bounded;
     $display("RESET_UNKNOWNS %0d", reset_unknowns);
