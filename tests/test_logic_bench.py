@@ -74,7 +74,8 @@ REQUIRED_CASES = {
     "warm_lock", "warm_rest_plus_one", "warm_other_frequency", "warm_period_long", "warm_outside_window",
     "warm_without_n_wr", "warm_stale_n_wr", "missed_stop", "reference_cadence",
     "carry_128", "borrow_128", "carry_165", "borrow_165", "lsb_counts_1", "lsb_counts_2", "limit_cycle",
-    "slave_climb", "slave_bounded",
+    "slave_climb", "slave_bounded", "reference_dither",
+    "uneven_carry_126", "uneven_borrow_126", "uneven_carry_162", "uneven_borrow_162",
 }
 
 
@@ -135,6 +136,60 @@ def test_cosim_presets_match_register_writes(tmp_path):
     # warm start, code writes and the first arm on the first and second clk_q edges after the release
     assert preset_edges == "EDGES warm 1 first_write 1 first_arm 2"
     assert written_edges == "EDGES warm 11 first_write 11 first_arm 12"
+
+
+# ---------------------------------------------------------------- the model's logic against the RTL
+
+def model_trace(dither):
+    """The trace of tb_preset, made by the model's logic around the same stand-in converter."""
+    from model import logic as model_logic
+
+    unit = model_logic.Logic()
+    unit.load(model_logic.Presets(period=250, trim=9, n_ref=144, step=21, span=11, offset=0,
+                                  master=(2, 15), slave=(2, 12)))
+    done, count, waited, references, lines = False, 0, -1, 0, []
+    for edge in range(160):
+        unit.clock(done, count, False, warm_start=edge == 0)
+        (coarse_a, fine_a), (coarse_b, fine_b) = unit.master
+        if not unit.tdc_arm:
+            done, waited = False, -1
+        elif waited < 0:
+            waited = 0
+        elif waited < 2:
+            waited += 1
+            if waited == 2:
+                position = 11 * (coarse_a + coarse_b) + fine_a + fine_b
+                if unit.tdc_sel == model_logic.SEL_REF:
+                    if unit.tdc_win:
+                        references += 1
+                        count = 45 + (references % 2 if dither else 0)
+                    else:
+                        count = 144
+                elif unit.tdc_sel == model_logic.SEL_MASTER:
+                    count = 45 + position - 70
+                elif unit.tdc_sel == model_logic.SEL_LEAD:
+                    count = 72
+                else:
+                    count = 288
+                done = True
+        lines.append(f"TRACE {edge} arm {int(unit.tdc_arm)} sel {unit.tdc_sel} win {int(unit.tdc_win)} "
+                     f"trim {unit.trim} wr {int(unit.code_wr_m)}{int(unit.code_wr_s)} "
+                     f"master {coarse_a}/{fine_a} {coarse_b}/{fine_b} slave {unit.slave[0]}/{unit.slave[1]} "
+                     f"lock {int(unit.lock)} lol {int(unit.lol)} pass {int(unit.passed)}")
+    return lines
+
+
+@pytest.mark.parametrize("dither", [False, True])
+def test_model_logic_follows_the_rtl_edge_by_edge(tmp_path, dither):
+    # The stand-in converter of tb_preset: both master segments three LSBs long from 2/15 at
+    # SPAN 11, the slave at 2/12, and with dither N_wr reading 46 and 45 in turn, which moves the
+    # master once from e = +2 inside its quiet count.
+    defines = ["-DREFERENCE_DITHER"] if dither else []
+    written, _ = run_preset_bench(tmp_path, "trace", defines, [])
+    modelled = model_trace(dither)
+    assert any(" lock 1 " in line for line in written)
+    mismatched = [(rtl, model) for rtl, model in zip(written, modelled) if rtl != model]
+    assert not mismatched, mismatched[:3]
 
 
 def test_cosim_wrapper_without_presets_builds(tmp_path):

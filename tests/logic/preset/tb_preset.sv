@@ -79,13 +79,23 @@ module tb_preset;
   // ------------------------------------------------------------------ converter
   // Answers DONE_CYCLES edges after arm with a count that places the master
   // one count a segment LSB from LOCK_POSITION, the sum of both segments'
-  // positions at SPAN.
+  // positions at SPAN. With REFERENCE_DITHER every other window reference
+  // reads one count more.
+  int references = 0;
+
   function automatic int answer();
     int position;
     position = SPAN * (coarse_m1 + coarse_m2) + fine_m1 + fine_m2;
     case ({sel, win})
       3'b000:  return N_REF;
+`ifdef REFERENCE_DITHER
+      3'b001: begin
+        references = references + 1;
+        return N_WR + references % 2;
+      end
+`else
       3'b001:  return N_WR;
+`endif
       3'b011:  return N_WR + position - LOCK_POSITION;
       3'b100:  return N_REF / 2;
       default: return 2 * N_REF;
