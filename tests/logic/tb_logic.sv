@@ -2102,7 +2102,7 @@ module tb_logic;
   task automatic case_reference_dither;
     bit    locked, all_locked;
     real   took_ns, lsb_ps;
-    int    runs, worst_updates, updates, faults, place;
+    int    runs, locked_runs, worst_updates, updates, faults, place;
     int    phases [4][2] = '{'{0, 1}, '{1, 0}, '{0, -1}, '{-1, 0}};
     int    shifts [4] = '{-4, -2, 2, 4};
     string slowest;
@@ -2118,6 +2118,7 @@ module tb_logic;
     worst_updates = 0;
     faults        = 0;
     runs          = 0;
+    locked_runs   = 0;
     slowest       = "none";
     foreach (shifts[i])
       foreach (phases[j]) begin
@@ -2140,15 +2141,16 @@ module tb_logic;
         runs      = runs + 1;
         updates   = locked && first_zone_update > 0 ? unlocked_updates - first_zone_update + 1 : 1000;
         faults    = faults + zone_faults + violations;
-        if (!locked) all_locked = 1'b0;
+        if (locked) locked_runs = locked_runs + 1;
+        else        all_locked  = 1'b0;
         if (updates > worst_updates) begin
           worst_updates = updates;
           slowest       = $sformatf("%s with N_wr %+0d, %+0d", code_text(saved.code_m), phases[j][0], phases[j][1]);
         end
       end
     report("reference_dither", all_locked && worst_updates <= 8 && faults == 0 && runs == 16,
-           $sformatf("LSB %0.2f ps, 1.5 counts, lock code %s at SPAN %0d, %0d warm starts: all locked %0d, at most %0d window master updates from the first inside the zone to LOCK (slowest %s), zone or protocol faults %0d",
-                     lsb_ps, code_text(lock_presets.code_m), lock_presets.span, runs, all_locked, worst_updates,
+           $sformatf("LSB %0.2f ps, 1.5 counts, lock code %s at SPAN %0d, %0d warm starts: %0d locked within 3 us, at most %0d window master updates from the first inside the zone to LOCK (slowest %s), zone or protocol faults %0d",
+                     lsb_ps, code_text(lock_presets.code_m), lock_presets.span, runs, locked_runs, worst_updates,
                      slowest, faults));
   endtask
 
