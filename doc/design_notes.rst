@@ -2526,3 +2526,140 @@ node. With the shunt added by hand the crossing runs gave 0 runts (CLK90's phase
 the glitch bench at tt and 533 MHz with the shunt in the deck gave 0 runts and phases of 46.1 to 54.6 %
 (``signoff sim``, schematic, 334 s of CPU). The clock-path bench's code deck fails at that crossing in
 the same way and has no shunt yet (open item clkpath_crossings).
+
+20. LOCK's quiet count, the slave's climb and uneven carries
+-------------------------------------------------------------
+
+LOCK rises after four updates in the dead zone with the slave at B's code. Before LOCK, one update whose
+error lies exactly one count beyond either edge of the zone (e = -1 or +2 in the zone 0 to +1, e = -2 or
++2 in the zone -1 to +1) is allowed once inside the quiet count. The master moves on it as on any other
+error, so the zone and its margin over one segment's step are unchanged, but the count is kept. It is
+held at three at most, so LOCK never rises on the edge that follows a move. A second such move, or any
+other move, starts the count again, and a warm start, COARSE and every entry into TRACK clear the
+allowance. Once LOCK is high the rule has no effect.
+
+The slave no longer waits for window master results. On every cycle of TRACK it moves toward B's code
+(at most two LSBs, never a plain coarse step) unless it wrote on the cycle before, the edge arms a
+conversion, the edge takes a failed conversion, or the loop is in the slot that follows HOLD. It thus
+moves on every other cycle, and it now also moves through a warm start's lead and N_ref checks. HOLD,
+SELFTEST and COARSE still leave it alone.
+
+The model's logic (model/logic.py) follows both rules. A test traces the RTL around the preset bench's
+stand-in converter for 160 clk_q edges, with and without a window reference that reads one count more on
+every other conversion, and the model's logic gives the same outputs on every edge.
+
+20.1 Failures and fixes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below lists what failed on the way, with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A settling run from 14 counts out ran 900 ns of TRACK without LOCK. In the logic bench's
+       reference_dither case with the allowance removed (a copy of the RTL edited by hand), 6 of 16
+       warm starts did not lock within 3 µs.
+     - The master reached the zone, a window reference then read one count more, e = -1 fell below
+       the zone, the master moved and the quiet count started again. With a segment LSB of 1.5 counts
+       and N_wr dithering, the move put e at +2 at the next reference, so the count never reached four.
+     - One move one count beyond the zone's edge allowed once inside the count. All 16 warm starts
+       then locked within 5 window master updates of the first one inside the zone.
+   * - The first cut of the faster climb moved the slave on every cycle. The logic bench flagged a
+       slave write longer than one cycle in 37 of 43 cases.
+     - code_rt's strobe opens once for a write request, and two writes on successive edges hold the
+       request high for two cycles, so the second word would never reach the segment.
+     - A cycle between slave writes, as the glitch bench already writes one word a clk_q cycle with
+       the request high for half of it.
+   * - lock_time was 1.92 µs at ff_cold against the limit of 2 µs (model bench in the last CI run).
+     - The slave climbed from 0/0 to the lock point 4/14 (42 LSBs at K = 7), two LSBs a window master
+       result, and LOCK waited 25 updates for it while the master held from the ninth.
+     - The slave's moves between updates. The same corner's fit, replayed through the former logic by
+       hand, gives 1.92 µs again and 1.16 µs with the new rules.
+
+20.2 Lock time
+~~~~~~~~~~~~~~
+
+The model bench gave the figures below (``signoff sim signoff/arovern.toml model``, 400 MHz, model
+fitted to this corner's schematic decks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 28
+
+   * - Corner
+     - lock_time_us
+     - Before
+     - relock_updates
+     - cpu_s
+     - Lock code, updates
+   * - ff_cold
+     - 1.16
+     - 1.92
+     - 0
+     - 1,005
+     - 4/14, 14 updates, zone at the ninth
+
+In the logic bench (behavioural loop, Icarus, 400 MHz) lock from EN takes 1,150 ns against 2,380 ns
+before, and 1,276 ns at 533 MHz, where the lock point is low and the master's settling already set it.
+
+20.3 Coarse steps that differ along the line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The line's fine span runs from 1.28 to 1.65 coarse steps with the code, while COARSE finds K from the
+step between coarse 0 and 1 alone, so a carry elsewhere moves a segment by a coarse step less K - 1
+LSBs, which is not one LSB. The logic bench's uneven cases give the behavioural segments an 8 ps LSB and
+coarse steps of 74 and 95 ps (fine spans of 1.62 and 1.26) in turn, scale the three segments so that a
+carry or borrow boundary lies three counts from lock, and warm-start four LSBs away. The table gives the
+results (behavioural loop, Icarus, 400 MHz).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 18 18 14 14
+
+   * - Case
+     - SPAN
+     - Rest (A, B)
+     - A - B
+     - Reversals
+     - CLK90
+   * - uneven_carry_126
+     - 9
+     - 3/7, 2/15
+     - 34.3 ps
+     - 0
+     - -18.6 ps
+   * - uneven_borrow_126
+     - 10
+     - 3/0, 2/9
+     - 28.6 ps
+     - 0
+     - -17.8 ps
+   * - uneven_carry_162
+     - 9
+     - 2/8, 2/7
+     - 10.6 ps
+     - 0
+     - -5.0 ps
+   * - uneven_borrow_162
+     - 9
+     - 2/0, 1/8
+     - 16.0 ps
+     - 0
+     - -5.2 ps
+
+No case hunts. Every one locks with no reversal of the master's direction and holds its code for 16
+locked slots. A carry is not undone by the next step down, which stays on the new coarse code, so the
+master cannot alternate between the two sides of a boundary. The cost is in the rest point. Where the
+step differs from K LSBs by 23 ps (the 1.26 span), the master can rest with A on the upper coarse code
+and B on the lower one at the same or the next position, 28.6 to 34.3 ps apart, and the slave, which
+copies B, sits half of that below the master's mean. That is 17.8 to 18.6 ps of static error in a loop
+that is otherwise ideal, against the 9 ps that the static-error budget gives to the slave's copy of the
+lower code. A fix that was weighed and not built moves one segment onto the other's coarse code at the
+same position whenever the error lies in the zone while A and B straddle a boundary, which keeps the
+logic's positions and removes the straddle before LOCK. It changes the codes at which the transistor
+settling run rests near a boundary, and so the lock point that the model predicts for it, so it waits
+for a loop-bench run at every corner.
