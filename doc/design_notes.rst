@@ -2576,7 +2576,8 @@ The table below lists what failed on the way, with its cause and fix.
        the request high for half of it.
    * - lock_time was 1.92 µs at ff_cold against the limit of 2 µs (model bench in the last CI run).
      - The slave climbed from 0/0 to the lock point 4/14 (42 LSBs at K = 7), two LSBs a window master
-       result, and LOCK waited 25 updates for it while the master held from the ninth.
+       result, and LOCK waited for it until after the 21st update of TRACK while the master lay in the zone
+       from the seventh.
      - The slave's moves between updates. The same corner's fit, replayed through the former logic by
        hand, gives 1.92 µs again and 1.16 µs with the new rules.
 
@@ -2601,7 +2602,7 @@ fitted to this corner's schematic decks).
      - 1.92
      - 0
      - 1,005
-     - 4/14, 14 updates, zone at the ninth
+     - 4/14, zone from the seventh update of TRACK, LOCK after the tenth
 
 In the logic bench (behavioural loop, Icarus, 400 MHz) lock from EN takes 1,150 ns against 2,380 ns
 before, and 1,276 ns at 533 MHz, where the lock point is low and the master's settling already set it.
