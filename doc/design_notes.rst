@@ -2584,8 +2584,10 @@ The table below lists what failed on the way, with its cause and fix.
 20.2 Lock time
 ~~~~~~~~~~~~~~
 
-The model bench gave the figures below (``signoff sim signoff/arovern.toml model``, 400 MHz, model
-fitted to this corner's schematic decks).
+The model bench gave the figures below (``signoff sim signoff/arovern.toml model`` at each corner,
+400 MHz, model fitted to that corner's schematic decks). The column before gives the last CI sign-off
+run's figure with the former logic. At ff_cold the master lay in the zone from the seventh update of
+TRACK and LOCK rose after the tenth.
 
 .. list-table::
    :header-rows: 1
@@ -2596,13 +2598,25 @@ fitted to this corner's schematic decks).
      - Before
      - relock_updates
      - cpu_s
-     - Lock code, updates
+     - Lock code (A over B)
+   * - tt
+     - 1.20
+     - 1.69
+     - 18
+     - 880
+     - 2/13 over 2/12
+   * - ss_hot
+     - 1.31
+     - 1.38
+     - 0
+     - 826
+     - 1/6 over 1/5
    * - ff_cold
      - 1.16
      - 1.92
      - 0
      - 1,005
-     - 4/14, zone from the seventh update of TRACK, LOCK after the tenth
+     - 4/14 over 4/14
 
 In the logic bench (behavioural loop, Icarus, 400 MHz) lock from EN takes 1,150 ns against 2,380 ns
 before, and 1,276 ns at 533 MHz, where the lock point is low and the master's settling already set it.
