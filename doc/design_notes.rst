@@ -2618,6 +2618,14 @@ TRACK and LOCK rose after the tenth.
      - 1,005
      - 4/14 over 4/14
 
+relock_updates at tt rose from 14 to 18. It comes from the estimated ring and reference jitter (section
+10), and the new rules change the number of conversions before the drift, so the seeded noise falls on
+other updates. The tt fit of a run made by hand with the same decks (``benches/model_bench.py``'s
+functions, schematic), replayed through both logics with noise seeds 1 to 8, gave 14, 0, 6, 0, 12, 15, 6
+and 0 updates with the former logic and 18, 2, 0, 0, 2, 0, 0 and 11 with the new one. Seed 1 is the
+bench's, and the replay reproduced both benches' figures at it (1.69 and 1.20 µs). The other seeds gave
+lock times of 1.42 and 1.15 µs.
+
 In the logic bench (behavioural loop, Icarus, 400 MHz) lock from EN takes 1,150 ns against 2,380 ns
 before, and 1,276 ns at 533 MHz, where the lock point is low and the master's settling already set it.
 
