@@ -60,6 +60,9 @@ module tb_logic;
   logic [7:0] reg_rdata;
   logic       clk90, clk_q, lock, lol, pass;
 
+  // each coarse step's difference from the segments' COARSE_PS
+  real        step_extra_ps [7];
+
   always begin
     #(period_ps / 2.0) clk = 1'b1;
     #(period_ps / 2.0) clk = 1'b0;
@@ -485,6 +488,42 @@ module tb_logic;
     selftest_prev_arm = loop.tdc_arm;
   end
 
+  // ------------------------------------------------------------------ reference dither
+  // While dither_on is set, the window reference counts read dither_steps in
+  // turn, the next one from the cycle after each window reference is taken.
+  // Unlocked window master results in TRACK are counted from the first one
+  // inside the zone, and a result that leaves the code as it was outside the
+  // zone, or moves it inside, is a zone fault.
+  bit dither_on = 1'b0;
+  int dither_steps [2] = '{0, 0};
+  int dither_index = 0;
+  int unlocked_updates = 0;
+  int first_zone_update = -1;
+  int zone_faults = 0;
+  int result_error;
+  bit result_in_zone, result_taken;
+
+  always @(negedge clk_q)
+    if (dither_on && loop.dut.tdc_if.conv_done && loop.tdc_sel == SEL_REF && loop.tdc_win) begin
+      @(posedge clk_q) #1;
+      dither_index          = dither_index + 1;
+      loop.reference_offset = dither_steps[dither_index % 2];
+    end
+
+  always @(posedge clk_q) begin
+    result_taken = loop.dut.tdc_if.conv_done && loop.tdc_sel == SEL_MASTER && loop.tdc_win
+                   && loop.dut.state == S_TRACK && !lock && loop.dut.seq.step == 4'd3;
+    if (result_taken) begin
+      result_error     = int'(loop.tdc_count) - int'(loop.dut.seq.n_wr);
+      result_in_zone   = result_error <= 1
+                         && result_error >= (5 * int'(loop.dut.coarse_counts) <= 16 * int'(loop.dut.span) ? 0 : -1);
+      unlocked_updates = unlocked_updates + 1;
+      if (result_in_zone && first_zone_update < 0) first_zone_update = unlocked_updates;
+      #1;
+      if (result_in_zone == loop.code_wr_m && !lol && loop.dut.state == S_TRACK) zone_faults = zone_faults + 1;
+    end
+  end
+
   // ------------------------------------------------------------------ results
   int cases = 0;
   int failures = 0;
@@ -530,8 +569,12 @@ module tb_logic;
     kill_done = 1'b0;
     force_ovf = 1'b0;
     loop.count_offset = 0;
+    loop.reference_offset = 0;
+    dither_on = 1'b0;
     set_scale(1.0);
     set_fine(loop.master_first.FINE_PS);
+    foreach (step_extra_ps[c]) step_extra_ps[c] = 0.0;
+    set_coarse_steps;
     loop.tdc.ring_ps = loop.tdc.RING_PS;
     loop.tdc.window_ps = loop.tdc.WINDOW_PS;
     period_ps = clock_ps;
@@ -666,6 +709,7 @@ module tb_logic;
   // delays, to place a warm start's first error.
   function automatic real segment_ps(input logic [6:0] code);
     return loop.master_first.scale * (loop.master_first.MIN_PS + loop.master_first.coarse_ps * code[6:4]
+                                      + loop.master_first.coarse_offset_ps[code[6:4]]
                                       + loop.master_first.fine_ps * code[3:0]);
   endfunction
 
@@ -1693,6 +1737,28 @@ module tb_logic;
     loop.master_second.fine_ps = lsb_ps;
   endtask
 
+  task automatic set_segment_scale(input real s);
+    loop.slave.scale         = s;
+    loop.master_first.scale  = s;
+    loop.master_second.scale = s;
+  endtask
+
+  // set in every segment of the loop from step_extra_ps
+  task automatic set_coarse_steps;
+    real offset_ps;
+    offset_ps = 0.0;
+    for (int c = 0; c < 8; c++) begin
+      loop.slave.coarse_offset_ps[c]         = offset_ps;
+      loop.master_first.coarse_offset_ps[c]  = offset_ps;
+      loop.master_second.coarse_offset_ps[c] = offset_ps;
+      if (c < 7) offset_ps = offset_ps + step_extra_ps[c];
+    end
+  endtask
+
+  function automatic real coarse_step_ps(input int c);
+    return segment_ps({3'(c + 1), 4'd0}) - segment_ps({3'(c), 4'd0});
+  endfunction
+
   // K nearest to the line's own coarse step over its LSB
   function automatic int nearest_span();
     return $rtoi(loop.master_first.coarse_ps / loop.master_first.fine_ps + 0.5);
@@ -1784,6 +1850,109 @@ module tb_logic;
                      code_text(code_s), writes, cal_entries + coarse_entries, violations));
   endtask
 
+  // Coarse steps that differ along the line, so that the fine span runs from
+  // 1.26 to 1.62 coarse steps with the code, and COARSE measures SPAN at the
+  // first step alone. The three segments' scale places a carry (or borrow)
+  // boundary three counts from lock at 400 MHz, a cold start gives the
+  // presets, and a warm start four LSBs away must cross the boundary. The
+  // loop must lock with at most two reversals of the master's direction, then
+  // hold its code with LOCK high for 16 locked slots, with the segments at
+  // most one carry of the line apart and CLK90 within its limit.
+  task automatic case_uneven_steps(input string name, input int boundary, input bit carry);
+    bit   locked, found, kept, held;
+    real  took_ns, lsb_ps, scale, apart_ps, limit_ps, carry_ps, worst, span_low, span_high;
+    int   edge_error, writes, wide_before, coarse_before, reversals, direction, sum_before, sum_now;
+    logic [6:0] edge_code, start_code;
+    presets_t   saved;
+    lsb_ps = 8.0;
+    start_case(2500.0);
+    set_fine(lsb_ps);
+    step_extra_ps[0] = -16.0;
+    step_extra_ps[1] = -16.0;
+    step_extra_ps[2] = 5.0;
+    step_extra_ps[3] = -16.0;
+    step_extra_ps[4] = 5.0;
+    step_extra_ps[5] = -1.0;
+    step_extra_ps[6] = -13.0;
+    set_coarse_steps;
+    span_low  = 1.0e9;
+    span_high = 0.0;
+    for (int c = 0; c < 7; c++) begin
+      if (15.0 * lsb_ps / coarse_step_ps(c) < span_low)  span_low  = 15.0 * lsb_ps / coarse_step_ps(c);
+      if (15.0 * lsb_ps / coarse_step_ps(c) > span_high) span_high = 15.0 * lsb_ps / coarse_step_ps(c);
+    end
+
+    // boundary placed by the segments' scale
+    edge_code = carry ? {3'(boundary), 4'd15} : {3'(boundary + 1), 4'd0};
+    found     = 1'b0;
+    scale     = 1.0;
+    for (int i = 0; i <= 1300 && !found; i++) begin
+      set_segment_scale(0.7 + 0.001 * i);
+      edge_error = window_error(edge_code, 4'd8);
+      if (carry ? edge_error == -3 : edge_error == 3) begin
+        found = 1'b1;
+        scale = 0.7 + 0.001 * i;
+      end
+    end
+    set_segment_scale(scale);
+    write_reg(ADDR_PERIOD, 8'd250);
+    write_reg(ADDR_CTRL, CTRL_EN);
+    wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    if (!locked || !found) begin
+      report(name, 1'b0, $sformatf("boundary placed %0d, no lock from reset %0d", found, !locked));
+      return;
+    end
+    save_presets(saved);
+    found = found && window_error(edge_code, saved.trim) == (carry ? -3 : 3);
+    write_reg(ADDR_CTRL, 8'h00);
+    cycles(20);
+
+    start_code     = carry ? {3'(boundary), 4'd11} : {3'(boundary + 1), 4'd4};
+    saved.code_m   = start_code;
+    saved.code_s   = start_code;
+    wide_before    = slave_wide_moves;
+    coarse_before  = slave_coarse_steps;
+    cal_entries    = 0;
+    coarse_entries = 0;
+    reversals      = 0;
+    direction      = 0;
+    restore(saved);
+
+    // direction of the master's moves, as the sum of both positions
+    sum_before = position(code_a) + position(code_b);
+    fork
+      while (!lock) begin
+        @(posedge clk_q) #1;
+        sum_now = position(code_a) + position(code_b);
+        if (loop.code_wr_m && sum_now != sum_before) begin
+          if (direction != 0 && (sum_now > sum_before) != (direction > 0)) reversals = reversals + 1;
+          direction  = sum_now > sum_before ? 1 : -1;
+          sum_before = sum_now;
+        end
+      end
+      wait_lock(LOCK_LIMIT_NS, locked, took_ns);
+    join_any
+    disable fork;
+    watch_locked(16, kept, writes);
+    apart_ps = $abs(segment_ps(code_a) - segment_ps(code_b));
+    limit_ps = lsb_ps * scale;
+    for (int c = 0; c < 7; c++) begin
+      carry_ps = $abs(coarse_step_ps(c) - (saved.span - 1) * lsb_ps * scale);
+      if (carry_ps > limit_ps) limit_ps = carry_ps;
+    end
+    worst_error(400, worst, held);
+    report(name, found && locked && kept && held && writes == 0 && reversals <= 2
+                 && cal_entries == 0 && coarse_entries == 0
+                 && position(code_a) - position(code_b) >= 0 && position(code_a) - position(code_b) <= 1
+                 && apart_ps <= limit_ps + 0.01 && code_s == code_b && $abs(worst) <= ERROR_LIMIT_PS
+                 && slave_wide_moves == wide_before && slave_coarse_steps == coarse_before && violations == 0,
+           $sformatf("LSB %0.1f ps, fine span %0.2f to %0.2f steps, step %0d to %0d %0.1f ps, segments x%0.3f: SPAN %0d from COARSE, warm start at %s, lock %0d in %0.0f ns with %0d reversals at A %s B %s, L_A - L_B %0d, segments %0.1f ps apart against the largest carry of %0.1f ps, slave %s, master writes in 16 locked slots %0d, worst CLK90 error %0.1f ps, CAL or COARSE entered %0d, protocol faults %0d",
+                     lsb_ps * scale, span_low, span_high, boundary, boundary + 1, coarse_step_ps(boundary), scale, saved.span,
+                     code_text(start_code), locked, took_ns, reversals, code_text(code_a), code_text(code_b),
+                     position(code_a) - position(code_b), apart_ps, limit_ps, code_text(code_s), writes, worst,
+                     cal_entries + coarse_entries, violations));
+  endtask
+
   // Lock from reset at a chosen number of counts per segment LSB. The zone
   // is two counts wide up to 1.6 counts per LSB (5 STEP <= 16 K) and three
   // above, and the locked loop must hold its code with no limit cycle.
@@ -1812,8 +1981,9 @@ module tb_logic;
                      locked_error, code_text(code_a), code_text(code_b), code_text(code_s), worst, violations));
   endtask
 
-  // The slave climbs from its reset code 0/0 from the first update of TRACK,
-  // beside the master's settling, at most two LSBs a move.
+  // The slave climbs from its reset code 0/0 from the first cycle of TRACK,
+  // ahead of the first window master result and beside the master's
+  // settling, at most two LSBs a move with a cycle between moves.
   task automatic case_slave_climb;
     bit   locked, held;
     real  took_ns, worst;
@@ -1828,7 +1998,7 @@ module tb_logic;
     moves  = slave_writes - writes_before;
     needed = (position(code_b) + 1) / 2;
     if (locked) worst_error(400, worst, held);
-    report("slave_climb", locked && held && code_s == code_b && first_slave_result == 1
+    report("slave_climb", locked && held && code_s == code_b && first_slave_result == 0
                           && moves >= needed && moves <= needed + 2
                           && slave_wide_moves == wide_before && slave_coarse_steps == coarse_before
                           && $abs(worst) <= ERROR_LIMIT_PS && violations == 0,
@@ -1919,6 +2089,71 @@ module tb_logic;
                      slave, {n_ref_high[1:0], n_ref_low}, trim, step, span, $signed(error_read)));
   endtask
 
+  // ------------------------------------------------------------------ reference dither
+
+  function automatic logic [6:0] code_at(input int place, input int lsbs);
+    return {3'(place / lsbs), 4'(place % lsbs)};
+  endfunction
+
+  // A segment LSB of 1.5 counts, and N_wr one count off on every other
+  // window reference, in all four phases, from warm starts two and four LSBs
+  // either side of the code of a cold lock with the slave there. LOCK must
+  // rise within eight window master updates of the first one inside the zone.
+  task automatic case_reference_dither;
+    bit    locked, all_locked;
+    real   took_ns, lsb_ps;
+    int    runs, locked_runs, worst_updates, updates, faults, place;
+    int    phases [4][2] = '{'{0, 1}, '{1, 0}, '{0, -1}, '{-1, 0}};
+    int    shifts [4] = '{-4, -2, 2, 4};
+    string slowest;
+    presets_t lock_presets, saved;
+    lsb_ps = 1.5 * loop.tdc.step_at(4'd8);
+    acquire(2500.0, 8'd250, locked, took_ns, lsb_ps);
+    if (!locked) begin
+      report("reference_dither", 1'b0, "no lock from reset");
+      return;
+    end
+    save_presets(lock_presets);
+    all_locked    = 1'b1;
+    worst_updates = 0;
+    faults        = 0;
+    runs          = 0;
+    locked_runs   = 0;
+    slowest       = "none";
+    foreach (shifts[i])
+      foreach (phases[j]) begin
+        saved        = lock_presets;
+        place        = int'(lock_presets.code_m[6:4]) * int'(lock_presets.span) + int'(lock_presets.code_m[3:0]) + shifts[i];
+        saved.code_m = code_at(place, lock_presets.span);
+        start_case(2500.0);
+        set_fine(lsb_ps);
+        dither_steps[0]       = phases[j][0];
+        dither_steps[1]       = phases[j][1];
+        dither_index          = 0;
+        loop.reference_offset = phases[j][0];
+        unlocked_updates      = 0;
+        first_zone_update     = -1;
+        zone_faults           = 0;
+        dither_on             = 1'b1;
+        restore(saved);
+        wait_lock(3000.0, locked, took_ns);
+        dither_on = 1'b0;
+        runs      = runs + 1;
+        updates   = locked && first_zone_update > 0 ? unlocked_updates - first_zone_update + 1 : 1000;
+        faults    = faults + zone_faults + violations;
+        if (locked) locked_runs = locked_runs + 1;
+        else        all_locked  = 1'b0;
+        if (updates > worst_updates) begin
+          worst_updates = updates;
+          slowest       = $sformatf("%s with N_wr %+0d, %+0d", code_text(saved.code_m), phases[j][0], phases[j][1]);
+        end
+      end
+    report("reference_dither", all_locked && worst_updates <= 8 && faults == 0 && runs == 16,
+           $sformatf("LSB %0.2f ps, 1.5 counts, lock code %s at SPAN %0d, %0d warm starts: %0d locked within 3 us, at most %0d window master updates from the first inside the zone to LOCK (slowest %s), zone or protocol faults %0d",
+                     lsb_ps, code_text(lock_presets.code_m), lock_presets.span, runs, locked_runs, worst_updates,
+                     slowest, faults));
+  endtask
+
   // ------------------------------------------------------------------ run
   initial begin
     #(400.0 * 1000.0 * 1000.0);
@@ -1967,6 +2202,11 @@ module tb_logic;
     case_lsb_counts("lsb_counts_1", 1.0, 2);
     case_lsb_counts("lsb_counts_2", 2.0, 3);
     case_lsb_counts("limit_cycle", 1.5, 2);
+    case_reference_dither;
+    case_uneven_steps("uneven_carry_126", 2, 1'b1);
+    case_uneven_steps("uneven_borrow_126", 2, 1'b0);
+    case_uneven_steps("uneven_carry_162", 1, 1'b1);
+    case_uneven_steps("uneven_borrow_162", 1, 1'b0);
     case_slave_climb;
     case_slave_bounded;
     $display("RESET_UNKNOWNS %0d", reset_unknowns);
