@@ -26,22 +26,23 @@ class MeasureError(ValueError):
 
 # ---------------------------------------------------------------- measurement
 
-def cycle_delays(time, vin, vout, level):
-    """Falling input edges and the delay of the falling output edge that each one launches.
+def cycle_delays(time, vin, vout, level, edge="fall"):
+    """Input edges of one direction and the delay of the output edge of the same direction
+    that each one launches (the line does not invert).
 
-    Every input period must hold exactly one output falling edge, as it does while the delay
+    Every input period must hold exactly one such output edge, as it does while the delay
     stays under one period. Anything else is a missing or extra edge, and fails.
     """
-    starts = waves.crossings(time, vin, level, "fall")
-    stops = waves.crossings(time, vout, level, "fall")
+    starts = waves.crossings(time, vin, level, edge)
+    stops = waves.crossings(time, vout, level, edge)
     if starts.size < 2 or stops.size < 1:
-        raise MeasureError("no falling edges to pair")
+        raise MeasureError(f"no {edge} edges to pair")
     bounds = np.append(starts, np.inf)
     counts = np.histogram(stops[stops >= starts[0]], bins=bounds)[0]
     complete = counts[:-1]
     if np.any(complete != 1):
         bad = int(np.nonzero(complete != 1)[0][0])
-        raise MeasureError(f"input period {bad} holds {complete[bad]} output falling edges")
+        raise MeasureError(f"input period {bad} holds {complete[bad]} output {edge} edges")
     result = waves.delays(starts, stops)
     return starts, result
 
@@ -71,6 +72,45 @@ def figures(table):
         "fine_span_min_ps": spans[worst] * 1e12,
         "fine_span_worst_coarse": worst,
     }
+
+
+def edge_figures(fall, rise):
+    """Rise and fall delay at fine 0 and 15 of every coarse code, and each edge's fine LSB.
+
+    fall and rise map (coarse, fine) to the delay of that output edge. The skew is the rise
+    delay less the fall delay, which moves the output's high time; lsb_skew is its change
+    across the fine range in LSBs of the falling edge, the edge that the loop times.
+    """
+    result = {}
+    spans = {"fall": [], "rise": []}
+    for coarse in range(8):
+        for fine in (0, 15):
+            try:
+                pair = float(fall[(coarse, fine)]), float(rise[(coarse, fine)])
+            except KeyError as missing:
+                raise MeasureError(f"no delay for code {missing}") from None
+            if not np.all(np.isfinite(pair)):
+                raise MeasureError(f"non-finite delay at code {(coarse, fine)}")
+            result[f"fall_c{coarse}_f{fine}_ps"] = pair[0] * 1e12
+            result[f"rise_c{coarse}_f{fine}_ps"] = pair[1] * 1e12
+        for name, table in (("fall", fall), ("rise", rise)):
+            spans[name].append(table[(coarse, 15)] - table[(coarse, 0)])
+    fall_lsb = np.array(spans["fall"]) / 15
+    rise_lsb = np.array(spans["rise"]) / 15
+    if np.any(fall_lsb <= 0) or np.any(rise_lsb <= 0):
+        raise MeasureError("a fine code range that does not delay one of the edges")
+    ratio = rise_lsb / fall_lsb
+    worst = int(np.argmax(np.abs(ratio - 1)))
+    skew = [result[f"rise_c{c}_f{f}_ps"] - result[f"fall_c{c}_f{f}_ps"] for c in range(8) for f in (0, 15)]
+    result |= {
+        "fine_lsb_fall_ps": float(np.mean(fall_lsb)) * 1e12,
+        "fine_lsb_rise_ps": float(np.mean(rise_lsb)) * 1e12,
+        "lsb_ratio_worst": float(ratio[worst]),
+        "lsb_ratio_worst_coarse": worst,
+        "edge_skew_min_ps": float(np.min(skew)),
+        "edge_skew_max_ps": float(np.max(skew)),
+    }
+    return result
 
 
 def fine_sweep(delays):
@@ -233,16 +273,17 @@ def deck(header, netlist, period, writes, bus_delay=None, tmax=20e-12, probes=()
     return "\n".join(lines)
 
 
-def read_back(starts, delays, groups, period):
-    """Delays of each group of cycles; every expected edge must be found."""
+def read_back(starts, delays, groups, period, offset=0.0):
+    """Delays of each group of cycles; every expected edge must be found. The edge read is
+    the one nearest each cycle's input fall plus offset."""
     result = {}
     for name, cycles in groups.items():
         values = []
         for cycle in cycles:
-            time = input_fall(cycle, period)
+            time = input_fall(cycle, period) + offset
             index = int(np.argmin(np.abs(starts - time))) if starts.size else -1
             if index < 0 or abs(starts[index] - time) > period / 4:
-                raise MeasureError(f"no input falling edge near {time:.4g} s for {name}")
+                raise MeasureError(f"no input edge near {time:.4g} s for {name}")
             values.append(delays[index])
         if not values or not np.all(np.isfinite(values)):
             raise MeasureError(f"no complete delay for {name}")
@@ -260,9 +301,9 @@ def gated_jumps(delays, limit):
 
 # ---------------------------------------------------------------- main
 
-def read_waves(path, vdd):
+def read_waves(path, vdd, edge="fall"):
     data = sim.read_wrdata(path, ["in", "out", "idut"])
-    starts, delays = cycle_delays(data["time"], data["in"], data["out"], vdd / 2)
+    starts, delays = cycle_delays(data["time"], data["in"], data["out"], vdd / 2, edge)
     return data, starts, delays
 
 
@@ -272,9 +313,15 @@ def bench(header, netlist, folder, vdd, period):
     log, cpu_s = sim.run_timed(deck(header, netlist, period, writes), folder, name="segment")
     data, starts, delays = read_waves(folder / "waves.txt", vdd)
     found = read_back(starts, delays, groups, period)
+    rise_starts, rise_delays = cycle_delays(data["time"], data["in"], data["out"], vdd / 2, "rise")
+    codes = {name: cycles for name, cycles in groups.items() if isinstance(name[0], int)}
+    # The rise half a period before a read fall carries the same word. The rise after it
+    # would already carry the next word, which that fall captures.
+    rising = read_back(rise_starts, rise_delays, codes, period, offset=-period / 2)
 
     table = {name: float(np.mean(values)) for name, values in found.items() if isinstance(name[0], int)}
     result = figures(table)
+    result |= edge_figures(table, {name: float(np.mean(values)) for name, values in rising.items()})
     sweep = fine_sweep([found[("sweep", fine)][0] for fine in range(16)])
     sweep["fine_sweep_coarse"] = 3
     result |= sweep

@@ -73,6 +73,19 @@ def test_extra_output_pulse_fails():
         segment.cycle_delays(time, vin, vout, VDD / 2)
 
 
+def test_rising_delay_is_rising_to_rising():
+    time, vin, vout, falls = line()
+    starts, delays = segment.cycle_delays(time, vin, vout, VDD / 2, "rise")
+    assert np.allclose(starts, falls - 0.4 * PERIOD, atol=0.5e-12)
+    assert np.allclose(delays, 180e-12, atol=0.5e-12)
+
+
+def test_missing_rising_edge_fails():
+    time, vin, vout, _ = line(skip=2)
+    with pytest.raises(segment.MeasureError):
+        segment.cycle_delays(time, vin, vout, VDD / 2, "rise")
+
+
 def test_flat_output_fails():
     time, vin, _, _ = line()
     with pytest.raises(segment.MeasureError):
@@ -131,6 +144,58 @@ def test_figures_garbled_delay_fails():
 def test_figures_dead_coarse_code_fails():
     with pytest.raises(segment.MeasureError):
         segment.figures(table([0] * 7, [120] * 8))
+
+
+def edge_tables(fall_lsb=10.0, rise_lsb=10.0, skew=-40.0, slow_coarse=None, slow_lsb=None):
+    fall, rise = {}, {}
+    for coarse in range(8):
+        rise_step = slow_lsb if coarse == slow_coarse else rise_lsb
+        for fine in (0, 15):
+            fall[(coarse, fine)] = (200.0 + 90 * coarse + fall_lsb * fine) * 1e-12
+            rise[(coarse, fine)] = (200.0 + skew + 90 * coarse + rise_step * fine) * 1e-12
+    return fall, rise
+
+
+def test_edge_figures_known_answer():
+    result = segment.edge_figures(*edge_tables(fall_lsb=10.0, rise_lsb=13.0, skew=-40.0))
+    assert result["fall_c0_f0_ps"] == pytest.approx(200.0)
+    assert result["rise_c0_f0_ps"] == pytest.approx(160.0)
+    assert result["fall_c7_f15_ps"] == pytest.approx(200.0 + 630 + 150)
+    assert result["rise_c7_f15_ps"] == pytest.approx(160.0 + 630 + 195)
+    assert result["fine_lsb_fall_ps"] == pytest.approx(10.0)
+    assert result["fine_lsb_rise_ps"] == pytest.approx(13.0)
+    assert result["lsb_ratio_worst"] == pytest.approx(1.3)
+    assert result["edge_skew_min_ps"] == pytest.approx(-40.0)
+    assert result["edge_skew_max_ps"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("coarse, lsb", [(1, 7.0), (6, 14.0), (6, 7.0), (1, 14.0)])
+def test_edge_figures_pick_the_worst_ratio_in_either_order(coarse, lsb):
+    other = 6 if coarse == 1 else 1
+    fall, rise = edge_tables(rise_lsb=11.0, slow_coarse=coarse, slow_lsb=lsb)
+    rise[(other, 15)] = rise[(other, 0)] + 15 * 11.5e-12
+    result = segment.edge_figures(fall, rise)
+    assert result["lsb_ratio_worst_coarse"] == coarse
+    assert result["lsb_ratio_worst"] == pytest.approx(lsb / 10.0)
+
+
+def test_edge_figures_swapped_edges_change_the_sign():
+    fall, rise = edge_tables(skew=-40.0)
+    assert segment.edge_figures(rise, fall)["edge_skew_max_ps"] == pytest.approx(40.0)
+
+
+def test_edge_figures_missing_or_garbled_fails():
+    fall, rise = edge_tables()
+    del rise[(3, 15)]
+    with pytest.raises(segment.MeasureError):
+        segment.edge_figures(fall, rise)
+    fall, rise = edge_tables()
+    fall[(5, 0)] = float("nan")
+    with pytest.raises(segment.MeasureError):
+        segment.edge_figures(fall, rise)
+    fall, rise = edge_tables(rise_lsb=0.0)
+    with pytest.raises(segment.MeasureError):
+        segment.edge_figures(fall, rise)
 
 
 def test_fine_sweep_lsb_and_reversals():
@@ -193,6 +258,15 @@ def test_read_back_finds_edges_and_fails_on_a_gap():
     assert np.allclose(found["b"], [250e-12])
     with pytest.raises(segment.MeasureError):
         segment.read_back(starts, delays, {"a": [8]}, PERIOD)
+
+
+def test_read_back_with_offset_takes_the_rise_before_the_fall():
+    rises = np.array([segment.input_fall(cycle, PERIOD) - PERIOD / 2 + 70e-12 for cycle in range(6)])
+    delays = np.arange(6) * 10e-12 + 150e-12
+    found = segment.read_back(rises, delays, {"a": [3]}, PERIOD, offset=-PERIOD / 2)
+    assert np.allclose(found["a"], [180e-12])
+    with pytest.raises(segment.MeasureError):
+        segment.read_back(rises, delays, {"a": [3]}, PERIOD)
 
 
 def test_gated_jumps_counts_captures():
