@@ -4,9 +4,11 @@
 .subckt clk_rx clk slv clk_t clk_c clk_d vdd vss
 
 * ------------------------------------------------------------ slave branch
-* Strong pull-down, because only the falling slv edge is timed.
-xms1n slv   clk   vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ 32 fF segment input
-xms1p slv   clk   vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+* A DQS strobe times both CLK90 edges, so the pull-up is sized with the segment and
+* out_drv to put each edge a quarter period after CLK's. path_rep's receiver copy
+* keeps these sizes.
+xms1n slv   clk   vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ segment input, about 45 fF
+xms1p slv   clk   vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u
 
 * ------------------------------------------------------------ master input
 xmm1n clkb  clk   vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u   $ balanced for duty

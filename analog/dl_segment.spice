@@ -124,131 +124,137 @@ xwhold  hold  vss   cparasitic c=3f                   $ runs past all eight deco
 
 * ---------------------------------------------------------------- line
 * Cell k enters at e_k, returns through r_k and t_k. The t NANDs have one input tied high
-* so the return path sees the same gate as the r NANDs.
+* so the return path sees the same gate as the r NANDs. r_k and t_k must stay identical,
+* because a cell passes one edge as r falling and t rising and the other edge the other way
+* round, so any difference between them skews the two CLK90 edges by the coarse code.
+* The chain devices are 2.3 times the first cut's gate area, and the output stage with
+* its fine capacitors 1.7 times, since the segment's mismatch spread falls as the root of
+* the gate area. The entry devices on in are not, so
+* the input capacitance seen by clk_rx and path_rep grows by about 8 %.
 xwin    in    vss   cparasitic c=8f
 * cell 7
-xpe7a   e7    in    vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06   $ entry, 1.5x for a short entry delay
-xpe7b   e7    sel7  vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xne7a   e7    in    ne7   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06   $ select input at the bottom
-xne7b   ne7   sel7  vss   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xpr7a   r7    vddf  vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06   $ Lmin, twice Lmin would double the step
-xpr7b   r7    e7    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnr7a   r7    vddf  nr7   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06   $ chain input next to the output
-xnr7b   nr7   e7    vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xpt7a   t7    r7    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpt7b   t7    vddf  vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnt7a   t7    r7    nt7   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06   $ tied input at the bottom
-xnt7b   nt7   vddf  vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xwr7    r7    vss   cparasitic c=1f
-xwt7    t7    vss   cparasitic c=1f
+xpe7a   e7    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06   $ entry, in-pin devices held to the first cut's gate area
+xpe7b   e7    sel7  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06   $ only holds an idle entry high
+xne7a   e7    in    ne7   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06   $ select input at the bottom
+xne7b   ne7   sel7  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06   $ sel's load held to the first cut's, its nor4 rises slowly
+xpr7a   r7    vddf  vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06   $ Lmin, twice Lmin would double the step
+xpr7b   r7    e7    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnr7a   r7    vddf  nr7   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06   $ chain input next to the output
+xnr7b   nr7   e7    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xpt7a   t7    r7    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpt7b   t7    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnt7a   t7    r7    nt7   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06   $ tied input at the bottom
+xnt7b   nt7   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xwr7    r7    vss   cparasitic c=1.5f
+xwt7    t7    vss   cparasitic c=1.5f
 xwe7    e7    vss   cparasitic c=1f
 * cell 6
-xpe6a   e6    in    vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xpe6b   e6    sel6  vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xne6a   e6    in    ne6   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xne6b   ne6   sel6  vss   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xpr6a   r6    t7    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpr6b   r6    e6    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnr6a   r6    t7    nr6   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnr6b   nr6   e6    vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xpt6a   t6    r6    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpt6b   t6    vddf  vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnt6a   t6    r6    nt6   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnt6b   nt6   vddf  vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xwr6    r6    vss   cparasitic c=1f
-xwt6    t6    vss   cparasitic c=1f
+xpe6a   e6    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe6b   e6    sel6  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne6a   e6    in    ne6   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne6b   ne6   sel6  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xpr6a   r6    t7    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpr6b   r6    e6    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnr6a   r6    t7    nr6   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnr6b   nr6   e6    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xpt6a   t6    r6    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpt6b   t6    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnt6a   t6    r6    nt6   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnt6b   nt6   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xwr6    r6    vss   cparasitic c=1.5f
+xwt6    t6    vss   cparasitic c=1.5f
 xwe6    e6    vss   cparasitic c=1f
 * cell 5
-xpe5a   e5    in    vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xpe5b   e5    sel5  vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xne5a   e5    in    ne5   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xne5b   ne5   sel5  vss   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xpr5a   r5    t6    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpr5b   r5    e5    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnr5a   r5    t6    nr5   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnr5b   nr5   e5    vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xpt5a   t5    r5    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpt5b   t5    vddf  vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnt5a   t5    r5    nt5   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnt5b   nt5   vddf  vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xwr5    r5    vss   cparasitic c=1f
-xwt5    t5    vss   cparasitic c=1f
+xpe5a   e5    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe5b   e5    sel5  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne5a   e5    in    ne5   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne5b   ne5   sel5  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xpr5a   r5    t6    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpr5b   r5    e5    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnr5a   r5    t6    nr5   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnr5b   nr5   e5    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xpt5a   t5    r5    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpt5b   t5    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnt5a   t5    r5    nt5   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnt5b   nt5   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xwr5    r5    vss   cparasitic c=1.5f
+xwt5    t5    vss   cparasitic c=1.5f
 xwe5    e5    vss   cparasitic c=1f
 * cell 4
-xpe4a   e4    in    vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xpe4b   e4    sel4  vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xne4a   e4    in    ne4   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xne4b   ne4   sel4  vss   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xpr4a   r4    t5    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpr4b   r4    e4    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnr4a   r4    t5    nr4   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnr4b   nr4   e4    vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xpt4a   t4    r4    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpt4b   t4    vddf  vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnt4a   t4    r4    nt4   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnt4b   nt4   vddf  vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xwr4    r4    vss   cparasitic c=1f
-xwt4    t4    vss   cparasitic c=1f
+xpe4a   e4    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe4b   e4    sel4  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne4a   e4    in    ne4   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne4b   ne4   sel4  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xpr4a   r4    t5    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpr4b   r4    e4    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnr4a   r4    t5    nr4   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnr4b   nr4   e4    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xpt4a   t4    r4    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpt4b   t4    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnt4a   t4    r4    nt4   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnt4b   nt4   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xwr4    r4    vss   cparasitic c=1.5f
+xwt4    t4    vss   cparasitic c=1.5f
 xwe4    e4    vss   cparasitic c=1f
 * cell 3
-xpe3a   e3    in    vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xpe3b   e3    sel3  vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xne3a   e3    in    ne3   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xne3b   ne3   sel3  vss   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xpr3a   r3    t4    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpr3b   r3    e3    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnr3a   r3    t4    nr3   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnr3b   nr3   e3    vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xpt3a   t3    r3    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpt3b   t3    vddf  vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnt3a   t3    r3    nt3   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnt3b   nt3   vddf  vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xwr3    r3    vss   cparasitic c=1f
-xwt3    t3    vss   cparasitic c=1f
+xpe3a   e3    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe3b   e3    sel3  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne3a   e3    in    ne3   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne3b   ne3   sel3  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xpr3a   r3    t4    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpr3b   r3    e3    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnr3a   r3    t4    nr3   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnr3b   nr3   e3    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xpt3a   t3    r3    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpt3b   t3    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnt3a   t3    r3    nt3   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnt3b   nt3   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xwr3    r3    vss   cparasitic c=1.5f
+xwt3    t3    vss   cparasitic c=1.5f
 xwe3    e3    vss   cparasitic c=1f
 * cell 2
-xpe2a   e2    in    vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xpe2b   e2    sel2  vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xne2a   e2    in    ne2   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xne2b   ne2   sel2  vss   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xpr2a   r2    t3    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpr2b   r2    e2    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnr2a   r2    t3    nr2   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnr2b   nr2   e2    vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xpt2a   t2    r2    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpt2b   t2    vddf  vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnt2a   t2    r2    nt2   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnt2b   nt2   vddf  vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xwr2    r2    vss   cparasitic c=1f
-xwt2    t2    vss   cparasitic c=1f
+xpe2a   e2    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe2b   e2    sel2  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne2a   e2    in    ne2   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne2b   ne2   sel2  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xpr2a   r2    t3    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpr2b   r2    e2    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnr2a   r2    t3    nr2   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnr2b   nr2   e2    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xpt2a   t2    r2    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpt2b   t2    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnt2a   t2    r2    nt2   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnt2b   nt2   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xwr2    r2    vss   cparasitic c=1.5f
+xwt2    t2    vss   cparasitic c=1.5f
 xwe2    e2    vss   cparasitic c=1f
 * cell 1
-xpe1a   e1    in    vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xpe1b   e1    sel1  vddf  vddf sg13_lv_pmos w=1.26u  l=0.13u  ng=1 ad=4.284e-13 as=4.284e-13 pd=3.200e-06 ps=3.200e-06
-xne1a   e1    in    ne1   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xne1b   ne1   sel1  vss   vss  sg13_lv_nmos w=1.65u  l=0.13u  ng=1 ad=5.610e-13 as=5.610e-13 pd=3.980e-06 ps=3.980e-06
-xpr1a   r1    t2    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xpr1b   r1    e1    vddf  vddf sg13_lv_pmos w=0.84u  l=0.13u  ng=1 ad=2.856e-13 as=2.856e-13 pd=2.360e-06 ps=2.360e-06
-xnr1a   r1    t2    nr1   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xnr1b   nr1   e1    vss   vss  sg13_lv_nmos w=1.1u   l=0.13u  ng=1 ad=3.740e-13 as=3.740e-13 pd=2.880e-06 ps=2.880e-06
-xpt1a   t1    r1    vddf  vddf sg13_lv_pmos w=1.34u  l=0.13u  ng=1 ad=4.570e-13 as=4.570e-13 pd=3.368e-06 ps=3.368e-06   $ 1.6x, drives the larger output stage
-xpt1b   t1    vddf  vddf  vddf sg13_lv_pmos w=1.34u  l=0.13u  ng=1 ad=4.570e-13 as=4.570e-13 pd=3.368e-06 ps=3.368e-06
-xnt1a   t1    r1    nt1   vss  sg13_lv_nmos w=1.76u  l=0.13u  ng=1 ad=5.984e-13 as=5.984e-13 pd=4.200e-06 ps=4.200e-06
-xnt1b   nt1   vddf  vss   vss  sg13_lv_nmos w=1.76u  l=0.13u  ng=1 ad=5.984e-13 as=5.984e-13 pd=4.200e-06 ps=4.200e-06
-xwr1    r1    vss   cparasitic c=1f
-xwt1    t1    vss   cparasitic c=1f
+xpe1a   e1    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe1b   e1    sel1  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne1a   e1    in    ne1   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne1b   ne1   sel1  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xpr1a   r1    t2    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
+xpr1b   r1    e1    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
+xnr1a   r1    t2    nr1   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
+xnr1b   nr1   e1    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
+xpt1a   t1    r1    vddf  vddf sg13_lv_pmos w=2.28u  l=0.13u  ng=1 ad=7.752e-13 as=7.752e-13 pd=5.24e-06 ps=5.24e-06   $ drives the output stage
+xpt1b   t1    vddf  vddf  vddf sg13_lv_pmos w=2.28u  l=0.13u  ng=1 ad=7.752e-13 as=7.752e-13 pd=5.24e-06 ps=5.24e-06
+xnt1a   t1    r1    nt1   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06
+xnt1b   nt1   vddf  vss   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06
+xwr1    r1    vss   cparasitic c=1.5f
+xwt1    t1    vss   cparasitic c=1.5f
 xwe1    e1    vss   cparasitic c=1f
 * cell 0
-xpe0a   e0    in    vddf  vddf sg13_lv_pmos w=1.68u  l=0.13u  ng=1 ad=5.712e-13 as=5.712e-13 pd=4.040e-06 ps=4.040e-06   $ entry, 2x for the minimum delay
-xpe0b   e0    sel0  vddf  vddf sg13_lv_pmos w=1.68u  l=0.13u  ng=1 ad=5.712e-13 as=5.712e-13 pd=4.040e-06 ps=4.040e-06
-xne0a   e0    in    ne0   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.480e-13 as=7.480e-13 pd=5.080e-06 ps=5.080e-06
-xne0b   ne0   sel0  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.480e-13 as=7.480e-13 pd=5.080e-06 ps=5.080e-06
-xpr0a   out   t1    vddf  vddf sg13_lv_pmos w=2.94u  l=0.13u  ng=1 ad=9.996e-13 as=9.996e-13 pd=6.560e-06 ps=6.560e-06   $ wide pull-up recharges the fine stage within half a period
-xpr0b   out   e0    vddf  vddf sg13_lv_pmos w=2.94u  l=0.13u  ng=1 ad=9.996e-13 as=9.996e-13 pd=6.560e-06 ps=6.560e-06
-xnr0a   out   t1    nr0   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.480e-13 as=7.480e-13 pd=5.080e-06 ps=5.080e-06   $ drives the fine stage
-xnr0b   nr0   e0    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.480e-13 as=7.480e-13 pd=5.080e-06 ps=5.080e-06
+xpe0a   e0    in    vddf  vddf sg13_lv_pmos w=3.2u  l=0.13u  ng=1 ad=1.088e-12 as=1.088e-12 pd=7.08e-06 ps=7.08e-06   $ entry, 2x for the minimum delay
+xpe0b   e0    sel0  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne0a   e0    in    ne0   vss  sg13_lv_nmos w=1.6u   l=0.13u  ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06
+xne0b   ne0   sel0  vss   vss  sg13_lv_nmos w=3.3u   l=0.13u  ng=1 ad=1.122e-12 as=1.122e-12 pd=7.28e-06 ps=7.28e-06
+xpr0a   out   t1    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05   $ pull-up against the stacked pull-down, same fine LSB on both edges
+xpr0b   out   e0    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05
+xnr0a   out   t1    nr0   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06   $ drives the fine stage
+xnr0b   nr0   e0    vss   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06
 xwe0    e0    vss   cparasitic c=1f
-xwout   out   vss   cparasitic c=3f
+xwout   out   vss   cparasitic c=5f
 
 * ---------------------------------------------------------------- fine register
 * The same flip-flops, clocked by the output falling edge, when the fine node is static
@@ -342,41 +348,42 @@ xf3rs   gn3    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13
 xwf3    g3     vss   cparasitic c=2f
 
 * ---------------------------------------------------------------- fine stage
-* Unit: an nmos capacitor on out whose channel is grounded by a switch. Bit i repeats
+* Unit: a MIM capacitor on out whose bottom plate is grounded by a switch. Bit i repeats
 * the unit 2^i times. The switch sits on the ground side, so it sees full gate drive
-* and adds no junction to out.
+* and adds no junction to out. An nmos capacitor was used first, but it is off below its
+* threshold, so it delayed the rising output by 0.43 of the falling output's LSB.
 * bit 0
-xk0     k0    out   k0    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06   $ unit capacitor, about 10 fF
-xs0     k0    g0    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06   $ switch, its resistance barely moves the span
+xk0     out    k0   cap_cmim w=3.19u l=3.19u   $ unit capacitor
+xs0     k0    g0    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06   $ switch, its resistance barely moves the span
 * bit 1
-xk1     k1    out   k1    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs1     k1    g1    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk2     k2    out   k2    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs2     k2    g1    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
+xk1     out    k1   cap_cmim w=3.19u l=3.19u
+xs1     k1    g1    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk2     out    k2   cap_cmim w=3.19u l=3.19u
+xs2     k2    g1    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
 * bit 2
-xk3     k3    out   k3    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs3     k3    g2    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk4     k4    out   k4    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs4     k4    g2    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk5     k5    out   k5    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs5     k5    g2    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk6     k6    out   k6    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs6     k6    g2    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
+xk3     out    k3   cap_cmim w=3.19u l=3.19u
+xs3     k3    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk4     out    k4   cap_cmim w=3.19u l=3.19u
+xs4     k4    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk5     out    k5   cap_cmim w=3.19u l=3.19u
+xs5     k5    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk6     out    k6   cap_cmim w=3.19u l=3.19u
+xs6     k6    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
 * bit 3
-xk7     k7    out   k7    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs7     k7    g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk8     k8    out   k8    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs8     k8    g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk9     k9    out   k9    vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs9     k9    g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk10    k10   out   k10   vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs10    k10   g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk11    k11   out   k11   vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs11    k11   g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk12    k12   out   k12   vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs12    k12   g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk13    k13   out   k13   vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs13    k13   g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
-xk14    k14   out   k14   vss  sg13_lv_nmos w=0.8u   l=1u     ng=1 ad=2.720e-13 as=2.720e-13 pd=2.280e-06 ps=2.280e-06
-xs14    k14   g3    vss   vss  sg13_lv_nmos w=0.42u  l=0.13u  ng=1 ad=1.428e-13 as=1.428e-13 pd=1.520e-06 ps=1.520e-06
+xk7     out    k7   cap_cmim w=3.19u l=3.19u
+xs7     k7    g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk8     out    k8   cap_cmim w=3.19u l=3.19u
+xs8     k8    g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk9     out    k9   cap_cmim w=3.19u l=3.19u
+xs9     k9    g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk10    out   k10   cap_cmim w=3.19u l=3.19u
+xs10    k10   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk11    out   k11   cap_cmim w=3.19u l=3.19u
+xs11    k11   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk12    out   k12   cap_cmim w=3.19u l=3.19u
+xs12    k12   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk13    out   k13   cap_cmim w=3.19u l=3.19u
+xs13    k13   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk14    out   k14   cap_cmim w=3.19u l=3.19u
+xs14    k14   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
 .ends dl_segment

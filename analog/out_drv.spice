@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------
 .subckt out_drv in out vdd vss
 
-xmn out in vss vss sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ only the rising output is timed
-xmp out in vdd vdd sg13_lv_pmos w=5.00u l=0.13u ng=2 ad=0.950p as=1.700p pd=5.76u ps=10.68u   $ 24 fF pin load
+xmn out in vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
+xmp out in vdd vdd sg13_lv_pmos w=5.00u l=0.13u ng=2 ad=0.950p as=1.700p pd=5.76u ps=10.68u   $ 24 fF pin load, both edges timed
 
 xw1 out vss cparasitic c=2f
 

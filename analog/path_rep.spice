@@ -16,7 +16,7 @@ xw1   pin   vss cparasitic c=5f
 
 * ------------------------------------------------------------ slave receiver copy
 xmsn  out   pin   vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
-xmsp  out   pin   vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+xmsp  out   pin   vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u
 xw2   out   vss cparasitic c=2f
 
 .ends path_rep

@@ -160,7 +160,9 @@ def schedule(settle=12, gated=6):
     The fine code is swept at coarse 3, low and high words in turn for the same reason.
     From coarse 5 up, each word is followed by a HOLD cycle and read on the second edge,
     because at the slow corner the output falls so late that the fine register clocks
-    after the next input fall. The top word is written last and held with we low.
+    after the next input fall. Each coarse change is held for a cycle too, because the
+    decoder settles slowly at the slow corner, and the first rising edge after a new entry
+    is up to 80 ps late there. The top word is written last and held with we low.
     """
     writes, groups = [], {}
 
@@ -171,8 +173,8 @@ def schedule(settle=12, gated=6):
     for k in range(settle):
         groups[(0, 15 * (k % 2))] = [write((0, 15 * (k % 2)))]
     for coarse in range(1, 8):
-        cycles = 1 if coarse < 5 else 2
         for fine in (0, 15):
+            cycles = 2 if coarse >= 5 or fine == 0 else 1
             groups[(coarse, fine)] = [write((coarse, fine), cycles)]
         if coarse == 3:
             for fine in (f for pair in zip(range(8), range(15, 7, -1)) for f in pair):
