@@ -127,9 +127,9 @@ xwhold  hold  vss   cparasitic c=3f                   $ runs past all eight deco
 * so the return path sees the same gate as the r NANDs. r_k and t_k must stay identical,
 * because a cell passes one edge as r falling and t rising and the other edge the other way
 * round, so any difference between them skews the two CLK90 edges by the coarse code.
-* The chain devices are 2.3 times the first cut's gate area, since the segment's mismatch
-* spread falls as the root of it. The output stage and its fine capacitors are only 1.2
-* times, because their switched charge sets most of the segment's power. The entry devices on in are not, so
+* The chain devices are 2.3 times the first cut's gate area, and the output stage with
+* its fine capacitors 1.7 times, since the segment's mismatch spread falls as the root of
+* the gate area. The entry devices on in are not, so
 * the input capacitance seen by clk_rx and path_rep grows by about 8 %.
 xwin    in    vss   cparasitic c=8f
 * cell 7
@@ -237,22 +237,22 @@ xpr1a   r1    t2    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 
 xpr1b   r1    e1    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr1a   r1    t2    nr1   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
 xnr1b   nr1   e1    vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
-xpt1a   t1    r1    vddf  vddf sg13_lv_pmos w=1.61u  l=0.13u  ng=1 ad=5.474e-13 as=5.474e-13 pd=3.9e-06 ps=3.9e-06   $ drives the output stage
-xpt1b   t1    vddf  vddf  vddf sg13_lv_pmos w=1.61u  l=0.13u  ng=1 ad=5.474e-13 as=5.474e-13 pd=3.9e-06 ps=3.9e-06
-xnt1a   t1    r1    nt1   vss  sg13_lv_nmos w=2.12u  l=0.13u  ng=1 ad=7.208e-13 as=7.208e-13 pd=4.92e-06 ps=4.92e-06
-xnt1b   nt1   vddf  vss   vss  sg13_lv_nmos w=2.12u  l=0.13u  ng=1 ad=7.208e-13 as=7.208e-13 pd=4.92e-06 ps=4.92e-06
+xpt1a   t1    r1    vddf  vddf sg13_lv_pmos w=2.28u  l=0.13u  ng=1 ad=7.752e-13 as=7.752e-13 pd=5.24e-06 ps=5.24e-06   $ drives the output stage
+xpt1b   t1    vddf  vddf  vddf sg13_lv_pmos w=2.28u  l=0.13u  ng=1 ad=7.752e-13 as=7.752e-13 pd=5.24e-06 ps=5.24e-06
+xnt1a   t1    r1    nt1   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06
+xnt1b   nt1   vddf  vss   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06
 xwr1    r1    vss   cparasitic c=1.5f
 xwt1    t1    vss   cparasitic c=1.5f
 xwe1    e1    vss   cparasitic c=1f
 * cell 0
-xpe0a   e0    in    vddf  vddf sg13_lv_pmos w=2.6u  l=0.13u  ng=1 ad=8.84e-13 as=8.84e-13 pd=5.88e-06 ps=5.88e-06   $ entry, 2x for the minimum delay
+xpe0a   e0    in    vddf  vddf sg13_lv_pmos w=3.2u  l=0.13u  ng=1 ad=1.088e-12 as=1.088e-12 pd=7.08e-06 ps=7.08e-06   $ entry, 2x for the minimum delay
 xpe0b   e0    sel0  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
 xne0a   e0    in    ne0   vss  sg13_lv_nmos w=1.6u   l=0.13u  ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06
 xne0b   ne0   sel0  vss   vss  sg13_lv_nmos w=3.3u   l=0.13u  ng=1 ad=1.122e-12 as=1.122e-12 pd=7.28e-06 ps=7.28e-06
-xpr0a   out   t1    vddf  vddf sg13_lv_pmos w=3.53u  l=0.13u  ng=1 ad=1.2e-12 as=1.2e-12 pd=7.74e-06 ps=7.74e-06   $ pull-up against the stacked pull-down, same fine LSB on both edges
-xpr0b   out   e0    vddf  vddf sg13_lv_pmos w=3.53u  l=0.13u  ng=1 ad=1.2e-12 as=1.2e-12 pd=7.74e-06 ps=7.74e-06
-xnr0a   out   t1    nr0   vss  sg13_lv_nmos w=2.64u   l=0.13u  ng=1 ad=8.976e-13 as=8.976e-13 pd=5.96e-06 ps=5.96e-06   $ drives the fine stage
-xnr0b   nr0   e0    vss   vss  sg13_lv_nmos w=2.64u   l=0.13u  ng=1 ad=8.976e-13 as=8.976e-13 pd=5.96e-06 ps=5.96e-06
+xpr0a   out   t1    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05   $ pull-up against the stacked pull-down, same fine LSB on both edges
+xpr0b   out   e0    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05
+xnr0a   out   t1    nr0   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06   $ drives the fine stage
+xnr0b   nr0   e0    vss   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06
 xwe0    e0    vss   cparasitic c=1f
 xwout   out   vss   cparasitic c=5f
 
@@ -353,37 +353,37 @@ xwf3    g3     vss   cparasitic c=2f
 * and adds no junction to out. An nmos capacitor was used first, but it is off below its
 * threshold, so it delayed the rising output by 0.43 of the falling output's LSB.
 * bit 0
-xk0     out    k0   cap_cmim w=2.68u l=2.68u   $ unit capacitor
-xs0     k0    g0    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06   $ switch, its resistance barely moves the span
+xk0     out    k0   cap_cmim w=3.19u l=3.19u   $ unit capacitor
+xs0     k0    g0    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06   $ switch, its resistance barely moves the span
 * bit 1
-xk1     out    k1   cap_cmim w=2.68u l=2.68u
-xs1     k1    g1    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk2     out    k2   cap_cmim w=2.68u l=2.68u
-xs2     k2    g1    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
+xk1     out    k1   cap_cmim w=3.19u l=3.19u
+xs1     k1    g1    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk2     out    k2   cap_cmim w=3.19u l=3.19u
+xs2     k2    g1    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
 * bit 2
-xk3     out    k3   cap_cmim w=2.68u l=2.68u
-xs3     k3    g2    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk4     out    k4   cap_cmim w=2.68u l=2.68u
-xs4     k4    g2    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk5     out    k5   cap_cmim w=2.68u l=2.68u
-xs5     k5    g2    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk6     out    k6   cap_cmim w=2.68u l=2.68u
-xs6     k6    g2    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
+xk3     out    k3   cap_cmim w=3.19u l=3.19u
+xs3     k3    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk4     out    k4   cap_cmim w=3.19u l=3.19u
+xs4     k4    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk5     out    k5   cap_cmim w=3.19u l=3.19u
+xs5     k5    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk6     out    k6   cap_cmim w=3.19u l=3.19u
+xs6     k6    g2    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
 * bit 3
-xk7     out    k7   cap_cmim w=2.68u l=2.68u
-xs7     k7    g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk8     out    k8   cap_cmim w=2.68u l=2.68u
-xs8     k8    g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk9     out    k9   cap_cmim w=2.68u l=2.68u
-xs9     k9    g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk10    out   k10   cap_cmim w=2.68u l=2.68u
-xs10    k10   g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk11    out   k11   cap_cmim w=2.68u l=2.68u
-xs11    k11   g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk12    out   k12   cap_cmim w=2.68u l=2.68u
-xs12    k12   g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk13    out   k13   cap_cmim w=2.68u l=2.68u
-xs13    k13   g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
-xk14    out   k14   cap_cmim w=2.68u l=2.68u
-xs14    k14   g3    vss   vss  sg13_lv_nmos w=0.5u  l=0.13u  ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06
+xk7     out    k7   cap_cmim w=3.19u l=3.19u
+xs7     k7    g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk8     out    k8   cap_cmim w=3.19u l=3.19u
+xs8     k8    g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk9     out    k9   cap_cmim w=3.19u l=3.19u
+xs9     k9    g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk10    out   k10   cap_cmim w=3.19u l=3.19u
+xs10    k10   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk11    out   k11   cap_cmim w=3.19u l=3.19u
+xs11    k11   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk12    out   k12   cap_cmim w=3.19u l=3.19u
+xs12    k12   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk13    out   k13   cap_cmim w=3.19u l=3.19u
+xs13    k13   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
+xk14    out   k14   cap_cmim w=3.19u l=3.19u
+xs14    k14   g3    vss   vss  sg13_lv_nmos w=0.71u  l=0.13u  ng=1 ad=2.414e-13 as=2.414e-13 pd=2.1e-06 ps=2.1e-06
 .ends dl_segment

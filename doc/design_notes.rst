@@ -2526,3 +2526,103 @@ node. With the shunt added by hand the crossing runs gave 0 runts (CLK90's phase
 the glitch bench at tt and 533 MHz with the shunt in the deck gave 0 runts and phases of 46.1 to 54.6 %
 (``signoff sim``, schematic, 334 s of CPU). The clock-path bench's code deck fails at that crossing in
 the same way and has no shunt yet (open item clkpath_crossings).
+
+20. Both CLK90 edges and the line's mismatch
+--------------------------------------------
+
+A DQS strobe captures on both edges, so CLK90's fall must follow CLK's fall by the same quarter period
+as its rise follows CLK's rise. The first cut timed only the rise, and the loop bench gave falling-edge
+errors of 47 to 71 ps at tt and ss_hot. The slave path now passes both edges through matched stages, and
+the line is wider for a smaller mismatch spread. The segment bench prints the rising and the falling
+delay (input edge to output edge of the same direction) at fine 0 and 15 of every coarse code, each
+edge's mean fine LSB and the worst ratio of the two.
+
+The first cut's fine LSB differed between the edges by more than a factor of two, far more than the
+output NAND's stacked pull-down against its single pull-up could explain, and in the other direction.
+The fine units were nmos capacitors with their channel grounded, which are off below the threshold, so
+a rising output crossed half the supply before most of the unit's charge was taken. The units are now
+MIM capacitors (cap_cmim), whose charge is linear in the swing, with the switch on the bottom plate as
+before. The table below gives the fine LSB of each edge (segment bench, 533 MHz, schematic, mean over
+the eight coarse codes). The first cut's figures come from the same bench run by hand, at ss_hot at
+coarse 0 alone, because its rising delays at the other codes fell on the first cycle after a coarse
+change (see the last note below); the others come from ``signoff sim``, 89 to 94 s of CPU a run.
+
+=====================  ==================  ==================  ==================
+Fine LSB (ps)          tt                  ss_hot              ff_cold
+=====================  ==================  ==================  ==================
+first cut, fall        10.2                12.7 (coarse 0)     8.28
+first cut, rise        4.4                 5.5 (coarse 0)      3.37
+now, fall              10.85               15.42               7.35
+now, rise              10.86               16.76               6.44
+=====================  ==================  ==================  ==================
+
+The remaining fixed difference between the edges was cancelled inside the existing stages. The slave
+receiver's pull-up (clk_rx xms1p, with path_rep's copy xmsp) went from 2.0 to 5.6 µm and out_drv's
+pull-down from 2.0 to 3.0 µm. The table gives CLK90's falling path (CLK fall to CLK90 fall) less its
+rising path, from the mismatch deck without mismatch and with the falling edges measured as well, run by
+hand at the code given (schematic, the fifth cycle).
+
+==================  ==========  ===================  ==========================
+Corner, frequency   Code        Fall less rise (ps)  Slave less half master (ps)
+==================  ==========  ===================  ==========================
+tt, 533 MHz, first  1/8         +34.2                +5.45
+tt, 533 MHz         1/8         +6.9                 +0.96
+tt, 400 MHz         2/8         +4.4                 +0.89
+ss_hot, 533 MHz     0/8         +1.9                 -3.47
+ss_hot, 400 MHz     1/4         +6.9                 +8.2
+ff_cold, 533 MHz    4/8         -3.2                 +2.07
+ff_cold, 400 MHz    6/8         -3.5                 +2.14
+==================  ==========  ===================  ==========================
+
+The glitch bench at ss_hot and 400 MHz (``signoff sim``, schematic, 236 s of CPU) gave 0 runts and
+CLK90 phases of 48.3 to 52.3 % of the period, against 45.9 to 54.1 % before. Read from its waveforms, the
+high phase in the steady cycles lies between 50.1 and 50.5 % at every code that the slave visits, and the
+extremes are the first cycles after a coarse change.
+
+The line's chain NANDs are 2.3 times the first cut's gate area and the output stage with its fine
+capacitors 1.7 times. The entry devices on the in pin are held near their first sizes, and the input
+charge of the in pin over a full swing rose from 41.6 to 45.0 fF (rising) and from 43.5 to 46.7 fF
+(falling), by 7 to 8 % (tt, by hand). The table gives the mismatch bench (``signoff sim``, 30 samples
+with the default seeds, tt, 533 MHz, coarse 3 and fine 8, schematic, 28 to 41 s of CPU a sample).
+
+=========================================  ==============  ===================
+Figure                                     First cut       Now
+=========================================  ==============  ===================
+slave_error_ps mean                        6.5 ps          0.90 ps
+slave_error_ps σ                           6.5 ps          5.23 ps
+mean and 3σ (slave_mismatch, limit 20 ps)  25.9 ps         16.6 ps
+segment σ, pooled                          4.5 to 4.8 ps   3.42 ps
+=========================================  ==============  ===================
+
+The segment's spread of 3.42 ps is still above the 3.0 ps of the mismatch budget, because the entry
+devices on the in pin and the output stage grew less than the chain. The sizing was chosen before the
+run and not changed after it.
+
+The tracking power rose from 2.345 to 2.566 mW (power bench, ``signoff sim``, tt, 533 MHz, schematic,
+515 s of CPU), of which the analog blocks take 1.346 mW and the three segments 0.554 mW, so the row is
+missed until the logic's share falls.
+
+The failures below were met on the way.
+
+- With the chain and the output stage both at 2.3 times and 13.8 µm² fine units, the rising LSB was
+  1.21 times the falling one, the segment drew 405 µW at its top word (segment bench, tt), and the
+  delay moved by more than half an LSB in three cycles with we low. The supply filter's 400 Ω then
+  dropped about 135 mV, which moved the delay as the filter settled. The output stage went back to 1.7
+  times, with 10.2 µm² units.
+- With the r NANDs' e-side devices at 1.7 times and the t NANDs' tied devices at 2.3 times, the rising
+  delay fell behind the falling one by 6 to 7 ps a coarse code (segment bench, tt), because a cell passes
+  one edge as r falling and t rising and the other edge the other way round. The r and t NANDs are now
+  identical, and the skew lies between 2 and 15 ps at every code at tt.
+- A slave receiver of 1.8/3.4 µm balanced the edges (0.3 ps at tt, 533 MHz) but moved the slave's
+  offset against half the master from 5.5 to 23.8 ps. A weak pull-down makes the receiver's delay
+  follow its load, and the second replica's output drives only the converter (design review N2), so the
+  copy in path_rep no longer tracked. The pull-down stayed at 3.0 µm, and the pull-up grew instead.
+- With the entry's select-side nmos at 4.0 µm the first rising edge after a coarse change came up to
+  98 ps late at ss_hot, because the nor4 decoder's output rises slowly into that gate. The first cut
+  shows the same on a smaller scale (63 ps at coarse 6, ss_hot), and the segment bench had read its
+  rising delays at coarse 1 to 4 on that first cycle. The select-side gate load is back to the first
+  cut's, and the bench holds every fine-0 word for a second cycle, as it already did from coarse 5 up.
+- An output stage at 1.2 times, to bring the power under the row, left the power bench's deck without an
+  operating point (every search ended in NaN, tt). The same deck with the first cut's segment and the
+  new receiver and driver failed too, while the 1.7-times netlist converged, so the cause lies in the
+  deck's search and not in one block. The 1.7-times output stage was kept.
