@@ -2577,7 +2577,9 @@ ff_cold, 400 MHz    6/8         -3.5                 +2.14
 The glitch bench at ss_hot and 400 MHz (``signoff sim``, schematic, 236 s of CPU) gave 0 runts and
 CLK90 phases of 48.3 to 52.3 % of the period, against 45.9 to 54.1 % before. Read from its waveforms, the
 high phase in the steady cycles lies between 50.1 and 50.5 % at every code that the slave visits, and the
-extremes are the first cycles after a coarse change.
+extremes are the first cycles after a coarse change. At ss_hot and 533 MHz the same bench gave 0 runts and
+phases of 46.5 to 55.0 % (268 s of CPU). The ripple bench at 400 MHz gave 22.8 ps at tt and 19.9 ps at
+ss_hot (``signoff sim``, schematic, 108 s of CPU each), against 23.8 and 23.0 ps in the last CI run.
 
 The line's chain NANDs are 2.3 times the first cut's gate area and the output stage with its fine
 capacitors 1.7 times. The entry devices on the in pin are held near their first sizes, and the input
