@@ -127,9 +127,9 @@ xwhold  hold  vss   cparasitic c=3f                   $ runs past all eight deco
 * so the return path sees the same gate as the r NANDs. r_k and t_k must stay identical,
 * because a cell passes one edge as r falling and t rising and the other edge the other way
 * round, so any difference between them skews the two CLK90 edges by the coarse code.
-* The chain devices are 2.3 times the first cut's gate area, and the output stage with
-* its fine capacitors 1.7 times, since the segment's mismatch spread falls as the root of
-* the gate area. The entry devices on in are not, so
+* The chain's switching devices are 2.3 times the first cut's gate area and its static
+* stack devices twice, and the output stage with its fine capacitors 1.7 times, since the
+* segment's mismatch spread falls as the root of the gate area. The entry devices on in are not, so
 * the input capacitance seen by clk_rx and path_rep grows by about 8 %.
 xwin    in    vss   cparasitic c=8f
 * cell 7

@@ -2581,8 +2581,8 @@ extremes are the first cycles after a coarse change. At ss_hot and 533 MHz the s
 phases of 46.5 to 55.0 % (268 s of CPU). The ripple bench at 400 MHz gave 22.8 ps at tt and 19.9 ps at
 ss_hot (``signoff sim``, schematic, 108 s of CPU each), against 23.8 and 23.0 ps in the last CI run.
 
-The line's chain NANDs are 2.3 times the first cut's gate area and the output stage with its fine
-capacitors 1.7 times. The entry devices on the in pin are held near their first sizes, and the input
+The line's chain NANDs are 2.3 times the first cut's gate area in their switching devices and twice in
+their static stack devices, and the output stage with its fine capacitors is 1.7 times. The entry devices on the in pin are held near their first sizes, and the input
 charge of the in pin over a full swing rose from 41.6 to 45.0 fF (rising) and from 43.5 to 46.7 fF
 (falling), by 7 to 8 % (tt, by hand). The table gives the mismatch bench (``signoff sim``, 30 samples
 with the default seeds, tt, 533 MHz, coarse 3 and fine 8, schematic, 28 to 41 s of CPU a sample).
