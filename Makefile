@@ -7,7 +7,7 @@ RTL     := $(sort $(wildcard rtl/*.sv))
 BEHAV   := $(sort $(wildcard behav/*.sv))
 FCLK    ?= 400
 
-.PHONY: loop build check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clean
+.PHONY: loop build check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clkpath clean
 
 # ---------------------------------------------------------------- closed loop at tt
 loop: build
@@ -49,7 +49,21 @@ review-r1:
 	  > build/review-r1/$(R1_CORNER).txt 2>&1; status=$$?; cat build/review-r1/$(R1_CORNER).txt; exit $$status
 
 review-r2:
-	$(PYTHON) benches/clkpath.py --corner ss_hot --fclk 533 --segment
+	$(PYTHON) benches/clkpath.py --corner ss_hot --mhz 533 --only timing
+
+# Clock path with the core's own blocks, the converter's stop legs from their real drivers and the
+# replicas against the slave's fixed path, one corner at a time, logged in build/clkpath.
+CLKPATH_CORNERS ?= tt ss_hot ff_cold
+CLKPATH_EDGE    ?= 100
+
+clkpath:
+	mkdir -p build/clkpath
+	@status=0; for corner in $(CLKPATH_CORNERS); do \
+	  echo "== clkpath $$corner $(CLKPATH_EDGE) ps"; \
+	  $(PYTHON) benches/clkpath.py --corner $$corner --edge $(CLKPATH_EDGE) \
+	    > build/clkpath/$${corner}_$(CLKPATH_EDGE).txt 2>&1 || status=1; \
+	  cat build/clkpath/$${corner}_$(CLKPATH_EDGE).txt; \
+	done; exit $$status
 
 review-r4:
 	$(PYTHON) benches/segment_capture.py --corner tt

@@ -9,11 +9,13 @@
 
 * receiver
 xrx    clk slv clk_t clk_c clk_d vdd vss clk_rx
+xcload clk_c cidle vss vss vss vss vss vss vss vss vss vdd vdd vss dl_segment   $ same load as mst, parked
 
 * slave path
 xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n hold_s vdd vss dl_segment
 xslvlo hold_s vdd vss sg13g2_tielo                      $ the slave keeps running in HOLD
 xdrv   sout clk90 vdd vss out_drv
+xpinld clk90 vdd vss rx_dummy                           $ the load path_rep's pin carries
 
 * master line
 xmst   clk_t lead mst qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcn0 qcn1 qcn2 qfn0 qfn1 qfn2 qfn3

@@ -17,20 +17,21 @@ xmm1p clkb  clk   vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p 
 * cross-coupled pair pulls the two crossings together.
 xmm2n clkp  clkb  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 xmm2p clkp  clkb  vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
-xmtgn clkbc vdd   clkb vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-xmtgp clkbc vss   clkb vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
-xmx1n clkbc clkp  vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
-xmx1p clkbc clkp  vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xmtgn clkbc vdd   clkb vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xmtgp clkbc vss   clkb vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
+xmx1n clkbc clkp  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmx1p clkbc clkp  vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
 xmx2n clkp  clkbc vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
 xmx2p clkp  clkbc vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------ clk_t and clk_c
-* The clk_c stage is weak and long, so that its light load gives it the delay of
-* the loaded clk_t stage.
-xmm3n clk_t clkp  vss vss sg13_lv_nmos w=1.80u l=0.13u ng=1 ad=0.612p as=0.612p pd=4.28u ps=4.28u   $ same edge as slv
-xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=3.60u l=0.13u ng=2 ad=0.684p as=1.224p pd=4.36u ps=8.08u
-xmc3n clk_c clkbc vss vss sg13_lv_nmos w=0.235u l=0.26u ng=1 ad=0.080p as=0.080p pd=1.15u ps=1.15u  $ lands the clk_c fall on the clk_t rise
-xmc3p clk_c clkbc vdd vdd sg13_lv_pmos w=0.60u l=0.26u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* clk_c's last stage is a copy of the slave receiver, loaded as mst is, so the
+* converter's stop legs see the same edge from both. Its timing is set by the
+* pass gate and the cross-coupled pair ahead of it.
+xmm3n clk_t clkp  vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n
+xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ as xms1p
+xmc3n clk_c clkbc vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n
+xmc3p clk_c clkbc vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ as xms1p
 
 * ------------------------------------------------------------ clk_d
 xmd1n clkdb clkb  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
@@ -41,7 +42,7 @@ xmd2p clk_d clkdb vdd vdd sg13_lv_pmos w=6.00u l=0.13u ng=2 ad=1.140p as=2.040p 
 * ------------------------------------------------------------ wires
 xw1 slv   vss cparasitic c=2f
 xw2 clk_t vss cparasitic c=2f
-xw3 clk_c vss cparasitic c=1f
+xw3 clk_c vss cparasitic c=2f
 xw4 clk_d vss cparasitic c=2f
 
 .ends clk_rx

@@ -11,4 +11,9 @@ xrep1  seg1  lead  vdd vss path_rep
 xseg2  lead  seg2  cn0 cn1 cn2 fn0 fn1 fn2 fn3 we rst_n hold vdd vss dl_segment
 xrep2  seg2  out   vdd vss path_rep
 
+* second replica's load
+* A parked segment gives out the input load that lead and slv see. hold deselects every
+* entry, so its line stays static, and we low keeps its registers shut.
+xload  out   idle  vss vss vss vss vss vss vss vss vss vdd vdd vss dl_segment
+
 .ends mst_line

@@ -167,10 +167,9 @@ def preamble(title, corner, mhz, blocks):
 {sim.header(corner)}
 {includes}
 .param tper={1e3 / mhz:.6f}n
-{segment_load()}
 vrx   vdd_rx  0 {{vdd}}
 vdrv  vdd_drv 0 {{vdd}}
-vrep  vdd_rep 0 {{vdd}}
+vmst  vdd_mst 0 {{vdd}}
 vdig  vdd_dig 0 {{vdd}}
 vb    vdd_b   0 {{vdd}}
 """
@@ -188,53 +187,95 @@ wrdata waves.txt {probes}
 """
 
 
-RECEIVER_LOADS = """* ------------------------------------------------------------ receiver loads
-xls   slv vdd_b 0 seg_load
-xlm   clk_t vdd_b 0 seg_load
-xlt1  clk_t vdd_b 0 tdc_in
-xlt2  clk_t vdd_b 0 tdc_in
-xlc   clk_c vdd_b 0 tdc_in
-xarm  armq armqn clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbp_1
-"""
+# Stop settings of the converter's front end, in the order the timing deck steps through them:
+# label, sel0, sel1, win. Each is held for SETTING_PERIODS periods and timed in all but the first.
+SETTINGS = (("clkc_window", 0, 0, 1), ("mst_window", 1, 0, 1), ("clkc_full", 0, 0, 0),
+            ("lead_full", 0, 1, 0), ("lag_full", 1, 1, 0))
+SOURCES_OF = {"clkc": "clk_c", "mst": "mst", "lead": "lead", "lag": "clk_t"}
+SETTLE_PERIODS = 3
+SETTING_PERIODS = 3
+CODE = (3, 8)
 
 
-def timing_deck(corner, mhz, edge_ps):
-    """Receiver, output driver and replica, each loaded by its next stage."""
-    vectors = ["clk", "slv", "clk_t", "clk_c", "clk_d", "clk90", "slv2", "xrep.pin", "rep"]
-    supplies = ["vrx", "vdrv", "vrep"]
-    probes = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i({name})" for name in supplies)
-    body = f"""
-{RECEIVER_LOADS}xdiv  clk_d clk_q vdd_dig 0 div4
-* Ten kit inverters stand in for the retiming block's free-running clock load.
-* They match the earlier flip-flop design, not the present TSPC strobes.
-xrt0  rt0 clk_d vdd_b 0 sg13g2_inv_1
-xrt1  rt1 clk_d vdd_b 0 sg13g2_inv_1
-xrt2  rt2 clk_d vdd_b 0 sg13g2_inv_1
-xrt3  rt3 clk_d vdd_b 0 sg13g2_inv_1
-xrt4  rt4 clk_d vdd_b 0 sg13g2_inv_1
-xrt5  rt5 clk_d vdd_b 0 sg13g2_inv_1
-xrt6  rt6 clk_d vdd_b 0 sg13g2_inv_1
-xrt7  rt7 clk_d vdd_b 0 sg13g2_inv_1
-xrt8  rt8 clk_d vdd_b 0 sg13g2_inv_1
-xrt9  rt9 clk_d vdd_b 0 sg13g2_inv_1
-xrt10 rt10 clk_d vdd_b 0 sg13g2_inv_1
+def code_ties(coarse, fine, vdd_name):
+    """Kit tie cells that hold one code word on the segments' code pins."""
+    bits = [(coarse >> index) & 1 for index in range(3)] + [(fine >> index) & 1 for index in range(4)]
+    return "\n".join(f"xt{name}  {name} {vdd_name} 0 sg13g2_tie{'hi' if bit else 'lo'}"
+                      for name, bit in zip(BITS, bits))
 
-* ------------------------------------------------------------ output
-xdrv  slv clk90 vdd_drv 0 out_drv
-xfo4  load clk90 vdd_b 0 sg13g2_buf_16
+
+def core_blocks(slave=BITS, first=BITS, second=BITS, we_slave="we", we_master="we", vdd_name="vdd_b"):
+    """The blocks that load clk_rx in the core, wired as in arovern_core, with the code pins of the
+    slave and of both master segments on the nodes named."""
+    return f"""* ------------------------------------------------------------ slave path and CLK90 load
+xslave slv sout {' '.join(slave)} {we_slave} rst_n hold {vdd_name} 0 dl_segment
+xdrv  sout clk90 vdd_drv 0 out_drv
+xfo4  load clk90 {vdd_name} 0 sg13g2_buf_16
+xpinld clk90 vdd_drv 0 rx_dummy
 xwp   clk90 0 cparasitic c=5f
 xcl   load 0 cparasitic c=100f
 
-* ------------------------------------------------------------ replica
-* A second receiver on the pin drives the replica, so that the replica sees the
-* same edge that out_drv sees and clk_t keeps its own load.
-xrx2  clk slv2 clk_t2 clk_c2 clk_d2 vdd_b 0 clk_rx
-xls2  slv2 vdd_b 0 seg_load
-xrep  slv2 rep vdd_rep 0 path_rep
-xlr   rep vdd_b 0 seg_load
+* ------------------------------------------------------------ master line and clk_c's parked segment
+xmst  clk_t lead mst {' '.join(first)} {' '.join(second)}
++     {we_master} rst_n hold vdd_mst 0 mst_line
+xcload clk_c cidle 0 0 0 0 0 0 0 0 0 {vdd_name} {vdd_name} 0 dl_segment
+
+* ------------------------------------------------------------ converter front end
+xfront clk_d clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b {vdd_name} 0 tdc_front
+xarm  arm  {vdd_name} 0 sg13g2_tielo
+xhalt halt {vdd_name} 0 sg13g2_tielo
+xhold hold {vdd_name} 0 sg13g2_tielo
+xwgs  go_slow 0 cparasitic c=4f
+xwgf  go_fast 0 cparasitic c=4f
 """
-    text = (preamble("clock path timing bench", corner, mhz, ("clk_rx", "out_drv", "path_rep", "div4"))
-            + source(edge_ps) + body + closing(TIMING_STOP, "2p", probes))
+
+
+def setting_times(mhz):
+    """Start of each front-end setting in ns, and the run's end."""
+    period = 1e3 / mhz
+    starts = [0.2 + (SETTLE_PERIODS + SETTING_PERIODS * index) * period for index in range(len(SETTINGS))]
+    return starts, starts[-1] + SETTING_PERIODS * period
+
+
+def select_sources(mhz):
+    """PWL sources and kit buffers that step sel0, sel1 and win through SETTINGS."""
+    starts, _ = setting_times(mhz)
+    lines = []
+    for column, name in ((1, "sel0"), (2, "sel1"), (3, "win")):
+        points = [f"0 {'{vdd}' if SETTINGS[0][column] else '0'}"]
+        for start, previous, setting in zip(starts[1:], SETTINGS, SETTINGS[1:]):
+            if setting[column] != previous[column]:
+                points += [f"{start:.4f}n {'{vdd}' if previous[column] else '0'}",
+                           f"{start + 0.05:.4f}n {'{vdd}' if setting[column] else '0'}"]
+        lines += [f"v{name}  {name}_s 0 pwl({' '.join(points)})",
+                  f"xb{name} {name} {name}_s vdd_b 0 sg13g2_buf_1"]
+    return "\n".join(lines) + "\n"
+
+
+def timing_deck(corner, mhz, edge_ps, code=CODE):
+    """Receiver, slave path, master line and converter front end, each loaded by its next stage."""
+    vectors = ["clk", "slv", "sout", "clk90", "clk_t", "clk_c", "clk_d", "lead", "mst",
+               "xmst.seg1", "xmst.seg2", "xfront.smk"]
+    supplies = ["vrx", "vdrv"]
+    probes = " ".join(f"v({name})" for name in vectors) + " " + " ".join(f"i({name})" for name in supplies)
+    _, stop = setting_times(mhz)
+    body = f"""
+{core_blocks()}
+* ------------------------------------------------------------ code bus, divider and retiming
+* we stays high, so every cycle stores the same word.
+vrst  rst0 0 pwl(0 0 0.3n 0 0.35n {{vdd}})
+xbrst rst_n rst0 vdd_b 0 sg13g2_buf_1
+xtwe  we vdd_b 0 sg13g2_tiehi
+{code_ties(*code, "vdd_b")}
+xdiv  clk_d clk_q vdd_dig 0 div4
+xrt   clk_d rst_n 0 0 {' '.join(['0'] * 21)}
++     {' '.join('r' + name for name in MASTER + SECOND + SLAVE)} rwe_m rwe_s vdd_dig 0 code_rt
+
+* ------------------------------------------------------------ front-end settings
+{select_sources(mhz)}"""
+    text = (preamble("clock path timing bench", corner, mhz,
+                     ("clk_rx", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
+            + source(edge_ps) + body + closing(stop, "4p", probes))
     return text, vectors + [f"i({name})" for name in supplies]
 
 
@@ -244,17 +285,16 @@ def code_deck(corner, mhz, edge_ps):
     probes = " ".join(f"v({name})" for name in vectors) + " i(vdig)"
     inputs = "\n".join(f"xb{bit}{side}  {bit[0]}{side}{bit[1]} {'even' if index % 2 == 0 else 'odd'}q vdd_b 0 sg13g2_buf_1"
                        for side in "mns" for index, bit in enumerate(BITS))
-    loads = "\n".join(f"xw{name} {name} 0 cparasitic c=4f" for name in MASTER + SECOND + SLAVE)
     body = f"""
-{RECEIVER_LOADS}
+{core_blocks(SLAVE, MASTER, SECOND, "we_s", "we_m")}
 * ------------------------------------------------------------ divider and retiming
 xdiv  clk_d clk_q vdd_dig 0 div4
 xrt   clk_d rst_n wr_m wr_s cm0 cm1 cm2 fm0 fm1 fm2 fm3 cn0 cn1 cn2 fn0 fn1 fn2 fn3 cs0 cs1 cs2 fs0 fs1 fs2 fs3
 +     {' '.join(MASTER)} {' '.join(SECOND)}
 +     {' '.join(SLAVE)} we_m we_s vdd_dig 0 code_rt
-{loads}
-xwwm  we_m 0 cparasitic c=6f
-xwws  we_s 0 cparasitic c=4f
+xsel0 sel0 vdd_b 0 sg13g2_tielo
+xsel1 sel1 vdd_b 0 sg13g2_tielo
+xwin  win  vdd_b 0 sg13g2_tielo
 
 * ------------------------------------------------------------ logic stand-in on clk_q
 vrst  rsrc 0 pwl(0 0 {RESET}n 0 {RESET + 0.05}n {{vdd}})
@@ -273,67 +313,104 @@ xde   evenq clk_q dev rst_n vdd_b 0 sg13g2_dfrbpq_1
 xdo   oddq  clk_q dod rst_n vdd_b 0 sg13g2_dfrbpq_1
 {inputs}
 """
-    text = (preamble("code retiming bench", corner, mhz, ("clk_rx", "code_rt", "div4"))
+    text = (preamble("code retiming bench", corner, mhz,
+                     ("clk_rx", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
             + source(edge_ps) + body + closing(CODE_STOP, "5p", probes))
     return text, vectors + ["i(vdig)"]
 
 
 # ---------------------------------------------------------------- figures
 
+def setting_windows(mhz):
+    """Time window in seconds of each setting's timed periods, keyed by its label."""
+    period = 1e3 / mhz
+    starts, _ = setting_times(mhz)
+    return {setting[0]: ((start + period) * 1e-9, (start + SETTING_PERIODS * period) * 1e-9)
+            for setting, start in zip(SETTINGS, starts)}
+
+
+def leg_delay(source_falls, stop_rises, window, longest):
+    """Mean delay from each source fall inside window to the next stop-clock rise.
+
+    A stop rise that comes after the window's end belongs to the next setting, so such an edge is
+    left out; at least one edge must remain, and none may take longer than longest.
+    """
+    begin, end = window
+    source_falls = np.asarray(source_falls, dtype=float)
+    chosen = source_falls[(source_falls >= begin) & (source_falls < end)]
+    delay = waves.delays(chosen, stop_rises)
+    inside = np.isfinite(delay) & (chosen + delay < end)
+    if not np.any(inside):
+        raise WaveError("no source edge whose stop clock rises inside its setting")
+    delay = delay[inside]
+    if np.any(delay > longest):
+        raise WaveError(f"a stop leg took {np.max(delay) * 1e12:.0f} ps, over {longest * 1e12:.0f} ps")
+    return float(np.mean(delay))
+
+
 def timing_figures(data, vdd, mhz):
     period = 1e3 / mhz * 1e-9
     time = data["time"]
     stop = time[-1]
-    settled = 5e-9
+    settled = SETTLE_PERIODS * period
 
-    def after(values):
-        return values[values > settled]
+    def falls(name):
+        found = edges(time, data[name], vdd, "fall")
+        return found[found > settled]
 
-    clk_rise = after(edges(time, data["clk"], vdd, "rise"))
-    clk_fall = after(edges(time, data["clk"], vdd, "fall"))
+    def stage(source, source_edge, target, target_edge):
+        first = edges(time, data[source], vdd, source_edge)
+        return float(np.mean(path_delays(first[first > settled], edges(time, data[target], vdd, target_edge),
+                                         period, stop)))
+
     out = {}
 
-    # fixed path and replica
-    fixed = path_delays(clk_rise, edges(time, data["clk90"], vdd, "rise"), period, stop)
-    out["fixed_path_ps"] = np.mean(fixed) * 1e12
-    replica = path_delays(after(edges(time, data["slv2"], vdd, "fall")), edges(time, data["rep"], vdd, "fall"),
-                          period, stop)
-    out["rep_delay_ps"] = np.mean(replica) * 1e12
-    out["rep_offset_ps"] = out["rep_delay_ps"] - out["fixed_path_ps"]
+    # fixed path against both replicas
+    receiver = stage("clk", "rise", "slv", "fall")
+    driver = stage("sout", "fall", "clk90", "rise")
+    out["fixed_path_ps"] = (receiver + driver) * 1e12
+    out["receiver_ps"] = receiver * 1e12
+    out["driver_ps"] = driver * 1e12
+    for index, (begin, end) in enumerate((("xmst.seg1", "lead"), ("xmst.seg2", "mst")), start=1):
+        replica = stage(begin, "fall", end, "fall")
+        out[f"rep{index}_delay_ps"] = replica * 1e12
+        out[f"rep{index}_error_ps"] = (replica - receiver - driver) * 1e12
+    out["seg_slave_ps"] = stage("slv", "fall", "sout", "fall") * 1e12
+    out["seg_master1_ps"] = stage("clk_t", "fall", "xmst.seg1", "fall") * 1e12
+    out["seg_master2_ps"] = stage("lead", "fall", "xmst.seg2", "fall") * 1e12
+    slave = stage("clk", "rise", "clk90", "rise")
+    master = stage("clk_t", "fall", "mst", "fall")
+    out["slave_error_ps"] = (slave - master / 2) * 1e12
 
-    # the offset stage by stage, replica minus slave path
-    def stage(source, source_edge, target, target_edge, begin=settled):
-        first = edges(time, data[source], vdd, source_edge)
-        return np.mean(path_delays(first[first > begin], edges(time, data[target], vdd, target_edge), period, stop))
+    # clk_c's fall half a period after clk_t's
+    half = path_delays(falls("clk_t"), edges(time, data["clk_c"], vdd, "fall"), period, stop)
+    out["clkc_half_ps"] = (np.mean(half) - period / 2) * 1e12
 
-    out["rep_drv_extra_ps"] = (stage("slv2", "fall", "xrep.pin", "rise") - stage("slv", "fall", "clk90", "rise")) * 1e12
-    out["rep_rx_extra_ps"] = (stage("xrep.pin", "rise", "rep", "fall") - stage("clk", "rise", "slv", "fall")) * 1e12
-
-    # master branch
-    start = after(edges(time, data["clk_t"], vdd, "fall"))
-    clkt_rise = after(edges(time, data["clk_t"], vdd, "rise"))
-    out["clkc_skew_ps"] = np.mean(nearest_offsets(clkt_rise, edges(time, data["clk_c"], vdd, "fall"),
-                                                  period / 4)) * 1e12
-    half = path_delays(start, edges(time, data["clk_c"], vdd, "fall"), period, stop)
-    pin_half = path_delays(clk_rise, clk_fall, period, stop)
-    count = min(half.size, pin_half.size)
-    out["master_duty_ps"] = np.mean(half[:count] - pin_half[:count]) * 1e12
+    # stop legs of the converter, each from its own source's fall
+    windows = setting_windows(mhz)
+    stop_rises = edges(time, data["xfront.smk"], vdd, "rise")
+    legs = {}
+    for label, *_ in SETTINGS:
+        source = SOURCES_OF[label.split("_")[0]]
+        legs[label] = leg_delay(edges(time, data[source], vdd, "fall"), stop_rises, windows[label], period)
+        out[f"leg_{label}_ps"] = legs[label] * 1e12
+    out["stop_skew_window_ps"] = (legs["mst_window"] - legs["clkc_window"]) * 1e12
+    out["lead_skew_full_ps"] = (legs["lead_full"] - legs["clkc_full"]) * 1e12
+    out["lag_skew_full_ps"] = (legs["lag_full"] - legs["clkc_full"]) * 1e12
 
     # edges
     def rate(name, edge):
         return steady_mean(waves.edge_rate(time, data[name], 0.2 * vdd, 0.8 * vdd, edge), 3) * 1e12
 
     out["edge_at_pin_ps"] = rate("clk", "rise")
-    out["slv_fall_ps"] = rate("slv", "fall")
-    out["clkt_fall_ps"] = rate("clk_t", "fall")
-    out["rep_fall_ps"] = rate("rep", "fall")
-    out["rep_edge_ps"] = rate("xrep.pin", "rise")
+    for name in ("slv", "clk_t", "clk_c", "lead", "mst"):
+        out[f"{name.replace('_', '')}_fall_ps"] = rate(name, "fall")
 
     # power over whole cycles
-    begin = clk_rise[0]
-    finish = begin + 4 * period
-    for name, label in (("vrx", "rx"), ("vdrv", "drv"), ("vrep", "rep")):
-        out[f"{label}_power_mw"] = mean_power(time, data[f"i({name})"], vdd, begin, finish) * 1e3
+    begin = edges(time, data["clk"], vdd, "rise")
+    begin = begin[begin > settled][0]
+    for name, label in (("vrx", "rx"), ("vdrv", "drv")):
+        out[f"{label}_power_mw"] = mean_power(time, data[f"i({name})"], vdd, begin, begin + 4 * period) * 1e3
     return out
 
 
@@ -393,15 +470,17 @@ def main(argv=None):
     parser.add_argument("--edge", type=int, default=100, choices=sorted(SOURCES))
     parser.add_argument("--only", choices=("timing", "code"))
     args = parser.parse_args(argv)
-    folder = sim.work_dir(f"/tmp/arovern_clkpath/{args.corner}_{args.mhz:g}_{args.edge}")
+    folder = sim.work_dir(str(ROOT / "build" / "clkpath" / f"{args.corner}_{args.mhz:g}_{args.edge}"))
     result = {}
+    cpu_s = 0.0
     try:
         vdd = float(sim.corners()[args.corner]["vdd"])
         for name, build, judge in (("timing", timing_deck, timing_figures), ("code", code_deck, code_figures)):
             if args.only and args.only != name:
                 continue
             text, vectors = build(args.corner, args.mhz, args.edge)
-            sim.run(text, folder / name, name=name)
+            _, seconds = sim.run_timed(text, folder / name, name=name)
+            cpu_s += seconds
             data = sim.read_wrdata(folder / name / "waves.txt", vectors)
             result.update(judge(data, vdd, args.mhz))
     except (sim.SimError, WaveError, KeyError) as error:
@@ -410,6 +489,7 @@ def main(argv=None):
     print(f"# clkpath, schematic, corner {args.corner}, {args.mhz:g} MHz, CLK pin edge target {args.edge} ps")
     for name, value in result.items():
         print(f"{name} = {value:.2f}")
+    print(f"cpu_s = {cpu_s:.1f}")
     return 0
 
 

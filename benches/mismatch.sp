@@ -16,6 +16,8 @@ Arovern mismatch bench
 .include analog/dl_segment.spice
 .include analog/path_rep.spice
 .include analog/out_drv.spice
+.include analog/rx_dummy.spice
+.include analog/tdc_front.spice
 .include analog/div4.spice
 .param vdd = 1.2
 
@@ -76,26 +78,23 @@ xdrv   sout   clk90 vdd 0 out_drv
 * ------------------------------------------------------------ CLK90 load
 xld    ldo    clk90 vload 0 sg13g2_buf_16            $ fan-out of four into 100 fF
 xldw   clk90  0     cparasitic c=5f
+xldr   clk90  vdd   0 rx_dummy                      $ the core's receiver load on CLK90
 xldc   ldo    0     cap_cmim w=8.2u l=8.2u
 
 * ------------------------------------------------------------ master line
 xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd 0 mst_line
 
-* ------------------------------------------------------------ converter and divider inputs
-* The stop multiplexer and the start gate present one inverter to each source,
-* two to clk_t. The code retiming's and the arm flop's clock inputs on clk_d
-* are left off, because clk_d branches off ahead of both timed paths.
-.subckt tdc_input in vdd vss
-xp     out    in    vdd  vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xn     out    in    vss  vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-xw     out    vss   cparasitic c=2f
-.ends tdc_input
-
-xtstop clk_t  vdd 0 tdc_input
-xtstrt clk_t  vdd 0 tdc_input
-xtclkc clk_c  vdd 0 tdc_input
-xtmst  mst    vdd 0 tdc_input
-xtlead lead   vdd 0 tdc_input
+* ------------------------------------------------------------ converter front end and clk_c's load
+* As in the core: the front end idles with arm low, and clk_c drives a parked
+* segment like the one on mst. The code retiming's clock input on clk_d is
+* left off, because clk_d branches off ahead of both timed paths.
+xcload clk_c  cidle 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl_segment
+xfront clk_d  clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b vdd 0 tdc_front
+xarm   arm    vbus  0 sg13g2_tielo
+xsel0  sel0   vbus  0 sg13g2_tielo
+xsel1  sel1   vbus  0 sg13g2_tielo
+xwin   win    vbus  0 sg13g2_tielo
+xhalt  halt   vbus  0 sg13g2_tielo
 xdiv   clk_d  clk_q vdd 0 div4
 xwq    clk_q  0     cparasitic c=5f
 
@@ -148,6 +147,20 @@ xhold  hold   vbus  0 sg13g2_tielo
 +        v(xmst.xseg2.g0)=0         v(xmst.xseg2.g1)=0         v(xmst.xseg2.g2)=0         v(xmst.xseg2.g3)=0
 +        v(xmst.xseg2.cclkb)={vdd}  v(xmst.xseg2.cclk)=0       v(xmst.xseg2.fclkb)={vdd}  v(xmst.xseg2.fclk)=0
 +        v(xmst.xseg2.cgen)=0       v(xmst.xseg2.cgenb)={vdd}  v(xmst.xseg2.fgen)=0       v(xmst.xseg2.fgenb)={vdd}
+.nodeset v(xmst.xload.cs0)={vdd}    v(xmst.xload.cs1)={vdd}    v(xmst.xload.cs2)={vdd}
++        v(xmst.xload.q0)=0         v(xmst.xload.q1)=0         v(xmst.xload.q2)=0
++        v(xmst.xload.qn0)={vdd}    v(xmst.xload.qn1)={vdd}    v(xmst.xload.qn2)={vdd}
++        v(xmst.xload.gn0)={vdd}    v(xmst.xload.gn1)={vdd}    v(xmst.xload.gn2)={vdd}    v(xmst.xload.gn3)={vdd}
++        v(xmst.xload.g0)=0         v(xmst.xload.g1)=0         v(xmst.xload.g2)=0         v(xmst.xload.g3)=0
++        v(xmst.xload.cclkb)={vdd}  v(xmst.xload.cclk)=0       v(xmst.xload.fclkb)={vdd}  v(xmst.xload.fclk)=0
++        v(xmst.xload.cgen)=0       v(xmst.xload.cgenb)={vdd}  v(xmst.xload.fgen)=0       v(xmst.xload.fgenb)={vdd}
+.nodeset v(xcload.cs0)={vdd}    v(xcload.cs1)={vdd}    v(xcload.cs2)={vdd}
++        v(xcload.q0)=0         v(xcload.q1)=0         v(xcload.q2)=0
++        v(xcload.qn0)={vdd}    v(xcload.qn1)={vdd}    v(xcload.qn2)={vdd}
++        v(xcload.gn0)={vdd}    v(xcload.gn1)={vdd}    v(xcload.gn2)={vdd}    v(xcload.gn3)={vdd}
++        v(xcload.g0)=0         v(xcload.g1)=0         v(xcload.g2)=0         v(xcload.g3)=0
++        v(xcload.cclkb)={vdd}  v(xcload.cclk)=0       v(xcload.fclkb)={vdd}  v(xcload.fclk)=0
++        v(xcload.cgen)=0       v(xcload.cgenb)={vdd}  v(xcload.fgen)=0       v(xcload.fgenb)={vdd}
 
 * div4 has no reset, and its dynamic nodes float while clk_d is high, so the
 * search left them near mid-rail or failed. They are held for the operating

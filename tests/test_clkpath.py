@@ -185,3 +185,66 @@ def test_check_codes_reads_both_master_buses():
     data, period = written_codes(0)
     with pytest.raises(WaveError, match="codes at"):
         clkpath.check_codes(data, VDD, period)
+
+
+# ---------------------------------------------------------------- stop legs
+
+def test_leg_delay_of_a_known_shift():
+    falls = np.array([1.0, 2.0, 3.0, 4.0])
+    rises = falls + 0.45
+    assert clkpath.leg_delay(falls, rises, (1.5, 4.2), 1.0) == pytest.approx(0.45)
+
+
+def test_leg_delays_keep_their_order_and_sign():
+    falls = np.array([1.0, 2.0, 3.0])
+    early = clkpath.leg_delay(falls, falls + 0.40, (0.5, 3.5), 1.0)
+    late = clkpath.leg_delay(falls, falls + 0.43, (0.5, 3.5), 1.0)
+    assert late - early == pytest.approx(0.03)
+    assert early - late == pytest.approx(-0.03)
+
+
+def test_leg_delay_leaves_out_a_stop_past_its_setting():
+    falls = np.array([1.0, 2.0, 3.0])
+    rises = np.array([1.4, 2.4, 3.4])
+    assert clkpath.leg_delay(falls, rises, (0.5, 3.2), 1.0) == pytest.approx(0.4)
+    with pytest.raises(WaveError):
+        clkpath.leg_delay(falls, rises, (2.9, 3.2), 1.0)
+
+
+def test_leg_delay_fails_on_a_missing_stop_or_a_long_leg():
+    falls = np.array([1.0, 2.0])
+    with pytest.raises(WaveError):
+        clkpath.leg_delay(falls, np.array([]), (0.5, 3.0), 1.0)
+    with pytest.raises(WaveError):
+        clkpath.leg_delay(falls, falls + 0.9, (0.5, 5.0), 0.5)
+
+
+def test_settings_follow_each_other_without_overlap():
+    starts, stop = clkpath.setting_times(533.0)
+    period = 1e3 / 533.0
+    assert len(starts) == len(clkpath.SETTINGS)
+    assert np.diff(starts) == pytest.approx([clkpath.SETTING_PERIODS * period] * (len(starts) - 1))
+    assert stop == pytest.approx(starts[-1] + clkpath.SETTING_PERIODS * period)
+    windows = clkpath.setting_windows(533.0)
+    for (label, *_), start in zip(clkpath.SETTINGS, starts):
+        begin, end = windows[label]
+        assert begin == pytest.approx((start + period) * 1e-9)
+        assert end == pytest.approx((start + clkpath.SETTING_PERIODS * period) * 1e-9)
+
+
+# ---------------------------------------------------------------- blocks, not copies
+
+@pytest.mark.parametrize("build", [clkpath.timing_deck, clkpath.code_deck])
+def test_decks_instantiate_the_blocks_they_load(build):
+    deck, _ = build("tt", 533.0, 100)
+    statements = []
+    for line in deck.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += line[1:].split()
+        elif line.strip() and not line.startswith("*"):
+            statements.append(line.split("$")[0].split())
+    assert not any(len(words) > 5 and words[5].startswith("sg13_lv_") for words in statements)
+    cells = [words[-1] for words in statements if words[0].startswith("x")]
+    for block in ("clk_rx", "dl_segment", "mst_line", "tdc_front", "out_drv", "rx_dummy", "div4", "code_rt"):
+        assert block in cells
+    assert cells.count("dl_segment") == 2
