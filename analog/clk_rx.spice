@@ -17,17 +17,18 @@ xmm1p clkb  clk   vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p 
 * cross-coupled pair pulls the two crossings together.
 xmm2n clkp  clkb  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 xmm2p clkp  clkb  vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
-xmtgn clkbc vdd   clkb vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
+xmtgn clkbc vdd   clkb vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u   $ drives a receiver copy
 xmtgp clkbc vss   clkb vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u
-xmx1n clkbc clkp  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xmx1p clkbc clkp  vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u
+xmx1n clkbc clkp  vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ weak, it fights the pass gate on the timed edge
+xmx1p clkbc clkp  vdd vdd sg13_lv_pmos w=0.85u l=0.13u ng=1 ad=0.289p as=0.289p pd=2.38u ps=2.38u   $ lands the clk_c fall T/2 after the clk_t fall
 xmx2n clkp  clkbc vss vss sg13_lv_nmos w=0.50u l=0.13u ng=1 ad=0.170p as=0.170p pd=1.68u ps=1.68u
 xmx2p clkp  clkbc vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 
 * ------------------------------------------------------------ clk_t and clk_c
-* clk_c's last stage is a copy of the slave receiver, loaded as mst is, so the
-* converter's stop legs see the same edge from both. Its timing is set by the
-* pass gate and the cross-coupled pair ahead of it.
+* Both last stages are copies of the slave receiver, and clk_c is loaded as mst
+* is, so the converter's stop legs see the same edge from clk_c, mst, lead and
+* clk_t. clk_c's timing is set by the pass gate and the cross-coupled pair ahead
+* of it. A resize of xms1n or xms1p must be repeated here and in rx_dummy.
 xmm3n clk_t clkp  vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n
 xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ as xms1p
 xmc3n clk_c clkbc vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n

@@ -375,12 +375,14 @@ def timing_figures(data, vdd, mhz):
         replica = stage(begin, "fall", end, "fall")
         out[f"rep{index}_delay_ps"] = replica * 1e12
         out[f"rep{index}_error_ps"] = (replica - receiver - driver) * 1e12
-    out["seg_slave_ps"] = stage("slv", "fall", "sout", "fall") * 1e12
-    out["seg_master1_ps"] = stage("clk_t", "fall", "xmst.seg1", "fall") * 1e12
-    out["seg_master2_ps"] = stage("lead", "fall", "xmst.seg2", "fall") * 1e12
-    slave = stage("clk", "rise", "clk90", "rise")
-    master = stage("clk_t", "fall", "mst", "fall")
-    out["slave_error_ps"] = (slave - master / 2) * 1e12
+    segments = {"slave": ("slv", "sout"), "master1": ("clk_t", "xmst.seg1"), "master2": ("lead", "xmst.seg2")}
+    for label, (begin, end) in segments.items():
+        out[f"seg_{label}_ps"] = stage(begin, "fall", end, "fall") * 1e12
+
+    # The master can pass a period at the slow corners, so both paths are summed stage by stage.
+    slave = out["fixed_path_ps"] + out["seg_slave_ps"]
+    master = out["seg_master1_ps"] + out["rep1_delay_ps"] + out["seg_master2_ps"] + out["rep2_delay_ps"]
+    out["slave_error_ps"] = slave - master / 2
 
     # clk_c's fall half a period after clk_t's
     half = path_delays(falls("clk_t"), edges(time, data["clk_c"], vdd, "fall"), period, stop)
