@@ -175,9 +175,9 @@ vb    vdd_b   0 {{vdd}}
 """
 
 
-def closing(stop, step, probes):
+def closing(stop, step, probes, options=""):
     return f"""
-.option method=trap
+.option method=trap{options}
 .tran 1p {stop}n 0 {step}
 .control
 run
@@ -195,6 +195,10 @@ SOURCES_OF = {"clkc": "clk_c", "mst": "mst", "lead": "lead", "lag": "clk_t"}
 SETTLE_PERIODS = 3
 SETTING_PERIODS = 3
 CODE = (3, 8)
+
+# code_rt's TSPC nodes and the parked segments' dynamic nodes have no DC path, so both decks set a
+# 1 Tohm shunt on every node to find their operating point (ff_cold failed without it).
+SHUNT = " rshunt=1e12"
 
 
 def code_ties(coarse, fine, vdd_name):
@@ -275,7 +279,7 @@ xrt   clk_d rst_n 0 0 {' '.join(['0'] * 21)}
 {select_sources(mhz)}"""
     text = (preamble("clock path timing bench", corner, mhz,
                      ("clk_rx", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
-            + source(edge_ps) + body + closing(stop, "4p", probes))
+            + source(edge_ps) + body + closing(stop, "4p", probes, SHUNT))
     return text, vectors + [f"i({name})" for name in supplies]
 
 
@@ -315,7 +319,7 @@ xdo   oddq  clk_q dod rst_n vdd_b 0 sg13g2_dfrbpq_1
 """
     text = (preamble("code retiming bench", corner, mhz,
                      ("clk_rx", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
-            + source(edge_ps) + body + closing(CODE_STOP, "5p", probes))
+            + source(edge_ps) + body + closing(CODE_STOP, "5p", probes, SHUNT))
     return text, vectors + ["i(vdig)"]
 
 

@@ -84,11 +84,11 @@ xldc   ldo    0     cap_cmim w=8.2u l=8.2u
 * ------------------------------------------------------------ master line
 xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd 0 mst_line
 
-* ------------------------------------------------------------ converter front end and clk_c's load
-* As in the core: the front end idles with arm low, and clk_c drives a parked
-* segment like the one on mst. The code retiming's clock input on clk_d is
-* left off, because clk_d branches off ahead of both timed paths.
-xcload clk_c  cidle 0 0 0 0 0 0 0 0 0 vdd vdd 0 dl_segment
+* ------------------------------------------------------------ converter front end
+* The front end idles with arm low, as in the core. clk_c's parked segment is
+* left off, because with it and the front end one draw of 30 (seed 5) found no
+* operating point; clk_c is not timed here. The code retiming's clock input on
+* clk_d is left off too, because clk_d branches off ahead of both timed paths.
 xfront clk_d  clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b vdd 0 tdc_front
 xarm   arm    vbus  0 sg13g2_tielo
 xsel0  sel0   vbus  0 sg13g2_tielo
@@ -154,13 +154,6 @@ xhold  hold   vbus  0 sg13g2_tielo
 +        v(xmst.xload.g0)=0         v(xmst.xload.g1)=0         v(xmst.xload.g2)=0         v(xmst.xload.g3)=0
 +        v(xmst.xload.cclkb)={vdd}  v(xmst.xload.cclk)=0       v(xmst.xload.fclkb)={vdd}  v(xmst.xload.fclk)=0
 +        v(xmst.xload.cgen)=0       v(xmst.xload.cgenb)={vdd}  v(xmst.xload.fgen)=0       v(xmst.xload.fgenb)={vdd}
-.nodeset v(xcload.cs0)={vdd}    v(xcload.cs1)={vdd}    v(xcload.cs2)={vdd}
-+        v(xcload.q0)=0         v(xcload.q1)=0         v(xcload.q2)=0
-+        v(xcload.qn0)={vdd}    v(xcload.qn1)={vdd}    v(xcload.qn2)={vdd}
-+        v(xcload.gn0)={vdd}    v(xcload.gn1)={vdd}    v(xcload.gn2)={vdd}    v(xcload.gn3)={vdd}
-+        v(xcload.g0)=0         v(xcload.g1)=0         v(xcload.g2)=0         v(xcload.g3)=0
-+        v(xcload.cclkb)={vdd}  v(xcload.cclk)=0       v(xcload.fclkb)={vdd}  v(xcload.fclk)=0
-+        v(xcload.cgen)=0       v(xcload.cgenb)={vdd}  v(xcload.fgen)=0       v(xcload.fgenb)={vdd}
 
 * div4 has no reset, and its dynamic nodes float while clk_d is high, so the
 * search left them near mid-rail or failed. They are held for the operating
