@@ -2526,3 +2526,114 @@ node. With the shunt added by hand the crossing runs gave 0 runts (CLK90's phase
 the glitch bench at tt and 533 MHz with the shunt in the deck gave 0 runts and phases of 46.1 to 54.6 %
 (``signoff sim``, schematic, 334 s of CPU). The clock-path bench's code deck fails at that crossing in
 the same way and has no shunt yet (open item clkpath_crossings).
+
+20. Matched stop inputs and replicas
+------------------------------------
+
+The converter's stop sources and the master line's replicas are matched by construction. clk_t and
+clk_c each end in a copy of the slave receiver (3.0 and 2.0 µm), as lead and mst do inside path_rep,
+so all four stop inputs come from one kind of stage. clk_c and mst each drive a parked dl_segment
+(hold high, we low, registers in reset), so they carry the input load that clk_t, lead and slv carry
+from a running segment, and the parked line draws no switching current. path_rep's pin copy carries its
+receiver copy's gate, so CLK90 carries the same gate in rx_dummy, and out_drv and its copies drive one
+load. The clk_c fall is landed half a period after the clk_t fall by the pass gate (1.0 and 2.0 µm) and
+the cross-coupled inverter that drives clkbc (0.3 and 0.85 µm), ahead of the last stage.
+
+The clock-path bench (``make clkpath``) now instantiates clk_rx, the slave dl_segment, out_drv,
+rx_dummy, mst_line, tdc_front, code_rt and div4, wired as in the core, with every segment at code 3/8.
+Its timing deck steps the front end through the stop settings and times each leg from its own source's
+fall, as the core's drivers make it, to the stop flop's clock. The table below gives its figures
+(schematic, 533 MHz, the bench's source network, 4 ps maximum step). The stop-input budget is 4 ps
+and the replica's is 5 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (clock-path timing deck, schematic)
+     - tt
+     - ss_hot
+     - ff_cold
+   * - CLK pin edge, 20 to 80 % (ps)
+     - 82.5
+     - 108.9
+     - 63.1
+   * - stop legs, mst less clk_c, window (ps)
+     - -0.67
+     - 1.24
+     - -0.13
+   * - stop legs, lead less clk_c, full (ps)
+     - -3.57
+     - 0.77
+     - -0.02
+   * - stop legs, clk_t less clk_c, full (ps)
+     - -0.26
+     - 4.98
+     - 1.50
+   * - clk_c fall less clk_t fall less T/2 (ps)
+     - 3.32
+     - -5.66
+     - -3.41
+   * - slave fixed path, receiver and out_drv (ps)
+     - 158.1
+     - 223.7
+     - 113.0
+   * - first replica less fixed path (ps)
+     - -0.21
+     - 0.31
+     - 0.85
+   * - second replica less fixed path (ps)
+     - -0.81
+     - -0.89
+     - 0.37
+   * - slave segment, first and second master segment (ps)
+     - 518.8, 515.9, 515.4
+     - 732.1, 728.6, 726.5
+     - 379.7, 377.6, 377.4
+   * - slave path less half the master (ps)
+     - 3.63
+     - 4.78
+     - 1.56
+   * - CPU of the timing deck (s)
+     - 430
+     - about 420
+     - 465
+
+The ss_hot CPU is the deck's wall time from its files, because that run stopped in its figures (below)
+and printed none, and its figures were then taken from its saved waveforms. The ff_cold run is the
+only one made with the shunt described below. The mismatch bench (``signoff sim``, tt, 533 MHz, schematic, 30 samples, one
+ngspice at a time), with the front end and a parked segment on clk_c in the deck, gave 29 figures:
+a mean of 4.13 ps and a σ of 6.29 ps, 23.0 ps at 3σ against the row's 20 ps. The same deck with no
+mismatch, run by hand at tt, gives 4.19 ps, of which 3.1 ps is the slave segment and 1.1 ps the
+replicas, so the mean is systematic and over the 2 ps budget.
+
+The failures below were met while the paths were matched.
+
+- The earlier clock-path bench drove the replica from a second receiver on the pin, a sharp edge,
+  instead of a segment output, and loaded slv, clk_t and the replica with 0.84 and 1.1 µm entry NANDs
+  where dl_segment has 1.26/1.65 and 1.68/2.2 µm. It read the replica 19 ps fast at tt. Driven by a
+  segment output and loaded by a parked segment, the replica read 11 ps slow (tt), because its pin copy
+  carries the receiver copy's gate, about 8 fF, that CLK90 did not. rx_dummy on CLK90 brings both
+  replicas within 1 ps at tt and ss_hot, and moves CLK90 later by the same amount, which the loop
+  takes up, since path_rep is unchanged.
+- With clk_c's last stage a receiver copy on clkbc and the phase split unchanged, clk_c fell 6.7 ps
+  late at tt; with clk_t's stage a receiver copy as well, 28.5 ps late. A stronger cross-coupled
+  inverter on clkbc (1.2 and 2.4 µm, pass gate the same) made it 84.8 ps late, because its nmos fights
+  the pass gate on the timed edge. A 2.0/4.0 µm pass gate with a 0.3/0.6 µm inverter gave 0.75 ps,
+  but clk_c's fall took 55.6 ps against mst's 45 ps. A 1.0/2.0 µm pass gate with a 0.3/0.95 µm
+  inverter gave 0.0 ps at tt, -10.4 ps at ss_hot and -6.2 ps at ff_cold, and 0.85 µm gives 3.7 ps at
+  tt and -5.1 ps at ss_hot. These probes used a deck of clk_rx with parked segments and tdc_front as
+  loads (schematic, 533 MHz, about 55 s of CPU each), which is not kept; the bench's figures are in the
+  table. The spread over corners comes from the race between the pass gate and the inverter, and
+  ss_hot stays 0.7 ps outside the receiver's ±5 ps.
+- Draw 5 of that mismatch run found no operating point, and so did the clock-path timing deck at
+  ff_cold, both with the parked segments and the front end in the deck. Draw 5 converged with either
+  clk_c's parked segment or the front end left out (0.48 and 2.38 ps). The mismatch deck now leaves
+  clk_c's parked segment off, since clk_c is not timed there, and the clock-path decks set a 1 TΩ shunt
+  on every node. Neither change has been run through a whole bench.
+- At ss_hot the master at code 3/8 takes 1.86 ns, nearly a period at 533 MHz, so the bench's
+  end-to-end pairing of clk_t and mst failed. Both paths are now summed stage by stage.
+- The slave segment is 3 ps slower than the master segments at tt and 4.5 ps at ss_hot, because slv
+  falls in 52.4 ps (tt) where clk_t, lead and mst fall in 41.5 to 45.3 ps. The slave receiver sees the
+  CLK pin's RC-shaped edge, and its copies see a sharp inverter edge or path_rep's pin. This is most of
+  the remaining mean, and it is open (arovern:spec:slave_mismatch).
