@@ -31,6 +31,7 @@ PATH_CYCLES    = 3              # clk_t cycles a code in place, the first a tran
 COARSE_CYCLES  = 12             # cycles a code of COARSE's conversions is held in place
 DRIFT_CYCLES   = 7              # one code at the drifted temperature
 SWEEP_REACH    = 4              # LSB moves each side of the expected lock code
+CARRY_REACH    = 8              # LSB moves within which a carry's far side is measured too
 NOMINAL_STEP   = 9.5e-12        # converter of the lock guess that picks the sweep, not a fit
 NOMINAL_OFFSET = 11.0
 NOMINAL_SLOW_RING = 300e-12
@@ -325,6 +326,36 @@ def sweep_codes(centre, span, reach=SWEEP_REACH):
     return walk, chosen + [tuple(centre)]
 
 
+def carry_codes(centre, span, reach=CARRY_REACH):
+    """The far side of the first carry or borrow within reach LSB moves of centre, each way.
+
+    A run that comes back from beyond a carry stays in the far row until that row's own borrow
+    (or carry), so it passes codes that the walk from centre never meets. Each side found gives
+    the codes on both sides of it and the codes of the way back, from the far side past the
+    centre by two moves. Returns those codes in order, and the ones to measure: both sides
+    of each carry and every second code of the way back.
+    """
+    found, measured = [], []
+    for direction in (1, -1):
+        code = tuple(centre)
+        for moves in range(1, reach + 1):
+            following = logic.step_code(code, direction, span)
+            if following is None:
+                break
+            if following[0] != code[0]:
+                back, step = [], following
+                for _ in range(moves + 2):
+                    step = logic.step_code(step, -direction, span)
+                    if step is None:
+                        break
+                    back.append(step)
+                found += [code, following] + back
+                measured += [code, following] + back[1::2]
+                break
+            code = following
+    return list(dict.fromkeys(found)), list(dict.fromkeys(measured))
+
+
 # ---------------------------------------------------------------- lines and path
 
 def coarse_codes():
@@ -351,8 +382,10 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
     master line is then stepped in
     place through every second code within SWEEP_REACH LSB moves of the code at which the model locks
     with a nominal converter, and the segment table takes those codes' in-place delays, so that the
-    master's step near lock is the line's own. A second sweep is made when the lock code on the
-    corrected table lies near the end of the first or off it.
+    master's step near lock is the line's own. Where a carry or borrow lies within CARRY_REACH
+    moves, both its sides and the far row's codes back past the centre are measured as well,
+    because a run that starts beyond the carry settles in that row. A second sweep is made when
+    the lock code on the corrected table lies near the end of the first or off it.
     """
     vdd = header_vdd(header)
     cpu = 0.0
@@ -367,17 +400,21 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
     centre, span = nominal_lock(anchored, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
     for sweep in range(1, 3):
         walk, codes = sweep_codes(centre, span)
+        beyond, carried = carry_codes(centre, span)
+        reached = walk + [code for code in beyond if code not in walk]
+        codes = codes[:-1] + [code for code in carried if code not in codes] + codes[-1:]
         walk_span = span
         path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
         cpu += cpu_path
-        corrected, path_model = fit.path_in_place(anchored, walk, path_figures, period)
+        corrected, path_model = fit.path_in_place(anchored, reached, path_figures, period)
         nearest, next_span = nominal_lock(corrected, path_model, period)
-        if nearest in walk and abs(walk.index(nearest) - walk.index(centre)) <= SWEEP_REACH - 2:
+        moved = abs(logic.position(nearest, span) - logic.position(centre, span))
+        if nearest in reached and moved <= SWEEP_REACH - 2:
             break
         centre, span = nearest, next_span
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
             "path": path_model, "path_code": codes[0], "path_codes": codes, "path_span": walk_span, "sweeps": sweep,
-            "path_figures": path_figures, "cpu_s": cpu}
+            "path_walk": reached, "path_carries": len(carried) > 0, "path_figures": path_figures, "cpu_s": cpu}
 
 
 def window_delay(converter_fit):
@@ -596,8 +633,8 @@ def code_name(code):
 
 def inplace_lsb(lines):
     """Mean step of one segment between the outermost codes of the in-place sweep, seconds."""
-    measured = lines["path_figures"]["master_by_code"]
     walk = code_walk(lines["path_code"], SWEEP_REACH, SWEEP_REACH, lines["path_span"])
+    measured = {code: value for code, value in lines["path_figures"]["master_by_code"].items() if code in walk}
     ends = sorted(measured, key=walk.index)
     moves = walk.index(ends[-1]) - walk.index(ends[0])
     if moves <= 0:
@@ -733,7 +770,8 @@ def main(argv=None):
           "convertible interval (short_window_ps), the segment at both fine ends of every coarse "
           "code and a "
           f"fine sweep at coarse {SWEEP_COARSE}, the master line in place at every second code within "
-          f"{SWEEP_REACH} LSBs of the expected lock code and at COARSE's three codes at 400 and at 533 MHz, "
+          f"{SWEEP_REACH} LSBs of the expected lock code, on both sides of a carry within {CARRY_REACH} LSBs "
+          "of it and along the far row back past that code, and at COARSE's three codes at 400 and at 533 MHz, "
           "both segments at one code), "
           f"lock from reset with the slave's climb from its reset code and relock after a {DRIFT_C:g} C drift "
           "at 400 MHz, one master segment an update with the dead zone and carries from STEP and SPAN, and "

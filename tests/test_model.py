@@ -578,6 +578,57 @@ def test_sweep_codes_walk_the_logics_carry():
     assert walk[0] == (0, 0) and codes == [(0, 1), (0, 3), (0, 5), (0, 1)]
 
 
+def test_carry_codes_take_both_sides_and_the_far_row_back_past_the_centre():
+    # From 2/11 at K = 7 the fifth move up carries from 2/15 to 3/9, and the way back stays in
+    # row 3 for seven moves, past 3/4 (the centre's place) to 3/2.
+    beyond, measured = model_bench.carry_codes((2, 11), 7)
+    assert beyond == [(2, 15), (3, 9), (3, 8), (3, 7), (3, 6), (3, 5), (3, 4), (3, 3), (3, 2)]
+    assert measured == [(2, 15), (3, 9), (3, 7), (3, 5), (3, 3)]
+    # a borrow from 3/0 to 2/8 at K = 9, the way back up row 2
+    beyond, measured = model_bench.carry_codes((3, 1), 9)
+    assert beyond == [(3, 0), (2, 8), (2, 9), (2, 10), (2, 11), (2, 12)]
+    assert measured == [(3, 0), (2, 8), (2, 10), (2, 12)]
+    # no carry within reach, and none past the line's ends
+    assert model_bench.carry_codes((1, 7), 7, reach=7) == ([], [])
+    assert model_bench.carry_codes((0, 1), 10, reach=1) == ([], [])
+    assert model_bench.carry_codes((2, 11), 7, reach=4) == ([], [])
+
+
+def test_measured_lines_hold_the_far_row_of_a_carry(tmp_path, monkeypatch):
+    # In place each segment is 200 + 84 c + 13 f ps and the rest of the line 250 ps, while the
+    # bench table says 200 + 100 c + 10 f. clk_c falls 1,255 ps after clk_t, so the line locks near
+    # 2/10, five moves under the carry from 2/15. A run from above comes back down row 3, where the
+    # bench table's fine step is 3 ps short; measured in place, the model must hold the line's own
+    # delays there, within a tenth of a ps between measured codes.
+    def line(code):
+        return (200 + 84 * code[0] + 13 * code[1]) * PS
+
+    bench = {code: (200 + 100 * code[0] + 10 * code[1]) * PS
+             for code in fit.segment_codes(model_bench.SWEEP_COARSE)}
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    seen = []
+
+    def measure_path(header, netlist, folder, period, codes, vdd, cycles=model_bench.PATH_CYCLES,
+                     tail_each_code=False):
+        seen.append(list(codes))
+        masters = {tuple(code): 2 * line(code) + 250 * PS for code in codes}
+        return {"master_by_code": masters, "master": masters[tuple(codes[0])], "segment": line(codes[0]),
+                "replica": 125 * PS, "reference": period / 2 + 5 * PS}, 1.0
+
+    monkeypatch.setattr(model_bench, "measure_segment", lambda *args: (bench, 1.0))
+    monkeypatch.setattr(model_bench, "measure_path", measure_path)
+    lines = model_bench.measure_lines(header, tmp_path / "cells.spice", tmp_path, 2.5e-9)
+    assert lines["path_carries"]
+    far = [code for code in lines["path_walk"] if code[0] == lines["path_code"][0] + 1]
+    assert len(far) >= 6 and (lines["path_code"][0], 15) in lines["path_walk"]
+    measured = lines["path_figures"]["master_by_code"]
+    assert sum(code in measured for code in far) >= 3
+    for code in far:
+        model = 2 * lines["segment"].delay(code) + lines["path"].master_extra
+        assert model == pytest.approx(2 * line(code) + 250 * PS, abs=0.1 * PS)
+
+
 def test_path_in_place_replaces_the_walk_and_moves_its_rows():
     # Bench table 200 + 100 c + 10 f ps; in place the master steps 24 ps a code (12 a segment)
     # around 2/12, where the line less its segments is 1,265 - 2 x 520 = 225 ps. 2/13 lies between
