@@ -290,6 +290,13 @@ def nominal_lock(segment_model, path_model, period):
     return tuple(masters[-1]["master"]), masters[-1]["span"]
 
 
+def nominal_fit(trim=8):
+    """A converter fit of the nominal converter, for a prediction made without the converter's decks:
+    one step at every trim, D as WINDOW_DELAY and the ceiling offset NOMINAL_OFFSET."""
+    return {"steps": [NOMINAL_STEP] * blocks.TRIM_CODES, "offset": NOMINAL_OFFSET + 1.0,
+            "slow_period": NOMINAL_SLOW_RING, "interval": WINDOW_DELAY, "trim": trim}
+
+
 def no_lock(run):
     """Why a model run from reset did not lock: its last master codes and errors."""
     masters = run.masters()[-4:]

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -12,8 +13,12 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import sim, waves
+from benches import model_bench, segment, sim, waves
 from benches.waves import WaveError
+from model import blocks, logic
+
+DECK = sim.ROOT / "benches/ripple.sp"
+KIT_CELLS = ("sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16", "sg13g2_tielo")
 
 RIPPLE_MHZ = 20.0
 RIPPLE_PERIODS = 2
@@ -125,34 +130,115 @@ def figures(ripple, quiet, vdd, period):
     }
 
 
+# ---------------------------------------------------------------- lock code and deck
+
+def lock_code(header, netlist, folder, period):
+    """The slave's code at the lock point that the model predicts, and the CPU seconds of its decks.
+
+    The segment and the master line are measured in place at the corner and period as in the loop
+    bench. A nominal converter stands in for the converter fit, whose decks cost more than this
+    bench's whole run, and moves the predicted point by a count of quantisation at most.
+    """
+    lines = model_bench.measure_lines(header, netlist, Path(folder), period)
+    prediction = model_bench.predict_start(model_bench.nominal_fit(), lines, period)
+    return tuple(prediction["slave"]), lines["cpu_s"]
+
+
+def set_param(text, name, value):
+    text, found = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value}", text, flags=re.M)
+    if found != 1:
+        raise WaveError(f"the ripple deck has no single .param {name} line")
+    return text
+
+
+def deck_text(template, header, netlist, vdd, fclk_mhz, code):
+    """The ripple deck at a corner: its own model, library and cell lines give way to the corner
+    header, the netlist and the kit cells that the netlist lacks, and vdd, fclk_mhz and code are set."""
+    coarse, fine = logic.check_code(code)
+    kept = [line for line in template.splitlines()
+            if not re.match(r"^\s*\.(lib|include)\b", line, re.I)]
+    if len(kept) < 2:
+        raise WaveError("the ripple deck holds no circuit")
+    text = "\n".join([kept[0], f".include {header}", f".include {netlist}",
+                      sim.kit_cells(KIT_CELLS, netlist)] + kept[1:]) + "\n"
+    text = set_param(text, "vdd", f"{vdd:g}")
+    text = set_param(text, "fclk_mhz", f"{fclk_mhz:g}")
+    return set_param(text, "code", str(16 * coarse + fine))
+
+
+def run_bench(header, netlist, folder, vdd, fclk_mhz):
+    period = 1e-6 / fclk_mhz
+    folder = Path(folder)
+    code, model_cpu = lock_code(header, netlist, folder / "model", period)
+    text = deck_text(DECK.read_text(), header, netlist, vdd, fclk_mhz, code)
+    log, deck_cpu = sim.run_timed(text, folder / "deck", "ripple")
+    ripple = sim.read_wrdata(folder / "deck/ripple.txt", VECTORS)
+    quiet = sim.read_wrdata(folder / "deck/quiet.txt", VECTORS)
+    result = figures(ripple, quiet, vdd, period)
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    result.update(code_coarse=code[0], code_fine=code[1], model_cpu_s=model_cpu, deck_cpu_s=deck_cpu,
+                  cpu_s=model_cpu + deck_cpu + usage.ru_utime + usage.ru_stime)
+    return result
+
+
 # ---------------------------------------------------------------- main
 
+def records_main(args):
+    """Figures of records that a run of the deck by hand left in a folder."""
+    if args.vdd is None or args.mhz is None:
+        raise WaveError("no supply or clock frequency given ($SIGNOFF_VDD, $SIGNOFF_FCLK_MHZ)")
+    folder = Path(args.dir)
+    period = 1e-6 / args.mhz
+    ripple = sim.read_wrdata(folder / "ripple.txt", VECTORS)
+    quiet = sim.read_wrdata(folder / "quiet.txt", VECTORS)
+    result = figures(ripple, quiet, args.vdd, period)
+    log = folder / args.log
+    if not log.is_file():
+        raise WaveError(f"no log {log}")
+    result["cpu_s"] = sum(analysis_seconds(log.read_text(errors="replace")))
+    return result
+
+
+def bench_main(args):
+    """The bench: the lock code from the model at the corner, then the deck at that code."""
+    if args.corner:
+        folder = sim.work_dir(f"build/ripple/{args.corner}_{args.mhz:g}")
+        header, netlist = model_bench.hand_inputs(args.corner, folder)
+        vdd = sim.corners()[args.corner]["vdd"] if args.vdd is None else args.vdd
+    else:
+        header, netlist = sim.signoff_inputs()
+        vdd = sim.signoff_vdd(header) if args.vdd is None else args.vdd
+        folder = sim.work_dir(f"build/ripple/{os.environ.get('SIGNOFF_CORNER', 'tt')}_{args.mhz:g}")
+    return run_bench(header, netlist, folder, float(vdd), args.mhz)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the ripple deck")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser = argparse.ArgumentParser(description="ripple bench: CLK90 jitter under supply ripple, code held")
+    parser.add_argument("--dir", help="only read the records of a deck run by hand in this folder")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--mhz", type=float, default=os.environ.get("SIGNOFF_FCLK_MHZ"))
     parser.add_argument("--log", default="run.log")
+    parser.add_argument("--corner", help="run by hand at this corner instead of under signoff")
     args = parser.parse_args(argv)
 
-    folder = Path(args.dir)
     try:
-        if args.vdd is None or args.mhz is None:
-            raise WaveError("no supply or clock frequency given ($SIGNOFF_VDD, $SIGNOFF_FCLK_MHZ)")
-        period = 1e-6 / args.mhz
-        ripple = sim.read_wrdata(folder / "ripple.txt", VECTORS)
-        quiet = sim.read_wrdata(folder / "quiet.txt", VECTORS)
-        result = figures(ripple, quiet, args.vdd, period)
-        log = folder / args.log
-        if not log.is_file():
-            raise WaveError(f"no log {log}")
-        result["cpu_s"] = sum(analysis_seconds(log.read_text(errors="replace")))
-    except (sim.SimError, WaveError, OSError) as error:
+        if args.dir:
+            result = records_main(args)
+        else:
+            if args.mhz is None:
+                raise WaveError("no clock frequency given ($SIGNOFF_FCLK_MHZ)")
+            result = bench_main(args)
+    except (sim.SimError, WaveError, segment.MeasureError, model_bench.BenchError, blocks.ModelError,
+            logic.LogicError, OSError) as error:
         print(f"ripple: {error}", file=sys.stderr)
         return 1
 
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+    if not args.dir:
+        print(f"note: slave held at {result['code_coarse']}/{result['code_fine']}, the lock point that the "
+              "model predicts from the segment and the master line measured at this corner and frequency "
+              "(schematic), with a nominal converter in place of the converter fit.")
     return 0
 
 

@@ -3,7 +3,8 @@ ripple bench: slave path with 20 mV of 20 MHz ripple on VDD, code held
 * ripple.sp   CLK90 edge under supply ripple, code held
 * ---------------------------------------------------------------------------
 * By hand, from benches/ with the kit's .spiceinit, this runs at tt and 400 MHz.
-* signoff drops the model, cell library and cell lines and sets vdd and fclk_mhz.
+* benches/ripple.py replaces the model, cell library and cell lines with the
+* corner's and sets vdd, fclk_mhz and code.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -28,24 +29,10 @@ ripple bench: slave path with 20 mV of 20 MHz ripple on VDD, code held
 .param tmax       = 20p
 
 * ---------------------------------------------------------------- lock code
-* Codes are coarse*16 + fine. The deck knows its corner only by its supply,
-* which is 1.14 V at ss_hot, 1.2 V at tt and 1.26 V at ff_cold.
-* At tt the codes are the loop's lock points. Elsewhere each is the code whose
-* CLK to CLK90 delay came closest to a quarter period in a sweep of held codes
-* on this deck without ripple.
-.param code_tt_400 = 44                    $ 2/12, loop settling run
-.param code_tt_533 = 24                    $ 1/8, loop settling run
-.param code_ss_400 = 21                    $ 1/5, code sweep
-.param code_ss_533 = 4                     $ 0/4, code sweep
-.param code_ff_400 = 88                    $ 5/8, code sweep
-.param code_ff_533 = 54                    $ 3/6, code sweep
-
-.param slow = {vdd < 1.17}
-.param fast = {vdd > 1.23}
-.param high = {fclk_mhz > 466}
-.param code = {slow ? (high ? code_ss_533 : code_ss_400)
-+            : fast ? (high ? code_ff_533 : code_ff_400)
-+            : (high ? code_tt_533 : code_tt_400)}
+* Codes are coarse*16 + fine. benches/ripple.py sets this line to the slave's
+* code at the lock point that the model predicts at the corner and frequency,
+* from the segment and master line measured there. A run by hand holds 2/12.
+.param code = 44
 
 .param coarse = {floor(code/16)}
 .param fine   = {code - 16*coarse}

@@ -42,8 +42,9 @@ OFFSETS        = {"tt": 11.114, "ss_hot": 15.657, "ff_cold": 10.870}
 SEGMENTS       = {"tt": (166.4e-12, 1029e-12, 1.446), "ss_hot": (239.3e-12, 1449e-12, 1.280),
                   "ff_cold": (121.0e-12, 752.6e-12, 1.651)}
 
-# Slave code held by the ripple bench at each corner and frequency. The master's fixed delay is set
-# so that the loop locks there with both segments at that code.
+# Slave code that the ripple bench held at each corner and frequency in the CI sign-off run of its
+# MASTER_RIPPLE figures, from its earlier table of codes. The master's fixed delay is set so that
+# the loop locks there with both segments at that code.
 LOCK_CODES     = {("tt", 400): (2, 12), ("tt", 533): (1, 8), ("ss_hot", 400): (1, 5),
                   ("ss_hot", 533): (0, 4), ("ff_cold", 400): (5, 8), ("ff_cold", 533): (3, 6)}
 

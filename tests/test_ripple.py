@@ -193,3 +193,64 @@ def test_main_fails_without_a_frequency(tmp_path, monkeypatch):
     write_record(tmp_path / "ripple.txt", record(sine_delays(45), filter_ripple=0.011))
     write_record(tmp_path / "quiet.txt", record(sine_delays(45, amplitude=0.1e-12)))
     assert ripple.main(["--dir", str(tmp_path), "--vdd", "1.2"]) == 1
+
+
+# ---------------------------------------------------------------- lock code and deck
+
+def ideal_lines():
+    # Segment 200 + 100 c + 10 f ps, 255 ps of replicas and clk_c 1,255 ps after clk_t at 400 MHz,
+    # so both segments at 2/10 put the master exactly on clk_c.
+    from model import blocks
+    delays = [[(200 + 100 * coarse + 10 * fine) * 1e-12 for fine in range(16)] for coarse in range(8)]
+    return {"segment": blocks.Segment(delays), "cpu_s": 12.5,
+            "path": blocks.Path(master_extra=255e-12, ref_skew=5e-12)}
+
+
+def test_lock_code_is_the_models_predicted_slave_code(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(ripple.model_bench, "measure_lines",
+                        lambda header, netlist, folder, period: seen.append(period) or ideal_lines())
+    assert ripple.lock_code("header", "netlist", tmp_path, PERIOD) == ((2, 10), 12.5)
+    assert seen == [PERIOD]
+    # 20 ps more of replicas moves the lock one LSB of both segments down, to 2/9
+    longer = dict(ideal_lines(), path=ripple.blocks.Path(master_extra=275e-12, ref_skew=5e-12))
+    monkeypatch.setattr(ripple.model_bench, "measure_lines", lambda *args: longer)
+    assert ripple.lock_code("header", "netlist", tmp_path, PERIOD)[0] == (2, 9)
+
+
+DECK_TEMPLATE = """ripple test deck
+.lib cornerMOSlv.lib mos_tt
+.include sg13g2_stdcell.spice
+.include ../analog/clk_rx.spice
+.param vdd        = 1.2
+.param fclk_mhz   = 400
+.param code = 44
+.end
+"""
+
+
+def test_deck_text_takes_the_corner_and_sets_the_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(ripple.sim, "kit_cells", lambda names, netlist: "* kit cells\n")
+    text = ripple.deck_text(DECK_TEMPLATE, "/h/header.spice", "/n/cells.spice", 1.14, 533, (3, 6))
+    lines = text.splitlines()
+    assert lines[0] == "ripple test deck"
+    assert lines[1:4] == [".include /h/header.spice", ".include /n/cells.spice", "* kit cells"]
+    assert ".lib" not in text and "stdcell" not in text and "../analog" not in text
+    assert ".param vdd = 1.14" in lines and ".param fclk_mhz = 533" in lines
+    # 3/6 is 3 x 16 + 6; a swapped coarse and fine would give 99
+    assert ".param code = 54" in lines
+
+
+def test_deck_text_fails_on_a_missing_line_or_code(monkeypatch):
+    monkeypatch.setattr(ripple.sim, "kit_cells", lambda names, netlist: "")
+    with pytest.raises(WaveError):
+        ripple.deck_text(DECK_TEMPLATE.replace(".param code = 44\n", ""), "h", "n", 1.2, 400, (2, 12))
+    with pytest.raises(WaveError):
+        ripple.deck_text(DECK_TEMPLATE + ".param code = 12\n", "h", "n", 1.2, 400, (2, 12))
+    with pytest.raises(ripple.logic.LogicError):
+        ripple.deck_text(DECK_TEMPLATE, "h", "n", 1.2, 400, (8, 0))
+
+
+def test_bench_fails_without_a_frequency(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_FCLK_MHZ", raising=False)
+    assert ripple.main(["--corner", "tt"]) == 1
