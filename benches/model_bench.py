@@ -409,7 +409,9 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
         walk, codes = sweep_codes(centre, span)
         beyond, carried = carry_codes(centre, span)
         reached = walk + [code for code in beyond if code not in walk]
-        codes = codes[:-1] + [code for code in carried if code not in codes] + codes[-1:]
+        # The far row goes first, so that the walk's codes follow one another as in a sweep
+        # without a carry: a code's delay moves by a few ps with the code before it.
+        codes = codes[:1] + [code for code in carried if code not in codes] + codes[1:]
         walk_span = span
         path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
         cpu += cpu_path
