@@ -324,7 +324,7 @@ def plan(prediction, period_ps, error_at):
     """Lock point, presets and the master's start code of both runs, long at 400 MHz and short at
     533 MHz. Both runs start the master at the same code, so their first master conversions measure
     the same delay; START_OUTSIDE covers the transistor run's three counts too."""
-    direction = 1 if frequency_of(period_ps) == 400 else -1
+    direction = model_bench.start_direction(period_ps * 1e-12)
     return {"lock": tuple(prediction["master"]), "lock_a": tuple(prediction["master_a"]),
             "n_ref": prediction["n_ref"], "step": prediction["step"], "span": prediction["span"],
             "offset": int(round(prediction["offset"])), "zone": prediction["zone"],
@@ -575,7 +575,8 @@ def main():
           f", window {fit['short_interval'] * 1e12:.1f} ps converted",
           flush=True)
     try:
-        lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12)
+        lines = model_bench.measure_lines(header, netlist, folder / "model", period_ps * 1e-12,
+                                          directions=(model_bench.start_direction(period_ps * 1e-12),))
         prediction = model_bench.predict_start(fit, lines, period_ps * 1e-12)
     except (model_bench.BenchError, model_blocks.ModelError, model_logic.LogicError) as error:
         raise LoopError(f"the model gives no start: {error}") from None

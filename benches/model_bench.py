@@ -333,8 +333,14 @@ def sweep_codes(centre, span, reach=SWEEP_REACH):
     return walk, chosen + [tuple(centre)]
 
 
-def carry_codes(centre, span, reach=CARRY_REACH):
-    """The far side of the first carry or borrow within reach LSB moves of centre, each way.
+def start_direction(period):
+    """The side of the lock point at which the loop bench starts its master: above it (+1) at
+    400 MHz and below it (-1) at 533 MHz."""
+    return -1 if period < 2.15e-9 else 1
+
+
+def carry_codes(centre, span, reach=CARRY_REACH, directions=(1, -1)):
+    """The far side of the first carry or borrow within reach LSB moves of centre, each way given.
 
     A run that comes back from beyond a carry stays in the far row until that row's own borrow
     (or carry), so it passes codes that the walk from centre never meets. Each side found gives
@@ -343,7 +349,7 @@ def carry_codes(centre, span, reach=CARRY_REACH):
     of each carry and every second code of the way back.
     """
     found, measured = [], []
-    for direction in (1, -1):
+    for direction in directions:
         code = tuple(centre)
         for moves in range(1, reach + 1):
             following = logic.step_code(code, direction, span)
@@ -380,7 +386,7 @@ def measure_coarse(header, netlist, folder, period, vdd):
     return figures["master_by_code"], blocks.Path(master_extra=extra, ref_skew=figures["reference"] - period / 2), cpu_s
 
 
-def measure_lines(header, netlist, folder, period, segment_fit=None):
+def measure_lines(header, netlist, folder, period, segment_fit=None, directions=(1, -1)):
     """Segment table and the master path in place at one clock period, with their CPU seconds.
 
     The segment is measured on its bench deck at the same period unless segment_fit, a former result
@@ -390,8 +396,8 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
     place through every second code within SWEEP_REACH LSB moves of the code at which the model locks
     with a nominal converter, and the segment table takes those codes' in-place delays, so that the
     master's step near lock is the line's own. Where a carry or borrow lies within CARRY_REACH
-    moves, both its sides and the far row's codes back past the centre are measured as well,
-    because a run that starts beyond the carry settles in that row. A second sweep is made when
+    moves in one of the directions given, both its sides and the far row's codes back past the
+    centre are measured as well, because a run that starts beyond the carry settles in that row. A second sweep is made when
     the lock code on the corrected table lies near the end of the first or off it.
     """
     vdd = header_vdd(header)
@@ -407,7 +413,7 @@ def measure_lines(header, netlist, folder, period, segment_fit=None):
     centre, span = nominal_lock(anchored, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
     for sweep in range(1, 3):
         walk, codes = sweep_codes(centre, span)
-        beyond, carried = carry_codes(centre, span)
+        beyond, carried = carry_codes(centre, span, directions=directions)
         reached = walk + [code for code in beyond if code not in walk]
         # The far row goes first, so that the walk's codes follow one another as in a sweep
         # without a carry: a code's delay moves by a few ps with the code before it.
@@ -665,9 +671,10 @@ def run_bench(header, netlist, folder):
                 "cpu_s": time.process_time() + children_cpu()}, no_calibration_note(error)
     converter_fit = tdc_fit.fit_converter(header, netlist, folder / "fit", rings, trim)
     cpu["converter"] = converter_fit["cpu_s"]
-    lines = measure_lines(header, netlist, folder / "lines", period)
+    lines = measure_lines(header, netlist, folder / "lines", period, directions=(start_direction(period),))
     cpu["lines"] = lines["cpu_s"]
-    lines_533 = measure_lines(header, netlist, folder / "lines_533", PREDICT_PERIOD, segment_fit=lines)
+    lines_533 = measure_lines(header, netlist, folder / "lines_533", PREDICT_PERIOD, segment_fit=lines,
+                              directions=(start_direction(PREDICT_PERIOD),))
     cpu["lines_533"] = lines_533["cpu_s"]
     temp, moved_fit, moved_lines, cpu["drift"] = drifted(header, netlist, folder / "drift", converter_fit, lines,
                                                          period)
@@ -780,7 +787,8 @@ def main(argv=None):
           "code and a "
           f"fine sweep at coarse {SWEEP_COARSE}, the master line in place at every second code within "
           f"{SWEEP_REACH} LSBs of the expected lock code, on both sides of a carry within {CARRY_REACH} LSBs "
-          "of it and along the far row back past that code, and at COARSE's three codes at 400 and at 533 MHz, "
+          "of it on the side where the loop bench starts its master and along the far row back past that "
+          "code, and at COARSE's three codes at 400 and at 533 MHz, "
           "both segments at one code), "
           f"lock from reset with the slave's climb from its reset code and relock after a {DRIFT_C:g} C drift "
           "at 400 MHz, one master segment an update with the dead zone and carries from STEP and SPAN, and "

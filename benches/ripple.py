@@ -136,10 +136,11 @@ def lock_code(header, netlist, folder, period):
     """The slave's code at the lock point that the model predicts, and the CPU seconds of its decks.
 
     The segment and the master line are measured in place at the corner and period as in the loop
-    bench. A nominal converter stands in for the converter fit, whose decks cost more than this
+    bench, without the far side of a carry, which only a run that starts beyond it meets. A nominal
+    converter stands in for the converter fit, whose decks cost more than this
     bench's whole run, and moves the predicted point by a count of quantisation at most.
     """
-    lines = model_bench.measure_lines(header, netlist, Path(folder), period)
+    lines = model_bench.measure_lines(header, netlist, Path(folder), period, directions=())
     prediction = model_bench.predict_start(model_bench.nominal_fit(), lines, period)
     return tuple(prediction["slave"]), lines["cpu_s"]
 

@@ -584,10 +584,16 @@ def test_carry_codes_take_both_sides_and_the_far_row_back_past_the_centre():
     beyond, measured = model_bench.carry_codes((2, 11), 7)
     assert beyond == [(2, 15), (3, 9), (3, 8), (3, 7), (3, 6), (3, 5), (3, 4), (3, 3), (3, 2)]
     assert measured == [(2, 15), (3, 9), (3, 7), (3, 5), (3, 3)]
+    measured_up = measured
     # a borrow from 3/0 to 2/8 at K = 9, the way back up row 2
     beyond, measured = model_bench.carry_codes((3, 1), 9)
     assert beyond == [(3, 0), (2, 8), (2, 9), (2, 10), (2, 11), (2, 12)]
     assert measured == [(3, 0), (2, 8), (2, 10), (2, 12)]
+    # one way only: the carry lies above 2/11, so the way down finds none
+    assert model_bench.carry_codes((2, 11), 7, directions=(1,))[1] == measured_up
+    assert model_bench.carry_codes((2, 11), 7, directions=(-1,)) == ([], [])
+    assert model_bench.carry_codes((2, 11), 7, directions=()) == ([], [])
+    assert [model_bench.start_direction(period) for period in (2.5e-9, 1e-6 / 533)] == [1, -1]
     # no carry within reach, and none past the line's ends
     assert model_bench.carry_codes((1, 7), 7, reach=7) == ([], [])
     assert model_bench.carry_codes((0, 1), 10, reach=1) == ([], [])

@@ -209,12 +209,13 @@ def ideal_lines():
 def test_lock_code_is_the_models_predicted_slave_code(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(ripple.model_bench, "measure_lines",
-                        lambda header, netlist, folder, period: seen.append(period) or ideal_lines())
+                        lambda header, netlist, folder, period, directions: seen.append((period, directions))
+                        or ideal_lines())
     assert ripple.lock_code("header", "netlist", tmp_path, PERIOD) == ((2, 10), 12.5)
-    assert seen == [PERIOD]
+    assert seen == [(PERIOD, ())]
     # 20 ps more of replicas moves the lock one LSB of both segments down, to 2/9
     longer = dict(ideal_lines(), path=ripple.blocks.Path(master_extra=275e-12, ref_skew=5e-12))
-    monkeypatch.setattr(ripple.model_bench, "measure_lines", lambda *args: longer)
+    monkeypatch.setattr(ripple.model_bench, "measure_lines", lambda *args, **keywords: longer)
     assert ripple.lock_code("header", "netlist", tmp_path, PERIOD)[0] == (2, 9)
 
 
