@@ -2526,3 +2526,100 @@ node. With the shunt added by hand the crossing runs gave 0 runts (CLK90's phase
 the glitch bench at tt and 533 MHz with the shunt in the deck gave 0 runts and phases of 46.1 to 54.6 %
 (``signoff sim``, schematic, 334 s of CPU). The clock-path bench's code deck fails at that crossing in
 the same way and has no shunt yet (open item clkpath_crossings).
+
+20. Model across carries
+------------------------
+
+The model takes the master line's delays near its lock point from the line measured in place (path
+deck, section 10). That sweep walks every second code within four LSB moves of the expected lock code
+by the logic's step rule. A carry from c/15 goes to fine 16 - K of the next row, so the walk up from the
+lock point reaches only the first code of the row above, while a run that starts above the carry comes
+back down that row until its own borrow. The codes it passes were taken from the segment bench's table,
+whose fine step (about 10 ps at tt) is shorter than the line's in place (about 13 ps), and whose coarse
+steps differ from the line's along its codes.
+
+- In the CI sign-off run at tt and 400 MHz the settling run started at 3/9, came down row 3 and locked
+  at 3/6 on both segments with its own e at +1. The model read +7 there against 0 at its predicted
+  2/12, so the bench gave no model_error_pct. The sweep had measured 2/7 to 2/15 around 2/11 and no code
+  of row 3. Read from that run's waveforms, the master less clk_c was +106.7 ps at 3/9, +51.7 ps at 3/7
+  and +21.0 ps at 3/6.
+- The bench now looks for a carry or borrow within eight LSB moves of the sweep's centre, on the side
+  where the loop bench starts its master (above the lock point at 400 MHz, below it at 533 MHz). Where
+  one lies there, the path deck also holds both of its sides and every second code of the far row on
+  the way back, to two moves past the centre's place in that row. In the loop bench at tt and 400 MHz
+  the path deck gave +105.0, +51.5, -5.7 and -61.3 ps at 3/9, 3/7, 3/5 and 3/3, within 1.7 ps of the CI
+  settling run at 3/9 and 3/7.
+- Measured after the walk, the far row moved the centre's settled delay by 6.3 ps (2/11 read -29.6 ps
+  after 3/3, against -23.3 ps after 2/15 in the CI run), because a code's delay moves by a few ps with
+  the code before it, and the model bench at tt gave a lock_time of 1.96 µs against 1.69 µs in the CI
+  run (``signoff sim``, schematic). Run again from the same decks with five seeds of the estimated
+  jitter, the model locked in 1.42 to 1.96 µs both with and without the far row's codes, so that spread
+  comes from the window counts dithering at a bin edge. The far row is now measured first, so that the
+  walk's codes follow one another as in a sweep without a carry, and 2/11 reads -23.6 ps again.
+- The far row on both sides at both frequencies took the model bench at tt to 977 s of CPU against
+  910 s in the CI run, so it is now measured only on the side where the loop bench starts, and the
+  ripple bench measures none.
+
+The loop bench at tt and 400 MHz (``signoff sim``, schematic, 3,811 s of CPU) measured row 3 in place
+and the model predicted the lock point at 2/12 again, with the master's start at 3/10. The table gives
+the master less clk_c in that run at the master codes of the settling run's first updates: the model's
+delay (measured at 3/9 and 3/7, 3/10 beyond them at the row's own step, the pairs between them) and the
+settling run's, read from its waveforms over each master conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 14 25 25
+
+   * - Master codes
+     - Model e
+     - Run e
+     - Model (ps)
+     - Settling run (ps)
+   * - 3/10 and 3/10
+     - +13
+     - +13
+     - +125.3
+     - +137.9
+   * - 3/8 and 3/8
+     - +8
+     - +7
+     - +78.2
+     - +79.8
+   * - 3/8 and 3/7
+     - +7
+     - +6
+     - +64.9
+     - +64.6
+   * - 3/7 and 3/7
+     - +5
+     - +4
+     - +51.5
+     - +51.2
+   * - 3/7 and 3/6
+     - +4
+     - +3
+     - +37.2
+     - +37.2
+   * - at rest
+     - +1
+     - +1
+     - +8.6 (3/6 and 3/5)
+     - +20.9 (3/6 and 3/6)
+
+The settling run locked at 3/6 on both segments, which the model reads 2 counts from its predicted
+2/12, within one fine code (2.56 counts) and one count, and model_error_pct was 9.2 %. The largest
+differences are at the start, where 3/10 lies beyond the measured codes, and at rest, where the run's
+converter reads the master about 12 ps earlier than the model's (open item stop_input_skew). The
+transistor run read 66 against the fitted converter's 66 and moved the code down, so locked = 1, with
+a static error of 17.5 ps from the settling run.
+
+The ripple bench held codes tabled by supply and frequency from earlier sweeps, and at ff, 125 °C and
+1.14 V that table gave the ss code. It is now a command bench. ``benches/ripple.py`` measures the segment
+and the master line in place at the corner and frequency, as the loop bench does, and takes the slave's
+code at the lock point that the model predicts from them. A nominal converter (9.5 ps step) stands in
+for the converter fit, whose decks alone take longer than the bench's CPU line, so the predicted point
+can differ from the loop bench's by one count of quantisation. The deck then runs at that code with the
+corner's header and netlist in place of its own model and cell lines. At tt and 533 MHz (``signoff sim``,
+schematic) it held 1/7, where the earlier table held 1/8, and gave jitter_pp_ps of 17.13 ps against
+18.0 ps in the CI run, with CLK90 1.8 ps from a quarter period. That run took 330 s of CPU, 203 s of it
+for the line decks, in a version that still measured the far side of carries both ways.
