@@ -2558,7 +2558,9 @@ steps differ from the line's along its codes.
   walk's codes follow one another as in a sweep without a carry, and 2/11 reads -23.6 ps again.
 - The far row on both sides at both frequencies took the model bench at tt to 977 s of CPU against
   910 s in the CI run, so it is now measured only on the side where the loop bench starts, and the
-  ripple bench measures none.
+  ripple bench measures none. In that form the model bench at tt took 926 s, 143 s of it for the lines
+  at 533 MHz, where the borrow below 1/7 lies eight moves away, and gave a lock_time of 1.69 µs and
+  relock_updates of 12 (``signoff sim``, schematic).
 
 The loop bench at tt and 400 MHz (``signoff sim``, schematic, 3,811 s of CPU) measured row 3 in place
 and the model predicted the lock point at 2/12 again, with the master's start at 3/10. The table gives
