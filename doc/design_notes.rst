@@ -2623,5 +2623,6 @@ for the converter fit, whose decks alone take longer than the bench's CPU line, 
 can differ from the loop bench's by one count of quantisation. The deck then runs at that code with the
 corner's header and netlist in place of its own model and cell lines. At tt and 533 MHz (``signoff sim``,
 schematic) it held 1/7, where the earlier table held 1/8, and gave jitter_pp_ps of 17.13 ps against
-18.0 ps in the CI run, with CLK90 1.8 ps from a quarter period. That run took 330 s of CPU, 203 s of it
-for the line decks, in a version that still measured the far side of carries both ways.
+18.0 ps in the CI run, with CLK90 1.8 ps from a quarter period. It took 312 s of CPU, 179 s of it for
+the line decks, within the bench's line of 6 CPU-minutes (a first run that still measured the far side
+of carries both ways took 330 s and gave the same code and figures).
