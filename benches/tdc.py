@@ -22,7 +22,7 @@ BENCH_CELLS = ("sg13g2_buf_4", "sg13g2_inv_4", "sg13g2_buf_1")
 
 PERIOD = 2.5e-9
 HALF = PERIOD / 2
-STEP_WINDOW = (8e-12, 11e-12)
+STEP_WINDOW = (9e-12, 11e-12)     # calibration's window, 10 % clear of the 8 ps minimum
 SWEEP_BOTTOM = 0.4e-9
 SWEEP_TOP = 2.5e-9
 RIPPLE_LAPS = 7          # slow laps before the first fast edge for the longest lap-count ripple
@@ -458,8 +458,8 @@ class Bench:
 def visited_trims(steps):
     """Trims that calibration's binary search visits from code 8, judged on the ring steps.
 
-    A trim is accepted when the half period is 8 to 11 steps wide in ps terms, that is when its
-    step lies in 8 to 11 ps; a step under 8 ps (count too high) clears the bit on trial.
+    A trim is accepted when its step lies in the calibration window, 9 to 11 ps; a step under
+    9 ps (count too high) clears the bit on trial.
     """
     table = np.asarray(steps, dtype=float)
     if table.shape != (16,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
@@ -480,7 +480,7 @@ def visited_trims(steps):
 def in_window(count, offset):
     """Calibration's acceptance of a half-period count less the offset."""
     net = count - offset
-    return net > 0 and 11 * net >= HALF * 1e12 and 8 * net <= HALF * 1e12
+    return net > 0 and net * STEP_WINDOW[1] >= HALF and net * STEP_WINDOW[0] <= HALF
 
 
 def calibration(trim, result):

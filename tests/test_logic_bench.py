@@ -104,7 +104,7 @@ def test_every_mode_has_its_case(bench_text):
 
 # ---------------------------------------------------------------- co-simulation presets
 
-PRESET_DEFINES = ["-DPERIOD_REG=8'd250", "-DTRIM_REG=4'd9", "-DNREF_REG=10'd144", "-DSTEP_REG=8'd21",
+PRESET_DEFINES = ["-DPERIOD_REG=8'd250", "-DTRIM_REG=4'd9", "-DNREF_REG=10'd130", "-DSTEP_REG=8'd21",
                   "-DSPAN_REG=4'd11", "-DCODE_M_REG=7'h2f", "-DCODE_S_REG=7'h2c", "-DCTRL_REG=8'h09"]
 
 

@@ -406,11 +406,19 @@ def test_visited_trims_stop_at_the_first_step_in_window():
 
 def test_visited_trims_search_both_ways():
     # step too large at 8 (count low): the search keeps the bit and tries 12
-    slow_corner = [(20.8 - 1.0 * code) * 1e-12 for code in range(16)]
+    slow_corner = [(22.0 - 1.0 * code) * 1e-12 for code in range(16)]
     assert tdc.visited_trims(slow_corner) == [8, 12]
     # step too small at 8 (count high): the search clears the bit and tries 4, then 6
     fast_corner = [(15.5 - 1.0 * code) * 1e-12 for code in range(16)]
     assert tdc.visited_trims(fast_corner) == [8, 4, 6]
+
+
+def test_visited_trims_reject_steps_under_nine_ps():
+    # 8.6 ps at trim 8 and 8.8 ps at trim 12 are inside 8 to 11 ps but under 9 ps
+    fast_corner = [(14.2 - 0.7 * code) * 1e-12 for code in range(16)]
+    assert tdc.visited_trims(fast_corner) == [8, 4, 6]
+    slow_corner = [(20.8 - 1.0 * code) * 1e-12 for code in range(16)]
+    assert tdc.visited_trims(slow_corner) == [8, 12, 10]
 
 
 def test_visited_trims_without_a_fit_fail():
@@ -421,9 +429,10 @@ def test_visited_trims_without_a_fit_fail():
 
 
 def test_in_window_known_edges():
-    # half period 1250 ps: net counts 113.6 to 156.25
-    assert tdc.in_window(156 + 12, 12) and not tdc.in_window(157 + 12, 12)
+    # half period 1250 ps: net counts 113.6 to 138.9
+    assert tdc.in_window(138 + 12, 12) and not tdc.in_window(139 + 12, 12)
     assert tdc.in_window(114 + 12, 12) and not tdc.in_window(113 + 12, 12)
+    assert not tdc.in_window(150 + 12, 12)
     assert not tdc.in_window(5, 12)
 
 

@@ -23,13 +23,16 @@ def edge_of(count, trim=TRIM, steps=STEPS, offset=OFFSET):
 
 # ---------------------------------------------------------------- pick_trim
 
+PICK_STEPS = [(12.9 - 0.4 * code) * 1e-12 for code in range(16)]
+
+
 def test_pick_trim_nearest_step():
-    assert tdc_fit.pick_trim(STEPS) == 8
-    assert tdc_fit.pick_trim({"steps": STEPS}) == 8
+    assert tdc_fit.pick_trim(PICK_STEPS) == 7
+    assert tdc_fit.pick_trim({"steps": PICK_STEPS}) == 7
 
 
 def test_pick_trim_both_orders():
-    assert tdc_fit.pick_trim(STEPS[::-1]) == 7
+    assert tdc_fit.pick_trim(PICK_STEPS[::-1]) == 8
     rising = [8.1e-12, 9.0e-12, 9.6e-12, 10.9e-12] + [12e-12] * 12
     assert tdc_fit.pick_trim(rising) == 2
     assert tdc_fit.pick_trim(rising[:4][::-1] + [12e-12] * 12) == 1
@@ -41,6 +44,9 @@ def test_pick_trim_needs_the_window():
         tdc_fit.pick_trim(near_but_outside)
     only_edge = [7.9e-12] * 15 + [11.0e-12]
     assert tdc_fit.pick_trim(only_edge) == 15
+    assert tdc_fit.pick_trim([8.9e-12] * 15 + [9.0e-12]) == 15
+    with pytest.raises(tdc_fit.NoCalibration):
+        tdc_fit.pick_trim([8.9e-12] * 16)
 
 
 def test_pick_trim_outside_the_window_is_no_calibration():

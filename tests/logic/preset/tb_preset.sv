@@ -10,7 +10,7 @@ module tb_preset;
 
   localparam logic [7:0] PERIOD = 8'd250;
   localparam logic [3:0] TRIM   = 4'd9;
-  localparam logic [9:0] N_REF  = 10'd144;
+  localparam logic [9:0] N_REF  = 10'd130;
   localparam logic [7:0] STEP   = 8'd21;
   localparam logic [3:0] SPAN   = 4'd11;
   localparam logic [6:0] CODE_M = 7'h2f;
