@@ -483,6 +483,44 @@ def in_window(count, offset):
     return net > 0 and net * STEP_WINDOW[1] >= HALF and net * STEP_WINDOW[0] <= HALF
 
 
+def window_side(count, offset):
+    """Calibration's verdict on a half-period count less the offset: +1 for a count above the
+    window (step too small), -1 for one below it (step too large), 0 inside."""
+    if not (np.isfinite(count) and np.isfinite(offset)):
+        raise MeasureError("a window verdict needs a finite count and offset")
+    net = count - offset
+    if net * STEP_WINDOW[0] > HALF:
+        return 1
+    if net <= 0 or net * STEP_WINDOW[1] < HALF:
+        return -1
+    return 0
+
+
+def replay_agrees(visited, counts, steps, offset):
+    """Whether calibration, judging the count that each visited trim converted, takes the path that
+    the replay on the ring steps took.
+
+    Calibration takes its offset at trim 8 and the line fit gives it at the trim selected, so the
+    offset at every other trim is tried both as the same count and as the same time (scaled by the
+    ring steps); both must give the replay's verdict.
+    """
+    table = np.asarray(steps, dtype=float)
+    if table.shape != (16,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError("the replay check needs 16 finite, positive steps")
+    if not visited or any(trim not in counts for trim in visited):
+        raise MeasureError("every visited trim needs its half-period count")
+    final = visited[-1]
+    for trim in visited:
+        if trim == final:
+            expected = 0
+        else:
+            expected = 1 if table[trim] < STEP_WINDOW[0] else -1
+        for moved in (offset, offset * table[final] / table[trim]):
+            if window_side(counts[trim], moved) != expected:
+                return False
+    return True
+
+
 def calibration(trim, result):
     """A half-period conversion of calibration, which must not overflow."""
     if result["overflow"]:
@@ -569,6 +607,7 @@ def run(header, netlist, folder, vdd, sweep="window"):
         "trim": trim,
         "trims_visited": len(tried),
         "cal_in_window": int(in_window(half["count"], offset)),
+        "cal_replay_agrees": int(replay_agrees(trims, {t: r["count"] for t, r in tried.items()}, steps, offset)),
         "n_ref": half["count"],
         "offset": offset,
         "range_ps": longest * 1e12,

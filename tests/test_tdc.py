@@ -441,3 +441,47 @@ def test_counter_errors_in_range_only_up_to_the_top_count():
     assert tdc.in_range(errors, 320) == errors[:1]
     assert tdc.in_range(errors[::-1], 320) == errors[:1]
     assert tdc.in_range(errors, 255) == []
+
+
+def test_window_side_known_answers():
+    # half period 1250 ps: net counts 113.6 to 138.9 lie inside
+    assert tdc.window_side(150 + 12, 12) == 1
+    assert tdc.window_side(100 + 12, 12) == -1
+    assert tdc.window_side(125 + 12, 12) == 0
+    assert tdc.window_side(5, 12) == -1
+    with pytest.raises(tdc.MeasureError):
+        tdc.window_side(float("nan"), 12)
+
+
+REPLAY_STEPS = [(20.8 - 1.0 * code) * 1e-12 for code in range(16)]
+
+
+def replay_counts(offset=12.0):
+    """Half-period counts of the trims that the replay visits on REPLAY_STEPS, 8, 12 and 10."""
+    return {trim: int(tdc.HALF / REPLAY_STEPS[trim] + offset) for trim in (8, 12, 10)}
+
+
+def test_replay_agrees_with_counts_on_the_same_path():
+    assert tdc.visited_trims(REPLAY_STEPS) == [8, 12, 10]
+    assert tdc.replay_agrees([8, 12, 10], replay_counts(), REPLAY_STEPS, 12.0)
+
+
+def test_replay_disagrees_when_a_count_says_otherwise():
+    # trim 12 read inside the window: calibration would have stopped there
+    counts = {**replay_counts(), 12: 125 + 12}
+    assert not tdc.replay_agrees([8, 12, 10], counts, REPLAY_STEPS, 12.0)
+    # the selected trim read above the window
+    counts = {**replay_counts(), 10: 150 + 12}
+    assert not tdc.replay_agrees([8, 12, 10], counts, REPLAY_STEPS, 12.0)
+    # sides swapped: trim 8 read above the window, trim 12 below it
+    counts = {**replay_counts(), 8: 150 + 12, 12: 100 + 12}
+    assert not tdc.replay_agrees([8, 12, 10], counts, REPLAY_STEPS, 12.0)
+
+
+def test_replay_missing_or_garbled_input_fails():
+    with pytest.raises(tdc.MeasureError):
+        tdc.replay_agrees([8, 12, 10], {8: 110, 12: 150}, REPLAY_STEPS, 12.0)
+    with pytest.raises(tdc.MeasureError):
+        tdc.replay_agrees([8], {8: 130}, REPLAY_STEPS[:15], 12.0)
+    with pytest.raises(tdc.MeasureError):
+        tdc.replay_agrees([], {}, REPLAY_STEPS, 12.0)
