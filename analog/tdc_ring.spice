@@ -50,14 +50,12 @@ xkt3_4 ct3    n2     ct3    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=
 xkt3_5 ct3    n2     ct3    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkt3_6 ct3    n2     ct3    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkt3_7 ct3    n2     ct3    vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xkbase_0 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ eight units put trim 8 in the window at ff_cold
+xkbase_0 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkbase_1 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkbase_2 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkbase_3 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkbase_4 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkbase_5 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xkbase_6 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xkbase_7 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------ wires
 xw1 n1 vss cparasitic c=0.5f
