@@ -22,7 +22,7 @@ BENCH_CELLS = ("sg13g2_buf_4", "sg13g2_inv_4", "sg13g2_buf_1")
 
 PERIOD = 2.5e-9
 HALF = PERIOD / 2
-STEP_WINDOW = (9e-12, 11e-12)     # calibration's window, 10 % clear of the 8 ps minimum
+STEP_WINDOW = (9e-12, 10.8e-12)   # calibration's window, 10 % clear of the 8 ps minimum
 SWEEP_BOTTOM = 0.4e-9
 SWEEP_TOP = 2.5e-9
 RIPPLE_LAPS = 7          # slow laps before the first fast edge for the longest lap-count ripple
@@ -458,7 +458,7 @@ class Bench:
 def visited_trims(steps):
     """Trims that calibration's binary search visits from code 8, judged on the ring steps.
 
-    A trim is accepted when its step lies in the calibration window, 9 to 11 ps; a step under
+    A trim is accepted when its step lies in the calibration window, 9 to 10.8 ps; a step under
     9 ps (count too high) clears the bit on trial.
     """
     table = np.asarray(steps, dtype=float)

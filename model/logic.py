@@ -201,7 +201,8 @@ class Logic:
         if self.cal_offset is not None:
             value -= self.cal_offset
         half_period = 5 * self.period
-        return 11 * value >= half_period and 9 * value <= half_period, 9 * value > half_period
+        # steps of 9 to 10.8 ps, in whole numbers as in the logic
+        return 54 * value >= 5 * half_period and 9 * value <= half_period, 9 * value > half_period
 
     def _done_rise(self):
         return self.done_sync and not self.done_last

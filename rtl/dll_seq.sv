@@ -126,15 +126,18 @@ module dll_seq (
 
   // ------------------------------------------------------------------ calibration window
 
-  // N_ref less the converter's offset must lie in [T/2 / 11 ps, T/2 / 9 ps],
+  // N_ref less the converter's offset must lie in [T/2 / 10.8 ps, T/2 / 9 ps],
   // with T/2 = 5 * PERIOD ps. The lower end keeps the selected step 10 % above
-  // the 8 ps minimum. The lag conversion reads N_T = 2 (N_ref - offset)
-  // + offset, so at the first trim N_T - N_ref is already free of the offset.
-  // While EN is low the window judges the N_ref preset of a warm start.
+  // the 8 ps minimum, and the upper end keeps it under the 11 ps that the dead
+  // zone and the static-error budget assume. The lag conversion reads N_T =
+  // 2 (N_ref - offset) + offset, so at the first trim N_T - N_ref is already
+  // free of the offset. While EN is low the window judges the N_ref preset of
+  // a warm start.
   logic signed [11:0] window_signed, offset_signed, lag_offset;
   logic        [10:0] window_count;
   logic        [10:0] half_period;
-  logic        [13:0] count_x11, count_x9, count_x8;
+  logic        [13:0] count_x9;
+  logic        [16:0] count_x54, half_period_x5;
   logic               window_positive, in_window, too_high, offset_fits;
 
   assign offset_signed   = $signed({{4{offset[7]}}, offset});
@@ -144,10 +147,10 @@ module dll_seq (
   assign window_positive = !window_signed[11];
   assign window_count    = window_signed[10:0];
   assign half_period     = {period, 2'b00} + 11'(period);
-  assign count_x8        = {window_count, 3'b000};
-  assign count_x9        = count_x8 + {3'b0, window_count};
-  assign count_x11       = count_x9 + {2'b0, window_count, 1'b0};
-  assign in_window       = window_positive && count_x11 >= 14'(half_period) && count_x9 <= 14'(half_period);
+  assign count_x9        = {window_count, 3'b000} + {3'b0, window_count};
+  assign count_x54       = {1'b0, count_x9, 2'b00} + {2'b0, count_x9, 1'b0};
+  assign half_period_x5  = {4'b0, half_period, 2'b00} + {6'b0, half_period};
+  assign in_window       = window_positive && count_x54 >= half_period_x5 && count_x9 <= 14'(half_period);
   assign too_high        = window_positive && count_x9 > 14'(half_period);
 
   // offset = 2 N_ref - N_T, which must fit its signed byte

@@ -845,7 +845,7 @@ def test_bench_with_no_calibratable_trim_reports_no_lock(tmp_path, monkeypatch):
     figures, failed_note = model_bench.run_bench(header, tmp_path / "cells.spice", tmp_path)
     assert figures["lock_time_us"] == math.inf and figures["relock_updates"] == math.inf
     assert figures["cal_fail"] == 1
-    assert "9 to 11 ps" in failed_note and "CAL_FAIL" in failed_note
+    assert "9 to 10.8 ps" in failed_note and "CAL_FAIL" in failed_note
 
 
 def test_bench_with_a_failed_ring_deck_still_fails(tmp_path, monkeypatch):

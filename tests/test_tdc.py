@@ -414,11 +414,13 @@ def test_visited_trims_search_both_ways():
 
 
 def test_visited_trims_reject_steps_under_nine_ps():
-    # 8.6 ps at trim 8 and 8.8 ps at trim 12 are inside 8 to 11 ps but under 9 ps
+    # 8.6 ps at trim 8 and 8.7 ps at trim 12 are inside 8 to 11 ps but under 9 ps
     fast_corner = [(14.2 - 0.7 * code) * 1e-12 for code in range(16)]
     assert tdc.visited_trims(fast_corner) == [8, 4, 6]
-    slow_corner = [(20.8 - 1.0 * code) * 1e-12 for code in range(16)]
+    slow_corner = [(20.7 - 1.0 * code) * 1e-12 for code in range(16)]
     assert tdc.visited_trims(slow_corner) == [8, 12, 10]
+    # 10.9 ps at trim 8 is over the window's 10.8 ps
+    assert tdc.visited_trims([(16.5 - 0.7 * code) * 1e-12 for code in range(16)]) == [8, 12, 10]
 
 
 def test_visited_trims_without_a_fit_fail():
@@ -429,9 +431,9 @@ def test_visited_trims_without_a_fit_fail():
 
 
 def test_in_window_known_edges():
-    # half period 1250 ps: net counts 113.6 to 138.9
+    # half period 1250 ps: net counts 115.7 to 138.9
     assert tdc.in_window(138 + 12, 12) and not tdc.in_window(139 + 12, 12)
-    assert tdc.in_window(114 + 12, 12) and not tdc.in_window(113 + 12, 12)
+    assert tdc.in_window(116 + 12, 12) and not tdc.in_window(115 + 12, 12)
     assert not tdc.in_window(150 + 12, 12)
     assert not tdc.in_window(5, 12)
 
@@ -444,7 +446,7 @@ def test_counter_errors_in_range_only_up_to_the_top_count():
 
 
 def test_window_side_known_answers():
-    # half period 1250 ps: net counts 113.6 to 138.9 lie inside
+    # half period 1250 ps: net counts 115.7 to 138.9 lie inside
     assert tdc.window_side(150 + 12, 12) == 1
     assert tdc.window_side(100 + 12, 12) == -1
     assert tdc.window_side(125 + 12, 12) == 0
@@ -453,7 +455,7 @@ def test_window_side_known_answers():
         tdc.window_side(float("nan"), 12)
 
 
-REPLAY_STEPS = [(20.8 - 1.0 * code) * 1e-12 for code in range(16)]
+REPLAY_STEPS = [(20.7 - 1.0 * code) * 1e-12 for code in range(16)]
 
 
 def replay_counts(offset=12.0):

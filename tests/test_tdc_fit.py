@@ -42,8 +42,10 @@ def test_pick_trim_needs_the_window():
     near_but_outside = [7.9e-12] * 8 + [11.1e-12] * 8
     with pytest.raises(tdc_fit.FitError):
         tdc_fit.pick_trim(near_but_outside)
-    only_edge = [7.9e-12] * 15 + [11.0e-12]
+    only_edge = [7.9e-12] * 15 + [10.8e-12]
     assert tdc_fit.pick_trim(only_edge) == 15
+    with pytest.raises(tdc_fit.NoCalibration):
+        tdc_fit.pick_trim([10.9e-12] * 16)
     assert tdc_fit.pick_trim([8.9e-12] * 15 + [9.0e-12]) == 15
     with pytest.raises(tdc_fit.NoCalibration):
         tdc_fit.pick_trim([8.9e-12] * 16)
