@@ -2530,17 +2530,16 @@ the same way and has no shunt yet (open item clkpath_crossings).
 20. Converter step margin
 -------------------------
 
-Calibration's window is 9 to 11 ps. CAL accepts a trim when N_ref less the offset lies between T/2 over
-11 ps and T/2 over 9 ps, so the selected step stays 10 % above the 8 ps minimum and under the 11 ps that
-the dead zone and the static-error budget assume. The trim table is unchanged. The search still starts
-at trim 8 and stops at the first trim inside the window, so a corner whose step at trim 8 lies in 9 to
-11 ps converts nothing more than before, and the others take one or two more full conversions of T/2.
-The tdc bench replays the search on the free-running ring steps and converts T/2 at every trim it
+Calibration's window is 9 to 10.8 ps. CAL accepts a trim when N_ref less the offset lies between T/2
+over 10.8 ps and T/2 over 9 ps, so the selected step stays 10 % above the 8 ps minimum and under the
+11 ps that the dead zone and the static-error budget assume. The trim table is unchanged. The search
+still starts at trim 8 and stops at the first trim inside the window, so a corner whose step at trim 8
+lies inside converts nothing more than before, and the others take one or two more full conversions of
+T/2. The tdc bench replays the search on the free-running ring steps and converts T/2 at every trim it
 visits, the model's logic uses the same window, and the fit's trim pick aims at 9.9 ps inside it.
 
-The search on the last CI run's ring tables (schematic, free-running steps scaled to the converter's
-own) gives the trims below. The converter's step there is 2.2 to 3.5 % smaller than the free-running
-one, because the arbiter loads the taps.
+The search replayed on the last CI run's ring tables (schematic) gives the trims below. The converter's
+own step is 2.2 to 3.5 % smaller than the free-running one, because the arbiter loads the taps.
 
 .. list-table::
    :header-rows: 1
@@ -2564,31 +2563,34 @@ one, because the arbiter loads the taps.
      - 9.80
 
 The trim LSB is 0.82 ps at tt, 1.00 ps at ss_hot and 0.69 ps at ff_cold, 7 to 10 % of the step near
-the window, against a window 22 % wide. Some trim therefore lands inside it at every corner and both
-frequencies. The same replay with the count quantised as CAL reads it (N_T - N_ref), the offset taken
-at trim 8 in counts or in time, and every step moved by ±2 %, selected 9.4 to 10.6 ps at the three
-corners at 400 and 533 MHz. Scaling the whole ss_hot table from 0.55 to 1.6 times found a trim at every
-point, with selected steps of 8.9 to 11.7 ps. The ends come from the offset, which CAL measures at trim 8
-only and which moves when the search ends far from trim 8.
+the window, against a window 20 % wide, so some trim lands inside it at every corner and both
+frequencies. The same replay on the converter's steps, with the count quantised as CAL reads it
+(N_T - N_ref), the offset taken at trim 8 in counts or in time, and every step moved by ±2 %, selected
+the trims of the table at 400 and 533 MHz, with steps of 9.4 to 10.6 ps. Scaling the whole ss_hot table
+from 0.55 to 1.6 times found a trim at every point, with selected steps of 8.9 to 11.6 ps. The ends
+come from the offset, which CAL measures at trim 8 only and which moves when the search ends far from
+trim 8.
 
 The failures met on the way are listed below.
 
-- A lower end of 9 ps alone makes CAL at ff_cold visit trims 8, 4 and 6, two more full conversions
-  (about 70 ns each at 400 MHz), while lock_time there was 1.92 µs against 2.0 µs. Two more base loads on
-  the slow ring (eight units instead of six) were tried so that trim 8 would land inside the window at
+- A lower end of 9 ps makes CAL at ff_cold visit trims 8, 4 and 6, two more full conversions (about
+  70 ns each at 400 MHz), while lock_time there was 1.92 µs against 2.0 µs. Two more base loads on the
+  slow ring (eight units instead of six) were tried so that trim 8 would land inside the window at
   ff_cold. The fast ring also slowed by 2.7 ps at trim 0, since the unselected loads still add their
-  overlap, and the step at trim 8 rose from 8.60 to 9.70 ps free-running. The tdc bench at ff_cold
+  overlap, and the free-running step at trim 8 rose from 8.60 to 9.70 ps. The tdc bench at ff_cold
   (``signoff sim``, schematic, 1,304 s of CPU) then read 29 counts for a 394.8 ps interval against 51
-  for 399.2 ps, one slow lap (214.6 ps, 22.6 counts) low, and stopped because the line fit no longer
-  held. The other conversions gave a step of 9.47 ps and an offset of 9.8 counts. The interval lies about
-  34 ps short of two slow laps, so a slow edge comes just after the first fast edge. That is the hazard
-  of the arbiter's split of b's edges between the two lap counters by g2, and the last CI run already
-  read 2 counts high at 599.2 ps (ff_cold), at the same phase. The base loads were taken back out, and
-  the hazard stays open (tdc_lap_split).
+  for 399.2 ps, one slow lap (214.6 ps, 22.6 counts) low, and stopped because its line fit no longer
+  held. The other conversions gave a step of 9.47 ps and an offset of 9.8 counts. The interval lies
+  about 34 ps short of two slow laps, so a slow edge comes just after the first fast edge. That is the
+  hazard of the arbiter's split of b's edges between the two lap counters by g2, and the last CI run
+  already read 2 counts high at 599.2 ps at ff_cold, at about the same phase. The base loads were taken
+  back out, and the hazard stays open (tdc_lap_split).
+- An upper end of 11 ps leaves trim 4 at ff_cold 0.6 % inside the window on the converter's step
+  (10.93 ps) and 1.7 % outside it on the free-running step, so CAL, the model and the bench's replay
+  could part there. At 10.8 ps it is outside on both. Trim 10 at ss_hot then lies 0.4 % inside on the
+  free-running step and 3.9 % inside on the converter's, so both agree. The bench prints
+  cal_replay_agrees, which judges the count of every visited trim as CAL would and checks that it takes
+  the replay's path.
 - The warm-start presets of the co-simulation test held N_ref 144 with no offset, a step of 8.7 ps,
   which the new window refuses, so the preset run fell back to CAL and never locked. The test now
   presets N_ref 130.
-- An upper end of 10.8 ps was weighed. On the free-running steps it puts trim 10 at ss_hot 0.4 %
-  inside the window, where the bench's replay and CAL (3.5 % smaller step) could part, so the upper end
-  stays at 11 ps. The bench prints cal_replay_agrees, which judges the count of every visited trim as CAL
-  would and checks that it takes the replay's path.
