@@ -2583,7 +2583,7 @@ The failures met on the way are listed below.
   held. The other conversions gave a step of 9.47 ps and an offset of 9.8 counts. The interval lies
   about 34 ps short of two slow laps, so a slow edge comes just after the first fast edge. That is the
   hazard of the arbiter's split of b's edges between the two lap counters by g2, and the last CI run
-  already read 2 counts high at 599.2 ps at ff_cold, at about the same phase. The base loads were taken
+  already read 599.2 ps at ff_cold 2.2 counts above the line through its other conversions, at about the same phase. The base loads were taken
   back out, and the hazard stays open (tdc_lap_split).
 - An upper end of 11 ps leaves trim 4 at ff_cold 0.6 % inside the window on the converter's step
   (10.93 ps) and 1.7 % outside it on the free-running step, so CAL, the model and the bench's replay
