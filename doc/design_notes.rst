@@ -2582,9 +2582,9 @@ The failures met on the way are listed below.
   for 399.2 ps, one slow lap (214.6 ps, 22.6 counts) low, and stopped because its line fit no longer
   held. The other conversions gave a step of 9.47 ps and an offset of 9.8 counts. The interval lies
   about 34 ps short of two slow laps, so a slow edge comes just after the first fast edge. That is the
-  hazard of the arbiter's split of b's edges between the two lap counters by g2, and the last CI run
-  already read 599.2 ps at ff_cold 2.2 counts above the line through its other conversions, at about the same phase. The base loads were taken
-  back out, and the hazard stays open (tdc_lap_split).
+  hazard of the arbiter's split of b's edges between the two lap counters by g2. The last CI run had
+  already read 599.2 ps at ff_cold 2.2 counts above the line through its other conversions, at about
+  the same phase. The base loads were taken back out, and the hazard stays open (tdc_lap_split).
 - An upper end of 11 ps leaves trim 4 at ff_cold 0.6 % inside the window on the converter's step
   (10.93 ps) and 1.7 % outside it on the free-running step, so CAL, the model and the bench's replay
   could part there. At 10.8 ps it is outside on both. Trim 10 at ss_hot then lies 0.4 % inside on the
