@@ -13,8 +13,8 @@ xm6    n2     n1     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=
 xm7    n3     n2     vdd    vdd  sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u
 xm8    n3     n2     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-xm11   vss    n1     vss    vss  sg13_lv_nmos w=0.40u l=0.30u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u   $ fixed load sets the period
-xm12   vss    n3     vss    vss  sg13_lv_nmos w=0.40u l=0.30u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
+xm11   vss    n1     vss    vss  sg13_lv_nmos w=0.40u l=0.245u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u   $ fixed load sets the period, held with eight base loads
+xm12   vss    n3     vss    vss  sg13_lv_nmos w=0.40u l=0.245u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
 
 * ------------------------------------------------------------ tap
 xm9    out    n1     vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u   $ light load on the ring node
@@ -56,6 +56,8 @@ xkbase_2 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p a
 xkbase_3 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkbase_4 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xkbase_5 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xkbase_6 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ eight units put trim 8 in the window at ff_cold
+xkbase_7 cbase  n2     cbase  vss  sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * ------------------------------------------------------------ wires
 xw1 n1 vss cparasitic c=0.5f

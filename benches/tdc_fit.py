@@ -19,7 +19,7 @@ FITTED = ROOT / "behav/tdc_fitted.spice"
 # converter
 CODES            = 16
 TOP              = 1023
-STEP_TARGET      = 9.9e-12    # free-running steps run 2 to 4 % above the converter's own
+STEP_TARGET      = 10.2e-12   # free-running steps run 2 to 4 % above the converter's own
 STEP_WINDOW      = (9e-12, 10.8e-12)
 DONE_DELAY       = 1e-9
 
@@ -181,7 +181,7 @@ def ring_steps(header, netlist, folder):
 
 
 def pick_trim(steps):
-    """Trim code whose step is nearest 9.9 ps, within calibration's window of 9 to 10.8 ps."""
+    """Trim code whose step is nearest 10.2 ps, within calibration's window of 9 to 10.8 ps."""
     table = _step_table(steps)
     inside = np.nonzero((table >= STEP_WINDOW[0]) & (table <= STEP_WINDOW[1]))[0]
     if inside.size == 0:

@@ -23,7 +23,7 @@ def edge_of(count, trim=TRIM, steps=STEPS, offset=OFFSET):
 
 # ---------------------------------------------------------------- pick_trim
 
-PICK_STEPS = [(12.8 - 0.4 * code) * 1e-12 for code in range(16)]
+PICK_STEPS = [(12.9 - 0.4 * code) * 1e-12 for code in range(16)]
 
 
 def test_pick_trim_nearest_step():
