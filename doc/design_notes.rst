@@ -2532,65 +2532,80 @@ the same way and has no shunt yet (open item clkpath_crossings).
 
 Calibration's window is 9 to 10.8 ps. CAL accepts a trim when N_ref less the offset lies between T/2
 over 10.8 ps and T/2 over 9 ps, so the selected step stays 10 % above the 8 ps minimum and under the
-11 ps that the dead zone and the static-error budget assume. The trim table is unchanged. The search
-still starts at trim 8 and stops at the first trim inside the window, so a corner whose step at trim 8
-lies inside converts nothing more than before, and the others take one or two more full conversions of
-T/2. The tdc bench replays the search on the free-running ring steps and converts T/2 at every trim it
-visits, the model's logic uses the same window, and the fit's trim pick aims at 9.9 ps inside it.
+11 ps that the dead zone and the static-error budget assume. The search still starts at trim 8 and
+stops at the first trim inside the window. The slow ring carries eight base loads instead of six, which
+raises the step at every trim by about 1 ps, and its two fixed loads are 0.245 µm long instead of 0.30 µm,
+which holds the slow period within 0.8 ps of its earlier value at the three corners. Trim 8 then lands
+inside the window at ff_cold, where lock_time has the least margin, and the added full conversions of
+T/2 fall at tt. The tdc bench replays the search on the free-running ring steps and converts T/2 at every
+trim that it visits, the model's logic uses the same window, and the fit's trim pick aims at 10.2 ps
+free-running.
 
-The search replayed on the last CI run's ring tables (schematic) gives the trims below. The converter's
-own step is 2.2 to 3.5 % smaller than the free-running one, because the arbiter loads the taps.
+The ring deck of the fit (free-running, schematic, run by hand at each corner, 13 to 37 s of CPU) gives
+the figures below. The converter's own step is 2.2 to 3.5 % smaller than the free-running one, because
+the arbiter loads the taps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 26 26 26
+   :widths: 16 16 16 18 16 18
 
    * - Corner
-     - Step at trim 8, free-running (ps)
+     - Slow period (ps)
+     - Trim LSB (ps)
+     - Step at trim 8 (ps)
      - Trims visited
-     - Free-running step at the trim selected (ps)
+     - Step at the trim selected (ps)
    * - tt
-     - 10.45
-     - 8
-     - 10.45
-   * - ss_hot
-     - 12.76
+     - 291.22
+     - 0.80
+     - 11.72
      - 8, 12, 10
-     - 10.76
+     - 10.11
+   * - ss_hot
+     - 408.19
+     - 0.98
+     - 14.34
+     - 8, 12
+     - 10.44
    * - ff_cold
-     - 8.60
-     - 8, 4, 6
-     - 9.80
+     - 210.93
+     - 0.66
+     - 9.59
+     - 8
+     - 9.59
 
-The trim LSB is 0.82 ps at tt, 1.00 ps at ss_hot and 0.69 ps at ff_cold, 7 to 10 % of the step near
-the window, against a window 20 % wide, so some trim lands inside it at every corner and both
-frequencies. The same replay on the converter's steps, with the count quantised as CAL reads it
-(N_T - N_ref), the offset taken at trim 8 in counts or in time, and every step moved by ±2 %, selected
-the trims of the table at 400 and 533 MHz, with steps of 9.4 to 10.6 ps. Scaling the whole ss_hot table
-from 0.55 to 1.6 times found a trim at every point, with selected steps of 8.9 to 11.6 ps. The ends
-come from the offset, which CAL measures at trim 8 only and which moves when the search ends far from
-trim 8.
+The trim LSB is 7 to 10 % of the step near the window, against a window 20 % wide, so some trim lands
+inside it at every corner and both frequencies. The search replayed on the converter's steps (these
+tables scaled by the last CI run's ratio of converter to free-running step), with the count quantised as
+CAL reads it (N_T - N_ref), the offset taken at trim 8 in counts or in time, and every step moved by
+±2 %, selected the trims of the table at 400 and 533 MHz, with steps of 9.2 to 10.3 ps. Scaling the
+whole ss_hot table from 0.5 to 1.6 times found a trim at every point up to 1.59 times, with selected
+steps of 8.8 to 11.8 ps. The ends come from the offset, which CAL measures at trim 8 only and which
+moves when the search ends far from trim 8.
 
 The failures met on the way are listed below.
 
-- A lower end of 9 ps makes CAL at ff_cold visit trims 8, 4 and 6, two more full conversions (about
-  70 ns each at 400 MHz), while lock_time there was 1.92 µs against 2.0 µs. Two more base loads on the
-  slow ring (eight units instead of six) were tried so that trim 8 would land inside the window at
-  ff_cold. The fast ring also slowed by 2.7 ps at trim 0, since the unselected loads still add their
-  overlap, and the free-running step at trim 8 rose from 8.60 to 9.70 ps. The tdc bench at ff_cold
-  (``signoff sim``, schematic, 1,304 s of CPU) then read 29 counts for a 394.8 ps interval against 51
-  for 399.2 ps, one slow lap (214.6 ps, 22.6 counts) low, and stopped because its line fit no longer
-  held. The other conversions gave a step of 9.47 ps and an offset of 9.8 counts. The interval lies
-  about 34 ps short of two slow laps, so a slow edge comes just after the first fast edge. That is the
-  hazard of the arbiter's split of b's edges between the two lap counters by g2. The last CI run had
-  already read 599.2 ps at ff_cold 2.2 counts above the line through its other conversions, at about
-  the same phase. The base loads were taken back out, and the hazard stays open (tdc_lap_split).
-- An upper end of 11 ps leaves trim 4 at ff_cold 0.6 % inside the window on the converter's step
-  (10.93 ps) and 1.7 % outside it on the free-running step, so CAL, the model and the bench's replay
-  could part there. At 10.8 ps it is outside on both. Trim 10 at ss_hot then lies 0.4 % inside on the
-  free-running step and 3.9 % inside on the converter's, so both agree. The bench prints
-  cal_replay_agrees, which judges the count of every visited trim as CAL would and checks that it takes
-  the replay's path.
+- The window alone, with the ring as it was, makes CAL at ff_cold visit trims 8, 4 and 6, two more full
+  conversions of T/2. The model bench at ff_cold (``signoff sim``, schematic, 988 s of CPU) then gave a
+  lock_time of 2.08 µs against 2.0 µs (1.92 µs in the last CI run), with 35 conversions to LOCK against
+  33. The ring's step was therefore raised at ff_cold instead.
+- Two more base loads with the fixed loads unchanged slowed the slow ring by 3.7 ps and, through the
+  overlap of the unselected loads, the fast ring by 2.7 ps at trim 0 (ff_cold), and the free-running
+  step at trim 8 rose from 8.60 to 9.70 ps. The tdc bench at ff_cold (``signoff sim``, schematic,
+  1,304 s of CPU) then read 29 counts for a 394.8 ps interval against 51 for 399.2 ps, one slow lap
+  (214.6 ps, 22.6 counts) low, and stopped because its line fit no longer held. The other conversions
+  gave a step of 9.47 ps and an offset of 9.8 counts. The interval lies about 34 ps short of two slow
+  laps, so a slow edge comes just after the first fast edge. That is the hazard of the arbiter's split
+  of b's edges between the two lap counters by g2. The last CI run had already read 599.2 ps at ff_cold
+  2.2 counts above the line through its other conversions, at about the same phase, and with the longer
+  slow period CAL's T/2 at 400 MHz fell about 4 ps from that phase. The fixed loads were shortened so
+  that the slow period, and with it the phase of every conversion against the slow lap, stays where it
+  was. The hazard itself stays open (tdc_lap_split).
+- An upper end of 11 ps left trim 4 at ff_cold (ring as it was) 0.6 % inside the window on the
+  converter's step and 1.7 % outside it on the free-running step, so CAL, the model and the bench's
+  replay could part there. With 10.8 ps every trim visited at the three corners lies at least 3 % from
+  either end on both steps. The bench prints cal_replay_agrees, which judges the count of every visited
+  trim as CAL would and checks that it takes the replay's path.
 - The warm-start presets of the co-simulation test held N_ref 144 with no offset, a step of 8.7 ps,
   which the new window refuses, so the preset run fell back to CAL and never locked. The test now
   presets N_ref 130.
