@@ -2534,7 +2534,7 @@ Calibration's window is 9 to 10.8 ps. CAL accepts a trim when N_ref less the off
 over 10.8 ps and T/2 over 9 ps, so the selected step stays 10 % above the 8 ps minimum and under the
 11 ps that the dead zone and the static-error budget assume. The search still starts at trim 8 and
 stops at the first trim inside the window. The slow ring carries eight base loads instead of six, which
-raises the step at every trim by about 1 ps, and its two fixed loads are 0.245 µm long instead of 0.30 µm,
+raise the step at every trim by 1.0 to 1.6 ps, and its two fixed loads are 0.245 µm long instead of 0.30 µm,
 which holds the slow period within 0.8 ps of its earlier value at the three corners. Trim 8 then lands
 inside the window at ff_cold, where lock_time has the least margin, and the added full conversions of
 T/2 fall at tt. The tdc bench replays the search on the free-running ring steps and converts T/2 at every
