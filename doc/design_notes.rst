@@ -2583,6 +2583,44 @@ whole ss_hot table from 0.5 to 1.6 times found a trim at every point up to 1.59 
 steps of 8.8 to 11.8 ps. The ends come from the offset, which CAL measures at trim 8 only and which
 moves when the search ends far from trim 8.
 
+The tdc bench (``signoff sim``, schematic, 400 MHz) gave the figures below with the ring and window as
+described. The conversion at 599.2 ps reads 2.2 counts above the line through the others at ff_cold, as
+it did in the last CI run, because the slow period and with it that conversion's phase are unchanged
+(tdc_lap_split).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trims visited, trim selected
+     - not run
+     - not run
+     - 8
+   * - step_ps (line fit)
+     - not run
+     - not run
+     - 9.39
+   * - n_ref, offset (counts)
+     - not run
+     - not run
+     - 143, 10.4
+   * - cal_in_window, cal_replay_agrees
+     - not run
+     - not run
+     - 1, 1
+   * - range_ps, reversals
+     - not run
+     - not run
+     - 2,599.2, 0
+   * - cpu_s of the bench
+     - not run
+     - not run
+     - 1,352
+
 The failures met on the way are listed below.
 
 - The window alone, with the ring as it was, makes CAL at ff_cold visit trims 8, 4 and 6, two more full
