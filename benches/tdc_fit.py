@@ -28,7 +28,7 @@ FIT_INTERVAL     = 0.4e-9
 FIT_POINTS       = 3        # conversions a third of a step apart pin the offset to a third of a count
 FIT_WINDOW       = 1        # offset from window conversions, the ones that TRACK makes
 SHORT_COUNTS     = 16       # a window this many steps inside D is converted too
-INSITU_RISES     = (4, 40)
+INSITU_RISES     = (4, 24)   # inside the shortest fit conversion, 39 laps at ff_cold with trim 7
 STEPS_PER_PERIOD = 60
 STEP_MARGIN      = 0.98
 
