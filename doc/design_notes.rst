@@ -2648,7 +2648,7 @@ The failures met on the way are listed below.
   measured the rings inside the converter over slow rises 4 to 40 of the first conversion. That window
   conversion ended after 39 laps, so the 40th rise came from the next conversion and the step inside
   the converter read 822.5 ps. The fit stopped on its own range check (0.8 to 1.2 times the free-running
-  step, 10.08 ps), and the model bench gave no figure (``signoff sim``, schematic, 577 s of CPU). The
+  step, 10.08 ps), and the model bench gave no figure (``signoff sim``, schematic, 576 s of CPU). The
   periods are now taken over rises 4 to 24.
 - The warm-start presets of the co-simulation test held N_ref 144 with no offset, a step of 8.7 ps,
   which the new window refuses, so the preset run fell back to CAL and never locked. The test now
