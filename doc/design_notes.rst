@@ -2621,6 +2621,11 @@ it did in the last CI run, because the slow period and with it that conversion's
      - not run
      - 1,352
 
+The model bench at ff_cold (``signoff sim``, model fitted to schematic decks, 970 s of CPU) calibrates
+at trim 8 in one trim and gives a lock_time of 1.91 µs with 33 conversions to LOCK, against 1.92 µs and
+33 in the last CI run, and relock_drift 0 updates. At tt calibration now makes two more conversions of
+T/2 (trims 8 and 12) before trim 10, which adds about 0.15 µs to the 1.69 µs of the last CI run.
+
 The failures met on the way are listed below.
 
 - The window alone, with the ring as it was, makes CAL at ff_cold visit trims 8, 4 and 6, two more full
