@@ -2624,9 +2624,9 @@ it did in the last CI run, because the slow period and with it that conversion's
 The model bench at ff_cold (``signoff sim``, model fitted to schematic decks, 970 s of CPU) calibrates
 at trim 8 in one trim and gives a lock_time of 1.91 µs with 33 conversions to LOCK, against 1.92 µs and
 33 in the last CI run, and relock_drift 0 updates. At tt calibration now makes two more conversions of
-T/2 (trims 8 and 12) before trim 10. Two such conversions added 0.16 µs at ff_cold (window alone,
-above), so about 1.85 µs is expected at tt against 1.69 µs in the last CI run, an estimate that no
-model run at tt has checked yet.
+T/2 (trims 8 and 12) before trim 10, and the model bench at tt (same run kind, 882 s of CPU) still gives
+1.58 µs with 25 conversions and 17 updates to LOCK, against 1.69 µs in the last CI run, with relock_drift
+0 updates. The larger step there takes fewer tracking updates than the added conversions cost.
 
 The failures met on the way are listed below.
 
