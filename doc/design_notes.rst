@@ -2626,7 +2626,7 @@ at trim 8 in one trim and gives a lock_time of 1.91 µs with 33 conversions to L
 33 in the last CI run, and relock_drift 0 updates. At tt calibration now makes two more conversions of
 T/2 (trims 8 and 12) before trim 10, and the model bench at tt (same run kind, 882 s of CPU) still gives
 1.58 µs with 25 conversions and 17 updates to LOCK, against 1.69 µs in the last CI run, with relock_drift
-0 updates. The larger step there takes fewer tracking updates than the added conversions cost.
+0 updates (14 in the last CI run).
 
 The failures met on the way are listed below.
 
