@@ -22,7 +22,7 @@ BENCH_CELLS = ("sg13g2_buf_4", "sg13g2_inv_4", "sg13g2_buf_1")
 
 PERIOD = 2.5e-9
 HALF = PERIOD / 2
-STEP_WINDOW = (8e-12, 11e-12)
+STEP_WINDOW = (9e-12, 10.8e-12)   # calibration's window, 10 % clear of the 8 ps minimum
 SWEEP_BOTTOM = 0.4e-9
 SWEEP_TOP = 2.5e-9
 RIPPLE_LAPS = 7          # slow laps before the first fast edge for the longest lap-count ripple
@@ -458,8 +458,8 @@ class Bench:
 def visited_trims(steps):
     """Trims that calibration's binary search visits from code 8, judged on the ring steps.
 
-    A trim is accepted when the half period is 8 to 11 steps wide in ps terms, that is when its
-    step lies in 8 to 11 ps; a step under 8 ps (count too high) clears the bit on trial.
+    A trim is accepted when its step lies in the calibration window, 9 to 10.8 ps; a step under
+    9 ps (count too high) clears the bit on trial.
     """
     table = np.asarray(steps, dtype=float)
     if table.shape != (16,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
@@ -480,7 +480,45 @@ def visited_trims(steps):
 def in_window(count, offset):
     """Calibration's acceptance of a half-period count less the offset."""
     net = count - offset
-    return net > 0 and 11 * net >= HALF * 1e12 and 8 * net <= HALF * 1e12
+    return net > 0 and net * STEP_WINDOW[1] >= HALF and net * STEP_WINDOW[0] <= HALF
+
+
+def window_side(count, offset):
+    """Calibration's verdict on a half-period count less the offset: +1 for a count above the
+    window (step too small), -1 for one below it (step too large), 0 inside."""
+    if not (np.isfinite(count) and np.isfinite(offset)):
+        raise MeasureError("a window verdict needs a finite count and offset")
+    net = count - offset
+    if net * STEP_WINDOW[0] > HALF:
+        return 1
+    if net <= 0 or net * STEP_WINDOW[1] < HALF:
+        return -1
+    return 0
+
+
+def replay_agrees(visited, counts, steps, offset):
+    """Whether calibration, judging the count that each visited trim converted, takes the path that
+    the replay on the ring steps took.
+
+    Calibration takes its offset at trim 8 and the line fit gives it at the trim selected, so the
+    offset at every other trim is tried both as the same count and as the same time (scaled by the
+    ring steps); both must give the replay's verdict.
+    """
+    table = np.asarray(steps, dtype=float)
+    if table.shape != (16,) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise MeasureError("the replay check needs 16 finite, positive steps")
+    if not visited or any(trim not in counts for trim in visited):
+        raise MeasureError("every visited trim needs its half-period count")
+    final = visited[-1]
+    for trim in visited:
+        if trim == final:
+            expected = 0
+        else:
+            expected = 1 if table[trim] < STEP_WINDOW[0] else -1
+        for moved in (offset, offset * table[final] / table[trim]):
+            if window_side(counts[trim], moved) != expected:
+                return False
+    return True
 
 
 def calibration(trim, result):
@@ -569,6 +607,7 @@ def run(header, netlist, folder, vdd, sweep="window"):
         "trim": trim,
         "trims_visited": len(tried),
         "cal_in_window": int(in_window(half["count"], offset)),
+        "cal_replay_agrees": int(replay_agrees(trims, {t: r["count"] for t, r in tried.items()}, steps, offset)),
         "n_ref": half["count"],
         "offset": offset,
         "range_ps": longest * 1e12,

@@ -3069,3 +3069,137 @@ schematic) it held 1/7, where the earlier table held 1/8, and gave jitter_pp_ps 
 18.0 ps in the CI run, with CLK90 1.8 ps from a quarter period. It took 312 s of CPU, 179 s of it for
 the line decks, within the bench's line of 6 CPU-minutes (a first run that still measured the far side
 of carries both ways took 330 s and gave the same code and figures).
+
+25. Converter step margin
+-------------------------
+
+Calibration's window is 9 to 10.8 ps. CAL accepts a trim when N_ref less the offset lies between T/2
+over 10.8 ps and T/2 over 9 ps, so the selected step stays 10 % above the 8 ps minimum and under the
+11 ps that the dead zone and the static-error budget assume. The search still starts at trim 8 and
+stops at the first trim inside the window. The slow ring carries eight base loads instead of six, which
+raise the step at every trim by 1.0 to 1.6 ps, and its two fixed loads are 0.245 µm long instead of 0.30 µm,
+which holds the slow period within 0.8 ps of its earlier value at the three corners. Trim 8 then lands
+inside the window at ff_cold, where lock_time has the least margin, and the added full conversions of
+T/2 fall at tt. The tdc bench replays the search on the free-running ring steps and converts T/2 at every
+trim that it visits, the model's logic uses the same window, and the fit's trim pick aims at 10.2 ps
+free-running.
+
+The ring deck of the fit (free-running, schematic, run by hand at each corner, 13 to 37 s of CPU) gives
+the figures below. The converter's own step is 2.2 to 3.5 % smaller than the free-running one, because
+the arbiter loads the taps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 16 18
+
+   * - Corner
+     - Slow period (ps)
+     - Trim LSB (ps)
+     - Step at trim 8 (ps)
+     - Trims visited
+     - Step at the trim selected (ps)
+   * - tt
+     - 291.22
+     - 0.80
+     - 11.72
+     - 8, 12, 10
+     - 10.11
+   * - ss_hot
+     - 408.19
+     - 0.98
+     - 14.34
+     - 8, 12
+     - 10.44
+   * - ff_cold
+     - 210.93
+     - 0.66
+     - 9.59
+     - 8
+     - 9.59
+
+The trim LSB is 7 to 10 % of the step near the window, against a window 20 % wide, so some trim lands
+inside it at every corner and both frequencies. The search replayed on the converter's steps (these
+tables scaled by the last CI run's ratio of converter to free-running step), with the count quantised as
+CAL reads it (N_T - N_ref), the offset taken at trim 8 in counts or in time, and every step moved by
+±2 %, selected the trims of the table at 400 and 533 MHz, with steps of 9.2 to 10.3 ps. Scaling the
+whole ss_hot table from 0.5 to 1.6 times found a trim at every point up to 1.59 times, with selected
+steps of 8.8 to 11.8 ps. The ends come from the offset, which CAL measures at trim 8 only and which
+moves when the search ends far from trim 8.
+
+The tdc bench (``signoff sim``, schematic, 400 MHz) gave the figures below with the ring and window as
+described. The conversion at 599.2 ps reads 2.2 counts above the line through the others at ff_cold, as
+it did in the last CI run, because the slow period and with it that conversion's phase are unchanged
+(tdc_lap_split).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trims visited, trim selected
+     - not run
+     - not run
+     - 8
+   * - step_ps (line fit)
+     - not run
+     - not run
+     - 9.39
+   * - n_ref, offset (counts)
+     - not run
+     - not run
+     - 143, 10.4
+   * - cal_in_window, cal_replay_agrees
+     - not run
+     - not run
+     - 1, 1
+   * - range_ps, reversals
+     - not run
+     - not run
+     - 2,599.2, 0
+   * - cpu_s of the bench
+     - not run
+     - not run
+     - 1,352
+
+The model bench at ff_cold (``signoff sim``, model fitted to schematic decks, 970 s of CPU) calibrates
+at trim 8 in one trim and gives a lock_time of 1.91 µs with 33 conversions to LOCK, against 1.92 µs and
+33 in the last CI run, and relock_drift 0 updates. At tt calibration now makes two more conversions of
+T/2 (trims 8 and 12) before trim 10, and the model bench at tt (same run kind, 882 s of CPU) still gives
+1.58 µs with 25 conversions and 17 updates to LOCK, against 1.69 µs in the last CI run, with relock_drift
+0 updates (14 in the last CI run).
+
+The failures met on the way are listed below.
+
+- The window alone, with the ring as it was, makes CAL at ff_cold visit trims 8, 4 and 6, two more full
+  conversions of T/2. The model bench at ff_cold (``signoff sim``, schematic, 988 s of CPU) then gave a
+  lock_time of 2.08 µs against 2.0 µs (1.92 µs in the last CI run), with 35 conversions to LOCK against
+  33. The ring's step was therefore raised at ff_cold instead.
+- Two more base loads with the fixed loads unchanged slowed the slow ring by 3.7 ps and, through the
+  overlap of the unselected loads, the fast ring by 2.7 ps at trim 0 (ff_cold), and the free-running
+  step at trim 8 rose from 8.60 to 9.70 ps. The tdc bench at ff_cold (``signoff sim``, schematic,
+  1,304 s of CPU) then read 29 counts for a 394.8 ps interval against 51 for 399.2 ps, one slow lap
+  (214.6 ps, 22.6 counts) low, and stopped because its line fit no longer held. The other conversions
+  gave a step of 9.47 ps and an offset of 9.8 counts. The interval lies about 34 ps short of two slow
+  laps, so a slow edge comes just after the first fast edge. That is the hazard of the arbiter's split
+  of b's edges between the two lap counters by g2. The last CI run had already read 599.2 ps at ff_cold
+  2.2 counts above the line through its other conversions, at about the same phase, and with the longer
+  slow period CAL's T/2 at 400 MHz fell about 4 ps from that phase. The fixed loads were shortened so
+  that the slow period, and with it the phase of every conversion against the slow lap, stays where it
+  was. The hazard itself stays open (tdc_lap_split).
+- An upper end of 11 ps left trim 4 at ff_cold (ring as it was) 0.6 % inside the window on the
+  converter's step and 1.7 % outside it on the free-running step, so CAL, the model and the bench's
+  replay could part there. With 10.8 ps every trim visited at the three corners lies at least 3 % from
+  either end on both steps. The bench prints cal_replay_agrees, which judges the count of every visited
+  trim as CAL would and checks that it takes the replay's path.
+- With the fit's trim pick at 10.2 ps the model bench at ff_cold fits trim 7, and its offset deck
+  measured the rings inside the converter over slow rises 4 to 40 of the first conversion. That window
+  conversion ended after 39 laps, so the 40th rise came from the next conversion and the step inside
+  the converter read 822.5 ps. The fit stopped on its own range check (0.8 to 1.2 times the free-running
+  step, 10.08 ps), and the model bench gave no figure (``signoff sim``, schematic, 576 s of CPU). The
+  periods are now taken over rises 4 to 24.
+- The warm-start presets of the co-simulation test held N_ref 144 with no offset, a step of 8.7 ps,
+  which the new window refuses, so the preset run fell back to CAL and never locked. The test now
+  presets N_ref 130.

@@ -406,11 +406,21 @@ def test_visited_trims_stop_at_the_first_step_in_window():
 
 def test_visited_trims_search_both_ways():
     # step too large at 8 (count low): the search keeps the bit and tries 12
-    slow_corner = [(20.8 - 1.0 * code) * 1e-12 for code in range(16)]
+    slow_corner = [(22.0 - 1.0 * code) * 1e-12 for code in range(16)]
     assert tdc.visited_trims(slow_corner) == [8, 12]
     # step too small at 8 (count high): the search clears the bit and tries 4, then 6
     fast_corner = [(15.5 - 1.0 * code) * 1e-12 for code in range(16)]
     assert tdc.visited_trims(fast_corner) == [8, 4, 6]
+
+
+def test_visited_trims_reject_steps_under_nine_ps():
+    # 8.6 ps at trim 8 and 8.7 ps at trim 12 are inside 8 to 11 ps but under 9 ps
+    fast_corner = [(14.2 - 0.7 * code) * 1e-12 for code in range(16)]
+    assert tdc.visited_trims(fast_corner) == [8, 4, 6]
+    slow_corner = [(20.7 - 1.0 * code) * 1e-12 for code in range(16)]
+    assert tdc.visited_trims(slow_corner) == [8, 12, 10]
+    # 10.9 ps at trim 8 is over the window's 10.8 ps
+    assert tdc.visited_trims([(16.5 - 0.7 * code) * 1e-12 for code in range(16)]) == [8, 12, 10]
 
 
 def test_visited_trims_without_a_fit_fail():
@@ -421,9 +431,10 @@ def test_visited_trims_without_a_fit_fail():
 
 
 def test_in_window_known_edges():
-    # half period 1250 ps: net counts 113.6 to 156.25
-    assert tdc.in_window(156 + 12, 12) and not tdc.in_window(157 + 12, 12)
-    assert tdc.in_window(114 + 12, 12) and not tdc.in_window(113 + 12, 12)
+    # half period 1250 ps: net counts 115.7 to 138.9
+    assert tdc.in_window(138 + 12, 12) and not tdc.in_window(139 + 12, 12)
+    assert tdc.in_window(116 + 12, 12) and not tdc.in_window(115 + 12, 12)
+    assert not tdc.in_window(150 + 12, 12)
     assert not tdc.in_window(5, 12)
 
 
@@ -432,3 +443,47 @@ def test_counter_errors_in_range_only_up_to_the_top_count():
     assert tdc.in_range(errors, 320) == errors[:1]
     assert tdc.in_range(errors[::-1], 320) == errors[:1]
     assert tdc.in_range(errors, 255) == []
+
+
+def test_window_side_known_answers():
+    # half period 1250 ps: net counts 115.7 to 138.9 lie inside
+    assert tdc.window_side(150 + 12, 12) == 1
+    assert tdc.window_side(100 + 12, 12) == -1
+    assert tdc.window_side(125 + 12, 12) == 0
+    assert tdc.window_side(5, 12) == -1
+    with pytest.raises(tdc.MeasureError):
+        tdc.window_side(float("nan"), 12)
+
+
+REPLAY_STEPS = [(20.7 - 1.0 * code) * 1e-12 for code in range(16)]
+
+
+def replay_counts(offset=12.0):
+    """Half-period counts of the trims that the replay visits on REPLAY_STEPS, 8, 12 and 10."""
+    return {trim: int(tdc.HALF / REPLAY_STEPS[trim] + offset) for trim in (8, 12, 10)}
+
+
+def test_replay_agrees_with_counts_on_the_same_path():
+    assert tdc.visited_trims(REPLAY_STEPS) == [8, 12, 10]
+    assert tdc.replay_agrees([8, 12, 10], replay_counts(), REPLAY_STEPS, 12.0)
+
+
+def test_replay_disagrees_when_a_count_says_otherwise():
+    # trim 12 read inside the window: calibration would have stopped there
+    counts = {**replay_counts(), 12: 125 + 12}
+    assert not tdc.replay_agrees([8, 12, 10], counts, REPLAY_STEPS, 12.0)
+    # the selected trim read above the window
+    counts = {**replay_counts(), 10: 150 + 12}
+    assert not tdc.replay_agrees([8, 12, 10], counts, REPLAY_STEPS, 12.0)
+    # sides swapped: trim 8 read above the window, trim 12 below it
+    counts = {**replay_counts(), 8: 150 + 12, 12: 100 + 12}
+    assert not tdc.replay_agrees([8, 12, 10], counts, REPLAY_STEPS, 12.0)
+
+
+def test_replay_missing_or_garbled_input_fails():
+    with pytest.raises(tdc.MeasureError):
+        tdc.replay_agrees([8, 12, 10], {8: 110, 12: 150}, REPLAY_STEPS, 12.0)
+    with pytest.raises(tdc.MeasureError):
+        tdc.replay_agrees([8], {8: 130}, REPLAY_STEPS[:15], 12.0)
+    with pytest.raises(tdc.MeasureError):
+        tdc.replay_agrees([], {}, REPLAY_STEPS, 12.0)
