@@ -145,7 +145,7 @@ def model_trace(dither):
     from model import logic as model_logic
 
     unit = model_logic.Logic()
-    unit.load(model_logic.Presets(period=250, trim=9, n_ref=144, step=21, span=11, offset=0,
+    unit.load(model_logic.Presets(period=250, trim=9, n_ref=130, step=21, span=11, offset=0,
                                   master=(2, 15), slave=(2, 12)))
     done, count, waited, references, lines = False, 0, -1, 0, []
     for edge in range(160):
@@ -164,13 +164,13 @@ def model_trace(dither):
                         references += 1
                         count = 45 + (references % 2 if dither else 0)
                     else:
-                        count = 144
+                        count = 130
                 elif unit.tdc_sel == model_logic.SEL_MASTER:
                     count = 45 + position - 70
                 elif unit.tdc_sel == model_logic.SEL_LEAD:
-                    count = 72
+                    count = 65
                 else:
-                    count = 288
+                    count = 260
                 done = True
         lines.append(f"TRACE {edge} arm {int(unit.tdc_arm)} sel {unit.tdc_sel} win {int(unit.tdc_win)} "
                      f"trim {unit.trim} wr {int(unit.code_wr_m)}{int(unit.code_wr_s)} "
