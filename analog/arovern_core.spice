@@ -9,7 +9,7 @@
 
 * receiver
 xrx    clk slv clk_t clk_c clk_d vdd vss clk_rx
-xcload clk_c cidle vss vss vss vss vss vss vss vss vss vdd vdd vss dl_segment   $ same load as mst, parked
+xcload clk_c cinb vss vss vss vss vss vss vss vss ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 vdd vdd vss dl_entry   $ same load as mst, parked
 
 * slave path
 xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n hold_s vdd vss dl_segment

@@ -32,9 +32,9 @@ xmx2p clkp  clkbc vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p 
 * clk_t. clk_c's timing is set by the pass gate and the cross-coupled pair ahead
 * of it. A resize of xms1n or xms1p must be repeated here and in rx_dummy.
 xmm3n clk_t clkp  vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n
-xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ as xms1p
+xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u   $ as xms1p
 xmc3n clk_c clkbc vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n
-xmc3p clk_c clkbc vdd vdd sg13_lv_pmos w=2.00u l=0.13u ng=1 ad=0.680p as=0.680p pd=4.68u ps=4.68u   $ as xms1p
+xmc3p clk_c clkbc vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u   $ as xms1p
 
 * ------------------------------------------------------------ clk_d
 xmd1n clkdb clkb  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u

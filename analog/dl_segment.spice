@@ -1,6 +1,60 @@
 * ------------------------------------------------------------------------
 * dl_segment.spice   eight-cell NAND delay segment with fine stage
 * ------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- entry stage
+* The input stage on its own, so that a parked copy loads the second replica and clk_c
+* exactly as a segment loads lead and slv. A parked copy has every sel low.
+.subckt dl_entry in inb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e0 e1 e2 e3 e4 e5 e6 e7 vddf vdd vss
+
+* input pin
+xinb    inb   in    vdd  vss  sg13g2_inv_1
+xwin    in    vss   cparasitic c=8f
+
+* entries
+xpe7a   e7    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06   $ entry, in-pin devices held to the first cut's gate area
+xpe7b   e7    sel7  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06   $ only holds an idle entry high
+xne7a   e7    in    ne7   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06   $ select input at the bottom
+xne7b   ne7   sel7  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06   $ sel's load held to the first cut's, its nor4 rises slowly
+xwe7    e7    vss   cparasitic c=1f
+xpe6a   e6    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe6b   e6    sel6  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne6a   e6    in    ne6   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne6b   ne6   sel6  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xwe6    e6    vss   cparasitic c=1f
+xpe5a   e5    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe5b   e5    sel5  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne5a   e5    in    ne5   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne5b   ne5   sel5  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xwe5    e5    vss   cparasitic c=1f
+xpe4a   e4    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe4b   e4    sel4  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne4a   e4    in    ne4   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne4b   ne4   sel4  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xwe4    e4    vss   cparasitic c=1f
+xpe3a   e3    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe3b   e3    sel3  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne3a   e3    in    ne3   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne3b   ne3   sel3  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xwe3    e3    vss   cparasitic c=1f
+xpe2a   e2    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe2b   e2    sel2  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne2a   e2    in    ne2   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne2b   ne2   sel2  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xwe2    e2    vss   cparasitic c=1f
+xpe1a   e1    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
+xpe1b   e1    sel1  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne1a   e1    in    ne1   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
+xne1b   ne1   sel1  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
+xwe1    e1    vss   cparasitic c=1f
+xpe0a   e0    in    vddf  vddf sg13_lv_pmos w=3.2u  l=0.13u  ng=1 ad=1.088e-12 as=1.088e-12 pd=7.08e-06 ps=7.08e-06   $ entry, 2x for the minimum delay
+xpe0b   e0    sel0  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
+xne0a   e0    in    ne0   vss  sg13_lv_nmos w=1.6u   l=0.13u  ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06
+xne0b   ne0   sel0  vss   vss  sg13_lv_nmos w=3.3u   l=0.13u  ng=1 ad=1.122e-12 as=1.122e-12 pd=7.28e-06 ps=7.28e-06
+xwe0    e0    vss   cparasitic c=1f
+
+.ends dl_entry
+
 .subckt dl_segment in out c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd vss
 
 * ---------------------------------------------------------------- supply filter
@@ -19,7 +73,6 @@ xwf     vddf  vss   cparasitic c=20f
 * Master-slave flip-flops, clocked by the input falling edge, when every entry NAND is
 * idle. The master shuts two to three gates after the edge, so the bus may move once the
 * edge has passed. Bits are stored binary and decoded below.
-xinb    inb   in    vdd  vss  sg13g2_inv_1
 * clock gate, we latched while the input is high
 xcgip   inbb   inb    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xcgin   inbb   inb    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
@@ -131,12 +184,8 @@ xwhold  hold  vss   cparasitic c=3f                   $ runs past all eight deco
 * stack devices twice, and the output stage with its fine capacitors 1.7 times, since the
 * segment's mismatch spread falls as the root of the gate area. The entry devices on in are not, so
 * the input capacitance seen by clk_rx and path_rep grows by about 8 %.
-xwin    in    vss   cparasitic c=8f
+xentry  in    inb   sel0  sel1  sel2  sel3  sel4  sel5  sel6  sel7  e0  e1  e2  e3  e4  e5  e6  e7  vddf  vdd  vss  dl_entry
 * cell 7
-xpe7a   e7    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06   $ entry, in-pin devices held to the first cut's gate area
-xpe7b   e7    sel7  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06   $ only holds an idle entry high
-xne7a   e7    in    ne7   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06   $ select input at the bottom
-xne7b   ne7   sel7  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06   $ sel's load held to the first cut's, its nor4 rises slowly
 xpr7a   r7    vddf  vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06   $ Lmin, twice Lmin would double the step
 xpr7b   r7    e7    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr7a   r7    vddf  nr7   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06   $ chain input next to the output
@@ -147,12 +196,7 @@ xnt7a   t7    r7    nt7   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13
 xnt7b   nt7   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
 xwr7    r7    vss   cparasitic c=1.5f
 xwt7    t7    vss   cparasitic c=1.5f
-xwe7    e7    vss   cparasitic c=1f
 * cell 6
-xpe6a   e6    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe6b   e6    sel6  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne6a   e6    in    ne6   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne6b   ne6   sel6  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
 xpr6a   r6    t7    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr6b   r6    e6    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr6a   r6    t7    nr6   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
@@ -163,12 +207,7 @@ xnt6a   t6    r6    nt6   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13
 xnt6b   nt6   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
 xwr6    r6    vss   cparasitic c=1.5f
 xwt6    t6    vss   cparasitic c=1.5f
-xwe6    e6    vss   cparasitic c=1f
 * cell 5
-xpe5a   e5    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe5b   e5    sel5  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne5a   e5    in    ne5   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne5b   ne5   sel5  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
 xpr5a   r5    t6    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr5b   r5    e5    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr5a   r5    t6    nr5   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
@@ -179,12 +218,7 @@ xnt5a   t5    r5    nt5   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13
 xnt5b   nt5   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
 xwr5    r5    vss   cparasitic c=1.5f
 xwt5    t5    vss   cparasitic c=1.5f
-xwe5    e5    vss   cparasitic c=1f
 * cell 4
-xpe4a   e4    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe4b   e4    sel4  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne4a   e4    in    ne4   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne4b   ne4   sel4  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
 xpr4a   r4    t5    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr4b   r4    e4    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr4a   r4    t5    nr4   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
@@ -195,12 +229,7 @@ xnt4a   t4    r4    nt4   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13
 xnt4b   nt4   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
 xwr4    r4    vss   cparasitic c=1.5f
 xwt4    t4    vss   cparasitic c=1.5f
-xwe4    e4    vss   cparasitic c=1f
 * cell 3
-xpe3a   e3    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe3b   e3    sel3  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne3a   e3    in    ne3   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne3b   ne3   sel3  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
 xpr3a   r3    t4    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr3b   r3    e3    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr3a   r3    t4    nr3   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
@@ -211,12 +240,7 @@ xnt3a   t3    r3    nt3   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13
 xnt3b   nt3   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
 xwr3    r3    vss   cparasitic c=1.5f
 xwt3    t3    vss   cparasitic c=1.5f
-xwe3    e3    vss   cparasitic c=1f
 * cell 2
-xpe2a   e2    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe2b   e2    sel2  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne2a   e2    in    ne2   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne2b   ne2   sel2  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
 xpr2a   r2    t3    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr2b   r2    e2    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr2a   r2    t3    nr2   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
@@ -227,12 +251,7 @@ xnt2a   t2    r2    nt2   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13
 xnt2b   nt2   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
 xwr2    r2    vss   cparasitic c=1.5f
 xwt2    t2    vss   cparasitic c=1.5f
-xwe2    e2    vss   cparasitic c=1f
 * cell 1
-xpe1a   e1    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe1b   e1    sel1  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne1a   e1    in    ne1   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne1b   ne1   sel1  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
 xpr1a   r1    t2    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr1b   r1    e1    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnr1a   r1    t2    nr1   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
@@ -243,17 +262,11 @@ xnt1a   t1    r1    nt1   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1
 xnt1b   nt1   vddf  vss   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06
 xwr1    r1    vss   cparasitic c=1.5f
 xwt1    t1    vss   cparasitic c=1.5f
-xwe1    e1    vss   cparasitic c=1f
 * cell 0
-xpe0a   e0    in    vddf  vddf sg13_lv_pmos w=3.2u  l=0.13u  ng=1 ad=1.088e-12 as=1.088e-12 pd=7.08e-06 ps=7.08e-06   $ entry, 2x for the minimum delay
-xpe0b   e0    sel0  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne0a   e0    in    ne0   vss  sg13_lv_nmos w=1.6u   l=0.13u  ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06
-xne0b   ne0   sel0  vss   vss  sg13_lv_nmos w=3.3u   l=0.13u  ng=1 ad=1.122e-12 as=1.122e-12 pd=7.28e-06 ps=7.28e-06
 xpr0a   out   t1    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05   $ pull-up against the stacked pull-down, same fine LSB on both edges
 xpr0b   out   e0    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05
 xnr0a   out   t1    nr0   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06   $ drives the fine stage
 xnr0b   nr0   e0    vss   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06
-xwe0    e0    vss   cparasitic c=1f
 xwout   out   vss   cparasitic c=5f
 
 * ---------------------------------------------------------------- fine register

@@ -12,8 +12,8 @@ xseg2  lead  seg2  cn0 cn1 cn2 fn0 fn1 fn2 fn3 we rst_n hold vdd vss dl_segment
 xrep2  seg2  out   vdd vss path_rep
 
 * second replica's load
-* A parked segment gives out the input load that lead and slv see. hold deselects every
-* entry, so its line stays static, and we low keeps its registers shut.
-xload  out   idle  vss vss vss vss vss vss vss vss vss vdd vdd vss dl_segment
+* A parked entry stage gives out the input load that lead and slv see: every sel low, as
+* hold leaves a segment's entries.
+xload  out   oinb  vss vss vss vss vss vss vss vss oe0 oe1 oe2 oe3 oe4 oe5 oe6 oe7 vdd vdd vss dl_entry
 
 .ends mst_line

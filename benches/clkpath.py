@@ -196,7 +196,7 @@ SETTLE_PERIODS = 3
 SETTING_PERIODS = 3
 CODE = (3, 8)
 
-# code_rt's TSPC nodes and the parked segments' dynamic nodes have no DC path, so both decks set a
+# code_rt's TSPC nodes have no DC path, so both decks set a
 # 1 Tohm shunt on every node to find their operating point (ff_cold failed without it).
 SHUNT = " rshunt=1e12"
 
@@ -219,10 +219,10 @@ xpinld clk90 vdd_drv 0 rx_dummy
 xwp   clk90 0 cparasitic c=5f
 xcl   load 0 cparasitic c=100f
 
-* ------------------------------------------------------------ master line and clk_c's parked segment
+* ------------------------------------------------------------ master line and clk_c's parked entry stage
 xmst  clk_t lead mst {' '.join(first)} {' '.join(second)}
 +     {we_master} rst_n hold vdd_mst 0 mst_line
-xcload clk_c cidle 0 0 0 0 0 0 0 0 0 {vdd_name} {vdd_name} 0 dl_segment
+xcload clk_c cinb 0 0 0 0 0 0 0 0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 {vdd_name} {vdd_name} 0 dl_entry
 
 * ------------------------------------------------------------ converter front end
 xfront clk_d clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b {vdd_name} 0 tdc_front

@@ -85,10 +85,10 @@ xldc   ldo    0     cap_cmim w=8.2u l=8.2u
 xmst   clk_t  lead  mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd 0 mst_line
 
 * ------------------------------------------------------------ converter front end
-* The front end idles with arm low, as in the core. clk_c's parked segment is
-* left off, because with it and the front end one draw of 30 (seed 5) found no
-* operating point; clk_c is not timed here. The code retiming's clock input on
-* clk_d is left off too, because clk_d branches off ahead of both timed paths.
+* The front end idles with arm low, as in the core, and clk_c carries its parked
+* entry stage. The code retiming's clock input on clk_d is left off, because
+* clk_d branches off ahead of both timed paths.
+xcload clk_c  cinb  0 0 0 0 0 0 0 0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 vdd vdd 0 dl_entry
 xfront clk_d  clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b vdd 0 tdc_front
 xarm   arm    vbus  0 sg13g2_tielo
 xsel0  sel0   vbus  0 sg13g2_tielo
@@ -147,13 +147,6 @@ xhold  hold   vbus  0 sg13g2_tielo
 +        v(xmst.xseg2.g0)=0         v(xmst.xseg2.g1)=0         v(xmst.xseg2.g2)=0         v(xmst.xseg2.g3)=0
 +        v(xmst.xseg2.cclkb)={vdd}  v(xmst.xseg2.cclk)=0       v(xmst.xseg2.fclkb)={vdd}  v(xmst.xseg2.fclk)=0
 +        v(xmst.xseg2.cgen)=0       v(xmst.xseg2.cgenb)={vdd}  v(xmst.xseg2.fgen)=0       v(xmst.xseg2.fgenb)={vdd}
-.nodeset v(xmst.xload.cs0)={vdd}    v(xmst.xload.cs1)={vdd}    v(xmst.xload.cs2)={vdd}
-+        v(xmst.xload.q0)=0         v(xmst.xload.q1)=0         v(xmst.xload.q2)=0
-+        v(xmst.xload.qn0)={vdd}    v(xmst.xload.qn1)={vdd}    v(xmst.xload.qn2)={vdd}
-+        v(xmst.xload.gn0)={vdd}    v(xmst.xload.gn1)={vdd}    v(xmst.xload.gn2)={vdd}    v(xmst.xload.gn3)={vdd}
-+        v(xmst.xload.g0)=0         v(xmst.xload.g1)=0         v(xmst.xload.g2)=0         v(xmst.xload.g3)=0
-+        v(xmst.xload.cclkb)={vdd}  v(xmst.xload.cclk)=0       v(xmst.xload.fclkb)={vdd}  v(xmst.xload.fclk)=0
-+        v(xmst.xload.cgen)=0       v(xmst.xload.cgenb)={vdd}  v(xmst.xload.fgen)=0       v(xmst.xload.fgenb)={vdd}
 
 * div4 has no reset, and its dynamic nodes float while clk_d is high, so the
 * search left them near mid-rail or failed. They are held for the operating

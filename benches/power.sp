@@ -77,17 +77,20 @@ xbwin win    vdd_b    vdd_b 0 sg13g2_buf_1
 
 * ---------------------------------------------------------------- receiver
 xrx    clk slv clk_t clk_c clk_d vdd_rx 0 clk_rx
+xcload clk_c cinb 0 0 0 0 0 0 0 0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 vdd_rx vdd_rx 0 dl_entry
 
 * ---------------------------------------------------------------- slave path
 xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n hold_s vdd_slave 0 dl_segment
 xslvlo hold_s vdd_slave 0 sg13g2_tielo
 xdrv   sout clk90 vdd_drv 0 out_drv
+xpinld clk90 vdd_drv 0 rx_dummy
 
 * ---------------------------------------------------------------- master line
 xseg1  clk_t seg1 qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 we_m rst_n hold vdd_seg1 0 dl_segment
 xrep1  seg1  lead vdd_rep1 0 path_rep
 xseg2  lead  seg2 qcn0 qcn1 qcn2 qfn0 qfn1 qfn2 qfn3 we_m rst_n hold vdd_seg2 0 dl_segment
 xrep2  seg2  mst  vdd_rep2 0 path_rep
+xload  mst   oinb 0 0 0 0 0 0 0 0 oe0 oe1 oe2 oe3 oe4 oe5 oe6 oe7 vdd_rep2 vdd_rep2 0 dl_entry
 
 * ---------------------------------------------------------------- code retiming and divider
 xrt    clk_d rst_n wr_m wr_s c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3

@@ -247,4 +247,5 @@ def test_decks_instantiate_the_blocks_they_load(build):
     cells = [words[-1] for words in statements if words[0].startswith("x")]
     for block in ("clk_rx", "dl_segment", "mst_line", "tdc_front", "out_drv", "rx_dummy", "div4", "code_rt"):
         assert block in cells
-    assert cells.count("dl_segment") == 2
+    assert cells.count("dl_segment") == 1
+    assert cells.count("dl_entry") == 1

@@ -83,7 +83,7 @@ def test_register_start_state_is_the_reset_state():
 
     nodeset = settings(statements(ROOT / "benches" / "mismatch.sp"), ".nodeset")
     segments = segment_instances()
-    assert segments == ["xslave", "xmst.xseg1", "xmst.xseg2", "xmst.xload"]
+    assert segments == ["xslave", "xmst.xseg1", "xmst.xseg2"]
     for segment in segments:
         state = {node[len(segment) + 1:]: value for node, value in nodeset.items()
                  if node.startswith(segment + ".")}
