@@ -196,9 +196,9 @@ SETTLE_PERIODS = 3
 SETTING_PERIODS = 3
 CODE = (3, 8)
 
-# code_rt's TSPC nodes have no DC path, so both decks set a
-# 1 Tohm shunt on every node to find their operating point (ff_cold failed without it).
-SHUNT = " rshunt=1e12"
+# code_rt's TSPC nodes have no DC path, so both decks set a 1 Tohm shunt on every node, and
+# with the sized segment the ff_cold timing deck found its operating point only with KLU.
+SHUNT = " klu rshunt=1e12"
 
 
 def code_ties(coarse, fine, vdd_name):

@@ -131,7 +131,10 @@ xwp   clk90 0 cparasitic c=5f
 xcl   load 0 cparasitic c=100f
 
 * ---------------------------------------------------------------- analysis
-.option method=trap
+* With the matched receiver stages and the sized segment the default solver found no
+* operating point (every stepping failed). KLU finds it, and the 1 Tohm shunt holds the
+* dynamic nodes that have no DC path, at picoamperes a node.
+.option method=trap klu rshunt=1e12
 .tran 1p {stop} 0 {tmax}
 .save v(clk) v(clk90) v(mst) v(clk_q) v(xslave.vddf) v(xseg1.vddf) v(xseg2.vddf)
 + i(vrx) i(vslave) i(vseg1) i(vrep1) i(vseg2) i(vrep2) i(vdrv) i(vrt) i(vdiv)

@@ -3203,3 +3203,38 @@ The failures met on the way are listed below.
 - The warm-start presets of the co-simulation test held N_ref 144 with no offset, a step of 8.7 ps,
   which the new window refuses, so the preset run fell back to CAL and never locked. The test now
   presets N_ref 130.
+
+26. Parked entry stages and the merged slave path
+-------------------------------------------------
+
+The second replica and clk_c were first loaded by whole parked segments, about 900 devices more in every
+deck that holds the core, which would have made the loop bench's transistor run about 30 % longer. The
+segment's input stage is now a subcircuit of its own (dl_entry: the input inverter, the input wire and
+the eight entry NANDs), which dl_segment instantiates and which parks with every select low. The
+dummies on mst and clk_c are dl_entry instances of 34 devices each, and the segment bench gives the same
+figures as before the split (119.9, 1026 and 1.444 at tt). The receiver copies on clk_t, clk_c and
+rx_dummy had kept the first cut's 2.0 µm pull-up while the slave receiver and path_rep's copy took
+5.6 µm for the falling edge, so every copy now has 5.6 µm.
+
+With both changes in, the power deck found no operating point at tt (dynamic gmin, true gmin and source
+stepping all failed), and neither did the clock-path timing deck at ff_cold, with or without the parked
+entry stages. The power deck converges at once with KLU and the 1 Tohm shunt that the glitch and
+mismatch decks already use. The clock-path timing deck at ff_cold still fails with the shunt alone; it
+converges without the master line or without tdc_front, and stays open under stop_input_skew and
+replica_edge.
+
+The slave's mismatch was tried three times, each with a whole 30-sample run at tt:
+
+=====================================================  ==========  =========  ============
+Attempt                                                mean (ps)   σ (ps)     3σ with mean
+=====================================================  ==========  =========  ============
+Sized line, earlier receiver and loads                 0.90        5.23       16.6 ps
+Matched stop inputs and replica loads, earlier line    4.13        6.29       23.0 ps
+Both together, parked entry stages                     5.9         6.43       25.2 ps
+=====================================================  ==========  =========  ============
+
+The matched copies moved the mean, because slv takes the CLK pin's slower edge (57.6 ps fall at tt)
+where clk_t and lead take internal edges (48.5 and 49.4 ps). The slave segment is then 2.6 to 3.6 ps
+slower than a master segment, and the slave receiver 2.5 ps slower than its copies, which see path_rep's
+pin. A slave receiver whose input edge is shaped like the copies' needs a stage in the slave path, which
+the fixed-path budget does not allow, so the row stays open with these figures.

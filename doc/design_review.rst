@@ -267,7 +267,7 @@ revised. The table lists those findings, L1 to L14.
      - logic bench cases cal_offset (offset 12, OFFSET read 13, true step 9.59 ps) and
        cal_offset_slow_ring (offset 20 with a 430 ps slow ring)
 
-3. Review of the corner work
+4. Review of the corner work
 ----------------------------
 
 The second landing was reviewed with a whole CI run of a clean clone. The table lists its findings M1 to
@@ -386,3 +386,102 @@ M15.
        segment bench's load and set two counts at ss_hot and 533 MHz, where the run hunted. From the line
        in place they set three, and that run locked.
      - logic bench cases lsb_counts_1 and lsb_counts_2; model tests
+
+5. Review of the lock evidence
+------------------------------
+
+The third landing of the lock-evidence work was reviewed with its netlists, benches and a whole CI run of a
+clean clone. The table lists its findings N1 to N8 with the runs of the matched-edges work. Figures are
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - At lock the master's fall sat 21 ps (tt, 533 MHz) and 30 ps (ss_hot, 533 MHz) after clk_c's while
+       the window count read e of -1 to +1, because clk_c came from a weak, long stage and mst from
+       path_rep's strong receiver copy, and the converter's stop legs follow their input edge.
+     - static_error margin, model_agreement
+     - clk_t and clk_c end in copies of the slave receiver stage, and clk_c carries a parked entry stage
+       (dl_entry, every select low) as mst does, so every stop leg sees the same edge. clk_c's time is set
+       by the phase split ahead of its last stage. The clock-path bench drives the converter's legs from
+       the core's own drivers and gives mst less clk_c of -1.70 ps at tt and 2.24 ps at ss_hot (schematic,
+       533 MHz); its ff_cold deck finds no operating point yet.
+     - benches/clkpath.py at tt and ss_hot; the loop bench's settling runs in CI for mst less clk_c at
+       lock; ff_cold not yet run (stop_input_skew)
+   * - N2
+     - path_rep was 19 to 24 ps faster than the slave's fixed path, and mst drove only the converter while
+       lead and the slave receiver each drove a segment input.
+     - static_error margin, slave_mismatch mean
+     - mst drives a parked dl_entry, the segment's own input stage, which dl_segment also instantiates, and
+       CLK90 carries rx_dummy, the receiver copy's gate that path_rep's pin carries. The replicas less the
+       slave's fixed path are -2.52 and -2.96 ps at tt and 0.49 and -0.78 ps at ss_hot for the bench's
+       source network (88 ps pin edge at tt).
+     - benches/clkpath.py at tt and ss_hot; the 50 and 150 ps CLK edges and ff_cold not yet run
+       (replica_edge)
+   * - N3
+     - The clock-path bench built the segment's input from stale entry NANDs, and the mismatch deck loaded
+       the converter's inputs with inverters that tdc_front no longer has.
+     - every clock-path figure
+     - benches/clkpath.py and the mismatch deck instantiate clk_rx, dl_segment, dl_entry, mst_line,
+       path_rep, out_drv, rx_dummy, tdc_front, div4 and code_rt, and the table gives clk_c's fall less
+       clk_t's fall less T/2 (5.46 ps tt, -3.80 ps ss_hot). The power deck carries the same loads. The
+       model bench's in-place decks still load with the earlier copies.
+     - tests/test_clkpath.py and tests/test_mismatch.py; benches/clkpath.py; mismatch bench in CI
+   * - N4
+     - fall_error_ps was 47.2 to 70.6 ps at tt and ss_hot, because only the rising CLK90 edge was timed,
+       and the fine LSB on the rising output was 2.3 times smaller than on the falling output, since the
+       nmos fine capacitors are off below threshold.
+     - DQS falling edge
+     - The fine units are MIM capacitors and the output NAND's pull-up matches its stacked pull-down, so
+       both edges have one fine LSB (10.85 and 10.86 ps at tt). The r and t NANDs are identical, and the
+       remainder is cancelled in the slave receiver's pull-up (5.6 µm, copied into every receiver copy) and
+       out_drv's pull-down (3.0 µm), with no stage added. Fall less rise on the slave path is -3.5 to +6.9
+       ps at every corner and frequency (mismatch deck by hand, no mismatch), and the glitch bench reads
+       48.3 to 52.3 % high at ss_hot and 400 MHz.
+     - segment bench rise and fall at fine 0 and 15 of every coarse code; glitch bench; loop bench
+       fall_error_ps in CI
+   * - N5
+     - slave_mismatch was 25.0 ps, a mean of 4.9 ps plus three times 6.7 ps.
+     - slave_mismatch fails
+     - The line's switching devices are 2.3 times and its static stack devices twice the first cut's gate
+       area, with the in-pin devices held to an 8 % rise in input capacitance. With the matched stop inputs
+       and replica loads the mean is 5.9 ps and sigma 6.43 ps, 25.2 ps at 3 sigma (tt, 30 samples), because
+       slv takes the CLK pin's slower edge while the master's segments take internal edges. The row stays
+       open after three recorded attempts.
+     - mismatch bench, 30 samples, tt
+   * - N6
+     - At tt and 400 MHz the settling run locked at 3/6, 7 counts from the model's predicted 2/12, because
+       the model took the row beyond the carry from the segment bench's table.
+     - model_agreement, a possible hunt at a carry
+     - The model's path deck measures both sides of the nearest carry on the side where the master starts,
+       and the far row back past the lock code, before its walk. The settling run then locked 2 counts from
+       the prediction with model_error_pct of 9.17 % (tt, 400 MHz, before the circuit changes of this
+       review). Four logic-bench cases with coarse steps of 74 and 95 ps show no hunt at a carry or borrow,
+       but a rest straddling a boundary costs up to 18.6 ps of CLK90 error in an ideal loop.
+     - loop bench model_error_pct at every point in CI; logic bench cases uneven_carry_126,
+       uneven_borrow_126, uneven_carry_162 and uneven_borrow_162
+   * - N7
+     - lock_time was 1.92 µs at ff_cold against 2.0, and tdc_step 8.41 ps at ff_cold and 8.47 ps at ss_hot
+       against at least 8 ps.
+     - lock_time, tdc_step
+     - The slave moves toward the master on every other cycle of TRACK within its bounded moves, which
+       gives 1.16 to 1.31 µs from reset (model bench before the converter change). The calibration window
+       is 9 to 10.8 ps, and the slow ring has eight base loads with shorter fixed loads, so trim 8 lands in
+       the window at ff_cold (9.39 ps, tdc bench).
+     - model bench and tdc bench at every corner in CI
+   * - N8
+     - With the window reference dithering by one count at the zone's edge, the quiet count restarted and
+       LOCK could stay low for 900 ns and more.
+     - lock_time, lock at the crossings
+     - One move on an error exactly one count beyond either edge of the zone is allowed once inside the
+       quiet count, which is then held at three at most, so the zone is unchanged and LOCK waits for a
+       quiet update after the move.
+     - logic bench case reference_dither (16 of 16 warm starts lock within 5 updates); RTL against model
+       trace with a dithering N_wr
