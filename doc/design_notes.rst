@@ -3218,10 +3218,8 @@ rx_dummy had kept the first cut's 2.0 µm pull-up while the slave receiver and p
 
 With both changes in, the power deck found no operating point at tt (dynamic gmin, true gmin and source
 stepping all failed), and neither did the clock-path timing deck at ff_cold, with or without the parked
-entry stages. The power deck converges at once with KLU and the 1 Tohm shunt that the glitch and
-mismatch decks already use. The clock-path timing deck at ff_cold still fails with the shunt alone; it
-converges without the master line or without tdc_front, and stays open under stop_input_skew and
-replica_edge.
+entry stages. It converged without the master line or without tdc_front, and both decks converge at once
+with KLU and the 1 Tohm shunt that the glitch and mismatch decks already use.
 
 The slave's mismatch was tried three times, each with a whole 30-sample run at tt:
 

@@ -431,7 +431,7 @@ from the schematic.
      - every clock-path figure
      - benches/clkpath.py and the mismatch deck instantiate clk_rx, dl_segment, dl_entry, mst_line,
        path_rep, out_drv, rx_dummy, tdc_front, div4 and code_rt, and the table gives clk_c's fall less
-       clk_t's fall less T/2 (5.46 ps tt, -3.80 ps ss_hot). The power deck carries the same loads. The
+       clk_t's fall less T/2 (5.46 ps tt, -3.80 ps ss_hot, -2.37 ps ff_cold). The power deck carries the same loads. The
        model bench's in-place decks still load with the earlier copies.
      - tests/test_clkpath.py and tests/test_mismatch.py; benches/clkpath.py; mismatch bench in CI
    * - N4
