@@ -6,6 +6,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := $(sort $(wildcard rtl/*.sv))
 BEHAV   := $(sort $(wildcard behav/*.sv))
 FCLK    ?= 400
+PDK_ROOT ?= /opt/pdk
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: loop build check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clkpath clean
 
@@ -22,7 +24,7 @@ build/logic/dll_ctrl.vvp: $(RTL) $(BEHAV) benches/cosim/loop_logic.sv
 
 build/logic/synth.log: $(RTL)
 	mkdir -p build/logic
-	yosys -q -p "read_verilog -sv $(RTL); synth -top dll_ctrl; check -assert; tee -o $@ stat" > /dev/null
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog -sv $(RTL); synth -top dll_ctrl; check -assert; tee -o $@ stat" > /dev/null
 
 # ---------------------------------------------------------------- tests and sign-off
 test:
