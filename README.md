@@ -25,6 +25,12 @@ copies the master's code.
                  └─ clk_d ──► div4 ──► CLK_Q ──► dll_ctrl ──► code_rt (clk_d) ──► segment codes
 ```
 
+Matched edges hold the loop's error budget by construction. slv, clk_t and clk_c each end in the same
+receiver stage as the copy inside path_rep that drives lead and mst. mst and clk_c each drive a parked copy
+of the segment's input stage (dl_entry, which every dl_segment instantiates), as lead and slv drive a
+segment, and CLK90 carries rx_dummy, the receiver gate that path_rep's pin carries. Both CLK90 edges are
+timed, so a DQS strobe can capture on either.
+
 ## Results
 
 The table gives each row of the specification with the run that made its figure. "Schematic" means
@@ -119,6 +125,8 @@ Review runs outside CI are make targets: `make review-r1` (the TDC swept densely
 (CLK to CLK90 at the minimum code, ss_hot and 533 MHz), `make review-r4` (code changes swept across the
 segment's capture edges), `make review-r5` (the glitch bench from 400 to 533 MHz at tt and ss_hot) and
 `make review-s1` (the converter's supply sensitivity and the locked model under 20 mV of 20 MHz ripple).
+`make clkpath` runs the clock-path bench at tt, ss_hot and ff_cold: the receiver, the slave path, the
+master line and the converter's front end as in the core, with each stop leg timed from its own driver.
 The block benches' runs at the crossings of the corners (slow and cold, fast and hot at low supply, and
 either transistor corner with the other passive corner) are recorded in `doc/crossings.rst`.
 
