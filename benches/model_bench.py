@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import clkpath, segment, sim, tdc, tdc_fit, waves  # noqa: E402
+from benches import segment, sim, tdc, tdc_fit, waves  # noqa: E402
 from model import blocks, compare, fit, logic  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 
@@ -38,7 +38,7 @@ NOMINAL_SLOW_RING = 300e-12
 BUS_CHANGE     = 550e-12        # after the source's fall, about 200 ps after clk_t's rise
 BUS_EDGE       = 40e-12
 FILTER_TAU     = 400 * 30e-12   # segment supply filter, 400 ohm and 30 pF
-FIT_RESIDUAL   = 1.5e-12
+FIT_RESIDUAL   = 2.5e-12        # a quarter of a converter count, as the model's one-count agreement needs
 STEP_S         = 20e-12         # as the segment bench and the settling run
 EXTRA_GUESS    = 300e-12        # rest of the line, to pick the first codes before it is measured
 KIT_CELLS      = ["sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_inv_1", "sg13g2_tielo"]
@@ -143,7 +143,6 @@ def path_deck(header, netlist, period, codes, cycles=PATH_CYCLES):
     stop = (len(codes) * cycles + 1) * period
     lines = ["* master path in place", f".include {header}", f".include {netlist}",
              sim.kit_cells(KIT_CELLS, netlist), f".include {ROOT}/analog/mst_line.spice",
-             clkpath.segment_load(),
              "vdd    vdd   0 {vdd}", "",
              "* clock source, kit buffer through an rppd and cap_cmim network as in the loop deck",
              f"vck    ck0   0 pulse(0 {{vdd}} {half * 1e12:.1f}p 40p 40p {half * 1e12 - 40:.1f}p {period * 1e12:.1f}p)",
@@ -152,10 +151,14 @@ def path_deck(header, netlist, period, codes, cycles=PATH_CYCLES):
              "xckc   clk   0 cap_cmim w=7u l=7u",
              "xckw   clk   0 cparasitic c=3f",
              "xrx    clk   slv clk_t clk_c clk_d vdd 0 clk_rx", "",
-             "* next stages: the slave's input, the converter's input inverters",
-             "xls    slv   vdd 0 seg_load",
-             "xlt1   clk_t vdd 0 tdc_in", "xlt2   clk_t vdd 0 tdc_in", "xlc    clk_c vdd 0 tdc_in",
-             "xld    clk_d vdd 0 tdc_in", "xll    lead  vdd 0 tdc_in", "xlm    mst   vdd 0 tdc_in", "",
+             "* next stages as in the core: the slave segment's input stage (parked), clk_c's parked entry stage and",
+             "* the converter's front end, idle with arm low",
+             "xls    slv   sinb  0 0 0 0 0 0 0 0 se0 se1 se2 se3 se4 se5 se6 se7 vdd vdd 0 dl_entry",
+             "xlc    clk_c cinb  0 0 0 0 0 0 0 0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 vdd vdd 0 dl_entry",
+             "xfront clk_d clk_t clk_c mst lead arm sel0 sel1 win halt go_slow go_fast rst_b vdd 0 tdc_front",
+             "xarm   arm   vdd 0 sg13g2_tielo", "xsel0  sel0  vdd 0 sg13g2_tielo", "xsel1  sel1  vdd 0 sg13g2_tielo",
+             "xwin   win   vdd 0 sg13g2_tielo", "xhalt  halt  vdd 0 sg13g2_tielo",
+             "xwgs   go_slow 0 cparasitic c=4f", "xwgf   go_fast 0 cparasitic c=4f", "",
              "* code bus with we high, so every cycle stores the word on it",
              "vrst   rst0  0 pwl(0 0 0.3n 0 0.35n {vdd})",
              "xbrst  rst_n rst0 vdd 0 sg13g2_buf_1",
@@ -177,7 +180,7 @@ def path_deck(header, netlist, period, codes, cycles=PATH_CYCLES):
     # both master segments take the same code from one bus
     lines += ["xhold  hold  vdd 0 sg13g2_tielo",
               "xmst   clk_t lead mst c0 c1 c2 f0 f1 f2 f3 c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd 0 mst_line", "",
-              ".option method=trap",
+              ".option method=trap klu rshunt=1e12",
               f".tran {STEP_S * 1e12:.0f}p {stop * 1e9:.3f}n",
               ".control", "run",
               "wrdata path.txt v(clk_t) v(xmst.seg1) v(lead) v(mst) v(clk_c)",
