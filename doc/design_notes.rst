@@ -3236,3 +3236,26 @@ where clk_t and lead take internal edges (48.5 and 49.4 ps). The slave segment i
 slower than a master segment, and the slave receiver 2.5 ps slower than its copies, which see path_rep's
 pin. A slave receiver whose input edge is shaped like the copies' needs a stage in the slave path, which
 the fixed-path budget does not allow, so the row stays open with these figures.
+
+27. Loop runs on the merged matched edges
+-----------------------------------------
+
+The CI run of a clean clone after the matched-edges work (schematic, 8 cores) did not sign the loop off.
+
+- At ss_hot both loop runs and the model bench stopped before their transient runs. At 400 MHz the
+  model's master path did not settle as the filter model expects (1.7 ps rms against the fit's 1.5 ps),
+  and at 533 MHz the model with a nominal converter made no master conversion. The path deck still loaded
+  clk_c, slv and the converter's inputs with the earlier device copies, so clk_c fell 56 ps early at
+  ss_hot (reference delay 881.7 ps against T/2 of 938.1 ps at 533 MHz), where the core's loads put it
+  4.3 ps early. The deck now instantiates dl_entry and tdc_front as the core does, and the fit's
+  residual is held to a quarter of a converter count (2.5 ps rms), which is what the model's one-count
+  agreement needs. The loop bench at ss_hot has not been rerun with the change.
+- At tt and 533 MHz the settling run reached the zone (e of +1 for four window master updates), but the
+  full conversions that check the lead and N_ref before LOCK read 108, 94, 126 and 108 counts for one
+  half period against the preset 103. The spread is about one slow lap (29.6 counts) and half of one,
+  so the converter fit on the slow ring with eight base loads loses or gains laps on full conversions
+  (compare tdc_lap_split). A full master conversion then read e of -23, the master left the zone and LOCK
+  never rose. The transistor run read 31 counts against the fit's 32 and stepped the right way.
+
+The cause of the lap errors in the fitted full conversions is not found yet, and the loop rows stay open
+with these runs.

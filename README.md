@@ -60,14 +60,16 @@ stand in `signoff/pending` with their reasons.
 | power_hold (stretch) | ≤ 0.8 mW | 1.627 mW at tt (analog 0.497 mW, logic 1.130 mW) | same run, master line stopped by its hold input |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
-The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz).
+The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz, code 3/8
+in every segment). Its blocks are the core's own, and its source network gives an 88 ps pin edge at tt.
 
-| Figure | tt | ss_hot | Budget |
-|---|---|---|---|
-| CLK pin rise to CLK90 rise, no segment | 115.6 ps | 160.8 ps | 135 ps tt, 190 ps ss_hot |
-| clk_c fall minus clk_t rise | -2.0 ps | 2.7 ps | ±5 ps |
-| replica minus slave fixed path | -19.0 ps | -24.3 ps | ±5 ps |
-| code bus settled after the clk_d rise | 313 ps | 444 ps | 450 ps at ss_hot |
+| Figure | tt | ss_hot | ff_cold | Budget |
+|---|---|---|---|---|
+| CLK pin to CLK90, slave receiver and out_drv | 169.3 ps | 246.1 ps | 119.1 ps | 135 ps tt, 190 ps ss_hot (open, fixed_path_budget) |
+| first and second replica less that fixed path | -2.52, -2.96 ps | 0.49, -0.78 ps | -3.28, -3.59 ps | ±5 ps |
+| mst less clk_c through the window delay | -1.70 ps | 2.24 ps | -2.49 ps | ±4 ps |
+| clk_c fall less clk_t fall less T/2 | 5.46 ps | -3.80 ps | -2.37 ps | ±5 ps |
+| slave segment less master segment, one code | 2.6 to 3.6 ps | 2.9 to 4.2 ps | 2.0 to 2.8 ps | |
 
 The loop's lock rows come from two runs of the loop bench at each corner and frequency, because a run
 from reset on transistors takes hours. First the bench measures the TDC's ring periods at every trim and
