@@ -3253,9 +3253,9 @@ The CI run of a clean clone after the matched-edges work (schematic, 8 cores) di
 - At tt and 533 MHz the settling run reached the zone (e of +1 for four window master updates), but the
   full conversions that check the lead and N_ref before LOCK read 108, 94, 126 and 108 counts for one
   half period against the preset 103. The spread is about one slow lap (29.6 counts) and half of one,
-  so the converter fit on the slow ring with eight base loads loses or gains laps on full conversions
-  (compare tdc_lap_split). A full master conversion then read e of -23, the master left the zone and LOCK
+  which looks like laps lost or gained on full conversions with the slow ring's eight base loads
+  (compare tdc_lap_split), but this has not been traced in the waveforms. A full master conversion then read e of -23, the master left the zone and LOCK
   never rose. The transistor run read 31 counts against the fit's 32 and stepped the right way.
 
-The cause of the lap errors in the fitted full conversions is not found yet, and the loop rows stay open
+The cause of the spread in the full conversions is not found yet, and the loop rows stay open
 with these runs.
