@@ -35,29 +35,31 @@ timed, so a DQS strobe can capture on either.
 
 The table gives each row of the specification with the run that made its figure. "Schematic" means
 transistors with junction areas and the kit's wire-load capacitors, before any layout. Rows marked open
-stand in `signoff/pending` with their reasons.
+stand in `signoff/pending` with their reasons. The figures come from the CI run of a clean clone at 16a0910, the first with the
+matched stop inputs and replicas, both CLK90 edges timed and the line sized for mismatch. In that run the
+loop did not lock at tt and 533 MHz, and the ss_hot loop runs stopped in the model's start, whose path deck
+has since been given the core's loads (design notes, section 27).
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| segment_min_delay | ≤ 469 ps | 166.4 ps tt, 239.3 ps ss_hot, 121.0 ps ff_cold | segment bench in the CI sign-off run, 533 MHz, schematic |
-| segment_max_delay | ≥ 625 ps | 1029 ps tt, 1449 ps ss_hot, 752.6 ps ff_cold | same runs |
-| fine_span | ≥ 1.0 coarse step | 1.446 tt, 1.280 ss_hot, 1.651 ff_cold | same runs |
-| logic_cases, logic_failures | ≥ 8, 0 | 43 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
-| logic_reset_unknowns | 0 | 0 of 43 output bits | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 10.18 ps tt (trim 8), 8.47 ps ss_hot (trim 12), 8.41 ps ff_cold (trim 8), at the trim that calibration's search selects | tdc bench in the CI sign-off run, schematic |
-| tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold, at the converter's pins | same runs |
-| tdc_monotonic | 0 reversals | 0 at every corner, judged on the calibration, range and window-length conversions (half a count either side of D) and the counter alone through its range; the full-period half-count sweep (`make review-r1`) has not been run | same runs |
-| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies, each from a settling run that reached LOCK with the slave at the master's code and a transistor run whose first window count lay within one count of the fitted converter's | loop bench in the CI sign-off run, schematic, logic in d_cosim |
-| static_error | ±30 ps | 17.5 ps tt 400 MHz, 14.4 ps tt 533 MHz, 14.5 ps ss_hot 400 MHz, 13.5 ps ss_hot 533 MHz, 3.4 ps ff_cold 400 MHz, -2.2 ps ff_cold 533 MHz | same runs, settling runs |
-| falling_edge_error (stretch) | ±30 ps | 58.1 ps tt 400 MHz, 47.2 ps tt 533 MHz, 68.8 ps ss_hot 400 MHz, 70.6 ps ss_hot 533 MHz, 15.6 ps ff_cold 400 MHz, -3.8 ps ff_cold 533 MHz | same runs, the same cycles as static_error |
-| model_agreement | ≤ 20 % | open: 34.8 % tt 533 MHz, 26.6 % ss_hot 400 MHz, 35.2 % ss_hot 533 MHz, 20.2 % ff_cold 400 MHz, 29.4 % ff_cold 533 MHz; no figure at tt 400 MHz, where the settling run locked 7 counts from the model's predicted code | same runs, model fitted in the same bench, master error in ps |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.69 µs and 14 updates at tt, 1.38 µs and 0 at ss_hot, 1.92 µs and 0 at ff_cold | model bench in the CI sign-off run, model fitted to schematic decks |
-| ripple_jitter | ≤ 35 ps | 23.8 ps tt, 23.0 ps ss_hot, 20.5 ps ff_cold at 400 MHz; 18.0, 16.9 and 15.9 ps at 533 MHz | ripple bench in the CI sign-off run, code held, schematic |
-| random_jitter | ≤ 2 ps rms | 0.266 ps tt, 0.309 ps ss_hot, 0.201 ps ff_cold at 400 MHz; 0.210, 0.242 and 0.171 ps at 533 MHz, estimates | noise bench in the CI sign-off run: impulse sensitivity from charge kicks in one transient and device noise from .noise at the cycle's bias points, schematic |
-| slave_mismatch | ±20 ps at 3σ | open: 25.9 ps (mean 6.5 ps, σ 6.5 ps over 30 samples) | mismatch bench in the CI sign-off run, tt, 533 MHz |
-| glitch_free | 0 runts | 0 at every corner and both frequencies | glitch bench in the CI sign-off run, schematic, slave words by the logic's bounded moves |
-| power_tracking | ≤ 2.5 mW | 2.345 mW at tt (analog 1.125 mW, logic 1.220 mW) | power bench in the CI sign-off run, tt, 533 MHz: blocks on their own supplies (schematic), one window conversion's energy at the tracking rate, logic from OpenSTA on the yosys netlist with the activity of a gate-level run |
-| power_hold (stretch) | ≤ 0.8 mW | 1.627 mW at tt (analog 0.497 mW, logic 1.130 mW) | same run, master line stopped by its hold input |
+| segment_min_delay | ≤ 469 ps | 119.9 ps tt, 171.2 ps ss_hot, 86.46 ps ff_cold | segment bench in the CI run of a clean clone at 16a0910, 533 MHz, schematic |
+| segment_max_delay | ≥ 625 ps | 1026 ps tt, 1471 ps ss_hot, 721.3 ps ff_cold | same runs |
+| fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.417 ss_hot, 1.400 ff_cold | same runs |
+| logic_cases, logic_failures | ≥ 8, 0 | 48 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
+| logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
+| tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at 16a0910, schematic |
+| tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold | same runs |
+| tdc_monotonic | 0 reversals | 0 at every corner | same runs |
+| lock_typical, lock_corners | locked | open: locked = 0 at tt 533 MHz, where full conversions before LOCK read 94 to 126 counts for one half period; no figure at ss_hot | loop bench in the CI run of a clean clone at 16a0910 |
+| static_error, falling_edge_error (stretch) | ±30 ps | open: no figure where the run did not lock; CLK90's rise ended +5.3 ps and its fall +11.4 ps from a quarter period at tt 533 MHz | same run |
+| model_agreement | ≤ 20 % | open: 123.8 % at tt 533 MHz; 9.2 % at tt 400 MHz in a loop run before the circuit changes | same run; loop bench by hand |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.62 µs and 0 at tt, 0.97 µs and 0 at ff_cold; open at ss_hot | model bench in the CI run of a clean clone at 16a0910, model fitted to schematic decks |
+| ripple_jitter | ≤ 35 ps | 19.9 and 15.2 ps tt, 20.3 and 16.0 ps ff_cold (400 and 533 MHz); open at ss_hot | ripple bench in the CI run of a clean clone at 16a0910, slave at the model's lock point |
+| random_jitter | ≤ 2 ps rms | open: 12.3 to 64.0 ps, estimates, almost all from the segment | noise bench in the CI run of a clean clone at 16a0910 |
+| slave_mismatch | ±20 ps at 3σ | open: 25.2 ps (mean 5.9 ps, σ 6.43 ps over 30 samples) | mismatch bench, signoff sim, tt, 533 MHz |
+| glitch_free | 0 runts | 0 at every corner and both frequencies | glitch bench in the CI run of a clean clone at 16a0910 |
+| power_tracking | ≤ 2.5 mW | 1.778 mW at tt (analog 1.446 mW, logic 0.332 mW) | power bench in the CI run of a clean clone at 16a0910, tt, 533 MHz, logic clock-gated |
+| power_hold (stretch) | ≤ 0.8 mW | open: 0.856 mW at tt (analog 0.657 mW, logic 0.199 mW) | same run |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
 The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz, code 3/8
@@ -96,23 +98,23 @@ when both runs pass. Both runs are made at every corner and both frequencies.
 
 ## CI time
 
-The last CI run of a clean clone (`.ci/run` with an empty HOME, eight cores, signoff given all eight)
-took 87 minutes of wall time (5,170 s in `signoff run`) and ended SIGNOFF OPEN, with every failing item in
-`signoff/pending` and the three faults caught. The table gives each bench's CPU at each point in that
-run, as each bench printed it in cpu_s, and the minutes that `signoff/arovern.toml` gives it.
+The table gives each bench's CPU at each point in the CI run of a clean clone at 16a0910 (`.ci/run` with an
+empty HOME, eight cores, signoff given all eight), as each bench printed it in cpu_s, and the minutes that
+`signoff/arovern.toml` gives it. That run had not ended when this table was written, so the loop runs
+still going then and its wall time are not given. The last whole CI run, of the previous landing, took 87
+minutes.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 4,002 tt 400 MHz, 3,582 tt 533 MHz, 3,871 ss_hot 400 MHz, 3,450 ss_hot 533 MHz, 4,650 ff_cold 400 MHz, 3,976 ff_cold 533 MHz | 4,650 | 240 |
-| tdc | 3 | 1,475 tt, 1,857 ss_hot, 1,435 ff_cold | 1,857 | 100 |
-| model | 3 | 910 tt, 858 ss_hot, 1,006 ff_cold | 1,006 | 40 |
-| power | 1 | 588 tt | 588 | 30 |
-| glitch | 6 | 289 to 451 | 451 | 40 |
-| noise | 6 | 122 to 156 | 156 | 15 |
-| ripple | 6 | 118 to 140 | 140 | 25 |
-| segment | 3 | 87 to 95 | 95 | 45 |
-| mismatch | 30 samples | 26 to 74 a sample | 74 | 6 |
-| logic | 1 | 2 | 2 | 10 |
+| loop | 6 | 4,653 tt 533 MHz; both ss_hot runs stopped in the model's start; the others had not ended | 4,653 | 240 |
+| tdc | 3 | 2,312 tt, 1,853 ss_hot, 1,682 ff_cold | 2,312 | 100 |
+| model | 3 | 1,177 tt, 1,443 ff_cold; ss_hot stopped in its start | 1,443 | 50 |
+| power | 1 | 654 tt | 654 | 30 |
+| ripple | 6 | 384 to 461 at tt and ff_cold; ss_hot stopped | 461 | 25 |
+| glitch | 6 | 263 to 365 | 365 | 40 |
+| noise | 6 | 175 to 211 | 211 | 15 |
+| segment | 3 | 83 to 86 | 86 | 45 |
+| logic | 1 | 3 | 3 | 10 |
 
 ## Use
 
