@@ -3257,8 +3257,8 @@ The CI run of a clean clone after the matched-edges work (schematic, 8 cores) di
   (compare tdc_lap_split), but this has not been traced in the waveforms. A full master conversion then read e of -23, the master left the zone and LOCK
   never rose. The transistor run read 31 counts against the fit's 32 and stepped the right way. At
   ff_cold and 533 MHz the run sat at e = 0 for four updates, the full reference conversions then read
-  105 and 110 against the preset 102, a full master read e of -46 and the loop left the zone. Since the
-  slave now also moves during these checks, the new slave rule is a suspect beside the converter.
+  105 and 110 against the preset 102, a full master read e of -46 and the loop left the zone. In both
+  runs the slave already sat at B's code through the checks, so it did not move during them.
 - With the mended path deck the model bench at ss_hot gives lock_time 1.13 us and 0 relock updates
   (signoff sim, schematic).
 
