@@ -50,9 +50,9 @@ has since been given the core's loads (design notes, section 27).
 | tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at 16a0910, schematic |
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner | same runs |
-| lock_typical, lock_corners | locked | open: locked = 0 at tt and ff_cold 533 MHz, where full reference conversions before LOCK read 94 to 126 and 105 to 110 counts for one half period; no figure at ss_hot | loop bench in the CI run of a clean clone at 16a0910 |
+| lock_typical, lock_corners | locked | open: locked = 0 at tt 400 and 533 MHz and ff_cold 533 MHz, where full reference conversions before LOCK read 121 to 164, 94 to 126 and 105 to 110 counts for one half period; no figure at ss_hot | loop bench in the CI run of a clean clone at 16a0910 |
 | static_error, falling_edge_error (stretch) | ±30 ps | open: no figure where the run did not lock; CLK90's rise ended +5.3 ps and its fall +11.4 ps from a quarter period at tt 533 MHz | same run |
-| model_agreement | ≤ 20 % | open: 123.8 % at tt 533 MHz; 9.2 % at tt 400 MHz in a loop run before the circuit changes | same run; loop bench by hand |
+| model_agreement | ≤ 20 % | open: 123.8 % tt 533 MHz, 488.0 % tt 400 MHz, 232.8 % ff_cold 533 MHz where the runs did not lock; 9.2 % at tt 400 MHz in a loop run before the circuit changes | same run; loop bench by hand |
 | lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.62 µs and 0 at tt, 0.97 µs and 0 at ff_cold; 1.13 µs and 0 at ss_hot with the path deck's loads mended | model bench in the CI run of a clean clone at 16a0910 (ss_hot: signoff sim after the mend), model fitted to schematic decks |
 | ripple_jitter | ≤ 35 ps | 19.9 and 15.2 ps tt, 20.3 and 16.0 ps ff_cold (400 and 533 MHz); open at ss_hot | ripple bench in the CI run of a clean clone at 16a0910, slave at the model's lock point |
 | random_jitter | ≤ 2 ps rms | open: 12.3 to 64.0 ps, estimates, almost all from the segment | noise bench in the CI run of a clean clone at 16a0910 |
@@ -106,7 +106,7 @@ minutes.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 4,653 tt 533 MHz; both ss_hot runs stopped in the model's start; the others had not ended | 4,653 | 240 |
+| loop | 6 | 5,698 tt 400 MHz, 4,653 tt 533 MHz, 4,915 ff_cold 533 MHz; both ss_hot runs stopped in the model's start; ff_cold 400 MHz had not ended | 5,698 | 240 |
 | tdc | 3 | 2,312 tt, 1,853 ss_hot, 1,682 ff_cold | 2,312 | 100 |
 | model | 3 | 1,177 tt, 1,443 ff_cold; ss_hot stopped in its start | 1,443 | 50 |
 | power | 1 | 654 tt | 654 | 30 |
