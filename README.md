@@ -100,8 +100,8 @@ when both runs pass. Both runs are made at every corner and both frequencies.
 
 The table gives each bench's CPU at each point in the CI run of a clean clone at 16a0910 (`.ci/run` with an
 empty HOME, eight cores, signoff given all eight), as each bench printed it in cpu_s, and the minutes that
-`signoff/arovern.toml` gives it. That run had not ended when this table was written, so the loop runs
-still going then and its wall time are not given. The last whole CI run, of the previous landing, took 87
+`signoff/arovern.toml` gives it. That run was stopped before its last loop run (ff_cold, 400 MHz) ended, so
+it has no verdict and no wall time. The last whole CI run, of the previous landing, took 87
 minutes.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
