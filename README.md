@@ -106,7 +106,7 @@ minutes.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 5,698 tt 400 MHz, 4,653 tt 533 MHz, 4,915 ff_cold 533 MHz; both ss_hot runs stopped in the model's start; ff_cold 400 MHz had not ended | 5,698 | 240 |
+| loop | 6 | 5,698 tt 400 MHz, 4,653 tt 533 MHz, 4,915 ff_cold 533 MHz; both ss_hot runs stopped in the model's start; ff_cold 400 MHz was stopped before it ended | 5,698 | 240 |
 | tdc | 3 | 2,312 tt, 1,853 ss_hot, 1,682 ff_cold | 2,312 | 100 |
 | model | 3 | 1,177 tt, 1,443 ff_cold; ss_hot stopped in its start | 1,443 | 50 |
 | power | 1 | 654 tt | 654 | 30 |
