@@ -1790,6 +1790,18 @@ module tb_logic;
   // scaled so that both segments at the last code before the boundary read
   // three counts short (or long), and a warm start four LSBs further away
   // must cross it with both segments.
+  // both master segments and the slave preset at one code, with the move counters noted
+  task automatic warm_start_at(input logic [6:0] code, inout presets_t saved,
+                               output int wide_before, output int coarse_before);
+    saved.code_m   = code;
+    saved.code_s   = code;
+    wide_before    = slave_wide_moves;
+    coarse_before  = slave_coarse_steps;
+    cal_entries    = 0;
+    coarse_entries = 0;
+    restore(saved);
+  endtask
+
   task automatic case_carry(input string name, input real span_steps, input bit carry);
     bit   locked, found, kept;
     real  took_ns, lsb_ps, scale, best_scale, apart_ps, limit_ps;
@@ -1827,13 +1839,7 @@ module tb_logic;
     loop.rep_first.scale  = best_scale;
     loop.rep_second.scale = best_scale;
     start_code   = carry ? {3'(coarse_far - 1), 4'd11} : {3'(coarse_far + 1), 4'd4};
-    saved.code_m = start_code;
-    saved.code_s = start_code;
-    wide_before    = slave_wide_moves;
-    coarse_before  = slave_coarse_steps;
-    cal_entries    = 0;
-    coarse_entries = 0;
-    restore(saved);
+    warm_start_at(start_code, saved, wide_before, coarse_before);
     wait_lock(LOCK_LIMIT_NS, locked, took_ns);
     watch_locked(8, kept, writes);
     apart_ps = $abs(segment_ps(code_a) - segment_ps(code_b));
@@ -1908,15 +1914,9 @@ module tb_logic;
     cycles(20);
 
     start_code     = carry ? {3'(boundary), 4'd11} : {3'(boundary + 1), 4'd4};
-    saved.code_m   = start_code;
-    saved.code_s   = start_code;
-    wide_before    = slave_wide_moves;
-    coarse_before  = slave_coarse_steps;
-    cal_entries    = 0;
-    coarse_entries = 0;
     reversals      = 0;
     direction      = 0;
-    restore(saved);
+    warm_start_at(start_code, saved, wide_before, coarse_before);
 
     // direction of the master's moves, as the sum of both positions
     sum_before = position(code_a) + position(code_b);
