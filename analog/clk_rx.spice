@@ -1,14 +1,21 @@
 * ------------------------------------------------------------------------
 * clk_rx.spice   clock receiver with slave, master and divider branches
 * ------------------------------------------------------------------------
+
+* ------------------------------------------------------------ receiver stage
+* One stage for slv and its copies on clk_t, clk_c, in path_rep and in rx_dummy, so
+* every copy keeps the slave receiver's sizes. A DQS strobe times both CLK90 edges, so
+* the pull-up is sized with the segment and out_drv to put each edge a quarter period
+* after CLK's.
+.subckt rx_stage in out vdd vss
+xn  out   in    vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ segment input, about 45 fF
+xp  out   in    vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u
+.ends rx_stage
+
 .subckt clk_rx clk slv clk_t clk_c clk_d vdd vss
 
 * ------------------------------------------------------------ slave branch
-* A DQS strobe times both CLK90 edges, so the pull-up is sized with the segment and
-* out_drv to put each edge a quarter period after CLK's. path_rep's receiver copy
-* keeps these sizes.
-xms1n slv   clk   vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ segment input, about 45 fF
-xms1p slv   clk   vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u
+xms1  clk   slv   vdd vss rx_stage
 
 * ------------------------------------------------------------ master input
 xmm1n clkb  clk   vss vss sg13_lv_nmos w=1.05u l=0.13u ng=1 ad=0.357p as=0.357p pd=2.78u ps=2.78u   $ balanced for duty
@@ -30,11 +37,9 @@ xmx2p clkp  clkbc vdd vdd sg13_lv_pmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p 
 * Both last stages are copies of the slave receiver, and clk_c is loaded as mst
 * is, so the converter's stop legs see the same edge from clk_c, mst, lead and
 * clk_t. clk_c's timing is set by the pass gate and the cross-coupled pair ahead
-* of it. A resize of xms1n or xms1p must be repeated here and in rx_dummy.
-xmm3n clk_t clkp  vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n
-xmm3p clk_t clkp  vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u   $ as xms1p
-xmc3n clk_c clkbc vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ as xms1n
-xmc3p clk_c clkbc vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u   $ as xms1p
+* of it.
+xmm3  clkp  clk_t vdd vss rx_stage
+xmc3  clkbc clk_c vdd vss rx_stage
 
 * ------------------------------------------------------------ clk_d
 xmd1n clkdb clkb  vss vss sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=0.340p as=0.340p pd=2.68u ps=2.68u

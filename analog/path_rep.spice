@@ -15,8 +15,7 @@ xmlp  pinb  pin   vdd vdd sg13_lv_pmos w=6.72u l=0.13u ng=6 ad=1.277p as=1.613p 
 xw1   pin   vss cparasitic c=5f
 
 * ------------------------------------------------------------ slave receiver copy
-xmsn  out   pin   vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u
-xmsp  out   pin   vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u
+xms   pin   out   vdd vss rx_stage
 xw2   out   vss cparasitic c=2f
 
 .ends path_rep

@@ -3214,7 +3214,9 @@ the eight entry NANDs), which dl_segment instantiates and which parks with every
 dummies on mst and clk_c are dl_entry instances of 34 devices each, and the segment bench gives the same
 figures as before the split (119.9, 1026 and 1.444 at tt). The receiver copies on clk_t, clk_c and
 rx_dummy had kept the first cut's 2.0 µm pull-up while the slave receiver and path_rep's copy took
-5.6 µm for the falling edge, so every copy now has 5.6 µm.
+5.6 µm for the falling edge. The stage is now one subcircuit (rx_stage, in clk_rx.spice) that
+slv, clk_t, clk_c, path_rep and rx_dummy all instantiate, and the clock-path bench gives the same figures
+at tt with it.
 
 With both changes in, the power deck found no operating point at tt (dynamic gmin, true gmin and source
 stepping all failed), and neither did the clock-path timing deck at ff_cold, with or without the parked
