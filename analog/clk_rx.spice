@@ -2,16 +2,6 @@
 * clk_rx.spice   clock receiver with slave, master and divider branches
 * ------------------------------------------------------------------------
 
-* ------------------------------------------------------------ receiver stage
-* One stage for slv and its copies on clk_t, clk_c, in path_rep and in rx_dummy, so
-* every copy keeps the slave receiver's sizes. A DQS strobe times both CLK90 edges, so
-* the pull-up is sized with the segment and out_drv to put each edge a quarter period
-* after CLK's.
-.subckt rx_stage in out vdd vss
-xn  out   in    vss vss sg13_lv_nmos w=3.00u l=0.13u ng=1 ad=1.020p as=1.020p pd=6.68u ps=6.68u   $ segment input, about 45 fF
-xp  out   in    vdd vdd sg13_lv_pmos w=5.60u l=0.13u ng=1 ad=1.904p as=1.904p pd=11.88u ps=11.88u
-.ends rx_stage
-
 .subckt clk_rx clk slv clk_t clk_c clk_d vdd vss
 
 * ------------------------------------------------------------ slave branch

@@ -278,7 +278,7 @@ xrt   clk_d rst_n 0 0 {' '.join(['0'] * 21)}
 * ------------------------------------------------------------ front-end settings
 {select_sources(mhz)}"""
     text = (preamble("clock path timing bench", corner, mhz,
-                     ("clk_rx", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
+                     ("clk_rx", "rx_stage", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
             + source(edge_ps) + body + closing(stop, "4p", probes, SHUNT))
     return text, vectors + [f"i({name})" for name in supplies]
 
@@ -318,7 +318,7 @@ xdo   oddq  clk_q dod rst_n vdd_b 0 sg13g2_dfrbpq_1
 {inputs}
 """
     text = (preamble("code retiming bench", corner, mhz,
-                     ("clk_rx", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
+                     ("clk_rx", "rx_stage", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
             + source(edge_ps) + body + closing(CODE_STOP, "5p", probes, SHUNT))
     return text, vectors + ["i(vdig)"]
 

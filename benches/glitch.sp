@@ -12,6 +12,7 @@ glitch bench: slave path under code writes across every boundary
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .include ../analog/clk_rx.spice
+.include ../analog/rx_stage.spice
 .include ../analog/dl_segment.spice
 .include ../analog/out_drv.spice
 .include ../analog/code_rt.spice

@@ -13,6 +13,7 @@ Arovern mismatch bench
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include analog/clk_rx.spice
+.include analog/rx_stage.spice
 .include analog/dl_segment.spice
 .include analog/path_rep.spice
 .include analog/out_drv.spice

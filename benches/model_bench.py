@@ -744,7 +744,7 @@ def no_calibration_note(error):
             "segment or line deck.")
 
 
-LEAVES = ("clk_rx", "dl_segment", "path_rep", "out_drv") + tdc.LEAVES
+LEAVES = ("clk_rx", "rx_stage", "dl_segment", "path_rep", "out_drv") + tdc.LEAVES
 LEAF_KIT_CELLS = ("sg13g2_inv_1", "sg13g2_lgcp_1", "sg13g2_dfrbp_1", "sg13g2_nor4_1", "sg13g2_buf_4",
                   "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_buf_8")
 

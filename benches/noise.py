@@ -16,7 +16,7 @@ from benches import sim, waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/noise.sp"
-LEAVES = ("clk_rx", "dl_segment", "out_drv")
+LEAVES = ("clk_rx", "rx_stage", "dl_segment", "out_drv")
 BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_8", "sg13g2_buf_16", "sg13g2_tielo")
 
 LAUNCH = 1e-9
@@ -43,8 +43,11 @@ FREQUENCY_STOP = 5e12
 GRID_STEP = 0.1e-12
 
 # Nodes that float in the hold deck, so that the noise of a series device
-# reaches the output node it drives; and nodes that sources already drive.
-FLOATING = re.compile(r"^xslave\.(ne\d|nr\d|nt\d|k\d+)$")
+# reaches the output node it drives; and nodes that sources already drive. The
+# kit's MIM capacitor has an inner node behind a 55 milliohm series resistor: held
+# with the plate's node, that resistor would put 4kT/R of noise current between
+# two sources, a current no real node sees, so the inner node floats too.
+FLOATING = re.compile(r"^xslave\.(ne\d|nr\d|nt\d|k\d+|xk\d+\.1)$")
 DRIVEN = {"0", "vdd_ip", "vdd_b", "src", "c0_src", "c1_src", "c2_src", "f0_src", "f1_src",
           "f2_src", "f3_src", "we_src", "rst_src"}
 

@@ -11,6 +11,7 @@ ripple bench: slave path with 20 mV of 20 MHz ripple on VDD, code held
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../analog/clk_rx.spice
+.include ../analog/rx_stage.spice
 .include ../analog/dl_segment.spice
 .include ../analog/out_drv.spice
 

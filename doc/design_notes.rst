@@ -3266,3 +3266,16 @@ The CI run of a clean clone after the matched-edges work (schematic, 8 cores) di
 
 The cause of the spread in the full conversions is not found yet, and the loop rows stay open
 with these runs.
+
+28. The noise bench and the MIM capacitor's inner node
+------------------------------------------------------
+
+After the fine units became MIM capacitors the noise bench gave 12 to 64 ps of random jitter, almost all
+of it in the segment's share, against about 0.2 ps before. The kit's cap_cmim is a 55 milliohm resistor
+in series with the capacitor, so every unit has an inner node. The bench holds every node that its bias
+run saved at the node's bias value and takes the noise current that each timed node draws from its hold.
+It held the inner node as well, so each unit's 55 milliohm resistor sat between two sources, and its
+thermal current, about 0.55 nA per root hertz, entered the hold of the segment's output node, a current
+that no real node sees. The inner nodes now float with the units' switched plates (benches/noise.py,
+FLOATING). With that change the noise bench gives 0.229 ps at tt and 400 MHz and 0.187 ps at 533 MHz,
+with a segment share of 0.201 and 0.159 ps (signoff sim, tt, schematic).

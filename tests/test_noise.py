@@ -239,6 +239,7 @@ def test_spectrum_fails_on_a_garbled_or_missing_table(tmp_path):
 def cell_file(tmp_path, ports):
     path = tmp_path / "cells.spice"
     path.write_text(f".subckt clk_rx clk slv clk_t clk_c clk_d vdd vss\n.ends\n"
+                    f".subckt rx_stage in out vdd vss\n.ends\n"
                     f".subckt dl_segment {ports}\n.ends\n.subckt out_drv in out vdd vss\n.ends\n")
     return path
 

@@ -223,6 +223,7 @@ DECK_TEMPLATE = """ripple test deck
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../analog/clk_rx.spice
+.include ../analog/rx_stage.spice
 .param vdd        = 1.2
 .param fclk_mhz   = 400
 .param code = 44
