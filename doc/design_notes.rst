@@ -3254,18 +3254,16 @@ The CI run of a clean clone after the matched-edges work (schematic, 8 cores) di
   agreement needs. The loop bench at ss_hot has not been rerun with the change.
 - At tt and 533 MHz the settling run reached the zone (e of +1 for four window master updates), but the
   full conversions that check the lead and N_ref before LOCK read 108, 94, 126 and 108 counts for one
-  half period against the preset 103. The spread is about one slow lap (29.6 counts) and half of one,
-  which looks like laps lost or gained on full conversions with the slow ring's eight base loads
-  (compare tdc_lap_split), but this has not been traced in the waveforms. A full master conversion then read e of -23, the master left the zone and LOCK
-  never rose. The transistor run read 31 counts against the fit's 32 and stepped the right way. At
+  half period against the preset 103. A full master conversion then read e of -23, the master left the
+  zone and LOCK never rose. These conversions are not a spread of one reading: they are CAL's trim
+  search after the warm start fell back (section 29). The transistor run read 31 counts against the fit's 32 and stepped the right way. At
   ff_cold and 533 MHz the run sat at e = 0 for four updates, the full reference conversions then read
   105 and 110 against the preset 102, a full master read e of -46 and the loop left the zone. In both
   runs the slave already sat at B's code through the checks, so it did not move during them.
 - With the mended path deck the model bench at ss_hot gives lock_time 1.13 us and 0 relock updates
   (signoff sim, schematic).
 
-The cause of the spread in the full conversions is not found yet, and the loop rows stay open
-with these runs.
+The cause is traced in section 29.
 
 28. The noise bench and the MIM capacitor's inner node
 ------------------------------------------------------
@@ -3279,3 +3277,28 @@ thermal current, about 0.55 nA per root hertz, entered the hold of the segment's
 that no real node sees. The inner nodes now float with the units' switched plates (benches/noise.py,
 FLOATING). With that change the noise bench gives 0.229 ps at tt and 400 MHz and 0.187 ps at 533 MHz,
 with a segment share of 0.201 and 0.159 ps (signoff sim, tt, schematic).
+
+29. The warm start's N_ref check and the model's path deck
+-----------------------------------------------------------
+
+The settling runs of section 27 that did not lock were read again, with arm and done taken from the
+run's waveforms (tt, 533 MHz). Every full conversion after the master held ended 4.97 ns after its arm
+rose, so the converter's inputs were the same each time, and the counts differed because the trim did.
+The logic's sequence explains every count:
+
+- update 13, the full lead check, passed (61 counts);
+- update 14, the full N_ref check, read 108 against the preset 103; the check allows one count, so the
+  warm start fell back to CAL, as a warm start whose presets fail a check must;
+- updates 15 to 18 are CAL's trim search: N_ref at trim 8 (94), the lag source for OFFSET (175), trim 12
+  (126) and trim 10 (108), where the step lies in the calibration window;
+- updates 19 and 20 are COARSE's first two full master conversions, at coarse 0 and 1 with fine 8 (85
+  and 107 counts), and the run reached its stop time in COARSE.
+
+So the loop did what its logic says. The preset was wrong: the model took N_ref from the reference
+interval, clk_c less clk_t, of its master path deck, and that deck still loaded clk_c with the earlier
+device copies, so clk_c fell early and the preset came out 4 to 5 counts low at tt and ff_cold (at ss_hot
+the model's start failed outright, section 27). With the deck loading clk_c with dl_entry and tdc_front, as
+the core does, the loop bench's start at tt and 533 MHz predicts N_ref 107 against the 108 that the
+settling run's converter reads, and the lock point (1, 9) and (1, 8), where the earlier run's master held
+(loop bench, signoff sim, tt, 533 MHz, schematic; the run was stopped after its start line, and the CI
+run gives the lock figures).

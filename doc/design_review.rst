@@ -431,9 +431,12 @@ from the schematic.
      - every clock-path figure
      - benches/clkpath.py and the mismatch deck instantiate clk_rx, dl_segment, dl_entry, mst_line,
        path_rep, out_drv, rx_dummy, tdc_front, div4 and code_rt, and the table gives clk_c's fall less
-       clk_t's fall less T/2 (5.46 ps tt, -3.80 ps ss_hot, -2.37 ps ff_cold). The power deck carries the same loads. The
-       model bench's in-place decks still load with the earlier copies.
-     - tests/test_clkpath.py and tests/test_mismatch.py; benches/clkpath.py; mismatch bench in CI
+       clk_t's fall less T/2 (5.46 ps tt, -3.80 ps ss_hot, -2.37 ps ff_cold). The power deck carries the same loads, and
+       the model bench's path deck loads slv and clk_c with dl_entry and tdc_front as the core does. Its
+       earlier copies put clk_c early, so the warm start's N_ref preset came out 4 to 5 counts low, its
+       N_ref check failed and the settling runs fell back to CAL (design notes, section 29).
+     - tests/test_clkpath.py and tests/test_mismatch.py; benches/clkpath.py; mismatch bench and the loop
+       bench's start line (N_ref preset) in CI
    * - N4
      - fall_error_ps was 47.2 to 70.6 ps at tt and ss_hot, because only the rising CLK90 edge was timed,
        and the fine LSB on the rising output was 2.3 times smaller than on the falling output, since the
