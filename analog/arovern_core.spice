@@ -15,7 +15,8 @@ xcload clk_c cinb vss vss vss vss vss vss vss vss ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce
 xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n hold_s vdd vss dl_segment
 xslvlo hold_s vdd vss sg13g2_tielo                      $ the slave keeps running in HOLD
 xdrv   sout clk90 vdd vss out_drv
-xpinld clk90 vdd vss rx_dummy                           $ the load path_rep's pin carries
+xpinld clk90 pinld vdd vss rx_stage                      $ the receiver gate that path_rep's pin carries
+xwpl   pinld vss cparasitic c=2f
 
 * master line
 xmst   clk_t lead mst qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 qcn0 qcn1 qcn2 qfn0 qfn1 qfn2 qfn3

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * rx_stage.spice   receiver stage of the slave and its copies
 * ------------------------------------------------------------------------
-* One stage for slv and its copies on clk_t, clk_c, in path_rep and in rx_dummy, so
+* One stage for slv and its copies on clk_t, clk_c, in path_rep and on CLK90, so
 * every copy keeps the slave receiver's sizes. A DQS strobe times both CLK90 edges, so
 * the pull-up is sized with the segment and out_drv to put each edge a quarter period
 * after CLK's.

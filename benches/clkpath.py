@@ -215,7 +215,8 @@ def core_blocks(slave=BITS, first=BITS, second=BITS, we_slave="we", we_master="w
 xslave slv sout {' '.join(slave)} {we_slave} rst_n hold {vdd_name} 0 dl_segment
 xdrv  sout clk90 vdd_drv 0 out_drv
 xfo4  load clk90 {vdd_name} 0 sg13g2_buf_16
-xpinld clk90 vdd_drv 0 rx_dummy
+xpinld clk90 pinld vdd_drv 0 rx_stage
+xwpl   pinld 0 cparasitic c=2f
 xwp   clk90 0 cparasitic c=5f
 xcl   load 0 cparasitic c=100f
 
@@ -278,7 +279,7 @@ xrt   clk_d rst_n 0 0 {' '.join(['0'] * 21)}
 * ------------------------------------------------------------ front-end settings
 {select_sources(mhz)}"""
     text = (preamble("clock path timing bench", corner, mhz,
-                     ("clk_rx", "rx_stage", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
+                     ("clk_rx", "rx_stage", "out_drv", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
             + source(edge_ps) + body + closing(stop, "4p", probes, SHUNT))
     return text, vectors + [f"i({name})" for name in supplies]
 
@@ -318,7 +319,7 @@ xdo   oddq  clk_q dod rst_n vdd_b 0 sg13g2_dfrbpq_1
 {inputs}
 """
     text = (preamble("code retiming bench", corner, mhz,
-                     ("clk_rx", "rx_stage", "out_drv", "rx_dummy", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
+                     ("clk_rx", "rx_stage", "out_drv", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
             + source(edge_ps) + body + closing(CODE_STOP, "5p", probes, SHUNT))
     return text, vectors + ["i(vdig)"]
 

@@ -128,6 +128,9 @@ xdrv   sout clk90 vdd 0 out_drv
 xld    ldo   clk90 vdd_b 0 sg13g2_buf_16
 xldw   clk90 0 cparasitic c=5f
 xldc   ldo   0 cap_cmim w=8.2u l=8.2u
+* the core's receiver gate on CLK90, the one that path_rep's pin carries
+xldr   clk90 ldr vdd 0 rx_stage
+xldrw  ldr   0 cparasitic c=2f
 
 * ---------------------------------------------------------------- run
 * KLU takes the same steps as the default solver on this deck, in less CPU.

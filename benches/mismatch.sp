@@ -17,7 +17,6 @@ Arovern mismatch bench
 .include analog/dl_segment.spice
 .include analog/path_rep.spice
 .include analog/out_drv.spice
-.include analog/rx_dummy.spice
 .include analog/tdc_front.spice
 .include analog/div4.spice
 .param vdd = 1.2
@@ -79,7 +78,8 @@ xdrv   sout   clk90 vdd 0 out_drv
 * ------------------------------------------------------------ CLK90 load
 xld    ldo    clk90 vload 0 sg13g2_buf_16            $ fan-out of four into 100 fF
 xldw   clk90  0     cparasitic c=5f
-xldr   clk90  vdd   0 rx_dummy                      $ the core's receiver load on CLK90
+xldr   clk90  ldr   vdd 0 rx_stage                  $ the core's receiver gate on CLK90
+xldrw  ldr    0     cparasitic c=2f
 xldc   ldo    0     cap_cmim w=8.2u l=8.2u
 
 * ------------------------------------------------------------ master line

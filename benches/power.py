@@ -36,7 +36,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/power.sp"
 TDC_DECK = ROOT / "benches/power_tdc.sp"
 TDC = ROOT / "analog/tdc.spice"
-LEAVES = ("clk_rx", "rx_stage", "dl_segment", "path_rep", "out_drv", "rx_dummy", "code_rt", "div4",
+LEAVES = ("clk_rx", "rx_stage", "dl_segment", "path_rep", "out_drv", "code_rt", "div4",
           "tdc_front", "tdc_ring", "tdc_arb", "tdc_cnt")
 BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_buf_16", "sg13g2_tielo")
 

@@ -83,7 +83,8 @@ xcload clk_c cinb 0 0 0 0 0 0 0 0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 vdd_rx vdd_rx 
 xslave slv sout qcs0 qcs1 qcs2 qfs0 qfs1 qfs2 qfs3 we_s rst_n hold_s vdd_slave 0 dl_segment
 xslvlo hold_s vdd_slave 0 sg13g2_tielo
 xdrv   sout clk90 vdd_drv 0 out_drv
-xpinld clk90 vdd_drv 0 rx_dummy
+xpinld clk90 pinld vdd_drv 0 rx_stage
+xwpl   pinld 0 cparasitic c=2f
 
 * ---------------------------------------------------------------- master line
 xseg1  clk_t seg1 qcm0 qcm1 qcm2 qfm0 qfm1 qfm2 qfm3 we_m rst_n hold vdd_seg1 0 dl_segment

@@ -245,7 +245,7 @@ def test_decks_instantiate_the_blocks_they_load(build):
             statements.append(line.split("$")[0].split())
     assert not any(len(words) > 5 and words[5].startswith("sg13_lv_") for words in statements)
     cells = [words[-1] for words in statements if words[0].startswith("x")]
-    for block in ("clk_rx", "dl_segment", "mst_line", "tdc_front", "out_drv", "rx_dummy", "div4", "code_rt"):
+    for block in ("clk_rx", "dl_segment", "mst_line", "tdc_front", "out_drv", "rx_stage", "div4", "code_rt"):
         assert block in cells
     assert cells.count("dl_segment") == 1
     assert cells.count("dl_entry") == 1

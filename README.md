@@ -28,7 +28,7 @@ copies the master's code.
 Matched edges hold the loop's error budget by construction. slv, clk_t and clk_c each end in the same
 receiver stage as the copy inside path_rep that drives lead and mst. mst and clk_c each drive a parked copy
 of the segment's input stage (dl_entry, which every dl_segment instantiates), as lead and slv drive a
-segment, and CLK90 carries rx_dummy, the receiver gate that path_rep's pin carries. Both CLK90 edges are
+segment, and CLK90 carries a receiver stage with its output open, the gate that path_rep's pin carries. Both CLK90 edges are
 timed, so a DQS strobe can capture on either.
 
 ## Results
