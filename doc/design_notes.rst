@@ -3302,3 +3302,46 @@ the core does, the loop bench's start at tt and 533 MHz predicts N_ref 107 again
 settling run's converter reads, and the lock point (1, 9) and (1, 8), where the earlier run's master held
 (loop bench, signoff sim, tt, 533 MHz, schematic; the run was stopped after its start line, and the CI
 run gives the lock figures).
+
+30. Loop runs with the mended N_ref preset
+------------------------------------------
+
+The CI run of a clean clone at b132321 (``.ci/run``, empty HOME, eight cores, schematic) locked the loop
+at every corner and both frequencies. Every warm start's full N_ref check read within one count of the
+model's preset (107 and 108 at tt and 533 MHz, 106 and 106 at ss_hot and 533 MHz, 137 and 137 at
+ff_cold and 400 MHz), and LOCK rose after the lead and N_ref checks.
+
+=================  ======  ==================  ================  ===============  ==================
+Point              locked  static_error (ps)   fall_error (ps)   model (%)        loop CPU (s)
+=================  ======  ==================  ================  ===============  ==================
+tt, 400 MHz        1       +13.0               +15.0             14.6             4,127
+tt, 533 MHz        1       +5.3                +11.4             17.6             3,575
+ss_hot, 400 MHz    1       +6.5                +10.2             12.5             3,820
+ss_hot, 533 MHz    1       -7.0                -5.6              7.1              3,103
+ff_cold, 400 MHz   1       +5.1                -0.5              none             4,439
+ff_cold, 533 MHz   1       +5.0                -0.9              29.4             3,758
+=================  ======  ==================  ================  ===============  ==================
+
+Every static error lies inside the plan's 15 ps target and every falling-edge error inside the stretch
+row's 30 ps. The model still misses its row at ff_cold:
+
+- At 533 MHz the model put the start code (3, 2) 113 ps short of its lock point where the settling
+  run's waveforms read 146 ps, and its first window error was -12 counts where the settling run read
+  -15 and the transistor run -17. Near the lock point the two agree within 2 ps (+3.7 ps against
+  +1.9 ps at rest). The model's fine LSB near the start is the one measured in place within four LSB
+  moves of the lock point, and at ff_cold the line's fine steps are larger at low fine codes: from
+  (3, 2) to (3, 4) the run moved 5 counts for two LSBs of both segments, from (3, 4) to (3, 6) 4 counts.
+  Smaller errors also make the model's logic move one segment an update where the run moved both, so
+  the model's trajectory lags the run's by about two updates.
+- At 400 MHz the master started at (6, 9) above the predicted (5, 10), came down row 6 and locked at
+  (6, 5) and (6, 4), one code from the predicted point by position in the line, but the model reads that
+  code 10 counts from its prediction, so the bench gives no model_error_pct. The model's row beyond the
+  borrow is measured on the way back only to two moves past the centre's place, and its low fine codes
+  there are off.
+
+Attempts recorded on model_agreement: the model with one in-place code (67 % at tt and 400 MHz,
+section 10), the in-place sweep with the far row of a carry (9.2 % at tt and 400 MHz before the matched
+edges, section 24), and this run (7.1 to 17.6 % at tt and ss_hot, 29.4 % and no figure at ff_cold). The
+next step is to measure the master line in place at the loop bench's start code and along the whole
+walk from it, so that the model's fine steps away from the lock point are the line's own. The row stays
+open with these figures.
