@@ -3345,3 +3345,19 @@ edges, section 24), and this run (7.1 to 17.6 % at tt and ss_hot, 29.4 % and no 
 next step is to measure the master line in place at the loop bench's start code and along the whole
 walk from it, so that the model's fine steps away from the lock point are the line's own. The row stays
 open with these figures.
+
+31. The receiver stage as a cell of its own
+-------------------------------------------
+
+When slv, clk_t, clk_c, path_rep and CLK90's receiver load became one subcircuit, rx_stage sat in
+clk_rx.spice, and path_rep.spice and rx_dummy.spice used it from there. signoff judges each cell's
+schematic with the subcircuits of its own file, the other cells and the kit, so every bench that held
+path_rep stopped with "the schematic of path_rep has no .subckt rx_stage" (the CI run of the merged
+matched edges, 38 minutes). rx_stage then got a file and a cell of its own, and the benches list it. A
+deck must also name every cell that its bench lists, and the glitch and mismatch decks reached rx_stage
+only through clk_rx and rx_dummy, so both stopped in the CI run at b132321, as did the ripple bench,
+whose path deck now instantiates tdc_front without listing it. rx_dummy was only a receiver stage with
+its output open, so the core and every deck that loads CLK90 now instantiate rx_stage there with a 2 fF
+wire, the glitch deck gains that load, which it lacked, and the ripple bench lists tdc_front. The glitch
+bench then gave 0 runts and 46.8 to 54.7 % duty at every corner and frequency, the ripple bench 14.6 to
+21.5 ps and the mismatch bench 25.2 ps at 3 sigma (signoff sim, schematic).

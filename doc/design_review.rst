@@ -420,7 +420,7 @@ from the schematic.
        lead and the slave receiver each drove a segment input.
      - static_error margin, slave_mismatch mean
      - mst drives a parked dl_entry, the segment's own input stage, which dl_segment also instantiates, and
-       CLK90 carries rx_dummy, the receiver copy's gate that path_rep's pin carries. The replicas less the
+       CLK90 carries a receiver stage with its output open, the gate that path_rep's pin carries. The replicas less the
        slave's fixed path are -2.52 and -2.96 ps at tt and 0.49 and -0.78 ps at ss_hot for the bench's
        source network (88 ps pin edge at tt).
      - benches/clkpath.py at tt and ss_hot; the 50 and 150 ps CLK edges and ff_cold not yet run
@@ -430,7 +430,7 @@ from the schematic.
        the converter's inputs with inverters that tdc_front no longer has.
      - every clock-path figure
      - benches/clkpath.py and the mismatch deck instantiate clk_rx, dl_segment, dl_entry, mst_line,
-       path_rep, out_drv, rx_dummy, tdc_front, div4 and code_rt, and the table gives clk_c's fall less
+       path_rep, out_drv, rx_stage, tdc_front, div4 and code_rt, and the table gives clk_c's fall less
        clk_t's fall less T/2 (5.46 ps tt, -3.80 ps ss_hot, -2.37 ps ff_cold). The power deck carries the same loads, and
        the model bench's path deck loads slv and clk_c with dl_entry and tdc_front as the core does. Its
        earlier copies put clk_c early, so the warm start's N_ref preset came out 4 to 5 counts low, its
