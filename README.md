@@ -61,7 +61,7 @@ frequency of the row), marked below.
 | slave_mismatch | ±20 ps at 3σ | open: 25.2 ps (mean 5.94 ps, σ 6.43 ps over 30 samples) | mismatch bench, `signoff sim` after the mend, tt, 533 MHz |
 | glitch_free | 0 runts | 0 at every corner and both frequencies, with the receiver gate on CLK90 | glitch bench, `signoff sim` after the mend |
 | power_tracking | ≤ 2.5 mW | 1.778 mW at tt | power bench in the CI run of a clean clone at b132321, tt, 533 MHz, logic clock-gated |
-| power_hold (stretch) | ≤ 0.8 mW | open: 0.856 mW at tt | same run |
+| power_hold (stretch) | ≤ 0.8 mW | missed: 0.856 mW at tt; a stretch row, printed as missed by signoff, not an open item (tdc_front_idle_power) | same run |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
 The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz, code 3/8
