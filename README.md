@@ -35,32 +35,29 @@ timed, so a DQS strobe can capture on either.
 
 The table gives each row of the specification with the run that made its figure. "Schematic" means
 transistors with junction areas and the kit's wire-load capacitors, before any layout. Rows marked open
-stand in `signoff/pending` with their reasons. Most figures come from the CI run of a clean clone at
-b132321, in which every loop run locked. In that run the glitch, mismatch and ripple benches stopped
-before they ran, because the receiver stage had become a cell of its own that their decks did not name;
-their figures come from `signoff sim` of the same benches after the mend (schematic, every corner and
-frequency of the row), marked below.
+stand in `signoff/pending` with their reasons. Every figure comes from the CI run of a clean clone at
+53dd66b (verdict SIGNOFF OPEN), in which every loop run locked.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| segment_min_delay | ≤ 469 ps | 119.9 ps tt, 171.2 ps ss_hot, 86.46 ps ff_cold | segment bench in the CI run of a clean clone at b132321, 533 MHz, schematic |
+| segment_min_delay | ≤ 469 ps | 119.9 ps tt, 171.2 ps ss_hot, 86.46 ps ff_cold | segment bench in the CI run of a clean clone at 53dd66b, 533 MHz, schematic |
 | segment_max_delay | ≥ 625 ps | 1026 ps tt, 1471 ps ss_hot, 721.3 ps ff_cold | same runs |
 | fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.417 ss_hot, 1.400 ff_cold | same runs |
 | logic_cases, logic_failures | ≥ 8, 0 | 48 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at b132321, schematic |
+| tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at 53dd66b, schematic |
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner | same runs |
-| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies | loop bench in the CI run of a clean clone at b132321: settling run with the fitted converter, then the transistor run |
+| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies | loop bench in the CI run of a clean clone at 53dd66b: settling run with the fitted converter, then the transistor run |
 | static_error | ±30 ps | +13.0 and +5.3 ps tt, +6.5 and -7.0 ps ss_hot, +5.1 and +5.0 ps ff_cold (400 and 533 MHz) | same runs, CLK90's rise over the settling run's last 16 cycles |
 | falling_edge_error (stretch) | ±30 ps | +15.0 and +11.4 ps tt, +10.2 and -5.6 ps ss_hot, -0.5 and -0.9 ps ff_cold | same runs, CLK90's fall |
 | model_agreement | ≤ 20 % | open: 14.6 and 17.6 % tt, 12.5 and 7.1 % ss_hot, no figure and 29.4 % ff_cold (400 and 533 MHz) | same runs |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.15 µs and 0 at tt, 1.13 µs and 0 at ss_hot, 1.00 µs and 1 at ff_cold | model bench in the CI run of a clean clone at b132321, model fitted to schematic decks |
-| ripple_jitter | ≤ 35 ps | 20.7 and 16.1 ps tt, 21.5 and 14.9 ps ss_hot, 20.0 and 14.6 ps ff_cold (400 and 533 MHz) | ripple bench, `signoff sim` after the mend, slave at the model's lock point |
-| random_jitter | ≤ 2 ps rms | 0.229 and 0.187 ps tt, 0.276 and 0.208 ps ss_hot, 0.160 and 0.138 ps ff_cold, estimates | noise bench in the CI run of a clean clone at b132321 |
-| slave_mismatch | ±20 ps at 3σ | open: 25.2 ps (mean 5.94 ps, σ 6.43 ps over 30 samples) | mismatch bench, `signoff sim` after the mend, tt, 533 MHz |
-| glitch_free | 0 runts | 0 at every corner and both frequencies, with the receiver gate on CLK90 | glitch bench, `signoff sim` after the mend |
-| power_tracking | ≤ 2.5 mW | 1.778 mW at tt | power bench in the CI run of a clean clone at b132321, tt, 533 MHz, logic clock-gated |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.15 µs and 0 at tt, 1.13 µs and 0 at ss_hot, 1.00 µs and 1 at ff_cold | model bench in the CI run of a clean clone at 53dd66b, model fitted to schematic decks |
+| ripple_jitter | ≤ 35 ps | 20.7 and 16.1 ps tt, 21.5 and 14.9 ps ss_hot, 20.0 and 14.6 ps ff_cold (400 and 533 MHz) | ripple bench in the same CI run, slave at the model's lock point |
+| random_jitter | ≤ 2 ps rms | 0.229 and 0.187 ps tt, 0.276 and 0.208 ps ss_hot, 0.160 and 0.138 ps ff_cold, estimates | noise bench in the CI run of a clean clone at 53dd66b |
+| slave_mismatch | ±20 ps at 3σ | open: 25.2 ps (mean 5.94 ps, σ 6.43 ps over 30 samples) | mismatch bench in the same CI run, tt, 533 MHz |
+| glitch_free | 0 runts | 0 at every corner and both frequencies, with the receiver gate on CLK90 | glitch bench in the same CI run |
+| power_tracking | ≤ 2.5 mW | 1.778 mW at tt | power bench in the CI run of a clean clone at 53dd66b, tt, 533 MHz, logic clock-gated |
 | power_hold (stretch) | ≤ 0.8 mW | missed: 0.856 mW at tt; a stretch row, printed as missed by signoff, not an open item (tdc_front_idle_power) | same run |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
@@ -100,25 +97,22 @@ when both runs pass. Both runs are made at every corner and both frequencies.
 
 ## CI time
 
-The table gives each bench's CPU at each point in the CI run of a clean clone at b132321 (`.ci/run` with an
+The table gives each bench's CPU at each point in the CI run of a clean clone at 53dd66b (`.ci/run` with an
 empty HOME, eight cores, signoff given all eight), as each bench printed it in cpu_s, and the minutes that
-`signoff/arovern.toml` gives it. That run took 78 minutes from start to verdict, 74 of them in the spec
-check, whose longest bench run was the loop at ff_cold and 400 MHz (4,467 s of wall time), and 3.5 in the
-faults. Its verdict was SIGNOFF FAIL: the glitch, mismatch and ripple benches stopped before they ran
-(receiver stage not named in their decks, ripple's path deck without tdc_front in its cells), so their CPU
-below comes from `signoff sim` after the mend, and the rows that the run met still stood in the open list.
+`signoff/arovern.toml` gives it, each at least twice the slowest run. The sign-off took 5,368 s (89.5
+minutes) of wall time, tests and synthesis about a minute more; the faults check took 172 s of it.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 4,127 and 3,575 tt, 3,820 and 3,103 ss_hot, 4,439 and 3,758 ff_cold (400 and 533 MHz) | 4,439 | 240 |
-| tdc | 3 | 1,740 tt, 1,476 ss_hot, 1,388 ff_cold | 1,740 | 100 |
-| model | 3 | 1,015 tt, 1,132 ss_hot, 1,122 ff_cold | 1,132 | 50 |
-| power | 1 | 538 tt | 538 | 30 |
-| ripple | 6 | 387 and 334 tt, 433 and 365 ss_hot, 391 and 424 ff_cold (signoff sim) | 433 | 25 |
-| glitch | 6 | 384 and 430 tt, 339 and 387 ss_hot, 411 and 482 ff_cold (signoff sim) | 482 | 40 |
-| mismatch | 30 samples | 34 to 55 a sample at tt (signoff sim) | 55 | 6 |
-| noise | 6 | 120 to 161 | 161 | 15 |
-| segment | 3 | 79 to 81 | 81 | 45 |
+| loop | 6 | 4,244 and 3,770 tt, 4,006 and 3,310 ss_hot, 4,525 and 3,925 ff_cold (400 and 533 MHz) | 4,525 | 240 |
+| tdc | 3 | 1,824 tt, 1,506 ss_hot, 1,480 ff_cold | 1,824 | 100 |
+| model | 3 | 1,083 tt, 1,063 ss_hot, 1,024 ff_cold | 1,083 | 50 |
+| power | 1 | 495 tt | 495 | 30 |
+| ripple | 6 | 342 and 317 tt, 382 and 335 ss_hot, 351 and 364 ff_cold | 382 | 25 |
+| glitch | 6 | 313 and 353 tt, 281 and 310 ss_hot, 333 and 393 ff_cold | 393 | 40 |
+| mismatch | 30 samples | 29 to 42 a sample at tt | 42 | 6 |
+| noise | 6 | 110 to 147 | 147 | 15 |
+| segment | 3 | 85 to 89 | 89 | 45 |
 | logic | 1 | 3 | 3 | 10 |
 
 ## Use
