@@ -9,14 +9,31 @@ FCLK    ?= 400
 PDK_ROOT ?= /opt/pdk
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: loop build check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clkpath clean
+# ---------------------------------------------------------------- drawn segment
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: loop build layout check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clkpath clean
 
 # ---------------------------------------------------------------- closed loop at tt
 loop: build
 	signoff sim signoff/arovern.toml loop --corner tt --at fclk_mhz=$(FCLK)
 
 # ---------------------------------------------------------------- build from source
-build: build/logic/dll_ctrl.vvp build/logic/synth.log
+build: build/logic/dll_ctrl.vvp build/logic/synth.log build/layout/dl_segment.gds
+
+# The segment is drawn by layout/dl_segment.tcl in Magic, with the filter resistor from the kit's
+# KLayout PCell. Nothing under build/layout is committed.
+layout: build/layout/dl_segment.gds
+
+build/layout/dl_segment.gds: layout/dl_segment.tcl layout/kit_rppd.py analog/dl_segment.spice analog/dl_entry.spice
+	mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/kit_rppd.py \
+	  -rd root=$(CURDIR) -rd out=$(CURDIR)/build/layout/kit_rppd.gds
+	cd build/layout && SEGMENT_ROOT=$(CURDIR) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  $(CURDIR)/layout/dl_segment.tcl > magic.log 2>&1 < /dev/null; \
+	  status=$$?; grep -i "error" magic.log && status=1; test -s dl_segment.gds || status=1; \
+	  [ $$status = 0 ] || { tail -20 magic.log; rm -f dl_segment.gds; exit 1; }
 
 build/logic/dll_ctrl.vvp: $(RTL) $(BEHAV) benches/cosim/loop_logic.sv
 	mkdir -p build/logic

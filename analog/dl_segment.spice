@@ -2,72 +2,18 @@
 * dl_segment.spice   eight-cell NAND delay segment with fine stage
 * ------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- entry stage
-* The input stage on its own, so that a parked copy loads the second replica and clk_c
-* exactly as a segment loads lead and slv. A parked copy has every sel low.
-.subckt dl_entry in inb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 e0 e1 e2 e3 e4 e5 e6 e7 vddf vdd vss
-
-* input pin
-xinb    inb   in    vdd  vss  sg13g2_inv_1
-xwin    in    vss   cparasitic c=8f
-
-* entries
-xpe7a   e7    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06   $ entry, in-pin devices held to the first cut's gate area
-xpe7b   e7    sel7  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06   $ only holds an idle entry high
-xne7a   e7    in    ne7   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06   $ select input at the bottom
-xne7b   ne7   sel7  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06   $ sel's load held to the first cut's, its nor4 rises slowly
-xwe7    e7    vss   cparasitic c=1f
-xpe6a   e6    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe6b   e6    sel6  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne6a   e6    in    ne6   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne6b   ne6   sel6  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
-xwe6    e6    vss   cparasitic c=1f
-xpe5a   e5    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe5b   e5    sel5  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne5a   e5    in    ne5   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne5b   ne5   sel5  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
-xwe5    e5    vss   cparasitic c=1f
-xpe4a   e4    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe4b   e4    sel4  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne4a   e4    in    ne4   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne4b   ne4   sel4  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
-xwe4    e4    vss   cparasitic c=1f
-xpe3a   e3    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe3b   e3    sel3  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne3a   e3    in    ne3   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne3b   ne3   sel3  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
-xwe3    e3    vss   cparasitic c=1f
-xpe2a   e2    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe2b   e2    sel2  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne2a   e2    in    ne2   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne2b   ne2   sel2  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
-xwe2    e2    vss   cparasitic c=1f
-xpe1a   e1    in    vddf  vddf sg13_lv_pmos w=1.7u  l=0.13u  ng=1 ad=5.78e-13 as=5.78e-13 pd=4.08e-06 ps=4.08e-06
-xpe1b   e1    sel1  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne1a   e1    in    ne1   vss  sg13_lv_nmos w=1.25u  l=0.13u  ng=1 ad=4.25e-13 as=4.25e-13 pd=3.18e-06 ps=3.18e-06
-xne1b   ne1   sel1  vss   vss  sg13_lv_nmos w=2.3u  l=0.13u  ng=1 ad=7.82e-13 as=7.82e-13 pd=5.28e-06 ps=5.28e-06
-xwe1    e1    vss   cparasitic c=1f
-xpe0a   e0    in    vddf  vddf sg13_lv_pmos w=3.2u  l=0.13u  ng=1 ad=1.088e-12 as=1.088e-12 pd=7.08e-06 ps=7.08e-06   $ entry, 2x for the minimum delay
-xpe0b   e0    sel0  vddf  vddf sg13_lv_pmos w=0.6u  l=0.13u  ng=1 ad=2.04e-13 as=2.04e-13 pd=1.88e-06 ps=1.88e-06
-xne0a   e0    in    ne0   vss  sg13_lv_nmos w=1.6u   l=0.13u  ng=1 ad=5.44e-13 as=5.44e-13 pd=3.88e-06 ps=3.88e-06
-xne0b   ne0   sel0  vss   vss  sg13_lv_nmos w=3.3u   l=0.13u  ng=1 ad=1.122e-12 as=1.122e-12 pd=7.28e-06 ps=7.28e-06
-xwe0    e0    vss   cparasitic c=1f
-
-.ends dl_entry
-
 .subckt dl_segment in out c0 c1 c2 f0 f1 f2 f3 we rst_n hold vdd vss
 
 * ---------------------------------------------------------------- supply filter
 * The line and the fine stage run on vddf. The code registers, decoder and clock gates
 * stay on vdd, so their switching does not move the line's supply.
 xrf     vdd   vddf  vss  rppd w=2u l=2.9u                   $ 400 ohm, 13 MHz with the 30 pF
-xcf0    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-12 pd=1.0e-4 ps=1.0e-4   $ 5 pF each, short fingers keep the series resistance low
-xcf1    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-12 pd=1.0e-4 ps=1.0e-4
-xcf2    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-12 pd=1.0e-4 ps=1.0e-4
-xcf3    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-12 pd=1.0e-4 ps=1.0e-4
-xcf4    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-12 pd=1.0e-4 ps=1.0e-4
-xcf5    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=16 ad=6.8e-12 as=6.8e-12 pd=1.0e-4 ps=1.0e-4
-xwf     vddf  vss   cparasitic c=20f
+xcf0    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=2  ad=8.0e-12 as=8.0e-12 pd=1.6e-4 ps=1.6e-4   $ 5 pF each, two 40 um fingers gated at both ends
+xcf1    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=2  ad=8.0e-12 as=8.0e-12 pd=1.6e-4 ps=1.6e-4
+xcf2    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=2  ad=8.0e-12 as=8.0e-12 pd=1.6e-4 ps=1.6e-4
+xcf3    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=2  ad=8.0e-12 as=8.0e-12 pd=1.6e-4 ps=1.6e-4
+xcf4    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=2  ad=8.0e-12 as=8.0e-12 pd=1.6e-4 ps=1.6e-4
+xcf5    vss   vddf  vss  vss  sg13_lv_nmos w=80u l=5u ng=2  ad=8.0e-12 as=8.0e-12 pd=1.6e-4 ps=1.6e-4
 
 * ---------------------------------------------------------------- coarse register
 * Master-slave flip-flops, clocked by the input falling edge, when every entry NAND is
@@ -76,22 +22,20 @@ xwf     vddf  vss   cparasitic c=20f
 * clock gate, we latched while the input is high
 xcgip   inbb   inb    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xcgin   inbb   inb    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xcgln   we     inbb   cgen   vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ latch is open while the input is high
-xcglp   we     inb    cgen   vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xcgln   we     inbb   cgen   vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ latch is open while the input is high, wide so we settles before it shuts
+xcglp   we     inb    cgen   vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
 xcgep   cgenb  cgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xcgen   cgenb  cgen   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xcgkp   cgen   cgenb  vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, we overrides it
 xcgkn   cgen   cgenb  vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xcggp1  cclkb  inb    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06   $ rst_n holds the clock low in reset
-xcggp2  cclkb  cgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
-xcggp3  cclkb  rst_n  vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xcggp1  cclkb  inb    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ rst_n holds the clock low in reset
+xcggp2  cclkb  cgen   vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xcggp3  cclkb  rst_n  vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
 xcggn1  cclkb  inb    cgg1   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06   $ wide, so the clock pair is skewed by one fast gate
 xcggn2  cgg1   cgen   cgg2   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
 xcggn3  cgg2   rst_n  vss    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
-xcgcp   cclk   cclkb  vdd    vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=5.100e-13 as=5.100e-13 pd=3.680e-06 ps=3.680e-06   $ drives nine pass gates
-xcgcn   cclk   cclkb  vss    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xwcgk    cclk   vss   cparasitic c=2f
-xwcgkb   cclkb  vss   cparasitic c=2f
+xcgcp   cclk   cclkb  vdd    vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.020e-12 as=1.020e-12 pd=6.680e-06 ps=6.680e-06   $ drives nine pass gates and the drawn clock wire
+xcgcn   cclk   cclkb  vss    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
 * bit 0
 xc0mn   c0     cclkb  cm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ master open while cclk is low
 xc0mp   c0     cclk   cm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
@@ -103,15 +47,13 @@ xc0fn   cm0x   cclk   cm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13
 xc0fp   cm0x   cclkb  cm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc0sn   cmb0   cclk   cs0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ slave open while cclk is high
 xc0sp   cmb0   cclkb  cs0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc0op   q0     cs0    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ drives four decoder inputs
-xc0on   q0     cs0    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc0op   q0     cs0    vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06   $ drives four decoder inputs over the drawn wire
+xc0on   q0     cs0    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 xc0kp   cs0    q0     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07   $ weak keeper, 2 um long: at 0.5 um it held the node near mid-rail
 xc0kn   cs0    q0     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xc0rs   cs0    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ reset to coarse 0, beats the keeper
-xwc0    q0     vss   cparasitic c=2f
-xc0np   qn0    q0     vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06   $ qn from q, so the storage node carries no decoder load
-xc0nn   qn0    q0     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xwc0n   qn0    vss   cparasitic c=2f
+xc0np   qn0    q0     vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06   $ qn from q, so the storage node carries no decoder load
+xc0nn   qn0    q0     vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 * bit 1
 xc1mn   c1     cclkb  cm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc1mp   c1     cclk   cm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
@@ -123,15 +65,13 @@ xc1fn   cm1x   cclk   cm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13
 xc1fp   cm1x   cclkb  cm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc1sn   cmb1   cclk   cs1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc1sp   cmb1   cclkb  cs1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc1op   q1     cs1    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
-xc1on   q1     cs1    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc1op   q1     cs1    vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06
+xc1on   q1     cs1    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 xc1kp   cs1    q1     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xc1kn   cs1    q1     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xc1rs   cs1    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xwc1    q1     vss   cparasitic c=2f
-xc1np   qn1    q1     vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
-xc1nn   qn1    q1     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xwc1n   qn1    vss   cparasitic c=2f
+xc1np   qn1    q1     vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06
+xc1nn   qn1    q1     vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 * bit 2
 xc2mn   c2     cclkb  cm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc2mp   c2     cclk   cm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
@@ -143,15 +83,13 @@ xc2fn   cm2x   cclk   cm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13
 xc2fp   cm2x   cclkb  cm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc2sn   cmb2   cclk   cs2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xc2sp   cmb2   cclkb  cs2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xc2op   q2     cs2    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
-xc2on   q2     cs2    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xc2op   q2     cs2    vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06
+xc2on   q2     cs2    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 xc2kp   cs2    q2     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xc2kn   cs2    q2     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xc2rs   cs2    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xwc2    q2     vss   cparasitic c=2f
-xc2np   qn2    q2     vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
-xc2nn   qn2    q2     vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xwc2n   qn2    vss   cparasitic c=2f
+xc2np   qn2    q2     vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06
+xc2nn   qn2    q2     vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 
 * ---------------------------------------------------------------- entry decoder
 * Decoding after the register keeps every stored word one-hot. hold high deselects every
@@ -165,15 +103,6 @@ xd4     sel4  qn2   q1    q0    hold  vdd  vss  sg13g2_nor4_1
 xd5     sel5  qn2   q1    qn0   hold  vdd  vss  sg13g2_nor4_1
 xd6     sel6  qn2   qn1   q0    hold  vdd  vss  sg13g2_nor4_1
 xd7     sel7  qn2   qn1   qn0   hold  vdd  vss  sg13g2_nor4_1
-xws0    sel0  vss   cparasitic c=2f
-xws1    sel1  vss   cparasitic c=2f
-xws2    sel2  vss   cparasitic c=2f
-xws3    sel3  vss   cparasitic c=2f
-xws4    sel4  vss   cparasitic c=2f
-xws5    sel5  vss   cparasitic c=2f
-xws6    sel6  vss   cparasitic c=2f
-xws7    sel7  vss   cparasitic c=2f
-xwhold  hold  vss   cparasitic c=3f                   $ runs past all eight decoders
 
 * ---------------------------------------------------------------- line
 * Cell k enters at e_k, returns through r_k and t_k. The t NANDs have one input tied high
@@ -194,8 +123,6 @@ xpt7a   t7    r7    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 
 xpt7b   t7    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnt7a   t7    r7    nt7   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06   $ tied input at the bottom
 xnt7b   nt7   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
-xwr7    r7    vss   cparasitic c=1.5f
-xwt7    t7    vss   cparasitic c=1.5f
 * cell 6
 xpr6a   r6    t7    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr6b   r6    e6    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
@@ -205,8 +132,6 @@ xpt6a   t6    r6    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 
 xpt6b   t6    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnt6a   t6    r6    nt6   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
 xnt6b   nt6   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
-xwr6    r6    vss   cparasitic c=1.5f
-xwt6    t6    vss   cparasitic c=1.5f
 * cell 5
 xpr5a   r5    t6    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr5b   r5    e5    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
@@ -216,8 +141,6 @@ xpt5a   t5    r5    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 
 xpt5b   t5    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnt5a   t5    r5    nt5   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
 xnt5b   nt5   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
-xwr5    r5    vss   cparasitic c=1.5f
-xwt5    t5    vss   cparasitic c=1.5f
 * cell 4
 xpr4a   r4    t5    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr4b   r4    e4    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
@@ -227,8 +150,6 @@ xpt4a   t4    r4    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 
 xpt4b   t4    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnt4a   t4    r4    nt4   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
 xnt4b   nt4   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
-xwr4    r4    vss   cparasitic c=1.5f
-xwt4    t4    vss   cparasitic c=1.5f
 * cell 3
 xpr3a   r3    t4    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr3b   r3    e3    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
@@ -238,8 +159,6 @@ xpt3a   t3    r3    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 
 xpt3b   t3    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnt3a   t3    r3    nt3   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
 xnt3b   nt3   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
-xwr3    r3    vss   cparasitic c=1.5f
-xwt3    t3    vss   cparasitic c=1.5f
 * cell 2
 xpr2a   r2    t3    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr2b   r2    e2    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
@@ -249,8 +168,6 @@ xpt2a   t2    r2    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 
 xpt2b   t2    vddf  vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
 xnt2a   t2    r2    nt2   vss  sg13_lv_nmos w=2.53u   l=0.13u  ng=1 ad=8.602e-13 as=8.602e-13 pd=5.74e-06 ps=5.74e-06
 xnt2b   nt2   vddf  vss   vss  sg13_lv_nmos w=2.2u   l=0.13u  ng=1 ad=7.48e-13 as=7.48e-13 pd=5.08e-06 ps=5.08e-06
-xwr2    r2    vss   cparasitic c=1.5f
-xwt2    t2    vss   cparasitic c=1.5f
 * cell 1
 xpr1a   r1    t2    vddf  vddf sg13_lv_pmos w=1.93u  l=0.13u  ng=1 ad=6.569e-13 as=6.569e-13 pd=4.544e-06 ps=4.544e-06
 xpr1b   r1    e1    vddf  vddf sg13_lv_pmos w=1.43u  l=0.13u  ng=1 ad=4.862e-13 as=4.862e-13 pd=3.54e-06 ps=3.54e-06
@@ -260,14 +177,11 @@ xpt1a   t1    r1    vddf  vddf sg13_lv_pmos w=2.28u  l=0.13u  ng=1 ad=7.752e-13 
 xpt1b   t1    vddf  vddf  vddf sg13_lv_pmos w=2.28u  l=0.13u  ng=1 ad=7.752e-13 as=7.752e-13 pd=5.24e-06 ps=5.24e-06
 xnt1a   t1    r1    nt1   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06
 xnt1b   nt1   vddf  vss   vss  sg13_lv_nmos w=3u  l=0.13u  ng=1 ad=1.02e-12 as=1.02e-12 pd=6.68e-06 ps=6.68e-06
-xwr1    r1    vss   cparasitic c=1.5f
-xwt1    t1    vss   cparasitic c=1.5f
 * cell 0
 xpr0a   out   t1    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05   $ pull-up against the stacked pull-down, same fine LSB on both edges
 xpr0b   out   e0    vddf  vddf sg13_lv_pmos w=5u  l=0.13u  ng=1 ad=1.7e-12 as=1.7e-12 pd=1.068e-05 ps=1.068e-05
 xnr0a   out   t1    nr0   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06   $ drives the fine stage
 xnr0b   nr0   e0    vss   vss  sg13_lv_nmos w=3.74u   l=0.13u  ng=1 ad=1.272e-12 as=1.272e-12 pd=8.16e-06 ps=8.16e-06
-xwout   out   vss   cparasitic c=5f
 
 * ---------------------------------------------------------------- fine register
 * The same flip-flops, clocked by the output falling edge, when the fine node is static
@@ -275,90 +189,84 @@ xoutb   outb  out   vdd  vss  sg13g2_inv_1
 * clock gate, we latched while the output is high
 xfgip   outbb  outb   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xfgin   outbb  outb   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xfgln   we     outbb  fgen   vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xfglp   we     outb   fgen   vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xfgln   we     outbb  fgen   vss  sg13_lv_nmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xfglp   we     outb   fgen   vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
 xfgep   fgenb  fgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xfgen   fgenb  fgen   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xfgkp   fgen   fgenb  vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xfgkn   fgen   fgenb  vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
-xfggp1  fclkb  outb   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
-xfggp2  fclkb  fgen   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
-xfggp3  fclkb  rst_n  vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
+xfggp1  fclkb  outb   vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xfggp2  fclkb  fgen   vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xfggp3  fclkb  rst_n  vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
 xfggn1  fclkb  outb   fgg1   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
 xfggn2  fgg1   fgen   fgg2   vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
 xfggn3  fgg2   rst_n  vss    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
-xfgcp   fclk   fclkb  vdd    vdd  sg13_lv_pmos w=1.50u l=0.13u ng=1 ad=5.100e-13 as=5.100e-13 pd=3.680e-06 ps=3.680e-06   $ drives twelve pass gates
-xfgcn   fclk   fclkb  vss    vss  sg13_lv_nmos w=1.00u l=0.13u ng=1 ad=3.400e-13 as=3.400e-13 pd=2.680e-06 ps=2.680e-06
-xwfgk    fclk   vss   cparasitic c=2f
-xwfgkb   fclkb  vss   cparasitic c=2f
+xfgcp   fclk   fclkb  vdd    vdd  sg13_lv_pmos w=3.00u l=0.13u ng=1 ad=1.020e-12 as=1.020e-12 pd=6.680e-06 ps=6.680e-06   $ drives twelve pass gates and the drawn clock wire
+xfgcn   fclk   fclkb  vss    vss  sg13_lv_nmos w=2.00u l=0.13u ng=1 ad=6.800e-13 as=6.800e-13 pd=4.680e-06 ps=4.680e-06
 * bit 0
 xf0mn   f0     fclkb  fm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf0mp   f0     fclk   fm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf0ap   fmb0   fm0    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
-xf0an   fmb0   fm0    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf0ap   fmb0   fm0    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xf0an   fmb0   fm0    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
 xf0bp   fm0x   fmb0   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xf0bn   fm0x   fmb0   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf0fn   fm0x   fclk   fm0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf0fp   fm0x   fclkb  fm0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf0sn   fmb0   fclk   gn0    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf0sp   fmb0   fclkb  gn0    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf0op   g0     gn0    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06   $ drives up to eight switches
-xf0on   g0     gn0    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf0sn   fmb0   fclk   gn0    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06   $ slave open while fclk is high, wide enough to turn the output driver
+xf0sp   fmb0   fclkb  gn0    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf0op   g0     gn0    vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06   $ drives up to eight switches over the drawn wire to the fine stage
+xf0on   g0     gn0    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 xf0kp   gn0    g0     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf0kn   gn0    g0     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf0rs   gn0    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06   $ reset to fine 0
-xwf0    g0     vss   cparasitic c=2f
 * bit 1
 xf1mn   f1     fclkb  fm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf1mp   f1     fclk   fm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf1ap   fmb1   fm1    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
-xf1an   fmb1   fm1    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf1ap   fmb1   fm1    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xf1an   fmb1   fm1    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
 xf1bp   fm1x   fmb1   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xf1bn   fm1x   fmb1   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf1fn   fm1x   fclk   fm1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf1fp   fm1x   fclkb  fm1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf1sn   fmb1   fclk   gn1    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf1sp   fmb1   fclkb  gn1    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf1op   g1     gn1    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xf1on   g1     gn1    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf1sn   fmb1   fclk   gn1    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf1sp   fmb1   fclkb  gn1    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf1op   g1     gn1    vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06
+xf1on   g1     gn1    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 xf1kp   gn1    g1     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf1kn   gn1    g1     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf1rs   gn1    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xwf1    g1     vss   cparasitic c=2f
 * bit 2
 xf2mn   f2     fclkb  fm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf2mp   f2     fclk   fm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf2ap   fmb2   fm2    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
-xf2an   fmb2   fm2    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf2ap   fmb2   fm2    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xf2an   fmb2   fm2    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
 xf2bp   fm2x   fmb2   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xf2bn   fm2x   fmb2   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf2fn   fm2x   fclk   fm2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf2fp   fm2x   fclkb  fm2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf2sn   fmb2   fclk   gn2    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf2sp   fmb2   fclkb  gn2    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf2op   g2     gn2    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xf2on   g2     gn2    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf2sn   fmb2   fclk   gn2    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf2sp   fmb2   fclkb  gn2    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf2op   g2     gn2    vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06
+xf2on   g2     gn2    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 xf2kp   gn2    g2     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf2kn   gn2    g2     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf2rs   gn2    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xwf2    g2     vss   cparasitic c=2f
 * bit 3
 xf3mn   f3     fclkb  fm3    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf3mp   f3     fclk   fm3    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf3ap   fmb3   fm3    vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
-xf3an   fmb3   fm3    vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
+xf3ap   fmb3   fm3    vdd    vdd  sg13_lv_pmos w=0.90u l=0.13u ng=1 ad=3.060e-13 as=3.060e-13 pd=2.480e-06 ps=2.480e-06
+xf3an   fmb3   fm3    vss    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
 xf3bp   fm3x   fmb3   vdd    vdd  sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=1.530e-13 as=1.530e-13 pd=1.580e-06 ps=1.580e-06
 xf3bn   fm3x   fmb3   vss    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf3fn   fm3x   fclk   fm3    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
 xf3fp   fm3x   fclkb  fm3    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf3sn   fmb3   fclk   gn3    vss  sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf3sp   fmb3   fclkb  gn3    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xf3op   g3     gn3    vdd    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
-xf3on   g3     gn3    vss    vss  sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=1.360e-13 as=1.360e-13 pd=1.480e-06 ps=1.480e-06
+xf3sn   fmb3   fclk   gn3    vss  sg13_lv_nmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf3sp   fmb3   fclkb  gn3    vdd  sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=2.040e-13 as=2.040e-13 pd=1.880e-06 ps=1.880e-06
+xf3op   g3     gn3    vdd    vdd  sg13_lv_pmos w=1.80u l=0.13u ng=1 ad=6.120e-13 as=6.120e-13 pd=4.280e-06 ps=4.280e-06
+xf3on   g3     gn3    vss    vss  sg13_lv_nmos w=1.20u l=0.13u ng=1 ad=4.080e-13 as=4.080e-13 pd=3.080e-06 ps=3.080e-06
 xf3kp   gn3    g3     vdd    vdd  sg13_lv_pmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf3kn   gn3    g3     vss    vss  sg13_lv_nmos w=0.15u l=2.00u ng=1 ad=5.100e-14 as=5.100e-14 pd=9.800e-07 ps=9.800e-07
 xf3rs   gn3    rst_n  vdd    vdd  sg13_lv_pmos w=0.30u l=0.13u ng=1 ad=1.020e-13 as=1.020e-13 pd=1.280e-06 ps=1.280e-06
-xwf3    g3     vss   cparasitic c=2f
 
 * ---------------------------------------------------------------- fine stage
 * Unit: a MIM capacitor on out whose bottom plate is grounded by a switch. Bit i repeats
