@@ -12,7 +12,9 @@ LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ
 # ---------------------------------------------------------------- drawn segment
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: loop build layout check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clkpath clean
+PYTHON_EXE ?= python3
+
+.PHONY: loop build layout layout-plot check test signoff review-r1 review-r2 review-r4 review-r5 review-s1 clkpath clean
 
 # ---------------------------------------------------------------- closed loop at tt
 loop: build
@@ -34,6 +36,10 @@ build/layout/dl_segment.gds: layout/dl_segment.tcl layout/kit_rppd.py analog/dl_
 	  $(CURDIR)/layout/dl_segment.tcl > magic.log 2>&1 < /dev/null; \
 	  status=$$?; grep -i "error" magic.log && status=1; test -s dl_segment.gds || status=1; \
 	  [ $$status = 0 ] || { tail -20 magic.log; rm -f dl_segment.gds; exit 1; }
+
+# The committed picture of the drawn segment
+layout-plot: build/layout/dl_segment.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/dl_segment_layout.png
 
 build/logic/dll_ctrl.vvp: $(RTL) $(BEHAV) benches/cosim/loop_logic.sv
 	mkdir -p build/logic

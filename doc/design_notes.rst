@@ -3361,3 +3361,61 @@ its output open, so the core and every deck that loads CLK90 now instantiate rx_
 wire, the glitch deck gains that load, which it lacked, and the ripple bench lists tdc_front. The glitch
 bench then gave 0 runts and 46.8 to 54.7 % duty at every corner and frequency, the ripple bench 14.6 to
 21.5 ps and the mismatch bench 25.2 ps at 3 sigma (signoff sim, schematic).
+
+32. The segment drawn
+---------------------
+
+The slave segment is drawn by ``layout/dl_segment.tcl``, a Magic batch script that places every device of
+the schematic from the kit's generators and joins them by explicit coordinates. Five rows stand on each
+other: the supply filter at the bottom, the line with the fine switches, the decoder row of kit cells,
+the coarse register and the fine register. Each transistor row has its nmos under its pmos with a gate
+channel between them and a source and drain channel on either side. Metal2 stubs leave each terminal
+vertically, every net has its own Metal3 track in the channels it reaches, on a track list written in
+the script, and Metal4 columns at named terminals join a net's tracks across channels and rows. The
+fine capacitors stand over their switches, four units a column, under one TopMetal1 sheet that drops to
+out beside the array. The script stops where two nets would share a track or two columns meet. The
+block is 9,576 µm² (signoff run of ``signoff/dl_segment.toml``), and DRC and LVS pass with no error.
+
+Four traps of the generators and the kit were met on the way.
+
+- On narrow devices (0.15 to 0.45 µm) the generated gate pad sits within the Metal2 spacing of the
+  drain and source pads. Every gate now leaves on Metal1 and climbs to Metal2 0.4 µm away, and a
+  Metal1 patch under each drain and source stub brings the narrow pads to the minimum area.
+- A 2 µm long keeper with a full-length gate contact comes within the Metal1 spacing of its own pads.
+  Long devices take a gate contact over half the gate length.
+- Magic writes no EXTBlock over rppd, so the filter resistor has no device in LVS. A mask hint on the
+  generated cell came out 40 µm wide over the filter. The resistor is now the kit's KLayout PCell
+  (``layout/kit_rppd.py``), read into Magic as a read-only cell that keeps its layers.
+- Each finger of a multi-finger device is extracted as a device of its own, so the six 16-finger
+  filter devices became 96 PSP instances. Each 80 µm device is drawn as two 40 µm fingers gated at
+  both ends, which the schematic now states (two fingers), and the extraction holds 12.
+
+33. Register timing on the drawn wires
+--------------------------------------
+
+The drawn wires load the segment's nodes three to eight times what the schematic's wire loads assumed:
+7 to 9 fF on each line node r_k, t_k and e_k against 1 to 1.5 fF, 26 fF on in against 8 fF, 34 fF on
+out against 5 fF, and 15 to 30 fF on the clock, code and switch-gate nets that run between rows
+(extracted netlist, capacitance only). The first segment bench on the extracted netlist (tt, 533 MHz)
+stopped with a fine code that did not delay the rising edge, and then read coarse codes 6 and 7 as 5.
+
+- The fine word is written on the output's falling edge and must settle before the next rising edge
+  passes the fine stage, about half a period later. On the drawn wires fclk rose 347 ps after out fell
+  and g_k settled 620 ps (turning on) to 1,000 ps (turning off) after it, so the rising edge at the
+  shortest codes met half-switched capacitors. The g drivers went from 0.6/0.4 to 1.8/1.2 µm, the
+  clock drivers from 1.5/1.0 to 3.0/2.0 µm with their gate pull-ups from 0.45 to 0.9 µm, and the fine
+  slave's transmission gates and master inverters doubled, because the larger drivers had moved the
+  delay onto the slave node.
+- The clock gate latches we while the input is high. The bench raises we 150 ps before the input
+  falls, and on the drawn wires cgen reached only 0.7 V before the latch shut, so it stayed near
+  mid-rail and the coarse clock never pulsed. The latch's transmission gates went from 0.3 to 0.9 µm in
+  both registers, and the q and qn drivers of the coarse register doubled for the decoder wires.
+
+The segment bench then gave, on the extracted netlist, 153 ps and 1,237 ps with a fine span of 1.031
+coarse steps at tt, and 109.9 ps and 861.4 ps with 1.023 steps at ff_cold (signoff run of
+``signoff/dl_segment.toml``). The largest coarse step grew from about 95 to 135.4 ps at tt while the fine
+stage, which now drives 34 fF of out wire, spans 139.6 ps. At ss_hot the bench gives no figure, because
+it measures every code at 533 MHz and the drawn segment's top codes take about 1.8 ns there, so one
+input period holds no output edge. The fine span keeps a margin of only 2 to 3 % where it was measured.
+Both stay open, and the next step is a more compact line, whose r and t columns now run the whole row
+height, before the loop is run on the extracted segments.

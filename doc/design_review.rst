@@ -488,3 +488,48 @@ from the schematic.
        quiet update after the move.
      - logic bench case reference_dither (16 of 16 warm starts lock within 5 updates); RTL against model
        trace with a dithering N_wr
+
+6. Review of the drawn segment
+------------------------------
+
+The drawn slave segment was read against its schematic and its extracted netlist. The table lists what
+the drawing changed, D1 to D4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 34 16
+
+   * - Item
+     - Finding
+     - Rows
+     - Resolution
+     - Run
+   * - D1
+     - The drawn wires load the line nodes with 7 to 9 fF against the schematic's 1 to 1.5 fF, out with
+       34 fF against 5 fF and in with 26 fF against 8 fF, so the shortest code takes 153 ps at tt against
+       120 ps, and the fine span falls from 1.44 to 1.03 coarse steps.
+     - segment_min_delay, fine_span, fine_span_drawn
+     - Open. The line's r and t columns run the whole row height, and a more compact line is the next
+       step, before the loop is run on the extracted segments (design notes, section 33).
+     - segment bench on the extracted netlist, signoff/dl_segment.toml
+   * - D2
+     - On the drawn wires the fine word settled up to 1,000 ps after out fell, so the next rising edge met
+       half-switched capacitors, and the clock gate's latch shut with cgen near mid-rail, so coarse codes
+       6 and 7 were lost.
+     - fine_span, glitch_free, lock rows
+     - The g and clock drivers, the fine slave's gates and the clock gate's latch were sized for the
+       drawn loads (design notes, section 33).
+     - segment bench on the extracted netlist at tt and ff_cold
+   * - D3
+     - Magic's rppd has no EXTBlock, and a multi-finger device is extracted finger by finger, which put
+       96 filter devices into every segment's netlist.
+     - CI time
+     - The resistor is the kit's KLayout PCell, and each filter device is two 40 µm fingers, 12 devices a
+       segment (design notes, section 32).
+     - LVS and extraction in signoff/dl_segment.toml
+   * - D4
+     - The segment bench files each output edge under its input period at 533 MHz, and the drawn
+       segment's longest codes at ss_hot take about 1.8 ns.
+     - fine_span_drawn at ss_hot
+     - Open. The long codes must be measured at 400 MHz.
+     - signoff run of signoff/dl_segment.toml

@@ -95,6 +95,36 @@ arm to done the transistor run's steps are held under a sixtieth of the fast rin
 source on nodes of its own, and the run measures its largest step while the rings run. `locked` is 1 only
 when both runs pass. Both runs are made at every corner and both frequencies.
 
+## Drawn segment
+
+The slave segment is drawn in Magic by `layout/dl_segment.tcl` from the kit's device generators, with the
+filter resistor from the kit's KLayout PCell (`layout/kit_rppd.py`). `make layout` builds
+`build/layout/dl_segment.gds`, and `signoff/dl_segment.toml` signs the drawn block off on its own: DRC
+with no error in the kit's KLayout deck, an LVS match, and the fine span on the extracted netlist. The
+block is 9,576 µm², of which the 30 pF filter takes about 3,700 µm². The picture (`make layout-plot`)
+shows, from the bottom, the filter, the line with the fine switches and their capacitors at the right,
+the decoder row of kit cells, and the coarse and fine registers.
+
+![drawn segment](doc/dl_segment_layout.png)
+
+The segment bench gives these figures on the extracted netlist (signoff run of `signoff/dl_segment.toml`
+on the drawn block, 533 MHz) against the schematic with its former wire loads (segment bench in the CI
+run of a clean clone at 53dd66b).
+
+| Figure | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ff_cold extracted | ff_cold schematic |
+|---|---|---|---|---|---|---|
+| min_delay_ps | 153.0 | 119.9 | no figure | 171.2 | 109.9 | 86.46 |
+| max_delay_ps | 1237 | 1026 | no figure | 1471 | 861.4 | 721.3 |
+| fine_span_steps | 1.031 | 1.444 | no figure | 1.417 | 1.023 | 1.400 |
+| coarse_step_ps | 135.4 | | | | 93.14 | |
+
+The drawn wires load each line node with 7 to 9 fF where the schematic assumed 1 to 1.5 fF, so the
+segment is about 25 % slower and its fine span keeps only 2 to 3 % of margin. At ss_hot the bench gives
+no figure, because its longest codes take about 1.8 ns, and every input period at 533 MHz must hold one
+output edge. The benches of `signoff/arovern.toml` still simulate the segment's schematic, which lost its
+wire loads when the segment was drawn, until the loop has been run on the extracted segments. Both are
+open items (`dl_segment:spec:fine_span_drawn`, `extracted_segment`).
+
 ## CI time
 
 The table gives each bench's CPU at each point in the CI run of a clean clone at 53dd66b (`.ci/run` with an
@@ -128,13 +158,14 @@ Review runs outside CI are make targets: `make review-r1` (the TDC swept densely
 (CLK to CLK90 at the minimum code, ss_hot and 533 MHz), `make review-r4` (code changes swept across the
 segment's capture edges), `make review-r5` (the glitch bench from 400 to 533 MHz at tt and ss_hot) and
 `make review-s1` (the converter's supply sensitivity and the locked model under 20 mV of 20 MHz ripple).
+`make layout` draws the slave segment into `build/layout`, and `make layout-plot` remakes its picture.
 `make clkpath` runs the clock-path bench at tt, ss_hot and ff_cold: the receiver, the slave path, the
 master line and the converter's front end as in the core, with each stop leg timed from its own driver.
 The block benches' runs at the crossings of the corners (slow and cold, fast and hot at low supply, and
 either transistor corner with the other passive corner) are recorded in `doc/crossings.rst`.
 
 The project needs `signoff`, the sign-off command installed on the design machines, besides ngspice 45
-with d_cosim, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
+with d_cosim, Icarus Verilog 13, Yosys, Magic, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
 reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in
 `signoff/pending`.
 
@@ -156,4 +187,5 @@ were transistors in each of its runs, and prints each run's CPU time.
 | model/ | the sampled phase-domain model of the loop, in NumPy and SciPy |
 | faults/ | deliberate test bugs, as patches that the sign-off applies to a copy |
 | tests/ | pytest for the measurement code, and the logic bench sources |
+| layout/ | the Magic script that draws the slave segment, its kit resistor and its picture |
 | doc/ | design review, design notes and the datasheet |
