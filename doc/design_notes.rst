@@ -3419,3 +3419,11 @@ it measures every code at 533 MHz and the drawn segment's top codes take about 1
 input period holds no output edge. The fine span keeps a margin of only 2 to 3 % where it was measured.
 Both stay open, and the next step is a more compact line, whose r and t columns now run the whole row
 height, before the loop is run on the extracted segments.
+
+Attempts recorded on fine_span_drawn: the segment as first drawn (the bench stopped, the rising edge at
+the shortest codes met half-switched capacitors), the larger g and clock drivers (coarse codes 6 and 7
+lost to the clock gate's latch), and the wider latch (1.031 at tt, 1.023 at ff_cold, no figure at
+ss_hot). The schematic loses its wire loads with the drawing, because LVS takes no ideal element. The
+entry stage became a cell of its own (dl_entry), since the extracted segment no longer carries its
+subcircuit, and its parked copies at clk_c and on the master's output lost their wire loads with it,
+as the segment's schematic did, so the copies still load those nodes as a segment's input does.

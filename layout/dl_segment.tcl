@@ -111,13 +111,8 @@ proc shape {kind w l nf contact} {
 }
 
 proc place_mos {name x ygate} {
-    lassign $::dev($name) model nodes params
-    set kind [expr {[string match *nmos $model] ? "nmos" : "pmos"}]
-    set nf [expr {[dict exists $params ng] ? [dict get $params ng] : 1}]
-    set w [expr {[um_value [dict get $params w]] / $nf}]
-    set l [um_value [dict get $params l]]
-    set contact [expr {$kind eq "nmos" ? "top" : "bottom"}]
-    lassign [shape $kind $w $l $nf $contact] def bbox pins
+    set kind [expr {[string match *nmos [lindex $::dev($name) 0]] ? "nmos" : "pmos"}]
+    lassign [mos_of $name] def bbox pins
     lassign [dict get $pins G] gx gy
     set ox [expr {$x - $gx}]
     set oy [expr {$ygate - $gy}]
