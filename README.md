@@ -34,31 +34,33 @@ timed, so a DQS strobe can capture on either.
 ## Results
 
 The table gives each row of the specification with the run that made its figure. "Schematic" means
-transistors with junction areas and the kit's wire-load capacitors, before any layout. Rows marked open
-stand in `signoff/pending` with their reasons. Every figure comes from the CI run of a clean clone at
-53dd66b (verdict SIGNOFF OPEN), in which every loop run locked.
+transistors with junction areas, and the kit's wire-load capacitors on every block but the segment, whose
+schematic lost its wire loads when it was drawn (section Drawn segment). Rows marked open stand in
+`signoff/pending` with their reasons. Every figure comes from the CI run of a clean clone at 28bf172
+(verdict SIGNOFF OPEN for both configurations), in which every loop run locked.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| segment_min_delay | ≤ 469 ps | 119.9 ps tt, 171.2 ps ss_hot, 86.46 ps ff_cold | segment bench in the CI run of a clean clone at 53dd66b, 533 MHz, schematic |
-| segment_max_delay | ≥ 625 ps | 1026 ps tt, 1471 ps ss_hot, 721.3 ps ff_cold | same runs |
-| fine_span | ≥ 1.0 coarse step | 1.444 tt, 1.417 ss_hot, 1.400 ff_cold | same runs |
+| segment_min_delay | ≤ 469 ps | 111.3 ps tt, 158.1 ps ss_hot, 81.26 ps ff_cold | segment bench in the CI run of a clean clone at 28bf172, 533 MHz, schematic |
+| segment_max_delay | ≥ 625 ps | 944.4 ps tt, 1340 ps ss_hot, 670.3 ps ff_cold | same runs |
+| fine_span | ≥ 1.0 coarse step | 1.614 tt, 1.622 ss_hot, 1.510 ff_cold | same runs |
+| fine_span_drawn | ≥ 1.0 coarse step | open: 1.031 tt, no figure ss_hot, 1.023 ff_cold | segment bench on the extracted netlist, signoff/dl_segment.toml in the same CI run |
 | logic_cases, logic_failures | ≥ 8, 0 | 48 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at 53dd66b, schematic |
+| tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at 28bf172, schematic |
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner | same runs |
-| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies | loop bench in the CI run of a clean clone at 53dd66b: settling run with the fitted converter, then the transistor run |
-| static_error | ±30 ps | +13.0 and +5.3 ps tt, +6.5 and -7.0 ps ss_hot, +5.1 and +5.0 ps ff_cold (400 and 533 MHz) | same runs, CLK90's rise over the settling run's last 16 cycles |
-| falling_edge_error (stretch) | ±30 ps | +15.0 and +11.4 ps tt, +10.2 and -5.6 ps ss_hot, -0.5 and -0.9 ps ff_cold | same runs, CLK90's fall |
-| model_agreement | ≤ 20 % | open: 14.6 and 17.6 % tt, 12.5 and 7.1 % ss_hot, no figure and 29.4 % ff_cold (400 and 533 MHz) | same runs |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.15 µs and 0 at tt, 1.13 µs and 0 at ss_hot, 1.00 µs and 1 at ff_cold | model bench in the CI run of a clean clone at 53dd66b, model fitted to schematic decks |
-| ripple_jitter | ≤ 35 ps | 20.7 and 16.1 ps tt, 21.5 and 14.9 ps ss_hot, 20.0 and 14.6 ps ff_cold (400 and 533 MHz) | ripple bench in the same CI run, slave at the model's lock point |
-| random_jitter | ≤ 2 ps rms | 0.229 and 0.187 ps tt, 0.276 and 0.208 ps ss_hot, 0.160 and 0.138 ps ff_cold, estimates | noise bench in the CI run of a clean clone at 53dd66b |
-| slave_mismatch | ±20 ps at 3σ | open: 25.2 ps (mean 5.94 ps, σ 6.43 ps over 30 samples) | mismatch bench in the same CI run, tt, 533 MHz |
-| glitch_free | 0 runts | 0 at every corner and both frequencies, with the receiver gate on CLK90 | glitch bench in the same CI run |
-| power_tracking | ≤ 2.5 mW | 1.778 mW at tt | power bench in the CI run of a clean clone at 53dd66b, tt, 533 MHz, logic clock-gated |
-| power_hold (stretch) | ≤ 0.8 mW | missed: 0.856 mW at tt; a stretch row, printed as missed by signoff, not an open item (tdc_front_idle_power) | same run |
+| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies | loop bench in the CI run of a clean clone at 28bf172: settling run with the fitted converter, then the transistor run |
+| static_error | ±30 ps | +2.0 and +10.3 ps tt, -9.1 and -8.3 ps ss_hot, +10.6 and -0.8 ps ff_cold (400 and 533 MHz) | same runs, CLK90's rise over the settling run's last 16 cycles |
+| falling_edge_error (stretch) | ±30 ps | +3.4 and +16.3 ps tt, -7.4 and -8.4 ps ss_hot, +8.8 and -7.6 ps ff_cold | same runs, CLK90's fall |
+| model_agreement | ≤ 20 % | open: 13.7 and 14.3 % tt, 35.2 and 40.4 % ss_hot, no figure and 40 % ff_cold (400 and 533 MHz) | same runs |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.09 µs and 0 at tt, 1.11 µs and 0 at ss_hot, 1.62 µs and 0 at ff_cold | model bench in the CI run of a clean clone at 28bf172, model fitted to schematic decks |
+| ripple_jitter | ≤ 35 ps | 21.4 and 17.3 ps tt, 22.0 and 16.0 ps ss_hot, 20.6 and 15.0 ps ff_cold (400 and 533 MHz) | ripple bench in the same CI run, slave at the model's lock point |
+| random_jitter | ≤ 2 ps rms | 0.221 and 0.191 ps tt, 0.285 and 0.209 ps ss_hot, 0.122 and 0.140 ps ff_cold, estimates | noise bench in the same CI run |
+| slave_mismatch | ±20 ps at 3σ | open: 21.96 ps over 29 samples (mean 4.40 ps, σ 5.85 ps), and sample 20 gives no figure | mismatch bench in the same CI run, tt, 533 MHz |
+| glitch_free | 0 runts | 0 at every corner and both frequencies (duty 46.9 to 55.0 %), with the receiver gate on CLK90 | glitch bench in the same CI run |
+| power_tracking | ≤ 2.5 mW | 1.738 mW at tt | power bench in the same CI run, tt, 533 MHz, logic clock-gated |
+| power_hold (stretch) | ≤ 0.8 mW | missed: 0.836 mW at tt; a stretch row, printed as missed by signoff, not an open item (tdc_front_idle_power) | same run |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
 The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz, code 3/8
@@ -108,7 +110,7 @@ the decoder row of kit cells, and the coarse and fine registers.
 ![drawn segment](doc/dl_segment_layout.png)
 
 The segment bench gives these figures on the extracted netlist (signoff run of `signoff/dl_segment.toml`
-on the drawn block, 533 MHz) against the schematic with its former wire loads (segment bench in the CI
+on the drawn block, 533 MHz, the same figures in the CI run at 28bf172) against the schematic with its former wire loads (segment bench in the CI
 run of a clean clone at 53dd66b).
 
 | Figure | tt extracted | tt schematic | ss_hot extracted | ss_hot schematic | ff_cold extracted | ff_cold schematic |
@@ -127,22 +129,24 @@ open items (`dl_segment:spec:fine_span_drawn`, `extracted_segment`).
 
 ## CI time
 
-The table gives each bench's CPU at each point in the CI run of a clean clone at 53dd66b (`.ci/run` with an
+The table gives each bench's CPU at each point in the CI run of a clean clone at 28bf172 (`.ci/run` with an
 empty HOME, eight cores, signoff given all eight), as each bench printed it in cpu_s, and the minutes that
-`signoff/arovern.toml` gives it, each at least twice the slowest run. The sign-off took 5,368 s (89.5
-minutes) of wall time, tests and synthesis about a minute more; the faults check took 172 s of it.
+the configuration gives it, each at least twice the slowest run. The whole run took 106.5 minutes, over
+the 100 that CI must keep (open item `ci_time`): signoff of `signoff/arovern.toml` took 6,237 s of wall
+time, with 176 s of faults, and of `signoff/dl_segment.toml` 124 s.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 4,244 and 3,770 tt, 4,006 and 3,310 ss_hot, 4,525 and 3,925 ff_cold (400 and 533 MHz) | 4,525 | 240 |
-| tdc | 3 | 1,824 tt, 1,506 ss_hot, 1,480 ff_cold | 1,824 | 100 |
-| model | 3 | 1,083 tt, 1,063 ss_hot, 1,024 ff_cold | 1,083 | 50 |
-| power | 1 | 495 tt | 495 | 30 |
-| ripple | 6 | 342 and 317 tt, 382 and 335 ss_hot, 351 and 364 ff_cold | 382 | 25 |
-| glitch | 6 | 313 and 353 tt, 281 and 310 ss_hot, 333 and 393 ff_cold | 393 | 40 |
-| mismatch | 30 samples | 29 to 42 a sample at tt | 42 | 6 |
-| noise | 6 | 110 to 147 | 147 | 15 |
-| segment | 3 | 85 to 89 | 89 | 45 |
+| loop | 6 | 5,046 and 4,356 tt, 4,682 and 3,922 ss_hot, 5,418 and 4,783 ff_cold (400 and 533 MHz) | 5,418 | 240 |
+| tdc | 3 | 2,343 tt, 1,920 ss_hot, 1,585 ff_cold | 2,343 | 100 |
+| model | 3 | 1,129 tt, 1,165 ss_hot, 1,249 ff_cold | 1,249 | 50 |
+| power | 1 | 514 tt | 514 | 30 |
+| glitch | 6 | 351 to 497 | 497 | 40 |
+| ripple | 6 | 336 to 421 | 421 | 25 |
+| noise | 6 | 118 to 165 | 165 | 15 |
+| segment | 3 | 99 to 109 | 109 | 45 |
+| segment, drawn (dl_segment.toml) | 3 | 105 tt, 113 ff_cold; ss_hot stops without a figure | 113 | 45 |
+| mismatch | 30 samples | 35 to 59 a sample at tt | 59 | 6 |
 | logic | 1 | 3 | 3 | 10 |
 
 ## Use
