@@ -3427,3 +3427,9 @@ ss_hot). The schematic loses its wire loads with the drawing, because LVS takes 
 entry stage became a cell of its own (dl_entry), since the extracted segment no longer carries its
 subcircuit, and its parked copies at clk_c and on the master's output lost their wire loads with it,
 as the segment's schematic did, so the copies still load those nodes as a segment's input does.
+
+The CI run of a clean clone at 28bf172, the first with these schematic changes, locked at every point,
+but its mismatch bench lost sample 20: the operating point failed after gmin and source stepping with
+the slave's vddf at nan, and the filter resistor's model warned that its voltage passed vmax. The other
+29 samples give 21.96 ps at 3 sigma (mean 4.40 ps, σ 5.85 ps) against 25.2 ps at 53dd66b. The cause is
+not found yet, and the failed sample stays in the run as a miss.
