@@ -116,7 +116,7 @@ proc place_mos {name x ygate} {
     lassign [dict get $pins G] gx gy
     set ox [expr {$x - $gx}]
     set oy [expr {$ygate - $gy}]
-    lassign $bbox x1 y1 x2 y2
+    lassign $bbox x1 y1
     box [grid [expr {$ox + $x1}]]um [grid [expr {$oy + $y1}]]um \
         [grid [expr {$ox + $x1}]]um [grid [expr {$oy + $y1}]]um
     getcell $def child ll
@@ -134,7 +134,6 @@ proc place_mos {name x ygate} {
     rect metal1 [expr {$x - 0.13}] [expr {min($ygate, $yv + $side * 0.15)}] [expr {$x + 0.13}] [expr {max($ygate, $yv + $side * 0.15)}]
     via v1 $x $yv
     set ::pin($name,G) [list $x $yv]
-    return [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
 }
 
 # ---------------------------------------------------------------- rows
@@ -236,7 +235,6 @@ proc row {name x0 y0 well slots tracks columns} {
                 }
                 via v2 $px $yt
                 dict lappend r span,$ch,$net $px
-                lappend ::stubs [list $px [expr {min($py, $yt) - $::over}] [expr {max($py, $yt) + $::over}] $net $name]
             }
         }
     }
@@ -270,13 +268,7 @@ proc row {name x0 y0 well slots tracks columns} {
     # tracks
     foreach key [dict keys $r span,*] {
         lassign [split $key ,] - ch net
-        set xs [dict get $r $key]
-        set yt [dict get $r track,$ch,$net]
-        set xa [expr {[tcl::mathfunc::min {*}$xs] - $::over}]
-        set xb [expr {max([tcl::mathfunc::max {*}$xs] + $::over, $xa + 0.75)}]
-        check_track $name $yt $xa $xb $net
-        hwire metal3 $yt $xa $xb
-        lappend ::tracks [list $ch $yt [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $net $name]
+        draw_track $name [dict get $r track,$ch,$net] [dict get $r $key] $net
     }
     foreach key [dict keys $r column,*] {
         set net [lindex [split $key ,] 1]
@@ -306,8 +298,11 @@ proc row {name x0 y0 well slots tracks columns} {
     return $r
 }
 
-# Nets that share a track must keep the Metal3 spacing along it
-proc check_track {row y xa xb net} {
+# A net's run along its track covers every x it reaches and the minimum Metal3 area. Nets that
+# share a track must keep the Metal3 spacing along it.
+proc draw_track {row y xs net} {
+    set xa [expr {[tcl::mathfunc::min {*}$xs] - $::over}]
+    set xb [expr {max([tcl::mathfunc::max {*}$xs] + $::over, $xa + 0.75)}]
     foreach other [expr {[info exists ::onTrack($row,$y)] ? $::onTrack($row,$y) : {}}] {
         lassign $other oa ob onet
         if {$onet ne $net && $xa < $ob + 0.21 && $oa < $xb + 0.21} {
@@ -315,6 +310,7 @@ proc check_track {row y xa xb net} {
         }
     }
     lappend ::onTrack($row,$y) [list $xa $xb $net]
+    hwire metal3 $y $xa $xb
 }
 
 # Metal4 columns, drawn once every row has put its vias on them. Two columns of different
@@ -434,11 +430,7 @@ proc std_row {name x0 x1 y0 cells tracks columns} {
     }
     foreach key [dict keys $r span,*] {
         set net [lindex [split $key ,] 1]
-        set xs [dict get $r $key]
-        set xa [expr {[tcl::mathfunc::min {*}$xs] - $::over}]
-        set xb [expr {max([tcl::mathfunc::max {*}$xs] + $::over, $xa + 0.75)}]
-        check_track $name [dict get $r track,$net] $xa $xb $net
-        hwire metal3 [dict get $r track,$net] $xa $xb
+        draw_track $name [dict get $r track,$net] [dict get $r $key] $net
     }
 
     # rails and well run the row's length, the cells' own ties hold the substrate and well
@@ -532,14 +524,12 @@ proc filter_resistor {x0 ytop} {
 # Unit i sits over its own switch: four units a column above each group of four switches.
 # One TopMetal1 sheet joins every top plate and drops to out beside the array.
 proc fine_array {switches ybase outx outy} {
-    set units {}
     for {set i 0} {$i < [llength $switches]} {incr i} {
-        set group [expr {$i / 4}]
-        lappend xs($group) [lindex $switches $i 0]
+        lappend xs([expr {$i / 4}]) [lindex $switches $i]
     }
-    set xa 1e9 ; set xb -1e9 ; set ya 1e9 ; set yb -1e9
+    set xb -1e9 ; set ya 1e9 ; set yb -1e9
     for {set i 0} {$i < [llength $switches]} {incr i} {
-        lassign [lindex $switches $i] xk yk
+        set xk [lindex $switches $i]
         set group [expr {$i / 4}]
         set xc [expr {([tcl::mathfunc::min {*}$xs($group)] + [tcl::mathfunc::max {*}$xs($group)]) / 2.0}]
         set yc [expr {$ybase + ($i % 4) * 6.0}]
@@ -557,7 +547,7 @@ proc fine_array {switches ybase outx outy} {
         rect metal5 [expr {$xk - 0.3}] [expr {$yc - 3.0}] [expr {$xk + 0.3}] [expr {$yc - 2.1}]
         via v4 $xk $yv
         lappend ::reach(k$i,$xk) $yv
-        set xa [expr {min($xa, $xc - 2.2)}] ; set xb [expr {max($xb, $xc + 2.2)}]
+        set xb [expr {max($xb, $xc + 2.2)}]
         set ya [expr {min($ya, $yc - 2.2)}] ; set yb [expr {max($yb, $yc + 2.2)}]
     }
     rect metal6 [expr {$outx - 1.2}] $ya $xb [expr {max($yb, $outy + 1.0)}]
@@ -649,7 +639,7 @@ set decoder [std_row decoder -0.3 [dict get $line x1] $dy0 $cells $dtracks \
 set ybottom [filter 0.0 -0.60]
 filter_resistor 0.5 [expr {$ybottom - 0.6}]
 set switches {}
-for {set i 0} {$i < 15} {incr i} { lappend switches [list [lindex $::pin(xs$i,D) 0] 0] }
+for {set i 0} {$i < 15} {incr i} { lappend switches [lindex $::pin(xs$i,D) 0] }
 fine_array $switches 3.0 $outx [expr {[dict get $decoder top] - 0.3}]
 
 draw_columns
