@@ -239,6 +239,48 @@ def test_converter_deck_columns():
     assert wrdata_vectors(BENCHES / "power_tdc.sp") == power.TDC_VECTORS
 
 
+def stub_inputs(folder):
+    """A header and netlist that define the bench's kit cells, so that no kit file is read."""
+    header = folder / "header.spice"
+    header.write_text("".join(f".subckt {name} a b c d\n.ends\n" for name in power.BENCH_CELLS))
+    netlist = folder / "netlist.spice"
+    netlist.write_text("")
+    return header, netlist
+
+
+def deck_params(text):
+    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.e]+)", text)}
+
+
+def test_block_records_are_whole_logic_cycles(tmp_path):
+    inputs, windows, stop = power.block_deck(*stub_inputs(tmp_path), PERIOD)
+    params = deck_params(inputs)
+    clock_q = 4 * PERIOD
+    track, hold = windows["track"], windows["hold"]
+    for start, end in (track, hold):
+        assert (end - start) / clock_q == pytest.approx(round((end - start) / clock_q), abs=1e-6)
+        assert end - start > 0.999 * clock_q
+    assert track[0] >= 20e-9
+    assert track[1] == pytest.approx(params["hold_at"], abs=1e-15)
+    assert params["hold_at"] < hold[0]
+    assert hold[0] - params["hold_at"] >= 15e-9
+    assert hold[1] < stop
+    assert stop == pytest.approx(params["stop"])
+
+
+def test_conversion_schedule_brackets_the_conversion(tmp_path):
+    header, netlist = stub_inputs(tmp_path)
+    inputs, schedule = power.tdc_deck(header, netlist, PERIOD)
+    params = deck_params(inputs)
+    begin, end = schedule["begin"], schedule["begin"] + schedule["periods"] * PERIOD
+    assert begin < params["arm_on"] < schedule["start"] < params["arm_off"]
+    assert schedule["start"] == pytest.approx(params["stop_fall"] + power.TDC_EDGE / 2)
+    assert end >= params["arm_off"] + 1.5e-9
+    assert end - PERIOD < params["arm_off"] + 1.5e-9
+    assert end + power.TDC_IDLE_PERIODS * PERIOD < params["stop"]
+    assert params["arm_on"] > 2 * PERIOD + 1e-9
+
+
 def test_rises_at_the_level():
     time = np.linspace(0, 10e-9, 1001)
     square = np.where((time % 2e-9) < 1e-9, 0.0, VDD)
