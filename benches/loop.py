@@ -24,7 +24,7 @@ ROOT = sim.ROOT
 # The model, fitted in this bench at the corner, predicts the lock point and the warm-start
 # presets (benches/model_bench.py, predict_start); no code or count is tabled here.
 SETTLE_CYCLES = 96              # clk_q cycles of the settling run at most
-AFTER_LOCK_CYCLES = 12          # clk_q cycles after LOCK: the locked slot's two window conversions and the write
+AFTER_SLOT_CYCLES = 1           # clk_q cycles after the locked slot's master count: its write, if any
 # The logic starts at the first clk_q edge after the reset pin rises, so the segments' supply
 # filters (400 ohm, 30 pF) have about four time constants before the first master conversion.
 RESET_NS = 50.0
@@ -149,8 +149,9 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, step_ps, tdc_file, extra
         f'.include "{tdc_file}"',
         f'.include "{ROOT}/analog/mst_line.spice"',
         f'.include "{ROOT}/analog/arovern_core.spice"',
-        "* XSPICE instances would cut trtol to 1; the kit models keep the default 7",
-        ".option method=trap xtrtol=7",
+        "* XSPICE instances would cut trtol to 1; the kit models keep the default 7. KLU takes the same",
+        "* time points as the default solver here, in about 10 % less CPU.",
+        ".option method=trap xtrtol=7 klu",
         "",
         "* supplies, ramped because the TDC's operating point fails at full supply at ss_hot",
         "vdd    vdd   0 pwl(0 0 1n {vdd})",
@@ -212,18 +213,23 @@ def deck(header, netlist, vvp, period_ps, vdd, stop_ns, step_ps, tdc_file, extra
     return "\n".join(lines)
 
 
-def control_run(vdd, after_lock_ns, stop_ns):
-    """Pause at LOCK's rise and run on for after_lock_ns, or end at the stop time if LOCK never rises.
-    A resume from the stop time would run d_cosim past the end of the run."""
-    return [f"stop when v(lock) > {vdd / 2:.3f}",
-            "run",
-            "let last = time[length(time) - 1]",
-            f"let run_end = last + {after_lock_ns:.1f}n",
-            f"if last < {(stop_ns - 0.01) * 1e-9:.6e}",
-            "  delete all",
-            "  stop when time > $&run_end",
-            "  resume",
-            "end"]
+def control_run(vdd, tail_ns, stop_ns):
+    """Pause at LOCK's rise, then at each edge of arm until the first locked slot's two window
+    conversions have been taken, and run on for tail_ns; end at the stop time if any never comes.
+
+    LOCK rises on the clk_q edge that takes the warm start's N_ref check, which drops arm on the same
+    edge. The slot's reference and master conversions then each raise arm and drop it on the edge
+    that takes their count. A resume from the stop time would run d_cosim past the end of the run.
+    """
+    level = f"{vdd / 2:.3f}"
+    guard = f"if last < {(stop_ns - 0.01) * 1e-9:.6e}"
+    lines = [f"stop when v(lock) > {level}", "run", "let last = time[length(time) - 1]"]
+    for condition in ("<", ">", "<", ">", "<"):
+        lines += [guard, "  delete all", f"  stop when v(arm) {condition} {level}", "  resume",
+                  "  let last = time[length(time) - 1]", "end"]
+    lines += [guard, "  delete all", f"  let run_end = last + {tail_ns:.1f}n", "  stop when time > $&run_end",
+              "  resume", "end"]
+    return lines
 
 
 def control_write(vdd, after_write_ns):
@@ -341,7 +347,7 @@ def settling_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     vvp = build_logic(folder, "settle", presets)
     stop_ns = RESET_NS + SETTLE_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, SETTLE_STEP_PS, fitted_tdc(folder, fit),
-                saved=MASTER_NODES, control=control_run(vdd, AFTER_LOCK_CYCLES * 4 * period_ps / 1000, stop_ns))
+                saved=MASTER_NODES, control=control_run(vdd, AFTER_SLOT_CYCLES * 4 * period_ps / 1000, stop_ns))
     log, data, cpu_s = simulate(text, folder, "settle", stop_ns)
 
     records = loopcheck.conversions(log)
@@ -417,18 +423,30 @@ def master_error_ps(data, records, period_ps, level):
 
 # ---------------------------------------------------------------- transistor run
 
-def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
-    """Every block as transistors, warm-started with the slave at the predicted lock point and the
-    master a few counts off it, through the first window conversions and the code write.
+def first_window_reference(records):
+    """Count of a run's first window reference conversion."""
+    for record in records:
+        if record["sel"] == SEL_REF and record["win"]:
+            return record["count"]
+    raise LoopError("the settling run made no window reference conversion")
 
-    It runs after the settling run; judge() then holds it against that run. step_forcing holds
-    the step under T_fast/60 from arm to done, and the run measures its largest step while the
-    rings run.
+
+def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd, n_wr):
+    """Every block as transistors, warm-started with the slave at the predicted lock point and the
+    master a few counts off it, through one window master conversion and the code write.
+
+    N_wr is preset to the settling run's first window reference count, so the run's first
+    conversion is the window master conversion and the rings run once. It runs after the settling
+    run; judge() then holds it against that run. step_forcing holds the step under T_fast/60 from
+    arm to done, and the run measures its largest step while the rings run.
     """
     start, lock = run_plan["start"], run_plan["lock"]
     trim = fit["trim"]
     n_ref = run_plan["n_ref"]
     presets = warm_presets(period_ps, trim, n_ref, run_plan["step"], run_plan["span"], run_plan["offset"], start, lock)
+    if not 0 < n_wr < 256:
+        raise LoopError(f"an N_wr of {n_wr} counts does not fit its register")
+    presets["NWR_REG"] = f"8'd{n_wr}"
     vvp = build_logic(folder, "transistor", presets)
 
     fast_ps = fit["fast_periods"][trim] * 1e12
@@ -462,7 +480,7 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
     clk_rise = waves.crossings(time_ps, data["v(clk)"], level, "rise")
     out_rise = waves.crossings(time_ps, data["v(clk90)"], level, "rise")
     result = {"cpu_s": cpu_s, "largest_step_ps": largest, "fast_ps": fast_ps, "records": records,
-              "start": start, "lock": lock, "n_ref": n_ref, "trim": trim,
+              "start": start, "lock": lock, "n_ref": n_ref, "n_wr": n_wr, "trim": trim,
               "master_a": master_a, "master": master, "slave": slave, "simulated_ns": float(data["time"][-1]) * 1e9,
               "static_error_ps": loopcheck.static_error(clk_rise, out_rise, period_ps, cycles=8)}
     if not masters:
@@ -470,6 +488,8 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd):
         result.update(reasons=reasons)
         return result
     first = masters[0]
+    if records[0] is not first or not first["win"]:
+        reasons.append("the first conversion was not the window master conversion that the N_wr preset asks for")
     sign = loopcheck.step_sign([start, start], [master_a, master], run_plan["span"])
     expected = -1 if first["e"] > 0 else 1
     result.update(count=first["count"], error=first["e"], sign=sign)
@@ -595,7 +615,8 @@ def main():
           f"{run_plan['lock']}, N_ref preset {run_plan['n_ref']}, STEP {run_plan['step']}, "
           f"{run_plan['span']} LSBs a coarse step, dead zone {run_plan['zone']} counts", flush=True)
     settle = settling_run(header, netlist, folder / "settle", fit, run_plan, period_ps, vdd)
-    transistor = transistor_run(header, netlist, folder / "transistor", fit, run_plan, period_ps, vdd)
+    transistor = transistor_run(header, netlist, folder / "transistor", fit, run_plan, period_ps, vdd,
+                                first_window_reference(settle["records"]))
 
     print_updates(settle["records"], "settling")
     print_updates(transistor["records"], "transistor")
@@ -625,7 +646,7 @@ def main():
                    transistor_static_error_ps=transistor["static_error_ps"],
                    transistor_settle_count=settle["first"]["count"],
                    transistor_simulated_us=transistor["simulated_ns"] / 1000)
-    for key in ("count", "error", "sign", "predicted_count", "go_interval_ps"):
+    for key in ("count", "error", "sign", "predicted_count", "go_interval_ps", "n_wr"):
         if key in transistor:
             figures[f"transistor_{key}"] = transistor[key]
     for reason in transistor_reasons:
@@ -648,11 +669,13 @@ def main():
     print(f"note: corner {corner}, {fclk:g} MHz, schematic. Settling run: every block as transistors except "
           "the TDC's rings, arbiter and counter, which are fitted to this corner's ring and converter decks and "
           "answer within 1 ns of the stop instead of after N laps; logic as RTL in d_cosim, warm start. "
-          "Transistor run: every block as transistors, the first window conversions and the code write, "
+          "Transistor run: every block as transistors, one window master conversion and the code write, with "
+          "N_wr preset to the settling run's first window reference count (transistor_n_wr), "
           "its master count held within one count of the fitted converter's for the interval it saw at the "
           "go nodes, with the step held under T_fast/60 from arm to done; it runs after the settling run with its slave at the "
           "model's predicted lock point, and steps "
-          "at most 50 ps elsewhere; the settling run steps at most 20 ps. Both start the slave at the predicted "
+          "at most 50 ps elsewhere; the settling run steps at most 20 ps and ends one clk_q cycle after the "
+          "first locked slot's master count. Both start the slave at the predicted "
           f"lock point and the master at one code, {START_OUTSIDE} counts or more outside the dead zone by the "
           "model's prediction at this corner. static_error_ps and fall_error_ps are CLK90's rising and falling edges "
           "against CLK's over the settling run's last 16 cycles. lock_point_error_counts is the model's window "

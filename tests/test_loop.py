@@ -20,10 +20,19 @@ def test_warm_presets_pack_the_codes():
 
 
 def test_control_pauses_at_lock_and_at_the_code_write():
-    lines = loop.control_run(1.2, 52.5, 700.0)
-    assert lines[0] == "stop when v(lock) > 0.600" and "52.5n" in lines[3]
+    lines = loop.control_run(1.2, 10.0, 700.0)
+    assert lines[0] == "stop when v(lock) > 0.600"
+    # arm falls, rises and falls twice more: the N_ref check, then the slot's two conversions
+    pauses = [line.strip() for line in lines if line.strip().startswith("stop when v(arm)")]
+    assert pauses == ["stop when v(arm) < 0.600", "stop when v(arm) > 0.600", "stop when v(arm) < 0.600",
+                      "stop when v(arm) > 0.600", "stop when v(arm) < 0.600"]
+    assert lines.index("  let run_end = last + 10.0n") > max(i for i, line in enumerate(lines) if "v(arm)" in line)
     # no resume once the run has reached its stop time
-    assert lines[4] == "if last < 6.999900e-07" and lines[-2:] == ["  resume", "end"]
+    assert lines.count("if last < 6.999900e-07") == lines.count("  resume") == 6
+    for index, line in enumerate(lines):
+        if line == "  resume":
+            opened = max(i for i in range(index) if lines[i].startswith("if last"))
+            assert "end" not in lines[opened:index]
     lines = loop.control_write(1.14, 2.0)
     assert lines[0] == "stop when v(arm) > 0.570" and "stop when v(wr_m) > 0.570" in lines
     assert lines.index("stop when v(arm) > 0.570") < lines.index("stop when v(wr_m) > 0.570")
@@ -219,3 +228,11 @@ def test_master_error_ps_over_each_conversion():
     assert errors == pytest.approx([30.0, -10.0], abs=0.5)
     with pytest.raises(loop.LoopError):
         loop.master_error_ps(data, [{"sel": loop.SEL_MASTER, "t_ps": 900}], 2500.0, 0.6)
+
+
+def test_first_window_reference_is_the_first_reference_in_a_window():
+    records = [{"sel": loop.SEL_REF, "win": 0, "count": 139}, {"sel": loop.SEL_MASTER, "win": 1, "count": 73},
+               {"sel": loop.SEL_REF, "win": 1, "count": 52}, {"sel": loop.SEL_REF, "win": 1, "count": 53}]
+    assert loop.first_window_reference(records) == 52
+    with pytest.raises(loop.LoopError):
+        loop.first_window_reference(records[:2])

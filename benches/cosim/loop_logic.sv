@@ -171,6 +171,23 @@ module loop_logic (
     end
   end
 
+`ifdef NWR_REG
+  // N_wr has no register, so every entry into TRACK converts the window
+  // reference first. With NWR_REG the count is loaded after the warm start's
+  // edge, and the first conversion is the window master conversion.
+  if (WARM) begin : window_preset
+    initial begin
+      wait (rst_n === 1'b1);
+      @(posedge clk_q);
+      #1;
+      force dut.seq.n_wr    = 8'(`NWR_REG);
+      force dut.seq.cadence = 4'd0;
+      release dut.seq.n_wr;
+      release dut.seq.cadence;
+    end
+  end
+`endif
+
 `ifdef REPORT_CONV
   // ------------------------------------------------------------------ conversion report
 
