@@ -73,8 +73,12 @@ review-r1:
 	@TDC_RUN_DIR=build/review-r1 $(PYTHON) benches/tdc.py --corner $(R1_CORNER) --sweep full \
 	  > build/review-r1/$(R1_CORNER).txt 2>&1; status=$$?; cat build/review-r1/$(R1_CORNER).txt; exit $$status
 
+# CLK pin to CLK90 with every segment at the minimum code, and its margin to a quarter period,
+# logged in build/clkpath.
 review-r2:
-	$(PYTHON) benches/clkpath.py --corner ss_hot --mhz 533 --only timing
+	mkdir -p build/clkpath
+	@$(PYTHON) benches/clkpath.py --corner ss_hot --mhz 533 --code 0/0 --only timing \
+	  > build/clkpath/review-r2.txt 2>&1; status=$$?; cat build/clkpath/review-r2.txt; exit $$status
 
 # Clock path with the core's own blocks, the converter's stop legs from their real drivers and the
 # replicas against the slave's fixed path, one corner at a time, logged in build/clkpath.

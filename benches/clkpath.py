@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import argparse
 import os
+import re
 import sys
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +36,6 @@ RESET = 1.5
 FIRST_WRITE = 10.0
 SECOND_WRITE = 22.5
 CODE_STOP = 36.0
-TIMING_STOP = 16.0
 
 
 # ---------------------------------------------------------------- measurements
@@ -58,22 +59,6 @@ def path_delays(source, target, period, stop):
     if np.any(~np.isfinite(delay)) or np.any(delay > period):
         raise WaveError("a source edge has no target edge within one period")
     return delay
-
-
-def nearest_offsets(reference, events, window):
-    """Signed time from each reference edge to the nearest event, which must lie within window."""
-    reference = np.asarray(reference, dtype=float)
-    events = np.sort(np.asarray(events, dtype=float))
-    if reference.size == 0 or events.size == 0:
-        raise WaveError("no reference edges or no events")
-    index = np.searchsorted(events, reference)
-    before = events[np.clip(index - 1, 0, events.size - 1)]
-    after = events[np.clip(index, 0, events.size - 1)]
-    nearest = np.where(np.abs(before - reference) <= np.abs(after - reference), before, after)
-    offset = nearest - reference
-    if np.any(np.abs(offset) > window):
-        raise WaveError(f"a reference edge has no event within {window:g}")
-    return offset
 
 
 def steady_mean(values, skip):
@@ -129,25 +114,6 @@ def mean_power(time, current, vdd, start, stop):
 
 # ---------------------------------------------------------------- decks
 
-def segment_load():
-    """Input devices of a delay segment: eight entry NANDs, one of them enabled, and its clock inverter."""
-    lines = [".subckt seg_load in vdd vss"]
-    for entry in range(8):
-        select = "vdd" if entry == 0 else "vss"
-        lines += [f"xpa{entry} e{entry} in vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u",
-                  f"xpb{entry} e{entry} {select} vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 ad=0.286p as=0.286p pd=2.36u ps=2.36u",
-                  f"xna{entry} e{entry} in s{entry} vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u",
-                  f"xnb{entry} s{entry} {select} vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1 ad=0.374p as=0.374p pd=2.88u ps=2.88u",
-                  f"xwe{entry} e{entry} vss cparasitic c=1f"]
-    lines += ["xinb inb in vdd vss sg13g2_inv_1", "xwin in vss cparasitic c=8f", ".ends seg_load",
-              "",
-              ".subckt tdc_in in vdd vss",
-              "xp out in vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u",
-              "xn out in vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u",
-              ".ends tdc_in"]
-    return "\n".join(lines) + "\n"
-
-
 def source(edge_ps):
     width, length, side = SOURCES[edge_ps]
     return f"""
@@ -161,8 +127,33 @@ xrx   clk slv clk_t clk_c clk_d vdd_rx 0 clk_rx
 """
 
 
-def preamble(title, corner, mhz, blocks):
-    includes = "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in blocks)
+def instance_cells(text):
+    """Subcircuit of each instance in a netlist, in order."""
+    text = re.sub(r"\n\s*\+", " ", text)
+    cells = []
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0][0] in "xX":
+            cells.append(next(word for word in reversed(words) if "=" not in word).lower())
+    return cells
+
+
+def blocks(text):
+    """The project's blocks that a netlist instantiates, with the blocks inside them, each once."""
+    found = []
+    pending = instance_cells(text)
+    while pending:
+        name = pending.pop(0)
+        path = ROOT / "analog" / f"{name}.spice"
+        if name not in found and path.is_file():
+            found.append(name)
+            pending += instance_cells(path.read_text())
+    return found
+
+
+def preamble(title, corner, mhz, netlist):
+    """Title, corner, the files of every block that netlist instantiates, and the supplies."""
+    includes = "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in blocks(netlist))
     return f"""{title}, {corner}, {mhz:g} MHz
 {sim.header(corner)}
 {includes}
@@ -199,6 +190,17 @@ CODE = (3, 8)
 # code_rt's TSPC nodes have no DC path, so both decks set a 1 Tohm shunt on every node, and
 # with the sized segment the ff_cold timing deck found its operating point only with KLU.
 SHUNT = " klu rshunt=1e12"
+
+
+def code_word(text):
+    """A segment code written coarse/fine, as 0/0 for the minimum code."""
+    try:
+        coarse, fine = (int(part) for part in text.split("/"))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a code coarse/fine") from None
+    if not (0 <= coarse <= 7 and 0 <= fine <= 15):
+        raise argparse.ArgumentTypeError(f"{text!r} lies outside 0/0 to 7/15")
+    return coarse, fine
 
 
 def code_ties(coarse, fine, vdd_name):
@@ -278,9 +280,8 @@ xrt   clk_d rst_n 0 0 {' '.join(['0'] * 21)}
 
 * ------------------------------------------------------------ front-end settings
 {select_sources(mhz)}"""
-    text = (preamble("clock path timing bench", corner, mhz,
-                     ("clk_rx", "rx_stage", "out_drv", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
-            + source(edge_ps) + body + closing(stop, "4p", probes, SHUNT))
+    netlist = source(edge_ps) + body
+    text = preamble("clock path timing bench", corner, mhz, netlist) + netlist + closing(stop, "4p", probes, SHUNT)
     return text, vectors + [f"i({name})" for name in supplies]
 
 
@@ -318,9 +319,8 @@ xde   evenq clk_q dev rst_n vdd_b 0 sg13g2_dfrbpq_1
 xdo   oddq  clk_q dod rst_n vdd_b 0 sg13g2_dfrbpq_1
 {inputs}
 """
-    text = (preamble("code retiming bench", corner, mhz,
-                     ("clk_rx", "rx_stage", "out_drv", "path_rep", "dl_segment", "mst_line", "tdc_front", "code_rt", "div4"))
-            + source(edge_ps) + body + closing(CODE_STOP, "5p", probes, SHUNT))
+    netlist = source(edge_ps) + body
+    text = preamble("code retiming bench", corner, mhz, netlist) + netlist + closing(CODE_STOP, "5p", probes, SHUNT)
     return text, vectors + ["i(vdig)"]
 
 
@@ -369,6 +369,10 @@ def timing_figures(data, vdd, mhz):
                                          period, stop)))
 
     out = {}
+
+    # whole slave path at the code held
+    out["clk_to_clk90_ps"] = stage("clk", "rise", "clk90", "rise") * 1e12
+    out["quarter_margin_ps"] = period / 4 * 1e12 - out["clk_to_clk90_ps"]
 
     # fixed path against both replicas
     receiver = stage("clk", "rise", "slv", "fall")
@@ -475,25 +479,30 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--mhz", type=float, default=533.0)
     parser.add_argument("--edge", type=int, default=100, choices=sorted(SOURCES))
+    parser.add_argument("--code", type=code_word, default=CODE, help="every segment's code in the timing deck")
     parser.add_argument("--only", choices=("timing", "code"))
     args = parser.parse_args(argv)
-    folder = sim.work_dir(str(ROOT / "build" / "clkpath" / f"{args.corner}_{args.mhz:g}_{args.edge}"))
+    label = f"{args.corner}_{args.mhz:g}_{args.edge}_{args.code[0]}-{args.code[1]}"
+    folder = sim.work_dir(str(ROOT / "build" / "clkpath" / label))
     result = {}
     cpu_s = 0.0
     try:
         vdd = float(sim.corners()[args.corner]["vdd"])
-        for name, build, judge in (("timing", timing_deck, timing_figures), ("code", code_deck, code_figures)):
+        decks = (("timing", partial(timing_deck, code=args.code), timing_figures), ("code", code_deck, code_figures))
+        for name, build, judge in decks:
             if args.only and args.only != name:
                 continue
             text, vectors = build(args.corner, args.mhz, args.edge)
             _, seconds = sim.run_timed(text, folder / name, name=name)
+            result[f"{name}_cpu_s"] = seconds
             cpu_s += seconds
             data = sim.read_wrdata(folder / name / "waves.txt", vectors)
             result.update(judge(data, vdd, args.mhz))
     except (sim.SimError, WaveError, KeyError) as error:
         print(f"clkpath: {error}", file=sys.stderr)
         return 1
-    print(f"# clkpath, schematic, corner {args.corner}, {args.mhz:g} MHz, CLK pin edge target {args.edge} ps")
+    print(f"# clkpath, schematic, corner {args.corner}, {args.mhz:g} MHz, CLK pin edge target {args.edge} ps, "
+          f"timing deck at code {args.code[0]}/{args.code[1]}")
     for name, value in result.items():
         print(f"{name} = {value:.2f}")
     print(f"cpu_s = {cpu_s:.1f}")

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_clkpath.py   clock path bench measurements
 # ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -52,28 +55,6 @@ def test_path_delay_fails_on_a_missing_target_edge():
 def test_path_delay_fails_without_source_edges():
     with pytest.raises(WaveError):
         clkpath.path_delays([], [10.0, 20.0], 1000.0, 5000.0)
-
-
-# ---------------------------------------------------------------- skew
-
-def test_skew_keeps_its_sign_in_both_orders():
-    reference = np.array([100.0, 1100.0, 2100.0])
-    assert clkpath.nearest_offsets(reference, reference + 3.5, 50.0) == pytest.approx([3.5] * 3)
-    assert clkpath.nearest_offsets(reference, reference - 3.5, 50.0) == pytest.approx([-3.5] * 3)
-
-
-def test_skew_picks_the_nearest_event():
-    reference = np.array([100.0, 1100.0])
-    events = np.array([40.0, 104.0, 1096.0, 1160.0])
-    assert clkpath.nearest_offsets(reference, events, 50.0) == pytest.approx([4.0, -4.0])
-
-
-def test_skew_fails_when_an_event_is_missing():
-    reference = np.array([100.0, 1100.0, 2100.0])
-    with pytest.raises(WaveError):
-        clkpath.nearest_offsets(reference, np.array([102.0, 2101.0]), 50.0)
-    with pytest.raises(WaveError):
-        clkpath.nearest_offsets(reference, np.array([]), 50.0)
 
 
 # ---------------------------------------------------------------- code settling
@@ -249,3 +230,97 @@ def test_decks_instantiate_the_blocks_they_load(build):
         assert block in cells
     assert cells.count("dl_segment") == 1
     assert cells.count("dl_entry") == 1
+
+
+# ---------------------------------------------------------------- included blocks
+
+def statements(text):
+    """Words of each statement, continuation lines joined and comments dropped."""
+    for line in re.sub(r"\n\s*\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if words and not words[0].startswith("*"):
+            yield words
+
+
+def defined_cells(path, section=None):
+    """Subcircuits that a file, or one section of a library file, defines with all it includes."""
+    path = Path(path)
+    text = path.read_text(errors="replace")
+    if section is not None:
+        match = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text)
+        assert match, f"{path} has no section {section}"
+        text = match.group(1)
+    return definitions(text, path.parent)
+
+
+def definitions(text, folder):
+    names = set()
+    for words in statements(text):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            names.add(words[1].lower())
+        elif keyword in (".include", ".inc"):
+            names |= defined_cells(folder / words[1].strip("'\""))
+        elif keyword == ".lib" and len(words) >= 3:
+            names |= defined_cells(folder / words[1].strip("'\""), words[2])
+    return names
+
+
+def instantiated(text):
+    return {next(word for word in reversed(words) if "=" not in word).lower()
+            for words in statements(text) if words[0][0] in "xX"}
+
+
+@pytest.mark.parametrize("build", [clkpath.timing_deck, clkpath.code_deck])
+def test_decks_define_every_subcircuit_they_instantiate(build):
+    deck, _ = build("ss_hot", 533.0, 100)
+    analog = clkpath.ROOT / "analog"
+    files = [Path(words[1]) for words in statements(deck)
+             if words[0].lower() == ".include" and Path(words[1]).parent == analog]
+    unknown = set(instantiated(deck))
+    for path in files:
+        unknown |= instantiated(path.read_text())
+    unknown -= definitions(deck, clkpath.ROOT)
+    assert not unknown, f"no included file defines {sorted(unknown)}"
+    assert len(files) == len(set(files))
+
+
+def test_blocks_follow_instances_into_the_blocks():
+    netlist = "xline in lead out c0 c1 c2 f0 f1 f2 f3 cn0 cn1 cn2 fn0 fn1 fn2 fn3\n+ we rst_n hold vdd 0 mst_line\n"
+    found = clkpath.blocks(netlist)
+    assert found[0] == "mst_line"
+    assert sorted(found) == ["dl_entry", "dl_segment", "mst_line", "out_drv", "path_rep", "rx_stage"]
+
+
+def test_blocks_leave_out_kit_cells_and_comments():
+    netlist = ("* xold in out vdd 0 tdc_front\n"
+               "xw    in 0 cparasitic c=2f\n"
+               "xbuf  out in vdd 0 sg13g2_buf_1   $ a div4 stands here later\n"
+               "xdiv  in\n+ out vdd 0 div4\n")
+    assert clkpath.blocks(netlist) == ["div4"]
+    assert clkpath.blocks("") == []
+
+
+# ---------------------------------------------------------------- code option
+
+def test_code_word_reads_coarse_and_fine():
+    assert clkpath.code_word("0/0") == (0, 0)
+    assert clkpath.code_word("7/15") == (7, 15)
+    assert clkpath.code_word("5/3") == (5, 3)
+    assert clkpath.code_word("3/5") == (3, 5)
+
+
+@pytest.mark.parametrize("text", ["8/0", "0/16", "-1/2", "3", "3/x", "1/2/3", ""])
+def test_code_word_fails_outside_the_segment_codes(text):
+    with pytest.raises(clkpath.argparse.ArgumentTypeError):
+        clkpath.code_word(text)
+
+
+@pytest.mark.parametrize("code, levels", [((0, 0), "lo lo lo lo lo lo lo"),
+                                          ((5, 9), "hi lo hi hi lo lo hi"),
+                                          ((3, 8), "hi hi lo lo lo lo hi")])
+def test_timing_deck_ties_the_code_held(code, levels):
+    deck, _ = clkpath.timing_deck("tt", 533.0, 100, code)
+    ties = {words[0][2:]: words[-1].removeprefix("sg13g2_tie") for words in statements(deck)
+            if words[0].startswith("xt") and words[-1].startswith("sg13g2_tie")}
+    assert [ties[name] for name in clkpath.BITS] == levels.split()
