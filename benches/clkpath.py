@@ -132,7 +132,7 @@ def instance_cells(text):
     text = re.sub(r"\n\s*\+", " ", text)
     cells = []
     for line in text.splitlines():
-        words = line.split("$")[0].split()
+        words = re.sub(r"\s\$\s.*", "", line).split()
         if words and words[0][0] in "xX":
             cells.append(next(word for word in reversed(words) if "=" not in word).lower())
     return cells

@@ -13,68 +13,16 @@ glitch bench: slave path under code writes across every boundary
 
 .include ../analog/clk_rx.spice
 .include ../analog/rx_stage.spice
+.include ../analog/dl_entry.spice
 .include ../analog/dl_segment.spice
 .include ../analog/out_drv.spice
 .include ../analog/code_rt.spice
 .include ../analog/div4.spice
+.include ../analog/tdc_front.spice
 
 .param vdd=1.2
 .param fclk_mhz=533
 .param tper={1u/fclk_mhz}
-
-* ---------------------------------------------------------------- bench loads
-* Input of the master's first segment on clk_t: eight entry NANDs, entry 0
-* enabled as at the minimum code, and the register clock inverter
-.subckt seg_in in vdd vss
-xpa0 e0 in   vdd  vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.571p as=0.571p pd=4.04u ps=4.04u   $ the segment's entry 0
-xpb0 e0 vdd  vdd  vdd sg13_lv_pmos w=1.68u l=0.13u ng=1 ad=0.571p as=0.571p pd=4.04u ps=4.04u
-xna0 e0 in   s0   vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xnb0 s0 vdd  vss  vss sg13_lv_nmos w=2.2u l=0.13u ng=1 ad=0.748p as=0.748p pd=5.08u ps=5.08u
-xwe0 e0 vss  cparasitic c=1f
-xpa1 e1 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u   $ entries 1 to 7
-xpb1 e1 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xna1 e1 in   s1   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xnb1 s1 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xwe1 e1 vss  cparasitic c=1f
-xpa2 e2 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xpb2 e2 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xna2 e2 in   s2   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xnb2 s2 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xwe2 e2 vss  cparasitic c=1f
-xpa3 e3 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xpb3 e3 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xna3 e3 in   s3   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xnb3 s3 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xwe3 e3 vss  cparasitic c=1f
-xpa4 e4 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xpb4 e4 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xna4 e4 in   s4   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xnb4 s4 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xwe4 e4 vss  cparasitic c=1f
-xpa5 e5 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xpb5 e5 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xna5 e5 in   s5   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xnb5 s5 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xwe5 e5 vss  cparasitic c=1f
-xpa6 e6 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xpb6 e6 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xna6 e6 in   s6   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xnb6 s6 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xwe6 e6 vss  cparasitic c=1f
-xpa7 e7 in   vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xpb7 e7 vss  vdd  vdd sg13_lv_pmos w=1.26u l=0.13u ng=1 ad=0.428p as=0.428p pd=3.20u ps=3.20u
-xna7 e7 in   s7   vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xnb7 s7 vss  vss  vss sg13_lv_nmos w=1.65u l=0.13u ng=1 ad=0.561p as=0.561p pd=3.98u ps=3.98u
-xwe7 e7 vss  cparasitic c=1f
-xinb inb in   vdd  vss sg13g2_inv_1
-xwin in  vss  cparasitic c=8f
-.ends seg_in
-
-* One stop-multiplexer or start-gate input of the converter
-.subckt tdc_in in vdd vss
-xp out in vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-xn out in vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u
-.ends tdc_in
 
 * ---------------------------------------------------------------- supplies
 * IP on vdd, bench buffers on vdd_b
@@ -89,12 +37,14 @@ xcs    clk   0 cap_cmim w=7u l=7u
 xwc    clk   0 cparasitic c=3f
 
 * ---------------------------------------------------------------- receiver and its loads
+* clk_t drives the master's first entry stage, entry 0 selected as at the
+* reset code, and clk_c the parked entry stage, as in the core. The
+* converter's front end idles as between conversions, its window chain held
+* by win low, with mst and lead at rest.
 xrx    clk slv clk_t clk_c clk_d vdd 0 clk_rx
-xlm    clk_t vdd_b 0 seg_in
-xlt1   clk_t vdd_b 0 tdc_in
-xlt2   clk_t vdd_b 0 tdc_in
-xlc    clk_c vdd_b 0 tdc_in
-xarm   armq armqn clk_d 0 vdd_b vdd_b 0 sg13g2_dfrbp_1
+xlm    clk_t minb vdd 0 0 0 0 0 0 0 me0 me1 me2 me3 me4 me5 me6 me7 vdd vdd 0 dl_entry
+xlc    clk_c cinb 0 0 0 0 0 0 0 0 ce0 ce1 ce2 ce3 ce4 ce5 ce6 ce7 vdd vdd 0 dl_entry
+xfront clk_d clk_t clk_c 0 0 0 0 0 0 0 go_slow go_fast rst_b vdd 0 tdc_front
 xdiv   clk_d clk_q vdd 0 div4
 xwq    clk_q 0 cparasitic c=10f
 

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_clkpath.py   clock path bench measurements
 # ---------------------------------------------------------------------------
+import os
 import re
 from pathlib import Path
 
@@ -237,7 +238,7 @@ def test_decks_instantiate_the_blocks_they_load(build):
 def statements(text):
     """Words of each statement, continuation lines joined and comments dropped."""
     for line in re.sub(r"\n\s*\+", " ", text).splitlines():
-        words = line.split("$")[0].split()
+        words = re.sub(r"\s\$\s.*", "", line).split()
         if words and not words[0].startswith("*"):
             yield words
 
@@ -260,9 +261,9 @@ def definitions(text, folder):
         if keyword == ".subckt":
             names.add(words[1].lower())
         elif keyword in (".include", ".inc"):
-            names |= defined_cells(folder / words[1].strip("'\""))
+            names |= defined_cells(folder / os.path.expandvars(words[1].strip("'\"")))
         elif keyword == ".lib" and len(words) >= 3:
-            names |= defined_cells(folder / words[1].strip("'\""), words[2])
+            names |= defined_cells(folder / os.path.expandvars(words[1].strip("'\"")), words[2])
     return names
 
 

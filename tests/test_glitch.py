@@ -8,6 +8,7 @@ import pytest
 
 from benches import glitch
 from benches.waves import WaveError
+from test_clkpath import definitions, instantiated, statements
 
 VDD = 1.2
 PERIOD = 2.0e-9
@@ -381,3 +382,27 @@ def test_post_script_fails_without_the_run_time(tmp_path, capsys, log):
         (tmp_path / "run.log").write_text(log)
     assert glitch.main(["--folder", str(tmp_path), "--fclk", "533"]) == 1
     assert "glitch:" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- deck
+
+def test_deck_instantiates_the_blocks_that_load_the_receiver():
+    deck = (glitch.ROOT / "benches/glitch.sp").read_text()
+    words = list(statements(deck))
+    assert not [line for line in words if line[0].lower() == ".subckt"]
+    assert not [line for line in words if len(line) > 5 and line[5].startswith("sg13_lv_")]
+    cells = [next(word for word in reversed(line) if "=" not in word) for line in words if line[0][0] in "xX"]
+    assert cells.count("dl_entry") == 2
+    assert cells.count("tdc_front") == 1
+    assert cells.count("dl_segment") == 1
+
+
+def test_deck_defines_every_subcircuit_it_instantiates():
+    folder = glitch.ROOT / "benches"
+    deck = (folder / "glitch.sp").read_text()
+    unknown = instantiated(deck)
+    for line in statements(deck):
+        if line[0].lower() == ".include" and "analog" in line[1]:
+            unknown |= instantiated((folder / line[1]).read_text())
+    unknown -= definitions(deck, folder)
+    assert not unknown, f"no included file defines {sorted(unknown)}"
