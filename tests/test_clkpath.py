@@ -272,13 +272,22 @@ def instantiated(text):
             for words in statements(text) if words[0][0] in "xX"}
 
 
+def test_definitions_follow_library_sections_and_miss_an_undefined_cell(tmp_path):
+    (tmp_path / "devices.lib").write_text(".lib typ\n.include cells.spice\n.endl typ\n"
+                                          ".lib fast\n.subckt dev_fast a b\n.ends\n.endl fast\n")
+    (tmp_path / "cells.spice").write_text(".SUBCKT Dev_Typ a b\n.ends\n")
+    deck = ".lib devices.lib typ\nx1 a b dev_typ w=1u\nx2 a\n+ b dev_fast\n"
+    assert definitions(deck, tmp_path) == {"dev_typ"}
+    assert instantiated(deck) - definitions(deck, tmp_path) == {"dev_fast"}
+
+
 @pytest.mark.parametrize("build", [clkpath.timing_deck, clkpath.code_deck])
 def test_decks_define_every_subcircuit_they_instantiate(build):
     deck, _ = build("ss_hot", 533.0, 100)
     analog = clkpath.ROOT / "analog"
     files = [Path(words[1]) for words in statements(deck)
              if words[0].lower() == ".include" and Path(words[1]).parent == analog]
-    unknown = set(instantiated(deck))
+    unknown = instantiated(deck)
     for path in files:
         unknown |= instantiated(path.read_text())
     unknown -= definitions(deck, clkpath.ROOT)
