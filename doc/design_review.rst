@@ -533,3 +533,84 @@ the drawing changed, D1 to D4.
      - fine_span_drawn at ss_hot
      - Open. The long codes must be measured at 400 MHz.
      - signoff run of signoff/dl_segment.toml
+
+7. Review of the drawn segment and CI time
+------------------------------------------
+
+The landings since the lock-evidence review were reviewed with the drawn segment, its Magic script, the
+netlists of the core and a whole CI run of a clean clone at 37be7c1, which took 109.5 minutes and 772
+CPU-minutes. The table lists its findings P1 to P9. P1 to P6 belong to the loop on the drawn segment and
+are open. Figures are from the schematic unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - With the extracted segment in all three places, CLK pin to CLK90 at the minimum code at ss_hot and
+       533 MHz was estimated at about 486 ps against a 469 ps quarter period, so the loop could not lock
+       there on the drawn segment.
+     - lock_corners, static_error at ss_hot
+     - Open. On the schematic at the minimum code the path is 308.5 ps, 160.6 ps under T/4, because the
+       fixed path at 0/0 is 166.7 ps and not the 233.4 ps it takes at code 3/8; the extracted slave is
+       not yet run.
+     - make review-r2 (schematic); extracted slave not yet run
+   * - P2
+     - The drawn fine span is 1.031 coarse steps at tt and 1.023 at ff_cold (extracted), under the plan's
+       1.15, and ss_hot gives no figure at 533 MHz.
+     - fine_span_drawn
+     - Open: a compact line and the long codes measured at 400 MHz.
+     - signoff/dl_segment.toml
+   * - P3
+     - The window delay D less two drawn coarse steps is under the shortest convertible interval at tt
+       and ff_cold, so a master one coarse step early misses its stop.
+     - LOL in TRACK, lock_time
+     - Open: D sized for the drawn segment.
+     - not yet run
+   * - P4
+     - The parked entry stages on mst and clk_c carry no wire, while lead, clk_t and slv drive the drawn
+       input's 26 fF.
+     - static_error margin
+     - Open: every parked entry stage carries the drawn input's wire.
+     - not yet run
+   * - P5
+     - The nets between blocks carry 0 to 2 fF of estimated wire, while the blocks are about 100 µm on a
+       side.
+     - static_error, R2 margin
+     - Open: a floorplan and its wire loads.
+     - not yet run
+   * - P6
+     - Three drawn segments take 28,728 µm², 72 % of the area target, and the filter holds 8.1 fF/µm².
+     - area
+     - Open: the filter drawn denser and the area tabled.
+     - not yet run
+   * - P7
+     - CI took 109.5 minutes against the 120 at which a landing is refused, and the loop bench's six runs
+       were 61 % of it, so the extracted segments and the flow cannot join.
+     - every later landing
+     - The same evidence at less CPU (design notes, section 34): one window conversion in the loop's
+       transistor run, the settling run ends with its first locked slot, KLU in the loop decks, the
+       converter fit forces its small step only while the rings run, shorter line decks and power
+       records. The locked rows stand in the order of their bench's CPU.
+     - CI run of a clean clone, the README's CPU table
+   * - P8
+     - Open items that were not true: three fault rows for faults that are configured and caught, a
+       slave_layout row saying the segment was not drawn, and a 'tool:' row for passive crossings that a
+       review configuration can run.
+     - honesty of the open list
+     - The fault rows are removed, slave_layout states the loop on the drawn segment as its remainder,
+       and review/crossings.toml runs the passive crossings (doc/crossings.rst).
+     - signoff/pending read against the CI run
+   * - P9
+     - The clock-path bench stopped with "unknown subckt dl_entry", because its decks included block
+       files from a list kept by hand.
+     - every clock-path figure, R2
+     - The decks include every block that their instances reach, and a test builds both decks and fails
+       on a subcircuit that no included file defines. The README's clock-path table is remade from make
+       clkpath at tt, ss_hot and ff_cold.
+     - tests/test_clkpath.py; make clkpath; make review-r2

@@ -63,16 +63,24 @@ schematic lost its wire loads when it was drawn (section Drawn segment). Rows ma
 | power_hold (stretch) | ≤ 0.8 mW | missed: 0.836 mW at tt; a stretch row, printed as missed by signoff, not an open item (tdc_front_idle_power) | same run |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
-The clock path was measured with `benches/clkpath.py` outside the sign-off (schematic, 533 MHz, code 3/8
-in every segment). Its blocks are the core's own, and its source network gives an 88 ps pin edge at tt.
+The clock path was measured with `make clkpath` outside the sign-off (benches/clkpath.py, schematic,
+533 MHz, code 3/8 in every segment, tt at e6f4681 and the other corners at 49c4ef7 with the same decks).
+Its blocks are the core's own, and its source network gives a pin edge of 88.6 ps at tt, 115.6 ps at
+ss_hot and 68.6 ps at ff_cold.
 
 | Figure | tt | ss_hot | ff_cold | Budget |
 |---|---|---|---|---|
-| CLK pin to CLK90, slave receiver and out_drv | 169.3 ps | 246.1 ps | 119.1 ps | 135 ps tt, 190 ps ss_hot (open, fixed_path_budget) |
-| first and second replica less that fixed path | -2.52, -2.96 ps | 0.49, -0.78 ps | -3.28, -3.59 ps | ±5 ps |
-| mst less clk_c through the window delay | -1.70 ps | 2.24 ps | -2.49 ps | ±4 ps |
-| clk_c fall less clk_t fall less T/2 | 5.46 ps | -3.80 ps | -2.37 ps | ±5 ps |
-| slave segment less master segment, one code | 2.6 to 3.6 ps | 2.9 to 4.2 ps | 2.0 to 2.8 ps | |
+| CLK pin to CLK90, slave receiver and out_drv | 161.2 ps | 233.4 ps | 113.8 ps | 135 ps tt, 190 ps ss_hot (open, fixed_path_budget) |
+| first and second replica less that fixed path | -1.48, -2.02 ps | 1.76, 0.43 ps | -2.48, -2.84 ps | ±5 ps |
+| mst less clk_c through the window delay | -1.95 ps | -1.16 ps | -1.03 ps | ±4 ps |
+| clk_c fall less clk_t fall less T/2 | 4.61 ps | -5.08 ps | -2.89 ps | ±5 ps |
+| slave segment less master segment, one code | 2.5 to 3.4 ps | 2.8 to 3.9 ps | 1.9 to 2.7 ps | |
+
+`make review-r2` holds every segment at the minimum code at ss_hot and 533 MHz. CLK pin to CLK90 is then
+308.5 ps, 160.6 ps under a quarter period (schematic, without the segment's wire loads), because out_drv
+takes 74.3 ps at the minimum code against 141.7 ps at code 3/8. At that code the replicas are 14.8 and
+16.1 ps faster than the fixed path, and the stop legs differ by -4.85 ps (mst) and -8.23 ps (lead), both
+outside their budgets (open items replica_edge and stop_input_skew).
 
 The loop's lock rows come from two runs of the loop bench at each corner and frequency, because a run
 from reset on transistors takes hours. First the bench measures the TDC's ring periods at every trim and
