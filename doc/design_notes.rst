@@ -1644,7 +1644,8 @@ nearly the same offset at every cycle. That run took 254 s of CPU for its one re
 The glitch bench drives the slave path as it sits in the loop and counts runt and missing CLK90 pulses
 while the slave's code is written across its boundaries. The CLK source is a kit buffer through an rppd
 and cap_cmim network. clk_rx drives the slave segment from its slave branch, and its other branches are
-loaded by a segment input on clk_t, three converter inputs, a kit flip-flop and div4 on clk_d. out_drv
+loaded by the master's entry stage on clk_t and a parked entry stage on clk_c (dl_entry), and by the
+converter's front end (tdc_front) and div4 on clk_d. out_drv
 drives the CLK90 pin, which is loaded by a kit buffer sized for a fan-out of four into a 100 fF MIM
 capacitor on its own supply. code_rt drives the slave's code bus from kit buffers, whose inputs come
 from a short PWL file of code words. A word is written every clk_q cycle with the write request high
@@ -1659,9 +1660,9 @@ less time at each code than the loop does.
    code words ─► kit buffers ─► code_rt (clk_d) ─► slave code bus, we_s ─┐
                                                                          ▼
    CLK source ─► CLK pin ─► clk_rx ─ slv ─► dl_segment (slave) ─► out_drv ─► CLK90 ─► FO4 buffer ─► 100 fF
-                               ├─ clk_t ─► segment input, two converter inputs
-                               ├─ clk_c ─► converter input
-                               └─ clk_d ─► code_rt, div4, kit flip-flop
+                               ├─ clk_t ─► dl_entry (entry 0), tdc_front
+                               ├─ clk_c ─► dl_entry (parked), tdc_front
+                               └─ clk_d ─► code_rt, div4, tdc_front
 
 A phase of CLK90 between two crossings of half the supply is a runt when it lasts less than 40 % or
 more than 60 % of the period, or when it fails to pass 80 % (high) or 20 % (low) of the supply. A phase
