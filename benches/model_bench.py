@@ -549,7 +549,7 @@ def drifted(header, netlist, folder, converter_fit, lines, period):
     code, whose first segment scales the segment table."""
     temp = drift_temp(header_temp(header))
     moved = drift_header(header, folder, temp)
-    rings = tdc_fit.ring_steps(moved, netlist, Path(folder) / "rings")
+    rings = tdc_fit.ring_steps(moved, netlist, Path(folder) / "rings", [converter_fit["trim"]], converter_fit)
     trim = converter_fit["trim"]
     shift = converter_fit["converter_step"] - converter_fit["ring_steps"][trim]
     moved_fit = dict(converter_fit, steps=[step + shift for step in rings["steps"]], slow_period=rings["slow"])

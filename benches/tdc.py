@@ -105,20 +105,21 @@ def subckt_names(text):
     return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
 
 
-def slots(intervals, seconds_per_count, step, win=0):
+def slots(intervals, seconds_per_count, step, win=0, delay=WINDOW_DELAY_MAX):
     """Arm, start and stop times for a batch of conversions.
 
     A full conversion starts at a clk_t fall. A window conversion starts at the clk_c fall that
     comes with the clk_d rise that retimes arm, half a period before that clk_t fall, and its stop
-    is the master source's fall through the window delay. The master source falls interval after
-    the start. Arm falls at
-    the slot's end, and the next slot arms one clk_q cycle at 533 MHz later at the earliest, as
-    the logic does.
+    is the master source's fall through the window delay, which a window slot leaves room for up
+    to delay. The master source falls interval after the start. Arm falls at the slot's end, and
+    the next slot arms one clk_q cycle at 533 MHz later at the earliest, as the logic does.
     """
+    if not 0 < delay <= WINDOW_DELAY_MAX:
+        raise MeasureError(f"a window slot leaves room for a delay of up to {WINDOW_DELAY_MAX * 1e9:.1f} ns")
     times = []
     cycle = 2
     for interval in intervals:
-        reach = interval + (WINDOW_DELAY_MAX if win else 0.0)
+        reach = interval + (delay if win else 0.0)
         if reach <= 0:
             raise MeasureError(f"interval {interval * 1e12:.0f} ps ends before the conversion starts")
         counts = 1.1 * reach / step + 15
@@ -141,14 +142,15 @@ def pwl(events, initial, digits=6):
 
 
 def deck(header, netlist, trim, intervals, seconds_per_count, step, tstep, sel="master", win=0,
-         force_period=None, raw=None, klu=False, precise=False):
+         force_period=None, raw=None, klu=False, precise=False, delay=WINDOW_DELAY_MAX):
     """Bench deck for one batch of conversions and the schedule it follows.
 
     sel names the stop source of every conversion, or gives one for each interval. With
     force_period the step is forced small from arm to done and tstep holds elsewhere, and raw
     names the file that keeps go_slow for the step check. klu solves with KLU. precise writes the
     source times to nine digits and measures each interval as well as its ends, since ngspice
-    prints a measure to six digits, which is 1 ps from 100 ns on.
+    prints a measure to six digits, which is 1 ps from 100 ns on. delay is the longest window
+    delay that a window slot leaves room for.
     """
     digits = 9 if precise else 6
     sels = [sel] * len(intervals) if isinstance(sel, str) else list(sel)
@@ -157,7 +159,7 @@ def deck(header, netlist, trim, intervals, seconds_per_count, step, tstep, sel="
     for name, interval in zip(sels, intervals):
         if name == "reference" and (win or abs(interval - HALF) > 1e-15):
             raise MeasureError("the reference stop gives only a full conversion of the half period")
-    schedule, tstop = slots(intervals, seconds_per_count, step, win)
+    schedule, tstop = slots(intervals, seconds_per_count, step, win, delay)
     for slot, name in zip(schedule, sels):
         slot["sel"] = name
     text_netlist = Path(netlist).read_text()

@@ -29,6 +29,7 @@ FIT_POINTS       = 3        # conversions a third of a step apart pin the offset
 FIT_WINDOW       = 1        # offset from window conversions, the ones that TRACK makes
 SHORT_COUNTS     = 16       # a window this many steps inside D is converted too
 INSITU_RISES     = (4, 24)   # inside the shortest fit conversion, 39 laps at ff_cold with trim 7
+DELAY_LAPS       = 2.0      # window slots leave room for D up to this many slow laps, 1.34 to 1.39 measured
 STEPS_PER_PERIOD = 60
 STEP_MARGIN      = 0.98
 
@@ -95,17 +96,17 @@ def _trim(trim):
 
 # ---------------------------------------------------------------- ring steps
 
-def ring_names():
-    return ["slow"] + [f"fast{code}" for code in range(CODES)]
+def ring_names(trims=range(CODES)):
+    return ["slow"] + [f"fast{code}" for code in trims]
 
 
-def ring_deck(header, netlist, tmax, tstop):
-    """Free-running slow ring and one fast ring for each trim code, each with its tap load."""
+def ring_deck(header, netlist, tmax, tstop, trims=range(CODES)):
+    """Free-running slow ring and one fast ring for each trim code listed, each with its tap load."""
     lines = ["* tdc ring periods at every trim code", f".include {header}", f".include {netlist}",
              "vdd vdd 0 {vdd}", "ven en 0 pwl(0 0 0.2n 0 0.24n {vdd})",
              "xslow en slow vdd vdd vdd vdd vdd vdd 0 tdc_ring"]
-    names = ring_names()
-    for code in range(CODES):
+    names = ring_names(trims)
+    for code in trims:
         levels = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(4))
         lines.append(f"xfast{code} en fast{code} {levels} 0 vdd 0 tdc_ring")
 
@@ -125,14 +126,14 @@ def ring_deck(header, netlist, tmax, tstop):
     return "\n".join(lines) + "\n"
 
 
-def read_rings(log, vdd):
-    """Slow period, fast periods and steps from a ring deck's log.
+def read_rings(log, vdd, trims=range(CODES)):
+    """Slow period, and the fast periods and steps of the trims listed, from a ring deck's log.
 
     A ring that swings but has not made its laps before the run ends raises ShortRun.
     """
     values = sim.measures(log)
     periods = {}
-    for name in ring_names():
+    for name in ring_names(trims):
         try:
             high, low = values[f"hi{name}"], values[f"lo{name}"]
         except KeyError as missing:
@@ -146,25 +147,45 @@ def read_rings(log, vdd):
             raise FitError(f"ring {name} period {period * 1e12:.1f} ps is not a ring's")
         periods[name] = period
     slow = periods["slow"]
-    fast = [periods[f"fast{code}"] for code in range(CODES)]
+    fast = [periods[f"fast{code}"] for code in trims]
     steps = [slow - period for period in fast]
     if min(steps) <= 0:
-        raise NoCalibration(f"fast ring at trim {int(np.argmin(steps))} is not faster than the slow ring")
+        raise NoCalibration(f"fast ring at trim {list(trims)[int(np.argmin(steps))]} is not faster than the slow ring")
     return {"slow": slow, "fast": fast, "steps": steps}
 
 
-def ring_steps(header, netlist, folder):
-    """Slow period, the 16 fast periods and the 16 steps (slow less fast), in seconds."""
+def listed_trims(trims, reference):
+    """Trim codes for the ring deck, and the 16 reference fast periods that fill the others."""
+    if trims is None:
+        return list(range(CODES)), None
+    listed = sorted({_trim(code) for code in trims})
+    if not listed:
+        raise FitError("the ring deck needs at least one fast ring")
+    if len(listed) == CODES:
+        return listed, None
+    if not isinstance(reference, dict) or "fast_periods" not in reference:
+        raise FitError("rings at some trims need a reference fit with its fast periods")
+    fast = _step_table(reference["fast_periods"])
+    return listed, fast
+
+
+def ring_steps(header, netlist, folder, trims=None, reference=None):
+    """Slow period, the 16 fast periods and the 16 steps (slow less fast), in seconds.
+
+    With trims, only those fast rings run. The fast periods of the other codes are the reference
+    fit's, scaled by the mean ratio of the measured ones to it, and measured lists the codes run.
+    """
     vdd = _vdd(header)
+    listed, reference_fast = listed_trims(trims, reference)
     tmax, tstop, seconds = RING_TMAX, RING_TSTOP, 0.0
-    allowed = [f"p{name}" for name in ring_names()]
+    allowed = [f"p{name}" for name in ring_names(listed)]
 
     # Slow rings get a longer run, and fast ones a run at their own sixtieth.
     for attempt in range(3):
-        log, more = _run(ring_deck(header, netlist, tmax, tstop), folder, f"fit_rings{attempt}", allowed)
+        log, more = _run(ring_deck(header, netlist, tmax, tstop, listed), folder, f"fit_rings{attempt}", allowed)
         seconds += more
         try:
-            rings = read_rings(log, vdd)
+            rings = read_rings(log, vdd, listed)
         except ShortRun:
             tstop *= 2
             continue
@@ -174,6 +195,15 @@ def ring_steps(header, netlist, folder):
         tmax = STEP_MARGIN * min(rings["fast"]) / STEPS_PER_PERIOD
     else:
         raise FitError("the ring deck found no periods at its step within three runs")
+    if reference_fast is not None:
+        measured = dict(zip(listed, rings["fast"]))
+        ratio = float(np.mean([measured[code] / reference_fast[code] for code in listed]))
+        fast = [measured.get(code, reference_fast[code] * ratio) for code in range(CODES)]
+        steps = [rings["slow"] - period for period in fast]
+        if min(steps) <= 0:
+            raise FitError("a scaled fast ring is not faster than the measured slow ring")
+        rings.update(fast=fast, steps=steps)
+    rings["measured"] = listed
     rings["tmax"] = tmax
     rings["tstop"] = tstop
     rings["cpu_s"] = seconds
@@ -206,14 +236,25 @@ def fit_intervals(step, win=0, short=False):
     return intervals + ([-SHORT_COUNTS * step] if short else [])
 
 
-def offset_deck(header, netlist, trim, rings, win=FIT_WINDOW, short=False):
+def window_room(rings):
+    """Longest window delay that the fit's window slots leave room for, from the slow ring. A
+    longer D ends its conversion after the sample time, and the batch read fails."""
+    slow = rings.get("slow") if isinstance(rings, dict) else None
+    if not isinstance(slow, (int, float)) or not PERIOD_RANGE[0] < slow < PERIOD_RANGE[1]:
+        raise FitError("the window slots need the slow ring's period")
+    return min(DELAY_LAPS * slow, tdc.WINDOW_DELAY_MAX)
+
+
+def offset_deck(header, netlist, trim, rings, win=FIT_WINDOW, short=False, raw=None):
     """The tdc bench's conversion deck at the fit intervals, timing the go rises of every
-    conversion and the ring periods inside the tdc in the first."""
+    conversion and the ring periods inside the tdc in the first. As on the tdc bench, the step is
+    forced under T_fast/60 from just before each conversion until done rises, and raw names the
+    file that keeps go_slow for the step check."""
     table = _step_table(rings)
     fast = rings["fast"][trim]
-    tmax = STEP_MARGIN * fast / STEPS_PER_PERIOD
     text, schedule = tdc.deck(header, netlist, trim, fit_intervals(table[trim], win, short), fast * 1.05,
-                              table[trim], tmax, win=win)
+                              table[trim], tdc.OUTSIDE_STEP, win=win, force_period=fast / tdc.FORCE_DIVISOR,
+                              raw=raw, klu=True, delay=window_room(rings))
     first, last = INSITU_RISES
     extra = [f".meas tran tgo{index} trig v(xdut.go_slow) val='vdd/2' rise=1 td={slot['arm']:.6g}"
              f" targ v(xdut.go_fast) val='vdd/2' rise=1 td={slot['arm']:.6g}"
@@ -227,11 +268,9 @@ def offset_deck(header, netlist, trim, rings, win=FIT_WINDOW, short=False):
         raise FitError("the conversion deck has no single .tran line")
     # The run ends just after the bench's last measure, done's level one clk_q cycle after arm falls.
     stop = schedule[-1]["end"] + tdc.READY + 0.3e-9
-    saved = ["clk_t", "clk_c", "arm", "done", "ovf", "xdut.go_slow", "xdut.go_fast", "xdut.slow", "xdut.fast"]
-    saved += [f"q{bit}" for bit in range(10)]
-    lines[tran[0]] = f".tran {tmax:.4g} {stop:.6g} 0 {tmax:.4g}"
-    lines[tran[0]:tran[0]] = extra + [".save " + " ".join(f"v({name})" for name in saved)]
-    return "\n".join(lines) + "\n", schedule, tmax
+    lines[tran[0]] = f".tran {tdc.OUTSIDE_STEP:.4g} {stop:.6g} 0 {tdc.OUTSIDE_STEP:.4g}"
+    lines[tran[0]:tran[0]] = extra + [".save v(xdut.go_fast) v(xdut.slow) v(xdut.fast)"]
+    return "\n".join(lines) + "\n", schedule
 
 
 def bin_offset(counts, intervals, step):
@@ -294,14 +333,29 @@ def fit_offset(header, netlist, folder, trim, steps, win=FIT_WINDOW, short=False
     if not isinstance(steps, dict) or "fast" not in steps:
         raise FitError("fit_offset needs the ring figures with the fast periods")
     table = _step_table(steps)
-    text, schedule, tmax = offset_deck(header, netlist, trim, steps, win, short)
+    text, schedule = offset_deck(header, netlist, trim, steps, win, short, raw="fit_offset.raw")
     log, seconds = _run(text, folder, "fit_offset", tdc.done_measures(schedule))
-    found = read_offset(log, schedule, _vdd(header), table[trim], short)
+    vdd = _vdd(header)
+    tmax = largest_step(Path(folder) / "fit_offset.raw", vdd, steps["fast"][trim])
+    found = read_offset(log, schedule, vdd, table[trim], short)
     print(f"tdc fit: done fell {found['done_fall'] * 1e9:.3f} ns after arm, "
-          f"{tdc.READY * 1e9:.2f} ns allowed", file=sys.stderr)
+          f"{tdc.READY * 1e9:.2f} ns allowed; largest step {tmax * 1e12:.2f} ps while the rings ran", file=sys.stderr)
     found["tmax"] = tmax
     found["cpu_s"] = seconds
     return found
+
+
+def largest_step(raw, vdd, fast):
+    """Largest step of the offset deck while its rings ran, which must be T_fast/60 or less."""
+    try:
+        data = sim.read_raw(raw)
+        largest = tdc.largest_ring_step(data["time"], data["v(xdut.go_slow)"], vdd)
+    except (KeyError, tdc.MeasureError) as error:
+        raise FitError(f"the offset deck's step check has no go_slow: {error}") from None
+    if largest > fast / STEPS_PER_PERIOD:
+        raise FitError(f"a step of {largest * 1e12:.2f} ps while the rings ran is over "
+                       f"T_fast/60 = {fast / STEPS_PER_PERIOD * 1e12:.2f} ps")
+    return largest
 
 
 # ---------------------------------------------------------------- fitted converter

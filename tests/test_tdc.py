@@ -219,6 +219,19 @@ def test_slot_before_the_start_fails():
     assert tdc.slots([-0.1e-9], 300e-12, 9.5e-12, win=1)[0][0]["stop"] < tdc.slots([-0.1e-9], 300e-12, 9.5e-12, win=1)[0][0]["start"]
 
 
+def test_window_slot_sized_for_its_delay():
+    short, _ = tdc.slots([0.0], 300e-12, 10e-12, win=1, delay=0.4e-9)
+    long, _ = tdc.slots([0.0], 300e-12, 10e-12, win=1)
+    assert short[0]["end"] - short[0]["start"] == pytest.approx((1.1 * 40 + 15) * 300e-12 + 4e-9)
+    assert long[0]["end"] - long[0]["start"] == pytest.approx((1.1 * 80 + 15) * 300e-12 + 4e-9)
+    # a full conversion takes no room for the delay
+    full, _ = tdc.slots([0.4e-9], 300e-12, 10e-12, delay=0.4e-9)
+    assert full == tdc.slots([0.4e-9], 300e-12, 10e-12)[0]
+    for delay in (0.0, -0.1e-9, 0.9e-9):
+        with pytest.raises(tdc.MeasureError):
+            tdc.slots([0.0], 300e-12, 10e-12, win=1, delay=delay)
+
+
 def fake_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in tdc.LEAVES))

@@ -217,6 +217,77 @@ def test_read_offset_garbled_fails():
         tdc_fit.read_offset(log, schedule, VDD, 9.6e-12)
 
 
+# ---------------------------------------------------------------- offset deck step
+
+def fake_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a b\n.ends\n" for name in tdc.LEAVES))
+    return netlist
+
+
+def write_raw(path, time, go_slow):
+    head = ("Title: step check\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+            f"No. Points: {len(time)}\nVariables:\n\t0\ttime\ttime\n\t1\tv(xdut.go_slow)\tvoltage\nBinary:\n")
+    data = np.column_stack([np.asarray(time, dtype="<f8"), np.asarray(go_slow, dtype="<f8")])
+    path.write_bytes(head.encode("latin-1") + data.tobytes())
+
+
+def test_offset_deck_forces_the_step_only_while_converting(tmp_path):
+    rings = {"steps": STEPS, "fast": FAST, "slow": SLOW}
+    text, schedule = tdc_fit.offset_deck(tmp_path / "h.spice", fake_netlist(tmp_path), TRIM, rings, short=True,
+                                         raw="fit_offset.raw")
+    stop = schedule[-1]["end"] + tdc.READY + 0.3e-9
+    assert f".tran 5e-11 {stop:.6g} 0 5e-11" in text.splitlines()
+    assert f"tforce={FAST[TRIM] / tdc.FORCE_DIVISOR:.6g}" in text
+    assert ".option klu" in text and "write fit_offset.raw v(xdut.go_slow)" in text
+    assert len(schedule) == 4 and "tgo3 trig v(xdut.go_slow)" in text and "pfast trig v(xdut.fast)" in text
+    # the measures sit before the analysis, and the control block after it
+    lines = text.splitlines()
+    tran = lines.index(f".tran 5e-11 {stop:.6g} 0 5e-11")
+    assert all(lines.index(line) < tran for line in lines if line.startswith(".meas"))
+    assert lines.index(".control") > tran
+
+
+def test_window_slots_leave_room_for_two_slow_laps():
+    # 290.8 ps slow laps give 581.6 ps of room, and the slot of the master falling with clk_c ends
+    # 1.1 times that many steps of 9.5 ps, 15 counts more and 4 ns later than its start
+    assert tdc_fit.window_room({"slow": SLOW}) == pytest.approx(581.6e-12)
+    assert tdc_fit.window_room({"slow": 500e-12}) == tdc.WINDOW_DELAY_MAX
+    rings = {"steps": STEPS, "fast": FAST, "slow": SLOW}
+    schedule, _ = tdc.slots([0.0], 295e-12, 9.5e-12, 1, tdc_fit.window_room(rings))
+    counts = 1.1 * 581.6e-12 / 9.5e-12 + 15
+    assert schedule[0]["end"] - schedule[0]["start"] == pytest.approx(counts * 295e-12 + 4e-9)
+    for garbled in ({}, {"slow": float("nan")}, {"slow": 20e-9}, None):
+        with pytest.raises(tdc_fit.FitError):
+            tdc_fit.window_room(garbled)
+
+
+def test_largest_step_known_answer(tmp_path):
+    # 4 ps while go_slow is high and 50 ps elsewhere; fast rings of 281 ps allow 4.68 ps
+    time = np.array([0, 50, 100, 104, 108, 112, 116, 166]) * 1e-12
+    write_raw(tmp_path / "ok.raw", time, [0, 0, 0, 1.2, 1.2, 1.2, 0, 0])
+    assert tdc_fit.largest_step(tmp_path / "ok.raw", 1.2, 281e-12) == pytest.approx(4e-12)
+    # the same steps with the rings still running into the 50 ps step fail
+    write_raw(tmp_path / "late.raw", time, [0, 0, 0, 1.2, 1.2, 1.2, 1.2, 0])
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.largest_step(tmp_path / "late.raw", 1.2, 281e-12)
+    # 4 ps is over the sixtieth of a 230 ps ring
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.largest_step(tmp_path / "ok.raw", 1.2, 230e-12)
+
+
+def test_largest_step_garbled_fails(tmp_path):
+    with pytest.raises(sim.SimError):
+        tdc_fit.largest_step(tmp_path / "none.raw", 1.2, 281e-12)
+    write_raw(tmp_path / "idle.raw", [0, 50e-12, 100e-12], [0, 0, 0])
+    with pytest.raises(tdc_fit.FitError):
+        tdc_fit.largest_step(tmp_path / "idle.raw", 1.2, 281e-12)
+    (tmp_path / "cut.raw").write_bytes(b"Title: x\nNo. Variables: 2\nNo. Points: 9\nFlags: real\n"
+                                       b"Variables:\n\t0\ttime\ttime\n\t1\tv(xdut.go_slow)\tvoltage\nBinary:\n")
+    with pytest.raises(sim.SimError):
+        tdc_fit.largest_step(tmp_path / "cut.raw", 1.2, 281e-12)
+
+
 # ---------------------------------------------------------------- predict
 
 FIT = {"steps": STEPS, "offset": OFFSET}
@@ -385,3 +456,43 @@ def test_ring_rerun_steps_under_the_sixtieth(monkeypatch, tmp_path):
     assert len(steps_taken) == 2
     assert steps_taken[1] == pytest.approx(0.98 * 250e-12 / 60, rel=1e-3)
     assert rings["tmax"] <= 250e-12 / 60
+
+
+def test_rings_at_listed_trims_keep_the_measured_step(monkeypatch, tmp_path):
+    # drifted rings 2 % slower: the slow ring and fast ring 10 are run, and the table that the loop
+    # relocks with at trim 10 is the measured step moved by the fit's own shift
+    decks = []
+
+    def fake_run(deck, folder, name, allow_failed=()):
+        decks.append(deck)
+        return ring_log(slow=1.02 * SLOW, fast=[1.02 * period + (0.3e-12 if code == 10 else 0.0)
+                                                 for code, period in enumerate(FAST)]), 1.0
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setattr(tdc_fit, "_run", fake_run)
+    fit = {"fast_periods": FAST, "ring_steps": STEPS, "converter_step": STEPS[10] - 0.25e-12, "trim": 10}
+    rings = tdc_fit.ring_steps(header, tmp_path / "cells.spice", tmp_path, [fit["trim"]], fit)
+    assert "xfast10 " in decks[0] and "xfast3 " not in decks[0] and "xslow " in decks[0]
+    assert rings["measured"] == [10] and len(rings["steps"]) == len(rings["fast"]) == 16
+    measured = 1.02 * SLOW - (1.02 * FAST[10] + 0.3e-12)
+    assert rings["steps"][10] == pytest.approx(measured)
+    shift = fit["converter_step"] - fit["ring_steps"][10]
+    assert rings["steps"][10] + shift == pytest.approx(measured - 0.25e-12)
+    # the other codes scale with the measured ring
+    ratio = (1.02 * FAST[10] + 0.3e-12) / FAST[10]
+    assert rings["fast"][3] == pytest.approx(FAST[3] * ratio)
+    assert rings["steps"][3] == pytest.approx(1.02 * SLOW - FAST[3] * ratio)
+
+
+def test_rings_at_listed_trims_need_a_reference(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setattr(tdc_fit, "_run", lambda *args: (ring_log(), 1.0))
+    for trims, reference in (([10], None), ([10], {"fast_periods": FAST[:15]}), ([], {"fast_periods": FAST}),
+                             ([16], {"fast_periods": FAST}), ([True], {"fast_periods": FAST})):
+        with pytest.raises(tdc_fit.FitError):
+            tdc_fit.ring_steps(header, tmp_path / "cells.spice", tmp_path, trims, reference)
+    # all 16 listed need no reference and measure every ring
+    rings = tdc_fit.ring_steps(header, tmp_path / "cells.spice", tmp_path, range(16))
+    assert rings["steps"] == pytest.approx(STEPS)
