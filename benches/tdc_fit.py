@@ -29,7 +29,7 @@ FIT_POINTS       = 3        # conversions a third of a step apart pin the offset
 FIT_WINDOW       = 1        # offset from window conversions, the ones that TRACK makes
 SHORT_COUNTS     = 16       # a window this many steps inside D is converted too
 INSITU_RISES     = (4, 24)   # inside the shortest fit conversion, 39 laps at ff_cold with trim 7
-DELAY_LAPS       = 2.0      # window slots leave room for D up to this many slow laps, 1.34 to 1.39 measured
+DELAY_LAPS       = 2.0      # room for D in window slots, in slow laps; the window check deck gave 1.34 to 1.39
 STEPS_PER_PERIOD = 60
 STEP_MARGIN      = 0.98
 
