@@ -264,7 +264,9 @@ def deck(header, netlist, period, writes, bus_delay=None, tmax=20e-12, probes=()
               "xwout out 0 cparasitic c=4f",
               "xwl   outl 0 cparasitic c=25f", ""]
 
-    lines += [".option method=trap",
+    # KLU, because ngspice's default solver turned every node into NaN in the operating point at
+    # ss, -40 C and 1.14 V, where the rppd and the MIM capacitor's 55 mohm inner node meet at drive.
+    lines += [".option method=trap klu",
               f".tran {tmax:.3g} {stop:.6g}",
               ".meas tran drive_edge trig v(drive) val='0.2*vdd' rise=3 targ v(drive) val='0.8*vdd' rise=3",
               ".control",
