@@ -159,8 +159,10 @@ xhold  hold   vbus  0 sg13g2_tielo
 * The dynamic nodes of div4 and of the registers have no DC path, and with
 * them 6 of 30 samples found no operating point and ended in NaN. A 1 Tohm
 * shunt on every node gives each a path; it moved no stage delay by more than
-* 0.06 ps in a sample that converged without it.
-.option method=trap rshunt=1e12
+* 0.06 ps in a sample that converged without it. KLU solves the operating point:
+* with ngspice's default solver every node of sample 20 went to NaN in gmin and
+* source stepping, and the same draw gives 14.06 ps with or without the nodesets.
+.option method=trap klu rshunt=1e12
 .tran 1p {tstop} 0 {tmax}
 
 .control

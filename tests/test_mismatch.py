@@ -102,3 +102,9 @@ def test_only_div4_is_held():
     held = settings(statements(ROOT / "benches" / "mismatch.sp"), ".ic")
     assert held
     assert all(node.startswith("xdiv.") for node in held)
+
+
+def test_operating_point_uses_klu():
+    options = [line.split()[1:] for line in statements(ROOT / "benches" / "mismatch.sp")
+               if line.split()[0].lower() == ".option"]
+    assert any("klu" in [word.lower() for word in words] for words in options)

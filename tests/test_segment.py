@@ -355,3 +355,14 @@ def test_close_times_without_clock_fails():
 def waves_error():
     from benches import waves
     return waves.WaveError
+
+
+def test_deck_solves_with_klu(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "netlist.spice"
+    header.write_text(".param vdd=1.2\n")
+    netlist.write_text(".subckt dl_segment in out\n.ends\n")
+    writes, _ = segment.schedule(settle=2, gated=2)
+    text = segment.deck(header, netlist, 1.876e-9, writes)
+    options = [line.split()[1:] for line in text.splitlines() if line.lower().startswith(".option")]
+    assert options == [["method=trap", "klu"]]
