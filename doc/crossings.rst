@@ -9,8 +9,10 @@ The sign-off corners pair slow transistors with the low supply, heat and worst-c
 fast transistors with the high supply, cold and best-case passives (ff_cold). The specification's ranges
 (1.14 to 1.26 V, -40 to 125 °C, either passive corner with either transistor corner) allow other
 pairings, and each block's shortest bench was run once at four of them, outside CI. Every figure here
-comes from the schematic (transistors with junction areas and the kit's wire-load capacitors). No
-circuit or bench was changed for these runs. Each bench's CPU line is that of the Arovern architecture
+comes from the schematic (transistors with junction areas and the kit's wire-load capacitors). The
+earlier runs of sections 3 to 7 changed no circuit or bench. The later runs through the review
+configuration (sections 3, 7 and 9) found that the segment deck lost its operating point at slow_cold,
+so that deck now solves with KLU (section 9). Each bench's CPU line is that of the Arovern architecture
 (section 6).
 
 1. Crossings
@@ -40,21 +42,23 @@ Crossing      Run
 ============  =======================================================================================
 slow_cold     ``signoff sim signoff/arovern.toml BENCH --corner ss_hot --at temp=-40``
 fast_hot_low  ``signoff sim signoff/arovern.toml BENCH --corner ff_cold --at temp=125 --at vdd=1.14``
-slow_bcs      ss_hot deck by hand, res, cap and hbt bcs, 125 °C
-fast_wcs      ff_cold deck by hand, res, cap and hbt wcs, -40 °C, 1.26 V
+slow_bcs      ``signoff sim review/crossings.toml BENCH --corner slow_bcs``
+fast_wcs      ``signoff sim review/crossings.toml BENCH --corner fast_wcs``
 ============  =======================================================================================
 
-signoff cannot set the passives apart from a defined corner. ``--at`` sets the supply, the temperature or
-a deck parameter, so ``--at res=bcs --at cap=bcs --at hbt=bcs`` on ss_hot wrote ``.param res=bcs`` and
-kept the wcs library sections, and the segment bench's deck stopped with "Undefined parameter [bcs]".
-The passive crossings were therefore run by hand. The deck that signoff wrote for the nearest transistor
-crossing (for the segment bench, the header that signoff hands it) was taken with the RES, CAP and HBT
-library sections swapped and with the temperature, supply and frequency set on every line where signoff
-writes them. Note that signoff writes the supply and the frequency in the header and again at the end of
-the deck, and the last line wins. Each deck ran in ngspice with signoff's own ``.spiceinit``, and the
-bench's own post script or command printed the figures. The hand route was checked by rerunning the
-ripple deck of slow_cold unchanged, which gave the same figures to the last printed digit (27.265 ps,
-621.953 ps).
+``--at`` sets the supply, the temperature or a deck parameter, but not the passive corners. The review
+configuration ``review/crossings.toml`` includes ``signoff/arovern.toml`` and adds the four crossings as
+corners, each with its transistor section, temperature, supply and passive sections, so ``signoff sim``
+writes every deck of a bench at a crossing itself. CI does not read it, since CI runs only the
+configurations under ``signoff/``. The model bench and the passive crossings of the segment, tdc and
+noise benches were run through it (section 9). Its header for slow_bcs holds ``mos_ss``, ``res_bcs``,
+``cap_bcs`` and ``hbt_bcs`` at 125 °C and 1.14 V.
+
+The ripple and glitch figures of slow_bcs and fast_wcs below come from an earlier route, before the
+review configuration existed. The deck that signoff wrote for the nearest transistor crossing was taken
+with the RES, CAP and HBT library sections swapped and with the temperature, supply and frequency set on
+every line where signoff writes them, and ran in ngspice with signoff's own ``.spiceinit``. These runs
+were not repeated through the review configuration.
 
 The clock path bench (``benches/clkpath.py``) takes only a defined corner (``--corner``, ``--mhz``) and
 builds its own header from the corner table, so it cannot run at a crossing by itself. It was run by a
@@ -66,9 +70,33 @@ runs.
 3. Delay segment
 ----------------
 
-The segment bench gave the figures below at 533 MHz. The limits are 469 ps at most at the shortest
-code, 625 ps at least at the longest, and a fine span of at least one coarse step. The bench's CPU line
-is 10 CPU-minutes (600 s).
+The segment bench gave the figures below at 533 MHz through the review configuration, at every crossing,
+on the present schematic, which no longer carries the segment's wire loads. The runs were made at
+553a2fe, where the segment deck solves with KLU. The limits are 469 ps at most at the shortest code,
+625 ps at least at the longest, and a fine span of at least one coarse step. The bench's CPU line is
+10 CPU-minutes (600 s).
+
+============  =========  =========  =========  ===========  ============  ==============  ===========  =====
+Crossing      min_delay  max_delay  fine_span  coarse_step  fine_lsb_min  fine_reversals  gated_jumps  cpu_s
+              (ps)       (ps)       (steps)    (ps)         (ps)                                       \(s)
+============  =========  =========  =========  ===========  ============  ==============  ===========  =====
+slow_cold     153.9      1383       1.539      141.0        7.030         0               2            93.42
+fast_hot_low  101.3      841.5      1.637      86.26        8.156         0               0            100.2
+slow_bcs      152.4      1258       1.483      129.4        8.260         0               0            81.57
+fast_wcs      84.28      726.1      1.760      71.92        6.822         0               0            87.55
+============  =========  =========  =========  ===========  ============  ==============  ===========  =====
+
+Every row holds at every crossing. The narrowest fine span (1.483 steps) is at slow_bcs, the longest
+line (1383 ps) at slow_cold and the shortest (726.1 ps) at fast_wcs. The two gated jumps at slow_cold
+are no captured word. In the six cycles with we low after the top word the delay rose from 1347.5 to
+1382.7 ps in steps of 4.7 to 9.6 ps, as the filtered supply settled, and two of those steps passed half
+of that crossing's 15.2 ps fine LSB. A captured inverse word would move the delay by coarse steps. The
+run at slow_bcs before the change to KLU (50e16b7) gave the same figures to the last printed digit in 85.84 s,
+and ``signoff sim signoff/arovern.toml segment --corner ss_hot`` after it gave 158.1 ps, 1340 ps and
+1.622 steps in 79.21 s, as in the CI run of a clean clone at 28bf172.
+
+The earlier runs below were made on the schematic that still carried the segment's wire loads, with the
+passive crossings on decks edited by hand (section 2).
 
 ============  =========  =========  =========  ===========  ============  ==============  ===========  =====
 Crossing      min_delay  max_delay  fine_span  coarse_step  fine_lsb_min  fine_reversals  gated_jumps  cpu_s
@@ -79,9 +107,6 @@ fast_hot_low  156.4      946        1.688      92.3         9.723         0     
 slow_bcs      231.1      1390       1.365      139.5        9.750         0               0            82.5
 fast_wcs      125.2      782.5      1.573      77.23        7.177         0               0            85.0
 ============  =========  =========  =========  ===========  ============  ==============  ===========  =====
-
-Every row holds at every crossing. The narrowest fine span (1.257 steps) and the longest line (1458 ps)
-are at slow_cold, and the shortest line (782.5 ps) is at fast_wcs.
 
 4. Slave path under supply ripple
 ---------------------------------
@@ -219,6 +244,40 @@ Pulses                          slow_cold   fast_hot_low
 Each wrong reading at slow_cold is 256 low (bit 8 not set), and each at fast_hot_low is 512 low (bit 9
 not set). Every conversion kept its largest time step below a sixtieth of the fast ring's period. The
 run at slow_cold took 1872 s of CPU, over the bench's line, and the run at fast_hot_low 1389 s.
+
+9. Loop model at the crossings
+------------------------------
+
+The model bench (``signoff sim review/crossings.toml model --corner NAME``) fits the phase-domain model to
+the corner's schematic decks (the converter's rings and window conversions, the segment deck that
+benches/segment.py builds, the master path in place at 400 and 533 MHz, and a 10 °C drift) and judges
+lock_time and relock_drift on the model. It was run once at each crossing. The limits are a lock time of
+at most 2 µs and at most 20 updates to relock. The bench's CPU line is 8 CPU-minutes (480 s). The model
+bench's decks are being changed for CPU at the same time on other branches, so these figures belong to
+the commit named in the table.
+
+============  =======  ===========  =========  ==============  ====  =======
+Crossing      Commit   Decks        lock_time  relock_updates  trim  cpu_s
+                       solved       (µs)                             \(s)
+============  =======  ===========  =========  ==============  ====  =======
+slow_cold     297bcee  11 of 11     0.97       0               12    1145.78
+fast_hot_low  553a2fe  11 of 11     0.83       1               9     1094.42
+slow_bcs      553a2fe  11 of 11     1.22       0               12    1214.52
+fast_wcs      FASTWCS_ROW
+============  =======  ===========  =========  ==============  ====  =======
+
+Both rows hold at every crossing in the table. The two commits differ only in the mismatch deck, which the model bench does not run. Every deck found
+its operating point, some after dynamic gmin stepping, and every run took more than twice the bench's
+CPU line, as at the sign-off corners (open item ``model_bench_cpu``).
+
+Before the change to KLU the run at slow_cold (50e16b7) stopped after the converter fit, because the
+segment deck found no operating point. Gmin stepping and source stepping failed, ngspice ended with
+"Transient op failed, timestep too small", and every node of the deck read NaN, the source buffer's
+inner node first among them. No cpu_s was printed. The same deck, cut to its operating point, converged
+at the first iteration with KLU, with an ideal resistor in place of the source network's rppd, or with
+an ideal capacitor in place of its MIM capacitor, but not with nodesets or initial conditions on the
+source network's nodes. The segment deck therefore names KLU, as the model bench's path deck and the
+clock path bench's decks already did.
 
 8. Open items
 -------------
