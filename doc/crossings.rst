@@ -11,8 +11,8 @@ fast transistors with the high supply, cold and best-case passives (ff_cold). Th
 pairings, and each block's shortest bench was run once at four of them, outside CI. Every figure here
 comes from the schematic (transistors with junction areas and the kit's wire-load capacitors). The
 earlier runs of sections 3 to 7 changed no circuit or bench. The later runs through the review
-configuration (sections 3, 7 and 9) found that the segment deck lost its operating point at slow_cold,
-so that deck now solves with KLU (section 9). Each bench's CPU line is that of the Arovern architecture
+configuration (sections 3, 7, 8 and 10) found that the segment deck lost its operating point at slow_cold,
+so that deck now solves with KLU (section 8). Each bench's CPU line is that of the Arovern architecture
 (section 6).
 
 1. Crossings
@@ -51,7 +51,7 @@ configuration ``review/crossings.toml`` includes ``signoff/arovern.toml`` and ad
 corners, each with its transistor section, temperature, supply and passive sections, so ``signoff sim``
 writes every deck of a bench at a crossing itself. CI does not read it, since CI runs only the
 configurations under ``signoff/``. The model bench and the passive crossings of the segment, tdc and
-noise benches were run through it (section 9). Its header for slow_bcs holds ``mos_ss``, ``res_bcs``,
+noise benches were run through it (sections 3, 7, 8 and 10). Its header for slow_bcs holds ``mos_ss``, ``res_bcs``,
 ``cap_bcs`` and ``hbt_bcs`` at 125 °C and 1.14 V.
 
 The ripple and glitch figures of slow_bcs and fast_wcs below come from an earlier route, before the
@@ -211,8 +211,8 @@ The replica misses its 5 ps budget at every crossing, as at the sign-off corners
 7. Time-to-digital converter
 ----------------------------
 
-The tdc bench ran at the two transistor crossings only, because a run takes about half an hour of CPU.
-The limits are a step of 8 to 20 ps at the selected trim, no reversals and a range of at least 2500 ps.
+The tdc bench ran at the transistor crossings in the earlier runs and at the passive crossings through
+the review configuration at 553a2fe. The limits are a step of 8 to 20 ps at the selected trim, no reversals and a range of at least 2500 ps.
 The bench's CPU line is 25 CPU-minutes (1500 s).
 
 ============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
@@ -221,31 +221,40 @@ Crossing      step   trim  trims_visited  n_ref  range   reversals  counter_erro
 ============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
 slow_cold     8.310  12    2              167    2598.8  1          3               6.244         6.494      1872
 fast_hot_low  9.798  8     1              138    2598.9  0          2               3.885         4.245      1389
+slow_bcs      10.06  12    2              139    2598.7  0          2               6.333         6.558      1579
+fast_wcs      9.406  8     1              142    2599.1  0          2               3.099         3.390      1577
 ============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
 
-The step and the range hold at both crossings. At slow_cold one reversal misses tdc_monotonic. It comes
+The step and the range hold at every crossing, and tdc_monotonic at every crossing but slow_cold. At slow_cold one reversal misses tdc_monotonic. It comes
 from the counter alone, whose halt readings are given below. After 256 pulses the counter read 0, and
 256 counts (about 2.0 ns on this crossing's conversions) lie inside a full period at 400 MHz, so the
 reading is judged as a reversal. counter_errors counts every wrong reading, and those above the
 full-period count are judged there only.
 
-==============================  ==========  ============
-Pulses                          slow_cold   fast_hot_low
-==============================  ==========  ============
-1, 7, 8, 15, 16, 127, 128, 255  as counted  as counted
-256                             0           256
-511                             511         511
-512                             256         0
-1023                            1023        1023
-1024                            768         512
-1025                            1025        1025
-==============================  ==========  ============
+==============================  ==========  ============  ==========  ==========
+Pulses                          slow_cold   fast_hot_low  slow_bcs    fast_wcs
+==============================  ==========  ============  ==========  ==========
+1, 7, 8, 15, 16, 127, 128, 255  as counted  as counted    as counted  as counted
+256                             0           256           256         256
+511                             511         511           511         511
+512                             256         0             0           none (a)
+1023                            1023        1023          1023        1023
+1024                            768         512           512         none (a)
+1025                            1025        1025          1025        1025
+==============================  ==========  ============  ==========  ==========
 
-Each wrong reading at slow_cold is 256 low (bit 8 not set), and each at fast_hot_low is 512 low (bit 9
-not set). Every conversion kept its largest time step below a sixtieth of the fast ring's period. The
-run at slow_cold took 1872 s of CPU, over the bench's line, and the run at fast_hot_low 1389 s.
+(a) At fast_wcs bit 8 sat at 0.77 and 0.74 of the supply at the halt, so these readings gave no word.
 
-9. Loop model at the crossings
+Each wrong reading at slow_cold is 256 low (bit 8 not set), and each at fast_hot_low and slow_bcs is
+512 low (bit 9 not set). At fast_wcs the readings after 512 and 1024 pulses gave no word, because bit 8
+sat between the rails at the halt, so the top bits settle late there too (open item
+``counter_top_bits``). These
+readings lie above the full-period count at every crossing but slow_cold, so they are judged as
+counter_errors only. Every conversion kept its largest time step below a sixtieth of the fast ring's
+period. The runs at slow_cold (1872 s), slow_bcs (1579 s) and fast_wcs (1577 s) took more CPU than the
+bench's line, and the run at fast_hot_low 1389 s.
+
+8. Loop model at the crossings
 ------------------------------
 
 The model bench (``signoff sim review/crossings.toml model --corner NAME``) fits the phase-domain model to
@@ -263,12 +272,22 @@ Crossing      Commit   Decks        lock_time  relock_updates  trim  cpu_s
 slow_cold     297bcee  11 of 11     0.97       0               12    1145.78
 fast_hot_low  553a2fe  11 of 11     0.83       1               9     1094.42
 slow_bcs      553a2fe  11 of 11     1.22       0               12    1214.52
-fast_wcs      FASTWCS_ROW
+fast_wcs      553a2fe  3 of 3       none       none            none  none
 ============  =======  ===========  =========  ==============  ====  =======
 
-Both rows hold at every crossing in the table. The two commits differ only in the mismatch deck, which the model bench does not run. Every deck found
-its operating point, some after dynamic gmin stepping, and every run took more than twice the bench's
-CPU line, as at the sign-off corners (open item ``model_bench_cpu``).
+Both rows hold at the three crossings that gave figures. The two commits differ only in the mismatch
+deck, which the model bench does not run. Every deck found its operating point, some after dynamic gmin
+stepping, and every run took more than twice the bench's CPU line, as at the sign-off corners (open item
+``model_bench_cpu``).
+
+At fast_wcs the bench stopped in the converter fit (benches/tdc_fit.py), after its two ring decks
+(19.8 and 22.5 s of CPU) and its window conversions (641.4 s), with "the window 135.4 ps long read 22
+against 24". The fit's shortest window, 16 steps inside D, must read within one count of the law that the
+other window conversions give, and it read two counts low. Each of the three decks found its operating
+point, so the fit, not a deck's start, stopped the run, and lock_time and relock_drift have no figure at
+that crossing. The bench printed no cpu_s, and its three decks took 683.7 s. The cause is not found yet. The
+window, 135.4 ps, is shorter than the plan's shortest convertible interval of 0.2 ns, and the front
+end's reading of such a window has not been checked at this crossing (open item ``model_fast_wcs``).
 
 Before the change to KLU the run at slow_cold (50e16b7) stopped after the converter fit, because the
 segment deck found no operating point. Gmin stepping and source stepping failed, ngspice ended with
@@ -279,11 +298,13 @@ an ideal capacitor in place of its MIM capacitor, but not with nodesets or initi
 source network's nodes. The segment deck therefore names KLU, as the model bench's path deck and the
 clock path bench's decks already did.
 
-8. Open items
+9. Open items
 -------------
 
 The crossings leave the items below open. Each is given with the key and reason under which it belongs
-in the open items, beside the rows already there.
+in the open items, beside the rows already there. The earlier item ``passive_crossings`` is closed,
+because the review configuration runs every bench at the passive crossings through ``signoff sim``, and
+``tdc_passive_crossings`` is closed by the runs of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -299,11 +320,11 @@ in the open items, beside the rows already there.
      - Widens the existing item. At ff, 125 °C and 1.14 V the supply-keyed ss code leaves CLK90 224 ps (400 MHz) and 171 ps (533 MHz) early, so the ripple jitter at that crossing is not known.
    * - ``replica_edge``
      - Widens the existing item. path_rep is 33.4 ps faster than the slave path at ss, -40 °C and 1.14 V.
-   * - ``passive_crossings``
-     - tool: signoff sim sets no passive corner apart from a defined corner (--at res=bcs becomes a deck parameter), so the passive crossings stand on decks run by hand with the library sections swapped.
    * - ``clkpath_crossings``
      - The clock path bench takes only a defined corner and prints no cpu_s, so its crossing runs need a driver outside the project.
-   * - ``tdc_passive_crossings``
-     - The tdc bench has not been run at the passive crossings (ss with bcs, ff with wcs).
    * - ``tdc_bench_cpu``
-     - Widens the existing item. The tdc bench took 1,872 s at ss, -40 °C and 1.14 V against its line of 1,500 s.
+     - Widens the existing item. The tdc bench took 1,872 s at ss, -40 °C and 1.14 V and 1,579 s at ss, 125 °C and 1.14 V with bcs passives, against its line of 1,500 s.
+   * - ``model_fast_wcs``
+     - At ff, -40 °C and 1.26 V with wcs passives the model bench's converter fit reads its shortest window (135.4 ps) at 22 counts against 24, so lock_time and relock_drift have no figure there.
+   * - ``model_bench_cpu``
+     - Widens the existing item. The model bench took 1,094 to 1,215 s at the crossings, against its line of 480 s.
