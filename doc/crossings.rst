@@ -11,7 +11,7 @@ fast transistors with the high supply, cold and best-case passives (ff_cold). Th
 pairings, and each block's shortest bench was run once at four of them, outside CI. Every figure here
 comes from the schematic (transistors with junction areas and the kit's wire-load capacitors). The
 earlier runs of sections 3 to 7 changed no circuit or bench. The later runs through the review
-configuration (sections 3, 7, 8 and 10) found that the segment deck lost its operating point at slow_cold,
+configuration (sections 3, 7, 8 and 9) found that the segment deck lost its operating point at slow_cold,
 so that deck now solves with KLU (section 8). Each bench's CPU line is that of the Arovern architecture
 (section 6).
 
@@ -50,9 +50,9 @@ fast_wcs      ``signoff sim review/crossings.toml BENCH --corner fast_wcs``
 configuration ``review/crossings.toml`` includes ``signoff/arovern.toml`` and adds the four crossings as
 corners, each with its transistor section, temperature, supply and passive sections, so ``signoff sim``
 writes every deck of a bench at a crossing itself. CI does not read it, since CI runs only the
-configurations under ``signoff/``. The model bench and the passive crossings of the segment, tdc and
-noise benches were run through it (sections 3, 7, 8 and 10). Its header for slow_bcs holds ``mos_ss``, ``res_bcs``,
-``cap_bcs`` and ``hbt_bcs`` at 125 °C and 1.14 V.
+configurations under ``signoff/``. The segment and model benches at every crossing, and the tdc and noise
+benches at the passive crossings, were run through it (sections 3, 7, 8 and 9). Its header for slow_bcs
+holds ``mos_ss``, ``res_bcs``, ``cap_bcs`` and ``hbt_bcs`` at 125 °C and 1.14 V.
 
 The ripple and glitch figures of slow_bcs and fast_wcs below come from an earlier route, before the
 review configuration existed. The deck that signoff wrote for the nearest transistor crossing was taken
@@ -298,8 +298,29 @@ an ideal capacitor in place of its MIM capacitor, but not with nodesets or initi
 source network's nodes. The segment deck therefore names KLU, as the model bench's path deck and the
 clock path bench's decks already did.
 
-9. Open items
--------------
+9. Random jitter
+----------------
+
+The noise bench ran at the passive crossings only, through the review configuration at 553a2fe. It
+searches the slave's code nearest a quarter period at the crossing and gives the random jitter that the
+90-degree path adds. The limit is 2.0 ps rms. The bench's CPU line is 6 CPU-minutes (360 s).
+
+========  =====  =============  =============  ======  =========  ==========  ==========  =====
+Crossing  Clock  Code           quarter_error  rj_rms  rj_clk_rx  rj_segment  rj_out_drv  cpu_s
+          (MHz)  (coarse/fine)  (ps)           (ps)    (ps)       (ps)        (ps)        \(s)
+========  =====  =============  =============  ======  =========  ==========  ==========  =====
+slow_bcs  400    27 (1/11)      -2.497         0.2846  0.06103    0.2471      0.1269      179.5
+slow_bcs  533    10 (0/10)      4.755          0.2154  0.06459    0.1632      0.1243      132.6
+fast_wcs  400    91 (5/11)      -3.502         0.1566  0.05560    0.1409      0.03942     219.1
+fast_wcs  533    46 (2/14)      2.907          0.1495  0.03739    0.1270      0.06920     192.1
+========  =====  =============  =============  ======  =========  ==========  ==========  =====
+
+Every run meets the limit, with 0.2846 ps at most (slow_bcs, 400 MHz), and the segment gives the
+largest part in each. Every deck found its operating point, some after dynamic gmin stepping, and every
+run took less CPU than the bench's line.
+
+10. Open items
+--------------
 
 The crossings leave the items below open. Each is given with the key and reason under which it belongs
 in the open items, beside the rows already there. The earlier item ``passive_crossings`` is closed,
