@@ -72,9 +72,9 @@ runs.
 
 The segment bench gave the figures below at 533 MHz through the review configuration, at every crossing,
 on the present schematic, which no longer carries the segment's wire loads. The runs were made at
-553a2fe, where the segment deck solves with KLU. The limits are 469 ps at most at the shortest code,
-625 ps at least at the longest, and a fine span of at least one coarse step. The bench's CPU line is
-10 CPU-minutes (600 s).
+553a2fe, where the segment deck solves with KLU. The limits are 469 ps at most at the shortest code, 625
+ps at least at the longest, and a fine span of at least one coarse step. The bench's CPU line is 10 CPU-
+minutes (600 s).
 
 ============  =========  =========  =========  ===========  ============  ==============  ===========  =====
 Crossing      min_delay  max_delay  fine_span  coarse_step  fine_lsb_min  fine_reversals  gated_jumps  cpu_s
@@ -86,12 +86,12 @@ slow_bcs      152.4      1258       1.483      129.4        8.260         0     
 fast_wcs      84.28      726.1      1.760      71.92        6.822         0               0            87.55
 ============  =========  =========  =========  ===========  ============  ==============  ===========  =====
 
-Every row holds at every crossing. The narrowest fine span (1.483 steps) is at slow_bcs, the longest
-line (1383 ps) at slow_cold and the shortest (726.1 ps) at fast_wcs. The two gated jumps at slow_cold
-are no captured word. In the six cycles with we low after the top word the delay rose from 1347.5 to
-1382.7 ps in steps of 4.7 to 9.6 ps, as the filtered supply settled, and two of those steps passed half
-of that crossing's 15.2 ps fine LSB. A captured inverse word would move the delay by coarse steps. The
-run at slow_bcs before the change to KLU (50e16b7) gave the same figures to the last printed digit in 85.84 s,
+Every row holds at every crossing. The narrowest fine span (1.483 steps) is at slow_bcs, the longest line
+(1383 ps) at slow_cold and the shortest (726.1 ps) at fast_wcs. The two gated jumps at slow_cold are no
+captured word. In the six cycles with we low after the top word the delay rose from 1347.5 to 1382.7 ps
+in steps of 4.7 to 9.6 ps, as the filtered supply settled, and two of those steps passed half of that
+crossing's 15.2 ps fine LSB. A captured inverse word would move the delay by coarse steps. The run at
+slow_bcs before the change to KLU (50e16b7) gave the same figures to the last printed digit in 85.84 s,
 and ``signoff sim signoff/arovern.toml segment --corner ss_hot`` after it gave 158.1 ps, 1340 ps and
 1.622 steps in 79.21 s, as in the CI run of a clean clone at 28bf172.
 
@@ -212,8 +212,8 @@ The replica misses its 5 ps budget at every crossing, as at the sign-off corners
 ----------------------------
 
 The tdc bench ran at the transistor crossings in the earlier runs and at the passive crossings through
-the review configuration at 553a2fe. The limits are a step of 8 to 20 ps at the selected trim, no reversals and a range of at least 2500 ps.
-The bench's CPU line is 25 CPU-minutes (1500 s).
+the review configuration at 553a2fe. The limits are a step of 8 to 20 ps at the selected trim, no
+reversals and a range of at least 2500 ps. The bench's CPU line is 25 CPU-minutes (1500 s).
 
 ============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
 Crossing      step   trim  trims_visited  n_ref  range   reversals  counter_errors  largest_step  t_fast_60  cpu_s
@@ -225,11 +225,11 @@ slow_bcs      10.06  12    2              139    2598.7  0          2           
 fast_wcs      9.406  8     1              142    2599.1  0          2               3.099         3.390      1577
 ============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
 
-The step and the range hold at every crossing, and tdc_monotonic at every crossing but slow_cold. At slow_cold one reversal misses tdc_monotonic. It comes
-from the counter alone, whose halt readings are given below. After 256 pulses the counter read 0, and
-256 counts (about 2.0 ns on this crossing's conversions) lie inside a full period at 400 MHz, so the
-reading is judged as a reversal. counter_errors counts every wrong reading, and those above the
-full-period count are judged there only.
+The step and the range hold at every crossing, and tdc_monotonic at every crossing but slow_cold. At
+slow_cold one reversal misses tdc_monotonic. It comes from the counter alone, whose halt readings are
+given below. After 256 pulses the counter read 0, and 256 counts (about 2.0 ns on this crossing's
+conversions) lie inside a full period at 400 MHz, so the reading is judged as a reversal. counter_errors
+counts every wrong reading, and those above the full-period count are judged there only.
 
 ==============================  ==========  ============  ==========  ==========
 Pulses                          slow_cold   fast_hot_low  slow_bcs    fast_wcs
@@ -280,14 +280,14 @@ deck, which the model bench does not run. Every deck found its operating point, 
 stepping, and every run took more than twice the bench's CPU line, as at the sign-off corners (open item
 ``model_bench_cpu``).
 
-At fast_wcs the bench stopped in the converter fit (benches/tdc_fit.py), after its two ring decks
-(19.8 and 22.5 s of CPU) and its window conversions (641.4 s), with "the window 135.4 ps long read 22
-against 24". The fit's shortest window, 16 steps inside D, must read within one count of the law that the
-other window conversions give, and it read two counts low. Each of the three decks found its operating
-point, so the fit, not a deck's start, stopped the run, and lock_time and relock_drift have no figure at
-that crossing. The bench printed no cpu_s, and its three decks took 683.7 s. The cause is not found yet. The
-window, 135.4 ps, is shorter than the plan's shortest convertible interval of 0.2 ns, and the front
-end's reading of such a window has not been checked at this crossing (open item ``model_fast_wcs``).
+At fast_wcs the bench stopped in the converter fit (benches/tdc_fit.py), after its two ring decks (19.8
+and 22.5 s of CPU) and its window conversions (641.4 s), with "the window 135.4 ps long read 22 against
+24". The fit's shortest window, 16 steps inside D, must read within one count of the law that the other
+window conversions give, and it read two counts low. Each of the three decks found its operating point,
+so the fit, not a deck's start, stopped the run, and lock_time and relock_drift have no figure at that
+crossing. The bench printed no cpu_s, and its three decks took 683.7 s. The cause is not found yet. The
+window, 135.4 ps, is shorter than the plan's shortest convertible interval of 0.2 ns, and the front end's
+reading of such a window has not been checked at this crossing (open item ``model_fast_wcs``).
 
 Before the change to KLU the run at slow_cold (50e16b7) stopped after the converter fit, because the
 segment deck found no operating point. Gmin stepping and source stepping failed, ngspice ended with
