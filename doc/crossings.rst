@@ -72,7 +72,7 @@ runs.
 
 The segment bench gave the figures below at 533 MHz through the review configuration, at every crossing,
 on the present schematic, which no longer carries the segment's wire loads. The runs were made at
-553a2fe, where the segment deck solves with KLU. The limits are 469 ps at most at the shortest code, 625
+b48b4d0, where the segment deck solves with KLU. The limits are 469 ps at most at the shortest code, 625
 ps at least at the longest, and a fine span of at least one coarse step. The bench's CPU line is 10 CPU-
 minutes (600 s).
 
@@ -212,7 +212,7 @@ The replica misses its 5 ps budget at every crossing, as at the sign-off corners
 ----------------------------
 
 The tdc bench ran at the transistor crossings in the earlier runs and at the passive crossings through
-the review configuration at 553a2fe. The limits are a step of 8 to 20 ps at the selected trim, no
+the review configuration at b48b4d0. The limits are a step of 8 to 20 ps at the selected trim, no
 reversals and a range of at least 2500 ps. The bench's CPU line is 25 CPU-minutes (1500 s).
 
 ============  =====  ====  =============  =====  ======  =========  ==============  ============  =========  =====
@@ -269,10 +269,10 @@ the commit named in the table.
 Crossing      Commit   Decks        lock_time  relock_updates  trim  cpu_s
                        solved       (µs)                             \(s)
 ============  =======  ===========  =========  ==============  ====  =======
-slow_cold     297bcee  11 of 11     0.97       0               12    1145.78
-fast_hot_low  553a2fe  11 of 11     0.83       1               9     1094.42
-slow_bcs      553a2fe  11 of 11     1.22       0               12    1214.52
-fast_wcs      553a2fe  3 of 3       none       none            none  none
+slow_cold     6e49742  11 of 11     0.97       0               12    1145.78
+fast_hot_low  b48b4d0  11 of 11     0.83       1               9     1094.42
+slow_bcs      b48b4d0  11 of 11     1.22       0               12    1214.52
+fast_wcs      b48b4d0  3 of 3       none       none            none  none
 ============  =======  ===========  =========  ==============  ====  =======
 
 Both rows hold at the three crossings that gave figures. The two commits differ only in the mismatch
@@ -301,7 +301,7 @@ clock path bench's decks already did.
 9. Random jitter
 ----------------
 
-The noise bench ran at the passive crossings only, through the review configuration at 553a2fe. It
+The noise bench ran at the passive crossings only, through the review configuration at b48b4d0. It
 searches the slave's code nearest a quarter period at the crossing and gives the random jitter that the
 90-degree path adds. The limit is 2.0 ps rms. The bench's CPU line is 6 CPU-minutes (360 s).
 
