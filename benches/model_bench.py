@@ -28,7 +28,7 @@ TEMP_RANGE     = (-40.0, 125.0)
 SWEEP_COARSE   = 3              # fine sweep taken whole at this coarse code
 SETTLE_CYCLES  = 3
 PATH_CYCLES    = 3              # clk_t cycles a code in place, the first a transition
-COARSE_CYCLES  = 12             # cycles a code of COARSE's conversions is held in place
+COARSE_CYCLES  = 8              # cycles a code of COARSE's conversions is held in place
 DRIFT_CYCLES   = 7              # one code at the drifted temperature
 SWEEP_REACH    = 4              # LSB moves each side of the expected lock code
 CARRY_REACH    = 8              # LSB moves within which a carry's far side is measured too
@@ -112,7 +112,10 @@ def segment_order(codes):
 def measure_segment(header, netlist, folder, period, vdd):
     codes = segment_order(fit.segment_codes(SWEEP_COARSE))
     writes, groups = segment_schedule(codes)
-    text = segment.deck(header, netlist, period, writes, tmax=STEP_S)
+    # ngspice in batch mode runs a deck that holds .meas lines once more after its control block,
+    # which doubled this deck's CPU. The bench reads no measure, so those lines are dropped.
+    text = "\n".join(line for line in segment.deck(header, netlist, period, writes, tmax=STEP_S).splitlines()
+                     if not line.lower().startswith(".meas")) + "\n"
     folder = Path(folder)
     _, cpu_s = sim.run_timed(text, folder, "model_segment")
     _, starts, delays = segment.read_waves(folder / "waves.txt", vdd)

@@ -662,6 +662,46 @@ def test_settled_codes_with_a_tail_at_each_code_change():
     assert one_tail > 1 * PS
 
 
+def test_coarse_codes_settle_within_their_held_cycles():
+    # COARSE's three codes held as in the coarse deck, the first fall after each change left out,
+    # under a 12 ps tail from the start and 9 and -6 ps more from the two changes: each settled
+    # delay comes back to 0.01 ps, in either order of the codes' delays.
+    period, cycles = 2.5e-9, model_bench.COARSE_CYCLES
+    changes = np.array(model_bench.code_changes(period, [(0, 8), (1, 8), (1, 15)], cycles))
+    starts = (np.arange(3 * cycles) + 0.5) * period + 340 * PS
+    groups = np.searchsorted(changes, starts) - 1
+    keep = np.concatenate([[False], groups[1:] == groups[:-1]])
+    times, groups = starts[keep], groups[keep]
+    tails = [times[0]] + list(changes[1:])
+    for levels in ((680 * PS, 875 * PS, 1105 * PS), (1105 * PS, 875 * PS, 680 * PS)):
+        values = np.array(levels)[groups] - 12 * PS * np.exp(-(times - times[0]) / model_bench.FILTER_TAU)
+        for change, size in zip(changes[1:], (9 * PS, -6 * PS)):
+            after = times >= change
+            values[after] -= size * np.exp(-(times[after] - change) / model_bench.FILTER_TAU)
+        found, residual = model_bench.settled_codes(values, groups, times, tails=tails)
+        assert found == pytest.approx(levels, abs=0.01 * PS) and residual < 0.01 * PS
+
+
+def test_segment_deck_holds_no_measure(tmp_path, monkeypatch):
+    # A .meas line makes ngspice run the deck a second time after its control block.
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("")
+    seen = []
+
+    def run_timed(text, folder, name="deck", *args, **keywords):
+        seen.append(text)
+        raise model_bench.sim.SimError("stopped after the deck was written")
+
+    monkeypatch.setattr(model_bench.sim, "run_timed", run_timed)
+    with pytest.raises(model_bench.sim.SimError):
+        model_bench.measure_segment(header, netlist, tmp_path, 2.5e-9, 1.2)
+    lines = seen[0].lower().splitlines()
+    assert not any(line.startswith(".meas") for line in lines)
+    assert sum(line.startswith(".tran") for line in lines) == 1 and any(line.startswith("wrdata") for line in lines)
+
+
 def test_anchor_rows_by_hand():
     # Rows 0 and 1 of 100 + 80 c + 5 f ps. In place the master is 2 seg + 200 ps and reads 1,140 ps
     # at 0/8 (seg 470 against 140) and 1,430 and 1,640 ps at 1/8 and 1/15 (seg 615 and 720, 15 ps
