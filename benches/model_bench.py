@@ -404,7 +404,9 @@ def measure_lines(header, netlist, folder, period, segment_fit=None, directions=
     master's step near lock is the line's own. Where a carry or borrow lies within CARRY_REACH
     moves in one of the directions given, both its sides and the far row's codes back past the
     centre are measured as well, because a run that starts beyond the carry settles in that row. A second sweep is made when
-    the lock code on the corrected table lies near the end of the first or off it.
+    the lock code on the corrected table lies near the end of the first or off it. Where the lock code
+    on the rest of the line that the coarse deck measured already lies that far from the first
+    sweep's centre, the first sweep leaves out the far row, and is made again with it if it is kept.
     """
     vdd = header_vdd(header)
     cpu = 0.0
@@ -417,22 +419,37 @@ def measure_lines(header, netlist, folder, period, segment_fit=None, directions=
     cpu += cpu_coarse
     anchored = fit.anchor_rows(segment_model, coarse_path, coarse_masters)
     centre, span = nominal_lock(anchored, blocks.Path(master_extra=EXTRA_GUESS, ref_skew=0.0), period)
-    for sweep in range(1, 3):
+    estimate, _ = nominal_lock(anchored, coarse_path, period)
+    sweep, far_row = 1, True
+    while True:
         walk, codes = sweep_codes(centre, span)
         beyond, carried = carry_codes(centre, span, directions=directions)
+        # A first sweep whose centre lies far from the lock code on the rest of the line that the
+        # coarse deck measured is most often followed by a second, so its far row waits until the
+        # sweep is kept. A kept sweep is then measured again with it, as the codes' order matters.
+        probe = (sweep == 1 and far_row and bool(carried)
+                 and abs(logic.position(estimate, span) - logic.position(centre, span)) > SWEEP_REACH - 2)
+        if probe:
+            beyond, carried = [], []
         reached = walk + [code for code in beyond if code not in walk]
         # The far row goes first, so that the walk's codes follow one another as in a sweep
         # without a carry: a code's delay moves by a few ps with the code before it.
         codes = codes[:1] + [code for code in carried if code not in codes] + codes[1:]
         walk_span = span
-        path_figures, cpu_path = measure_path(header, netlist, Path(folder) / f"path{sweep}", period, codes, vdd)
+        name = f"path{sweep}_walk" if probe else f"path{sweep}"
+        path_figures, cpu_path = measure_path(header, netlist, Path(folder) / name, period, codes, vdd)
         cpu += cpu_path
         corrected, path_model = fit.path_in_place(anchored, reached, path_figures, period)
         nearest, next_span = nominal_lock(corrected, path_model, period)
         moved = abs(logic.position(nearest, span) - logic.position(centre, span))
-        if nearest in reached and moved <= SWEEP_REACH - 2:
+        kept = nearest in reached and moved <= SWEEP_REACH - 2
+        if kept and probe:
+            far_row = False
+            continue
+        if kept or sweep == 2:
             break
         centre, span = nearest, next_span
+        sweep += 1
     return {"segment": corrected, "segment_bench": segment_model, "segment_figures": figures,
             "path": path_model, "path_code": codes[0], "path_codes": codes, "path_span": walk_span, "sweeps": sweep,
             "path_walk": reached, "path_carries": len(carried) > 0, "path_figures": path_figures, "cpu_s": cpu}

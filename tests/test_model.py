@@ -791,6 +791,57 @@ def test_measured_lines_hold_the_far_row_of_a_carry(tmp_path, monkeypatch):
         assert model == pytest.approx(2 * line(code) + 250 * PS, abs=0.1 * PS)
 
 
+def far_row_lines(tmp_path, monkeypatch, rest):
+    """measure_lines on a line of 200 + 84 c + 13 f ps a segment in place and rest ps besides, with a
+    bench table of 200 + 100 c + 10 f ps, and the folders and codes of its path decks."""
+    def line(code):
+        return (200 + 84 * code[0] + 13 * code[1]) * PS
+
+    bench = {code: (200 + 100 * code[0] + 10 * code[1]) * PS
+             for code in fit.segment_codes(model_bench.SWEEP_COARSE)}
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    seen = []
+
+    def measure_path(header, netlist, folder, period, codes, vdd, cycles=model_bench.PATH_CYCLES,
+                     tail_each_code=False):
+        seen.append((Path(folder).name, [tuple(code) for code in codes]))
+        masters = {tuple(code): 2 * line(code) + rest * PS for code in codes}
+        return {"master_by_code": masters, "master": masters[tuple(codes[0])], "segment": line(codes[0]),
+                "replica": 125 * PS, "reference": period / 2 + 5 * PS}, 1.0
+
+    monkeypatch.setattr(model_bench, "measure_segment", lambda *args: (bench, 1.0))
+    monkeypatch.setattr(model_bench, "measure_path", measure_path)
+    lines = model_bench.measure_lines(header, tmp_path / "cells.spice", tmp_path, 2.5e-9, directions=(1,))
+    return lines, seen
+
+
+def test_a_first_sweep_far_from_the_coarse_decks_lock_code_waits_for_its_far_row(tmp_path, monkeypatch):
+    # With 450 ps besides the segments the coarse deck's rest of the line puts the lock code in
+    # row 1, while the guessed 300 ps put the first sweep round 2/8, with the carry from 2/15 above
+    # it. That sweep is made without its far row, and the second, round 1/10, with its own.
+    lines, seen = far_row_lines(tmp_path, monkeypatch, 450)
+    assert [name for name, _ in seen] == ["coarse", "path1_walk", "path2"]
+    assert seen[1][1] == [(2, 8), (2, 6), (2, 10), (2, 4), (2, 12), (2, 8)]
+    assert seen[2][1][:3] == [(1, 10), (1, 15), (2, 9)]
+    assert lines["sweeps"] == 2 and lines["path_carries"]
+    # with 250 ps the lock code lies near 2/8 and the first sweep holds its far row at once
+    lines, seen = far_row_lines(tmp_path, monkeypatch, 250)
+    assert [name for name, _ in seen] == ["coarse", "path1"]
+    assert seen[1][1][1:3] == [(2, 15), (3, 9)] and lines["sweeps"] == 1
+
+
+def test_a_first_sweep_kept_without_its_far_row_is_measured_again_with_it(tmp_path, monkeypatch):
+    # The coarse deck's lock code is made to lie three rows up, but the sweep round 2/8 keeps the
+    # lock code, so 2/8 is measured again with the far row of the carry from 2/15.
+    found = iter([((2, 8), 10), ((5, 8), 10)])
+    monkeypatch.setattr(model_bench, "nominal_lock", lambda *args: next(found, ((2, 8), 10)))
+    lines, seen = far_row_lines(tmp_path, monkeypatch, 250)
+    assert [name for name, _ in seen] == ["coarse", "path1_walk", "path1"]
+    assert (2, 15) not in seen[1][1] and seen[2][1][1:3] == [(2, 15), (3, 6)]
+    assert lines["sweeps"] == 1 and lines["path_carries"]
+
+
 def test_path_in_place_replaces_the_walk_and_moves_its_rows():
     # Bench table 200 + 100 c + 10 f ps; in place the master steps 24 ps a code (12 a segment)
     # around 2/12, where the line less its segments is 1,265 - 2 x 520 = 225 ps. 2/13 lies between
