@@ -28,7 +28,8 @@ TEMP_RANGE     = (-40.0, 125.0)
 SWEEP_COARSE   = 3              # fine sweep taken whole at this coarse code
 SETTLE_CYCLES  = 3
 PATH_CYCLES    = 3              # clk_t cycles a code in place, the first a transition
-COARSE_CYCLES  = 8              # cycles a code of COARSE's conversions is held in place
+COARSE_CYCLES  = 8              # cycles a code of COARSE's conversions is held in place at 400 MHz
+COARSE_CYCLES_FAST = 12         # and at 533 MHz
 DRIFT_CYCLES   = 7              # one code at the drifted temperature
 SWEEP_REACH    = 4              # LSB moves each side of the expected lock code
 CARRY_REACH    = 8              # LSB moves within which a carry's far side is measured too
@@ -382,11 +383,18 @@ def coarse_codes():
     return [(0, logic.FINE_MID), (1, logic.FINE_MID), (1, logic.FINE_TOP)]
 
 
+def coarse_cycles(period):
+    """Cycles a COARSE code is held in the coarse deck. The fit of each code's filter tail needs about
+    20 ns of it: at 533 MHz eight cycles (15 ns) read 1/15 1.5 ps short at tt and moved STEP and SPAN
+    by one count, while at 400 MHz they read within 0.32 ps of twelve."""
+    return COARSE_CYCLES if period > 2.15e-9 else COARSE_CYCLES_FAST
+
+
 def measure_coarse(header, netlist, folder, period, vdd):
     """The master line in place at COARSE's codes, and the line less its two segments at the first.
     These rows lie far from the lock point at most corners, and the bench table's load there gave a
     SPAN of 13 where the line in place reads 8 (ss_hot, 533 MHz)."""
-    figures, cpu_s = measure_path(header, netlist, folder, period, coarse_codes(), vdd, COARSE_CYCLES,
+    figures, cpu_s = measure_path(header, netlist, folder, period, coarse_codes(), vdd, coarse_cycles(period),
                                   tail_each_code=True)
     extra = figures["master"] - 2 * figures["segment"]
     return figures["master_by_code"], blocks.Path(master_extra=extra, ref_skew=figures["reference"] - period / 2), cpu_s

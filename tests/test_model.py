@@ -666,7 +666,8 @@ def test_coarse_codes_settle_within_their_held_cycles():
     # COARSE's three codes held as in the coarse deck, the first fall after each change left out,
     # under a 12 ps tail from the start and 9 and -6 ps more from the two changes: each settled
     # delay comes back to 0.01 ps, in either order of the codes' delays.
-    period, cycles = 2.5e-9, model_bench.COARSE_CYCLES
+    period = 2.5e-9
+    cycles = model_bench.coarse_cycles(period)
     changes = np.array(model_bench.code_changes(period, [(0, 8), (1, 8), (1, 15)], cycles))
     starts = (np.arange(3 * cycles) + 0.5) * period + 340 * PS
     groups = np.searchsorted(changes, starts) - 1
@@ -680,6 +681,11 @@ def test_coarse_codes_settle_within_their_held_cycles():
             values[after] -= size * np.exp(-(times[after] - change) / model_bench.FILTER_TAU)
         found, residual = model_bench.settled_codes(values, groups, times, tails=tails)
         assert found == pytest.approx(levels, abs=0.01 * PS) and residual < 0.01 * PS
+
+
+def test_coarse_codes_are_held_longer_at_533_mhz():
+    assert model_bench.coarse_cycles(2.5e-9) == 8
+    assert model_bench.coarse_cycles(model_bench.PREDICT_PERIOD) == 12
 
 
 def test_segment_deck_holds_no_measure(tmp_path, monkeypatch):
