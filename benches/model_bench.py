@@ -113,10 +113,7 @@ def segment_order(codes):
 def measure_segment(header, netlist, folder, period, vdd):
     codes = segment_order(fit.segment_codes(SWEEP_COARSE))
     writes, groups = segment_schedule(codes)
-    # ngspice in batch mode runs a deck that holds .meas lines once more after its control block,
-    # which doubled this deck's CPU. The bench reads no measure, so those lines are dropped.
-    text = "\n".join(line for line in segment.deck(header, netlist, period, writes, tmax=STEP_S).splitlines()
-                     if not line.lower().startswith(".meas")) + "\n"
+    text = segment.deck(header, netlist, period, writes, tmax=STEP_S)
     folder = Path(folder)
     _, cpu_s = sim.run_timed(text, folder, "model_segment")
     _, starts, delays = segment.read_waves(folder / "waves.txt", vdd)

@@ -266,12 +266,15 @@ def deck(header, netlist, period, writes, bus_delay=None, tmax=20e-12, probes=()
 
     # KLU, because ngspice's default solver turned every node into NaN in the operating point at
     # ss, -40 C and 1.14 V, where the rppd and the MIM capacitor's 55 mohm inner node meet at drive.
+    # quit ends the run with its control block: in batch mode ngspice runs a deck that holds .meas
+    # lines once more after it, which doubled the bench's CPU.
     lines += [".option method=trap klu",
               f".tran {tmax:.3g} {stop:.6g}",
               ".meas tran drive_edge trig v(drive) val='0.2*vdd' rise=3 targ v(drive) val='0.8*vdd' rise=3",
               ".control",
               "run",
               "wrdata waves.txt " + " ".join(["v(in)", "v(out)", "i(vdut)", *probes]),
+              "quit",
               ".endc",
               ".end", ""]
     return "\n".join(lines)

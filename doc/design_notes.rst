@@ -3434,3 +3434,53 @@ but its mismatch bench lost sample 20: the operating point failed after gmin and
 the slave's vddf at nan, and the filter resistor's model warned that its voltage passed vmax. The other
 29 samples give 21.96 ps at 3 sigma (mean 4.40 ps, σ 5.85 ps) against 25.2 ps at 53dd66b. The cause is
 not found yet, and the failed sample stays in the run as a miss.
+
+34. CI time
+-----------
+
+A whole CI run of a clean clone at 37be7c1 took 109.5 minutes and 772 CPU-minutes, and the loop bench's
+six runs were 61 % of it. The notes below give what each bench spent, what was cut and what could not be.
+CPU figures are each run's own ngspice time with other runs on the machine, schematic.
+
+- The loop bench at tt and 400 MHz took 4,180 s (signoff sim at 50e16b7): the converter fit 575 s, of
+  which the offset deck 560 s, the lines in place 308 s, the settling run 1,995 s for 806 ns and the
+  transistor run 1,301 s for 178 ns. The transistor run converted the window reference before its master
+  conversion, because every entry into TRACK does, so its rings ran twice at the forced step. N_wr is
+  now preset to the settling run's first window reference count through the co-simulation wrapper, so
+  the run makes the one window master conversion that its evidence needs, and judge() fails a run whose
+  first conversion is not that one. At ss_hot and 533 MHz the transistor run then took 539 s for 119 ns
+  and still read its count within one of the fitted converter's (50 against 50) with the code moved the
+  right way (signoff sim at 91b547a).
+- In the settling run an update takes four clk_q cycles (arm, the done synchroniser's two flops and the
+  edge that takes the count), and five when the stop select changes. At tt and 400 MHz the run took its
+  first window reference at 95.6 ns, reached the dead zone at 405.6 ns, checked the lead source and
+  N_ref after four quiet updates, raised LOCK at 685.7 ns and took the first locked slot's master
+  count at 785.6 ns. It ran on for twelve clk_q cycles after LOCK, two more than the slot needs, and
+  now ends one clk_q cycle after that master count. Its length is otherwise set by LOCK's rules, so the
+  settling run keeps about 80 % of its CPU.
+- KLU took the same 5,597 time points as the default solver over the first 100 ns of the settling deck
+  at tt and 400 MHz, with every CLK90 and mst edge unchanged, in 218 s against 242 s. The loop decks now
+  solve with KLU. The default solver also turned every node to NaN at the operating point of mismatch
+  sample 20 and of the segment deck at ss, -40 C and 1.14 V, which KLU solves at once (doc/crossings.rst).
+- A larger maximum step was tried on the same 100 ns. At 50 ps the deck took 178 s, but CLK90 came 25 to
+  33 ps late and mst less clk_c 43 ps off. With trtol at 4 and 30 ps it took 221 s and moved the edges by
+  6 ps, and with trtol at 2 and 40 ps it took 301 s. The settling run keeps 20 ps and trtol 7.
+- The converter fit's offset deck ran at T_fast/60 over its whole 188 ns, four conversions with room
+  for 0.8 ns of D in each. It now forces the small step only from before each conversion to its done
+  and steps at 50 ps elsewhere, checks its largest step while the rings ran against T_fast/60, and
+  leaves room in each slot for D up to two slow laps. By hand the fit took 401, 523 and 364 s at tt,
+  ss_hot and ff_cold against 610, 581 and 649 s, with the offset moved by 0.04 to 0.08 count. The
+  forced step averages 0.79 of T_fast/60 while the rings run, so the saving is smallest at ss_hot,
+  where the conversions are long. Two offset conversions in place of three took 297 s at tt, but the
+  fit's short window then read two counts under the fitted law and the fit stopped, so three are kept.
+- The tdc bench keeps its conversions. At tt the half period, the window-length set and the range
+  conversion keep its rings running about 200 ns, about 1,200 s at the forced step, before its counter
+  deck and the half-period conversions at the trims that calibration visits.
+- The power bench records one clk_q cycle from 25 ns while tracking and from 20 ns after the hold edge,
+  at a 40 ps step, and its converter run arms two periods after the supply ramp. It took 277 to 332 s
+  against 534 s with both rows within 0.25 % (signoff sim at 53baff6, tt, 533 MHz). Starting the block
+  run in HOLD, so that the master's filters would settle first, left the master segments at their reset
+  code, because their clock gates latch we only while the segment's input or output runs.
+- The glitch deck now instantiates dl_entry and tdc_front where it held device copies, about 200 more
+  devices at every time point, and took 375 to 500 s a run against 322 to 440 s in the same number of
+  time points.

@@ -688,8 +688,8 @@ def test_coarse_codes_are_held_longer_at_533_mhz():
     assert model_bench.coarse_cycles(model_bench.PREDICT_PERIOD) == 12
 
 
-def test_segment_deck_holds_no_measure(tmp_path, monkeypatch):
-    # A .meas line makes ngspice run the deck a second time after its control block.
+def test_segment_deck_ends_with_its_control_block(tmp_path, monkeypatch):
+    # A .meas line makes ngspice run the deck a second time after its control block unless it quits.
     header = tmp_path / "header.spice"
     header.write_text(".temp 27\n.param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
@@ -704,7 +704,8 @@ def test_segment_deck_holds_no_measure(tmp_path, monkeypatch):
     with pytest.raises(model_bench.sim.SimError):
         model_bench.measure_segment(header, netlist, tmp_path, 2.5e-9, 1.2)
     lines = seen[0].lower().splitlines()
-    assert not any(line.startswith(".meas") for line in lines)
+    assert any(line.startswith(".meas") for line in lines)
+    assert lines[lines.index(".endc") - 1] == "quit"
     assert sum(line.startswith(".tran") for line in lines) == 1 and any(line.startswith("wrdata") for line in lines)
 
 
