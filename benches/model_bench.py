@@ -570,8 +570,9 @@ def predict_start(converter_fit, lines, period, trim=None):
 # ---------------------------------------------------------------- drift
 
 def drifted(header, netlist, folder, converter_fit, lines, period):
-    """The blocks at 10 C away: ring periods at every trim, and the master path in place at the same
-    code, whose first segment scales the segment table."""
+    """The blocks at 10 C away: the slow ring and the selected trim's fast ring, with the other trims
+    scaled from the fit, and the master path in place at the same code, whose first segment scales
+    the segment table."""
     temp = drift_temp(header_temp(header))
     moved = drift_header(header, folder, temp)
     rings = tdc_fit.ring_steps(moved, netlist, Path(folder) / "rings", [converter_fit["trim"]], converter_fit)
@@ -769,7 +770,7 @@ def no_calibration_note(error):
             "segment or line deck.")
 
 
-LEAVES = ("clk_rx", "rx_stage", "dl_segment", "path_rep", "out_drv") + tdc.LEAVES
+LEAVES = ("clk_rx", "rx_stage", "dl_entry", "dl_segment", "path_rep", "out_drv") + tdc.LEAVES
 LEAF_KIT_CELLS = ("sg13g2_inv_1", "sg13g2_lgcp_1", "sg13g2_dfrbp_1", "sg13g2_nor4_1", "sg13g2_buf_4",
                   "sg13g2_inv_4", "sg13g2_buf_1", "sg13g2_buf_8")
 
