@@ -772,22 +772,7 @@ def test_measured_lines_hold_the_far_row_of_a_carry(tmp_path, monkeypatch):
     def line(code):
         return (200 + 84 * code[0] + 13 * code[1]) * PS
 
-    bench = {code: (200 + 100 * code[0] + 10 * code[1]) * PS
-             for code in fit.segment_codes(model_bench.SWEEP_COARSE)}
-    header = tmp_path / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.2\n")
-    seen = []
-
-    def measure_path(header, netlist, folder, period, codes, vdd, cycles=model_bench.PATH_CYCLES,
-                     tail_each_code=False):
-        seen.append(list(codes))
-        masters = {tuple(code): 2 * line(code) + 250 * PS for code in codes}
-        return {"master_by_code": masters, "master": masters[tuple(codes[0])], "segment": line(codes[0]),
-                "replica": 125 * PS, "reference": period / 2 + 5 * PS}, 1.0
-
-    monkeypatch.setattr(model_bench, "measure_segment", lambda *args: (bench, 1.0))
-    monkeypatch.setattr(model_bench, "measure_path", measure_path)
-    lines = model_bench.measure_lines(header, tmp_path / "cells.spice", tmp_path, 2.5e-9)
+    lines, _ = far_row_lines(tmp_path, monkeypatch, 250, directions=(1, -1))
     assert lines["path_carries"]
     far = [code for code in lines["path_walk"] if code[0] == lines["path_code"][0] + 1]
     assert len(far) >= 6 and (lines["path_code"][0], 15) in lines["path_walk"]
@@ -798,7 +783,7 @@ def test_measured_lines_hold_the_far_row_of_a_carry(tmp_path, monkeypatch):
         assert model == pytest.approx(2 * line(code) + 250 * PS, abs=0.1 * PS)
 
 
-def far_row_lines(tmp_path, monkeypatch, rest):
+def far_row_lines(tmp_path, monkeypatch, rest, directions=(1,)):
     """measure_lines on a line of 200 + 84 c + 13 f ps a segment in place and rest ps besides, with a
     bench table of 200 + 100 c + 10 f ps, and the folders and codes of its path decks."""
     def line(code):
@@ -819,7 +804,7 @@ def far_row_lines(tmp_path, monkeypatch, rest):
 
     monkeypatch.setattr(model_bench, "measure_segment", lambda *args: (bench, 1.0))
     monkeypatch.setattr(model_bench, "measure_path", measure_path)
-    lines = model_bench.measure_lines(header, tmp_path / "cells.spice", tmp_path, 2.5e-9, directions=(1,))
+    lines = model_bench.measure_lines(header, tmp_path / "cells.spice", tmp_path, 2.5e-9, directions=directions)
     return lines, seen
 
 
