@@ -94,11 +94,12 @@ The settling run warm-starts the logic with the slave at the predicted lock poin
 segments at the start code, with every block as transistors except the TDC's
 rings, arbiter and counter, which the fitted converter replaces and which answer 1 ns after the stop. The
 co-simulation wrapper loads the logic's registers at the reset release, so the run begins with the code
-writes. It runs until LOCK has risen and the first locked slot has been taken, and gives the static error
-of CLK90's rising and falling edges. The transistor run warm-starts every block as transistors, with the
-slave at the predicted lock point and the master at the same start code, and runs through the first
-window conversions and the code write that follows them. The two runs go one after the other, one
-ngspice thread each. The settling run must lock within one fine code of the prediction, and the transistor run's
+writes. It runs until the first locked slot's master count has been taken, one clk_q cycle more, and
+gives the static error of CLK90's rising and falling edges. The transistor run warm-starts every block as
+transistors, with the slave at the predicted lock point and the master at the same start code. The
+wrapper also loads N_wr with the settling run's first window reference count, so the run's first
+conversion is the window master conversion, and the run ends with the code write that follows it. The
+two runs go one after the other, one ngspice thread each, and both decks solve with KLU. The settling run must lock within one fine code of the prediction, and the transistor run's
 first window master count must lie within one count of the fitted converter's count for the interval
 that it saw at the go nodes, and the code must move the right way. From
 arm to done the transistor run's steps are held under a sixtieth of the fast ring's period by a gated
