@@ -3432,8 +3432,9 @@ as the segment's schematic did, so the copies still load those nodes as a segmen
 The CI run of a clean clone at 28bf172, the first with these schematic changes, locked at every point,
 but its mismatch bench lost sample 20: the operating point failed after gmin and source stepping with
 the slave's vddf at nan, and the filter resistor's model warned that its voltage passed vmax. The other
-29 samples give 21.96 ps at 3 sigma (mean 4.40 ps, σ 5.85 ps) against 25.2 ps at 53dd66b. The cause is
-not found yet, and the failed sample stays in the run as a miss.
+29 samples give 21.96 ps at 3 sigma (mean 4.40 ps, σ 5.85 ps) against 25.2 ps at 53dd66b. The draw was
+solvable: ngspice's default solver turned every node to NaN at its operating point, and KLU solves it
+at once (section 34).
 
 34. CI time
 -----------
@@ -3460,8 +3461,30 @@ CPU figures are each run's own ngspice time with other runs on the machine, sche
   settling run keeps about 80 % of its CPU.
 - KLU took the same 5,597 time points as the default solver over the first 100 ns of the settling deck
   at tt and 400 MHz, with every CLK90 and mst edge unchanged, in 218 s against 242 s. The loop decks now
-  solve with KLU. The default solver also turned every node to NaN at the operating point of mismatch
-  sample 20 and of the segment deck at ss, -40 C and 1.14 V, which KLU solves at once (doc/crossings.rst).
+  solve with KLU.
+- Mismatch sample 20 (seed 20) failed its operating point because the default solver turned every node
+  to NaN, while the same draw solved at once with KLU, and also without the deck's nodesets or without
+  div4's initial conditions, with the same figure each way (14.06 ps). The mismatch deck now solves
+  with KLU, and 30 samples give 30 figures: 22.77 ps at 3 sigma with the mean (mean 4.72 ps, σ 6.02 ps,
+  signoff sim at b48b4d0, tt), in 25 to 35 s a sample. The segment deck failed the same way at ss,
+  -40 C and 1.14 V, which stopped the model bench there, and solves with KLU too (doc/crossings.rst).
+- In batch mode ngspice runs a deck that holds .meas lines once more after its control block. The
+  segment deck carried one, so the segment bench and every line deck that the model, loop and ripple
+  benches build from it ran twice. The deck now ends its control block with quit, and the segment bench
+  at tt took 53 s against about 105 s with the same figures (signoff sim at 30b7f2b).
+- The line decks of the model, loop and ripple benches hold COARSE's codes 8 cycles at 400 MHz instead
+  of 12, which read within 0.32 ps (coarse deck by hand, tt). At 533 MHz 8 cycles read 1/15 1.5 ps short
+  and moved STEP from 22 to 21 and SPAN from 8 to 7, so 533 MHz keeps 12. Where the coarse deck's lock
+  code lies far from the first sweep, a second sweep always followed, so the first sweep now leaves out
+  the far row of a carry there. Every prediction and lock_time_us was unchanged at tt, ss_hot and
+  ff_cold, and the model bench at ff_cold took 862 s against 1,249 s in the CI run at 28bf172 (signoff sim
+  at 30b7f2b). A 30 ps step in the coarse deck cut its time points by 28 % and its CPU by 9 %, and moved
+  every delay by 3.7 to 6.1 ps, so the line decks keep 20 ps.
+- With one conversion the transistor run at tt and 400 MHz read its master count 20 ns after the warm
+  start's code write, while the supply filters were still settling, as 68 (e = +16) against the
+  settling run's 73 (e = +21) a window reference later, and within one of the fitted converter's 69 for
+  the interval at its go nodes. It took 876 s against 1,301 s (signoff sim at b6410c4 with the loop
+  changes, tt, 400 MHz).
 - A larger maximum step was tried on the same 100 ns. At 50 ps the deck took 178 s, but CLK90 came 25 to
   33 ps late and mst less clk_c 43 ps off. With trtol at 4 and 30 ps it took 221 s and moved the edges by
   6 ps, and with trtol at 2 and 40 ps it took 301 s. The settling run keeps 20 ps and trtol 7.
