@@ -3483,8 +3483,8 @@ CPU figures are each run's own ngspice time with other runs on the machine, sche
 - With one conversion the transistor run at tt and 400 MHz read its master count 20 ns after the warm
   start's code write, while the supply filters were still settling, as 68 (e = +16) against the
   settling run's 73 (e = +21) a window reference later, and within one of the fitted converter's 69 for
-  the interval at its go nodes. It took 876 s against 1,301 s (signoff sim at b6410c4 with the loop
-  changes, tt, 400 MHz).
+  the interval at its go nodes. It took 876 s against 1,301 s (signoff sim at 91b547a with the offset
+  deck of b6410c4, tt, 400 MHz).
 - A larger maximum step was tried on the same 100 ns. At 50 ps the deck took 178 s, but CLK90 came 25 to
   33 ps late and mst less clk_c 43 ps off. With trtol at 4 and 30 ps it took 221 s and moved the edges by
   6 ps, and with trtol at 2 and 40 ps it took 301 s. The settling run keeps 20 ps and trtol 7.
