@@ -36,31 +36,31 @@ timed, so a DQS strobe can capture on either.
 The table gives each row of the specification with the run that made its figure. "Schematic" means
 transistors with junction areas, and the kit's wire-load capacitors on every block but the segment, whose
 schematic lost its wire loads when it was drawn (section Drawn segment). Rows marked open stand in
-`signoff/pending` with their reasons. Every figure comes from the CI run of a clean clone at 28bf172
+`signoff/pending` with their reasons. Every figure comes from the CI run of a clean clone at fe16cfc
 (verdict SIGNOFF OPEN for both configurations), in which every loop run locked.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| segment_min_delay | ≤ 469 ps | 111.3 ps tt, 158.1 ps ss_hot, 81.26 ps ff_cold | segment bench in the CI run of a clean clone at 28bf172, 533 MHz, schematic |
+| segment_min_delay | ≤ 469 ps | 111.3 ps tt, 158.1 ps ss_hot, 81.26 ps ff_cold | segment bench in the CI run of a clean clone at fe16cfc, 533 MHz, schematic |
 | segment_max_delay | ≥ 625 ps | 944.4 ps tt, 1340 ps ss_hot, 670.3 ps ff_cold | same runs |
 | fine_span | ≥ 1.0 coarse step | 1.614 tt, 1.622 ss_hot, 1.510 ff_cold | same runs |
 | fine_span_drawn | ≥ 1.0 coarse step | open: 1.031 tt, no figure ss_hot, 1.023 ff_cold | segment bench on the extracted netlist, signoff/dl_segment.toml in the same CI run |
 | logic_cases, logic_failures | ≥ 8, 0 | 48 cases, 0 failures | logic bench, RTL around the behavioural loop with two master segments |
 | logic_reset_unknowns | 0 | 0 | logic bench, Icarus reset test |
-| tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at 28bf172, schematic |
+| tdc_step | 8 to 20 ps | 9.84 ps tt (trim 10), 10.10 ps ss_hot (trim 12), 9.39 ps ff_cold (trim 8), at the trim that calibration's 9 to 10.8 ps window selects | tdc bench in the CI run of a clean clone at fe16cfc, schematic |
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner | same runs |
-| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies | loop bench in the CI run of a clean clone at 28bf172: settling run with the fitted converter, then the transistor run |
-| static_error | ±30 ps | +2.0 and +10.3 ps tt, -9.1 and -8.3 ps ss_hot, +10.6 and -0.8 ps ff_cold (400 and 533 MHz) | same runs, CLK90's rise over the settling run's last 16 cycles |
-| falling_edge_error (stretch) | ±30 ps | +3.4 and +16.3 ps tt, -7.4 and -8.4 ps ss_hot, +8.8 and -7.6 ps ff_cold | same runs, CLK90's fall |
-| model_agreement | ≤ 20 % | open: 13.7 and 14.3 % tt, 35.2 and 40.4 % ss_hot, no figure and 40 % ff_cold (400 and 533 MHz) | same runs |
-| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.09 µs and 0 at tt, 1.11 µs and 0 at ss_hot, 1.62 µs and 0 at ff_cold | model bench in the CI run of a clean clone at 28bf172, model fitted to schematic decks |
+| lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies | loop bench in the CI run of a clean clone at fe16cfc: settling run with the fitted converter, then the transistor run |
+| static_error | ±30 ps | +2.0 and -5.5 ps tt, -9.1 and -8.3 ps ss_hot, +10.6 and -0.8 ps ff_cold (400 and 533 MHz) | same runs, CLK90's rise over the settling run's last 16 cycles |
+| falling_edge_error (stretch) | ±30 ps | +3.4 and -0.4 ps tt, -7.4 and -8.4 ps ss_hot, +8.8 and -7.6 ps ff_cold | same runs, CLK90's fall |
+| model_agreement | ≤ 20 % | open: 13.7 and 20.0 % tt, 35.2 and 40.4 % ss_hot, no figure and 42.9 % ff_cold (400 and 533 MHz) | same runs |
+| lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.09 µs and 0 at tt, 1.11 µs and 0 at ss_hot, 1.62 µs and 0 at ff_cold | model bench in the CI run of a clean clone at fe16cfc, model fitted to schematic decks |
 | ripple_jitter | ≤ 35 ps | 21.4 and 17.3 ps tt, 22.0 and 16.0 ps ss_hot, 20.6 and 15.0 ps ff_cold (400 and 533 MHz) | ripple bench in the same CI run, slave at the model's lock point |
 | random_jitter | ≤ 2 ps rms | 0.221 and 0.191 ps tt, 0.285 and 0.209 ps ss_hot, 0.122 and 0.140 ps ff_cold, estimates | noise bench in the same CI run |
-| slave_mismatch | ±20 ps at 3σ | open: 21.96 ps over 29 samples (mean 4.40 ps, σ 5.85 ps), and sample 20 gives no figure | mismatch bench in the same CI run, tt, 533 MHz |
-| glitch_free | 0 runts | 0 at every corner and both frequencies (duty 46.9 to 55.0 %), with the receiver gate on CLK90 | glitch bench in the same CI run |
-| power_tracking | ≤ 2.5 mW | 1.738 mW at tt | power bench in the same CI run, tt, 533 MHz, logic clock-gated |
-| power_hold (stretch) | ≤ 0.8 mW | missed: 0.836 mW at tt; a stretch row, printed as missed by signoff, not an open item (tdc_front_idle_power) | same run |
+| slave_mismatch | ±20 ps at 3σ | open: 22.77 ps over 30 samples (mean 4.72 ps, σ 6.02 ps) | mismatch bench in the same CI run, tt, 533 MHz |
+| glitch_free | 0 runts | 0 at every corner and both frequencies, with the receiver gate on CLK90 and the entry stages and converter front end instantiated on the receiver's branches | glitch bench in the same CI run |
+| power_tracking | ≤ 2.5 mW | 1.742 mW at tt | power bench in the same CI run, tt, 533 MHz, logic clock-gated |
+| power_hold (stretch) | ≤ 0.8 mW | missed: 0.838 mW at tt; a stretch row, printed as missed by signoff, not an open item (tdc_front_idle_power) | same run |
 | flow_setup_slack, flow_hold_slack, flow_violations | | open, no flow yet | |
 
 The clock path was measured with `make clkpath` outside the sign-off (benches/clkpath.py, schematic,
@@ -138,25 +138,37 @@ open items (`dl_segment:spec:fine_span_drawn`, `extracted_segment`).
 
 ## CI time
 
-The table gives each bench's CPU at each point in the CI run of a clean clone at 28bf172 (`.ci/run` with an
+The table gives each bench's CPU at each point in the CI run of a clean clone at fe16cfc (`.ci/run` with an
 empty HOME, eight cores, signoff given all eight), as each bench printed it in cpu_s, and the minutes that
-the configuration gives it, each at least twice the slowest run. The whole run took 106.5 minutes, over
-the 100 that CI must keep (open item `ci_time`): signoff of `signoff/arovern.toml` took 6,237 s of wall
-time, with 176 s of faults, and of `signoff/dl_segment.toml` 124 s.
+the configuration gives it, each at least twice the slowest run. The whole run took 89.4 minutes, over
+the 50 that this work aimed at (open item `ci_time`): signoff of `signoff/arovern.toml` took 5,267 s of
+wall time, with 98 s of faults, and of `signoff/dl_segment.toml` 58 s. In the CI run at 28bf172 it took
+106.5 minutes.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
-| loop | 6 | 5,046 and 4,356 tt, 4,682 and 3,922 ss_hot, 5,418 and 4,783 ff_cold (400 and 533 MHz) | 5,418 | 240 |
-| tdc | 3 | 2,343 tt, 1,920 ss_hot, 1,585 ff_cold | 2,343 | 100 |
-| model | 3 | 1,129 tt, 1,165 ss_hot, 1,249 ff_cold | 1,249 | 50 |
-| power | 1 | 514 tt | 514 | 30 |
-| glitch | 6 | 351 to 497 | 497 | 40 |
-| ripple | 6 | 336 to 421 | 421 | 25 |
-| noise | 6 | 118 to 165 | 165 | 15 |
-| segment | 3 | 99 to 109 | 109 | 45 |
-| segment, drawn (dl_segment.toml) | 3 | 105 tt, 113 ff_cold; ss_hot stops without a figure | 113 | 45 |
-| mismatch | 30 samples | 35 to 59 a sample at tt | 59 | 6 |
+| loop | 6 | 4,158 and 3,188 tt, 3,746 and 3,164 ss_hot, 4,572 and 3,934 ff_cold (400 and 533 MHz) | 4,572 | 240 |
+| tdc | 3 | 2,387 tt, 2,013 ss_hot, 1,864 ff_cold | 2,387 | 100 |
+| model | 3 | 1,085 tt, 1,251 ss_hot, 1,036 ff_cold | 1,251 | 50 |
+| glitch | 6 | 464 and 524 tt, 438 and 471 ss_hot, 497 and 580 ff_cold | 580 | 40 |
+| ripple | 6 | 375 and 397 tt, 431 and 429 ss_hot, 439 and 394 ff_cold | 439 | 25 |
+| power | 1 | 357 tt | 357 | 30 |
+| noise | 6 | 181 and 161 tt, 141 and 154 ss_hot, 171 and 187 ff_cold | 187 | 15 |
+| segment | 3 | 53 tt, 50 ss_hot, 52 ff_cold | 53 | 45 |
+| segment, drawn (dl_segment.toml) | 3 | 44 tt, 46 ff_cold; ss_hot stops without a figure | 46 | 45 |
+| mismatch | 30 samples | 30 to 47 a sample at tt | 47 | 6 |
 | logic | 1 | 3 | 3 | 10 |
+
+The loop bench's runs by part are given below (s of CPU in the same CI run).
+
+| Point | Converter fit | Lines in place | Settling run | Transistor run | Whole run |
+|---|---|---|---|---|---|
+| tt, 400 MHz | 515 | 281 | 2,468 | 893 | 4,158 |
+| tt, 533 MHz | 513 | 218 | 1,775 | 682 | 3,188 |
+| ss_hot, 400 MHz | 629 | 296 | 1,827 | 994 | 3,746 |
+| ss_hot, 533 MHz | 658 | 267 | 1,514 | 725 | 3,164 |
+| ff_cold, 400 MHz | 448 | 348 | 2,941 | 835 | 4,572 |
+| ff_cold, 533 MHz | 452 | 204 | 2,668 | 610 | 3,934 |
 
 ## Use
 
