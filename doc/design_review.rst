@@ -596,15 +596,19 @@ are open. Figures are from the schematic unless a row says extracted.
      - The same evidence at less CPU (design notes, section 34): one window conversion in the loop's
        transistor run, the settling run ends with its first locked slot, KLU in the loop decks, the
        converter fit forces its small step only while the rings run, shorter line decks and power
-       records. The locked rows stand in the order of their bench's CPU.
-     - CI run of a clean clone, the README's CPU table
+       records. The locked rows stand in the order of their bench's CPU. Open: the CI run took 89.4
+       minutes against 106.5 at 28bf172, and the loop, tdc, model, glitch and ripple benches stay over
+       their CPU lines (ci_time).
+     - CI run of a clean clone at fe16cfc, the README's CPU table
    * - P8
      - Open items that were not true: three fault rows for faults that are configured and caught, a
        slave_layout row saying the segment was not drawn, and a 'tool:' row for passive crossings that a
        review configuration can run.
      - honesty of the open list
      - The fault rows are removed, slave_layout states the loop on the drawn segment as its remainder,
-       and review/crossings.toml runs the passive crossings (doc/crossings.rst).
+       and review/crossings.toml runs the passive crossings (doc/crossings.rst). Mismatch sample 20 and
+       the segment deck at ss, -40 °C and 1.14 V solve with KLU, where the default solver lost their
+       operating points.
      - signoff/pending read against the CI run
    * - P9
      - The clock-path bench stopped with "unknown subckt dl_entry", because its decks included block

@@ -141,7 +141,7 @@ open items (`dl_segment:spec:fine_span_drawn`, `extracted_segment`).
 The table gives each bench's CPU at each point in the CI run of a clean clone at fe16cfc (`.ci/run` with an
 empty HOME, eight cores, signoff given all eight), as each bench printed it in cpu_s, and the minutes that
 the configuration gives it, each at least twice the slowest run. The whole run took 89.4 minutes, over
-the 50 that this work aimed at (open item `ci_time`): signoff of `signoff/arovern.toml` took 5,267 s of
+the 50 minutes that CI aims at (open item `ci_time`): signoff of `signoff/arovern.toml` took 5,267 s of
 wall time, with 98 s of faults, and of `signoff/dl_segment.toml` 58 s. In the CI run at 28bf172 it took
 106.5 minutes.
 
