@@ -451,7 +451,7 @@ def transistor_run(header, netlist, folder, fit, run_plan, period_ps, vdd, n_wr)
 
     fast_ps = fit["fast_periods"][trim] * 1e12
     # The run pauses at the code write that follows the first conversion; the stop time
-    # bounds a conversion that never ends (reset, eleven cycles of writes, one update).
+    # bounds a conversion that never ends.
     stop_ns = RESET_NS + TRANSISTOR_CYCLES * 4 * period_ps / 1000
     text = deck(header, netlist, vvp, period_ps, vdd, stop_ns, TRANSISTOR_STEP_PS, ROOT / "analog/tdc.spice",
                 extra=step_forcing("arm", "done", fast_ps / FORCING_DIVISOR, vdd), saved=RING_NODES,
