@@ -37,7 +37,11 @@ The table gives each row of the specification with the run that made its figure.
 transistors with junction areas, and the kit's wire-load capacitors on every block but the segment, whose
 schematic lost its wire loads when it was drawn (section Drawn segment). Rows marked open stand in
 `signoff/pending` with their reasons. Every figure comes from the CI run of a clean clone at fe16cfc
-(verdict SIGNOFF OPEN for both configurations), in which every loop run locked.
+(verdict SIGNOFF OPEN for both configurations), in which every loop run locked. Every bench that drives
+the CLK pin takes it from a kit sg13g2_buf_8 through an rppd and cap_cmim network, which gives a pin edge
+of 68.6 to 115.6 ps (20 to 80 %) over the corners. The static error holds for that source. A sharper edge
+leaves CLK90 early: with a kit sg13g2_buf_8 driving the pin directly, the static error fails the
+specification's 30 ps at ss_hot.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
@@ -51,7 +55,7 @@ schematic lost its wire loads when it was drawn (section Drawn segment). Rows ma
 | tdc_range | ≥ 2500 ps | 2599.0 ps tt, 2598.7 ps ss_hot, 2599.2 ps ff_cold | same runs |
 | tdc_monotonic | 0 reversals | 0 at every corner | same runs |
 | lock_typical, lock_corners | locked | locked = 1 at every corner and both frequencies | loop bench in the CI run of a clean clone at fe16cfc: settling run with the fitted converter, then the transistor run |
-| static_error | ±30 ps | +2.0 and -5.5 ps tt, -9.1 and -8.3 ps ss_hot, +10.6 and -0.8 ps ff_cold (400 and 533 MHz) | same runs, CLK90's rise over the settling run's last 16 cycles |
+| static_error | ±30 ps | +2.0 and -5.5 ps tt, -9.1 and -8.3 ps ss_hot, +10.6 and -0.8 ps ff_cold (400 and 533 MHz) | same runs, CLK through the benches' source network, CLK90's rise over the settling run's last 16 cycles |
 | falling_edge_error (stretch) | ±30 ps | +3.4 and -0.4 ps tt, -7.4 and -8.4 ps ss_hot, +8.8 and -7.6 ps ff_cold | same runs, CLK90's fall |
 | model_agreement | ≤ 20 % | open: 13.7 and 20.0 % tt, 35.2 and 40.4 % ss_hot, no figure and 42.9 % ff_cold (400 and 533 MHz) | same runs |
 | lock_time, relock_drift | ≤ 2.0 µs, ≤ 20 updates | 1.09 µs and 0 at tt, 1.11 µs and 0 at ss_hot, 1.62 µs and 0 at ff_cold | model bench in the CI run of a clean clone at fe16cfc, model fitted to schematic decks |
@@ -171,6 +175,10 @@ The loop bench's runs by part are given below (s of CPU in the same CI run).
 | ff_cold, 533 MHz | 452 | 204 | 2,668 | 610 | 3,934 |
 
 ## Use
+
+The register block leaves reset two CLK_Q cycles after RST_N rises, so a write is taken from the third
+CLK_Q rising edge after the release. An earlier write is lost, and a PERIOD write lost this way makes
+calibration at 533 MHz select a step under 8 ps.
 
 `make` runs the loop bench at the typical corner (`make FCLK=533` for 533 MHz). It prints the simulated
 time of each long run against its stop time about once a minute, and ends with the figures and a note
