@@ -147,7 +147,8 @@ empty HOME, eight cores, signoff given all eight), as each bench printed it in c
 the configuration gives it, each at least twice the slowest run. The whole run took 89.4 minutes, over
 the 50 minutes that CI aims at (open item `ci_time`): signoff of `signoff/arovern.toml` took 5,267 s of
 wall time, with 98 s of faults, and of `signoff/dl_segment.toml` 58 s. In the CI run at 28bf172 it took
-106.5 minutes.
+106.5 minutes. The CI run of a clean clone at 6fdb7e1, whose change touched only documents, gave the same
+figures in 78.8 minutes, and no bench took more than half its minutes there.
 
 | Bench | Runs | CPU a run (s) | Slowest | Minutes |
 |---|---|---|---|---|
