@@ -40,8 +40,8 @@ schematic lost its wire loads when it was drawn (section Drawn segment). Rows ma
 (verdict SIGNOFF OPEN for both configurations), in which every loop run locked. Every bench that drives
 the CLK pin takes it from a kit sg13g2_buf_8 through an rppd and cap_cmim network, which gives a pin edge
 of 68.6 to 115.6 ps (20 to 80 %) over the corners. The static error holds for that source. A sharper edge
-leaves CLK90 early: with a kit sg13g2_buf_8 driving the pin directly, the static error fails the
-specification's 30 ps at ss_hot.
+leaves CLK90 early: with that buffer driving the pin directly, the static error fails the specification's
+30 ps at ss_hot.
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
